@@ -1,0 +1,47 @@
+"""Pieces of bench circuits shared by the modes: tie-cell codes, the reference source, logic loads."""
+
+F_REF = 250e6
+F_TARGET = 8e9
+
+
+def ties(**levels):
+    """Kit tie cells holding each named net high (1) or low (0)."""
+    lines = []
+    for net, level in levels.items():
+        cell = "sg13g2_tiehi" if level else "sg13g2_tielo"
+        lines.append(f"xtie_{net} {net} vdd12 vss {cell}")
+    return "\n".join(lines) + "\n"
+
+
+def code(prefix, value, bits):
+    """Tie cells for a binary code on nets prefix<bits-1> ... prefix0."""
+    if not 0 <= value < 2 ** bits:
+        raise ValueError(f"{prefix} code {value} does not fit {bits} bits")
+    return ties(**{f"{prefix}{bit}": (value >> bit) & 1 for bit in range(bits)})
+
+
+def reference(delay=0.0, node="ref_in"):
+    """The 250 MHz reference: a 0.8 Vpp sine from a 50 ohm source."""
+    return (f"vref ref_source 0 sin(0 0.4 {F_REF:.6g} {delay:.6g})\n"
+            f"rref ref_source {node} 50\n")
+
+
+def core(name="xcore"):
+    """sspll_core with its ports on nets of the same names."""
+    ports = ("vdd12 vdd15 vss ref_in clk_out_p clk_out_n band4 band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 "
+             "duty_trim3 duty_trim2 duty_trim1 duty_trim0 preset fll_en ss_en dz_wide clk_logic "
+             "ref_clk fdiv q1 q0 up dn amp_high vtune tank_p tank_n")
+    return f"{name} {ports} sspll_core\n"
+
+
+def logic_loads():
+    """The logic's inputs, as kit cells on their own supply so that their power is not counted."""
+    return ("vvdd_logic vdd_logic 0 {vdd}\n"
+            "xload_ref ref_clk_bar ref_clk vdd_logic vss sg13g2_inv_1\n"
+            "xload_fdiv fdiv_bar fdiv vdd_logic vss sg13g2_inv_1\n"
+            "xload_q1 q1_bar q1 vdd_logic vss sg13g2_inv_1\n"
+            "xload_q0 q0_bar q0 vdd_logic vss sg13g2_inv_1\n"
+            "xload_amp amp_bar amp_high vdd_logic vss sg13g2_inv_1\n"
+            "xcatch_up caught_up caught_up_bar up vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1\n"
+            "xcatch_dn caught_dn caught_dn_bar dn vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1\n"
+            "xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi\n")
