@@ -57,10 +57,12 @@ def main():
     os.environ.update(environ)
 
     if "vco" not in arguments.real:
-        loop.hooks["kick"] = lambda: ".ic v(xcore.xvco.x)=1 v(xcore.xvco.y)=0\n"
+        loop.kick = lambda: ".ic v(xcore.xvco.x)=1 v(xcore.xvco.y)=0\n"
     if "div_cml2" not in arguments.real:
-        loop.hooks["divider_ic"] = None
-    loop.hooks["band_tail"] = lambda session: (arguments.band, arguments.tail)
+        loop.divider_ic = lambda: ""
+    if "ref_slicer" not in arguments.real:
+        loop.settle_slicer = lambda session: ""
+    loop.band_and_tail = lambda session: (arguments.band, arguments.tail)
     figures = loop.run(Session())
     for name, value in figures.items():
         print(f"{name}: {value:.6g}")

@@ -1,5 +1,8 @@
 """Pieces of bench circuits shared by the modes: tie-cell codes, the reference source, logic loads."""
 
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
 F_REF = 250e6
 F_TARGET = 8e9
 
@@ -20,9 +23,9 @@ def code(prefix, value, bits):
     return ties(**{f"{prefix}{bit}": (value >> bit) & 1 for bit in range(bits)})
 
 
-def reference(delay=0.0, node="ref_in"):
-    """The 250 MHz reference: a 0.8 Vpp sine from a 50 ohm source."""
-    return (f"vref ref_source 0 sin(0 0.4 {F_REF:.6g} {delay:.6g})\n"
+def reference(delay=0.0, node="ref_in", phase=0.0):
+    """The 250 MHz reference: a 0.8 Vpp sine from a 50 ohm source, starting at phase (degrees) after delay."""
+    return (f"vref ref_source 0 sin(0 0.4 {F_REF:.6g} {delay:.12g} 0 {phase:.6g})\n"
             f"rref ref_source {node} 50\n")
 
 
@@ -31,7 +34,7 @@ def core(name="xcore"):
     ports = ("vdd12 vdd15 vss ref_in clk_out_p clk_out_n band4 band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 "
              "duty_trim3 duty_trim2 duty_trim1 duty_trim0 preset fll_en ss_en dz_wide clk_logic "
              "ref_clk fdiv q1 q0 up dn amp_high vtune tank_p tank_n")
-    return f"{name} {ports} sspll_core\n"
+    return f'.include "{ROOT / "spice" / "sspll_core.sp"}"\n{name} {ports} sspll_core\n'
 
 
 def logic_loads():

@@ -4,44 +4,120 @@ import sys
 
 import numpy as np
 
-from . import deck, lock, measure
+from . import deck, lock, measure, sspd, tuning
 from .deck import F_REF, F_TARGET
+from .sim import SimulationError
 
 STEP = 2.5e-12
-SETTLE = 6e-9
-MEASURE = 8e-9
-PERIODS = 44
+SETTLE = 4e-9
+MEASURE = 6e-9
+PERIODS = 40
 LAST = 20
 START_ERROR_DEG = 10.0
 PRESET_TOLERANCE = 0.3e6
 PRESET_RUNS = 6
 KVCO_GUESS = 190e6
-TANK_KICK = ".ic v(tank_p)={vdd_osc}+0.01 v(tank_n)={vdd_osc}-0.01\n"
+SWING = 0.9
 
-# Hooks that the bring-up decks replace with their behavioural blocks' own
-hooks = {
-    "kick": lambda: TANK_KICK,
-    "divider_ic": None,
-    "settle_ic": lambda session: "",
-    "band_tail": None,
+# Divider state 0, taken from the running chain at a rising tank crossing at typical.
+# Every run of a corner starts from this set, and the reference is moved instead of the divider.
+DIVIDER_STATE = {
+    "div1_p": 0.97, "div1_n": 0.80, "xdiv1.mst_p": 1.09, "xdiv1.mst_n": 0.71,
+    "div2_p": 0.97, "div2_n": 0.62, "xdiv2.mst_p": 1.00, "xdiv2.mst_n": 0.65,
+    "div3_p": 0.29, "div3_n": 0.94, "xdiv3.mst_p": 0.64, "xdiv3.mst_n": 0.67,
+    "xdiv2.clk_p": 0.77, "xdiv2.clk_n": 0.64, "xdiv3.clk_p": 0.85, "xdiv3.clk_n": 0.56,
+    "xcmos.sense_p": 0.30, "xcmos.sense_n": 0.92,
+    "xdiv4.xff0.net4": 1.20, "xdiv4.xff0.net6": 0.0, "xdiv4.xff0.net5": 1.20, "xdiv4.xff0.net2": 0.0,
+    "xdiv4.xff1.net4": 0.0, "xdiv4.xff1.net6": 1.20, "xdiv4.xff1.net5": 0.0, "xdiv4.xff1.net2": 1.20,
 }
+
+# Slow nodes of the slicer's duty loop, started from a settled run of the slicer alone.
+# The reference starts at its positive peak, so the slicer input sits above its threshold, ref_clk
+# is high and the samplers track at the operating point; the duty loop balances ref_clk at mid-rail
+# in DC, where the flip-flops on it have no defined state.
+SLICER_NODES = ("n1", "avg", "half", "ctl")
+REFERENCE_PHASE = 90.0
+
+# Aids for ngspice's operating point, tried in turn when one fails: none, starting guesses for the
+# bias core, then longer iteration limits. The point found is the same where any of them converges.
+BIAS_GUESS = ".nodeset " + " ".join(f"v(xcore.xbias.{node})={volts}" for node, volts in (
+    ("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34), ("ntail", 0.39))) + "\n"
+SLICER_SETTLE = 400e-9
+SLICER_STEP = 10e-12
 
 
 def log(text):
     print(text, file=sys.stderr)
 
 
-def circuit(session, band, tail, vtune, closed, delay=0.0, divider_state=0):
-    text = session.supplies() + deck.core() + deck.reference(delay) + deck.logic_loads()
+# start conditions
+
+def kick():
+    """Tank start just before a rising zero crossing, at the trimmed swing."""
+    offset = tuning.kick(SWING, F_TARGET)
+    return f".ic v(tank_p)={{vdd_osc-{offset:.5f}}} v(tank_n)={{vdd_osc+{offset:.5f}}}\n"
+
+
+def divider_ic():
+    return ".ic " + " ".join(f"v(xcore.{name})={volts:.3f}" for name, volts in DIVIDER_STATE.items()) + "\n"
+
+
+def settle_slicer(session):
+    """Run the slicer alone until its duty loop settles; return .ic lines for its slow nodes."""
+    text = session.supplies()
+    text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
+    for port in ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_buf", "i_amp"):
+        text += f"xload_{port} {port} {port} vss vss sg13_lv_nmos w=2u l=0.5u\n"
+    text += "xslicer vdd12 vss ref_in i_slc ref_clk ref_slicer\n" + deck.reference(phase=REFERENCE_PHASE)
+    text += "cload_ref ref_clk vss 60f\n"
+    text += BIAS_GUESS.replace("xcore.", "")
+    text += ".ic v(xslicer.n1)={vdd/2+0.3} v(xslicer.ctl)={vdd/2} v(xslicer.avg)={vdd/2}\n"
+    save = [f"v(xslicer.{node})" for node in SLICER_NODES]
+    waves = session.tran("slicer_settle", text, SLICER_SETTLE, SLICER_STEP, save, maxstep=SLICER_STEP)
+    start = SLICER_SETTLE - 4 / F_REF
+    values = {node: measure.average(waves.time, waves[f"v(xslicer.{node})"], start, SLICER_SETTLE)
+              for node in SLICER_NODES}
+    # the input at the reference's peak, where every run starts
+    inside = waves.time >= start
+    values["n1"] = float(waves["v(xslicer.n1)"][inside].max())
+    log("slicer settled: " + ", ".join(f"{node} {volts:.4f} V" for node, volts in values.items()))
+    return ".ic " + " ".join(f"v(xcore.xslicer.{node})={volts:.5f}" for node, volts in values.items()) + "\n"
+
+
+def band_and_tail(session):
+    """The band nearest 8 GHz and the trimmed tail, searched as the tuning bench does."""
+    guess = tuning.nodeset(session)
+    measured = {}
+    band = tuning.find_band(session, measured, guess)
+    tail, _ = tuning.trim_tail(session, band, measured[band], guess)
+    return band, tail
+
+
+# deck
+
+def circuit(session, start, vtune, closed, delay=0.0):
+    band, tail, slicer_ic = start
+    text = session.supplies() + deck.core() + deck.reference(delay, phase=REFERENCE_PHASE) + deck.logic_loads()
     text += "xconverter clk_out_p clk_out_n vss conv_load\n"
     text += deck.code("band", band, 5) + deck.code("tail", tail, 5) + deck.code("duty_trim", 8, 4)
     text += deck.ties(preset=0, fll_en=int(closed), ss_en=int(closed), dz_wide=1, clk_logic=0)
     text += f".ic v(vtune)={vtune:.6f} v(xcore.xfilter.c1top)={vtune:.6f}\n"
-    text += hooks["kick"]()
-    if hooks["divider_ic"]:
-        text += hooks["divider_ic"](divider_state)
-    text += hooks["settle_ic"](session)
-    return text
+    return text + kick() + divider_ic() + slicer_ic
+
+
+OP_AIDS = ("", BIAS_GUESS, ".options itl1=1000 gminsteps=200 srcsteps=200\n")
+
+
+def transient(session, name, text, stop, save):
+    """A transient on the loop deck at the loop's fixed step, retried with operating-point aids."""
+    for attempt, aid in enumerate(OP_AIDS):
+        try:
+            return session.tran(name if attempt == 0 else f"{name}_aid{attempt}", text + aid, stop, STEP, save,
+                                maxstep=STEP)
+        except SimulationError as error:
+            if "operating point" not in str(error) or attempt == len(OP_AIDS) - 1:
+                raise
+            log(f"{name}: no operating point, retrying with aid {attempt + 1}")
 
 
 def tank_rises(waves):
@@ -52,27 +128,28 @@ def sampling_edges(waves, vdd):
     return measure.crossings(waves.time, waves["v(ref_clk)"], vdd / 2, "fall")
 
 
-def open_loop(session, band, tail, vtune, index):
+# preset search
+
+def open_loop(session, start, vtune, index):
     stop = SETTLE + MEASURE
-    waves = session.tran(f"preset{index}", circuit(session, band, tail, vtune, closed=False), stop, STEP,
-                         ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(vtune)"], maxstep=STEP)
+    waves = transient(session, f"preset{index}", circuit(session, start, vtune, closed=False), stop,
+                      ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(vtune)"])
     frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, SETTLE, stop)
     log(f"open loop at vtune {vtune:.5f} V: {frequency / 1e9:.6f} GHz")
     return frequency, waves
 
 
-def preset(session, band, tail):
+def preset(session, start):
     """Secant search of vtune for 8.000 GHz on the same deck, options and step as the closed loop."""
     points = []
     vtune = 0.6
     for index in range(PRESET_RUNS):
-        frequency, waves = open_loop(session, band, tail, vtune, index)
+        frequency, waves = open_loop(session, start, vtune, index)
         points.append((vtune, frequency, waves))
         if abs(frequency - F_TARGET) <= PRESET_TOLERANCE:
             break
-        if len(points) == 1:
-            slope = KVCO_GUESS
-        else:
+        slope = KVCO_GUESS
+        if len(points) > 1:
             (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
             slope = (f1 - f0) / (v1 - v0) if v1 != v0 else KVCO_GUESS
             if slope <= 0:
@@ -81,8 +158,12 @@ def preset(session, band, tail):
     return min(points, key=lambda point: abs(point[1] - F_TARGET))
 
 
-def alignment(session, waves, divider_state):
-    """Reference delay for the start phase error, and the divider state that centres fdiv on the sampling edge."""
+def alignment(session, waves, lock_estimate):
+    """Reference delay that gives the start phase error and centres fdiv on the sampling edge.
+
+    A delay of whole tank periods moves the reference against the divider exactly as a
+    different divider start state would, so the divider keeps one start set.
+    """
     rises = tank_rises(waves)
     edges = sampling_edges(waves, session.vdd)
     edges = edges[(edges > SETTLE) & (edges < rises[-2])]
@@ -90,28 +171,34 @@ def alignment(session, waves, divider_state):
         raise measure.MeasureError("no sampling edge after the tank settled")
     period = float(np.median(np.diff(rises[rises > SETTLE])))
     phase = float(lock.tank_phase(rises, edges[:1])[0])
-    delay = ((START_ERROR_DEG - phase) % 360.0) / 360.0 * period
+    fraction = ((lock_estimate + START_ERROR_DEG - phase) % 360.0) / 360.0 * period
     fdiv = measure.crossings(waves.time, waves["v(fdiv)"], session.vdd / 2, "rise")
+    fdiv = fdiv[fdiv > SETTLE]
     if len(fdiv) == 0:
-        raise measure.MeasureError("fdiv never rose in the open-loop run")
-    reference = edges[0] + delay
+        raise measure.MeasureError("fdiv never rose after the tank settled")
+    reference = edges[0] + fraction
     offset = float(fdiv[np.argmin(np.abs(fdiv - reference))] - reference)
-    offset = (offset + 2 / F_REF) % (4 / F_REF) - 2 / F_REF
-    shift = int(round(-offset / period)) % 32
-    return delay, (divider_state + shift) % 32, offset, period
+    whole = int(round(offset / period)) % 32
+    return fraction + whole * period, offset - whole * period, period
 
+
+# the mode
 
 def run(session):
-    band, tail = hooks["band_tail"](session)
+    band, tail = band_and_tail(session)
+    start = (band, tail, settle_slicer(session))
     log(f"band {band}, tail {tail}")
-    vtune, frequency, waves = preset(session, band, tail)
-    delay, state, offset, period = alignment(session, waves, 0)
-    log(f"preset vtune {vtune:.5f} V, reference delay {delay * 1e12:.2f} ps, fdiv offset {offset * 1e12:.1f} ps, state {state}")
+    # The sampling instant lags ref_clk by tens of ps, so the lock point is taken from the sspd
+    # bench's own measurement at this corner before the start phase is set.
+    lock_estimate = sspd.run(session)["offset_deg"]
+    log(f"sspd lock point estimate {lock_estimate:.1f} degrees")
+    vtune, frequency, waves = preset(session, start)
+    delay, offset, period = alignment(session, waves, lock_estimate)
+    log(f"preset vtune {vtune:.5f} V, reference delay {delay * 1e12:.2f} ps, fdiv {offset * 1e12:.1f} ps from the edge")
 
-    stop = SETTLE + PERIODS / F_REF
+    stop = SETTLE + delay + PERIODS / F_REF
     save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)", "i(vvdd12)", "i(vvdd15)"]
-    waves = session.tran("loop", circuit(session, band, tail, vtune, closed=True, delay=delay, divider_state=state),
-                         stop, STEP, save, maxstep=STEP)
+    waves = transient(session, "loop", circuit(session, start, vtune, closed=True, delay=delay), stop, save)
 
     rises = tank_rises(waves)
     edges = sampling_edges(waves, session.vdd)
@@ -121,17 +208,23 @@ def run(session):
     phases = lock.tank_phase(rises, edges)
     last = edges[-LAST - 1:]
     window = (last[0], last[-1])
+    # Counting from half a tank period after each edge keeps the window ends off the crossings.
     half = period / 2
+    pulses = sum(lock.pulse_count(waves.time, waves[name], session.vdd / 2, *window) for name in ("v(up)", "v(dn)"))
+    power = lock.rail_power(waves.time, [waves["i(vvdd12)"], waves["i(vvdd15)"]], [session.vdd, session.vdd_osc], *window)
+    settled = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phases[-LAST - 1:]))))))
     figures = {
         "vco_cycles_last20": lock.cycles(rises, window[0] + half, window[1] + half),
-        "phase_wander_deg": lock.wander(phases[-LAST:]),
-        "helper_pulses_last20": lock.pulse_count(waves.time, waves["v(up)"], session.vdd / 2, *window)
-        + lock.pulse_count(waves.time, waves["v(dn)"], session.vdd / 2, *window),
-        "power_mw": 1e3 * lock.rail_power(waves.time, [waves["i(vvdd12)"], waves["i(vvdd15)"]],
-                                          [session.vdd, session.vdd_osc], *window),
+        "phase_wander_deg": lock.wander(phases[-LAST - 1:]),
+        "helper_pulses_last20": pulses,
+        "power_mw": 1e3 * power,
         "start_error_mhz": abs(frequency - F_TARGET) / 1e6,
-        "start_phase_deg": float(phases[0] - np.mean(phases[-LAST:])),
-        "lock_phase_deg": float(np.mean(phases[-LAST:])),
+        "start_phase_deg": float((phases[0] - settled + 180) % 360 - 180),
+        "lock_phase_deg": settled,
+        "lock_estimate_deg": lock_estimate,
+        "band_code": band,
+        "tail_code": tail,
+        "preset_vtune_v": vtune,
         "cpu_min": session.cpu_minutes(),
     }
     write_trace(session, edges, phases, waves)

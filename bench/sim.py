@@ -22,6 +22,10 @@ ERROR = re.compile(
 )
 
 
+# ngspice recovers from these by itself, with gmin or source stepping
+WARNING = re.compile(r"^\s*warning\b", re.I)
+
+
 class SimulationError(Exception):
     pass
 
@@ -89,7 +93,7 @@ class Session:
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         self.runs.append((name, seconds))
         text = (log.read_text(errors="replace") if log.exists() else "") + result.stdout
-        found = [line.strip() for line in text.splitlines() if ERROR.search(line)]
+        found = [line.strip() for line in text.splitlines() if ERROR.search(line) and not WARNING.match(line)]
         if result.returncode != 0 or found:
             raise SimulationError(f"{name}: ngspice exit {result.returncode}: " + "; ".join(found[:5]))
         print(f"{name}: {seconds:.1f} s of CPU", file=sys.stderr)
@@ -117,7 +121,7 @@ class Session:
         return Waves(found, names)
 
     def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False):
-        analysis = f"tran {step:.6g} {stop:.6g} {start:.6g} {maxstep or step:.6g}" + (" uic" if uic else "")
+        analysis = f"tran {step:.12g} {stop:.12g} {start:.12g} {maxstep or step:.12g}" + (" uic" if uic else "")
         waves = self._vectors(name, circuit, analysis, save)
         if waves.time is None or len(waves.time) < 2 or waves.time[-1] < stop * (1 - 1e-9):
             raise SimulationError(f"{name}: the transient stopped short of {stop:g} s")

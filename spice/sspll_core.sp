@@ -21,10 +21,10 @@ xamp vdd12 vdd15 vss tank_p tank_n clk_logic i_amp v_amp amp_high amp_detect
 xbuffer vdd15 vss tank_p tank_n i_buf duty_trim3 duty_trim2 duty_trim1 duty_trim0 clk_out_p clk_out_n out_buffer
 
 * helper loop: divide by 32, dead-zone pfd, pump
-xdiv1 vdd12 vss tank_p tank_n i_div0 div1_p div1_n div_cml2
-xdiv2 vdd12 vss div1_p div1_n i_div1 div2_p div2_n div_cml2
-xdiv3 vdd12 vss div2_p div2_n i_div2 div3_p div3_n div_cml2
-xcmos vdd12 vss div3_p div3_n i_div2 div3_cmos cml2cmos
+xdiv1 vdd12 vss tank_p tank_n i_div0 div1_p div1_n div_cml2 scale=8 cside=2.4e-6 rlen=14e-6 wlat=0.75e-6
+xdiv2 vdd12 vss div1_p div1_n i_div1 div2_p div2_n div_cml2 scale=3 cside=4.5e-6 rlen=18e-6 wlat=1e-6
+xdiv3 vdd12 vss div2_p div2_n i_div2 div3_p div3_n div_cml2 scale=2 cside=4.5e-6 rlen=30e-6 wlat=1e-6
+xcmos vdd12 vss div3_p div3_n div3_cmos cml2cmos
 xdiv4 vdd12 vss div3_cmos fdiv q1 q0 div4
 xpfd vdd12 vss ref_clk fdiv dz_wide up dn pfd_dz
 xpump vdd12 vss up dn fll_en i_cp vtune charge_pump

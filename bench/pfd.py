@@ -1,0 +1,203 @@
+"""Dead zones of pfd_dz, found by narrowing the phase error in a few runs of many reference cycles."""
+
+import sys
+import threading
+
+import numpy as np
+
+from . import measure
+
+PERIOD = 4e-9
+EDGE = 50e-12          # 0 to 100 %, so 40 ps from 10 to 90 %
+SOURCE_OHMS = 100
+WARMUP = 2             # zero-error cycles that open each run, not judged
+FIRST = 2e-9           # first falling edge of ref_clk
+WINDOW = 1e-9          # a cycle's pulses start from this long before its ref_clk edge
+
+# starting probes of each zone, phase error in seconds
+GRID = {False: [60e-12, 120e-12, 180e-12, 240e-12, 300e-12, 360e-12],
+        True: [300e-12, 420e-12, 540e-12, 660e-12, 780e-12, 900e-12]}
+RESOLUTION = 4e-12
+PROBES = 3             # new probes inside each bracket per round
+
+
+class Probe:
+    def __init__(self, error, wide):
+        self.error = error
+        self.wide = wide
+        self.up = []
+        self.dn = []
+
+
+def stimulus(probes, vdd):
+    """PWL text for ref_clk and fdiv, one probe a cycle after the warm-up cycles."""
+    ref = [(0.0, vdd)]
+    div = [(0.0, 0.0)]
+    cycles = [Probe(0.0, probes[0].wide)] * WARMUP + list(probes)
+
+    def step(points, time, level):
+        points.append((time - EDGE / 2, points[-1][1]))
+        points.append((time + EDGE / 2, level))
+
+    for index, probe in enumerate(cycles):
+        edge = FIRST + index * PERIOD
+        step(ref, edge, 0.0)
+        step(ref, edge + PERIOD / 2, vdd)
+        step(div, edge + probe.error, vdd)
+        step(div, edge + probe.error + PERIOD / 2, 0.0)
+
+    def text(points):
+        return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+
+    return text(ref), text(div), FIRST + len(cycles) * PERIOD
+
+
+def circuit(probes, vdd):
+    """One zone at a time, because dz_wide is held for the whole run."""
+    if len({probe.wide for probe in probes}) != 1:
+        raise ValueError("probes of both zones in one run")
+    ref, div, stop = stimulus(probes, vdd)
+    wide = vdd if probes[0].wide else 0.0
+    return f"""* phase detector with the pump and the logic's catch flops on up and dn
+vref_src ref_src 0 pwl({ref})
+rref ref_src ref_clk {SOURCE_OHMS}
+vdiv_src div_src 0 pwl({div})
+rdiv div_src fdiv {SOURCE_OHMS}
+vwide_src wide_src 0 {wide}
+rwide wide_src dz_wide {SOURCE_OHMS}
+xdut vdd12 vss ref_clk fdiv dz_wide up dn pfd_dz
+
+xpump vdd12 vss up dn fll_en i_cp vtune charge_pump
+xfll fll_en vdd12 vss sg13g2_tiehi
+icp vdd15 i_cp 20u
+xfilter vtune vss cap_cmim w=30e-6 l=30e-6
+.ic v(vtune)=0.6
+
+vvdd_logic vdd_logic 0 {{vdd}}
+xcatch_up caught_up caught_up_bar up vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1
+xcatch_dn caught_dn caught_dn_bar dn vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1
+xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi
+xload_ref ref_clk_bar ref_clk vdd_logic vss sg13g2_inv_1
+xload_div fdiv_bar fdiv vdd_logic vss sg13g2_inv_1
+""", stop
+
+
+def cycle_pulses(time, up, dn, level, count):
+    """Widths of the up and dn pulses that start within each cycle, warm-up cycles included."""
+    found = []
+    up_pulses = measure.pulses(time, up, level)
+    dn_pulses = measure.pulses(time, dn, level)
+    if time[-1] < FIRST + (count - 1) * PERIOD + PERIOD / 2:
+        raise measure.MeasureError("the run ends before its last cycle")
+    for index in range(count):
+        start = FIRST + index * PERIOD - WINDOW
+        stop = start + PERIOD
+        # an output stuck high has no falling edge and would pass for silence
+        if index >= WARMUP and (np.interp(start, time, up) > level or np.interp(start, time, dn) > level):
+            raise measure.MeasureError(f"up or dn is high between cycles at {start * 1e9:.2f} ns")
+        found.append(([width for begin, width in up_pulses if start <= begin < stop],
+                      [width for begin, width in dn_pulses if start <= begin < stop]))
+    return found
+
+
+def fired(probe):
+    """Whether the probe gave a pump pulse. A pulse of the wrong sign is an error."""
+    wrong = probe.dn if probe.error > 0 else probe.up if probe.error < 0 else []
+    if wrong:
+        raise measure.MeasureError(f"pulse of the wrong sign at {probe.error * 1e12:.1f} ps")
+    return bool(probe.up or probe.dn)
+
+
+def dead_zone(probes):
+    """Smallest error magnitude that fired and the largest silent one below it, from probes of one sign."""
+    if not probes:
+        raise measure.MeasureError("no probes")
+    firing = [abs(probe.error) for probe in probes if fired(probe)]
+    if not firing:
+        raise measure.MeasureError(f"no pulse up to {max(abs(p.error) for p in probes) * 1e12:.0f} ps")
+    first = min(firing)
+    silent = [abs(probe.error) for probe in probes if abs(probe.error) < first]
+    return (max(silent) if silent else 0.0), first
+
+
+def zone_figures(narrow_lead, narrow_lag, wide_lead, wide_lag):
+    """Figures in ps. Each zone is its smaller sign, and the gap is the smaller of the two signs' gaps."""
+    figures = {
+        "dz_narrow_lead_ps": narrow_lead * 1e12,
+        "dz_narrow_lag_ps": narrow_lag * 1e12,
+        "dz_wide_lead_ps": wide_lead * 1e12,
+        "dz_wide_lag_ps": wide_lag * 1e12,
+    }
+    figures["dz_narrow_ps"] = min(figures["dz_narrow_lead_ps"], figures["dz_narrow_lag_ps"])
+    figures["dz_wide_ps"] = min(figures["dz_wide_lead_ps"], figures["dz_wide_lag_ps"])
+    figures["dz_gap_ps"] = min(figures["dz_wide_lead_ps"] - figures["dz_narrow_lead_ps"],
+                               figures["dz_wide_lag_ps"] - figures["dz_narrow_lag_ps"])
+    return figures
+
+
+def simulate(session, name, probes):
+    text, stop = circuit(probes, session.vdd)
+    waves = session.tran(name, session.supplies() + text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12)
+    widths = cycle_pulses(waves.time, waves["v(up)"], waves["v(dn)"], session.vdd / 2, WARMUP + len(probes))
+    for probe, (up, dn) in zip(probes, widths[WARMUP:]):
+        probe.up, probe.dn = up, dn
+
+
+def search(session, wide, results):
+    """Narrow both signs of one zone down to RESOLUTION, keeping every probe."""
+    tag = "wide" if wide else "narrow"
+    probes = [Probe(0.0, wide), Probe(0.0, wide)]
+    probes += [Probe(sign * error, wide) for error in GRID[wide] for sign in (1, -1)]
+    done = []
+    round_index = 0
+    while True:
+        simulate(session, f"pfd_{tag}_{round_index}", probes)
+        done += probes
+        brackets = {}
+        for sign in (1, -1):
+            side = [probe for probe in done if probe.error * sign > 0]
+            brackets[sign] = dead_zone(side)
+        if all(high - low <= RESOLUTION for low, high in brackets.values()):
+            break
+        probes = []
+        for sign, (low, high) in brackets.items():
+            if high - low > RESOLUTION:
+                step = (high - low) / (PROBES + 1)
+                probes += [Probe(sign * (low + step * k), wide) for k in range(1, PROBES + 1)]
+        round_index += 1
+        if round_index > 8:
+            raise measure.MeasureError(f"{tag} zone did not narrow to {RESOLUTION * 1e12:.0f} ps")
+    zero = [probe for probe in done if probe.error == 0.0]
+    results[wide] = {"lead": brackets[1], "lag": brackets[-1],
+                     "zero": sum(len(probe.up) + len(probe.dn) for probe in zero),
+                     "widths": [width for probe in done for width in probe.up + probe.dn]}
+
+
+def run(session):
+    results = {}
+    failures = []
+
+    def worker(wide):
+        try:
+            search(session, wide, results)
+        except Exception as error:
+            failures.append(error)
+
+    # the two zones run side by side, one ngspice each
+    threads = [threading.Thread(target=worker, args=(wide,)) for wide in (False, True)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise failures[0]
+
+    narrow, wide = results[False], results[True]
+    widths = narrow["widths"] + wide["widths"]
+    if not widths:
+        raise measure.MeasureError("no pump pulse in either zone")
+    figures = zone_figures(narrow["lead"][1], narrow["lag"][1], wide["lead"][1], wide["lag"][1])
+    figures["zero_error_pulses"] = float(narrow["zero"] + wide["zero"])
+    figures["min_pulse_ps"] = min(widths) * 1e12
+    print(f"pfd: {len(widths)} pump pulses, narrowest {min(widths) * 1e12:.1f} ps", file=sys.stderr)
+    return figures

@@ -1,0 +1,55 @@
+* ptat_bias: delta-VBE/R bias currents and a temperature-flat reference
+.subckt ptat_bias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias
+
+* core sources
+xmp1 na vg vdd15 vdd15 sg13_lv_pmos w=16u l=4u       ; 10 uA at gm/ID 7.6, l=4u for output resistance
+xmp2 nb vg vdd15 vdd15 sg13_lv_pmos w=16u l=4u       ; same as xmp1
+
+* delta-VBE pair and CTAT resistors
+xq1 na na vss vss npn13G2 Nx=1                       ; 3.3 uA PTAT at 27 C
+xq2 ne ne vss vss npn13G2 Nx=8                       ; area ratio 8, delta-VBE 54 mV at 27 C
+xr1 nb ne vss rppd w=0.5e-6 l=32.25e-6               ; 16.7 kohm sets the PTAT unit, 50.0 uA out at tt
+xr2a na vss vss rppd w=0.5e-6 l=203.8e-6              ; VBE/R2, ratio to xr1 trimmed for a flat v_preset at tt
+xr2b nb vss vss rppd w=0.5e-6 l=203.8e-6              ; same as xr2a
+
+* error amplifier
+xmn1 nd nb ntail vss sg13_lv_nmos w=4u l=2u          ; NMOS pair because the inputs sit at VBE, gm/ID 18 at 2 uA
+xmn2 vg na ntail vss sg13_lv_nmos w=4u l=2u          ; same as xmn1
+xmp4 nd nd vdd15 vdd15 sg13_lv_pmos w=3u l=4u        ; same current density as xmp1, so nd sits at the vg level
+xmp5 vg nd vdd15 vdd15 sg13_lv_pmos w=3u l=4u        ; same as xmp4, l=4u for gain
+xmn3 ntail nbt vss vss sg13_lv_nmos w=4u l=2u        ; 4 uA tail, 0.39 V of headroom at 27 C
+xmpt nbt vg vdd15 vdd15 sg13_lv_pmos w=6u l=4u       ; tail follows the core current, which keeps the offset under 0.3 mV over supply
+xmnt nbt nbt vss vss sg13_lv_nmos w=4u l=2u          ; mirror for xmn3
+xcc vdd15 vg cap_cmim w=20e-6 l=20e-6                ; 0.6 pF dominant pole on vg
+
+* PTAT reference from the Q1 current density
+xq3 np na vss vss npn13G2 Nx=3                       ; 10 uA unit, three times xq1
+xmp6 np np vdd15 vdd15 sg13_lv_pmos w=10u l=4u       ; output mirror diode, gm/ID 6 keeps VDS,sat near 0.25 V
+xmp7 nt np vdd15 vdd15 sg13_lv_pmos w=1u l=4u        ; 1.2 uA copy for the start-up sense
+xmn4 nt nt vss vss sg13_lv_nmos w=1u l=2u            ; sense diode
+
+* start-up
+xms1 vg ns vss vss sg13_lv_nmos w=0.5u l=1u          ; pulls vg low while the PTAT leg is dead
+xms2 ns vss vdd15 vdd15 sg13_lv_pmos w=0.15u l=20u   ; 0.5 uA pull-up, weak so that xms3 wins at 1.2 uA
+xms3 ns nt vss vss sg13_lv_nmos w=4u l=2u            ; four times xmn4, releases xms1 once the PTAT leg runs
+
+* flat reference string and threshold replica
+xmp3 v_varbias vg vdd15 vdd15 sg13_lv_pmos w=8u l=4u ; half of xmp1, 5.1 uA of flat current
+xmrep v_varbias v_varbias v_preset vss sg13_lv_nmos w=1u l=0.5u ; threshold replica, size and current fixed by the varactor bias
+xr3b v_preset v_amp vss rppd w=0.5e-6 l=57.55e-6       ; v_preset 0.6 V
+xr3a v_amp vss vss rppd w=0.5e-6 l=173.45e-6           ; v_amp 0.45 V, the same width as xr3b for the ratio
+xcp v_preset vss cap_cmim w=25e-6 l=25e-6            ; 0.9 pF against 8 GHz coupling
+xca v_amp vss cap_cmim w=25e-6 l=25e-6               ; 0.9 pF against 8 GHz coupling
+xcv v_varbias vss cap_cmim w=25e-6 l=25e-6           ; 0.9 pF against 8 GHz coupling
+
+* PTAT outputs, 10 uA per unit, l=4u for under 5% change over 0.3 to 1.0 V
+xo1 i_vco np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5     ; 50 uA
+xo2 i_div0 np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5    ; 50 uA
+xo3 i_div1 np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5    ; 50 uA
+xo4 i_div2 np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5    ; 50 uA
+xo5 i_gm np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=1      ; 10 uA
+xo6 i_cp np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=2      ; 20 uA
+xo7 i_slc np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=2     ; 20 uA
+xo8 i_buf np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5     ; 50 uA
+xo9 i_amp np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=2     ; 20 uA
+.ends ptat_bias
