@@ -1,7 +1,6 @@
 """Dead zones of pfd_dz, found by narrowing the phase error in a few runs of many reference cycles."""
 
 import sys
-import threading
 
 import numpy as np
 
@@ -174,23 +173,10 @@ def search(session, wide, results):
 
 
 def run(session):
+    # One ngspice at a time: sign-off gives each command bench one core.
     results = {}
-    failures = []
-
-    def worker(wide):
-        try:
-            search(session, wide, results)
-        except Exception as error:
-            failures.append(error)
-
-    # the two zones run side by side, one ngspice each
-    threads = [threading.Thread(target=worker, args=(wide,)) for wide in (False, True)]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    if failures:
-        raise failures[0]
+    for wide in (False, True):
+        search(session, wide, results)
 
     narrow, wide = results[False], results[True]
     widths = narrow["widths"] + wide["widths"]
