@@ -34,6 +34,8 @@ def main():
     parser.add_argument("--real", nargs="*", default=[], choices=BLOCKS)
     parser.add_argument("--band", type=int, default=15)
     parser.add_argument("--tail", type=int, default=16)
+    parser.add_argument("--lock-point", type=float, default=56.0, help="tank phase of lock with the behavioural sspd")
+    parser.add_argument("--no-helper", action="store_true", help="fll_en low: the subsampling loop alone")
     arguments = parser.parse_args()
     folder = arguments.folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -62,7 +64,10 @@ def main():
         loop.divider_ic = lambda: ""
     if "ref_slicer" not in arguments.real:
         loop.settle_slicer = lambda session: ""
-    loop.band_and_tail = lambda session: (arguments.band, arguments.tail)
+    if "sspd" not in arguments.real:
+        loop.lock_point = lambda session: arguments.lock_point
+    loop.band_and_tail = lambda session: (arguments.band, arguments.tail, "")
+    loop.HELPER = not arguments.no_helper
     figures = loop.run(Session())
     for name, value in figures.items():
         print(f"{name}: {value:.6g}")

@@ -29,12 +29,14 @@ def reference(delay=0.0, node="ref_in", phase=0.0):
             f"rref ref_source {node} 50\n")
 
 
+CORE_PORTS = ("vdd12 vdd15 vss ref_in clk_out_p clk_out_n band4 band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 "
+              "duty_trim3 duty_trim2 duty_trim1 duty_trim0 preset fll_en ss_en dz_wide clk_logic "
+              "ref_clk fdiv q1 q0 up dn amp_high vtune tank_p tank_n")
+
+
 def core(name="xcore"):
     """sspll_core with its ports on nets of the same names."""
-    ports = ("vdd12 vdd15 vss ref_in clk_out_p clk_out_n band4 band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 "
-             "duty_trim3 duty_trim2 duty_trim1 duty_trim0 preset fll_en ss_en dz_wide clk_logic "
-             "ref_clk fdiv q1 q0 up dn amp_high vtune tank_p tank_n")
-    return f'.include "{ROOT / "spice" / "sspll_core.sp"}"\n{name} {ports} sspll_core\n'
+    return f'.include "{ROOT / "spice" / "sspll_core.sp"}"\n{name} {CORE_PORTS} sspll_core\n'
 
 
 def logic_loads():

@@ -1,10 +1,11 @@
 """Closed loop on transistors at one corner: preset search, start alignment, about 40 reference cycles."""
 
+import re
 import sys
 
 import numpy as np
 
-from . import deck, lock, measure, sspd, tuning
+from . import deck, lock, measure, raw, sspd, tuning
 from .deck import F_REF, F_TARGET
 from .sim import SimulationError
 
@@ -18,6 +19,7 @@ PRESET_TOLERANCE = 0.3e6
 PRESET_RUNS = 6
 KVCO_GUESS = 190e6
 SWING = 0.9
+HELPER = True
 
 # Divider state 0, taken from the running chain at a rising tank crossing at typical.
 # Every run of a corner starts from this set, and the reference is moved instead of the divider.
@@ -84,40 +86,90 @@ def settle_slicer(session):
     return ".ic " + " ".join(f"v(xcore.xslicer.{node})={volts:.5f}" for node, volts in values.items()) + "\n"
 
 
+def lock_point(session):
+    """Tank phase at which the sspd's mean current is zero, from the sspd bench at this corner.
+
+    The sampling instant lags ref_clk by tens of ps, so the start phase is set from this.
+    """
+    return sspd.run(session)["offset_deg"]
+
+
 def band_and_tail(session):
-    """The band nearest 8 GHz and the trimmed tail, searched as the tuning bench does."""
+    """The band nearest 8 GHz and the trimmed tail, searched as the tuning bench does.
+
+    The tuning deck's operating point comes back too, renamed into the core, as a starting guess
+    for the loop deck's own.
+    """
     guess = tuning.nodeset(session)
     measured = {}
     band = tuning.find_band(session, measured, guess)
     tail, _ = tuning.trim_tail(session, band, measured[band], guess)
-    return band, tail
+    return band, tail, core_guess(guess)
+
+
+def core_guess(nodeset):
+    """.nodeset lines of the tuning deck with its nets renamed to the same nets inside sspll_core."""
+    lines = []
+    for name, value in re.findall(r"^\.nodeset v\((\S+)\)=(\S+)$", nodeset, re.M):
+        if name.startswith(("xtie", "vvtune")) or name in ("vtune_source", "ref_source"):
+            continue
+        lines.append(f".nodeset v({name if name in CORE_PORTS else 'xcore.' + name})={value}")
+    if not lines:
+        raise SimulationError("the tuning deck's operating point gave no node voltages")
+    return "\n".join(lines) + "\n"
 
 
 # deck
 
-def circuit(session, start, vtune, closed, delay=0.0):
+def circuit(session, start, vtune, closed, delay=0.0, guess=""):
     band, tail, slicer_ic = start
     text = session.supplies() + deck.core() + deck.reference(delay, phase=REFERENCE_PHASE) + deck.logic_loads()
     text += "xconverter clk_out_p clk_out_n vss conv_load\n"
     text += deck.code("band", band, 5) + deck.code("tail", tail, 5) + deck.code("duty_trim", 8, 4)
-    text += deck.ties(preset=0, fll_en=int(closed), ss_en=int(closed), dz_wide=1, clk_logic=0)
+    text += deck.ties(preset=0, fll_en=int(closed and HELPER), ss_en=int(closed), dz_wide=1, clk_logic=0)
     text += f".ic v(vtune)={vtune:.6f} v(xcore.xfilter.c1top)={vtune:.6f}\n"
-    return text + kick() + divider_ic() + slicer_ic
+    return text + kick() + divider_ic() + slicer_ic + guess
 
 
 OP_AIDS = ("", BIAS_GUESS, ".options itl1=1000 gminsteps=200 srcsteps=200\n")
+CORE_PORTS = set(deck.CORE_PORTS.split())
+RETRY = ("", ".options itl1=1000 gminsteps=200 srcsteps=200\n")
 
 
 def transient(session, name, text, stop, save):
-    """A transient on the loop deck at the loop's fixed step, retried with operating-point aids."""
-    for attempt, aid in enumerate(OP_AIDS):
+    """A transient on the loop deck at the loop's fixed step, retried once with longer iteration limits."""
+    for attempt, aid in enumerate(RETRY):
         try:
-            return session.tran(name if attempt == 0 else f"{name}_aid{attempt}", text + aid, stop, STEP, save,
-                                maxstep=STEP)
+            return session.tran(name if attempt == 0 else f"{name}_retry", text + aid, stop, STEP, save, maxstep=STEP)
         except SimulationError as error:
-            if "operating point" not in str(error) or attempt == len(OP_AIDS) - 1:
+            if "operating point" not in str(error) or attempt == len(RETRY) - 1:
                 raise
-            log(f"{name}: no operating point, retrying with aid {attempt + 1}")
+            log(f"{name}: no operating point, retrying with longer iteration limits")
+
+
+def operating_point(session, start, closed, aids=OP_AIDS):
+    """Every node of the deck at t = 0, as .nodeset lines for the later runs.
+
+    Newton's method from ngspice's own start fails on this deck for some tune voltages and not
+    others; from a solved neighbour it converges at once. Each aid is tried in turn.
+    """
+    text = circuit(session, start, 0.6, closed)
+    name = "operating_point_" + ("closed" if closed else "open")
+    path = session.folder / f"{name}.raw"
+    for attempt, aid in enumerate(aids):
+        path.unlink(missing_ok=True)
+        try:
+            session.run(f"{name}{attempt}", text + aid, [f"tran {STEP:g} {STEP:g} 0 {STEP:g}", f"write {path.name}"])
+            break
+        except SimulationError as error:
+            if "operating point" not in str(error) or attempt == len(aids) - 1:
+                raise
+            log(f"{name}: none found, trying the next aid")
+    vectors = raw.read(path)
+    names = [name for name in vectors if name.startswith("v(") and "#" not in name]
+    if "v(tank_p)" not in names or "v(vtune)" not in names:
+        raise SimulationError("the operating point run wrote no node voltages")
+    return "".join(f".nodeset {name}={vectors[name][0]:.6g}\n" for name in names)
 
 
 def tank_rises(waves):
@@ -130,21 +182,21 @@ def sampling_edges(waves, vdd):
 
 # preset search
 
-def open_loop(session, start, vtune, index):
+def open_loop(session, start, vtune, index, guess):
     stop = SETTLE + MEASURE
-    waves = transient(session, f"preset{index}", circuit(session, start, vtune, closed=False), stop,
+    waves = transient(session, f"preset{index}", circuit(session, start, vtune, closed=False, guess=guess), stop,
                       ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(vtune)"])
     frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, SETTLE, stop)
     log(f"open loop at vtune {vtune:.5f} V: {frequency / 1e9:.6f} GHz")
     return frequency, waves
 
 
-def preset(session, start):
+def preset(session, start, guess):
     """Secant search of vtune for 8.000 GHz on the same deck, options and step as the closed loop."""
     points = []
     vtune = 0.6
     for index in range(PRESET_RUNS):
-        frequency, waves = open_loop(session, start, vtune, index)
+        frequency, waves = open_loop(session, start, vtune, index, guess)
         points.append((vtune, frequency, waves))
         if abs(frequency - F_TARGET) <= PRESET_TOLERANCE:
             break
@@ -185,20 +237,21 @@ def alignment(session, waves, lock_estimate):
 # the mode
 
 def run(session):
-    band, tail = band_and_tail(session)
+    band, tail, tuning_guess = band_and_tail(session)
     start = (band, tail, settle_slicer(session))
     log(f"band {band}, tail {tail}")
-    # The sampling instant lags ref_clk by tens of ps, so the lock point is taken from the sspd
-    # bench's own measurement at this corner before the start phase is set.
-    lock_estimate = sspd.run(session)["offset_deg"]
+    lock_estimate = lock_point(session)
     log(f"sspd lock point estimate {lock_estimate:.1f} degrees")
-    vtune, frequency, waves = preset(session, start)
+    guess = operating_point(session, start, closed=False, aids=(tuning_guess,) + OP_AIDS)
+    vtune, frequency, waves = preset(session, start, guess)
     delay, offset, period = alignment(session, waves, lock_estimate)
     log(f"preset vtune {vtune:.5f} V, reference delay {delay * 1e12:.2f} ps, fdiv {offset * 1e12:.1f} ps from the edge")
 
     stop = SETTLE + delay + PERIODS / F_REF
     save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)", "i(vvdd12)", "i(vvdd15)"]
-    waves = transient(session, "loop", circuit(session, start, vtune, closed=True, delay=delay), stop, save)
+    closed_guess = operating_point(session, start, closed=True, aids=(guess,) + OP_AIDS)
+    waves = transient(session, "loop", circuit(session, start, vtune, closed=True, delay=delay, guess=closed_guess),
+                      stop, save)
 
     rises = tank_rises(waves)
     edges = sampling_edges(waves, session.vdd)

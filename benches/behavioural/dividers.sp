@@ -12,11 +12,10 @@ rdiv i_div vss 10k
 .model div2_model d_fdiv(div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-13 fall_delay=1e-13)
 .ends
 
-.subckt cml2cmos vdd12 vss in_p in_n i_div out
+.subckt cml2cmos vdd12 vss in_p in_n out
 bout raw vss v = v(vdd12)*0.5*(1+tanh(100*(v(in_p)-v(in_n))))
 rout raw out 100
 cout out vss 20f
-rc2c i_div vss 10k
 .ends
 
 .subckt div4 vdd12 vss in fdiv q1 q0
