@@ -21,8 +21,8 @@ KVCO_GUESS = 190e6
 SWING = 0.9
 HELPER = True
 
-# Divider state 0, taken from the running chain at a rising tank crossing at typical.
-# Every run of a corner starts from this set, and the reference is moved instead of the divider.
+# Divider state 0, taken from the running chain at a rising tank crossing at typical. The open-loop
+# runs start from it; the closed loop starts from the divider's own state in the last of them.
 DIVIDER_STATE = {
     "div1_p": 0.97, "div1_n": 0.80, "xdiv1.mst_p": 1.09, "xdiv1.mst_n": 0.71,
     "div2_p": 0.97, "div2_n": 0.62, "xdiv2.mst_p": 1.00, "xdiv2.mst_n": 0.65,
@@ -121,14 +121,14 @@ def core_guess(nodeset):
 
 # deck
 
-def circuit(session, start, vtune, closed, delay=0.0, guess=""):
+def circuit(session, start, vtune, closed, delay=0.0, guess="", divider=None):
     band, tail, slicer_ic = start
     text = session.supplies() + deck.core() + deck.reference(delay, phase=REFERENCE_PHASE) + deck.logic_loads()
     text += "xconverter clk_out_p clk_out_n vss conv_load\n"
     text += deck.code("band", band, 5) + deck.code("tail", tail, 5) + deck.code("duty_trim", 8, 4)
     text += deck.ties(preset=0, fll_en=int(closed and HELPER), ss_en=int(closed), dz_wide=1, clk_logic=0)
     text += f".ic v(vtune)={vtune:.6f} v(xcore.xfilter.c1top)={vtune:.6f}\n"
-    return text + kick() + divider_ic() + slicer_ic + guess
+    return text + kick() + (divider or divider_ic()) + slicer_ic + guess
 
 
 OP_AIDS = ("", BIAS_GUESS, ".options itl1=1000 gminsteps=200 srcsteps=200\n")
@@ -184,8 +184,8 @@ def sampling_edges(waves, vdd):
 
 def open_loop(session, start, vtune, index, guess):
     stop = SETTLE + MEASURE
-    waves = transient(session, f"preset{index}", circuit(session, start, vtune, closed=False, guess=guess), stop,
-                      ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(vtune)"])
+    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(vtune)"] + [f"v({node})" for node in divider_nodes(guess)]
+    waves = transient(session, f"preset{index}", circuit(session, start, vtune, closed=False, guess=guess), stop, save)
     frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, SETTLE, stop)
     log(f"open loop at vtune {vtune:.5f} V: {frequency / 1e9:.6f} GHz")
     return frequency, waves
@@ -211,10 +211,12 @@ def preset(session, start, guess):
 
 
 def alignment(session, waves, lock_estimate):
-    """Reference delay that gives the start phase error and centres fdiv on the sampling edge.
+    """Reference delay for the start phase error, and the time of the open-loop run whose divider
+    state centres fdiv on the sampling edge.
 
-    A delay of whole tank periods moves the reference against the divider exactly as a
-    different divider start state would, so the divider keeps one start set.
+    The reference moves by less than a tank period. The divider then starts from its own state at
+    a later rising tank crossing of the open-loop run, which shifts fdiv by whole tank periods, as
+    choosing another of its 32 start states does.
     """
     rises = tank_rises(waves)
     edges = sampling_edges(waves, session.vdd)
@@ -223,15 +225,35 @@ def alignment(session, waves, lock_estimate):
         raise measure.MeasureError("no sampling edge after the tank settled")
     period = float(np.median(np.diff(rises[rises > SETTLE])))
     phase = float(lock.tank_phase(rises, edges[:1])[0])
-    fraction = ((lock_estimate + START_ERROR_DEG - phase) % 360.0) / 360.0 * period
+    delay = ((lock_estimate + START_ERROR_DEG - phase) % 360.0) / 360.0 * period
     fdiv = measure.crossings(waves.time, waves["v(fdiv)"], session.vdd / 2, "rise")
     fdiv = fdiv[fdiv > SETTLE]
     if len(fdiv) == 0:
         raise measure.MeasureError("fdiv never rose after the tank settled")
-    reference = edges[0] + fraction
+    reference = edges[0] + delay
     offset = float(fdiv[np.argmin(np.abs(fdiv - reference))] - reference)
-    whole = int(round(offset / period)) % 32
-    return fraction + whole * period, offset - whole * period, period
+    whole = int(round((offset % (1 / F_REF)) / period))
+    # One divider cycle later than that, so that the divider has settled from its own start
+    snapshot = rises[0] + (whole + 32) * period
+    crossing = rises[np.argmin(np.abs(rises - snapshot))]
+    if crossing - rises[0] > waves.time[-1] - rises[0] - period:
+        raise measure.MeasureError("the open-loop run is too short for the divider's start state")
+    moved = offset - (crossing - rises[0])
+    moved = (moved + 0.5 / F_REF) % (1 / F_REF) - 0.5 / F_REF
+    return delay, float(crossing - rises[0]), moved, period
+
+
+def divider_snapshot(waves, nodes, time):
+    """.ic lines that restart the divider in the state it had at time in the open-loop run."""
+    return ".ic " + " ".join(f"v({node})={float(np.interp(time, waves.time, waves[f'v({node})'])):.5f}"
+                             for node in nodes) + "\n"
+
+
+def divider_nodes(guess):
+    """Every node of the divider chain, from the operating point's node list."""
+    names = re.findall(r"^\.nodeset v\((\S+)\)=", guess, re.M)
+    nodes = [name for name in names if name.startswith(("xcore.xdiv", "xcore.xcmos", "xcore.div"))]
+    return nodes + ["fdiv", "q1", "q0"]
 
 
 # the mode
@@ -244,14 +266,16 @@ def run(session):
     log(f"sspd lock point estimate {lock_estimate:.1f} degrees")
     guess = operating_point(session, start, closed=False, aids=(tuning_guess,) + OP_AIDS)
     vtune, frequency, waves = preset(session, start, guess)
-    delay, offset, period = alignment(session, waves, lock_estimate)
-    log(f"preset vtune {vtune:.5f} V, reference delay {delay * 1e12:.2f} ps, fdiv {offset * 1e12:.1f} ps from the edge")
+    delay, snapshot, offset, period = alignment(session, waves, lock_estimate)
+    divider = divider_snapshot(waves, divider_nodes(guess), snapshot)
+    log(f"preset vtune {vtune:.5f} V, reference delay {delay * 1e12:.2f} ps, divider state of {snapshot * 1e9:.4f} ns, "
+        f"fdiv {offset * 1e12:.1f} ps from the sampling edge")
 
     stop = SETTLE + delay + PERIODS / F_REF
     save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)", "i(vvdd12)", "i(vvdd15)"]
     closed_guess = operating_point(session, start, closed=True, aids=(guess,) + OP_AIDS)
-    waves = transient(session, "loop", circuit(session, start, vtune, closed=True, delay=delay, guess=closed_guess),
-                      stop, save)
+    waves = transient(session, "loop", circuit(session, start, vtune, closed=True, delay=delay, guess=closed_guess,
+                                               divider=divider), stop, save)
 
     rises = tank_rises(waves)
     edges = sampling_edges(waves, session.vdd)
@@ -275,6 +299,7 @@ def run(session):
         "start_phase_deg": float((phases[0] - settled + 180) % 360 - 180),
         "lock_phase_deg": settled,
         "lock_estimate_deg": lock_estimate,
+        "fdiv_offset_ps": offset * 1e12,
         "band_code": band,
         "tail_code": tail,
         "preset_vtune_v": vtune,
