@@ -41,6 +41,19 @@ def cycles(tank_rises, start, stop):
     return int(np.count_nonzero((tank_rises >= start) & (tank_rises < stop)))
 
 
+def count_offset(phases, period):
+    """Time after each sampling edge that lies halfway between tank crossings, for a cycle-count window.
+
+    The crossings sit phase/360 of a period before the edges, so a window that starts and ends
+    half a period away from them never has a crossing at either end.
+    """
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) == 0 or not np.all(np.isfinite(phases)) or not period > 0:
+        raise MeasureError("no phases or no period for the count window")
+    centre = np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phases)))))
+    return float(((0.5 - centre / 360.0) % 1.0) * period)
+
+
 def pulse_count(time, values, level, start, stop):
     """High pulses that begin inside [start, stop), including one already high at start."""
     time = np.asarray(time, dtype=float)

@@ -277,36 +277,45 @@ def run(session):
     waves = transient(session, "loop", circuit(session, start, vtune, closed=True, delay=delay, guess=closed_guess,
                                                divider=divider), stop, save)
 
-    rises = tank_rises(waves)
-    edges = sampling_edges(waves, session.vdd)
-    edges = edges[(edges > SETTLE) & (edges < rises[-2])]
-    if len(edges) < LAST + 2:
-        raise measure.MeasureError(f"only {len(edges)} sampling edges after settling")
-    phases = lock.tank_phase(rises, edges)
-    last = edges[-LAST - 1:]
-    window = (last[0], last[-1])
-    # Counting from half a tank period after each edge keeps the window ends off the crossings.
-    half = period / 2
-    pulses = sum(lock.pulse_count(waves.time, waves[name], session.vdd / 2, *window) for name in ("v(up)", "v(dn)"))
-    power = lock.rail_power(waves.time, [waves["i(vvdd12)"], waves["i(vvdd15)"]], [session.vdd, session.vdd_osc], *window)
-    settled = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phases[-LAST - 1:]))))))
-    figures = {
-        "vco_cycles_last20": lock.cycles(rises, window[0] + half, window[1] + half),
-        "phase_wander_deg": lock.wander(phases[-LAST - 1:]),
-        "helper_pulses_last20": pulses,
-        "power_mw": 1e3 * power,
+    figures, edges, phases = lock_figures(waves, session.vdd, session.vdd_osc, period)
+    figures.update({
         "start_error_mhz": abs(frequency - F_TARGET) / 1e6,
-        "start_phase_deg": float((phases[0] - settled + 180) % 360 - 180),
-        "lock_phase_deg": settled,
         "lock_estimate_deg": lock_estimate,
         "fdiv_offset_ps": offset * 1e12,
         "band_code": band,
         "tail_code": tail,
         "preset_vtune_v": vtune,
         "cpu_min": session.cpu_minutes(),
-    }
+    })
     write_trace(session, edges, phases, waves)
     return figures
+
+
+def lock_figures(waves, vdd, vdd_osc, period):
+    """Cycle count, phase wander, pump pulses and power over the last 20 reference periods of a closed-loop run."""
+    rises = tank_rises(waves)
+    edges = sampling_edges(waves, vdd)
+    edges = edges[(edges > SETTLE) & (edges < rises[-2])]
+    if len(edges) < LAST + 2:
+        raise measure.MeasureError(f"only {len(edges)} sampling edges after settling")
+    phases = lock.tank_phase(rises, edges)
+    last = edges[-LAST - 1:]
+    window = (last[0], last[-1])
+    # The count window is moved off the sampling edges to halfway between crossings, so that a
+    # crossing near an edge is never counted twice or missed.
+    count_from = lock.count_offset(phases[-LAST - 1:], period)
+    pulses = sum(lock.pulse_count(waves.time, waves[name], vdd / 2, *window) for name in ("v(up)", "v(dn)"))
+    power = lock.rail_power(waves.time, [waves["i(vvdd12)"], waves["i(vvdd15)"]], [vdd, vdd_osc], *window)
+    settled = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phases[-LAST - 1:]))))))
+    figures = {
+        "vco_cycles_last20": lock.cycles(rises, window[0] + count_from, window[1] + count_from),
+        "phase_wander_deg": lock.wander(phases[-LAST - 1:]),
+        "helper_pulses_last20": pulses,
+        "power_mw": 1e3 * power,
+        "start_phase_deg": float((phases[0] - settled + 180) % 360 - 180),
+        "lock_phase_deg": settled,
+    }
+    return figures, edges, phases
 
 
 def write_trace(session, edges, phases, waves):

@@ -69,3 +69,27 @@ def test_rail_power_of_two_rails():
     assert power == pytest.approx(2e-3 * 1.2 + 10e-3 * 1.5)
     with pytest.raises(MeasureError):
         lock.rail_power(time, [np.full(11, -2e-3)], [1.2, 1.5], 0, 1e-9)
+
+
+def test_count_window_lies_between_crossings():
+    assert lock.count_offset([0.0, 2.0, -2.0], PERIOD) == pytest.approx(PERIOD / 2)
+    assert lock.count_offset([-178.0, 178.0], PERIOD) == pytest.approx(0.0, abs=1e-3 * PERIOD) or \
+        lock.count_offset([-178.0, 178.0], PERIOD) == pytest.approx(PERIOD, abs=1e-3 * PERIOD)
+    assert lock.count_offset([90.0], PERIOD) == pytest.approx(PERIOD / 4)
+    assert lock.count_offset([-90.0], PERIOD) == pytest.approx(3 * PERIOD / 4)
+
+
+def test_count_window_keeps_640_at_a_half_period_lock():
+    # crossings half a period from every sampling edge, with the tank a little fast
+    edges = np.arange(0, 21) * 4e-9 + 1e-9
+    rises = np.arange(-40, 700) * (PERIOD * 0.99999) + 1e-9 - PERIOD / 2 + 0.3e-12
+    phases = lock.tank_phase(rises, edges)
+    offset = lock.count_offset(phases, PERIOD)
+    assert lock.cycles(rises, edges[0] + offset, edges[-1] + offset) == 640
+
+
+def test_count_offset_needs_phases():
+    with pytest.raises(MeasureError):
+        lock.count_offset([], PERIOD)
+    with pytest.raises(MeasureError):
+        lock.count_offset([np.nan], PERIOD)

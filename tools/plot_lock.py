@@ -15,8 +15,10 @@ def main(trace, picture):
     if data.size < 2:
         raise SystemExit(f"{trace}: too few rows")
     figure, (phase, vtune) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
-    phase.plot(data["time_ns"], data["phase_deg"], "o-", markersize=3)
-    phase.set_ylabel("tank phase at\nsampling edge (deg)")
+    # unwrapped and taken from the mean of the last 21 edges, since lock can sit near ±180°
+    unwrapped = np.degrees(np.unwrap(np.radians(data["phase_deg"])))
+    phase.plot(data["time_ns"], unwrapped - unwrapped[-21:].mean(), "o-", markersize=3)
+    phase.set_ylabel("tank phase at sampling\nedge, from the last 20\nperiods' mean (deg)")
     phase.grid(True, alpha=0.3)
     vtune.plot(data["time_ns"], data["vtune_v"], "o-", markersize=3, color="tab:red")
     vtune.set_ylabel("vtune (V)")
