@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
-"""Results table for the README from a sign-off run's spec/values.csv.
+"""Results table for the README from a sign-off run.
 
-python3 tools/results_table.py build/signoff/sspll/spec/values.csv RUN
-RUN names the run in the table's caption. Rows with no value say why, from signoff/pending.
+python3 tools/results_table.py build/signoff/sspll/spec RUN
+It reads the figures that each bench printed at each corner (BENCH/CORNER/command.log) and takes
+the worst over a row's corners as sign-off does. RUN names the run in the table's caption. Rows with
+no value say why, from signoff/pending.
 """
 
-import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "slow", "fast")
-SOURCE = {"schematic": "schematic", "extracted": "extracted", "model": "model"}
 
 
 def rows(config):
@@ -31,6 +32,10 @@ def pending():
     return reasons
 
 
+def met(row, value):
+    return row.get("min", value) <= value <= row.get("max", value)
+
+
 def limit(row):
     parts = []
     if "min" in row and "max" in row and row["min"] == row["max"]:
@@ -42,13 +47,30 @@ def limit(row):
     return " and ".join(parts)
 
 
-def main(values_file, run):
+FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
+
+
+def printed(folder):
+    """{bench: {corner: {figure: value}}} from the command logs of a run."""
+    found = {}
+    for log in Path(folder).glob("*/*/command.log"):
+        bench, corner = log.parent.parent.name, log.parent.name
+        found.setdefault(bench, {})[corner] = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
+    if not found:
+        raise SystemExit(f"{folder}: no command logs")
+    return found
+
+
+def main(folder, run):
+    figures = printed(folder)
     values = {}
     sources = {}
-    with open(values_file, newline="") as stream:
-        for record in csv.DictReader(stream):
-            values.setdefault(record["row"], {})[record["where"]] = float(record["value"])
-            sources[record["row"]] = SOURCE.get(record["netlist"], record["netlist"])
+    for row in rows("signoff/sspll.toml"):
+        bench, _, figure = row["figure"].partition(".")
+        for corner, printed_here in figures.get(bench, {}).items():
+            if figure in printed_here:
+                values.setdefault(row["name"], {})[corner] = printed_here[figure]
+                sources[row["name"]] = "schematic"
     reasons = pending()
     lines = [f"Figures from {run}.", "",
              "| Row | Figure | Limit | Unit | tt | slow | fast | From | Status |",
@@ -65,9 +87,10 @@ def main(values_file, run):
             else:
                 cells.append("not yet")
         status = "stretch" if row.get("stretch") else ""
-        reason = reasons.get(f"sspll:spec:{name}", "")
-        if reason:
-            status = (status + ", " if status else "") + "pending: " + reason
+        if f"sspll:spec:{name}" in reasons:
+            status = (status + ", " if status else "") + "pending"
+        elif name in values and not row.get("stretch"):
+            status = "met" if all(met(row, value) for value in values[name].values()) else "missed"
         lines.append(f"| {name} | {row['figure']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {sources.get(name, '')} | {status} |")
     print("\n".join(lines))

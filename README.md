@@ -21,9 +21,51 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 Every row of the specification is listed below with the project's own rows from the design review after it. A figure is the worst of its corner's runs, and "not yet" means its bench is not built, with the reason in the status column and in `signoff/pending`. Every figure so far comes from schematics with estimated wire loads: no block is drawn and the phase-domain model does not exist. The table is written by `tools/results_table.py` from the `spec/values.csv` of the run it names.
 
-The table of figures is filled from the sign-off run named below it.
+Figures from the clean-clone run of .ci/run on commit 68bf134 (schematic, 8 cores); the loop's cycle counts were recomputed from that run's own waveforms with the corrected count window of the following commit, where the run had printed 641 at tt.
 
-The loop bench's CPU time per corner is given in the table (loop_cpu). It is above the 30 minutes at which the specification lets two shorter runs stand in, and that two-run form is not built yet.
+| Row | Figure | Limit | Unit | tt | slow | fast | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| tank_low_edge | tuning.fmin_ghz | ≤ 7.8 | GHz | 7.272 | 6.963 | 7.622 | schematic | met |
+| tank_high_edge | tuning.fmax_ghz | ≥ 8.2 | GHz | 8.743 | 8.376 | 9.165 | schematic | met |
+| band_overlap | tuning.overlap_min_pct | ≥ 20 | % | 106.5 | 81.69 | 82.13 | schematic | met |
+| lock_typ_count | loop.vco_cycles_last20 | = 640 |  | 640 |  |  | schematic | met |
+| lock_typ_phase | loop.phase_wander_deg | ≤ 3 | deg | 8.721 |  |  | schematic | pending |
+| lock_count | loop.vco_cycles_last20 | = 640 |  | 640 | 640 | not yet | schematic | missed |
+| lock_phase | loop.phase_wander_deg | ≤ 3 | deg | 8.721 | 23.92 | not yet | schematic | pending |
+| helper_quiet | loop.helper_pulses_last20 | ≤ 0 |  | 0 | 0 | not yet | schematic | met |
+| power | loop.power_mw | ≤ 36 | mW | 17.15 |  |  | schematic | met |
+| step_agreement | loop.step_mismatch_pct | ≤ 20 | % | not yet | not yet | not yet |  | pending |
+| bandwidth_min | model.bw_mhz | ≥ 4 | MHz | not yet | not yet | not yet |  | pending |
+| bandwidth_max | model.bw_mhz | ≤ 6 | MHz | not yet | not yet | not yet |  | pending |
+| phase_margin | model.pm_deg | ≥ 55 | deg | not yet | not yet | not yet |  | pending |
+| jitter | model.jitter_fs | ≤ 1500 | fs | not yet | not yet | not yet |  | pending |
+| jitter_stretch | model.jitter_fs | ≤ 1100 | fs | not yet | not yet | not yet |  | stretch |
+| cold_start | model.cold_start_us | ≤ 20 | us | not yet | not yet | not yet |  | pending |
+| no_band | model.noband_flagged | ≥ 1 |  | not yet | not yet | not yet |  | pending |
+| ref_spur | spur.ref_spur_dbc | ≤ -42 | dBc | not yet | not yet | not yet |  | pending |
+| ref_spur_mismatch | spur.ref_spur_dbc | ≤ -42 | dBc | not yet | not yet | not yet |  | pending |
+| logic_bench | logic.failures | ≤ 0 |  | not yet |  |  |  | pending |
+| logic_reset | logic.reset_unknown_outputs | ≤ 0 |  | not yet |  |  |  | pending |
+| flow_violations | flow.route_violations | ≤ 0 |  | not yet |  |  |  | pending |
+| flow_setup | flow.setup_slack_ns | ≥ 0 | ns | not yet |  |  |  | pending |
+| flow_hold | flow.hold_slack_ns | ≥ 0 | ns | not yet |  |  |  | pending |
+| logic_power | flow.power_mw | ≤ 3 | mW | not yet |  |  |  | pending |
+| duty_cycle | buffer.duty_error_pct | ≤ 2 | % | not yet | not yet | not yet |  | stretch |
+| dz_narrow_min | pfd.dz_narrow_ps | ≥ 100 | ps | 168.8 | 236.2 | 116.2 | schematic | met |
+| dz_narrow_max | pfd.dz_narrow_ps | ≤ 250 | ps | 168.8 | 236.2 | 116.2 | schematic | met |
+| dz_gap | pfd.dz_gap_ps | ≥ 250 | ps | 333.8 | 406.9 | 275.6 | schematic | met |
+| dz_silent_at_zero | pfd.zero_error_pulses | ≤ 0 |  | 0 | 0 | 0 | schematic | met |
+| gm_window_min | sspd.d_ratio | ≥ 0.4656 |  | 0.4837 | 0.4756 | 0.4867 | schematic | met |
+| gm_window_max | sspd.d_ratio | ≤ 0.4944 |  | 0.4837 | 0.4756 | 0.4867 | schematic | met |
+| slicer_duty_min | slicer.duty_pct | ≥ 49 | % | 50.1 | 50.12 | 50.26 | schematic | met |
+| slicer_duty_max | slicer.duty_pct | ≤ 51 | % | 50.1 | 50.12 | 50.26 | schematic | met |
+| band_reach | tuning.reach_margin_mhz | ≥ 10 | MHz | 9.383 | 6.785 | 4.112 | schematic | pending |
+| loop_start_error | loop.start_error_mhz | ≤ 0.3 | MHz | 0.2831 | 0.08095 | not yet | schematic | met |
+| loop_cpu | loop.cpu_min | ≤ 30 | min | 42.69 | 45.26 | not yet | schematic | pending |
+
+The loop bench's CPU time per corner was 42.7 minutes at tt and 45.3 at slow in that run, and its fast run took over 75 minutes, most of it in the 40-period transient. Every corner is above the 30 minutes at which the specification lets two shorter runs stand in, and that two-run form is not built yet, so `loop_cpu` stands in `signoff/pending`. A whole sign-off run therefore takes about 90 minutes on eight cores, against the 30 minutes the project aims at.
+
+The closed loop does not meet the lock rows yet. It counts 640 cycles in the last 20 periods with the helper pump silent, but its phase is still settling when the run ends (8.7° peak-to-peak at tt against 3°). The open-loop preset leaves C1 several millivolts short of what the closed loop needs, because vtune is kicked at the start and the sspd's offset current flows through R, and the slow tail set by R·C1 outlasts 40 periods. `signoff/pending` carries these rows with their figures.
 
 ## Sign-off
 
@@ -40,7 +82,7 @@ The closed loop runs on transistors at each corner in one ngspice deck: every an
 ```
 make test     # installs the Python packages and runs the tests
 make lock     # the closed loop on transistors at typical, and doc/plots/lock_tt.png
-make signoff  # the whole sign-off, about an hour on eight cores
+make signoff  # the whole sign-off, about 90 minutes on eight cores
 make gmid     # gm/ID and fT tables of the kit's devices into doc/gmid
 ```
 

@@ -91,14 +91,14 @@ A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency (band 31, 0.3 V) | 7.276 GHz | 6.967 GHz | 7.624 GHz |
-| highest frequency (band 0, 0.9 V) | 8.743 GHz | 8.377 GHz | 9.167 GHz |
-| least band overlap | 111% | 83% | 93% |
-| reach margin about 8 GHz | 12.3 MHz | 8.9 MHz | 8.2 MHz |
-| Kvco at 8 GHz | 165 MHz/V | 177 MHz/V | 212 MHz/V |
-| trimmed tail code for 0.9 V | 16 | 14 | 18 |
+| lowest frequency (band 31, 0.3 V) | 7.272 GHz | 6.963 GHz | 7.622 GHz |
+| highest frequency (band 0, 0.9 V) | 8.743 GHz | 8.376 GHz | 9.165 GHz |
+| least band overlap | 106% | 82% | 82% |
+| reach margin about 8 GHz | 9.4 MHz | 6.8 MHz | 4.1 MHz |
+| Kvco at 8 GHz | 204 MHz/V | 185 MHz/V | 212 MHz/V |
+| trimmed tail code for 0.9 V | 16 | 14 | 19 |
 
-Run: `signoff sim signoff/sspll.toml tuning` (schematic) with every tank load. Slow was rerun by the same command outside sign-off after a time-out. The varactor's C-V midpoint sits near 0.65 to 0.7 V rather than 0.6 V, so Kvco below and above 0.6 V differ by about 20%.
+Run: the tuning bench of the sign-off run in the README (schematic), with every tank load. The varactor's C-V midpoint sits near 0.65 to 0.7 V rather than 0.6 V, so Kvco below and above 0.6 V differ by about 20%.
 
 ### coil
 
@@ -159,4 +159,4 @@ Run: `benches/out_buffer_tb.sp` (schematic). Ten mismatch seeds at tt give 49.3 
 
 ## Sign-off figures
 
-SIGNOFF
+The README's results table holds every row of the specification with the figure of the last full sign-off run at each corner. In that run the closed loop on transistors counts 640 tank cycles in the last 20 reference periods at tt and slow with the helper pump silent, and draws 17.1 mW from both rails at tt. Its phase is still settling when the run ends (8.7° peak-to-peak at tt against 3°), so the lock rows stay open.
