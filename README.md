@@ -19,7 +19,7 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 ## Results
 
-Every row of the specification is listed below with the project's own rows from the design review after it. A figure is the worst of its corner's runs, and "not yet" means its bench is not built, with the reason in the status column and in `signoff/pending`. Every figure so far comes from schematics with estimated wire loads: no block is drawn and the phase-domain model does not exist. The table is written by `tools/results_table.py` from the `spec/values.csv` of the run it names.
+Every row of the specification is listed below with the project's own rows from the design review after it. A figure is the worst of its corner's runs, "not yet" means its bench is not built and "no value" that the run at that corner did not finish, with the reason in the status column and in `signoff/pending`. Every figure so far comes from schematics with estimated wire loads: no block is drawn and the phase-domain model does not exist. The table is written by `tools/results_table.py` from the `spec/values.csv` of the run it names.
 
 Figures from the clean-clone run of .ci/run on commit 68bf134 (schematic, 8 cores); the loop's cycle counts were recomputed from that run's own waveforms with the corrected count window of the following commit, where the run had printed 641 at tt.
 
@@ -30,9 +30,9 @@ Figures from the clean-clone run of .ci/run on commit 68bf134 (schematic, 8 core
 | band_overlap | tuning.overlap_min_pct | ≥ 20 | % | 106.5 | 81.69 | 82.13 | schematic | met |
 | lock_typ_count | loop.vco_cycles_last20 | = 640 |  | 640 |  |  | schematic | met |
 | lock_typ_phase | loop.phase_wander_deg | ≤ 3 | deg | 8.721 |  |  | schematic | pending |
-| lock_count | loop.vco_cycles_last20 | = 640 |  | 640 | 640 | not yet | schematic | missed |
-| lock_phase | loop.phase_wander_deg | ≤ 3 | deg | 8.721 | 23.92 | not yet | schematic | pending |
-| helper_quiet | loop.helper_pulses_last20 | ≤ 0 |  | 0 | 0 | not yet | schematic | met |
+| lock_count | loop.vco_cycles_last20 | = 640 |  | 640 | 640 | no value | schematic | pending |
+| lock_phase | loop.phase_wander_deg | ≤ 3 | deg | 8.721 | 23.92 | no value | schematic | pending |
+| helper_quiet | loop.helper_pulses_last20 | ≤ 0 |  | 0 | 0 | no value | schematic | pending |
 | power | loop.power_mw | ≤ 36 | mW | 17.15 |  |  | schematic | met |
 | step_agreement | loop.step_mismatch_pct | ≤ 20 | % | not yet | not yet | not yet |  | pending |
 | bandwidth_min | model.bw_mhz | ≥ 4 | MHz | not yet | not yet | not yet |  | pending |
@@ -60,10 +60,10 @@ Figures from the clean-clone run of .ci/run on commit 68bf134 (schematic, 8 core
 | slicer_duty_min | slicer.duty_pct | ≥ 49 | % | 50.1 | 50.12 | 50.26 | schematic | met |
 | slicer_duty_max | slicer.duty_pct | ≤ 51 | % | 50.1 | 50.12 | 50.26 | schematic | met |
 | band_reach | tuning.reach_margin_mhz | ≥ 10 | MHz | 9.383 | 6.785 | 4.112 | schematic | pending |
-| loop_start_error | loop.start_error_mhz | ≤ 0.3 | MHz | 0.2831 | 0.08095 | not yet | schematic | met |
-| loop_cpu | loop.cpu_min | ≤ 30 | min | 42.69 | 45.26 | not yet | schematic | pending |
+| loop_start_error | loop.start_error_mhz | ≤ 0.3 | MHz | 0.2831 | 0.08095 | no value | schematic | pending |
+| loop_cpu | loop.cpu_min | ≤ 30 | min | 42.69 | 45.26 | no value | schematic | pending |
 
-The loop bench's CPU time per corner was 42.7 minutes at tt and 45.3 at slow in that run, and its fast run took over 75 minutes, most of it in the 40-period transient. Every corner is above the 30 minutes at which the specification lets two shorter runs stand in, and that two-run form is not built yet, so `loop_cpu` stands in `signoff/pending`. A whole sign-off run therefore takes about 90 minutes on eight cores, against the 30 minutes the project aims at.
+The loop bench's CPU time per corner was 42.7 minutes at tt and 45.3 at slow in that run, and at fast the closed-loop deck found no operating point by Newton's method, so ngspice fell back to its slow transient operating point and the run did not finish within the bench's time limit. Every corner is above the 30 minutes at which the specification lets two shorter runs stand in, and that two-run form is not built yet, so `loop_cpu` stands in `signoff/pending`. A whole sign-off run takes about 80 minutes on eight cores, most of it the fast loop run reaching the bench's 75-minute limit, against the 30 minutes the project aims at.
 
 The closed loop does not meet the lock rows yet. It counts 640 cycles in the last 20 periods with the helper pump silent, but its phase is still settling when the run ends (8.7° peak-to-peak at tt against 3°). The open-loop preset leaves C1 several millivolts short of what the closed loop needs, because vtune is kicked at the start and the sspd's offset current flows through R, and the slow tail set by R·C1 outlasts 40 periods. `signoff/pending` carries these rows with their figures.
 
@@ -82,7 +82,7 @@ The closed loop runs on transistors at each corner in one ngspice deck: every an
 ```
 make test     # installs the Python packages and runs the tests
 make lock     # the closed loop on transistors at typical, and doc/plots/lock_tt.png
-make signoff  # the whole sign-off, about 90 minutes on eight cores
+make signoff  # the whole sign-off, about 80 minutes on eight cores
 make gmid     # gm/ID and fT tables of the kit's devices into doc/gmid
 ```
 
