@@ -66,7 +66,9 @@ class Session:
         except KeyError as missing:
             raise SimulationError(f"sign-off did not set {missing}") from None
         self.seed = environ.get("SIGNOFF_SEED") or None
-        self.kit_cells = Path(environ.get("PDK_ROOT", "/opt/pdk")) / KIT_CELLS
+        if not environ.get("PDK_ROOT"):
+            raise SimulationError("PDK_ROOT is not set")
+        self.kit_cells = Path(environ["PDK_ROOT"]) / KIT_CELLS
         self.runs = []
 
     def supplies(self):
