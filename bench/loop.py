@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import deck, lock, measure, raw, sspd, tuning
+from . import deck, lock, measure, oscillator, raw, sspd
 from .deck import F_REF, F_TARGET
 from .sim import SimulationError
 
@@ -56,7 +56,7 @@ def log(text):
 
 def kick():
     """Tank start just before a rising zero crossing, at the trimmed swing."""
-    offset = tuning.kick(SWING, F_TARGET)
+    offset = oscillator.kick(SWING, F_TARGET)
     return f".ic v(tank_p)={{vdd_osc-{offset:.5f}}} v(tank_n)={{vdd_osc+{offset:.5f}}}\n"
 
 
@@ -100,10 +100,10 @@ def band_and_tail(session):
     The tuning deck's operating point comes back too, renamed into the core, as a starting guess
     for the loop deck's own.
     """
-    guess = tuning.nodeset(session)
+    guess = oscillator.nodeset(session)
     measured = {}
-    band = tuning.find_band(session, measured, guess)
-    tail, _ = tuning.trim_tail(session, band, measured[band], guess)
+    band = oscillator.find_band(session, measured, guess)
+    tail, _ = oscillator.trim_tail(session, band, measured[band], guess)
     return band, tail, core_guess(guess)
 
 

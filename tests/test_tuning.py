@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import tuning
+from bench import oscillator, tuning
 from bench.measure import MeasureError
 
 
@@ -14,26 +14,26 @@ def linear_table(top=8.7e9, step=45e6, reach=60e6, bands=32):
 def test_swing_of_a_sine_with_offset():
     time = np.linspace(0, 2e-9, 4001)
     values = 0.2 + 0.9 * np.sin(2 * np.pi * 8e9 * time)
-    assert tuning.swing(time, values, 0.5e-9, 2e-9) == pytest.approx(0.9, rel=1e-3)
+    assert oscillator.swing(time, values, 0.5e-9, 2e-9) == pytest.approx(0.9, rel=1e-3)
 
 
 def test_swing_reads_only_its_window():
     time = np.linspace(0, 2e-9, 4001)
     values = np.where(time < 1e-9, 2.0, 0.45) * np.sin(2 * np.pi * 8e9 * time)
-    assert tuning.swing(time, values, 1.1e-9, 2e-9) == pytest.approx(0.45, rel=1e-3)
+    assert oscillator.swing(time, values, 1.1e-9, 2e-9) == pytest.approx(0.45, rel=1e-3)
 
 
 def test_swing_refuses_garbled_input():
     time = np.linspace(0, 2e-9, 101)
     values = np.sin(2 * np.pi * 8e9 * time)
     with pytest.raises(MeasureError):
-        tuning.swing(time, np.where(time > 1e-9, np.nan, values), 0, 2e-9)
+        oscillator.swing(time, np.where(time > 1e-9, np.nan, values), 0, 2e-9)
     with pytest.raises(MeasureError):
-        tuning.swing(time[::-1], values, 0, 2e-9)
+        oscillator.swing(time[::-1], values, 0, 2e-9)
     with pytest.raises(MeasureError):
-        tuning.swing(time, values, 0, 3e-9)
+        oscillator.swing(time, values, 0, 3e-9)
     with pytest.raises(MeasureError):
-        tuning.swing(time, np.full_like(time, 1.0), 0, 2e-9)
+        oscillator.swing(time, np.full_like(time, 1.0), 0, 2e-9)
 
 
 def test_overlap_of_even_bands():
@@ -107,5 +107,5 @@ def test_tables_with_gaps_are_refused():
 
 
 def test_kick_scales_with_amplitude_and_coil_quality():
-    assert tuning.kick(0.9, 8e9) == pytest.approx(0.045)
-    assert tuning.kick(0.9, 4e9) == pytest.approx(0.09)
+    assert oscillator.kick(0.9, 8e9) == pytest.approx(0.045)
+    assert oscillator.kick(0.9, 4e9) == pytest.approx(0.09)

@@ -1,0 +1,229 @@
+"""The loaded oscillator: its deck, tank start, operating point, band search and tail trim."""
+
+import sys
+
+import numpy as np
+
+from . import deck, raw
+from .deck import F_TARGET
+from .measure import MeasureError, crossings
+from .sim import SimulationError
+
+BANDS = 32
+TAIL_BITS = 5
+TAIL_SEARCH_START = 16
+SWING_TARGET = 0.9
+
+# Trapezoidal integration pulls an 8 GHz tank down by (w h)^2 / 12, about 10 MHz at this step.
+# The loop bench uses the same fixed step, so both benches see the same tank.
+STEP = 2.5e-12
+SETTLE = 0.3e-9
+WINDOW = 0.6e-9
+TRIM_SETTLE = 1.5e-9
+TRIM_WINDOW = 1.0e-9
+
+# The first reference edge comes after the longest point, so the samplers hold one state
+# through every point. A point is far shorter than a reference period.
+REF_DELAY = 3e-9
+
+# Tank start. A differential .ic of A / Q across the coil leaves A / (w L) in it at t = 0,
+# which is the quadrature state of an oscillation of amplitude A.
+COIL_Q = 10.0
+COIL_Q_FREQUENCY = 8e9
+SWING_EXPONENT = 1.5
+
+TIE_LEVEL = """.subckt tie_level out vdd vss level=0
+.if (level == 1)
+xhigh out vdd vss sg13g2_tiehi
+.else
+xlow out vdd vss sg13g2_tielo
+.endif
+.ends tie_level
+"""
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# measurements
+
+def swing(time, values, start, stop):
+    """Peak differential swing, half the peak-to-peak of values in [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise MeasureError("time and values differ in shape or are too short")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("non-finite samples")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time is not sorted")
+    if not start < stop or start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
+    inside = (time >= start) & (time <= stop)
+    part = values[inside]
+    middle = (part.max() + part.min()) / 2
+    if len(crossings(time[inside], part, middle, "rise")) < 2:
+        raise MeasureError("less than one whole cycle in the window")
+    return float((part.max() - part.min()) / 2)
+
+
+# circuit
+
+def tail_current(code):
+    return 1.5e-3 + 0.125e-3 * code
+
+
+def circuit(session):
+    bits = [f"band{bit}=0 tail{bit}=0" for bit in range(TAIL_BITS)]
+    text = session.supplies() + TIE_LEVEL
+    text += f".param {' '.join(bits)} kick=0.045\n"
+
+    text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
+    text += ("xvco vdd15 vss tank_p tank_n vtune band4 band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 "
+             "i_vco v_varbias vco\n")
+    text += "xcoil tank_p tank_n vdd15 coil\n"
+
+    # tank loads, each with its own next stage
+    text += "xsspd vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
+    text += "xdiv1 vdd12 vss tank_p tank_n i_div0 div1_p div1_n div_cml2\n"
+    text += "xdiv2 vdd12 vss div1_p div1_n i_div1 div2_p div2_n div_cml2\n"
+    text += ("xbuffer vdd15 vss tank_p tank_n i_buf duty_trim3 duty_trim2 duty_trim1 duty_trim0 "
+             "clk_out_p clk_out_n out_buffer\n")
+    text += "xconverter clk_out_p clk_out_n vss conv_load\n"
+    text += "xamp vdd12 vdd15 vss tank_p tank_n clk_logic i_amp v_amp amp_high amp_detect\n"
+
+    # codes and controls
+    for bit in range(TAIL_BITS):
+        text += f"xtie_band{bit} band{bit} vdd12 vss tie_level level={{band{bit}}}\n"
+        text += f"xtie_tail{bit} tail{bit} vdd12 vss tie_level level={{tail{bit}}}\n"
+    text += deck.code("duty_trim", 8, 4) + deck.ties(ss_en=0, clk_logic=0)
+
+    # reference and tune voltage
+    text += f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:g} 30p 30p 1.97n 4n)\n"
+    text += "rref ref_source ref_clk 100\n"
+    text += "vvtune vtune_source 0 0.6\n"
+    text += "rvtune vtune_source vtune 1k\n"
+
+    text += ".ic v(tank_p)={vdd_osc+kick} v(tank_n)={vdd_osc-kick}\n"
+    return text
+
+
+def kick(amplitude, frequency):
+    """Per-side .ic offset that starts the tank near the given peak differential amplitude."""
+    quality = COIL_Q * frequency / COIL_Q_FREQUENCY
+    return amplitude / (2 * quality)
+
+
+def nodeset(session):
+    """Node voltages of one operating point, as .nodeset lines that spare later points the gmin stepping."""
+    path = session.folder / "nodeset.raw"
+    path.unlink(missing_ok=True)
+    session.run("nodeset", circuit(session), ["op", f"write {path.name}"])
+    try:
+        vectors = raw.read(path)
+    except (OSError, raw.RawError) as error:
+        raise SimulationError(f"nodeset: {error}") from None
+    names = [name for name in vectors if name.startswith("v(") and "#" not in name]
+    if "v(tank_p)" not in names:
+        raise SimulationError("nodeset: the operating point has no tank voltage")
+    return "".join(f".nodeset {name}={vectors[name][0]:.6g}\n" for name in names)
+
+
+def simulate(session, name, points, settle, window, guess=""):
+    """Run points (band, tail, vtune, kick) in one ngspice process; return (frequency, swing) of each."""
+    stop = settle + window
+    control = []
+    files = []
+    loaded = None
+    for index, (band, tail, vtune, start) in enumerate(points):
+        # A reset reloads the whole deck, so points that share codes and start only alter the tune source.
+        if (band, tail, start) != loaded:
+            for bit in range(TAIL_BITS):
+                control.append(f"alterparam band{bit}={(band >> bit) & 1}")
+                control.append(f"alterparam tail{bit}={(tail >> bit) & 1}")
+            control += [f"alterparam kick={start:.6g}", "reset"]
+            loaded = (band, tail, start)
+        control += [f"alter vvtune dc={vtune:.6g}", f"tran {STEP:g} {stop:g} 0 {STEP:g}"]
+        files.append(session.folder / f"{name}_{index}.raw")
+        files[-1].unlink(missing_ok=True)
+        control.append(f"write {files[-1].name} v(tank_p) v(tank_n)")
+    session.run(name, circuit(session) + guess, control)
+
+    results = []
+    for point, path in zip(points, files):
+        if not path.exists():
+            raise SimulationError(f"{name}: point {point} wrote no raw file")
+        try:
+            vectors = raw.read(path)
+        except raw.RawError as error:
+            raise SimulationError(str(error)) from None
+        time = vectors.get("time")
+        if time is None or "v(tank_p)" not in vectors or "v(tank_n)" not in vectors:
+            raise SimulationError(f"{name}: point {point} lacks a tank vector")
+        if time[-1] < stop * (1 - 1e-9):
+            raise SimulationError(f"{name}: point {point} stopped short of {stop:g} s")
+        difference = vectors["v(tank_p)"] - vectors["v(tank_n)"]
+        edges = crossings(time, difference, 0.0, "rise")
+        edges = edges[(edges >= settle) & (edges <= stop)]
+        if len(edges) < 3:
+            raise MeasureError(f"point {point}: {len(edges)} rising tank crossings in the window")
+        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
+        results.append((float(frequency), swing(time, difference, settle, stop)))
+    return results
+
+
+# steps
+
+def find_band(session, measured, guess):
+    """Binary search of the band nearest the target at 0.6 V and the starting tail code."""
+    def frequency(band):
+        if band not in measured:
+            (measured[band], _), = simulate(session, f"band_search{len(measured)}",
+                                            [(band, TAIL_SEARCH_START, 0.6, kick(SWING_TARGET, F_TARGET))],
+                                            SETTLE, WINDOW, guess)
+            log(f"band {band} at tail {TAIL_SEARCH_START}, 0.6 V: {measured[band] / 1e9:.4f} GHz")
+        return measured[band]
+
+    band = 0
+    for bit in reversed(range(TAIL_BITS)):
+        if frequency(band | (1 << bit)) >= F_TARGET:
+            band |= 1 << bit
+    if band < BANDS - 1 and abs(frequency(band + 1) - F_TARGET) < abs(frequency(band) - F_TARGET):
+        band += 1
+    return band
+
+
+def trim_tail(session, band, frequency, guess):
+    """Successive approximation of the tail code: the lowest code whose swing reaches the target."""
+    found = {}
+
+    def amplitude(tail):
+        if tail not in found:
+            if found:
+                reference = max(found)
+                expected = found[reference] * tail_current(tail) / tail_current(reference)
+            else:
+                expected = SWING_TARGET
+            (_, found[tail]), = simulate(session, f"trim{len(found)}", [(band, tail, 0.6, kick(expected, frequency))],
+                                         TRIM_SETTLE, TRIM_WINDOW, guess)
+            log(f"tail {tail} on band {band}: {found[tail]:.3f} V peak differential")
+        return found[tail]
+
+    tail = 0
+    for bit in reversed(range(TAIL_BITS)):
+        if amplitude(tail | (1 << bit)) < SWING_TARGET:
+            tail |= 1 << bit
+    if tail == 0 and amplitude(0) >= SWING_TARGET:
+        return 0, found
+    return min(tail + 1, 2 ** TAIL_BITS - 1), found
+
+
+def band_model(measured):
+    """Frequency of every band from the searched ones, with 1/f^2 straight in the code."""
+    bands = np.array(sorted(measured))
+    inverse = 1 / np.array([measured[band] for band in bands]) ** 2
+    slope, offset = np.polyfit(bands, inverse, 1) if len(bands) > 1 else (0.0, inverse[0])
+    return 1 / np.sqrt(offset + slope * np.arange(BANDS))
+
+
