@@ -4,7 +4,11 @@
 // tail codes and the loop's mode bits. lock is gated by the pump-pulse catchers
 // without a clock, so it falls even when the reference has stopped.
 module sspll_ctrl #(
+  // Highest tail code the oscillator may be given. 31 stands until the vco's crossing
+  // runs give the largest code that keeps every HBT below its vce_max.
   parameter int TAIL_MAX = 31,
+  // FINE keeps a band whose 1 us count lies within this many counts (7.8 MHz each) of
+  // 8 GHz. Half the largest band step of the tuning bench (68 MHz) plus one count is 5.4.
   parameter int FINE_TOLERANCE = 5
 ) (
   input  logic       ref_clk,

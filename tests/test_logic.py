@@ -123,3 +123,29 @@ def test_run_stops_when_the_bench_crashes(tmp_path, monkeypatch):
     monkeypatch.setattr(logic, "execute", fake)
     with pytest.raises(logic.LogicBenchError):
         logic.run(SimpleNamespace(folder=tmp_path))
+
+
+# counts of the two builds of the cocotb bench
+
+def runner():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent / "logic" / "run.py"
+    spec = importlib.util.spec_from_file_location("logic_runner", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_counts_of_both_builds_add_up():
+    main = "case x passed\nlogic.cases = 10\nlogic.failures = 2\n"
+    clamp = "logic.cases = 1\nlogic.failures = 1\n"
+    assert runner().combine([main, clamp]) == {"cases": 11, "failures": 3}
+
+
+def test_a_build_without_its_counts_fails():
+    with pytest.raises(SystemExit):
+        runner().combine(["logic.cases = 10\nlogic.failures = 0\n", "Segmentation fault\n"])
+    with pytest.raises(SystemExit):
+        runner().combine(["logic.cases = 10\nlogic.failures = 0\nlogic.failures = 0\n"])

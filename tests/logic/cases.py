@@ -1,5 +1,6 @@
 """Self-checking cocotb bench of sspll_ctrl around the behavioural plant."""
 
+import os
 import random
 
 import cocotb
@@ -18,6 +19,13 @@ CASES = []
 
 
 def case(function):
+    function.build = "main"
+    CASES.append(function)
+    return function
+
+
+def clamp_case(function):
+    function.build = "clamp"
     CASES.append(function)
     return function
 
@@ -196,6 +204,21 @@ async def lol_relock(bench):
     assert (await bench.read(STATUS)) & 0b11 == 0b01, "lol not cleared by writing 1"
 
 
+@case
+async def fll_timeout(bench):
+    # with 60 MHz/V the two bands nearest 8 GHz, each 24 MHz off, are out of the tune window's reach
+    parameters = Parameters(band_hz=nominal_bands(offset=-1e6), kvco_hz_per_v=60e6)
+    await bench.start(parameters)
+    await bench.write(CTRL, ENABLE | RELOCK)
+    entered = await bench.wait_for(lambda: bench.state() == FLL, 15)
+    assert entered is not None, f"FLL never entered (state {bench.state()})"
+    left = await bench.wait_for(lambda: bench.state() != FLL, 6, step_ns=16)
+    assert left is not None, "FLL did not time out"
+    assert 4.9 <= left <= 5.2, f"FLL left after {left:.2f} us"
+    assert bench.state() == BAND_STATE, f"FLL time-out went to state {bench.state()}"
+    assert int(bench.dut.lock.value) == 0
+
+
 # pump pulses between logic edges
 
 @case
@@ -276,10 +299,46 @@ async def lock_without_clock(bench):
     assert fell is not None, "lock stayed high with the reference stopped"
 
 
+# the tail clamp, in a build with TAIL_MAX below the top code
+
+@clamp_case
+async def tail_clamp(bench):
+    dut = bench.dut
+    tail_max = int(dut.TAIL_MAX.value)
+    assert tail_max < 31, f"built with TAIL_MAX = {tail_max}, so the clamp cannot be seen"
+
+    # the swing reaches the detector's threshold only above the clamp
+    parameters = Parameters(swing_v_per_ma=0.9 / (1.5 + 0.125 * (tail_max + 2)))
+    await bench.start(parameters)
+    highest = 0
+
+    async def watch():
+        nonlocal highest
+        while True:
+            await FallingEdge(dut.clk_logic)
+            highest = max(highest, int(dut.tail.value))
+
+    watcher = cocotb.start_soon(watch())
+    await bench.write(CTRL, ENABLE | RELOCK)
+    stopped = await bench.wait_for(lambda: bench.state() == AMP_FAIL, 10)
+    assert stopped is not None, f"no AMP_FAIL (state {bench.state()})"
+    assert highest <= tail_max, f"tail reached {highest} above the clamp at {tail_max}"
+
+    # a manual code above the clamp is held at it
+    await bench.write(CTRL, 0)
+    await bench.write(TAIL, 31)
+    await bench.write(CTRL, ENABLE | MANUAL)
+    await bench.wait_for(lambda: bench.state() == FLL, 3)
+    watcher.cancel()
+    assert int(dut.tail.value) == tail_max, f"manual tail {int(dut.tail.value)} with the clamp at {tail_max}"
+
+
 @cocotb.test()
 async def regression(dut):
+    build = os.environ.get("LOGIC_BUILD", "main")
+    cases = [function for function in CASES if function.build == build]
     misses = []
-    for function in CASES:
+    for function in cases:
         bench = Bench(dut)
         try:
             await function(bench)
@@ -290,5 +349,5 @@ async def regression(dut):
         finally:
             bench.stop()
         await Timer(100, unit="ns")
-    print(f"logic.cases = {len(CASES)}", flush=True)
+    print(f"logic.cases = {len(cases)}", flush=True)
     print(f"logic.failures = {len(misses)}", flush=True)
