@@ -26,16 +26,24 @@ def nominal_bands(top=8.75e9, bottom=7.25e9, offset=10e6):
 
 @dataclass(frozen=True)
 class Parameters:
+    # tank, with band 0 the highest
     band_hz: tuple = field(default_factory=nominal_bands)
     kvco_hz_per_v: float = 190e6
     tail_push_hz_per_code: float = -0.5e6
+
+    # amplitude, from the tail DAC or from a table of swings
     tail_ma_low: float = 1.5
     tail_ma_step: float = 0.125
     swing_v_per_ma: float = 0.28
     swing_v_by_code: tuple = ()
     amp_threshold_v: float = 0.9
+
+    # The helper pulls the frequency with this time constant, which gives its 2 to 4 us
+    # from a band edge. Each pump pulse also takes this share off the phase error.
     helper_tau_s: float = 0.8e-6
     helper_phase_gain: float = 0.7
+
+    # subsampler and dead zones
     ss_tau_s: float = 50e-9
     ss_lock_range_hz: float = 5e6
     dz_narrow_s: float = 160e-12

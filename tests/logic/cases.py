@@ -255,6 +255,7 @@ async def pump_pulses(bench):
 async def fine_phases(bench):
     missed = []
     search_ends = []
+    times = []
     for phase in range(16):
         parameters = Parameters(band_hz=nominal_bands(offset=(8e6, 24e6)[phase % 2]))
         expected = parameters.best_band(parameters.trimmed_tail())
@@ -262,13 +263,15 @@ async def fine_phases(bench):
             bench.stop()
         await bench.start(parameters, seed=phase, start_state=phase % 4, start_delay_s=0.1e-9 + 0.23e-9 * phase)
         await bench.write(CTRL, ENABLE | RELOCK)
-        await bench.wait_for(lambda: bench.state() == TRIM, 8, step_ns=4)
+        searched = await bench.wait_for(lambda: bench.state() == TRIM, 8, step_ns=4) or 8
         search_ends.append(int(bench.dut.band.value) - expected)
-        took = await bench.wait_for(lambda: int(bench.dut.lock.value) == 1, COLD_START_LIMIT_US)
+        took = await bench.wait_for(lambda: int(bench.dut.lock.value) == 1, COLD_START_LIMIT_US - searched)
+        times.append(searched + (took or COLD_START_LIMIT_US))
         band, _ = codes(bench.dut)
         if took is None or band != expected:
             missed.append(f"phase {phase}: band {band} against {expected}, state {bench.state()}")
-    cocotb.log.info("band search ended %s bands from the best one", search_ends)
+    cocotb.log.info("band search ended %s bands from the best one, lock %.2f to %.2f us after enable",
+                    search_ends, min(times), max(times))
     assert not missed, "; ".join(missed)
     assert min(search_ends) < 0 < max(search_ends), "band search never ended on both sides of the best band"
 
