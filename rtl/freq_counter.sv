@@ -1,8 +1,8 @@
 // Counts the oscillator over a window of logic cycles, in fdiv periods and in div4 states.
 // A gate from the logic domain is synchronised into the fdiv domain, where a counter
 // runs while it is high, and the synchronised gate comes back as the acknowledge.
-// div4's Gray state is sampled at both window edges, which makes the fine count four
-// times finer than the fdiv count (one fine count is 8 MHz over 1 us at the oscillator).
+// div4's Gray state is sampled at both gate edges, which makes the fine count four
+// times finer than the fdiv count (one fine count is 7.8 MHz over 1 us at the oscillator).
 module freq_counter (
   input  logic        clk,
   input  logic        reset,
@@ -39,9 +39,6 @@ module freq_counter (
     end
 
   // Gray state of div4 as an offset from the fdiv rising edge (q runs 00, 01, 11, 10)
-  logic [1:0] q_logic;
-  sync2 #(.WIDTH(2)) q_in (.clk(clk), .reset(reset), .d(q), .q(q_logic));
-
   function automatic logic [1:0] offset(input logic [1:0] gray);
     case (gray)
       2'b11:   offset = 2'd0;
@@ -51,13 +48,24 @@ module freq_counter (
     endcase
   endfunction
 
+  // q is sampled by the gate's own edges, the same transitions that the fdiv-domain
+  // synchroniser sees, so an fdiv edge close to a window edge is either counted with a
+  // state before it or left out with a state after it. A sample that goes metastable
+  // settles to one of two adjacent Gray states long before the handshake reads it.
+  logic [1:0] start_state;
+  logic [1:0] end_state;
+
+  always_ff @(posedge gate or posedge reset)
+    if (reset) start_state <= 2'b00;
+    else start_state <= q;
+
+  always_ff @(negedge gate or posedge reset)
+    if (reset) end_state <= 2'b00;
+    else end_state <= q;
+
   // logic domain
   logic       ack;
   logic [6:0] timer;
-  logic [1:0] edge_delay;
-  logic [1:0] edge_kind;
-  logic [1:0] start_offset;
-  logic [1:0] end_offset;
   logic       acknowledged;
   logic       waiting;
   logic [3:0] ack_timer;
@@ -65,25 +73,6 @@ module freq_counter (
   assign busy = gate | waiting;
 
   sync2 #(.WIDTH(1)) ack_in (.clk(clk), .reset(reset), .d(gate_fdiv), .q(ack));
-
-  // The q sample taken at a gate edge leaves the synchroniser two cycles later.
-  // An fdiv edge that falls within the gate flop's clock-to-output delay of a window
-  // edge is seen by the q sample and not by the counter, so that rare window reads
-  // one fdiv period (4 fine counts) off.
-  always_ff @(posedge clk or posedge reset)
-    if (reset) begin
-      edge_delay   <= '0;
-      edge_kind    <= '0;
-      start_offset <= '0;
-      end_offset   <= '0;
-    end else begin
-      edge_delay <= {edge_delay[0], start | (gate && timer == 7'd1)};
-      edge_kind  <= {edge_kind[0], start};
-      if (edge_delay[1]) begin
-        if (edge_kind[1]) start_offset <= offset(q_logic);
-        else end_offset <= offset(q_logic);
-      end
-    end
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
@@ -115,11 +104,11 @@ module freq_counter (
         ack_timer <= ack_timer - 4'd1;
 
         // A dead oscillator never acknowledges, and reads as a count of zero
-        if ((acknowledged | ack) && !ack && edge_delay == 2'b00) begin
+        if (acknowledged && !ack) begin
           waiting <= 1'b0;
           done    <= 1'b1;
           coarse  <= fdiv_count;
-          fine    <= {fdiv_count, 2'b00} + 12'(end_offset) - 12'(start_offset);
+          fine    <= {fdiv_count, 2'b00} + 12'(offset(end_state)) - 12'(offset(start_state));
         end else if (ack_timer == 4'd0) begin
           waiting <= 1'b0;
           done    <= 1'b1;
