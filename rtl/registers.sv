@@ -35,7 +35,7 @@ module registers (
       relock_on_lol <= 1'b1;
       manual_band   <= '0;
       manual_tail   <= '0;
-      duty_trim     <= 4'd8;
+      duty_trim     <= 4'd8;  // the buffer's balanced code
       lol           <= 1'b0;
     end else begin
       if (write) begin
