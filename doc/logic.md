@@ -18,7 +18,7 @@ In LOCKED the sequencer counts fdiv over 1 us windows. lock rises after the firs
 | BIAS | 1 | tail 16, band 16 | 64 cycles |
 | BAND | 2 | preset | 5 counts of 32 cycles |
 | TRIM | 3 | preset | 6 steps of 16 cycles, or AMP_FAIL |
-| FINE | 4 | preset | 2 or more counts of 64 cycles, or NO_BAND |
+| FINE | 4 | preset | counts of 64 cycles until the error changes sign, or NO_BAND |
 | FLL | 5 | fll_en | 64 quiet cycles, or BAND after 313 cycles |
 | SS | 6 | fll_en, ss_en, dz_wide | 64 cycles |
 | LOCKED | 7 | fll_en, ss_en, dz_wide, lock after one good count | BAND on lol with relock_on_lol |
