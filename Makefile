@@ -3,9 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sspll.toml
+CROSSINGS := crossings/crossings.toml
+LOCK_RUN := build/signoff/sspll.sim.loop/spec/loop/tt
 DEPS := build/.deps
 
-.PHONY: all test lock signoff gmid sync-lock clean
+.PHONY: all test lock signoff crossings gmid sync-lock clean
 
 all: test
 
@@ -19,10 +21,26 @@ test: $(DEPS)
 # Closed loop at typical through sign-off's own corner set-up, then the lock plot
 lock: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/tt/lock_trace.csv doc/plots/lock_tt.png
+	$(PYTHON) tools/plot_lock.py $(LOCK_RUN)/lock_trace.csv doc/plots/lock_tt.png --corner tt \
+		--commit "$$(git rev-parse --short HEAD)" \
+		--lock-point "$$(sed -n 's/^lock_point_deg = //p' $(LOCK_RUN)/command.log)" \
+		--figures "$$(grep -E '^(vco_cycles_last20|phase_wander_deg|helper_pulses_last20) = ' $(LOCK_RUN)/command.log | paste -sd, -)"
 
 signoff: $(DEPS)
 	$(SIGNOFF) run $(CONFIG)
+
+# Every bench of the crossings file at each of its corners, one run at a time, a log each
+crossings: $(DEPS)
+	mkdir -p build/crossings
+	failed=""; \
+	for bench in $$($(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CROSSINGS)", "rb"))["bench"]))'); do \
+		for corner in $$($(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))'); do \
+			echo "$$bench at $$corner"; \
+			$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+				|| failed="$$failed $$bench-$$corner"; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed (logs in build/crossings)"; exit 1; fi
 
 gmid: $(DEPS)
 	$(PYTHON) tools/gmid.py --out doc/gmid

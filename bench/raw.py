@@ -39,8 +39,12 @@ def read(path):
         raise RawError(f"{path}: header has no variable or point count") from None
     if len(names) != count:
         raise RawError(f"{path}: {len(names)} variable names for {count} variables")
+    if points < 1:
+        raise RawError(f"{path}: no points")
     body = data[marker + len(b"Binary:\n"):]
     if len(body) < 8 * count * points:
         raise RawError(f"{path}: {len(body)} bytes of data, {8 * count * points} expected")
     values = np.frombuffer(body[:8 * count * points], dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise RawError(f"{path}: non-finite values")
     return {name: values[:, index].copy() for index, name in enumerate(names)}

@@ -89,12 +89,18 @@ class Session:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(self.deck(name, circuit, control))
+        log.unlink(missing_ok=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
-                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        try:
+            result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder, stdin=subprocess.DEVNULL,
+                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+        except OSError as error:
+            raise SimulationError(f"{name}: ngspice did not start: {error}") from None
         seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
         self.runs.append((name, seconds))
-        text = (log.read_text(errors="replace") if log.exists() else "") + result.stdout
+        if not log.exists() or not log.stat().st_size:
+            raise SimulationError(f"{name}: ngspice exit {result.returncode} and no log")
+        text = log.read_text(errors="replace") + result.stdout
         found = [line.strip() for line in text.splitlines() if ERROR.search(line) and not WARNING.match(line)]
         if result.returncode != 0 or found:
             raise SimulationError(f"{name}: ngspice exit {result.returncode}: " + "; ".join(found[:5]))

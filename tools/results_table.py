@@ -1,102 +1,131 @@
 #!/usr/bin/env python3
-"""Results table for the README from a sign-off run.
+"""README results table from the tables that one sign-off run left in build/signoff/NAME/."""
 
-python3 tools/results_table.py build/signoff/sspll/spec RUN
-It reads the figures that each bench printed at each corner (BENCH/CORNER/command.log) and takes
-the worst over a row's corners as sign-off does. RUN names the run in the table's caption. Rows with
-no value say why, from signoff/pending.
-"""
-
-import re
+import argparse
+import csv
+import json
 import sys
 import tomllib
 from pathlib import Path
 
-CORNERS = ("tt", "slow", "fast")
+
+class RunError(Exception):
+    pass
 
 
-def rows(config):
-    found = []
-    for path in (Path("signoff/sspll.limits.toml"), Path(config)):
-        for row in tomllib.loads(path.read_text()).get("spec", []):
-            found.append(row)
-    return found
+def configuration(path, root):
+    """[[spec]] rows and corner names of a configuration and the files it includes, in order."""
+    data = tomllib.loads((Path(root) / path).read_text())
+    rows, corners = [], []
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        more_rows, more_corners = configuration(name, root)
+        rows += more_rows
+        corners += more_corners
+    return rows + data.get("spec", []), corners + [corner["name"] for corner in data.get("corner", [])]
 
 
-def pending():
-    reasons = {}
-    for line in Path("signoff/pending").read_text().splitlines():
-        if line.strip() and not line.startswith("#"):
-            key, _, reason = line.partition(" ")
-            reasons[key] = reason.strip()
-    return reasons
+def markdown_table(path):
+    """Rows of a markdown table as lists of cells, with the header checked."""
+    lines = [line.strip() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not lines[0].startswith("|") or set(lines[1]) - set("|-: "):
+        raise RunError(f"{path}: no markdown table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    table = []
+    for line in lines[2:]:
+        if not line.startswith("|") or not line.endswith("|"):
+            raise RunError(f"{path}: unreadable line {line!r}")
+        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        if len(cells) != len(header):
+            raise RunError(f"{path}: {len(cells)} cells where the header has {len(header)}: {line!r}")
+        table.append(dict(zip(header, cells)))
+    return header, table
 
 
-def met(row, value):
-    return row.get("min", value) <= value <= row.get("max", value)
+def read_run(folder):
+    folder = Path(folder)
+    report_path = folder / "report.json"
+    try:
+        report = json.loads(report_path.read_text())
+    except (OSError, ValueError) as error:
+        raise RunError(f"{report_path}: {error}") from None
+    if not report.get("verdict"):
+        raise RunError(f"{report_path}: no verdict")
 
+    header, table = markdown_table(folder / "spec" / "table.md")
+    for column in ("Row", "Limit", "Unit", "Status"):
+        if column not in header:
+            raise RunError(f"{folder / 'spec' / 'table.md'}: no {column} column")
 
-def limit(row):
-    parts = []
-    if "min" in row and "max" in row and row["min"] == row["max"]:
-        return f"= {row['min']:g}"
-    if "min" in row:
-        parts.append(f"≥ {row['min']:g}")
-    if "max" in row:
-        parts.append(f"≤ {row['max']:g}")
-    return " and ".join(parts)
-
-
-FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$", re.M)
-
-
-def printed(folder):
-    """{bench: {corner: {figure: value}}} from the command logs of a run."""
-    found = {}
-    for log in Path(folder).glob("*/*/command.log"):
-        bench, corner = log.parent.parent.name, log.parent.name
-        found.setdefault(bench, {})[corner] = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
-    if not found:
-        raise SystemExit(f"{folder}: no command logs")
-    return found
-
-
-def main(folder, run):
-    figures = printed(folder)
     values = {}
-    sources = {}
-    for row in rows("signoff/sspll.toml"):
-        bench, _, figure = row["figure"].partition(".")
-        for corner, printed_here in figures.get(bench, {}).items():
-            if figure in printed_here:
-                values.setdefault(row["name"], {})[corner] = printed_here[figure]
-                sources[row["name"]] = "schematic"
-    reasons = pending()
-    lines = [f"Figures from {run}.", "",
-             "| Row | Figure | Limit | Unit | tt | slow | fast | From | Status |",
-             "|---|---|---|---|---|---|---|---|---|"]
-    for row in rows("signoff/sspll.toml"):
-        name = row["name"]
-        corners = row.get("corners", CORNERS)
-        cells = []
-        for corner in CORNERS:
-            if corner not in corners:
-                cells.append("")
-            elif corner in values.get(name, {}):
-                cells.append(f"{values[name][corner]:.4g}")
-            else:
-                cells.append("not yet")
-        status = "stretch" if row.get("stretch") else ""
-        if f"sspll:spec:{name}" in reasons:
-            status = (status + ", " if status else "") + "pending"
-        elif name in values and not row.get("stretch"):
-            status = "met" if all(met(row, value) for value in values[name].values()) else "missed"
-        lines.append(f"| {name} | {row['figure']} | {limit(row)} | {row.get('unit', '')} | " + " | ".join(cells)
-                     + f" | {sources.get(name, '')} | {status} |")
-    print("\n".join(lines))
+    with open(folder / "spec" / "values.csv", newline="") as stream:
+        reader = csv.DictReader(stream)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise RunError(f"{folder / 'spec' / 'values.csv'}: columns {reader.fieldnames}")
+        for line in reader:
+            key = (line["row"], line["where"])
+            if key in values:
+                raise RunError(f"values.csv: two values of {line['row']} at {line['where']}")
+            values[key] = line
+    return report, table, values
+
+
+def match_rows(rows, table):
+    """Pair each line of signoff's table with its [[spec]] row; signoff labels a row by its about, else its name."""
+    waiting = list(rows)
+    paired = []
+    for line in table:
+        found = next((row for row in waiting if row.get("about", row["name"]) == line["Row"]), None)
+        if found is None:
+            raise RunError(f"table.md row {line['Row']!r} is no row of the configuration")
+        waiting.remove(found)
+        paired.append((found, line))
+    return paired
+
+
+def results(folder, commit, machine, config, root="."):
+    report, table, values = read_run(folder)
+    rows, corners = configuration(config, root)
+    paired = match_rows(rows, table)
+    named = {row["name"] for row, _ in paired}
+    stray = sorted({row for row, _ in values} - named)
+    if stray:
+        raise RunError(f"values.csv holds rows that table.md does not list: {', '.join(stray)}")
+    corners += [where for _, where in values if where not in corners]
+    corners = list(dict.fromkeys(corners))
+
+    name = report.get("name") or Path(folder).name
+    lines = [f"Figures from the sign-off run {name} of commit {commit}, run on {machine}. "
+             f"Its verdict was SIGNOFF {report['verdict']}.",
+             "",
+             "| Row | Figure | Limit | Unit | " + " | ".join(corners) + " | From | Status |",
+             "|---|---|---|---|" + "---|" * len(corners) + "---|---|"]
+    for row, line in paired:
+        cells = [values[(row["name"], corner)]["value"] if (row["name"], corner) in values else ""
+                 for corner in corners]
+        sources = sorted({values[key]["netlist"] for key in values if key[0] == row["name"]})
+        lines.append(f"| {row['name']} | {row['figure']} | {line['Limit']} | {line['Unit']} | " + " | ".join(cells)
+                     + f" | {', '.join(sources)} | {line['Status']} |")
+    lines += ["", "Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="README results table from one sign-off run")
+    parser.add_argument("run", help="the run's folder, build/signoff/NAME")
+    parser.add_argument("--commit", required=True, help="the commit that was run")
+    parser.add_argument("--machine", required=True, help="what it was run on, for example '8 cores'")
+    parser.add_argument("--config", default="signoff/sspll.toml")
+    parser.add_argument("--root", default=".", help="the project's root, which configuration paths start from")
+    arguments = parser.parse_args(argv)
+    try:
+        text = results(arguments.run, arguments.commit, arguments.machine, arguments.config, arguments.root)
+    except (OSError, RunError, tomllib.TOMLDecodeError, KeyError) as error:
+        print(f"results_table: {error}", file=sys.stderr)
+        return 1
+    sys.stdout.write(text)
+    return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: results_table.py VALUES.csv RUN")
-    main(*sys.argv[1:])
+    sys.exit(main())

@@ -1,0 +1,154 @@
+import importlib.util
+import json
+import pathlib
+import shutil
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def load(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "tools" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+results_table = load("results_table")
+plot_lock = load("plot_lock")
+
+
+# results table
+
+@pytest.fixture
+def run(tmp_path):
+    shutil.copytree(CASES / "results_run", tmp_path / "case")
+    return tmp_path / "case"
+
+
+def table(run):
+    text = results_table.results(run / "run", "abc1234", "8 cores", "config.toml", root=run)
+    return text, {line.split("|")[1].strip(): [cell.strip() for cell in line.strip("|").split("|")]
+                  for line in text.splitlines() if line.startswith("| ") and not line.startswith("| Row")}
+
+
+def test_table_names_the_run_and_its_verdict(run):
+    text, _ = table(run)
+    assert text.splitlines()[0] == ("Figures from the sign-off run case of commit abc1234, run on 8 cores. "
+                                    "Its verdict was SIGNOFF OPEN.")
+    assert "| Row | Figure | Limit | Unit | tt | slow | From | Status |" in text
+
+
+def test_table_copies_each_figure_to_its_corner(run):
+    _, rows = table(run)
+    assert rows["tank_low_edge"] == ["tank_low_edge", "tuning.fmin_ghz", "at most 7.8", "GHz", "7.272", "6.963",
+                                     "schematic", "met on the schematic"]
+    assert rows["dz_gap"][4:6] == ["333.75", "240.5"]
+    assert rows["loop_cpu"][4:6] == ["42.69", ""]
+
+
+def test_status_is_signoffs_own(run):
+    _, rows = table(run)
+    assert rows["dz_gap"][-1] == "failed"
+    assert rows["loop_cpu"][-1] == "open (pending)"
+    # a status that the figures would contradict is still copied, since the tool judges nothing
+    path = run / "run" / "spec" / "table.md"
+    path.write_text(path.read_text().replace("| 7.272 | met on the schematic |", "| 7.272 | failed |"))
+    _, rows = table(run)
+    assert rows["tank_low_edge"][-1] == "failed"
+
+
+def test_row_without_about_is_found_by_name(run):
+    _, rows = table(run)
+    assert rows["slicer_duty_max"][1:3] == ["slicer.duty_pct", "at most 51"]
+
+
+def test_verdict_comes_from_the_report(run):
+    path = run / "run" / "report.json"
+    report = json.loads(path.read_text())
+    report["verdict"] = "FAIL"
+    path.write_text(json.dumps(report))
+    text, _ = table(run)
+    assert "Its verdict was SIGNOFF FAIL." in text
+
+
+@pytest.mark.parametrize("spoil", ["no report", "no verdict", "stray value", "unknown row", "broken line",
+                                   "twice", "columns"])
+def test_broken_run_fails(run, spoil):
+    spec = run / "run" / "spec"
+    if spoil == "no report":
+        (run / "run" / "report.json").unlink()
+    elif spoil == "no verdict":
+        (run / "run" / "report.json").write_text('{"name": "case"}')
+    elif spoil == "stray value":
+        with open(spec / "values.csv", "a") as stream:
+            stream.write("band_reach,tt,9.383,MHz,schematic\n")
+    elif spoil == "unknown row":
+        with open(spec / "table.md", "a") as stream:
+            stream.write("| band_reach | at least 10 | 9.383 | MHz | tt | 9.383 | 9.383 | failed |\n")
+    elif spoil == "broken line":
+        with open(spec / "table.md", "a") as stream:
+            stream.write("| band_reach | at least 10 |\n")
+    elif spoil == "twice":
+        with open(spec / "values.csv", "a") as stream:
+            stream.write("dz_gap,tt,300,ps,schematic\n")
+    elif spoil == "columns":
+        (spec / "values.csv").write_text("row,value\ndz_gap,300\n")
+    with pytest.raises(results_table.RunError):
+        table(run)
+    assert results_table.main([str(run / "run"), "--config", "config.toml", "--root", str(run),
+                               "--commit", "abc1234", "--machine", "8 cores"]) == 1
+
+
+# lock plot
+
+TRACE = CASES / "lock" / "lock_trace.csv"
+
+
+def test_trace_is_read_by_column():
+    data = plot_lock.read(TRACE)
+    assert len(data["time_ns"]) == 40
+    assert data["judged"].sum() == 20
+    assert data["time_ns"][0] == pytest.approx(1.0)
+    assert data["vtune_v"][0] == pytest.approx(0.62)
+
+
+def test_phase_is_shown_near_the_lock_point():
+    assert plot_lock.near([179.0, -179.0, -170.0], -178.0) == pytest.approx([-181.0, -179.0, -170.0])
+    assert plot_lock.near([10.0, 370.0, -350.0], 0.0) == pytest.approx([10.0, 10.0, 10.0])
+
+
+def test_plot_is_written(tmp_path):
+    picture = tmp_path / "lock.png"
+    code = plot_lock.main([str(TRACE), str(picture), "--lock-point", "-178", "--commit", "abc1234",
+                           "--corner", "tt", "--figures", "phase_wander_deg = 1.2"])
+    assert code == 0
+    assert picture.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("spoil", ["columns", "swapped", "judged early", "text", "judged value", "short"])
+def test_broken_trace_fails(tmp_path, spoil):
+    lines = TRACE.read_text().splitlines()
+    if spoil == "columns":
+        lines[0] = "time_ns,phase_deg,vtune_v"
+        lines[1:] = [line.rsplit(",", 1)[0] for line in lines[1:]]
+    elif spoil == "swapped":
+        lines[0] = "time_ns,vtune_v,phase_deg,judged"
+    elif spoil == "judged early":
+        lines[-1] = lines[-1][:-1] + "0"
+    elif spoil == "text":
+        lines[5] = "21.000,nan,0.6,0"
+    elif spoil == "judged value":
+        lines[-1] = lines[-1][:-1] + "2"
+    elif spoil == "short":
+        lines = lines[:2]
+    path = tmp_path / "lock_trace.csv"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(plot_lock.TraceError):
+        plot_lock.read(path)
+    assert plot_lock.main([str(path), str(tmp_path / "lock.png"), "--lock-point", "0", "--commit", "abc1234",
+                           "--corner", "tt"]) == 1
+    assert not (tmp_path / "lock.png").exists()
