@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from bench import measure, slicer
+from bench import measure, sim, slicer
 
 PERIOD = 4e-9
 
@@ -91,3 +91,95 @@ def test_fall_time_refuses_swapped_levels_and_a_bad_window():
         slicer.fall_time(time, values, 1.08, 0.12, 4e-9, 30e-9)
     with pytest.raises(measure.MeasureError):
         slicer.fall_time(time, values, 0.12, 1.08, 4e-9, 60e-9)
+
+
+# the bench's figures from known waves, through a session that runs no ngspice
+
+RISE = 100e-12         # 0 to 100 % edge lengths, unequal so that a rise taken for a fall shows
+FALL = 50e-12
+DELAY = 300e-12        # ref_in falling zero crossing to ref_clk falling mid-rail
+CURRENT = -150e-6
+
+
+def duty_of(index):
+    return 0.44 if index < 15 else (0.469 if index < 18 else 0.47)
+
+
+def slicer_waves(vdd=1.2, step=1e-12):
+    time = np.arange(0, slicer.STOP + step / 2, step)
+    clock = np.zeros_like(time)
+    for index in range(40):
+        fall = (index + 0.5) * PERIOD + DELAY
+        rise = fall - duty_of(index) * PERIOD
+        clock += np.clip((time - rise) / RISE + 0.5, 0, 1) - np.clip((time - fall) / FALL + 0.5, 0, 1)
+    return {"time": time,
+            "v(ref_in)": 0.4 * np.sin(2 * np.pi * time / PERIOD),
+            "v(ref_clk)": vdd * clock,
+            "i(vvdd12)": np.full_like(time, CURRENT),
+            "v(i_slc)": np.full_like(time, 0.45)}
+
+
+class StubSession:
+    vdd = 1.2
+
+    def __init__(self, vectors):
+        self.vectors = vectors
+        self.asked = None
+
+    def supplies(self):
+        return ""
+
+    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False):
+        self.asked = (name, stop, list(save))
+        missing = [vector for vector in save if vector not in self.vectors]
+        if missing:
+            raise sim.SimulationError(f"{name}: vector {missing[0]} is missing from the raw file")
+        return sim.Waves({vector: self.vectors[vector] for vector in ["time", *save]}, save)
+
+
+def test_run_gives_known_figures():
+    session = StubSession(slicer_waves())
+    figures = slicer.run(session)
+    assert session.asked[1] == slicer.STOP
+    # the last twelve whole periods are all at 47 %, so an inverted duty reads 53
+    assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
+    # period 14 is the last outside the band (44 % against the following 46.9 % edge), so settling ends at rise 15
+    assert figures["settle_ns"] == pytest.approx(((15.5 - 0.469) * PERIOD + DELAY) * 1e9, abs=1e-3)
+    assert figures["delay_ps"] == pytest.approx(DELAY * 1e12, abs=0.5)
+    # 10 to 90 % of the 50 ps fall; the rise would give 80
+    assert figures["edge_ps"] == pytest.approx(0.8 * FALL * 1e12, abs=0.5)
+    assert figures["power_uw"] == pytest.approx(-CURRENT * 1.2 * 1e6, rel=1e-6)
+    assert set(figures) == {"duty_pct", "settle_ns", "delay_ps", "edge_ps", "power_uw"}
+
+
+def test_run_with_a_high_duty_is_not_folded():
+    vectors = slicer_waves()
+    vectors["v(ref_clk)"] = 1.2 - vectors["v(ref_clk)"]
+    figures = slicer.run(StubSession(vectors))
+    assert figures["duty_pct"] == pytest.approx(53.0, abs=0.01)
+    # the fall is now the 100 ps edge
+    assert figures["edge_ps"] == pytest.approx(0.8 * RISE * 1e12, abs=0.5)
+
+
+def test_run_without_a_vector_raises():
+    vectors = slicer_waves()
+    del vectors["v(ref_in)"]
+    with pytest.raises(sim.SimulationError):
+        slicer.run(StubSession(vectors))
+
+
+def test_run_that_never_settles_raises():
+    vectors = slicer_waves()
+    time = vectors["time"]
+    # the last whole period stretched high by 0.1 ns
+    late = (time > 38 * PERIOD + 1.0e-9) & (time < 38.5 * PERIOD + DELAY + 0.1e-9)
+    vectors["v(ref_clk)"] = np.where(late, 1.2, vectors["v(ref_clk)"])
+    with pytest.raises(measure.MeasureError):
+        slicer.run(StubSession(vectors))
+
+
+def test_run_with_a_flat_clock_raises():
+    vectors = slicer_waves()
+    vectors["v(ref_clk)"] = np.full_like(vectors["time"], 1.2)
+    with pytest.raises(measure.MeasureError):
+        slicer.run(StubSession(vectors))
