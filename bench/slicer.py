@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from . import deck, measure
+from .sim import SimulationError
 
 PERIOD = 1 / deck.F_REF
 STOP = 160e-9
@@ -23,10 +24,6 @@ xdut vdd12 vss ref_in i_slc ref_clk ref_slicer
 .ic v(xdut.n1)={half + 0.25:.3f} v(xdut.ctl)={half:.3f} v(xdut.avg)={half:.3f}
 
 xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias
-* Starting guesses for the bias core, its typical operating point. The slow corner found no
-* operating point without them.
-.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92
-.nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39
 xl_vco i_vco i_vco vss vss sg13_lv_nmos w=2u l=0.5u
 xl_div0 i_div0 i_div0 vss vss sg13_lv_nmos w=2u l=0.5u
 xl_div1 i_div1 i_div1 vss vss sg13_lv_nmos w=2u l=0.5u
@@ -51,6 +48,15 @@ xlogic ref_clk_bar ref_clk vdd_load vss sg13g2_inv_1
 * routing from the slicer to the three loads, an estimate that brings the load to about 60 fF
 xroute ref_clk vss cap_cmim w=5.2e-6 l=5.2e-6
 """
+
+
+# Aids to the operating point, tried in turn. The typical bias nodes are needed at slow, but stop
+# the fast crossings from converging; at the slow crossings the transient operating point converges
+# only with 1 Tohm from every node to ground, which draws 1 pA per volt.
+BIAS_GUESS = """.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92
+.nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39
+"""
+AIDS = (BIAS_GUESS, "", BIAS_GUESS + ".option rshunt=1e12\n")
 
 
 def period_duties(time, values, level):
@@ -124,8 +130,17 @@ def fall_time(time, values, low, high, start, stop):
 
 
 def run(session):
-    waves = session.tran("slicer", session.supplies() + circuit(session.vdd), STOP, 5e-12,
-                         ["v(ref_in)", "v(ref_clk)", "i(vvdd12)", "v(i_slc)"], maxstep=40e-12)
+    text = session.supplies() + circuit(session.vdd)
+    save = ["v(ref_in)", "v(ref_clk)", "i(vvdd12)", "v(i_slc)"]
+    for attempt, aid in enumerate(AIDS):
+        try:
+            waves = session.tran("slicer" if attempt == 0 else f"slicer_aid{attempt}", text + aid, STOP, 5e-12, save,
+                                 maxstep=40e-12)
+            break
+        except SimulationError as error:
+            if "operating point" not in str(error) or attempt == len(AIDS) - 1:
+                raise
+            print(f"slicer: no operating point, trying aid {attempt + 1}", file=sys.stderr)
     time, clock = waves.time, waves["v(ref_clk)"]
     vdd = session.vdd
 

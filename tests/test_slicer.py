@@ -183,3 +183,40 @@ def test_run_with_a_flat_clock_raises():
     vectors["v(ref_clk)"] = np.full_like(vectors["time"], 1.2)
     with pytest.raises(measure.MeasureError):
         slicer.run(StubSession(vectors))
+
+
+class FailingSession(StubSession):
+    """Fails its first runs with the given ngspice message."""
+
+    def __init__(self, vectors, failures, message):
+        super().__init__(vectors)
+        self.failures = failures
+        self.message = message
+        self.names = []
+
+    def tran(self, name, circuit, *arguments, **options):
+        self.names.append(name)
+        if len(self.names) <= self.failures:
+            raise sim.SimulationError(f"{name}: ngspice exit 0: {self.message}")
+        return super().tran(name, circuit, *arguments, **options)
+
+
+def test_operating_point_aids_are_tried_in_turn():
+    session = FailingSession(slicer_waves(), 2, "Error: The operating point could not be simulated successfully.")
+    figures = slicer.run(session)
+    assert session.names == ["slicer", "slicer_aid1", "slicer_aid2"]
+    assert figures["duty_pct"] == pytest.approx(47.0, abs=0.01)
+
+
+def test_other_failures_are_not_retried():
+    session = FailingSession(slicer_waves(), 1, "Error: unknown subckt: xdut nokit_cell")
+    with pytest.raises(sim.SimulationError):
+        slicer.run(session)
+    assert session.names == ["slicer"]
+
+
+def test_last_aid_failing_raises():
+    session = FailingSession(slicer_waves(), 3, "Error: The operating point could not be simulated successfully.")
+    with pytest.raises(sim.SimulationError):
+        slicer.run(session)
+    assert len(session.names) == len(slicer.AIDS)
