@@ -7,7 +7,7 @@ CROSSINGS := crossings/crossings.toml
 LOCK_RUN := build/signoff/sspll.sim.loop/spec/loop/tt
 DEPS := build/.deps
 
-.PHONY: all test lock signoff crossings gmid sync-lock clean
+.PHONY: all test lock signoff crossings decks gmid sync-lock clean
 
 all: test
 
@@ -41,6 +41,20 @@ crossings: $(DEPS)
 		done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed (logs in build/crossings)"; exit 1; fi
+
+# The design decks of benches/ at typical, each from a scratch folder with the kit's .spiceinit.
+# A deck stops with exit 1 when a measure did not run, and any ngspice error line fails it too.
+decks:
+	mkdir -p build/decks
+	cp "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" build/decks/
+	failed=""; \
+	for deck in benches/*_tb.sp; do \
+		name=$$(basename $$deck .sp); echo "$$name"; \
+		( cd build/decks && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$name.log 2>&1 ) \
+			&& ! grep -qiE '^(error|fatal)|failed!|measures_failed' build/decks/$$name.log \
+			|| failed="$$failed $$name"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed (logs in build/decks)"; exit 1; fi
 
 gmid: $(DEPS)
 	$(PYTHON) tools/gmid.py --out doc/gmid

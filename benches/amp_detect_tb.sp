@@ -1,24 +1,37 @@
-* amp_detect design bench: trip amplitude by bisection, tank load, hold, power
-
-* corner (tt written here, the run script swaps these lines for slow and fast)
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* amp_detect design deck: trip amplitude by bisection, tank load, hold, power
+* Run with make decks, or from a folder that holds the kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b amp_detect_tb.sp
+* The kit's .spiceinit finds these files through $PDK_ROOT and $PDK. Other corners swap the sections, supplies and .temp.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .temp 27
-.param ibscale=1 tankamp=0.45
-.param vdd_osc=1.5 vdd_logic=1.2 iamp={20u*ibscale}
+.param tankamp=0.45
+.param vdd_osc=1.5 vdd_logic=1.2
 .csparam vdd_osc={vdd_osc} vdd_logic={vdd_logic}
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include sg13g2_stdcell.spice
+.include ../spice/ptat_bias.sp
 .include ../spice/amp_detect.sp
 
-* supplies, bias and reference
+* supplies
 vdd15 vdd15 0 {vdd_osc}
 vdd12 vdd12 0 {vdd_logic}
-iamp vdd15 i_amp {iamp}
-vamp vamp_src 0 0.45
-ramp vamp_src v_amp 10k
+
+* bias from ptat_bias on its own supply, so that vdd15 carries the block alone; outputs that no block
+* here takes go into mirror-input loads
+vbias vdd_bias 0 {vdd_osc}
+xbias vdd_bias 0 i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias
+.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92
+.nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39
+xl_vco i_vco i_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div0 i_div0 i_div0 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div1 i_div1 i_div1 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div2 i_div2 i_div2 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_gm i_gm i_gm 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_cp i_cp i_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_slc i_slc i_slc 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_buf i_buf i_buf 0 0 sg13_lv_nmos w=2u l=0.5u
 
 * tank drive, 8 GHz, 25 ohm source on each side
 vtp src_p 0 dc 1.5 ac 1 sin(1.5 {tankamp} 8e9 0 0 0)
@@ -59,6 +72,18 @@ repeat 9
   meas tran ah find v(amp_high) at=14n
   meas tran dd find v(xdet.det) at=11.9n
   meas tran dr find v(xdet.rep) at=11.9n
+  let n_ok = 0
+  foreach m ah dd dr
+    if length($m) = 1
+      let n_ok = n_ok + 1
+    end
+  end
+  if n_ok = 3
+    echo "measures_ok 3 of 3"
+  else
+    echo "measures_failed: $&n_ok of 3 ran"
+    quit 1
+  end
   let ddiff = dd - dr
   print ah ddiff
   if ah > 0.5*vdd_logic
@@ -102,12 +127,36 @@ meas tran vce_det_max max vce_det from=13n to=46n
 meas tran fb_min min v(xdet.fb) from=13n to=46n
 meas tran fb_max max v(xdet.fb) from=13n to=46n
 meas tran vce_rep_max max vce_rep from=13n to=46n
+let n_ok = 0
+foreach m above_min i15 i12 aic ais avc avs vce_det_max fb_min fb_max vce_rep_max
+  if length($m) = 1
+    let n_ok = n_ok + 1
+  end
+end
+if n_ok = 11
+  echo "measures_ok 11 of 11"
+else
+  echo "measures_failed: $&n_ok of 11 ran"
+  quit 1
+end
 print above_min pwr cin_tran vce_det_max vce_rep_max fb_min fb_max
 
 alterparam tankamp = $abelow
 reset
 tran 1p 46n 0 2.5p
 meas tran below_max max v(amp_high) from=13n to=46n
+let n_ok = 0
+foreach m below_max
+  if length($m) = 1
+    let n_ok = n_ok + 1
+  end
+end
+if n_ok = 1
+  echo "measures_ok 1 of 1"
+else
+  echo "measures_failed: $&n_ok of 1 ran"
+  quit 1
+end
 print below_max
 .endc
 .end

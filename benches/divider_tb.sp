@@ -1,14 +1,19 @@
-* Divide-by-32 chain from the tank to fdiv, started in state 0
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* divider design deck: the divide-by-32 chain from the tank to fdiv, started in state 0
+* Run with make decks, or from a folder that holds the kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b divider_tb.sp
+* The kit's .spiceinit finds these files through $PDK_ROOT and $PDK. Other corners swap the sections, supplies and .temp.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../spice/ptat_bias.sp
+.include ../spice/pfd_dz.sp
 .include ../spice/div_cml2.sp
 .include ../spice/cml2cmos.sp
 .include ../spice/div4.sp
 .temp 27
 
-.param vdd=1.2 f=8e9 amp=0.45 ibias=50u
+.param vdd=1.2 vdd_osc=1.5 f=8e9 amp=0.45
 
 * supply, one meter per block
 vdd vdd12 0 {vdd}
@@ -24,10 +29,16 @@ vtank_n tank_src_n 0 sin(1.5 {-amp} {f} 0 0 0)
 rtank_p tank_src_p tank_p 10
 rtank_n tank_src_n tank_n 10
 
-* bias currents in place of ptat_bias
-ibias0 vdd12 i_div0 {ibias}
-ibias1 vdd12 i_div1 {ibias}
-ibias2 vdd12 i_div2 {ibias}
+* bias from ptat_bias; outputs that no block here takes go into mirror-input loads. The bias core
+* gets no starting guesses here, because with this deck's .ic they stopped its operating point at tt.
+vdd15 vdd15 0 {vdd_osc}
+xbias vdd15 0 i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias
+xl_vco i_vco i_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_gm i_gm i_gm 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_cp i_cp i_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_slc i_slc i_slc 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_buf i_buf i_buf 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_amp i_amp i_amp 0 0 sg13_lv_nmos w=2u l=0.5u
 
 xdiv0 vdd_div0 0 tank_p tank_n i_div0 div0_p div0_n div_cml2 scale=8 cside=2.4e-6 rlen=14e-6 wlat=0.75e-6
 xdiv1 vdd_div1 0 div0_p div0_n i_div1 div1_p div1_n div_cml2 scale=3 cside=4.5e-6 rlen=18e-6 wlat=1e-6
@@ -35,10 +46,14 @@ xdiv2 vdd_div2 0 div1_p div1_n i_div2 div2_p div2_n div_cml2 scale=2 cside=4.5e-
 xconv vdd_conv 0 div2_p div2_n clk_1g cml2cmos
 xdiv4 vdd_div4 0 clk_1g fdiv q1 q0 div4
 
-* PFD and logic inputs
-cload_fdiv fdiv 0 30f
-cload_q1 q1 0 5f
-cload_q0 q0 0 5f
+* loads on their own supply: the pfd_dz with ref_clk and dz_wide tied low, and the logic's inputs
+vload vdd_load 0 {vdd}
+xpfd vdd_load 0 ref_clk fdiv dz_wide up dn pfd_dz
+xref ref_clk vdd_load 0 sg13g2_tielo
+xwide dz_wide vdd_load 0 sg13g2_tielo
+xload_fdiv fdiv_b fdiv vdd_load 0 sg13g2_inv_1
+xload_q1 q1_b q1 vdd_load 0 sg13g2_inv_1
+xload_q0 q0_b q0 vdd_load 0 sg13g2_inv_1
 
 * start state 0 at tt
 * These are the node voltages of the running chain sampled at a rising tank
@@ -81,6 +96,18 @@ meas tran fdiv_rise1 when v(fdiv)=0.6 rise=1
 meas tran fdiv_rise2 when v(fdiv)=0.6 rise=2
 meas tran fdiv_fall1 when v(fdiv)=0.6 fall=1
 meas tran clk_mean avg v(clk_1g) from=5n to=9n
+let n_ok = 0
+foreach m current_div0 current_div1 current_div2 current_conv current_div4 fdiv_rise1 fdiv_rise2 fdiv_fall1 clk_mean
+  if length($m) = 1
+    let n_ok = n_ok + 1
+  end
+end
+if n_ok = 9
+  echo "measures_ok 9 of 9"
+else
+  echo "measures_failed: $&n_ok of 9 ran"
+  quit 1
+end
 let fdiv_period = fdiv_rise2 - fdiv_rise1
 let fdiv_duty = (fdiv_fall1 - fdiv_rise1) / fdiv_period
 let delay_tank_rise = fdiv_rise2 - 4n

@@ -1,20 +1,35 @@
-* out_buffer design bench: tank drive, converter load, swing, duty, power, input capacitance
-
-* corner (tt written here, the run script swaps these lines for slow and fast)
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* out_buffer design deck: tank drive, converter load, swing, duty, power, input capacitance
+* Run with make decks, or from a folder that holds the kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b out_buffer_tb.sp
+* The kit's .spiceinit finds these files through $PDK_ROOT and $PDK. Other corners swap the sections, supplies and .temp.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .temp 27
-.param ibscale=1 code=8 swing=0.45
-.param vdd_osc=1.5 vdd_logic=1.2 ibias={50u*ibscale}
+.param code=8 swing=0.45
+.param vdd_osc=1.5 vdd_logic=1.2
 
+.include ../spice/ptat_bias.sp
 .include ../spice/out_buffer.sp
 .include ../spice/conv_load.sp
 
-* supplies and bias
+* supply
 vdd vdd15 0 {vdd_osc}
-ibuf vdd15 i_buf {ibias}
+
+* bias from ptat_bias on its own supply, so that vdd15 carries the block alone; outputs that no block
+* here takes go into mirror-input loads
+vbias vdd_bias 0 {vdd_osc}
+xbias vdd_bias 0 i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias
+.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92
+.nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39
+xl_vco i_vco i_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div0 i_div0 i_div0 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div1 i_div1 i_div1 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div2 i_div2 i_div2 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_gm i_gm i_gm 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_cp i_cp i_cp 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_slc i_slc i_slc 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_amp i_amp i_amp 0 0 sg13_lv_nmos w=2u l=0.5u
 
 * tank drive, 8 GHz, 25 ohm source on each side
 vtp src_p 0 dc 1.5 ac 1 sin(1.5 {swing} 8e9 0 0 0)
@@ -56,6 +71,18 @@ let vpp = vmax - vmin
 meas tran tr1 when diff=0 rise=33
 meas tran tr2 when diff=0 rise=41
 meas tran tf1 when diff=0 fall=33
+let n_ok = 0
+foreach m vmax vmin tr1 tr2 tf1
+  if length($m) = 1
+    let n_ok = n_ok + 1
+  end
+end
+if n_ok = 5
+  echo "measures_ok 5 of 5"
+else
+  echo "measures_failed: $&n_ok of 5 ran"
+  quit 1
+end
 let period = (tr2 - tr1) / 8
 let high = tf1 - tr1
 if high < 0
@@ -94,6 +121,18 @@ meas tran ivdd avg i(vdd) from=4n to=6n
 meas tran vsup avg v(vdd15) from=4n to=6n
 let pwr = -ivdd * vsup
 meas tran vibuf avg v(i_buf) from=4n to=6n
+let n_ok = 0
+foreach m aic ais avc avs vce1p_max vce1n_max vce2p_max vce2n_max ivdd vsup vibuf
+  if length($m) = 1
+    let n_ok = n_ok + 1
+  end
+end
+if n_ok = 11
+  echo "measures_ok 11 of 11"
+else
+  echo "measures_failed: $&n_ok of 11 ran"
+  quit 1
+end
 print vpp period duty pwr vibuf cin_tran vce1p_max vce1n_max vce2p_max vce2n_max
 .endc
 .end

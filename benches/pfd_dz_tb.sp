@@ -1,17 +1,20 @@
-* pfd_dz design bench: a few phase errors on each side of both zones, with the pump and catch flops as loads
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* pfd_dz design deck: a few phase errors on each side of both zones, with the pump and catch flops as loads
+* Run with make decks, or from a folder that holds the kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b pfd_dz_tb.sp
+* The kit's .spiceinit finds these files through $PDK_ROOT and $PDK. Other corners swap the sections, supplies and .temp.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include sg13g2_stdcell.spice
+.include ../spice/ptat_bias.sp
 .include ../spice/pfd_dz.sp
 .include ../spice/charge_pump.sp
-.param vdd=1.2
+.param vdd=1.2 vdd_osc=1.5
 .temp 27
 .option method=trap
 
 vdd vdd12 0 {vdd}
-vdd15 vdd15 0 1.5
+vdd15 vdd15 0 {vdd_osc}
 
 * ref_clk falls every 4 ns from 2 ns on; fdiv rises 0, 0, then 175, 200, -175, -200 ps after it
 * (narrow zone), and 475, 525, -475, -525 ps after it (wide zone, dz_wide high from 25 ns).
@@ -35,11 +38,22 @@ xdut vdd12 0 ref_clk fdiv dz_wide up dn pfd_dz
 
 * loads: the pump with its bias and a filter capacitor, and the logic's catch flops
 xpump vdd12 0 up dn vdd12 i_cp vtune charge_pump
-icp vdd15 i_cp 20u
 xfilter vtune 0 cap_cmim w=30e-6 l=30e-6
 .ic v(vtune)=0.6
 xcu cu cub up vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
 xcd cd cdb dn vdd12 vdd12 vdd12 0 sg13g2_dfrbp_1
+
+* bias from ptat_bias; outputs that no block here takes go into mirror-input loads. The bias core
+* gets no starting guesses here, because with this deck's .ic they stopped its operating point at tt.
+xbias vdd15 0 i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias
+xl_vco i_vco i_vco 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div0 i_div0 i_div0 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div1 i_div1 i_div1 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_div2 i_div2 i_div2 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_gm i_gm i_gm 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_slc i_slc i_slc 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_buf i_buf i_buf 0 0 sg13_lv_nmos w=2u l=0.5u
+xl_amp i_amp i_amp 0 0 sg13_lv_nmos w=2u l=0.5u
 
 .control
 set num_threads=1
@@ -62,7 +76,12 @@ foreach m up_narrow_175 up_narrow_200 dn_narrow_175 dn_narrow_200 up_wide_475 up
     let n_ok = n_ok + 1
   end
 end
-echo "measures_ok $&n_ok of 10"
+if n_ok = 10
+  echo "measures_ok 10 of 10"
+else
+  echo "measures_failed: $&n_ok of 10 ran"
+  quit 1
+end
 * pulse area in V ps, divide by 1.2 V for the width; zero means no pulse in that cycle
 let scale = 1e12
 print up_narrow_175*scale up_narrow_200*scale dn_narrow_175*scale dn_narrow_200*scale

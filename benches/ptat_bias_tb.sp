@@ -1,9 +1,10 @@
-* ptat_bias design bench: outputs into diode loads, compliance, power and supply-ramp start-up
-* Other corners swap the four .lib sections, vsup and .temp.
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+* ptat_bias design deck: outputs into diode loads, compliance, power and supply-ramp start-up
+* Run with make decks, or from a folder that holds the kit's .spiceinit: PDK=ihp-sg13g2 ngspice -b ptat_bias_tb.sp
+* The kit's .spiceinit finds these files through $PDK_ROOT and $PDK. Other corners swap the sections, vsup and .temp.
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../spice/ptat_bias.sp
 .param vsup=1.5
 .temp 27
@@ -61,7 +62,12 @@ foreach m comp_vco_lo comp_vco_hi comp_vco_mid
     let n_ok = n_ok + 1
   end
 end
-echo "measures_ok dc_vco $&n_ok of 3"
+if n_ok = 3
+  echo "measures_ok dc_vco 3 of 3"
+else
+  echo "measures_failed dc_vco: $&n_ok of 3 ran"
+  quit 1
+end
 let comp_vco_pct = 100 * (comp_vco_lo - comp_vco_hi) / comp_vco_mid
 print comp_vco_pct
 dc vport_gm 0.3 1.0 0.01
@@ -74,7 +80,12 @@ foreach m comp_gm_lo comp_gm_hi comp_gm_mid
     let n_ok = n_ok + 1
   end
 end
-echo "measures_ok dc_gm $&n_ok of 3"
+if n_ok = 3
+  echo "measures_ok dc_gm 3 of 3"
+else
+  echo "measures_failed dc_gm: $&n_ok of 3 ran"
+  quit 1
+end
 let comp_gm_pct = 100 * (comp_gm_lo - comp_gm_hi) / comp_gm_mid
 print comp_gm_pct
 
@@ -109,7 +120,12 @@ foreach m out_vco out_div0 out_div1 out_div2 out_gm out_cp out_slc out_buf out_a
     let n_ok = n_ok + 1
   end
 end
-echo "measures_ok tran $&n_ok of 20"
+if n_ok = 20
+  echo "measures_ok tran 20 of 20"
+else
+  echo "measures_failed tran: $&n_ok of 20 ran"
+  quit 1
+end
 let power_mw = -supply_current * 1e3 * vdd_final
 print power_mw
 let replica_vgs = ref_varbias - ref_preset
@@ -128,7 +144,12 @@ foreach m step_before step_after step_min step_max
     let n_ok = n_ok + 1
   end
 end
-echo "measures_ok step $&n_ok of 4"
+if n_ok = 4
+  echo "measures_ok step 4 of 4"
+else
+  echo "measures_failed step: $&n_ok of 4 ran"
+  quit 1
+end
 let step_shift_pct = 100 * (step_after - step_before) / step_before
 print step_shift_pct
 let step_undershoot_mv = 1e3 * (step_after - step_min)
@@ -147,6 +168,11 @@ foreach m rf_preset_pp rf_amp_pp rf_varbias_pp
     let n_ok = n_ok + 1
   end
 end
-echo "measures_ok rf $&n_ok of 3"
+if n_ok = 3
+  echo "measures_ok rf 3 of 3"
+else
+  echo "measures_failed rf: $&n_ok of 3 ran"
+  quit 1
+end
 .endc
 .end
