@@ -26,7 +26,7 @@ Run: `make crossings` on commit 7923e1a, one core, schematic netlists. The figur
 | ref_slicer | slicer | slow_passives_fast | duty 50.09 %, settling 92.5 ns, delay 535.3 ps, fall 47.1 ps, 171.6 µW | as above | met | operating point found by a fallback aid |
 | ref_slicer | slicer | fast_passives_slow | duty 50.28 %, settling 48.3 ns, delay 269.4 ps, fall 35.9 ps, 245.8 µW | as above | met | operating point found by a fallback aid |
 
-The slicer's fall time stays between 35.9 and 47.1 ps at the crossings, inside the 30 to 50 ps that the plan gives for it. It is not a row, and at the slow corner it is 53.5 ps.
+The slicer's fall time lies between 35.9 and 47.1 ps at the crossings, below the 53.5 ps of the slow corner that `signoff/pending` carries as the open case slicer_fall_slow. No row holds the fall time.
 
 In the first crossing run the slicer bench stopped at all four crossings because the transient operating point did not converge. No figure was lost to a design fault. The bench now tries the typical bias guesses, no guesses, and the guesses with a 1 TΩ shunt on every node, in that order, and only when ngspice reports a failed operating point. The results above come from that bench, and the failure note "ref_slicer: no operating point at the crossings" gives the details.
 

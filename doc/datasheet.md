@@ -1,6 +1,6 @@
 # loiterless-sspll datasheet
 
-loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz reference with an integer-N subsampling PLL (N = 32) on IHP SG13G2. This datasheet gives the block-level design and the figures measured so far. Every figure names the run that made it and says whether it comes from the model, the schematic or an extracted layout. So far everything is schematic: no block is drawn and the phase-domain model does not exist yet.
+loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz reference with an integer-N subsampling PLL (N = 32) on IHP SG13G2. In lock the sspd samples the LC tank directly on the falling edge of the sliced reference, and a helper loop of dividers, a dead-zone PFD and a charge pump pulls the oscillator into capture and then stays silent. All figures so far are schematic figures. No block is drawn and the phase-domain model does not exist yet. Each table names the run that printed its figures.
 
 ## Operating conditions
 
@@ -33,25 +33,36 @@ loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz r
 | amp_high | out | tank swing above target |
 | vtune, tank_p, tank_n | analog | tune voltage and tank, brought out for benches |
 
-## Blocks
+## Where the figures come from
 
-Figures in this section come from each block's own design deck in `benches/` or from the sign-off benches run with `signoff sim` while the block was designed. They are schematic figures. The sign-off figures of the last full run are in the next section.
+Two kinds of run give the figures below, and every one is a schematic run.
+
+- Sign-off benches, run one bench at one corner with `signoff sim signoff/sspll.toml BENCH --corner CORNER` on commit 1694ad0. These benches take their bias from ptat_bias and load each block with its real neighbours at every corner.
+- Design decks in `benches/`, run at tt by `make decks` on commit 1694ad0. Each deck takes its bias from ptat_bias, loads the block with its next stages and stops when one of its measures did not run. A deck runs at another corner only after its .lib sections, supplies and .temp are edited by hand, which no committed script does, so the decks give typical figures only.
+
+The oscillator's range comes from the tuning bench of the clean-clone CI run of commit 68bf134.
+
+## Blocks
 
 ### ptat_bias
 
-A ΔVBE/R core of npn13G2 (area ratio 8, 16.7 kΩ rppd) held by an NMOS-input error amplifier. A VBE/R2 current across each leg makes the core current flat over temperature, and a separate copy of Q1's density gives the PTAT unit of 10 µA that long PMOS mirrors hand out. Half a copy of the flat current runs through the threshold replica (sg13_lv_nmos 1 µm / 0.5 µm) into an rppd string, which gives v_preset, v_amp and v_varbias. A start-up pulls the mirror gate low until a copy of the PTAT leg carries current.
+A ΔVBE/R core of npn13G2 (area ratio 8, 16.7 kΩ rppd) is held by an NMOS-input error amplifier. A VBE/R2 current across each leg makes the core current flat over temperature, and a separate copy of Q1's density gives the PTAT unit of 10 µA that long PMOS mirrors hand out. Half a copy of the flat current runs through a threshold replica (sg13_lv_nmos 1 µm / 0.5 µm) into an rppd string, which gives v_preset, v_amp and v_varbias. A start-up circuit pulls the mirror gate low until a copy of the PTAT leg carries current.
 
-| Output | tt | slow | fast |
-|---|---|---|---|
-| i_vco, i_div0 to i_div2, i_buf | 50.0 µA | 59.0 µA | 43.6 µA |
-| i_gm | 10.0 µA | 11.8 µA | 8.7 µA |
-| i_cp, i_slc, i_amp | 20.0 µA | 23.7 µA | 17.5 µA |
-| v_preset | 0.5997 V | 0.5972 V | 0.6018 V |
-| v_amp | 0.4499 V | 0.4481 V | 0.4514 V |
-| v_varbias | 1.071 V | 1.072 V | 1.054 V |
-| power | 0.55 mW | 0.60 mW | 0.52 mW |
+| Figure at tt | Value |
+|---|---|
+| i_vco, i_div0 to i_div2, i_buf | 50.0 µA |
+| i_gm | 10.0 µA |
+| i_cp, i_slc, i_amp | 20.0 µA |
+| v_preset | 0.5997 V |
+| v_amp | 0.4499 V |
+| v_varbias | 1.071 V |
+| power | 0.547 mW |
+| i_vco and i_gm change from 0.3 to 1.0 V at the port | 1.28% |
+| v_preset after a −5% supply step | −0.27% |
+| start-up, 2 µs supply ramp to 99% of v_preset | 2.08 µs |
+| 8 GHz at 0.45 V through 2 fF on each voltage output | 1.9 mVpp |
 
-Run: `benches/ptat_bias_tb.sp` at the three corners (schematic). At tt over −40 to 125 °C, v_preset stays within 0.2% of 0.6 V. The currents move −22% and +32% over that range, as a ΔVBE/R bias should.
+Run: `benches/ptat_bias_tb.sp` by `make decks` on commit 1694ad0 (design deck, schematic).
 
 ### ref_slicer
 
@@ -60,12 +71,12 @@ The reference is AC-coupled (294 fF cap_cmim) into a self-biased inverter with a
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | duty | 50.10% | 50.12% | 50.26% |
-| duty loop settling | 88 ns | 61 ns | 88 ns |
+| duty loop settling | 88.4 ns | 60.5 ns | 88.2 ns |
 | delay, ref_in to ref_clk falling | 367 ps | 511 ps | 244 ps |
 | fall time, 10 to 90% | 39.5 ps | 53.5 ps | 30.3 ps |
 | power (vdd12) | 200 µW | 177 µW | 240 µW |
 
-Run: `signoff sim signoff/sspll.toml slicer` at each corner (schematic), with the real bias, sspd and PFD as loads. The fall time at slow is above the plan's 50 ps.
+Run: `signoff sim signoff/sspll.toml slicer --corner CORNER` on commit 1694ad0 (schematic), with the sspd, pfd_dz and a logic input as loads. The fall time of 53.5 ps at slow is the open case slicer_fall_slow in `signoff/pending`.
 
 ### sspd
 
@@ -73,13 +84,13 @@ Each tank node drives a cap_cmim attenuator (about 0.4) into an NMOS sampler wit
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| D, share of the period on vtune | 0.484 | 0.476 | 0.487 |
+| D, share of the period on vtune | 0.4837 | 0.4756 | 0.4867 |
 | Gm | 18.2 µS | 17.6 µS | 20.4 µS |
 | Kpd | 3.01 µA/rad | 2.73 µA/rad | 2.98 µA/rad |
-| lock point, tank phase at the ref_clk fall | −176° | −237° | −139° |
+| lock point, tank phase at the ref_clk fall | −176.0° | −236.7° | −138.6° |
 | power | 237 µW | 241 µW | 242 µW |
 
-Run: `signoff sim signoff/sspll.toml sspd` at each corner (schematic), tank stand-in of 0.9 V peak differential. The lock point lags the ref_clk edge by 61, 82 and 48 ps because of the sampler's clock path, so the loop bench takes it from this measurement before it sets the start phase. Each tank node sees 32 fF from the sspd.
+Run: `signoff sim signoff/sspll.toml sspd --corner CORNER` on commit 1694ad0 (schematic), with a tank stand-in of 0.9 V peak differential. The lock point lags the ref_clk edge because of the sampler's clock path, so the loop bench takes it from this bench at the same corner before it sets the start phase.
 
 ### loop_filter
 
@@ -87,46 +98,57 @@ R = 9.0 kΩ rppd (0.5 µm wide, like the Gm degeneration) in series with C1 = 16
 
 ### vco
 
-A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 kΩ rppd across the tank, which keeps every V_CE under 1.6 V at the top tail code at the fast corner. The tank has a 5-bit binary cap_cmim bank with NMOS switches, and an inversion-mode sg13_lv_nmos varactor (rfmode = 1) AC-coupled to the tank with its gate at v_varbias and its source and drain at vtune. The tail is an NMOS mirror DAC from i_vco, 1.5 mA + 0.125 mA × code.
+A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 kΩ rppd across the tank keeps every V_CE under 1.6 V at the top tail code. The tank has a 5-bit binary cap_cmim bank with NMOS switches, and an inversion-mode sg13_lv_nmos varactor (rfmode = 1) AC-coupled to the tank with its gate at v_varbias and its source and drain at vtune. The tail is an NMOS mirror DAC from i_vco, 1.5 mA + 0.125 mA × code.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | lowest frequency (band 31, 0.3 V) | 7.272 GHz | 6.963 GHz | 7.622 GHz |
 | highest frequency (band 0, 0.9 V) | 8.743 GHz | 8.376 GHz | 9.165 GHz |
-| least band overlap | 106% | 82% | 82% |
-| reach margin about 8 GHz | 9.4 MHz | 6.8 MHz | 4.1 MHz |
-| Kvco at 8 GHz | 204 MHz/V | 185 MHz/V | 212 MHz/V |
-| trimmed tail code for 0.9 V | 16 | 14 | 19 |
+| least band overlap | 106.5% | 81.69% | 82.13% |
+| reach margin about 8 GHz | 9.383 MHz | 6.785 MHz | 4.112 MHz |
 
-Run: the tuning bench of the sign-off run in the README (schematic), with every tank load. The varactor's C-V midpoint sits near 0.65 to 0.7 V rather than 0.6 V, so Kvco below and above 0.6 V differ by about 20%.
+Run: the tuning bench in the clean-clone CI run of commit 68bf134 (schematic, eight cores), with every tank load.
+
+| Figure at tt, tail code 17 | Value |
+|---|---|
+| band 13 at 0.3, 0.6 and 0.9 V | 7.951, 7.997 and 8.057 GHz |
+| Kvco below and above 0.6 V, from those three points | 153 and 201 MHz/V |
+| peak differential swing, band 13 at 0.6 V | 0.935 V |
+| highest V_CE at tail code 31, band 0 at 0.9 V | 1.562 V |
+
+Run: `benches/vco_tb.sp` by `make decks` on commit 1694ad0 (design deck, schematic), with the sspd, the first two divider stages, the output buffer into the converter and the amplitude detector on the tank. The varactor's C-V midpoint sits near 0.65 to 0.7 V rather than 0.6 V, which is why Kvco differs on the two sides of 0.6 V.
 
 ### coil
 
-A differential pi model of 1.0 nH with Q = 10 at 8 GHz and its centre tap at vdd15. It is a model with plain L, R and C because the kit has no inductor model, and it is never drawn.
+A differential pi model of 1.0 nH with Q = 10 at 8 GHz and its centre tap at vdd15. It is a model of plain L, R and C because the kit has no inductor model, and it is never drawn.
 
 ### amp_detect
 
 npn13G2 emitter followers, AC-coupled to the tank, charge a hold capacitor to the peak. A replica follower at 1.65 times their current cancels VBE and its drift with temperature. A clocked comparator compares the difference with a threshold made from v_amp by an rppd ratio.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| trip, peak per side | 0.4511 V | 0.4486 V | 0.4517 V |
-| power | 0.145 mW | 0.168 mW | 0.128 mW |
+| Figure at tt | Value |
+|---|---|
+| trip, peak per side | 0.4508 V (bisection to 0.3 mV) |
+| decision 2% above and below the trip | high and low, held over three clock edges |
+| power, both rails, bias excluded | 0.115 mW |
+| input capacitance per tank node | 4.4 fF |
+| highest V_CE | 1.00 V |
 
-Run: `benches/amp_detect_tb.sp` (schematic). Six mismatch seeds at tt spread the trip with σ of about 1.9%. The block puts 4.4 fF on each tank node.
+Run: `benches/amp_detect_tb.sp` by `make decks` on commit 1694ad0 (design deck, schematic).
 
 ### div_cml2, cml2cmos and div4
 
-Three MOS CML master-slave ÷2 stages (scale 8, 3 and 2) with AC-coupled inputs and no common tail, a self-biased inverter pair that turns the 1 GHz CML into CMOS, and a Johnson ÷4 of two sg13g2_dfrbp_1 flip-flops. The first stage puts 7.2 fF on each tank node.
+Three MOS CML master-slave ÷2 stages (scale 8, 3 and 2) with AC-coupled inputs and no common tail, a self-biased inverter pair that turns the 1 GHz CML into CMOS, and a Johnson ÷4 of two sg13g2_dfrbp_1 flip-flops.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| divides at 7.25, 8.0 and 8.75 GHz | yes | yes | yes |
-| stage currents | 1.34, 0.51, 0.30 mA | 1.15, 0.42, 0.24 mA | 1.49, 0.59, 0.35 mA |
-| tank rising crossing to fdiv rising | 776 ps | 998 ps | 612 ps |
-| sensitivity at 8 GHz, per side | 20 mV or less | 150 mV | not run |
+| Figure at tt, 8 GHz tank of 0.45 V per side | Value |
+|---|---|
+| stage currents | 1.33, 0.51 and 0.30 mA |
+| cml2cmos and div4 currents | 92 and 81 µA |
+| fdiv period | 3.9994 ns |
+| fdiv duty | 49.0% |
+| tank rising crossing to fdiv rising | 762 ps |
 
-Run: `benches/divider_tb.sp` and variants of it (schematic). At ss with low-resistance rppd at 125 °C and a flat 50 µA bias, the first stage stops dividing at 8.75 GHz. It works with 62.5 µA, and the real bias gives 59 µA at 125 °C.
+Run: `benches/divider_tb.sp` by `make decks` on commit 1694ad0 (design deck, schematic), with pfd_dz and the logic's inputs on fdiv, q1 and q0.
 
 ### pfd_dz
 
@@ -134,29 +156,40 @@ Two sg13g2_dfrbp_1 phase flip-flops, clocked by the falling edge of ref_clk and 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| narrow dead zone, lead / lag | 169 / 176 ps | 236 / 248 ps | 116 / 124 ps |
-| wide dead zone, lead / lag | 503 / 512 ps | 645 / 654 ps | 392 / 399 ps |
+| narrow dead zone, lead / lag | 168.8 / 176.3 ps | 236.3 / 247.5 ps | 116.3 / 123.8 ps |
+| wide dead zone, lead / lag | 502.5 / 511.9 ps | 645.0 / 654.4 ps | 391.9 / 399.4 ps |
 | pulses at zero error | 0 | 0 | 0 |
-| narrowest pump pulse | 295 ps | 307 ps | 222 ps |
+| narrowest pump pulse | 295.1 ps | 306.8 ps | 222.4 ps |
 
-Run: `signoff sim signoff/sspll.toml pfd` at each corner (schematic).
+Run: `signoff sim signoff/sspll.toml pfd --corner CORNER` on commit 1694ad0 (schematic), with the charge pump and the logic's catch flops as loads.
 
 ### charge_pump
 
-80 µA sources mirrored from i_cp, switched at their sources, off while fll_en is low. A 1 ns up pulse delivers 70.6 fC and a 1 ns down pulse 80.7 fC at 0.6 V, falling to 55 and 61 fC at the edges of the tune window. Idle leakage is 1 nA or less. Run: `benches/charge_pump_tb.sp` (schematic).
+80 µA sources mirrored from i_cp are switched at their sources and are off while fll_en is low.
+
+| Figure at tt, vtune held at 0.6 V | Value |
+|---|---|
+| charge of a 1 ns up pulse | 70.8 fC |
+| charge of a 1 ns down pulse | 81.0 fC |
+| charge while idle, 4.5 ns | 1.4 aC |
+| charge of an up pulse with fll_en low, over 10 ns | 1.6 aC |
+
+Run: `benches/charge_pump_tb.sp` by `make decks` on commit 1694ad0 (design deck, schematic).
 
 ### out_buffer
 
-Two npn13G2 CML stages with rppd loads into the converter's clock input, with a 4-bit offset current on the first stage for duty trim.
+Two npn13G2 CML stages with rppd loads drive the converter's clock input, with a 4-bit offset current on the first stage for duty trim.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| swing at code 8 | 0.93 Vpp | 1.10 Vpp | 0.76 Vpp |
-| power | 7.75 mW | 9.18 mW | 6.76 mW |
-| duty trim range, code 0 / 15 | +4.1 / −3.6% | +6.9 / −5.9% | +3.0 / −2.6% |
+| Figure at tt, trim code 8 | Value |
+|---|---|
+| differential swing | 0.93 Vpp |
+| duty | 50.00% |
+| power, bias excluded | 7.68 mW |
+| input capacitance per tank node, large signal | 3.9 fF |
+| highest V_CE | 1.06 V |
 
-Run: `benches/out_buffer_tb.sp` (schematic). Ten mismatch seeds at tt give 49.3 to 51.7% at code 8, and the two worst trim back to within 0.3% of 50%.
+Run: `benches/out_buffer_tb.sp` by `make decks` on commit 1694ad0 (design deck, schematic), into the converter's clock input.
 
 ## Sign-off figures
 
-The README's results table holds every row of the specification with the figure of the last full sign-off run at each corner. In that run the closed loop on transistors counts 640 tank cycles in the last 20 reference periods at tt and slow with the helper pump silent, and draws 17.1 mW from both rails at tt. Its phase is still settling when the run ends (8.7° peak-to-peak at tt against 3°), so the lock rows stay open.
+The README's results table holds every row of the specification with the figures of one named sign-off run at each corner, its verdict, and the status that sign-off printed for each row.
