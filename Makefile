@@ -32,9 +32,12 @@ signoff: $(DEPS)
 # Every bench of the crossings file at each of its corners, one run at a time, a log each
 crossings: $(DEPS)
 	mkdir -p build/crossings
+	benches=$$($(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CROSSINGS)", "rb"))["bench"]))') \
+		&& corners=$$($(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))') \
+		&& [ -n "$$benches" ] && [ -n "$$corners" ] || { echo "$(CROSSINGS): no bench or no corner read"; exit 1; }; \
 	failed=""; \
-	for bench in $$($(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CROSSINGS)", "rb"))["bench"]))'); do \
-		for corner in $$($(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))'); do \
+	for bench in $$benches; do \
+		for corner in $$corners; do \
 			echo "$$bench at $$corner"; \
 			$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench-$$corner.log 2>&1 \
 				|| failed="$$failed $$bench-$$corner"; \
