@@ -3,9 +3,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/sspll.toml
+CROSSINGS := crossings/crossings.toml
+LOCK_RUN := build/signoff/sspll.sim.loop/spec/loop/tt
 DEPS := build/.deps
 
-.PHONY: all test lock signoff gmid sync-lock clean
+.PHONY: all test lock signoff crossings decks gmid sync-lock clean
 
 all: test
 
@@ -19,10 +21,43 @@ test: $(DEPS)
 # Closed loop at typical through sign-off's own corner set-up, then the lock plot
 lock: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/tt/lock_trace.csv doc/plots/lock_tt.png
+	$(PYTHON) tools/plot_lock.py $(LOCK_RUN)/lock_trace.csv doc/plots/lock_tt.png --corner tt \
+		--commit "$$(git rev-parse --short HEAD)" \
+		--lock-point "$$(sed -n 's/^lock_point_deg = //p' $(LOCK_RUN)/command.log)" \
+		--figures "$$(grep -E '^(vco_cycles_last20|phase_wander_deg|helper_pulses_last20) = ' $(LOCK_RUN)/command.log | paste -sd, -)"
 
 signoff: $(DEPS)
 	$(SIGNOFF) run $(CONFIG)
+
+# Every bench of the crossings file at each of its corners, one run at a time, a log each
+crossings: $(DEPS)
+	mkdir -p build/crossings
+	benches=$$($(PYTHON) -c 'import tomllib; print(*(b["name"] for b in tomllib.load(open("$(CROSSINGS)", "rb"))["bench"]))') \
+		&& corners=$$($(PYTHON) -c 'import tomllib; print(*(c["name"] for c in tomllib.load(open("$(CROSSINGS)", "rb"))["corner"]))') \
+		&& [ -n "$$benches" ] && [ -n "$$corners" ] || { echo "$(CROSSINGS): no bench or no corner read"; exit 1; }; \
+	failed=""; \
+	for bench in $$benches; do \
+		for corner in $$corners; do \
+			echo "$$bench at $$corner"; \
+			$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner > build/crossings/$$bench-$$corner.log 2>&1 \
+				|| failed="$$failed $$bench-$$corner"; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed (logs in build/crossings)"; exit 1; fi
+
+# The design decks of benches/ at typical, each from a scratch folder with the kit's .spiceinit.
+# A deck stops with exit 1 when a measure did not run, and any ngspice error line fails it too.
+decks:
+	mkdir -p build/decks
+	cp "$$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" build/decks/
+	failed=""; \
+	for deck in benches/*_tb.sp; do \
+		name=$$(basename $$deck .sp); echo "$$name"; \
+		( cd build/decks && PDK=ihp-sg13g2 ngspice -b ../../$$deck > $$name.log 2>&1 ) \
+			&& ! grep -qiE '^(error|fatal)|failed!|measures_failed' build/decks/$$name.log \
+			|| failed="$$failed $$name"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed (logs in build/decks)"; exit 1; fi
 
 gmid: $(DEPS)
 	$(PYTHON) tools/gmid.py --out doc/gmid
