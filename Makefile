@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/sspll.toml
 DEPS := build/.deps
 
-.PHONY: all test lock signoff gmid sync-lock clean
+.PHONY: all test lock plots signoff gmid sync-lock clean
 
 all: test
 
@@ -20,6 +20,10 @@ test: $(DEPS)
 lock: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
 	$(PYTHON) tools/plot_lock.py build/signoff/sspll.sim.loop/spec/loop/tt/lock_trace.csv doc/plots/lock_tt.png
+
+# Phase noise by source at typical, from the csv that the model bench leaves in its run folder
+plots: $(DEPS)
+	$(PYTHON) tools/plot_phase_noise.py build/signoff/sspll.sim.model/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png
 
 signoff: $(DEPS)
 	$(SIGNOFF) run $(CONFIG)

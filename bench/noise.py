@@ -1,0 +1,468 @@
+"""Noise inputs of the phase noise estimate: the oscillator's impulse sensitivity and the blocks' device noise."""
+
+import math
+import re
+import sys
+
+import numpy as np
+
+from . import oscillator, raw
+from .deck import F_REF
+from .measure import MeasureError, crossings
+from .sim import SimulationError
+
+# The coil model's differential inductance. It only scales q_max and the kick together, so the
+# phase noise does not depend on it.
+COIL_INDUCTANCE = 1.0e-9
+
+# impulse sensitivity run
+KICKS = 24
+KICK_SPACING = 14          # tank cycles from one kick to the next
+KICK_SHARE = 0.02          # kick charge as a share of q_max
+KICK_WIDTH = 4e-12
+STEPS_PER_CYCLE = 200
+ISF_SETTLE = 2.0e-9
+FIT_BEFORE = 5             # crossings before the kick that fix the unkicked phase
+FIT_SKIP = 3               # crossings after the kick left out while the amplitude recovers
+FIT_AFTER = 6
+
+# .noise sweeps
+NOISE_START = 1e4
+NOISE_STOP = 1e11
+SAMPLER_STOP = 1e12
+OFFSET_STOP = 1e8
+POINTS_PER_DECADE = 10
+BOLTZMANN = 1.380649e-23
+
+# The unused bias outputs of the slicer deck sink into diodes, as in the slicer bench
+UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_buf", "i_amp")
+BIAS_GUESS = (".nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92\n"
+              ".nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39\n")
+
+# instance names of the decks below, and the block each one belongs to
+BLOCKS = {"xvco": "vco", "xcoil": "vco", "xbias": "ptat_bias", "xsspd": "sspd", "xfilter": "loop_filter",
+          "xslicer": "ref_slicer", "xbuffer": "out_buffer", "xdiv1": "tank_loads", "xdiv2": "tank_loads",
+          "xamp": "tank_loads"}
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# impulse sensitivity
+
+def kick_plan(frequency, kicks=KICKS, spacing=KICK_SPACING, settle=ISF_SETTLE):
+    """Kick centres, one every spacing cycles, each a further 1/kicks of a cycle along."""
+    period = 1 / frequency
+    return np.array([settle + (index * spacing + (index + 0.5) / kicks) * period for index in range(kicks)])
+
+
+def kick_source(times, charge, width=KICK_WIDTH):
+    """Triangular current pulses from tank_n into tank_p, each carrying charge."""
+    peak = 2 * charge / width
+    points = ["0 0"]
+    for time in times:
+        points += [f"{time - width / 2:.6e} 0", f"{time:.6e} {peak:.6e}", f"{time + width / 2:.6e} 0"]
+    return f"ikick tank_n tank_p pwl({' '.join(points)})\n"
+
+
+def phase_shifts(rises, kicks, before=FIT_BEFORE, skip=FIT_SKIP, after=FIT_AFTER):
+    """Phase of each kick after the last rising crossing, and the phase step it leaves, both in radians.
+
+    Crossing times around a kick are fitted with one period and a step. A later crossing is a
+    lag, so the step is negative for a kick that delays the tank.
+    """
+    rises = np.asarray(rises, dtype=float)
+    phases, steps = [], []
+    for kick in np.atleast_1d(np.asarray(kicks, dtype=float)):
+        last = np.searchsorted(rises, kick, side="right") - 1
+        first = last - before + 1
+        stop = last + 1 + skip + after
+        if first < 0 or stop > len(rises):
+            raise MeasureError(f"too few tank crossings around the kick at {kick:g} s")
+        index = np.r_[first:last + 1, last + 1 + skip:stop]
+        after_kick = (index > last).astype(float)
+        basis = np.column_stack([np.ones(len(index)), index - last, after_kick])
+        (origin, period, shift), *_ = np.linalg.lstsq(basis, rises[index], rcond=None)
+        if not period > 0:
+            raise MeasureError(f"no period found around the kick at {kick:g} s")
+        phases.append(2 * np.pi * ((kick - rises[last]) / period % 1.0))
+        steps.append(-2 * np.pi * shift / period)
+    return np.array(phases), np.array(steps)
+
+
+def circle_stats(phases, values, points=720):
+    """rms and mean of a periodic function sampled at scattered phases (radians)."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or len(phases) < 8:
+        raise MeasureError("an ISF needs at least eight samples")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasureError("non-finite ISF samples")
+    order = np.argsort(phases)
+    grid = np.linspace(0, 2 * np.pi, points, endpoint=False)
+    curve = np.interp(grid, phases[order], values[order], period=2 * np.pi)
+    return float(np.sqrt(np.mean(curve ** 2))), float(np.mean(curve))
+
+
+def isf_from_waves(time, difference, kicks, charge):
+    """ISF samples, rms and mean, and the tank scale, from the differential tank voltage of a kicked run."""
+    rises = crossings(time, difference, 0.0, "rise")
+    if len(rises) < FIT_BEFORE + FIT_SKIP + FIT_AFTER + 2:
+        raise MeasureError(f"{len(rises)} rising tank crossings, too few for an ISF")
+    start = rises[0]
+    frequency = (len(rises) - 1) / (rises[-1] - start)
+    amplitude = oscillator.swing(time, difference, start, min(time[-1], kicks[0] - 1 / frequency))
+    capacitance = 1 / ((2 * np.pi * frequency) ** 2 * COIL_INDUCTANCE)
+    q_max = capacitance * amplitude
+    phases, steps = phase_shifts(rises, kicks)
+    isf = steps * q_max / charge
+    rms, mean = circle_stats(phases, isf)
+    return {"phase": phases, "isf": isf, "isf_rms": rms, "isf_dc": mean, "frequency": float(frequency),
+            "amplitude": amplitude, "tank_capacitance": float(capacitance), "q_max": float(q_max),
+            "kick_charge": float(charge)}
+
+
+def _set_codes(text, band, tail):
+    old = " ".join(f"band{bit}=0 tail{bit}=0" for bit in range(oscillator.TAIL_BITS))
+    new = " ".join(f"band{bit}={(band >> bit) & 1} tail{bit}={(tail >> bit) & 1}" for bit in range(oscillator.TAIL_BITS))
+    return _replace(text, f".param {old} ", f".param {new} ")
+
+
+def _replace(text, old, new):
+    if text.count(old) != 1:
+        raise SimulationError(f"the oscillator deck no longer holds exactly one {old.strip()!r}")
+    return text.replace(old, new)
+
+
+def _line(text, prefix, new):
+    """Swap the one line of text that starts with prefix."""
+    lines = text.splitlines(keepends=True)
+    found = [index for index, line in enumerate(lines) if line.startswith(prefix)]
+    if len(found) != 1:
+        raise SimulationError(f"the oscillator deck holds {len(found)} lines starting {prefix!r}")
+    lines[found[0]] = new
+    return "".join(lines)
+
+
+def loaded_oscillator(session, band, tail, vtune, reference_high=True, amplitude=oscillator.SWING_TARGET,
+                      frequency=8e9):
+    """The loaded oscillator deck at the given codes and tune voltage, with ref_clk held at one level.
+
+    A held ref_clk keeps every sampler in one state, so no sampling edge moves the tank phase
+    between kicks. The dummy samplers make the tank load the same in either state.
+    """
+    text = _set_codes(oscillator.circuit(session), band, tail)
+    text = _replace(text, "kick=0.045", f"kick={oscillator.kick(amplitude, frequency):.6g}")
+    level = "{vdd}" if reference_high else "0"
+    text = _line(text, "vref ref_source", f"vref ref_source 0 {level}\n")
+    return _line(text, "vvtune vtune_source", f"vvtune vtune_source 0 {vtune:.6g}\n")
+
+
+def impulse_sensitivity(session, band, tail, vtune, frequency=8e9, kicks=KICKS, spacing=KICK_SPACING):
+    """The oscillator's ISF from small charge kicks in one transient of the loaded deck."""
+    period = 1 / frequency
+    capacitance = 1 / ((2 * np.pi * frequency) ** 2 * COIL_INDUCTANCE)
+    charge = KICK_SHARE * capacitance * oscillator.SWING_TARGET
+    times = kick_plan(frequency, kicks, spacing)
+    stop = times[-1] + (FIT_SKIP + FIT_AFTER + 2) * period
+    step = period / STEPS_PER_CYCLE
+    text = loaded_oscillator(session, band, tail, vtune, frequency=frequency) + kick_source(times, charge)
+    waves = session.tran("isf", text, stop, step, ["v(tank_p)", "v(tank_n)"], maxstep=step)
+    for name in ("v(tank_p)", "v(tank_n)"):
+        if name not in waves:
+            raise SimulationError(f"isf: {name} is missing")
+    found = isf_from_waves(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], times, charge)
+    log(f"ISF at band {band}, tail {tail}, {vtune} V: rms {found['isf_rms']:.3f}, mean {found['isf_dc']:.3f}, "
+        f"{found['frequency'] / 1e9:.4f} GHz, {found['amplitude']:.3f} V peak")
+    return found
+
+
+# .noise
+
+def block_of(vector):
+    """Block of a per-device noise vector such as onoise_m.xvco.xmref.msg13_lv_nmos."""
+    match = re.match(r"^onoise_[a-z]\.(x[^.]+)\.", vector)
+    if not match:
+        return None
+    return BLOCKS.get(match[1], "bench")
+
+
+def is_part(name, vectors):
+    """True for a part of a device's noise (thermal, flicker, ...), which ngspice lists beside the device."""
+    return any(name[:index] in vectors for index, letter in enumerate(name) if letter == "_" and index > 7)
+
+
+def group_spectra(vectors):
+    """Output noise power density (V^2/Hz) of each block from one noise1 plot."""
+    if "frequency" not in vectors or "onoise_spectrum" not in vectors:
+        raise SimulationError("a noise plot lacks its frequency or onoise_spectrum")
+    frequency = np.asarray(vectors["frequency"], dtype=float)
+    groups = {}
+    for name, values in vectors.items():
+        if not name.startswith("onoise_") or name == "onoise_spectrum" or is_part(name, vectors):
+            continue
+        block = block_of(name)
+        if block is None:
+            continue
+        groups[block] = groups.get(block, 0.0) + np.asarray(values, dtype=float) ** 2
+    # Devices of the bench itself, such as diode loads on unused bias outputs, are not the IP's
+    bench = groups.pop("bench", None)
+    if not groups:
+        raise SimulationError("a noise plot lists no device of a known block")
+    if bench is not None:
+        log(f"bench devices left out, {100 * integrated(frequency, bench) / integrated(frequency, sum(groups.values())):.2g}% "
+            "of the blocks' integrated output noise")
+    total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    listed = sum(groups.values())
+    if np.any(listed > total * 1.01 + 1e-40):
+        raise SimulationError("the blocks' noise adds up to more than the total")
+    return frequency, groups, total
+
+
+def gain_at(vectors, frequency):
+    """|output / input| at frequency, from the output and input-referred noise spectra."""
+    scale = np.asarray(vectors["frequency"], dtype=float)
+    ratio = np.asarray(vectors["onoise_spectrum"], dtype=float) / np.asarray(vectors["inoise_spectrum"], dtype=float)
+    if not scale[0] <= frequency <= scale[-1]:
+        raise SimulationError(f"the noise sweep does not reach {frequency:g} Hz")
+    return float(np.exp(np.interp(np.log(frequency), np.log(scale), np.log(ratio))))
+
+
+def density_at(frequency, density, at):
+    return float(np.exp(np.interp(np.log(at), np.log(frequency), np.log(np.maximum(density, 1e-60)))))
+
+
+def integrated(frequency, density):
+    """Integral of a power density over the sweep, trapezoids in linear frequency."""
+    return float(np.sum(0.5 * (density[1:] + density[:-1]) * np.diff(frequency)))
+
+
+def edge_jitter(frequency, density, slope, edge_rate, offsets):
+    """Timing noise density (s^2/Hz) at offsets of a node sampled by its own edges.
+
+    Noise below half the edge rate moves the edges at its own frequency. Noise above it folds into
+    the band, and is spread evenly because it is close to white there.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency[-1] < edge_rate:
+        raise MeasureError(f"the noise sweep stops below the edge rate {edge_rate:g} Hz")
+    above = frequency >= edge_rate / 2
+    folded = 2 * integrated(frequency[above], density[above]) / edge_rate
+    inside = np.exp(np.interp(np.log(offsets), np.log(frequency), np.log(np.maximum(density, 1e-300))))
+    return (inside + folded) / slope ** 2
+
+
+def noise_runs(session, name, circuit, analyses):
+    """Run .noise analyses in one ngspice process; return the noise1 plot of each, keyed as given."""
+    control = []
+    files = {}
+    plot = 1
+    for key, (output, source, stop) in analyses.items():
+        files[key] = session.folder / f"{name}_{key}.raw"
+        files[key].unlink(missing_ok=True)
+        control += [f"noise {output} {source} dec {POINTS_PER_DECADE} {NOISE_START:g} {stop:g} 1",
+                    f"setplot noise{plot}", f"write {files[key].name}"]
+        plot += 2
+    text = session.run(name, circuit, control)
+    if re.search(r"using klu", text, re.I):
+        raise SimulationError(f"{name}: ngspice used KLU, which breaks .noise")
+    plots = {}
+    for key, path in files.items():
+        if not path.exists():
+            raise SimulationError(f"{name}: the {key} noise run wrote no raw file")
+        try:
+            plots[key] = raw.read(path)
+        except raw.RawError as error:
+            raise SimulationError(str(error)) from None
+        if "onoise_spectrum" not in plots[key]:
+            raise SimulationError(f"{name}: the {key} raw file holds no noise spectrum")
+    return plots
+
+
+def operating_point(session, name, text, required=("v(tank_p)", "v(tank_n)")):
+    """Every node voltage of the deck's operating point, by name."""
+    path = session.folder / f"{name}.raw"
+    path.unlink(missing_ok=True)
+    session.run(name, text, ["op", f"write {path.name}"])
+    try:
+        vectors = raw.read(path)
+    except (OSError, raw.RawError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    found = {key: float(values[0]) for key, values in vectors.items() if key.startswith("v(") and "#" not in key}
+    for node in required:
+        if node not in found:
+            raise SimulationError(f"{name}: the operating point has no {node}")
+    return found
+
+
+def held_tank(text, point):
+    """The deck with both tank nodes held at the operating point and the held current sensed.
+
+    sense carries half the difference of the two holding currents, which is the differential noise
+    current that the tank would take, 1 V per A.
+    """
+    text = _line(text, ".ic v(tank_p)", "")
+    return text + (f"vhold_p tank_p 0 dc {point['v(tank_p)']:.6f} ac 1\n"
+                   f"vhold_n tank_n 0 {point['v(tank_n)']:.6f}\n"
+                   "hsense sense 0 poly(2) vhold_p vhold_n 0 0.5 -0.5\n")
+
+
+def source(block, name, kind, frequency, density, unit, bias_point, **extra):
+    return {"block": block, "name": name, "kind": kind, "frequency": np.asarray(frequency, dtype=float),
+            "density": np.asarray(density, dtype=float), "unit": unit, "bias_point": bias_point, **extra}
+
+
+def tank_sources(session, band, tail, vtune, isf):
+    """Noise current into the held tank, the i_vco line, the output buffer and the sampled noise."""
+    text = loaded_oscillator(session, band, tail, vtune, reference_high=True)
+    text = _replace(text, "xbias vdd15 vss i_vco ", "xbias vdd15 vss i_vco_bias ")
+    text += "vsense_bias i_vco_bias i_vco 0\nhbias sense_bias 0 vsense_bias 1\n"
+    point = operating_point(session, "noise_tank_op", text)
+    text = held_tank(text, point)
+    plots = noise_runs(session, "noise_tank", text, {
+        "tank": ("v(sense)", "vhold_p", NOISE_STOP),
+        "buffer": ("v(clk_out_p,clk_out_n)", "vhold_p", NOISE_STOP),
+        "sampler": ("v(xsspd.hold_p,xsspd.hold_n)", "vhold_p", SAMPLER_STOP),
+        "tail": ("v(sense_bias)", "vhold_p", OFFSET_STOP),
+    })
+    f0 = isf["frequency"]
+    offsets = np.logspace(math.log10(NOISE_START), math.log10(OFFSET_STOP), 41)
+    found = []
+
+    # Taken at one bias point, the balanced tank at its zero crossing, where the ISF peaks and both
+    # devices of the pair conduct. It is not a cyclostationary figure: the density at the carrier
+    # stands for the whole cycle and for every harmonic, weighted by the ISF's rms.
+    frequency, groups, _ = group_spectra(plots["tank"])
+    for block, density in groups.items():
+        white = density_at(frequency, density, f0)
+        found.append(source(block, f"{block}_tank", "tank_current", offsets, np.full_like(offsets, white), "A^2/Hz",
+                            "balanced tank, ref_clk high", isf_rms=isf["isf_rms"], q_max=isf["q_max"]))
+
+    # The tail follows i_vco by the mirror ratio. Its low-frequency noise moves the frequency by the
+    # pushing gain, which the tail code step gives.
+    frequency, groups, _ = group_spectra(plots["tail"])
+    for block, density in groups.items():
+        found.append(source(block, f"{block}_tail", "vco_current", offsets,
+                            np.interp(offsets, frequency, density), "A^2/Hz", "balanced tank, i_vco line"))
+
+    # Added jitter of the buffer's edges, from its output noise and the slope at the crossing
+    frequency, groups, _ = group_spectra(plots["buffer"])
+    gain = gain_at(plots["buffer"], f0)
+    slope = gain * isf["amplitude"] * 2 * np.pi * f0
+    for block, density in groups.items():
+        sigma = math.sqrt(integrated(frequency, density)) / slope
+        found.append(source(block, f"{block}_buffer", "output_jitter", offsets,
+                            edge_jitter(frequency, density, slope, f0, offsets), "s^2/Hz", "balanced buffer input",
+                            jitter_per_edge=sigma, slope=slope))
+
+    # Sampled noise on the hold caps while tracking, one sample per reference period.
+    frequency, groups, _ = group_spectra(plots["sampler"])
+    attenuation = gain_at(plots["sampler"], f0)
+    held_amplitude = attenuation * isf["amplitude"]
+    for block, density in groups.items():
+        variance = integrated(frequency, density) / held_amplitude ** 2
+        found.append(source(block, f"{block}_sampled", "input_phase", offsets,
+                            np.full_like(offsets, 2 * variance / F_REF), "rad^2/Hz", "samplers tracking",
+                            variance=variance, attenuation=attenuation))
+    return found
+
+
+def vtune_sources(session, band, tail, vtune, hold_share):
+    """Noise current into vtune with the Gm driving it in the hold phase and the filter attached."""
+    text = loaded_oscillator(session, band, tail, vtune, reference_high=False)
+    text = _line(text, "xtie_ss_en ", "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi\n")
+    text = _line(text, "rvtune vtune_source", "vsense_tune vtune_source vtune 0\n")
+    text += ("htune sense_tune 0 vsense_tune 1\n"
+             "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
+             "xtie_preset preset vdd12 vss sg13g2_tielo\n")
+    # With the Gm on, Newton's method finds no operating point from scratch, so it starts from the
+    # tracking deck's own.
+    track = operating_point(session, "noise_hold_guess", loaded_oscillator(session, band, tail, vtune))
+    text += "".join(f".nodeset {node}={value:.6g}\n" for node, value in track.items() if node != "v(vtune)")
+    text = held_tank(text, track)
+    plots = noise_runs(session, "noise_hold", text, {"vtune": ("v(sense_tune)", "vhold_p", OFFSET_STOP)})
+    frequency, groups, _ = group_spectra(plots["vtune"])
+    offsets = np.logspace(math.log10(NOISE_START), math.log10(OFFSET_STOP), 41)
+    found = []
+
+    # The Gm and its bias reach vtune only in the hold phase, so their density is scaled by the
+    # hold share. The filter's resistor and the varactor are on the node all the time.
+    for block, density in groups.items():
+        share = hold_share if block in ("sspd", "ptat_bias") else 1.0
+        found.append(source(block, f"{block}_vtune", "vtune_current", offsets,
+                            share * np.interp(offsets, frequency, density), "A^2/Hz", "hold phase, vtune held",
+                            share=share))
+    return found
+
+
+def slicer_circuit(session):
+    text = session.supplies() + "vref ref_source 0 dc 0 ac 1\nrref ref_source ref_in 50\n"
+    text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
+    text += BIAS_GUESS
+    text += "".join(f"xl_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=0.5u\n" for net in UNUSED_BIAS)
+    text += "xslicer vdd12 vss ref_in i_slc ref_clk ref_slicer\n"
+    # ref_clk loads: the sspd's clock inverter, the pfd's clock and the logic
+    text += ("xload_sspd ref_b ref_clk vdd12 vss sg13g2_inv_2\n"
+             "xload_pfd pfd_b ref_clk vdd12 vss sg13g2_inv_1\n"
+             "xload_logic logic_b ref_clk vdd12 vss sg13g2_inv_1\n"
+             "cw_ref_route ref_clk vss 30f\n")
+    return text
+
+
+def slicer_sources(session):
+    """Added jitter of the reference edges from the first stage's output noise and slope.
+
+    The self-biased first stage sits at its trip point in DC, which is the crossing of the cycle.
+    The later stages see its gain on every edge and are left out.
+    """
+    # The second stage's output is held at its operating point. In the cycle the later stages switch
+    # a stage delay after the first one, but at one DC point their gain of about 10^4 closes a loop
+    # back to n1 through the stages' own capacitances, which hides the first stage.
+    # The duty integrator's input and output are held too, because with the chain cut its loop is
+    # open, and the later stages' noise would reach n1 through its bias. The duty loop's own noise
+    # is left out: it lies below the loop's bandwidth of a few MHz and moves the duty.
+    text = slicer_circuit(session)
+    held = ("n3", "ctl", "avg")
+    point = operating_point(session, "noise_slicer_op", text, tuple(f"v(xslicer.{node})" for node in held))
+    text += "".join(f"vhold_{node} xslicer.{node} 0 {point[f'v(xslicer.{node})']:.6f}\n" for node in held)
+    plots = noise_runs(session, "noise_slicer", text, {"first": ("v(xslicer.n2)", "vref", NOISE_STOP)})
+    frequency, groups, _ = group_spectra(plots["first"])
+    slope = gain_at(plots["first"], F_REF) * 0.4 * 2 * np.pi * F_REF
+    offsets = np.logspace(math.log10(NOISE_START), math.log10(OFFSET_STOP), 41)
+    found = []
+    for block, density in groups.items():
+        sigma = math.sqrt(integrated(frequency, density)) / slope
+        found.append(source(block, f"{block}_slicer", "reference_jitter", offsets,
+                            edge_jitter(frequency, density, slope, F_REF, offsets), "s^2/Hz",
+                            "first stage at its trip point", jitter_per_edge=sigma, slope=slope))
+    return found
+
+
+def pushing(session, band, tail, vtune):
+    """Frequency change per ampere of i_vco, from one tail code step."""
+    if tail >= 2 ** oscillator.TAIL_BITS - 1:
+        tail -= 1
+    guess = oscillator.nodeset(session)
+    start = oscillator.kick(oscillator.SWING_TARGET, 8e9)
+    (low, _), (high, _) = oscillator.simulate(session, "pushing", [(band, tail, vtune, start), (band, tail + 1, vtune, start)],
+                                              oscillator.TRIM_SETTLE, oscillator.TRIM_WINDOW, guess)
+    step = oscillator.tail_current(tail + 1) - oscillator.tail_current(tail)
+    return (high - low) / step * oscillator.tail_current(tail) / I_VCO
+
+
+# The tail mirrors i_vco, nominally 50 uA, by tail_current(code) / I_VCO
+I_VCO = 50e-6
+
+
+def noise_sources(session, band, tail, vtune, isf, hold_share):
+    """Every block's noise as a density with its unit and the kind of transfer to output phase it needs."""
+    found = tank_sources(session, band, tail, vtune, isf)
+    found += vtune_sources(session, band, tail, vtune, hold_share)
+    found += slicer_sources(session)
+    gain = pushing(session, band, tail, vtune)
+    for item in found:
+        if item["kind"] == "vco_current":
+            item["pushing"] = gain
+    return found

@@ -1,0 +1,355 @@
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from bench import noise, sim
+from bench.measure import MeasureError
+from bench.sim import SimulationError, Waves
+from model import noise as model
+
+F_OUT = 8e9
+KPD = 3e-6
+
+
+def flat_source(kind, density, block="block", **extra):
+    frequency = np.array([1e3, 1e9])
+    return {"block": block, "name": f"{block}_{kind}", "kind": kind, "frequency": frequency,
+            "density": np.full(2, float(density)), "unit": "", **extra}
+
+
+def no_loop(frequency):
+    return 0.0
+
+
+PARAMS = {"f_out_hz": F_OUT, "kpd_a_per_rad": KPD}
+
+
+def write_raw(path, vectors):
+    """A real binary raw file in the layout ngspice writes."""
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    header = ["Title: test", "Date: today", "Plotname: test", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names])
+    Path(path).write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
+
+
+# model: integration and units
+
+def test_white_output_jitter_integrates_over_the_band_in_seconds():
+    density = 1e-36                                   # s^2/Hz
+    found = model.jitter(PARAMS, [flat_source("output_jitter", density)], no_loop)
+    assert found["jitter_fs"] == pytest.approx(math.sqrt(density * (1e8 - 1e4)) * 1e15, rel=1e-3)
+
+
+def test_the_lower_band_edge_sets_a_falling_spectrum():
+    # S_phi = k / f^2 integrates to k (1/1e4 - 1/1e8)
+    k = 1e-2
+    source = {"block": "vco", "name": "vco", "kind": "input_phase", "frequency": np.array([1e3, 1e9]),
+              "density": np.array([k / 1e6, k / 1e18])}
+    expected = math.sqrt(k * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * F_OUT) * 1e15
+    found = model.jitter(PARAMS, [source], lambda f: 1e9)
+    assert found["jitter_fs"] == pytest.approx(expected, rel=2e-3)
+
+
+def test_dbc_is_half_the_single_sided_phase_density():
+    frequency, curves = model.phase_noise(PARAMS, [flat_source("input_phase", 2e-12)], lambda f: 1e9,
+                                          np.array([1e6]))
+    assert curves["total"][0] == pytest.approx(-120.0, abs=0.01)
+
+
+def test_reference_jitter_becomes_tank_radians():
+    density = 1e-36
+    _, curves = model.contributions(PARAMS, [flat_source("reference_jitter", density)], lambda f: 1e9, np.array([1e5]))
+    assert curves["block"][0] == pytest.approx((2 * math.pi * F_OUT) ** 2 * density, rel=1e-6)
+
+
+def test_vtune_current_is_referred_through_kpd():
+    _, curves = model.contributions(PARAMS, [flat_source("vtune_current", 9e-24)], lambda f: 1e9, np.array([1e5]))
+    assert curves["block"][0] == pytest.approx(9e-24 / KPD ** 2, rel=1e-6)
+
+
+def test_tank_current_follows_the_isf():
+    source = flat_source("tank_current", 1e-22, isf_rms=0.5, q_max=4e-13)
+    _, curves = model.contributions(PARAMS, [source], no_loop, np.array([1e6]))
+    expected = 0.5 ** 2 * 1e-22 / (4e-13 ** 2 * (2 * math.pi * 1e6) ** 2)
+    assert curves["block"][0] == pytest.approx(expected, rel=1e-6)
+
+
+def test_the_loop_suppresses_the_vco_and_passes_the_input():
+    sources = [flat_source("input_phase", 1e-12, block="sspd"),
+               flat_source("tank_current", 1e-22, block="vco", isf_rms=0.5, q_max=4e-13)]
+    tracking = model.jitter(PARAMS, sources, lambda f: 1e6)
+    assert tracking["share_pct"]["sspd"] > 99
+    free = model.jitter(PARAMS, sources, lambda f: 1e-6)
+    assert free["share_pct"]["vco"] > 99
+
+
+def test_output_sources_ignore_the_loop():
+    source = [flat_source("output_jitter", 1e-36)]
+    assert model.jitter(PARAMS, source, lambda f: 1e6)["jitter_fs"] == pytest.approx(
+        model.jitter(PARAMS, source, lambda f: 1e-6)["jitter_fs"])
+
+
+@pytest.mark.parametrize("order", [(1, 4), (4, 1)])
+def test_shares_follow_the_larger_source_in_either_order(order):
+    sources = [flat_source("output_jitter", order[0] * 1e-36, block="first"),
+               flat_source("output_jitter", order[1] * 1e-36, block="second")]
+    shares = model.jitter(PARAMS, sources, no_loop)["share_pct"]
+    assert shares["first"] == pytest.approx(100 * order[0] / 5, rel=1e-3)
+    assert shares["second"] == pytest.approx(100 * order[1] / 5, rel=1e-3)
+
+
+def test_a_noiseless_set_gives_no_jitter():
+    with pytest.raises(model.NoiseError):
+        model.jitter(PARAMS, [flat_source("output_jitter", 0.0)], no_loop)
+    with pytest.raises(model.NoiseError):
+        model.jitter(PARAMS, [], no_loop)
+
+
+def test_a_curve_short_of_the_band_is_refused():
+    with pytest.raises(model.NoiseError):
+        model.integrate(np.logspace(4, 7, 50), np.ones(50))
+
+
+def test_unknown_kind_and_bad_density_are_refused():
+    with pytest.raises(model.NoiseError):
+        model.jitter(PARAMS, [flat_source("tank_voltage", 1e-20)], no_loop)
+    with pytest.raises(model.NoiseError):
+        model.jitter(PARAMS, [flat_source("output_jitter", -1e-36)], no_loop)
+
+
+def test_csv_round_trip(tmp_path):
+    frequency = np.logspace(4, 8, 5)
+    curves = {"vco": np.linspace(-100, -140, 5), "total": np.linspace(-99, -139, 5)}
+    path = tmp_path / "phase_noise.csv"
+    model.write_csv(path, frequency, curves)
+    assert path.read_text().splitlines()[0] == "frequency_hz,vco,total"
+    read_frequency, read_curves = model.read_csv(path)
+    assert read_frequency == pytest.approx(frequency, rel=1e-5)
+    assert read_curves["vco"] == pytest.approx(curves["vco"], abs=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "hz,vco\n1,2\n3,4\n", "frequency_hz,vco\n1e4,-100\n1e5\n",
+                                  "frequency_hz,vco\n1e4,-100\n1e5,abc\n", "frequency_hz,vco\n1e5,-100\n1e4,-110\n"])
+def test_garbled_csv_fails(tmp_path, text):
+    path = tmp_path / "bad.csv"
+    path.write_text(text)
+    with pytest.raises(model.NoiseError):
+        model.read_csv(path)
+
+
+# bench: ISF from kicks
+
+def kicked_sine(frequency, amplitude, kicks, steps, stop, points_per_cycle=200):
+    """A tank voltage whose phase jumps by steps[k] at kicks[k]."""
+    time = np.arange(0, stop, 1 / (frequency * points_per_cycle))
+    phase = 2 * np.pi * frequency * time
+    for kick, step in zip(kicks, steps):
+        phase = phase + np.where(time >= kick, step, 0.0)
+    return time, amplitude * np.sin(phase)
+
+
+def kick_steps(frequency, kicks, sensitivity, scale):
+    """Phase of each kick on the already kicked tank, and the step it leaves."""
+    phases, steps = [], []
+    for kick in kicks:
+        phase = (2 * np.pi * frequency * kick + sum(steps)) % (2 * np.pi)
+        phases.append(phase)
+        steps.append(sensitivity(phase) * scale)
+    return np.array(phases), np.array(steps)
+
+
+def test_phase_shift_of_a_delayed_crossing_is_negative():
+    period = 125e-12
+    rises = np.arange(30) * period
+    rises[15:] += 0.01 * period                        # every crossing after the kick is late
+    phases, steps = noise.phase_shifts(rises, [14.25 * period])
+    assert phases[0] == pytest.approx(np.pi / 2, rel=1e-6)
+    assert steps[0] == pytest.approx(-2 * np.pi * 0.01, rel=1e-6)
+
+
+def test_too_few_crossings_around_a_kick_fail():
+    with pytest.raises(MeasureError):
+        noise.phase_shifts(np.arange(6) * 1e-10, [2.5e-10])
+
+
+def test_isf_of_a_cosine_sensitivity_is_read_from_the_rising_edge():
+    frequency, amplitude, charge = 8e9, 0.9, 5e-15
+    capacitance = 1 / ((2 * np.pi * frequency) ** 2 * noise.COIL_INDUCTANCE)
+    q_max = capacitance * amplitude
+    kicks = noise.kick_plan(frequency, kicks=24)
+    # a kick at phase x after the rising crossing leaves cos(x) charge / q_max, with an offset of 0.1
+    sensitivity = lambda x: np.cos(x) + 0.1
+    phases, steps = kick_steps(frequency, kicks, sensitivity, charge / q_max)
+    time, wave = kicked_sine(frequency, amplitude, kicks, steps, kicks[-1] + 12 / frequency)
+    found = noise.isf_from_waves(time, wave, kicks, charge)
+    assert found["phase"] == pytest.approx(phases, abs=2e-3)
+    assert found["isf"] == pytest.approx(sensitivity(found["phase"]), abs=0.02)
+    assert found["isf_rms"] == pytest.approx(math.sqrt(0.5 + 0.01), rel=0.02)
+    assert found["isf_dc"] == pytest.approx(0.1, abs=0.01)
+    assert found["amplitude"] == pytest.approx(amplitude, rel=1e-3)
+
+
+def test_circle_stats_weight_the_whole_cycle_evenly():
+    phases = np.concatenate([np.linspace(0, 1, 20), np.linspace(1.1, 2 * np.pi - 0.1, 40)])
+    rms, mean = noise.circle_stats(phases, np.sin(phases) + 0.2)
+    assert rms == pytest.approx(math.sqrt(0.5 + 0.04), rel=0.02)
+    assert mean == pytest.approx(0.2, abs=0.01)
+
+
+# bench: stub session
+
+class FakeSession:
+    """Stands in for sim.Session: synthetic waves and raw files, no ngspice."""
+
+    corner = "tt"
+    vdd = 1.2
+    vdd_osc = 1.5
+
+    def __init__(self, folder, frequency=8e9, amplitude=0.9, spectra=None, drop=()):
+        self.folder = Path(folder)
+        self.frequency = frequency
+        self.amplitude = amplitude
+        self.spectra = spectra or {}
+        self.drop = drop
+        self.decks = []
+
+    def supplies(self):
+        return "vvdd12 vdd12 0 {vdd}\n"
+
+    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False):
+        self.decks.append(circuit)
+        match = re.search(r"^ikick tank_n tank_p pwl\((.*)\)$", circuit, re.M)
+        values = np.array(match[1].split(), dtype=float).reshape(-1, 2)
+        centres = values[2::3, 0]
+        charge = values[2, 1] * noise.KICK_WIDTH / 2
+        capacitance = 1 / ((2 * np.pi * self.frequency) ** 2 * noise.COIL_INDUCTANCE)
+        _, steps = kick_steps(self.frequency, centres, np.cos, charge / (capacitance * self.amplitude))
+        time, wave = kicked_sine(self.frequency, self.amplitude, centres, steps, stop)
+        return Waves({"time": time, "v(tank_p)": 1.5 + wave / 2, "v(tank_n)": 1.5 - wave / 2}, save)
+
+    def run(self, name, circuit, control):
+        self.decks.append(circuit)
+        for line in control:
+            written = re.match(r"write (\S+)", line)
+            if written and written[1] not in self.drop:
+                write_raw(self.folder / written[1], self.spectra[written[1]])
+        return "Using SPARSE 1.3 as Direct Linear Solver\n"
+
+
+def test_impulse_sensitivity_through_a_stub_session(tmp_path):
+    session = FakeSession(tmp_path, frequency=7.9e9, amplitude=0.85)
+    found = noise.impulse_sensitivity(session, 16, 16, 0.6, frequency=7.9e9)
+    assert found["isf_rms"] == pytest.approx(math.sqrt(0.5), rel=0.02)
+    assert abs(found["isf_dc"]) < 0.02
+    assert found["frequency"] == pytest.approx(7.9e9, rel=1e-4)
+    deck = session.decks[0]
+    assert "vref ref_source 0 {vdd}\n" in deck and "vvtune vtune_source 0 0.6\n" in deck
+    assert ".param band0=0 tail0=0 band1=0 tail1=0 band2=0 tail2=0 band3=0 tail3=0 band4=1 tail4=1 " in deck
+
+
+SLICER_WHITE = 1e-16                                   # V^2/Hz at n2
+SLICER_GAIN = 8.0
+
+
+def slicer_spectra(frequency):
+    amplitude = math.sqrt(SLICER_WHITE)
+    return {
+        "noise_slicer_op.raw": {"v(xslicer.n3)": [0.61], "v(xslicer.ctl)": [0.62], "v(xslicer.avg)": [0.6],
+                                "v(tank_p)": [1.5], "v(tank_n)": [1.5]},
+        "noise_slicer_first.raw": {
+            "frequency": frequency,
+            "inoise_spectrum": np.full_like(frequency, amplitude / SLICER_GAIN),
+            "onoise_spectrum": np.full_like(frequency, amplitude * math.sqrt(1.1)),
+            "onoise_n.xslicer.xm1n.nsg13_lv_nmos": np.full_like(frequency, amplitude),
+            "onoise_n.xslicer.xm1n.nsg13_lv_nmos_flicker": np.full_like(frequency, amplitude / 2),
+            "onoise_n.xbias.xo7.nsg13_lv_pmos": np.full_like(frequency, amplitude * math.sqrt(0.1)),
+        },
+    }
+
+
+def test_slicer_jitter_assembly_through_a_stub_session(tmp_path):
+    frequency = np.logspace(4, 11, 71)
+    session = FakeSession(tmp_path, spectra=slicer_spectra(frequency))
+    found = {item["block"]: item for item in noise.slicer_sources(session)}
+    assert set(found) == {"ref_slicer", "ptat_bias"}
+    slope = SLICER_GAIN * 0.4 * 2 * np.pi * noise.F_REF
+    span = frequency[-1] - frequency[0]
+    assert found["ref_slicer"]["jitter_per_edge"] == pytest.approx(math.sqrt(SLICER_WHITE * span) / slope, rel=1e-3)
+    assert found["ptat_bias"]["jitter_per_edge"] == pytest.approx(math.sqrt(0.1 * SLICER_WHITE * span) / slope, rel=1e-3)
+    folded = 2 * SLICER_WHITE * (frequency[-1] - noise.F_REF / 2) / noise.F_REF
+    assert found["ref_slicer"]["density"] == pytest.approx((SLICER_WHITE + folded) / slope ** 2, rel=2e-2)
+    assert found["ref_slicer"]["kind"] == "reference_jitter"
+    assert "vhold_n3 xslicer.n3 0 0.610000" in session.decks[-1]
+
+
+@pytest.mark.parametrize("drop", ["noise_slicer_first.raw", "noise_slicer_op.raw"])
+def test_a_missing_raw_file_fails(tmp_path, drop):
+    session = FakeSession(tmp_path, spectra=slicer_spectra(np.logspace(4, 11, 71)), drop=(drop,))
+    with pytest.raises(SimulationError):
+        noise.slicer_sources(session)
+
+
+def test_a_missing_vector_fails(tmp_path):
+    spectra = slicer_spectra(np.logspace(4, 11, 71))
+    del spectra["noise_slicer_op.raw"]["v(xslicer.ctl)"]
+    with pytest.raises(SimulationError):
+        noise.slicer_sources(FakeSession(tmp_path, spectra=spectra))
+    spectra = slicer_spectra(np.logspace(4, 11, 71))
+    del spectra["noise_slicer_first.raw"]["onoise_spectrum"]
+    with pytest.raises(SimulationError):
+        noise.slicer_sources(FakeSession(tmp_path, spectra=spectra))
+
+
+def test_a_truncated_raw_file_fails(tmp_path):
+    session = FakeSession(tmp_path, spectra=slicer_spectra(np.logspace(4, 11, 71)))
+    original = session.run
+
+    def truncating(name, circuit, control):
+        text = original(name, circuit, control)
+        path = tmp_path / "noise_slicer_first.raw"
+        if path.exists():
+            path.write_bytes(path.read_bytes()[:-100])
+        return text
+
+    session.run = truncating
+    with pytest.raises(SimulationError):
+        noise.slicer_sources(session)
+
+
+def test_parts_of_a_device_are_not_counted_twice():
+    frequency = np.array([1e4, 1e5])
+    vectors = {"frequency": frequency, "onoise_spectrum": np.array([2.0, 2.0]),
+               "onoise_n.xvco.xmref.nsg13_lv_nmos": np.array([2.0, 2.0]),
+               "onoise_n.xvco.xmref.nsg13_lv_nmos_flicker": np.array([1.5, 1.5]),
+               "onoise_n.xvco.xmref.nsg13_lv_nmos_idid": np.array([1.3, 1.3])}
+    _, groups, _ = noise.group_spectra(vectors)
+    assert groups["vco"] == pytest.approx([4.0, 4.0])
+
+
+def test_blocks_adding_up_to_more_than_the_total_fail():
+    vectors = {"frequency": np.array([1e4, 1e5]), "onoise_spectrum": np.array([1.0, 1.0]),
+               "onoise_r.xfilter.xr1.rsil": np.array([2.0, 2.0])}
+    with pytest.raises(SimulationError):
+        noise.group_spectra(vectors)
+
+
+def test_an_ngspice_error_with_exit_zero_fails(tmp_path, monkeypatch):
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_CORNER": "tt",
+               "SIGNOFF_VDD": "1.2", "SIGNOFF_VDD_OSC": "1.5", "SIGNOFF_TEMP": "27", "PDK_ROOT": str(tmp_path)}
+    session = sim.Session(environ)
+
+    def aborted(command, cwd, **keywords):
+        (Path(cwd) / command[3]).write_text("Warning: Noise input source vref has no AC value\n"
+                                           "doAnalyses: ac input not found\nnoise simulation(s) aborted\n")
+        return subprocess.CompletedProcess(command, 0, stdout="")
+
+    monkeypatch.setattr(sim.subprocess, "run", aborted)
+    with pytest.raises(SimulationError):
+        noise.noise_runs(session, "noise_slicer", "", {"first": ("v(n2)", "vref", 1e11)})
