@@ -32,7 +32,6 @@ NOISE_STOP = 1e11
 SAMPLER_STOP = 1e12
 OFFSET_STOP = 1e8
 POINTS_PER_DECADE = 10
-BOLTZMANN = 1.380649e-23
 
 # The unused bias outputs of the slicer deck sink into diodes, as in the slicer bench
 UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_buf", "i_amp")
@@ -266,6 +265,8 @@ def noise_runs(session, name, circuit, analyses):
                     f"setplot noise{plot}", f"write {files[key].name}"]
         plot += 2
     text = session.run(name, circuit, control)
+
+    # KLU breaks .noise, so a run that used it is refused
     if re.search(r"using klu", text, re.I):
         raise SimulationError(f"{name}: ngspice used KLU, which breaks .noise")
     plots = {}
@@ -387,8 +388,9 @@ def vtune_sources(session, band, tail, vtune, hold_share):
     offsets = np.logspace(math.log10(NOISE_START), math.log10(OFFSET_STOP), 41)
     found = []
 
-    # The Gm and its bias reach vtune only in the hold phase, so their density is scaled by the
-    # hold share. The filter's resistor and the varactor are on the node all the time.
+    # One bias point, the hold phase at the lock point (zero held voltage), not a cyclostationary
+    # figure. The Gm and its bias reach vtune only in the hold phase, so their density is scaled by
+    # the hold share. The filter's resistor and the varactor are on the node all the time.
     for block, density in groups.items():
         share = hold_share if block in ("sspd", "ptat_bias") else 1.0
         found.append(source(block, f"{block}_vtune", "vtune_current", offsets,
@@ -417,12 +419,11 @@ def slicer_sources(session):
     The self-biased first stage sits at its trip point in DC, which is the crossing of the cycle.
     The later stages see its gain on every edge and are left out.
     """
-    # The second stage's output is held at its operating point. In the cycle the later stages switch
-    # a stage delay after the first one, but at one DC point their gain of about 10^4 closes a loop
-    # back to n1 through the stages' own capacitances, which hides the first stage.
-    # The duty integrator's input and output are held too, because with the chain cut its loop is
-    # open, and the later stages' noise would reach n1 through its bias. The duty loop's own noise
-    # is left out: it lies below the loop's bandwidth of a few MHz and moves the duty.
+    # The second stage's output and the duty integrator's input and output are held at their
+    # operating point. In the cycle the later stages switch a stage delay after the first one, but
+    # at one DC point every stage has gain, and the chain's gain of about 10^4 closes loops back to
+    # n1 through the duty loop and its bias, which hide the first stage. The duty loop's own noise
+    # is left out, because it lies below the loop's bandwidth and moves the duty rather than edges.
     text = slicer_circuit(session)
     held = ("n3", "ctl", "avg")
     point = operating_point(session, "noise_slicer_op", text, tuple(f"v(xslicer.{node})" for node in held))

@@ -28,6 +28,11 @@ def no_loop(frequency):
 PARAMS = {"f_out_hz": F_OUT, "kpd_a_per_rad": KPD}
 
 
+def approx(expected, rel=1e-6, abs=0.0):
+    """pytest.approx without its default absolute tolerance of 1e-12, which would pass any tiny figure."""
+    return pytest.approx(expected, rel=rel, abs=abs)
+
+
 def write_raw(path, vectors):
     """A real binary raw file in the layout ngspice writes."""
     names = list(vectors)
@@ -44,7 +49,7 @@ def write_raw(path, vectors):
 def test_white_output_jitter_integrates_over_the_band_in_seconds():
     density = 1e-36                                   # s^2/Hz
     found = model.jitter(PARAMS, [flat_source("output_jitter", density)], no_loop)
-    assert found["jitter_fs"] == pytest.approx(math.sqrt(density * (1e8 - 1e4)) * 1e15, rel=1e-3)
+    assert found["jitter_fs"] == approx(math.sqrt(density * (1e8 - 1e4)) * 1e15, rel=1e-3)
 
 
 def test_the_lower_band_edge_sets_a_falling_spectrum():
@@ -54,31 +59,31 @@ def test_the_lower_band_edge_sets_a_falling_spectrum():
               "density": np.array([k / 1e6, k / 1e18])}
     expected = math.sqrt(k * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * F_OUT) * 1e15
     found = model.jitter(PARAMS, [source], lambda f: 1e9)
-    assert found["jitter_fs"] == pytest.approx(expected, rel=2e-3)
+    assert found["jitter_fs"] == approx(expected, rel=2e-3)
 
 
 def test_dbc_is_half_the_single_sided_phase_density():
     frequency, curves = model.phase_noise(PARAMS, [flat_source("input_phase", 2e-12)], lambda f: 1e9,
                                           np.array([1e6]))
-    assert curves["total"][0] == pytest.approx(-120.0, abs=0.01)
+    assert curves["total"][0] == approx(-120.0, abs=0.01)
 
 
 def test_reference_jitter_becomes_tank_radians():
     density = 1e-36
     _, curves = model.contributions(PARAMS, [flat_source("reference_jitter", density)], lambda f: 1e9, np.array([1e5]))
-    assert curves["block"][0] == pytest.approx((2 * math.pi * F_OUT) ** 2 * density, rel=1e-6)
+    assert curves["block"][0] == approx((2 * math.pi * F_OUT) ** 2 * density, rel=1e-6)
 
 
 def test_vtune_current_is_referred_through_kpd():
     _, curves = model.contributions(PARAMS, [flat_source("vtune_current", 9e-24)], lambda f: 1e9, np.array([1e5]))
-    assert curves["block"][0] == pytest.approx(9e-24 / KPD ** 2, rel=1e-6)
+    assert curves["block"][0] == approx(9e-24 / KPD ** 2, rel=1e-6)
 
 
 def test_tank_current_follows_the_isf():
     source = flat_source("tank_current", 1e-22, isf_rms=0.5, q_max=4e-13)
     _, curves = model.contributions(PARAMS, [source], no_loop, np.array([1e6]))
     expected = 0.5 ** 2 * 1e-22 / (4e-13 ** 2 * (2 * math.pi * 1e6) ** 2)
-    assert curves["block"][0] == pytest.approx(expected, rel=1e-6)
+    assert curves["block"][0] == approx(expected, rel=1e-6)
 
 
 def test_the_loop_suppresses_the_vco_and_passes_the_input():
@@ -92,7 +97,7 @@ def test_the_loop_suppresses_the_vco_and_passes_the_input():
 
 def test_output_sources_ignore_the_loop():
     source = [flat_source("output_jitter", 1e-36)]
-    assert model.jitter(PARAMS, source, lambda f: 1e6)["jitter_fs"] == pytest.approx(
+    assert model.jitter(PARAMS, source, lambda f: 1e6)["jitter_fs"] == approx(
         model.jitter(PARAMS, source, lambda f: 1e-6)["jitter_fs"])
 
 
@@ -101,8 +106,8 @@ def test_shares_follow_the_larger_source_in_either_order(order):
     sources = [flat_source("output_jitter", order[0] * 1e-36, block="first"),
                flat_source("output_jitter", order[1] * 1e-36, block="second")]
     shares = model.jitter(PARAMS, sources, no_loop)["share_pct"]
-    assert shares["first"] == pytest.approx(100 * order[0] / 5, rel=1e-3)
-    assert shares["second"] == pytest.approx(100 * order[1] / 5, rel=1e-3)
+    assert shares["first"] == approx(100 * order[0] / 5, rel=1e-3)
+    assert shares["second"] == approx(100 * order[1] / 5, rel=1e-3)
 
 
 def test_a_noiseless_set_gives_no_jitter():
@@ -131,8 +136,8 @@ def test_csv_round_trip(tmp_path):
     model.write_csv(path, frequency, curves)
     assert path.read_text().splitlines()[0] == "frequency_hz,vco,total"
     read_frequency, read_curves = model.read_csv(path)
-    assert read_frequency == pytest.approx(frequency, rel=1e-5)
-    assert read_curves["vco"] == pytest.approx(curves["vco"], abs=1e-3)
+    assert read_frequency == approx(frequency, rel=1e-5)
+    assert read_curves["vco"] == approx(curves["vco"], abs=1e-3)
 
 
 @pytest.mark.parametrize("text", ["", "hz,vco\n1,2\n3,4\n", "frequency_hz,vco\n1e4,-100\n1e5\n",
@@ -170,8 +175,8 @@ def test_phase_shift_of_a_delayed_crossing_is_negative():
     rises = np.arange(30) * period
     rises[15:] += 0.01 * period                        # every crossing after the kick is late
     phases, steps = noise.phase_shifts(rises, [14.25 * period])
-    assert phases[0] == pytest.approx(np.pi / 2, rel=1e-6)
-    assert steps[0] == pytest.approx(-2 * np.pi * 0.01, rel=1e-6)
+    assert phases[0] == approx(np.pi / 2, rel=1e-6)
+    assert steps[0] == approx(-2 * np.pi * 0.01, rel=1e-6)
 
 
 def test_too_few_crossings_around_a_kick_fail():
@@ -189,18 +194,18 @@ def test_isf_of_a_cosine_sensitivity_is_read_from_the_rising_edge():
     phases, steps = kick_steps(frequency, kicks, sensitivity, charge / q_max)
     time, wave = kicked_sine(frequency, amplitude, kicks, steps, kicks[-1] + 12 / frequency)
     found = noise.isf_from_waves(time, wave, kicks, charge)
-    assert found["phase"] == pytest.approx(phases, abs=2e-3)
-    assert found["isf"] == pytest.approx(sensitivity(found["phase"]), abs=0.02)
-    assert found["isf_rms"] == pytest.approx(math.sqrt(0.5 + 0.01), rel=0.02)
-    assert found["isf_dc"] == pytest.approx(0.1, abs=0.01)
-    assert found["amplitude"] == pytest.approx(amplitude, rel=1e-3)
+    assert found["phase"] == approx(phases, abs=2e-3)
+    assert found["isf"] == approx(sensitivity(found["phase"]), abs=0.02)
+    assert found["isf_rms"] == approx(math.sqrt(0.5 + 0.01), rel=0.02)
+    assert found["isf_dc"] == approx(0.1, abs=0.01)
+    assert found["amplitude"] == approx(amplitude, rel=1e-3)
 
 
 def test_circle_stats_weight_the_whole_cycle_evenly():
     phases = np.concatenate([np.linspace(0, 1, 20), np.linspace(1.1, 2 * np.pi - 0.1, 40)])
     rms, mean = noise.circle_stats(phases, np.sin(phases) + 0.2)
-    assert rms == pytest.approx(math.sqrt(0.5 + 0.04), rel=0.02)
-    assert mean == pytest.approx(0.2, abs=0.01)
+    assert rms == approx(math.sqrt(0.5 + 0.04), rel=0.02)
+    assert mean == approx(0.2, abs=0.01)
 
 
 # bench: stub session
@@ -246,9 +251,9 @@ class FakeSession:
 def test_impulse_sensitivity_through_a_stub_session(tmp_path):
     session = FakeSession(tmp_path, frequency=7.9e9, amplitude=0.85)
     found = noise.impulse_sensitivity(session, 16, 16, 0.6, frequency=7.9e9)
-    assert found["isf_rms"] == pytest.approx(math.sqrt(0.5), rel=0.02)
+    assert found["isf_rms"] == approx(math.sqrt(0.5), rel=0.02)
     assert abs(found["isf_dc"]) < 0.02
-    assert found["frequency"] == pytest.approx(7.9e9, rel=1e-4)
+    assert found["frequency"] == approx(7.9e9, rel=1e-4)
     deck = session.decks[0]
     assert "vref ref_source 0 {vdd}\n" in deck and "vvtune vtune_source 0 0.6\n" in deck
     assert ".param band0=0 tail0=0 band1=0 tail1=0 band2=0 tail2=0 band3=0 tail3=0 band4=1 tail4=1 " in deck
@@ -265,7 +270,7 @@ def slicer_spectra(frequency):
                                 "v(tank_p)": [1.5], "v(tank_n)": [1.5]},
         "noise_slicer_first.raw": {
             "frequency": frequency,
-            "inoise_spectrum": np.full_like(frequency, amplitude / SLICER_GAIN),
+            "inoise_spectrum": np.full_like(frequency, amplitude * math.sqrt(1.1) / SLICER_GAIN),
             "onoise_spectrum": np.full_like(frequency, amplitude * math.sqrt(1.1)),
             "onoise_n.xslicer.xm1n.nsg13_lv_nmos": np.full_like(frequency, amplitude),
             "onoise_n.xslicer.xm1n.nsg13_lv_nmos_flicker": np.full_like(frequency, amplitude / 2),
@@ -281,10 +286,10 @@ def test_slicer_jitter_assembly_through_a_stub_session(tmp_path):
     assert set(found) == {"ref_slicer", "ptat_bias"}
     slope = SLICER_GAIN * 0.4 * 2 * np.pi * noise.F_REF
     span = frequency[-1] - frequency[0]
-    assert found["ref_slicer"]["jitter_per_edge"] == pytest.approx(math.sqrt(SLICER_WHITE * span) / slope, rel=1e-3)
-    assert found["ptat_bias"]["jitter_per_edge"] == pytest.approx(math.sqrt(0.1 * SLICER_WHITE * span) / slope, rel=1e-3)
+    assert found["ref_slicer"]["jitter_per_edge"] == approx(math.sqrt(SLICER_WHITE * span) / slope, rel=1e-3)
+    assert found["ptat_bias"]["jitter_per_edge"] == approx(math.sqrt(0.1 * SLICER_WHITE * span) / slope, rel=1e-3)
     folded = 2 * SLICER_WHITE * (frequency[-1] - noise.F_REF / 2) / noise.F_REF
-    assert found["ref_slicer"]["density"] == pytest.approx((SLICER_WHITE + folded) / slope ** 2, rel=2e-2)
+    assert found["ref_slicer"]["density"] == approx((SLICER_WHITE + folded) / slope ** 2, rel=2e-2)
     assert found["ref_slicer"]["kind"] == "reference_jitter"
     assert "vhold_n3 xslicer.n3 0 0.610000" in session.decks[-1]
 
@@ -330,7 +335,7 @@ def test_parts_of_a_device_are_not_counted_twice():
                "onoise_n.xvco.xmref.nsg13_lv_nmos_flicker": np.array([1.5, 1.5]),
                "onoise_n.xvco.xmref.nsg13_lv_nmos_idid": np.array([1.3, 1.3])}
     _, groups, _ = noise.group_spectra(vectors)
-    assert groups["vco"] == pytest.approx([4.0, 4.0])
+    assert groups["vco"] == approx([4.0, 4.0])
 
 
 def test_blocks_adding_up_to_more_than_the_total_fail():
@@ -351,5 +356,73 @@ def test_an_ngspice_error_with_exit_zero_fails(tmp_path, monkeypatch):
         return subprocess.CompletedProcess(command, 0, stdout="")
 
     monkeypatch.setattr(sim.subprocess, "run", aborted)
+    with pytest.raises(SimulationError):
+        noise.noise_runs(session, "noise_slicer", "", {"first": ("v(n2)", "vref", 1e11)})
+
+
+def tank_spectra(frequency):
+    flat = lambda value: np.full_like(frequency, value)
+    return {
+        "noise_tank_op.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49]},
+        "noise_tank_tank.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(3e-11),
+                                "onoise_q.xvco.xq_p.qnpn13g2": flat(3e-11)},
+        "noise_tank_buffer.raw": {"frequency": frequency, "inoise_spectrum": flat(1e-8 / 1.5), "onoise_spectrum": flat(1e-8),
+                                  "onoise_q.xbuffer.xq2p.qnpn13g2": flat(1e-8)},
+        "noise_tank_sampler.raw": {"frequency": frequency, "inoise_spectrum": flat(1e-9 / 0.4), "onoise_spectrum": flat(1e-9),
+                                   "onoise_n.xsspd.xms_p.nsg13_lv_nmos": flat(1e-9)},
+        "noise_tank_tail.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(1e-12),
+                                "onoise_n.xbias.xo1.nsg13_lv_pmos": flat(1e-12)},
+    }
+
+
+def test_tank_sources_assembly_through_a_stub_session(tmp_path):
+    frequency = np.logspace(4, 12, 81)
+    session = FakeSession(tmp_path, spectra=tank_spectra(frequency))
+    isf = {"frequency": 8e9, "amplitude": 0.9, "isf_rms": 0.7, "q_max": 3.6e-13}
+    found = {item["name"]: item for item in noise.tank_sources(session, 16, 16, 0.6, isf)}
+    span = frequency[-1] - frequency[0]
+
+    assert found["vco_tank"]["density"] == approx(9e-22)
+    assert found["vco_tank"]["kind"] == "tank_current" and found["vco_tank"]["isf_rms"] == 0.7
+
+    slope = 1.5 * 0.9 * 2 * np.pi * 8e9
+    buffer = found["out_buffer_buffer"]
+    assert buffer["jitter_per_edge"] == approx(math.sqrt(1e-16 * span) / slope, rel=1e-3)
+    folded = 2 * 1e-16 * (frequency[-1] - 4e9) / 8e9
+    assert buffer["density"] == approx((1e-16 + folded) / slope ** 2, rel=2e-2)
+
+    sampled = found["sspd_sampled"]
+    variance = 1e-18 * span / (0.4 * 0.9) ** 2
+    assert sampled["variance"] == approx(variance, rel=1e-3)
+    assert sampled["density"] == approx(2 * variance / noise.F_REF, rel=1e-3)
+
+    assert found["ptat_bias_tail"]["kind"] == "vco_current"
+    assert found["ptat_bias_tail"]["density"] == approx(1e-24)
+    deck = session.decks[-1]
+    assert "vhold_p tank_p 0 dc 1.490000 ac 1" in deck and "xbias vdd15 vss i_vco_bias " in deck
+
+
+def test_vtune_sources_scale_the_gm_by_its_hold_share(tmp_path):
+    frequency = np.logspace(4, 8, 41)
+    flat = lambda value: np.full_like(frequency, value)
+    spectra = {
+        "noise_hold_guess.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(vtune)": [0.6], "v(xsspd.gate_p)": [0.33]},
+        "noise_hold_vtune.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
+                                 "onoise_n.xsspd.xmo_n.nsg13_lv_nmos": flat(4e-12),
+                                 "onoise_r.xfilter.xr1.rppd": flat(3e-12)},
+    }
+    session = FakeSession(tmp_path, spectra=spectra)
+    found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48)}
+    assert found["sspd"]["density"] == approx(0.48 * 16e-24)
+    assert found["loop_filter"]["density"] == approx(9e-24)
+    assert {item["kind"] for item in found.values()} == {"vtune_current"}
+    deck = session.decks[-1]
+    assert ".nodeset v(xsspd.gate_p)=0.33" in deck and ".nodeset v(vtune)" not in deck
+    assert "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi" in deck and "vref ref_source 0 0\n" in deck
+
+
+def test_a_noise_run_on_klu_is_refused(tmp_path):
+    session = FakeSession(tmp_path, spectra=slicer_spectra(np.logspace(4, 11, 71)))
+    session.run = lambda name, circuit, control: "Using KLU as Direct Linear Solver\n"
     with pytest.raises(SimulationError):
         noise.noise_runs(session, "noise_slicer", "", {"first": ("v(n2)", "vref", 1e11)})

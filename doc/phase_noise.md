@@ -1,0 +1,40 @@
+# Phase noise and jitter estimate
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The output phase noise and the integrated jitter of loiterless-sspll are therefore an estimate, built from simulated sensitivities and device noise. bench/noise.py measures the inputs on the schematic decks at one corner, and model/noise.py shapes them by the loop and integrates them. Both are shared modules, written for the model bench.
+
+## Oscillator sensitivity
+
+We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 24 small charge kicks, one every 14 tank cycles, each at a different phase of the cycle. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, leaving out three cycles after the kick while the amplitude recovers. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks.
+
+The ISF is Γ(φ) = Δφ · q_max / Δq, with q_max = C · A. C is the tank capacitance that resonates with the 1.0 nH coil at the measured frequency, and A is the peak differential swing. C only scales q_max and the kick together, so the phase noise does not depend on it. The function returns the samples, their rms and their mean.
+
+## Device noise
+
+Every .noise run has KLU off, because KLU breaks .noise. Each run lists the noise of every device, and the bench sums them by the block that holds the device. Bench devices, such as the diode loads on the slicer deck's unused bias outputs, are left out and their share is logged.
+
+| Source | Deck and bias point | Density | Transfer to output phase |
+|---|---|---|---|
+| vco, tank loads, bias into the tank | loaded oscillator, tank held at its balanced operating point, ref_clk high | differential current into the tank at the carrier, A²/Hz | Γ_rms² S_i / (q_max² ω²), then 1/(1+G) |
+| tail from i_vco | same deck, current in the i_vco line | A²/Hz | pushing gain per ampere of i_vco from one tail code step, then 1/(1+G) |
+| sspd sampled noise | same deck, samplers tracking | held voltage variance over the sampled amplitude, spread over half the reference rate, rad²/Hz | G/(1+G) |
+| sspd Gm, its bias, loop filter R | loaded oscillator in the hold phase with ss_en high, vtune held and the filter attached | current into vtune, A²/Hz (Gm and bias scaled by the hold share D) | divided by Kpd², then G/(1+G) |
+| ref_slicer | slicer with its bias and the input cells of its loads, first stage at its trip point | timing density of the reference edges, s²/Hz | (2π f_out)², then G/(1+G) |
+| out_buffer | loaded oscillator, tank held | timing density of the output edges, s²/Hz | (2π f_out)², no shaping |
+
+Input sources are referred to the detector in tank radians, because the subsampler compares the tank itself with the reference edge. There is no divider in this path, so the detector and reference noise is not multiplied by N² (A 9.2–12.7 GHz Wideband Fractional-N Subsampling PLL in 28 nm CMOS With 280 fs RMS Jitter, section I).
+
+Edge jitter is taken from the output noise of the node and its slope at the crossing. Noise below half the edge rate moves the edges at its own frequency. Noise above it folds into the band, where it is spread evenly.
+
+## Loop shaping and integration
+
+model/noise.py takes the sources and a callable open_loop_gain(f) that returns the complex open-loop gain G. Sources inside the loop are shaped by G/(1+G), the oscillator's by 1/(1+G), and the output buffer's not at all. L(f) is half the single-sided phase density S_φ, and the rms jitter is the square root of the integral of S_φ from 10 kHz to 100 MHz over 2π f_out. jitter() also gives each block's share of the jitter's square in %. A set of sources with no noise in it is refused, so a noiseless run never yields a jitter figure.
+
+The model bench writes phase_noise.csv in its run folder: a column frequency_hz, then one column per block and a column total, all in dBc/Hz. `make plots` draws it to doc/plots/phase_noise_tt.png, and the plot names the run.
+
+## What the estimate leaves out
+
+- The oscillator's noise is taken at one bias point, the balanced tank at its zero crossing, where the ISF peaks and both devices of the pair conduct. It is not a cyclostationary figure. Using it for the whole cycle overstates the pair's noise near the peaks.
+- Tail noise near twice the carrier, which the switching pair mixes into the tank, is common mode at the balanced point and is not counted.
+- The core devices' own flicker noise is counted only through the tail. Their low-frequency noise into the held tank is not used, because the coil shorts it.
+- In the slicer only the first stage is counted. The later stages and the duty loop are held at their operating point, and the duty loop's own noise is left out.
+- The pfd and pump are held silent in lock by the wide dead zone, and their noise is not counted. The dividers count only as loads on the tank.
