@@ -305,7 +305,10 @@ def held_tank(text, point):
     current that the tank would take, 1 V per A.
     """
     text = _line(text, ".ic v(tank_p)", "")
-    return text + (f"vhold_p tank_p 0 dc {point['v(tank_p)']:.6f} ac 1\n"
+
+    # A 1 Tohm shunt on every node lets the operating point converge with the Gm on. It draws
+    # 1 pA per volt, far below any device current of these decks.
+    return text + ".options rshunt=1e12\n" + (f"vhold_p tank_p 0 dc {point['v(tank_p)']:.6f} ac 1\n"
                    f"vhold_n tank_n 0 {point['v(tank_n)']:.6f}\n"
                    "hsense sense 0 poly(2) vhold_p vhold_n 0 0.5 -0.5\n")
 

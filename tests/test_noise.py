@@ -86,6 +86,12 @@ def test_tank_current_follows_the_isf():
     assert curves["block"][0] == approx(expected, rel=1e-6)
 
 
+def test_tail_current_noise_turns_into_frequency_noise_by_the_pushing_gain():
+    source = flat_source("vco_current", 1e-22, pushing=-7e11)
+    _, curves = model.contributions(PARAMS, [source], no_loop, np.array([1e6]))
+    assert curves["block"][0] == approx(7e11 ** 2 * 1e-22 / 1e6 ** 2)
+
+
 def test_the_loop_suppresses_the_vco_and_passes_the_input():
     sources = [flat_source("input_phase", 1e-12, block="sspd"),
                flat_source("tank_current", 1e-22, block="vco", isf_rms=0.5, q_max=4e-13)]
