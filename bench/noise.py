@@ -382,9 +382,11 @@ def vtune_sources(session, band, tail, vtune, hold_share):
              "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
              "xtie_preset preset vdd12 vss sg13g2_tielo\n")
     # With the Gm on, Newton's method finds no operating point from scratch, so it starts from the
-    # tracking deck's own.
+    # tracking deck's own. The sspd's nodes are left free, because with the Gm off there they sit
+    # far from the hold phase and the operating point then fails.
     track = operating_point(session, "noise_hold_guess", loaded_oscillator(session, band, tail, vtune))
-    text += "".join(f".nodeset {node}={value:.6g}\n" for node, value in track.items() if node != "v(vtune)")
+    text += "".join(f".nodeset {node}={value:.6g}\n" for node, value in track.items()
+                    if node != "v(vtune)" and not node.startswith("v(xsspd."))
     text = held_tank(text, track)
     plots = noise_runs(session, "noise_hold", text, {"vtune": ("v(sense_tune)", "vhold_p", OFFSET_STOP)})
     frequency, groups, _ = group_spectra(plots["vtune"])

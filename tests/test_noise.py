@@ -423,7 +423,8 @@ def test_vtune_sources_scale_the_gm_by_its_hold_share(tmp_path):
     assert found["loop_filter"]["density"] == approx(9e-24)
     assert {item["kind"] for item in found.values()} == {"vtune_current"}
     deck = session.decks[-1]
-    assert ".nodeset v(xsspd.gate_p)=0.33" in deck and ".nodeset v(vtune)" not in deck
+    assert ".nodeset v(tank_p)=1.49" in deck
+    assert ".nodeset v(xsspd.gate_p)" not in deck and ".nodeset v(vtune)" not in deck
     assert "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi" in deck and "vref ref_source 0 0\n" in deck
 
 

@@ -10,7 +10,7 @@ The ISF is Γ(φ) = Δφ · q_max / Δq, with q_max = C · A. C is the tank capa
 
 ## Device noise
 
-Every .noise run has KLU off, because KLU breaks .noise. Each run lists the noise of every device, and the bench sums them by the block that holds the device. Bench devices, such as the diode loads on the slicer deck's unused bias outputs, are left out and their share is logged.
+A .noise run that used KLU is refused, because KLU breaks .noise. The loaded oscillator decks carry a 1 TΩ shunt on every node, which lets the hold-phase operating point converge with the Gm on. Each run lists the noise of every device, and the bench sums them by the block that holds the device. Bench devices, such as the diode loads on the slicer deck's unused bias outputs, are left out and their share is logged.
 
 | Source | Deck and bias point | Density | Transfer to output phase |
 |---|---|---|---|
