@@ -433,3 +433,20 @@ def test_a_noise_run_on_klu_is_refused(tmp_path):
     session.run = lambda name, circuit, control: "Using KLU as Direct Linear Solver\n"
     with pytest.raises(SimulationError):
         noise.noise_runs(session, "noise_slicer", "", {"first": ("v(n2)", "vref", 1e11)})
+
+
+def test_the_plot_names_its_run_and_needs_a_total(tmp_path):
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("plot_phase_noise", Path(__file__).parent.parent / "tools" / "plot_phase_noise.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    folder = tmp_path / "build" / "signoff" / "sspll.sim.model" / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    assert plot.run_name(folder / "phase_noise.csv") == "sspll.sim.model / spec / model / tt"
+    frequency = np.logspace(4, 8, 5)
+    model.write_csv(folder / "phase_noise.csv", frequency, {"vco": -100 - frequency / 1e7})
+    with pytest.raises(SystemExit):
+        plot.main(folder / "phase_noise.csv", tmp_path / "plot.png")
+    model.write_csv(folder / "phase_noise.csv", frequency, {"vco": -100 - frequency / 1e7, "total": -99 - frequency / 1e7})
+    plot.main(folder / "phase_noise.csv", tmp_path / "plot.png")
+    assert (tmp_path / "plot.png").stat().st_size > 1000
