@@ -7,7 +7,7 @@ CROSSINGS := crossings/crossings.toml
 LOCK_RUN := build/signoff/sspll.sim.loop/spec/loop/tt
 DEPS := build/.deps
 
-.PHONY: all test lock signoff crossings decks gmid sync-lock clean
+.PHONY: all test lock plots signoff crossings decks gmid sync-lock clean
 
 all: test
 
@@ -25,6 +25,10 @@ lock: $(DEPS)
 		--commit "$$(git rev-parse --short HEAD)" \
 		--lock-point "$$(sed -n 's/^lock_point_deg = //p' $(LOCK_RUN)/command.log)" \
 		--figures "$$(grep -E '^(vco_cycles_last20|phase_wander_deg|helper_pulses_last20) = ' $(LOCK_RUN)/command.log | paste -sd, -)"
+
+# Phase noise by source at typical, from the csv that the model bench leaves in its run folder
+plots: $(DEPS)
+	$(PYTHON) tools/plot_phase_noise.py build/signoff/sspll.sim.model/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png
 
 signoff: $(DEPS)
 	$(SIGNOFF) run $(CONFIG)
