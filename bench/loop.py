@@ -1,28 +1,48 @@
-"""Closed loop on transistors at one corner: preset search, start alignment, about 40 reference cycles."""
+"""Closed loop on transistors at one corner: a first closed leg that finds the preset, then a restart from its snapshot."""
 
 import re
 import sys
 
 import numpy as np
 
-from . import deck, lock, measure, oscillator, raw, sspd
+from . import deck, lock, measure, oscillator, raw
 from .deck import F_REF, F_TARGET
 from .sim import SimulationError
 
 STEP = 2.5e-12
-SETTLE = 4e-9
-MEASURE = 6e-9
-PERIODS = 40
+PERIOD_REF = 1 / F_REF
+SWING = 0.9
+KVCO_GUESS = 190e6
+VTUNE_RANGE = (0.25, 0.95)
+
+# Short open-loop run for the divider's timing and a first frequency
+OPEN_STOP = 6.5e-9
+OPEN_SETTLE = 1.5e-9
+
+# The first leg starts near the sspd bench's lock point at typical. It only has to pull in, since
+# the restart is placed against the lock point that the leg itself measures.
+LOCK_GUESS_DEG = -176.0
+FIRST_PERIODS = 8
+FIT_FROM = 3
+LOCK_EDGES = 4
+
+# The reference of the first leg starts between its peak and this phase (0.2 V), so that ref_clk
+# is high at the operating point and its first edge can meet fdiv's first edge. An fdiv edge with
+# no reference edge near it would set the helper pump for the whole wait.
+LATEST_START_PHASE = 150.0
+SLICER_COUPLING = 0.97
+
+RESTART_PERIODS = 32
 LAST = 20
 START_ERROR_DEG = 10.0
-PRESET_TOLERANCE = 0.3e6
-PRESET_RUNS = 6
-KVCO_GUESS = 190e6
-SWING = 0.9
-HELPER = True
+MARGIN = 0.4e-9
 
-# Divider state 0, taken from the running chain at a rising tank crossing at typical. The open-loop
-# runs start from it; the closed loop starts from the divider's own state in the last of them.
+# ngspice's transient operating point is switched off (optran step 0), because it runs with no
+# count limit of its own. Dynamic gmin and source stepping stay, and each ends when its step factor
+# runs out. The spice3 fixed gmin ladder fails on the HBT thermal nodes here.
+OP_LIMITS = ("optran 1 1 1 0 1n 0",)
+
+# Divider state 0, taken from the running chain at a rising tank crossing at typical
 DIVIDER_STATE = {
     "div1_p": 0.97, "div1_n": 0.80, "xdiv1.mst_p": 1.09, "xdiv1.mst_n": 0.71,
     "div2_p": 0.97, "div2_n": 0.62, "xdiv2.mst_p": 1.00, "xdiv2.mst_n": 0.65,
@@ -39,13 +59,28 @@ DIVIDER_STATE = {
 # in DC, where the flip-flops on it have no defined state.
 SLICER_NODES = ("n1", "avg", "half", "ctl")
 REFERENCE_PHASE = 90.0
-
-# Aids for ngspice's operating point, tried in turn when one fails: none, starting guesses for the
-# bias core, then longer iteration limits. The point found is the same where any of them converges.
-BIAS_GUESS = ".nodeset " + " ".join(f"v(xcore.xbias.{node})={volts}" for node, volts in (
-    ("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34), ("ntail", 0.39))) + "\n"
 SLICER_SETTLE = 400e-9
 SLICER_STEP = 10e-12
+
+# Aids for the open deck's operating point, tried in turn when one fails
+BIAS_GUESS = ".nodeset " + " ".join(f"v(xcore.xbias.{node})={volts}" for node, volts in (
+    ("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34), ("ntail", 0.39))) + "\n"
+OP_AIDS = ("", BIAS_GUESS, ".options itl1=1000\n")
+CORE_PORTS = set(deck.CORE_PORTS.split())
+
+# Nodes never forced: those of ideal sources, and the coil's inner nodes, which the operating point
+# must leave to the coil so that its inductors take the current that the tank voltages imply.
+SOURCE_NODES = {"vdd12", "vdd15", "vss", "vdd_logic", "ref_source"}
+COIL_INNER = re.compile(r"(^|\.)xcoil\.mid_[pn]$")
+COIL_MID = ("xcore.xcoil.mid_p", "xcore.xcoil.mid_n")
+# vtune, C1 and C2 with the inner plates of the kit's capacitors, which sit behind a 55 mOhm
+# series resistor and hold the charge, so a corrected vtune moves them all
+FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc1[a-d]\.1|xc2\.1))$")
+# Nodes of the controls that differ between the open deck and the closed one
+CLOSED_CONTROLS = re.compile(r"ss_en|fll_en")
+
+RESTART_SAVE = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(ref_source)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)",
+                "i(vvdd12)", "i(vvdd15)"]
 
 
 def log(text):
@@ -75,7 +110,7 @@ def settle_slicer(session):
     text += BIAS_GUESS.replace("xcore.", "")
     text += ".ic v(xslicer.n1)={vdd/2+0.3} v(xslicer.ctl)={vdd/2} v(xslicer.avg)={vdd/2}\n"
     save = [f"v(xslicer.{node})" for node in SLICER_NODES]
-    waves = session.tran("slicer_settle", text, SLICER_SETTLE, SLICER_STEP, save, maxstep=SLICER_STEP)
+    waves = session.tran("slicer_settle", text, SLICER_SETTLE, SLICER_STEP, save, maxstep=SLICER_STEP, setup=OP_LIMITS)
     start = SLICER_SETTLE - 4 / F_REF
     values = {node: measure.average(waves.time, waves[f"v(xslicer.{node})"], start, SLICER_SETTLE)
               for node in SLICER_NODES}
@@ -84,14 +119,6 @@ def settle_slicer(session):
     values["n1"] = float(waves["v(xslicer.n1)"][inside].max())
     log("slicer settled: " + ", ".join(f"{node} {volts:.4f} V" for node, volts in values.items()))
     return ".ic " + " ".join(f"v(xcore.xslicer.{node})={volts:.5f}" for node, volts in values.items()) + "\n"
-
-
-def lock_point(session):
-    """Tank phase at which the sspd's mean current is zero, from the sspd bench at this corner.
-
-    The sampling instant lags ref_clk by tens of ps, so the start phase is set from this.
-    """
-    return sspd.run(session)["offset_deg"]
 
 
 def band_and_tail(session):
@@ -121,205 +148,267 @@ def core_guess(nodeset):
 
 # deck
 
-def circuit(session, start, vtune, closed, delay=0.0, guess="", divider=None):
-    band, tail, slicer_ic = start
-    text = session.supplies() + deck.core() + deck.reference(delay, phase=REFERENCE_PHASE) + deck.logic_loads()
+def circuit(session, band, tail, closed, reference):
+    text = session.supplies() + deck.core() + reference + deck.logic_loads()
     text += "xconverter clk_out_p clk_out_n vss conv_load\n"
     text += deck.code("band", band, 5) + deck.code("tail", tail, 5) + deck.code("duty_trim", 8, 4)
-    text += deck.ties(preset=0, fll_en=int(closed and HELPER), ss_en=int(closed), dz_wide=1, clk_logic=0)
-    text += f".ic v(vtune)={vtune:.6f} v(xcore.xfilter.c1top)={vtune:.6f}\n"
-    return text + kick() + (divider or divider_ic()) + slicer_ic + guess
+    return text + deck.ties(preset=0, fll_en=int(closed), ss_en=int(closed), dz_wide=1, clk_logic=0)
 
 
-OP_AIDS = ("", BIAS_GUESS, ".options itl1=1000 gminsteps=200 srcsteps=200\n")
-CORE_PORTS = set(deck.CORE_PORTS.split())
-RETRY = ("", ".options itl1=1000 gminsteps=200 srcsteps=200\n")
+def start_state(vtune, slicer):
+    return f".ic v(vtune)={vtune:.6f} v(xcore.xfilter.c1top)={vtune:.6f}\n" + kick() + divider_ic() + slicer
 
 
-def transient(session, name, text, stop, save):
-    """A transient on the loop deck at the loop's fixed step, retried once with longer iteration limits."""
-    for attempt, aid in enumerate(RETRY):
-        try:
-            return session.tran(name if attempt == 0 else f"{name}_retry", text + aid, stop, STEP, save, maxstep=STEP)
-        except SimulationError as error:
-            if "operating point" not in str(error) or attempt == len(RETRY) - 1:
-                raise
-            log(f"{name}: no operating point, retrying with longer iteration limits")
+def node_names(vectors):
+    """Named nodes of a raw file, without the device-internal ones."""
+    names = []
+    for vector in vectors:
+        match = re.fullmatch(r"v\((.+)\)", vector)
+        if match and "#" not in vector:
+            names.append(match[1])
+    return names
 
 
-def operating_point(session, start, closed, aids=OP_AIDS):
-    """Every node of the deck at t = 0, as .nodeset lines for the later runs.
+def forced(values, skip=CLOSED_CONTROLS):
+    """The node voltages that a restart forces with .ic."""
+    return {node: volts for node, volts in values.items()
+            if node not in SOURCE_NODES and not COIL_INNER.search(node) and not (skip and skip.search(node))}
 
-    Newton's method from ngspice's own start fails on this deck for some tune voltages and not
-    others; from a solved neighbour it converges at once. Each aid is tried in turn.
-    """
-    text = circuit(session, start, 0.6, closed)
-    name = "operating_point_" + ("closed" if closed else "open")
+
+def read_all(session, name, text, stop):
+    """A transient at the loop's fixed step that writes every vector; returns them with time."""
     path = session.folder / f"{name}.raw"
+    path.unlink(missing_ok=True)
+    session.run(name, text, [*OP_LIMITS, f"tran {STEP:g} {stop:.12g} 0 {STEP:g}", f"write {path.name}"])
+    if not path.exists():
+        raise SimulationError(f"{name}: no raw file was written")
+    try:
+        vectors = raw.read(path)
+    except raw.RawError as error:
+        raise SimulationError(str(error)) from None
+    time = vectors.get("time")
+    if time is None or len(time) < 2 or time[-1] < stop * (1 - 1e-9):
+        raise SimulationError(f"{name}: the transient stopped short of {stop:g} s")
+    for vector in ("v(tank_p)", "v(tank_n)", "v(vtune)", "v(ref_clk)"):
+        if vector not in vectors:
+            raise SimulationError(f"{name}: vector {vector} is missing from the raw file")
+    return vectors
+
+
+def operating_point(session, text, aids):
+    """Every named node of the open deck at t = 0, each aid tried in turn when one fails."""
     for attempt, aid in enumerate(aids):
-        path.unlink(missing_ok=True)
         try:
-            session.run(f"{name}{attempt}", text + aid, [f"tran {STEP:g} {STEP:g} 0 {STEP:g}", f"write {path.name}"])
+            vectors = read_all(session, f"operating_point{attempt}", text + aid, STEP)
             break
         except SimulationError as error:
-            if "operating point" not in str(error) or attempt == len(aids) - 1:
+            if attempt == len(aids) - 1:
                 raise
-            log(f"{name}: none found, trying the next aid")
-    vectors = raw.read(path)
-    names = [name for name in vectors if name.startswith("v(") and "#" not in name]
-    if "v(tank_p)" not in names or "v(vtune)" not in names:
-        raise SimulationError("the operating point run wrote no node voltages")
-    return "".join(f".nodeset {name}={vectors[name][0]:.6g}\n" for name in names)
+            log(f"open deck: {error}; trying the next aid")
+    return {node: float(vectors[f"v({node})"][0]) for node in node_names(vectors)}
 
 
-def tank_rises(waves):
-    return measure.crossings(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
+def tank_rises(time, tank_p, tank_n):
+    return measure.crossings(time, tank_p - tank_n, 0.0, "rise")
 
 
-def sampling_edges(waves, vdd):
-    return measure.crossings(waves.time, waves["v(ref_clk)"], vdd / 2, "fall")
+def sampling_edges(time, ref_clk, vdd):
+    return measure.crossings(time, ref_clk, vdd / 2, "fall")
 
 
-# preset search
+# first leg
 
-def open_loop(session, start, vtune, index, guess):
-    stop = SETTLE + MEASURE
-    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(vtune)"] + [f"v({node})" for node in divider_nodes(guess)]
-    waves = transient(session, f"preset{index}", circuit(session, start, vtune, closed=False, guess=guess), stop, save)
-    frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, SETTLE, stop)
-    log(f"open loop at vtune {vtune:.5f} V: {frequency / 1e9:.6f} GHz")
-    return frequency, waves
-
-
-def preset(session, start, guess):
-    """Secant search of vtune for 8.000 GHz on the same deck, options and step as the closed loop."""
-    points = []
-    vtune = 0.6
-    for index in range(PRESET_RUNS):
-        frequency, waves = open_loop(session, start, vtune, index, guess)
-        points.append((vtune, frequency, waves))
-        if abs(frequency - F_TARGET) <= PRESET_TOLERANCE:
-            break
-        slope = KVCO_GUESS
-        if len(points) > 1:
-            (v0, f0, _), (v1, f1, _) = points[-2], points[-1]
-            slope = (f1 - f0) / (v1 - v0) if v1 != v0 else KVCO_GUESS
-            if slope <= 0:
-                raise RuntimeError(f"tuning slope {slope / 1e6:.1f} MHz/V is not positive")
-        vtune = float(np.clip(vtune + (F_TARGET - frequency) / slope, 0.25, 0.95))
-    return min(points, key=lambda point: abs(point[1] - F_TARGET))
+def open_loop(session, band, tail, slicer, operating):
+    """Open deck from its operating point at 0.6 V: frequency, ref_clk latency and the divider's first fdiv edge."""
+    nodeset = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in operating.items())
+    text = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
+    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)"]
+    waves = session.tran("open_loop", text + nodeset, OPEN_STOP, STEP, save, maxstep=STEP, setup=OP_LIMITS)
+    frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, OPEN_SETTLE, OPEN_STOP)
+    log(f"open loop at 0.6 V: {frequency / 1e9:.6f} GHz")
+    return frequency, first_alignment(waves, session.vdd)
 
 
-def alignment(session, waves, lock_estimate):
-    """Reference delay for the start phase error, and the time of the open-loop run whose divider
-    state centres fdiv on the sampling edge.
+def first_alignment(waves, vdd):
+    """Start phase of the first leg's reference and fdiv's offset from its first sampling edge.
 
-    The reference moves by less than a tank period. The divider then starts from its own state at
-    a later rising tank crossing of the open-loop run, which shifts fdiv by whole tank periods, as
-    choosing another of its 32 start states does.
+    The first sampling edge is put on fdiv's first edge, moved by less than half a tank period so
+    that the tank is at the guessed lock point plus the start error.
     """
-    rises = tank_rises(waves)
-    edges = sampling_edges(waves, session.vdd)
-    edges = edges[(edges > SETTLE) & (edges < rises[-2])]
+    rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
+    period = float(np.median(np.diff(rises[rises > OPEN_SETTLE])))
+    edges = sampling_edges(waves.time, waves["v(ref_clk)"], vdd)
     if len(edges) == 0:
-        raise measure.MeasureError("no sampling edge after the tank settled")
-    period = float(np.median(np.diff(rises[rises > SETTLE])))
-    phase = float(lock.tank_phase(rises, edges[:1])[0])
-    delay = ((lock_estimate + START_ERROR_DEG - phase) % 360.0) / 360.0 * period
-    fdiv = measure.crossings(waves.time, waves["v(fdiv)"], session.vdd / 2, "rise")
-    fdiv = fdiv[fdiv > SETTLE]
+        raise measure.MeasureError("ref_clk never fell in the open-loop run")
+    # the source starts at its peak, so it falls through zero a quarter period after each whole period
+    latency = float(edges[-1] - (np.floor((edges[-1] - PERIOD_REF / 4) / PERIOD_REF) * PERIOD_REF + PERIOD_REF / 4))
+    fdiv = measure.crossings(waves.time, waves["v(fdiv)"], vdd / 2, "rise")
+    fdiv = fdiv[fdiv < rises[-2]]
     if len(fdiv) == 0:
-        raise measure.MeasureError("fdiv never rose after the tank settled")
-    reference = edges[0] + delay
-    offset = float(fdiv[np.argmin(np.abs(fdiv - reference))] - reference)
-    whole = int(round((offset % (1 / F_REF)) / period))
-    # One divider cycle later than that, so that the divider has settled from its own start
-    snapshot = rises[0] + (whole + 32) * period
-    crossing = rises[np.argmin(np.abs(rises - snapshot))]
-    if crossing - rises[0] > waves.time[-1] - rises[0] - period:
-        raise measure.MeasureError("the open-loop run is too short for the divider's start state")
-    moved = offset - (crossing - rises[0])
-    moved = (moved + 0.5 / F_REF) % (1 / F_REF) - 0.5 / F_REF
-    return delay, float(crossing - rises[0]), moved, period
+        raise measure.MeasureError("fdiv never rose in the open-loop run")
+    tank = float(lock.tank_phase(rises, fdiv[:1])[0])
+    shift = float(lock.wrap(LOCK_GUESS_DEG + START_ERROR_DEG - tank)) / 360 * period
+    edge = float(fdiv[0] + shift)
+    phase = 180.0 - 360.0 * (edge - latency) / PERIOD_REF
+    if not 90.0 <= phase <= LATEST_START_PHASE:
+        raise measure.MeasureError(f"fdiv's first edge at {fdiv[0] * 1e12:.1f} ps needs a reference start phase of "
+                                   f"{phase:.1f} degrees")
+    return {"delay": 0.0, "phase": phase, "edge": edge, "latency": latency, "fdiv_offset": -shift}
 
 
-def divider_snapshot(waves, nodes, time):
-    """.ic lines that restart the divider in the state it had at time in the open-loop run."""
-    return ".ic " + " ".join(f"v({node})={float(np.interp(time, waves.time, waves[f'v({node})'])):.5f}"
-                             for node in nodes) + "\n"
+def first_leg(session, band, tail, operating, vtune, alignment):
+    """About eight periods closed from the open deck's operating point, every vector written.
+
+    The open deck starts at the reference's peak; the slicer's coupled input and ref_in are moved
+    to where the reference starts here.
+    """
+    start = forced(operating)
+    for node in start:
+        if FILTER_NODES.match(node):
+            start[node] = vtune
+    drop = 0.4 * (1 - np.sin(np.radians(alignment["phase"])))
+    start["ref_in"] -= drop
+    start["xcore.xslicer.n1"] -= SLICER_COUPLING * drop
+    reference = deck.reference(alignment["delay"], phase=alignment["phase"])
+    text = circuit(session, band, tail, True, reference) + lock.initial_conditions(start)
+    stop = alignment["edge"] + FIRST_PERIODS * PERIOD_REF + MARGIN
+    return read_all(session, "first_leg", text, stop)
 
 
-def divider_nodes(guess):
-    """Every node of the divider chain, from the operating point's node list."""
-    names = re.findall(r"^\.nodeset v\((\S+)\)=", guess, re.M)
-    nodes = [name for name in names if name.startswith(("xcore.xdiv", "xcore.xcmos", "xcore.div"))]
-    return nodes + ["fdiv", "q1", "q0"]
+def restart(vectors, vdd, vdd_osc, alignment):
+    """Fit, lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures."""
+    time = vectors["time"]
+    rises = tank_rises(time, vectors["v(tank_p)"], vectors["v(tank_n)"])
+    edges = sampling_edges(time, vectors["v(ref_clk)"], vdd)
+    edges = edges[edges < rises[-2]]
+    if len(edges) < FIRST_PERIODS + 1:
+        raise measure.MeasureError(f"the first leg has {len(edges)} sampling edges, {FIRST_PERIODS + 1} needed")
+    phases = lock.tank_phase(rises, edges)
+    frequencies = lock.period_frequencies(rises, edges)
+    vtune = np.array([measure.average(time, vectors["v(vtune)"], first, second)
+                      for first, second in zip(edges[:-1], edges[1:])])
+    fit = lock.TuningFit(vtune[FIT_FROM:], frequencies[FIT_FROM:])
+    target = fit.vtune_for(F_TARGET)
+    if not VTUNE_RANGE[0] <= target <= VTUNE_RANGE[1]:
+        raise measure.MeasureError(f"the fitted vtune {target:.4f} V lies outside the tuning range")
+    lock_point = lock.circular_mean(phases[-LOCK_EDGES:])
+    log("first leg: " + ", ".join(f"{f / 1e9:.6f} GHz at {v:.5f} V" for f, v in zip(frequencies, vtune)))
+
+    # snapshot where the coil's differential voltage crosses zero, a quarter reference period
+    # before the last sampling edge, where the reference is near its peak and barely moves when shifted
+    mid = vectors[f"v({COIL_MID[0]})"] - vectors[f"v({COIL_MID[1]})"]
+    candidates = measure.crossings(time, mid, 0.0, "rise")
+    wanted = edges[-1] - PERIOD_REF / 4
+    moment = float(candidates[np.argmin(np.abs(candidates - wanted))])
+    nodes = {node: vectors[f"v({node})"] for node in node_names(vectors)}
+    values = lock.snapshot(time, nodes, moment)
+
+    # the coil's current is set by the operating point from the forced tank voltages, so the
+    # voltage across its inductors at the snapshot moves onto the tank nodes
+    for side, inner in zip(("tank_p", "tank_n"), COIL_MID):
+        values[side] -= values[inner] - vdd_osc
+    correction = target - vtune[-1]
+    for node in values:
+        if FILTER_NODES.match(node):
+            values[node] += correction
+
+    # reference moved so that the first sampling edge comes the start error after the lock point
+    tank_period = float(np.median(np.diff(rises[-40:])))
+    ahead = 360 * (fit.at(target) - fit.at(vtune[-1])) * (edges[-1] - moment)
+    shift = float(lock.wrap(lock_point + START_ERROR_DEG - phases[-1] - ahead)) / 360 * tank_period
+    phase = alignment["phase"] + 360 * F_REF * (moment - alignment["delay"] - shift)
+    figures = {
+        "lock_point_deg": lock_point,
+        "start_error_mhz": fit.error(target, F_TARGET) / 1e6,
+        "fit_slope_mhz_per_v": fit.slope / 1e6,
+        "restart_vtune_v": target,
+        "vtune_correction_mv": 1e3 * correction,
+        "first_edge_ps": 1e12 * (edges[-1] - moment + shift),
+        "snapshot_ns": 1e9 * moment,
+    }
+    log(f"lock point {lock_point:.2f} deg, vtune {vtune[-1]:.5f} V corrected to {target:.5f} V, "
+        f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps")
+    return forced(values, skip=None), phase % 360, figures
+
+
+# restarted leg
+
+def restarted_leg(session, band, tail, values, phase, first_edge):
+    reference = deck.reference(0.0, phase=phase)
+    text = circuit(session, band, tail, True, reference) + lock.initial_conditions(values)
+    text += ".save " + " ".join(RESTART_SAVE) + "\n"
+    stop = first_edge + (RESTART_PERIODS - 1) * PERIOD_REF + MARGIN
+    return session.tran("restarted_leg", text, stop, STEP, RESTART_SAVE, maxstep=STEP, setup=OP_LIMITS)
+
+
+def lock_figures(waves, vdd, vdd_osc, lock_point):
+    """Cycle count, phase wander, pump pulses, power, start phase and reference drift of the restarted leg."""
+    rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
+    edges = sampling_edges(waves.time, waves["v(ref_clk)"], vdd)
+    edges = edges[edges < rises[-2]]
+    if len(edges) < LAST + 2:
+        raise measure.MeasureError(f"only {len(edges)} sampling edges in the restarted leg")
+    phases = lock.tank_phase(rises, edges)
+    judged = phases[-LAST - 1:]
+    last = edges[-LAST - 1:]
+    period = float(np.median(np.diff(rises[rises > last[0]])))
+    # The count window is moved off the sampling edges to halfway between crossings, so that a
+    # crossing near an edge is never counted twice or missed.
+    count_from = lock.count_offset(judged, period)
+    window = (last[0], last[-1])
+    pulses = sum(lock.pulse_count(waves.time, waves[name], vdd / 2, *window) for name in ("v(up)", "v(dn)"))
+    power = lock.rail_power(waves.time, [waves["i(vvdd12)"], waves["i(vvdd15)"]], [vdd, vdd_osc], *window)
+    reference = measure.crossings(waves.time, waves["v(ref_source)"], 0.0, "fall")
+    figures = {
+        "vco_cycles_last20": lock.cycles(rises, window[0] + count_from, window[1] + count_from),
+        "phase_wander_deg": lock.wander(judged),
+        "helper_pulses_last20": pulses,
+        "power_mw": 1e3 * power,
+        "start_phase_deg": float(lock.wrap(phases[0] - lock_point)),
+        "ref_drift_ps": 1e12 * lock.delay_drift(reference, last),
+        "lock_phase_deg": lock.circular_mean(judged),
+    }
+    return figures, edges, phases
+
+
+def write_traces(folder, edges, phases, waves):
+    """Tank phase and vtune at every sampling edge of the restarted leg, for the lock plot and the step comparison."""
+    vtune = np.interp(edges, waves.time, waves["v(vtune)"])
+    judged = np.arange(len(edges)) >= len(edges) - LAST - 1
+    rows = [f"{edge * 1e9:.4f},{phase:.4f},{volts:.6f},{int(flag)}"
+            for edge, phase, volts, flag in zip(edges, phases, vtune, judged)]
+    (folder / "lock_trace.csv").write_text("time_ns,phase_deg,vtune_v,judged\n" + "\n".join(rows) + "\n")
+    rows = [f"{edge * 1e9:.4f},{phase:.4f}" for edge, phase in zip(edges, phases)]
+    (folder / "step_trace.csv").write_text("time_ns,phase_deg\n" + "\n".join(rows) + "\n")
 
 
 # the mode
 
 def run(session):
     band, tail, tuning_guess = band_and_tail(session)
-    start = (band, tail, settle_slicer(session))
+    slicer = settle_slicer(session)
     log(f"band {band}, tail {tail}")
-    lock_estimate = lock_point(session)
-    log(f"sspd lock point estimate {lock_estimate:.1f} degrees")
-    guess = operating_point(session, start, closed=False, aids=(tuning_guess,) + OP_AIDS)
-    vtune, frequency, waves = preset(session, start, guess)
-    delay, snapshot, offset, period = alignment(session, waves, lock_estimate)
-    divider = divider_snapshot(waves, divider_nodes(guess), snapshot)
-    log(f"preset vtune {vtune:.5f} V, reference delay {delay * 1e12:.2f} ps, divider state of {snapshot * 1e9:.4f} ns, "
-        f"fdiv {offset * 1e12:.1f} ps from the sampling edge")
 
-    stop = SETTLE + delay + PERIODS / F_REF
-    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)", "i(vvdd12)", "i(vvdd15)"]
-    closed_guess = operating_point(session, start, closed=True, aids=(guess,) + OP_AIDS)
-    waves = transient(session, "loop", circuit(session, start, vtune, closed=True, delay=delay, guess=closed_guess,
-                                               divider=divider), stop, save)
+    open_deck = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
+    operating = operating_point(session, open_deck, (tuning_guess,) + OP_AIDS)
+    frequency, alignment = open_loop(session, band, tail, slicer, operating)
+    preset = float(np.clip(0.6 + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
+    log(f"first leg from vtune {preset:.5f} V, reference delay {alignment['delay'] * 1e12:.1f} ps, "
+        f"fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
 
-    figures, edges, phases = lock_figures(waves, session.vdd, session.vdd_osc, period)
+    vectors = first_leg(session, band, tail, operating, preset, alignment)
+    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment)
+    del vectors
+
+    waves = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
+    figures, edges, phases = lock_figures(waves, session.vdd, session.vdd_osc, restart_figures["lock_point_deg"])
+    write_traces(session.folder, edges, phases, waves)
+    figures.update(restart_figures)
     figures.update({
-        "start_error_mhz": abs(frequency - F_TARGET) / 1e6,
-        "lock_estimate_deg": lock_estimate,
-        "fdiv_offset_ps": offset * 1e12,
+        "fdiv_offset_ps": alignment["fdiv_offset"] * 1e12,
         "band_code": band,
         "tail_code": tail,
-        "preset_vtune_v": vtune,
+        "preset_vtune_v": preset,
         "cpu_min": session.cpu_minutes(),
     })
-    write_trace(session, edges, phases, waves)
     return figures
-
-
-def lock_figures(waves, vdd, vdd_osc, period):
-    """Cycle count, phase wander, pump pulses and power over the last 20 reference periods of a closed-loop run."""
-    rises = tank_rises(waves)
-    edges = sampling_edges(waves, vdd)
-    edges = edges[(edges > SETTLE) & (edges < rises[-2])]
-    if len(edges) < LAST + 2:
-        raise measure.MeasureError(f"only {len(edges)} sampling edges after settling")
-    phases = lock.tank_phase(rises, edges)
-    last = edges[-LAST - 1:]
-    window = (last[0], last[-1])
-    # The count window is moved off the sampling edges to halfway between crossings, so that a
-    # crossing near an edge is never counted twice or missed.
-    count_from = lock.count_offset(phases[-LAST - 1:], period)
-    pulses = sum(lock.pulse_count(waves.time, waves[name], vdd / 2, *window) for name in ("v(up)", "v(dn)"))
-    power = lock.rail_power(waves.time, [waves["i(vvdd12)"], waves["i(vvdd15)"]], [vdd, vdd_osc], *window)
-    settled = float(np.degrees(np.angle(np.mean(np.exp(1j * np.radians(phases[-LAST - 1:]))))))
-    figures = {
-        "vco_cycles_last20": lock.cycles(rises, window[0] + count_from, window[1] + count_from),
-        "phase_wander_deg": lock.wander(phases[-LAST - 1:]),
-        "helper_pulses_last20": pulses,
-        "power_mw": 1e3 * power,
-        "start_phase_deg": float((phases[0] - settled + 180) % 360 - 180),
-        "lock_phase_deg": settled,
-    }
-    return figures, edges, phases
-
-
-def write_trace(session, edges, phases, waves):
-    """Phase and vtune at every sampling edge, for the lock plot."""
-    vtune = np.interp(edges, waves.time, waves["v(vtune)"])
-    rows = "\n".join(f"{edge * 1e9:.4f},{phase:.4f},{volts:.6f}" for edge, phase, volts in zip(edges, phases, vtune))
-    (session.folder / "lock_trace.csv").write_text("time_ns,phase_deg,vtune_v\n" + rows + "\n")

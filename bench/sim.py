@@ -101,11 +101,11 @@ class Session:
         print(f"{name}: {seconds:.1f} s of CPU", file=sys.stderr)
         return text
 
-    def _vectors(self, name, circuit, analysis, save):
+    def _vectors(self, name, circuit, analysis, save, setup=()):
         raw_file = self.folder / f"{name}.raw"
         raw_file.unlink(missing_ok=True)
         names = [vector.lower() for vector in save]
-        self.run(name, circuit, [analysis, f"write {raw_file.name} " + " ".join(names)])
+        self.run(name, circuit, [*setup, analysis, f"write {raw_file.name} " + " ".join(names)])
         if not raw_file.exists():
             raise SimulationError(f"{name}: no raw file was written")
         try:
@@ -122,9 +122,9 @@ class Session:
             found["time"] = vectors["time"]
         return Waves(found, names)
 
-    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False):
+    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False, setup=()):
         analysis = f"tran {step:.12g} {stop:.12g} {start:.12g} {maxstep or step:.12g}" + (" uic" if uic else "")
-        waves = self._vectors(name, circuit, analysis, save)
+        waves = self._vectors(name, circuit, analysis, save, setup)
         if waves.time is None or len(waves.time) < 2 or waves.time[-1] < stop * (1 - 1e-9):
             raise SimulationError(f"{name}: the transient stopped short of {stop:g} s")
         return waves

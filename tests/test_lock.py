@@ -93,3 +93,115 @@ def test_count_offset_needs_phases():
         lock.count_offset([], PERIOD)
     with pytest.raises(MeasureError):
         lock.count_offset([np.nan], PERIOD)
+
+
+def test_circular_mean_near_the_wrap():
+    assert abs(lock.circular_mean([179.0, -179.0, 180.0])) == pytest.approx(180.0, abs=1e-6)
+    assert lock.circular_mean([10.0, 20.0]) == pytest.approx(15.0)
+    with pytest.raises(MeasureError):
+        lock.circular_mean([0.0, 180.0])
+    with pytest.raises(MeasureError):
+        lock.circular_mean([])
+
+
+def test_count_window_sits_between_crossings_at_a_lock_near_180():
+    edges = np.arange(0, 21) * 4e-9 + 1e-9
+    rises = np.arange(-40, 700) * PERIOD + 1e-9 - PERIOD * 179.0 / 360
+    phases = lock.tank_phase(rises, edges)
+    assert abs(lock.circular_mean(phases)) == pytest.approx(179.0, abs=1e-6)
+    offset = lock.count_offset(phases, PERIOD)
+    start, stop = edges[0] + offset, edges[-1] + offset
+    nearest = np.min(np.abs(rises[:, None] - np.array([start, stop])[None, :]))
+    assert nearest == pytest.approx(PERIOD / 2, abs=0.01 * PERIOD)
+    assert lock.cycles(rises, start, stop) == 640
+
+
+def test_a_cycle_slip_changes_the_count():
+    rises = np.arange(0, 700) * PERIOD + 10e-12
+    slipped = np.sort(np.append(rises, 40e-9 + 3e-12))
+    assert lock.cycles(rises, 4e-9, 84e-9) == 640
+    assert lock.cycles(slipped, 4e-9, 84e-9) == 641
+
+
+def test_the_wander_of_a_settling_step():
+    phases = 10.0 * np.exp(-np.arange(21) / 4.0) - 176.0
+    assert lock.wander(phases) == pytest.approx(10.0 * (1 - np.exp(-5.0)), rel=1e-9)
+
+
+def test_power_is_not_doubled_or_halved():
+    time = np.linspace(0, 4e-9, 401)
+    current = -5e-3 * (1 + np.sin(2 * np.pi * 250e6 * time))
+    power = lock.rail_power(time, [current], [1.2], 0, 4e-9)
+    assert power == pytest.approx(6e-3, rel=1e-3)
+
+
+def test_period_frequency_of_a_known_tank():
+    frequency = 8.001e9
+    rises = np.arange(0, 400) / frequency
+    edges = 1e-9 + np.arange(8) * 4e-9
+    assert lock.period_frequencies(rises, edges) == pytest.approx(np.full(7, frequency), rel=1e-12)
+    assert lock.cycle_index(rises, [0.5 / frequency])[0] == pytest.approx(0.5)
+    with pytest.raises(MeasureError):
+        lock.period_frequencies(rises, [2e-9])
+
+
+def test_tuning_fit_finds_the_vtune_for_the_target():
+    vtune = np.array([0.61, 0.615, 0.62, 0.618, 0.613])
+    frequency = 8e9 + 190e6 * (vtune - 0.6142)
+    fit = lock.TuningFit(vtune, frequency)
+    assert fit.slope == pytest.approx(190e6)
+    assert fit.vtune_for(8e9) == pytest.approx(0.6142)
+    assert fit.error(0.6142, 8e9) == pytest.approx(0.0, abs=1.0)
+    assert fit.error(0.6152, 8e9) == pytest.approx(190e3, rel=1e-6)
+
+
+def test_tuning_fit_residual_widens_the_error():
+    vtune = np.array([0.60, 0.61, 0.62, 0.63])
+    scatter = np.array([1, -1, -1, 1]) * 50e3
+    fit = lock.TuningFit(vtune, 8e9 + 200e6 * (vtune - 0.615) + scatter)
+    sigma = np.sqrt(np.sum(scatter ** 2) / 2)
+    assert fit.sigma == pytest.approx(sigma)
+    assert fit.error(fit.centre, 8e9) == pytest.approx(abs(fit.offset - 8e9) + sigma / 2)
+
+
+def test_tuning_fit_rejects_a_flat_or_falling_line():
+    with pytest.raises(MeasureError):
+        lock.TuningFit([0.6, 0.6, 0.6], [8e9, 8e9, 8e9])
+    with pytest.raises(MeasureError):
+        lock.TuningFit([0.6, 0.61, 0.62], [8.002e9, 8.001e9, 8e9])
+
+
+def test_snapshot_and_its_initial_conditions():
+    time = np.array([0.0, 1e-9, 2e-9])
+    values = lock.snapshot(time, {"xcore.n1": np.array([0.0, 1.0, 0.0]), "vtune": np.full(3, 0.6)}, 1.5e-9)
+    assert values == {"xcore.n1": pytest.approx(0.5), "vtune": pytest.approx(0.6)}
+    assert lock.initial_conditions(values) == ".ic v(xcore.n1)=0.5\n.ic v(vtune)=0.6\n"
+    with pytest.raises(MeasureError):
+        lock.snapshot(time, {"vtune": np.full(3, 0.6)}, 3e-9)
+
+
+def test_reference_drift_over_the_window():
+    reference = np.arange(21) * 4e-9
+    edges = reference + 50e-12 + np.linspace(0, 0.8e-12, 21)
+    assert lock.delay_drift(reference, edges) == pytest.approx(0.8e-12)
+    assert lock.delay_drift(reference, reference + 50e-12) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(MeasureError):
+        lock.delay_drift(reference + 1e-9, edges)
+
+
+def test_circular_mean_keeps_the_sign():
+    assert lock.circular_mean([-10.0, -20.0]) == pytest.approx(-15.0)
+    assert lock.circular_mean([-170.0, 170.0, -178.0]) == pytest.approx(-179.33, abs=0.01)
+
+
+def test_reference_drift_is_peak_to_peak():
+    reference = np.arange(21) * 4e-9
+    bump = np.concatenate((np.linspace(0, 1.5e-12, 11), np.linspace(1.5e-12, 0.2e-12, 10)))
+    assert lock.delay_drift(reference, reference + 50e-12 + bump) == pytest.approx(1.5e-12)
+
+
+def test_period_frequency_uses_the_edge_spacing():
+    frequency = 8e9
+    rises = np.arange(0, 400) / frequency
+    edges = 1e-9 + np.arange(8) * 4.1e-9
+    assert lock.period_frequencies(rises, edges) == pytest.approx(np.full(7, frequency), rel=1e-12)
