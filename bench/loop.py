@@ -16,7 +16,7 @@ KVCO_GUESS = 190e6
 VTUNE_RANGE = (0.25, 0.95)
 
 # Short open-loop run for the divider's timing and a first frequency
-OPEN_STOP = 6.5e-9
+OPEN_STOP = 6e-9
 OPEN_SETTLE = 1.5e-9
 
 # The first leg starts near the sspd bench's lock point at typical. It only has to pull in, since
@@ -30,7 +30,6 @@ LOCK_EDGES = 4
 # is high at the operating point and its first edge can meet fdiv's first edge. An fdiv edge with
 # no reference edge near it would set the helper pump for the whole wait.
 LATEST_START_PHASE = 150.0
-SLICER_COUPLING = 0.97
 
 RESTART_PERIODS = 32
 LAST = 20
@@ -219,14 +218,22 @@ def sampling_edges(time, ref_clk, vdd):
 # first leg
 
 def open_loop(session, band, tail, slicer, operating):
-    """Open deck from its operating point at 0.6 V: frequency, ref_clk latency and the divider's first fdiv edge."""
+    """Open deck from its operating point at 0.6 V: frequency, the first leg's alignment and its slicer state."""
     nodeset = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in operating.items())
     text = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
-    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)"]
+    reference_path = ["ref_in"] + [node for node in operating if node.startswith("xcore.xslicer.")]
+    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)"] + [f"v({node})" for node in reference_path]
     waves = session.tran("open_loop", text + nodeset, OPEN_STOP, STEP, save, maxstep=STEP, setup=OP_LIMITS)
     frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, OPEN_SETTLE, OPEN_STOP)
     log(f"open loop at 0.6 V: {frequency / 1e9:.6f} GHz")
-    return frequency, first_alignment(waves, session.vdd)
+    alignment = first_alignment(waves, session.vdd)
+
+    # The slicer starts the first leg in the state it had one reference period into this run at
+    # the same reference phase, since an operating point at that phase leaves its coupling
+    # capacitor charged as at the peak.
+    moment = PERIOD_REF * (1 + (alignment["phase"] - REFERENCE_PHASE) / 360)
+    alignment["slicer"] = lock.snapshot(waves.time, {node: waves[f"v({node})"] for node in reference_path}, moment)
+    return frequency, alignment
 
 
 def first_alignment(waves, vdd):
@@ -259,16 +266,13 @@ def first_alignment(waves, vdd):
 def first_leg(session, band, tail, operating, vtune, alignment):
     """About eight periods closed from the open deck's operating point, every vector written.
 
-    The open deck starts at the reference's peak; the slicer's coupled input and ref_in are moved
-    to where the reference starts here.
+    The slicer and ref_in start from the open-loop run at the reference phase of this start.
     """
     start = forced(operating)
     for node in start:
         if FILTER_NODES.match(node):
             start[node] = vtune
-    drop = 0.4 * (1 - np.sin(np.radians(alignment["phase"])))
-    start["ref_in"] -= drop
-    start["xcore.xslicer.n1"] -= SLICER_COUPLING * drop
+    start.update(alignment["slicer"])
     reference = deck.reference(alignment["delay"], phase=alignment["phase"])
     text = circuit(session, band, tail, True, reference) + lock.initial_conditions(start)
     stop = alignment["edge"] + FIRST_PERIODS * PERIOD_REF + MARGIN

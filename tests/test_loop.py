@@ -363,6 +363,10 @@ class StubSession(RawSession):
             vectors = dict(tank(7.9937e9 * time + 0.1))
             vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
             vectors["v(fdiv)"] = square(time, 0.8e-9 + T_REF / 2)
+            vectors["v(ref_in)"] = 0.4 * np.sin(2 * np.pi * time / T_REF + np.pi / 2)
+            vectors["v(xcore.xslicer.xcin.1)"] = vectors["v(ref_in)"]
+            vectors["v(xcore.xslicer.n1)"] = 0.7 + 1e7 * time
+            assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)"}
             return Waves(time, vectors)
         if name == "restarted_leg":
             phase = float(re.search(r"sin\(0 0\.4 \S+ 0 0 (\S+)\)", circuit)[1])
@@ -376,6 +380,7 @@ class StubSession(RawSession):
             write_raw(path, {"time": np.array([0.0, stop]), "v(tank_p)": np.full(2, 1.45), "v(tank_n)": np.full(2, 1.55),
                              "v(vtune)": np.full(2, 0.6), "v(xcore.xfilter.c1top)": np.full(2, 0.6),
                              "v(xcore.xfilter.xc1a.1)": np.full(2, 0.6), "v(ref_in)": np.full(2, 0.4),
+                             "v(xcore.xslicer.xcin.1)": np.full(2, 0.4),
                              "v(xcore.xslicer.n1)": np.full(2, 0.7),
                              "v(ref_clk)": np.full(2, VDD), "v(ss_en)": np.zeros(2), "v(vdd15)": np.full(2, VDD_OSC)})
         elif name == "first_leg":
@@ -383,6 +388,12 @@ class StubSession(RawSession):
             assert float(delay) == 0.0
             assert ".ic v(ss_en)" not in circuit and ".ic v(vdd15)" not in circuit
             assert ".ic v(xcore.xfilter.xc1a.1)=0.63" in circuit
+            # the slicer's state one reference period into the open-loop run, at the same phase
+            moment = T_REF * (1 + (float(phase) - 90.0) / 360)
+            inner = float(re.search(r"\.ic v\(xcore\.xslicer\.xcin\.1\)=(\S+)", circuit)[1])
+            coupled = float(re.search(r"\.ic v\(xcore\.xslicer\.n1\)=(\S+)", circuit)[1])
+            assert inner == pytest.approx(0.4 * np.sin(np.radians(float(phase))), abs=1e-5)
+            assert coupled == pytest.approx(0.7 + 1e7 * moment, abs=1e-6)
             vectors, _, _ = first_leg_vectors(float(phase), stop)
             write_raw(path, vectors)
         else:
