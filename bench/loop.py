@@ -26,10 +26,11 @@ FIRST_PERIODS = 8
 FIT_FROM = 3
 LOCK_EDGES = 4
 
-# The reference of the first leg starts between its peak and this phase (0.2 V), so that ref_clk
-# is high at the operating point and its first edge can meet fdiv's first edge. An fdiv edge with
-# no reference edge near it would set the helper pump for the whole wait.
-LATEST_START_PHASE = 150.0
+# The reference of the first leg starts between its peak and 170 degrees, so that ref_clk is still
+# high at the start, about 0.1 ns before the source falls through zero, and its first edge can meet
+# fdiv's first edge. An fdiv edge with no reference edge near it would set the helper pump for the
+# whole wait.
+LATEST_START_PHASE = 170.0
 
 RESTART_PERIODS = 32
 LAST = 20

@@ -187,7 +187,7 @@ def test_first_alignment_refuses_an_early_fdiv():
     time = grid(loop.OPEN_STOP)
     vectors = dict(tank(F_TANK * time))
     vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
-    vectors["v(fdiv)"] = square(time, 0.2e-9 + T_REF / 2)
+    vectors["v(fdiv)"] = square(time, 0.1e-9 + T_REF / 2)
     with pytest.raises(MeasureError):
         loop.first_alignment(Waves(time, vectors), VDD)
 
