@@ -33,6 +33,7 @@ LOCK_EDGES = 4
 LATEST_START_PHASE = 170.0
 
 RESTART_PERIODS = 32
+PROBE = 0.2e-9
 LAST = 20
 START_ERROR_DEG = 10.0
 MARGIN = 0.4e-9
@@ -322,6 +323,7 @@ def restart(vectors, vdd, vdd_osc, alignment):
     ahead = 360 * (fit.at(target) - fit.at(vtune[-1])) * (edges[-1] - moment)
     shift = float(lock.wrap(lock_point + START_ERROR_DEG - phases[-1] - ahead)) / 360 * tank_period
     phase = alignment["phase"] + 360 * F_REF * (moment - alignment["delay"] - shift)
+    following = rises[rises > moment]
     figures = {
         "lock_point_deg": lock_point,
         "start_error_mhz": fit.error(target, F_TARGET) / 1e6,
@@ -330,6 +332,7 @@ def restart(vectors, vdd, vdd_osc, alignment):
         "vtune_correction_mv": 1e3 * correction,
         "first_edge_ps": 1e12 * (edges[-1] - moment + shift),
         "snapshot_ns": 1e9 * moment,
+        "tank_rise_ps": 1e12 * (following[0] - moment),
     }
     log(f"lock point {lock_point:.2f} deg, vtune {vtune[-1]:.5f} V corrected to {target:.5f} V, "
         f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps")
@@ -337,6 +340,21 @@ def restart(vectors, vdd, vdd_osc, alignment):
 
 
 # restarted leg
+
+def restart_jump(session, band, tail, values, phase, expected):
+    """How much earlier the tank crosses zero after the restart than it did in the first leg.
+
+    The operating point moves the tank nodes off their capacitors' plates by the coil's common-mode
+    voltage, so that the coil keeps its current, and the tank steps when they are released. A short
+    run of the same deck measures the step, and the reference moves with it.
+    """
+    text = circuit(session, band, tail, True, deck.reference(0.0, phase=phase)) + lock.initial_conditions(values)
+    waves = session.tran("restart_probe", text, PROBE, STEP, ["v(tank_p)", "v(tank_n)"], maxstep=STEP, setup=OP_LIMITS)
+    rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
+    if len(rises) == 0:
+        raise measure.MeasureError("the tank did not cross zero after the restart")
+    return float(expected - rises[0])
+
 
 def restarted_leg(session, band, tail, values, phase, first_edge):
     reference = deck.reference(0.0, phase=phase)
@@ -405,6 +423,11 @@ def run(session):
     values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment)
     del vectors
 
+    jump = restart_jump(session, band, tail, values, phase, restart_figures["tank_rise_ps"] * 1e-12)
+    phase = (phase + 360 * F_REF * jump) % 360
+    restart_figures["first_edge_ps"] -= jump * 1e12
+    restart_figures["restart_jump_ps"] = jump * 1e12
+    log(f"tank stepped {jump * 1e12:.2f} ps at the restart; reference moved with it")
     waves = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
     figures, edges, phases = lock_figures(waves, session.vdd, session.vdd_osc, restart_figures["lock_point_deg"])
     write_traces(session.folder, edges, phases, waves)

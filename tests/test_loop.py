@@ -368,6 +368,11 @@ class StubSession(RawSession):
             vectors["v(xcore.xslicer.n1)"] = 0.7 + 1e7 * time
             assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)"}
             return Waves(time, vectors)
+        if name == "restart_probe":
+            assert stop == loop.PROBE and ".ic v(tank_p)=" in circuit
+            time = grid(stop)
+            # the tank steps 1.5 ps ahead of the first leg's continuation
+            return Waves(time, dict(tank(F_TANK * (time + 1.5e-12) + 0.5)))
         if name == "restarted_leg":
             phase = float(re.search(r"sin\(0 0\.4 \S+ 0 0 (\S+)\)", circuit)[1])
             first = ((180.0 - phase) / 360.0 % 1.0) * T_REF + LATENCY
@@ -413,5 +418,6 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     assert figures["power_mw"] == pytest.approx(24.0, rel=1e-6)
     assert figures["start_phase_deg"] == pytest.approx(lock.wrap(LOCK + 10.0 - figures["lock_point_deg"]), abs=0.1)
     assert figures["restart_vtune_v"] == pytest.approx(TARGET_VTUNE, abs=1e-4)
+    assert figures["restart_jump_ps"] == pytest.approx(figures["tank_rise_ps"] - (T_TANK / 2 - 1.5e-12) * 1e12, abs=0.01)
     assert figures["cpu_min"] == pytest.approx(len(session.runs))
     assert (tmp_path / "lock_trace.csv").exists() and (tmp_path / "step_trace.csv").exists()
