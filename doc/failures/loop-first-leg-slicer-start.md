@@ -5,3 +5,5 @@ The second trial at tt started the first leg's reference at 139° and moved ref_
 The third trial moved ref_in, the inner plate and n1 together (n1 by 0.97 of the drop). The first edge was then 49 ps late and settled from 0.867 to 0.815 ns, which still moved the tank phase at the edges from −24° to −162° over the leg, and the lock point read −156°.
 
 The slicer and ref_in now start the first leg from the open-loop run one reference period in, at the same reference phase, so every slicer node, the capacitor's plates included, comes from a running slicer.
+
+The figures come from `signoff sim signoff/sspll.toml loop --corner tt` on the schematic, in trials of this bench on the loop branch.
