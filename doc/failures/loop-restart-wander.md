@@ -1,15 +1,16 @@
 # Loop bench: phase wander after the restart at tt
 
-The restarted leg judges the last 20 of 32 reference periods. Three runs at tt missed the 3° limit:
+The restarted leg judges the last 20 of 32 reference periods. Four runs at tt missed the 3° limit:
 
 | Run | First leg | Wander | Start phase | vtune over the restarted leg |
 |---|---|---|---|---|
 | second trial | edges drifting 170 ps, fit off | 65.9° | 16.0° | 0.620 to 0.655 V |
 | third trial | edges drifting 52 ps | 19.9° | 14.3° | 0.626 to 0.647 V |
 | fourth trial | slicer from the open-loop run | 19.7° | 14.7° | 0.629 to 0.645 V |
+| fifth trial | as the fourth, with the restart probe | 15.0° | 9.6° | 0.625 to 0.644 V |
 
 In the fourth trial the first leg had settled to within a few degrees (−163° to −167° over its last six edges) and its fit left 0.04 MHz at the restart vtune. After the 10° start (14.7° with the tank's step) the phase still ran from −150° to −193° over 90 ns and turned back only slowly, while vtune climbed 16 mV. The tank's amplitude was still falling (0.876 V to 0.852 V over the first leg, 0.851 V at the end of the restarted one), and the oscillator drifted down by about 1.5 MHz over the leg, so C1 had to follow it through the loop's slow integral path (R C1 = 144 ns). The restart fixes the preset but cannot settle the oscillator's own slow states, which are taken as they are from the snapshot.
 
-The row stays unmet. The fix lies in the blocks (a faster integral path, or an oscillator whose amplitude settles within the first leg), not in the bench, or in a longer run than the specification allows.
+In the fifth trial the start was on target (9.6°) and the phase ran from −155° to −191° and back to −186°, so the wander comes from the loop and the oscillator, not from the start. The row stays unmet at 15.0°. The fix lies in the blocks (a faster integral path, or an oscillator whose amplitude settles within the first leg), not in the bench, or in a longer run than the specification allows.
 
 The figures come from `signoff sim signoff/sspll.toml loop --corner tt` on the schematic, in trials of this bench on the loop branch.
