@@ -8,6 +8,6 @@ The restarted leg takes the slicer's state from the first leg's snapshot, but th
 | fourth trial | 1.80 |
 | fifth trial (restart probe) | 1.79 |
 
-A settling run of the slicer loaded with ref_clk's real neighbours (the sspd, the pfd's input inverter and the logic's inverter) in place of 60 fF gave the same duty-loop state (ctl 0.6349 V against 0.6347 V) for 65 s more CPU, so the load is not the cause and that run was not kept. The row stays unmet at 1.79 ps. Settling the duty loop in the closed deck would take a first leg of about 100 ns, which the CPU row does not allow.
+A settling run of the slicer loaded with ref_clk's real neighbours (the sspd, the pfd's input inverter and the logic's inverter) in place of 60 fF gave the same duty-loop state (ctl 0.6349 V against 0.6347 V) for 65 s more CPU, so the load is not the cause and that run was not kept. The row stays unmet at 1.79 ps at tt, and the same bench gave 1.62 ps at slow and 1.16 ps at fast. Settling the duty loop in the closed deck would take a first leg of about 100 ns, which the CPU row does not allow.
 
-The figures come from `signoff sim signoff/sspll.toml loop --corner tt` on the schematic, in trials of this bench on the loop branch.
+The figures come from `signoff sim signoff/sspll.toml loop --corner tt` (and `--corner slow`, `--corner fast`) on the schematic, in trials of this bench on the loop branch.

@@ -13,4 +13,6 @@ In the fourth trial the first leg had settled to within a few degrees (−163° 
 
 In the fifth trial the start was on target (9.6°) and the phase ran from −155° to −191° and back to −186°, so the wander comes from the loop and the oscillator, not from the start. The row stays unmet at 15.0°. The fix lies in the blocks (a faster integral path, or an oscillator whose amplitude settles within the first leg), not in the bench, or in a longer run than the specification allows.
 
-The figures come from `signoff sim signoff/sspll.toml loop --corner tt` on the schematic, in trials of this bench on the loop branch.
+With the same bench the other corners gave 47.0° at slow and 1.70° at fast (met). At slow the first leg had not locked when it ended: its period frequency fell from 8.0027 GHz to 7.9952 GHz over the leg, so the fit's restart vtune (0.628 V, a 16 mV correction) and the lock point (173.9°) came from a slipping loop, and the restarted leg settled near 73°. At fast the first leg ended at a steady 8.0021 GHz, the fit moved vtune by −7.2 mV, and the restarted leg held within 1.7°.
+
+The figures come from `signoff sim signoff/sspll.toml loop --corner tt` (and `--corner slow`, `--corner fast` for the last paragraph) on the schematic, in trials of this bench on the loop branch.
