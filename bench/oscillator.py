@@ -1,5 +1,6 @@
 """The loaded oscillator: its deck, tank start, operating point, band search and tail trim."""
 
+import re
 import sys
 
 import numpy as np
@@ -13,6 +14,10 @@ BANDS = 32
 TAIL_BITS = 5
 TAIL_SEARCH_START = 16
 SWING_TARGET = 0.9
+
+# The logic clamps the tail code here. Above it the off transistor of the pair passes
+# vce_max on band 0 at the fast corner.
+TAIL_MAX = 25
 
 # Trapezoidal integration pulls an 8 GHz tank down by (w h)^2 / 12, about 10 MHz at this step.
 # The loop bench uses the same fixed step, so both benches see the same tank.
@@ -130,9 +135,12 @@ def nodeset(session):
     return "".join(f".nodeset {name}={vectors[name][0]:.6g}\n" for name in names)
 
 
-def simulate(session, name, points, settle, window, guess=""):
-    """Run points (band, tail, vtune, kick) in one ngspice process; return (frequency, swing) of each."""
-    stop = settle + window
+def transients(session, name, points, stop, guess="", probes=()):
+    """Run points (band, tail, vtune, kick) in one ngspice process; return the vectors of each.
+
+    Every point carries time, v(tank_p), v(tank_n) and the voltage of every probe node.
+    """
+    save = ["v(tank_p)", "v(tank_n)"] + [f"v({node})" for node in probes]
     control = []
     files = []
     loaded = None
@@ -147,10 +155,10 @@ def simulate(session, name, points, settle, window, guess=""):
         control += [f"alter vvtune dc={vtune:.6g}", f"tran {STEP:g} {stop:g} 0 {STEP:g}"]
         files.append(session.folder / f"{name}_{index}.raw")
         files[-1].unlink(missing_ok=True)
-        control.append(f"write {files[-1].name} v(tank_p) v(tank_n)")
+        control.append(f"write {files[-1].name} " + " ".join(save))
     session.run(name, circuit(session) + guess, control)
 
-    results = []
+    found = []
     for point, path in zip(points, files):
         if not path.exists():
             raise SimulationError(f"{name}: point {point} wrote no raw file")
@@ -159,18 +167,133 @@ def simulate(session, name, points, settle, window, guess=""):
         except raw.RawError as error:
             raise SimulationError(str(error)) from None
         time = vectors.get("time")
-        if time is None or "v(tank_p)" not in vectors or "v(tank_n)" not in vectors:
-            raise SimulationError(f"{name}: point {point} lacks a tank vector")
+        if time is None:
+            raise SimulationError(f"{name}: point {point} has no time vector")
+        for vector in save:
+            if vector not in vectors:
+                raise SimulationError(f"{name}: point {point} lacks {vector}")
         if time[-1] < stop * (1 - 1e-9):
             raise SimulationError(f"{name}: point {point} stopped short of {stop:g} s")
+        found.append(vectors)
+    return found
+
+
+def tank_frequency(time, difference, start, stop):
+    """Mean frequency over the rising zero crossings of the tank in [start, stop]."""
+    edges = crossings(time, difference, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if len(edges) < 3:
+        raise MeasureError(f"{len(edges)} rising tank crossings in the window")
+    return float((len(edges) - 1) / (edges[-1] - edges[0]))
+
+
+def simulate(session, name, points, settle, window, guess=""):
+    """Run points (band, tail, vtune, kick) in one ngspice process; return (frequency, swing) of each."""
+    stop = settle + window
+    results = []
+    for point, vectors in zip(points, transients(session, name, points, stop, guess)):
+        time = vectors["time"]
         difference = vectors["v(tank_p)"] - vectors["v(tank_n)"]
-        edges = crossings(time, difference, 0.0, "rise")
-        edges = edges[(edges >= settle) & (edges <= stop)]
-        if len(edges) < 3:
-            raise MeasureError(f"point {point}: {len(edges)} rising tank crossings in the window")
-        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
-        results.append((float(frequency), swing(time, difference, settle, stop)))
+        try:
+            frequency = tank_frequency(time, difference, settle, stop)
+        except MeasureError as error:
+            raise MeasureError(f"point {point}: {error}") from None
+        results.append((frequency, swing(time, difference, settle, stop)))
     return results
+
+
+# collector-emitter voltage
+
+def _logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def hbt_terminals(top, definitions):
+    """(instance, collector node, emitter node) of every npn13G2 reached from the top-level text.
+
+    Subcircuits that the texts do not define (kit cells) are not entered; they hold no HBT.
+    """
+    subcircuits = {}
+    current = None
+    for line in _logical_lines("\n".join(definitions)):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            current = (words[1], [word for word in words[2:] if "=" not in word], [])
+            subcircuits[words[1]] = current
+        elif words[0] == ".ends":
+            current = None
+        elif current is not None:
+            current[2].append(words)
+
+    found = []
+
+    def visit(lines, path, nets):
+        for words in lines:
+            if not words[0].startswith("x"):
+                continue
+            fields = [word for word in words[1:] if "=" not in word]
+            if len(fields) < 2:
+                continue
+            model, nodes = fields[-1], [nets(node) for node in fields[:-1]]
+            name = path + words[0]
+            if re.fullmatch(r"npn13g2\w*", model):
+                found.append((name, nodes[0], nodes[2]))
+            elif model in subcircuits:
+                _, ports, inner = subcircuits[model]
+                if len(ports) != len(nodes):
+                    raise MeasureError(f"{name}: {len(nodes)} nodes for the {len(ports)} ports of {model}")
+                mapping = dict(zip(ports, nodes))
+                visit(inner, name + ".", lambda node, mapping=mapping, name=name:
+                      mapping.get(node, node if node in ("0", "gnd") else f"{name}.{node}"))
+
+    top_lines = [line.lower().split() for line in _logical_lines(top)]
+    depth = 0
+    outside = []
+    for words in top_lines:
+        if words[0] == ".subckt":
+            depth += 1
+        elif words[0] == ".ends":
+            depth -= 1
+        elif depth == 0:
+            outside.append(words)
+    visit(outside, "", lambda node: node)
+    return found
+
+
+def collector_emitter_peak(vectors, terminals, start, stop):
+    """Largest v(collector) - v(emitter) of any listed HBT in [start, stop], with the instance."""
+    time = np.asarray(vectors["time"], dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if not start < stop or start < time[0] or stop > time[-1] or np.count_nonzero(inside) < 2:
+        raise MeasureError(f"window {start:g} to {stop:g} lies outside the run")
+    if not terminals:
+        raise MeasureError("the deck holds no HBT")
+
+    def voltage(node):
+        if node in ("0", "gnd"):
+            return np.zeros(np.count_nonzero(inside))
+        name = f"v({node})"
+        if name not in vectors:
+            raise MeasureError(f"vector {name} is missing")
+        return np.asarray(vectors[name], dtype=float)[inside]
+
+    peak, worst = -np.inf, None
+    for name, collector, emitter in terminals:
+        value = float(np.max(voltage(collector) - voltage(emitter)))
+        if not np.isfinite(value):
+            raise MeasureError(f"{name}: non-finite collector-emitter voltage")
+        if value > peak:
+            peak, worst = value, name
+    return peak, worst
 
 
 # steps
@@ -210,13 +333,15 @@ def trim_tail(session, band, frequency, guess):
             log(f"tail {tail} on band {band}: {found[tail]:.3f} V peak differential")
         return found[tail]
 
+    # codes above the clamp are never tried, as in the logic
     tail = 0
     for bit in reversed(range(TAIL_BITS)):
-        if amplitude(tail | (1 << bit)) < SWING_TARGET:
-            tail |= 1 << bit
+        trial = tail | (1 << bit)
+        if trial <= TAIL_MAX and amplitude(trial) < SWING_TARGET:
+            tail = trial
     if tail == 0 and amplitude(0) >= SWING_TARGET:
         return 0, found
-    return min(tail + 1, 2 ** TAIL_BITS - 1), found
+    return min(tail + 1, TAIL_MAX), found
 
 
 def band_model(measured):

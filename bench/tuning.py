@@ -2,13 +2,23 @@
 
 import numpy as np
 
+from . import sim
 from .deck import F_TARGET
 from .measure import MeasureError
-from .oscillator import (BANDS, SETTLE, SWING_EXPONENT, SWING_TARGET, TAIL_SEARCH_START, WINDOW, band_model, find_band, kick, log,
-                         nodeset, simulate, trim_tail)
+from .oscillator import (BANDS, SETTLE, SWING_EXPONENT, SWING_TARGET, TAIL_MAX, TAIL_SEARCH_START, TRIM_SETTLE, TRIM_WINDOW,
+                         WINDOW, band_model, circuit, collector_emitter_peak, find_band, hbt_terminals, kick, log, nodeset,
+                         simulate, tail_current, transients, trim_tail)
 
 VTUNE = (0.3, 0.6, 0.9)
 SEARCH_SLACK = 8e6
+LOCAL_SPAN = 0.025
+
+# The highest swing is on band 0 at the top of the tune window. The tank needs several of its
+# envelope time constants (2 Q / w, about 0.4 ns) to settle from the kick.
+STRESS_VTUNE = 0.9
+STRESS_SETTLE = 3e-9
+STRESS_WINDOW = 1e-9
+STRESS_SWING_LIMIT = 1.8
 
 
 # measurements
@@ -76,6 +86,34 @@ def kvco(table, target=F_TARGET):
     return float((row[1] - row[0]) / (VTUNE[1] - VTUNE[0]))
 
 
+def lock_vtune(row, target=F_TARGET):
+    """Tune voltage at which a band's three points, joined by a parabola, reach the target."""
+    row = np.asarray(row, dtype=float)
+    if row.shape != (len(VTUNE),) or not np.all(np.isfinite(row)):
+        raise MeasureError(f"a band needs {len(VTUNE)} finite frequencies")
+    curve = np.polyfit(VTUNE, row - target, 2)
+    roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-12]
+    inside = [root for root in roots if VTUNE[0] <= root <= VTUNE[-1]]
+    if not inside:
+        raise MeasureError(f"the band does not reach {target / 1e9:g} GHz between {VTUNE[0]} and {VTUNE[-1]} V")
+    return float(min(inside, key=lambda root: abs(root - VTUNE[1])))
+
+
+def local_kvco(below, above, span=LOCAL_SPAN):
+    """Slope in Hz/V from the frequencies at span below and above the lock point."""
+    return float((above - below) / (2 * span))
+
+
+def stress(session, tail, amplitude, frequency, guess):
+    """Largest collector-emitter voltage of any HBT on band 0 at the given tail code, with the instance."""
+    terminals = hbt_terminals(circuit(session), [session.netlist.read_text()] + [
+        (sim.ROOT / path).read_text() for path in sim.SUPPORT])
+    probes = sorted({node for _, collector, emitter in terminals for node in (collector, emitter)} - {"0", "gnd"})
+    point = (0, tail, STRESS_VTUNE, kick(min(amplitude, STRESS_SWING_LIMIT), frequency))
+    vectors, = transients(session, "stress", [point], STRESS_SETTLE + STRESS_WINDOW, guess, probes)
+    return collector_emitter_peak(vectors, terminals, STRESS_SETTLE, STRESS_SETTLE + STRESS_WINDOW)
+
+
 def run(session):
     guess = nodeset(session)
     measured = {}
@@ -101,6 +139,16 @@ def run(session):
     if nearest_band(table) != band:
         log(f"the sweep puts band {nearest_band(table)} nearest the target, the search chose band {band}")
 
+    vtune = lock_vtune(table[band])
+    (below, _), (above, _) = simulate(session, "local", [(band, tail, vtune + offset, kick(reference, F_TARGET))
+                                                         for offset in (-LOCAL_SPAN, LOCAL_SPAN)],
+                                      TRIM_SETTLE, TRIM_WINDOW, guess)
+    log(f"band {band} locks at {vtune:.3f} V, {below / 1e9:.4f} and {above / 1e9:.4f} GHz at {LOCAL_SPAN * 1e3:g} mV either side")
+
+    top = reference * (estimate[0] / estimate[band]) ** SWING_EXPONENT * tail_current(TAIL_MAX) / tail_current(tail)
+    vce, device = stress(session, TAIL_MAX, top, estimate[0], guess)
+    log(f"band 0, tail {TAIL_MAX}, {STRESS_VTUNE} V: {vce:.3f} V collector to emitter at {device}")
+
     steps = band_steps(table)
     return {
         "fmin_ghz": float(table[:, 0].min() / 1e9),
@@ -108,6 +156,9 @@ def run(session):
         "overlap_min_pct": overlap_min_pct(table),
         "reach_margin_mhz": reach_margin(table) / 1e6,
         "kvco_mhz_per_v": kvco(table) / 1e6,
+        "kvco_local_mhz_per_v": local_kvco(below, above) / 1e6,
+        "lock_vtune_v": vtune,
+        "vce_max_v": vce,
         "band_step_max_mhz": float(steps.max() / 1e6),
         "tail_code": float(tail),
         "swing_vpk": float(swing_table[band, 1]),

@@ -1,8 +1,11 @@
+import os
+
 import numpy as np
 import pytest
 
 from bench import oscillator, tuning
 from bench.measure import MeasureError
+from bench.sim import Session, SimulationError
 
 
 def linear_table(top=8.7e9, step=45e6, reach=60e6, bands=32):
@@ -109,3 +112,234 @@ def test_tables_with_gaps_are_refused():
 def test_kick_scales_with_amplitude_and_coil_quality():
     assert oscillator.kick(0.9, 8e9) == pytest.approx(0.045)
     assert oscillator.kick(0.9, 4e9) == pytest.approx(0.09)
+
+
+# lock point, local slope and collector-emitter voltage
+
+def test_lock_vtune_of_a_straight_band():
+    row = [8e9 - 0.35 * 190e6, 8e9 - 0.05 * 190e6, 8e9 + 0.25 * 190e6]
+    assert tuning.lock_vtune(row) == pytest.approx(0.65)
+
+
+def test_lock_vtune_follows_the_curve():
+    def curve(vtune):
+        return 7.99e9 + 170e6 * (vtune - 0.6) + 100e6 * (vtune - 0.6) ** 2
+    row = [curve(vtune) for vtune in tuning.VTUNE]
+    vtune = tuning.lock_vtune(row)
+    assert curve(vtune) == pytest.approx(8e9, abs=1e3)
+
+
+def test_lock_vtune_outside_the_window_fails():
+    with pytest.raises(MeasureError):
+        tuning.lock_vtune([7.90e9, 7.92e9, 7.95e9])
+    with pytest.raises(MeasureError):
+        tuning.lock_vtune([7.90e9, np.nan, 8.05e9])
+
+
+def test_local_kvco_spans_twice_the_offset():
+    assert tuning.LOCAL_SPAN == pytest.approx(0.025)
+    assert tuning.local_kvco(8e9 - 4.75e6, 8e9 + 4.75e6) == pytest.approx(190e6)
+    assert tuning.local_kvco(8e9 + 4.75e6, 8e9 - 4.75e6) == pytest.approx(-190e6)
+
+
+NETLIST = """* cells
+.subckt vco vdd15 vss tank_p tank_n vtune band4 band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 i_vco v_varbias
+xq_p tank_p base_p tail vss npn13G2 nx=4
+xq_n tank_n base_n tail vss npn13G2
++ nx=4
+xm1 tail i_vco vss vss sg13_lv_nmos w=4u l=1u ; not an HBT
+.ends vco
+.subckt ptat_bias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias
+xq1 na na vss vss npn13G2 nx=1
+xinner vdd15 na stage
+.ends ptat_bias
+.subckt stage vdd out
+xq9 vdd out 0 0 npn13G2
+.ends stage
+"""
+
+
+def test_hbt_terminals_follow_the_hierarchy():
+    top = ".subckt unused a b\nxq0 a b c 0 npn13G2\n.ends\n" + oscillator.circuit(StubSession.__new__(StubSession))
+    found = oscillator.hbt_terminals(top, [NETLIST])
+    assert sorted(found) == sorted([
+        ("xvco.xq_p", "tank_p", "xvco.tail"),
+        ("xvco.xq_n", "tank_n", "xvco.tail"),
+        ("xbias.xq1", "xbias.na", "vss"),
+        ("xbias.xinner.xq9", "vdd15", "0"),
+    ])
+
+
+def test_collector_emitter_peak_reads_the_window_and_the_worst_device():
+    time = np.linspace(0, 2e-9, 801)
+    wave = 0.5 * np.sin(2 * np.pi * 8e9 * time)
+    vectors = {
+        "time": time,
+        "v(tank_p)": 1.5 + wave + np.where(time < 0.5e-9, 1.0, 0.0),
+        "v(tank_n)": 1.5 - wave,
+        "v(xvco.tail)": np.full_like(time, 0.3),
+        "v(xbias.na)": np.full_like(time, 0.7),
+    }
+    terminals = [("xvco.xq_p", "tank_p", "xvco.tail"), ("xvco.xq_n", "tank_n", "xvco.tail"),
+                 ("xbias.xq1", "xbias.na", "0")]
+    peak, device = oscillator.collector_emitter_peak(vectors, terminals, 1e-9, 2e-9)
+    assert peak == pytest.approx(1.7, abs=1e-3)
+    assert device in ("xvco.xq_p", "xvco.xq_n")
+    vectors["v(xbias.na)"] = np.full_like(time, 1.9)
+    assert oscillator.collector_emitter_peak(vectors, terminals, 1e-9, 2e-9) == (pytest.approx(1.9), "xbias.xq1")
+
+
+def test_collector_emitter_peak_refuses_gaps():
+    time = np.linspace(0, 1e-9, 101)
+    vectors = {"time": time, "v(tank_p)": np.ones(101)}
+    with pytest.raises(MeasureError):
+        oscillator.collector_emitter_peak(vectors, [("xq", "tank_p", "tail")], 0, 1e-9)
+    with pytest.raises(MeasureError):
+        oscillator.collector_emitter_peak(vectors, [("xq", "tank_p", "0")], 0, 2e-9)
+    with pytest.raises(MeasureError):
+        oscillator.collector_emitter_peak(vectors, [], 0, 1e-9)
+
+
+def test_trim_never_tries_a_code_above_the_clamp(monkeypatch):
+    tried = []
+
+    def fake(session, name, points, settle, window, guess=""):
+        band, tail, vtune, start = points[0]
+        tried.append(tail)
+        return [(8e9, 0.02 * tail)]
+
+    monkeypatch.setattr(oscillator, "simulate", fake)
+    tail, _ = oscillator.trim_tail(None, 13, 8e9, "")
+    assert tail == oscillator.TAIL_MAX
+    assert max(tried) <= oscillator.TAIL_MAX
+
+
+# the whole bench on a stub session
+
+def write_raw(path, vectors, keep=1.0):
+    names = list(vectors)
+    points = len(vectors[names[0]])
+    header = ["Title: stub", "Plotname: stub", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = np.column_stack([np.asarray(vectors[name], dtype="<f8") for name in names]).tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:int(len(body) * keep)])
+
+
+def stub_frequency(band, vtune):
+    return 8.7e9 - 45e6 * band + 190e6 * (vtune - 0.6) + 150e6 * (vtune - 0.6) ** 2
+
+
+def stub_swing(band, tail):
+    return 0.92 * oscillator.tail_current(tail) / oscillator.tail_current(16) * (1 + 0.01 * (16 - band))
+
+
+TAIL_NODE = 0.25
+
+
+class StubSession:
+    """Writes the raw files that the control lines ask for, from stub_frequency and stub_swing."""
+
+    corner = "tt"
+
+    def __init__(self, folder, fault=None):
+        self.folder = folder
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(NETLIST)
+        self.fault = fault
+        self.points = []
+
+    def supplies(self):
+        return "vvdd12 vdd12 0 {vdd}\nvvdd15 vdd15 0 {vdd_osc}\nvvss vss 0 0\n"
+
+    def cpu_minutes(self):
+        return 0.5
+
+    def run(self, name, circuit, control):
+        assert "xvco " in circuit
+        bits = {}
+        vtune = stop = None
+        for line in control:
+            words = line.split()
+            if words[0] == "alterparam":
+                key, value = words[1].split("=")
+                bits[key] = float(value)
+            elif words[0] == "alter":
+                vtune = float(words[2].split("=")[1])
+            elif words[0] == "tran":
+                stop = float(words[2])
+            elif words[0] == "write" and stop is None:
+                write_raw(self.folder / words[1], {"v(tank_p)": [1.5], "v(tank_n)": [1.5], "v(xvco.tail)": [0.3]})
+            elif words[0] == "write":
+                band = sum(int(bits[f"band{bit}"]) << bit for bit in range(5))
+                tail = sum(int(bits[f"tail{bit}"]) << bit for bit in range(5))
+                self.points.append((name, band, tail, vtune))
+                self.write_point(self.folder / words[1], words[2:], band, tail, vtune, stop)
+        return ""
+
+    def write_point(self, path, names, band, tail, vtune, stop):
+        if self.fault == "short":
+            stop *= 0.5
+        time = np.linspace(0, stop, int(round(stop / 2.5e-12)) + 1)
+        wave = stub_swing(band, tail) / 2 * np.sin(2 * np.pi * stub_frequency(band, vtune) * time)
+        vectors = {"time": time}
+        for name in names:
+            if name == "v(tank_p)":
+                vectors[name] = 1.5 + wave
+            elif name == "v(tank_n)":
+                vectors[name] = 1.5 - wave
+            elif name == "v(xvco.tail)":
+                vectors[name] = np.full_like(time, TAIL_NODE)
+            else:
+                vectors[name] = np.full_like(time, 0.7)
+        if self.fault == "missing":
+            del vectors["v(tank_n)"]
+        write_raw(path, vectors, keep=0.6 if self.fault == "truncated" else 1.0)
+
+
+def stub_run(tmp_path, fault=None):
+    session = StubSession(tmp_path, fault)
+    return tuning.run(session), session
+
+
+def test_stub_run_assembles_every_figure(tmp_path):
+    figures, session = stub_run(tmp_path)
+    band = 16
+    assert abs(stub_frequency(band, 0.6) - 8e9) < abs(stub_frequency(15, 0.6) - 8e9)
+    assert figures["tail_code"] == 16
+    assert figures["fmin_ghz"] == pytest.approx(stub_frequency(31, 0.3) / 1e9, abs=2e-4)
+    assert figures["fmax_ghz"] == pytest.approx(stub_frequency(0, 0.9) / 1e9, abs=2e-4)
+    assert figures["band_step_max_mhz"] == pytest.approx(45, abs=0.3)
+
+    # 8 GHz where 190 (v - 0.6) + 150 (v - 0.6)^2 makes up the 20 MHz that band 16 lacks
+    lock = 0.6 + (-190 + np.sqrt(190 ** 2 + 4 * 150 * 20)) / 300
+    assert figures["lock_vtune_v"] == pytest.approx(lock, abs=2e-3)
+    assert figures["kvco_local_mhz_per_v"] == pytest.approx(190 + 300 * (lock - 0.6), abs=1.0)
+    local = [vtune for name, _, _, vtune in session.points if name == "local"]
+    assert local == pytest.approx([lock - 0.025, lock + 0.025], abs=2e-3)
+
+    # chord towards the target: band 16 sits below 8 GHz, so 0.6 to 0.9 V
+    assert figures["kvco_mhz_per_v"] == pytest.approx((190 * 0.3 + 150 * 0.09) / 0.3, abs=1.0)
+
+    stress = [(band, tail, vtune) for name, band, tail, vtune in session.points if name == "stress"]
+    assert stress == [(0, oscillator.TAIL_MAX, tuning.STRESS_VTUNE)]
+    assert figures["vce_max_v"] == pytest.approx(1.5 + stub_swing(0, oscillator.TAIL_MAX) / 2 - TAIL_NODE, abs=2e-3)
+
+
+@pytest.mark.parametrize("fault", ["short", "missing", "truncated"])
+def test_stub_run_stops_on_a_broken_raw_file(tmp_path, fault):
+    with pytest.raises(SimulationError):
+        stub_run(tmp_path, fault)
+
+
+def test_ngspice_error_with_exit_zero_stops_the_bench(tmp_path, monkeypatch):
+    fake = tmp_path / "bin" / "ngspice"
+    fake.parent.mkdir()
+    fake.write_text('#!/bin/sh\necho "Error: unknown subckt: vco" > "$3"\nexit 0\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:{os.environ['PATH']}")
+    environ = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+               "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2",
+               "SIGNOFF_VDD_OSC": "1.5", "SIGNOFF_TEMP": "27", "PDK_ROOT": str(tmp_path)}
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        tuning.run(Session(environ))
