@@ -14,8 +14,8 @@ xrbias_top vdd15 vbase vss rppd w=0.5e-6 l=13e-6          ; 52 k in all, 29 uA
 xrbias_bot vbase vss vss rppd w=0.5e-6 l=87e-6
 
 * tank
-xrsh tank_p tank_n vss rppd w=1e-6 l=6.3e-6               ; 1.7 k: trim near mid code, top code below vce_max at fast
-xcfix tank_p tank_n cap_cmim w=12.41e-6 l=12.41e-6        ; 230 fF sets band 0 near 8.75 GHz
+xrsh tank_p tank_n vss rppd w=1e-6 l=6.3e-6               ; 1.7 k lowers the swing per milliampere, so the trim lands near mid code
+xcfix tank_p tank_n cap_cmim w=12.24e-6 l=12.24e-6        ; 224 fF sets band 0 near 8.73 GHz
 
 * varactor
 xcv_p tank_p vgate_p cap_cmim w=16e-6 l=16e-6             ; 380 fF, nine times the varactor's largest value
@@ -26,45 +26,47 @@ xmv_p vtune vgate_p vtune vss sg13_lv_nmos w=4.9u l=0.5u ng=5 rfmode=1  ; length
 xmv_n vtune vgate_n vtune vss sg13_lv_nmos w=4.9u l=0.5u ng=5 rfmode=1
 
 * band bank
-* Bit n carries 2^n units of 11 fF per side plus 2 fF for its pull-up and pull-down, which are the same on every bit.
-* A bit that is off is pulled to vdd15 so that its switch is reverse-biased.
-xcb0_p tank_p bank0_p cap_cmim w=4e-6 l=2.09e-6               ; 13 fF, one unit
-xcb0_n tank_n bank0_n cap_cmim w=4e-6 l=2.09e-6
-xms0 bank0_p band0 bank0_n vss sg13_lv_nmos w=4.2u l=0.13u ng=2      ; width scales with the bit, Q of the bit about 20
-xmd0_p bank0_p band0 vss vss sg13_lv_nmos w=0.3u l=0.13u        ; holds an on bit at 0 V against the pull-up
-xmd0_n bank0_n band0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+* Bit n is 2^n copies of one cell (capacitors, switch and pull-down), so that the parasitics
+* scale with the bit and the weights stay binary at every corner. A bit that is off is pulled
+* to vdd15 so that its switch is reverse-biased. The pull-up is one per bit, because one per
+* cell would hang 31 of them on an all-off bank and cut the swing by about 9%.
+xcb0_p tank_p bank0_p cap_cmim w=4e-6 l=1.99e-6 m=1            ; 12 fF a cell
+xcb0_n tank_n bank0_n cap_cmim w=4e-6 l=1.99e-6 m=1
+xms0 bank0_p band0 bank0_n vss sg13_lv_nmos w=4.2u l=0.13u ng=2 m=1  ; Q of the cell about 20
+xmd0_p bank0_p band0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1     ; holds an on bit at 0 V against the pull-up
+xmd0_n bank0_n band0 vss vss sg13_lv_nmos w=0.3u l=0.13u m=1
 xmu0_p bank0_p band0 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u  ; about 200 k, too weak to load the tank
 xmu0_n bank0_n band0 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 
-xcb1_p tank_p bank1_p cap_cmim w=4e-6 l=3.82e-6
-xcb1_n tank_n bank1_n cap_cmim w=4e-6 l=3.82e-6
-xms1 bank1_p band1 bank1_n vss sg13_lv_nmos w=8.4u l=0.13u ng=4
-xmd1_p bank1_p band1 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmd1_n bank1_n band1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcb1_p tank_p bank1_p cap_cmim w=4e-6 l=1.99e-6 m=2
+xcb1_n tank_n bank1_n cap_cmim w=4e-6 l=1.99e-6 m=2
+xms1 bank1_p band1 bank1_n vss sg13_lv_nmos w=4.2u l=0.13u ng=2 m=2
+xmd1_p bank1_p band1 vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
+xmd1_n bank1_n band1 vss vss sg13_lv_nmos w=0.3u l=0.13u m=2
 xmu1_p bank1_p band1 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 xmu1_n bank1_n band1 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 
-xcb2_p tank_p bank2_p cap_cmim w=4e-6 l=7.32e-6
-xcb2_n tank_n bank2_n cap_cmim w=4e-6 l=7.32e-6
-xms2 bank2_p band2 bank2_n vss sg13_lv_nmos w=16.8u l=0.13u ng=8
-xmd2_p bank2_p band2 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmd2_n bank2_n band2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcb2_p tank_p bank2_p cap_cmim w=4e-6 l=1.99e-6 m=4
+xcb2_n tank_n bank2_n cap_cmim w=4e-6 l=1.99e-6 m=4
+xms2 bank2_p band2 bank2_n vss sg13_lv_nmos w=4.2u l=0.13u ng=2 m=4
+xmd2_p bank2_p band2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
+xmd2_n bank2_n band2 vss vss sg13_lv_nmos w=0.3u l=0.13u m=4
 xmu2_p bank2_p band2 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 xmu2_n bank2_n band2 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 
-xcb3_p tank_p bank3_p cap_cmim w=4e-6 l=14.33e-6
-xcb3_n tank_n bank3_n cap_cmim w=4e-6 l=14.33e-6
-xms3 bank3_p band3 bank3_n vss sg13_lv_nmos w=33.6u l=0.13u ng=16
-xmd3_p bank3_p band3 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmd3_n bank3_n band3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcb3_p tank_p bank3_p cap_cmim w=4e-6 l=1.99e-6 m=8
+xcb3_n tank_n bank3_n cap_cmim w=4e-6 l=1.99e-6 m=8
+xms3 bank3_p band3 bank3_n vss sg13_lv_nmos w=4.2u l=0.13u ng=2 m=8
+xmd3_p bank3_p band3 vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
+xmd3_n bank3_n band3 vss vss sg13_lv_nmos w=0.3u l=0.13u m=8
 xmu3_p bank3_p band3 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 xmu3_n bank3_n band3 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 
-xcb4_p tank_p bank4_p cap_cmim w=4e-6 l=28.3e-6
-xcb4_n tank_n bank4_n cap_cmim w=4e-6 l=28.3e-6
-xms4 bank4_p band4 bank4_n vss sg13_lv_nmos w=67.2u l=0.13u ng=32
-xmd4_p bank4_p band4 vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmd4_n bank4_n band4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xcb4_p tank_p bank4_p cap_cmim w=4e-6 l=1.99e-6 m=16
+xcb4_n tank_n bank4_n cap_cmim w=4e-6 l=1.99e-6 m=16
+xms4 bank4_p band4 bank4_n vss sg13_lv_nmos w=4.2u l=0.13u ng=2 m=16
+xmd4_p bank4_p band4 vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
+xmd4_n bank4_n band4 vss vss sg13_lv_nmos w=0.3u l=0.13u m=16
 xmu4_p bank4_p band4 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 xmu4_n bank4_n band4 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 

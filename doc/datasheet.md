@@ -87,18 +87,22 @@ R = 9.0 kΩ rppd (0.5 µm wide, like the Gm degeneration) in series with C1 = 16
 
 ### vco
 
-A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 kΩ rppd across the tank, which keeps every V_CE under 1.6 V at the top tail code at the fast corner. The tank has a 5-bit binary cap_cmim bank with NMOS switches, and an inversion-mode sg13_lv_nmos varactor (rfmode = 1) AC-coupled to the tank with its gate at v_varbias and its source and drain at vtune. The tail is an NMOS mirror DAC from i_vco, 1.5 mA + 0.125 mA × code.
+A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 kΩ rppd across the tank, which lowers the swing per milliampere so that the trim lands near mid code. The tank has a 5-bit binary cap_cmim bank in which bit n is 2^n copies of one cell (capacitors, NMOS switch and pull-down), and an inversion-mode sg13_lv_nmos varactor (rfmode = 1) AC-coupled to the tank with its gate at v_varbias and its source and drain at vtune. The tail is an NMOS mirror DAC from i_vco, 1.5 mA + 0.125 mA × code. The logic clamps the tail code at 25. On band 0 at fast the pair's largest V_CE rises 0.167 V per mA of tail current (1.246 V at code 20 and 1.475 V at code 31 with the PTAT i_vco of 43.6 µA, design runs of the tuning deck, schematic). Once i_vco is the flat current, about 56 µA at fast, code 25 is expected to give 1.57 V and code 26 1.60 V, so 25 is the highest code that stays below vce_max = 1.6 V with some margin. At slow the flat current is about 44.5 µA, and the trim that lands on code 15 with the PTAT current of 59 µA needs about code 24.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency (band 31, 0.3 V) | 7.272 GHz | 6.963 GHz | 7.622 GHz |
-| highest frequency (band 0, 0.9 V) | 8.743 GHz | 8.376 GHz | 9.165 GHz |
-| least band overlap | 106% | 82% | 82% |
-| reach margin about 8 GHz | 9.4 MHz | 6.8 MHz | 4.1 MHz |
-| Kvco at 8 GHz | 204 MHz/V | 185 MHz/V | 212 MHz/V |
-| trimmed tail code for 0.9 V | 16 | 14 | 19 |
+| lowest frequency (band 31, 0.3 V) | 7.207 GHz | 6.871 GHz | 7.592 GHz |
+| highest frequency (band 0, 0.9 V) | 8.727 GHz | 8.356 GHz | 9.149 GHz |
+| largest band step | 57.9 MHz | 57.7 MHz | 58.1 MHz |
+| least band overlap | 111% | 80% | 138% |
+| reach margin about 8 GHz | 11.9 MHz | 7.5 MHz | 16.0 MHz |
+| Kvco, chord towards 8 GHz | 202 MHz/V | 149 MHz/V | 214 MHz/V |
+| lock vtune of the chosen band | 0.694 V | 0.489 V | 0.638 V |
+| Kvco, local slope at lock (±25 mV) | 208 MHz/V | 162 MHz/V | 223 MHz/V |
+| trimmed tail code for 0.9 V | 18 | 15 | 21 |
+| largest V_CE, band 0 at tail code 25 | 1.406 V | 1.545 V | 1.343 V |
 
-Run: the tuning bench of the sign-off run in the README (schematic), with every tank load. The varactor's C-V midpoint sits near 0.65 to 0.7 V rather than 0.6 V, so Kvco below and above 0.6 V differ by about 20%.
+Run: `signoff sim signoff/sspll.toml tuning --corner tt` (and slow, fast), schematic, with every tank load and i_vco from the PTAT output of ptat_bias as it stands. The varactor's curve is steepest near 0.75 V at tt rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks. Lowering v_varbias by about 0.12 V centres the curve, and that change is made in ptat_bias.
 
 ### coil
 
