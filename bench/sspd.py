@@ -13,6 +13,8 @@ EDGE = 40e-12
 TANK_CM = 1.5
 TANK_PEAK = 0.45
 VTUNE = 0.6
+# Output compliance: Kpd and the lock point at the ends of the tune window against 0.6 V
+VTUNES = (0.3, 0.6, 0.9)
 STEP = 2.5e-12
 
 # Falling edges of ref_clk sit at FIRST_FALL + k T_REF, moved by the tank phase wanted at that edge.
@@ -27,6 +29,13 @@ COARSE_PERIOD = 2e-9
 # sine over a whole turn. The fine points reach 24 degrees either side, a sine fitted to them gives
 # the gain and the zero, and the outer two hold about 0.1 V of opposite signs for the Gm.
 FINE_OFFSETS = (-24.0, -8.0, 8.0, 24.0)
+# how far beyond the fine points the lock point may be extrapolated
+LOCK_MARGIN = 10.0
+# The fine points are moved onto the lock point while it lies further than RECENTRE from their middle,
+# by at most MAX_RECENTRE a run.
+RECENTRE = 12.0
+MAX_RECENTRE = 90.0
+RECENTRE_RUNS = 3
 
 # Every point is held for two periods and read on the second. The pair keeps the previous sample
 # between windows, so the first period still carries part of the step from the point before.
@@ -144,7 +153,7 @@ def reference(falls, vdd, period):
     return f"vref ref_source 0 pwl({values})\nrref ref_source ref_clk 100\ncref ref_clk vss 30f\n"
 
 
-def circuit(session, falls, period):
+def circuit(session, falls, period, vtune=VTUNE):
     text = session.supplies()
     text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
     for net in UNUSED_BIAS:
@@ -158,7 +167,7 @@ def circuit(session, falls, period):
     text += "rtank_p tank_p_source tank_p 10\nrtank_n tank_n_source tank_n 10\n"
 
     # vtune is held by a source, so the current into it is read exactly and vtune never moves
-    text += f"vvtune vtune 0 {VTUNE}\n"
+    text += f"vvtune vtune 0 {vtune}\n"
     text += reference(falls, session.vdd, period)
     return text
 
@@ -171,11 +180,11 @@ def falls_for(phases, period):
     return [FIRST_FALL + index * period + phase / 360.0 / F_TANK for index, phase in enumerate(phases)]
 
 
-def simulate(session, name, phases, period):
+def simulate(session, name, phases, period, vtune=VTUNE):
     falls = falls_for(phases, period)
     # a whole number of 0.1 ns, so that the stop time survives its printing into the deck
     stop = np.ceil((falls[-1] + period) / 1e-10 + 1) * 1e-10
-    waves = session.tran(name, circuit(session, falls, period), stop, STEP, SAVE, maxstep=STEP)
+    waves = session.tran(name, circuit(session, falls, period, vtune), stop, STEP, SAVE, maxstep=STEP)
     edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")
     if len(edges) != len(falls):
         raise MeasureError(f"{name}: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
@@ -193,54 +202,114 @@ def coarse(session):
     return sine_zero(measured[last], samples, "rise")
 
 
-def run(session):
-    centre = coarse(session)
-    log(f"sspd: held voltage crosses zero at {centre:.1f} degrees of tank phase")
+def detector(phase, mean, static, held):
+    """Kpd, lock point, Gm and D from the last period of each fine point.
 
-    offsets = [FINE_OFFSETS[0]] + [offset for offset in FINE_OFFSETS for _ in range(REPEATS)]
-    waves, edges, measured = simulate(session, "sspd_fine", [centre + offset for offset in offsets], T_REF)
-    time = waves.time
-    current = waves["i(vvtune)"]
-    gate = waves["v(xdut.gate_p)"] - waves["v(xdut.gate_n)"]
-
-    # last period of each point
-    phase, mean, static, held = [], [], [], []
-    for point in range(len(FINE_OFFSETS)):
-        index = (point + 1) * REPEATS
-        edge = edges[index]
-        following = edges[index + 1] if index + 1 < len(edges) else edge + T_REF
-        phase.append(measured[index])
-        mean.append(average(time, current, edge, following))
-        static.append(average(time, current, edge + STATIC_START, edge + STATIC_STOP))
-        held.append(average(time, gate, edge + STATIC_START, edge + STATIC_STOP))
-        log(f"sspd: phase {phase[-1]:7.2f} deg, held {held[-1] * 1e3:7.2f} mV, "
-            f"static {static[-1] * 1e6:7.3f} uA, mean {mean[-1] * 1e6:7.3f} uA")
-    phase = np.degrees(np.unwrap(np.radians(phase)))
-    mean, static, held = map(np.array, (mean, static, held))
-
-    # The mean current falls through zero at the lock point. Kpd is its fall per radian of tank phase
-    # there, so that a detector of the wrong polarity reads negative.
+    The mean current falls through zero at the lock point, and Kpd is its fall per radian of tank
+    phase there. A detector of the wrong polarity has its falling zero half a turn away from the
+    points, so a zero outside them is an error. D is the charge per period over the static current
+    times the period, taken as the slope over every point, so that a fixed charge at the switch-over
+    does not count as window.
+    """
+    phase = np.degrees(np.unwrap(np.radians(np.asarray(phase, dtype=float))))
+    mean, static, held = (np.asarray(values, dtype=float) for values in (mean, static, held))
     offset = sine_zero(phase, mean, "fall")
+    centre = (phase.max() + phase.min()) / 2
+    if abs(float(wrap(offset - centre))) > (phase.max() - phase.min()) / 2 + LOCK_MARGIN:
+        raise MeasureError(f"the mean current falls through zero at {offset:.1f} deg, outside the points "
+                           f"{phase.min():.1f} to {phase.max():.1f} deg")
     kpd = -sine_slope(phase, mean, offset)
 
     # The sampling instant always lags the edge, so the offset is given in (-360, 0] and does not
     # jump by a turn between corners
     if offset > 0:
         offset -= 360.0
-    outer = [0, len(FINE_OFFSETS) - 1]
-    gm = transconductance(held[outer], static[outer])
+    # Gm needs held voltages of both signs, which the points away from 0.6 V may not span
+    outer = [0, len(phase) - 1]
+    gm = transconductance(held[outer], static[outer]) if held[outer[0]] * held[outer[1]] < 0 else None
+    return {"kpd": kpd, "offset": offset, "gm": gm, "d_ratio": slope(static, mean)}
 
-    # D is the charge per period over the static current times the period, taken as the slope over
-    # every point, so that a fixed charge at the switch-over does not count as window
-    d_ratio = slope(static, mean)
 
-    first, last = edges[1], edges[-1]
-    power = -session.vdd * average(time, waves["i(vvdd12)"], first, last)
+def compliance(low, middle, high):
+    """Kpd ratios and the largest lock point move at the ends of the tune window, from detector() results."""
+    for result in (low, middle, high):
+        if not result["kpd"] > 0:
+            raise MeasureError(f"Kpd of {result['kpd'] * 1e6:.3f} uA/rad has the wrong sign")
+    shift = max(abs(float(wrap(result["offset"] - middle["offset"]))) for result in (low, high))
+    return {"kpd_ratio_low": low["kpd"] / middle["kpd"], "kpd_ratio_high": high["kpd"] / middle["kpd"],
+            "lock_shift_deg": shift}
 
-    return {
-        "d_ratio": d_ratio,
-        "gm_us": gm * 1e6,
-        "kpd_ua_per_rad": kpd * 1e6,
-        "offset_deg": offset,
+
+def next_centre(phase, mean):
+    """Where a straight line through the fine points puts the falling zero of the mean current."""
+    phase = np.degrees(np.unwrap(np.radians(np.asarray(phase, dtype=float))))
+    fall = slope(phase, mean)
+    if fall >= 0:
+        raise MeasureError("the mean current rises with the tank phase at the fine points")
+    middle = float(np.mean(phase))
+    step = float(np.clip(-np.mean(mean) / fall + np.mean(phase) - middle, -MAX_RECENTRE, MAX_RECENTRE))
+    return middle + step
+
+
+def fine(session, centre, vtune):
+    """The fine points around the lock point at one vtune; detector() results and the run's waves and edges.
+
+    The lock point moves with vtune, so the points are moved onto it and run again while it lies
+    more than RECENTRE from their middle, at most RECENTRE_RUNS times in all.
+    """
+    tag = f"{vtune * 1000:.0f}mv"
+    for attempt in range(RECENTRE_RUNS):
+        offsets = [FINE_OFFSETS[0]] + [offset for offset in FINE_OFFSETS for _ in range(REPEATS)]
+        name = f"sspd_fine_{tag}" + (f"_{attempt}" if attempt else "")
+        waves, edges, measured = simulate(session, name, [centre + offset for offset in offsets], T_REF, vtune)
+        time = waves.time
+        current = waves["i(vvtune)"]
+        gate = waves["v(xdut.gate_p)"] - waves["v(xdut.gate_n)"]
+
+        # last period of each point
+        phase, mean, static, held = [], [], [], []
+        for point in range(len(FINE_OFFSETS)):
+            index = (point + 1) * REPEATS
+            edge = edges[index]
+            following = edges[index + 1] if index + 1 < len(edges) else edge + T_REF
+            phase.append(measured[index])
+            mean.append(average(time, current, edge, following))
+            static.append(average(time, current, edge + STATIC_START, edge + STATIC_STOP))
+            held.append(average(time, gate, edge + STATIC_START, edge + STATIC_STOP))
+            log(f"sspd at {vtune} V: phase {phase[-1]:7.2f} deg, held {held[-1] * 1e3:7.2f} mV, "
+                f"static {static[-1] * 1e6:7.3f} uA, mean {mean[-1] * 1e6:7.3f} uA")
+        estimate = next_centre(phase, mean)
+        middle = float(np.mean(np.degrees(np.unwrap(np.radians(phase)))))
+        if abs(float(wrap(estimate - middle))) <= RECENTRE:
+            return detector(phase, mean, static, held), waves, edges
+        # the requested phases and the measured ones differ by the sampling delay, which stays put
+        centre += float(wrap(estimate - middle))
+        log(f"sspd at {vtune} V: lock point near {estimate:.1f} deg, points moved")
+    raise MeasureError(f"the lock point at {vtune} V did not settle within {RECENTRE_RUNS} runs")
+
+
+def run(session):
+    centre = coarse(session)
+    log(f"sspd: held voltage crosses zero at {centre:.1f} degrees of tank phase")
+
+    results = {}
+    for vtune in VTUNES:
+        results[vtune], waves, edges = fine(session, centre, vtune)
+        log(f"sspd at {vtune} V: Kpd {results[vtune]['kpd'] * 1e6:.3f} uA/rad, "
+            f"lock point {results[vtune]['offset']:.1f} deg")
+        if vtune == VTUNE:
+            first, last = edges[1], edges[-1]
+            power = -session.vdd * average(waves.time, waves["i(vvdd12)"], first, last)
+
+    middle = results[VTUNE]
+    if middle["gm"] is None:
+        raise MeasureError("the outer fine points at 0.6 V hold voltages of one sign")
+    figures = {
+        "d_ratio": middle["d_ratio"],
+        "gm_us": middle["gm"] * 1e6,
+        "kpd_ua_per_rad": middle["kpd"] * 1e6,
+        "offset_deg": middle["offset"],
         "power_uw": power * 1e6,
     }
+    figures.update(compliance(*(results[vtune] for vtune in VTUNES)))
+    return figures

@@ -143,3 +143,146 @@ def test_reference_edges():
     assert np.allclose(falls - EDGE / 2, [2e-9, 6.01e-9])
     assert np.allclose(rises - EDGE / 2, [4e-9, 8.01e-9])
     assert "rref ref_source ref_clk 100" in text
+
+
+# detector and compliance
+
+from bench import sspd  # noqa: E402
+from bench.sim import SimulationError  # noqa: E402
+from tests.stub import StubSession, fake_ngspice, pwl, value  # noqa: E402
+
+GM = 18e-6
+D = 0.48
+HELD = 0.35
+
+
+def points(lock, gm=GM, duty=D, held=HELD, offsets=(-24.0, -8.0, 8.0, 24.0)):
+    """Fine points of an ideal detector: held voltage rising through zero at lock, static = -Gm held."""
+    phase = lock + np.array(offsets)
+    held_values = held * np.sin(np.radians(phase - lock))
+    static = -gm * held_values
+    return phase, duty * static, static, held_values
+
+
+def test_detector_known_answer():
+    result = sspd.detector(*points(-150.0))
+    assert result["kpd"] == pytest.approx(D * GM * HELD, rel=1e-6)
+    assert result["offset"] == pytest.approx(-150.0, abs=1e-6)
+    assert result["gm"] == pytest.approx(GM, rel=1e-6)
+    assert result["d_ratio"] == pytest.approx(D, rel=1e-6)
+
+
+def test_detector_offset_stays_in_the_lagging_turn():
+    assert sspd.detector(*points(170.0))["offset"] == pytest.approx(-190.0, abs=1e-6)
+    assert sspd.detector(*points(-5.0))["offset"] == pytest.approx(-5.0, abs=1e-6)
+
+
+def test_detector_of_the_wrong_polarity_fails():
+    phase, mean, static, held = points(-150.0)
+    with pytest.raises(MeasureError):
+        sspd.detector(phase, -mean, -static, held)
+
+
+def test_detector_lock_point_beyond_the_points_fails():
+    phase, mean, static, _ = points(-150.0, offsets=(20.0, 28.0, 36.0, 44.0))
+    held = np.array([-0.1, -0.05, 0.05, 0.1])
+    with pytest.raises(MeasureError, match="outside the points"):
+        sspd.detector(phase, mean, static, held)
+    near, mean, static, _ = points(-150.0, offsets=(4.0, 12.0, 20.0, 28.0))
+    assert sspd.detector(near, mean, static, held)["offset"] == pytest.approx(-150.0, abs=1e-6)
+
+
+def test_d_ratio_is_mean_over_static_in_either_point_order():
+    # swapped arguments would give 1 / D, and a charge fixed per period must not count as window
+    phase, mean, static, held = points(-150.0, duty=0.47)
+    mean = mean + 0.2e-6
+    forward = sspd.detector(phase, mean, static, held)
+    backward = sspd.detector(phase[::-1], mean[::-1], static[::-1], held[::-1])
+    assert forward["d_ratio"] == pytest.approx(0.47, rel=1e-6)
+    assert backward["d_ratio"] == pytest.approx(0.47, rel=1e-6)
+
+
+def test_compliance_ratios_and_shift():
+    low, middle, high = (sspd.detector(*points(lock, gm=gm)) for lock, gm in
+                         ((-158.0, 0.95 * GM), (-150.0, GM), (-143.0, 1.08 * GM)))
+    figures = sspd.compliance(low, middle, high)
+    assert figures["kpd_ratio_low"] == pytest.approx(0.95, rel=1e-6)
+    assert figures["kpd_ratio_high"] == pytest.approx(1.08, rel=1e-6)
+    assert figures["lock_shift_deg"] == pytest.approx(8.0, abs=1e-6)
+
+
+def test_compliance_shift_across_the_turn():
+    low, middle, high = (sspd.detector(*points(lock)) for lock in (-355.0, -3.0, -8.0))
+    assert sspd.compliance(low, middle, high)["lock_shift_deg"] == pytest.approx(8.0, abs=1e-6)
+
+
+def test_compliance_refuses_a_wrong_sign():
+    good = sspd.detector(*points(-150.0))
+    bad = dict(good, kpd=-good["kpd"])
+    with pytest.raises(MeasureError):
+        sspd.compliance(bad, good, good)
+
+
+# run() on synthetic waves
+
+TRUE_LOCK = -140.0      # tank phase at the falling ref_clk edge where the mean current is zero
+WINDOW_START = 0.05e-9
+
+
+def detector_waves(gm_at, lock_at, power=240e-6):
+    """Waves of an ideal detector: held voltage set at each fall, current -Gm held for D T after it."""
+    def waves(name, circuit, stop, step):
+        times, levels = pwl(circuit, "vref")
+        vtune = value(circuit, r"^vvtune vtune 0 (\S+)")
+        time = np.arange(0.0, stop + step / 2, step)
+        ref = np.interp(time, times, levels)
+        falls = [(times[i] + times[i + 1]) / 2 for i in range(len(times) - 1) if levels[i] > levels[i + 1]]
+        period = sspd.T_REF if "fine" in name else sspd.COARSE_PERIOD
+        difference = 0.9 * np.sin(2 * np.pi * sspd.F_TANK * time)
+        gate = np.zeros_like(time)
+        current = np.zeros_like(time)
+        for fall in falls:
+            phase = 360.0 * sspd.F_TANK * fall
+            held = HELD * np.sin(np.radians(phase - lock_at(vtune)))
+            after = time >= fall + WINDOW_START
+            gate[after] = held
+            inside = after & (time < fall + WINDOW_START + D * period)
+            current[after] = 0.0
+            current[inside] = -gm_at(vtune) * held
+        return {"time": time, "v(ref_clk)": ref, "v(tank_p)": 1.5 + difference / 2, "v(tank_n)": 1.5 - difference / 2,
+                "i(vvtune)": current, "i(vvdd12)": np.full_like(time, -power / 1.2),
+                "v(xdut.gate_p)": 0.4 + gate / 2, "v(xdut.gate_n)": 0.4 - gate / 2,
+                "v(xdut.hold_p)": 0.4 + gate / 2, "v(xdut.hold_n)": 0.4 - gate / 2}
+    return waves
+
+
+def test_run_on_a_known_detector():
+    session = StubSession(detector_waves(lambda vtune: GM * (1 + 0.2 * (vtune - 0.6)),
+                                         lambda vtune: TRUE_LOCK + 20.0 * (vtune - 0.6)))
+    figures = sspd.run(session)
+    assert figures["kpd_ua_per_rad"] == pytest.approx(D * GM * HELD * 1e6, rel=0.02)
+    assert figures["offset_deg"] == pytest.approx(TRUE_LOCK, abs=1.0)
+    assert figures["gm_us"] == pytest.approx(GM * 1e6, rel=0.02)
+    assert figures["d_ratio"] == pytest.approx(D, rel=0.01)
+    assert figures["power_uw"] == pytest.approx(240.0, rel=1e-3)
+    assert figures["kpd_ratio_low"] == pytest.approx(0.94, rel=0.01)
+    assert figures["kpd_ratio_high"] == pytest.approx(1.06, rel=0.01)
+    assert figures["lock_shift_deg"] == pytest.approx(6.0, abs=0.5)
+    assert sorted(name for name in session.names if "fine" in name) == ["sspd_fine_300mv", "sspd_fine_600mv",
+                                                                        "sspd_fine_900mv"]
+
+
+def test_run_of_a_reversed_detector_reads_negative():
+    session = StubSession(detector_waves(lambda vtune: -GM, lambda vtune: TRUE_LOCK))
+    with pytest.raises(MeasureError):
+        sspd.run(session)
+
+
+# ngspice failure guards
+
+@pytest.mark.parametrize("mode", ["error", "truncated", "missing"])
+def test_run_fails_on_a_broken_simulation(tmp_path, monkeypatch, mode):
+    from bench.sim import Session
+    environ = fake_ngspice(tmp_path, monkeypatch, mode)
+    with pytest.raises(SimulationError):
+        sspd.run(Session(environ))
