@@ -1,0 +1,252 @@
+"""Pulling bench: the loaded oscillator's frequency against the sampling phase, with the sspd clocked."""
+
+import sys
+
+import numpy as np
+
+from . import oscillator, raw
+from .measure import MeasureError, average, crossings
+from .sim import SimulationError
+
+CYCLES = 32
+EDGE = 40e-12
+VTUNE = 0.6
+
+# The tank starts from its .ic kick with ref_clk high, so the samplers track through the operating point.
+FIRST_FALL = 1.5e-9
+
+# Each sampling phase is held for REPEATS reference periods and read on the last, because the hold
+# and dummy capacitors still carry the previous phase's sample through the first one.
+REPEATS = 2
+# The first phase is held for WARMUP more periods, while the sspd's bias and the tank settle from the start.
+WARMUP = 2
+
+# The coarse run places the lock point, and the fine run reads the slope around it. The tank's
+# frequency still creeps up by about 0.02 MHz/ns while its amplitude and bias settle, so the fine
+# points are run in an order whose phases do not correlate with time, and a straight drift drops out.
+COARSE_PHASES = (0.0, 90.0, 180.0, 270.0)
+FINE_OFFSETS = (-10.0, 30.0, -30.0, 10.0)
+# The fine points are moved onto the lock point while it lies further than RECENTRE from their middle.
+RECENTRE = 12.0
+FINE_RUNS = 2
+
+SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+# measurements
+
+def wrap(degrees):
+    folded = np.mod(np.asarray(degrees, dtype=float) + 180.0, 360.0) - 180.0
+    return np.where(folded == -180.0, 180.0, folded)
+
+
+def period_reads(time, difference, current, edges, reads):
+    """Tank phase at each read edge, and the tank frequency and mean current over the period it opens.
+
+    The frequency runs from the first rising tank crossing after the read edge to the first one after
+    the next edge, so every read period holds exactly one falling and one rising reference edge.
+    """
+    zeros = crossings(time, difference, 0.0, "rise")
+    edges = np.asarray(edges, dtype=float)
+    results = []
+    for index in reads:
+        if index + 1 >= len(edges):
+            raise MeasureError(f"read edge {index} has no following edge")
+        edge, following = edges[index], edges[index + 1]
+        before = np.nonzero(zeros <= edge)[0]
+        start = np.searchsorted(zeros, edge, side="right")
+        stop = np.searchsorted(zeros, following, side="right")
+        if len(before) == 0 or stop >= len(zeros) or stop - start < 2:
+            raise MeasureError(f"no whole tank cycles around the read period at {edge:g} s")
+        last = zeros[before[-1]]
+        phase = 360.0 * (edge - last) / (zeros[start] - last)
+        frequency = (stop - start) / (zeros[stop] - zeros[start])
+        results.append((float(wrap(phase)), float(frequency), average(time, current, edge, following)))
+    return results
+
+
+def circular_mean(degrees):
+    radians = np.radians(np.asarray(degrees, dtype=float))
+    return float(np.degrees(np.arctan2(np.sin(radians).mean(), np.cos(radians).mean())))
+
+
+def sine_fit(phases, values):
+    """(sine, cosine, offset) of values = sine sin(phase) + cosine cos(phase) + offset, phase in degrees."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1 or len(phases) < 3:
+        raise MeasureError("a sine fit needs at least three points of equal count")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasureError("non-finite points in the sine fit")
+    radians = np.radians(phases)
+    basis = np.column_stack([np.sin(radians), np.cos(radians), np.ones_like(radians)])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise MeasureError("the phases do not fix a sine")
+    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(sine), float(cosine), float(offset)
+
+
+def falling_zero(phases, values):
+    """Phase in degrees where the sine fitted to values falls through zero."""
+    sine, cosine, offset = sine_fit(phases, values)
+    amplitude = np.hypot(sine, cosine)
+    if amplitude <= abs(offset):
+        raise MeasureError("the fitted sine never crosses zero")
+    shift = np.arctan2(cosine, sine)
+    return float(wrap(np.degrees(np.pi - np.arcsin(-offset / amplitude) - shift)))
+
+
+def pulling_slope(phases, frequencies, lock):
+    """Slope of the tank frequency against the sampling phase at lock (degrees), in Hz per radian.
+
+    The frequency bends over a few tens of degrees, so a parabola is fitted to the points and its
+    slope is read at the lock point rather than across them.
+    """
+    phases = np.degrees(np.unwrap(np.radians(np.asarray(phases, dtype=float))))
+    frequencies = np.asarray(frequencies, dtype=float)
+    if phases.shape != frequencies.shape or len(phases) < 3:
+        raise MeasureError("a pulling slope needs at least three points of equal count")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(frequencies)) and np.isfinite(lock)):
+        raise MeasureError("non-finite points in the pulling slope")
+    if len(np.unique(np.round(phases, 6))) < 3:
+        raise MeasureError("the points hold fewer than three phases")
+    middle = phases.mean()
+    lock = middle + float(wrap(lock - middle))
+    if not phases.min() - RECENTRE <= lock <= phases.max() + RECENTRE:
+        raise MeasureError(f"the lock point {lock:.1f} deg lies outside the points")
+    curve = np.polyfit(np.radians(phases - middle), frequencies, 2)
+    return float(np.polyval(np.polyder(curve), np.radians(lock - middle)))
+
+
+# circuit
+
+def reference(falls, vdd, period):
+    """ref_clk source, high at the start and low for half a period after each fall."""
+    points = [(0.0, vdd)]
+    for fall in falls:
+        rise = fall + period / 2
+        points += [(fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd)]
+    values = " ".join(f"{time:.12g} {level:.6g}" for time, level in points)
+    return f"vref ref_source 0 pwl({values})\n"
+
+
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise MeasureError(f"the oscillator deck no longer holds exactly one {old.strip()!r}")
+    return text.replace(old, new)
+
+
+def circuit(session, band, tail, start, falls, period):
+    """The tuning deck with the sspd enabled, vtune held by a source and the reference at the given falls."""
+    text = oscillator.circuit(session)
+    bits = " ".join(f"band{bit}={(band >> bit) & 1} tail{bit}={(tail >> bit) & 1}"
+                    for bit in range(oscillator.TAIL_BITS))
+    old_bits = " ".join(f"band{bit}=0 tail{bit}=0" for bit in range(oscillator.TAIL_BITS))
+    text = replace_once(text, f".param {old_bits} kick=0.045\n", f".param {bits} kick={start:.6g}\n")
+    text = replace_once(text, "xtie_ss_en ss_en vdd12 vss sg13g2_tielo\n", "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi\n")
+    text = replace_once(text, "vvtune vtune_source 0 0.6\nrvtune vtune_source vtune 1k\n", f"vvtune vtune 0 {VTUNE}\n")
+    lines = [line for line in text.splitlines(keepends=True) if line.startswith("vref ref_source 0 pulse(")]
+    if len(lines) != 1:
+        raise MeasureError("the oscillator deck no longer holds exactly one pulse reference")
+    return text.replace(lines[0], reference(falls, session.vdd, period))
+
+
+def operating_point(session, codes, guess):
+    """.ic lines for every named node but the tank, from the operating point of this deck.
+
+    A guess alone is not enough here: the transient's own operating point then loses the bias core
+    in some decks, so every node it would have to find is forced and only device-internal nodes are
+    solved. The tank keeps its start kick.
+    """
+    path = session.folder / "pulling_op.raw"
+    path.unlink(missing_ok=True)
+    text = circuit(session, *codes, [FIRST_FALL], 4e-9)
+    try:
+        session.run("pulling_op", text, ["op", f"write {path.name}"])
+    except SimulationError as error:
+        if "operating point" not in str(error):
+            raise
+        # once more from the tuning deck's operating point, less the net that this deck does not have
+        log("pulling: no operating point, once more from the tuning deck's")
+        guess = "".join(line + "\n" for line in guess.splitlines() if "vtune_source" not in line)
+        session.run("pulling_op_guess", text + guess, ["op", f"write {path.name}"])
+    try:
+        vectors = raw.read(path)
+    except (OSError, raw.RawError) as error:
+        raise SimulationError(f"pulling_op: {error}") from None
+    names = [name for name in vectors if name.startswith("v(") and "#" not in name]
+    if "v(tank_p)" not in names or "v(xsspd.hold_p)" not in names:
+        raise SimulationError("pulling_op: the operating point lacks the tank or the sspd")
+    names = [name for name in names if name not in ("v(tank_p)", "v(tank_n)")]
+    return "".join(f".ic {name}={vectors[name][0]:.6g}\n" for name in names)
+
+
+def simulate(session, name, codes, phases, period, frequency, guess):
+    """One run with the sampling phase held for REPEATS periods at each phase; (phase, Hz, A) of each read.
+
+    One more edge closes the last read period.
+    """
+    band, tail, start = codes
+    falls = [FIRST_FALL + index * period + phase / 360.0 / frequency
+             for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)]
+                                           + [phases[-1]])]
+    stop = np.ceil((falls[-1] + period) / 1e-10 + 2) * 1e-10
+    waves = session.tran(name, circuit(session, band, tail, start, falls, period) + guess, stop,
+                         oscillator.STEP, SAVE, maxstep=oscillator.STEP)
+    edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")
+    if len(edges) != len(falls):
+        raise MeasureError(f"{name}: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
+    reads = [WARMUP + (point + 1) * REPEATS for point in range(len(phases))]
+    difference = waves["v(tank_p)"] - waves["v(tank_n)"]
+    # i(vvtune) is the current out of vtune into the source, so the sspd's sink current reads positive
+    return period_reads(waves.time, difference, waves["i(vvtune)"], edges, reads)
+
+
+def run(session):
+    guess = oscillator.nodeset(session)
+    measured = {}
+    band = oscillator.find_band(session, measured, guess)
+    tail, swings = oscillator.trim_tail(session, band, measured[band], guess)
+    start = oscillator.kick(swings.get(tail, oscillator.SWING_TARGET), measured[band])
+    codes = (band, tail, start)
+    log(f"pulling: band {band}, tail {tail}")
+    guess = operating_point(session, codes, guess)
+
+    period = CYCLES / measured[band]
+    coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess)
+    frequency = float(np.mean([point[1] for point in coarse]))
+    lock = falling_zero([point[0] for point in coarse], [point[2] for point in coarse])
+
+    # The tank's phase at the first edge is whatever its start gives, so the phases asked for and
+    # those measured differ by a fixed shift, which moves the fine points onto the lock point.
+    shift = circular_mean([measured_phase - asked for (measured_phase, _, _), asked in zip(coarse, COARSE_PHASES)])
+    log(f"pulling: tank at {frequency / 1e9:.5f} GHz, lock point near {lock:.1f} deg, shift {shift:.1f} deg")
+
+    centre = lock - shift
+    for attempt in range(FINE_RUNS):
+        fine = simulate(session, f"pulling_fine{attempt}", codes, [centre + offset for offset in FINE_OFFSETS],
+                        CYCLES / frequency, frequency, guess)
+        for phase, hertz, current in fine:
+            log(f"pulling: phase {phase:7.2f} deg, tank {hertz / 1e9:.6f} GHz, vtune current {current * 1e6:7.3f} uA")
+        phases = [point[0] for point in fine]
+        lock = falling_zero(phases, [point[2] for point in fine])
+        middle = circular_mean(phases)
+        if abs(float(wrap(lock - middle))) <= RECENTRE:
+            break
+        log(f"pulling: lock point at {lock:.1f} deg, points moved")
+        centre += float(wrap(lock - middle))
+    slope = pulling_slope(phases, [point[1] for point in fine], lock)
+
+    return {
+        "pulling_mhz_per_rad": abs(slope) / 1e6,
+        "pulling_signed_mhz_per_rad": slope / 1e6,
+        "lock_deg": lock,
+        "tank_ghz": frequency / 1e9,
+        "band": float(band),
+        "tail_code": float(tail),
+        "cpu_min": session.cpu_minutes(),
+    }
