@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from . import measure
+from .sim import SimulationError
 
 PERIOD = 4e-9
 EDGE = 50e-12          # 0 to 100 %, so 40 ps from 10 to 90 %
@@ -18,6 +19,21 @@ GRID = {False: [60e-12, 120e-12, 180e-12, 240e-12, 300e-12, 360e-12],
         True: [300e-12, 420e-12, 540e-12, 660e-12, 780e-12, 900e-12]}
 RESOLUTION = 4e-12
 PROBES = 3             # new probes inside each bracket per round
+
+# pump mismatch, one up and one dn pulse at each held vtune
+PUMP_VTUNE = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
+PUMP_PULSE = 2e-9
+PUMP_UP = 5e-9
+PUMP_DN = 15e-9
+PUMP_STOP = 25e-9
+PUMP_STEP = 2.5e-12
+PUMP_SETTLE = 1.1e-9   # the source node is charged to vtune within about 1 ns of a pulse start
+PUMP_EDGE_GUARD = 0.1e-9
+# Without a guess the operating point loses the bias core's start-up at some corners.
+BIAS_GUESS = ".nodeset " + " ".join(f"v(xbias.{node})={volts}" for node, volts in (
+    ("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34),
+    ("ntail", 0.39))) + "\n"
+UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_slc", "i_buf", "i_amp")
 
 
 class Probe:
@@ -172,6 +188,86 @@ def search(session, wide, results):
                      "widths": [width for probe in done for width in probe.up + probe.dn]}
 
 
+def pump_circuit(vdd, vtune, guess=False):
+    """charge_pump biased from ptat_bias, driven through 100 ohm, with vtune held by a source."""
+    def pulse(start):
+        points = [(0.0, 0.0), (start - EDGE / 2, 0.0), (start + EDGE / 2, vdd),
+                  (start + PUMP_PULSE - EDGE / 2, vdd), (start + PUMP_PULSE + EDGE / 2, 0.0)]
+        return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
+
+    text = "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
+    text += BIAS_GUESS if guess else ""
+    for net in UNUSED_BIAS:
+        text += f"xload_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=0.5u\n"
+    text += f"""vup_src up_src 0 pwl({pulse(PUMP_UP)})
+rup up_src up {SOURCE_OHMS}
+vdn_src dn_src 0 pwl({pulse(PUMP_DN)})
+rdn dn_src dn {SOURCE_OHMS}
+xpump vdd12 vss up dn fll_en i_cp vtune charge_pump
+xfll fll_en vdd12 vss sg13g2_tiehi
+vvtune vtune 0 {vtune:.6g}
+"""
+    return text
+
+
+def pulse_charges(time, current):
+    """Charge into vtune of the up pulse and of the dn pulse, each over the window that holds it."""
+    middle = (PUMP_UP + PUMP_PULSE + PUMP_DN) / 2
+    start = PUMP_UP - 0.5e-9
+    up = measure.average(time, current, start, middle) * (middle - start)
+    dn = measure.average(time, current, middle, PUMP_STOP) * (PUMP_STOP - middle)
+    return up, dn
+
+
+def pulse_currents(time, current):
+    """Settled current of the up pulse and of the dn pulse, over the last part of each."""
+    up = measure.average(time, current, PUMP_UP + PUMP_SETTLE, PUMP_UP + PUMP_PULSE - PUMP_EDGE_GUARD)
+    dn = measure.average(time, current, PUMP_DN + PUMP_SETTLE, PUMP_DN + PUMP_PULSE - PUMP_EDGE_GUARD)
+    return up, dn
+
+
+def mismatch_pct(up, dn):
+    """|up + dn| against the mean magnitude, for an up current or charge (positive) and a dn one (negative)."""
+    up, dn = float(up), float(dn)
+    if not (np.isfinite(up) and np.isfinite(dn)):
+        raise measure.MeasureError("non-finite pump current or charge")
+    if up <= 0 or dn >= 0:
+        raise measure.MeasureError(f"pump output of the wrong sign: up {up:.3g}, dn {dn:.3g}")
+    return 100.0 * abs(up + dn) / ((up - dn) / 2)
+
+
+def pump_waves(session, vtune):
+    name = f"pump_{vtune * 1000:.0f}mv"
+    try:
+        return session.tran(name, session.supplies() + pump_circuit(session.vdd, vtune),
+                            PUMP_STOP, PUMP_STEP, ["i(vvtune)"], maxstep=PUMP_STEP)
+    except SimulationError as error:
+        if "operating point" not in str(error):
+            raise
+    print(f"{name}: no operating point, once more with a guess for the bias core", file=sys.stderr)
+    return session.tran(f"{name}_guess", session.supplies() + pump_circuit(session.vdd, vtune, True),
+                        PUMP_STOP, PUMP_STEP, ["i(vvtune)"], maxstep=PUMP_STEP)
+
+
+def pump(session):
+    """Worst up/dn mismatch over PUMP_VTUNE, of the settled currents and of whole pulse charges."""
+    currents, charges = {}, {}
+    for vtune in PUMP_VTUNE:
+        waves = pump_waves(session, vtune)
+        # i(vvtune) is the current the pump drives into vtune
+        currents[vtune] = pulse_currents(waves.time, waves["i(vvtune)"])
+        charges[vtune] = pulse_charges(waves.time, waves["i(vvtune)"])
+        up, dn = currents[vtune]
+        print(f"pump at {vtune} V: up {up * 1e6:.2f} uA, dn {-dn * 1e6:.2f} uA, mismatch {mismatch_pct(up, dn):.1f} %, "
+              f"charge mismatch {mismatch_pct(*charges[vtune]):.1f} %", file=sys.stderr)
+    return {
+        "pump_mismatch_pct": max(mismatch_pct(up, dn) for up, dn in currents.values()),
+        "pump_charge_mismatch_pct": max(mismatch_pct(up, dn) for up, dn in charges.values()),
+        "pump_up_ua": currents[0.6][0] * 1e6,
+        "pump_dn_ua": -currents[0.6][1] * 1e6,
+    }
+
+
 def run(session):
     # One ngspice at a time: sign-off gives each command bench one core.
     results = {}
@@ -186,4 +282,5 @@ def run(session):
     figures["zero_error_pulses"] = float(narrow["zero"] + wide["zero"])
     figures["min_pulse_ps"] = min(widths) * 1e12
     print(f"pfd: {len(widths)} pump pulses, narrowest {min(widths) * 1e12:.1f} ps", file=sys.stderr)
+    figures.update(pump(session))
     return figures

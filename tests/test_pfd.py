@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from bench import measure, pfd
+from tests import stub
 
 
 def pulse_train(starts_widths, stop, points=40001, level=1.2):
@@ -120,3 +121,104 @@ def test_gap_is_the_smaller_of_the_two_signs():
     # lead gap 340, lag gap 290: the smaller sign's zones alone would give 310
     assert pfd.zone_figures(160e-12, 180e-12, 500e-12, 470e-12)["dz_gap_ps"] == pytest.approx(290.0)
     assert pfd.zone_figures(180e-12, 160e-12, 470e-12, 500e-12)["dz_gap_ps"] == pytest.approx(290.0)
+
+
+def test_wide_zone_gap_needs_the_wide_search():
+    # the narrow zone put in place of the wide one leaves no gap at all
+    assert pfd.zone_figures(160e-12, 180e-12, 160e-12, 180e-12)["dz_gap_ps"] == pytest.approx(0.0)
+
+
+# pump mismatch
+
+def pump_current(up, dn, step=2.5e-12, spike=0.0):
+    """A held-vtune current with an up pulse of up amperes and a dn pulse of dn amperes."""
+    time = np.arange(0.0, pfd.PUMP_STOP + step / 2, step)
+    current = np.zeros_like(time)
+    current[(time >= pfd.PUMP_UP) & (time < pfd.PUMP_UP + pfd.PUMP_PULSE)] = up
+    current[(time >= pfd.PUMP_DN) & (time < pfd.PUMP_DN + pfd.PUMP_PULSE)] = -dn
+    # a charge spike at each pulse start, as the source node is charged to vtune
+    current[(time >= pfd.PUMP_UP) & (time < pfd.PUMP_UP + 0.1e-9)] -= spike
+    return time, current
+
+
+def test_pulse_currents_and_charges_known_answer():
+    time, current = pump_current(80e-6, 72e-6, spike=100e-6)
+    up, dn = pfd.pulse_currents(time, current)
+    assert up == pytest.approx(80e-6, rel=1e-3)
+    assert dn == pytest.approx(-72e-6, rel=1e-3)
+    up_charge, dn_charge = pfd.pulse_charges(time, current)
+    assert up_charge == pytest.approx(80e-6 * pfd.PUMP_PULSE - 100e-6 * 0.1e-9, rel=1e-2)
+    assert dn_charge == pytest.approx(-72e-6 * pfd.PUMP_PULSE, rel=1e-2)
+
+
+def test_mismatch_of_unequal_up_and_down_in_both_orders():
+    assert pfd.mismatch_pct(80e-6, -72e-6) == pytest.approx(100 * 8 / 76)
+    assert pfd.mismatch_pct(72e-6, -80e-6) == pytest.approx(100 * 8 / 76)
+    assert pfd.mismatch_pct(80e-6, -80e-6) == pytest.approx(0.0)
+
+
+def test_mismatch_refuses_wrong_signs_and_garbage():
+    for up, dn in ((-80e-6, -80e-6), (80e-6, 80e-6), (0.0, -80e-6), (np.nan, -80e-6)):
+        with pytest.raises(measure.MeasureError):
+            pfd.mismatch_pct(up, dn)
+
+
+# run() on synthetic waves
+
+NARROW = 150e-12
+WIDE = 460e-12
+
+
+def pfd_waves(up_at, dn_at, narrow=NARROW, wide=WIDE):
+    """An ideal dead-zone PFD and pump: a pulse as long as the error beyond the zone, currents up_at(vtune)."""
+    def waves(name, circuit, stop, step):
+        if name.startswith("pump_"):
+            vtune = stub.value(circuit, r"^vvtune vtune 0 (\S+)")
+            time, current = pump_current(up_at(vtune), dn_at(vtune), step=step)
+            return {"time": time, "i(vvtune)": current}
+        time = np.arange(0.0, stop + 5e-12, 5e-12)
+        ref_times, ref_levels = stub.pwl(circuit, "vref_src")
+        div_times, div_levels = stub.pwl(circuit, "vdiv_src")
+        zone = wide if stub.value(circuit, r"^vwide_src wide_src 0 (\S+)") > 0 else narrow
+        falls = [(ref_times[i] + ref_times[i + 1]) / 2 for i in range(len(ref_times) - 1)
+                 if ref_levels[i] > ref_levels[i + 1]]
+        rises = [(div_times[i] + div_times[i + 1]) / 2 for i in range(len(div_times) - 1)
+                 if div_levels[i] < div_levels[i + 1]]
+        up = np.zeros_like(time)
+        dn = np.zeros_like(time)
+        for fall, rise in zip(falls, rises):
+            error = rise - fall
+            if abs(error) > zone:
+                start = min(fall, rise)
+                target = up if error > 0 else dn
+                target[(time >= start) & (time < start + abs(error))] = 1.2
+        return {"time": time, "v(up)": up, "v(dn)": dn}
+    return waves
+
+
+def test_run_on_a_known_detector_and_pump():
+    session = stub.StubSession(pfd_waves(lambda vtune: 80e-6 * (1.1 - 0.2 * vtune), lambda vtune: 80e-6))
+    figures = pfd.run(session)
+    assert figures["dz_narrow_ps"] == pytest.approx(NARROW * 1e12, abs=pfd.RESOLUTION * 1e12)
+    assert figures["dz_wide_ps"] == pytest.approx(WIDE * 1e12, abs=pfd.RESOLUTION * 1e12)
+    assert figures["dz_gap_ps"] == pytest.approx((WIDE - NARROW) * 1e12, abs=2 * pfd.RESOLUTION * 1e12)
+    assert figures["zero_error_pulses"] == 0
+    # up is 83.2 uA at 0.3 V and 73.6 uA at 0.9 V against 80 uA down
+    assert figures["pump_mismatch_pct"] == pytest.approx(100 * 6.4 / 76.8, rel=1e-3)
+    assert figures["pump_up_ua"] == pytest.approx(80e-6 * 0.98 * 1e6, rel=1e-3)
+    assert figures["pump_dn_ua"] == pytest.approx(80.0, rel=1e-3)
+    assert any(name.startswith("pfd_wide") for name in session.names)
+
+
+def test_run_with_the_pump_reversed_fails():
+    session = stub.StubSession(pfd_waves(lambda vtune: -80e-6, lambda vtune: -80e-6))
+    with pytest.raises(measure.MeasureError):
+        pfd.run(session)
+
+
+@pytest.mark.parametrize("mode", ["error", "truncated", "missing"])
+def test_run_fails_on_a_broken_simulation(tmp_path, monkeypatch, mode):
+    from bench.sim import Session, SimulationError
+    environ = stub.fake_ngspice(tmp_path, monkeypatch, mode)
+    with pytest.raises(SimulationError):
+        pfd.run(Session(environ))
