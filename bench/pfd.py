@@ -1,4 +1,4 @@
-"""Dead zones of pfd_dz, found by narrowing the phase error in a few runs of many reference cycles."""
+"""Dead zones of pfd_dz, narrowed in a few runs of many reference cycles, and the pump's up/down mismatch."""
 
 import sys
 

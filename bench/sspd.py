@@ -1,4 +1,4 @@
-"""Subsampling phase detector bench: detector gain, Gm, hold share, lock offset and power."""
+"""Subsampling phase detector bench: detector gain, Gm, hold share, lock offset and power, across the tune window."""
 
 import sys
 

@@ -286,3 +286,19 @@ def test_run_fails_on_a_broken_simulation(tmp_path, monkeypatch, mode):
     environ = fake_ngspice(tmp_path, monkeypatch, mode)
     with pytest.raises(SimulationError):
         sspd.run(Session(environ))
+
+
+def test_next_centre_of_a_straight_line_and_its_limits():
+    phase = np.array([100.0, 116.0, 132.0, 148.0])
+    mean = -0.05e-6 * (phase - 160.0)
+    assert sspd.next_centre(phase, mean) == pytest.approx(160.0)
+    assert sspd.next_centre(phase, -0.05e-6 * (phase - 400.0)) == pytest.approx(124.0 + sspd.MAX_RECENTRE)
+    with pytest.raises(MeasureError):
+        sspd.next_centre(phase, -mean)
+
+
+def test_run_moves_the_points_onto_a_far_lock_point():
+    session = StubSession(detector_waves(lambda vtune: GM, lambda vtune: TRUE_LOCK + 100.0 * (vtune - 0.6)))
+    figures = sspd.run(session)
+    assert figures["lock_shift_deg"] == pytest.approx(30.0, abs=1.0)
+    assert "sspd_fine_900mv_1" in session.names
