@@ -1,0 +1,32 @@
+# sspd: the samplers pull the tank with the sampling phase
+
+The samplers take charge from the tank at each edge of ref_clk, and the oscillator's frequency then
+depends on where in the tank cycle those edges fall. Near the lock point that slope adds to or takes from
+the loop's proportional path (5.1 MHz/rad), so the project limits it to 0.5 MHz/rad. The pulling bench
+runs the tuning deck (vco, coil and every tank load) with the sspd enabled, vtune held by a source and
+ref_clk from a 100 ohm source with 40 ps edges, at the band and tail that band search and tail trim
+choose. Each sampling phase is held for two reference periods and read on the second, over exactly one
+falling and one rising edge. A coarse run of four phases places the lock point (where the sspd's mean
+current falls through zero), and four fine points within 30 degrees of it give the slope, read from a
+parabola at the lock point.
+
+The tank's frequency creeps up by about 0.02 MHz per ns for the first 30 ns while its amplitude and
+v_varbias settle. With the fine points run in phase order this read as pulling, so the points now run in
+an order whose phase does not correlate with time. A run with the sspd replaced by a 100 fF load on
+ref_clk read 0.08 MHz/rad, which is the floor of the method.
+
+The runs below are pulling-deck runs at tt outside sign-off (schematic), band 13 and tail 16.
+
+| Attempt | Change | Figure |
+|---|---|---|
+| first landing | sampler and dummy clocked by track and its inverse | 1.70 MHz/rad, fine points in phase order |
+| 1 | track_b from a pass gate and an inverter, with a weak cross-coupled pair, so that the sampler and its dummy switch within 4 to 8 ps of each other | 1.67 MHz/rad in the drift-free order, and Kpd fell from 3.0 to 2.1 uA/rad because the slower sampling edge lowered the held swing from about 0.33 to 0.20 V/rad |
+| 2 | attempt 1 with the new output stage | 1.55 MHz/rad (straight fit across the points) |
+| 3 | first-landing clocks with the new output stage (committed) | see the sign-off runs below |
+
+Attempt 1 was undone because it cost more loop gain than it saved. A stand-in tank (a stiff 8 GHz source
+through 10 ohm, the sspd bench's deck) showed a load current whose projection on the tank's impulse
+sensitivity does not move with the sampling phase (0.01 MHz/rad), while the same projection in the
+loaded oscillator moves by about 1.7% over 60 degrees. The pulling therefore needs the oscillator's own
+response and is not seen in the sspd bench. Halving the attenuator, hold and dummy capacitors together
+(and the switches with them) is the next attempt, because the charge taken at each edge scales with them.
