@@ -231,13 +231,25 @@ def detector(phase, mean, static, held):
 
 
 def compliance(low, middle, high):
-    """Kpd ratios and the largest lock point move at the ends of the tune window, from detector() results."""
+    """Kpd ratios and the largest lock point move at the ends of the tune window, from detector() results.
+
+    An end with no lock point (None) has no detector gain and a lock point that is lost, so it reads a
+    Kpd ratio of 0 and a move of half a turn, which fail their rows.
+    """
     for result in (low, middle, high):
-        if not result["kpd"] > 0:
+        if result is not None and not result["kpd"] > 0:
             raise MeasureError(f"Kpd of {result['kpd'] * 1e6:.3f} uA/rad has the wrong sign")
-    shift = max(abs(float(wrap(result["offset"] - middle["offset"]))) for result in (low, high))
-    return {"kpd_ratio_low": low["kpd"] / middle["kpd"], "kpd_ratio_high": high["kpd"] / middle["kpd"],
-            "lock_shift_deg": shift}
+    if middle is None:
+        raise MeasureError("no lock point at 0.6 V")
+
+    def ratio(result):
+        return 0.0 if result is None else result["kpd"] / middle["kpd"]
+
+    def shift(result):
+        return 180.0 if result is None else abs(float(wrap(result["offset"] - middle["offset"])))
+
+    return {"kpd_ratio_low": ratio(low), "kpd_ratio_high": ratio(high),
+            "lock_shift_deg": max(shift(low), shift(high))}
 
 
 def next_centre(phase, mean):
@@ -294,7 +306,15 @@ def run(session):
 
     results = {}
     for vtune in VTUNES:
-        results[vtune], waves, edges = fine(session, centre, vtune)
+        try:
+            results[vtune], waves, edges = fine(session, centre, vtune)
+        except MeasureError as error:
+            # The ends of the window may have no lock point at all. The points at 0.6 V must have one.
+            if vtune == VTUNE:
+                raise
+            log(f"sspd at {vtune} V: no lock point found ({error})")
+            results[vtune] = None
+            continue
         log(f"sspd at {vtune} V: Kpd {results[vtune]['kpd'] * 1e6:.3f} uA/rad, "
             f"lock point {results[vtune]['offset']:.1f} deg")
         if vtune == VTUNE:

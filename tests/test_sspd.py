@@ -302,3 +302,25 @@ def test_run_moves_the_points_onto_a_far_lock_point():
     figures = sspd.run(session)
     assert figures["lock_shift_deg"] == pytest.approx(30.0, abs=1.0)
     assert "sspd_fine_900mv_1" in session.names
+
+
+def test_compliance_without_a_lock_point_at_an_end_fails_its_rows():
+    middle = sspd.detector(*points(-150.0))
+    figures = sspd.compliance(middle, middle, None)
+    assert figures["kpd_ratio_low"] == pytest.approx(1.0)
+    assert figures["kpd_ratio_high"] == 0.0
+    assert figures["lock_shift_deg"] == 180.0
+    with pytest.raises(MeasureError):
+        sspd.compliance(middle, None, middle)
+
+
+def test_run_with_no_lock_point_at_the_top_of_the_window():
+    # a current offset that grows with vtune until the mean never crosses zero at 0.9 V
+    def waves(name, circuit, stop, step):
+        vectors = detector_waves(lambda vtune: GM, lambda vtune: TRUE_LOCK)(name, circuit, stop, step)
+        if "vvtune vtune 0 0.9" in circuit:
+            vectors["i(vvtune)"] = vectors["i(vvtune)"] - 20e-6
+        return vectors
+    figures = sspd.run(StubSession(waves))
+    assert figures["kpd_ratio_high"] == 0.0 and figures["lock_shift_deg"] == 180.0
+    assert figures["d_ratio"] == pytest.approx(D, rel=0.01)
