@@ -7,7 +7,7 @@ import traceback
 
 from .sim import Session
 
-MODES = ("tuning", "loop", "sspd", "pfd", "slicer")
+MODES = ("tuning", "loop", "sspd", "pfd", "slicer", "bias", "amp")
 
 
 def report(figures, stream=sys.stdout):

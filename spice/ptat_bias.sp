@@ -1,4 +1,4 @@
-* ptat_bias: delta-VBE/R bias currents and a temperature-flat reference
+* ptat_bias: delta-VBE/R bias currents, a flat tail unit and temperature-flat references
 .subckt ptat_bias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias
 
 * core sources
@@ -33,17 +33,30 @@ xms1 vg ns vss vss sg13_lv_nmos w=0.5u l=1u          ; pulls vg low while the PT
 xms2 ns vss vdd15 vdd15 sg13_lv_pmos w=0.15u l=20u   ; 0.5 uA pull-up, weak so that xms3 wins at 1.2 uA
 xms3 ns nt vss vss sg13_lv_nmos w=4u l=2u            ; four times xmn4, releases xms1 once the PTAT leg runs
 
-* flat reference string and threshold replica
+* flat reference strings and threshold replica
 xmp3 v_varbias vg vdd15 vdd15 sg13_lv_pmos w=8u l=4u ; half of xmp1, 5.1 uA of flat current
-xmrep v_varbias v_varbias v_preset vss sg13_lv_nmos w=1u l=0.5u ; threshold replica, size and current fixed by the varactor bias
-xr3b v_preset v_amp vss rppd w=0.5e-6 l=57.55e-6       ; v_preset 0.6 V
-xr3a v_amp vss vss rppd w=0.5e-6 l=173.45e-6           ; v_amp 0.45 V, the same width as xr3b for the ratio
-xcp v_preset vss cap_cmim w=25e-6 l=25e-6            ; 0.9 pF against 8 GHz coupling
+xmrep v_varbias v_varbias preset_ref vss sg13_lv_nmos w=1u l=0.5u ; threshold replica, size and current fixed by the varactor bias
+xr3 preset_ref vss vss rppd w=0.5e-6 l=231e-6        ; 0.6 V for the preset
+xmp8 v_amp vg vdd15 vdd15 sg13_lv_pmos w=8u l=4u     ; same as xmp3, a string of its own for v_amp
+xr4 v_amp vss vss rppd w=0.5e-6 l=171.05e-6          ; v_amp 0.45 V, the same width as xr3 for the ratio
 xca v_amp vss cap_cmim w=25e-6 l=25e-6               ; 0.9 pF against 8 GHz coupling
 xcv v_varbias vss cap_cmim w=25e-6 l=25e-6           ; 0.9 pF against 8 GHz coupling
 
+* preset buffer
+* Two copies of the replica at twice its current follow v_varbias, so v_preset repeats the string's
+* 0.6 V at low impedance and the preset switch never reaches the string. The follower's drain sits
+* at vdd15, which puts v_preset 5 to 12 mV above preset_ref. It sources hard into an empty C1
+* and sinks 11 uA from a full one.
+xmf vdd15 v_varbias v_preset vss sg13_lv_nmos w=1u l=0.5u m=2  ; the replica's own width and length, so both share its narrow-width effects
+xmp9 nsink vg vdd15 vdd15 sg13_lv_pmos w=8u l=4u     ; same as xmp3
+xmsd nsink nsink vss vss sg13_lv_nmos w=2u l=2u       ; sink mirror diode, l=2u for the ratio
+xmfs v_preset nsink vss vss sg13_lv_nmos w=2u l=2u m=2 ; 11 uA
+xcp v_preset vss cap_cmim w=25e-6 l=25e-6            ; 0.9 pF against 8 GHz coupling
+
+* flat tail unit for the vco, five times xmp1
+xo1 i_vco vg vdd15 vdd15 sg13_lv_pmos w=16u l=4u m=5     ; 50 uA
+
 * PTAT outputs, 10 uA per unit, l=4u for under 5% change over 0.3 to 1.0 V
-xo1 i_vco np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5     ; 50 uA
 xo2 i_div0 np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5    ; 50 uA
 xo3 i_div1 np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5    ; 50 uA
 xo4 i_div2 np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5    ; 50 uA
