@@ -6,6 +6,7 @@ import numpy as np
 
 from . import deck
 from .measure import MeasureError
+from .sim import SimulationError
 
 # sequencer timing, from the start of the BIAS state
 BIAS_TIME = 64 / 62.5e6
@@ -25,9 +26,13 @@ MAX_STEP = 5e-9
 BAND_CODE = 16
 TAIL_MID = 16
 TAIL_TOP = 31
-DIODE_LOADED = ("i_div0", "i_div1", "i_div2", "i_slc", "i_buf")
+DIODE_LOADED = ("i_div0", "i_div1", "i_div2", "i_gm", "i_slc", "i_buf")
 
 SAVE = ["v(v_amp)", "v(v_preset)", "v(vtune)", "v(preset)"]
+
+# Aids for the operating point, tried in turn when one fails: none, starting guesses for the bias
+# core, then longer iteration limits. Where more than one converges they give the same point.
+OP_AIDS = ("", deck.bias_guess(), ".options itl1=1000 gminsteps=200 srcsteps=200\n")
 
 
 def log(text):
@@ -101,12 +106,12 @@ def circuit(ramp, rise, tail, vtune=None):
     for net in DIODE_LOADED:
         text += f"xload_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=0.5u\n"
 
-    # filter and everything else on vtune
+    # filter and the pump on vtune
+    # The sspd is left out: with it this deck found no operating point at ss and -40 C.
     text += "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
     text += preset_source(rise)
-    text += "xsspd vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
     text += "xpump vdd12 vss up dn fll_en i_cp vtune charge_pump\n"
-    text += deck.ties(ss_en=0, fll_en=0, up=0, dn=0, ref_clk=1, clk_logic=0)
+    text += deck.ties(fll_en=0, up=0, dn=0, clk_logic=0)
 
     # The coil is left out and the tank held at vdd15 by 5 ohm a side, so that the vco draws its
     # tail current without starting.
@@ -126,9 +131,20 @@ def circuit(ramp, rise, tail, vtune=None):
 
 # runs
 
+def aided(analysis, name, text, *args, **kwargs):
+    """analysis(name, text, ...) of the session, retried with each aid while no operating point is found."""
+    for attempt, aid in enumerate(OP_AIDS):
+        try:
+            return analysis(name if attempt == 0 else f"{name}_aid{attempt}", text + aid, *args, **kwargs)
+        except SimulationError as error:
+            if "operating point" not in str(error) or attempt == len(OP_AIDS) - 1:
+                raise
+            log(f"{name}: no operating point, trying the next aid")
+
+
 def settled(session):
     """v_amp, v_preset and power with the preset switch closed and every capacitor charged."""
-    values = session.op("bias_settled", circuit(0.0, None, TAIL_MID),
+    values = aided(session.op, "bias_settled", circuit(0.0, None, TAIL_MID),
                         ["v(v_amp)", "v(v_preset)", "v(vtune)", "i(vvdd15_bias)"])
     power = -values["i(vvdd15_bias)"] * session.vdd_osc
     if power <= 0:
@@ -138,7 +154,7 @@ def settled(session):
 
 def tail_current(session, code):
     """Collector current of the vco pair at a tail code, from the tank's DC feed."""
-    values = session.op(f"bias_tail{code}", circuit(0.0, None, code), ["i(vtank_p)", "i(vtank_n)"])
+    values = aided(session.op, f"bias_tail{code}", circuit(0.0, None, code), ["i(vtank_p)", "i(vtank_n)"])
     current = values["i(vtank_p)"] + values["i(vtank_n)"]
     if current <= 0:
         raise MeasureError(f"tail code {code} draws {current:g} A from the tank")
@@ -152,7 +168,8 @@ def preset_case(session, name, vtune, vamp, vpreset):
     else:
         ramp, rise = 0.0, RELOCK_RISE
     stop = trim_window(rise + EDGE)[1] + 50e-9
-    waves = session.tran(f"bias_{name}", circuit(ramp, rise, TAIL_MID, vtune), stop, STEP, SAVE, maxstep=MAX_STEP)
+    waves = aided(session.tran, f"bias_{name}", circuit(ramp, rise, TAIL_MID, vtune), stop, STEP, SAVE,
+                  maxstep=MAX_STEP)
     closed = switch_time(waves.time, waves["v(preset)"], session.vdd / 2)
     start, end = trim_window(closed)
     errors = (reference_error_pct(waves.time, waves["v(v_amp)"], vamp, start, end),

@@ -50,3 +50,12 @@ def logic_loads():
             "xcatch_up caught_up caught_up_bar up vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1\n"
             "xcatch_dn caught_dn caught_dn_bar dn vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1\n"
             "xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi\n")
+
+
+BIAS_NODES = (("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34),
+              ("ntail", 0.39))
+
+
+def bias_guess(instance="xbias"):
+    """Starting guesses for the core of a ptat_bias instance, its typical operating point."""
+    return ".nodeset " + " ".join(f"v({instance}.{node})={volts}" for node, volts in BIAS_NODES) + "\n"

@@ -227,3 +227,37 @@ def test_run_through_the_session(session):
 def test_run_fails_on_a_broken_simulation(session, fault):
     with pytest.raises(SimulationError):
         bias.run(session(fault))
+
+
+# operating point aids
+
+def test_aids_are_tried_in_turn_only_for_a_missing_operating_point():
+    calls = []
+
+    def analysis(name, text):
+        calls.append((name, text))
+        if len(calls) < 3:
+            raise SimulationError(f"{name}: ngspice exit 0: Error: The operating point could not be simulated")
+        return "solved"
+
+    assert bias.aided(analysis, "bias_settled", "deck\n") == "solved"
+    assert [name for name, _ in calls] == ["bias_settled", "bias_settled_aid1", "bias_settled_aid2"]
+    assert ".nodeset v(xbias.na)=0.7" in calls[1][1]
+    assert "gminsteps=200" in calls[2][1]
+
+    def broken(name, text):
+        calls.append((name, text))
+        raise SimulationError(f"{name}: ngspice exit 1: unknown subckt")
+
+    calls.clear()
+    with pytest.raises(SimulationError):
+        bias.aided(broken, "bias_settled", "deck\n")
+    assert len(calls) == 1
+
+
+def test_aids_give_up_after_the_last():
+    def analysis(name, text):
+        raise SimulationError(f"{name}: the operating point could not be simulated")
+
+    with pytest.raises(SimulationError):
+        bias.aided(analysis, "bias_settled", "deck\n")
