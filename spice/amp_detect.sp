@@ -16,7 +16,7 @@ xmsr rep i_amp vss vss sg13_lv_nmos w=1.65u l=1u ng=1 $ 16.5 uA, ratio set by co
 
 * threshold string, I = v_amp / R_v, so the base offset I * R_t is a resistor ratio times v_amp
 xmpass ref_rep gate_pass vdd15 vdd15 sg13_lv_pmos w=8u l=2u ng=2 $ 10 uA at the OTA load density
-xrt ref_rep ref_det vss rppd w=0.5e-6 l=23.1e-6 $ R_t, sets the trip amplitude
+xrt ref_rep ref_det vss rppd w=0.5e-6 l=22.9e-6 $ R_t, sets the trip amplitude
 xrm ref_det fb vss rppd w=0.5e-6 l=128e-6 $ places ref_det near 1.12 V
 xrv fb vss vss rppd w=0.5e-6 l=86e-6 $ R_v, 45 kOhm for 10 uA
 xcbd ref_det vss cap_cmim w=10e-6 l=10e-6 $ 150 fF bypass
@@ -33,12 +33,15 @@ xmo4 gate_pass load_ota vdd15 vdd15 sg13_lv_pmos w=4u l=4u ng=2 $ long l for gai
 xcc gate_pass ref_rep cap_cmim w=20e-6 l=20e-6 $ 600 fF Miller compensation
 
 * tank coupling, about 0.3 of the tank swing reaches the bases
-xccp tank_p bp cap_cmim w=2e-6 l=2e-6 $ 6 fF, tank load near 4.4 fF
-xccn tank_n bn cap_cmim w=2e-6 l=2e-6 $ 6 fF, tank load near 4.4 fF
-xcsp bp vss cap_cmim w=2.3e-6 l=2.3e-6 $ 8 fF, so cmim rather than the HBT sets the ratio
-xcsn bn vss cap_cmim w=2.3e-6 l=2.3e-6 $ 8 fF, so cmim rather than the HBT sets the ratio
-xrbp bp ref_det vss rppd w=0.5e-6 l=40e-6 $ 21 kOhm, high-pass near 0.4 GHz
-xrbn bn ref_det vss rppd w=0.5e-6 l=40e-6 $ 21 kOhm, high-pass near 0.4 GHz
+* The base node also carries about 6 fF of the follower and its bias resistor, which follows
+* the HBT corner and not the cmim corner. The cmim pair is sized so that this is a tenth of the
+* divider, because at a third of it crossed cap and HBT corners moved the trip by -5 and +7%.
+xccp tank_p bp cap_cmim w=3.5e-6 l=3.5e-6 $ 18 fF, tank load near 13 fF
+xccn tank_n bn cap_cmim w=3.5e-6 l=3.5e-6 $ 18 fF, tank load near 13 fF
+xcsp bp vss cap_cmim w=5e-6 l=5e-6 $ 37 fF
+xcsn bn vss cap_cmim w=5e-6 l=5e-6 $ 37 fF
+xrbp bp ref_det vss rppd w=0.5e-6 l=40e-6 $ 21 kOhm, high-pass near 0.12 GHz
+xrbn bn ref_det vss rppd w=0.5e-6 l=40e-6 $ 21 kOhm, high-pass near 0.12 GHz
 
 * peak followers and replica
 xqp vdd15 bp det vss npn13G2 Nx=1 $ smallest device, least base capacitance
