@@ -7,7 +7,7 @@ import traceback
 
 from .sim import Session
 
-MODES = ("tuning", "loop", "sspd", "pfd", "slicer", "logic")
+MODES = ("tuning", "loop", "sspd", "pfd", "slicer", "logic", "divider")
 
 
 def report(figures, stream=sys.stdout):

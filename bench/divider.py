@@ -1,0 +1,169 @@
+"""The divide-by-32 chain as sspll_core wires it, biased from ptat_bias and loaded by pfd_dz."""
+
+import sys
+
+import numpy as np
+
+from . import measure
+from .sim import SimulationError
+
+RATIO = 32
+FREQUENCIES = (7.25e9, 8.0e9, 8.75e9)
+DELAY_FREQUENCY = 8.0e9
+SWING = 0.45           # tank amplitude on each side, as the amplitude trim leaves it
+SETTLE_PERIODS = 2     # fdiv periods before the counting window
+WINDOW_PERIODS = 6     # fdiv periods counted
+STEPS_PER_CYCLE = 50
+
+# Divider state at a rising tank crossing, taken from the running chain at typical. It only breaks
+# the symmetry of the latches and of the flip-flops' storage loops. At slow_cold the converter's
+# self-bias takes close to two fdiv periods to settle from it, so counting starts after two and the
+# run has a spare period at the end.
+STATE = {
+    "div1_p": 0.97, "div1_n": 0.80, "xdiv1.mst_p": 1.09, "xdiv1.mst_n": 0.71,
+    "div2_p": 0.97, "div2_n": 0.62, "xdiv2.mst_p": 1.00, "xdiv2.mst_n": 0.65,
+    "div3_p": 0.29, "div3_n": 0.94, "xdiv3.mst_p": 0.64, "xdiv3.mst_n": 0.67,
+    "xdiv2.clk_p": 0.77, "xdiv2.clk_n": 0.64, "xdiv3.clk_p": 0.85, "xdiv3.clk_n": 0.56,
+    "xcmos.sense_p": 0.30, "xcmos.sense_n": 0.92,
+    "xdiv4.xff0.net4": 1.20, "xdiv4.xff0.net6": 0.0, "xdiv4.xff0.net5": 1.20, "xdiv4.xff0.net2": 0.0,
+    "xdiv4.xff1.net4": 0.0, "xdiv4.xff1.net6": 1.20, "xdiv4.xff1.net5": 0.0, "xdiv4.xff1.net2": 1.20,
+}
+
+# Each hop from the tank to fdiv, as (output, the input edge it follows). A CML stage's slave
+# tracks while its clock is low, so both of its output edges follow a falling clock crossing.
+# cml2cmos is two inverters from in_p, and div4 clocks on the rising edge.
+# Aids to the operating point, tried in turn only when ngspice reports a failed one: none, the
+# typical bias voltages as starting guesses, then the guesses with 1 Tohm from every node to ground.
+BIAS_GUESS = """.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92
+.nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39
+"""
+AIDS = ("", BIAS_GUESS, BIAS_GUESS + ".option rshunt=1e12\n")
+
+HOPS = (("div1", "fall"), ("div2", "fall"), ("div3", "fall"), ("div3_cmos", "rise"), ("fdiv", "rise"))
+
+
+def circuit(frequency):
+    return f"""* tank from a stiff differential source, about 25 ohm of rppd on each side, rising crossing at t = 0
+* The source resistors are 4 um long because a 1 um rppd gave NaN in the kit's model at slow.
+vtank_p tank_src_p vss sin({{vdd_osc}} {SWING} {frequency:.6g} 0 0 0)
+vtank_n tank_src_n vss sin({{vdd_osc}} {-SWING} {frequency:.6g} 0 0 0)
+xrtank_p tank_src_p tank_p vss rppd w=40e-6 l=4e-6
+xrtank_n tank_src_n tank_n vss rppd w=40e-6 l=4e-6
+ccw_tank_p tank_p vss 20f
+ccw_tank_n tank_n vss 20f
+
+* chain as in sspll_core
+xdiv1 vdd12 vss tank_p tank_n i_div0 div1_p div1_n div_cml2 scale=8 cside=2.4e-6 rlen=14e-6 wlat=0.75e-6
+xdiv2 vdd12 vss div1_p div1_n i_div1 div2_p div2_n div_cml2 scale=3 cside=4.5e-6 rlen=18e-6 wlat=1e-6
+xdiv3 vdd12 vss div2_p div2_n i_div2 div3_p div3_n div_cml2 scale=2 cside=4.5e-6 rlen=30e-6 wlat=1e-6
+xcmos vdd12 vss div3_p div3_n div3_cmos cml2cmos
+xdiv4 vdd12 vss div3_cmos fdiv q1 q0 div4
+
+* bias on vdd15, unused outputs into mirror loads
+xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias
+xl_vco i_vco i_vco vss vss sg13_lv_nmos w=2u l=0.5u
+xl_gm i_gm i_gm vss vss sg13_lv_nmos w=2u l=0.5u
+xl_cp i_cp i_cp vss vss sg13_lv_nmos w=2u l=0.5u
+xl_slc i_slc i_slc vss vss sg13_lv_nmos w=2u l=0.5u
+xl_buf i_buf i_buf vss vss sg13_lv_nmos w=2u l=0.5u
+xl_amp i_amp i_amp vss vss sg13_lv_nmos w=2u l=0.5u
+
+* loads on their own supply, so that vdd12 carries the chain alone
+vvdd_load vdd_load 0 {{vdd}}
+xpfd vdd_load vss ref_clk fdiv dz_wide up dn pfd_dz
+xref ref_clk vdd_load vss sg13g2_tielo
+xwide dz_wide vdd_load vss sg13g2_tielo
+xload_fdiv fdiv_bar fdiv vdd_load vss sg13g2_inv_1
+xload_q1 q1_bar q1 vdd_load vss sg13g2_inv_1
+xload_q0 q0_bar q0 vdd_load vss sg13g2_inv_1
+
+.ic {" ".join(f"v({node})={volts:.2f}" for node, volts in STATE.items())}
+"""
+
+
+def differential(waves, name):
+    return waves[f"v({name}_p)"] - waves[f"v({name}_n)"]
+
+
+def run_length(frequency):
+    return (SETTLE_PERIODS + WINDOW_PERIODS + 1.5) * RATIO / frequency
+
+
+def cycle_counts(time, tank, fdiv, level, start):
+    """Tank rising zero crossings within each whole fdiv period that begins after start."""
+    edges = measure.crossings(time, fdiv, level, "rise")
+    edges = edges[edges >= start]
+    tank_edges = measure.crossings(time, tank, 0.0, "rise")
+    return [int(np.count_nonzero((tank_edges >= first) & (tank_edges < last)))
+            for first, last in zip(edges[:-1], edges[1:])]
+
+
+def divides(counts, periods=WINDOW_PERIODS):
+    """1 when at least the given number of fdiv periods were seen and every one held exactly RATIO tank cycles."""
+    return int(len(counts) >= periods and all(count == RATIO for count in counts[:periods]))
+
+
+def chain_delay(time, tank, stages, start):
+    """Mean delay from the tank's falling zero crossing to each fdiv rising edge after start.
+
+    stages is the list of (values, level, edge) from the first divider output to fdiv. Each output
+    edge is traced back to the input edge that launched it, the latest one of the given direction
+    before it, so no stage may take longer than its input period.
+    """
+    inputs = [(tank, 0.0)] + [(values, level) for values, level, _ in stages[:-1]]
+    fdiv, fdiv_level, _ = stages[-1]
+    ends = measure.crossings(time, fdiv, fdiv_level, "rise")
+    ends = ends[ends >= start]
+    delays = []
+    for end in ends:
+        edge = end
+        for (values, level), (_, _, launch) in zip(reversed(inputs), reversed(stages)):
+            before = measure.crossings(time, values, level, launch)
+            before = before[before < edge]
+            if not len(before):
+                break
+            edge = before[-1]
+        else:
+            delays.append(end - edge)
+    if len(delays) < 2:
+        raise measure.MeasureError(f"{len(delays)} fdiv edges traced back to the tank")
+    return float(np.mean(delays))
+
+
+def simulate(session, name, text, stop, step, save):
+    for attempt, aid in enumerate(AIDS):
+        try:
+            return session.tran(name if attempt == 0 else f"{name}_aid{attempt}", text + aid, stop, step, save,
+                                maxstep=step)
+        except SimulationError as error:
+            if "operating point" not in str(error) or attempt == len(AIDS) - 1:
+                raise
+            print(f"{name}: no operating point, trying aid {attempt + 1}", file=sys.stderr)
+
+
+def run(session):
+    figures = {"divides_ok": 1}
+    for frequency in FREQUENCIES:
+        stop = run_length(frequency)
+        step = 1 / (STEPS_PER_CYCLE * frequency)
+        save = ["v(tank_p)", "v(tank_n)", "v(div1_p)", "v(div1_n)", "v(div2_p)", "v(div2_n)",
+                "v(div3_p)", "v(div3_n)", "v(div3_cmos)", "v(fdiv)", "i(vvdd12)"]
+        name = f"divider_{frequency / 1e9:.2f}ghz".replace(".", "p")
+        waves = simulate(session, name, session.supplies() + circuit(frequency), stop, step, save)
+        time, tank, half = waves.time, differential(waves, "tank"), session.vdd / 2
+        start = SETTLE_PERIODS * RATIO / frequency
+        counts = cycle_counts(time, tank, waves["v(fdiv)"], half, start)
+        ok = divides(counts)
+        print(f"divider: {frequency / 1e9:.2f} GHz, tank cycles per fdiv period {counts}", file=sys.stderr)
+        figures["divides_ok"] = min(figures["divides_ok"], ok)
+        if frequency != DELAY_FREQUENCY:
+            continue
+        if not ok:
+            raise measure.MeasureError("the chain does not divide at 8 GHz, so it has no delay")
+        stages = [(differential(waves, "div1"), 0.0, HOPS[0][1]), (differential(waves, "div2"), 0.0, HOPS[1][1]),
+                  (differential(waves, "div3"), 0.0, HOPS[2][1]), (waves["v(div3_cmos)"], half, HOPS[3][1]),
+                  (waves["v(fdiv)"], half, HOPS[4][1])]
+        stop_window = start + WINDOW_PERIODS * RATIO / frequency
+        figures["current_ma"] = -measure.average(time, waves["i(vvdd12)"], start, stop_window) * 1e3
+        figures["delay_ps"] = chain_delay(time, tank, stages, start) * 1e12
+    return figures
