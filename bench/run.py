@@ -7,7 +7,7 @@ import traceback
 
 from .sim import Session
 
-MODES = ("tuning", "loop", "sspd", "pfd", "slicer")
+MODES = ("tuning", "loop", "sspd", "pfd", "slicer", "model")
 
 
 def report(figures, stream=sys.stdout):

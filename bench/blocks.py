@@ -1,0 +1,430 @@
+"""Block figures that the phase-domain model takes, each measured at the corner of the run."""
+
+import sys
+
+import numpy as np
+
+from . import lock, oscillator
+from .deck import F_TARGET
+from .measure import MeasureError, average, crossings, pulses
+from .sim import SimulationError
+
+BIAS = "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
+BIAS_OUTPUTS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_slc", "i_buf", "i_amp")
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+def bias(session, used):
+    """ptat_bias with every output it does not feed here loaded by a diode of the kit."""
+    text = session.supplies() + BIAS
+    for net in BIAS_OUTPUTS:
+        if net not in used:
+            text += f"xload_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=0.5u\n"
+    return text
+
+
+# oscillator gain
+
+KVCO_HALF_STEP = 25e-3
+KVCO_GRID = tuple(0.425 + 0.05 * index for index in range(8))
+TUNE_WINDOW = (0.3, 0.9)
+
+
+def grid_slopes(vtunes, frequencies):
+    """Slope in Hz/V between neighbouring points, and the vtune halfway between them."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtunes.shape != frequencies.shape or len(vtunes) < 2:
+        raise MeasureError("the slopes need at least two points of vtune and frequency")
+    if not (np.all(np.isfinite(vtunes)) and np.all(np.isfinite(frequencies))):
+        raise MeasureError("non-finite tuning point")
+    if np.any(np.diff(vtunes) <= 0):
+        raise MeasureError("vtune must rise strictly")
+    return (vtunes[:-1] + vtunes[1:]) / 2, np.diff(frequencies) / np.diff(vtunes)
+
+
+def lock_vtune(vtunes, frequencies, target=F_TARGET):
+    """vtune at which the tuning curve passes the target, by linear interpolation between measured points."""
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if vtunes.shape != frequencies.shape or len(vtunes) < 2:
+        raise MeasureError("the tuning curve needs at least two points")
+    order = np.argsort(vtunes)
+    vtunes, frequencies = vtunes[order], frequencies[order]
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("the tuning curve does not rise with vtune")
+    if not frequencies[0] <= target <= frequencies[-1]:
+        raise MeasureError(f"the band spans {frequencies[0] / 1e9:.4f} to {frequencies[-1] / 1e9:.4f} GHz, "
+                           f"not {target / 1e9:g} GHz")
+    return float(np.interp(target, frequencies, vtunes))
+
+
+def lock_window(band_step, kvco, centre=0.6):
+    """vtune range in which band search can leave the lock: half a band step either side of 0.6 V."""
+    if not band_step > 0 or not kvco > 0:
+        raise MeasureError("band step and Kvco must be positive")
+    half = band_step / 2 / kvco
+    return centre - half, centre + half
+
+
+def oscillator_gain(session):
+    """Band and tail as the loop gets them, the lock vtune, the local Kvco there and its spread."""
+    guess = oscillator.nodeset(session)
+    measured = {}
+    band = oscillator.find_band(session, measured, guess)
+    tail, swings = oscillator.trim_tail(session, band, measured[band], guess)
+    swing = swings[tail]
+    start = oscillator.kick(swing, F_TARGET)
+    log(f"model: band {band}, tail {tail}, {swing:.3f} V at 0.6 V")
+
+    points = [(band, tail, vtune, start) for vtune in KVCO_GRID]
+    results = oscillator.simulate(session, "kvco_grid", points, oscillator.SETTLE, oscillator.WINDOW, guess)
+    grid = np.array([frequency for frequency, _ in results])
+    log("model: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.3f} V" for f, v in zip(grid, KVCO_GRID)))
+    lock = lock_vtune(KVCO_GRID, grid)
+    if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= lock <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
+        raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
+
+    (low, low_swing), (high, high_swing) = oscillator.simulate(
+        session, "kvco_lock", [(band, tail, lock - KVCO_HALF_STEP, start), (band, tail, lock + KVCO_HALF_STEP, start)],
+        oscillator.SETTLE, oscillator.WINDOW, guess)
+    kvco = float((high - low) / (2 * KVCO_HALF_STEP))
+    if not kvco > 0:
+        raise MeasureError(f"the local Kvco at {lock:.3f} V is {kvco / 1e6:.1f} MHz/V")
+
+    # neighbour for the band step, at the search's own tail code
+    neighbour = band + 1 if band + 1 < oscillator.BANDS else band - 1
+    if neighbour not in measured:
+        (measured[neighbour], _), = oscillator.simulate(
+            session, "kvco_neighbour", [(neighbour, oscillator.TAIL_SEARCH_START, 0.6, start)],
+            oscillator.SETTLE, oscillator.WINDOW, guess)
+    step = abs(measured[band] - measured[neighbour])
+    first, last = lock_window(step, kvco)
+    centres, slopes = grid_slopes(KVCO_GRID, grid)
+    inside = [slope for centre, slope in zip(centres, slopes) if first <= centre <= last] + [kvco]
+    log(f"model: lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.1f} MHz, "
+        f"window {first:.3f} to {last:.3f} V, slopes " + ", ".join(f"{slope / 1e6:.0f}" for slope in slopes))
+    return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco,
+            "kvco_spread": (min(inside) / kvco, max(inside) / kvco),
+            "swing": (low_swing + high_swing) / 2}
+
+
+# detector: held swing, Gm curve, window share
+
+EDGE = 40e-12
+PERIOD = 4e-9
+FIRST_FALL = 2e-9
+DETECTOR_STEP = 2.5e-12
+DETECTOR_PHASES = tuple(22.5 * index for index in range(16))
+REPEATS = 2
+STATIC_START = 1.0e-9
+STATIC_STOP = 1.8e-9
+CURVE_REACH = 85.0
+
+
+def reference_pwl(falls, vdd, period=PERIOD):
+    points = [(0.0, vdd)]
+    for fall in falls:
+        rise = fall + period / 2
+        points += [(fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd)]
+    return " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+
+
+def detector_circuit(session, falls, swing, vtune):
+    text = bias(session, ("i_gm",))
+    text += "xdut vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
+    text += "xtie_ss ss_en vdd12 vss sg13g2_tiehi\n"
+
+    # tank at 8 GHz with the trimmed swing, rising zero crossings at whole multiples of its period
+    text += f"vtank_p tank_p_source 0 sin({{vdd_osc}} {swing / 2:.6g} {F_TARGET:.6g})\n"
+    text += f"vtank_n tank_n_source 0 sin({{vdd_osc}} {-swing / 2:.6g} {F_TARGET:.6g})\n"
+    text += "rtank_p tank_p_source tank_p 10\nrtank_n tank_n_source tank_n 10\n"
+
+    text += f"vvtune vtune 0 {vtune:.6g}\n"
+    text += f"vref ref_source 0 pwl({reference_pwl(falls, session.vdd)})\nrref ref_source ref_clk 100\n"
+    text += "cw_ref ref_clk vss 30f\n"
+    return text
+
+
+def phase_slope(phases, values, at):
+    """Slope per radian at phase at (degrees) of the sine fitted to values against phases (degrees)."""
+    radians = np.radians(np.asarray(phases, dtype=float))
+    values = np.asarray(values, dtype=float)
+    if radians.shape != values.shape or len(values) < 3 or not np.all(np.isfinite(values)):
+        raise MeasureError("a sine fit needs at least three finite points")
+    basis = np.column_stack([np.sin(radians), np.cos(radians), np.ones_like(radians)])
+    (sine, cosine, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(sine * np.cos(np.radians(at)) - cosine * np.sin(np.radians(at)))
+
+
+def falling_zero(phases, values):
+    """Phase (degrees) at which the sine fitted to values falls through zero."""
+    radians = np.radians(np.asarray(phases, dtype=float))
+    values = np.asarray(values, dtype=float)
+    basis = np.column_stack([np.sin(radians), np.cos(radians), np.ones_like(radians)])
+    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    amplitude = np.hypot(sine, cosine)
+    if amplitude <= abs(offset):
+        raise MeasureError("the fitted sine never crosses zero")
+    shift = np.arctan2(cosine, sine)
+    return float(np.degrees(np.pi - np.arcsin(-offset / amplitude) - shift))
+
+
+def detector_figures(phases, held, static, mean):
+    """Lock phase, held swing A, Gm curve and window share D from one point per phase.
+
+    held is the differential voltage on the Gm pair, static its output current late in the window,
+    and mean the current averaged over the whole period. The lock point is where mean falls
+    through zero, and A is the slope of the held voltage there per radian, so that a detector of
+    the wrong polarity gives a negative A.
+    """
+    phases, held, static, mean = (np.asarray(values, dtype=float) for values in (phases, held, static, mean))
+    if not (phases.shape == held.shape == static.shape == mean.shape) or len(phases) < 6:
+        raise MeasureError("the detector needs at least six points of each quantity")
+    if not all(np.all(np.isfinite(values)) for values in (phases, held, static, mean)):
+        raise MeasureError("non-finite detector point")
+    lock_phase = falling_zero(phases, mean)
+    amplitude = phase_slope(phases, held, lock_phase)
+    kpd = -phase_slope(phases, mean, lock_phase)
+    if np.ptp(static) == 0:
+        raise MeasureError("the static current does not move")
+    d_ratio = float(np.polyfit(static, mean, 1)[0])
+
+    distance = (phases - lock_phase + 180.0) % 360.0 - 180.0
+    near = np.abs(distance) <= CURVE_REACH
+    order = np.argsort(held[near])
+    curve_held, curve_current = held[near][order], static[near][order]
+    if len(curve_held) < 3 or np.any(np.diff(curve_held) <= 0):
+        raise MeasureError("the held voltages near the lock point do not rise strictly")
+    return {"lock_phase": lock_phase, "amplitude": amplitude, "kpd": kpd, "d_ratio": d_ratio,
+            "curve": (tuple(curve_held), tuple(curve_current))}
+
+
+def detector(session, swing, vtune):
+    """The sspd against an 8 GHz tank of the trimmed swing, one point every 22.5 degrees of tank phase."""
+    sequence = [DETECTOR_PHASES[0]] + [phase for phase in DETECTOR_PHASES for _ in range(REPEATS)]
+    falls = [FIRST_FALL + index * PERIOD + phase / 360.0 / F_TARGET for index, phase in enumerate(sequence)]
+    stop = np.ceil((falls[-1] + PERIOD) / 1e-10 + 1) * 1e-10
+    save = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)", "v(xdut.gate_p)", "v(xdut.gate_n)"]
+    waves = session.tran("detector", detector_circuit(session, falls, swing, vtune), stop, DETECTOR_STEP, save,
+                         maxstep=DETECTOR_STEP)
+    time = waves.time
+    edges = crossings(time, waves["v(ref_clk)"], session.vdd / 2, "fall")
+    if len(edges) != len(falls):
+        raise MeasureError(f"detector: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
+    rises = crossings(time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
+    measured = lock.tank_phase(rises, edges)
+    gate = waves["v(xdut.gate_p)"] - waves["v(xdut.gate_n)"]
+    current = waves["i(vvtune)"]
+
+    phases, held, static, mean = [], [], [], []
+    for point in range(len(DETECTOR_PHASES)):
+        index = (point + 1) * REPEATS
+        edge = edges[index]
+        following = edges[index + 1] if index + 1 < len(edges) else edge + PERIOD
+        phases.append(measured[index])
+        held.append(average(time, gate, edge + STATIC_START, edge + STATIC_STOP))
+        static.append(average(time, current, edge + STATIC_START, edge + STATIC_STOP))
+        mean.append(average(time, current, edge, following))
+    figures = detector_figures(phases, held, static, mean)
+    log(f"model: detector lock at {figures['lock_phase']:.1f} deg, A {figures['amplitude'] * 1e3:.1f} mV/rad, "
+        f"D {figures['d_ratio']:.4f}, Kpd {figures['kpd'] * 1e6:.3f} uA/rad from the mean current")
+    return figures
+
+
+# helper pump
+
+def pump_currents(up_on, down_on, idle):
+    """(up, down) currents, each the change from idle; up sources into vtune, down sinks from it."""
+    values = np.array([up_on, down_on, idle], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("non-finite pump current")
+    up, down = up_on - idle, idle - down_on
+    if up <= 0 or down <= 0:
+        raise MeasureError(f"pump currents of the wrong sign: up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA")
+    return float(up), float(down)
+
+
+def pump(session, vtune):
+    found = {}
+    for name, up, down in (("pump_up", 1, 0), ("pump_down", 0, 1), ("pump_idle", 0, 0)):
+        text = bias(session, ("i_cp",))
+        text += "xdut vdd12 vss up dn fll_en i_cp vtune charge_pump\n"
+        text += f"xtie_up up vdd12 vss {'sg13g2_tiehi' if up else 'sg13g2_tielo'}\n"
+        text += f"xtie_dn dn vdd12 vss {'sg13g2_tiehi' if down else 'sg13g2_tielo'}\n"
+        text += "xtie_fll fll_en vdd12 vss sg13g2_tiehi\n"
+        text += f"vvtune vtune 0 {vtune:.6g}\n"
+        # ngspice reports the current into the source's positive node, which the pump sources
+        found[name] = session.op(name, text, ["i(vvtune)"])["i(vvtune)"]
+    up, down = pump_currents(found["pump_up"], found["pump_down"], found["pump_idle"])
+    log(f"model: pump up {up * 1e6:.2f} uA, down {down * 1e6:.2f} uA at {vtune:.3f} V")
+    return up, down
+
+
+# dead zones of the helper PFD
+
+ZONE_GRID = {False: np.arange(40e-12, 420e-12, 30e-12), True: np.arange(250e-12, 900e-12, 40e-12)}
+ZONE_RESOLUTION = 5e-12
+ZONE_WARMUP = 2
+ZONE_EDGE = 50e-12
+ZONE_WINDOW = 1e-9
+
+
+def zone_stimulus(errors, vdd):
+    """PWL of ref_clk and fdiv, one phase error a cycle after the zero-error warm-up cycles."""
+    reference, divided = [(0.0, vdd)], [(0.0, 0.0)]
+
+    def step(points, time, level):
+        points.append((time - ZONE_EDGE / 2, points[-1][1]))
+        points.append((time + ZONE_EDGE / 2, level))
+
+    for index, error in enumerate([0.0] * ZONE_WARMUP + list(errors)):
+        edge = FIRST_FALL + index * PERIOD
+        step(reference, edge, 0.0)
+        step(reference, edge + PERIOD / 2, vdd)
+        step(divided, edge + error, vdd)
+        step(divided, edge + error + PERIOD / 2, 0.0)
+    text = [" ".join(f"{time:.6e} {level:.4g}" for time, level in points) for points in (reference, divided)]
+    return text[0], text[1], FIRST_FALL + (ZONE_WARMUP + len(errors)) * PERIOD
+
+
+def zone_circuit(session, errors, wide):
+    reference, divided, stop = zone_stimulus(errors, session.vdd)
+    text = bias(session, ("i_cp",))
+    text += f"vref_source ref_source 0 pwl({reference})\nrref ref_source ref_clk 100\n"
+    text += f"vdiv_source div_source 0 pwl({divided})\nrdiv div_source fdiv 100\n"
+    text += f"xtie_wide dz_wide vdd12 vss {'sg13g2_tiehi' if wide else 'sg13g2_tielo'}\n"
+    text += "xdut vdd12 vss ref_clk fdiv dz_wide up dn pfd_dz\n"
+    text += "xpump vdd12 vss up dn fll_en i_cp vtune charge_pump\nxtie_fll fll_en vdd12 vss sg13g2_tiehi\n"
+    text += "xfilter vdd12 vss vtune v_preset preset loop_filter\nxtie_preset preset vdd12 vss sg13g2_tielo\n"
+    text += ".ic v(vtune)=0.6 v(xfilter.c1top)=0.6\n"
+    text += ("xcatch_up caught_up caught_up_bar up vdd12 catch_reset vdd12 vss sg13g2_dfrbp_1\n"
+             "xcatch_dn caught_dn caught_dn_bar dn vdd12 catch_reset vdd12 vss sg13g2_dfrbp_1\n"
+             "xcatch_reset catch_reset vdd12 vss sg13g2_tiehi\n"
+             "xload_ref ref_clk_bar ref_clk vdd12 vss sg13g2_inv_1\n"
+             "xload_div fdiv_bar fdiv vdd12 vss sg13g2_inv_1\n")
+    return text, stop
+
+
+def fired(time, up, dn, level, errors):
+    """For each probe cycle, whether a pump pulse of the right sign started in it. A wrong sign is an error."""
+    up_starts = [start for start, _ in pulses(time, up, level)]
+    dn_starts = [start for start, _ in pulses(time, dn, level)]
+    if time[-1] < FIRST_FALL + (ZONE_WARMUP + len(errors) - 0.5) * PERIOD:
+        raise MeasureError("the run ends before its last cycle")
+    result = []
+    for index, error in enumerate(errors):
+        begin = FIRST_FALL + (ZONE_WARMUP + index) * PERIOD - ZONE_WINDOW
+        end = begin + PERIOD
+        ups = any(begin <= start < end for start in up_starts)
+        downs = any(begin <= start < end for start in dn_starts)
+        if (error > 0 and downs) or (error < 0 and ups):
+            raise MeasureError(f"pump pulse of the wrong sign at {error * 1e12:.0f} ps")
+        result.append(ups or downs)
+    return result
+
+
+def zone_edge(errors, firing):
+    """(largest silent, smallest firing) error magnitude, from probes of one sign."""
+    magnitudes = np.abs(np.asarray(errors, dtype=float))
+    firing = np.asarray(firing, dtype=bool)
+    if not firing.any():
+        raise MeasureError(f"no pump pulse up to {magnitudes.max() * 1e12:.0f} ps")
+    first = magnitudes[firing].min()
+    silent = magnitudes[~firing & (magnitudes < first)]
+    return (float(silent.max()) if len(silent) else 0.0), float(first)
+
+
+def dead_zones(session):
+    """Dead zone of each width and sign, as the smallest error that fires the pump, to ZONE_RESOLUTION."""
+    zones = {}
+    for wide in (False, True):
+        tag = "wide" if wide else "narrow"
+        errors = [sign * error for error in ZONE_GRID[wide] for sign in (1, -1)]
+        probes = {1: [], -1: []}
+        for round_index in range(6):
+            text, stop = zone_circuit(session, errors, wide)
+            waves = session.tran(f"zone_{tag}_{round_index}", text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12)
+            for error, fire in zip(errors, fired(waves.time, waves["v(up)"], waves["v(dn)"], session.vdd / 2, errors)):
+                probes[1 if error > 0 else -1].append((error, fire))
+            brackets = {sign: zone_edge(*zip(*probes[sign])) for sign in probes}
+            errors = []
+            for sign, (silent, first) in brackets.items():
+                if first - silent > ZONE_RESOLUTION:
+                    errors += [sign * value for value in np.linspace(silent, first, 6)[1:-1]]
+            if not errors:
+                break
+        else:
+            raise MeasureError(f"the {tag} dead zone did not narrow to {ZONE_RESOLUTION * 1e12:.0f} ps")
+        zones[(wide, "lead")] = brackets[1][1]
+        zones[(wide, "lag")] = brackets[-1][1]
+        log(f"model: {tag} dead zone {brackets[1][1] * 1e12:.0f} ps late, {brackets[-1][1] * 1e12:.0f} ps early")
+    return zones
+
+
+# loop filter
+
+FILTER_START = 1e4
+FILTER_STOP = 1e9
+
+
+def filter_values(frequencies, admittance):
+    """R, C1 and C2 from the admittance Y = s C2 + s C1 / (1 + s R C1), fitted by least squares.
+
+    Multiplying out gives Y = s (C1 + C2) + s^2 R C1 C2 - s R C1 Y, which is linear in the three
+    products, so the fit needs no starting guess.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    admittance = np.asarray(admittance, dtype=complex)
+    if frequencies.shape != admittance.shape or len(frequencies) < 4:
+        raise MeasureError("the filter fit needs at least four frequencies")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(admittance))):
+        raise MeasureError("non-finite filter admittance")
+    s = 2j * np.pi * frequencies
+    # each row weighted by 1 / |Y|, so that the decades below the zero count as much as those above
+    weight = 1 / np.abs(admittance)
+    columns = np.column_stack([s, s ** 2, -s * admittance]) * weight[:, None]
+    scale = np.abs(columns).max(axis=0)
+    matrix = np.vstack([(columns / scale).real, (columns / scale).imag])
+    target = np.concatenate([(admittance * weight).real, (admittance * weight).imag])
+    solution, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    total, product, time_constant = solution / scale
+    c2 = product / time_constant
+    c1 = total - c2
+    r = time_constant / c1
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise MeasureError(f"the filter fit gives no passive network (R {r:g}, C1 {c1:g}, C2 {c2:g})")
+    model = s * c2 + s * c1 / (1 + s * r * c1)
+    misfit = np.max(np.abs(model - admittance) / np.abs(admittance))
+    if misfit > 0.05:
+        raise MeasureError(f"the filter departs {misfit * 100:.1f}% from R, C1 and C2")
+    return float(r), float(c1), float(c2)
+
+
+def read_admittance(path):
+    """(frequency, admittance into the filter) from wrdata of the AC source's current."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"loop filter AC: {error}") from None
+    if table.shape[1] != 3 or len(table) < 4:
+        raise SimulationError(f"loop filter AC: {table.shape} table, three columns expected")
+    # the source's current flows out of the filter, so the admittance is its negative
+    return table[:, 0], -(table[:, 1] + 1j * table[:, 2])
+
+
+def loop_filter(session, vtune):
+    text = bias(session, ())
+    text += "xdut vdd12 vss vtune v_preset preset loop_filter\nxtie_preset preset vdd12 vss sg13g2_tielo\n"
+    text += f"vac vtune 0 dc {vtune:.6g} ac 1\n"
+    path = session.folder / "loop_filter_ac.txt"
+    path.unlink(missing_ok=True)
+    session.run("loop_filter_ac", text, [f"ac dec 10 {FILTER_START:g} {FILTER_STOP:g}", f"wrdata {path.name} i(vac)"])
+    if not path.exists():
+        raise SimulationError("loop filter AC: no table was written")
+    r, c1, c2 = filter_values(*read_admittance(path))
+    log(f"model: filter R {r / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2 * 1e12:.4f} pF")
+    return r, c1, c2

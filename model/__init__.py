@@ -1,0 +1,1 @@
+"""Phase-domain model of the subsampling loop, with parameters from the block benches."""

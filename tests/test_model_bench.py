@@ -1,0 +1,300 @@
+import numpy as np
+import pytest
+
+from bench import blocks
+from bench import model as model_bench
+from bench.measure import MeasureError
+from bench.run import MODES
+from bench.sim import SimulationError
+
+
+# oscillator gain
+
+def test_grid_slopes_known_answer():
+    centres, slopes = blocks.grid_slopes([0.4, 0.5, 0.7], [7.9e9, 7.92e9, 7.98e9])
+    assert np.allclose(centres, [0.45, 0.6])
+    assert np.allclose(slopes, [200e6, 300e6])
+
+
+def test_grid_slopes_refuse_garbled_points():
+    with pytest.raises(MeasureError):
+        blocks.grid_slopes([0.5, 0.4], [7.9e9, 7.92e9])
+    with pytest.raises(MeasureError):
+        blocks.grid_slopes([0.4, 0.5], [7.9e9, np.nan])
+    with pytest.raises(MeasureError):
+        blocks.grid_slopes([0.4], [7.9e9])
+
+
+def test_lock_vtune_interpolates():
+    assert blocks.lock_vtune([0.5, 0.6, 0.7], [7.98e9, 7.99e9, 8.03e9]) == pytest.approx(0.625, abs=1e-9)
+
+
+def test_lock_vtune_refuses_a_band_without_the_target():
+    with pytest.raises(MeasureError):
+        blocks.lock_vtune([0.5, 0.6], [8.01e9, 8.03e9])
+    with pytest.raises(MeasureError):
+        blocks.lock_vtune([0.5, 0.6, 0.7], [7.99e9, 7.98e9, 8.02e9])
+
+
+def test_lock_window_is_half_a_band_step_each_side():
+    assert blocks.lock_window(40e6, 200e6) == pytest.approx((0.5, 0.7))
+    with pytest.raises(MeasureError):
+        blocks.lock_window(-40e6, 200e6)
+
+
+# detector
+
+def synthetic_detector(amplitude=0.3, lock=40.0, gm=18e-6, d_ratio=0.48, offset=0.02):
+    phases = np.arange(16) * 22.5 - 170.0
+    held = offset + amplitude * np.sin(np.radians(phases - lock))
+    static = -gm * (held - offset)
+    mean = d_ratio * static
+    return phases, held, static, mean
+
+
+def test_detector_figures_known_answer():
+    figures = blocks.detector_figures(*synthetic_detector())
+    assert figures["lock_phase"] % 360 == pytest.approx(40.0, abs=1e-6)
+    assert figures["amplitude"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["d_ratio"] == pytest.approx(0.48, rel=1e-6)
+    assert figures["kpd"] == pytest.approx(0.3 * 18e-6 * 0.48, rel=1e-6)
+    held, current = figures["curve"]
+    assert np.all(np.diff(held) > 0)
+    assert np.polyfit(held, current, 1)[0] == pytest.approx(-18e-6, rel=1e-6)
+
+
+def test_detector_figures_follow_a_fixed_charge_out_of_d():
+    phases, held, static, mean = synthetic_detector()
+    figures = blocks.detector_figures(phases, held, static, mean + 0.05e-6)
+    assert figures["d_ratio"] == pytest.approx(0.48, rel=1e-6)
+
+
+def test_detector_of_the_wrong_polarity_reads_negative():
+    phases, held, static, mean = synthetic_detector()
+    figures = blocks.detector_figures(phases, 2 * 0.02 - held, static, mean)
+    assert figures["amplitude"] < 0
+
+
+def test_detector_figures_refuse_garbled_points():
+    phases, held, static, mean = synthetic_detector()
+    with pytest.raises(MeasureError):
+        blocks.detector_figures(phases, held, static, mean[:-1])
+    held[3] = np.nan
+    with pytest.raises(MeasureError):
+        blocks.detector_figures(phases, held, static, mean)
+
+
+# pump
+
+def test_pump_currents_are_changes_from_idle():
+    assert blocks.pump_currents(81e-6, -79e-6, 0.5e-6) == pytest.approx((80.5e-6, 79.5e-6))
+
+
+def test_pump_currents_of_the_wrong_sign_fail():
+    with pytest.raises(MeasureError):
+        blocks.pump_currents(-80e-6, 80e-6, 0.0)
+    with pytest.raises(MeasureError):
+        blocks.pump_currents(80e-6, np.nan, 0.0)
+
+
+class OpSession:
+    def __init__(self, currents):
+        self.currents = currents
+        self.names = []
+
+    def supplies(self):
+        return ""
+
+    def op(self, name, circuit, save):
+        self.names.append(name)
+        assert "charge_pump" in circuit
+        return {"i(vvtune)": self.currents[name]}
+
+
+def test_pump_reads_each_operating_point():
+    session = OpSession({"pump_up": 82e-6, "pump_down": -78e-6, "pump_idle": 1e-6})
+    assert blocks.pump(session, 0.6) == pytest.approx((81e-6, 79e-6))
+    assert sorted(session.names) == ["pump_down", "pump_idle", "pump_up"]
+
+
+# dead zones
+
+def test_zone_edge_brackets_the_first_pulse():
+    silent, first = blocks.zone_edge([100e-12, 200e-12, 150e-12, 300e-12], [False, True, False, True])
+    assert (silent, first) == pytest.approx((150e-12, 200e-12))
+    silent, first = blocks.zone_edge([-100e-12, -200e-12], [False, True])
+    assert (silent, first) == pytest.approx((100e-12, 200e-12))
+    with pytest.raises(MeasureError):
+        blocks.zone_edge([100e-12, 200e-12], [False, False])
+
+
+def pulse_waves(errors, firing, vdd=1.2):
+    """up and dn waveforms with a 100 ps pulse just after each firing probe's edge."""
+    time = np.arange(0, blocks.FIRST_FALL + (blocks.ZONE_WARMUP + len(errors) + 1) * blocks.PERIOD, 5e-12)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for index, (error, fire) in enumerate(zip(errors, firing)):
+        if fire:
+            start = blocks.FIRST_FALL + (blocks.ZONE_WARMUP + index) * blocks.PERIOD
+            target = up if error > 0 else dn
+            target[(time > start) & (time < start + 100e-12)] = vdd
+    return time, up, dn
+
+
+def test_fired_reads_each_cycle():
+    errors = [100e-12, -100e-12, 300e-12, -300e-12]
+    firing = [False, False, True, True]
+    assert blocks.fired(*pulse_waves(errors, firing), 0.6, errors) == firing
+
+
+def test_fired_refuses_a_pulse_of_the_wrong_sign():
+    errors = [300e-12, -300e-12]
+    time, up, dn = pulse_waves(errors, [True, True])
+    with pytest.raises(MeasureError):
+        blocks.fired(time, dn, up, 0.6, errors)
+
+
+def test_fired_refuses_a_short_run():
+    errors = [300e-12, -300e-12]
+    time, up, dn = pulse_waves(errors, [True, True])
+    cut = time < blocks.FIRST_FALL + (blocks.ZONE_WARMUP + 1) * blocks.PERIOD
+    with pytest.raises(MeasureError):
+        blocks.fired(time[cut], up[cut], dn[cut], 0.6, errors)
+
+
+# loop filter
+
+def admittance(frequencies, r, c1, c2):
+    s = 2j * np.pi * np.asarray(frequencies)
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+FREQUENCIES = np.logspace(4, 9, 51)
+
+
+def test_filter_values_known_answer():
+    r, c1, c2 = blocks.filter_values(FREQUENCIES, admittance(FREQUENCIES, 9e3, 16e-12, 0.8e-12))
+    assert r == pytest.approx(9e3, rel=1e-6)
+    assert c1 == pytest.approx(16e-12, rel=1e-6)
+    assert c2 == pytest.approx(0.8e-12, rel=1e-6)
+
+
+def test_filter_values_tell_c1_from_c2():
+    r, c1, c2 = blocks.filter_values(FREQUENCIES, admittance(FREQUENCIES, 9e3, 0.8e-12, 16e-12))
+    assert c1 == pytest.approx(0.8e-12, rel=1e-6)
+    assert c2 == pytest.approx(16e-12, rel=1e-6)
+
+
+def test_filter_values_refuse_what_is_not_the_filter():
+    s = 2j * np.pi * FREQUENCIES
+    with pytest.raises(MeasureError):
+        blocks.filter_values(FREQUENCIES, 1 / (9e3 + 1 / (s * 16e-12)) + 1 / 2e3)
+    with pytest.raises(MeasureError):
+        blocks.filter_values(FREQUENCIES[:3], admittance(FREQUENCIES[:3], 9e3, 16e-12, 0.8e-12))
+
+
+def write_table(path, frequencies, values):
+    current = -values
+    np.savetxt(path, np.column_stack([frequencies, current.real, current.imag]))
+
+
+class AcSession:
+    """Stands in for ngspice: writes the AC table that wrdata would, or none."""
+
+    def __init__(self, folder, table=None):
+        self.folder = folder
+        self.table = table
+        self.decks = []
+
+    def supplies(self):
+        return ""
+
+    def run(self, name, circuit, control):
+        self.decks.append(circuit)
+        if self.table is not None:
+            (self.folder / "loop_filter_ac.txt").write_text(self.table)
+        return ""
+
+
+def test_loop_filter_reads_the_ac_table(tmp_path):
+    write_table(tmp_path / "table.txt", FREQUENCIES, admittance(FREQUENCIES, 9e3, 16e-12, 0.8e-12))
+    session = AcSession(tmp_path, (tmp_path / "table.txt").read_text())
+    assert blocks.loop_filter(session, 0.6) == pytest.approx((9e3, 16e-12, 0.8e-12), rel=1e-6)
+    assert "loop_filter" in session.decks[0]
+
+
+def test_loop_filter_fails_without_a_table(tmp_path):
+    with pytest.raises(SimulationError):
+        blocks.loop_filter(AcSession(tmp_path), 0.6)
+
+
+def test_loop_filter_fails_on_a_truncated_table(tmp_path):
+    write_table(tmp_path / "table.txt", FREQUENCIES, admittance(FREQUENCIES, 9e3, 16e-12, 0.8e-12))
+    text = (tmp_path / "table.txt").read_text()
+    with pytest.raises(SimulationError):
+        blocks.loop_filter(AcSession(tmp_path, text[: len(text) // 2 - 7]), 0.6)
+    with pytest.raises(SimulationError):
+        blocks.loop_filter(AcSession(tmp_path, "1e4 -1e-9\n1e5 -1e-8\n"), 0.6)
+
+
+# the bench's run, with the block measurements stubbed
+
+OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_spread": (0.95, 1.06), "swing": 0.9}
+HELD = tuple(np.linspace(-0.35, 0.35, 9))
+DETECTOR = {"lock_phase": -170.0, "amplitude": 0.35, "kpd": 3.0e-6, "d_ratio": 0.48,
+            "curve": (HELD, tuple(-18e-6 * np.asarray(HELD)))}
+ZONES = {(False, "lead"): 170e-12, (False, "lag"): 160e-12, (True, "lead"): 500e-12, (True, "lag"): 490e-12}
+
+
+class StubSession:
+    def cpu_minutes(self):
+        return 1.5
+
+
+@pytest.fixture
+def stubbed(monkeypatch):
+    seen = {}
+
+    def detector(session, swing, vtune):
+        seen["detector"] = (swing, vtune)
+        return DETECTOR
+
+    monkeypatch.setattr(blocks, "oscillator_gain", lambda session: OSCILLATOR)
+    monkeypatch.setattr(blocks, "detector", detector)
+    monkeypatch.setattr(blocks, "pump", lambda session, vtune: (80e-6, 78e-6))
+    monkeypatch.setattr(blocks, "dead_zones", lambda session: ZONES)
+    monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 16e-12, 0.8e-12))
+    return seen
+
+
+def test_model_mode_is_listed():
+    assert "model" in MODES
+
+
+def test_run_with_a_stub_session(stubbed):
+    figures = model_bench.run(StubSession())
+    assert stubbed["detector"] == (0.9, 0.58)
+    assert figures["bw_mhz"] == pytest.approx(4.936, abs=0.005)
+    assert figures["pm_deg"] == pytest.approx(61.8, abs=0.3)
+    assert figures["bw_3db_mhz"] > figures["bw_mhz"]
+    assert figures["bw_stack_min_mhz"] < figures["bw_mhz"] < figures["bw_stack_max_mhz"]
+    assert figures["handover_exits"] == 0
+    assert figures["kpd_ua_per_rad"] == pytest.approx(0.35 * 18 * 0.48, rel=1e-3)
+    assert figures["pump_down_ua"] == pytest.approx(78.0)
+    assert figures["dz_narrow_ps"] == pytest.approx(160.0)
+    assert figures["c1_pf"] == pytest.approx(16.0) and figures["c2_pf"] == pytest.approx(0.8)
+    assert figures["cpu_min"] == 1.5
+
+
+def test_run_with_the_filter_swapped_loses_margin(stubbed, monkeypatch):
+    monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 0.8e-12, 16e-12))
+    assert model_bench.run(StubSession())["pm_deg"] < 55
+
+
+def test_run_fails_when_a_block_measurement_fails(stubbed, monkeypatch):
+    def broken(session):
+        raise SimulationError("ngspice exit 0: error on line 3")
+
+    monkeypatch.setattr(blocks, "dead_zones", broken)
+    with pytest.raises(SimulationError):
+        model_bench.run(StubSession())
