@@ -7,7 +7,7 @@ import traceback
 
 from .sim import Session
 
-MODES = ("tuning", "loop", "sspd", "pfd", "slicer", "model")
+MODES = ("tuning", "loop", "sspd", "pfd", "slicer", "model", "logic")
 
 
 def report(figures, stream=sys.stdout):
