@@ -31,6 +31,7 @@ def bias(session, used):
 KVCO_HALF_STEP = 25e-3
 KVCO_GRID = tuple(0.425 + 0.05 * index for index in range(8))
 TUNE_WINDOW = (0.3, 0.9)
+PUSH_CODES = 4
 
 
 def grid_slopes(vtunes, frequencies):
@@ -80,9 +81,12 @@ def oscillator_gain(session):
     start = oscillator.kick(swing, F_TARGET)
     log(f"model: band {band}, tail {tail}, {swing:.3f} V at 0.6 V")
 
-    points = [(band, tail, vtune, start) for vtune in KVCO_GRID]
+    # the tuning grid, then one point at another tail code for the frequency's push per code
+    other = tail - PUSH_CODES if tail >= PUSH_CODES else tail + PUSH_CODES
+    points = [(band, tail, vtune, start) for vtune in KVCO_GRID] + [(band, other, 0.6, start)]
     results = oscillator.simulate(session, "kvco_grid", points, oscillator.SETTLE, oscillator.WINDOW, guess)
-    grid = np.array([frequency for frequency, _ in results])
+    grid = np.array([frequency for frequency, _ in results[:-1]])
+    push = tail_push(np.interp(0.6, KVCO_GRID, grid), results[-1][0], tail, other)
     log("model: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.3f} V" for f, v in zip(grid, KVCO_GRID)))
     lock = lock_vtune(KVCO_GRID, grid)
     if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= lock <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
@@ -109,7 +113,27 @@ def oscillator_gain(session):
         f"window {first:.3f} to {last:.3f} V, slopes " + ", ".join(f"{slope / 1e6:.0f}" for slope in slopes))
     return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco,
             "kvco_spread": (min(inside) / kvco, max(inside) / kvco),
-            "swing": (low_swing + high_swing) / 2}
+            "swing": (low_swing + high_swing) / 2,
+            "bands": tuple(float(f) for f in oscillator.band_model(measured)),
+            "swings": dict(swings), "tail_push": push}
+
+
+def tail_push(frequency, other_frequency, tail, other):
+    """Frequency change per tail code at 0.6 V."""
+    if tail == other or not (np.isfinite(frequency) and np.isfinite(other_frequency)):
+        raise MeasureError("the tail push needs two codes and two finite frequencies")
+    return float((other_frequency - frequency) / (other - tail))
+
+
+def swing_table(swings, codes=2 ** oscillator.TAIL_BITS):
+    """Swing at every tail code from a straight line through the codes that the trim measured."""
+    measured = sorted(swings)
+    if len(measured) < 2:
+        raise MeasureError("the swing table needs at least two measured codes")
+    slope, offset = np.polyfit(measured, [swings[code] for code in measured], 1)
+    if not slope > 0:
+        raise MeasureError("the swing does not rise with the tail code")
+    return tuple(float(offset + slope * code) for code in range(codes))
 
 
 # detector: held swing, Gm curve, window share

@@ -6,6 +6,7 @@ from bench import model as model_bench
 from bench.measure import MeasureError
 from bench.run import MODES
 from bench.sim import SimulationError
+from model.coldstart import ColdStart
 
 
 # oscillator gain
@@ -239,7 +240,9 @@ def test_loop_filter_fails_on_a_truncated_table(tmp_path):
 
 # the bench's run, with the block measurements stubbed
 
-OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_spread": (0.95, 1.06), "swing": 0.9}
+OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_spread": (0.95, 1.06), "swing": 0.9,
+              "bands": tuple(8.55e9 - 42e6 * code for code in range(32)), "swings": {16: 0.9, 8: 0.63, 12: 0.77},
+              "tail_push": -0.4e6}
 HELD = tuple(np.linspace(-0.35, 0.35, 9))
 DETECTOR = {"lock_phase": -170.0, "amplitude": 0.35, "kpd": 3.0e-6, "d_ratio": 0.48,
             "curve": (HELD, tuple(-18e-6 * np.asarray(HELD)))}
@@ -247,13 +250,25 @@ ZONES = {(False, "lead"): 170e-12, (False, "lag"): 160e-12, (True, "lead"): 500e
 
 
 class StubSession:
+    def __init__(self, folder):
+        self.folder = folder
+
     def cpu_minutes(self):
         return 1.5
 
 
+def flat(block, kind, density):
+    return {"block": block, "name": f"{block}_{kind}", "kind": kind, "frequency": np.array([1e4, 1e8]),
+            "density": np.array([density, density])}
+
+
+# 100 fs from the buffer alone, and a vtune current whose share depends on Kpd
+SOURCES = [flat("out_buffer", "output_jitter", 1e-34), flat("sspd", "vtune_current", 1e-24)]
+
+
 @pytest.fixture
-def stubbed(monkeypatch):
-    seen = {}
+def stubbed(monkeypatch, tmp_path):
+    seen = {"folder": tmp_path}
 
     def detector(session, swing, vtune):
         seen["detector"] = (swing, vtune)
@@ -264,6 +279,24 @@ def stubbed(monkeypatch):
     monkeypatch.setattr(blocks, "pump", lambda session, vtune: (80e-6, 78e-6))
     monkeypatch.setattr(blocks, "dead_zones", lambda session: ZONES)
     monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 16e-12, 0.8e-12))
+
+    def impulse_sensitivity(session, band, tail, vtune):
+        seen["isf"] = (band, tail, vtune)
+        return {"isf_rms": 0.5}
+
+    def noise_sources(session, band, tail, vtune, isf, hold_share):
+        seen["hold_share"] = hold_share
+        return SOURCES
+
+    def cold_start(plant, no_band=False):
+        seen.setdefault("plants", []).append((plant, no_band))
+        if no_band:
+            return ColdStart(None, True, "NO_BAND", 0, 16)
+        return ColdStart(13.4, False, "LOCKED", 13, 16)
+
+    monkeypatch.setattr(model_bench.noise_inputs, "impulse_sensitivity", impulse_sensitivity)
+    monkeypatch.setattr(model_bench.noise_inputs, "noise_sources", noise_sources)
+    monkeypatch.setattr(model_bench.coldstart, "run", cold_start)
     return seen
 
 
@@ -272,7 +305,7 @@ def test_model_mode_is_listed():
 
 
 def test_run_with_a_stub_session(stubbed):
-    figures = model_bench.run(StubSession())
+    figures = model_bench.run(StubSession(stubbed["folder"]))
     assert stubbed["detector"] == (0.9, 0.58)
     assert figures["bw_mhz"] == pytest.approx(4.936, abs=0.005)
     assert figures["pm_deg"] == pytest.approx(61.8, abs=0.3)
@@ -285,10 +318,39 @@ def test_run_with_a_stub_session(stubbed):
     assert figures["c1_pf"] == pytest.approx(16.0) and figures["c2_pf"] == pytest.approx(0.8)
     assert figures["cpu_min"] == 1.5
 
+    assert stubbed["isf"] == (13, 16, 0.58) and stubbed["hold_share"] == 0.48
+    kpd = 0.35 * 18e-6 * 0.48
+    expected = np.sqrt(1e-34 * (1e8 - 1e4))
+    assert figures["jitter_fs"] > expected * 1e15
+    assert figures["noise_share_out_buffer_pct"] + figures["noise_share_sspd_pct"] == pytest.approx(100.0)
+    assert figures["noise_share_sspd_pct"] > 0
+    assert (stubbed["folder"] / "phase_noise.csv").exists()
+
+    assert figures["cold_start_us"] == 13.4 and figures["noband_flagged"] == 1
+    plant, no_band = stubbed["plants"][0]
+    assert not no_band and stubbed["plants"][1][1]
+    assert plant["kvco_hz_per_v"] == 190e6 and plant["dz_narrow_s"] == 160e-12 and plant["dz_wide_s"] == 490e-12
+    assert plant["swing_v_by_code"][16] == pytest.approx(0.9, abs=0.01)
+    assert plant["helper_tau_s"] == pytest.approx(2 * 32 * 16.8e-12 / (79e-6 * 190e6 * 9e3 * 16e-12), rel=1e-6)
+    assert plant["ss_tau_s"] == pytest.approx(1 / (2 * np.pi * figures["bw_mhz"] * 1e6), rel=1e-6)
+    assert plant["ss_lock_range_hz"] == pytest.approx(18e-6 * 0.35 * 0.48 * 9e3 * 190e6, rel=1e-6)
+
+
+def test_run_prints_no_cold_start_time_without_lock(stubbed, monkeypatch):
+    monkeypatch.setattr(model_bench.coldstart, "run",
+                        lambda plant, no_band=False: ColdStart(None, no_band, "NO_BAND" if no_band else "FLL", 12, 16))
+    figures = model_bench.run(StubSession(stubbed["folder"]))
+    assert "cold_start_us" not in figures and figures["noband_flagged"] == 1
+
+
+def test_run_does_not_count_a_locked_no_band_case(stubbed, monkeypatch):
+    monkeypatch.setattr(model_bench.coldstart, "run", lambda plant, no_band=False: ColdStart(12.0, False, "LOCKED", 1, 16))
+    assert model_bench.run(StubSession(stubbed["folder"]))["noband_flagged"] == 0
+
 
 def test_run_with_the_filter_swapped_loses_margin(stubbed, monkeypatch):
     monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 0.8e-12, 16e-12))
-    assert model_bench.run(StubSession())["pm_deg"] < 55
+    assert model_bench.run(StubSession(stubbed["folder"]))["pm_deg"] < 55
 
 
 def test_run_fails_when_a_block_measurement_fails(stubbed, monkeypatch):
@@ -297,4 +359,22 @@ def test_run_fails_when_a_block_measurement_fails(stubbed, monkeypatch):
 
     monkeypatch.setattr(blocks, "dead_zones", broken)
     with pytest.raises(SimulationError):
-        model_bench.run(StubSession())
+        model_bench.run(StubSession(stubbed["folder"]))
+
+
+# plant terms for the cold start
+
+def test_tail_push_per_code():
+    assert blocks.tail_push(8.000e9, 7.998e9, 16, 12) == pytest.approx(0.5e6)
+    with pytest.raises(MeasureError):
+        blocks.tail_push(8.0e9, 8.0e9, 16, 16)
+
+
+def test_swing_table_runs_through_the_trimmed_codes():
+    table = blocks.swing_table({8: 0.6, 16: 0.9, 12: 0.75})
+    assert len(table) == 32
+    assert table[8] == pytest.approx(0.6) and table[16] == pytest.approx(0.9) and table[0] == pytest.approx(0.3)
+    with pytest.raises(MeasureError):
+        blocks.swing_table({16: 0.9})
+    with pytest.raises(MeasureError):
+        blocks.swing_table({8: 0.9, 16: 0.6})
