@@ -46,6 +46,7 @@ def figures(params):
         "bw_stack_min_mhz": low / 1e6,
         "bw_stack_max_mhz": high / 1e6,
         "handover_exits": float(handover.exits(params)),
+        "handover_margin_ps": handover.margin(params) * 1e12,
     }
 
 

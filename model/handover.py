@@ -20,11 +20,23 @@ def cases(params):
     return starts
 
 
+def runs(params, periods=PERIODS):
+    return [loop.trace(params, start, periods, wide=True, helper=True) for start in cases(params)]
+
+
 def exits(params, periods=PERIODS):
     """Cases in which the timing error leaves the wide dead zone or the pump fires after the handover."""
     count = 0
-    for start in cases(params):
-        run = loop.trace(params, start, periods, wide=True, helper=True)
+    for run in runs(params, periods):
         outside = np.any(run.timing_error > params.dz_wide_lead) or np.any(-run.timing_error > params.dz_wide_lag)
         count += int(outside or run.pump_pulses.any())
     return count
+
+
+def margin(params, periods=PERIODS):
+    """Least distance in seconds from the largest timing error of any case to the wide zone's edge on its side."""
+    distances = []
+    for run in runs(params, periods):
+        distances.append(params.dz_wide_lead - run.timing_error.max())
+        distances.append(params.dz_wide_lag + run.timing_error.min())
+    return float(min(distances))

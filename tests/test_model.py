@@ -250,3 +250,12 @@ def test_handover_stays_in_a_wide_zone():
 def test_handover_counts_exits_from_a_tight_zone():
     tight = plan(dz_wide_lead=170e-12, dz_wide_lag=160e-12)
     assert handover.exits(tight) >= 2
+
+
+def test_handover_margin_is_taken_on_each_side():
+    params = plan()
+    runs = handover.runs(params)
+    late = max(run.timing_error.max() for run in runs)
+    early = min(run.timing_error.min() for run in runs)
+    assert handover.margin(params) == pytest.approx(min(500e-12 - late, 490e-12 + early))
+    assert handover.margin(plan(dz_wide_lead=170e-12, dz_wide_lag=160e-12)) < 0

@@ -312,6 +312,7 @@ def test_run_with_a_stub_session(stubbed):
     assert figures["bw_3db_mhz"] > figures["bw_mhz"]
     assert figures["bw_stack_min_mhz"] < figures["bw_mhz"] < figures["bw_stack_max_mhz"]
     assert figures["handover_exits"] == 0
+    assert 0 < figures["handover_margin_ps"] < 490 - 160
     assert figures["kpd_ua_per_rad"] == pytest.approx(0.35 * 18 * 0.48, rel=1e-3)
     assert figures["pump_down_ua"] == pytest.approx(78.0)
     assert figures["dz_narrow_ps"] == pytest.approx(160.0)

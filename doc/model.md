@@ -1,0 +1,44 @@
+# Phase-domain model
+
+The model in `model/` is the subsampling loop reduced to tank phase, tune voltage and the voltage on C1. It runs once per reference period. At each sampling edge the held differential voltage is A·sin θ, where θ is the tank phase from the lock point. The Gm turns it into a current through its measured large-signal curve, and the pulser lets that current into vtune for the share D of the period. The helper pump adds a pulse as long as the divider's timing error whenever that error is outside the selected dead zone. Between edges the filter (R in series with C1, all across C2) and the oscillator (dφ/dt = 2π·Kvco·Δvtune) form one linear system, which is stepped exactly with a matrix exponential over each stretch of constant current.
+
+The linear open-loop gain is
+
+G(f) = Kpd · Z(f) · 2π·Kvco / s · e^(−s·T/2), with Kpd = A·Gm·D and T = 4 ns,
+
+and the loop bandwidth is its unity-gain frequency, where the phase margin is read. The closed-loop −3 dB frequency is printed beside it.
+
+| File | Contents |
+|---|---|
+| `parameters.py` | the measured parameters and the Gm curve |
+| `detector.py` | sampler, Gm window, PFD dead zones and pump, one period at a time |
+| `filter.py` | the filter and oscillator as a state-space system, exact steps |
+| `loop.py` | `open_loop_gain(params, f)`, bandwidth, margin, `simulate(params, start, periods)` |
+| `spread.py` | bandwidth with every loop-gain factor at one edge of its spread |
+| `handover.py` | the helper-to-subsampler handover cases |
+| `acquisition.py` | the time constants and lock-in range that the logic's plant takes |
+
+`simulate` starts from a `loop.Start` (tank phase in degrees from the lock point, vtune and the C1 voltage in volts) and returns the tank phase in degrees at each sampling edge, the first being the start. The phase is not wrapped, so a cycle slip shows as 360°.
+
+## The model bench
+
+`python3 -m bench.run model` (bench `model` in `signoff/sspll.toml`) measures every parameter at the corner of its own run, through the corner's header and netlist, and then runs the model. The measurements are in `bench/blocks.py`.
+
+| Parameter | How it is measured |
+|---|---|
+| Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
+| Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
+| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| pump currents | three operating points of charge_pump at the lock vtune (up, down, idle) |
+| dead zones | pfd_dz with the pump, filter and logic loads, phase errors narrowed to 5 ps in each zone and sign |
+| R, C1, C2 | an AC run of loop_filter with preset low, fitted to Y = sC2 + sC1 / (1 + sRC1) |
+
+The spreads of A, D and Gm·R cannot be seen in one corner run. The stacked bandwidth takes them at the tolerances they are designed to (±3% for the trimmed amplitude, ±3% for the duty-corrected hold window, ±2% for Gm·R as a ratio of like rppd resistors). The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
+
+The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
+
+The jitter estimate comes from `bench/noise.py` and `model/noise.py` (impulse sensitivity of the loaded oscillator from charge kicks, .noise of the blocks at their bias points), shaped by this model's G(f). It is an estimate from simulated sensitivities and device noise, not a noise transient. The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, swings, gains and dead zones taken from the same measurements.
+
+## Loop filter
+
+The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF. With the local Kvco measured at the lock vtune, the model bench at tt puts the unity-gain frequency at 5.08 MHz, so the loop is already centred near 5 MHz and the filter needs no change. The bandwidth moves with the product Kpd·Kvco by about 0.9 % per % (4.61 MHz at −10 %, 5.54 MHz at +10 %), and the margin stays within 61.4 to 60.6° over that range. With the plan's values (Kpd = 3.0 µA/rad, Kvco = 190 MHz/V) and the filter measured at tt, the model gives 4.87 MHz and 61.2°.
