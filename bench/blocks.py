@@ -315,7 +315,7 @@ def zone_stimulus(errors, vdd):
     return text[0], text[1], FIRST_FALL + (ZONE_WARMUP + len(errors)) * PERIOD
 
 
-def zone_circuit(session, errors, wide):
+def zone_circuit(session, errors, wide, vtune):
     reference, divided, stop = zone_stimulus(errors, session.vdd)
     text = bias(session, ("i_cp",))
     text += f"vref_source ref_source 0 pwl({reference})\nrref ref_source ref_clk 100\n"
@@ -323,8 +323,10 @@ def zone_circuit(session, errors, wide):
     text += f"xtie_wide dz_wide vdd12 vss {'sg13g2_tiehi' if wide else 'sg13g2_tielo'}\n"
     text += "xdut vdd12 vss ref_clk fdiv dz_wide up dn pfd_dz\n"
     text += "xpump vdd12 vss up dn fll_en i_cp vtune charge_pump\nxtie_fll fll_en vdd12 vss sg13g2_tiehi\n"
-    text += "xfilter vdd12 vss vtune v_preset preset loop_filter\nxtie_preset preset vdd12 vss sg13g2_tielo\n"
-    text += ".ic v(vtune)=0.6 v(xfilter.c1top)=0.6\n"
+
+    # The pump works into a held vtune. With the filter there instead, its node floats in DC, and
+    # an .ic on it leaves ptat_bias without an operating point at the slow corner.
+    text += f"vvtune vtune 0 {vtune:.6g}\n"
     text += ("xcatch_up caught_up caught_up_bar up vdd12 catch_reset vdd12 vss sg13g2_dfrbp_1\n"
              "xcatch_dn caught_dn caught_dn_bar dn vdd12 catch_reset vdd12 vss sg13g2_dfrbp_1\n"
              "xcatch_reset catch_reset vdd12 vss sg13g2_tiehi\n"
@@ -362,7 +364,7 @@ def zone_edge(errors, firing):
     return (float(silent.max()) if len(silent) else 0.0), float(first)
 
 
-def dead_zones(session):
+def dead_zones(session, vtune):
     """Dead zone of each width and sign, as the smallest error that fires the pump, to ZONE_RESOLUTION."""
     zones = {}
     for wide in (False, True):
@@ -370,7 +372,7 @@ def dead_zones(session):
         errors = [sign * error for error in ZONE_GRID[wide] for sign in (1, -1)]
         probes = {1: [], -1: []}
         for round_index in range(6):
-            text, stop = zone_circuit(session, errors, wide)
+            text, stop = zone_circuit(session, errors, wide, vtune)
             waves = session.tran(f"zone_{tag}_{round_index}", text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12)
             for error, fire in zip(errors, fired(waves.time, waves["v(up)"], waves["v(dn)"], session.vdd / 2, errors)):
                 probes[1 if error > 0 else -1].append((error, fire))

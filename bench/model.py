@@ -122,7 +122,7 @@ def run(session):
     oscillator = blocks.oscillator_gain(session)
     detector = blocks.detector(session, oscillator["swing"], oscillator["vtune_lock"])
     pump = blocks.pump(session, oscillator["vtune_lock"])
-    zones = blocks.dead_zones(session)
+    zones = blocks.dead_zones(session, oscillator["vtune_lock"])
     filter_values = blocks.loop_filter(session, oscillator["vtune_lock"])
 
     params = parameters(oscillator, detector, pump, zones, filter_values)

@@ -6,6 +6,7 @@ from bench import model as model_bench
 from bench.measure import MeasureError
 from bench.run import MODES
 from bench.sim import SimulationError
+from model import loop, noise
 from model.coldstart import ColdStart
 
 
@@ -277,7 +278,7 @@ def stubbed(monkeypatch, tmp_path):
     monkeypatch.setattr(blocks, "oscillator_gain", lambda session: OSCILLATOR)
     monkeypatch.setattr(blocks, "detector", detector)
     monkeypatch.setattr(blocks, "pump", lambda session, vtune: (80e-6, 78e-6))
-    monkeypatch.setattr(blocks, "dead_zones", lambda session: ZONES)
+    monkeypatch.setattr(blocks, "dead_zones", lambda session, vtune: ZONES)
     monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 16e-12, 0.8e-12))
 
     def impulse_sensitivity(session, band, tail, vtune):
@@ -320,9 +321,12 @@ def test_run_with_a_stub_session(stubbed):
     assert figures["cpu_min"] == 1.5
 
     assert stubbed["isf"] == (13, 16, 0.58) and stubbed["hold_share"] == 0.48
-    kpd = 0.35 * 18e-6 * 0.48
-    expected = np.sqrt(1e-34 * (1e8 - 1e4))
-    assert figures["jitter_fs"] > expected * 1e15
+    # the same sources through the same loop, with Kpd and the carrier written out here
+    stub = model_bench.parameters(OSCILLATOR, DETECTOR, (80e-6, 78e-6), ZONES, (9e3, 16e-12, 0.8e-12))
+    terms = {"f_out_hz": 8e9, "kpd_a_per_rad": 0.35 * 18e-6 * 0.48}
+    expected = noise.jitter(terms, SOURCES, lambda f: loop.open_loop_gain(stub, f))
+    assert figures["jitter_fs"] == pytest.approx(expected["jitter_fs"], rel=1e-6)
+    assert figures["jitter_fs"] > np.sqrt(1e-34 * (1e8 - 1e4)) * 1e15
     assert figures["noise_share_out_buffer_pct"] + figures["noise_share_sspd_pct"] == pytest.approx(100.0)
     assert figures["noise_share_sspd_pct"] > 0
     assert (stubbed["folder"] / "phase_noise.csv").exists()
@@ -355,7 +359,7 @@ def test_run_with_the_filter_swapped_loses_margin(stubbed, monkeypatch):
 
 
 def test_run_fails_when_a_block_measurement_fails(stubbed, monkeypatch):
-    def broken(session):
+    def broken(session, vtune):
         raise SimulationError("ngspice exit 0: error on line 3")
 
     monkeypatch.setattr(blocks, "dead_zones", broken)
@@ -379,3 +383,38 @@ def test_swing_table_runs_through_the_trimmed_codes():
         blocks.swing_table({16: 0.9})
     with pytest.raises(MeasureError):
         blocks.swing_table({8: 0.9, 16: 0.6})
+
+
+class DeckSession:
+    vdd = 1.2
+
+    def supplies(self):
+        return "vvdd12 vdd12 0 {vdd}\n"
+
+
+def test_zone_deck_selects_its_width_and_holds_vtune():
+    narrow, stop = blocks.zone_circuit(DeckSession(), [100e-12, -100e-12], False, 0.61)
+    wide, _ = blocks.zone_circuit(DeckSession(), [100e-12, -100e-12], True, 0.61)
+    assert "xtie_wide dz_wide vdd12 vss sg13g2_tielo" in narrow
+    assert "xtie_wide dz_wide vdd12 vss sg13g2_tiehi" in wide
+    assert "vvtune vtune 0 0.61" in narrow and ".ic" not in narrow
+    assert stop == pytest.approx(blocks.FIRST_FALL + 4 * blocks.PERIOD)
+
+
+def test_zone_stimulus_puts_fdiv_late_for_a_positive_error():
+    reference, divided, _ = blocks.zone_stimulus([200e-12], 1.2)
+
+    def first_rise_after(text, start):
+        values = np.array(text.split(), dtype=float).reshape(-1, 2)
+        rising = [time for (time, level), (_, before) in zip(values[1:], values[:-1]) if level > before]
+        return min(time for time in rising if time > start)
+
+    def first_fall_after(text, start):
+        values = np.array(text.split(), dtype=float).reshape(-1, 2)
+        falling = [time for (time, level), (_, before) in zip(values[1:], values[:-1]) if level < before]
+        return min(time for time in falling if time > start)
+
+    edge = blocks.FIRST_FALL + blocks.ZONE_WARMUP * blocks.PERIOD
+    reference_edge = first_fall_after(reference, edge - 0.1e-9)
+    divided_edge = first_rise_after(divided, edge - 0.1e-9)
+    assert divided_edge - reference_edge == pytest.approx(200e-12, abs=1e-15)
