@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import lock, oscillator
+from . import lock, oscillator, raw
 from .deck import F_TARGET
 from .measure import MeasureError, average, crossings, pulses
 from .sim import SimulationError
@@ -315,9 +315,27 @@ def zone_stimulus(errors, vdd):
     return text[0], text[1], FIRST_FALL + (ZONE_WARMUP + len(errors)) * PERIOD
 
 
-def zone_circuit(session, errors, wide, vtune):
+def bias_state(session, vtune):
+    """.ic lines for the nodes of ptat_bias and the pump, from an operating point of the two alone."""
+    path = session.folder / "zone_bias.raw"
+    path.unlink(missing_ok=True)
+    text = bias(session, ("i_cp",)) + "xpump vdd12 vss up dn fll_en i_cp vtune charge_pump\n"
+    text += "xtie_up up vdd12 vss sg13g2_tielo\nxtie_dn dn vdd12 vss sg13g2_tielo\nxtie_fll fll_en vdd12 vss sg13g2_tiehi\n"
+    text += f"vvtune vtune 0 {vtune:.6g}\n"
+    session.run("zone_bias", text, ["op", f"write {path.name}"])
+    try:
+        vectors = raw.read(path)
+    except (OSError, raw.RawError) as error:
+        raise SimulationError(f"zone_bias: {error}") from None
+    names = [name for name in vectors if name.startswith(("v(xbias.", "v(xpump.", "v(i_")) and "#" not in name]
+    if "v(i_cp)" not in names:
+        raise SimulationError("zone_bias: the operating point has no i_cp")
+    return ".ic " + " ".join(f"{name}={vectors[name][0]:.6g}" for name in names) + "\n"
+
+
+def zone_circuit(session, errors, wide, vtune, state=""):
     reference, divided, stop = zone_stimulus(errors, session.vdd)
-    text = bias(session, ("i_cp",))
+    text = bias(session, ("i_cp",)) + state
     text += f"vref_source ref_source 0 pwl({reference})\nrref ref_source ref_clk 100\n"
     text += f"vdiv_source div_source 0 pwl({divided})\nrdiv div_source fdiv 100\n"
     text += f"xtie_wide dz_wide vdd12 vss {'sg13g2_tiehi' if wide else 'sg13g2_tielo'}\n"
@@ -366,14 +384,18 @@ def zone_edge(errors, firing):
 
 def dead_zones(session, vtune):
     """Dead zone of each width and sign, as the smallest error that fires the pump, to ZONE_RESOLUTION."""
+    # ptat_bias and the PFD's flip-flops together have no operating point by Newton's method at the
+    # slow corner, so each run starts from the bias found alone and skips the operating point.
+    state = bias_state(session, vtune)
     zones = {}
     for wide in (False, True):
         tag = "wide" if wide else "narrow"
         errors = [sign * error for error in ZONE_GRID[wide] for sign in (1, -1)]
         probes = {1: [], -1: []}
         for round_index in range(6):
-            text, stop = zone_circuit(session, errors, wide, vtune)
-            waves = session.tran(f"zone_{tag}_{round_index}", text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12)
+            text, stop = zone_circuit(session, errors, wide, vtune, state)
+            waves = session.tran(f"zone_{tag}_{round_index}", text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12,
+                                 uic=True)
             for error, fire in zip(errors, fired(waves.time, waves["v(up)"], waves["v(dn)"], session.vdd / 2, errors)):
                 probes[1 if error > 0 else -1].append((error, fire))
             brackets = {sign: zone_edge(*zip(*probes[sign])) for sign in probes}
