@@ -1,0 +1,44 @@
+# Bias references and amplitude trim
+
+ptat_bias makes two kinds of current from one ΔVbe/R core. The PTAT leg (np) feeds the dividers, the Gm, the pump, the slicer, the buffer and the amplitude detector. The core's own branch current, Vbe/R2 plus ΔVbe/R1, is flat over temperature, and vg mirrors it into the vco's tail unit (i_vco, 50 µA at tt) and into three strings. The first string puts the flat current through the threshold replica and xr3, which gives preset_ref at 0.6 V and v_varbias one NMOS threshold above it. The second puts the same current through xr4 alone and gives v_amp at 0.45 V. The third feeds the sink of the preset follower.
+
+v_preset is a follower made of two copies of the replica, with its gate on v_varbias. When the sequencer raises preset at BAND, the loop filter's switch charges C1 from vdd15 through the follower, and neither string sees it. v_preset sits 5 to 12 mV above preset_ref, because the follower's drain is at vdd15 while the replica's sits at its own V_GS.
+
+amp_detect compares a peak-held copy of the tank, taken through a cmim divider of about 0.3, against a replica follower whose base sits I·R_t above the detector's bias, with I = v_amp / R_v. The trip therefore depends on v_amp, a resistor ratio and a capacitor ratio. The divider is large enough (18 and 37 fF) that the follower's own base capacitance is about a tenth of it.
+
+## Benches
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| bias | ptat_bias with the loop filter, pump, vco (tank held at vdd15 so it does not start) and amp_detect attached. A cold start ramps the supplies with C1 empty, and two relocks close the switch onto C1 at 0.9 and 0.3 V. Preset rises through a kit buffer, 1.024 µs into a cold start, and stays high for BAND (3.5 µs) and TRIM (1.5 µs) | vamp_error_pct (largest distance of v_amp from its operating point over the TRIM state, worst case), v_amp, v_preset, power of ptat_bias, collector current of the vco pair at tail codes 0 and 31 |
+| amp | amp_detect biased from ptat_bias, the tank driven by an 8 GHz sine about vdd15 through 25 Ω a side, clk_logic from a kit buffer. Three rounds of five tank swings narrow down the smallest swing that sets amp_high at the first clock edge | trimmed_swing_error_pct against 0.9 V peak differential, the resolution of the search, v_amp, power of amp_detect |
+
+The tank swing in the amp bench is read at the tank nodes over the 4 ns before the clock edge, so the source impedance does not enter the figure.
+
+## Results
+
+Every figure below comes from the schematic, run with `signoff sim -j 1 signoff/sspll.toml BENCH --corner NAME` at tt, slow and fast, and with `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME` at the crossings.
+
+| Corner | vamp_error_pct | v_amp (V) | v_preset (V) | ptat_bias (mW) | tail, code 0 (mA) | tail, code 31 (mA) |
+|---|---|---|---|---|---|---|
+| tt | 2.5e-6 | 0.4501 | 0.6086 | 0.580 | 1.53 | 5.19 |
+| slow | 2.0e-5 | 0.4495 | 0.6058 | 0.607 | 1.35 | 4.41 |
+| fast | 1.1e-6 | 0.4510 | 0.6111 | 0.573 | 1.75 | 6.00 |
+| slow_cold | 4.3e-6 | 0.4528 | 0.6006 | 0.420 | 1.32 | 4.43 |
+| fast_hot_low | 6.2e-6 | 0.4490 | 0.6104 | 0.758 | 1.70 | 5.78 |
+| slow_passives_fast | 1.3e-6 | 0.4533 | 0.6027 | 0.606 | 1.63 | 5.37 |
+| fast_passives_slow | 4.1e-6 | 0.4479 | 0.6114 | 0.558 | 1.45 | 4.98 |
+
+With v_amp on the preset string, the same bench gave 18.9% after a cold start and 9.7% after a relock at tt.
+
+| Corner | −40 °C | 27 °C | 125 °C | amp_detect (mW) |
+|---|---|---|---|---|
+| tt | −0.27% | +0.01% | −0.54% | 0.10 to 0.15 |
+| slow | −0.55% | −0.27% | −1.10% | 0.08 to 0.12 |
+| fast | +0.29% | +0.29% | −0.26% | 0.11 to 0.19 |
+
+At the crossings, each at its own temperature, the trimmed swing error is −0.55% at slow_cold, +0.01% at fast_hot_low, +2.23% at slow_passives_fast and −1.93% at fast_passives_slow. The search resolves 0.28% of the target.
+
+## Limits of these runs
+
+The bias bench has no sspd on vtune, because that deck found no operating point at slow_cold. The amp bench has no mismatch. The six mismatch seeds run earlier on the design deck predate the larger divider.
