@@ -104,6 +104,20 @@ A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 
 
 Run: `signoff sim signoff/sspll.toml tuning --corner tt` (and slow, fast), schematic, with every tank load and i_vco from the PTAT output of ptat_bias as it stands. The varactor's curve is steepest near 0.75 V at tt rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks. Lowering v_varbias by about 0.12 V centres the curve, and that change is made in ptat_bias.
 
+The same bench at the crossings, run outside CI with `signoff sim crossings/crossings.toml tuning --corner NAME` (schematic, PTAT i_vco):
+
+| Figure | slow_cold | fast_hot_low | slow_passives_fast | fast_passives_slow |
+|---|---|---|---|---|
+| lowest frequency | 6.899 GHz | 7.553 GHz | 7.536 GHz | 6.923 GHz |
+| highest frequency | 8.425 GHz | 9.076 GHz | 9.085 GHz | 8.426 GHz |
+| least band overlap | 117% | 114% | 114% | 111% |
+| reach margin | 14.2 MHz | 9.2 MHz | 8.6 MHz | 14.7 MHz |
+| Kvco, local slope at lock | 199 MHz/V | 177 MHz/V | 190 MHz/V | 215 MHz/V |
+| trimmed tail code | 25 (swing 0.83 V) | 10 | 19 | 17 |
+| largest V_CE at tail code 25 | 1.250 V | 1.728 V | 1.475 V | 1.360 V |
+
+With the PTAT i_vco the trim runs into the clamp slow and cold and the top code overstresses the pair fast and hot. Both come from the 2.1 times spread of the PTAT current between these two crossings, which the flat current removes.
+
 ### coil
 
 A differential pi model of 1.0 nH with Q = 10 at 8 GHz and its centre tap at vdd15. It is a model with plain L, R and C because the kit has no inductor model, and it is never drawn.
