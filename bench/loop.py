@@ -64,8 +64,7 @@ SLICER_SETTLE = 400e-9
 SLICER_STEP = 10e-12
 
 # Aids for the open deck's operating point, tried in turn when one fails
-BIAS_GUESS = ".nodeset " + " ".join(f"v(xcore.xbias.{node})={volts}" for node, volts in (
-    ("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34), ("ntail", 0.39))) + "\n"
+BIAS_GUESS = deck.bias_guess("xcore.xbias")
 OP_AIDS = ("", BIAS_GUESS, ".options itl1=1000\n")
 CORE_PORTS = set(deck.CORE_PORTS.split())
 

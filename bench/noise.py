@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import oscillator, raw
+from . import deck, oscillator, raw
 from .deck import F_REF
 from .measure import MeasureError, crossings
 from .sim import SimulationError
@@ -35,8 +35,7 @@ POINTS_PER_DECADE = 10
 
 # The unused bias outputs of the slicer deck sink into diodes, as in the slicer bench
 UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_buf", "i_amp")
-BIAS_GUESS = (".nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92\n"
-              ".nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39\n")
+BIAS_GUESS = deck.bias_guess()
 
 # instance names of the decks below, and the block each one belongs to
 BLOCKS = {"xvco": "vco", "xcoil": "vco", "xbias": "ptat_bias", "xsspd": "sspd", "xfilter": "loop_filter",

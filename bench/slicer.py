@@ -53,9 +53,7 @@ xroute ref_clk vss cap_cmim w=5.2e-6 l=5.2e-6
 # Aids to the operating point, tried in turn. The slow corner needs the typical bias voltages as
 # starting guesses, and the fast crossings converge only without them. The slow crossings need
 # 1 Tohm from every node to ground as well, which draws 1 pA per volt.
-BIAS_GUESS = """.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92
-.nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39
-"""
+BIAS_GUESS = deck.bias_guess()
 AIDS = (BIAS_GUESS, "", BIAS_GUESS + ".option rshunt=1e12\n")
 
 

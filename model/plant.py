@@ -4,7 +4,6 @@ import math
 import random
 from dataclasses import dataclass, field, replace
 
-from cocotb.handle import Immediate
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import RisingEdge, Timer
 

@@ -131,7 +131,7 @@ def mos_deck(device, corner, data_name):
         f"* {device} at {corner}",
         f".lib {MODELS}/cornerMOSlv.lib {settings['mos']}",
         f".temp {settings['temp']}",
-        f"vg g 0 0",
+        "vg g 0 0",
         f"vd d 0 {sign * VDS}",
     ]
     saves = []
