@@ -1,6 +1,5 @@
 """Raw files and a stand-in for the ngspice process, so that benches run their Python without a simulator."""
 
-import re
 import subprocess
 from pathlib import Path
 

@@ -3,7 +3,6 @@ import json
 import pathlib
 import shutil
 
-import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
