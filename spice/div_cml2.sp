@@ -11,8 +11,8 @@ xcb i_div vss cap_cmim w=10e-6 l=10e-6 $ 150 fF holds the bias against clock fee
 * stage keeps cside small because its input capacitance loads the tank.
 xcp in_p clk_p cap_cmim w={cside} l={cside} $ 8.6 fF on the tank, 30 fF between stages
 xcn in_n clk_n cap_cmim w={cside} l={cside} $ 8.6 fF on the tank, 30 fF between stages
-xrbp clk_p i_div vss rppd w=0.5e-6 l=38e-6 $ 20 kOhm, corner well below 1 GHz
-xrbn clk_n i_div vss rppd w=0.5e-6 l=38e-6 $ 20 kOhm, corner well below 1 GHz
+xrbp clk_p i_div vss rppd w=0.5e-6 l=38e-6 $ 20 kOhm, corner 0.9 GHz with 8.6 fF and 0.27 GHz with 30 fF
+xrbn clk_n i_div vss rppd w=0.5e-6 l=38e-6 $ 20 kOhm, corner 0.9 GHz with 8.6 fF and 0.27 GHz with 30 fF
 
 * master, tracks while clk_p is high
 xrm1 vdd12 mst_p vss rppd w={0.5e-6*scale} l={rlen} $ rlen sets the swing, 0.3 V in the first stage
