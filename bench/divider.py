@@ -29,9 +29,6 @@ STATE = {
     "xdiv4.xff1.net4": 0.0, "xdiv4.xff1.net6": 1.20, "xdiv4.xff1.net5": 0.0, "xdiv4.xff1.net2": 1.20,
 }
 
-# Each hop from the tank to fdiv, as (output, the input edge it follows). A CML stage's slave
-# tracks while its clock is low, so both of its output edges follow a falling clock crossing.
-# cml2cmos is two inverters from in_p, and div4 clocks on the rising edge.
 # Aids to the operating point, tried in turn only when ngspice reports a failed one: none, the
 # typical bias voltages as starting guesses, then the guesses with 1 Tohm from every node to ground.
 BIAS_GUESS = """.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92
@@ -39,6 +36,9 @@ BIAS_GUESS = """.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xb
 """
 AIDS = ("", BIAS_GUESS, BIAS_GUESS + ".option rshunt=1e12\n")
 
+# Each hop from the tank to fdiv, as (output, the input edge it follows). A CML stage's slave
+# tracks while its clock is low, so both of its output edges follow a falling clock crossing.
+# cml2cmos is two inverters from in_p, and div4 clocks on the rising edge.
 HOPS = (("div1", "fall"), ("div2", "fall"), ("div3", "fall"), ("div3_cmos", "rise"), ("fdiv", "rise"))
 
 
@@ -158,12 +158,13 @@ def run(session):
         figures["divides_ok"] = min(figures["divides_ok"], ok)
         if frequency != DELAY_FREQUENCY:
             continue
+        stop_window = start + WINDOW_PERIODS * RATIO / frequency
+        figures["current_ma"] = -measure.average(time, waves["i(vvdd12)"], start, stop_window) * 1e3
         if not ok:
-            raise measure.MeasureError("the chain does not divide at 8 GHz, so it has no delay")
+            print("divider: no delay, because the chain does not divide at 8 GHz", file=sys.stderr)
+            continue
         stages = [(differential(waves, "div1"), 0.0, HOPS[0][1]), (differential(waves, "div2"), 0.0, HOPS[1][1]),
                   (differential(waves, "div3"), 0.0, HOPS[2][1]), (waves["v(div3_cmos)"], half, HOPS[3][1]),
                   (waves["v(fdiv)"], half, HOPS[4][1])]
-        stop_window = start + WINDOW_PERIODS * RATIO / frequency
-        figures["current_ma"] = -measure.average(time, waves["i(vvdd12)"], start, stop_window) * 1e3
         figures["delay_ps"] = chain_delay(time, tank, stages, start) * 1e12
     return figures

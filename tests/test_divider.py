@@ -170,9 +170,11 @@ def test_run_at_the_top_of_the_range_failing_gives_zero():
     assert figures["delay_ps"] == pytest.approx(600.0, abs=1.0)
 
 
-def test_run_that_does_not_divide_at_8_ghz_raises():
-    with pytest.raises(measure.MeasureError):
-        divider.run(StubSession(ratios={8e9: 16}))
+def test_run_that_does_not_divide_at_8_ghz_gives_zero_and_no_delay():
+    figures = divider.run(StubSession(ratios={8e9: 16}))
+    assert figures["divides_ok"] == 0
+    assert figures["current_ma"] == pytest.approx(2.3, rel=1e-6)
+    assert "delay_ps" not in figures
 
 
 def test_run_without_a_vector_raises():
