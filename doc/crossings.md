@@ -13,7 +13,7 @@ The sign-off corners move process, supply, temperature and passives together: sl
 
 ## Results
 
-Run: `make crossings` on commit 7923e1a, one core, schematic netlists. The figures are those printed by each run.
+The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The divider rows come from `signoff sim crossings/crossings.toml divider --corner NAME` on commit a0a114f, and the out_buffer and loop_filter rows from their design decks, run at each crossing as described under "Design decks at the crossings". Every run used one core and schematic netlists, and the figures are those it printed.
 
 | Block | Bench | Crossing | Figures | Rows and limits | Met | Action |
 |---|---|---|---|---|---|---|
@@ -25,11 +25,37 @@ Run: `make crossings` on commit 7923e1a, one core, schematic netlists. The figur
 | ref_slicer | slicer | fast_hot_low | duty 50.39 %, settling 48.3 ns, delay 279.0 ps, fall 40.3 ps, 214.4 µW | as above | met | operating point found by a fallback aid |
 | ref_slicer | slicer | slow_passives_fast | duty 50.09 %, settling 92.5 ns, delay 535.3 ps, fall 47.1 ps, 171.6 µW | as above | met | operating point found by a fallback aid |
 | ref_slicer | slicer | fast_passives_slow | duty 50.28 %, settling 48.3 ns, delay 269.4 ps, fall 35.9 ps, 245.8 µW | as above | met | operating point found by a fallback aid |
+| div_cml2, cml2cmos, div4 | divider | slow_cold | 32 tank cycles in every fdiv period at 7.25, 8.0 and 8.75 GHz (divides_ok 1), 1.597 mA from vdd12, tank to fdiv 1044.9 ps at 8 GHz | div_divides ≥ 1 | met | none |
+| div_cml2, cml2cmos, div4 | divider | fast_hot_low | divides_ok 1, 2.925 mA, 568.7 ps | as above | met | none |
+| div_cml2, cml2cmos, div4 | divider | slow_passives_fast | divides_ok 1, 2.202 mA, 892.3 ps | as above | met | none |
+| div_cml2, cml2cmos, div4 | divider | fast_passives_slow | divides_ok 1, 2.392 mA, 584.2 ps | as above | met | none |
+| out_buffer | out_buffer_tb.sp | slow_cold | 0.650 Vpp differential, duty 50.00 % at code 8, 4.86 mW, highest V_CE 1.12 V | plan: ≥ 0.6 Vpp, 50 ± 2 % after trim, 9 mW, V_CE < 1.6 V | met | none |
+| out_buffer | out_buffer_tb.sp | fast_hot_low | 1.237 Vpp, 49.99 %, 10.67 mW, V_CE 0.91 V | as above | power missed | none here |
+| out_buffer | out_buffer_tb.sp | slow_passives_fast | 0.881 Vpp, 49.99 %, 7.51 mW, V_CE 1.07 V | as above | met | none |
+| out_buffer | out_buffer_tb.sp | fast_passives_slow | 0.967 Vpp, 50.00 %, 7.87 mW, V_CE 1.06 V | as above | met | none |
+| loop_filter | loop_filter_tb.sp | slow_cold | R 9.80 kΩ, C1 17.60 pF, C2 0.921 pF; vtune 1 µs into the preset +143.6 mV from a 0.9 V start and −173.5 mV from 0.3 V | plan: vtune held at v_preset, 0.6 V | missed | none here |
+| loop_filter | loop_filter_tb.sp | fast_hot_low | R 8.27 kΩ, C1 14.42 pF, C2 0.761 pF; +142.4 mV and −151.3 mV | as above | missed | none here |
+| loop_filter | loop_filter_tb.sp | slow_passives_fast | R 8.12 kΩ, C1 14.41 pF, C2 0.762 pF; +111.3 mV and −147.1 mV | as above | missed | none here |
+| loop_filter | loop_filter_tb.sp | fast_passives_slow | R 9.89 kΩ, C1 17.61 pF, C2 0.920 pF; +176.9 mV and −176.6 mV | as above | missed | none here |
 
 The slicer's fall time lies between 35.9 and 47.1 ps at the crossings, below the 53.5 ps of the slow corner that `signoff/pending` carries as the open case slicer_fall_slow. No row holds the fall time.
 
 In the first crossing run the slicer bench stopped at all four crossings because the transient operating point did not converge. No figure was lost to a design fault. The bench now tries the typical bias guesses, no guesses, and the guesses with a 1 TΩ shunt on every node, in that order, and only when ngspice reports a failed operating point. The results above come from that bench, and the failure note "ref_slicer: no operating point at the crossings" gives the details.
 
+The divider bench drives the chain as sspll_core wires it, from a differential sine of 0.45 V on each side about vdd_osc through about 25 Ω of rppd per side. Its bias comes from ptat_bias at the crossing, and pfd_dz and the logic's inputs load fdiv, q1 and q0. It counts the tank cycles in each of six or seven fdiv periods after two settling periods. At slow_cold the converter's self-bias needs almost those two periods to settle from the typical start state, and the first version of the bench, with half a period less at the end, saw only five whole periods at 8 GHz and stopped. The run length was raised by one fdiv period, and the rows above come from that bench. The chain's current is lowest at slow_cold (1.597 mA) because its bias is PTAT.
+
+The open case div_cross_ss_rbcs (ss devices, low-resistance rppd and 125 °C) lies at none of the four crossings. The slow corner has the same devices and temperature with high-resistance rppd, and the chain divides there at every frequency (`signoff sim signoff/sspll.toml divider --corner slow`, commit a0a114f: divides_ok 1, 2.151 mA, 895.3 ps). The case itself was tried once with a copy of the crossings file that adds a corner of ss devices, 1.14 V and 1.425 V, 125 °C, res_bcs, cap_wcs and hbt_wcs (kept under `build/`, not committed). That run stopped at the operating point with every aid of the bench, with NaN at the tank source's rppd and the bias nodes, so it gave no figure and the case stays open.
+
+## Design decks at the crossings
+
+The output buffer and the loop filter have no command bench, so their design decks were run once at each crossing. For each crossing, copies of `benches/out_buffer_tb.sp` and `benches/loop_filter_tb.sp` were placed in `build/crossing_decks/NAME/` beside the kit's `.spiceinit`. A copy differs from its deck only in the four `.lib` sections (mos_ss or mos_ff and the crossing's hbt, res and cap sections, for example hbt_wcs, res_wcs and cap_wcs at slow_cold), in `.temp`, in the supply parameters (vdd_osc and vdd_logic in the buffer deck, vdd and vdd_osc in the filter deck) and in the include paths. Each copy was run as `PDK=ihp-sg13g2 ngspice -b DECK` in its folder. The buffer deck is that of commit a0a114f, and the filter deck is the one committed together with these rows. The copies are not committed. Both decks take their bias from ptat_bias at the crossing. The buffer deck drives the buffer from the tank through 25 Ω per side into the converter's clock input, and was run at trim code 8 only, so its duty is the untrimmed one.
+
+The loop filter deck measures R, C1 and C2 from the filter's own admittance at 1 MHz, through a meter in series with the filter. It then closes the preset switch for 1 µs, once on a vtune that starts at 0.9 V and once at 0.3 V, with the idle charge pump, the sspd with ss_en low and the vco's varactor pair on vtune. vtune is compared with v_preset as it was just before the switch closed. At tt, run the same way from a copy with only its include paths changed, the deck gives R = 9.00 kΩ, C1 = 16.01 pF and C2 = 0.841 pF (C2 includes the 30 fF of wire on vtune), and vtune stays +159.6 mV and −164.6 mV away from v_preset 1 µs into the preset.
+
+The preset does not hold vtune at 0.6 V, at tt or at any crossing. v_preset is a tap of the rppd string in ptat_bias, with 0.9 pF and no buffer behind it, so the 16.8 pF of the filter pulls it most of the way to vtune when the switch closes, and the string recharges it only slowly. At tt v_preset moved by +195 mV from a 0.9 V start and by −201 mV from 0.3 V within 0.5 µs, and v_amp, which hangs from the same string, moved by +148 mV and −152 mV. A band search that counts for 0.5 µs at a vtune 0.15 to 0.2 V away from 0.6 V is off by 30 to 40 MHz at about 190 MHz/V. The plan expects v_preset to be buffered, so that closing the switch moves neither v_preset nor v_amp. The remedy belongs in ptat_bias (a buffer on v_preset) and was not made here. The filter's R, C1 and C2 follow the rppd and cap_cmim corners and have no limit of their own.
+
+The output buffer draws 10.67 mW at fast_hot_low, above the plan's 9 mW. Its swing, duty at code 8 and V_CE are within the plan at every crossing, and 0.650 Vpp at slow_cold is the smallest swing.
+
 ## Not run yet
 
-The sspd, tuning and loop benches and the design decks of the other blocks have not been run at the crossings.
+The sspd, tuning and loop benches have not been run at the crossings, nor the design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
