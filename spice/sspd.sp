@@ -92,7 +92,7 @@ xmq_p out hold_on quiet vdd12 sg13_lv_pmos w=2u l=0.13u
 xmft follow_tail i_gm vss vss sg13_lv_nmos w=1u l=1u m=30  ; 60 uA, low output resistance, so out hardly moves at the switch-over
 xmfa follow_a vtune follow_tail vss sg13_lv_nmos w=24u l=0.5u  ; nmos input, low threshold reaches 0.3 V
 xmfb quiet quiet follow_tail vss sg13_lv_nmos w=24u l=0.5u
-xmla follow_a follow_a vdd12 vdd12 sg13_lv_pmos w=100u l=0.5u  ; wide for headroom, still quiet tops out near 0.76 V at slow
-xmlb quiet follow_a vdd12 vdd12 sg13_lv_pmos w=100u l=0.5u
+xmla follow_a follow_a vdd12 vdd12 sg13_lv_pmos w=12u l=1u
+xmlb quiet follow_a vdd12 vdd12 sg13_lv_pmos w=12u l=1u
 xcq quiet vss cap_cmim w=11.5e-6 l=11.5e-6                 ; 200 fF takes the switching steps
 .ends sspd

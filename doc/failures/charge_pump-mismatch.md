@@ -17,7 +17,7 @@ The attempts below were run with the pfd bench's pump deck outside sign-off, on 
 | 1 | long units (6u/2u nmos, 16u/2u pmos), 12u and 4u switches | 30.9 / 20.5 / 45.1% | 49.8 / 51.5 / 67.5% |
 | 2 | cascoded down source and nmos references, 32u/4u pmos units | 9.6 / not run / 21.0% | 115 / not run / 146% |
 | 3 | as 2 with 12u/1u pmos units, 16u up switches and a lower cascode gate | 46.6 / 29.2 / 74.9% | 58.6 / 52.4 / 104% |
-| 4 | as 2 with 4u/1u pmos units (committed) | see below | see below |
+| 4 | as 2 with 4u/1u pmos units (committed, signoff sim of the pfd bench) | 12.96 / 16.38 / 22.80% | 28.95 / 33.07 / 51.02% |
 
 Attempt 2 shows the trade that is left. A wide up source keeps its current at 0.9 V, but its drain
 capacitance charges from the idle level (near 0.65 V, where the rail switch leaves it) to vtune at every

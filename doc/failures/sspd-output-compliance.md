@@ -22,9 +22,13 @@ drains sat at 0.08 V, so it was dropped.
 The committed stage keeps the cascode, with its own gate bias (vcpo, a wider diode than vcp) so that
 the output reaches higher while the tails keep their own, and all pmos mirror units are twice as wide
 (4u/1u) for a lower saturation voltage. The tail switch is four times wider, which also raised the tail
-current and the Gm by about 12%. The follower loads are wider. At tt the sspd bench (signoff sim,
-schematic) prints kpd_ratio_low 0.914, kpd_ratio_high 1.140 and lock_shift_deg 25.5, so the row is
-still unmet at 0.9 V. The remaining cause is the quiet follower: its nmos input pair needs the pmos load
+current and the Gm by about 12%. With follower loads eight times wider (100u/0.5u) as well, the sspd
+bench (signoff sim, schematic) printed kpd_ratio_low 0.914, kpd_ratio_high 1.140 and lock_shift_deg 25.5
+at tt, 0.904, 1.009 and 15.9 at fast, and 0.673, 0 and 180 at slow, where vtune = 0.9 V had no lock
+point at all (the mean current stayed below -0.6 uA over the fine points, which reached the peak of the
+held voltage). The wide loads did not raise quiet's ceiling (0.757 V at slow against 0.76 V before) and
+they slowed the follower, so the hold share fell to 0.458 at slow (limit 0.4656). They are back at
+12u/1u. The remaining cause is the quiet follower: its nmos input pair needs the pmos load
 voltage plus its own gate voltage within the rail, so quiet reaches only 0.83 V at tt and 0.76 V at slow
 with vtune at 0.9 V, and the output node's charge at each switch-over then shifts the mean current.
 

@@ -15,14 +15,15 @@ v_varbias settle. With the fine points run in phase order this read as pulling, 
 an order whose phase does not correlate with time. A run with the sspd replaced by a 100 fF load on
 ref_clk read 0.08 MHz/rad, which is the floor of the method.
 
-The runs below are pulling-deck runs at tt outside sign-off (schematic), band 13 and tail 16.
+The runs below are pulling-deck runs at tt (schematic), outside sign-off with band 13 and tail 16 unless
+the row says otherwise.
 
 | Attempt | Change | Figure |
 |---|---|---|
 | first landing | sampler and dummy clocked by track and its inverse | 1.70 MHz/rad, fine points in phase order |
 | 1 | track_b from a pass gate and an inverter, with a weak cross-coupled pair, so that the sampler and its dummy switch within 4 to 8 ps of each other | 1.67 MHz/rad in the drift-free order, and Kpd fell from 3.0 to 2.1 uA/rad because the slower sampling edge lowered the held swing from about 0.33 to 0.20 V/rad |
 | 2 | attempt 1 with the new output stage | 1.55 MHz/rad (straight fit across the points) |
-| 3 | first-landing clocks with the new output stage (committed) | see the sign-off runs below |
+| 3 | first-landing clocks with the new output stage (committed) | 2.37 MHz/rad at the lock point (signoff sim of the pulling bench at tt, band 13, tail 17) |
 
 Attempt 1 was undone because it cost more loop gain than it saved. A stand-in tank (a stiff 8 GHz source
 through 10 ohm, the sspd bench's deck) showed a load current whose projection on the tank's impulse
@@ -30,3 +31,9 @@ sensitivity does not move with the sampling phase (0.01 MHz/rad), while the same
 loaded oscillator moves by about 1.7% over 60 degrees. The pulling therefore needs the oscillator's own
 response and is not seen in the sspd bench. Halving the attenuator, hold and dummy capacitors together
 (and the switches with them) is the next attempt, because the charge taken at each edge scales with them.
+
+The committed bench still has a weakness of its own. The Gm pair keeps part of the previous sample for
+more than one period, and the fine points step by unequal amounts in the drift-free order, so the mean
+current of a point carries some of its predecessor. In the tt run the lock point moved twice (from 153
+to 148 and then 173 degrees) and ended at the edge of the last points, where the parabola's slope is an
+extrapolation. More periods per point (three, read on the last) would remove most of that memory.
