@@ -4,16 +4,14 @@
 * bias from i_gm
 xmn0 i_gm i_gm vss vss sg13_lv_nmos w=1u l=1u m=5          ; 10 uA sink, unit of 2 uA for every nmos mirror
 xmn1 vbp i_gm vss vss sg13_lv_nmos w=1u l=1u m=5           ; feeds the pmos reference
-xmp0 vbp vbp vdd12 vdd12 sg13_lv_pmos w=4u l=1u m=5        ; 10 uA, unit of 2 uA for every pmos mirror
-xmp1 vb_in vbp vdd12 vdd12 sg13_lv_pmos w=4u l=1u m=2
+xmp0 vbp vbp vdd12 vdd12 sg13_lv_pmos w=2u l=1u m=5        ; 10 uA, unit of 2 uA for every pmos mirror
+xmp1 vb_in vbp vdd12 vdd12 sg13_lv_pmos w=2u l=1u m=2
 xmn2 vb_in vb_in vss vss sg13_lv_nmos w=2u l=0.5u          ; sampler input level, about 0.33 V
 xcb vb_in vss cap_cmim w=11.5e-6 l=11.5e-6                 ; quiet node for the attenuator bias
-xmp2 vcn vbp vdd12 vdd12 sg13_lv_pmos w=4u l=1u m=1
+xmp2 vcn vbp vdd12 vdd12 sg13_lv_pmos w=2u l=1u m=1
 xmn3 vcn vcn vss vss sg13_lv_nmos w=0.5u l=5u              ; nmos cascode gate, about 0.6 V
 xmn4 vcp i_gm vss vss sg13_lv_nmos w=1u l=1u m=1
 xmp3 vcp vcp vdd12 vdd12 sg13_lv_pmos w=0.5u l=1.5u        ; pmos cascode gate, about 0.5 V
-xmn5 vcpo i_gm vss vss sg13_lv_nmos w=1u l=1u m=1
-xmp4 vcpo vcpo vdd12 vdd12 sg13_lv_pmos w=0.8u l=1.5u         ; output cascode gate, higher than vcp
 
 * attenuators
 xca_p tank_p att_p cap_cmim w=5.7e-6 l=5.7e-6              ; 50 fF against the hold cap and parasitics gives 0.38
@@ -63,9 +61,9 @@ xi8 hold_on window_b vdd12 vss sg13g2_inv_2
 xi9 hold_off hold_on vdd12 vss sg13g2_inv_2
 
 * degenerated pmos pair
-xmsw tail ss_en_b vdd12 vdd12 sg13_lv_pmos w=32u l=0.13u    ; cuts the tails and the output source while ss_en is low, about 10 mV drop
-xmt_p tcas_p vbp tail vdd12 sg13_lv_pmos w=4u l=1u m=10      ; 20 uA
-xmt_n tcas_n vbp tail vdd12 sg13_lv_pmos w=4u l=1u m=10
+xmsw tail ss_en_b vdd12 vdd12 sg13_lv_pmos w=8u l=0.13u     ; cuts the tails and the output source while ss_en is low
+xmt_p tcas_p vbp tail vdd12 sg13_lv_pmos w=2u l=1u m=10      ; 20 uA
+xmt_n tcas_n vbp tail vdd12 sg13_lv_pmos w=2u l=1u m=10
 xmtc_p src_p vcp tcas_p vdd12 sg13_lv_pmos w=4u l=0.3u       ; cascodes hold the tails at the output source's drain voltage
 xmtc_n src_n vcp tcas_n vdd12 sg13_lv_pmos w=4u l=0.3u
 xmi_p drain_p gate_p src_p src_p sg13_lv_pmos w=12u l=0.25u ng=2  ; own wells, 2/gm is about a tenth of the degeneration
@@ -79,8 +77,8 @@ xmfc_n drain_n vcn fcas_n vss sg13_lv_nmos w=4u l=0.3u
 * output, 2 I0 less twice the current of the n side
 xmo_n casc_n drain_n vss vss sg13_lv_nmos w=4u l=0.25u m=2  ; short for speed, the cascode gives the output resistance
 xmc_n out vcn casc_n vss sg13_lv_nmos w=4u l=0.3u m=2      ; small drains, out swings by the follower error at every switch-over
-xmo_p casc_p vbp tail vdd12 sg13_lv_pmos w=4u l=1u m=20    ; 40 uA, on the same switch as the tails
-xmc_p out vcpo casc_p vdd12 sg13_lv_pmos w=8u l=0.3u m=2
+xmo_p casc_p vbp tail vdd12 sg13_lv_pmos w=2u l=1u m=20    ; 40 uA, on the same switch as the tails
+xmc_p out vcp casc_p vdd12 sg13_lv_pmos w=4u l=0.3u m=2
 
 * pulser, out goes to vtune in the hold phase and to the dummy node otherwise
 xmv_n out hold_on vtune vss sg13_lv_nmos w=1u l=0.13u

@@ -19,18 +19,31 @@ its hold phase (ref_clk low, outside sign-off, schematic) gave a static current 
 -2.06 uA at vtune 0.3, 0.6 and 0.9 V at tt, about 5 uS, no better than the short mirror, and the mirror
 drains sat at 0.08 V, so it was dropped.
 
-The committed stage keeps the cascode, with its own gate bias (vcpo, a wider diode than vcp) so that
-the output reaches higher while the tails keep their own, and all pmos mirror units are twice as wide
-(4u/1u) for a lower saturation voltage. The tail switch is four times wider, which also raised the tail
-current and the Gm by about 12%. With follower loads eight times wider (100u/0.5u) as well, the sspd
-bench (signoff sim, schematic) printed kpd_ratio_low 0.914, kpd_ratio_high 1.140 and lock_shift_deg 25.5
-at tt, 0.904, 1.009 and 15.9 at fast, and 0.673, 0 and 180 at slow, where vtune = 0.9 V had no lock
-point at all (the mean current stayed below -0.6 uA over the fine points, which reached the peak of the
-held voltage). The wide loads did not raise quiet's ceiling (0.757 V at slow against 0.76 V before) and
-they slowed the follower, so the hold share fell to 0.458 at slow (limit 0.4656). They are back at
-12u/1u. The remaining cause is the quiet follower: its nmos input pair needs the pmos load
-voltage plus its own gate voltage within the rail, so quiet reaches only 0.83 V at tt and 0.76 V at slow
-with vtune at 0.9 V, and the output node's charge at each switch-over then shifts the mean current.
+A third attempt kept the cascode, with its own gate bias (vcpo, a wider diode than vcp) so that the
+output reaches higher while the tails keep their own, with all pmos mirror units twice as wide (4u/1u)
+for a lower saturation voltage and a tail switch four times wider, which also raised the tail current
+and the Gm by 12 to 33%. With follower loads eight times wider (100u/0.5u) as well, the sspd bench
+(signoff sim, schematic) printed kpd_ratio_low 0.914, kpd_ratio_high 1.140 and lock_shift_deg 25.5 at
+tt, and 0.904, 1.009 and 15.9 at fast. At slow vtune = 0.9 V had no lock point at all (the mean current
+stayed below -0.6 uA over fine points that reached the peak of the held voltage), so the bench printed
+0.673, 0 and 180. The wide loads did not raise quiet's ceiling (0.757 V at slow) and slowed the
+follower, and the hold share fell to 0.458 at slow. With the loads back at 12u/1u it read 0.464 at slow
+(limit 0.4656, Gm 23.9 uS, kpd_ratio_low 0.665, still no lock point at 0.9 V). Because that breaks the
+hold-share row, the output stage of the first landing stays in place, and the rows of this note remain
+unmet with the figures given under the sign-off runs below.
 
+The cause that remains is the quiet follower and the rail. Its nmos input pair needs the pmos load
+voltage plus its own gate voltage within the rail, so quiet reaches only 0.83 V at tt and 0.76 V at slow
+with vtune at 0.9 V, and the output node's charge at each switch-over then shifts the mean current. On
+the pmos side two saturated devices need about 0.25 V, which the 1.14 V rail leaves only just at 0.9 V.
 The next step is a follower that reaches 0.9 V on the 1.14 V rail (a complementary input pair), or an
-output that is never switched (the window made by equalising the pair's gates instead).
+output that is never switched (the window made by equalising the pair's gates instead), together with a
+tail current that does not move the Gm.
+
+Sign-off runs of the committed (first-landing) stage with this bench:
+
+| Corner | d_ratio | gm_us | kpd_ua_per_rad | offset_deg | kpd_ratio_low | kpd_ratio_high | lock_shift_deg |
+|---|---|---|---|---|---|---|---|
+| tt | 0.4835 | 19.33 | 3.127 | -174.6 | 0.919 | 1.064 | 17.1 |
+| slow | 0.4700 | 21.64 | 2.904 | -234.8 | 0.697 | 0 (no lock point at 0.9 V) | 180 |
+| fast | 0.4888 | 20.95 | 3.160 | -136.8 | 0.908 | 1.030 | 12.2 |

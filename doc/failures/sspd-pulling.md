@@ -23,7 +23,7 @@ the row says otherwise.
 | first landing | sampler and dummy clocked by track and its inverse | 1.70 MHz/rad, fine points in phase order |
 | 1 | track_b from a pass gate and an inverter, with a weak cross-coupled pair, so that the sampler and its dummy switch within 4 to 8 ps of each other | 1.67 MHz/rad in the drift-free order, and Kpd fell from 3.0 to 2.1 uA/rad because the slower sampling edge lowered the held swing from about 0.33 to 0.20 V/rad |
 | 2 | attempt 1 with the new output stage | 1.55 MHz/rad (straight fit across the points) |
-| 3 | first-landing clocks with the new output stage (committed) | 2.37 MHz/rad at the lock point (signoff sim of the pulling bench at tt, band 13, tail 17) |
+| 3 | first-landing sampler and clocks, with the output stage of the compliance attempt (withdrawn later, it does not touch the tank) | 2.37 MHz/rad at the lock point (signoff sim of the pulling bench at tt, band 13, tail 17), 2.26 MHz/rad at slow (band 6, tail 14); fast not run |
 
 Attempt 1 was undone because it cost more loop gain than it saved. A stand-in tank (a stiff 8 GHz source
 through 10 ohm, the sspd bench's deck) showed a load current whose projection on the tank's impulse
