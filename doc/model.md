@@ -42,3 +42,29 @@ The jitter estimate comes from `bench/noise.py` and `model/noise.py` (impulse se
 ## Loop filter
 
 The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF. With the local Kvco measured at the lock vtune, the model bench at tt puts the unity-gain frequency at 5.08 MHz, so the loop is already centred near 5 MHz and the filter needs no change. The bandwidth moves with the product Kpd·Kvco by about 0.9 % per % (4.61 MHz at −10 %, 5.54 MHz at +10 %), and the margin stays within 61.4 to 60.6° over that range. With the plan's values (Kpd = 3.0 µA/rad, Kvco = 190 MHz/V) and the filter measured at tt, the model gives 4.87 MHz and 61.2°.
+
+## Results
+
+Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME` (model, with parameters from the schematic block benches of that run). The tt column comes from a run made before the dead-zone decks were changed to start from the bias found alone, and that run did not yet print `handover_margin_ps`.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Kvco at the lock vtune (MHz/V) | 194.8 | 180.2 | 203.3 |
+| lock vtune (V) | 0.613 | 0.637 | 0.650 |
+| A, held swing (V/rad) | 0.335 | 0.280 | 0.335 |
+| Gm (µS) | 18.7 | 21.0 | 20.7 |
+| D | 0.488 | 0.484 | 0.491 |
+| Kpd = A·Gm·D (µA/rad) | 3.07 | 2.84 | 3.41 |
+| R (kΩ), C1 (pF), C2 (pF) | 8.97, 15.9, 0.841 | 10.03, 17.36, 0.921 | 8.03, 14.36, 0.761 |
+| narrow and wide dead zone (ps) | 166, 501 | 234, 647 | 0.491Z |
+| bw_mhz | 5.08 | 4.80 | 5.36 |
+| bw_3db_mhz | 8.20 | 7.85 | 8.57 |
+| pm_deg | 61.1 | 60.9 | 60.6 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.20, 5.77 | 4.04, 5.26 | 4.51, 5.76 |
+| handover_exits | 0 | 0 | 0 |
+| cold_start_us | 12.17 | 10.47 | 13.06 |
+| noband_flagged | 1 | 1 | 1 |
+| jitter_fs (estimate) | 256.7 | 297.5 | 288.4 |
+| CPU minutes | 14.3 | 14.8 | 13.1 |
+
+The bench takes about 15 CPU minutes a corner, of which the impulse-sensitivity transient of the noise estimate is about 7.
