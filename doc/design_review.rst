@@ -1,7 +1,7 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan was read against the specification by reviewers who had no part in it and got only the requirements and the plan. Each finding below has a failing case that was worked through by hand, and the plan was changed before design work. The last column names the bench or run that now covers it, or says that the part is not built yet. Rows marked pending are listed in ``signoff/pending`` until their part lands.
+The plan was read against the specification by reviewers who had no part in it and got only the requirements and the plan. Each finding below has a failing case that was worked through by hand, and the plan was changed before design work. The last column names the bench, row or test that covers it. A row that is not met yet, or a part that is not built yet, stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -16,62 +16,62 @@ The plan was read against the specification by reviewers who had no part in it a
      - high
      - A tri-state PFD of kit flip-flops gives up and dn pulses of 0.16 to 0.49 ns at zero error through its reset path. A dead-zone gate on each output passes both every cycle, so the pump is never silent and LOCKED never asserts.
      - The dead zone acts on the difference of up and dn, and is defined as the phase error at which the first pump pulse appears.
-     - pfd bench at every corner: rows dz_narrow_min, dz_narrow_max, dz_gap and dz_silent_at_zero. Locked row helper_quiet on the loop bench.
+     - pfd bench at every corner: rows dz_narrow_min, dz_narrow_max, dz_gap and dz_silent_at_zero, also run at the four crossings (doc/crossings.md). Locked row helper_quiet on the loop bench.
    * - DR-2
      - high
      - After 64 quiet cycles the helper hands over with up to ±150 ps of error and 9 to 19 MHz of frequency error, beyond the subsampler's lock-in range, so the loop can slip a whole period and leave the dead zone.
      - Two dead-zone widths, the wide one at least 250 ps wider and selected with ss_en. FLL exits after 256 quiet cycles. The PFD uses the sampling edge.
-     - Dead-zone rows on the pfd bench. The handover case belongs to the model bench, which is not built yet (pending).
+     - Model bench row handover_exits (starts at the edges of the narrow zone and at ±4 MHz, wide zone selected). The logic's FLL exit after 256 quiet cycles is a logic bench case.
    * - DR-3
      - high
      - A root-sum-square bandwidth spread hid the stacked case: low Gm, D and Kvco at slow give 3.85 MHz, the reverse at fast 6.08 MHz.
      - Every factor of the loop gain is a ratio or trimmed: Gm·R is a ratio of rppd resistors, A is trimmed, D is a duty-corrected hold phase, Kvco is held by the varactor bias and band choice.
-     - Model bench rows bw_stack_min_mhz and bw_stack_max_mhz (pending, model not built). Factors measured now: sspd bench (gm_us, d_ratio), tuning bench (kvco_mhz_per_v).
+     - Model bench rows bandwidth_stack_min and bandwidth_stack_max at every corner. The spread of Kvco is measured in the run. The spreads of A, D and Gm·R are the design tolerances, because one corner's run cannot show them.
    * - DR-4
      - high
      - A ΔVbe amplitude reference is PTAT, so the trimmed amplitude moves by −22% and +33% over temperature and the trim runs out of tail code at slow.
      - v_amp and v_preset come from a reference that is flat over temperature. The peak detector has a replica follower. The tail DAC has 5 bits.
-     - amp_detect bench over temperature (pending, its sign-off bench is not built yet). Locked row cold_start (pending, model).
+     - amp bench rows trimmed_swing_min and trimmed_swing_max at −40, 27 and 125 °C at every corner, and at the four crossings. Locked row cold_start on the model bench.
    * - DR-5
      - high
      - A Gm window that follows a 50 ±3% slicer duty spreads D by ±6.7%, and a delay-line window by ±40%.
      - The slicer has a duty corrector (50 ±1%). The Gm window is the hold phase of the duty-corrected clock.
-     - sspd bench rows gm_window_min and gm_window_max, slicer bench rows slicer_duty_min and slicer_duty_max, at every corner.
+     - sspd bench rows gm_window_min and gm_window_max, slicer bench rows slicer_duty_min and slicer_duty_max, at every corner. The slicer also at the four crossings.
    * - DR-6
      - high
-     - A 40-cycle lock run settles only from a start error under about 0.5 MHz. A preset taken from a separate tuning fit misses by 2 to 5 MHz, because trapezoidal integration moves an 8 GHz tank by (ωh)²/12. A random divider state puts fdiv outside the dead zone most of the time.
-     - The preset vtune comes from an open-loop secant search of the same deck with the same options and step, to 0.3 MHz. The divider starts in the state that centres fdiv on the sampling edge.
-     - Loop bench row loop_start_error at every corner, beside the locked lock rows.
+     - A 40-cycle lock run settles only from a start error under about 0.5 MHz. A preset from a separate tuning fit misses by 2 to 5 MHz, because trapezoidal integration moves an 8 GHz tank by (ωh)²/12. A random divider state puts fdiv outside the dead zone most of the time.
+     - The preset is found in closed loop on the same deck, options and step (see LR-1). The divider keeps its state from the first leg, so fdiv stays in the dead zone.
+     - Loop bench row loop_start_error (the fit's residual at the restart) and the locked lock rows.
    * - DR-7
      - high
      - A 7.4 to 8.6 GHz tank covers only a ±10% capacitance shift, while the HBT junctions move more, and a tuning bench of the oscillator alone leaves out about 30 fF of tank loads.
      - Tank 7.25 to 8.75 GHz at typical in 32 bands. The tuning bench carries every tank load with both samplers clocked and the tail at its trimmed code.
-     - Locked rows tank_low_edge, tank_high_edge and band_overlap on the loaded tuning bench.
+     - Locked rows tank_low_edge, tank_high_edge and band_overlap on the loaded tuning bench, and the tuning bench at the four crossings. Planted fault band_bit must fail band_overlap.
    * - DR-8
      - medium
      - With 16 bands, a band accepted 44.8 MHz off at 0.6 V cannot reach 8 GHz at low Kvco. Trim after band search moves the tank. A loss of lock returns to FLL in the same band.
      - 32 bands of about 45 MHz, trim before a fine count of the chosen band and its neighbour, loss of lock and the FLL time-out return to BAND.
-     - Tuning bench row band_reach (reach from 0.6 V less the search tolerance). The logic cases are pending until the logic is built.
+     - Tuning bench row band_reach. Logic bench cases pushed_band, lol_relock and fll_timeout.
    * - DR-9
      - medium
      - clk_logic samples up and dn at a fixed offset once every fourth reference cycle, so short pump pulses are missed every time.
      - A flop clocked by the pump pulse itself, cleared after a two-flop synchroniser, declared as an asynchronous crossing.
-     - Pending until the logic is built. The loop bench already loads up and dn with such flops.
+     - Logic bench case pump_pulses (200 pulses of 20 to 300 ps at random phase, every one counted). The flow's crossing report is not built yet (pending).
    * - DR-10
      - medium
      - The CI schedule was 35 minutes and the loop run's time per corner was a guess.
      - The loop runs start first, each on its own core. Their time is measured, and the two-run form stands in where one corner passes 30 minutes.
-     - Loop bench row loop_cpu at every corner, and the times in the README.
+     - Loop bench row loop_cpu at every corner, and the CI time in the README.
    * - DR-11
      - medium
      - A weak-inversion Gm compresses about 18% at a 10° error, which moves the step response by about 7%.
      - A degenerated Gm, linear to ±0.25 V, with its measured large-signal curve in the model.
-     - sspd bench (gm_us). Locked row step_agreement is pending until the model exists.
+     - The model bench measures the Gm's large-signal curve at each corner and the model uses it. Locked row step_agreement is not built yet (pending).
 
-Second review
--------------
+Second reading of the plan
+--------------------------
 
-A second reading of the plan, with no simulation, found two more cases. Both concern the logic, which is not built yet, so each stands in ``signoff/pending`` with the rule it sets for that part.
+A second reading of the plan, with no simulation, found two cases in the logic.
 
 .. list-table::
    :header-rows: 1
@@ -84,11 +84,101 @@ A second reading of the plan, with no simulation, found two more cases. Both con
      - Covered by
    * - SR-1
      - high
-     - A 0.5 µs count resolves about 62.5 MHz at the oscillator while bands lie about 49 MHz apart, so the binary search can end one band away from the best one, and FINE, which measures only that band and its neighbour, then stops in NO_BAND on a good chip. A half step plus one fine count also exceeds the ±30 MHz acceptance.
-     - FINE steps from the found band towards 8 GHz until the sign of the error changes and keeps the nearer band. It accepts half the largest band step plus one fine count (about ±40 MHz), which the tune window must reach (the tuning bench's band_reach row uses this tolerance).
-     - Not built yet: logic bench cases over many divider phases, pending.
+     - A 0.5 µs count resolves about 62.5 MHz at the oscillator while bands lie about 49 MHz apart, so the binary search can end one band away from the best one, and FINE, which measures only that band and its neighbour, then stops in NO_BAND on a good chip.
+     - FINE steps from the found band towards 8 GHz until the sign of the error changes and keeps the nearer band, accepting half the largest band step plus one fine count.
+     - Logic bench cases fine_phases (16 divider phases) and pushed_band.
    * - SR-2
      - high
      - In LOCKED the reference stops. The logic clock is derived from it and stops too, so lock stays high and lol never sets while the pump drives vtune to a rail.
      - The lock output is gated asynchronously by the pump-pulse flop, so a caught pulse drops lock without a clock.
-     - Not built yet: a logic bench case that stops the reference in LOCKED, pending.
+     - Logic bench case lock_without_clock.
+
+Review of the first landing
+---------------------------
+
+The first landing put all twelve blocks on transistors and closed the loop at tt and slow. Its netlists, benches and waveforms were read against the plan, with short single-block runs at the corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-1
+     - high
+     - The open-loop preset read the tank while vtune still carried the start-up kick, at an arbitrary sampling phase and with ss_en low, so C1 started 7.6 mV short and the 40-period run ended with 8.7° of wander at tt and 23.9° at slow.
+     - The preset is found in a closed first leg of 8 periods, from a fit of period frequency against mean vtune, and the run restarts from a snapshot of every named node with C1 and vtune corrected.
+     - Loop bench at every corner: row loop_start_error and the locked lock rows. tests/test_loop.py (restart, fit).
+   * - LR-2
+     - high
+     - ref_clk drifted by 3 to 6 ps inside the loop deck, because the slicer's duty loop was settled in a deck of its own with another load.
+     - The slicer's state comes from the running closed deck through the snapshot.
+     - Loop bench row loop_ref_drift at every corner, tests/test_loop.py (reference drift).
+   * - LR-3
+     - high
+     - At fast the closed deck had no operating point with ss_en high, and ngspice's transient operating point ran with no count limit until the bench's time limit.
+     - Every named node is forced from a converged snapshot, so only device-internal nodes are solved, and the transient operating point is switched off in every loop run.
+     - Locked rows lock_count and helper_quiet at fast on the loop bench.
+   * - LR-4
+     - high
+     - The samplers pull the tank by 1.0 to 1.8 MHz/rad near the lock phase, against the loop's 5.1 MHz/rad proportional path.
+     - Make the tank load independent of the sampling phase (dummy matched in charge, or a buffer).
+     - Pulling bench row pulling_slope at every corner, tests/test_pulling.py.
+   * - LR-5
+     - high
+     - At slow the sspd output cascode leaves saturation above about 0.85 V, so there is no lock solution near 0.9 V.
+     - Wide-swing output stage for the 1.14 V rail, or a window narrowed by the varactor bias.
+     - sspd bench rows kpd_low_min, kpd_low_max, kpd_high_min, kpd_high_max and lock_shift (Kpd and lock point at vtune 0.3, 0.6 and 0.9 V).
+   * - LR-6
+     - high
+     - Kvco at the lock point is 1.16 to 1.2 times the 0.3 V chord, which put the bandwidth on the 6 MHz ceiling.
+     - The tuning bench prints the local slope (±25 mV about the lock vtune), and the model uses the local slope.
+     - Tuning bench figure kvco_local_mhz_per_v, model bench locked rows bandwidth_min, bandwidth_max and phase_margin.
+   * - LR-7
+     - high
+     - Closing the preset switch dumps C1 onto the rppd string that also makes v_amp, so v_amp reads 10 to 19% low when TRIM runs.
+     - v_preset is buffered and v_amp has its own string.
+     - bias bench row vamp_at_trim at every corner and at the four crossings.
+   * - LR-8
+     - medium
+     - The tail DAC mirrors the PTAT unit, whose full scale spreads 2.1 times over the crossings, and the top codes put 1.88 to 1.96 V on the HBTs fast and hot.
+     - The tail is mirrored from the flat current, and the logic clamps the tail code.
+     - Tuning bench row vce_max at the clamped top code at every corner and at the crossings. Logic bench case tail_clamp.
+   * - LR-9
+     - medium
+     - The pump's up and down charges differ by up to 35% at the edges of the tune window.
+     - Resize or cascode the sources.
+     - pfd bench row pump_mismatch (vtune 0.3 to 0.9 V).
+   * - LR-10
+     - medium
+     - The design decks biased the vco, dividers, buffer and amplitude detector from ideal sources that do not move with the corner.
+     - Every bench is biased from ptat_bias, and the crossings are run.
+     - Design decks in benches/ (make decks), the crossing runs of doc/crossings.md (make crossings).
+   * - LR-11
+     - high
+     - The README gave figures that no run printed, and the generated table was edited by hand.
+     - Every figure is what the named run printed, taken from signoff's own tables of that run, with its verdict.
+     - tools/results_table.py and tests/test_tools.py. The README names the run.
+   * - LR-12
+     - high
+     - The results table tool judged met and missed against the limits.
+     - The status comes from signoff's table.
+     - tests/test_tools.py (the status is signoff's own).
+   * - LR-13
+     - high
+     - The tests passed with eight one-line bugs planted in how figures are assembled, and with the ngspice failure guards removed.
+     - Known-answer tests of each figure's assembly, and a fake ngspice that prints an error and exits 0, writes a truncated raw file or leaves out a vector.
+     - tests/test_sim.py, tests/test_measure.py and each bench's own tests (stub sessions).
+   * - LR-14
+     - medium
+     - The loop was said to start 10° after the lock point, but the run printed −0.25° against it.
+     - The start phase is printed against the lock point measured at that corner.
+     - Loop bench rows loop_start_phase_min and loop_start_phase_max (7 to 13°).
+   * - LR-15
+     - medium
+     - Datasheet mismatch figures came from decks that hold no mismatch, variant scripts were not committed, a measure was used unchecked, and decks named the kit by a machine path.
+     - Commit what made each figure or drop it, check every measure, and name the kit through PDK_ROOT.
+     - Design decks and make decks, doc/datasheet.md.
