@@ -37,6 +37,18 @@ The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The
 | loop_filter | loop_filter_tb.sp | fast_hot_low | R 8.27 kΩ, C1 14.42 pF, C2 0.761 pF; +142.4 mV and −151.3 mV | as above | missed | none here |
 | loop_filter | loop_filter_tb.sp | slow_passives_fast | R 8.12 kΩ, C1 14.41 pF, C2 0.762 pF; +111.3 mV and −147.1 mV | as above | missed | none here |
 | loop_filter | loop_filter_tb.sp | fast_passives_slow | R 9.89 kΩ, C1 17.61 pF, C2 0.920 pF; +176.9 mV and −176.6 mV | as above | missed | none here |
+| vco | tuning | slow_cold | fmin 6.899 GHz, fmax 8.425 GHz, overlap 117 %, reach 14.2 MHz, local Kvco 199 MHz/V, tail trim clamped at 25 with 0.83 V swing, largest V_CE 1.250 V | tank_low_edge, tank_high_edge, band_overlap, band_reach ≥ 10 MHz, vce_max ≤ 1.6 V | met, but the trim ends at the clamp | PTAT i_vco; the flat tail unit was merged after this run |
+| vco | tuning | fast_hot_low | fmin 7.553 GHz, fmax 9.076 GHz, overlap 114 %, reach 9.2 MHz, local Kvco 177 MHz/V, tail 10, largest V_CE 1.728 V | as above | band_reach and vce_max missed | as above |
+| vco | tuning | slow_passives_fast | fmin 7.536 GHz, fmax 9.085 GHz, overlap 114 %, reach 8.6 MHz, local Kvco 190 MHz/V, tail 19, largest V_CE 1.475 V | as above | band_reach missed | as above |
+| vco | tuning | fast_passives_slow | fmin 6.923 GHz, fmax 8.426 GHz, overlap 111 %, reach 14.7 MHz, local Kvco 215 MHz/V, tail 17, largest V_CE 1.360 V | as above | met | as above |
+| ptat_bias | bias | slow_cold | v_amp error at TRIM 4.3e-6 %, v_amp 0.4528 V, v_preset 0.6006 V, 0.420 mW, tail 1.32 / 4.43 mA at codes 0 / 31 | vamp_at_trim ≤ 1 % | met | none |
+| ptat_bias | bias | fast_hot_low | 6.2e-6 %, 0.4490 V, 0.6104 V, 0.758 mW, 1.70 / 5.78 mA | as above | met | none |
+| ptat_bias | bias | slow_passives_fast | 1.3e-6 %, 0.4533 V, 0.6027 V, 0.606 mW, 1.63 / 5.37 mA | as above | met | none |
+| ptat_bias | bias | fast_passives_slow | 4.1e-6 %, 0.4479 V, 0.6114 V, 0.558 mW, 1.45 / 4.98 mA | as above | met | none |
+| amp_detect | amp | slow_cold | trimmed swing −0.55 % from 0.9 V | trimmed_swing −3 to +3 % | met | none |
+| amp_detect | amp | fast_hot_low | +0.01 % | as above | met | none |
+| amp_detect | amp | slow_passives_fast | +2.23 % | as above | met | none |
+| amp_detect | amp | fast_passives_slow | −1.93 % | as above | met | none |
 
 The slicer's fall time lies between 35.9 and 47.1 ps at the crossings, below the 53.5 ps of the slow corner that `signoff/pending` carries as the open case slicer_fall_slow. No row holds the fall time.
 
@@ -56,6 +68,8 @@ The preset does not hold vtune at 0.6 V, at tt or at any crossing. v_preset is a
 
 The output buffer draws 10.67 mW at fast_hot_low, above the plan's 9 mW. Its swing, duty at code 8 and V_CE are within the plan at every crossing, and 0.650 Vpp at slow_cold is the smallest swing.
 
+The loop filter rows were run with the ptat_bias of commit a0a114f, whose v_preset was a bare tap of an rppd string. The buffered v_preset that is now in the tree was not run at the crossings. At tt, the filter deck with the present ptat_bias finds no operating point, and a copy with `.option rshunt=1e12` added ran: vtune was 4.8 mV from v_preset 1 µs into the preset, and v_amp moved by 0.4 mV. That copy is not committed.
+
 ## Not run yet
 
-The sspd, tuning and loop benches have not been run at the crossings, nor the design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
+The tuning rows above come from `signoff sim crossings/crossings.toml tuning --corner NAME` with i_vco still the PTAT output of ptat_bias, before the flat tail unit was merged, so they show the spread that the flat unit removes and need a rerun. The bias and amp rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME` on the ptat_bias and amp_detect that are now in the tree. The sspd, pulling, model and loop benches have not been run at the crossings, nor the design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
