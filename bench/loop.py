@@ -124,14 +124,15 @@ def settle_slicer(session):
 def band_and_tail(session):
     """The band nearest 8 GHz and the trimmed tail, searched as the tuning bench does.
 
-    The tuning deck's operating point comes back too, renamed into the core, as a starting guess
-    for the loop deck's own.
+    The tuning deck's operating point at the chosen codes comes back too, renamed into the core, as
+    a starting guess for the loop deck's own. A guess at other codes leaves the bank's switched
+    nodes a rail away, and at tt Newton's method then found no point for the loop deck.
     """
     guess = oscillator.nodeset(session)
     measured = {}
     band = oscillator.find_band(session, measured, guess)
     tail, _ = oscillator.trim_tail(session, band, measured[band], guess)
-    return band, tail, core_guess(guess)
+    return band, tail, core_guess(oscillator.nodeset(session, band, tail, "nodeset_chosen"))
 
 
 def core_guess(nodeset):

@@ -297,6 +297,9 @@ def operating_point(session, name, text, required=("v(tank_p)", "v(tank_n)")):
     return found
 
 
+SHUNT = ".options rshunt=1e12\n"
+
+
 def held_tank(text, point):
     """The deck with both tank nodes held at the operating point and the held current sensed.
 
@@ -307,7 +310,7 @@ def held_tank(text, point):
 
     # A 1 Tohm shunt on every node lets the operating point converge with the Gm on. It draws
     # 1 pA per volt, far below any device current of these decks.
-    return text + ".options rshunt=1e12\n" + (f"vhold_p tank_p 0 dc {point['v(tank_p)']:.6f} ac 1\n"
+    return text + SHUNT + (f"vhold_p tank_p 0 dc {point['v(tank_p)']:.6f} ac 1\n"
                    f"vhold_n tank_n 0 {point['v(tank_n)']:.6f}\n"
                    "hsense sense 0 poly(2) vhold_p vhold_n 0 0.5 -0.5\n")
 
@@ -387,7 +390,16 @@ def vtune_sources(session, band, tail, vtune, hold_share):
     text += "".join(f".nodeset {node}={value:.6g}\n" for node, value in track.items()
                     if node != "v(vtune)" and not node.startswith("v(xsspd."))
     text = held_tank(text, track)
-    plots = noise_runs(session, "noise_hold", text, {"vtune": ("v(sense_tune)", "vhold_p", OFFSET_STOP)})
+    analyses = {"vtune": ("v(sense_tune)", "vhold_p", OFFSET_STOP)}
+    try:
+        plots = noise_runs(session, "noise_hold", text, analyses)
+    except SimulationError as error:
+        # The shunt helps at some codes and tune voltages and stops Newton's method at others,
+        # so a failed operating point is tried once more without it.
+        if "operating point" not in str(error):
+            raise
+        log("noise_hold: no operating point with the node shunt, trying without it")
+        plots = noise_runs(session, "noise_hold_unshunted", text.replace(SHUNT, ""), analyses)
     frequency, groups, _ = group_spectra(plots["vtune"])
     offsets = np.logspace(math.log10(NOISE_START), math.log10(OFFSET_STOP), 41)
     found = []

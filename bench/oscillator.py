@@ -79,8 +79,8 @@ def tail_current(code):
     return 1.5e-3 + 0.125e-3 * code
 
 
-def circuit(session):
-    bits = [f"band{bit}=0 tail{bit}=0" for bit in range(TAIL_BITS)]
+def circuit(session, band=0, tail=0):
+    bits = [f"band{bit}={(band >> bit) & 1} tail{bit}={(tail >> bit) & 1}" for bit in range(TAIL_BITS)]
     text = session.supplies() + TIE_LEVEL
     text += f".param {' '.join(bits)} kick=0.045\n"
 
@@ -120,19 +120,19 @@ def kick(amplitude, frequency):
     return amplitude / (2 * quality)
 
 
-def nodeset(session):
+def nodeset(session, band=0, tail=0, name="nodeset"):
     """Node voltages of one operating point, as .nodeset lines that spare later points the gmin stepping."""
-    path = session.folder / "nodeset.raw"
+    path = session.folder / f"{name}.raw"
     path.unlink(missing_ok=True)
-    session.run("nodeset", circuit(session), ["op", f"write {path.name}"])
+    session.run(name, circuit(session, band, tail), ["op", f"write {path.name}"])
     try:
         vectors = raw.read(path)
     except (OSError, raw.RawError) as error:
-        raise SimulationError(f"nodeset: {error}") from None
-    names = [name for name in vectors if name.startswith("v(") and "#" not in name]
-    if "v(tank_p)" not in names:
-        raise SimulationError("nodeset: the operating point has no tank voltage")
-    return "".join(f".nodeset {name}={vectors[name][0]:.6g}\n" for name in names)
+        raise SimulationError(f"{name}: {error}") from None
+    nodes = [node for node in vectors if node.startswith("v(") and "#" not in node]
+    if "v(tank_p)" not in nodes:
+        raise SimulationError(f"{name}: the operating point has no tank voltage")
+    return "".join(f".nodeset {node}={vectors[node][0]:.6g}\n" for node in nodes)
 
 
 def transients(session, name, points, stop, guess="", probes=()):

@@ -428,6 +428,46 @@ def test_vtune_sources_scale_the_gm_by_its_hold_share(tmp_path):
     assert "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi" in deck and "vref ref_source 0 0\n" in deck
 
 
+def hold_spectra():
+    frequency = np.logspace(4, 8, 41)
+    flat = lambda value: np.full_like(frequency, value)
+    spectrum = {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
+                "onoise_r.xfilter.xr1.rppd": flat(3e-12)}
+    return {"noise_hold_guess.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(vtune)": [0.6]},
+            "noise_hold_vtune.raw": spectrum, "noise_hold_unshunted_vtune.raw": spectrum}
+
+
+def test_a_hold_deck_without_an_operating_point_is_tried_once_without_the_shunt(tmp_path):
+    session = FakeSession(tmp_path, spectra=hold_spectra())
+    run = session.run
+
+    def shunt_fails(name, circuit, control):
+        if name == "noise_hold":
+            session.decks.append(circuit)
+            raise SimulationError("noise_hold: ngspice exit 0: Error: The operating point could not be simulated")
+        return run(name, circuit, control)
+
+    session.run = shunt_fails
+    found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48)}
+    assert found["loop_filter"]["density"] == approx(9e-24)
+    assert noise.SHUNT in session.decks[-2]
+    assert noise.SHUNT not in session.decks[-1]
+
+
+def test_a_hold_deck_that_fails_otherwise_is_an_error(tmp_path):
+    session = FakeSession(tmp_path, spectra=hold_spectra())
+    run = session.run
+
+    def broken(name, circuit, control):
+        if name.startswith("noise_hold") and name != "noise_hold_guess":
+            raise SimulationError(f"{name}: ngspice exit 1: singular matrix")
+        return run(name, circuit, control)
+
+    session.run = broken
+    with pytest.raises(SimulationError):
+        noise.vtune_sources(session, 16, 16, 0.6, 0.48)
+
+
 def test_a_noise_run_on_klu_is_refused(tmp_path):
     session = FakeSession(tmp_path, spectra=slicer_spectra(np.logspace(4, 11, 71)))
     session.run = lambda name, circuit, control: "Using KLU as Direct Linear Solver\n"

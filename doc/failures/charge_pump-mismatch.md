@@ -27,3 +27,5 @@ fit under 0.3 V at fast (cold devices need about 0.15 V each), so the down curre
 The fix that remains is an idle node held at vtune by a follower that can carry 80 uA in either
 direction, so that neither source changes its drain voltage when it is switched, together with a
 down source whose cascode is biased from the corner (a replica of the sink at its saturation edge).
+
+Attempt 4 was withdrawn. In the first whole sign-off run after it was merged, the loop deck at tt found no operating point with any of its aids, and a deck with the first-landing pump and every other block unchanged converged at once (the loop bench's open-deck operating point, run by hand from that run's folder). The cascode's gate node, vcas, and the cascode's sources start far from their solution in every guess the loop bench has. The pump is back to the first-landing mirrors, so pump_mismatch is unmet at 17.3, 27.6 and 22.4% (the first landing's figures above) until a pump with its own operating-point guess, or the follower described above, is built.
