@@ -30,8 +30,10 @@ lock: $(DEPS)
 plots: $(DEPS)
 	$(PYTHON) tools/plot_phase_noise.py build/signoff/sspll.sim.model/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png
 
+# Every configuration of signoff/, as CI runs them
 signoff: $(DEPS)
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		$(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # Every bench of the crossings file at each of its corners, one run at a time, a log each
 crossings: $(DEPS)
