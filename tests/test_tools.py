@@ -74,6 +74,14 @@ def test_verdict_comes_from_the_report(run):
     assert "Its verdict was SIGNOFF FAIL." in text
 
 
+def test_escaped_pipe_stays_inside_its_cell(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Limit | Status |\n|---|---|---|\n| worst \\|a - b\\| of two | at most 10 | met |\n")
+    header, rows = results_table.markdown_table(path)
+    assert header == ["Row", "Limit", "Status"]
+    assert rows == [{"Row": "worst |a - b| of two", "Limit": "at most 10", "Status": "met"}]
+
+
 @pytest.mark.parametrize("spoil", ["no report", "no verdict", "stray value", "unknown row", "broken line",
                                    "twice", "columns"])
 def test_broken_run_fails(run, spoil):

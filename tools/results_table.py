@@ -4,6 +4,7 @@
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -35,7 +36,8 @@ def markdown_table(path):
     for line in lines[2:]:
         if not line.startswith("|") or not line.endswith("|"):
             raise RunError(f"{path}: unreadable line {line!r}")
-        cells = [cell.strip() for cell in line[1:-1].split("|")]
+        # a pipe inside a cell is written as \|
+        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line[1:-1])]
         if len(cells) != len(header):
             raise RunError(f"{path}: {len(cells)} cells where the header has {len(header)}: {line!r}")
         table.append(dict(zip(header, cells)))
