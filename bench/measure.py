@@ -91,3 +91,19 @@ def average(time, values, start, stop):
     points = np.concatenate(([start], time[inside], [stop]))
     samples = np.interp(points, time, values)
     return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (stop - start))
+
+
+def sine_fit(phases, values):
+    """Least-squares (sine, cosine, offset) of values = sine sin(phase) + cosine cos(phase) + offset, phase in degrees."""
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.shape != values.shape or phases.ndim != 1 or len(phases) < 3:
+        raise MeasureError("a sine fit needs at least three points of equal count")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise MeasureError("non-finite points in the sine fit")
+    radians = np.radians(phases)
+    basis = np.column_stack([np.sin(radians), np.cos(radians), np.ones_like(radians)])
+    if np.linalg.matrix_rank(basis) < 3:
+        raise MeasureError("the phases do not fix a sine")
+    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    return float(sine), float(cosine), float(offset)

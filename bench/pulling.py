@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from . import oscillator, raw
-from .measure import MeasureError, average, crossings
+from .lock import circular_mean
+from .measure import MeasureError, average, crossings, sine_fit
 from .sim import SimulationError
 
 CYCLES = 32
@@ -67,27 +68,6 @@ def period_reads(time, difference, current, edges, reads):
         frequency = (stop - start) / (zeros[stop] - zeros[start])
         results.append((float(wrap(phase)), float(frequency), average(time, current, edge, following)))
     return results
-
-
-def circular_mean(degrees):
-    radians = np.radians(np.asarray(degrees, dtype=float))
-    return float(np.degrees(np.arctan2(np.sin(radians).mean(), np.cos(radians).mean())))
-
-
-def sine_fit(phases, values):
-    """(sine, cosine, offset) of values = sine sin(phase) + cosine cos(phase) + offset, phase in degrees."""
-    phases = np.asarray(phases, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if phases.shape != values.shape or phases.ndim != 1 or len(phases) < 3:
-        raise MeasureError("a sine fit needs at least three points of equal count")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
-        raise MeasureError("non-finite points in the sine fit")
-    radians = np.radians(phases)
-    basis = np.column_stack([np.sin(radians), np.cos(radians), np.ones_like(radians)])
-    if np.linalg.matrix_rank(basis) < 3:
-        raise MeasureError("the phases do not fix a sine")
-    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(sine), float(cosine), float(offset)
 
 
 def falling_zero(phases, values):

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import deck
-from .measure import MeasureError, average, crossings
+from .measure import MeasureError, average, crossings, sine_fit
 
 F_TANK = 8e9
 T_REF = 4e-9
@@ -74,22 +74,6 @@ def tank_phase(time, difference, edges):
         first, second = zeros[before[-1]], zeros[before[-1] + 1]
         phases.append(360.0 * (edge - first) / (second - first))
     return wrap(phases)
-
-
-def sine_fit(phases, values):
-    """Least-squares (sine, cosine, offset) of values = sine sin(phase) + cosine cos(phase) + offset, phase in degrees."""
-    phases = np.asarray(phases, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if phases.shape != values.shape or phases.ndim != 1 or len(phases) < 3:
-        raise MeasureError("a sine fit needs at least three points of equal count")
-    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
-        raise MeasureError("non-finite points in the sine fit")
-    radians = np.radians(phases)
-    basis = np.column_stack([np.sin(radians), np.cos(radians), np.ones_like(radians)])
-    if np.linalg.matrix_rank(basis) < 3:
-        raise MeasureError("the phases do not fix a sine")
-    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, values, rcond=None)
-    return float(sine), float(cosine), float(offset)
 
 
 def sine_zero(phases, values, edge="rise"):
