@@ -141,6 +141,37 @@ class TuningFit:
         return float(abs(self.at(vtune) - target) + standard)
 
 
+class OffsetFit:
+    """Vtune for a target frequency from periods at a known tuning slope, with the spread of its own points."""
+
+    def __init__(self, vtune, frequency, slope):
+        vtune = np.asarray(vtune, dtype=float)
+        frequency = np.asarray(frequency, dtype=float)
+        if vtune.shape != frequency.shape or len(vtune) < 3:
+            raise MeasureError("the tuning fit needs at least three periods")
+        if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(frequency))):
+            raise MeasureError("non-finite points in the tuning fit")
+        if not slope > 0:
+            raise MeasureError(f"the tuning slope {slope / 1e6:.1f} MHz/V is not positive")
+        self.slope = float(slope)
+        self.centre = float(vtune.mean())
+        self.offset = float(frequency.mean())
+        residual = frequency - self.at(vtune)
+        self.sigma = float(np.sqrt(np.sum(residual ** 2) / (len(vtune) - 1)))
+        self.count = len(vtune)
+
+    def at(self, vtune):
+        """Frequency at vtune on the line through the points' mean."""
+        return self.offset + self.slope * (np.asarray(vtune, dtype=float) - self.centre)
+
+    def vtune_for(self, frequency):
+        return float(self.centre + (frequency - self.offset) / self.slope)
+
+    def error(self, vtune, target):
+        """Frequency error left at vtune: the line's error there, widened by the standard error of its mean."""
+        return float(abs(self.at(vtune) - target) + self.sigma / np.sqrt(self.count))
+
+
 # restart
 
 def snapshot(time, vectors, at):

@@ -13,6 +13,7 @@ STEP = 2.5e-12
 PERIOD_REF = 1 / F_REF
 SWING = 0.9
 KVCO_GUESS = 190e6
+KVCO_HALF_STEP = 25e-3
 VTUNE_RANGE = (0.25, 0.95)
 
 # Short open-loop run for the divider's timing and a first frequency
@@ -124,15 +125,28 @@ def settle_slicer(session):
 def band_and_tail(session):
     """The band nearest 8 GHz and the trimmed tail, searched as the tuning bench does.
 
-    The tuning deck's operating point at the chosen codes comes back too, renamed into the core, as
-    a starting guess for the loop deck's own. A guess at other codes leaves the bank's switched
-    nodes a rail away, and at tt Newton's method then found no point for the loop deck.
+    The tuning deck's operating point at the chosen codes comes back too, as a guess for that deck
+    and renamed into the core for the loop deck's own. A guess at other codes leaves the bank's
+    switched nodes a rail away, and at tt Newton's method then found no point for the loop deck.
     """
     guess = oscillator.nodeset(session)
     measured = {}
     band = oscillator.find_band(session, measured, guess)
-    tail, _ = oscillator.trim_tail(session, band, measured[band], guess)
-    return band, tail, core_guess(oscillator.nodeset(session, band, tail, "nodeset_chosen"))
+    tail, swings = oscillator.trim_tail(session, band, measured[band], guess)
+    chosen = oscillator.nodeset(session, band, tail, "nodeset_chosen")
+    return band, tail, chosen, swings[tail]
+
+
+def local_kvco(session, band, tail, vtune, guess, swing):
+    """Tuning slope of the oscillator deck over 25 mV either side of vtune."""
+    start = oscillator.kick(swing, F_TARGET)
+    points = [(band, tail, vtune - KVCO_HALF_STEP, start), (band, tail, vtune + KVCO_HALF_STEP, start)]
+    (low, _), (high, _) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE, oscillator.WINDOW, guess)
+    slope = (high - low) / (2 * KVCO_HALF_STEP)
+    if not slope > 0:
+        raise measure.MeasureError(f"the tuning slope about {vtune:.3f} V is {slope / 1e6:.1f} MHz/V")
+    log(f"Kvco about {vtune:.4f} V: {slope / 1e6:.1f} MHz/V")
+    return float(slope)
 
 
 def core_guess(nodeset):
@@ -209,6 +223,25 @@ def operating_point(session, text, aids):
     return {node: float(vectors[f"v({node})"][0]) for node in node_names(vectors)}
 
 
+def coil_snapshot(vectors, moment, vdd_osc):
+    """Every named node at a moment, with the voltage across the coil's inductors moved onto the tank nodes.
+
+    The coil's current is set by the operating point from the forced tank voltages, so the tank
+    nodes take the voltages of the coil's inner nodes.
+    """
+    nodes = {node: vectors[f"v({node})"] for node in node_names(vectors)}
+    values = lock.snapshot(vectors["time"], nodes, moment)
+    for side, inner in zip(("tank_p", "tank_n"), COIL_MID):
+        values[side] -= values[inner] - vdd_osc
+    return values
+
+
+def coil_crossings(vectors):
+    """Rising zero crossings of the coil's inner differential voltage."""
+    mid = vectors[f"v({COIL_MID[0]})"] - vectors[f"v({COIL_MID[1]})"]
+    return measure.crossings(vectors["time"], mid, 0.0, "rise")
+
+
 def tank_rises(time, tank_p, tank_n):
     return measure.crossings(time, tank_p - tank_n, 0.0, "rise")
 
@@ -281,8 +314,12 @@ def first_leg(session, band, tail, operating, vtune, alignment):
     return read_all(session, "first_leg", text, stop)
 
 
-def restart(vectors, vdd, vdd_osc, alignment):
-    """Fit, lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures."""
+def restart(vectors, vdd, vdd_osc, alignment, slope):
+    """Fit, lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures.
+
+    The tuning slope comes from the oscillator deck, and the leg's periods give only the offset,
+    because vtune can move by no more than a millivolt or two over them.
+    """
     time = vectors["time"]
     rises = tank_rises(time, vectors["v(tank_p)"], vectors["v(tank_n)"])
     edges = sampling_edges(time, vectors["v(ref_clk)"], vdd)
@@ -293,7 +330,7 @@ def restart(vectors, vdd, vdd_osc, alignment):
     frequencies = lock.period_frequencies(rises, edges)
     vtune = np.array([measure.average(time, vectors["v(vtune)"], first, second)
                       for first, second in zip(edges[:-1], edges[1:])])
-    fit = lock.TuningFit(vtune[FIT_FROM:], frequencies[FIT_FROM:])
+    fit = lock.OffsetFit(vtune[FIT_FROM:], frequencies[FIT_FROM:], slope)
     target = fit.vtune_for(F_TARGET)
     if not VTUNE_RANGE[0] <= target <= VTUNE_RANGE[1]:
         raise measure.MeasureError(f"the fitted vtune {target:.4f} V lies outside the tuning range")
@@ -302,17 +339,10 @@ def restart(vectors, vdd, vdd_osc, alignment):
 
     # snapshot where the coil's differential voltage crosses zero, a quarter reference period
     # before the last sampling edge, where the reference is near its peak and barely moves when shifted
-    mid = vectors[f"v({COIL_MID[0]})"] - vectors[f"v({COIL_MID[1]})"]
-    candidates = measure.crossings(time, mid, 0.0, "rise")
+    candidates = coil_crossings(vectors)
     wanted = edges[-1] - PERIOD_REF / 4
     moment = float(candidates[np.argmin(np.abs(candidates - wanted))])
-    nodes = {node: vectors[f"v({node})"] for node in node_names(vectors)}
-    values = lock.snapshot(time, nodes, moment)
-
-    # the coil's current is set by the operating point from the forced tank voltages, so the
-    # voltage across its inductors at the snapshot moves onto the tank nodes
-    for side, inner in zip(("tank_p", "tank_n"), COIL_MID):
-        values[side] -= values[inner] - vdd_osc
+    values = coil_snapshot(vectors, moment, vdd_osc)
     correction = target - vtune[-1]
     for node in values:
         if FILTER_NODES.match(node):
@@ -327,7 +357,6 @@ def restart(vectors, vdd, vdd_osc, alignment):
     figures = {
         "lock_point_deg": lock_point,
         "start_error_mhz": fit.error(target, F_TARGET) / 1e6,
-        "fit_slope_mhz_per_v": fit.slope / 1e6,
         "restart_vtune_v": target,
         "vtune_correction_mv": 1e3 * correction,
         "first_edge_ps": 1e12 * (edges[-1] - moment + shift),
@@ -408,19 +437,20 @@ def write_traces(folder, edges, phases, waves):
 # the mode
 
 def run(session):
-    band, tail, tuning_guess = band_and_tail(session)
+    band, tail, chosen, swing = band_and_tail(session)
     slicer = settle_slicer(session)
     log(f"band {band}, tail {tail}")
 
     open_deck = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
-    operating = operating_point(session, open_deck, (tuning_guess,) + OP_AIDS)
+    operating = operating_point(session, open_deck, (core_guess(chosen),) + OP_AIDS)
     frequency, alignment = open_loop(session, band, tail, slicer, operating)
     preset = float(np.clip(0.6 + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
+    slope = local_kvco(session, band, tail, preset, chosen, swing)
     log(f"first leg from vtune {preset:.5f} V, reference delay {alignment['delay'] * 1e12:.1f} ps, "
         f"fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
 
     vectors = first_leg(session, band, tail, operating, preset, alignment)
-    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment)
+    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, slope)
     del vectors
 
     jump = restart_jump(session, band, tail, values, phase, restart_figures["tank_rise_ps"] * 1e-12)
@@ -437,6 +467,7 @@ def run(session):
         "band_code": band,
         "tail_code": tail,
         "preset_vtune_v": preset,
+        "kvco_mhz_per_v": slope / 1e6,
         "cpu_min": session.cpu_minutes(),
     })
     return figures

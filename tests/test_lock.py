@@ -205,3 +205,22 @@ def test_period_frequency_uses_the_edge_spacing():
     rises = np.arange(0, 400) / frequency
     edges = 1e-9 + np.arange(8) * 4.1e-9
     assert lock.period_frequencies(rises, edges) == pytest.approx(np.full(7, frequency), rel=1e-12)
+
+
+def test_offset_fit_takes_the_slope_it_is_given():
+    vtune = np.array([0.6010, 0.6012, 0.6009, 0.6011])
+    frequency = 8e9 + 190e6 * (vtune - 0.6142)
+    fit = lock.OffsetFit(vtune, frequency, 190e6)
+    assert fit.vtune_for(8e9) == pytest.approx(0.6142, abs=1e-7)
+    assert fit.error(0.6142, 8e9) == pytest.approx(0.0, abs=1.0)
+    assert fit.error(0.6152, 8e9) == pytest.approx(190e3, rel=1e-6)
+    assert lock.OffsetFit(vtune, frequency, 95e6).vtune_for(8e9) == pytest.approx(0.6010 + 2 * 0.0132, abs=2e-4)
+
+
+def test_offset_fit_widens_its_error_by_the_scatter():
+    vtune = np.full(4, 0.6)
+    frequency = 8e9 + np.array([1e5, -1e5, 1e5, -1e5])
+    fit = lock.OffsetFit(vtune, frequency, 190e6)
+    assert fit.error(0.6, 8e9) == pytest.approx(np.sqrt(4e10 / 3) / 2, rel=1e-6)
+    with pytest.raises(MeasureError):
+        lock.OffsetFit(vtune, frequency, -190e6)

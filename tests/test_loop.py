@@ -231,10 +231,9 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
 
 def test_restart_from_the_first_leg():
     vectors, cycles, alignment = first_leg_vectors()
-    values, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment)
+    values, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, SLOPE)
     time = vectors["time"]
     assert figures["restart_vtune_v"] == pytest.approx(TARGET_VTUNE, abs=2e-5)
-    assert figures["fit_slope_mhz_per_v"] == pytest.approx(SLOPE / 1e6, rel=2e-3)
     assert figures["start_error_mhz"] < 0.01
 
     edges = loop.sampling_edges(time, vectors["v(ref_clk)"], VDD)
@@ -270,12 +269,18 @@ def test_restart_from_the_first_leg():
     assert lock.wrap(reached - figures["lock_point_deg"]) == pytest.approx(loop.START_ERROR_DEG, abs=0.3)
 
 
+def test_restart_with_a_wrong_slope_misses_the_target():
+    vectors, _, alignment = first_leg_vectors()
+    _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, SLOPE / 2)
+    assert abs(figures["restart_vtune_v"] - TARGET_VTUNE) > 2e-4
+
+
 def test_restart_refuses_a_short_leg():
     vectors, _, alignment = first_leg_vectors()
     cut = vectors["time"] < 20e-9
     short = {name: values[cut] for name, values in vectors.items()}
     with pytest.raises(MeasureError):
-        loop.restart(short, VDD, VDD_OSC, alignment)
+        loop.restart(short, VDD, VDD_OSC, alignment, SLOPE)
 
 
 # ngspice failure guards
@@ -306,6 +311,7 @@ class RawSession:
 
     def run(self, name, circuit, control):
         self.runs.append((name, 60.0))
+        self.controls = getattr(self, "controls", []) + [" ".join(control)]
         analysis = next(line for line in control if line.startswith("tran "))
         stop = float(analysis.split()[2])
         target = next(line.split()[1] for line in control if line.startswith("write "))
@@ -406,7 +412,8 @@ class StubSession(RawSession):
 
 
 def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "band_and_tail", lambda session: (13, 16, ".nodeset v(xcore.xbias.na)=0.7\n"))
+    monkeypatch.setattr(loop, "band_and_tail", lambda session: (13, 16, ".nodeset v(xbias.na)=0.7\n", 0.9))
+    monkeypatch.setattr(loop, "local_kvco", lambda session, band, tail, vtune, guess, swing: SLOPE)
     monkeypatch.setattr(loop, "settle_slicer", lambda session: ".ic v(xcore.xslicer.ctl)=0.6\n")
     session = StubSession(tmp_path)
     figures = loop.run(session)
