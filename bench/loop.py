@@ -137,16 +137,20 @@ def band_and_tail(session):
     return band, tail, chosen, swings[tail]
 
 
-def local_kvco(session, band, tail, vtune, guess, swing):
-    """Tuning slope of the oscillator deck over 25 mV either side of vtune."""
+def tuning_slopes(session, band, tail, vtune, guess, swing):
+    """Slopes of the oscillator deck: the chord from 0.6 V to vtune, and the local one within 25 mV of vtune."""
     start = oscillator.kick(swing, F_TARGET)
-    points = [(band, tail, vtune - KVCO_HALF_STEP, start), (band, tail, vtune + KVCO_HALF_STEP, start)]
-    (low, _), (high, _) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE, oscillator.WINDOW, guess)
-    slope = (high - low) / (2 * KVCO_HALF_STEP)
-    if not slope > 0:
-        raise measure.MeasureError(f"the tuning slope about {vtune:.3f} V is {slope / 1e6:.1f} MHz/V")
-    log(f"Kvco about {vtune:.4f} V: {slope / 1e6:.1f} MHz/V")
-    return float(slope)
+    points = [(band, tail, 0.6, start), (band, tail, vtune - KVCO_HALF_STEP, start),
+              (band, tail, vtune + KVCO_HALF_STEP, start)]
+    (middle, _), (low, _), (high, _) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE,
+                                                           oscillator.WINDOW, guess)
+    local = (high - low) / (2 * KVCO_HALF_STEP)
+    chord = ((high + low) / 2 - middle) / (vtune - 0.6) if abs(vtune - 0.6) > KVCO_HALF_STEP else local
+    if not (local > 0 and chord > 0):
+        raise measure.MeasureError(f"the tuning slopes about {vtune:.3f} V are {local / 1e6:.1f} and "
+                                   f"{chord / 1e6:.1f} MHz/V")
+    log(f"Kvco {local / 1e6:.1f} MHz/V about {vtune:.4f} V, {chord / 1e6:.1f} MHz/V from 0.6 V")
+    return float(chord), float(local)
 
 
 def core_guess(nodeset):
@@ -444,8 +448,9 @@ def run(session):
     open_deck = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
     operating = operating_point(session, open_deck, (core_guess(chosen),) + OP_AIDS)
     frequency, alignment = open_loop(session, band, tail, slicer, operating)
-    preset = float(np.clip(0.6 + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
-    slope = local_kvco(session, band, tail, preset, chosen, swing)
+    rough = float(np.clip(0.6 + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
+    chord, slope = tuning_slopes(session, band, tail, rough, chosen, swing)
+    preset = float(np.clip(0.6 + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
     log(f"first leg from vtune {preset:.5f} V, reference delay {alignment['delay'] * 1e12:.1f} ps, "
         f"fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
 

@@ -413,7 +413,7 @@ class StubSession(RawSession):
 
 def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "band_and_tail", lambda session: (13, 16, ".nodeset v(xbias.na)=0.7\n", 0.9))
-    monkeypatch.setattr(loop, "local_kvco", lambda session, band, tail, vtune, guess, swing: SLOPE)
+    monkeypatch.setattr(loop, "tuning_slopes", lambda session, band, tail, vtune, guess, swing: (SLOPE, SLOPE))
     monkeypatch.setattr(loop, "settle_slicer", lambda session: ".ic v(xcore.xslicer.ctl)=0.6\n")
     session = StubSession(tmp_path)
     figures = loop.run(session)
@@ -428,3 +428,17 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     assert figures["restart_jump_ps"] == pytest.approx(figures["tank_rise_ps"] - (T_TANK / 2 - 1.5e-12) * 1e12, abs=0.01)
     assert figures["cpu_min"] == pytest.approx(len(session.runs))
     assert (tmp_path / "lock_trace.csv").exists() and (tmp_path / "step_trace.csv").exists()
+
+
+def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
+    def curve(vtune):
+        return 7.9e9 + 150e6 * (vtune - 0.6) + 200e6 * (vtune - 0.6) ** 2
+
+    def simulate(session, name, points, settle, window, guess):
+        assert [round(point[2], 4) for point in points] == [0.6, 0.645, 0.695]
+        return [(curve(point[2]), 0.9) for point in points]
+
+    monkeypatch.setattr(loop.oscillator, "simulate", simulate)
+    chord, local = loop.tuning_slopes(None, 12, 18, 0.67, "", 0.9)
+    assert local == pytest.approx(150e6 + 400e6 * 0.07, rel=1e-9)
+    assert chord == pytest.approx((curve(0.695) + curve(0.645) - 2 * curve(0.6)) / 2 / 0.07, rel=1e-9)
