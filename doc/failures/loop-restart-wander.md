@@ -16,3 +16,18 @@ In the fifth trial the start was on target (9.6°) and the phase ran from −155
 With the same bench the other corners gave 47.0° at slow and 1.70° at fast (met). At slow the first leg had not locked when it ended: its period frequency fell from 8.0027 GHz to 7.9952 GHz over the leg, so the fit's restart vtune (0.628 V, a 16 mV correction) and the lock point (173.9°) came from a slipping loop, and the restarted leg settled near 73°. At fast the first leg ended at a steady 8.0021 GHz, the fit moved vtune by −7.2 mV, and the restarted leg held within 1.7°.
 
 The figures come from `signoff sim signoff/sspll.toml loop --corner tt` (and `--corner slow`, `--corner fast` for the last paragraph) on the schematic, in trials of this bench on the loop branch.
+
+## Sampler pulling in the restarted leg
+
+A least-squares fit of the period frequency in the restarted leg of the c85bc99 run at tt, against mean vtune and the tank phase at the sampling edge, gives 231 MHz/V and 2.45 MHz/rad with 0.047 MHz rms left over, against 0.30 MHz rms for vtune alone. Most of the drift of the earlier runs is therefore the samplers' pulling, which the pulling bench measures in open loop, rather than a slow state of the oscillator. The same open deck run for 120 ns at a 5 ps step (by hand from that run's folder) holds its frequency within 0.5 MHz after the first 10 ns. The same fit at slow gives 296 MHz/V and -2.84 MHz/rad.
+
+At tt the pulling has the sign that takes from the proportional path (about 6.5 MHz/rad there), so the loop's damping and speed fall. The phase-domain model with the tt parameters of the model bench, run in a one-off script with a pulling term added to the oscillator's phase equation, gives these wanders over the last 20 of 32 periods after an exact 10 degree start:
+
+| Pulling | Wander |
+|---|---|
+| 0 | 1.57 deg |
+| 1.0 MHz/rad | 2.48 deg |
+| 2.45 MHz/rad | 4.69 deg |
+| -2.45 MHz/rad | 0.46 deg |
+
+No start that the bench can give meets the 3 degree limit at tt while the pulling stays near 2.5 MHz/rad. The row waits on the pulling row (at most 0.5 MHz/rad), which is a change to the samplers.
