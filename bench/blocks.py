@@ -92,12 +92,7 @@ def oscillator_gain(session):
     if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= lock <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
         raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
 
-    (low, low_swing), (high, high_swing) = oscillator.simulate(
-        session, "kvco_lock", [(band, tail, lock - KVCO_HALF_STEP, start), (band, tail, lock + KVCO_HALF_STEP, start)],
-        oscillator.SETTLE, oscillator.WINDOW, guess)
-    kvco = float((high - low) / (2 * KVCO_HALF_STEP))
-    if not kvco > 0:
-        raise MeasureError(f"the local Kvco at {lock:.3f} V is {kvco / 1e6:.1f} MHz/V")
+    kvco, lock_swing = local_gain(session, band, tail, lock, start, guess)
 
     # neighbour for the band step, at the search's own tail code
     neighbour = band + 1 if band + 1 < oscillator.BANDS else band - 1
@@ -113,9 +108,20 @@ def oscillator_gain(session):
         f"window {first:.3f} to {last:.3f} V, slopes " + ", ".join(f"{slope / 1e6:.0f}" for slope in slopes))
     return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco,
             "kvco_spread": (min(inside) / kvco, max(inside) / kvco),
-            "swing": (low_swing + high_swing) / 2,
+            "swing": lock_swing,
             "bands": tuple(float(f) for f in oscillator.band_model(measured)),
             "swings": dict(swings), "tail_push": push}
+
+
+def local_gain(session, band, tail, vtune, start, guess=""):
+    """Kvco at vtune from two points half a step either side, and the mean swing of the two."""
+    (low, low_swing), (high, high_swing) = oscillator.simulate(
+        session, "kvco_lock", [(band, tail, vtune - KVCO_HALF_STEP, start), (band, tail, vtune + KVCO_HALF_STEP, start)],
+        oscillator.SETTLE, oscillator.WINDOW, guess)
+    kvco = float((high - low) / (2 * KVCO_HALF_STEP))
+    if not kvco > 0:
+        raise MeasureError(f"the local Kvco at {vtune:.3f} V is {kvco / 1e6:.1f} MHz/V")
+    return kvco, (low_swing + high_swing) / 2
 
 
 def tail_push(frequency, other_frequency, tail, other):

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import deck, lock, measure, oscillator, raw
+from . import deck, lock, measure, oscillator, raw, step
 from .deck import F_REF, F_TARGET
 from .sim import SimulationError
 
@@ -431,6 +431,12 @@ def run(session):
     waves = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
     figures, edges, phases = lock_figures(waves, session.vdd, session.vdd_osc, restart_figures["lock_point_deg"])
     write_traces(session.folder, edges, phases, waves)
+
+    # C1 is taken from the restart's .ic, about 1 ns before the first edge, which is little against its R C1
+    start_vtune = float(np.interp(edges[0], waves.time, waves["v(vtune)"]))
+    figures.update(step.agreement(session, band, tail, restart_figures["lock_point_deg"],
+                                  restart_figures["restart_vtune_v"], edges, phases, start_vtune,
+                                  values["xcore.xfilter.c1top"]))
     figures.update(restart_figures)
     figures.update({
         "fdiv_offset_ps": alignment["fdiv_offset"] * 1e12,

@@ -6,6 +6,7 @@ import pytest
 from bench import lock, loop
 from bench.measure import MeasureError
 from bench.sim import SimulationError
+from model.parameters import GmCurve, Parameters
 
 F_TANK = 8e9
 T_TANK = 1 / F_TANK
@@ -408,6 +409,17 @@ class StubSession(RawSession):
 def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "band_and_tail", lambda session: (13, 16, ".nodeset v(xcore.xbias.na)=0.7\n"))
     monkeypatch.setattr(loop, "settle_slicer", lambda session: ".ic v(xcore.xslicer.ctl)=0.6\n")
+    held = tuple(np.linspace(-0.35, 0.35, 9))
+    seen = {}
+
+    def block_parameters(session, band, tail, vtune):
+        seen["blocks"] = (band, tail, vtune)
+        return Parameters(kvco=190e6, amplitude=0.34, gm_curve=GmCurve(held, tuple(-18e-6 * np.asarray(held))),
+                          d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12, pump_up=80e-6, pump_down=83e-6,
+                          dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9, dz_wide_lag=4e-9,
+                          vtune_lock=vtune), -170.0
+
+    monkeypatch.setattr(loop.step, "block_parameters", block_parameters)
     session = StubSession(tmp_path)
     figures = loop.run(session)
     for name in ("vco_cycles_last20", "phase_wander_deg", "helper_pulses_last20", "power_mw", "cpu_min",
@@ -421,3 +433,7 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     assert figures["restart_jump_ps"] == pytest.approx(figures["tank_rise_ps"] - (T_TANK / 2 - 1.5e-12) * 1e12, abs=0.01)
     assert figures["cpu_min"] == pytest.approx(len(session.runs))
     assert (tmp_path / "lock_trace.csv").exists() and (tmp_path / "step_trace.csv").exists()
+    assert seen["blocks"] == (13, 16, figures["restart_vtune_v"])
+    assert figures["step_model_start_deg"] == pytest.approx(figures["start_phase_deg"], abs=1e-9)
+    assert 0 <= figures["step_mismatch_pct"] < 1e3
+    assert (tmp_path / "step_trace.csv").read_text().startswith("time_ns,phase_deg,model_phase_deg\n")

@@ -1,0 +1,180 @@
+import numpy as np
+import pytest
+
+from bench import blocks, oscillator, step
+from bench.sim import SimulationError
+from model import loop as model_loop
+from model.parameters import GmCurve, Parameters
+
+LOCK = 175.0
+EDGES = 0.95e-9 + 4e-9 * np.arange(32)
+
+
+def settling(count=32, size=10.0):
+    """A 10 degree step that rings down, in degrees from the lock point."""
+    index = np.arange(count)
+    return size * np.exp(-index / 6) * np.cos(index / 4)
+
+
+# the comparison
+
+def test_identical_traces_agree():
+    trace = settling()
+    assert step.mismatch_pct(trace, trace) == 0.0
+
+
+def test_a_two_degree_shift_is_a_fifth_of_the_step():
+    trace = settling()
+    assert step.mismatch_pct(trace, trace + 2.0) == pytest.approx(20.0)
+    assert step.mismatch_pct(trace + 2.0, trace) == pytest.approx(20.0)
+
+
+def test_the_largest_difference_counts_not_the_last():
+    trace = settling()
+    model = trace.copy()
+    model[3] += 1.5
+    model[-1] -= 0.5
+    assert step.mismatch_pct(trace, model) == pytest.approx(15.0)
+
+
+def test_a_model_of_the_opposite_sign_misses():
+    trace = settling()
+    assert step.mismatch_pct(trace, -trace) == pytest.approx(200.0)
+
+
+def test_a_model_in_radians_misses():
+    trace = settling()
+    assert step.mismatch_pct(trace, np.radians(trace)) > 90.0
+
+
+def test_the_difference_is_wrapped_across_180_degrees():
+    transistors = step.lock.wrap(LOCK + settling())
+    model = step.lock.wrap(LOCK + settling() + 1.0)
+    assert np.any(np.abs(np.diff(transistors)) > 180)
+    assert step.mismatch_pct(transistors, model) == pytest.approx(10.0)
+
+
+def test_traces_of_different_length_or_garbled_are_refused():
+    with pytest.raises(ValueError):
+        step.mismatch_pct(settling(32), settling(31))
+    with pytest.raises(ValueError):
+        step.mismatch_pct(np.append(settling(31), np.nan), settling(32))
+
+
+# the comparison on stubbed block measurements
+
+HELD = tuple(np.linspace(-0.35, 0.35, 9))
+CURVE = (HELD, tuple(-18e-6 * np.asarray(HELD)))
+DETECTOR = {"lock_phase": 185.0, "amplitude": 0.34, "kpd": 3.0e-6, "d_ratio": 0.49, "curve": CURVE}
+LOCK_VTUNE = 0.6708
+
+
+def expected(kvco=205e6):
+    return Parameters(kvco=kvco, amplitude=0.34, gm_curve=GmCurve(*CURVE), d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12,
+                      pump_up=80e-6, pump_down=83e-6, dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9,
+                      dz_wide_lag=4e-9, vtune_lock=LOCK_VTUNE)
+
+
+class StubSession:
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu = 20.0
+
+    def cpu_minutes(self):
+        self.cpu += 1.25
+        return self.cpu
+
+
+@pytest.fixture
+def stubbed(monkeypatch, tmp_path):
+    seen = {"folder": tmp_path}
+
+    def local_gain(session, band, tail, vtune, start, guess=""):
+        seen["gain"] = (band, tail, vtune, guess)
+        return 205e6, 0.91
+
+    def detector(session, swing, vtune):
+        seen["detector"] = (swing, vtune)
+        return DETECTOR
+
+    monkeypatch.setattr(oscillator, "nodeset", lambda session, band, tail, name: f"* nodeset {band} {tail}\n")
+    monkeypatch.setattr(blocks, "local_gain", local_gain)
+    monkeypatch.setattr(blocks, "detector", detector)
+    monkeypatch.setattr(blocks, "pump", lambda session, vtune: (80e-6, 83e-6))
+    monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 16e-12, 0.84e-12))
+    return seen
+
+
+def transistor_leg(params, start, count=32):
+    """Tank phases at the edges, as the loop bench measures them, from the model itself."""
+    return step.lock.wrap(model_loop.simulate(params, start, count) + LOCK)
+
+
+def test_agreement_with_a_stub_session(stubbed):
+    start = model_loop.Start(9.0, 0.6718, 0.6777)
+    phases = transistor_leg(expected(), start)
+    figures = step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE, EDGES, phases, 0.6718, 0.6777)
+    assert stubbed["gain"] == (12, 18, LOCK_VTUNE, "* nodeset 12 18\n")
+    assert stubbed["detector"] == (0.91, LOCK_VTUNE)
+    assert figures["step_mismatch_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["step_model_start_deg"] == pytest.approx(9.0, abs=1e-9)
+    assert figures["step_model_final_deg"] == pytest.approx(figures["step_final_deg"], abs=1e-6)
+    assert figures["step_detector_lock_deg"] == pytest.approx(10.0)
+    assert figures["step_kvco_mhz_per_v"] == pytest.approx(205.0)
+    assert figures["step_cpu_min"] == pytest.approx(1.25)
+
+    rows = (stubbed["folder"] / "step_trace.csv").read_text().splitlines()
+    assert rows[0] == "time_ns,phase_deg,model_phase_deg"
+    assert len(rows) == 33
+    time, transistors, model = (float(value) for value in rows[1].split(","))
+    assert time == pytest.approx(0.95) and transistors == pytest.approx(LOCK + 9.0 - 360.0, abs=1e-3)
+    assert model == pytest.approx(transistors, abs=1e-3)
+
+
+def test_a_shifted_leg_reads_a_fifth_of_the_step(stubbed):
+    start = model_loop.Start(9.0, 0.6718, 0.6777)
+    phases = transistor_leg(expected(), start)
+    phases[5:] += 2.0
+    figures = step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE, EDGES, phases, 0.6718, 0.6777)
+    assert figures["step_mismatch_pct"] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_the_model_oscillator_is_referenced_at_the_restart_vtune(stubbed):
+    # a leg that started 7 mV off C1's lock voltage drifts; the model must drift the same way
+    start = model_loop.Start(9.0, 0.6718, 0.6848)
+    phases = transistor_leg(expected(), start)
+    figures = step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE, EDGES, phases, 0.6718, 0.6848)
+    assert figures["step_mismatch_pct"] == pytest.approx(0.0, abs=1e-6)
+    off = step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE - 5e-3, EDGES, phases, 0.6718, 0.6848)
+    assert off["step_mismatch_pct"] > 20.0
+
+
+def test_a_failed_block_measurement_stops_the_comparison(stubbed, monkeypatch):
+    def broken(session, vtune):
+        raise SimulationError("loop_filter_ac: ngspice exit 0: error on line 3")
+
+    monkeypatch.setattr(blocks, "loop_filter", broken)
+    phases = transistor_leg(expected(), model_loop.Start(9.0, 0.6718, 0.6777))
+    with pytest.raises(SimulationError):
+        step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE, EDGES, phases, 0.6718, 0.6777)
+
+
+# the tuning deck's local gain at the restart vtune
+
+def test_local_gain_from_two_points(monkeypatch):
+    seen = {}
+
+    def simulate(session, name, points, settle, window, guess=""):
+        seen["points"] = points
+        return [(7.9949e9, 0.90), (8.0051e9, 0.92)]
+
+    monkeypatch.setattr(oscillator, "simulate", simulate)
+    kvco, swing = blocks.local_gain(None, 12, 18, 0.67, 0.005)
+    assert kvco == pytest.approx(204e6) and swing == pytest.approx(0.91)
+    assert [point[2] for point in seen["points"]] == pytest.approx([0.645, 0.695])
+
+
+def test_local_gain_refuses_a_falling_slope(monkeypatch):
+    monkeypatch.setattr(oscillator, "simulate", lambda *args, **kwargs: [(8.01e9, 0.9), (8.0e9, 0.9)])
+    with pytest.raises(step.blocks.MeasureError):
+        blocks.local_gain(None, 12, 18, 0.67, 0.005)
