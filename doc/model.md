@@ -39,6 +39,39 @@ The handover case starts the model at both edges of the narrow dead zone, each w
 
 The jitter estimate comes from `bench/noise.py` and `model/noise.py` (impulse sensitivity of the loaded oscillator from charge kicks, .noise of the blocks at their bias points), shaped by this model's G(f). It is an estimate from simulated sensitivities and device noise, not a noise transient. The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, swings, gains and dead zones taken from the same measurements.
 
+## Step agreement with the transistor loop
+
+The loop bench ends by running the model against its own restarted leg (`bench/step.py`). That leg starts 10° after the lock point that the first leg measured, and the tank phase at each of its sampling edges is the transistors' step response. The blocks are measured again at the same corner, at the loop's band and tail and at its restart vtune, with the same functions that the model bench uses: Kvco and the swing from the tuning deck at ±25 mV about that vtune, the sspd at that swing, the pump currents and the filter. The dead zones are not measured. A wrapped tank phase is at most 62.5 ps of timing error at the PFD, far inside the wide zone that the loop deck selects, so every zone is set to a whole reference period and the helper never fires.
+
+The model starts at the leg's first sampling edge with the transistors' phase from the lock point, the vtune at that edge and the C1 voltage of the restart, and runs as many periods as the leg has edges. Its oscillator is referenced to the first leg's tuning fit. The fit puts 8 GHz exactly at the restart vtune, so that vtune becomes the model's lock vtune, and Kvco about it is the tuning deck's. `step_mismatch_pct` is the largest difference of the two phases over the edges (wrapped into ±180°), in percent of the 10° step. For example, a model trace that runs 2° from the transistors' at its worst edge gives 20 %. `step_trace.csv` holds both traces in the transistors' frame (phase_deg and model_phase_deg, 0° at a rising tank crossing).
+
+| Figure | Meaning |
+|---|---|
+| step_mismatch_pct | largest phase difference of model and transistors, % of the step |
+| step_model_start_deg | the model's start phase from the lock point |
+| step_model_final_deg | the model's phase at the last edge, from the lock point |
+| step_final_deg | the transistors' phase at the last edge, from the lock point |
+| step_detector_lock_deg | the zero of the sspd's mean current in the detector deck, from the lock point |
+| step_kvco_mhz_per_v, step_kpd_ua_per_rad | Kvco and Kpd that the model ran with |
+| step_cpu_min | CPU minutes of the block runs, which the loop bench's own cpu_min includes |
+
+At tt the comparison gives 365.7 % (run `signoff sim signoff/sspll.toml loop --corner tt` of commit 539b141, schematic, with the model's blocks measured in the same run).
+
+| Figure at tt | Value |
+|---|---|
+| step_mismatch_pct | 365.7 |
+| step_model_start_deg | 8.99 |
+| step_model_final_deg | 7.09 |
+| step_final_deg | −22.84 |
+| step_detector_lock_deg | −9.82 |
+| step_kvco_mhz_per_v | 205.9 |
+| step_kpd_ua_per_rad | 3.14 |
+| step_cpu_min | 2.98 |
+
+The two traces move apart from the first edges. The restart leaves C1 6.8 mV above the restart vtune, so the model's phase rises to 11.5° at the 13th edge and then decays slowly. The transistors' phase falls instead, to −26.6° at the 22nd edge, and is still near −23° at the end. The worst edge is the 21st (80.95 ns), where the two differ by 36.6°. The transistor loop thus settles about 25° below the lock point that the first leg measured, and the sspd's own zero in the detector deck lies 9.8° below it. A scratch run of the model on the same block values, with the model's zero moved instead to 29° below the first leg's lock point, follows the transistors within 4.1° (41 %). Most of the miss is therefore the lock point that the restart is placed against, since the first leg's frequency was still falling by about 0.5 MHz a period when it ended. The rest is the oscillator's own drift, which the model's fixed tuning curve cannot follow. The failure note "Loop bench: the model's step response against the transistors at tt" records this.
+
+The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scratch run of the same functions, 2.98 in the run above), of which the detector deck is 137 to 161 s.
+
 ## Loop filter
 
 The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF. With the local Kvco measured at the lock vtune, the model bench at tt puts the unity-gain frequency at 5.08 MHz, so the loop is already centred near 5 MHz and the filter needs no change. The bandwidth moves with the product Kpd·Kvco by about 0.9 % per % (4.61 MHz at −10 %, 5.54 MHz at +10 %), and the margin stays within 61.4 to 60.6° over that range. With the plan's values (Kpd = 3.0 µA/rad, Kvco = 190 MHz/V) and the filter measured at tt, the model gives 4.87 MHz and 61.2°.
