@@ -65,7 +65,7 @@ def agreement(session, band, tail, lock_point, lock_vtune, edges, phases, start_
     """Model against transistors over the restarted leg; writes step_trace.csv with both traces.
 
     phases are the tank phases at the leg's sampling edges, lock_point the first leg's, both in
-    degrees. start_vtune and start_c1 are the filter's state at the first edge.
+    degrees. start_vtune is vtune at the first edge and start_c1 the C1 voltage of the restart.
     """
     before = session.cpu_minutes()
     params, detector_lock = block_parameters(session, band, tail, lock_vtune)
