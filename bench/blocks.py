@@ -233,9 +233,9 @@ def detector_figures(phases, held, static, mean):
             "curve": (tuple(curve_held), tuple(curve_current))}
 
 
-def detector(session, swing, vtune):
-    """The sspd against an 8 GHz tank of the trimmed swing, one point every 22.5 degrees of tank phase."""
-    sequence = [DETECTOR_PHASES[0]] + [phase for phase in DETECTOR_PHASES for _ in range(REPEATS)]
+def detector(session, swing, vtune, points=DETECTOR_PHASES):
+    """The sspd against an 8 GHz tank of the trimmed swing, one point at each tank phase of points."""
+    sequence = [points[0]] + [phase for phase in points for _ in range(REPEATS)]
     falls = [FIRST_FALL + index * PERIOD + phase / 360.0 / F_TARGET for index, phase in enumerate(sequence)]
     stop = np.ceil((falls[-1] + PERIOD) / 1e-10 + 1) * 1e-10
     save = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)", "v(xdut.gate_p)", "v(xdut.gate_n)"]
@@ -251,7 +251,7 @@ def detector(session, swing, vtune):
     current = waves["i(vvtune)"]
 
     phases, held, static, mean = [], [], [], []
-    for point in range(len(DETECTOR_PHASES)):
+    for point in range(len(points)):
         index = (point + 1) * REPEATS
         edge = edges[index]
         following = edges[index + 1] if index + 1 < len(edges) else edge + PERIOD

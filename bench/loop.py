@@ -23,9 +23,13 @@ OPEN_SETTLE = 1.5e-9
 # The first leg starts near the sspd bench's lock point at typical. It only has to pull in, since
 # the restart is placed against the lock point that the leg itself measures.
 LOCK_GUESS_DEG = -176.0
-FIRST_PERIODS = 8
+FIRST_PERIODS = 7
 FIT_FROM = 3
 LOCK_EDGES = 4
+
+# The detector is measured at eight phases for the lock point and the step comparison. Its sine
+# fit needs the whole turn, and the loop bench has no CPU time for the model bench's sixteen.
+DETECTOR_POINTS = tuple(45.0 * index for index in range(8))
 
 # The reference of the first leg starts between its peak and 170 degrees, so that ref_clk is still
 # high at the start, about 0.1 ns before the source falls through zero, and its first edge can meet
@@ -318,8 +322,8 @@ def first_leg(session, band, tail, operating, vtune, alignment):
     return read_all(session, "first_leg", text, stop)
 
 
-def restart(vectors, vdd, vdd_osc, alignment, slope):
-    """Fit, lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures.
+def leg_periods(vectors, vdd, slope):
+    """Sampling edges, tank phases, period frequencies and mean vtune of the first leg, with its tuning fit.
 
     The tuning slope comes from the oscillator deck, and the leg's periods give only the offset,
     because vtune can move by no more than a millivolt or two over them.
@@ -338,8 +342,39 @@ def restart(vectors, vdd, vdd_osc, alignment, slope):
     target = fit.vtune_for(F_TARGET)
     if not VTUNE_RANGE[0] <= target <= VTUNE_RANGE[1]:
         raise measure.MeasureError(f"the fitted vtune {target:.4f} V lies outside the tuning range")
-    lock_point = lock.circular_mean(phases[-LOCK_EDGES:])
-    log("first leg: " + ", ".join(f"{f / 1e9:.6f} GHz at {v:.5f} V" for f, v in zip(frequencies, vtune)))
+    return {"rises": rises, "edges": edges, "phases": phases, "frequencies": frequencies, "vtune": vtune,
+            "fit": fit, "target": target}
+
+
+def detector_zero(vectors, edges, phases, kpd, r, c2):
+    """Tank phase at which the detector's current would vanish, one estimate from each period of the leg.
+
+    The detector's mean current in a period is the current through R into C1 plus the current that
+    charges C2. Each period's mid phase, moved by that current over Kpd, gives the zero, so a leg
+    that is still pulling in still measures the lock point.
+    """
+    time = vectors["time"]
+    vtune = vectors["v(vtune)"]
+    across = vtune - vectors["v(xcore.xfilter.c1top)"]
+    middles = (edges[:-1] + edges[1:]) / 2
+    means = np.array([measure.average(time, vtune, first, second) for first, second in zip(edges[:-1], edges[1:])])
+    through = np.array([measure.average(time, across, first, second) for first, second in zip(edges[:-1], edges[1:])])
+    current = through / r + c2 * np.gradient(means, middles)
+    centres = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
+    return lock.wrap(centres + np.degrees(current / kpd))
+
+
+def restart(vectors, vdd, vdd_osc, alignment, leg, detector):
+    """Lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures.
+
+    detector holds Kpd, R and C2 of the blocks at this corner, for the lock point.
+    """
+    rises, edges, phases, vtune = leg["rises"], leg["edges"], leg["phases"], leg["vtune"]
+    fit, target = leg["fit"], leg["target"]
+    zeros = detector_zero(vectors, edges, phases, *detector)
+    lock_point = lock.circular_mean(zeros[FIT_FROM:])
+    log("first leg: " + ", ".join(f"{f / 1e9:.6f} GHz at {v:.5f} V" for f, v in zip(leg["frequencies"], vtune)))
+    log("detector zero from each period: " + ", ".join(f"{zero:.1f}" for zero in zeros) + " deg")
 
     # snapshot where the coil's differential voltage crosses zero, a quarter reference period
     # before the last sampling edge, where the reference is near its peak and barely moves when shifted
@@ -360,6 +395,8 @@ def restart(vectors, vdd, vdd_osc, alignment, slope):
     following = rises[rises > moment]
     figures = {
         "lock_point_deg": lock_point,
+        "lock_point_spread_deg": float(np.ptp(np.unwrap(np.radians(zeros[FIT_FROM:])))) * 180 / np.pi,
+        "leg_phase_deg": lock.circular_mean(phases[-LOCK_EDGES:]),
         "start_error_mhz": fit.error(target, F_TARGET) / 1e6,
         "restart_vtune_v": target,
         "vtune_correction_mv": 1e3 * correction,
@@ -453,7 +490,10 @@ def run(session):
         f"fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
 
     vectors = first_leg(session, band, tail, operating, preset, alignment)
-    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, slope)
+    leg = leg_periods(vectors, session.vdd, slope)
+    params, detector_lock = step.block_parameters(session, band, tail, leg["target"], DETECTOR_POINTS)
+    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg,
+                                             (params.kpd, params.r, params.c2))
     del vectors
 
     jump = restart_jump(session, band, tail, values, phase, restart_figures["tank_rise_ps"] * 1e-12)
@@ -468,9 +508,8 @@ def run(session):
 
     # C1 is taken from the restart's .ic, about 1 ns before the first edge, which is little against its R C1
     start_vtune = float(np.interp(edges[0], waves.time, waves["v(vtune)"]))
-    figures.update(step.agreement(session, band, tail, restart_figures["lock_point_deg"],
-                                  restart_figures["restart_vtune_v"], edges, phases, start_vtune,
-                                  values["xcore.xfilter.c1top"]))
+    figures.update(step.agreement(session, params, detector_lock, restart_figures["lock_point_deg"],
+                                  edges, phases, start_vtune, values["xcore.xfilter.c1top"]))
     figures.update(restart_figures)
     figures.update({
         "fdiv_offset_ps": alignment["fdiv_offset"] * 1e12,

@@ -34,7 +34,7 @@ def mismatch_pct(transistors, model, step=STEP_DEG):
     return float(100.0 * np.max(np.abs(lock.wrap(transistors - model))) / step)
 
 
-def block_parameters(session, band, tail, vtune):
+def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES):
     """Model parameters from the blocks at this corner, measured at the loop's band, tail and lock vtune.
 
     The model's oscillator is referenced to the loop's tuning fit. The fit puts 8 GHz exactly at
@@ -44,7 +44,7 @@ def block_parameters(session, band, tail, vtune):
     guess = oscillator.nodeset(session, band, tail, "step_nodeset")
     kick = oscillator.kick(oscillator.SWING_TARGET, F_TARGET)
     kvco, swing = blocks.local_gain(session, band, tail, vtune, kick, guess)
-    detector = blocks.detector(session, swing, vtune)
+    detector = blocks.detector(session, swing, vtune, points)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)
     held, current = detector["curve"]
@@ -61,14 +61,14 @@ def write_trace(folder, edges, transistors, model):
     (folder / "step_trace.csv").write_text("time_ns,phase_deg,model_phase_deg\n" + "\n".join(rows) + "\n")
 
 
-def agreement(session, band, tail, lock_point, lock_vtune, edges, phases, start_vtune, start_c1):
+def agreement(session, params, detector_lock, lock_point, edges, phases, start_vtune, start_c1):
     """Model against transistors over the restarted leg; writes step_trace.csv with both traces.
 
-    phases are the tank phases at the leg's sampling edges, lock_point the first leg's, both in
-    degrees. start_vtune is vtune at the first edge and start_c1 the C1 voltage of the restart.
+    params are the blocks' parameters with the restart vtune as the lock vtune, and detector_lock
+    the detector's own zero. phases are the tank phases at the leg's sampling edges, lock_point
+    the first leg's, both in degrees. start_vtune is vtune at the first edge and start_c1 the C1
+    voltage of the restart.
     """
-    before = session.cpu_minutes()
-    params, detector_lock = block_parameters(session, band, tail, lock_vtune)
     offsets = lock.wrap(np.asarray(phases, dtype=float) - lock_point)
     start = model_loop.Start(float(offsets[0]), float(start_vtune), float(start_c1))
     model = model_loop.simulate(params, start, len(offsets))
@@ -83,7 +83,6 @@ def agreement(session, band, tail, lock_point, lock_vtune, edges, phases, start_
         "step_detector_lock_deg": float(lock.wrap(detector_lock - lock_point)),
         "step_kvco_mhz_per_v": params.kvco / 1e6,
         "step_kpd_ua_per_rad": params.kpd * 1e6,
-        "step_cpu_min": session.cpu_minutes() - before,
     }
     log(f"step: model from {result['step_model_start_deg']:.2f} to {result['step_model_final_deg']:.2f} deg, "
         f"transistors to {result['step_final_deg']:.2f} deg, mismatch {result['step_mismatch_pct']:.1f}% of the step")

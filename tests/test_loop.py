@@ -227,9 +227,14 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
     return vectors, cycles, {"delay": 0.0, "phase": phase}
 
 
+# 1 mV across R of 10 kohm, and no C2, is 0.1 uA: ten degrees at this Kpd
+DETECTOR = (1e-7 / np.radians(10.0), 1e4, 0.0)
+
+
 def test_restart_from_the_first_leg():
     vectors, cycles, alignment = first_leg_vectors()
-    values, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, SLOPE)
+    leg = loop.leg_periods(vectors, VDD, SLOPE)
+    values, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR)
     time = vectors["time"]
     assert figures["restart_vtune_v"] == pytest.approx(TARGET_VTUNE, abs=2e-5)
     assert figures["start_error_mhz"] < 0.01
@@ -237,7 +242,9 @@ def test_restart_from_the_first_leg():
     edges = loop.sampling_edges(time, vectors["v(ref_clk)"], VDD)
     rises = loop.tank_rises(time, vectors["v(tank_p)"], vectors["v(tank_n)"])
     phases = lock.tank_phase(rises, edges[edges < rises[-2]])
-    assert figures["lock_point_deg"] == pytest.approx(lock.circular_mean(phases[-loop.LOCK_EDGES:]), abs=1e-9)
+    middles = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
+    assert figures["lock_point_deg"] == pytest.approx(lock.circular_mean(middles[loop.FIT_FROM:] + 10.0), abs=1e-6)
+    assert figures["leg_phase_deg"] == pytest.approx(lock.circular_mean(phases[-loop.LOCK_EDGES:]), abs=1e-9)
 
     # the snapshot lies where the coil's inner nodes cross, a quarter period before the last edge
     at = figures["snapshot_ns"] * 1e-9
@@ -269,7 +276,7 @@ def test_restart_from_the_first_leg():
 
 def test_restart_with_a_wrong_slope_misses_the_target():
     vectors, _, alignment = first_leg_vectors()
-    _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, SLOPE / 2)
+    _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE / 2), DETECTOR)
     assert abs(figures["restart_vtune_v"] - TARGET_VTUNE) > 2e-4
 
 
@@ -278,7 +285,24 @@ def test_restart_refuses_a_short_leg():
     cut = vectors["time"] < 20e-9
     short = {name: values[cut] for name, values in vectors.items()}
     with pytest.raises(MeasureError):
-        loop.restart(short, VDD, VDD_OSC, alignment, SLOPE)
+        loop.leg_periods(short, VDD, SLOPE)
+
+
+def test_detector_zero_adds_the_current_into_c2():
+    vectors, _, _ = first_leg_vectors()
+    leg = loop.leg_periods(vectors, VDD, SLOPE)
+    edges, phases = leg["edges"], leg["phases"]
+    middles = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
+    plain = loop.detector_zero(vectors, edges, phases, *DETECTOR)
+    assert plain == pytest.approx(lock.wrap(middles + 10.0), abs=1e-6)
+
+    # vtune falls as 10 mV e^(-t / 8 ns), so 1 pF takes 1.25 uA e^(-t / 8 ns) from the detector's current
+    charged = loop.detector_zero(vectors, edges, phases, DETECTOR[0], DETECTOR[1], 1e-12)
+    centres = (edges[:-1] + edges[1:]) / 2
+    drawn = -1e-12 * 0.01 / 8e-9 * np.exp(-centres / 8e-9)
+    moved = lock.wrap(charged - plain)
+    assert moved[1:-1] == pytest.approx(np.degrees(drawn / DETECTOR[0])[1:-1], rel=0.15)
+    assert moved[3] < -1.0
 
 
 # ngspice failure guards
@@ -416,8 +440,9 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     held = tuple(np.linspace(-0.35, 0.35, 9))
     seen = {}
 
-    def block_parameters(session, band, tail, vtune):
+    def block_parameters(session, band, tail, vtune, points):
         seen["blocks"] = (band, tail, vtune)
+        assert points == loop.DETECTOR_POINTS
         return Parameters(kvco=190e6, amplitude=0.34, gm_curve=GmCurve(held, tuple(-18e-6 * np.asarray(held))),
                           d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12, pump_up=80e-6, pump_down=83e-6,
                           dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9, dz_wide_lag=4e-9,

@@ -93,8 +93,8 @@ def stubbed(monkeypatch, tmp_path):
         seen["gain"] = (band, tail, vtune, guess)
         return 205e6, 0.91
 
-    def detector(session, swing, vtune):
-        seen["detector"] = (swing, vtune)
+    def detector(session, swing, vtune, points=blocks.DETECTOR_PHASES):
+        seen["detector"] = (swing, vtune, points)
         return DETECTOR
 
     monkeypatch.setattr(oscillator, "nodeset", lambda session, band, tail, name: f"* nodeset {band} {tail}\n")
@@ -110,18 +110,27 @@ def transistor_leg(params, start, count=32):
     return step.lock.wrap(model_loop.simulate(params, start, count) + LOCK)
 
 
+def compare(stubbed, phases, start_c1, vtune=LOCK_VTUNE, points=(0.0, 45.0, 90.0)):
+    params, detector_lock = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, vtune, points)
+    return step.agreement(StubSession(stubbed["folder"]), params, detector_lock, LOCK, EDGES, phases, 0.6718, start_c1)
+
+
+def test_block_parameters_at_the_loop_codes_and_vtune(stubbed):
+    params, detector_lock = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, LOCK_VTUNE, (0.0, 45.0))
+    assert stubbed["gain"] == (12, 18, LOCK_VTUNE, "* nodeset 12 18\n")
+    assert stubbed["detector"] == (0.91, LOCK_VTUNE, (0.0, 45.0))
+    assert params == expected() and detector_lock == 185.0
+
+
 def test_agreement_with_a_stub_session(stubbed):
     start = model_loop.Start(9.0, 0.6718, 0.6777)
     phases = transistor_leg(expected(), start)
-    figures = step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE, EDGES, phases, 0.6718, 0.6777)
-    assert stubbed["gain"] == (12, 18, LOCK_VTUNE, "* nodeset 12 18\n")
-    assert stubbed["detector"] == (0.91, LOCK_VTUNE)
+    figures = compare(stubbed, phases, 0.6777)
     assert figures["step_mismatch_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["step_model_start_deg"] == pytest.approx(9.0, abs=1e-9)
     assert figures["step_model_final_deg"] == pytest.approx(figures["step_final_deg"], abs=1e-6)
     assert figures["step_detector_lock_deg"] == pytest.approx(10.0)
     assert figures["step_kvco_mhz_per_v"] == pytest.approx(205.0)
-    assert figures["step_cpu_min"] == pytest.approx(1.25)
 
     rows = (stubbed["folder"] / "step_trace.csv").read_text().splitlines()
     assert rows[0] == "time_ns,phase_deg,model_phase_deg"
@@ -135,7 +144,7 @@ def test_a_shifted_leg_reads_a_fifth_of_the_step(stubbed):
     start = model_loop.Start(9.0, 0.6718, 0.6777)
     phases = transistor_leg(expected(), start)
     phases[5:] += 2.0
-    figures = step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE, EDGES, phases, 0.6718, 0.6777)
+    figures = compare(stubbed, phases, 0.6777)
     assert figures["step_mismatch_pct"] == pytest.approx(20.0, abs=1e-6)
 
 
@@ -143,9 +152,9 @@ def test_the_model_oscillator_is_referenced_at_the_restart_vtune(stubbed):
     # a leg that started 7 mV off C1's lock voltage drifts; the model must drift the same way
     start = model_loop.Start(9.0, 0.6718, 0.6848)
     phases = transistor_leg(expected(), start)
-    figures = step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE, EDGES, phases, 0.6718, 0.6848)
+    figures = compare(stubbed, phases, 0.6848)
     assert figures["step_mismatch_pct"] == pytest.approx(0.0, abs=1e-6)
-    off = step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE - 5e-3, EDGES, phases, 0.6718, 0.6848)
+    off = compare(stubbed, phases, 0.6848, vtune=LOCK_VTUNE - 5e-3)
     assert off["step_mismatch_pct"] > 20.0
 
 
@@ -156,7 +165,7 @@ def test_a_failed_block_measurement_stops_the_comparison(stubbed, monkeypatch):
     monkeypatch.setattr(blocks, "loop_filter", broken)
     phases = transistor_leg(expected(), model_loop.Start(9.0, 0.6718, 0.6777))
     with pytest.raises(SimulationError):
-        step.agreement(StubSession(stubbed["folder"]), 12, 18, LOCK, LOCK_VTUNE, EDGES, phases, 0.6718, 0.6777)
+        compare(stubbed, phases, 0.6777)
 
 
 # the tuning deck's local gain at the restart vtune
