@@ -17,7 +17,7 @@ KVCO_HALF_STEP = 25e-3
 VTUNE_RANGE = (0.25, 0.95)
 
 # Short open-loop run for the divider's timing and a first frequency
-OPEN_STOP = 6e-9
+OPEN_STOP = 5.2e-9
 OPEN_SETTLE = 1.5e-9
 
 # The first leg starts near the sspd bench's lock point at typical. It only has to pull in, since
@@ -27,9 +27,9 @@ FIRST_PERIODS = 7
 FIT_FROM = 3
 LOCK_EDGES = 4
 
-# The detector is measured at eight phases for the lock point and the step comparison. Its sine
+# The detector is measured at six phases for the lock point and the step comparison. Its sine
 # fit needs the whole turn, and the loop bench has no CPU time for the model bench's sixteen.
-DETECTOR_POINTS = tuple(45.0 * index for index in range(8))
+DETECTOR_POINTS = tuple(60.0 * index for index in range(6))
 
 # The reference of the first leg starts between its peak and 170 degrees, so that ref_clk is still
 # high at the start, about 0.1 ns before the source falls through zero, and its first edge can meet
@@ -65,7 +65,7 @@ DIVIDER_STATE = {
 # in DC, where the flip-flops on it have no defined state.
 SLICER_NODES = ("n1", "avg", "half", "ctl")
 REFERENCE_PHASE = 90.0
-SLICER_SETTLE = 400e-9
+SLICER_SETTLE = 300e-9
 SLICER_STEP = 10e-12
 
 # Aids for the open deck's operating point, tried in turn when one fails
@@ -307,7 +307,7 @@ def first_alignment(waves, vdd):
 
 
 def first_leg(session, band, tail, operating, vtune, alignment):
-    """About eight periods closed from the open deck's operating point, every vector written.
+    """Seven periods closed from the open deck's operating point, every vector written.
 
     The slicer and ref_in start from the open-loop run at the reference phase of this start.
     """
