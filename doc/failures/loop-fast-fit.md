@@ -18,3 +18,7 @@ In the whole sign-off run of commit c85bc99 the loop bench stopped at fast after
 Over periods 3 to 7, which the fit uses, vtune moves by only 1.3 mV while the loop is still pulling in, 1.5 MHz high and slipping about 2° a period. The period frequency then follows the phase error through the proportional path more than it follows the mean vtune, so the slope is noise. In the trials on the loop branch (first-landing pump, PTAT tail unit) the fast fit gave 301 MHz/V and the corner locked with 1.7° of wander.
 
 The fit needs points that span a known vtune step, for example a first leg started a few tens of millivolts off the preset, or a slope taken from the oscillator at that corner (the tuning bench's local Kvco measured in the loop bench), with the fit used only for the offset. Not fixed yet; the loop rows at fast stand in `signoff/pending`.
+
+## Fix
+
+The loop bench now takes the tuning slope from the oscillator deck (two points 25 mV either side of the preset) and uses the leg's later periods only for the offset. With it the same first leg at fast gave a restart vtune of 0.5950 V with 0.10 MHz left (`signoff sim signoff/sspll.toml loop --corner fast`, schematic, on the commit that brought the fix). The restarted leg then ran, with 640 cycles and no pump pulse, but wandered 12.9°: the lock point was still the mean phase of the leg's last edges (-168.6°), while the detector's own zero at fast lies near -135° (sspd bench -136.8°, and the current through R in the leg's periods points to -133°). The mean phase of the judged edges was -150.4°, still moving towards it. The lock point is now taken from the detector's current in the leg's periods (doc/failures/loop-restart-wander.md).
