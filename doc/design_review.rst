@@ -66,7 +66,7 @@ The plan was read against the specification by reviewers who had no part in it a
      - medium
      - A weak-inversion Gm compresses about 18% at a 10° error, which moves the step response by about 7%.
      - A degenerated Gm, linear to ±0.25 V, with its measured large-signal curve in the model.
-     - The model bench measures the Gm's large-signal curve at each corner and the model uses it. Locked row step_agreement is not built yet (pending).
+     - The model bench measures the Gm's large-signal curve at each corner and the model uses it. Locked row step_agreement on the loop bench at every corner, tests/test_step.py.
 
 Second reading of the plan
 --------------------------
@@ -110,7 +110,7 @@ The first landing put all twelve blocks on transistors and closed the loop at tt
    * - LR-1
      - high
      - The open-loop preset read the tank while vtune still carried the start-up kick, at an arbitrary sampling phase and with ss_en low, so C1 started 7.6 mV short and the 40-period run ended with 8.7° of wander at tt and 23.9° at slow.
-     - The preset is found in a closed first leg of 8 periods, from a fit of period frequency against mean vtune, and the run restarts from a snapshot of every named node with C1 and vtune corrected.
+     - The preset is found in a closed first leg of 7 periods. Its vtune comes from the period frequencies on the oscillator deck's local slope, its lock point from the detector's current in each period, and the run restarts from a snapshot of every named node with C1 and vtune corrected.
      - Loop bench at every corner: row loop_start_error and the locked lock rows. tests/test_loop.py (restart, fit).
    * - LR-2
      - high
