@@ -52,6 +52,25 @@ def logic_loads():
             "xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi\n")
 
 
+# Divider state at a rising tank crossing, taken from the running chain at typical. It only breaks
+# the symmetry of the latches and of the flip-flops' storage loops. Names are those inside the chain
+# as sspll_core wires it (xdiv1 to xdiv3, xcmos, xdiv4).
+DIVIDER_STATE = {
+    "div1_p": 0.97, "div1_n": 0.80, "xdiv1.mst_p": 1.09, "xdiv1.mst_n": 0.71,
+    "div2_p": 0.97, "div2_n": 0.62, "xdiv2.mst_p": 1.00, "xdiv2.mst_n": 0.65,
+    "div3_p": 0.29, "div3_n": 0.94, "xdiv3.mst_p": 0.64, "xdiv3.mst_n": 0.67,
+    "xdiv2.clk_p": 0.77, "xdiv2.clk_n": 0.64, "xdiv3.clk_p": 0.85, "xdiv3.clk_n": 0.56,
+    "xcmos.sense_p": 0.30, "xcmos.sense_n": 0.92,
+    "xdiv4.xff0.net4": 1.20, "xdiv4.xff0.net6": 0.0, "xdiv4.xff0.net5": 1.20, "xdiv4.xff0.net2": 0.0,
+    "xdiv4.xff1.net4": 0.0, "xdiv4.xff1.net6": 1.20, "xdiv4.xff1.net5": 0.0, "xdiv4.xff1.net2": 1.20,
+}
+
+
+def divider_ic(prefix=""):
+    """.ic line for the divider state, with the chain inside the given instance prefix (such as "xcore.")."""
+    return ".ic " + " ".join(f"v({prefix}{node})={volts:.2f}" for node, volts in DIVIDER_STATE.items()) + "\n"
+
+
 BIAS_NODES = (("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34),
               ("ntail", 0.39))
 

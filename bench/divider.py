@@ -4,37 +4,28 @@ import sys
 
 import numpy as np
 
-from . import measure
+from . import deck, measure, raw
 from .sim import SimulationError
 
 RATIO = 32
 FREQUENCIES = (7.25e9, 8.0e9, 8.75e9)
 DELAY_FREQUENCY = 8.0e9
 SWING = 0.45           # tank amplitude on each side, as the amplitude trim leaves it
+# At slow_cold the converter's self-bias takes close to two fdiv periods to settle from the divider
+# start state, so counting starts after two and the run has a spare period at the end.
 SETTLE_PERIODS = 2     # fdiv periods before the counting window
 WINDOW_PERIODS = 6     # fdiv periods counted
 STEPS_PER_CYCLE = 50
 
-# Divider state at a rising tank crossing, taken from the running chain at typical. It only breaks
-# the symmetry of the latches and of the flip-flops' storage loops. At slow_cold the converter's
-# self-bias takes close to two fdiv periods to settle from it, so counting starts after two and the
-# run has a spare period at the end.
-STATE = {
-    "div1_p": 0.97, "div1_n": 0.80, "xdiv1.mst_p": 1.09, "xdiv1.mst_n": 0.71,
-    "div2_p": 0.97, "div2_n": 0.62, "xdiv2.mst_p": 1.00, "xdiv2.mst_n": 0.65,
-    "div3_p": 0.29, "div3_n": 0.94, "xdiv3.mst_p": 0.64, "xdiv3.mst_n": 0.67,
-    "xdiv2.clk_p": 0.77, "xdiv2.clk_n": 0.64, "xdiv3.clk_p": 0.85, "xdiv3.clk_n": 0.56,
-    "xcmos.sense_p": 0.30, "xcmos.sense_n": 0.92,
-    "xdiv4.xff0.net4": 1.20, "xdiv4.xff0.net6": 0.0, "xdiv4.xff0.net5": 1.20, "xdiv4.xff0.net2": 0.0,
-    "xdiv4.xff1.net4": 0.0, "xdiv4.xff1.net6": 1.20, "xdiv4.xff1.net5": 0.0, "xdiv4.xff1.net2": 1.20,
-}
+# ngspice's transient operating point is switched off in every run, because it has no count limit
+# of its own. Dynamic gmin and source stepping stay, and each ends when its step factor runs out.
+OP_LIMITS = ("optran 1 1 1 0 1n 0",)
 
-# Aids to the operating point, tried in turn only when ngspice reports a failed one: none, the
-# typical bias voltages as starting guesses, then the guesses with 1 Tohm from every node to ground.
-BIAS_GUESS = """.nodeset v(xbias.na)=0.70 v(xbias.nb)=0.70 v(xbias.ne)=0.64 v(xbias.vg)=0.92 v(xbias.nd)=0.92
-.nodeset v(xbias.np)=0.84 v(xbias.nt)=0.34 v(xbias.ntail)=0.39
-"""
-AIDS = ("", BIAS_GUESS, BIAS_GUESS + ".option rshunt=1e12\n")
+# Aids to the first time point, tried in turn only when ngspice reports a failed one: none, the
+# bias and pfd_dz node voltages solved alone at the corner, then those with source stepping in a
+# fixed number of steps.
+SOURCE_STEPS = ".options srcsteps=100 itl1=500\n"
+AID_COUNT = 3
 
 # Each hop from the tank to fdiv, as (output, the input edge it follows). A CML stage's slave
 # tracks while its clock is low, so both of its output edges follow a falling clock crossing.
@@ -77,8 +68,7 @@ xload_fdiv fdiv_bar fdiv vdd_load vss sg13g2_inv_1
 xload_q1 q1_bar q1 vdd_load vss sg13g2_inv_1
 xload_q0 q0_bar q0 vdd_load vss sg13g2_inv_1
 
-.ic {" ".join(f"v({node})={volts:.2f}" for node, volts in STATE.items())}
-"""
+{deck.divider_ic()}"""
 
 
 def differential(waves, name):
@@ -130,26 +120,86 @@ def chain_delay(time, tank, stages, start):
     return float(np.mean(delays))
 
 
-def simulate(session, name, text, stop, step, save):
-    for attempt, aid in enumerate(AIDS):
+# ptat_bias and the pfd_dz load, each solved alone at the corner as the chain deck ties and loads it
+BIAS_ALONE = """xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias
+""" + "".join(f"xl_{port} {port} {port} vss vss sg13_lv_nmos w=2u l=0.5u\n"
+              for port in ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_slc", "i_buf", "i_amp"))
+PFD_ALONE = """vvdd_load vdd_load 0 {vdd}
+xpfd vdd_load vss ref_clk fdiv dz_wide up dn pfd_dz
+xref ref_clk vdd_load vss sg13g2_tielo
+xwide dz_wide vdd_load vss sg13g2_tielo
+xfdiv fdiv vdd_load vss sg13g2_tielo
+"""
+
+
+def node_voltages(session, name, text, control):
+    """Run a deck whose control lines write every vector to name.raw; node voltages at its first point."""
+    path = session.folder / f"{name}.raw"
+    path.unlink(missing_ok=True)
+    session.run(name, text, [*control, f"write {path.name}"])
+    try:
+        vectors = raw.read(path)
+    except (OSError, raw.RawError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    nodes = {node: float(vectors[node][0]) for node in vectors if node.startswith("v(") and "#" not in node}
+    if not nodes:
+        raise SimulationError(f"{name}: the raw file holds no node voltages")
+    return nodes
+
+
+def nodesets(nodes, prefixes):
+    return "".join(f".nodeset {node}={volts:.6g}\n" for node, volts in nodes.items()
+                   if node.startswith(tuple(f"v({prefix}" for prefix in prefixes)))
+
+
+def neighbours(session):
+    """.nodeset lines for the bias core and the pfd_dz load, from their operating points solved alone."""
+    control = [*OP_LIMITS, "op"]
+    bias = node_voltages(session, "divider_bias", session.supplies() + BIAS_ALONE + deck.bias_guess(), control)
+    pfd = node_voltages(session, "divider_pfd", session.supplies() + PFD_ALONE, control)
+    if "v(xbias.vg)" not in bias or "v(xpfd.qu)" not in pfd:
+        raise SimulationError("divider: the bias core or the pfd is missing from its own operating point")
+    return nodesets(bias, ("xbias.",)) + nodesets(pfd, ("xpfd.",))
+
+
+def start_point(session, text, step):
+    """.nodeset lines for every named node of the chain deck, from its own first time point.
+
+    The point does not depend on the frequency, because every tank source starts at its offset, so
+    one solution serves the three runs. Each aid is tried once, and the last failure is raised.
+    """
+    control = [*OP_LIMITS, f"tran {step:.12g} {2 * step:.12g} 0 {step:.12g}"]
+    guess = ""
+    for attempt in range(AID_COUNT):
+        if attempt == 1:
+            guess = neighbours(session)
+        elif attempt == 2:
+            guess += SOURCE_STEPS
+        name = "divider_start" if attempt == 0 else f"divider_start_aid{attempt}"
         try:
-            return session.tran(name if attempt == 0 else f"{name}_aid{attempt}", text + aid, stop, step, save,
-                                maxstep=step)
+            nodes = node_voltages(session, name, text + guess, control)
         except SimulationError as error:
-            if "operating point" not in str(error) or attempt == len(AIDS) - 1:
+            if "operating point" not in str(error) or attempt == AID_COUNT - 1:
                 raise
             print(f"{name}: no operating point, trying aid {attempt + 1}", file=sys.stderr)
+            continue
+        if "v(tank_p)" not in nodes or "v(fdiv)" not in nodes:
+            raise SimulationError(f"{name}: the first point lacks the tank or fdiv")
+        return "".join(f".nodeset {node}={volts:.6g}\n" for node, volts in nodes.items())
+    raise SimulationError("divider_start: no aid left")
 
 
 def run(session):
     figures = {"divides_ok": 1}
+    guess = start_point(session, session.supplies() + circuit(FREQUENCIES[0]), 1 / (STEPS_PER_CYCLE * FREQUENCIES[0]))
     for frequency in FREQUENCIES:
         stop = run_length(frequency)
         step = 1 / (STEPS_PER_CYCLE * frequency)
         save = ["v(tank_p)", "v(tank_n)", "v(div1_p)", "v(div1_n)", "v(div2_p)", "v(div2_n)",
                 "v(div3_p)", "v(div3_n)", "v(div3_cmos)", "v(fdiv)", "i(vvdd12)"]
         name = f"divider_{frequency / 1e9:.2f}ghz".replace(".", "p")
-        waves = simulate(session, name, session.supplies() + circuit(frequency), stop, step, save)
+        waves = session.tran(name, session.supplies() + circuit(frequency) + guess, stop, step, save, maxstep=step,
+                             setup=OP_LIMITS)
         time, tank, half = waves.time, differential(waves, "tank"), session.vdd / 2
         start = SETTLE_PERIODS * RATIO / frequency
         counts = cycle_counts(time, tank, waves["v(fdiv)"], half, start)

@@ -137,7 +137,7 @@ class StubSession:
     def supplies(self):
         return ""
 
-    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False):
+    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False, setup=()):
         frequency = float(circuit.split("sin(")[1].split()[2])
         self.asked.append((name, frequency, stop, step))
         vectors = chain_waves(frequency, stop, self.ratios.get(frequency, 32))
@@ -186,37 +186,155 @@ def test_mode_is_listed():
     assert "divider" in run.MODES
 
 
-class FailingSession(StubSession):
-    """Fails its first runs with the given ngspice message."""
+NODE_VOLTAGES = divider.node_voltages
+START_NODES = {"v(tank_p)": 1.5, "v(tank_n)": 1.5, "v(fdiv)": 0.0, "v(xbias.vg)": 0.92, "v(xpfd.qu)": 0.0,
+               "v(div1_p)": 0.97}
 
-    def __init__(self, failures, message):
-        super().__init__()
+
+class StartPoints:
+    """Stands in for the first-point and alone runs: fails the first start points with the given message."""
+
+    def __init__(self, failures=0, message="Error: The operating point could not be simulated successfully."):
         self.failures = failures
         self.message = message
         self.names = []
+        self.texts = []
+        self.controls = []
 
-    def tran(self, name, circuit, *arguments, **options):
+    def __call__(self, session, name, text, control):
         self.names.append(name)
-        if len(self.names) <= self.failures:
+        self.texts.append(text)
+        self.controls.append(control)
+        if name.startswith("divider_start") and sum(n.startswith("divider_start") for n in self.names) <= self.failures:
             raise sim.SimulationError(f"{name}: ngspice exit 0: {self.message}")
-        return super().tran(name, circuit, *arguments, **options)
+        return dict(START_NODES)
 
 
-def test_operating_point_aids_are_tried_in_turn():
-    session = FailingSession(2, "Error: The operating point could not be simulated successfully.")
-    figures = divider.run(session)
-    assert session.names[:3] == ["divider_7p25ghz", "divider_7p25ghz_aid1", "divider_7p25ghz_aid2"]
+@pytest.fixture(autouse=True)
+def start_points(monkeypatch):
+    points = StartPoints()
+    monkeypatch.setattr(divider, "node_voltages", points)
+    return points
+
+
+class GuessSession(StubSession):
+    def __init__(self):
+        super().__init__()
+        self.texts = []
+        self.setups = []
+
+    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False, setup=()):
+        self.texts.append(circuit)
+        self.setups.append(setup)
+        return super().tran(name, circuit, stop, step, save, maxstep, start, uic, setup)
+
+
+def test_runs_start_from_the_solved_first_point(start_points):
+    session = GuessSession()
+    divider.run(session)
+    assert start_points.names == ["divider_start"]
+    assert len(session.texts) == len(divider.FREQUENCIES)
+    for text, setup in zip(session.texts, session.setups):
+        assert ".nodeset v(div1_p)=0.97" in text and ".nodeset v(xbias.vg)=0.92" in text
+        assert setup == divider.OP_LIMITS
+    assert all(divider.OP_LIMITS[0] in control for control in start_points.controls)
+
+
+def test_start_point_aids_are_tried_in_turn(monkeypatch):
+    points = StartPoints(failures=2)
+    monkeypatch.setattr(divider, "node_voltages", points)
+    figures = divider.run(StubSession())
+    assert points.names == ["divider_start", "divider_bias", "divider_pfd", "divider_start_aid1", "divider_start_aid2"]
+    first, with_neighbours, with_steps = (text for name, text in zip(points.names, points.texts)
+                                          if name.startswith("divider_start"))
+    assert ".nodeset" not in first
+    assert ".nodeset v(xbias.vg)=0.92" in with_neighbours and ".nodeset v(xpfd.qu)=0" in with_neighbours
+    assert "srcsteps" not in with_neighbours
+    assert with_steps == with_neighbours + divider.SOURCE_STEPS
     assert figures["divides_ok"] == 1
 
 
-def test_other_failures_are_not_retried():
-    session = FailingSession(1, "Error: unknown subckt: xdiv1 nokit_cell")
+def test_start_point_other_failures_are_not_retried(monkeypatch):
+    points = StartPoints(failures=1, message="Error: unknown subckt: xdiv1 nokit_cell")
+    monkeypatch.setattr(divider, "node_voltages", points)
     with pytest.raises(sim.SimulationError):
-        divider.run(session)
-    assert session.names == ["divider_7p25ghz"]
+        divider.run(StubSession())
+    assert points.names == ["divider_start"]
 
 
-def test_last_aid_failing_raises():
-    session = FailingSession(len(divider.AIDS), "Error: The operating point could not be simulated successfully.")
+def test_start_point_last_aid_failing_raises(monkeypatch):
+    points = StartPoints(failures=divider.AID_COUNT)
+    monkeypatch.setattr(divider, "node_voltages", points)
+    session = StubSession()
     with pytest.raises(sim.SimulationError):
         divider.run(session)
+    assert sum(name.startswith("divider_start") for name in points.names) == divider.AID_COUNT
+    assert session.asked == []
+
+
+def test_start_point_without_fdiv_raises(monkeypatch):
+    monkeypatch.setattr(divider, "node_voltages", lambda session, name, text, control: {"v(tank_p)": 1.5})
+    with pytest.raises(sim.SimulationError):
+        divider.run(StubSession())
+
+
+def test_a_failed_chain_run_is_not_retried():
+    class Failing(StubSession):
+        def tran(self, name, *arguments, **options):
+            self.asked.append((name, 0, 0, 0))
+            raise sim.SimulationError(f"{name}: ngspice exit 0: Error: The operating point could not be simulated successfully.")
+
+    session = Failing()
+    with pytest.raises(sim.SimulationError):
+        divider.run(session)
+    assert len(session.asked) == 1
+
+
+def test_neighbour_guesses_keep_only_their_own_nodes(monkeypatch):
+    def alone(session, name, text, control):
+        assert "op" in control and divider.OP_LIMITS[0] in control
+        if name == "divider_bias":
+            assert "ptat_bias" in text and "pfd_dz" not in text and "v(xbias.vg)=0.92" in text
+        else:
+            assert "pfd_dz" in text and "ptat_bias" not in text
+        return {"v(xbias.vg)": 0.9, "v(xpfd.qu)": 0.0, "v(i_div0)": 0.7, "v(xbias.xq1.t)": 0.02}
+
+    monkeypatch.setattr(divider, "node_voltages", alone)
+    lines = divider.neighbours(StubSession()).splitlines()
+    assert ".nodeset v(xbias.vg)=0.9" in lines and ".nodeset v(xpfd.qu)=0" in lines
+    assert not any("i_div0" in line for line in lines)
+
+
+def test_node_voltages_reads_the_first_point(tmp_path):
+    names = ["time", "v(tank_p)", "v(fdiv)", "n.xdiv1.xm#gp"]
+    rows = [[0.0, 1.5, 0.0, 0.3], [1e-12, 1.6, 0.1, 0.3]]
+    path = tmp_path / "divider_start.raw"
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(rows)}", "Variables:"] + [f"\t{i}\t{n}\tvoltage" for i, n in enumerate(names)]
+
+    class Writer:
+        folder = tmp_path
+
+        def run(self, name, text, control):
+            assert control[-1] == "write divider_start.raw"
+            path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.array(rows).tobytes())
+
+    nodes = NODE_VOLTAGES(Writer(), "divider_start", "", ["op"])
+    assert nodes == {"v(tank_p)": 1.5, "v(fdiv)": 0.0}
+
+
+def test_node_voltages_without_a_raw_file_raises(tmp_path):
+    class Silent:
+        folder = tmp_path
+
+        def run(self, name, text, control):
+            pass
+
+    with pytest.raises(sim.SimulationError):
+        NODE_VOLTAGES(Silent(), "divider_start", "", ["op"])
+
+
+def test_divider_state_is_shared():
+    from bench import deck
+    assert divider.deck.DIVIDER_STATE is deck.DIVIDER_STATE
+    assert divider.circuit(8e9).count(deck.divider_ic()) == 1
