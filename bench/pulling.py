@@ -1,10 +1,11 @@
 """Pulling bench: the loaded oscillator's frequency against the sampling phase, with the sspd clocked."""
 
+import re
 import sys
 
 import numpy as np
 
-from . import oscillator, raw
+from . import deck, oscillator, raw
 from .lock import circular_mean
 from .measure import MeasureError, average, crossings, sine_fit
 from .sim import SimulationError
@@ -28,8 +29,16 @@ WARMUP = 2
 COARSE_PHASES = (0.0, 90.0, 180.0, 270.0)
 FINE_OFFSETS = (-10.0, 30.0, -30.0, 10.0)
 # The fine points are moved onto the lock point while it lies further than RECENTRE from their middle.
+# The vtune current of one run carries an offset of up to 1.5 uA that differs from run to run, so a
+# fit to one run's four points can put the lock 40 degrees off. The lock point is fitted to every
+# read of the coarse and fine runs together instead.
 RECENTRE = 12.0
 FINE_RUNS = 2
+
+# ngspice's transient operating point is switched off in every run, because it has no count limit
+# of its own. Dynamic gmin and source stepping stay, and each ends when its step factor runs out.
+OP_LIMITS = ("optran 1 1 1 0 1n 0",)
+SOURCE_STEPS = ".options srcsteps=100 itl1=500\n"
 
 SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
 
@@ -135,25 +144,37 @@ def circuit(session, band, tail, start, falls, period):
     return text.replace(lines[0], reference(falls, session.vdd, period))
 
 
-def operating_point(session, codes, guess):
+def operating_point(session, codes):
     """.ic lines for every named node but the tank, from the operating point of this deck.
 
     A guess alone is not enough here: the transient's own operating point then loses the bias core
     in some decks, so every node it would have to find is forced and only device-internal nodes are
-    solved. The tank keeps its start kick.
+    solved. The tank keeps its start kick. Aids are tried in turn when a point fails: none, the
+    tuning deck's operating point at the chosen codes, then that with the bias core solved alone
+    and with source stepping in a fixed number of steps.
     """
+    band, tail, _ = codes
     path = session.folder / "pulling_op.raw"
-    path.unlink(missing_ok=True)
     text = circuit(session, *codes, [FIRST_FALL], 4e-9)
-    try:
-        session.run("pulling_op", text, ["op", f"write {path.name}"])
-    except SimulationError as error:
-        if "operating point" not in str(error):
-            raise
-        # once more from the tuning deck's operating point, less the net that this deck does not have
-        log("pulling: no operating point, once more from the tuning deck's")
-        guess = "".join(line + "\n" for line in guess.splitlines() if "vtune_source" not in line)
-        session.run("pulling_op_guess", text + guess, ["op", f"write {path.name}"])
+    guess = ""
+    for attempt in range(3):
+        if attempt == 1:
+            # the tuning deck at the same codes, less the net that this deck does not have
+            chosen = nodeset_values(oscillator.nodeset(session, band, tail, "pulling_nodeset"))
+            guess = nodeset_lines({node: volts for node, volts in chosen.items() if "vtune_source" not in node})
+        elif attempt == 2:
+            chosen.update(bias_alone(session))
+            guess = nodeset_lines({node: volts for node, volts in chosen.items() if "vtune_source" not in node})
+            guess += SOURCE_STEPS
+        name = "pulling_op" if attempt == 0 else f"pulling_op_aid{attempt}"
+        path.unlink(missing_ok=True)
+        try:
+            session.run(name, text + guess, [*OP_LIMITS, "op", f"write {path.name}"])
+            break
+        except SimulationError as error:
+            if "operating point" not in str(error) or attempt == 2:
+                raise
+            log(f"{name}: no operating point, trying aid {attempt + 1}")
     try:
         vectors = raw.read(path)
     except (OSError, raw.RawError) as error:
@@ -165,10 +186,44 @@ def operating_point(session, codes, guess):
     return "".join(f".ic {name}={vectors[name][0]:.6g}\n" for name in names)
 
 
-def simulate(session, name, codes, phases, period, frequency, guess):
-    """One run with the sampling phase held for REPEATS periods at each phase; (phase, Hz, A) of each read.
+def nodeset_values(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\.nodeset (v\(\S+\))=(\S+)", line.strip())
+        if not match:
+            raise SimulationError(f"unreadable guess line {line!r}")
+        values[match[1]] = float(match[2])
+    return values
 
-    One more edge closes the last read period.
+
+def nodeset_lines(values):
+    return "".join(f".nodeset {node}={volts:.6g}\n" for node, volts in values.items())
+
+
+def bias_alone(session):
+    """Node voltages of the bias core, from ptat_bias solved alone with mirror loads at this corner."""
+    ports = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_slc", "i_buf", "i_amp")
+    text = session.supplies()
+    text += "xbias vdd15 vss " + " ".join(ports) + " v_amp v_preset v_varbias ptat_bias\n"
+    text += "".join(f"xl_{port} {port} {port} vss vss sg13_lv_nmos w=2u l=0.5u\n" for port in ports)
+    path = session.folder / "pulling_bias.raw"
+    path.unlink(missing_ok=True)
+    session.run("pulling_bias", text + deck.bias_guess(), [*OP_LIMITS, "op", f"write {path.name}"])
+    try:
+        vectors = raw.read(path)
+    except (OSError, raw.RawError) as error:
+        raise SimulationError(f"pulling_bias: {error}") from None
+    nodes = {name: float(vectors[name][0]) for name in vectors if name.startswith("v(xbias.") and "#" not in name}
+    if "v(xbias.vg)" not in nodes:
+        raise SimulationError("pulling_bias: the operating point lacks the bias core")
+    return nodes
+
+
+def simulate(session, name, codes, phases, period, frequency, guess):
+    """One run with the sampling phase held for REPEATS periods at each phase.
+
+    Returns the tank phase at the first edge and (phase, Hz, A) of each read. One more edge closes
+    the last read period.
     """
     band, tail, start = codes
     falls = [FIRST_FALL + index * period + phase / 360.0 / frequency
@@ -176,14 +231,44 @@ def simulate(session, name, codes, phases, period, frequency, guess):
                                            + [phases[-1]])]
     stop = np.ceil((falls[-1] + period) / 1e-10 + 2) * 1e-10
     waves = session.tran(name, circuit(session, band, tail, start, falls, period) + guess, stop,
-                         oscillator.STEP, SAVE, maxstep=oscillator.STEP)
+                         oscillator.STEP, SAVE, maxstep=oscillator.STEP, setup=OP_LIMITS)
     edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")
     if len(edges) != len(falls):
         raise MeasureError(f"{name}: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
-    reads = [WARMUP + (point + 1) * REPEATS for point in range(len(phases))]
+    reads = [0] + [WARMUP + (point + 1) * REPEATS for point in range(len(phases))]
     difference = waves["v(tank_p)"] - waves["v(tank_n)"]
     # i(vvtune) is the current out of vtune into the source, so the sspd's sink current reads positive
-    return period_reads(waves.time, difference, waves["i(vvtune)"], edges, reads)
+    first, *points = period_reads(waves.time, difference, waves["i(vvtune)"], edges, reads)
+    return first[0], points
+
+
+def lock_point(points):
+    """Falling zero of the vtune current against the phase, fitted to every (phase, Hz, A) given."""
+    return falling_zero([point[0] for point in points], [point[2] for point in points])
+
+
+def fine_reads(measure, coarse, shift):
+    """Fine runs about the lock point; the last run's (phase, Hz, A) reads and the lock point.
+
+    measure(attempt, phases) runs the asked phases and returns the run's first-edge phase and its
+    reads. The asked phases differ from the measured ones by shift. After each run the lock point is
+    fitted to every read so far, and the next run is moved onto it while it lies further than
+    RECENTRE from the middle of the last run's points. Runs are bounded by FINE_RUNS.
+    """
+    points = list(coarse)
+    lock = lock_point(points)
+    centre = lock - shift
+    for attempt in range(FINE_RUNS):
+        first, fine = measure(attempt, [centre + offset for offset in FINE_OFFSETS])
+        points += fine
+        lock = lock_point(points)
+        middle = circular_mean([point[0] for point in fine])
+        if abs(float(wrap(lock - middle))) <= RECENTRE:
+            break
+        log(f"pulling: lock point at {lock:.1f} deg, {float(wrap(lock - middle)):.1f} deg from the points, moved")
+        shift = float(wrap(first - centre - FINE_OFFSETS[0]))
+        centre = lock - shift
+    return fine, lock
 
 
 def run(session):
@@ -194,32 +279,26 @@ def run(session):
     start = oscillator.kick(swings.get(tail, oscillator.SWING_TARGET), measured[band])
     codes = (band, tail, start)
     log(f"pulling: band {band}, tail {tail}")
-    guess = operating_point(session, codes, guess)
+    guess = operating_point(session, codes)
 
     period = CYCLES / measured[band]
-    coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess)
+    first, coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess)
     frequency = float(np.mean([point[1] for point in coarse]))
-    lock = falling_zero([point[0] for point in coarse], [point[2] for point in coarse])
 
     # The tank's phase at the first edge is whatever its start gives, so the phases asked for and
-    # those measured differ by a fixed shift, which moves the fine points onto the lock point.
-    shift = circular_mean([measured_phase - asked for (measured_phase, _, _), asked in zip(coarse, COARSE_PHASES)])
-    log(f"pulling: tank at {frequency / 1e9:.5f} GHz, lock point near {lock:.1f} deg, shift {shift:.1f} deg")
+    # those measured differ by a fixed shift. It is read at the first edge, because the coarse
+    # period follows the band search's frequency and the phase walks from there on.
+    shift = float(wrap(first - COARSE_PHASES[0]))
+    log(f"pulling: tank at {frequency / 1e9:.5f} GHz, lock point near {lock_point(coarse):.1f} deg, shift {shift:.1f} deg")
 
-    centre = lock - shift
-    for attempt in range(FINE_RUNS):
-        fine = simulate(session, f"pulling_fine{attempt}", codes, [centre + offset for offset in FINE_OFFSETS],
-                        CYCLES / frequency, frequency, guess)
+    def measure(attempt, phases):
+        first, fine = simulate(session, f"pulling_fine{attempt}", codes, phases, CYCLES / frequency, frequency, guess)
         for phase, hertz, current in fine:
             log(f"pulling: phase {phase:7.2f} deg, tank {hertz / 1e9:.6f} GHz, vtune current {current * 1e6:7.3f} uA")
-        phases = [point[0] for point in fine]
-        lock = falling_zero(phases, [point[2] for point in fine])
-        middle = circular_mean(phases)
-        if abs(float(wrap(lock - middle))) <= RECENTRE:
-            break
-        log(f"pulling: lock point at {lock:.1f} deg, points moved")
-        centre += float(wrap(lock - middle))
-    slope = pulling_slope(phases, [point[1] for point in fine], lock)
+        return first, fine
+
+    fine, lock = fine_reads(measure, coarse, shift)
+    slope = pulling_slope([point[0] for point in fine], [point[1] for point in fine], lock)
 
     return {
         "pulling_mhz_per_rad": abs(slope) / 1e6,

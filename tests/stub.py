@@ -43,7 +43,7 @@ class StubSession:
     def supplies(self):
         return "vvdd12 vdd12 0 {vdd}\nvvdd15 vdd15 0 {vdd_osc}\nvvss vss 0 0\n"
 
-    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False):
+    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False, setup=()):
         self.names.append(name)
         vectors = self.waves(name, circuit, stop, step)
         for vector in save:

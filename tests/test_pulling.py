@@ -102,3 +102,165 @@ def test_circuit_fails_when_the_oscillator_deck_changes(monkeypatch):
     monkeypatch.setattr(oscillator, "circuit", lambda session: "* nothing here\n")
     with pytest.raises(MeasureError):
         pulling.circuit(StubSession(None), 13, 16, 0.03, [1.5e-9], 4e-9)
+
+
+def sspd_run(lock, shift, offsets, slope=2e6, amplitude=2.3e-6):
+    """A measure() for fine_reads: vtune current falling through zero at lock, plus a run's own offset."""
+    asked_runs = []
+
+    def measure(attempt, phases):
+        asked_runs.append(list(phases))
+        measured = pulling.wrap(np.asarray(phases) + shift)
+        current = -amplitude * np.sin(np.radians(measured - lock)) + offsets[attempt]
+        frequency = 8e9 + slope * np.radians(pulling.wrap(measured - lock))
+        return float(measured[0]), [(float(p), float(f), float(c)) for p, f, c in zip(measured, frequency, current)]
+
+    return measure, asked_runs
+
+
+def coarse_reads(lock, shift, offset=0.0, amplitude=2.3e-6):
+    phases = pulling.wrap(np.array(pulling.COARSE_PHASES) + shift)
+    return [(float(p), 8e9, float(-amplitude * np.sin(np.radians(p - lock)) + offset)) for p in phases]
+
+
+def test_fine_points_are_placed_about_the_lock_point():
+    measure, asked = sspd_run(lock=176.0, shift=24.2, offsets=[0.0, 0.0])
+    fine, lock = pulling.fine_reads(measure, coarse_reads(176.0, 24.2), 24.2)
+    assert len(asked) == 1
+    assert lock == pytest.approx(176.0, abs=0.5)
+    middle = pulling.circular_mean([point[0] for point in fine])
+    assert abs(pulling.wrap(lock - middle)) < 1.0
+    assert pulling.pulling_slope([p[0] for p in fine], [p[1] for p in fine], lock) == pytest.approx(2e6, rel=1e-3)
+
+
+def test_a_wrong_shift_is_corrected_by_the_second_run():
+    # the coarse shift is 15 degrees off, so the first fine run lies off the lock and the second is moved onto it
+    measure, asked = sspd_run(lock=176.0, shift=24.2, offsets=[0.0, 0.0])
+    fine, lock = pulling.fine_reads(measure, coarse_reads(176.0, 24.2), 9.2)
+    assert len(asked) == 2
+    assert asked[1][0] - asked[0][0] == pytest.approx(-15.0, abs=0.5)
+    middle = pulling.circular_mean([point[0] for point in fine])
+    assert abs(pulling.wrap(lock - middle)) < 1.0
+
+
+def test_run_offsets_do_not_throw_the_lock_outside_the_points():
+    # a 1.5 uA offset of opposite sign in each fine run, as the typical corner showed; a fit to one
+    # run alone would put the lock about 40 degrees off
+    measure, asked = sspd_run(lock=176.0, shift=24.2, offsets=[-1.4e-6, 1.5e-6])
+    fine, lock = pulling.fine_reads(measure, coarse_reads(176.0, 24.2), 24.2)
+    alone = pulling.falling_zero([p[0] for p in fine], [p[2] for p in fine])
+    assert abs(pulling.wrap(alone - 176.0)) > 20.0
+    assert abs(pulling.wrap(lock - 176.0)) < pulling.RECENTRE
+    pulling.pulling_slope([p[0] for p in fine], [p[1] for p in fine], lock)
+
+
+def test_fine_runs_are_bounded_by_count():
+    measure, asked = sspd_run(lock=176.0, shift=24.2, offsets=[0.0] * (pulling.FINE_RUNS + 1))
+    pulling.fine_reads(measure, coarse_reads(176.0, 24.2), 24.2 + 90.0)
+    assert len(asked) == pulling.FINE_RUNS
+
+
+def test_lock_point_uses_every_read():
+    points = coarse_reads(120.0, 0.0) + [(130.0, 8e9, 5e-6)]
+    assert pulling.lock_point(points) != pytest.approx(pulling.lock_point(points[:4]), abs=0.1)
+    assert pulling.lock_point(coarse_reads(120.0, 0.0)) == pytest.approx(120.0, abs=1e-6)
+
+
+def test_simulate_reads_the_first_edge_and_the_held_phases():
+    from tests.stub import pwl
+
+    shift = 24.2
+
+    def waves(name, circuit, stop, step):
+        times, levels = pwl(circuit, "vref")
+        time = np.arange(0.0, stop, 0.5e-12)
+        tank = np.sin(2 * np.pi * F_TANK * time + np.radians(shift) - 2 * np.pi * F_TANK * pulling.FIRST_FALL)
+        return {"time": time, "v(ref_clk)": np.interp(time, times, levels), "v(tank_p)": 0.5 * tank,
+                "v(tank_n)": -0.5 * tank, "i(vvtune)": np.full_like(time, 1e-6)}
+
+    session = StubSession(waves)
+    session.vdd = 1.2
+    phases = [150.0, 190.0, 130.0, 170.0]
+    first, points = pulling.simulate(session, "pulling_fine0", (13, 16, 0.03), phases, pulling.CYCLES / F_TANK,
+                                     F_TANK, "")
+    # the tank phase read at an edge is the time since its last rising zero crossing
+    assert first == pytest.approx(pulling.wrap(phases[0] + shift), abs=0.2)
+    assert [point[0] for point in points] == pytest.approx(list(pulling.wrap(np.array(phases) + shift)), abs=0.2)
+    assert session.names == ["pulling_fine0"]
+
+
+class OperatingPointSession(StubSession):
+    """Fails the first operating points of the pulling deck with the given message; records every deck."""
+
+    def __init__(self, tmp_path, failures, message="Error: The operating point could not be simulated successfully."):
+        super().__init__(None)
+        self.vdd = 1.2
+        self.folder = tmp_path
+        self.failures = failures
+        self.message = message
+        self.decks = {}
+
+    def run(self, name, circuit, control):
+        self.names.append(name)
+        self.decks[name] = (circuit, control)
+        tries = [n for n in self.names if n.startswith("pulling_op")]
+        if name.startswith("pulling_op") and len(tries) <= self.failures:
+            raise pulling.SimulationError(f"{name}: ngspice exit 0: {self.message}")
+        return ""
+
+
+@pytest.fixture
+def operating_points(monkeypatch):
+    monkeypatch.setattr(oscillator, "nodeset", lambda session, band, tail, name:
+                        ".nodeset v(xbias.vg)=0.9\n.nodeset v(vtune_source)=0.6\n.nodeset v(xsspd.hold_p)=0.5\n")
+
+    def read(path):
+        if path.name == "pulling_bias.raw":
+            return {"v(xbias.vg)": np.array([0.95]), "v(xbias.na)": np.array([0.7]), "v(i_vco)": np.array([0.6])}
+        return {"v(tank_p)": np.array([1.5]), "v(tank_n)": np.array([1.5]), "v(xsspd.hold_p)": np.array([0.5]),
+                "v(xbias.vg)": np.array([0.9]), "n.x#gp": np.array([0.1])}
+
+    monkeypatch.setattr(pulling.raw, "read", read)
+
+
+def test_operating_point_forces_every_named_node_but_the_tank(tmp_path, operating_points):
+    session = OperatingPointSession(tmp_path, 0)
+    lines = pulling.operating_point(session, (13, 16, 0.03)).splitlines()
+    assert lines == [".ic v(xsspd.hold_p)=0.5", ".ic v(xbias.vg)=0.9"]
+    assert session.names == ["pulling_op"]
+    assert pulling.OP_LIMITS[0] in session.decks["pulling_op"][1]
+
+
+def test_operating_point_aids_are_tried_in_turn(tmp_path, operating_points):
+    session = OperatingPointSession(tmp_path, 2)
+    pulling.operating_point(session, (13, 16, 0.03))
+    assert session.names == ["pulling_op", "pulling_op_aid1", "pulling_bias", "pulling_op_aid2"]
+    first, with_tuning, with_bias = (session.decks[name][0] for name in ("pulling_op", "pulling_op_aid1", "pulling_op_aid2"))
+    assert ".nodeset" not in first
+    assert ".nodeset v(xbias.vg)=0.9\n" in with_tuning and "vtune_source" not in with_tuning
+    assert "srcsteps" not in with_tuning
+    # the bias core solved alone takes the place of the tuning deck's bias nodes
+    assert ".nodeset v(xbias.vg)=0.95\n" in with_bias and ".nodeset v(xbias.vg)=0.9\n" not in with_bias
+    assert ".nodeset v(xbias.na)=0.7\n" in with_bias and pulling.SOURCE_STEPS in with_bias
+    assert all(pulling.OP_LIMITS[0] in control for _, control in session.decks.values())
+
+
+def test_operating_point_last_aid_failing_raises(tmp_path, operating_points):
+    session = OperatingPointSession(tmp_path, 3)
+    with pytest.raises(pulling.SimulationError):
+        pulling.operating_point(session, (13, 16, 0.03))
+    assert [name for name in session.names if name.startswith("pulling_op")] == \
+        ["pulling_op", "pulling_op_aid1", "pulling_op_aid2"]
+
+
+def test_operating_point_other_failures_are_not_retried(tmp_path, operating_points):
+    session = OperatingPointSession(tmp_path, 1, "Error: unknown subckt: xsspd nokit_cell")
+    with pytest.raises(pulling.SimulationError):
+        pulling.operating_point(session, (13, 16, 0.03))
+    assert session.names == ["pulling_op"]
+
+
+def test_nodeset_values_refuse_an_unread_line():
+    assert pulling.nodeset_values(".nodeset v(a)=0.5\n.nodeset v(x.b)=-1e-3\n") == {"v(a)": 0.5, "v(x.b)": -1e-3}
+    with pytest.raises(pulling.SimulationError):
+        pulling.nodeset_values(".nodeset v(a)=0.5\n.ic v(b)=1\n")
