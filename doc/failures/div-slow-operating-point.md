@@ -18,4 +18,4 @@ The pfd_dz load is the cause. Its flip-flops have no unique DC state with ref_cl
 
 The bench now solves the first time point once, before the three frequency runs, because it does not depend on the frequency (every tank source starts at its offset). It tries no aid first. Then it takes ptat_bias and pfd_dz, each solved alone at the corner and tied and loaded as in the chain deck, as the guess for their nodes. Last, it adds source stepping in 100 fixed steps. The node voltages of the solved point are the guess for each frequency run. ngspice's transient operating point is switched off in every run, so each fallback is bounded by count.
 
-In `signoff sim signoff/sspll.toml divider --corner slow` (schematic) the first point failed with no aid and was found with the second aid. The chain then gave 32 tank cycles in every fdiv period at 7.25, 8.0 and 8.75 GHz (divides_ok = 1, current_ma = 2.1504, delay_ps = 895.34).
+In `signoff sim signoff/sspll.toml divider --corner slow` (schematic) the first point failed with no aid and was found with the second aid. The chain then gave 32 tank cycles in every fdiv period at 7.25, 8.0 and 8.75 GHz (divides_ok = 1, current_ma = 2.1504, delay_ps = 895.34). At tt and fast the first point was found with no aid, and the bench printed the same figures as before the change (divides_ok = 1 at both, 2.3114 mA and 699.91 ps at tt, 2.3330 mA and 550.19 ps at fast).
