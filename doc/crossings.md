@@ -56,7 +56,7 @@ In the first crossing run the slicer bench stopped at all four crossings because
 
 The divider bench drives the chain as sspll_core wires it, from a differential sine of 0.45 V on each side about vdd_osc through about 25 Ω of rppd per side. Its bias comes from ptat_bias at the crossing, and pfd_dz and the logic's inputs load fdiv, q1 and q0. It counts the tank cycles in each of six or seven fdiv periods after two settling periods. At slow_cold the converter's self-bias needs almost those two periods to settle from the typical start state, and the first version of the bench, with half a period less at the end, saw only five whole periods at 8 GHz and stopped. The run length was raised by one fdiv period, and the rows above come from that bench. The chain's current is lowest at slow_cold (1.597 mA) because its bias is PTAT.
 
-The open case div_cross_ss_rbcs (ss devices, low-resistance rppd and 125 °C) lies at none of the four crossings. The slow corner has the same devices and temperature with high-resistance rppd, and the chain divides there at every frequency (`signoff sim signoff/sspll.toml divider --corner slow`, commit a0a114f: divides_ok 1, 2.151 mA, 895.3 ps). The case itself was tried once with a copy of the crossings file that adds a corner of ss devices, 1.14 V and 1.425 V, 125 °C, res_bcs, cap_wcs and hbt_wcs (kept under `build/`, not committed). That run stopped at the operating point with every aid of the bench, with NaN at the tank source's rppd and the bias nodes, so it gave no figure and the case stays open.
+The open case div_cross_ss_rbcs (ss devices, low-resistance rppd and 125 °C) lies at none of the four crossings. The slow corner has the same devices and temperature with high-resistance rppd, and the chain divides there at every frequency (`signoff sim signoff/sspll.toml divider --corner slow`, commit a0a114f: divides_ok 1, 2.151 mA, 895.3 ps). The case itself was tried once with a copy of the crossings file that adds a corner of ss devices, 1.14 V and 1.425 V, 125 °C, res_bcs, cap_wcs and hbt_wcs (kept under `build/`, not committed). That run stopped at the operating point with every aid of the bench, with NaN at the tank source's rppd and the bias nodes. The cause was the pfd_dz load, whose flip-flops the solver did not settle together with the chain (see "Divider bench: no operating point at slow"). With the bench that solves its first time point once, from ptat_bias and pfd_dz each solved alone, the same copy of the crossings file gave a figure on commit 8f2da29 (`signoff sim build/cross/crossings.toml divider --corner ss_rbcs`, schematic, one core). The first point was found with the second aid, and the chain divided at every frequency (divides_ok 1, 2.496 mA, 814.5 ps). The four crossings above were not rerun with this bench.
 
 ## Design decks at the crossings
 
