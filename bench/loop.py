@@ -48,17 +48,6 @@ MARGIN = 0.4e-9
 # runs out. The spice3 fixed gmin ladder fails on the HBT thermal nodes here.
 OP_LIMITS = ("optran 1 1 1 0 1n 0",)
 
-# Divider state 0, taken from the running chain at a rising tank crossing at typical
-DIVIDER_STATE = {
-    "div1_p": 0.97, "div1_n": 0.80, "xdiv1.mst_p": 1.09, "xdiv1.mst_n": 0.71,
-    "div2_p": 0.97, "div2_n": 0.62, "xdiv2.mst_p": 1.00, "xdiv2.mst_n": 0.65,
-    "div3_p": 0.29, "div3_n": 0.94, "xdiv3.mst_p": 0.64, "xdiv3.mst_n": 0.67,
-    "xdiv2.clk_p": 0.77, "xdiv2.clk_n": 0.64, "xdiv3.clk_p": 0.85, "xdiv3.clk_n": 0.56,
-    "xcmos.sense_p": 0.30, "xcmos.sense_n": 0.92,
-    "xdiv4.xff0.net4": 1.20, "xdiv4.xff0.net6": 0.0, "xdiv4.xff0.net5": 1.20, "xdiv4.xff0.net2": 0.0,
-    "xdiv4.xff1.net4": 0.0, "xdiv4.xff1.net6": 1.20, "xdiv4.xff1.net5": 0.0, "xdiv4.xff1.net2": 1.20,
-}
-
 # Slow nodes of the slicer's duty loop, started from a settled run of the slicer alone.
 # The reference starts at its positive peak, so the slicer input sits above its threshold, ref_clk
 # is high and the samplers track at the operating point; the duty loop balances ref_clk at mid-rail
@@ -98,10 +87,6 @@ def kick():
     """Tank start just before a rising zero crossing, at the trimmed swing."""
     offset = oscillator.kick(SWING, F_TARGET)
     return f".ic v(tank_p)={{vdd_osc-{offset:.5f}}} v(tank_n)={{vdd_osc+{offset:.5f}}}\n"
-
-
-def divider_ic():
-    return ".ic " + " ".join(f"v(xcore.{name})={volts:.3f}" for name, volts in DIVIDER_STATE.items()) + "\n"
 
 
 def settle_slicer(session):
@@ -179,7 +164,7 @@ def circuit(session, band, tail, closed, reference):
 
 
 def start_state(vtune, slicer):
-    return f".ic v(vtune)={vtune:.6f} v(xcore.xfilter.c1top)={vtune:.6f}\n" + kick() + divider_ic() + slicer
+    return f".ic v(vtune)={vtune:.6f} v(xcore.xfilter.c1top)={vtune:.6f}\n" + kick() + deck.divider_ic("xcore.") + slicer
 
 
 def node_names(vectors):
