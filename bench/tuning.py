@@ -139,24 +139,38 @@ def run(session):
     if nearest_band(table) != band:
         log(f"the sweep puts band {nearest_band(table)} nearest the target, the search chose band {band}")
 
-    vtune = lock_vtune(table[band])
-    (below, _), (above, _) = simulate(session, "local", [(band, tail, vtune + offset, kick(reference, F_TARGET))
-                                                         for offset in (-LOCAL_SPAN, LOCAL_SPAN)],
-                                      TRIM_SETTLE, TRIM_WINDOW, guess)
-    log(f"band {band} locks at {vtune:.3f} V, {below / 1e9:.4f} and {above / 1e9:.4f} GHz at {LOCAL_SPAN * 1e3:g} mV either side")
+    slope = None
+    try:
+        vtune = lock_vtune(table[band])
+    except MeasureError as error:
+        vtune = None
+        log(f"kvco_local_mhz_per_v and lock_vtune_v left out: band {band}: {error}")
+    if vtune is not None:
+        (below, _), (above, _) = simulate(session, "local", [(band, tail, vtune + offset, kick(reference, F_TARGET))
+                                                             for offset in (-LOCAL_SPAN, LOCAL_SPAN)],
+                                          TRIM_SETTLE, TRIM_WINDOW, guess)
+        log(f"band {band} locks at {vtune:.3f} V, {below / 1e9:.4f} and {above / 1e9:.4f} GHz "
+            f"at {LOCAL_SPAN * 1e3:g} mV either side")
+        slope = local_kvco(below, above) / 1e6
 
     top = reference * (estimate[0] / estimate[band]) ** SWING_EXPONENT * tail_current(TAIL_MAX) / tail_current(tail)
     vce, device = stress(session, TAIL_MAX, top, estimate[0], guess)
     log(f"band 0, tail {TAIL_MAX}, {STRESS_VTUNE} V: {vce:.3f} V collector to emitter at {device}")
 
     steps = band_steps(table)
-    return {
+    try:
+        reach = reach_margin(table) / 1e6
+    except MeasureError as error:
+        reach = None
+        log(f"reach_margin_mhz left out: {error}")
+    # a figure with no value in this run is left out, and the log says why
+    figures = {
         "fmin_ghz": float(table[:, 0].min() / 1e9),
         "fmax_ghz": float(table[:, 2].max() / 1e9),
         "overlap_min_pct": overlap_min_pct(table),
-        "reach_margin_mhz": reach_margin(table) / 1e6,
+        "reach_margin_mhz": reach,
         "kvco_mhz_per_v": kvco(table) / 1e6,
-        "kvco_local_mhz_per_v": local_kvco(below, above) / 1e6,
+        "kvco_local_mhz_per_v": slope,
         "lock_vtune_v": vtune,
         "vce_max_v": vce,
         "band_step_max_mhz": float(steps.max() / 1e6),
@@ -164,3 +178,4 @@ def run(session):
         "swing_vpk": float(swing_table[band, 1]),
         "cpu_min": session.cpu_minutes(),
     }
+    return {name: value for name, value in figures.items() if value is not None}

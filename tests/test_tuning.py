@@ -242,8 +242,9 @@ class StubSession:
 
     corner = "tt"
 
-    def __init__(self, folder, fault=None):
+    def __init__(self, folder, fault=None, frequency=stub_frequency):
         self.folder = folder
+        self.frequency = frequency
         self.netlist = folder / "cells.spice"
         self.netlist.write_text(NETLIST)
         self.fault = fault
@@ -281,7 +282,7 @@ class StubSession:
         if self.fault == "short":
             stop *= 0.5
         time = np.linspace(0, stop, int(round(stop / 2.5e-12)) + 1)
-        wave = stub_swing(band, tail) / 2 * np.sin(2 * np.pi * stub_frequency(band, vtune) * time)
+        wave = stub_swing(band, tail) / 2 * np.sin(2 * np.pi * self.frequency(band, vtune) * time)
         vectors = {"time": time}
         for name in names:
             if name == "v(tank_p)":
@@ -297,8 +298,8 @@ class StubSession:
         write_raw(path, vectors, keep=0.6 if self.fault == "truncated" else 1.0)
 
 
-def stub_run(tmp_path, fault=None):
-    session = StubSession(tmp_path, fault)
+def stub_run(tmp_path, fault=None, frequency=stub_frequency):
+    session = StubSession(tmp_path, fault, frequency)
     return tuning.run(session), session
 
 
@@ -324,6 +325,29 @@ def test_stub_run_assembles_every_figure(tmp_path):
     stress = [(band, tail, vtune) for name, band, tail, vtune in session.points if name == "stress"]
     assert stress == [(0, oscillator.TAIL_MAX, tuning.STRESS_VTUNE)]
     assert figures["vce_max_v"] == pytest.approx(1.5 + stub_swing(0, oscillator.TAIL_MAX) / 2 - TAIL_NODE, abs=2e-3)
+
+
+def gap_frequency(band, vtune):
+    """Bands that skip 8 GHz: band 7 stops 15 MHz short at 0.6 V and tunes only 20 MHz/V, band 8 drops 345 MHz."""
+    top = 8.3e9 if band < 8 else 8.0e9
+    return top - 45e6 * band + 20e6 * (vtune - 0.6)
+
+
+def test_stub_run_without_a_band_at_the_target_prints_the_rest(tmp_path, capsys):
+    figures, session = stub_run(tmp_path, frequency=gap_frequency)
+    assert "kvco_local_mhz_per_v" not in figures
+    assert "lock_vtune_v" not in figures
+    assert not [name for name, *_ in session.points if name == "local"]
+    assert "kvco_local_mhz_per_v and lock_vtune_v left out" in capsys.readouterr().err
+
+    # band 8 tops out at 7.646 GHz, below the 7.979 GHz floor of band 7
+    assert figures["overlap_min_pct"] == pytest.approx(100 * (7.646 - 7.979) / 0.345, abs=0.5)
+    assert figures["band_step_max_mhz"] == pytest.approx(345, abs=0.3)
+    assert figures["kvco_mhz_per_v"] == pytest.approx(20, abs=1.0)
+    assert figures["fmin_ghz"] == pytest.approx(gap_frequency(31, 0.3) / 1e9, abs=2e-4)
+    assert figures["fmax_ghz"] == pytest.approx(gap_frequency(0, 0.9) / 1e9, abs=2e-4)
+    for name in ("reach_margin_mhz", "vce_max_v", "tail_code", "swing_vpk", "cpu_min"):
+        assert name in figures
 
 
 @pytest.mark.parametrize("fault", ["short", "missing", "truncated"])
