@@ -20,6 +20,11 @@ STRESS_SETTLE = 3e-9
 STRESS_WINDOW = 1e-9
 STRESS_SWING_LIMIT = 1.8
 
+# Away from 0.6 V the operating point of every point falls into dynamic gmin stepping, because
+# the nodesets of the sspd nodes that follow vtune are wrong there. A gmin factor of 100, in place
+# of the default 10, reaches the same point in about half the iterations.
+GMIN_STEPPING = ".options gminfactor=100\n"
+
 
 # measurements
 
@@ -115,7 +120,7 @@ def stress(session, tail, amplitude, frequency, guess):
 
 
 def run(session):
-    guess = nodeset(session)
+    guess = nodeset(session) + GMIN_STEPPING
     measured = {}
     band = find_band(session, measured, guess)
     estimate = band_model(measured)
