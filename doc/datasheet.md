@@ -1,6 +1,6 @@
 # loiterless-sspll datasheet
 
-loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz reference with an integer-N subsampling PLL (N = 32) on IHP SG13G2. In lock the sspd samples the LC tank directly on the falling edge of the sliced reference, and a helper loop of dividers, a dead-zone PFD and a charge pump pulls the oscillator into capture and then stays silent. All figures so far are schematic figures. No block is drawn and the phase-domain model does not exist yet. Each table names the run that printed its figures.
+loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz reference with an integer-N subsampling PLL (N = 32) on IHP SG13G2. In lock the sspd samples the LC tank directly on the falling edge of the sliced reference, and a helper loop of dividers, a dead-zone PFD and a charge pump pulls the oscillator into capture and then stays silent. Every figure so far comes from schematics, or from the phase-domain model with parameters measured on those schematics in the same run, and says which. No block is drawn yet. Each table names the run that printed its figures.
 
 ## Operating conditions
 
