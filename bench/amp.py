@@ -23,11 +23,12 @@ SWING_START = 8e-9
 STEP = 1e-12
 MAX_STEP = 2.5e-12
 
-# Source swings, peak differential. Each round runs POINTS swings evenly inside the last bracket.
+# Source swings, peak differential. The first round runs POINTS swings from FIRST_LOW to FIRST_HIGH,
+# and each later round POINTS more evenly inside the last bracket, which quarters it.
 FIRST_LOW = 0.72
 FIRST_HIGH = 1.08
-POINTS = 5
-ROUNDS = 3
+POINTS = 3
+ROUNDS = 4
 
 UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_slc", "i_buf")
 SAVE = ["v(tank_p)", "v(tank_n)", "v(amp_high)", "v(v_amp)", "i(vvdd12_amp)", "i(vvdd15_amp)"]

@@ -16,15 +16,19 @@ from .sim import SimulationError
 COIL_INDUCTANCE = 1.0e-9
 
 # impulse sensitivity run
-KICKS = 24
-KICK_SPACING = 14          # tank cycles from one kick to the next
+KICKS = 20
 KICK_SHARE = 0.02          # kick charge as a share of q_max
 KICK_WIDTH = 4e-12
 STEPS_PER_CYCLE = 200
-ISF_SETTLE = 2.0e-9
 FIT_BEFORE = 5             # crossings before the kick that fix the unkicked phase
 FIT_SKIP = 3               # crossings after the kick left out while the amplitude recovers
 FIT_AFTER = 6
+
+# The crossings after one kick's skip serve as the next kick's crossings before it, so a kick
+# needs FIT_SKIP + FIT_AFTER cycles of its own. The tank's period is steady within 0.01 ps
+# from 0.4 ns after its start at every corner, so the first kick comes at 1 ns.
+KICK_SPACING = FIT_SKIP + FIT_AFTER
+ISF_SETTLE = 1.0e-9
 
 # .noise sweeps
 NOISE_START = 1e4
@@ -71,13 +75,16 @@ def phase_shifts(rises, kicks, before=FIT_BEFORE, skip=FIT_SKIP, after=FIT_AFTER
     lag, so the step is negative for a kick that delays the tank.
     """
     rises = np.asarray(rises, dtype=float)
+    kicks = np.atleast_1d(np.asarray(kicks, dtype=float))
     phases, steps = [], []
-    for kick in np.atleast_1d(np.asarray(kicks, dtype=float)):
+    for kick in kicks:
         last = np.searchsorted(rises, kick, side="right") - 1
         first = last - before + 1
         stop = last + 1 + skip + after
         if first < 0 or stop > len(rises):
             raise MeasureError(f"too few tank crossings around the kick at {kick:g} s")
+        if np.any((kicks != kick) & (kicks > rises[first]) & (kicks < rises[stop - 1])):
+            raise MeasureError(f"another kick falls among the crossings fitted around the kick at {kick:g} s")
         index = np.r_[first:last + 1, last + 1 + skip:stop]
         after_kick = (index > last).astype(float)
         basis = np.column_stack([np.ones(len(index)), index - last, after_kick])
@@ -252,9 +259,9 @@ def edge_jitter(frequency, density, slope, edge_rate, offsets):
     return (inside + folded) / slope ** 2
 
 
-def noise_runs(session, name, circuit, analyses):
+def noise_runs(session, name, circuit, analyses, setup=()):
     """Run .noise analyses in one ngspice process; return the noise1 plot of each, keyed as given."""
-    control = []
+    control = list(setup)
     files = {}
     plot = 1
     for key, (output, source, stop) in analyses.items():
@@ -298,6 +305,10 @@ def operating_point(session, name, text, required=("v(tank_p)", "v(tank_n)")):
 
 
 SHUNT = ".options rshunt=1e12\n"
+
+# ngspice's transient operating point switched off (step 0), so that a failed operating point ends
+# once gmin and source stepping have run out
+OP_LIMITS = ("optran 1 1 1 0 1n 0",)
 
 
 def held_tank(text, point):
@@ -391,15 +402,18 @@ def vtune_sources(session, band, tail, vtune, hold_share):
                     if node != "v(vtune)" and not node.startswith("v(xsspd."))
     text = held_tank(text, track)
     analyses = {"vtune": ("v(sense_tune)", "vhold_p", OFFSET_STOP)}
+
+    # The shunt helps at some codes and tune voltages and stops Newton's method at others. The deck
+    # is tried first without it and without ngspice's transient operating point, which otherwise
+    # spends over two minutes failing at tt. A failed operating point is tried once more with the
+    # shunt and the transient operating point, which the fast corner needs.
     try:
-        plots = noise_runs(session, "noise_hold", text, analyses)
+        plots = noise_runs(session, "noise_hold_unshunted", text.replace(SHUNT, ""), analyses, setup=OP_LIMITS)
     except SimulationError as error:
-        # The shunt helps at some codes and tune voltages and stops Newton's method at others,
-        # so a failed operating point is tried once more without it.
         if "operating point" not in str(error):
             raise
-        log("noise_hold: no operating point with the node shunt, trying without it")
-        plots = noise_runs(session, "noise_hold_unshunted", text.replace(SHUNT, ""), analyses)
+        log("noise_hold: no operating point without the node shunt, trying with it")
+        plots = noise_runs(session, "noise_hold", text, analyses)
     frequency, groups, _ = group_spectra(plots["vtune"])
     offsets = np.logspace(math.log10(NOISE_START), math.log10(OFFSET_STOP), 41)
     found = []

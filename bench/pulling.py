@@ -31,6 +31,10 @@ FINE_OFFSETS = (-10.0, 30.0, -30.0, 10.0)
 RECENTRE = 12.0
 FINE_RUNS = 2
 
+# A run ends this long after its closing edge, which leaves the last read period a few rising
+# tank crossings after that edge.
+CLOSE = 0.5e-9
+
 SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
 
 
@@ -174,7 +178,7 @@ def simulate(session, name, codes, phases, period, frequency, guess):
     falls = [FIRST_FALL + index * period + phase / 360.0 / frequency
              for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)]
                                            + [phases[-1]])]
-    stop = np.ceil((falls[-1] + period) / 1e-10 + 2) * 1e-10
+    stop = np.ceil((falls[-1] + CLOSE) / 1e-10) * 1e-10
     waves = session.tran(name, circuit(session, band, tail, start, falls, period) + guess, stop,
                          oscillator.STEP, SAVE, maxstep=oscillator.STEP)
     edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")

@@ -110,6 +110,7 @@ class FakeSession(Plain):
     def __init__(self, folder):
         self.folder = folder
         self.rounds = []
+        self.points = 0
 
     def run(self, name, circuit, control):
         self.rounds.append(name)
@@ -117,6 +118,7 @@ class FakeSession(Plain):
         for line in control:
             if line.startswith("alterparam swing="):
                 swing = float(line.split("=")[1])
+                self.points += 1
             if line.startswith("write "):
                 words = line.split()
                 write_raw(self.folder / words[1], point_waves(swing, words[2:]))
@@ -133,6 +135,7 @@ def test_run_finds_the_trip_from_the_tank_swing(tmp_path):
     assert figures["vamp_v"] == pytest.approx(0.45)
     assert figures["power_mw"] == pytest.approx(POWER_MW)
     assert session.rounds == [f"amp_round{index}" for index in range(amp.ROUNDS)]
+    assert session.points == amp.POINTS * amp.ROUNDS
 
 
 def test_run_reports_a_trip_outside_the_search(tmp_path, monkeypatch):

@@ -185,6 +185,15 @@ def test_phase_shift_of_a_delayed_crossing_is_negative():
     assert steps[0] == approx(-2 * np.pi * 0.01, rel=1e-6)
 
 
+def test_a_kick_inside_another_kicks_fit_fails():
+    period = 125e-12
+    rises = np.arange(60) * period
+    with pytest.raises(MeasureError):
+        noise.phase_shifts(rises, [20.25 * period, 26.5 * period])
+    phases, _ = noise.phase_shifts(rises, [20.25 * period, (20 + noise.KICK_SPACING + 0.5) * period])
+    assert phases == approx([np.pi / 2, np.pi], rel=1e-6)
+
+
 def test_too_few_crossings_around_a_kick_fail():
     with pytest.raises(MeasureError):
         noise.phase_shifts(np.arange(6) * 1e-10, [2.5e-10])
@@ -413,7 +422,7 @@ def test_vtune_sources_scale_the_gm_by_its_hold_share(tmp_path):
     flat = lambda value: np.full_like(frequency, value)
     spectra = {
         "noise_hold_guess.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(vtune)": [0.6], "v(xsspd.gate_p)": [0.33]},
-        "noise_hold_vtune.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
+        "noise_hold_unshunted_vtune.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
                                  "onoise_n.xsspd.xmo_n.nsg13_lv_nmos": flat(4e-12),
                                  "onoise_r.xfilter.xr1.rppd": flat(3e-12)},
     }
@@ -437,21 +446,42 @@ def hold_spectra():
             "noise_hold_vtune.raw": spectrum, "noise_hold_unshunted_vtune.raw": spectrum}
 
 
-def test_a_hold_deck_without_an_operating_point_is_tried_once_without_the_shunt(tmp_path):
+def test_a_hold_deck_runs_first_without_the_shunt_and_the_transient_operating_point(tmp_path):
     session = FakeSession(tmp_path, spectra=hold_spectra())
     run = session.run
+    controls = {}
 
-    def shunt_fails(name, circuit, control):
-        if name == "noise_hold":
-            session.decks.append(circuit)
-            raise SimulationError("noise_hold: ngspice exit 0: Error: The operating point could not be simulated")
+    def recorded(name, circuit, control):
+        controls[name] = control
         return run(name, circuit, control)
 
-    session.run = shunt_fails
+    session.run = recorded
     found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48)}
     assert found["loop_filter"]["density"] == approx(9e-24)
-    assert noise.SHUNT in session.decks[-2]
+    assert set(controls) == {"noise_hold_guess", "noise_hold_unshunted"}
     assert noise.SHUNT not in session.decks[-1]
+    assert controls["noise_hold_unshunted"][0] == "optran 1 1 1 0 1n 0"
+    assert controls["noise_hold_unshunted"][1].startswith("noise v(sense_tune) vhold_p")
+
+
+def test_a_hold_deck_without_an_operating_point_is_tried_once_with_the_shunt(tmp_path):
+    session = FakeSession(tmp_path, spectra=hold_spectra())
+    run = session.run
+    controls = {}
+
+    def unshunted_fails(name, circuit, control):
+        controls[name] = control
+        if name == "noise_hold_unshunted":
+            session.decks.append(circuit)
+            raise SimulationError("noise_hold_unshunted: ngspice exit 0: Error: The operating point could not be simulated")
+        return run(name, circuit, control)
+
+    session.run = unshunted_fails
+    found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48)}
+    assert found["loop_filter"]["density"] == approx(9e-24)
+    assert noise.SHUNT not in session.decks[-2]
+    assert noise.SHUNT in session.decks[-1]
+    assert not any(line.startswith("optran") for line in controls["noise_hold"])
 
 
 def test_a_hold_deck_that_fails_otherwise_is_an_error(tmp_path):

@@ -3,7 +3,7 @@ import pytest
 
 from bench import oscillator, pulling
 from bench.measure import MeasureError
-from tests.stub import StubSession
+from tests.stub import StubSession, pwl
 
 F_TANK = 7.99e9
 
@@ -102,3 +102,26 @@ def test_circuit_fails_when_the_oscillator_deck_changes(monkeypatch):
     monkeypatch.setattr(oscillator, "circuit", lambda session: "* nothing here\n")
     with pytest.raises(MeasureError):
         pulling.circuit(StubSession(None), 13, 16, 0.03, [1.5e-9], 4e-9)
+
+
+def test_simulate_reads_every_phase_and_stops_soon_after_the_closing_edge():
+    stops = []
+
+    def waves(name, circuit, stop, step):
+        stops.append(stop)
+        time = np.arange(0.0, stop, 1e-12)
+        times, levels = pwl(circuit, "vref")
+        difference = np.sin(2 * np.pi * F_TANK * time)
+        return {"time": time, "v(ref_clk)": np.interp(time, times, levels), "v(tank_p)": 1.5 + difference / 2,
+                "v(tank_n)": 1.5 - difference / 2, "i(vvtune)": np.full_like(time, 1e-6)}
+
+    period = pulling.CYCLES / F_TANK
+    phases = [10.0, 100.0, 190.0, 280.0]
+    reads = pulling.simulate(StubSession(waves), "pulling_coarse", (13, 16, 0.03), phases, period, F_TANK, "")
+    # the tank's own phase at the first edge shifts every read alike
+    shifts = pulling.wrap(np.array([phase for phase, _, _ in reads]) - phases)
+    assert shifts == pytest.approx([shifts[0]] * 4, abs=0.2)
+    assert [frequency for _, frequency, _ in reads] == pytest.approx([F_TANK] * 4, rel=1e-5)
+    assert [current for _, _, current in reads] == pytest.approx([1e-6] * 4)
+    closing = pulling.FIRST_FALL + (pulling.WARMUP + 1 + len(phases) * pulling.REPEATS) * period
+    assert closing < stops[0] <= closing + 1e-9

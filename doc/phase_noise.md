@@ -4,13 +4,13 @@ ngspice has no periodic noise analysis, and its devices are silent in a transien
 
 ## Oscillator sensitivity
 
-We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 24 small charge kicks, one every 14 tank cycles, each at a different phase of the cycle. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, leaving out three cycles after the kick while the amplitude recovers. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks.
+We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 20 small charge kicks, one every 9 tank cycles, each at a different phase of the cycle. The first kick comes 1 ns after the start, when the tank's period has been steady to 0.01 ps for several cycles at every corner. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, from five crossings before the kick and six after it, leaving out three cycles after the kick while the amplitude recovers. The last five crossings fitted after one kick are the five before the next, and a kick that falls among another kick's fitted crossings stops the bench. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks.
 
 The ISF is Γ(φ) = Δφ · q_max / Δq, with q_max = C · A. C is the tank capacitance that resonates with the 1.0 nH coil at the measured frequency, and A is the peak differential swing. C only scales q_max and the kick together, so the phase noise does not depend on it. The function returns the samples, their rms and their mean.
 
 ## Device noise
 
-A .noise run that used KLU is refused, because KLU breaks .noise. The loaded oscillator decks carry a 1 TΩ shunt on every node, which lets the hold-phase operating point converge with the Gm on. Each run lists the noise of every device, and the bench sums them by the block that holds the device. Bench devices, such as the diode loads on the slicer deck's unused bias outputs, are left out and their share is logged.
+A .noise run that used KLU is refused, because KLU breaks .noise. The loaded oscillator decks carry a 1 TΩ shunt on every node, which helps their operating points converge. The hold-phase deck, with the Gm on, is run first without the shunt and with ngspice's transient operating point switched off, and only if that finds no operating point is it run again with the shunt and the transient operating point (the fast corner needs this). Each run lists the noise of every device, and the bench sums them by the block that holds the device. Bench devices, such as the diode loads on the slicer deck's unused bias outputs, are left out and their share is logged.
 
 | Source | Deck and bias point | Density | Transfer to output phase |
 |---|---|---|---|
