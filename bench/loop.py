@@ -503,5 +503,6 @@ def run(session):
         "preset_vtune_v": preset,
         "kvco_mhz_per_v": slope / 1e6,
         "cpu_min": loop_cpu,
+        "step_cpu_min": session.cpu_minutes() - loop_cpu,
     })
     return figures
