@@ -489,7 +489,6 @@ def run(session):
     waves = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
     figures, edges, phases = lock_figures(waves, session.vdd, session.vdd_osc, restart_figures["lock_point_deg"])
     write_traces(session.folder, edges, phases, waves)
-    loop_cpu = session.cpu_minutes()
 
     # C1 is taken from the restart's .ic, about 1 ns before the first edge, which is little against its R C1
     start_vtune = float(np.interp(edges[0], waves.time, waves["v(vtune)"]))
@@ -502,7 +501,6 @@ def run(session):
         "tail_code": tail,
         "preset_vtune_v": preset,
         "kvco_mhz_per_v": slope / 1e6,
-        "cpu_min": loop_cpu,
-        "step_cpu_min": session.cpu_minutes() - loop_cpu,
+        "cpu_min": session.cpu_minutes(),
     })
     return figures

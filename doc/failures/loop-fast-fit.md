@@ -21,4 +21,4 @@ The fit needs points that span a known vtune step, for example a first leg start
 
 ## Fix
 
-The loop bench now takes the tuning slope from the oscillator deck (two points 25 mV either side of the preset) and uses the leg's later periods only for the offset. With it the same first leg at fast gave a restart vtune of 0.5950 V with 0.10 MHz left (`signoff sim signoff/sspll.toml loop --corner fast`, schematic, on the commit that brought the fix). The restarted leg then ran, with 640 cycles and no pump pulse, but wandered 12.9°: the lock point was still the mean phase of the leg's last edges (-168.6°), while the detector's own zero at fast lies near -135° (sspd bench -136.8°, and the current through R in the leg's periods points to -133°). The mean phase of the judged edges was -150.4°, still moving towards it. The lock point is now taken from the detector's current in the leg's periods (doc/failures/loop-restart-wander.md).
+The loop bench now takes the tuning slope from the oscillator deck (two points 25 mV either side of the preset) and uses the leg's later periods only for the offset. With it the same first leg at fast gave a restart vtune of 0.5950 V with 0.10 MHz left (`signoff sim signoff/sspll.toml loop --corner fast`, schematic, on the commit that brought the fix). The restarted leg then ran, with 640 cycles and no pump pulse, but wandered 12.9°: the lock point was still the mean phase of the leg's last edges (-168.6°), while the detector's own zero at fast lies near -135° (sspd bench -136.8°, and the current through R in the leg's periods points to -133°). The mean phase of the judged edges was -150.4°, still moving towards it. The lock point is now taken from the detector's current in the leg's periods (failure note "Loop bench: phase wander after the restart at tt").

@@ -31,3 +31,15 @@ At tt the pulling has the sign that takes from the proportional path (about 6.5 
 | -2.45 MHz/rad | 0.46 deg |
 
 No start that the bench can give meets the 3 degree limit at tt while the pulling stays near 2.5 MHz/rad. The row waits on the pulling row (at most 0.5 MHz/rad), which is a change to the samplers.
+
+## Lock point from the detector's current
+
+The mean phase of the leg's last edges is not the lock point while the leg is still pulling in, and it missed by 10 to 35° at the three corners. The bench now measures the blocks at the fitted vtune (Kvco, the detector at six phases, the helper pump and the loop filter), and each later period of the leg gives an estimate of the zero: the period's mid phase moved by the detector's mean current over Kpd, where that current is the current through R into C1 plus the current that charges C2. The restart is placed 10° after the circular mean of those estimates. The first leg was shortened to 7 periods to pay for the block runs.
+
+| Corner | Lock point (leg's last edges) | Lock point (detector current) | Spread of the estimates | Start phase | Wander | Mean judged phase |
+|---|---|---|---|---|---|---|
+| tt | -156.6° | -174.9° | 7.0° | 10.8° | 2.88° (met) | 179.9° |
+| slow | -135.5° | -175.6° | 15.0° | 13.8° | 29.0° | -171.4° |
+| fast | -163.0° | -127.1° | 12.5° | 5.4° | 7.84° | -155.7° |
+
+(.ci/run in a clean clone of commit c42fd6c, schematic.) At tt the row is met with 0.12° to spare. The model gave 4.7° for an exact start at 2.45 MHz/rad, the slope fitted in the c85bc99 leg, but the pulling bench now reads 1.16 MHz/rad at tt, where the model gives about 2.5°. At fast the estimates still move by 12.5° through the leg and the loop settles about 29° from their mean. At slow the phase runs away from the start while vtune falls, the detector's block run puts its zero 40° from the estimate, and the pulling bench reads 2.5 MHz/rad; the sspd's Kpd at that vtune (0.40 V) is also low (failure note "sspd: Kpd and lock point move at the top of the tune window"). The rows stay open at slow and fast until the samplers' pulling is cut.
