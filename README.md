@@ -19,11 +19,11 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 ## Results
 
-The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit c85bc99 on eight cores, which took about 74 minutes. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run. No block is drawn yet.
+The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit c42fd6c on eight cores, which took 50 minutes. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run. No block is drawn yet.
 
-That run ended in SIGNOFF FAIL for the models configuration, for two reasons. Its `signoff/pending` still held the previous landing's rows (several model rows were met and their rows had to go, and the new project rows were not listed yet), and the planted band-bit fault was not counted as caught. The pending list was then rewritten from that run's report, and the fault stands in it with its reason. The sspd configuration ended in SIGNOFF OPEN.
+That run ended in SIGNOFF FAIL for the models configuration, because its `signoff/pending` still listed six items that the run then met: lock_typ_phase, lock_count, helper_quiet, loop_cpu and div_divides, and the planted band-bit fault, which it caught. The pending list was then rewritten from that run's report, item by item. The sspd configuration ended in SIGNOFF OPEN.
 
-Figures from the sign-off run sspll of commit c85bc99, run on 8 cores. Its verdict was SIGNOFF FAIL.
+Figures from the sign-off run sspll of commit c42fd6c, run on 8 cores. Its verdict was SIGNOFF FAIL.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | tt temp=-40 | tt temp=27 | tt temp=125 | slow temp=-40 | slow temp=27 | slow temp=125 | fast temp=-40 | fast temp=27 | fast temp=125 | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -31,17 +31,17 @@ Figures from the sign-off run sspll of commit c85bc99, run on 8 cores. Its verdi
 | tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.68849 | 8.30996 | 9.11862 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | band_overlap | tuning.overlap_min_pct | at least 20 | % | 110.455 | 80.2811 | 142.409 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_typ_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 12.1566 |  |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| lock_count | loop.vco_cycles_last20 | at least 640, at most 640 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| lock_phase | loop.phase_wander_deg | at most 3 | deg |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| helper_quiet | loop.helper_pulses_last20 | at most 0 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| power | loop.power_mw | at most 36 | mW | 17.5857 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| step_agreement | loop.step_mismatch_pct | at most 20 | % |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 2.87962 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 | 640.0 | 640.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_phase | loop.phase_wander_deg | at most 3 | deg | 2.87962 | 28.976 | 7.84033 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| helper_quiet | loop.helper_pulses_last20 | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| power | loop.power_mw | at most 36 | mW | 17.5856 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| step_agreement | loop.step_mismatch_pct | at most 20 | % | 142.128 | 442.158 | 70.5455 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.44389 | 4.18536 | 5.34212 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.44389 | 4.18536 | 5.34212 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | phase_margin | model.pm_deg | at least 55 | deg | 60.7223 | 61.6786 | 60.6483 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| jitter | model.jitter_fs | at most 1500 | fs | 236.926 | 263.24 | 212.731 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| jitter_stretch | model.jitter_fs | at most 1100 | fs | 236.926 | 263.24 | 212.731 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic (stretch) |
+| jitter | model.jitter_fs | at most 1500 | fs | 236.343 | 262.834 | 212.105 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| jitter_stretch | model.jitter_fs | at most 1100 | fs | 236.343 | 262.834 | 212.105 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic (stretch) |
 | cold_start | model.cold_start_us | at most 20 | us | 13.178 | 12.598 | 10.468 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | no_band | model.noband_flagged | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | ref_spur | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
@@ -53,39 +53,39 @@ Figures from the sign-off run sspll of commit c85bc99, run on 8 cores. Its verdi
 | flow_hold | flow.hold_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | logic_power | flow.power_mw | at most 3 | mW |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | duty_cycle | buffer.duty_error_pct | at most 2 | % |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured (stretch) |
-| dz_narrow_min | pfd.dz_narrow_ps | at least 100 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| dz_narrow_max | pfd.dz_narrow_ps | at most 250 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| dz_gap | pfd.dz_gap_ps | at least 250 | ps | 333.75 | 406.875 | 275.625 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| dz_silent_at_zero | pfd.zero_error_pulses | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| gm_window_min | sspd.d_ratio | at least 0.4656 |  | 0.483516 | 0.470037 | 0.48881 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| gm_window_max | sspd.d_ratio | at most 0.4944 |  | 0.483516 | 0.470037 | 0.48881 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| slicer_duty_min | slicer.duty_pct | at least 49 | % | 50.0939 | 50.0907 | 50.2912 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| slicer_duty_max | slicer.duty_pct | at most 51 | % | 50.0939 | 50.0907 | 50.2912 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.0845895 | 0.343077 | 0.111288 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_cpu | loop.cpu_min | at most 30 | min | 24.3192 | 25.581 | 27.613 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 10.8225 | 13.7503 | 5.37745 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 10.8225 | 13.7503 | 5.37745 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 1.87656 | 1.40583 | 1.37034 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.50038 | 3.72165 | 4.91694 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 5.91456 | 5.40597 | 6.05112 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| handover_exits | model.handover_exits | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 11.9194 | 7.92567 | 16.0028 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | vce_max | tuning.vce_max_v | at most 1.6 | V | 1.39243 | 1.30838 | 1.52631 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| loop_cpu | loop.cpu_min | at most 30 | min |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| div_divides | divider.divides_ok | at least 1 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 2.13504e-06 | 2.20192e-05 | 8.83025e-07 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| trimmed_swing_min | amp.trimmed_swing_error_pct | at least -3 | % |  |  |  | -0.266919 | 0.0105535 | -0.544161 | -0.54693 | -0.269502 | -1.10168 | 0.289687 | 0.28977 | -0.264899 | schematic | met on the schematic |
-| trimmed_swing_max | amp.trimmed_swing_error_pct | at most 3 | % |  |  |  | -0.266919 | 0.0105535 | -0.544161 | -0.54693 | -0.269502 | -1.10168 | 0.289687 | 0.28977 | -0.264899 | schematic | met on the schematic |
-| pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 1.15831 | 2.50093 | 0.413209 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| div_divides | divider.divides_ok | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| trimmed_swing_min | amp.trimmed_swing_error_pct | at least -3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22302 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
+| trimmed_swing_max | amp.trimmed_swing_error_pct | at most 3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22302 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
+| gm_window_min | sspd.d_ratio | at least 0.4656 |  | 0.483516 | 0.470037 | 0.48881 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| gm_window_max | sspd.d_ratio | at most 0.4944 |  | 0.483516 | 0.470037 | 0.48881 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | kpd_low_min | sspd.kpd_ratio_low | at least 0.9 |  | 0.918669 | 0.697046 | 0.911242 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | kpd_low_max | sspd.kpd_ratio_low | at most 1.1 |  | 0.918669 | 0.697046 | 0.911242 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | kpd_high_min | sspd.kpd_ratio_high | at least 0.9 |  | 1.06447 | 0.0 | 1.05149 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | kpd_high_max | sspd.kpd_ratio_high | at most 1.1 |  | 1.06447 | 0.0 | 1.05149 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_shift | sspd.lock_shift_deg | at most 10 | deg | 17.1211 | 180.0 | 10.7582 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| dz_narrow_min | pfd.dz_narrow_ps | at least 100 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| dz_narrow_max | pfd.dz_narrow_ps | at most 250 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| dz_gap | pfd.dz_gap_ps | at least 250 | ps | 333.75 | 406.875 | 275.625 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| dz_silent_at_zero | pfd.zero_error_pulses | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | pump_mismatch | pfd.pump_mismatch_pct | at most 10 | % | 17.0162 | 27.3455 | 21.5414 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.50038 | 3.72165 | 4.91694 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 5.91456 | 5.40597 | 6.05112 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| handover_exits | model.handover_exits | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| slicer_duty_min | slicer.duty_pct | at least 49 | % | 50.0939 | 50.0907 | 50.2912 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| slicer_duty_max | slicer.duty_pct | at most 51 | % | 50.0939 | 50.0907 | 50.2912 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 2.13504e-06 | 2.20192e-05 | 8.83025e-07 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-The model rows are met at every corner: the bandwidth is 4.19 to 5.44 MHz with 60.7 to 61.7° of margin, the jitter estimate 213 to 263 fs, cold start 10.5 to 13.2 µs, and band search flags NO_BAND with lock low when no band can reach 8 GHz. The logic bench passes its 11 cases and its reset test. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at tt and slow, and takes 17.6 mW at tt, but its phase is still moving when the run ends (12.2° peak-to-peak at tt and 47.8° at slow against 3°), and at fast the first leg's tuning fit failed, so that corner has no lock figures. `signoff/pending` lists every open row with its figure and reason, and `doc/failures/` the attempts behind them.
+The model rows are met at every corner: the bandwidth is 4.19 to 5.44 MHz with 60.6 to 61.7° of margin, the jitter estimate 212 to 263 fs (an estimate from simulated sensitivities and device noise), cold start 10.5 to 13.2 µs, and band search flags NO_BAND with lock low when no band can reach 8 GHz. The logic bench passes its 11 cases and its reset test. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, takes 17.6 mW at tt, and holds its phase within 2.88° at tt. At slow (29.0°) and fast (7.84°) the phase is still moving when the run ends, because the samplers pull the tank (2.50 MHz/rad at slow) and the lock point that the first leg measures is still off at fast. The model parts from the transistors' step response by 70 to 442% of the step, since it has no pulling. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` the attempts behind them.
 
 ## Sign-off
 
