@@ -105,42 +105,6 @@ def period_frequencies(tank_rises, edges):
     return np.diff(cycle_index(tank_rises, edges)) / np.diff(edges)
 
 
-class TuningFit:
-    """Straight line of period frequency against mean vtune, with the spread of its own points."""
-
-    def __init__(self, vtune, frequency):
-        vtune = np.asarray(vtune, dtype=float)
-        frequency = np.asarray(frequency, dtype=float)
-        if vtune.shape != frequency.shape or len(vtune) < 3:
-            raise MeasureError("the tuning fit needs at least three periods")
-        if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(frequency))):
-            raise MeasureError("non-finite points in the tuning fit")
-        self.centre = float(vtune.mean())
-        spread = vtune - self.centre
-        if np.sum(spread ** 2) <= 0:
-            raise MeasureError("vtune does not move over the fitted periods")
-        self.slope = float(np.sum(spread * (frequency - frequency.mean())) / np.sum(spread ** 2))
-        self.offset = float(frequency.mean())
-        residual = frequency - self.at(vtune)
-        self.sigma = float(np.sqrt(np.sum(residual ** 2) / (len(vtune) - 2)))
-        self.count = len(vtune)
-        self.leverage = float(np.sum(spread ** 2))
-        if not self.slope > 0:
-            raise MeasureError(f"the fitted tuning slope {self.slope / 1e6:.1f} MHz/V is not positive")
-
-    def at(self, vtune):
-        """Fitted frequency at vtune."""
-        return self.offset + self.slope * (np.asarray(vtune, dtype=float) - self.centre)
-
-    def vtune_for(self, frequency):
-        return float(self.centre + (frequency - self.offset) / self.slope)
-
-    def error(self, vtune, target):
-        """Frequency error left at vtune: the fitted error there, widened by the line's standard error."""
-        standard = self.sigma * np.sqrt(1 / self.count + (vtune - self.centre) ** 2 / self.leverage)
-        return float(abs(self.at(vtune) - target) + standard)
-
-
 class OffsetFit:
     """Vtune for a target frequency from periods at a known tuning slope, with the spread of its own points."""
 

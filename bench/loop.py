@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import deck, lock, measure, oscillator, raw, step
+from . import blocks, deck, lock, measure, oscillator, raw, step
 from .deck import F_REF, F_TARGET
 from .sim import SimulationError
 
@@ -13,7 +13,6 @@ STEP = 2.5e-12
 PERIOD_REF = 1 / F_REF
 SWING = 0.9
 KVCO_GUESS = 190e6
-KVCO_HALF_STEP = 25e-3
 VTUNE_RANGE = (0.25, 0.95)
 
 # Short open-loop run for the divider's timing and a first frequency
@@ -129,12 +128,12 @@ def band_and_tail(session):
 def tuning_slopes(session, band, tail, vtune, guess, swing):
     """Slopes of the oscillator deck: the chord from 0.6 V to vtune, and the local one within 25 mV of vtune."""
     start = oscillator.kick(swing, F_TARGET)
-    points = [(band, tail, 0.6, start), (band, tail, vtune - KVCO_HALF_STEP, start),
-              (band, tail, vtune + KVCO_HALF_STEP, start)]
+    points = [(band, tail, 0.6, start), (band, tail, vtune - blocks.KVCO_HALF_STEP, start),
+              (band, tail, vtune + blocks.KVCO_HALF_STEP, start)]
     (middle, _), (low, _), (high, _) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE,
                                                            oscillator.WINDOW, guess)
-    local = (high - low) / (2 * KVCO_HALF_STEP)
-    chord = ((high + low) / 2 - middle) / (vtune - 0.6) if abs(vtune - 0.6) > KVCO_HALF_STEP else local
+    local = (high - low) / (2 * blocks.KVCO_HALF_STEP)
+    chord = ((high + low) / 2 - middle) / (vtune - 0.6) if abs(vtune - 0.6) > blocks.KVCO_HALF_STEP else local
     if not (local > 0 and chord > 0):
         raise measure.MeasureError(f"the tuning slopes about {vtune:.3f} V are {local / 1e6:.1f} and "
                                    f"{chord / 1e6:.1f} MHz/V")
@@ -380,7 +379,7 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector):
     following = rises[rises > moment]
     figures = {
         "lock_point_deg": lock_point,
-        "lock_point_spread_deg": float(np.ptp(np.unwrap(np.radians(zeros[FIT_FROM:])))) * 180 / np.pi,
+        "lock_point_spread_deg": float(np.degrees(np.ptp(np.unwrap(np.radians(zeros[FIT_FROM:]))))),
         "leg_phase_deg": lock.circular_mean(phases[-LOCK_EDGES:]),
         "start_error_mhz": fit.error(target, F_TARGET) / 1e6,
         "restart_vtune_v": target,

@@ -145,32 +145,6 @@ def test_period_frequency_of_a_known_tank():
         lock.period_frequencies(rises, [2e-9])
 
 
-def test_tuning_fit_finds_the_vtune_for_the_target():
-    vtune = np.array([0.61, 0.615, 0.62, 0.618, 0.613])
-    frequency = 8e9 + 190e6 * (vtune - 0.6142)
-    fit = lock.TuningFit(vtune, frequency)
-    assert fit.slope == pytest.approx(190e6)
-    assert fit.vtune_for(8e9) == pytest.approx(0.6142)
-    assert fit.error(0.6142, 8e9) == pytest.approx(0.0, abs=1.0)
-    assert fit.error(0.6152, 8e9) == pytest.approx(190e3, rel=1e-6)
-
-
-def test_tuning_fit_residual_widens_the_error():
-    vtune = np.array([0.60, 0.61, 0.62, 0.63])
-    scatter = np.array([1, -1, -1, 1]) * 50e3
-    fit = lock.TuningFit(vtune, 8e9 + 200e6 * (vtune - 0.615) + scatter)
-    sigma = np.sqrt(np.sum(scatter ** 2) / 2)
-    assert fit.sigma == pytest.approx(sigma)
-    assert fit.error(fit.centre, 8e9) == pytest.approx(abs(fit.offset - 8e9) + sigma / 2)
-
-
-def test_tuning_fit_rejects_a_flat_or_falling_line():
-    with pytest.raises(MeasureError):
-        lock.TuningFit([0.6, 0.6, 0.6], [8e9, 8e9, 8e9])
-    with pytest.raises(MeasureError):
-        lock.TuningFit([0.6, 0.61, 0.62], [8.002e9, 8.001e9, 8e9])
-
-
 def test_snapshot_and_its_initial_conditions():
     time = np.array([0.0, 1e-9, 2e-9])
     values = lock.snapshot(time, {"xcore.n1": np.array([0.0, 1.0, 0.0]), "vtune": np.full(3, 0.6)}, 1.5e-9)
@@ -224,3 +198,10 @@ def test_offset_fit_widens_its_error_by_the_scatter():
     assert fit.error(0.6, 8e9) == pytest.approx(np.sqrt(4e10 / 3) / 2, rel=1e-6)
     with pytest.raises(MeasureError):
         lock.OffsetFit(vtune, frequency, -190e6)
+
+
+def test_offset_fit_refuses_short_or_broken_points():
+    with pytest.raises(MeasureError):
+        lock.OffsetFit([0.6, 0.61], [8e9, 8.001e9], 190e6)
+    with pytest.raises(MeasureError):
+        lock.OffsetFit([0.6, np.nan, 0.62], [8e9, 8.001e9, 8.002e9], 190e6)
