@@ -67,7 +67,7 @@ SOURCE_NODES = {"vdd12", "vdd15", "vss", "vdd_logic", "ref_source"}
 COIL_INNER = re.compile(r"(^|\.)xcoil\.mid_[pn]$")
 COIL_MID = ("xcore.xcoil.mid_p", "xcore.xcoil.mid_n")
 # vtune, C1 and C2 with the inner plates of the kit's capacitors, which sit behind a 55 mOhm
-# series resistor and hold the charge, so a corrected vtune moves them all
+# series resistor and hold the charge, so the restart sets them all
 FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc1[a-d]\.1|xc2\.1))$")
 # Nodes of the controls that differ between the open deck and the closed one
 CLOSED_CONTROLS = re.compile(r"ss_en|fll_en")
@@ -366,10 +366,14 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector):
     wanted = edges[-1] - PERIOD_REF / 4
     moment = float(candidates[np.argmin(np.abs(candidates - wanted))])
     values = coil_snapshot(vectors, moment, vdd_osc)
+    # In lock the detector's mean current is zero, so no mean current flows through R and the mean
+    # vtune over a period equals the voltage on C1. C1 (and vtune with C2) therefore restart at the
+    # fitted vtune. Moving them by the same correction would keep the leg's voltage across R, and
+    # vtune would settle onto C1 off the fitted vtune within R C2, a few nanoseconds.
     correction = target - vtune[-1]
     for node in values:
         if FILTER_NODES.match(node):
-            values[node] += correction
+            values[node] = target
 
     # reference moved so that the first sampling edge comes the start error after the lock point
     tank_period = float(np.median(np.diff(rises[-40:])))

@@ -251,13 +251,11 @@ def test_restart_from_the_first_leg():
     assert edges[-1] - at == pytest.approx(T_REF / 4, abs=0.6 * T_TANK)
     inner = np.interp(at, time, vectors["v(xcore.xcoil.mid_p)"] - vectors["v(xcore.xcoil.mid_n)"])
     assert inner == pytest.approx(0.0, abs=1e-4)
-    last = lock.snapshot(time, {"vtune": vectors["v(vtune)"]}, at)["vtune"]
     mean_last = np.mean(vectors["v(vtune)"][(time >= edges[-2]) & (time <= edges[-1])])
     assert figures["vtune_correction_mv"] * 1e-3 == pytest.approx(TARGET_VTUNE - mean_last, abs=2e-6)
-    assert values["xcore.xfilter.c1top"] - values["vtune"] == pytest.approx(-0.001, abs=1e-6)
-    assert values["xcore.xfilter.xc1a.1"] == pytest.approx(values["xcore.xfilter.c1top"], abs=1e-9)
-    assert values["xcore.xfilter.xc2.1"] == pytest.approx(values["vtune"], abs=1e-9)
-    assert values["vtune"] == pytest.approx(last + TARGET_VTUNE - mean_last, abs=2e-5)
+    # C1 and C2 both restart at the fitted vtune, not with the leg's 1 mV across R
+    for node in ("vtune", "xcore.xfilter.c1top", "xcore.xfilter.xc1a.1", "xcore.xfilter.xc2.1"):
+        assert values[node] == pytest.approx(figures["restart_vtune_v"], abs=1e-9)
 
     # the coil's inner nodes are left out, and their common-mode voltage moves onto the tank nodes
     assert "xcore.xcoil.mid_p" not in values and "ref_source" not in values and "vdd15" not in values
