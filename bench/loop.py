@@ -100,14 +100,20 @@ def settle_slicer(session):
     text += ".ic v(xslicer.n1)={vdd/2+0.3} v(xslicer.ctl)={vdd/2} v(xslicer.avg)={vdd/2}\n"
     save = [f"v(xslicer.{node})" for node in SLICER_NODES]
     waves = session.tran("slicer_settle", text, SLICER_SETTLE, SLICER_STEP, save, maxstep=SLICER_STEP, setup=OP_LIMITS)
-    start = SLICER_SETTLE - 4 / F_REF
-    values = {node: measure.average(waves.time, waves[f"v(xslicer.{node})"], start, SLICER_SETTLE)
-              for node in SLICER_NODES}
-    # the input at the reference's peak, where every run starts
-    inside = waves.time >= start
-    values["n1"] = float(waves["v(xslicer.n1)"][inside].max())
+    values = slicer_state(waves.time, {node: waves[f"v(xslicer.{node})"] for node in SLICER_NODES}, SLICER_SETTLE)
     log("slicer settled: " + ", ".join(f"{node} {volts:.4f} V" for node, volts in values.items()))
     return ".ic " + " ".join(f"v(xcore.xslicer.{node})={volts:.5f}" for node, volts in values.items()) + "\n"
+
+
+def slicer_state(time, nodes, stop, periods=4):
+    """Each node at the reference phase at which every run starts, averaged over the last periods.
+
+    avg carries a ripple of some tens of millivolts at the reference rate. Its period mean, set at
+    the start of a run, is off by that ripple at the start phase, and the duty loop integrates the
+    error for about 100 ns, so the delay to the sampling edge drifts through the whole loop run.
+    """
+    moments = stop - np.arange(periods) / F_REF
+    return {node: float(np.mean(np.interp(moments, time, values))) for node, values in nodes.items()}
 
 
 def band_and_tail(session):

@@ -478,3 +478,12 @@ def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
     chord, local = loop.tuning_slopes(None, 12, 18, 0.67, "", 0.9)
     assert local == pytest.approx(150e6 + 400e6 * 0.07, rel=1e-9)
     assert chord == pytest.approx((curve(0.695) + curve(0.645) - 2 * curve(0.6)) / 2 / 0.07, rel=1e-9)
+
+
+def test_slicer_state_at_the_start_phase():
+    time = np.linspace(0.0, loop.SLICER_SETTLE, 300001)
+    ripple = 0.6 + 0.03 * np.cos(2 * np.pi * loop.F_REF * time + 0.4)
+    ramp = 0.63 + 1e4 * time
+    values = loop.slicer_state(time, {"avg": ripple, "ctl": ramp}, loop.SLICER_SETTLE)
+    assert values["avg"] == pytest.approx(0.6 + 0.03 * np.cos(0.4), abs=1e-5)
+    assert values["ctl"] == pytest.approx(0.63 + 1e4 * (loop.SLICER_SETTLE - 1.5 / loop.F_REF), abs=1e-7)
