@@ -69,6 +69,10 @@ COIL_MID = ("xcore.xcoil.mid_p", "xcore.xcoil.mid_n")
 # vtune, C1 and C2 with the inner plates of the kit's capacitors, which sit behind a 55 mOhm
 # series resistor and hold the charge, so the restart sets them all
 FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc1[a-d]\.1|xc2\.1))$")
+# The sspd and pump of the core, their instances in the enabled-state deck, and the nodes of
+# theirs that follow the tank or the enables rather than their own bias
+ENABLED_BLOCKS = re.compile(r"^xcore\.(xsspd|xpump)\.")
+ENABLED_KEEP = re.compile(r"\.xca_[pn]\.1$|\.dt$")
 # Nodes of the controls that differ between the open deck and the closed one
 CLOSED_CONTROLS = re.compile(r"ss_en|fll_en")
 
@@ -296,12 +300,39 @@ def first_alignment(waves, vdd):
     return {"delay": 0.0, "phase": phase, "edge": edge, "latency": latency, "fdiv_offset": -shift}
 
 
+def enabled_state(session, vtune, operating):
+    """The sspd's and the pump's nodes as they sit with ss_en and fll_en high, from an operating point of the two.
+
+    The open deck holds both blocks off. Started from that point, the first leg switched the sspd's
+    tails on at t = 0, the step kicked its mirror gates, and vb_in, which biases the samplers and so
+    the load on the tank, took longer than the leg to come back, so the tank's frequency drifted
+    through both legs. The nodes that follow the tank keep the open deck's values.
+    """
+    text = blocks.bias(session, ("i_gm", "i_cp"))
+    text += "xsspd vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
+    text += "xpump vdd12 vss up dn fll_en i_cp vtune charge_pump\n"
+    text += "xtie_ss ss_en vdd12 vss sg13g2_tiehi\nxtie_fll fll_en vdd12 vss sg13g2_tiehi\n"
+    text += "xtie_up up vdd12 vss sg13g2_tielo\nxtie_dn dn vdd12 vss sg13g2_tielo\n"
+    text += "vtank_p tank_p_source 0 {vdd_osc}\nvtank_n tank_n_source 0 {vdd_osc}\n"
+    text += "rtank_p tank_p_source tank_p 10\nrtank_n tank_n_source tank_n 10\n"
+    text += f"vvtune vtune 0 {vtune:.6g}\nvref ref_source 0 {session.vdd:.6g}\nrref ref_source ref_clk 100\n"
+    wanted = {node: f"v({node.removeprefix('xcore.')})" for node in operating
+              if ENABLED_BLOCKS.match(node) and not ENABLED_KEEP.search(node)}
+    values = session.op("enabled", text, sorted(set(wanted.values())))
+    missing = [vector for vector in wanted.values() if vector not in values]
+    if missing:
+        raise SimulationError(f"enabled: {len(missing)} nodes missing from the operating point, first {missing[0]}")
+    return {node: values[vector] for node, vector in wanted.items()}
+
+
 def first_leg(session, band, tail, operating, vtune, alignment):
     """Seven periods closed from the open deck's operating point, every vector written.
 
-    The slicer and ref_in start from the open-loop run at the reference phase of this start.
+    The sspd and pump start as they sit when enabled, and the slicer and ref_in from the open-loop
+    run at the reference phase of this start.
     """
     start = forced(operating)
+    start.update(enabled_state(session, vtune, start))
     for node in start:
         if FILTER_NODES.match(node):
             start[node] = vtune

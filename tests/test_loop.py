@@ -406,6 +406,13 @@ class StubSession(RawSession):
             return closed_leg(stop, first, settling_step(first, tau=6e-9))
         raise AssertionError(f"unexpected run {name}")
 
+    def op(self, name, circuit, save):
+        self.runs.append((name, 60.0))
+        assert name == "enabled"
+        assert "xtie_ss ss_en vdd12 vss sg13g2_tiehi" in circuit and "xtie_fll fll_en vdd12 vss sg13g2_tiehi" in circuit
+        assert "v(xsspd.tail)" in save and "v(xsspd.xca_p.1)" not in save
+        return {vector: 1.18 for vector in save}
+
     def generate(self, path, name, circuit, stop):
         if name.startswith("operating_point"):
             write_raw(path, {"time": np.array([0.0, stop]), "v(tank_p)": np.full(2, 1.45), "v(tank_n)": np.full(2, 1.55),
@@ -413,12 +420,15 @@ class StubSession(RawSession):
                              "v(xcore.xfilter.xc1a.1)": np.full(2, 0.6), "v(ref_in)": np.full(2, 0.4),
                              "v(xcore.xslicer.xcin.1)": np.full(2, 0.4),
                              "v(xcore.xslicer.n1)": np.full(2, 0.7),
-                             "v(ref_clk)": np.full(2, VDD), "v(ss_en)": np.zeros(2), "v(vdd15)": np.full(2, VDD_OSC)})
+                             "v(ref_clk)": np.full(2, VDD), "v(ss_en)": np.zeros(2), "v(vdd15)": np.full(2, VDD_OSC),
+                             "v(xcore.xsspd.tail)": np.full(2, 0.77), "v(xcore.xsspd.xca_p.1)": np.full(2, 1.45)})
         elif name == "first_leg":
             delay, phase = re.search(r"sin\(0 0\.4 \S+ (\S+) 0 (\S+)\)", circuit).groups()
             assert float(delay) == 0.0
             assert ".ic v(ss_en)" not in circuit and ".ic v(vdd15)" not in circuit
             assert ".ic v(xcore.xfilter.xc1a.1)=0.63" in circuit
+            # the sspd starts enabled, its attenuator's tank plate as the open deck left it
+            assert ".ic v(xcore.xsspd.tail)=1.18" in circuit and ".ic v(xcore.xsspd.xca_p.1)=1.45" in circuit
             # the slicer's state one reference period into the open-loop run, at the same phase
             moment = T_REF * (1 + (float(phase) - 90.0) / 360)
             inner = float(re.search(r"\.ic v\(xcore\.xslicer\.xcin\.1\)=(\S+)", circuit)[1])
