@@ -13,7 +13,7 @@ The sign-off corners move process, supply, temperature and passives together: sl
 
 ## Results
 
-The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The divider rows come from `signoff sim crossings/crossings.toml divider --corner NAME` on commit a0a114f, and the out_buffer and loop_filter rows from their design decks, run at each crossing as described under "Design decks at the crossings". Every run used one core and schematic netlists, and the figures are those it printed.
+The sspd, pulling, tuning, model and loop rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME --out FOLDER` on commit 37d94fd, one run for each bench and crossing, each with its own output folder and one core, with at most three runs at once. The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The divider rows come from `signoff sim crossings/crossings.toml divider --corner NAME` on commit a0a114f, and the out_buffer and loop_filter rows from their design decks, run at each crossing as described under "Design decks at the crossings". Every run used one core and schematic netlists, and the figures are those it printed.
 
 | Block | Bench | Crossing | Figures | Rows and limits | Met | Action |
 |---|---|---|---|---|---|---|
@@ -37,10 +37,10 @@ The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The
 | loop_filter | loop_filter_tb.sp | fast_hot_low | R 8.27 kΩ, C1 14.42 pF, C2 0.761 pF; +142.4 mV and −151.3 mV | as above | missed | none here |
 | loop_filter | loop_filter_tb.sp | slow_passives_fast | R 8.12 kΩ, C1 14.41 pF, C2 0.762 pF; +111.3 mV and −147.1 mV | as above | missed | none here |
 | loop_filter | loop_filter_tb.sp | fast_passives_slow | R 9.89 kΩ, C1 17.61 pF, C2 0.920 pF; +176.9 mV and −176.6 mV | as above | missed | none here |
-| vco | tuning | slow_cold | fmin 6.899 GHz, fmax 8.425 GHz, overlap 117 %, reach 14.2 MHz, local Kvco 199 MHz/V, tail trim clamped at 25 with 0.83 V swing, largest V_CE 1.250 V | tank_low_edge, tank_high_edge, band_overlap, band_reach ≥ 10 MHz, vce_max ≤ 1.6 V | met, but the trim ends at the clamp | PTAT i_vco; the flat tail unit was merged after this run |
-| vco | tuning | fast_hot_low | fmin 7.553 GHz, fmax 9.076 GHz, overlap 114 %, reach 9.2 MHz, local Kvco 177 MHz/V, tail 10, largest V_CE 1.728 V | as above | band_reach and vce_max missed | as above |
-| vco | tuning | slow_passives_fast | fmin 7.536 GHz, fmax 9.085 GHz, overlap 114 %, reach 8.6 MHz, local Kvco 190 MHz/V, tail 19, largest V_CE 1.475 V | as above | band_reach missed | as above |
-| vco | tuning | fast_passives_slow | fmin 6.923 GHz, fmax 8.426 GHz, overlap 111 %, reach 14.7 MHz, local Kvco 215 MHz/V, tail 17, largest V_CE 1.360 V | as above | met | as above |
+| vco | tuning | slow_cold | fmin 6.878 GHz, fmax 8.377 GHz, overlap 98.2 %, reach 10.33 MHz, local Kvco 216 MHz/V, tail 21 with 0.946 V swing, largest V_CE 1.338 V, 10.2 CPU min | tank_low_edge ≤ 7.8 GHz, tank_high_edge ≥ 8.2 GHz, band_overlap ≥ 20 %, band_reach ≥ 10 MHz, vce_max ≤ 1.6 V | met | none |
+| vco | tuning | fast_hot_low | fmin 7.510 GHz, fmax 9.031 GHz, overlap 110 %, reach 8.70 MHz, local Kvco 180 MHz/V, tail 18 with 0.941 V, V_CE 1.427 V, 19.1 CPU min | as above | band_reach missed | none here, pending cross_band_reach |
+| vco | tuning | slow_passives_fast | fmin 7.502 GHz, fmax 9.047 GHz, overlap 115 %, reach 8.97 MHz, local Kvco 184 MHz/V, tail 18 with 0.929 V, V_CE 1.487 V, 9.1 CPU min | as above | band_reach missed | as above |
+| vco | tuning | fast_passives_slow | fmin 6.891 GHz, fmax 8.384 GHz, overlap 108 %, reach 14.28 MHz, local Kvco 211 MHz/V, tail 18 with 0.953 V, V_CE 1.333 V, 10.0 CPU min | as above | met | none |
 | ptat_bias | bias | slow_cold | v_amp error at TRIM 4.3e-6 %, v_amp 0.4528 V, v_preset 0.6006 V, 0.420 mW, tail 1.32 / 4.43 mA at codes 0 / 31 | vamp_at_trim ≤ 1 % | met | none |
 | ptat_bias | bias | fast_hot_low | 6.2e-6 %, 0.4490 V, 0.6104 V, 0.758 mW, 1.70 / 5.78 mA | as above | met | none |
 | ptat_bias | bias | slow_passives_fast | 1.3e-6 %, 0.4533 V, 0.6027 V, 0.606 mW, 1.63 / 5.37 mA | as above | met | none |
@@ -49,6 +49,22 @@ The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The
 | amp_detect | amp | fast_hot_low | +0.01 % | as above | met | none |
 | amp_detect | amp | slow_passives_fast | +2.23 % | as above | met | none |
 | amp_detect | amp | fast_passives_slow | −1.93 % | as above | met | none |
+| sspd | sspd | slow_cold | no figures: the first deck (sspd_coarse) found no operating point, see "Runs that stopped" | gm_window 0.4656 to 0.4944, kpd_low and kpd_high 0.9 to 1.1, lock_shift ≤ 10° | not judged | none here, pending cross_operating_point |
+| sspd | sspd | fast_hot_low | no figures: Kpd 2.608 µA/rad at vtune 0.3 V (lock −164.8°) and 3.191 µA/rad at 0.6 V (lock −202.5°), no lock point at 0.9 V, then the bench stopped because the outer fine points at 0.6 V held voltages of one sign | as above | not judged | none here, pending cross_sspd_fast_hot_low |
+| sspd | sspd | slow_passives_fast | no figures: no operating point, as at slow_cold | as above | not judged | none here, pending cross_operating_point |
+| sspd | sspd | fast_passives_slow | D 0.4994, Gm 17.03 µS, Kpd 2.780 µA/rad, lock −148.5°, 254.9 µW, Kpd ratios 0.947 at 0.3 V and 0.981 at 0.9 V, lock shift 14.7° | as above | gm_window_max and lock_shift missed | none here, pending cross_sspd_fast_passives_slow |
+| vco, sspd | pulling | slow_cold | 5.577 MHz/rad at a lock point of 156.0°, tank 7.968 GHz on band 6, tail 21, 8.8 CPU min | pulling_slope ≤ 0.5 MHz/rad | missed | none here, pending cross_pulling |
+| vco, sspd | pulling | fast_hot_low | 0.446 MHz/rad at 146.9°, 8.015 GHz on band 19, tail 18, 7.8 CPU min | as above | met | none |
+| vco, sspd | pulling | slow_passives_fast | no figures: band 19 and tail 18 were found, then the pulling deck found no operating point with any of its three aids | as above | not judged | none here, pending cross_operating_point |
+| vco, sspd | pulling | fast_passives_slow | 0.522 MHz/rad at −162.1°, 7.995 GHz on band 6, tail 18, 8.9 CPU min | as above | missed | none here, pending cross_pulling |
+| every block | model | slow_cold | no figures: band 6 and tail 21 were found, then the Kvco deck (kvco_grid) found no operating point | bandwidth 4 to 6 MHz, phase_margin ≥ 55°, jitter ≤ 1500 fs (stretch 1100), cold_start ≤ 20 µs, no_band ≥ 1, bandwidth_stack_min ≥ 4 MHz, bandwidth_stack_max ≤ 6 MHz, handover_exits 0 | not judged | none here, pending cross_operating_point |
+| every block | model | fast_hot_low | bandwidth 4.367 MHz, phase margin 60.4°, jitter 298.2 fs (estimate), cold start 12.39 µs, NO_BAND flagged, stack 3.903 to 5.023 MHz, no handover exit, Kvco 182.1 MHz/V, held swing 0.284 V, 14.1 CPU min | as above | bandwidth_stack_min missed | none here, pending cross_bandwidth_stack |
+| every block | model | slow_passives_fast | no figures: Kvco 184.1 MHz/V at a lock vtune of 0.537 V on band 19, then the detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
+| every block | model | fast_passives_slow | bandwidth 5.508 MHz, phase margin 59.9°, jitter 235.5 fs (estimate), cold start 12.54 µs, NO_BAND flagged, stack 4.592 to 6.071 MHz, no handover exit, Kvco 207.5 MHz/V, held swing 0.346 V, 12.2 CPU min | as above | bandwidth_stack_max missed | none here, pending cross_bandwidth_stack |
+| sspll_core | loop | slow_cold | no figures: the first leg ran on band 6 and tail 21 from vtune 0.781 V (open deck's operating point found with its fourth aid), then the step comparison's detector deck found no operating point | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_ref_drift ≤ 1 ps, loop_cpu ≤ 30 min (power ≤ 36 mW holds at tt only) | not judged | none here, pending cross_operating_point |
+| sspll_core | loop | fast_hot_low | 640 cycles, phase wander 10.19°, no helper pulse, 21.79 mW, step mismatch 115.4 %, start error 0.066 MHz, start phase 11.83°, reference drift 1.071 ps, 29.28 CPU min | as above | lock_phase, step_agreement and loop_ref_drift missed | none here, pending cross_loop_fast_hot_low |
+| sspll_core | loop | slow_passives_fast | no figures: the first leg ran on band 19 and tail 18 from vtune 0.577 V, then the step comparison's detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
+| sspll_core | loop | fast_passives_slow | no figures: the first leg ran on band 6 and tail 18 from vtune 0.622 V and the detector deck ran, then its measurement stopped because the held voltages near the lock point do not rise strictly | as above | not judged | none here, pending cross_loop_fast_passives_slow |
 
 The slicer's fall time lies between 35.9 and 47.1 ps at the crossings, below the 53.5 ps of the slow corner that `signoff/pending` carries as the open case slicer_fall_slow. No row holds the fall time.
 
@@ -57,6 +73,26 @@ In the first crossing run the slicer bench stopped at all four crossings because
 The divider bench drives the chain as sspll_core wires it, from a differential sine of 0.45 V on each side about vdd_osc through about 25 Ω of rppd per side. Its bias comes from ptat_bias at the crossing, and pfd_dz and the logic's inputs load fdiv, q1 and q0. It counts the tank cycles in each of six or seven fdiv periods after two settling periods. At slow_cold the converter's self-bias needs almost those two periods to settle from the typical start state, and the first version of the bench, with half a period less at the end, saw only five whole periods at 8 GHz and stopped. The run length was raised by one fdiv period, and the rows above come from that bench. The chain's current is lowest at slow_cold (1.597 mA) because its bias is PTAT.
 
 The open case div_cross_ss_rbcs (ss devices, low-resistance rppd and 125 °C) lies at none of the four crossings. The slow corner has the same devices and temperature with high-resistance rppd, and the chain divides there at every frequency (`signoff sim signoff/sspll.toml divider --corner slow`, commit a0a114f: divides_ok 1, 2.151 mA, 895.3 ps). The case itself was tried once with a copy of the crossings file that adds a corner of ss devices, 1.14 V and 1.425 V, 125 °C, res_bcs, cap_wcs and hbt_wcs (kept under `build/`, not committed). That run stopped at the operating point with every aid of the bench, with NaN at the tank source's rppd and the bias nodes. The cause was the pfd_dz load, whose flip-flops the solver did not settle together with the chain (see "Divider bench: no operating point at slow"). With the bench that solves its first time point once, from ptat_bias and pfd_dz each solved alone, the same copy of the crossings file gave a figure on commit 8f2da29 (`signoff sim build/cross/crossings.toml divider --corner ss_rbcs`, schematic, one core). The first point was found with the second aid, and the chain divided at every frequency (divides_ok 1, 2.496 mA, 814.5 ps). The four crossings above were not rerun with this bench.
+
+With the flat tail unit, the amplitude trim settles at tail codes 18 to 21 with 0.93 to 0.95 V of swing at every crossing. With the PTAT i_vco it had run from code 10 at fast_hot_low to the clamp at 25 at slow_cold. The largest V_CE fell from 1.728 to 1.427 V at fast_hot_low, so vce_max is now met at every crossing. band_reach is still missed at fast_hot_low (8.70 MHz) and slow_passives_fast (8.97 MHz). These are the two crossings with bcs capacitors, where the bands sit highest and the band that locks settles near 0.53 V. The local Kvco there is 180 to 184 MHz/V, against 211 to 216 MHz/V at the other two crossings, which is the case of band_reach at slow (the varactor is steepest near 0.7 V).
+
+The samplers pull the tank by 5.58 MHz/rad at slow_cold, more than twice the 2.50 MHz/rad of the slow corner. At fast_passives_slow the slope is 0.522 MHz/rad, just above the 0.5 MHz/rad of pulling_slope, and fast_hot_low meets it with 0.446 MHz/rad.
+
+Where the model bench ran, the bandwidth, phase margin, jitter, cold start and NO_BAND rows are met. The jitter figures are estimates from .noise and simulated sensitivities. The stack rows miss as they do at the sign-off corners: 3.90 MHz at fast_hot_low, which has the lowest Kvco (182 MHz/V) and bandwidth (4.37 MHz), and 6.07 MHz at fast_passives_slow, which has the highest bandwidth (5.51 MHz).
+
+The loop bench gave figures at fast_hot_low only. The loop locks there with 640 cycles and no helper pulse, but the phase at the sampling edges wanders by 10.19° over the last 20 periods, and the model parts from the transistors by 115.4 % of the step. Both rows miss at the sign-off corners too. The reference-to-ref_clk delay drifts by 1.071 ps against 1 ps, and the run took 29.28 CPU minutes.
+
+At fast_passives_slow the sspd's Gm window share D is 0.4994, above the 0.4944 of gm_window_max, and its lock point moves by 14.7° across the tune window (17.1° at tt). Its Kpd ratios are met.
+
+### Runs that stopped
+
+Nine of the twenty runs printed no figures. Seven of them stopped at an operating point, all at the two crossings with ss devices and a 1.14 V rail (slow_cold and slow_passives_fast). They are the sspd bench's first deck at both, the pulling deck at slow_passives_fast, the model bench's Kvco deck at slow_cold and its detector deck at slow_passives_fast, and the detector deck of the loop bench's step comparison at both. Each of these decks holds ptat_bias together with the sspd. In every log ngspice reports at its first iteration that the temperature limiting function received NaN. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point then fail, and the last node voltages are NaN at every node of ptat_bias, including the thermal node of its HBT xq1. The pulling deck's third aid, whose node sets for ptat_bias come from ptat_bias solved alone and which steps the sources, stopped the same way. The band searches and trims at these crossings found their points, and so did the loop bench's first leg (its open deck with the fourth aid at slow_cold).
+
+To see which part stops the solver, the model's detector deck of slow_passives_fast was copied and run by hand as an operating point. The copies are not committed. The copy stopped the same way as it was and with `.option rshunt=1e12`, and solved with dynamic gmin stepping once the sspd and its ss_en tie were removed. So at ss with a 1.14 V rail, ptat_bias has no operating point that ngspice finds while the sspd loads it. This is the case that the open case ptat_bias_operating_point records for a deck with the sspd at slow_cold. The sspd bench and the detector deck start without node sets, and the Kvco deck with node sets, and all of them stopped. No bench or circuit was changed for these runs.
+
+At fast_hot_low the sspd bench measured Kpd 2.608 µA/rad with a lock point at −164.8° at vtune 0.3 V, and 3.191 µA/rad at −202.5° at 0.6 V. At 0.9 V the mean current into vtune stayed negative at every phase of three placements of the fine points (−3.2 to −12.0 µA), so the sspd has no lock point there. The slow corner shows the same and prints a Kpd ratio of 0. At one tank phase (174°, held voltage −46 mV) the mean current falls from +1.04 µA at vtune 0.3 V to −0.99 µA at 0.6 V and −5.73 µA at 0.9 V. The bench then stopped in the Gm measurement at 0.6 V, because the lock point lies about 30° before the held voltage's zero crossing, so both outer fine points held voltages of one sign (−243.8 and −45.9 mV). This is the output stage's compliance on the 1.14 V rail, which the open case of kpd_high_min records at slow.
+
+At fast_passives_slow the loop bench's first leg ran from vtune 0.622 V on band 6, and the detector deck of its step comparison ran. Within 85° of the detector's lock point the held voltages did not rise strictly with the tank phase, so the measurement stopped. The restart takes Kpd from that measurement, so in this run and in the two that stopped at the detector's operating point the restarted leg was never simulated and no lock row has a figure.
 
 ## Design decks at the crossings
 
@@ -72,4 +108,4 @@ The loop filter rows were run with the ptat_bias of commit a0a114f, whose v_pres
 
 ## Not run yet
 
-The tuning rows above come from `signoff sim crossings/crossings.toml tuning --corner NAME` with i_vco still the PTAT output of ptat_bias, before the flat tail unit was merged, so they show the spread that the flat unit removes and need a rerun. The bias and amp rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME` on the ptat_bias and amp_detect that are now in the tree. The sspd, pulling, model and loop benches have not been run at the crossings, nor the design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
+The bias and amp rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME` on the ptat_bias and amp_detect that are now in the tree. The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings. The nine runs listed under "Runs that stopped" have no figures, so the sspd rows at three crossings, the pulling row at slow_passives_fast, the model rows at slow_cold and slow_passives_fast and the lock rows at three crossings are not judged.
