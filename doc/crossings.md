@@ -86,9 +86,9 @@ At fast_passives_slow the sspd's Gm window share D is 0.4994, above the 0.4944 o
 
 ### Runs that stopped
 
-Nine of the twenty runs printed no figures. Seven of them stopped at an operating point, all at the two crossings with ss devices and a 1.14 V rail (slow_cold and slow_passives_fast). They are the sspd bench's first deck at both, the pulling deck at slow_passives_fast, the model bench's Kvco deck at slow_cold and its detector deck at slow_passives_fast, and the detector deck of the loop bench's step comparison at both. Each of these decks holds ptat_bias together with the sspd. In every log ngspice reports at its first iteration that the temperature limiting function received NaN. Dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point then fail, and the last node voltages are NaN at every node of ptat_bias, including the thermal node of its HBT xq1. The pulling deck's third aid, whose node sets for ptat_bias come from ptat_bias solved alone and which steps the sources, stopped the same way. The band searches and trims at these crossings found their points, and so did the loop bench's first leg (its open deck with the fourth aid at slow_cold).
+Nine of the twenty runs printed no figures. Seven of them stopped at an operating point, all at the two crossings with ss devices and a 1.14 V rail (slow_cold and slow_passives_fast). They are the sspd bench's first deck at both, the pulling deck at slow_passives_fast, the model bench's Kvco deck at slow_cold and its detector deck at slow_passives_fast, and the detector deck of the loop bench's step comparison at both. Each of these decks holds ptat_bias together with the sspd. In every log ngspice reports, before its first stepping aid, that the temperature limiting function received NaN. Dynamic gmin stepping, true gmin stepping, source stepping and, where it is allowed, the transient operating point then fail, and the last node voltages are NaN at every node of ptat_bias, including the thermal node of its HBT xq1. The pulling deck's second and third aids (node sets from the tuning deck, then with ptat_bias solved alone and source stepping in 100 steps) stopped as well. Their last iterates are finite and move most at the sspd's dummy hold nodes, by about 0.1 mV between the last two iterations. The band searches and trims at these crossings found their points, and so did the loop bench's first leg (its open deck with the fourth aid at slow_cold).
 
-To see which part stops the solver, the model's detector deck of slow_passives_fast was copied and run by hand as an operating point. The copies are not committed. The copy stopped the same way as it was and with `.option rshunt=1e12`, and solved with dynamic gmin stepping once the sspd and its ss_en tie were removed. So at ss with a 1.14 V rail, ptat_bias has no operating point that ngspice finds while the sspd loads it. This is the case that the open case ptat_bias_operating_point records for a deck with the sspd at slow_cold. The sspd bench and the detector deck start without node sets, and the Kvco deck with node sets, and all of them stopped. No bench or circuit was changed for these runs.
+To see which part stops the solver, the model's detector deck of slow_passives_fast was copied and run by hand as an operating point. The copies are not committed. The copy stopped the same way as it was and with `.option rshunt=1e12`, and solved with dynamic gmin stepping once the sspd and its ss_en tie were removed. So at ss with a 1.14 V rail, ptat_bias has no operating point that ngspice finds while the sspd loads it. The open case ptat_bias_operating_point records the same for a deck with the sspd at slow_cold. The sspd bench and the detector deck start without node sets, and the Kvco deck with node sets, and all of them stopped. No bench or circuit was changed for these runs.
 
 At fast_hot_low the sspd bench measured Kpd 2.608 µA/rad with a lock point at −164.8° at vtune 0.3 V, and 3.191 µA/rad at −202.5° at 0.6 V. At 0.9 V the mean current into vtune stayed negative at every phase of three placements of the fine points (−3.2 to −12.0 µA), so the sspd has no lock point there. The slow corner shows the same and prints a Kpd ratio of 0. At one tank phase (174°, held voltage −46 mV) the mean current falls from +1.04 µA at vtune 0.3 V to −0.99 µA at 0.6 V and −5.73 µA at 0.9 V. The bench then stopped in the Gm measurement at 0.6 V, because the lock point lies about 30° before the held voltage's zero crossing, so both outer fine points held voltages of one sign (−243.8 and −45.9 mV). This is the output stage's compliance on the 1.14 V rail, which the open case of kpd_high_min records at slow.
 
