@@ -66,7 +66,7 @@ The sspd, pulling, tuning, model and loop rows come from `signoff sim -j 1 cross
 | sspll_core | loop | slow_passives_fast | no figures: the first leg ran on band 19 and tail 18 from vtune 0.577 V, then the step comparison's detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
 | sspll_core | loop | fast_passives_slow | no figures: the first leg ran on band 6 and tail 18 from vtune 0.622 V and the detector deck ran, then its measurement stopped because the held voltages near the lock point do not rise strictly | as above | not judged | none here, pending cross_loop_fast_passives_slow |
 
-The slicer's fall time lies between 35.9 and 47.1 ps at the crossings, below the 53.5 ps of the slow corner that `signoff/pending` carries as the open case slicer_fall_slow. No row holds the fall time.
+The slicer's fall time lies between 35.9 and 47.1 ps at the crossings, below the 53.5 ps of the slow corner that the list of open items carries as the case slicer_fall_slow. No row holds the fall time.
 
 In the first crossing run the slicer bench stopped at all four crossings because the transient operating point did not converge. No figure was lost to a design fault. The bench now tries the typical bias guesses, no guesses, and the guesses with a 1 TΩ shunt on every node, in that order, and only when ngspice reports a failed operating point. The results above come from that bench, and the failure note "ref_slicer: no operating point at the crossings" gives the details.
 
