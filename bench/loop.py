@@ -9,7 +9,12 @@ from . import blocks, deck, lock, measure, oscillator, raw, step
 from .deck import F_REF, F_TARGET
 from .sim import SimulationError
 
-STEP = 2.5e-12
+# The loop deck runs at 3 ps, 42 points a tank period, against 2.5 ps in the block decks, to keep
+# the bench inside its CPU row. Trapezoidal integration then puts the tank about 5 MHz lower than
+# the oscillator decks do. Every frequency the loop bench uses comes from this deck (the open-loop
+# run and the first leg), and only the tuning slope from the oscillator deck, which the step scales
+# by less than 0.1%.
+STEP = 3e-12
 PERIOD_REF = 1 / F_REF
 SWING = 0.9
 KVCO_GUESS = 190e6
