@@ -43,3 +43,21 @@ The mean phase of the leg's last edges is not the lock point while the leg is st
 | fast | -163.0° | -127.1° | 12.5° | 5.4° | 7.84° | -155.7° |
 
 (.ci/run in a clean clone of commit c42fd6c, schematic.) At tt the row is met with 0.12° to spare. The model gave 4.7° for an exact start at 2.45 MHz/rad, the slope fitted in the c85bc99 leg, but the pulling bench now reads 1.16 MHz/rad at tt, where the model gives about 2.5°. At fast the estimates still move by 12.5° through the leg and the loop settles about 29° from their mean. At slow the phase runs away from the start while vtune falls, the detector's block run puts its zero 40° from the estimate, and the pulling bench reads 2.5 MHz/rad; the sspd's Kpd at that vtune (0.40 V) is also low (failure note "sspd: Kpd and lock point move at the top of the tune window"). The rows stay open at slow and fast until the samplers' pulling is cut.
+
+## The restart's own state
+
+Three faults in the state that the legs start from were found by reading the first leg's nodes period by period, and each is mended in the bench.
+
+- C1 kept the first leg's voltage across R. The restart moved vtune, C1 and C2 by the same correction, so C1 sat 4.7 mV above vtune at tt, 9.6 mV at slow and 16 mV below at fast. Within R C2 (a few nanoseconds) vtune settled onto C1, so the restarted leg started up to 3 MHz off, and the transistors and the model both ran 35° away from the start at fast. In lock the detector's mean current is zero, so C1 and C2 now restart at the fitted vtune.
+- The slicer's averaging node carries a ripple of about 16 mV at the reference rate. Its period mean was set at the start phase, and the duty loop integrated the error for about 100 ns, so the delay from the reference to the sampling edge drifted through both legs. The slow nodes now start at their values at the start phase, and ref_drift_ps fell from 1.4 to 1.9 ps to between 0.01 and 0.65 ps.
+- The first leg started the sspd and the pump from the open deck's operating point, with both switched off. The sspd's tails then switched on at t = 0, the step kicked its mirror gates (vbp rose from 0.696 to 0.753 V), and vb_in, which biases the samplers and so sets their load on the tank, sagged by 32 mV and took longer than the leg to recover. The sspd and pump nodes now come from an operating point of the two with ss_en and fll_en high. The detector's zero estimates of the first leg at tt then agree within 2° (7° before).
+
+| Run | Change | Wander tt / slow / fast | ref_drift_ps | step_mismatch_pct |
+|---|---|---|---|---|
+| c42fd6c (whole sign-off) | none | 2.88 / 29.0 / 7.84° | 1.88 / 1.41 / 1.37 | 142 / 442 / 70.5 |
+| f6251e3 | C1 and C2 at the fitted vtune | 6.43 / 70.5 / 11.1° | 1.88 / 1.41 / 1.37 | 124 / 649 / 111 |
+| 56a45bf | also the slicer at its start phase and the sspd and pump enabled | 3.43 / 77.4 / 7.09° | 0.26 / 0.65 / 0.01 | 44.7 / 767 / 120 |
+
+The figures come from `signoff sim signoff/sspll.toml loop --corner tt` (slow, fast) on the schematic at the commit named in the row. The tt pass of c42fd6c owed itself to the wrong C1, which happened to offset the oscillator's drift.
+
+What remains is the oscillator's own drift after its start from the operating point. With vtune held (the open deck run for 80 ns at tt by hand from the 56a45bf run's folder), the attenuator nodes of the sspd swing by ±30 mV in opposite directions at the beat between the tank and the reference's 32nd harmonic, and the tank's frequency moves by ±0.45 MHz at twice that rate. A type-II loop tracks a frequency ramp with a steady phase error of the ramp over the square of its natural frequency, about 27° for the 0.075 MHz per period seen at fast, so the loop settles away from the lock point while the oscillator drifts. The same run with 20 kohm in place of the attenuator's 150 kohm bias resistors cut the swing of the attenuator nodes to about ±10 mV, but moved the tank up by 10 MHz, because the long resistor's own capacitance loads the attenuator, and still left about 0.7 MHz of movement over 100° of sampling phase. That change belongs to the sspd's pulling (failure note "sspd: the samplers pull the tank with the sampling phase") and was not made here.
