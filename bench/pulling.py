@@ -17,17 +17,22 @@ VTUNE = 0.6
 # The tank starts from its .ic kick with ref_clk high, so the samplers track through the operating point.
 FIRST_FALL = 1.5e-9
 
-# Each sampling phase is held for REPEATS reference periods and read on the last, because the hold
-# and dummy capacitors still carry the previous phase's sample through the first one.
+# Each sampling phase is held for REPEATS reference periods and read over the last one, from a
+# point after its first edge to the same point after its second. The first swap of samplers and
+# dummies at a new phase finds their capacitors at the previous phase's voltages, and its kick is
+# left out of the read.
 REPEATS = 2
 # The first phase is held for WARMUP more periods, while the sspd's bias and the tank settle from the start.
 WARMUP = 2
 
-# The coarse run places the lock point, and the fine run reads the slope around it. The tank's
-# frequency still creeps up by about 0.02 MHz/ns while its amplitude and bias settle, so the fine
-# points are run in an order whose phases do not correlate with time, and a straight drift drops out.
+# The coarse run places the lock point, and the fine run reads the slope around it. After a step of
+# the sampling phase the tank takes several periods to settle, mostly with the attenuator nodes' own
+# bias time constant (150 kohm), so a read still carries part of the step before it. The fine points
+# run up and back down in equal steps: the remainder of each step then has the opposite sign on the
+# way down and drops out of the fit, and so does the tank's slow creep (about 0.02 MHz/ns while its
+# amplitude and bias settle), because the phases do not correlate with time.
 COARSE_PHASES = (0.0, 90.0, 180.0, 270.0)
-FINE_OFFSETS = (-10.0, 30.0, -30.0, 10.0)
+FINE_OFFSETS = (-30.0, -10.0, 10.0, 30.0, 30.0, 10.0, -10.0, -30.0)
 # The fine points are moved onto the lock point while it lies further than RECENTRE from their middle.
 # The vtune current of one run carries an offset of up to 1.5 uA that differs from run to run, so a
 # fit to one run's four points can put the lock 40 degrees off. The lock point is fitted to every
@@ -40,9 +45,15 @@ FINE_RUNS = 2
 OP_LIMITS = ("optran 1 1 1 0 1n 0",)
 SOURCE_STEPS = ".options srcsteps=100 itl1=500\n"
 
-# A run ends this long after its closing edge, which leaves the last read period a few rising
-# tank crossings after that edge.
-CLOSE = 0.5e-9
+# The frequency of a period is read between rising tank crossings this long after its two falling
+# edges. A crossing within the first few hundred picoseconds after an edge is moved by the swap of
+# samplers and dummies while the tank settles from it, by up to half a picosecond here, which reads
+# as several tenths of a megahertz on one period. Midway between the edges the tank runs freely.
+QUIET = 1.0e-9
+
+# A run ends this long after its last edge, which leaves a few rising tank crossings after the
+# last quiet point.
+CLOSE = QUIET + 0.5e-9
 
 SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
 
@@ -58,11 +69,12 @@ def wrap(degrees):
     return np.where(folded == -180.0, 180.0, folded)
 
 
-def period_reads(time, difference, current, edges, reads):
+def period_reads(time, difference, current, edges, reads, quiet=QUIET):
     """Tank phase at each read edge, and the tank frequency and mean current over the period it opens.
 
-    The frequency runs from the first rising tank crossing after the read edge to the first one after
-    the next edge, so every read period holds exactly one falling and one rising reference edge.
+    The frequency runs from the first rising tank crossing after the read edge plus quiet to the first
+    one after the next edge plus quiet, so every read period holds exactly one falling and one rising
+    reference edge, and neither end lies where an edge has just disturbed the tank.
     """
     zeros = crossings(time, difference, 0.0, "rise")
     edges = np.asarray(edges, dtype=float)
@@ -71,13 +83,15 @@ def period_reads(time, difference, current, edges, reads):
         if index + 1 >= len(edges):
             raise MeasureError(f"read edge {index} has no following edge")
         edge, following = edges[index], edges[index + 1]
+        if not 0.0 <= quiet < following - edge:
+            raise MeasureError(f"the quiet offset {quiet:g} s does not fit the period at {edge:g} s")
         before = np.nonzero(zeros <= edge)[0]
-        start = np.searchsorted(zeros, edge, side="right")
-        stop = np.searchsorted(zeros, following, side="right")
+        start = np.searchsorted(zeros, edge + quiet, side="right")
+        stop = np.searchsorted(zeros, following + quiet, side="right")
         if len(before) == 0 or stop >= len(zeros) or stop - start < 2:
             raise MeasureError(f"no whole tank cycles around the read period at {edge:g} s")
         last = zeros[before[-1]]
-        phase = 360.0 * (edge - last) / (zeros[start] - last)
+        phase = 360.0 * (edge - last) / (zeros[before[-1] + 1] - last)
         frequency = (stop - start) / (zeros[stop] - zeros[start])
         results.append((float(wrap(phase)), float(frequency), average(time, current, edge, following)))
     return results
@@ -226,20 +240,19 @@ def bias_alone(session):
 def simulate(session, name, codes, phases, period, frequency, guess):
     """One run with the sampling phase held for REPEATS periods at each phase.
 
-    Returns the tank phase at the first edge and (phase, Hz, A) of each read. One more edge closes
-    the last read period.
+    Returns the tank phase at the first edge and (phase, Hz, A) of each read. A point is read over
+    the period between its last two edges, so both edges in the read carry its own phase.
     """
     band, tail, start = codes
     falls = [FIRST_FALL + index * period + phase / 360.0 / frequency
-             for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)]
-                                           + [phases[-1]])]
+             for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)])]
     stop = np.ceil((falls[-1] + CLOSE) / 1e-10) * 1e-10
     waves = session.tran(name, circuit(session, band, tail, start, falls, period) + guess, stop,
                          oscillator.STEP, SAVE, maxstep=oscillator.STEP, setup=OP_LIMITS)
     edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")
     if len(edges) != len(falls):
         raise MeasureError(f"{name}: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
-    reads = [0] + [WARMUP + (point + 1) * REPEATS for point in range(len(phases))]
+    reads = [0] + [WARMUP + (point + 1) * REPEATS - 1 for point in range(len(phases))]
     difference = waves["v(tank_p)"] - waves["v(tank_n)"]
     # i(vvtune) is the current out of vtune into the source, so the sspd's sink current reads positive
     first, *points = period_reads(waves.time, difference, waves["i(vvtune)"], edges, reads)

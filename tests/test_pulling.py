@@ -8,15 +8,23 @@ from tests.stub import StubSession, pwl
 F_TANK = 7.99e9
 
 
-def tank_with_kicks(kicks, step=1e-13):
-    """A tank at F_TANK whose phase jumps by kicks[k] radians at the k-th 4 ns mark, and its falling edges."""
+def tank_with_kicks(kicks, step=1e-13, bumps=None):
+    """A tank at F_TANK whose phase jumps by kicks[k] radians 0.2 ns after the k-th edge, and its falling edges.
+
+    bumps[k], if given, adds a differential disturbance after the k-th edge that decays within about
+    0.5 ns and leaves the phase alone, as the swap of samplers and dummies does to the crossings.
+    """
     period = pulling.CYCLES / F_TANK
     edges = 8 / F_TANK + period * np.arange(len(kicks) + 1) + 30 / 360 / F_TANK
-    time = np.arange(0.0, edges[-1] + 1e-9, step)
+    time = np.arange(0.0, edges[-1] + pulling.CLOSE, step)
     phase = 2 * np.pi * F_TANK * time
     for edge, kick in zip(edges, kicks):
         phase = phase + np.where(time > edge + 0.2e-9, kick, 0.0)
-    return time, np.sin(phase), edges
+    difference = np.sin(phase)
+    for edge, bump in zip(edges, bumps or []):
+        after = np.clip(time - edge - 0.05e-9, 0.0, None)
+        difference = difference + np.where(time > edge + 0.05e-9, bump * np.exp(-after / 0.1e-9), 0.0)
+    return time, difference, edges
 
 
 def test_period_reads_known_frequency_and_phase():
@@ -30,14 +38,34 @@ def test_period_reads_known_frequency_and_phase():
 
 
 def test_period_reads_sees_a_kick_inside_its_period():
-    # a phase advance of 0.01 rad in one 4 ns period is 0.4 MHz on that period alone
+    # A phase advance of 0.01 rad in one 4 ns period is 0.4 MHz on that period alone. The kick that
+    # follows the second edge falls in the period that edge closes, the first one read.
     time, difference, edges = tank_with_kicks([0.0, 0.01, 0.0])
     reads = pulling.period_reads(time, difference, np.zeros_like(time), edges, [0, 1, 2])
     shifts = [frequency - F_TANK for _, frequency, _ in reads]
     period = pulling.CYCLES / F_TANK
-    assert shifts[0] == pytest.approx(0.0, abs=2e3)
-    assert shifts[1] == pytest.approx(0.01 / (2 * np.pi) / period, rel=0.02)
+    assert shifts[0] == pytest.approx(0.01 / (2 * np.pi) / period, rel=0.02)
+    assert shifts[1] == pytest.approx(0.0, abs=2e3)
     assert shifts[2] == pytest.approx(0.0, abs=2e3)
+
+
+def test_period_reads_skip_the_disturbance_after_each_edge():
+    # Bumps of different size after each edge move the first crossings after the edges but not the
+    # tank's phase. Read at the edges, they would show as frequency.
+    bumps = [0.3, -0.2, 0.4, 0.0]
+    time, difference, edges = tank_with_kicks([0.0, 0.0, 0.0], bumps=bumps)
+    quiet = pulling.period_reads(time, difference, np.zeros_like(time), edges, [0, 1, 2])
+    assert [frequency for _, frequency, _ in quiet] == pytest.approx([F_TANK] * 3, rel=1e-6)
+    at_edges = pulling.period_reads(time, difference, np.zeros_like(time), edges, [0, 1, 2], quiet=0.0)
+    assert max(abs(frequency - F_TANK) for _, frequency, _ in at_edges) > 1e5
+    # the phase is still read at the edge itself
+    assert [phase for phase, _, _ in quiet] == pytest.approx([phase for phase, _, _ in at_edges], abs=1e-9)
+
+
+def test_period_reads_refuse_a_quiet_offset_beyond_the_period():
+    time, difference, edges = tank_with_kicks([0.0, 0.0])
+    with pytest.raises(MeasureError):
+        pulling.period_reads(time, difference, np.zeros_like(time), edges, [0], quiet=pulling.CYCLES / F_TANK)
 
 
 def test_period_reads_needs_a_following_edge():
@@ -285,5 +313,30 @@ def test_simulate_reads_every_phase_and_stops_soon_after_the_closing_edge():
     assert shifts == pytest.approx([shifts[0]] * 4, abs=0.2)
     assert [frequency for _, frequency, _ in reads] == pytest.approx([F_TANK] * 4, rel=1e-5)
     assert [current for _, _, current in reads] == pytest.approx([1e-6] * 4)
-    closing = pulling.FIRST_FALL + (pulling.WARMUP + 1 + len(phases) * pulling.REPEATS) * period
-    assert closing < stops[0] <= closing + 1e-9
+    last = pulling.FIRST_FALL + (pulling.WARMUP + len(phases) * pulling.REPEATS) * period + phases[-1] / 360 / F_TANK
+    assert last + pulling.CLOSE <= stops[0] <= last + pulling.CLOSE + 0.1e-9
+
+
+def test_simulate_reads_each_point_between_its_own_last_two_edges():
+    # The tank's phase steps after every edge by an amount set by that edge's sampling phase, and by
+    # 0.05 rad more after the first edge of each point, as the first swap at a new phase does. Each
+    # read must hold only the steady step of its own point.
+    period = pulling.CYCLES / F_TANK
+    phases = [150.0, 190.0, 130.0, 170.0]
+    steady = {150.0: 0.002, 190.0: -0.003, 130.0: 0.004, 170.0: 0.0}
+    asked = [phases[0]] * (1 + pulling.WARMUP) + [phase for phase in phases for _ in range(pulling.REPEATS)]
+
+    def waves(name, circuit, stop, step):
+        times, levels = pwl(circuit, "vref")
+        time = np.arange(0.0, stop, 0.5e-12)
+        falls = [pulling.FIRST_FALL + index * period + phase / 360 / F_TANK for index, phase in enumerate(asked)]
+        phase = 2 * np.pi * F_TANK * time
+        for index, (fall, point) in enumerate(zip(falls, asked)):
+            first = index > 0 and asked[index - 1] != point
+            phase = phase + np.where(time > fall + 0.3e-9, steady[point] + (0.05 if first else 0.0), 0.0)
+        return {"time": time, "v(ref_clk)": np.interp(time, times, levels), "v(tank_p)": 1.5 + np.sin(phase) / 2,
+                "v(tank_n)": 1.5 - np.sin(phase) / 2, "i(vvtune)": np.full_like(time, 1e-6)}
+
+    _, reads = pulling.simulate(StubSession(waves), "pulling_fine0", (13, 16, 0.03), phases, period, F_TANK, "")
+    expected = [F_TANK + steady[phase] / (2 * np.pi * period) for phase in phases]
+    assert [frequency for _, frequency, _ in reads] == pytest.approx(expected, rel=2e-7)
