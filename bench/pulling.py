@@ -28,9 +28,11 @@ WARMUP = 2
 # The coarse run places the lock point, and the fine run reads the slope around it. After a step of
 # the sampling phase the tank takes several periods to settle, mostly with the attenuator nodes' own
 # bias time constant (150 kohm), so a read still carries part of the step before it. The fine points
-# run up and back down in equal steps: the remainder of each step then has the opposite sign on the
-# way down and drops out of the fit, and so does the tank's slow creep (about 0.02 MHz/ns while its
-# amplitude and bias settle), because the phases do not correlate with time.
+# run up and back down in equal 20 degree steps. The remainder of a step has opposite signs on the
+# way up and down, so the two reads of a phase lie either side of the settled value, and the fit
+# keeps only what the turns leave, about a sixth of what the earlier order of 40 and 60 degree steps
+# kept. The tank's slow creep (about 0.02 MHz/ns while its amplitude and bias settle) drops out,
+# because the phases do not correlate with time.
 COARSE_PHASES = (0.0, 90.0, 180.0, 270.0)
 FINE_OFFSETS = (-30.0, -10.0, 10.0, 30.0, 30.0, 10.0, -10.0, -30.0)
 # The fine points are moved onto the lock point while it lies further than RECENTRE from their middle.

@@ -108,6 +108,17 @@ def test_fine_order_cancels_a_straight_drift():
     assert np.dot(offsets - offsets.mean(), order - order.mean()) == pytest.approx(0.0)
 
 
+def test_fine_order_keeps_little_of_each_step():
+    # A read that keeps a share of the step before it, 1 MHz per radian of step, on a flat tank. The
+    # earlier order of 40 and 60 degree steps turned that into 1.7 MHz/rad of slope.
+    def slope(offsets):
+        phases = 170.0 + np.array(offsets)
+        steps = np.diff(np.r_[phases[0], phases])
+        return pulling.pulling_slope(phases, 8e9 + 1e6 * np.radians(steps), 170.0)
+    assert abs(slope(pulling.FINE_OFFSETS)) < 0.35e6
+    assert abs(slope((-10.0, 30.0, -30.0, 10.0))) > 1.5e6
+
+
 def test_falling_zero_and_circular_mean():
     phases = np.array([0.0, 120.0, 240.0])
     assert pulling.falling_zero(phases, -2e-6 * np.sin(np.radians(phases - 150.0))) == pytest.approx(150.0)
