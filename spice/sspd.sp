@@ -14,18 +14,22 @@ xmn4 vcp i_gm vss vss sg13_lv_nmos w=1u l=1u m=1
 xmp3 vcp vcp vdd12 vdd12 sg13_lv_pmos w=0.5u l=1.5u        ; pmos cascode gate, about 0.5 V
 
 * attenuators
-xca_p tank_p att_p cap_cmim w=5.7e-6 l=5.7e-6              ; 50 fF against the hold cap and parasitics gives 0.38
-xca_n tank_n att_n cap_cmim w=5.7e-6 l=5.7e-6
+xca_p tank_p att_p cap_cmim w=4.75e-6 l=4.75e-6            ; 35 fF against the hold cap and about 28 fF of switches and wiring, near 0.4
+xca_n tank_n att_n cap_cmim w=4.75e-6 l=4.75e-6
 xra_p att_p vb_in vss rppd w=0.5e-6 l=290e-6               ; 150 kohm, a longer one would add its own substrate capacitance
 xra_n att_n vb_in vss rppd w=0.5e-6 l=290e-6
 
 * samplers, tracking while track is high
-xms_p att_p track hold_p vss sg13_lv_nmos w=10u l=0.13u ng=4   ; about 120 ohm, 6 ps against the hold cap
-xms_n att_n track hold_n vss sg13_lv_nmos w=10u l=0.13u ng=4
-xmk_p hold_p track_b hold_p vss sg13_lv_nmos w=5u l=0.13u ng=2  ; half-size device takes back the pedestal charge
-xmk_n hold_n track_b hold_n vss sg13_lv_nmos w=5u l=0.13u ng=2
-xch_p hold_p vss cap_cmim w=5.72e-6 l=5.72e-6              ; 50 fF
-xch_n hold_n vss cap_cmim w=5.72e-6 l=5.72e-6
+* Every swap of sampler and dummy moves charge between the tank and a capacitor that was last
+* connected at another point of the tank cycle, and the tank's frequency then depends on the sampling
+* phase. That charge scales with the capacitors and switches, so hold caps, dummies and switches are
+* half their first size. The attenuator shrank less, because the switches' own capacitance did not halve.
+xms_p att_p track hold_p vss sg13_lv_nmos w=5u l=0.13u ng=2    ; about 240 ohm, 6 ps against the hold cap
+xms_n att_n track hold_n vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmk_p hold_p track_b hold_p vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; half-size device takes back the pedestal charge
+xmk_n hold_n track_b hold_n vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+xch_p hold_p vss cap_cmim w=4.0e-6 l=4.0e-6                ; 25 fF, kT/C of 0.4 mV
+xch_n hold_n vss cap_cmim w=4.0e-6 l=4.0e-6
 
 * transfer to the pair in the hold phase
 * The pair keeps the previous sample while the samplers track, so it never sees the 8 GHz swing and
@@ -38,15 +42,18 @@ xmkx_p gate_p xfer_b gate_p vss sg13_lv_nmos w=1u l=0.13u   ; half-size, keeps t
 xmkx_n gate_n xfer_b gate_n vss sg13_lv_nmos w=1u l=0.13u
 
 * dummy samplers in the opposite phase
-xmd_p att_p track_b dummy_p vss sg13_lv_nmos w=10u l=0.13u ng=4
-xmd_n att_n track_b dummy_n vss sg13_lv_nmos w=10u l=0.13u ng=4
-xcd_p dummy_p vss cap_cmim w=5.9e-6 l=5.9e-6               ; 53 fF, the hold node with its switches
-xcd_n dummy_n vss cap_cmim w=5.9e-6 l=5.9e-6
+xmd_p att_p track_b dummy_p vss sg13_lv_nmos w=5u l=0.13u ng=2
+xmd_n att_n track_b dummy_n vss sg13_lv_nmos w=5u l=0.13u ng=2
+xcd_p dummy_p vss cap_cmim w=4.15e-6 l=4.15e-6             ; 26.5 fF, the hold node with its switches
+xcd_n dummy_n vss cap_cmim w=4.15e-6 l=4.15e-6
 
 * clocks
-xi1 ref_b ref_clk vdd12 vss sg13g2_inv_2
-xi2 track ref_b vdd12 vss sg13g2_inv_4
-xi3 track_b track vdd12 vss sg13g2_inv_4
+* A switch turns off before its gate's midpoint and on after it, so each capacitor is reconnected
+* later in the tank cycle than it was left, and track_b lags track. Both gaps set the charge of a
+* swap, so the drivers are sized for fast edges.
+xi1 ref_b ref_clk vdd12 vss sg13g2_inv_4
+xi2 track ref_b vdd12 vss sg13g2_inv_8
+xi3 track_b track vdd12 vss sg13g2_inv_8
 xi4 ss_en_b ss_en vdd12 vss sg13g2_inv_1
 
 * transfer, from the sampling edge until ref_clk rises, off before the samplers track again
@@ -54,9 +61,12 @@ xi5 xfer ref_clk track ss_en_b vdd12 vss sg13g2_nor3_2
 xi6 xfer_b xfer vdd12 vss sg13g2_inv_1
 
 * pulser window
-* It opens when track_b rises and closes when ref_b falls. Both edges pass through inverters, so the
-* window is half a period less two inverter delays at every corner (D near 0.48).
-xi7 window_b track_b ref_b ss_en vdd12 vss sg13g2_nand3_1
+* It opens two small inverters after track_b rises and closes when ref_b falls. Every edge passes
+* through inverters, so the window is half a period less a few inverter delays at every corner
+* (D near 0.48). The two extra stages make up for the faster sampler drivers.
+xi10 open_b track_b vdd12 vss sg13g2_inv_1
+xi11 open open_b vdd12 vss sg13g2_inv_1
+xi7 window_b open ref_b ss_en vdd12 vss sg13g2_nand3_1
 xi8 hold_on window_b vdd12 vss sg13g2_inv_2
 xi9 hold_off hold_on vdd12 vss sg13g2_inv_2
 
