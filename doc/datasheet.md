@@ -86,13 +86,13 @@ Each tank node drives a 35 fF cap_cmim attenuator (about 0.4) into an NMOS sampl
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| D, share of the period on vtune | 0.4837 | 0.4756 | 0.4867 |
-| Gm | 18.2 µS | 17.6 µS | 20.4 µS |
-| Kpd | 3.01 µA/rad | 2.73 µA/rad | 2.98 µA/rad |
-| lock point, tank phase at the ref_clk fall | −176.0° | −236.7° | −138.6° |
-| power | 237 µW | 241 µW | 242 µW |
+| D, share of the period on vtune | 0.4849 | 0.4668 | 0.4911 |
+| Gm | 21.3 µS | 25.8 µS | 21.3 µS |
+| Kpd | 3.11 µA/rad | 3.55 µA/rad | 2.98 µA/rad |
+| lock point, tank phase at the ref_clk fall | −124.5° | −159.1° | −100.3° |
+| power | 244 µW | 247 µW | 249 µW |
 
-Run: `signoff sim signoff/sspll.toml sspd --corner CORNER` on commit 1694ad0 (schematic), with a tank stand-in of 0.9 V peak differential. The lock point lags the ref_clk edge because of the sampler's clock path, so the loop bench takes it from this bench at the same corner before it sets the start phase.
+Run: `signoff sim signoff/sspll.toml sspd --corner CORNER` on the sspd of commit 7ff8ed3 (schematic), with a tank stand-in of 0.9 V peak differential. The lock point lags the ref_clk edge because of the sampler's clock path, so the loop bench takes it from this bench at the same corner before it sets the start phase.
 
 ### loop_filter
 
