@@ -82,6 +82,19 @@ there, because the slow corner has the slowest edges and the highest switch thre
 next step is a sampler clock whose edges do not depend on the corner as much, for example track_b made
 from the same edge as track through matched paths, so that the swap instants agree at both edges.
 
+The sspd bench on the first-landing sspd (commit f6251e3, same command) gives the comparison for Kpd
+and for A, the slope of the held difference at the pair's gates over the four fine points at 0.6 V.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Kpd, first landing | 3.126 uA/rad | 2.904 uA/rad | 3.142 uA/rad |
+| Kpd, committed | 3.115 uA/rad | 3.550 uA/rad | 2.976 uA/rad |
+| A, first landing | 0.327 V/rad | 0.283 V/rad | 0.297 V/rad |
+| A, committed | 0.298 V/rad | 0.293 V/rad | 0.274 V/rad |
+
+A falls by up to 9%, and Kpd by at most 5%. At slow the sspd bench's Gm rose from 21.6 to 25.8 uS,
+so Kpd rose by 22% there, which the loop's bandwidth rows at slow will see.
+
 Two costs came with the smaller hold capacitor. At tt the Kpd ratios of the sspd bench moved from
 0.919 and 1.064 to 0.883 and 1.226, so the low and high compliance rows are now missed at tt too. The
 hold capacitor now shares its charge with the Gm pair's gates in a ratio of about 25 to 30 fF instead
