@@ -223,8 +223,9 @@ def detector_figures(phases, held, static, mean):
         raise MeasureError("the static current does not move")
     d_ratio = float(np.polyfit(static, mean, 1)[0])
 
+    # With few phases the reach widens to a point and a half, so that the curve always has three
     distance = (phases - lock_phase + 180.0) % 360.0 - 180.0
-    near = np.abs(distance) <= CURVE_REACH
+    near = np.abs(distance) <= max(CURVE_REACH, 1.5 * 360.0 / len(phases) + 5.0)
     order = np.argsort(held[near])
     curve_held, curve_current = held[near][order], static[near][order]
     if len(curve_held) < 3 or np.any(np.diff(curve_held) <= 0):

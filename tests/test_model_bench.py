@@ -77,6 +77,17 @@ def test_detector_of_the_wrong_polarity_reads_negative():
     assert figures["amplitude"] < 0
 
 
+def test_detector_figures_from_six_phases_with_the_lock_between_them():
+    # the lock point at -135 deg leaves only two of six phases within 85 deg of it
+    phases = np.arange(6) * 60.0 + 15.0
+    held = 0.3 * np.sin(np.radians(phases + 135.0))
+    static = -20e-6 * held
+    figures = blocks.detector_figures(phases, held, static, 0.47 * static)
+    assert (figures["lock_phase"] + 180.0) % 360.0 - 180.0 == pytest.approx(-135.0, abs=1e-6)
+    held, current = figures["curve"]
+    assert len(held) >= 3
+
+
 def test_detector_figures_refuse_garbled_points():
     phases, held, static, mean = synthetic_detector()
     with pytest.raises(MeasureError):
