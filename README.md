@@ -111,7 +111,7 @@ Every figure is printed by `python3 -m bench.run MODE`, one command bench per mo
 
 The closed loop runs on transistors at each corner in one ngspice deck: every analog block of `spice/`, the coil, the converter load, kit tie cells for every code and control, and kit cells as the logic's input loads. The bench finds the band and trims the tail as the tuning bench does, and settles the slicer's duty loop in a run of its own. A 5.2 ns open-loop run gives a first frequency and fdiv's first edge. The first closed leg starts its reference at the phase that puts its first sampling edge on that fdiv edge, and the slicer starts in its state from the open-loop run at that phase.
 
-The first leg runs 7 reference periods with ss_en, fll_en and dz_wide high, with every named node forced from the open deck's operating point so that only device-internal nodes are solved. It starts from a preset vtune taken on the chord of the oscillator deck's tuning curve from 0.6 V. The vtune that gives 8.000 GHz comes from its later periods, on the local slope of that deck, because vtune moves by only a few millivolts in them. The blocks are then measured at that vtune as the model bench does (Kvco, the detector at six phases, the helper pump and the loop filter). The lock point is where the detector's current would vanish: in each later period the current through R into C1, plus the current into C2, over Kpd moves the period's mid phase onto the zero, so a leg that is still pulling in still measures it. The run then restarts from a snapshot of every named node taken a quarter period before the last edge, with vtune, C1 and C2 (and the kit capacitors' inner plates) moved to the fitted vtune and the tank nodes moved by the coil's own voltage. A 0.2 ns probe measures the tank's step at the restart, and the reference moves so that the first edge comes 10° after the lock point. The restarted leg lasts 32 periods, and the last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model then runs from the restarted leg's start state with the measured blocks, and step_mismatch_pct compares its phase with the transistors' at every sampling edge. ngspice's transient operating point is switched off in every loop run, so a point that fails ends the run at once. `make lock` runs the bench at typical and plots the tank phase at every sampling edge against the measured lock point.
+The first leg runs 7 reference periods with ss_en, fll_en and dz_wide high, with every named node forced from the open deck's operating point so that only device-internal nodes are solved. The sspd's and the pump's nodes come instead from an operating point of those two blocks with ss_en and fll_en high, because switching the sspd's tails on at the start kicked its bias and the samplers' input level for longer than the leg. The slicer's slow nodes are taken at the reference phase at which every run starts, not as their period mean, since the duty loop would otherwise integrate the ripple of its averaging node through both legs. It starts from a preset vtune taken on the chord of the oscillator deck's tuning curve from 0.6 V. The vtune that gives 8.000 GHz comes from its later periods, on the local slope of that deck, because vtune moves by only a few millivolts in them. The blocks are then measured at that vtune as the model bench does (Kvco, the detector at six phases, the helper pump and the loop filter). The lock point is where the detector's current would vanish: in each later period the current through R into C1, plus the current into C2, over Kpd moves the period's mid phase onto the zero, so a leg that is still pulling in still measures it. The run then restarts from a snapshot of every named node taken a quarter period before the last edge, with vtune, C1 and C2 (and the kit capacitors' inner plates) all set to the fitted vtune, since in lock no mean current flows through R, and the tank nodes moved by the coil's own voltage. A 0.2 ns probe measures the tank's step at the restart, and the reference moves so that the first edge comes 10° after the lock point. The restarted leg lasts 32 periods, and the last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model then runs from the restarted leg's start state with the measured blocks, and step_mismatch_pct compares its phase with the transistors' at every sampling edge. The loop deck runs at a 3 ps step against 2.5 ps in the block decks, to stay inside the bench's CPU row; every frequency the bench uses comes from the loop deck itself, so the 5 MHz that the trapezoidal rule moves the tank by does not enter the lock. ngspice's transient operating point is switched off in every loop run, so a point that fails ends the run at once. `make lock` runs the bench at typical and plots the tank phase at every sampling edge against the measured lock point.
 
 ![Lock transient at typical](doc/plots/lock_tt.png)
 
