@@ -110,13 +110,13 @@ The first landing put all twelve blocks on transistors and closed the loop at tt
    * - LR-1
      - high
      - The open-loop preset read the tank while vtune still carried the start-up kick, at an arbitrary sampling phase and with ss_en low, so C1 started 7.6 mV short and the 40-period run ended with 8.7° of wander at tt and 23.9° at slow.
-     - The preset is found in a closed first leg of 7 periods. Its vtune comes from the period frequencies on the oscillator deck's local slope, its lock point from the detector's current in each period, and the run restarts from a snapshot of every named node with C1 and vtune corrected.
+     - The preset is found in a closed first leg of 7 periods, which starts the sspd and pump from an operating point of the two with their enables high. Its vtune comes from the period frequencies on the oscillator deck's local slope, its lock point from the detector's current in each period, and the run restarts from a snapshot of every named node with C1, C2 and vtune at the fitted vtune.
      - Loop bench at every corner: row loop_start_error and the locked lock rows. tests/test_loop.py (restart, fit).
    * - LR-2
      - high
      - ref_clk drifted by 3 to 6 ps inside the loop deck, because the slicer's duty loop was settled in a deck of its own with another load.
-     - The slicer's state comes from the running closed deck through the snapshot.
-     - Loop bench row loop_ref_drift at every corner, tests/test_loop.py (reference drift).
+     - The slicer's state comes from the running closed deck through the snapshot, and its slow nodes start from the slicer-alone run at the reference phase of the start, not as period means.
+     - Loop bench row loop_ref_drift at every corner, tests/test_loop.py (reference drift, slicer state at the start phase).
    * - LR-3
      - high
      - At fast the closed deck had no operating point with ss_en high, and ngspice's transient operating point ran with no count limit until the bench's time limit.
@@ -125,8 +125,8 @@ The first landing put all twelve blocks on transistors and closed the loop at tt
    * - LR-4
      - high
      - The samplers pull the tank by 1.0 to 1.8 MHz/rad near the lock phase, against the loop's 5.1 MHz/rad proportional path.
-     - Make the tank load independent of the sampling phase (dummy matched in charge, or a buffer).
-     - Pulling bench row pulling_slope at every corner, tests/test_pulling.py.
+     - Half-size hold caps, dummies and switches, a 35 fF attenuator and faster sampler drivers, so that each swap of sampler and dummy moves less charge that depends on the sampling phase.
+     - Pulling bench row pulling_slope at every corner and at the crossings, tests/test_pulling.py.
    * - LR-5
      - high
      - At slow the sspd output cascode leaves saturation above about 0.85 V, so there is no lock solution near 0.9 V.
@@ -156,7 +156,7 @@ The first landing put all twelve blocks on transistors and closed the loop at tt
      - medium
      - The design decks biased the vco, dividers, buffer and amplitude detector from ideal sources that do not move with the corner.
      - Every bench is biased from ptat_bias, and the crossings are run.
-     - Design decks in benches/ (make decks), the crossing runs of doc/crossings.md (make crossings).
+     - Design decks in benches/ (make decks), and the sspd, pulling, tuning, model and loop benches at the four crossings in doc/crossings.md (make crossings).
    * - LR-11
      - high
      - The README gave figures that no run printed, and the generated table was edited by hand.
