@@ -57,7 +57,13 @@ Three faults in the state that the legs start from were found by reading the fir
 | c42fd6c (whole sign-off) | none | 2.88 / 29.0 / 7.84° | 1.88 / 1.41 / 1.37 | 142 / 442 / 70.5 |
 | f6251e3 | C1 and C2 at the fitted vtune | 6.43 / 70.5 / 11.1° | 1.88 / 1.41 / 1.37 | 124 / 649 / 111 |
 | 56a45bf | also the slicer at its start phase and the sspd and pump enabled | 3.43 / 77.4 / 7.09° | 0.26 / 0.65 / 0.01 | 44.7 / 767 / 120 |
+| 20dd71c | also the loop deck at 3 ps (CPU) | 3.28 / 63.7 / 6.24° | 0.26 / 0.66 / 0.02 | 52.0 / 864 / 98.4 |
+| f241d27 (tt, fast) and e0c8126 (slow) | also the resized samplers (pulling 0.20 / 1.11 / 0.23 MHz/rad) | 6.97 / 5.81 / 1.70° | 0.19 / 0.57 / 0.02 | 140 / 108 / 172 |
 
 The figures come from `signoff sim signoff/sspll.toml loop --corner tt` (slow, fast) on the schematic at the commit named in the row. The tt pass of c42fd6c owed itself to the wrong C1, which happened to offset the oscillator's drift.
 
 What remains is the oscillator's own drift after its start from the operating point. With vtune held (the open deck run for 80 ns at tt by hand from the 56a45bf run's folder), the attenuator nodes of the sspd swing by ±30 mV in opposite directions at the beat between the tank and the reference's 32nd harmonic, and the tank's frequency moves by ±0.45 MHz at twice that rate. A type-II loop tracks a frequency ramp with a steady phase error of the ramp over the square of its natural frequency, about 27° for the 0.075 MHz per period seen at fast, so the loop settles away from the lock point while the oscillator drifts. The same run with 20 kohm in place of the attenuator's 150 kohm bias resistors cut the swing of the attenuator nodes to about ±10 mV, but moved the tank up by 10 MHz, because the long resistor's own capacitance loads the attenuator, and still left about 0.7 MHz of movement over 100° of sampling phase. That change belongs to the sspd's pulling (failure note "sspd: the samplers pull the tank with the sampling phase") and was not made here.
+
+## With the resized samplers
+
+The resized samplers (failure note "sspd: the samplers pull the tank with the sampling phase") cut the pulling to 0.20, 1.11 and 0.23 MHz/rad at tt, slow and fast. At slow the loop now holds (5.81° against 63.7°), with the lock vtune at 0.548 V instead of 0.45 V, and at fast the row is met (1.70°). At every corner the transistors still leave the start by 10 to 20° and come back more slowly than the model, which settles within a few degrees of its detector zero, so step_mismatch_pct stays between 108 and 172%. The smaller hold capacitor passes only about half of each new sample to the Gm pair's gates, which then keep the rest of the previous one. That memory acts as a pole of about 30 MHz in the detector, which the model does not hold, and it also slants the lock-point estimates of the first leg while its phase still moves (22° of spread at tt and fast). A transfer that passes the whole sample (a larger hold capacitor against a smaller pair, or a reset of the gates before each transfer) is the next change. The figures come from `signoff sim signoff/sspll.toml loop --corner tt` (slow, fast) on the schematic at the commits named in the table.
