@@ -42,7 +42,7 @@ Two kinds of run give the figures below, and every one is a schematic run.
 
 The oscillator's range comes from the tuning bench of the clean-clone CI run of commit 68bf134.
 
-Later commits changed several blocks after those runs: ptat_bias has a buffered v_preset, v_amp on its own string and a flat tail unit for the vco; the vco's bank bits are built from copies of one cell; the charge pump is again the first landing's. Where a block section below names an earlier commit, its figures describe the block as it was then. The figures of the present blocks at every corner are those of the sign-off run that the README's results table names.
+Later commits changed several blocks after those runs: ptat_bias has a buffered v_preset, v_amp on its own string and a flat tail unit for the vco; the vco's bank bits are built from copies of one cell; the charge pump is again the first landing's; the sspd's samplers, dummies and attenuator were resized against pulling. Where a block section below names an earlier commit, its figures describe the block as it was then. The figures of the present blocks at every corner are those of the sign-off run that the README's results table names.
 
 ## Blocks
 
