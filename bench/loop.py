@@ -74,8 +74,8 @@ COIL_MID = ("xcore.xcoil.mid_p", "xcore.xcoil.mid_n")
 # vtune, C1 and C2 with the inner plates of the kit's capacitors, which sit behind a 55 mOhm
 # series resistor and hold the charge, so the restart sets them all
 FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc1[a-d]\.1|xc2\.1))$")
-# The sspd and pump of the core, their instances in the enabled-state deck, and the nodes of
-# theirs that follow the tank or the enables rather than their own bias
+# The sspd and pump of the core, which the enabled-state deck names without the xcore prefix, and
+# the nodes of theirs that follow the tank or hold a device's temperature rather than their own bias
 ENABLED_BLOCKS = re.compile(r"^xcore\.(xsspd|xpump)\.")
 ENABLED_KEEP = re.compile(r"\.xca_[pn]\.1$|\.dt$")
 # Nodes of the controls that differ between the open deck and the closed one

@@ -85,7 +85,7 @@ Figures from the sign-off run sspll of commit ec22a4c, run on 8 cores. Its verdi
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-At slow and fast the model rows are met: bandwidth 4.50 and 5.01 MHz with 61.3 and 60.6° of margin, a jitter estimate of 262 and 263 fs (an estimate from simulated sensitivities and device noise), cold start 12.9 and 12.5 µs, and band search flags NO_BAND with lock low when no band can reach 8 GHz. At tt the model bench stops in its hold-noise deck, which finds no operating point with the resized samplers, so no model row has a figure there. The logic bench passes its 11 cases and its reset test. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, takes 17.6 mW at tt, and holds its phase within 1.70° at fast, 5.81° at slow and 6.97° at tt. The resized samplers pull the tank by 0.20 and 0.23 MHz/rad at tt and fast, against 1.11 at slow. The model parts from the transistors' step response by 108 to 172% of the step. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` the attempts behind them.
+At slow and fast the model bench printed its figures in that run, but signoff's tables hold no value for the model rows because tt gave none. The lines it printed in that run's model folders (model, with parameters measured on the schematic) give bandwidth 4.50 and 5.01 MHz with 61.3 and 60.6° of margin, a jitter estimate of 262 and 263 fs (an estimate from simulated sensitivities and device noise), cold start 12.9 and 12.5 µs, and band search flags NO_BAND with lock low when no band can reach 8 GHz. At tt the model bench stops in its hold-noise deck, which finds no operating point with the resized samplers, so no model row has a figure there. The logic bench passes its 11 cases and its reset test. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, takes 17.6 mW at tt, and holds its phase within 1.70° at fast, 5.81° at slow and 6.97° at tt. The resized samplers pull the tank by 0.20 and 0.23 MHz/rad at tt and fast, against 1.11 at slow. The model parts from the transistors' step response by 108 to 172% of the step. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` the attempts behind them.
 
 ## Sign-off
 

@@ -92,7 +92,7 @@ Each tank node drives a 35 fF cap_cmim attenuator (about 0.4) into an NMOS sampl
 | lock point, tank phase at the ref_clk fall | −124.5° | −159.1° | −100.3° |
 | power | 244 µW | 247 µW | 249 µW |
 
-Run: `signoff sim signoff/sspll.toml sspd --corner CORNER` on the sspd of commit 7ff8ed3 (schematic), with a tank stand-in of 0.9 V peak differential. The lock point lags the ref_clk edge because of the sampler's clock path, so the loop bench takes it from this bench at the same corner before it sets the start phase.
+Run: `signoff sim signoff/sspll.toml sspd --corner CORNER` on the sspd of commit 7ff8ed3 (schematic), with a tank stand-in of 0.9 V peak differential. The lock point lags the ref_clk edge because of the sampler's clock path. The loop bench therefore measures the lock point itself, from the detector's current in each period of its first leg, before it sets the start phase.
 
 ### loop_filter
 
