@@ -165,7 +165,7 @@ def reference_pwl(falls, vdd, period=PERIOD):
 
 def detector_circuit(session, falls, swing, vtune):
     text = bias(session, ("i_gm",))
-    text += "xdut vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
+    text += "xdut vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
     text += "xtie_ss ss_en vdd12 vss sg13g2_tiehi\n"
 
     # tank at 8 GHz with the trimmed swing, rising zero crossings at whole multiples of its period

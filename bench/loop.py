@@ -314,7 +314,7 @@ def enabled_state(session, vtune, operating):
     through both legs. The nodes that follow the tank keep the open deck's values.
     """
     text = blocks.bias(session, ("i_gm", "i_cp"))
-    text += "xsspd vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
+    text += "xsspd vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
     text += "xpump vdd12 vss up dn fll_en i_cp vtune charge_pump\n"
     text += "xtie_ss ss_en vdd12 vss sg13g2_tiehi\nxtie_fll fll_en vdd12 vss sg13g2_tiehi\n"
     text += "xtie_up up vdd12 vss sg13g2_tielo\nxtie_dn dn vdd12 vss sg13g2_tielo\n"

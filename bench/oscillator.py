@@ -90,7 +90,7 @@ def circuit(session, band=0, tail=0):
     text += "xcoil tank_p tank_n vdd15 coil\n"
 
     # tank loads, each with its own next stage
-    text += "xsspd vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
+    text += "xsspd vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
     text += "xdiv1 vdd12 vss tank_p tank_n i_div0 div1_p div1_n div_cml2\n"
     text += "xdiv2 vdd12 vss div1_p div1_n i_div1 div2_p div2_n div_cml2\n"
     text += ("xbuffer vdd15 vss tank_p tank_n i_buf duty_trim3 duty_trim2 duty_trim1 duty_trim0 "

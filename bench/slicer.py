@@ -35,7 +35,7 @@ xl_amp i_amp i_amp vss vss sg13_lv_nmos w=2u l=0.5u
 * loads on their own supply so that vdd12 carries the slicer alone
 vvdd_load vdd_load 0 {{vdd}}
 xcoil tank_p tank_n vdd15 coil
-xsspd vdd_load vss tank_p tank_n ref_clk ss_en i_gm vtune sspd
+xsspd vdd_load vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd
 * The samplers are loaded as in the helper phase, ss_en low and vtune held at v_preset as the filter's
 * preset switch holds it. With the Gm on, this deck found no operating point.
 xss_en ss_en vdd_load vss sg13g2_tielo

@@ -142,7 +142,7 @@ def circuit(session, falls, period, vtune=VTUNE):
     text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
     for net in UNUSED_BIAS:
         text += f"xload_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=0.5u\n"
-    text += "xdut vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
+    text += "xdut vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
     text += deck.ties(ss_en=1)
 
     # tank stand-in, rising zero crossing of tank_p - tank_n at every whole multiple of 1 / F_TANK

@@ -45,7 +45,7 @@ xup up vdd_load 0 sg13g2_tielo
 xdn dn vdd_load 0 sg13g2_tielo
 xfll fll_en vdd_load 0 sg13g2_tielo
 xcoil tank_p tank_n vdd15 coil
-xsspd vdd_load 0 tank_p tank_n ref_clk ss_en i_gm vtune sspd
+xsspd vdd_load vdd15 0 tank_p tank_n ref_clk ss_en i_gm vtune sspd
 xref ref_clk vdd_load 0 sg13g2_tielo
 xss ss_en vdd_load 0 sg13g2_tielo
 xrv_p vgate_p v_varbias 0 rppd w=0.5e-6 l=38e-6

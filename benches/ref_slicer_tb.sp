@@ -42,7 +42,7 @@ xl_amp i_amp i_amp 0 0 sg13_lv_nmos w=2u l=0.5u
 * a logic input and a routing estimate
 vload vdd_load 0 {vdd}
 xcoil tank_p tank_n vdd15 coil
-xsspd vdd_load 0 tank_p tank_n ref_clk ss_en i_gm vtune sspd
+xsspd vdd_load vdd15 0 tank_p tank_n ref_clk ss_en i_gm vtune sspd
 xss_en ss_en vdd_load 0 sg13g2_tielo
 xfilter vtune 0 cap_cmim w=30e-6 l=30e-6
 xpreset vtune v_preset 0 rppd w=0.5e-6 l=192e-6

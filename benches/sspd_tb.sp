@@ -45,7 +45,7 @@ rref ref_source ref_clk 100
 xref_load ref_clk 0 cap_cmim w=4.5e-6 l=4.5e-6
 
 vvtune vtune 0 0.6
-xsspd vdd12 0 tank_p tank_n ref_clk ss_en i_gm vtune sspd
+xsspd vdd12 vdd15 0 tank_p tank_n ref_clk ss_en i_gm vtune sspd
 
 .control
 set num_threads=1

@@ -50,7 +50,7 @@ xcoil tank_p tank_n vdd15 coil
 
 * tank loads, each with its own next stage: the sspd in the helper phase, the first two divider stages,
 * the output buffer into the converter, and the amplitude detector
-xsspd vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd
+xsspd vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd
 xdiv1 vdd12 vss tank_p tank_n i_div0 div1_p div1_n div_cml2 scale=8 cside=2.4e-6 rlen=14e-6 wlat=0.75e-6
 xdiv2 vdd12 vss div1_p div1_n i_div1 div2_p div2_n div_cml2 scale=3 cside=4.5e-6 rlen=18e-6 wlat=1e-6
 xbuffer vdd15 vss tank_p tank_n i_buf duty_trim3 duty_trim2 duty_trim1 duty_trim0 clk_out_p clk_out_n out_buffer

@@ -1,5 +1,5 @@
 * Subsampling phase detector: attenuator, samplers, degenerated Gm and pulser
-.subckt sspd vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune
+.subckt sspd vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune
 
 * bias from i_gm
 xmn0 i_gm i_gm vss vss sg13_lv_nmos w=1u l=1u m=5          ; 10 uA sink, unit of 2 uA for every nmos mirror

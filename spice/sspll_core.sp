@@ -11,7 +11,7 @@ xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_p
 xslicer vdd12 vss ref_in i_slc ref_clk ref_slicer
 
 * subsampling loop
-xsspd vdd12 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd
+xsspd vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd
 xfilter vdd12 vss vtune v_preset preset loop_filter
 
 * oscillator and tank
