@@ -1,8 +1,8 @@
 // Counts the oscillator over a window of logic cycles, in fdiv periods and in div4 states.
-// A gate from the logic domain is synchronised into the fdiv domain, where a counter
-// runs while it is high, and the synchronised gate comes back as the acknowledge.
-// div4's Gray state is sampled at both gate edges, which makes the fine count four
-// times finer than the fdiv count (one fine count is 7.8 MHz over 1 us at the oscillator).
+// The fdiv domain keeps a free-running count of fdiv periods, registered at the Gray wrap
+// (fdiv rising) and again at mid-cycle (fdiv falling). Every logic edge samples q and both
+// counts at once, and the sampled Gray state picks the count that was not moving near that
+// edge, so the position is exact to one div4 state whatever the skew between the samples.
 module freq_counter (
   input  logic        clk,
   input  logic        reset,
@@ -18,102 +18,82 @@ module freq_counter (
 
   localparam int SHORT_CYCLES = 32;
   localparam int LONG_CYCLES = 64;
-  localparam int ACK_LIMIT = 15;
 
   // fdiv domain
-  logic       gate;
-  logic       gate_fdiv;
-  logic       gate_fdiv_last;
-  logic [9:0] fdiv_count;
-
-  sync2 #(.WIDTH(1)) gate_in (.clk(fdiv), .reset(reset), .d(gate), .q(gate_fdiv));
+  logic [9:0] wraps;
+  logic [9:0] wraps_mid;
 
   always_ff @(posedge fdiv or posedge reset)
-    if (reset) begin
-      gate_fdiv_last <= 1'b0;
-      fdiv_count     <= '0;
-    end else begin
-      gate_fdiv_last <= gate_fdiv;
-      if (gate_fdiv & ~gate_fdiv_last) fdiv_count <= 10'd1;
-      else if (gate_fdiv) fdiv_count <= fdiv_count + 10'd1;
-    end
+    if (reset) wraps <= '0;
+    else wraps <= wraps + 10'd1;
 
-  // Gray state of div4 as an offset from the fdiv rising edge (q runs 00, 01, 11, 10)
-  function automatic logic [1:0] offset(input logic [1:0] gray);
-    case (gray)
-      2'b11:   offset = 2'd0;
-      2'b10:   offset = 2'd1;
-      2'b00:   offset = 2'd2;
-      default: offset = 2'd3;
-    endcase
-  endfunction
+  always_ff @(negedge fdiv or posedge reset)
+    if (reset) wraps_mid <= '0;
+    else wraps_mid <= wraps;
 
-  // q is sampled by the gate's own edges, the same transitions that the fdiv-domain
-  // synchroniser sees, so an fdiv edge close to a window edge is either counted with a
-  // state before it or left out with a state after it. A sample that goes metastable
-  // settles to one of two adjacent Gray states long before the handshake reads it.
-  logic [1:0] start_state;
-  logic [1:0] end_state;
-
-  always_ff @(posedge gate or posedge reset)
-    if (reset) start_state <= 2'b00;
-    else start_state <= q;
-
-  always_ff @(negedge gate or posedge reset)
-    if (reset) end_state <= 2'b00;
-    else end_state <= q;
-
-  // logic domain
-  logic       ack;
-  logic [6:0] timer;
-  logic       acknowledged;
-  logic       waiting;
-  logic [3:0] ack_timer;
-
-  assign busy = gate | waiting;
-
-  sync2 #(.WIDTH(1)) ack_in (.clk(clk), .reset(reset), .d(gate_fdiv), .q(ack));
+  // one sampling event for q and both counts
+  logic [1:0] sample_q;
+  logic [9:0] sample_wraps;
+  logic [9:0] sample_mid;
 
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      gate         <= 1'b0;
-      timer        <= '0;
-      acknowledged <= 1'b0;
-      waiting      <= 1'b0;
-      ack_timer    <= '0;
-      done         <= 1'b0;
-      coarse       <= '0;
-      fine         <= '0;
+      sample_q     <= 2'b00;
+      sample_wraps <= '0;
+      sample_mid   <= '0;
+    end else begin
+      sample_q     <= q;
+      sample_wraps <= wraps;
+      sample_mid   <= wraps_mid;
+    end
+
+  // q runs 00, 01, 11, 10 and fdiv is q[1], so the wrap is 01 to 11 and mid-cycle 10 to 00.
+  // Next to the wrap (01 before it, 11 after it) the wrap count may be moving, so the
+  // mid-cycle count is taken, one behind after the wrap. Next to mid-cycle (10 before it,
+  // 00 after it) the wrap count is taken. A sample that settles to either neighbouring state still pairs
+  // with a count that was steady for half a period.
+  logic [9:0]  periods;
+  logic [1:0]  quarter;
+  logic [11:0] position;
+
+  always_comb
+    case (sample_q)
+      2'b11:   begin periods = sample_mid + 10'd1; quarter = 2'd0; end
+      2'b10:   begin periods = sample_wraps;       quarter = 2'd1; end
+      2'b00:   begin periods = sample_wraps;       quarter = 2'd2; end
+      default: begin periods = sample_mid;         quarter = 2'd3; end
+    endcase
+
+  // the sample has a whole cycle to settle before it is used
+  always_ff @(posedge clk or posedge reset)
+    if (reset) position <= '0;
+    else position <= {periods, quarter};
+
+  // window
+  logic [6:0]  timer;
+  logic [11:0] first;
+
+  assign busy = timer != 7'd0;
+
+  // A dead oscillator leaves both counts still, and reads as zero
+  always_ff @(posedge clk or posedge reset)
+    if (reset) begin
+      timer  <= '0;
+      first  <= '0;
+      done   <= 1'b0;
+      coarse <= '0;
+      fine   <= '0;
     end else begin
       done <= 1'b0;
       if (start) begin
-        gate         <= 1'b1;
-        timer        <= long_window ? 7'(LONG_CYCLES) : 7'(SHORT_CYCLES);
-        acknowledged <= 1'b0;
-        waiting      <= 1'b0;
-      end else if (gate) begin
-        if (ack) acknowledged <= 1'b1;
+        timer <= long_window ? 7'(LONG_CYCLES) : 7'(SHORT_CYCLES);
+        first <= position;
+      end else if (timer != 7'd0) begin
         timer <= timer - 7'd1;
         if (timer == 7'd1) begin
-          gate      <= 1'b0;
-          waiting   <= 1'b1;
-          ack_timer <= 4'(ACK_LIMIT);
-        end
-      end else if (waiting) begin
-        if (ack) acknowledged <= 1'b1;
-        ack_timer <= ack_timer - 4'd1;
-
-        // A dead oscillator never acknowledges, and reads as a count of zero
-        if (acknowledged && !ack) begin
-          waiting <= 1'b0;
-          done    <= 1'b1;
-          coarse  <= fdiv_count;
-          fine    <= {fdiv_count, 2'b00} + 12'(offset(end_state)) - 12'(offset(start_state));
-        end else if (ack_timer == 4'd0) begin
-          waiting <= 1'b0;
-          done    <= 1'b1;
-          coarse  <= '0;
-          fine    <= '0;
+          done   <= 1'b1;
+          coarse <= position[11:2] - first[11:2];
+          fine   <= position - first;
         end
       end
     end

@@ -5,7 +5,7 @@
 // counts until the error changes sign. In LOCKED a pump event or a count off 256 per us
 // sets lol and, with relock_on_lol, starts again from band search.
 module sequencer #(
-  parameter int TAIL_MAX = 31,
+  parameter int TAIL_MAX = 25,
   parameter int FINE_TOLERANCE = 5
 ) (
   input  logic        clk,

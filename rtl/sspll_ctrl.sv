@@ -1,12 +1,12 @@
 // Control logic of the loop: a 62.5 MHz clock from the reference, the start-up
 // sequencer with its frequency counter, the pump-pulse catchers and the register block.
 // The sequencer runs on the reference divided by 4 and sets the oscillator's band and
-// tail codes and the loop's mode bits. lock is gated by the pump-pulse catchers
+// tail codes and the loop's mode bits. lock is gated by the pump-pulse latches
 // without a clock, so it falls even when the reference has stopped.
 module sspll_ctrl #(
-  // Highest tail code the oscillator may be given. 31 stands until the vco's crossing
-  // runs give the largest code that keeps every HBT below its vce_max.
-  parameter int TAIL_MAX = 31,
+  // Highest tail code the oscillator may be given, the highest that keeps every HBT below
+  // vce_max at every corner. The tuning bench reads it from here for its vce_max row.
+  parameter int TAIL_MAX = 25,
   // FINE keeps a band whose 1 us count lies within this many counts (7.8 MHz each) of
   // 8 GHz. Half the largest band step of the tuning bench (68 MHz) plus one count is 5.4.
   parameter int FINE_TOLERANCE = 5
