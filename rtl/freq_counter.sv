@@ -64,9 +64,10 @@ module freq_counter (
       default: begin periods = sample_mid;         quarter = 2'd3; end
     endcase
 
-  // the sample has a whole cycle to settle before it is used
+  // The sample has a whole cycle to settle before it is used. The reset value is the
+  // position of the reset samples, so a window opened just after reset still reads true.
   always_ff @(posedge clk or posedge reset)
-    if (reset) position <= '0;
+    if (reset) position <= 12'd2;
     else position <= {periods, quarter};
 
   // window

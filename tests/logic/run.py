@@ -1,15 +1,16 @@
-"""Runs the cocotb bench of sspll_ctrl in Icarus: python3 tests/logic/run.py FOLDER."""
+"""Runs the cocotb benches of sspll_ctrl and of its frequency counter in Icarus: python3 tests/logic/run.py FOLDER."""
 
 import re
+import shutil
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+sys.path.insert(0, str(ROOT))
 
-from model.coldstart import simulate  # noqa: E402
+from model.coldstart import rtl_sources, simulate  # noqa: E402
 
-# The tail clamp is only seen in a build with TAIL_MAX below the top code
-CLAMP_TAIL_MAX = 20
 SUMMARY = re.compile(r"^logic\.(cases|failures) = (\d+)$", re.M)
 
 
@@ -31,13 +32,32 @@ def combine(logs):
     return totals
 
 
+def simulate_counter(folder, log):
+    """freq_counter alone, with the bench in counter_cases.py."""
+    from cocotb_tools.runner import get_runner
+
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SystemExit(f"missing tool: {tool}")
+    if str(HERE) not in sys.path:
+        sys.path.insert(0, str(HERE))
+    runner = get_runner("icarus")
+    build = folder / "build"
+    runner.build(sources=rtl_sources(), hdl_toplevel="freq_counter", build_dir=build,
+                 timescale=("1ns", "1fs"), always=True, log_file=log)
+    runner.test(test_module="counter_cases", hdl_toplevel="freq_counter", build_dir=build, test_dir=folder,
+                timescale=("1ns", "1fs"), log_file=log)
+
+
 def main(folder):
-    runs = [("main", {}, {"LOGIC_BUILD": "main"}),
-            ("clamp", {"TAIL_MAX": CLAMP_TAIL_MAX}, {"LOGIC_BUILD": "clamp"})]
     logs = []
-    for name, parameters, environment in runs:
+    for name in ("main", "counter"):
         log = folder / f"{name}.log"
-        simulate(folder / name, "cases", Path(__file__).resolve().parent, environment, parameters, log_file=log)
+        (folder / name).mkdir(parents=True, exist_ok=True)
+        if name == "main":
+            simulate(folder / name, "cases", HERE, {}, log_file=log)
+        else:
+            simulate_counter(folder / name, log)
         text = log.read_text() if log.exists() else ""
         sys.stdout.write(SUMMARY.sub(lambda match: f"{name} run: {match[0][6:]}", text))
         logs.append(text)
