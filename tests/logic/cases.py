@@ -1,31 +1,28 @@
 """Self-checking cocotb bench of sspll_ctrl around the behavioural plant."""
 
-import os
 import random
+from dataclasses import dataclass, field
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
-from model.plant import F_TARGET, Parameters, Plant, nominal_bands
+from model.plant import F_TARGET, TAIL_MID, Parameters, Plant, nominal_bands
 
 CTRL, BAND, TAIL, DUTY, STATUS, COUNT_LOW, COUNT_HIGH = range(7)
 RESET, BIAS, BAND_STATE, TRIM, FINE, FLL, SS, LOCKED, NO_BAND, AMP_FAIL = range(10)
 ENABLE, MANUAL, RELOCK = 1, 2, 4
 COLD_START_LIMIT_US = 20
+TAIL_LIMIT = 25
+LOGIC_CYCLE_NS = 16
+FINE_COUNT_HZ = F_TARGET / 1024
+LOCK_COUNT_HZ = F_TARGET / 256
 
 CASES = []
 
 
 def case(function):
-    function.build = "main"
-    CASES.append(function)
-    return function
-
-
-def clamp_case(function):
-    function.build = "clamp"
     CASES.append(function)
     return function
 
@@ -96,6 +93,41 @@ class Bench:
 
 def codes(dut):
     return int(dut.band.value), int(dut.tail.value)
+
+
+def watch_states(bench):
+    """Every change of the sequencer's state as (time in ns, state), from now on."""
+    changes = [(get_sim_time("ns"), bench.state())]
+
+    async def watch():
+        while True:
+            await FallingEdge(bench.dut.clk_logic)
+            if bench.state() != changes[-1][1]:
+                changes.append((get_sim_time("ns"), bench.state()))
+
+    return changes, cocotb.start_soon(watch())
+
+
+def watch_pulses(dut):
+    """Start time in ns of every up and dn pulse from now on."""
+    starts = []
+
+    async def watch(signal):
+        while True:
+            await RisingEdge(signal)
+            starts.append(get_sim_time("ns"))
+
+    return starts, [cocotb.start_soon(watch(dut.up)), cocotb.start_soon(watch(dut.dn))]
+
+
+@dataclass(frozen=True)
+class DroopingSwing(Parameters):
+    """Plant whose tank swing falls by a fifth once the bench sets droop["on"]."""
+
+    droop: dict = field(default_factory=lambda: {"on": False})
+
+    def swing(self, tail):
+        return super().swing(tail) * (0.8 if self.droop["on"] else 1.0)
 
 
 # normal operation
@@ -302,13 +334,172 @@ async def lock_without_clock(bench):
     assert fell is not None, "lock stayed high with the reference stopped"
 
 
-# the tail clamp, in a build with TAIL_MAX below the top code
+# loss of lock that only the count sees, with the pump silent
 
-@clamp_case
+SILENT_PUMP = Parameters(dz_wide_s=2.5e-9)
+
+# The lock vtune is near 0.67 V, so 120 MHz down is about 76 MHz beyond the tune window's
+# reach, 2.4 counts of 256.
+SMALL_OFFSET_HZ = -120e6
+
+
+async def offset_beyond_reach(bench):
+    """Moves the tank and returns the time lock took to fall, and the frequency error then."""
+    bench.plant.shift_hz = SMALL_OFFSET_HZ
+    fell = await bench.wait_for(lambda: int(bench.dut.lock.value) == 0, 4, step_ns=4)
+    return fell, bench.plant.frequency_hz - F_TARGET
+
+
+@case
+async def lol_silent_pump(bench):
+    # the wide zone is wider than half a reference period, so the pump never fires in lock
+    await bench.start(SILENT_PUMP)
+    dut = bench.dut
+    assert await bench.cold_start() is not None, f"no first lock (state {bench.state()})"
+    first_band, tail = codes(dut)
+    pulses, pulse_watchers = watch_pulses(dut)
+    states, state_watcher = watch_states(bench)
+    fell, error_hz = await offset_beyond_reach(bench)
+    assert fell is not None, "lock stayed high with the count off"
+    assert abs(error_hz) >= 2 * LOCK_COUNT_HZ, f"the tank is only {error_hz / 1e6:.1f} MHz off when lock falls"
+    assert not pulses, f"the pump fired {len(pulses)} times before lock fell"
+    left = await bench.wait_for(lambda: len(states) > 1, 1, step_ns=4)
+    assert left is not None, "the sequencer stayed in LOCKED with relock_on_lol set"
+    assert states[1][1] == BAND_STATE, f"loss of lock went to state {states[1][1]}, expected BAND"
+    assert (await bench.read(STATUS)) & 0b10, "lol not set"
+    relocked = await bench.wait_for(lambda: int(dut.lock.value) == 1, 30)
+    assert relocked is not None, f"no relock (state {bench.state()})"
+    band, _ = codes(dut)
+    assert band == SILENT_PUMP.best_band(tail, SMALL_OFFSET_HZ) and band != first_band, f"relocked on band {band}"
+    state_watcher.cancel()
+    for watcher in pulse_watchers:
+        watcher.cancel()
+
+
+@case
+async def lol_hold(bench):
+    await bench.start(SILENT_PUMP)
+    dut = bench.dut
+    await bench.write(CTRL, ENABLE)
+    locked = await bench.wait_for(lambda: int(dut.lock.value) == 1, COLD_START_LIMIT_US, step_ns=4)
+    assert locked is not None, f"no lock with relock_on_lol low (state {bench.state()})"
+    states, state_watcher = watch_states(bench)
+
+    # a pump pulse halfway through the count window that follows the first good count
+    await Timer(500, unit="ns")
+    pulse_ns = get_sim_time("ns")
+    dut.up.value = 1
+    await Timer(40, unit="ps")
+    dut.up.value = 0
+    await Timer(100, unit="ps")
+    assert int(dut.lock.value) == 0, "lock high after a pump pulse"
+    relocked = await bench.wait_for(lambda: int(dut.lock.value) == 1, 3, step_ns=4)
+    assert relocked is not None, "lock did not return after the pulse"
+    again_us = (get_sim_time("ns") - pulse_ns) / 1000
+    assert again_us >= 1.0, f"lock rose {again_us:.2f} us after the pulse, at the end of the window that held it"
+    assert (await bench.read(STATUS)) & 0b10, "lol not set by the pulse"
+    await bench.write(STATUS, 0b10)
+
+    # then a count off 256 with the pump silent
+    fell, error_hz = await offset_beyond_reach(bench)
+    assert fell is not None, "lock stayed high with the count off"
+    await Timer(3, unit="us")
+    assert int(dut.lock.value) == 0, "lock rose again with the count off"
+    assert (await bench.read(STATUS)) & 0b10, "lol not set by the count"
+    state_watcher.cancel()
+    assert len(states) == 1, f"with relock_on_lol low the sequencer left LOCKED for {[s for _, s in states[1:]]}"
+
+
+# the helper's exit, timed from its last pump pulse
+
+@case
+async def fll_exit_timing(bench):
+    await bench.start()
+    dut = bench.dut
+    pulses, pulse_watchers = watch_pulses(dut)
+    states, state_watcher = watch_states(bench)
+    await bench.write(CTRL, ENABLE | RELOCK)
+    reached = await bench.wait_for(lambda: bench.state() == SS, COLD_START_LIMIT_US)
+    assert reached is not None, f"SS never reached (state {bench.state()})"
+    state_watcher.cancel()
+    for watcher in pulse_watchers:
+        watcher.cancel()
+    entered = [time for time, state in states if state == FLL][-1]
+    left = [time for time, state in states if state == SS][0]
+    fired = [time for time in pulses if entered <= time < left]
+    assert fired, "no pump pulse in FLL, so its exit cannot be timed"
+
+    # 64 quiet cycles after the event, which comes 2 to 3 cycles after the pulse
+    quiet_us = (left - fired[-1]) / 1000
+    cocotb.log.info("FLL left %.3f us after the last of %d pulses", quiet_us, len(fired))
+    assert 66 * LOGIC_CYCLE_NS / 1000 <= quiet_us <= 69 * LOGIC_CYCLE_NS / 1000, \
+        f"FLL left {quiet_us:.3f} us after its last pump pulse"
+
+
+# a band within the fine tolerance and one outside it
+
+def gapped_bands(parameters, counts, gap_hz=80e6):
+    """Bands with band 15 this many fine counts above 8 GHz at the trimmed tail, and the
+    bands below it moved down by gap_hz, so that band 15 is the nearest."""
+    tail = parameters.trimmed_tail()
+    push = parameters.tail_push_hz_per_code * (tail - TAIL_MID)
+    nominal = nominal_bands(offset=0)
+    shift = F_TARGET + counts * FINE_COUNT_HZ - push - nominal[15]
+    return tuple(f + shift - (gap_hz if code > 15 else 0) for code, f in enumerate(nominal))
+
+
+@case
+async def fine_tolerance(bench):
+    near = Parameters().with_changes(band_hz=gapped_bands(Parameters(), 4.3))
+    assert near.best_band(near.trimmed_tail()) == 15
+    await bench.start(near)
+    took = await bench.cold_start()
+    assert took is not None, f"no lock on a band 4.3 counts off (state {bench.state()})"
+    assert codes(bench.dut)[0] == 15, f"locked on band {codes(bench.dut)[0]}"
+    count = await bench.read(COUNT_LOW) | (await bench.read(COUNT_HIGH)) << 8
+    assert count in (1028, 1029), f"COUNT reads {count} for a band 4.3 counts above 1024"
+    bench.stop()
+
+    far = Parameters().with_changes(band_hz=gapped_bands(Parameters(), 6.3))
+    await bench.start(far)
+    took = await bench.cold_start()
+    assert took is None, "locked on a band 6.3 counts off"
+    assert bench.state() == NO_BAND, f"state {bench.state()}, expected NO_BAND"
+
+
+# amp_high falls while TRIM verifies its code
+
+@case
+async def trim_verify_droop(bench):
+    parameters = DroopingSwing()
+    await bench.start(parameters)
+    dut = bench.dut
+
+    # the bench watches the sequencer's own verify flag
+    async def droop_at_verify():
+        while True:
+            await FallingEdge(dut.clk_logic)
+            if bench.state() == TRIM and int(dut.control.verify.value):
+                parameters.droop["on"] = True
+                return
+
+    watcher = cocotb.start_soon(droop_at_verify())
+    await bench.write(CTRL, ENABLE | RELOCK)
+    ended = await bench.wait_for(lambda: bench.state() not in (RESET, BIAS, BAND_STATE, TRIM), 12)
+    watcher.cancel()
+    assert parameters.droop["on"], f"TRIM never verified its code (state {bench.state()})"
+    assert ended is not None, f"TRIM did not end (state {bench.state()})"
+    assert bench.state() == AMP_FAIL, f"state {bench.state()} after amp_high fell in the verify, expected AMP_FAIL"
+    assert int(dut.lock.value) == 0
+
+
+# the tail clamp of the delivered RTL
+
+@case
 async def tail_clamp(bench):
     dut = bench.dut
     tail_max = int(dut.TAIL_MAX.value)
-    assert tail_max < 31, f"built with TAIL_MAX = {tail_max}, so the clamp cannot be seen"
+    assert tail_max == TAIL_LIMIT, f"built with TAIL_MAX = {tail_max}, expected {TAIL_LIMIT}"
 
     # the swing reaches the detector's threshold only above the clamp
     parameters = Parameters(swing_v_per_ma=0.9 / (1.5 + 0.125 * (tail_max + 2)))
@@ -327,21 +518,20 @@ async def tail_clamp(bench):
     assert stopped is not None, f"no AMP_FAIL (state {bench.state()})"
     assert highest <= tail_max, f"tail reached {highest} above the clamp at {tail_max}"
 
-    # a manual code above the clamp is held at it
+    # a manual code of 31 is held at the clamp
     await bench.write(CTRL, 0)
     await bench.write(TAIL, 31)
     await bench.write(CTRL, ENABLE | MANUAL)
     await bench.wait_for(lambda: bench.state() == FLL, 3)
     watcher.cancel()
-    assert int(dut.tail.value) == tail_max, f"manual tail {int(dut.tail.value)} with the clamp at {tail_max}"
+    assert int(dut.tail.value) == TAIL_LIMIT, f"manual tail 31 gives {int(dut.tail.value)}, expected {TAIL_LIMIT}"
+    assert (await bench.read(TAIL)) == TAIL_LIMIT, "TAIL does not read back the clamped code"
 
 
 @cocotb.test()
 async def regression(dut):
-    build = os.environ.get("LOGIC_BUILD", "main")
-    cases = [function for function in CASES if function.build == build]
     misses = []
-    for function in cases:
+    for function in CASES:
         bench = Bench(dut)
         try:
             await function(bench)
@@ -352,5 +542,5 @@ async def regression(dut):
         finally:
             bench.stop()
         await Timer(100, unit="ns")
-    print(f"logic.cases = {len(cases)}", flush=True)
+    print(f"logic.cases = {len(CASES)}", flush=True)
     print(f"logic.failures = {len(misses)}", flush=True)
