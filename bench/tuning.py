@@ -1,11 +1,13 @@
 """Tuning bench: the loaded oscillator at every band and three tune voltages, after a tail trim."""
 
+import re
+
 import numpy as np
 
 from . import sim
 from .deck import F_TARGET
 from .measure import MeasureError
-from .oscillator import (BANDS, SETTLE, SWING_EXPONENT, SWING_TARGET, TAIL_MAX, TAIL_SEARCH_START, TRIM_SETTLE, TRIM_WINDOW,
+from .oscillator import (BANDS, SETTLE, SWING_EXPONENT, SWING_TARGET, TAIL_SEARCH_START, TRIM_SETTLE, TRIM_WINDOW,
                          WINDOW, band_model, circuit, collector_emitter_peak, find_band, hbt_terminals, kick, log, nodeset,
                          simulate, tail_current, transients, trim_tail)
 
@@ -19,6 +21,11 @@ STRESS_VTUNE = 0.9
 STRESS_SETTLE = 3e-9
 STRESS_WINDOW = 1e-9
 STRESS_SWING_LIMIT = 1.8
+
+# the logic's tail clamp, read from the RTL that is delivered
+RTL_TOP = sim.ROOT / "rtl" / "sspll_ctrl.sv"
+TAIL_MAX_PARAMETER = re.compile(r"\bparameter\s+int\s+TAIL_MAX\s*=\s*(\d+)\s*[,)]")
+TAIL_CODES = 32
 
 # Away from 0.6 V the operating point of every point falls into dynamic gmin stepping, because
 # the nodesets of the sspd nodes that follow vtune are wrong there. A gmin factor of 100, in place
@@ -109,6 +116,22 @@ def local_kvco(below, above, span=LOCAL_SPAN):
     return float((above - below) / (2 * span))
 
 
+def rtl_tail_max(path=None):
+    """Highest tail code that sspll_ctrl allows, from its TAIL_MAX parameter."""
+    path = path or RTL_TOP
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read the tail clamp from {path.name}: {error}") from None
+    found = TAIL_MAX_PARAMETER.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"{path.name} holds {len(found)} TAIL_MAX parameters, expected one")
+    code = int(found[0])
+    if code >= TAIL_CODES:
+        raise MeasureError(f"TAIL_MAX = {code} in {path.name} is no tail code")
+    return code
+
+
 def stress(session, tail, amplitude, frequency, guess):
     """Largest collector-emitter voltage of any HBT on band 0 at the given tail code, with the instance."""
     terminals = hbt_terminals(circuit(session), [session.netlist.read_text()] + [
@@ -120,6 +143,7 @@ def stress(session, tail, amplitude, frequency, guess):
 
 
 def run(session):
+    tail_max = rtl_tail_max()
     guess = nodeset(session) + GMIN_STEPPING
     measured = {}
     band = find_band(session, measured, guess)
@@ -158,9 +182,9 @@ def run(session):
             f"at {LOCAL_SPAN * 1e3:g} mV either side")
         slope = local_kvco(below, above) / 1e6
 
-    top = reference * (estimate[0] / estimate[band]) ** SWING_EXPONENT * tail_current(TAIL_MAX) / tail_current(tail)
-    vce, device = stress(session, TAIL_MAX, top, estimate[0], guess)
-    log(f"band 0, tail {TAIL_MAX}, {STRESS_VTUNE} V: {vce:.3f} V collector to emitter at {device}")
+    top = reference * (estimate[0] / estimate[band]) ** SWING_EXPONENT * tail_current(tail_max) / tail_current(tail)
+    vce, device = stress(session, tail_max, top, estimate[0], guess)
+    log(f"band 0, tail {tail_max}, {STRESS_VTUNE} V: {vce:.3f} V collector to emitter at {device}")
 
     steps = band_steps(table)
     try:
