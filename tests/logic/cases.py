@@ -393,6 +393,8 @@ async def lol_hold(bench):
     dut.up.value = 0
     await Timer(100, unit="ps")
     assert int(dut.lock.value) == 0, "lock high after a pump pulse"
+    await Timer(200, unit="ns")
+    assert bench.state() == LOCKED, f"with relock_on_lol low a pump pulse led to state {bench.state()}"
     relocked = await bench.wait_for(lambda: int(dut.lock.value) == 1, 3, step_ns=4)
     assert relocked is not None, "lock did not return after the pulse"
     again_us = (get_sim_time("ns") - pulse_ns) / 1000
@@ -421,17 +423,22 @@ async def fll_exit_timing(bench):
     await bench.write(CTRL, ENABLE | RELOCK)
     reached = await bench.wait_for(lambda: bench.state() == SS, COLD_START_LIMIT_US)
     assert reached is not None, f"SS never reached (state {bench.state()})"
+    await FallingEdge(dut.clk_logic)
     state_watcher.cancel()
     for watcher in pulse_watchers:
         watcher.cancel()
     entered = [time for time, state in states if state == FLL][-1]
     left = [time for time, state in states if state == SS][0]
-    fired = [time for time in pulses if entered <= time < left]
+
+    # The watcher sees a state half a cycle after it begins. A pulse in the last three
+    # cycles before the exit is still in the synchroniser and cannot hold FLL.
+    in_flight = 3.5 * LOGIC_CYCLE_NS
+    fired = [time for time in pulses if entered <= time < left - in_flight]
     assert fired, "no pump pulse in FLL, so its exit cannot be timed"
 
     # 64 quiet cycles after the event, which comes 2 to 3 cycles after the pulse
     quiet_us = (left - fired[-1]) / 1000
-    cocotb.log.info("FLL left %.3f us after the last of %d pulses", quiet_us, len(fired))
+    cocotb.log.info("FLL left %.3f us after the last of %d pulses that it could see", quiet_us, len(fired))
     assert 66 * LOGIC_CYCLE_NS / 1000 <= quiet_us <= 69 * LOGIC_CYCLE_NS / 1000, \
         f"FLL left {quiet_us:.3f} us after its last pump pulse"
 
