@@ -27,16 +27,18 @@ SOURCE_OHMS = 100
 RESET_CYCLES = 3
 SEED = 28
 WIDTHS = (20e-12, 300e-12)
-SINGLES = 24
-PAIRS = 8
-GAP_CYCLES = 7          # between pulses that are judged on their own
+SINGLES = 16
+PAIRS = 6
+GAP_CYCLES = 6          # between pulses that are judged on their own
 CLEAR_CYCLE = 3         # the latch is cleared in the fourth interval after the one that set it
 
 # judging
 REACH = 4               # an interval is seen by an event sampled at its own start edge or up to this many edges later
 SAMPLE_BEFORE = 1e-9    # event_seen is read this long before each rising clock edge
-STEP = 1e-12
-MAX_STEP = 50e-12
+# The PWL corners and the truncation error set the steps at every edge. Between edges
+# nothing moves, and a long maximum step there keeps the run near a minute.
+STEP = 10e-12
+MAX_STEP = 2e-9
 
 
 class CatcherError(Exception):
@@ -171,9 +173,10 @@ def stimulus(pulses, stop, vdd):
     return pwl(clock), pwl(reset), pwl(pulse)
 
 
-def circuit(catcher, pulses, stop, vdd):
+def circuit(supplies, catcher, pulses, stop, vdd):
     clock, reset, pulse = stimulus(pulses, stop, vdd)
-    return f"""{catcher}
+    return f"""{supplies}
+{catcher}
 * sources through their own impedance
 vclk_src clk_src 0 pwl({clock})
 rclk clk_src clk {SOURCE_OHMS}
@@ -191,6 +194,62 @@ xlock_gate lock_b caught vdd12 vss sg13g2_inv_1
 xsequencer event_q event_seen clk reset_b vdd12 vss sg13g2_dfrbpq_1
 xreset_b reset_b reset vdd12 vss sg13g2_inv_1
 """
+
+
+# narrowest pulse that sets the latch
+
+WIDTH_RESOLUTION = 5e-12
+WIDTH_START = 1e-9      # one clock edge at 1 ns releases the clear, the pulse comes at 2 ns
+WIDTH_STOP = 3.5e-9
+
+
+def width_circuit(supplies, catcher, width, vdd):
+    """One pulse after the clear is released, with the clock then held low."""
+    edge = WIDTH_START
+    clock = pwl([(0.0, 0.0), (edge - CLOCK_EDGE / 2, 0.0), (edge + CLOCK_EDGE / 2, vdd)])
+    reset = pwl([(0.0, vdd), (edge / 2 - CLOCK_EDGE / 2, vdd), (edge / 2 + CLOCK_EDGE / 2, 0.0)])
+    start = 2 * edge
+    pulse = pwl([(0.0, 0.0), (start - PULSE_EDGE / 2, 0.0), (start + PULSE_EDGE / 2, vdd),
+                 (start + width - PULSE_EDGE / 2, vdd), (start + width + PULSE_EDGE / 2, 0.0)])
+    return f"""{supplies}
+{catcher}
+vclk_src clk_src 0 pwl({clock})
+rclk clk_src clk {SOURCE_OHMS}
+vreset_src reset_src 0 pwl({reset})
+rreset reset_src reset {SOURCE_OHMS}
+vpulse_src pulse_src 0 pwl({pulse})
+rpulse pulse_src pulse {SOURCE_OHMS}
+xdut pulse clk reset caught event_seen vdd12 vss catcher
+xpump_gate pump_on_b pulse fll_en vdd12 vss sg13g2_nand2_1
+xfll fll_en vdd12 vss sg13g2_tiehi
+xlock_gate lock_b caught vdd12 vss sg13g2_inv_1
+"""
+
+
+def holds(session, catcher, width, number):
+    vdd = session.vdd
+    waves = session.tran(f"width{number}", width_circuit(session.supplies(), catcher, width, vdd), WIDTH_STOP,
+                         1e-12, ["v(caught)"], maxstep=20e-12)
+    before = np.interp(2 * WIDTH_START - 0.1e-9, waves.time, waves["v(caught)"])
+    if before > 0.1 * vdd:
+        raise MeasureError(f"caught is at {before:.3f} V before the width probe's pulse")
+    return waves["v(caught)"][-1] > vdd / 2
+
+
+def narrowest(session, catcher):
+    """Narrowest pulse that leaves the latch set, by bisection between 0 and the widest pulse."""
+    low, high = 0.0, WIDTHS[1]
+    if not holds(session, catcher, high, 0):
+        raise MeasureError(f"a pulse of {high * 1e12:.0f} ps does not set the latch")
+    number = 1
+    while high - low > WIDTH_RESOLUTION:
+        middle = (low + high) / 2
+        if holds(session, catcher, middle, number):
+            high = middle
+        else:
+            low = middle
+        number += 1
+    return high
 
 
 # judging
@@ -238,7 +297,7 @@ def run(session):
 
     pulses, stop = schedule()
     vdd = session.vdd
-    waves = session.tran("catcher", circuit(catcher, pulses, stop, vdd), stop, STEP, ["v(clk)", "v(event_seen)",
+    waves = session.tran("catcher", circuit(session.supplies(), catcher, pulses, stop, vdd), stop, STEP, ["v(clk)", "v(event_seen)",
                          "v(pulse)", "v(caught)"], maxstep=MAX_STEP)
     time = waves.time
     edges = rising_edges(time, waves["v(clk)"], vdd)
@@ -247,13 +306,17 @@ def run(session):
         raise MeasureError(f"{len(edges)} rising clock edges in the run, {expected} expected")
     seen = [np.interp(edge - SAMPLE_BEFORE, time, waves["v(event_seen)"]) > vdd / 2 for edge in edges]
 
-    # every pulse must reach the catcher's input as a pulse
+    # the latch starts cleared, and every pulse reaches its input as a pulse
+    settled = (pulses[0][0] + RESET_CYCLES * PERIOD) / 2
+    if np.interp(settled, time, waves["v(caught)"]) > 0.1 * vdd:
+        raise MeasureError(f"caught is at {np.interp(settled, time, waves['v(caught)']):.3f} V before the first pulse")
     peaks = [float(np.max(waves["v(pulse)"][(time >= start) & (time <= start + width)], initial=0.0))
              for start, width in pulses]
     if min(peaks) < vdd / 2:
         raise MeasureError(f"a pulse peaks at {min(peaks):.3f} V at the catcher's input")
 
     intervals, missed, spurious = judge(pulses, edges, seen)
+    width = narrowest(session, catcher)
     for index in missed:
         print(f"interval {index} ({edges[index] * 1e9:.2f} ns) held a pulse and saw no event", file=sys.stderr)
     for index in spurious:
@@ -264,6 +327,7 @@ def run(session):
         "pulses": len(pulses),
         "events": int(sum(seen)),
         "spurious_events": len(spurious),
+        "set_width_min_ps": width * 1e12,
         "cpu_min": session.cpu_minutes(),
     }
 

@@ -118,6 +118,16 @@ def test_stimulus_edges():
     assert clock.count(" 1.2") >= 2 * int(200e-9 / PERIOD) - 1
 
 
+def test_the_deck_holds_supplies_sources_and_loads():
+    text = catcher.circuit("vvdd12 vdd12 0 {vdd}\n", ".subckt catcher\n.ends catcher\n",
+                           [(100e-9, 20e-12)], 200e-9, 1.2)
+    assert text.startswith("vvdd12 vdd12 0 {vdd}")
+    for line in ("rclk clk_src clk", "rpulse pulse_src pulse", "rreset reset_src reset",
+                 "xdut pulse clk reset caught event_seen vdd12 vss catcher"):
+        assert line in text
+    assert "sg13g2_nand2_1" in text and "sg13g2_dfrbpq_1" in text
+
+
 def test_overlapping_pulses_fail():
     with pytest.raises(catcher.CatcherError):
         catcher.stimulus([(100e-9, 300e-12), (100.2e-9, 20e-12)], 200e-9, 1.2)
