@@ -182,3 +182,58 @@ The first landing put all twelve blocks on transistors and closed the loop at tt
      - Datasheet mismatch figures came from decks that hold no mismatch, variant scripts were not committed, a measure was used unchecked, and decks named the kit by a machine path.
      - Commit what made each figure or drop it, check every measure, and name the kit through PDK_ROOT.
      - Design decks and make decks, doc/datasheet.md.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The third review read the landings of the logic, model and corners work, and ran the logic bench against planted RTL bugs. The rows below are those of the logic's clamp, catcher, cases and counter. The planted bugs named here are patches in ``tests/cases/logic``, each applied to a copy of ``rtl/`` by ``python3 tests/logic/planted.py NAME``, which runs both builds of the logic bench there. That runner is not part of CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-27
+     - high
+     - The RTL allowed tail codes up to 31 while vce_max was judged at code 25. Code 31 puts 1.709 V on an HBT at fast and cold, against 1.6 V.
+     - TAIL_MAX is 25 in the delivered RTL, and the tuning bench reads the highest code for its vce_max row from the TAIL_MAX parameter of sspll_ctrl, failing when it cannot read exactly one value.
+     - Logic bench case tail_clamp (asks for 31 and sees 25), which missed with the planted bug tail_clamp_31 (TAIL_MAX back at 31) in ``python3 tests/logic/planted.py``. Row vce_max at three corners on the tuning bench, not rerun on this branch. tests/test_logic_tail.py.
+   * - LR-28
+     - high
+     - The pump-pulse catcher was a kit flip-flop clocked by the pulse, which needs a clock pulse of 112, 176 and 77 ps at tt, slow and fast, while the pump's narrowest pulse is 117 ps at tt. The RTL bench passed with 20 ps pulses only because RTL has no pulse-width limit.
+     - A NAND set-reset latch, cleared after the two-flop synchroniser.
+     - Catcher bench, row catcher_missed at three corners (``signoff sim signoff/sspll.toml catcher --corner X``). Unmet: 12, 15 and 7 of 28 intervals at tt, slow and fast, because the mapped latch holds only pulses of 69, 98 and 52 ps or more (failure note "sspll_ctrl: the pump-pulse latch misses pulses shorter than about two gate delays"). No planted bug was run against this bench, since the delivered latch already misses.
+   * - LR-29
+     - high
+     - The logic bench passed with a loss of lock that returns to FLL in the same band, a count check that is always true, a pump pulse ignored in a count window, relock_on_lol ignored, FLL_QUIET cut to 16, FINE_TOLERANCE raised to 12 and the TRIM verify skipped.
+     - Cases that drop lock on a small frequency offset with a silent pump, run with relock_on_lol low, time the FLL exit from the last pulse, put a band 4 and 6 fine counts off, and make amp_high fall during the verify.
+     - Logic bench cases, each run once in ``python3 tests/logic/planted.py`` against the bug it must catch: lol_silent_pump missed with lol_to_fll and count_always_good, lol_hold with count_always_good, pulse_in_window_ignored and relock_ignored, fll_exit_timing with fll_quiet_16, fine_tolerance with fine_tolerance_12, and trim_verify_droop with trim_verify_skipped.
+   * - LR-30
+     - medium
+     - The frequency counter decided the window's edges with one flop and the phase inside the period with others. With 30 ps of skew between them the fine count erred by −3 to +4 counts (about ±31 MHz).
+     - The count and the Gray state come from one sampling event, a bank of flops on the logic clock.
+     - Logic bench case skewed_edges (the counter alone, q[0], q[1] and fdiv skewed by ±30 ps against each other), which missed 4 of 160 windows, each by 4 counts, with the planted bug separate_sampling (the first counter), and also with count_at_wrap_only, in ``python3 tests/logic/planted.py``.
+
+Review of the plan's changes
+----------------------------
+
+The changes made to the plan after the third review were read once more, with short phase-domain calculations. The row below is that of the frequency counter and the catcher's judgement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - AR-5
+     - medium
+     - A count registered at the Gray wrap and sampled near it pairs the new state with the old count, 4 counts (32 MHz) off, for 5 to 10% of FINE's window edges.
+     - The count is registered at the wrap and at mid-cycle, and the sampled Gray state chooses between them. A pulse during the catcher's clear is lost, which is harmless because the interval's first pulse was caught, so the catcher is judged per logic interval.
+     - Logic bench case wrap_sweep (the counter alone, each window edge stepped through ±100 ps of every change of q, fdiv 200 ps behind or ahead), which missed 22 of 176 windows with the planted bug count_at_wrap_only and with separate_sampling in ``python3 tests/logic/planted.py``. The catcher bench judges each logic interval, with 6 pairs whose second pulse falls in the clear.

@@ -149,3 +149,45 @@ def test_a_build_without_its_counts_fails():
         runner().combine(["logic.cases = 10\nlogic.failures = 0\n", "Segmentation fault\n"])
     with pytest.raises(SystemExit):
         runner().combine(["logic.cases = 10\nlogic.failures = 0\nlogic.failures = 0\n"])
+
+
+# the counter bench's oscillator
+
+def counter_bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parent / "logic" / "counter_cases.py"
+    spec = importlib.util.spec_from_file_location("counter_cases", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_oscillator_changes_state_every_nanosecond():
+    bench = counter_bench()
+    oscillator = bench.Oscillator()
+    events = oscillator.events(10_000)
+    q = [(time, value) for time, name, value in events if name == "q"]
+    assert [time for time, _ in q] == [1_500 + 1_000 * n for n in range(9)]
+    assert [value for _, value in q[:4]] == [0b01, 0b11, 0b10, 0b00]
+    fdiv = [(time, value) for time, name, value in events if name == "fdiv"]
+    assert fdiv[:2] == [(2_500, 1), (4_500, 0)]
+    assert oscillator.seen(10_200) == 9 and oscillator.seen(1_400) == 0
+
+
+def test_a_phase_step_only_delays_the_oscillator():
+    bench = counter_bench()
+    oscillator = bench.Oscillator(lag_ps=200, skew_ps=(30, -30))
+    oscillator.step_to(3_000, -(2 + 0.25))
+    assert oscillator.delay % 4 == pytest.approx(1.75)
+    times = [time for time, name, _ in oscillator.events(12_000) if name == "q"]
+    assert all(later - earlier >= 1_000 - 60 for earlier, later in zip(times, times[1:]))
+
+    # a logic edge at 16 n + 8 ns sees state floor(-delay) mod 4 at -delay mod 1 into it
+    edge = 8_000 + 16_000
+    oscillator = bench.Oscillator()
+    oscillator.step_to(4_000, -(2 + 0.25))
+    oscillator.events(40_000)
+    assert oscillator.seen(edge) % 4 == 2
+    assert oscillator.seen(edge) - oscillator.seen(edge - 250 - 1) == 1
