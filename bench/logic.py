@@ -1,4 +1,4 @@
-"""Logic bench: the reset test and the cocotb bench of sspll_ctrl, both in Icarus."""
+"""Logic bench: the reset test and the cocotb benches of sspll_ctrl and of its counter, all in Icarus."""
 
 import re
 import shutil

@@ -100,7 +100,7 @@ The reset test (tests/logic/reset_tb.sv, Icarus) holds reset for 200 ns and then
 | skewed_edges | counter alone: q[0], q[1] and fdiv skewed by ±30 ps against each other in four combinations, 40 windows each at random phases (seed 30) |
 | dead_oscillator | counter alone: a stopped oscillator reads zero |
 
-In `python3 tests/logic/run.py` on this branch all 19 cases passed (16 of sspll_ctrl and 3 of the counter). The normal cold start took 13.3 us from enable to lock (behavioural plant with nominal parameters), and 10.1 to 13.4 us over the 16 divider phases. With the planted fault tests/faults/band_search.patch applied to a copy, 7 of the first 11 cases failed.
+In `signoff sim signoff/sspll.toml logic` on this branch all 19 cases passed (16 of sspll_ctrl and 3 of the counter) and no output was unknown after reset. The normal cold start took 13.3 us from enable to lock (behavioural plant with nominal parameters), 10.1 to 13.4 us over the 16 divider phases, and FLL left 1.071 us after its last pump pulse. With the planted fault tests/faults/band_search.patch applied by hand to a copy of rtl/, `python3 tests/logic/run.py` failed 11 of the 19 cases there.
 
 ### Planted bugs
 
