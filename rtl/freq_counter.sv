@@ -50,8 +50,8 @@ module freq_counter (
   // q runs 00, 01, 11, 10 and fdiv is q[1], so the wrap is 01 to 11 and mid-cycle 10 to 00.
   // Next to the wrap (01 before it, 11 after it) the wrap count may be moving, so the
   // mid-cycle count is taken, one behind after the wrap. Next to mid-cycle (10 before it,
-  // 00 after it) the wrap count is taken. A sample that settles to either neighbouring state still pairs
-  // with a count that was steady for half a period.
+  // 00 after it) the wrap count is taken. A sample that settles to either neighbouring
+  // state still pairs with a count that was steady for half a period.
   logic [9:0]  periods;
   logic [1:0]  quarter;
   logic [11:0] position;
