@@ -206,7 +206,7 @@ The third review read the landings of the logic, model and corners work, and ran
      - high
      - The pump-pulse catcher was a kit flip-flop clocked by the pulse, which needs a clock pulse of 112, 176 and 77 ps at tt, slow and fast, while the pump's narrowest pulse is 117 ps at tt. The RTL bench passed with 20 ps pulses only because RTL has no pulse-width limit.
      - A NAND set-reset latch, cleared after the two-flop synchroniser.
-     - Catcher bench, row catcher_missed at three corners (``signoff sim signoff/sspll.toml catcher --corner X``). Unmet: 12, 15 and 7 of 28 intervals at tt, slow and fast, because the mapped latch holds only pulses of 69, 98 and 52 ps or more (failure note "sspll_ctrl: the pump-pulse latch misses pulses shorter than about two gate delays"). No planted bug was run against this bench, since the delivered latch already misses.
+     - Catcher bench, row catcher_missed at three corners (``signoff sim signoff/sspll.toml catcher --corner X``). Unmet: 12, 15 and 7 of 28 intervals at tt, slow and fast, because the mapped latch holds only pulses of 70, 98 and 52 ps or more (failure note "sspll_ctrl: the pump-pulse latch misses pulses shorter than about two gate delays"). No planted bug was run against this bench, since the delivered latch already misses.
    * - LR-29
      - high
      - The logic bench passed with a loss of lock that returns to FLL in the same band, a count check that is always true, a pump pulse ignored in a count window, relock_on_lol ignored, FLL_QUIET cut to 16, FINE_TOLERANCE raised to 12 and the TRIM verify skipped.

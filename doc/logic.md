@@ -127,7 +127,7 @@ Interval i runs from rising clock edge i to edge i + 1, and the logic samples ev
 
 | Corner | intervals_missed (of 28) | set_width_min_ps |
 |---|---|---|
-| tt | 12 | 69 |
+| tt | 12 | 70 |
 | slow | 15 | 98 |
 | fast | 7 | 52 |
 

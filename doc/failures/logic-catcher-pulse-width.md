@@ -4,11 +4,11 @@ The catcher of each pump output is now a NAND set-reset latch, cleared after the
 
 | Corner | Intervals missed of 28 | Narrowest pulse that sets the latch |
 |---|---|---|
-| tt | 12 | 69 ps |
+| tt | 12 | 70 ps |
 | slow | 15 | 98 ps |
 | fast | 7 | 52 ps |
 
-These are from `signoff sim signoff/sspll.toml catcher --corner X` on this branch, at the commit that added the width probe (the tt run with a 2 ps bisection step, slow and fast with 5 ps).
+These are from `signoff sim signoff/sspll.toml catcher --corner X` on this branch, with the bench as committed (5 ps bisection step). The runs took 1.1, 1.4 and 1.3 CPU minutes at tt, slow and fast.
 
 ## Attempts
 
@@ -16,4 +16,4 @@ These are from `signoff sim signoff/sspll.toml catcher --corner X` on this branc
 2. A NAND latch with an sg13g2_inv_4 on the pulse and an sg13g2_nand2_2 as the set gate, in a scratch bisection deck with the same source and loads (run by hand on this branch, not kept): 56, 78 and 42 ps at tt, slow and fast.
 3. A NOR latch of two sg13g2_nor2_1, set directly by the pulse, in the same scratch deck: 58, 78 and 42 ps.
 
-The kit's Liberty gives 80 to 185 ps as the minimum pulse on any latch gate or flop reset, so no kit cell used as a pulse-triggered element does better. A 20 ps pulse at slow is shorter than one gate delay there, and we found no arrangement of kit cells that holds it. Note that the pump itself gives whole pulses: pfd_dz holds each one in its own latch until the PFD reset, and its narrowest pulse in the pfd bench is 117 ps at tt, above the 69 ps that this latch needs there. The row is listed as unmet with its best figure (7 intervals at fast, 12 at tt).
+The kit's Liberty gives 80 to 185 ps as the minimum pulse on any latch gate or flop reset, so no kit cell used as a pulse-triggered element does better. A 20 ps pulse at slow is shorter than one gate delay there, and we found no arrangement of kit cells that holds it. Note that the pump itself gives whole pulses: pfd_dz holds each one in its own latch until the PFD reset, and its narrowest pulse in the pfd bench is 117 ps at tt, above the 70 ps that this latch needs there. The row is listed as unmet with its best figure (7 intervals at fast, 12 at tt).
