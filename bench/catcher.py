@@ -136,17 +136,18 @@ def spice_netlist(design, ports):
 
 def schedule(seed=SEED):
     """Pulses as (start, width): single pulses at random phase, then pairs whose second pulse
-    falls in the interval in which the latch is cleared for the first."""
+    falls in the interval in which the latch is cleared for the first. Interval n runs from
+    rising clock edge n, at (n + 1/2) periods, to the next."""
     rng = random.Random(seed)
     pulses = []
     cycle = RESET_CYCLES + 3
     for number in range(SINGLES):
         width = WIDTHS[0] if number < 4 else rng.uniform(*WIDTHS)
-        pulses.append(((cycle + rng.random()) * PERIOD, width))
+        pulses.append(((cycle + 0.5 + rng.random()) * PERIOD, width))
         cycle += GAP_CYCLES
     for _ in range(PAIRS):
-        first = (cycle + rng.random()) * PERIOD
-        second = (cycle + CLEAR_CYCLE + rng.random()) * PERIOD
+        first = (cycle + 0.5 + rng.random()) * PERIOD
+        second = (cycle + CLEAR_CYCLE + 0.5 + rng.random()) * PERIOD
         pulses += [(first, rng.uniform(*WIDTHS)), (second, rng.uniform(*WIDTHS))]
         cycle += GAP_CYCLES + CLEAR_CYCLE
     return pulses, (cycle + REACH + 2) * PERIOD
@@ -291,9 +292,8 @@ def run(session):
     catcher, cells = spice_netlist(design, kit_ports(session.kit_cells, types))
     (folder / "catcher.sp").write_text(catcher)
     print(f"catcher mapped onto {len(cells)} kit cells: " + ", ".join(sorted(set(cells))), file=sys.stderr)
-    for needed in ("sg13g2_nand2_1",):
-        if cells.count(needed) < 2:
-            raise CatcherError(f"the mapped catcher holds {cells.count(needed)} of {needed}, not the two of the latch")
+    if cells.count("sg13g2_nand2_1") < 2:
+        raise CatcherError(f"the mapped catcher holds {cells.count('sg13g2_nand2_1')} sg13g2_nand2_1, not the two of the latch")
 
     pulses, stop = schedule()
     vdd = session.vdd

@@ -105,7 +105,8 @@ def test_every_pair_has_a_pulse_in_the_clear():
     pulses, _ = catcher.schedule()
     pairs = pulses[catcher.SINGLES:]
     for first, second in zip(pairs[::2], pairs[1::2]):
-        assert int(second[0] / PERIOD) - int(first[0] / PERIOD) == catcher.CLEAR_CYCLE
+        interval = [int((start - PERIOD / 2) // PERIOD) for start in (first[0], second[0])]
+        assert interval[1] - interval[0] == catcher.CLEAR_CYCLE
 
 
 def test_stimulus_edges():
@@ -177,3 +178,96 @@ def test_clock_edges_are_read_at_half_the_rail():
     clock = np.where((time % PERIOD) >= PERIOD / 2, 1.2, 0.0)
     found = catcher.rising_edges(time, clock, 1.2)
     assert len(found) == 2 and found[0] == pytest.approx(8e-9, abs=20e-12)
+
+
+# the whole bench on a stub session
+
+class StubSession:
+    """Answers the bench's runs with a latch that holds pulses of at least 50 ps."""
+
+    def __init__(self, folder, holds_from=50e-12, dead=False):
+        self.folder = folder
+        self.vdd = 1.2
+        self.kit_cells = folder / "cells.spice"
+        self.holds_from = holds_from
+        self.dead = dead
+        self.names = []
+
+    def supplies(self):
+        return "vvdd12 vdd12 0 {vdd}\n"
+
+    def cpu_minutes(self):
+        return 0.5
+
+    def tran(self, name, circuit, stop, step, save, maxstep=None):
+        from bench.sim import Waves
+
+        self.names.append(name)
+        source = next(line for line in circuit.splitlines() if line.startswith("vpulse_src"))
+        points = [float(value) for value in source[source.index("(") + 1:-1].split()]
+        pulses = [(points[index], points[index + 4] - points[index]) for index in range(2, len(points), 8)]
+        time = np.arange(0, stop + 5e-12, 5e-12)
+        level = np.zeros_like(time)
+        for start, width in pulses:
+            level[(time >= start) & (time <= start + width)] = self.vdd
+        caught = np.zeros_like(time)
+        if name.startswith("width"):
+            if pulses[0][1] >= self.holds_from:
+                caught[time > pulses[0][0] + pulses[0][1]] = self.vdd
+            return Waves({"time": time, "v(caught)": caught}, ["v(caught)"])
+        clock = np.where((time % PERIOD) >= PERIOD / 2, self.vdd, 0.0)
+        event = np.zeros_like(time)
+        # the second pulse of each pair falls in the clear of the first, if the first was held
+        scheduled = catcher.schedule()[0]
+        held = [pulse for pulse in scheduled[:catcher.SINGLES] if pulse[1] >= self.holds_from]
+        for first, second in zip(scheduled[catcher.SINGLES::2], scheduled[catcher.SINGLES + 1::2]):
+            held += [pulse for pulse in (first, second) if pulse[1] >= self.holds_from][:1]
+        for start, _ in held:
+            interval = int((start - PERIOD / 2) // PERIOD)
+            if not self.dead:
+                window = (time >= (interval + 2.6) * PERIOD) & (time < (interval + 3.49) * PERIOD)
+                event[window] = self.vdd
+        vectors = {"time": time, "v(clk)": clock, "v(event_seen)": event, "v(pulse)": level, "v(caught)": caught}
+        return Waves(vectors, save)
+
+
+def stub_bench(tmp_path, monkeypatch, **options):
+    monkeypatch.setattr(catcher, "synthesise", lambda folder, kit_root: design(LATCH))
+    monkeypatch.setattr(catcher, "kit_ports", lambda library, names: KIT)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    session = StubSession(tmp_path, **options)
+    return catcher.run(session), session
+
+
+def expected_misses(holds_from):
+    pulses, _ = catcher.schedule()
+    singles = sum(1 for _, width in pulses[:catcher.SINGLES] if width < holds_from)
+    pairs = pulses[catcher.SINGLES:]
+    return singles + sum(2 if max(first[1], second[1]) < holds_from else 1 if first[1] < holds_from else 0
+                         for first, second in zip(pairs[::2], pairs[1::2]))
+
+
+def test_stub_run_counts_the_intervals_that_saw_nothing(tmp_path, monkeypatch):
+    figures, session = stub_bench(tmp_path, monkeypatch)
+    assert figures["intervals_missed"] == expected_misses(50e-12) > 0
+    assert figures["pulses"] == figures["intervals"] == catcher.SINGLES + 2 * catcher.PAIRS
+    assert 0 < figures["events"] < catcher.SINGLES + catcher.PAIRS
+    assert figures["spurious_events"] == 0
+    assert abs(figures["set_width_min_ps"] - 50) <= catcher.WIDTH_RESOLUTION * 1e12
+    assert session.names[0] == "catcher" and session.names[1] == "width0"
+
+
+def test_stub_run_with_every_pulse_held(tmp_path, monkeypatch):
+    figures, _ = stub_bench(tmp_path, monkeypatch, holds_from=10e-12)
+    assert figures["intervals_missed"] == 0
+
+
+def test_stub_run_with_no_event_misses_every_interval(tmp_path, monkeypatch):
+    figures, _ = stub_bench(tmp_path, monkeypatch, dead=True)
+    assert figures["intervals_missed"] == catcher.SINGLES + 2 * catcher.PAIRS
+    assert figures["events"] == 0
+
+
+def test_a_latch_that_holds_nothing_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError):
+        stub_bench(tmp_path, monkeypatch, holds_from=1e-9)
