@@ -8,7 +8,7 @@ The catcher of each pump output is now a NAND set-reset latch, cleared after the
 | slow | 15 | 98 ps |
 | fast | 7 | 52 ps |
 
-These are from `signoff sim signoff/sspll.toml catcher --corner X` on this branch, with the bench as committed (5 ps bisection step). The runs took 1.1, 1.4 and 1.3 CPU minutes at tt, slow and fast.
+These are from `signoff sim signoff/sspll.toml catcher --corner X` on this branch, with the bench as committed (5 ps bisection step). The runs took 1.4, 1.3 and 1.4 CPU minutes at tt, slow and fast.
 
 ## Attempts
 
