@@ -266,6 +266,64 @@ def detector(session, swing, vtune, points=DETECTOR_PHASES):
     return figures
 
 
+STEP_FLOOR = 1e-3
+STEP_TAIL = 3
+
+
+def step_figures(means, phases, periods):
+    """Shares of a sampling-phase step per period after it, and Kpd from its final change.
+
+    means holds the mean current of each period, the first half before the step. The level before
+    and the final level are each the mean of the last STEP_TAIL periods on their side. Kpd keeps the
+    sign of the detector bench, positive when the current falls as the phase rises.
+    """
+    means = np.asarray(means, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if periods < STEP_TAIL or means.shape != (2 * periods,) or phases.shape != (2 * periods,):
+        raise MeasureError(f"the step needs {2 * periods} periods of current and phase, at least {STEP_TAIL} a side")
+    if not (np.all(np.isfinite(means)) and np.all(np.isfinite(phases))):
+        raise MeasureError("non-finite current or phase in the step")
+    before = means[periods - STEP_TAIL:periods].mean()
+    final = means[-STEP_TAIL:].mean()
+    change = final - before
+    if abs(change) <= STEP_FLOOR * np.abs(means).max():
+        raise MeasureError(f"the step moves the mean current by {change * 1e9:.3f} nA only")
+    step = np.radians(phases[periods:].mean() - phases[:periods].mean())
+    if not abs(step) > 0:
+        raise MeasureError("the measured sampling phase does not move")
+    shares = (means[periods:] - before) / change
+    return {"mean": means, "shares": shares, "kpd": float(-change / step)}
+
+
+def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8):
+    """The sspd's mean current per period while its sampling edge steps by step_deg about lock_phase.
+
+    The reference's falling edges move and the tank stays, and the tank phase at each edge is
+    measured, as in detector().
+    """
+    offsets = [lock_phase - step_deg / 2] * periods + [lock_phase + step_deg / 2] * periods
+    falls = [FIRST_FALL + index * PERIOD + phase / 360.0 / F_TARGET for index, phase in enumerate(offsets)]
+    stop = np.ceil((falls[-1] + PERIOD) / 1e-10 + 1) * 1e-10
+    save = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
+    waves = session.tran("detector_step", detector_circuit(session, falls, swing, vtune), stop, DETECTOR_STEP, save,
+                         maxstep=DETECTOR_STEP)
+    time = waves.time
+    edges = crossings(time, waves["v(ref_clk)"], session.vdd / 2, "fall")
+    if len(edges) != len(falls):
+        raise MeasureError(f"detector step: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
+    rises = crossings(time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
+    phases = lock.tank_phase(rises, edges)
+    current = waves["i(vvtune)"]
+    ends = list(edges[1:]) + [edges[-1] + PERIOD]
+    if ends[-1] > time[-1]:
+        raise MeasureError("the detector step ends before its last period")
+    means = [average(time, current, start, end) for start, end in zip(edges, ends)]
+    figures = step_figures(means, phases, periods)
+    log(f"model: detector step {step_deg:g} deg about {lock_phase:.1f} deg, Kpd {figures['kpd'] * 1e6:.3f} uA/rad, "
+        "shares " + ", ".join(f"{share:.3f}" for share in figures["shares"]))
+    return figures
+
+
 # helper pump
 
 def pump_currents(up_on, down_on, idle):

@@ -1,0 +1,61 @@
+import numpy as np
+import pytest
+
+from bench import blocks
+from bench.measure import MeasureError
+from stub import StubSession, pwl
+
+KPD = 3e-6
+LOCK = 30.0
+
+
+def detector_waves(first_share=0.6, drop=None, blank=None):
+    """Tank at 8 GHz, ref_clk from the deck's PWL and a current that follows the edge's tank phase."""
+
+    def waves(name, circuit, stop, step):
+        time = np.arange(0.0, stop, step)
+        times, levels = pwl(circuit, "vref")
+        reference = np.interp(time, times, levels)
+        falls = [times[index] + 20e-12 for index in range(1, len(times) - 1, 4)]
+        if drop is not None:
+            reference[(time > falls[drop] - 1e-10) & (time < falls[drop] + 2.1e-9)] = 1.2
+        tank = np.sin(2 * np.pi * blocks.F_TARGET * time)
+        current = np.zeros_like(time)
+        level = 0.0
+        for index, fall in enumerate(falls):
+            phase = np.radians((fall * blocks.F_TARGET % 1) * 360 - LOCK)
+            target = -KPD * phase
+            level = target if index == 0 else level + first_share * (target - level)
+            current[time >= fall] = level
+        if blank is not None:
+            current[time > falls[blank]] = np.nan
+        return {"time": time, "v(ref_clk)": reference, "v(tank_p)": 0.75 + tank / 2, "v(tank_n)": 0.75 - tank / 2,
+                "i(vvtune)": current}
+
+    return waves
+
+
+def test_step_of_a_one_pole_detector():
+    figures = blocks.detector_step(StubSession(detector_waves(0.6)), 0.9, 0.6, LOCK)
+    shares = figures["shares"]
+    assert len(shares) == 8 and len(figures["mean"]) == 16
+    # a period's mean current holds the level set at its own edge
+    assert shares[0] == pytest.approx(0.6, abs=0.02)
+    assert shares[1] == pytest.approx(0.84, abs=0.02)
+    assert figures["kpd"] == pytest.approx(KPD, rel=0.03)
+
+
+def test_step_figures_known_answer():
+    means = [1.0] * 5 + [2.0, 2.5, 3.0, 3.0, 3.0]
+    figures = blocks.step_figures(np.array(means) * 1e-6, [-5.0] * 5 + [5.0] * 5, 5)
+    assert np.allclose(figures["shares"], [0.5, 0.75, 1.0, 1.0, 1.0])
+    assert figures["kpd"] == pytest.approx(-2e-6 / np.radians(10.0))
+
+
+def test_step_refuses_a_missing_edge_a_gap_or_no_change():
+    with pytest.raises(MeasureError):
+        blocks.detector_step(StubSession(detector_waves(drop=11)), 0.9, 0.6, LOCK)
+    with pytest.raises(MeasureError):
+        blocks.detector_step(StubSession(detector_waves(blank=12)), 0.9, 0.6, LOCK)
+    with pytest.raises(MeasureError):
+        blocks.step_figures([1e-6] * 10, [-5.0] * 5 + [5.0] * 5, 5)
