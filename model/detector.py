@@ -8,9 +8,24 @@ def held_voltage(params, phase):
     return params.amplitude * np.sin(phase)
 
 
-def gm_current(params, phase):
-    """Current into vtune while the pulser window is open."""
-    return float(params.gm_curve(held_voltage(params, phase)))
+def gm_current(params, phase, held=None):
+    """Current into vtune while the pulser window is open, from the held voltage (by default the phase's own)."""
+    if held is None:
+        held = held_voltage(params, phase)
+    return float(params.gm_curve(held))
+
+
+def response_from_shares(shares, tail=3):
+    """Impulse response per period from the shares of a step reached in each period after it.
+
+    The last tail shares average to one by their definition, so they are taken as the final value
+    and the response sums to one exactly.
+    """
+    shares = np.asarray(shares, dtype=float)
+    if shares.ndim != 1 or len(shares) <= tail or not np.all(np.isfinite(shares)):
+        raise ValueError(f"a response needs more than {tail} finite shares")
+    settled = np.append(shares[:len(shares) - tail], 1.0)
+    return tuple(float(value) for value in np.diff(settled, prepend=0.0))
 
 
 def timing_error(params, phase):
@@ -35,15 +50,16 @@ def pump_pulse(params, phase, wide):
     return 0.0, 0.0
 
 
-def period_segments(params, phase, wide=True, helper=True):
+def period_segments(params, phase, wide=True, helper=True, held=None):
     """Piecewise-constant filter current over one period from its sampling edge: [(duration, current)]."""
-    window = params.d_ratio * params.period
-    gm = gm_current(params, phase)
+    opens = params.window_start
+    closes = opens + params.d_ratio * params.period
+    gm = gm_current(params, phase, held)
     pump, width = pump_pulse(params, phase, wide) if helper else (0.0, 0.0)
 
-    edges = sorted({0.0, window, width, params.period})
+    edges = sorted({0.0, opens, closes, width, params.period})
     segments = []
     for start, stop in zip(edges[:-1], edges[1:]):
-        current = (gm if start < window else 0.0) + (pump if start < width else 0.0)
+        current = (gm if opens <= start < closes else 0.0) + (pump if start < width else 0.0)
         segments.append((stop - start, current))
     return segments

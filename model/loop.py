@@ -7,7 +7,8 @@ from scipy.optimize import brentq
 
 from . import detector, filter as loop_filter
 
-GRID = np.logspace(3, 9, 6001)
+LOWEST = 1e3
+GRID_POINTS = 6001
 
 
 class LoopError(Exception):
@@ -16,6 +17,11 @@ class LoopError(Exception):
 
 # linear loop
 
+def grid(params):
+    """Log grid from 1 kHz to just below half the reference rate, where the sampled gain folds."""
+    return np.logspace(np.log10(LOWEST), np.log10(0.4999 * params.f_ref), GRID_POINTS)
+
+
 def filter_impedance(params, f):
     """vtune per unit current of R in series with C1, all across C2."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
@@ -23,17 +29,42 @@ def filter_impedance(params, f):
     return series / (1 + s * params.c2 * series)
 
 
+def pulse_state(params):
+    """Filter and phase state at the next sampling edge after one period's Gm window of unit current."""
+    width = params.d_ratio * params.period
+    _, charged = loop_filter.step(params, width)
+    rest, _ = loop_filter.step(params, params.period - params.window_start - width)
+    return rest @ charged
+
+
+def detector_gain(params, z):
+    """The detector's own transfer in z: its response per period, normalised to one at DC."""
+    response = np.asarray(params.response, dtype=float)
+    return sum(value * z ** -index for index, value in enumerate(response))
+
+
 def open_loop_gain(params, f):
-    """G(f) = Kpd Z(f) 2 pi Kvco / s, delayed by half a reference period from sampling to the window's centre."""
+    """Loop gain at the reference rate, exactly: Gm window current per radian, filter and oscillator in z.
+
+    The tank phase at each sampling edge after one period's window is c Phi^(m-1) x1 (m >= 1), so
+    the plant is c (z I - Phi)^-1 x1 with Phi the free step over one period. The detector's
+    response per period multiplies it.
+    """
     f = np.asarray(f, dtype=float)
-    s = 2j * np.pi * f
-    delay = np.exp(-s * params.period / 2)
-    return params.kpd * filter_impedance(params, f) * 2 * np.pi * params.kvco / s * delay
+    z = np.exp(2j * np.pi * f * params.period)
+    phi, _ = loop_filter.step(params, params.period)
+    x1 = pulse_state(params)
+    flat = np.atleast_1d(z)
+    matrices = flat[:, None, None] * np.eye(3) - phi
+    vectors = np.broadcast_to(x1.astype(complex), (len(flat), 3))[..., None]
+    plant = np.linalg.solve(matrices, vectors)[:, 2, 0].reshape(np.shape(z))
+    window_gain = params.kpd / params.d_ratio
+    return window_gain * plant * detector_gain(params, z)
 
 
 def _falling_crossing(function, level, grid):
     """Lowest frequency of grid where function falls through level, refined on a log scale."""
-    values = np.array([function(f) for f in grid])
+    values = np.asarray(function(np.asarray(grid, dtype=float)), dtype=float)
     below = values < level
     index = np.nonzero(~below[:-1] & below[1:])[0]
     if len(index) == 0:
@@ -43,7 +74,7 @@ def _falling_crossing(function, level, grid):
 
 
 def unity_gain_frequency(params):
-    return float(np.exp(_falling_crossing(lambda f: abs(open_loop_gain(params, f)), 1.0, GRID)))
+    return float(np.exp(_falling_crossing(lambda f: abs(open_loop_gain(params, f)), 1.0, grid(params))))
 
 
 def phase_margin(params):
@@ -53,8 +84,9 @@ def phase_margin(params):
     either +180 or -180, so the unwrapped phase is anchored there.
     """
     crossing = unity_gain_frequency(params)
-    grid = np.append(GRID[GRID < crossing], crossing)
-    phase = np.degrees(np.unwrap(np.angle(open_loop_gain(params, grid))))
+    points = grid(params)
+    points = np.append(points[points < crossing], crossing)
+    phase = np.degrees(np.unwrap(np.angle(open_loop_gain(params, points))))
     phase -= 360.0 * np.round((phase[0] + 180.0) / 360.0)
     return float(180.0 + phase[-1])
 
@@ -67,7 +99,7 @@ def closed_loop_gain(params, f):
 def closed_loop_bandwidth(params):
     """Frequency at which the closed loop first falls 3 dB below its gain of one in band."""
     level = 1 / np.sqrt(2)
-    return float(np.exp(_falling_crossing(lambda f: abs(closed_loop_gain(params, f)), level, GRID)))
+    return float(np.exp(_falling_crossing(lambda f: abs(closed_loop_gain(params, f)), level, grid(params))))
 
 
 # time-domain loop
@@ -77,6 +109,7 @@ class Start:
     phase: float   # degrees of tank phase from the lock point at the first sampling edge
     vtune: float   # V
     c1: float      # V
+    before: float = None  # degrees at the samples before the first edge, by default the start phase
 
 
 @dataclass
@@ -93,10 +126,17 @@ def trace(params, start, periods, wide=True, helper=True):
     if periods < 1:
         raise LoopError("at least one period")
     state = np.array([start.vtune - params.vtune_lock, start.c1 - params.vtune_lock, np.radians(start.phase)])
+    response = np.asarray(params.response, dtype=float)
+
+    # held samples, newest first
+    earlier = state[2] if start.before is None else np.radians(start.before)
+    samples = np.full(len(response), detector.held_voltage(params, earlier))
     phases, vtunes, c1s, pulses, errors = [], [], [], [], []
     for _ in range(periods):
         phase = state[2]
-        segments = detector.period_segments(params, phase, wide=wide, helper=helper)
+        samples = np.roll(samples, 1)
+        samples[0] = detector.held_voltage(params, phase)
+        segments = detector.period_segments(params, phase, wide=wide, helper=helper, held=float(response @ samples))
         phases.append(np.degrees(phase))
         vtunes.append(state[0] + params.vtune_lock)
         c1s.append(state[1] + params.vtune_lock)

@@ -71,6 +71,8 @@ class Parameters:
     f_ref: float = F_REF
     divide: int = DIVIDE
     spread: dict = field(default_factory=dict)
+    response: tuple = (1.0,)   # detector's impulse response per period, sums to 1
+    window_start: float = 0.0  # s from the sampling edge to the opening of the Gm window
 
     def __post_init__(self):
         for name in ("kvco", "amplitude", "d_ratio", "r", "c1", "c2", "pump_up", "pump_down",
@@ -80,6 +82,15 @@ class Parameters:
                 raise ParameterError(f"{name} must be a positive finite number, not {value!r}")
         if not 0 < self.d_ratio < 1:
             raise ParameterError(f"d_ratio {self.d_ratio} lies outside (0, 1)")
+        response = np.asarray(self.response, dtype=float)
+        if response.ndim != 1 or len(response) < 1 or not np.all(np.isfinite(response)):
+            raise ParameterError("the detector response needs at least one finite value")
+        if abs(response.sum() - 1) > 1e-6:
+            raise ParameterError(f"the detector response sums to {response.sum():.6f}, not 1")
+        if not (np.isfinite(self.window_start) and self.window_start >= 0):
+            raise ParameterError(f"window_start {self.window_start!r} must be finite and not negative")
+        if self.window_start + self.d_ratio * self.period > self.period:
+            raise ParameterError("the Gm window runs past the next sampling edge")
 
     @property
     def period(self):

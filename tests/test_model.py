@@ -22,15 +22,16 @@ def plan(**changes):
     return Parameters(**values)
 
 
-def type_two_answer(params):
-    """Unity-gain frequency and margin of K (1 + s/wz) / (s^2 (1 + s/wp)) e^(-s T/2), worked out apart from the model."""
+def type_two_answer(params, delay=None):
+    """Unity-gain frequency and margin of K (1 + s/wz) / (s^2 (1 + s/wp)) e^(-s delay), worked out apart from the model."""
+    delay = params.period / 2 if delay is None else delay
     gain = params.kpd * 2 * np.pi * params.kvco / (params.c1 + params.c2)
     zero = 1 / (params.r * params.c1)
     pole = 1 / (params.r * params.c1 * params.c2 / (params.c1 + params.c2))
     # |G| = 1 as a cubic in x = w^2: x^3 / wp^2 + x^2 - K^2 x / wz^2 - K^2 = 0
     roots = np.roots([1 / pole ** 2, 1.0, -gain ** 2 / zero ** 2, -gain ** 2])
     omega = np.sqrt(max(root.real for root in roots if abs(root.imag) < 1e-6 * abs(root) and root.real > 0))
-    margin = np.degrees(np.arctan(omega / zero) - np.arctan(omega / pole) - omega * params.period / 2)
+    margin = np.degrees(np.arctan(omega / zero) - np.arctan(omega / pole) - omega * delay)
     return omega / (2 * np.pi), margin
 
 
@@ -76,19 +77,53 @@ def test_parameters_refuse_missing_values():
 
 # linear loop
 
-def test_plan_loop_gives_the_plan_bandwidth_and_margin():
+def test_plan_loop_in_z():
+    # the sampled loop with the window from the edge gives 2 deg more than a half-period delay
     params = plan()
-    assert loop.unity_gain_frequency(params) == pytest.approx(4.90e6, rel=0.01)
-    assert loop.phase_margin(params) == pytest.approx(61.8, abs=0.2)
+    assert loop.unity_gain_frequency(params) == pytest.approx(4.937e6, rel=0.002)
+    assert loop.phase_margin(params) == pytest.approx(63.65, abs=0.05)
+    assert loop.phase_margin(params) > type_two_answer(params)[1] + 1.5
 
 
-@pytest.mark.parametrize("changes", [{}, {"kvco": 250e6}, {"r": 6e3, "c1": 30e-12, "c2": 1.5e-12}, {"amplitude": 0.2},
-                                     {"c1": 0.8e-12, "c2": 16e-12}])
-def test_type_two_known_answer(changes):
-    params = plan(**changes)
-    frequency, margin = type_two_answer(params)
-    assert loop.unity_gain_frequency(params) == pytest.approx(frequency, rel=1e-6)
-    assert loop.phase_margin(params) == pytest.approx(margin, abs=1e-3)
+@pytest.mark.parametrize("changes", [{}, {"kvco": 25e6}, {"r": 20e3}, {"amplitude": 0.2}, {"window_start": 0.3e-9}])
+def test_memoryless_loop_at_low_bandwidth_is_the_continuous_one(changes):
+    # Filter capacitors 50 times larger and a tenth of the gain put the unity gain near 200 kHz,
+    # where sampling adds only the delay to the window's centre.
+    params = plan(**{"c1": 800e-12, "c2": 40e-12, "kvco": 19e6, **changes})
+    delay = params.window_start + params.d_ratio * params.period / 2
+    frequency, margin = type_two_answer(params, delay)
+    assert frequency < 0.5e6
+    assert loop.unity_gain_frequency(params) == pytest.approx(frequency, rel=1e-4)
+    assert loop.phase_margin(params) == pytest.approx(margin, abs=0.01)
+
+
+def integrating_plan(share_later):
+    """A loop whose filter is R alone (C1 huge, C2 tiny): each window moves the phase by k radians per radian."""
+    params = plan(c1=1e-6, c2=1e-17, response=(1 - share_later, share_later))
+    k = params.kpd * 2 * np.pi * params.kvco * params.r * params.period
+    return params, k
+
+
+def test_memoryless_integrating_loop_by_hand():
+    # L(z) = k / (z - 1): |e^jt - 1| = k at t = 2 asin(k / 2), and the margin is 90 deg - t / 2
+    params, k = integrating_plan(0.0)
+    turn = 2 * np.arcsin(k / 2)
+    assert loop.unity_gain_frequency(params) == pytest.approx(turn / (2 * np.pi * params.period), rel=1e-5)
+    assert loop.phase_margin(params) == pytest.approx(90 - np.degrees(turn) / 2, abs=0.01)
+
+
+def test_one_period_memory_by_hand():
+    # L(z) = k (1 + 1/z) / (2 (z - 1)): at z = e^jt, |L| = k cos(t/2) / (2 sin(t/2)), so t = 2 atan(k / 2)
+    # and the phase is -90 deg - t, a margin of 90 deg - t
+    params, k = integrating_plan(0.5)
+    turn = 2 * np.arctan(k / 2)
+    assert loop.unity_gain_frequency(params) == pytest.approx(turn / (2 * np.pi * params.period), rel=1e-5)
+    assert loop.phase_margin(params) == pytest.approx(90 - np.degrees(turn), abs=0.01)
+
+
+def test_memory_costs_margin():
+    lingering = plan(response=(0.55, 0.3, 0.15))
+    assert loop.phase_margin(lingering) < loop.phase_margin(plan()) - 3.0
 
 
 def test_gain_factors_of_two_move_the_bandwidth():
@@ -100,11 +135,11 @@ def test_gain_factors_of_two_move_the_bandwidth():
 
 def test_delay_costs_margin():
     slow_reference = plan(f_ref=125e6)
-    assert loop.phase_margin(slow_reference) < loop.phase_margin(plan()) - 2.0
+    assert loop.phase_margin(slow_reference) < loop.phase_margin(plan()) - 1.0
 
 
-def test_open_loop_gain_against_control_without_delay():
-    params = plan(f_ref=1e15)
+def test_open_loop_gain_against_control_at_a_fast_reference():
+    params = plan(f_ref=1e12)
     gain = params.kpd * 2 * np.pi * params.kvco
     r, c1, c2 = params.r, params.c1, params.c2
     system = control.tf([gain * r * c1, gain], [r * c1 * c2, c1 + c2, 0, 0])
@@ -129,6 +164,26 @@ def test_open_loop_gain_takes_an_array():
     gain = loop.open_loop_gain(plan(), np.array([1e5, 1e6, 1e7]))
     assert gain.shape == (3,) and np.iscomplexobj(gain)
     assert np.all(np.diff(np.abs(gain)) < 0)
+
+
+def test_response_and_window_are_checked():
+    with pytest.raises(ParameterError):
+        plan(response=(0.6, 0.3))
+    with pytest.raises(ParameterError):
+        plan(response=(np.nan, 1.0))
+    with pytest.raises(ParameterError):
+        plan(window_start=2.5e-9)
+    with pytest.raises(ParameterError):
+        plan(window_start=-1e-12)
+
+
+def test_response_from_shares_sums_to_one():
+    response = detector.response_from_shares([0.6, 0.85, 0.95, 0.99, 1.01, 0.98, 1.01, 1.01])
+    assert sum(response) == pytest.approx(1.0, abs=1e-12)
+    assert response[:3] == pytest.approx((0.6, 0.25, 0.1))
+    assert len(response) == 6
+    with pytest.raises(ValueError):
+        detector.response_from_shares([0.6, 1.0, 1.0])
 
 
 def test_detector_of_the_wrong_polarity_is_refused():
@@ -172,6 +227,21 @@ def test_gm_window_is_d_of_the_period():
     assert charge == pytest.approx(expected, rel=1e-6)
 
 
+def test_gm_window_opens_at_its_start():
+    params = plan(window_start=0.2e-9)
+    segments = detector.period_segments(params, np.radians(10), helper=False)
+    assert segments[0] == (pytest.approx(0.2e-9), 0.0)
+    assert segments[1][0] == pytest.approx(0.48 * params.period)
+    assert segments[2][1] == 0.0
+    assert sum(duration for duration, _ in segments) == pytest.approx(params.period)
+
+
+def test_held_voltage_sets_the_window_current():
+    params = plan()
+    segments = detector.period_segments(params, np.radians(10), helper=False, held=0.0)
+    assert all(current == 0.0 for _, current in segments)
+
+
 def test_lagging_tank_gets_up_pulses_outside_the_zone():
     params = plan()
     lag = -2 * np.pi * params.f_out * 200e-12
@@ -204,6 +274,25 @@ def test_phase_step_against_the_linear_loop():
     # a loop near 5 MHz takes the error through zero within a few tens of ns
     crossing = np.nonzero(phases < 0)[0][0]
     assert 5 <= crossing <= 25
+
+
+def test_time_domain_memory_follows_the_response():
+    # with half of each sample held over, the first correction is half as large
+    start = loop.Start(1.0, 0.6, 0.6, before=0.0)
+    plain = loop.trace(plan(), start, 3, helper=False)
+    lingering = loop.trace(plan(response=(0.5, 0.5)), start, 3, helper=False)
+    assert lingering.vtune[1] - 0.6 == pytest.approx((plain.vtune[1] - 0.6) * 0.5, rel=0.02)
+
+
+def test_time_domain_agrees_with_the_z_loop():
+    # a small start phase decays at the closed-loop poles of the z-domain gain
+    params = plan(response=(0.6, 0.3, 0.1), window_start=0.1e-9)
+    phases = loop.trace(params, loop.Start(0.1, 0.6, 0.6), 400, helper=False).phase
+    frequency = np.fft.rfftfreq(4096, params.period)[1:2048]
+    spectrum = np.fft.rfft(np.diff(phases, prepend=0.0), 4096)[1:2048]
+    # the closed-loop error transfer 1 / (1 + L) has its peak where the time-domain ringing has its own
+    error = np.abs(1 / (1 + loop.open_loop_gain(params, frequency)))
+    assert frequency[np.argmax(np.abs(spectrum))] == pytest.approx(frequency[np.argmax(error)], rel=0.15)
 
 
 def test_frequency_offset_is_pulled_in():
