@@ -221,7 +221,12 @@ def detector_figures(phases, held, static, mean):
     kpd = -phase_slope(phases, mean, lock_phase)
     if np.ptp(static) == 0:
         raise MeasureError("the static current does not move")
-    d_ratio = float(np.polyfit(static, mean, 1)[0])
+    d_ratio, offset = (float(value) for value in np.polyfit(static, mean, 1))
+
+    # the window's share at each phase whose static current is at least half the largest
+    strong = np.abs(static) >= 0.5 * np.abs(static).max()
+    shares = (mean[strong] - offset) / static[strong] / d_ratio
+    d_spread = (min(float(shares.min()), 1.0), max(float(shares.max()), 1.0))
 
     # With few phases the reach widens to a point and a half, so that the curve always has three
     distance = (phases - lock_phase + 180.0) % 360.0 - 180.0
@@ -230,8 +235,25 @@ def detector_figures(phases, held, static, mean):
     curve_held, curve_current = held[near][order], static[near][order]
     if len(curve_held) < 3 or np.any(np.diff(curve_held) <= 0):
         raise MeasureError("the held voltages near the lock point do not rise strictly")
-    return {"lock_phase": lock_phase, "amplitude": amplitude, "kpd": kpd, "d_ratio": d_ratio,
+    return {"lock_phase": lock_phase, "amplitude": amplitude, "kpd": kpd, "d_ratio": d_ratio, "d_spread": d_spread,
             "curve": (tuple(curve_held), tuple(curve_current))}
+
+
+WINDOW_BASE = (-0.3e-9, -0.05e-9)
+
+
+def window_opening(time, current, edge, static):
+    """Time from the sampling edge until the current has moved half way from its level before the edge to static."""
+    before = average(time, current, edge + WINDOW_BASE[0], edge + WINDOW_BASE[1])
+    if abs(static - before) == 0:
+        raise MeasureError("the window's current does not move")
+    level = before + 0.5 * (static - before)
+    inside = (time >= edge) & (time <= edge + STATIC_STOP)
+    edge_type = "rise" if static > before else "fall"
+    found = crossings(time[inside], current[inside], level, edge_type)
+    if len(found) == 0:
+        raise MeasureError(f"the window does not open within {STATIC_STOP * 1e9:g} ns of the edge at {edge:g} s")
+    return float(found[0] - edge)
 
 
 def detector(session, swing, vtune, points=DETECTOR_PHASES):
@@ -261,8 +283,14 @@ def detector(session, swing, vtune, points=DETECTOR_PHASES):
         static.append(average(time, current, edge + STATIC_START, edge + STATIC_STOP))
         mean.append(average(time, current, edge, following))
     figures = detector_figures(phases, held, static, mean)
+
+    # the window opens where the largest static currents are half reached
+    largest = np.argsort(np.abs(static))[-4:]
+    openings = [window_opening(time, current, edges[(point + 1) * REPEATS], static[point]) for point in largest]
+    figures["window_start"] = float(np.median(openings))
     log(f"model: detector lock at {figures['lock_phase']:.1f} deg, A {figures['amplitude'] * 1e3:.1f} mV/rad, "
-        f"D {figures['d_ratio']:.4f}, Kpd {figures['kpd'] * 1e6:.3f} uA/rad from the mean current")
+        f"D {figures['d_ratio']:.4f} ({figures['d_spread'][0]:.4f} to {figures['d_spread'][1]:.4f} of it), "
+        f"Kpd {figures['kpd'] * 1e6:.3f} uA/rad from the mean current, window from {figures['window_start'] * 1e12:.0f} ps")
     return figures
 
 

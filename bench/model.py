@@ -1,27 +1,84 @@
 """Model bench: the block figures at the corner of the run, then the phase-domain loop built from them."""
 
+import os
 import re
 import sys
+from pathlib import Path
 
-from model import acquisition, coldstart, handover, loop, noise, spread
+import numpy as np
+
+from model import acquisition, coldstart, handover, loop, spread
+from model.detector import response_from_shares
 from model.parameters import GmCurve, Parameters
 
-from . import blocks, oscillator
-from . import noise as noise_inputs
+from . import amp, blocks, oscillator
+from .measure import MeasureError
 
-# Spreads of the trimmed and ratioed factors. One corner run cannot show them, so they are the
-# tolerances that the trims and resistor ratios are designed to (amplitude trim, duty-corrected
-# hold window, Gm R as a ratio of like rppd resistors). Kvco's spread is measured in the run.
-AMPLITUDE_SPREAD = 0.03
-WINDOW_SPREAD = 0.03
-GM_R_SPREAD = 0.02
+# amp_detect's threshold, bracketed in three rounds of three swings from the middle range first
+THRESHOLD_RANGE = (0.81, 0.99)
+THRESHOLD_ROUNDS = 3
+RPPD_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib"
 
 
-def parameters(oscillator, detector, pump, zones, filter_values):
+def amp_threshold(session):
+    """(threshold, bracket width) of amp_detect, in V of tank swing peak differential."""
+    low, high = THRESHOLD_RANGE
+    done = []
+    for round_index in range(THRESHOLD_ROUNDS):
+        count = amp.POINTS + 2 if round_index else amp.POINTS
+        swings = list(np.linspace(low, high, count)[1:-1] if round_index else np.linspace(low, high, count))
+        done += amp.simulate(session, f"threshold{round_index}", swings)
+        try:
+            low, high = amp.bracket([(source, decided) for source, _, decided, _ in done])
+        except MeasureError:
+            if round_index or len(done) > amp.POINTS:
+                raise
+            # outside the middle range, so the amp bench's whole range once more
+            done += amp.simulate(session, "threshold_wide", [amp.FIRST_LOW, amp.FIRST_HIGH])
+            low, high = amp.bracket([(source, decided) for source, _, decided, _ in done])
+    measured_low, measured_high = amp.bracket([(measured, decided) for _, measured, decided, _ in done])
+    threshold = (measured_low + measured_high) / 2
+    log(f"model: amp_detect asserts between {measured_low:.4f} and {measured_high:.4f} V")
+    return threshold, measured_high - measured_low
+
+
+def amplitude_spread(swings, tail, threshold, bracket, target=oscillator.SWING_TARGET):
+    """A's spread after trim: one tail code step plus the detector's offset from the target and half its bracket."""
+    table = blocks.swing_table(swings)
+    above = min(tail + 1, len(table) - 1)
+    below = above - 1
+    code_step = (table[above] - table[below]) / table[tail]
+    width = code_step + (abs(threshold - target) + bracket / 2) / target
+    return 1 - width, 1 + width
+
+
+def rppd_ratio_spread(pdk_root=None):
+    """Gm R spread as a ratio of two like rppd resistors: the kit's mismatch of one, times the root of two.
+
+    The corner's own sheet resistance (rsh_rppd of res_typ, res_wcs or res_bcs) moves both
+    resistors together and is already in the run.
+    """
+    root = Path(pdk_root or os.environ["PDK_ROOT"])
+    text = (root / RPPD_MISMATCH).read_text()
+    block = re.search(r"^\.subckt rppd .*?^\.ends rppd", text, re.M | re.S)
+    if not block:
+        raise MeasureError("the kit's mismatch library has no rppd")
+    found = re.search(r"^\+\s*smm_rsh\s*=\s*([0-9.eE+-]+)", block[0], re.M)
+    if not found:
+        raise MeasureError("the kit's rppd has no smm_rsh")
+    width = np.sqrt(2) * float(found[1]) / 100
+    return 1 - width, 1 + width
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+def parameters(oscillator_figures, detector, step, pump, zones, filter_values, amplitude_spread_pair, gm_r_spread):
     r, c1, c2 = filter_values
     held, current = detector["curve"]
     return Parameters(
-        kvco=oscillator["kvco"],
+        kvco=oscillator_figures["kvco"],
         amplitude=detector["amplitude"],
         gm_curve=GmCurve(held, current),
         d_ratio=detector["d_ratio"],
@@ -29,11 +86,13 @@ def parameters(oscillator, detector, pump, zones, filter_values):
         pump_up=pump[0], pump_down=pump[1],
         dz_narrow_lead=zones[(False, "lead")], dz_narrow_lag=zones[(False, "lag")],
         dz_wide_lead=zones[(True, "lead")], dz_wide_lag=zones[(True, "lag")],
-        vtune_lock=oscillator["vtune_lock"],
-        spread={"kvco": oscillator["kvco_spread"],
-                "amplitude": (1 - AMPLITUDE_SPREAD, 1 + AMPLITUDE_SPREAD),
-                "d_ratio": (1 - WINDOW_SPREAD, 1 + WINDOW_SPREAD),
-                "gm": (1 - GM_R_SPREAD, 1 + GM_R_SPREAD)},
+        vtune_lock=oscillator_figures["vtune_lock"],
+        spread={"kvco": oscillator_figures["kvco_spread"],
+                "amplitude": amplitude_spread_pair,
+                "d_ratio": detector["d_spread"],
+                "gm": gm_r_spread},
+        response=response_from_shares(step["shares"]),
+        window_start=detector["window_start"],
     )
 
 
@@ -67,35 +126,26 @@ def block_figures(params, oscillator):
         "pump_down_ua": params.pump_down * 1e6,
         "dz_narrow_ps": min(params.dz_narrow_lead, params.dz_narrow_lag) * 1e12,
         "dz_wide_ps": min(params.dz_wide_lead, params.dz_wide_lag) * 1e12,
+        "window_start_ps": params.window_start * 1e12,
+        "first_share": params.response[0],
+        "amplitude_spread_pct": 100 * (params.spread["amplitude"][1] - 1),
+        "d_spread_low_pct": 100 * (params.spread["d_ratio"][0] - 1),
+        "d_spread_high_pct": 100 * (params.spread["d_ratio"][1] - 1),
+        "gm_r_spread_pct": 100 * (params.spread["gm"][1] - 1),
         "r_kohm": params.r / 1e3,
         "c1_pf": params.c1 * 1e12,
         "c2_pf": params.c2 * 1e12,
     }
 
 
-def jitter_figures(session, params, oscillator_figures):
-    """Integrated jitter and each block's share, an estimate from the oscillator's ISF and .noise of the blocks."""
-    band, tail, vtune = oscillator_figures["band"], oscillator_figures["tail"], params.vtune_lock
-    isf = noise_inputs.impulse_sensitivity(session, band, tail, vtune)
-    sources = noise_inputs.noise_sources(session, band, tail, vtune, isf, params.d_ratio)
-    terms = {"f_out_hz": params.f_out, "kpd_a_per_rad": params.kpd}
-    gain = lambda f: loop.open_loop_gain(params, f)
-    noise.write_csv(session.folder / "phase_noise.csv", *noise.phase_noise(terms, sources, gain))
-    found = noise.jitter(terms, sources, gain)
-    result = {"jitter_fs": found["jitter_fs"]}
-    for block, share in sorted(found["share_pct"].items()):
-        result[f"noise_share_{re.sub(r'[^a-z0-9]+', '_', block.lower())}_pct"] = share
-    return result
-
-
-def plant(params, oscillator_figures):
+def plant(params, oscillator_figures, threshold):
     """The logic's plant at this corner, from the measured bands, swings, gains and zones."""
     return {
         "band_hz": oscillator_figures["bands"],
         "kvco_hz_per_v": params.kvco,
         "tail_push_hz_per_code": oscillator_figures["tail_push"],
         "swing_v_by_code": blocks.swing_table(oscillator_figures["swings"]),
-        "amp_threshold_v": oscillator.SWING_TARGET,
+        "amp_threshold_v": threshold,
         "helper_tau_s": acquisition.helper_time_constant(params),
         "ss_tau_s": acquisition.subsampler_time_constant(params),
         "ss_lock_range_hz": acquisition.lock_range(params),
@@ -119,18 +169,25 @@ def cold_start_figures(plant_parameters):
 
 
 def run(session):
-    oscillator = blocks.oscillator_gain(session)
-    detector = blocks.detector(session, oscillator["swing"], oscillator["vtune_lock"])
-    pump = blocks.pump(session, oscillator["vtune_lock"])
-    zones = blocks.dead_zones(session, oscillator["vtune_lock"])
-    filter_values = blocks.loop_filter(session, oscillator["vtune_lock"])
+    oscillator_figures = blocks.oscillator_gain(session)
+    swing, vtune = oscillator_figures["swing"], oscillator_figures["vtune_lock"]
+    detector = blocks.detector(session, swing, vtune)
+    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"])
+    threshold, bracket = amp_threshold(session)
+    pump = blocks.pump(session, vtune)
+    zones = blocks.dead_zones(session, vtune)
+    filter_values = blocks.loop_filter(session, vtune)
 
-    params = parameters(oscillator, detector, pump, zones, filter_values)
-    result = block_figures(params, oscillator)
+    params = parameters(oscillator_figures, detector, step, pump, zones, filter_values,
+                        amplitude_spread(oscillator_figures["swings"], oscillator_figures["tail"], threshold, bracket),
+                        rppd_ratio_spread())
+    result = block_figures(params, oscillator_figures)
     result["kpd_mean_ua_per_rad"] = detector["kpd"] * 1e6
+    result["kpd_step_ua_per_rad"] = step["kpd"] * 1e6
+    result["amp_threshold_v"] = threshold
     result.update(figures(params))
-    result.update(cold_start_figures(plant(params, oscillator)))
-    result.update(jitter_figures(session, params, oscillator))
+    print(f"model: bandwidth {result['bw_mhz']:.3f} MHz, margin {result['pm_deg']:.1f} deg, stack "
+          f"{result['bw_stack_min_mhz']:.3f} to {result['bw_stack_max_mhz']:.3f} MHz", file=sys.stderr)
+    result.update(cold_start_figures(plant(params, oscillator_figures, threshold)))
     result["cpu_min"] = session.cpu_minutes()
-    print(f"model: bandwidth {result['bw_mhz']:.3f} MHz, margin {result['pm_deg']:.1f} deg", file=sys.stderr)
     return result

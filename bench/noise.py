@@ -6,7 +6,11 @@ import sys
 
 import numpy as np
 
-from . import deck, oscillator, raw
+from model import loop, noise as model_noise
+from model.detector import response_from_shares
+from model.parameters import GmCurve, Parameters
+
+from . import blocks, deck, oscillator, raw
 from .deck import F_REF
 from .measure import MeasureError, crossings
 from .sim import SimulationError
@@ -326,6 +330,34 @@ def held_tank(text, point):
                    "hsense sense 0 poly(2) vhold_p vhold_n 0 0.5 -0.5\n")
 
 
+# The samplers hold on their own capacitors where the sspd has them, else on the Gm gates
+SAMPLED = (("xsspd.hold_p", "xsspd.hold_n"), ("xsspd.gate_p", "xsspd.gate_n"))
+
+# Noiseless anchors for the .noise at a held phase: every node of the sspd gets 100 Mohm to its
+# own voltage of the tracking operating point, so the nodes held by off switches have a DC path.
+ANCHOR_OHMS = 100e6
+
+
+def sampled_nodes(point):
+    for pair in SAMPLED:
+        if all(f"v({node})" in point for node in pair):
+            return pair
+    raise SimulationError("the operating point holds neither pair of sampled nodes of the sspd")
+
+
+def anchors(point, instance="xsspd"):
+    """100 Mohm noiseless resistors from every own node of instance to a source at its voltage in point."""
+    pattern = re.compile(rf"^v\(({instance}\.[^.()#]+)\)$")
+    nodes = [(found[1], value) for name, value in sorted(point.items()) if (found := pattern.match(name))]
+    if not nodes:
+        raise SimulationError(f"the operating point holds no node of {instance}")
+    text = ""
+    for index, (node, value) in enumerate(nodes):
+        text += (f"vanchor{index} anchor{index} 0 {value:.6f}\n"
+                 f"ranchor{index} {node} anchor{index} {ANCHOR_OHMS:g} noisy=0\n")
+    return text
+
+
 def source(block, name, kind, frequency, density, unit, bias_point, **extra):
     return {"block": block, "name": name, "kind": kind, "frequency": np.asarray(frequency, dtype=float),
             "density": np.asarray(density, dtype=float), "unit": unit, "bias_point": bias_point, **extra}
@@ -338,10 +370,11 @@ def tank_sources(session, band, tail, vtune, isf):
     text += "vsense_bias i_vco_bias i_vco 0\nhbias sense_bias 0 vsense_bias 1\n"
     point = operating_point(session, "noise_tank_op", text)
     text = held_tank(text, point)
+    held_p, held_n = sampled_nodes(point)
     plots = noise_runs(session, "noise_tank", text, {
         "tank": ("v(sense)", "vhold_p", NOISE_STOP),
         "buffer": ("v(clk_out_p,clk_out_n)", "vhold_p", NOISE_STOP),
-        "sampler": ("v(xsspd.hold_p,xsspd.hold_n)", "vhold_p", SAMPLER_STOP),
+        "sampler": (f"v({held_p},{held_n})", "vhold_p", SAMPLER_STOP),
         "tail": ("v(sense_bias)", "vhold_p", OFFSET_STOP),
     })
     f0 = isf["frequency"]
@@ -386,34 +419,32 @@ def tank_sources(session, band, tail, vtune, isf):
     return found
 
 
-def vtune_sources(session, band, tail, vtune, hold_share):
-    """Noise current into vtune with the Gm driving it in the hold phase and the filter attached."""
+def hold_circuit(session, band, tail, vtune, anchored=True):
+    """The loaded oscillator in the hold phase with the Gm on and the filter on vtune, started from the tracking point.
+
+    Returns the deck and the tracking operating point. The reference is low, so ref_clk and its
+    source take no nodeset from the tracking point, where they sit high.
+    """
     text = loaded_oscillator(session, band, tail, vtune, reference_high=False)
     text = _line(text, "xtie_ss_en ", "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi\n")
     text = _line(text, "rvtune vtune_source", "vsense_tune vtune_source vtune 0\n")
     text += ("htune sense_tune 0 vsense_tune 1\n"
              "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
              "xtie_preset preset vdd12 vss sg13g2_tielo\n")
-    # With the Gm on, Newton's method finds no operating point from scratch, so it starts from the
-    # tracking deck's own. The sspd's nodes are left free, because with the Gm off there they sit
-    # far from the hold phase and the operating point then fails.
     track = operating_point(session, "noise_hold_guess", loaded_oscillator(session, band, tail, vtune))
+    skipped = ("v(vtune)", "v(ref_clk)", "v(ref_source)")
     text += "".join(f".nodeset {node}={value:.6g}\n" for node, value in track.items()
-                    if node != "v(vtune)" and not node.startswith("v(xsspd."))
-    text = held_tank(text, track)
-    analyses = {"vtune": ("v(sense_tune)", "vhold_p", OFFSET_STOP)}
+                    if node not in skipped and not node.startswith("v(xsspd."))
+    if anchored:
+        text += anchors(track)
+    return held_tank(text, track).replace(SHUNT, ""), track
 
-    # The shunt helps at some codes and tune voltages and stops Newton's method at others. The deck
-    # is tried first without it and without ngspice's transient operating point, which otherwise
-    # spends over two minutes failing at tt. A failed operating point is tried once more with the
-    # shunt and the transient operating point, which the fast corner needs.
-    try:
-        plots = noise_runs(session, "noise_hold_unshunted", text.replace(SHUNT, ""), analyses, setup=OP_LIMITS)
-    except SimulationError as error:
-        if "operating point" not in str(error):
-            raise
-        log("noise_hold: no operating point without the node shunt, trying with it")
-        plots = noise_runs(session, "noise_hold", text, analyses)
+
+def vtune_sources(session, band, tail, vtune, hold_share):
+    """Noise current into vtune with the Gm driving it in the hold phase and the filter attached."""
+    text, _ = hold_circuit(session, band, tail, vtune)
+    analyses = {"vtune": ("v(sense_tune)", "vhold_p", OFFSET_STOP)}
+    plots = noise_runs(session, "noise_hold", text, analyses, setup=OP_LIMITS)
     frequency, groups, _ = group_spectra(plots["vtune"])
     offsets = np.logspace(math.log10(NOISE_START), math.log10(OFFSET_STOP), 41)
     found = []
@@ -497,3 +528,55 @@ def noise_sources(session, band, tail, vtune, isf, hold_share):
         if item["kind"] == "vco_current":
             item["pushing"] = gain
     return found
+
+
+# the noise bench
+
+# Eight sampling phases are enough for Kpd, D and the lock point that the loop gain takes here
+LOOP_PHASES = tuple(45.0 * index for index in range(8))
+
+# The loop gain takes no dead zone, so every zone is a whole reference period, which the helper
+# could never clear.
+ZONE = 1 / F_REF
+
+
+def loop_parameters(session):
+    """The loop's linear parameters at this corner and the oscillator's codes, from the block decks."""
+    found = blocks.oscillator_gain(session)
+    swing, vtune = found["swing"], found["vtune_lock"]
+    detector = blocks.detector(session, swing, vtune, LOOP_PHASES)
+    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"])
+    pump_up, pump_down = blocks.pump(session, vtune)
+    r, c1, c2 = blocks.loop_filter(session, vtune)
+    held, current = detector["curve"]
+    params = Parameters(
+        kvco=found["kvco"], amplitude=detector["amplitude"], gm_curve=GmCurve(held, current),
+        d_ratio=detector["d_ratio"], r=r, c1=c1, c2=c2, pump_up=pump_up, pump_down=pump_down,
+        dz_narrow_lead=ZONE, dz_narrow_lag=ZONE, dz_wide_lead=ZONE, dz_wide_lag=ZONE,
+        vtune_lock=vtune, response=response_from_shares(step["shares"]), window_start=detector["window_start"])
+    return params, found
+
+
+def jitter_figures(session, params, band, tail):
+    """Integrated jitter and each block's share, an estimate from the oscillator's ISF and .noise of the blocks."""
+    vtune = params.vtune_lock
+    isf = impulse_sensitivity(session, band, tail, vtune)
+    sources = noise_sources(session, band, tail, vtune, isf, params.d_ratio)
+    terms = {"f_out_hz": params.f_out, "kpd_a_per_rad": params.kpd}
+    gain = lambda f: loop.open_loop_gain(params, f)
+    model_noise.write_csv(session.folder / "phase_noise.csv", *model_noise.phase_noise(terms, sources, gain))
+    found = model_noise.jitter(terms, sources, gain)
+    result = {"jitter_fs": found["jitter_fs"]}
+    for block, share in sorted(found["share_pct"].items()):
+        result[f"noise_share_{re.sub(r'[^a-z0-9]+', '_', block.lower())}_pct"] = share
+    return result
+
+
+def run(session):
+    params, found = loop_parameters(session)
+    result = {"bw_mhz": loop.unity_gain_frequency(params) / 1e6, "kpd_ua_per_rad": params.kpd * 1e6,
+              "kvco_mhz_per_v": params.kvco / 1e6}
+    result.update(jitter_figures(session, params, found["band"], found["tail"]))
+    result["cpu_min"] = session.cpu_minutes()
+    log(f"noise: jitter {result['jitter_fs']:.1f} fs with the loop at {result['bw_mhz']:.3f} MHz")
+    return result

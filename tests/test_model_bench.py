@@ -256,8 +256,9 @@ OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_s
               "bands": tuple(8.55e9 - 42e6 * code for code in range(32)), "swings": {16: 0.9, 8: 0.63, 12: 0.77},
               "tail_push": -0.4e6}
 HELD = tuple(np.linspace(-0.35, 0.35, 9))
-DETECTOR = {"lock_phase": -170.0, "amplitude": 0.35, "kpd": 3.0e-6, "d_ratio": 0.48,
-            "curve": (HELD, tuple(-18e-6 * np.asarray(HELD)))}
+DETECTOR = {"lock_phase": -170.0, "amplitude": 0.35, "kpd": 3.0e-6, "d_ratio": 0.48, "d_spread": (0.99, 1.01),
+            "window_start": 60e-12, "curve": (HELD, tuple(-18e-6 * np.asarray(HELD)))}
+STEP = {"mean": np.zeros(16), "shares": np.array([0.9, 0.98, 1.0, 1.0, 1.01, 0.99, 1.0, 1.0]), "kpd": 3.0e-6}
 ZONES = {(False, "lead"): 170e-12, (False, "lag"): 160e-12, (True, "lead"): 500e-12, (True, "lag"): 490e-12}
 
 
@@ -269,15 +270,6 @@ class StubSession:
         return 1.5
 
 
-def flat(block, kind, density):
-    return {"block": block, "name": f"{block}_{kind}", "kind": kind, "frequency": np.array([1e4, 1e8]),
-            "density": np.array([density, density])}
-
-
-# 100 fs from the buffer alone, and a vtune current whose share depends on Kpd
-SOURCES = [flat("out_buffer", "output_jitter", 1e-34), flat("sspd", "vtune_current", 1e-24)]
-
-
 @pytest.fixture
 def stubbed(monkeypatch, tmp_path):
     seen = {"folder": tmp_path}
@@ -286,19 +278,9 @@ def stubbed(monkeypatch, tmp_path):
         seen["detector"] = (swing, vtune)
         return DETECTOR
 
-    monkeypatch.setattr(blocks, "oscillator_gain", lambda session: OSCILLATOR)
-    monkeypatch.setattr(blocks, "detector", detector)
-    monkeypatch.setattr(blocks, "pump", lambda session, vtune: (80e-6, 78e-6))
-    monkeypatch.setattr(blocks, "dead_zones", lambda session, vtune: ZONES)
-    monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 16e-12, 0.8e-12))
-
-    def impulse_sensitivity(session, band, tail, vtune):
-        seen["isf"] = (band, tail, vtune)
-        return {"isf_rms": 0.5}
-
-    def noise_sources(session, band, tail, vtune, isf, hold_share):
-        seen["hold_share"] = hold_share
-        return SOURCES
+    def detector_step(session, swing, vtune, lock_phase):
+        seen["step"] = (swing, vtune, lock_phase)
+        return STEP
 
     def cold_start(plant, no_band=False):
         seen.setdefault("plants", []).append((plant, no_band))
@@ -306,50 +288,67 @@ def stubbed(monkeypatch, tmp_path):
             return ColdStart(None, True, "NO_BAND", 0, 16)
         return ColdStart(13.4, False, "LOCKED", 13, 16)
 
-    monkeypatch.setattr(model_bench.noise_inputs, "impulse_sensitivity", impulse_sensitivity)
-    monkeypatch.setattr(model_bench.noise_inputs, "noise_sources", noise_sources)
+    monkeypatch.setattr(blocks, "oscillator_gain", lambda session: OSCILLATOR)
+    monkeypatch.setattr(blocks, "detector", detector)
+    monkeypatch.setattr(blocks, "detector_step", detector_step)
+    monkeypatch.setattr(blocks, "pump", lambda session, vtune: (80e-6, 78e-6))
+    monkeypatch.setattr(blocks, "dead_zones", lambda session, vtune: ZONES)
+    monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 16e-12, 0.8e-12))
+    monkeypatch.setattr(model_bench, "amp_threshold", lambda session: (0.909, 0.004))
+    monkeypatch.setattr(model_bench, "rppd_ratio_spread", lambda: (0.98, 1.02))
     monkeypatch.setattr(model_bench.coldstart, "run", cold_start)
     return seen
 
 
 def test_model_mode_is_listed():
-    assert "model" in MODES
+    assert "model" in MODES and "noise" in MODES
 
 
 def test_run_with_a_stub_session(stubbed):
     figures = model_bench.run(StubSession(stubbed["folder"]))
     assert stubbed["detector"] == (0.9, 0.58)
-    assert figures["bw_mhz"] == pytest.approx(4.936, abs=0.005)
-    assert figures["pm_deg"] == pytest.approx(61.8, abs=0.3)
+    assert stubbed["step"] == (0.9, 0.58, -170.0)
+    params = model_bench.parameters(OSCILLATOR, DETECTOR, STEP, (80e-6, 78e-6), ZONES, (9e3, 16e-12, 0.8e-12),
+                                    (0.95, 1.05), (0.98, 1.02))
+    assert params.response == pytest.approx((0.9, 0.08, 0.02, 0.0, 0.01, -0.01))
+    assert params.window_start == 60e-12
+    assert figures["bw_mhz"] == pytest.approx(loop.unity_gain_frequency(params) / 1e6, rel=1e-9)
+    assert figures["pm_deg"] == pytest.approx(loop.phase_margin(params), abs=1e-9)
+    assert figures["first_share"] == pytest.approx(0.9)
     assert figures["bw_3db_mhz"] > figures["bw_mhz"]
     assert figures["bw_stack_min_mhz"] < figures["bw_mhz"] < figures["bw_stack_max_mhz"]
     assert figures["handover_exits"] == 0
     assert 0 < figures["handover_margin_ps"] < 490 - 160
     assert figures["kpd_ua_per_rad"] == pytest.approx(0.35 * 18 * 0.48, rel=1e-3)
+    assert figures["kpd_step_ua_per_rad"] == pytest.approx(3.0)
     assert figures["pump_down_ua"] == pytest.approx(78.0)
     assert figures["dz_narrow_ps"] == pytest.approx(160.0)
     assert figures["c1_pf"] == pytest.approx(16.0) and figures["c2_pf"] == pytest.approx(0.8)
     assert figures["cpu_min"] == 1.5
+    assert "jitter_fs" not in figures
 
-    assert stubbed["isf"] == (13, 16, 0.58) and stubbed["hold_share"] == 0.48
-    # the same sources through the same loop, with Kpd and the carrier written out here
-    stub = model_bench.parameters(OSCILLATOR, DETECTOR, (80e-6, 78e-6), ZONES, (9e3, 16e-12, 0.8e-12))
-    terms = {"f_out_hz": 8e9, "kpd_a_per_rad": 0.35 * 18e-6 * 0.48}
-    expected = noise.jitter(terms, SOURCES, lambda f: loop.open_loop_gain(stub, f))
-    assert figures["jitter_fs"] == pytest.approx(expected["jitter_fs"], rel=1e-6)
-    assert figures["jitter_fs"] > np.sqrt(1e-34 * (1e8 - 1e4)) * 1e15
-    assert figures["noise_share_out_buffer_pct"] + figures["noise_share_sspd_pct"] == pytest.approx(100.0)
-    assert figures["noise_share_sspd_pct"] > 0
-    assert (stubbed["folder"] / "phase_noise.csv").exists()
+    # one code step of the swing table at code 16, plus the detector's offset and half its bracket
+    table = blocks.swing_table(OSCILLATOR["swings"])
+    width = (table[17] - table[16]) / table[16] + (0.009 + 0.002) / 0.9
+    assert figures["amplitude_spread_pct"] == pytest.approx(100 * width, rel=1e-6)
+    assert figures["d_spread_low_pct"] == pytest.approx(-1.0) and figures["gm_r_spread_pct"] == pytest.approx(2.0)
 
     assert figures["cold_start_us"] == 13.4 and figures["noband_flagged"] == 1
     plant, no_band = stubbed["plants"][0]
     assert not no_band and stubbed["plants"][1][1]
+    assert plant["amp_threshold_v"] == 0.909
     assert plant["kvco_hz_per_v"] == 190e6 and plant["dz_narrow_s"] == 160e-12 and plant["dz_wide_s"] == 490e-12
     assert plant["swing_v_by_code"][16] == pytest.approx(0.9, abs=0.01)
     assert plant["helper_tau_s"] == pytest.approx(2 * 32 * 16.8e-12 / (79e-6 * 190e6 * 9e3 * 16e-12), rel=1e-6)
     assert plant["ss_tau_s"] == pytest.approx(1 / (2 * np.pi * figures["bw_mhz"] * 1e6), rel=1e-6)
     assert plant["ss_lock_range_hz"] == pytest.approx(18e-6 * 0.35 * 0.48 * 9e3 * 190e6, rel=1e-6)
+
+
+def test_lingering_detector_costs_margin(stubbed, monkeypatch):
+    base = model_bench.run(StubSession(stubbed["folder"]))["pm_deg"]
+    lingering = dict(STEP, shares=np.array([0.55, 0.8, 0.92, 0.97, 1.0, 1.0, 1.0, 1.0]))
+    monkeypatch.setattr(blocks, "detector_step", lambda session, swing, vtune, lock_phase: lingering)
+    assert model_bench.run(StubSession(stubbed["folder"]))["pm_deg"] < base - 3
 
 
 def test_run_prints_no_cold_start_time_without_lock(stubbed, monkeypatch):
@@ -376,6 +375,26 @@ def test_run_fails_when_a_block_measurement_fails(stubbed, monkeypatch):
     monkeypatch.setattr(blocks, "dead_zones", broken)
     with pytest.raises(SimulationError):
         model_bench.run(StubSession(stubbed["folder"]))
+
+
+# spreads of the stack
+
+def test_amplitude_spread_adds_the_code_step_and_the_offset():
+    low, high = model_bench.amplitude_spread({8: 0.6, 16: 0.92}, 16, 0.88, 0.01)
+    width = 0.04 / 0.92 + (0.02 + 0.005) / 0.9
+    assert (low, high) == (pytest.approx(1 - width), pytest.approx(1 + width))
+
+
+def test_rppd_ratio_spread_from_the_kit_mismatch(tmp_path):
+    library = tmp_path / model_bench.RPPD_MISMATCH
+    library.parent.mkdir(parents=True)
+    library.write_text(".subckt rsil 1 2 bn\n+smm_rsh=1.2\n.ends rsil\n"
+                       ".subckt rppd 1 2 bn\n.model res_rppd r3_cmc\n+smm_rsh=1.5 ; relative\n.ends rppd\n")
+    low, high = model_bench.rppd_ratio_spread(tmp_path)
+    assert high == pytest.approx(1 + np.sqrt(2) * 0.015) and low == pytest.approx(1 - np.sqrt(2) * 0.015)
+    library.write_text(".subckt rppd 1 2 bn\n.ends rppd\n")
+    with pytest.raises(MeasureError):
+        model_bench.rppd_ratio_spread(tmp_path)
 
 
 # plant terms for the cold start

@@ -378,7 +378,7 @@ def test_an_ngspice_error_with_exit_zero_fails(tmp_path, monkeypatch):
 def tank_spectra(frequency):
     flat = lambda value: np.full_like(frequency, value)
     return {
-        "noise_tank_op.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49]},
+        "noise_tank_op.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(xsspd.hold_p)": [0.7], "v(xsspd.hold_n)": [0.7]},
         "noise_tank_tank.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(3e-11),
                                 "onoise_q.xvco.xq_p.qnpn13g2": flat(3e-11)},
         "noise_tank_buffer.raw": {"frequency": frequency, "inoise_spectrum": flat(1e-8 / 1.5), "onoise_spectrum": flat(1e-8),
@@ -422,7 +422,7 @@ def test_vtune_sources_scale_the_gm_by_its_hold_share(tmp_path):
     flat = lambda value: np.full_like(frequency, value)
     spectra = {
         "noise_hold_guess.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(vtune)": [0.6], "v(xsspd.gate_p)": [0.33]},
-        "noise_hold_unshunted_vtune.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
+        "noise_hold_vtune.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
                                  "onoise_n.xsspd.xmo_n.nsg13_lv_nmos": flat(4e-12),
                                  "onoise_r.xfilter.xr1.rppd": flat(3e-12)},
     }
@@ -442,11 +442,12 @@ def hold_spectra():
     flat = lambda value: np.full_like(frequency, value)
     spectrum = {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
                 "onoise_r.xfilter.xr1.rppd": flat(3e-12)}
-    return {"noise_hold_guess.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(vtune)": [0.6]},
-            "noise_hold_vtune.raw": spectrum, "noise_hold_unshunted_vtune.raw": spectrum}
+    point = {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(vtune)": [0.6], "v(ref_clk)": [1.2],
+             "v(xsspd.gate_p)": [0.71], "v(xsspd.gate_n)": [0.69], "v(xsspd.xm1.int)": [0.1]}
+    return {"noise_hold_guess.raw": point, "noise_hold_vtune.raw": spectrum}
 
 
-def test_a_hold_deck_runs_first_without_the_shunt_and_the_transient_operating_point(tmp_path):
+def test_a_hold_deck_anchors_every_sspd_node_and_runs_once(tmp_path):
     session = FakeSession(tmp_path, spectra=hold_spectra())
     run = session.run
     controls = {}
@@ -458,44 +459,85 @@ def test_a_hold_deck_runs_first_without_the_shunt_and_the_transient_operating_po
     session.run = recorded
     found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48)}
     assert found["loop_filter"]["density"] == approx(9e-24)
-    assert set(controls) == {"noise_hold_guess", "noise_hold_unshunted"}
-    assert noise.SHUNT not in session.decks[-1]
-    assert controls["noise_hold_unshunted"][0] == "optran 1 1 1 0 1n 0"
-    assert controls["noise_hold_unshunted"][1].startswith("noise v(sense_tune) vhold_p")
+    assert set(controls) == {"noise_hold_guess", "noise_hold"}
+    deck = session.decks[-1]
+    assert noise.SHUNT not in deck
+    anchored = re.findall(r"^ranchor\d+ (\S+) (anchor\d+) 1e\+08 noisy=0$", deck, re.M)
+    assert sorted(node for node, _ in anchored) == ["xsspd.gate_n", "xsspd.gate_p"]
+    levels = dict(re.findall(r"^vanchor\d+ (anchor\d+) 0 (\S+)$", deck, re.M))
+    assert {node: float(levels[anchor]) for node, anchor in anchored} == {"xsspd.gate_n": 0.69, "xsspd.gate_p": 0.71}
+    assert ".nodeset v(ref_clk)" not in deck
+    assert controls["noise_hold"][0] == "optran 1 1 1 0 1n 0"
+    assert controls["noise_hold"][1].startswith("noise v(sense_tune) vhold_p")
 
 
-def test_a_hold_deck_without_an_operating_point_is_tried_once_with_the_shunt(tmp_path):
+def test_a_hold_deck_without_anchors_names_no_sspd_node(tmp_path):
     session = FakeSession(tmp_path, spectra=hold_spectra())
-    run = session.run
-    controls = {}
-
-    def unshunted_fails(name, circuit, control):
-        controls[name] = control
-        if name == "noise_hold_unshunted":
-            session.decks.append(circuit)
-            raise SimulationError("noise_hold_unshunted: ngspice exit 0: Error: The operating point could not be simulated")
-        return run(name, circuit, control)
-
-    session.run = unshunted_fails
-    found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48)}
-    assert found["loop_filter"]["density"] == approx(9e-24)
-    assert noise.SHUNT not in session.decks[-2]
-    assert noise.SHUNT in session.decks[-1]
-    assert not any(line.startswith("optran") for line in controls["noise_hold"])
+    text, point = noise.hold_circuit(session, 16, 16, 0.6, anchored=False)
+    assert "ranchor" not in text and "xsspd." not in text
+    assert point["v(xsspd.gate_p)"] == 0.71
 
 
-def test_a_hold_deck_that_fails_otherwise_is_an_error(tmp_path):
+def test_a_hold_deck_that_fails_is_an_error(tmp_path):
     session = FakeSession(tmp_path, spectra=hold_spectra())
     run = session.run
 
     def broken(name, circuit, control):
-        if name.startswith("noise_hold") and name != "noise_hold_guess":
-            raise SimulationError(f"{name}: ngspice exit 1: singular matrix")
+        if name == "noise_hold":
+            raise SimulationError(f"{name}: ngspice exit 0: Error: The operating point could not be simulated")
         return run(name, circuit, control)
 
     session.run = broken
     with pytest.raises(SimulationError):
         noise.vtune_sources(session, 16, 16, 0.6, 0.48)
+
+
+def test_the_sampled_pair_is_the_hold_caps_where_they_exist():
+    assert noise.sampled_nodes({"v(xsspd.hold_p)": 0, "v(xsspd.hold_n)": 0, "v(xsspd.gate_p)": 0,
+                                "v(xsspd.gate_n)": 0}) == ("xsspd.hold_p", "xsspd.hold_n")
+    assert noise.sampled_nodes({"v(xsspd.gate_p)": 0, "v(xsspd.gate_n)": 0}) == ("xsspd.gate_p", "xsspd.gate_n")
+    with pytest.raises(SimulationError):
+        noise.sampled_nodes({"v(tank_p)": 1.5})
+
+
+# the noise bench's run, with its measurements stubbed
+
+def test_noise_run_shapes_the_sources_by_the_loop(tmp_path, monkeypatch):
+    from model import loop
+    from model.parameters import GmCurve, Parameters
+
+    held = tuple(np.linspace(-0.35, 0.35, 9))
+    params = Parameters(kvco=190e6, amplitude=0.35, gm_curve=GmCurve(held, tuple(-18e-6 * np.asarray(held))),
+                        d_ratio=0.48, r=9e3, c1=16e-12, c2=0.8e-12, pump_up=80e-6, pump_down=80e-6,
+                        dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9, dz_wide_lag=4e-9,
+                        vtune_lock=0.58, response=(0.9, 0.1), window_start=60e-12)
+    sources = [flat_source("output_jitter", 1e-34, "out_buffer"), flat_source("vtune_current", 1e-24, "sspd")]
+    seen = {}
+
+    def noise_sources(session, band, tail, vtune, isf, hold_share):
+        seen["sources"] = (band, tail, vtune, isf["isf_rms"], hold_share)
+        return sources
+
+    monkeypatch.setattr(noise, "loop_parameters", lambda session: (params, {"band": 13, "tail": 16}))
+    monkeypatch.setattr(noise, "impulse_sensitivity", lambda session, band, tail, vtune: {"isf_rms": 0.5})
+    monkeypatch.setattr(noise, "noise_sources", noise_sources)
+
+    class Session:
+        folder = tmp_path
+
+        def cpu_minutes(self):
+            return 2.0
+
+    figures = noise.run(Session())
+    assert seen["sources"] == (13, 16, 0.58, 0.5, 0.48)
+    terms = {"f_out_hz": 8e9, "kpd_a_per_rad": params.kpd}
+    expected = model.jitter(terms, sources, lambda f: loop.open_loop_gain(params, f))
+    assert figures["jitter_fs"] == approx(expected["jitter_fs"])
+    assert figures["noise_share_out_buffer_pct"] + figures["noise_share_sspd_pct"] == approx(100.0)
+    assert figures["noise_share_sspd_pct"] > 0
+    assert figures["bw_mhz"] == approx(loop.unity_gain_frequency(params) / 1e6)
+    assert figures["cpu_min"] == 2.0
+    assert (tmp_path / "phase_noise.csv").exists()
 
 
 def test_a_noise_run_on_klu_is_refused(tmp_path):
