@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Phase noise plot by source from the model bench's phase_noise.csv."""
+"""Phase noise plot by source from the noise bench's phase_noise.csv."""
 
 import sys
 from pathlib import Path

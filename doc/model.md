@@ -1,43 +1,57 @@
 # Phase-domain model
 
-The model in `model/` is the subsampling loop reduced to tank phase, tune voltage and the voltage on C1. It runs once per reference period. At each sampling edge the held differential voltage is A·sin θ, where θ is the tank phase from the lock point. The Gm turns it into a current through its measured large-signal curve, and the pulser lets that current into vtune for the share D of the period. The helper pump adds a pulse as long as the divider's timing error whenever that error is outside the selected dead zone. Between edges the filter (R in series with C1, all across C2) and the oscillator (dφ/dt = 2π·Kvco·Δvtune) form one linear system, which is stepped exactly with a matrix exponential over each stretch of constant current.
+The model in `model/` is the subsampling loop reduced to tank phase, tune voltage and the voltage on C1. It runs once per reference period. At each sampling edge the sampler takes A·sin θ, where θ is the tank phase from the lock point. The voltage that the Gm sees is not that sample alone: the detector keeps part of earlier samples, so the held voltage is Σ h_k·A·sin θ(n−k), where h is the detector's impulse response per period (it sums to one, and h = (1) is a detector without memory). The Gm turns the held voltage into a current through its measured large-signal curve, and the pulser lets that current into vtune for the share D of the period, from the window's measured opening t_w after the sampling edge. The helper pump adds a pulse as long as the divider's timing error whenever that error is outside the selected dead zone. Between edges the filter (R in series with C1, all across C2) and the oscillator (dφ/dt = 2π·Kvco·Δvtune) form one linear system, which is stepped exactly with a matrix exponential over each stretch of constant current.
 
-The linear open-loop gain is
+The linear loop gain is taken exactly at the reference rate, with no delay approximation. Let Φ be the system's free step over one period T = 4 ns and x1 the state at the next sampling edge after one window of unit current, opened at t_w and closed at t_w + D·T. A window then moves the tank phase at the m-th following edge by c·Φ^(m−1)·x1 (c picks the phase), so
 
-G(f) = Kpd · Z(f) · 2π·Kvco / s · e^(−s·T/2), with Kpd = A·Gm·D and T = 4 ns,
+L(z) = A·Gm · H(z) · c (zI − Φ)^(−1) x1, with H(z) = Σ h_k z^(−k) and z = e^(j2πfT).
 
-and the loop bandwidth is its unity-gain frequency, where the phase margin is read. The closed-loop −3 dB frequency is printed beside it.
+The loop bandwidth is the unity-gain frequency of |L|, searched below half the reference rate, and the phase margin is read there. The closed-loop −3 dB frequency of L/(1+L) is printed beside it. At low bandwidth and with h = (1) this is the continuous loop Kpd·Z(f)·2π·Kvco/s delayed to the window's centre, t_w + D·T/2. With the plan's figures and a window that opens at the edge it gives 4.94 MHz and 63.7°, about 2° more than a half-period delay would give. The time-domain part uses the same h and t_w, so both halves of the model see the same detector.
 
 | File | Contents |
 |---|---|
-| `parameters.py` | the measured parameters and the Gm curve |
-| `detector.py` | sampler, Gm window, PFD dead zones and pump, one period at a time |
+| `parameters.py` | the measured parameters, the Gm curve, the detector's response and the window's opening |
+| `detector.py` | sampler, Gm window, PFD dead zones and pump, one period at a time, and the response from a measured step |
 | `filter.py` | the filter and oscillator as a state-space system, exact steps |
-| `loop.py` | `open_loop_gain(params, f)`, bandwidth, margin, `simulate(params, start, periods)` |
+| `loop.py` | `open_loop_gain(params, f)` in z, bandwidth, margin, `simulate(params, start, periods)` |
 | `spread.py` | bandwidth with every loop-gain factor at one edge of its spread |
 | `handover.py` | the helper-to-subsampler handover cases |
 | `acquisition.py` | the time constants and lock-in range that the logic's plant takes |
 
-`simulate` starts from a `loop.Start` (tank phase in degrees from the lock point, vtune and the C1 voltage in volts) and returns the tank phase in degrees at each sampling edge, the first being the start. The phase is not wrapped, so a cycle slip shows as 360°.
+`simulate` starts from a `loop.Start` (tank phase in degrees from the lock point, vtune and the C1 voltage in volts, and optionally the phase of the samples before the first edge, by default the start phase) and returns the tank phase in degrees at each sampling edge, the first being the start. The phase is not wrapped, so a cycle slip shows as 360°.
 
 ## The model bench
 
-`python3 -m bench.run model` (bench `model` in `signoff/sspll.toml`) measures every parameter at the corner of its own run, through the corner's header and netlist, and then runs the model. The measurements are in `bench/blocks.py`.
+`python3 -m bench.run model` (bench `model` in `signoff/sspll.toml`) measures every parameter at the corner of its own run, through the corner's header and netlist, and then runs the model. The measurements are in `bench/blocks.py`, and the amplitude detector's threshold is taken with the amp bench's own deck.
 
 | Parameter | How it is measured |
 |---|---|
 | Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
 | A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current |
+| detector response h | the same deck with 8 periods at 5° before the lock point and 8 at 5° after it (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it |
+| amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), three rounds of three swings from 0.81 to 0.99 V, each quartering the bracket |
 | pump currents | three operating points of charge_pump at the lock vtune (up, down, idle) |
 | dead zones | pfd_dz with the pump, filter and logic loads, phase errors narrowed to 5 ps in each zone and sign |
 | R, C1, C2 | an AC run of loop_filter with preset low, fitted to Y = sC2 + sC1 / (1 + sRC1) |
 
-The spreads of A, D and Gm·R cannot be seen in one corner run. The stacked bandwidth takes them at the tolerances they are designed to (±3% for the trimmed amplitude, ±3% for the duty-corrected hold window, ±2% for Gm·R as a ratio of like rppd resistors). The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
+The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads at once. Each spread comes from this run or from the kit's own data, never from a tolerance written into the bench.
+
+| Factor | Spread | Source |
+|---|---|---|
+| A | ± (one tail code step + the detector's offset + half its bracket) | The trim stops at the first code whose swing reaches amp_detect's threshold, so the swing lies up to one code above the threshold. The code step is the slope of the swings that the trim measured at this corner, at the trimmed code. The offset is the measured threshold less the 0.9 V target |
+| D | the lowest and highest window share among the sixteen phases whose static current is at least half the largest, each as a ratio to D | detector run of this corner. The reference here has an exact 50% duty, so the slicer's duty error is not in it |
+| Gm·R | ± √2 times the kit's relative mismatch of one rppd resistor (smm_rsh, read from the kit's rppd mismatch model) | The corner's own sheet resistance (260 Ω/□ at res_typ, 286 at res_wcs, 234 at res_bcs) moves the degeneration and the filter resistor together and is already in the run |
+| Kvco | the slopes near the lock, as above | tuning grid of this run |
+
+The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
 
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
-The jitter estimate comes from `bench/noise.py` and `model/noise.py` (impulse sensitivity of the loaded oscillator from charge kicks, .noise of the blocks at their bias points), shaped by this model's G(f). It is an estimate from simulated sensitivities and device noise, not a noise transient. The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, swings, gains and dead zones taken from the same measurements.
+The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, gains and dead zones taken from the same measurements. Its amplitude detector asserts at the measured threshold, and the swing at each tail code comes from a straight line through the swings that the transistor trim measured at this corner.
+
+The bench prints the bandwidth, margin and stack before the cold start, and it runs no noise analysis. The jitter estimate is a bench of its own (`noise`, described in the document "Phase noise and jitter estimate"), so a failed .noise can never blank a model row.
 
 ## Step agreement with the transistor loop
 
