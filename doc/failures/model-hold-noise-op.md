@@ -14,7 +14,7 @@ The model bench therefore stops at tt, and every model row has no figure there. 
 
 ## Fix: noiseless anchors on the sspd's nodes
 
-The cause is the held nodes themselves. In the hold phase the sampled nodes (and the Gm gates behind the transfer switch) sit behind off switches, with under 1 pS to any rail, so Newton's method has nothing that fixes their voltage. The hold deck now gives every node of the sspd instance a noiseless 100 MΩ resistor (noisy=0) to a source at that node's voltage in the tracking deck's operating point. At the lock point the held differential voltage is zero and the held common mode is the tracking one, so the anchors hold the nodes where the sampler left them. Nodes driven by devices see at most a few nA from them. The deck names no sspd node itself, because the anchored nodes are read from the operating point. The ref_clk nodeset, which put 1.2 V on a node driven to 0 V, is gone, and so is the retry with the 1 TΩ shunt.
+The cause is the held nodes themselves. In the hold phase the sampled nodes (and the Gm gates behind the transfer switch) sit behind off switches, with under 1 pS to any rail, so Newton's method has nothing that fixes their voltage. The hold deck now gives every node of the sspd instance a noiseless 100 MΩ resistor (noisy=0) to a source at that node's voltage in the tracking deck's operating point. At the lock point the held differential voltage is zero and the held common mode is the tracking one, so the anchors hold the nodes where the sampler left them. A node that moves between tracking and hold draws at most 12 nA from its anchor, far below the device currents that drive it. The deck names no sspd node itself, because the anchored nodes are read from the operating point. The ref_clk nodeset, which put 1.2 V on a node driven to 0 V, is gone, and so is the retry with the 1 TΩ shunt.
 
 The hold deck of the noise bench was run by hand from the run folders' header and netlist (script outside the tree, with the bench's own hold_circuit and noise_runs), at the band, tail and lock vtune that the model bench found at each corner:
 
