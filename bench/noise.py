@@ -542,7 +542,7 @@ ZONE = 1 / F_REF
 
 def loop_parameters(session):
     """The loop's linear parameters at this corner and the oscillator's codes, from the block decks."""
-    found = blocks.oscillator_gain(session)
+    found = blocks.lock_gain(session)
     swing, vtune = found["swing"], found["vtune_lock"]
     detector = blocks.detector(session, swing, vtune, LOOP_PHASES)
     step = blocks.detector_step(session, swing, vtune, detector["lock_phase"])

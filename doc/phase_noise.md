@@ -1,6 +1,8 @@
 # Phase noise and jitter estimate
 
-ngspice has no periodic noise analysis, and its devices are silent in a transient. The output phase noise and the integrated jitter of loiterless-sspll are therefore an estimate, built from simulated sensitivities and device noise. bench/noise.py measures the inputs on the schematic decks at one corner, and model/noise.py shapes them by the loop and integrates them. Both are shared modules, written for the model bench.
+ngspice has no periodic noise analysis, and its devices are silent in a transient. The output phase noise and the integrated jitter of loiterless-sspll are therefore an estimate, built from simulated sensitivities and device noise. bench/noise.py measures the inputs on the schematic decks at one corner, and model/noise.py shapes them by the loop and integrates them. They run as a bench of their own, `python3 -m bench.run noise` (bench `noise` in `signoff/sspll.toml`), which prints `jitter_fs` and each block's share, so that a .noise that fails stops only this bench and never the model's rows.
+
+The loop that shapes the noise is measured in the same run, with the model bench's functions: band search, tail trim and Kvco at the lock vtune, the sspd at eight sampling phases for A, the Gm curve, D and the window's opening, the detector's response to a 10° step of the sampling phase, the pump currents and the loop filter. The loop gain takes no dead zone, so the zones are not measured and each is set to a whole reference period. The loop gain is the model's exact one in z, with the detector's response.
 
 ## Oscillator sensitivity
 
@@ -10,7 +12,7 @@ The ISF is Γ(φ) = Δφ · q_max / Δq, with q_max = C · A. C is the tank capa
 
 ## Device noise
 
-A .noise run that used KLU is refused, because KLU breaks .noise. The loaded oscillator decks carry a 1 TΩ shunt on every node, which helps their operating points converge. The hold-phase deck, with the Gm on, is run first without the shunt and with ngspice's transient operating point switched off, and only if that finds no operating point is it run again with the shunt and the transient operating point (the fast corner needs this). Each run lists the noise of every device, and the bench sums them by the block that holds the device. Bench devices, such as the diode loads on the slicer deck's unused bias outputs, are left out and their share is logged.
+A .noise run that used KLU is refused, because KLU breaks .noise. The tank deck carries a 1 TΩ shunt on every node, which helps its operating point converge. In the hold-phase deck, with the Gm on, the sampled nodes sit behind off switches with under 1 pS to any rail. Every node of the sspd therefore gets a noiseless 100 MΩ resistor (noisy=0) to a source at its own voltage in the tracking deck's operating point, which at the lock point is where the sampler leaves it. The deck reads those nodes from the operating point and names none of them, and it runs with ngspice's transient operating point switched off, so a point that fails ends the run. At slow, where the deck also converges without them, the anchors lower the vtune noise current's jitter term by 1.2% (failure note "Model bench: no hold-noise operating point at tt with the resized samplers"). The sampled noise is read on the nodes that the samplers hold on: the hold capacitors where the sspd has them, else the Gm gates. Each run lists the noise of every device, and the bench sums them by the block that holds the device. Bench devices, such as the diode loads on the slicer deck's unused bias outputs, are left out and their share is logged.
 
 | Source | Deck and bias point | Density | Transfer to output phase |
 |---|---|---|---|
@@ -29,7 +31,7 @@ Edge jitter is taken from the output noise of the node and its slope at the cros
 
 model/noise.py takes the sources and a callable open_loop_gain(f) that returns the complex open-loop gain G. Sources inside the loop are shaped by G/(1+G), the oscillator's by 1/(1+G), and the output buffer's not at all. L(f) is half the single-sided phase density S_φ, and the rms jitter is the square root of the integral of S_φ from 10 kHz to 100 MHz over 2π f_out. jitter() also gives each block's share of the jitter's square in %. A set of sources with no noise in it is refused, so a noiseless run never yields a jitter figure.
 
-The model bench writes phase_noise.csv in its run folder: a column frequency_hz, then one column per block and a column total, all in dBc/Hz. `make plots` draws it to doc/plots/phase_noise_tt.png, and the plot names the run.
+The noise bench writes phase_noise.csv in its run folder: a column frequency_hz, then one column per block and a column total, all in dBc/Hz. `make plots` draws it to doc/plots/phase_noise_tt.png, and the plot names the run.
 
 ## What the estimate leaves out
 
@@ -38,3 +40,4 @@ The model bench writes phase_noise.csv in its run folder: a column frequency_hz,
 - The core devices' own flicker noise is counted only through the tail. Their low-frequency noise into the held tank is not used, because the coil shorts it.
 - In the slicer only the first stage is counted. The later stages and the duty loop are held at their operating point, and the duty loop's own noise is left out.
 - The pfd and pump are held silent in lock by the wide dead zone, and their noise is not counted. The dividers count only as loads on the tank.
+- The anchors of the hold deck shunt the held nodes' noise below about 30 kHz, which makes the estimate about 1% optimistic.
