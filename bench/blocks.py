@@ -247,12 +247,7 @@ def detector_figures(phases, held, static, mean):
     kpd = -phase_slope(phases, mean, lock_phase)
     if np.ptp(static) == 0:
         raise MeasureError("the static current does not move")
-    d_ratio, offset = (float(value) for value in np.polyfit(static, mean, 1))
-
-    # the window's share at each phase whose static current is at least half the largest
-    strong = np.abs(static) >= 0.5 * np.abs(static).max()
-    shares = (mean[strong] - offset) / static[strong] / d_ratio
-    d_spread = (min(float(shares.min()), 1.0), max(float(shares.max()), 1.0))
+    d_ratio = float(np.polyfit(static, mean, 1)[0])
 
     # With few phases the reach widens to a point and a half, so that the curve always has three
     distance = (phases - lock_phase + 180.0) % 360.0 - 180.0
@@ -261,25 +256,41 @@ def detector_figures(phases, held, static, mean):
     curve_held, curve_current = held[near][order], static[near][order]
     if len(curve_held) < 3 or np.any(np.diff(curve_held) <= 0):
         raise MeasureError("the held voltages near the lock point do not rise strictly")
-    return {"lock_phase": lock_phase, "amplitude": amplitude, "kpd": kpd, "d_ratio": d_ratio, "d_spread": d_spread,
+    return {"lock_phase": lock_phase, "amplitude": amplitude, "kpd": kpd, "d_ratio": d_ratio,
             "curve": (tuple(curve_held), tuple(curve_current))}
 
 
 WINDOW_BASE = (-0.3e-9, -0.05e-9)
+WINDOW_POINTS = 4
 
 
-def window_opening(time, current, edge, static):
-    """Time from the sampling edge until the current has moved half way from its level before the edge to static."""
+def window_edges(time, current, edge, static):
+    """(opening, closing) of the Gm window from the sampling edge, where the current passes half way
+    between its level before the edge and static."""
     before = average(time, current, edge + WINDOW_BASE[0], edge + WINDOW_BASE[1])
     if abs(static - before) == 0:
         raise MeasureError("the window's current does not move")
     level = before + 0.5 * (static - before)
-    inside = (time >= edge) & (time <= edge + STATIC_STOP)
-    edge_type = "rise" if static > before else "fall"
-    found = crossings(time[inside], current[inside], level, edge_type)
-    if len(found) == 0:
-        raise MeasureError(f"the window does not open within {STATIC_STOP * 1e9:g} ns of the edge at {edge:g} s")
-    return float(found[0] - edge)
+    rising = static > before
+    found = []
+    for start, stop, kind in ((edge, edge + STATIC_STOP, "rise" if rising else "fall"),
+                              (edge + STATIC_STOP, edge + PERIOD + WINDOW_BASE[1], "fall" if rising else "rise")):
+        inside = (time >= start) & (time <= stop)
+        passes = crossings(time[inside], current[inside], level, kind)
+        if len(passes) == 0:
+            raise MeasureError(f"the window's current does not pass half way between {start:g} and {stop:g} s")
+        found.append(float(passes[0] - edge))
+    return found[0], found[1]
+
+
+def window_figures(openings, closings):
+    """Window opening (the median) and D's spread as the lowest and highest width over the mean width."""
+    openings = np.asarray(openings, dtype=float)
+    widths = np.asarray(closings, dtype=float) - openings
+    if len(widths) < 2 or not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+        raise MeasureError("the window needs at least two positive widths")
+    ratios = widths / widths.mean()
+    return float(np.median(openings)), (min(float(ratios.min()), 1.0), max(float(ratios.max()), 1.0))
 
 
 def detector(session, swing, vtune, points=DETECTOR_PHASES):
@@ -310,10 +321,11 @@ def detector(session, swing, vtune, points=DETECTOR_PHASES):
         mean.append(average(time, current, edge, following))
     figures = detector_figures(phases, held, static, mean)
 
-    # the window opens where the largest static currents are half reached
-    largest = np.argsort(np.abs(static))[-4:]
-    openings = [window_opening(time, current, edges[(point + 1) * REPEATS], static[point]) for point in largest]
-    figures["window_start"] = float(np.median(openings))
+    # the window's edges at the phases with the largest static current
+    largest = np.argsort(np.abs(static))[-WINDOW_POINTS:]
+    openings, closings = zip(*(window_edges(time, current, edges[(point + 1) * REPEATS], static[point])
+                               for point in largest))
+    figures["window_start"], figures["d_spread"] = window_figures(openings, closings)
     log(f"model: detector lock at {figures['lock_phase']:.1f} deg, A {figures['amplitude'] * 1e3:.1f} mV/rad, "
         f"D {figures['d_ratio']:.4f} ({figures['d_spread'][0]:.4f} to {figures['d_spread'][1]:.4f} of it), "
         f"Kpd {figures['kpd'] * 1e6:.3f} uA/rad from the mean current, window from {figures['window_start'] * 1e12:.0f} ps")

@@ -59,3 +59,22 @@ def test_step_refuses_a_missing_edge_a_gap_or_no_change():
         blocks.detector_step(StubSession(detector_waves(blank=12)), 0.9, 0.6, LOCK)
     with pytest.raises(MeasureError):
         blocks.step_figures([1e-6] * 10, [-5.0] * 5 + [5.0] * 5, 5)
+
+
+def test_window_edges_of_a_pulse():
+    time = np.arange(0.0, 8e-9, 1e-12)
+    edge = 2e-9
+    current = np.where((time > edge + 0.3e-9) & (time < edge + 2.2e-9), -2e-6, 0.1e-6)
+    opening, closing = blocks.window_edges(time, current, edge, -2e-6)
+    assert opening == pytest.approx(0.3e-9, abs=2e-12) and closing == pytest.approx(2.2e-9, abs=2e-12)
+    with pytest.raises(MeasureError):
+        blocks.window_edges(time, np.full_like(time, 0.1e-6), edge, 0.1e-6)
+
+
+def test_window_figures_give_the_median_opening_and_the_width_spread():
+    start, spread = blocks.window_figures([0.30e-9, 0.32e-9, 0.31e-9], [2.2e-9, 2.2e-9, 2.3e-9])
+    assert start == pytest.approx(0.31e-9)
+    widths = np.array([1.9, 1.88, 1.99])
+    assert spread == (pytest.approx(1.88 / widths.mean()), pytest.approx(1.99 / widths.mean()))
+    with pytest.raises(MeasureError):
+        blocks.window_figures([0.3e-9], [2.2e-9])
