@@ -321,6 +321,10 @@ def detector(session, swing, vtune, points=DETECTOR_PHASES):
         mean.append(average(time, current, edge, following))
     figures = detector_figures(phases, held, static, mean)
 
+    # ref_clk lags its source, so the tank phase at an edge runs ahead of the placed one
+    placed = [sequence[(point + 1) * REPEATS] for point in range(len(points))]
+    figures["edge_offset"] = float(lock.circular_mean(lock.wrap(np.asarray(phases) - np.asarray(placed))))
+
     # the window's edges at the phases with the largest static current
     largest = np.argsort(np.abs(static))[-WINDOW_POINTS:]
     openings, closings = zip(*(window_edges(time, current, edges[(point + 1) * REPEATS], static[point])
@@ -328,7 +332,8 @@ def detector(session, swing, vtune, points=DETECTOR_PHASES):
     figures["window_start"], figures["d_spread"] = window_figures(openings, closings)
     log(f"model: detector lock at {figures['lock_phase']:.1f} deg, A {figures['amplitude'] * 1e3:.1f} mV/rad, "
         f"D {figures['d_ratio']:.4f} ({figures['d_spread'][0]:.4f} to {figures['d_spread'][1]:.4f} of it), "
-        f"Kpd {figures['kpd'] * 1e6:.3f} uA/rad from the mean current, window from {figures['window_start'] * 1e12:.0f} ps")
+        f"Kpd {figures['kpd'] * 1e6:.3f} uA/rad from the mean current, window from {figures['window_start'] * 1e12:.0f} ps, "
+        f"edges {figures['edge_offset']:.1f} deg after their placing")
     return figures
 
 
@@ -361,13 +366,15 @@ def step_figures(means, phases, periods):
     return {"mean": means, "shares": shares, "kpd": float(-change / step)}
 
 
-def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8):
+def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8, settle=0):
     """The sspd's mean current per period while its sampling edge steps by step_deg about lock_phase.
 
     The reference's falling edges move and the tank stays, and the tank phase at each edge is
-    measured, as in detector().
+    measured, as in detector(). lock_phase places the source's edges, so a step centred on the
+    measured lock takes detector()'s lock_phase less its edge_offset. settle more periods before
+    the step let the deck leave its operating point and are not counted.
     """
-    offsets = [lock_phase - step_deg / 2] * periods + [lock_phase + step_deg / 2] * periods
+    offsets = [lock_phase - step_deg / 2] * (settle + periods) + [lock_phase + step_deg / 2] * periods
     falls = [FIRST_FALL + index * PERIOD + phase / 360.0 / F_TARGET for index, phase in enumerate(offsets)]
     stop = np.ceil((falls[-1] + PERIOD) / 1e-10 + 1) * 1e-10
     save = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
@@ -378,12 +385,12 @@ def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8):
     if len(edges) != len(falls):
         raise MeasureError(f"detector step: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
     rises = crossings(time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
-    phases = lock.tank_phase(rises, edges)
+    phases = lock.tank_phase(rises, edges)[settle:]
     current = waves["i(vvtune)"]
     ends = list(edges[1:]) + [edges[-1] + PERIOD]
     if ends[-1] > time[-1]:
         raise MeasureError("the detector step ends before its last period")
-    means = [average(time, current, start, end) for start, end in zip(edges, ends)]
+    means = [average(time, current, start, end) for start, end in zip(edges[settle:], ends[settle:])]
     figures = step_figures(means, phases, periods)
     log(f"model: detector step {step_deg:g} deg about {lock_phase:.1f} deg, Kpd {figures['kpd'] * 1e6:.3f} uA/rad, "
         "shares " + ", ".join(f"{share:.3f}" for share in figures["shares"]))

@@ -17,6 +17,8 @@ from .measure import MeasureError
 # amp_detect's threshold, bracketed in three rounds of three swings from the middle range first
 THRESHOLD_RANGE = (0.81, 0.99)
 THRESHOLD_ROUNDS = 3
+# The sspd's held common mode leaves its operating point over some periods, so the step waits
+STEP_SETTLE = 4
 RPPD_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib"
 
 
@@ -172,7 +174,8 @@ def run(session):
     oscillator_figures = blocks.oscillator_gain(session)
     swing, vtune = oscillator_figures["swing"], oscillator_figures["vtune_lock"]
     detector = blocks.detector(session, swing, vtune)
-    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"])
+    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
+                                settle=STEP_SETTLE)
     threshold, bracket = amp_threshold(session)
     pump = blocks.pump(session, vtune)
     zones = blocks.dead_zones(session, vtune)

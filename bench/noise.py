@@ -534,6 +534,7 @@ def noise_sources(session, band, tail, vtune, isf, hold_share):
 
 # Eight sampling phases are enough for Kpd, D and the lock point that the loop gain takes here
 LOOP_PHASES = tuple(45.0 * index for index in range(8))
+STEP_SETTLE = 4
 
 # The loop gain takes no dead zone, so every zone is a whole reference period, which the helper
 # could never clear.
@@ -545,7 +546,8 @@ def loop_parameters(session):
     found = blocks.lock_gain(session)
     swing, vtune = found["swing"], found["vtune_lock"]
     detector = blocks.detector(session, swing, vtune, LOOP_PHASES)
-    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"])
+    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
+                                settle=STEP_SETTLE)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)
     held, current = detector["curve"]

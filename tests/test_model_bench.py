@@ -257,7 +257,7 @@ OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_s
               "tail_push": -0.4e6}
 HELD = tuple(np.linspace(-0.35, 0.35, 9))
 DETECTOR = {"lock_phase": -170.0, "amplitude": 0.35, "kpd": 3.0e-6, "d_ratio": 0.48, "d_spread": (0.99, 1.01),
-            "window_start": 60e-12, "curve": (HELD, tuple(-18e-6 * np.asarray(HELD)))}
+            "window_start": 60e-12, "edge_offset": 12.0, "curve": (HELD, tuple(-18e-6 * np.asarray(HELD)))}
 STEP = {"mean": np.zeros(16), "shares": np.array([0.9, 0.98, 1.0, 1.0, 1.01, 0.99, 1.0, 1.0]), "kpd": 3.0e-6}
 ZONES = {(False, "lead"): 170e-12, (False, "lag"): 160e-12, (True, "lead"): 500e-12, (True, "lag"): 490e-12}
 
@@ -278,8 +278,8 @@ def stubbed(monkeypatch, tmp_path):
         seen["detector"] = (swing, vtune)
         return DETECTOR
 
-    def detector_step(session, swing, vtune, lock_phase):
-        seen["step"] = (swing, vtune, lock_phase)
+    def detector_step(session, swing, vtune, lock_phase, settle=0):
+        seen["step"] = (swing, vtune, lock_phase, settle)
         return STEP
 
     def cold_start(plant, no_band=False):
@@ -307,7 +307,8 @@ def test_model_mode_is_listed():
 def test_run_with_a_stub_session(stubbed):
     figures = model_bench.run(StubSession(stubbed["folder"]))
     assert stubbed["detector"] == (0.9, 0.58)
-    assert stubbed["step"] == (0.9, 0.58, -170.0)
+    # the step is placed so that its edges straddle the measured lock
+    assert stubbed["step"] == (0.9, 0.58, -182.0, model_bench.STEP_SETTLE)
     params = model_bench.parameters(OSCILLATOR, DETECTOR, STEP, (80e-6, 78e-6), ZONES, (9e3, 16e-12, 0.8e-12),
                                     (0.95, 1.05), (0.98, 1.02))
     assert params.response == pytest.approx((0.9, 0.08, 0.02, 0.0, 0.01, -0.01))
@@ -347,7 +348,7 @@ def test_run_with_a_stub_session(stubbed):
 def test_lingering_detector_costs_margin(stubbed, monkeypatch):
     base = model_bench.run(StubSession(stubbed["folder"]))["pm_deg"]
     lingering = dict(STEP, shares=np.array([0.55, 0.8, 0.92, 0.97, 1.0, 1.0, 1.0, 1.0]))
-    monkeypatch.setattr(blocks, "detector_step", lambda session, swing, vtune, lock_phase: lingering)
+    monkeypatch.setattr(blocks, "detector_step", lambda session, swing, vtune, lock_phase, settle=0: lingering)
     assert model_bench.run(StubSession(stubbed["folder"]))["pm_deg"] < base - 3
 
 

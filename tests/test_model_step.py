@@ -45,6 +45,13 @@ def test_step_of_a_one_pole_detector():
     assert figures["kpd"] == pytest.approx(KPD, rel=0.03)
 
 
+def test_settling_periods_are_not_counted():
+    session = StubSession(detector_waves(0.6))
+    figures = blocks.detector_step(session, 0.9, 0.6, LOCK, periods=6, settle=4)
+    assert len(figures["mean"]) == 12 and len(figures["shares"]) == 6
+    assert figures["shares"][0] == pytest.approx(0.6, abs=0.02)
+
+
 def test_step_figures_known_answer():
     means = [1.0] * 5 + [2.0, 2.5, 3.0, 3.0, 3.0]
     figures = blocks.step_figures(np.array(means) * 1e-6, [-5.0] * 5 + [5.0] * 5, 5)
