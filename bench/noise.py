@@ -534,7 +534,7 @@ def noise_sources(session, band, tail, vtune, isf, hold_share):
 
 # Eight sampling phases are enough for Kpd, D and the lock point that the loop gain takes here
 LOOP_PHASES = tuple(45.0 * index for index in range(8))
-STEP_SETTLE = 4
+STEP_SETTLE = 2
 
 # The loop gain takes no dead zone, so every zone is a whole reference period, which the helper
 # could never clear.

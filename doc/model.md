@@ -28,10 +28,10 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 |---|---|
 | Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
-| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
-| window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current |
-| detector response h | the same deck with 8 periods at 5° before the lock point and 8 at 5° after it (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it |
-| amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), three rounds of three swings from 0.81 to 0.99 V, each quartering the bracket |
+| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, twelve sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
+| detector response h | the same deck with 8 periods at 5° before the lock point and 8 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it |
+| amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), two rounds of three swings from 0.85 to 0.95 V, the second quartering the bracket to 12.5 mV |
 | pump currents | three operating points of charge_pump at the lock vtune (up, down, idle) |
 | dead zones | pfd_dz with the pump, filter and logic loads, phase errors narrowed to 5 ps in each zone and sign |
 | R, C1, C2 | an AC run of loop_filter with preset low, fitted to Y = sC2 + sC1 / (1 + sRC1) |
@@ -41,7 +41,7 @@ The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads a
 | Factor | Spread | Source |
 |---|---|---|
 | A | ± (one tail code step + the detector's offset + half its bracket) | The trim stops at the first code whose swing reaches amp_detect's threshold, so the swing lies up to one code above the threshold. The code step is the slope of the swings that the trim measured at this corner, at the trimmed code. The offset is the measured threshold less the 0.9 V target |
-| D | the lowest and highest window share among the sixteen phases whose static current is at least half the largest, each as a ratio to D | detector run of this corner. The reference here has an exact 50% duty, so the slicer's duty error is not in it |
+| D | the shortest and longest window over their mean, among the four phases with the largest static current. Each window runs from the current's half-way point after the sampling edge to its half-way point back | detector run of this corner. The reference here has an exact 50% duty, so the slicer's duty error is not in it |
 | Gm·R | ± √2 times the kit's relative mismatch of one rppd resistor (smm_rsh, read from the kit's rppd mismatch model) | The corner's own sheet resistance (260 Ω/□ at res_typ, 286 at res_wcs, 234 at res_bcs) moves the degeneration and the filter resistor together and is already in the run |
 | Kvco | the slopes near the lock, as above | tuning grid of this run |
 
