@@ -88,30 +88,36 @@ The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scr
 
 ## Loop filter
 
-The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF. With the local Kvco measured at the lock vtune, the model bench at tt puts the unity-gain frequency at 5.08 MHz, so the loop is already centred near 5 MHz and the filter needs no change. The bandwidth moves with the product Kpd·Kvco by about 0.9 % per % (4.61 MHz at −10 %, 5.54 MHz at +10 %), and the margin stays within 61.4 to 60.6° over that range. With the plan's values (Kpd = 3.0 µA/rad, Kvco = 190 MHz/V) and the filter measured at tt, the model gives 4.87 MHz and 61.2°.
+The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF, and spice/loop_filter.sp is unchanged. With the detector's measured response and the window from its measured opening, the model bench at tt puts the unity-gain frequency at 4.94 MHz, already within 1.2% of the 5.0 MHz centre. The detector's memory costs about 6° of margin against a memoryless one (56.6° against 62.6° at tt, on the same block figures with h = (1)). A smaller C2 (0.6 pF) would win back 3.3° and raise the bandwidth by 2.4%, but the sspd's own response, with at least 0.9 of a sample in its first period, is the fix that the plan gives, so the filter stays as it is.
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME` (model, with parameters from the schematic block benches of that run). The tt column comes from a run made before the dead-zone decks were changed to start from the bias found alone, and that run did not yet print `handover_margin_ps`.
+Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out build/sim_model_NAME` (model, with parameters from the schematic block decks of that run), on the sspd of commit 7219fdb.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Kvco at the lock vtune (MHz/V) | 194.8 | 180.2 | 203.3 |
-| lock vtune (V) | 0.613 | 0.637 | 0.650 |
-| A, held swing (V/rad) | 0.335 | 0.280 | 0.335 |
-| Gm (µS) | 18.7 | 21.0 | 20.7 |
-| D | 0.488 | 0.484 | 0.491 |
-| Kpd = A·Gm·D (µA/rad) | 3.07 | 2.84 | 3.41 |
-| R (kΩ), C1 (pF), C2 (pF) | 8.97, 15.9, 0.841 | 10.03, 17.36, 0.921 | 8.03, 14.36, 0.761 |
-| narrow and wide dead zone (ps) | 166, 501 | 234, 647 | 0.491Z |
-| bw_mhz | 5.08 | 4.80 | 5.36 |
-| bw_3db_mhz | 8.20 | 7.85 | 8.57 |
-| pm_deg | 61.1 | 60.9 | 60.6 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.20, 5.77 | 4.04, 5.26 | 4.51, 5.76 |
-| handover_exits | 0 | 0 | 0 |
-| cold_start_us | 12.17 | 10.47 | 13.06 |
-| noband_flagged | 1 | 1 | 1 |
-| jitter_fs (estimate) | 256.7 | 297.5 | 288.4 |
-| CPU minutes | 14.3 | 14.8 | 13.1 |
+| band, tail code | 13, 18 | SLOW_BAND | 22, 14 |
+| Kvco at the lock vtune (MHz/V) | 199.7 | SLOW_KVCO | 205.5 |
+| Kvco spread | 0.879 to 1.013 | SLOW_KSPREAD | 1.000 to 1.072 |
+| lock vtune (V) | 0.664 | SLOW_VLOCK | 0.548 |
+| A, held swing (V/rad) | 0.309 | SLOW_A | 0.288 |
+| Gm (µS) | 19.7 | SLOW_GM | 20.7 |
+| D | 0.485 | SLOW_D | 0.489 |
+| window opening (ps) | 223 | SLOW_WINDOW | 183 |
+| Kpd = A·Gm·D (µA/rad) | 2.95 | SLOW_KPD | 2.92 |
+| Kpd of the 10° step (µA/rad) | 3.43 | SLOW_KPDSTEP | 3.55 |
+| share of the step in periods 1 to 8 | 0.615, 0.798, 0.866, 0.912, 0.948, 0.978, 1.001, 1.021 | SLOW_SHARES | 0.658, 0.798, 0.865, 0.913, 0.949, 0.978, 1.002, 1.020 |
+| amp_detect threshold (V) | 0.905 | SLOW_THRESHOLD | 0.905 |
+| spreads of A, D, Gm·R (%) | ±4.32, −0.56/+0.23, ±2.12 | SLOW_SPREADS | ±5.38, −1.91/+1.82, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 8.97, 15.89, 0.841 | SLOW_FILTER | 8.03, 14.36, 0.761 |
+| narrow and wide dead zone (ps) | 166, 501 | SLOW_ZONES | 116, 392 |
+| bw_mhz | 4.944 | SLOW_BW | 4.635 |
+| bw_3db_mhz | 8.46 | SLOW_BW3 | 7.68 |
+| pm_deg | 56.6 | SLOW_PM | 56.5 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.137, 5.299 | SLOW_STACK | 4.260, 5.341 |
+| handover_exits, handover_margin_ps | 0, 238.7 | SLOW_HANDOVER | 0, 251.7 |
+| cold_start_us | 13.21 | SLOW_COLD | 12.46 |
+| noband_flagged | 1 | SLOW_NOBAND | 1 |
+| CPU minutes | 14.8 | SLOW_CPU | 13.5 |
 
-The bench takes about 15 CPU minutes a corner, of which the impulse-sensitivity transient of the noise estimate is about 7.
+The detector of this sspd keeps part of each sample for many periods: the step's share still rises by about 2% a period at the eighth, so its response is normalised to the mean of the last three periods and the rest of the tail is not in the model. The bench's CPU time is mostly the oscillator's band search, trim and tuning grid (about 4 minutes at tt), the detector deck (3), its step (2.3), the threshold (2.3) and the dead zones (3).
