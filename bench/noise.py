@@ -532,8 +532,9 @@ def noise_sources(session, band, tail, vtune, isf, hold_share):
 
 # the noise bench
 
-# Eight sampling phases are enough for Kpd, D and the lock point that the loop gain takes here
-LOOP_PHASES = tuple(45.0 * index for index in range(8))
+# The detector keeps part of each sample, so fewer than twelve phases a turn read A low (eight
+# gave 0.269 V/rad at slow against 0.292 from sixteen)
+LOOP_PHASES = tuple(30.0 * index for index in range(12))
 STEP_SETTLE = 2
 
 # The loop gain takes no dead zone, so every zone is a whole reference period, which the helper

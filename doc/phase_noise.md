@@ -2,7 +2,7 @@
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The output phase noise and the integrated jitter of loiterless-sspll are therefore an estimate, built from simulated sensitivities and device noise. bench/noise.py measures the inputs on the schematic decks at one corner, and model/noise.py shapes them by the loop and integrates them. They run as a bench of their own, `python3 -m bench.run noise` (bench `noise` in `signoff/sspll.toml`), which prints `jitter_fs` and each block's share, so that a .noise that fails stops only this bench and never the model's rows.
 
-The loop that shapes the noise is measured in the same run, with the model bench's functions: band search, tail trim and Kvco at the lock vtune, the sspd at eight sampling phases for A, the Gm curve, D and the window's opening, the detector's response to a 10° step of the sampling phase, the pump currents and the loop filter. The loop gain takes no dead zone, so the zones are not measured and each is set to a whole reference period. The loop gain is the model's exact one in z, with the detector's response.
+The loop that shapes the noise is measured in the same run, with the model bench's functions: band search, tail trim and Kvco at the lock vtune, the sspd at twelve sampling phases for A, the Gm curve, D and the window's opening, the detector's response to a 10° step of the sampling phase, the pump currents and the loop filter. The loop gain takes no dead zone, so the zones are not measured and each is set to a whole reference period. The loop gain is the model's exact one in z, with the detector's response.
 
 ## Oscillator sensitivity
 
