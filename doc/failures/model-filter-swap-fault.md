@@ -3,3 +3,9 @@
 The planted fault that exchanges C1 and C2 was applied to a copy of the tree and the model bench was run there at tt (`signoff sim signoff/sspll.toml model --corner tt`). The block measurements ran, and the AC fit read the exchanged filter (R 6.91 kΩ, C1 0.772 pF, C2 16.05 pF). The cold start with the logic did not lock, so no cold_start_us was printed. The bench then stopped with exit 1 in the noise estimate, because the hold-phase .noise deck (loaded oscillator, Gm on, filter attached) found no operating point: ngspice named the ptat_bias core transistor. No figure was printed, so sign-off would count the fault as a crash rather than a catch.
 
 The model built from the block figures of that run (with Gm from the unpatched tt run, because the patched run printed none) gives a unity-gain frequency of 2.38 MHz and a phase margin of −1.5°, well below the 55° limit. Not fixed yet: the hold-phase deck needs an operating point that does not depend on the filter, for example the same start from a separately solved bias that the dead-zone decks use.
+
+## Fix: the noise estimate is a bench of its own
+
+The model bench no longer runs any .noise deck. The jitter estimate is the `noise` bench, so the fault reruns only the model bench, which measures the blocks and prints bandwidth, margin, stack and cold start. The fault is now named filter_swap in the configuration.
+
+The patch was applied to a copy of the tree at commit ab59cdd and the model bench run there at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/fault_tt`). The AC fit read the exchanged filter (R 6.91 kΩ, C1 0.772 pF, C2 16.05 pF), and the bench printed a phase margin of −3.71° against 55 (bandwidth 2.36 MHz), so phase_margin fails as the fault expects. The cold start did not lock, so no cold_start_us was printed, and handover_exits read 3. The run took 12.3 CPU minutes. Slow and fast were not run with the fault.
