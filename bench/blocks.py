@@ -113,6 +113,32 @@ def oscillator_gain(session):
             "swings": dict(swings), "tail_push": push}
 
 
+def lock_gain(session):
+    """Band, tail, lock vtune, the local Kvco there and the swing, without the tuning grid.
+
+    The lock vtune is the straight line through two points 25 mV either side of 0.6 V, taken to
+    the target, and Kvco is then measured about it.
+    """
+    guess = oscillator.nodeset(session)
+    measured = {}
+    band = oscillator.find_band(session, measured, guess)
+    tail, swings = oscillator.trim_tail(session, band, measured[band], guess)
+    start = oscillator.kick(swings[tail], F_TARGET)
+    vtunes = (0.6 - KVCO_HALF_STEP, 0.6 + KVCO_HALF_STEP)
+    results = oscillator.simulate(session, "kvco_centre", [(band, tail, vtune, start) for vtune in vtunes],
+                                  oscillator.SETTLE, oscillator.WINDOW, guess)
+    low, high = (frequency for frequency, _ in results)
+    slope = (high - low) / (2 * KVCO_HALF_STEP)
+    if not slope > 0:
+        raise MeasureError(f"the tuning curve falls about 0.6 V ({slope / 1e6:.1f} MHz/V)")
+    lock = 0.6 + (F_TARGET - (low + high) / 2) / slope
+    if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= lock <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
+        raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
+    kvco, swing = local_gain(session, band, tail, lock, start, guess)
+    log(f"noise: band {band}, tail {tail}, lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, {swing:.3f} V")
+    return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco, "swing": swing}
+
+
 def local_gain(session, band, tail, vtune, start, guess=""):
     """Kvco at vtune from two points half a step either side, and the mean swing of the two."""
     (low, low_swing), (high, high_swing) = oscillator.simulate(
@@ -234,6 +260,39 @@ def detector_figures(phases, held, static, mean):
             "curve": (tuple(curve_held), tuple(curve_current))}
 
 
+WINDOW_BASE = (-0.3e-9, -0.05e-9)
+WINDOW_POINTS = 4
+
+
+def window_edges(time, current, edge, static):
+    """(opening, closing) of the Gm window from the sampling edge, where the current passes half way
+    between its level before the edge and static."""
+    before = average(time, current, edge + WINDOW_BASE[0], edge + WINDOW_BASE[1])
+    if abs(static - before) == 0:
+        raise MeasureError("the window's current does not move")
+    level = before + 0.5 * (static - before)
+    rising = static > before
+    found = []
+    for start, stop, kind in ((edge, edge + STATIC_STOP, "rise" if rising else "fall"),
+                              (edge + STATIC_STOP, edge + PERIOD + WINDOW_BASE[1], "fall" if rising else "rise")):
+        inside = (time >= start) & (time <= stop)
+        passes = crossings(time[inside], current[inside], level, kind)
+        if len(passes) == 0:
+            raise MeasureError(f"the window's current does not pass half way between {start:g} and {stop:g} s")
+        found.append(float(passes[0] - edge))
+    return found[0], found[1]
+
+
+def window_figures(openings, closings):
+    """Window opening (the median) and D's spread as the lowest and highest width over the mean width."""
+    openings = np.asarray(openings, dtype=float)
+    widths = np.asarray(closings, dtype=float) - openings
+    if len(widths) < 2 or not np.all(np.isfinite(widths)) or np.any(widths <= 0):
+        raise MeasureError("the window needs at least two positive widths")
+    ratios = widths / widths.mean()
+    return float(np.median(openings)), (min(float(ratios.min()), 1.0), max(float(ratios.max()), 1.0))
+
+
 def detector(session, swing, vtune, points=DETECTOR_PHASES):
     """The sspd against an 8 GHz tank of the trimmed swing, one point at each tank phase of points."""
     sequence = [points[0]] + [phase for phase in points for _ in range(REPEATS)]
@@ -261,8 +320,80 @@ def detector(session, swing, vtune, points=DETECTOR_PHASES):
         static.append(average(time, current, edge + STATIC_START, edge + STATIC_STOP))
         mean.append(average(time, current, edge, following))
     figures = detector_figures(phases, held, static, mean)
+
+    # ref_clk lags its source, so the tank phase at an edge runs ahead of the placed one
+    placed = [sequence[(point + 1) * REPEATS] for point in range(len(points))]
+    figures["edge_offset"] = float(lock.circular_mean(lock.wrap(np.asarray(phases) - np.asarray(placed))))
+
+    # the window's edges at the phases with the largest static current
+    largest = np.argsort(np.abs(static))[-WINDOW_POINTS:]
+    openings, closings = zip(*(window_edges(time, current, edges[(point + 1) * REPEATS], static[point])
+                               for point in largest))
+    figures["window_start"], figures["d_spread"] = window_figures(openings, closings)
     log(f"model: detector lock at {figures['lock_phase']:.1f} deg, A {figures['amplitude'] * 1e3:.1f} mV/rad, "
-        f"D {figures['d_ratio']:.4f}, Kpd {figures['kpd'] * 1e6:.3f} uA/rad from the mean current")
+        f"D {figures['d_ratio']:.4f} ({figures['d_spread'][0]:.4f} to {figures['d_spread'][1]:.4f} of it), "
+        f"Kpd {figures['kpd'] * 1e6:.3f} uA/rad from the mean current, window from {figures['window_start'] * 1e12:.0f} ps, "
+        f"edges {figures['edge_offset']:.1f} deg after their placing")
+    return figures
+
+
+STEP_FLOOR = 1e-3
+STEP_TAIL = 3
+
+
+def step_figures(means, phases, periods):
+    """Shares of a sampling-phase step per period after it, and Kpd from its final change.
+
+    means holds the mean current of each period, the first half before the step. The level before
+    and the final level are each the mean of the last STEP_TAIL periods on their side. Kpd keeps the
+    sign of the detector bench, positive when the current falls as the phase rises.
+    """
+    means = np.asarray(means, dtype=float)
+    phases = np.asarray(phases, dtype=float)
+    if periods < STEP_TAIL or means.shape != (2 * periods,) or phases.shape != (2 * periods,):
+        raise MeasureError(f"the step needs {2 * periods} periods of current and phase, at least {STEP_TAIL} a side")
+    if not (np.all(np.isfinite(means)) and np.all(np.isfinite(phases))):
+        raise MeasureError("non-finite current or phase in the step")
+    before = means[periods - STEP_TAIL:periods].mean()
+    final = means[-STEP_TAIL:].mean()
+    change = final - before
+    if abs(change) <= STEP_FLOOR * np.abs(means).max():
+        raise MeasureError(f"the step moves the mean current by {change * 1e9:.3f} nA only")
+    step = np.radians(phases[periods:].mean() - phases[:periods].mean())
+    if not abs(step) > 0:
+        raise MeasureError("the measured sampling phase does not move")
+    shares = (means[periods:] - before) / change
+    return {"mean": means, "shares": shares, "kpd": float(-change / step)}
+
+
+def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8, settle=0):
+    """The sspd's mean current per period while its sampling edge steps by step_deg about lock_phase.
+
+    The reference's falling edges move and the tank stays, and the tank phase at each edge is
+    measured, as in detector(). lock_phase places the source's edges, so a step centred on the
+    measured lock takes detector()'s lock_phase less its edge_offset. settle more periods before
+    the step let the deck leave its operating point and are not counted.
+    """
+    offsets = [lock_phase - step_deg / 2] * (settle + periods) + [lock_phase + step_deg / 2] * periods
+    falls = [FIRST_FALL + index * PERIOD + phase / 360.0 / F_TARGET for index, phase in enumerate(offsets)]
+    stop = np.ceil((falls[-1] + PERIOD) / 1e-10 + 1) * 1e-10
+    save = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
+    waves = session.tran("detector_step", detector_circuit(session, falls, swing, vtune), stop, DETECTOR_STEP, save,
+                         maxstep=DETECTOR_STEP)
+    time = waves.time
+    edges = crossings(time, waves["v(ref_clk)"], session.vdd / 2, "fall")
+    if len(edges) != len(falls):
+        raise MeasureError(f"detector step: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
+    rises = crossings(time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
+    phases = lock.tank_phase(rises, edges)[settle:]
+    current = waves["i(vvtune)"]
+    ends = list(edges[1:]) + [edges[-1] + PERIOD]
+    if ends[-1] > time[-1]:
+        raise MeasureError("the detector step ends before its last period")
+    means = [average(time, current, start, end) for start, end in zip(edges[settle:], ends[settle:])]
+    figures = step_figures(means, phases, periods)
+    log(f"model: detector step {step_deg:g} deg about {lock_phase:.1f} deg, Kpd {figures['kpd'] * 1e6:.3f} uA/rad, "
+        "shares " + ", ".join(f"{share:.3f}" for share in figures["shares"]))
     return figures
 
 

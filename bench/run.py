@@ -7,7 +7,8 @@ import traceback
 
 from .sim import Session
 
-MODES = ("tuning", "loop", "sspd", "pulling", "pfd", "slicer", "logic", "bias", "amp", "divider", "model", "catcher")
+MODES = ("tuning", "loop", "sspd", "pulling", "pfd", "slicer", "logic", "bias", "amp", "divider", "model", "noise",
+         "catcher")
 
 
 def report(figures, stream=sys.stdout):

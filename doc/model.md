@@ -1,43 +1,57 @@
 # Phase-domain model
 
-The model in `model/` is the subsampling loop reduced to tank phase, tune voltage and the voltage on C1. It runs once per reference period. At each sampling edge the held differential voltage is A·sin θ, where θ is the tank phase from the lock point. The Gm turns it into a current through its measured large-signal curve, and the pulser lets that current into vtune for the share D of the period. The helper pump adds a pulse as long as the divider's timing error whenever that error is outside the selected dead zone. Between edges the filter (R in series with C1, all across C2) and the oscillator (dφ/dt = 2π·Kvco·Δvtune) form one linear system, which is stepped exactly with a matrix exponential over each stretch of constant current.
+The model in `model/` is the subsampling loop reduced to tank phase, tune voltage and the voltage on C1. It runs once per reference period. At each sampling edge the sampler takes A·sin θ, where θ is the tank phase from the lock point. The voltage that the Gm sees is not that sample alone: the detector keeps part of earlier samples, so the held voltage is Σ h_k·A·sin θ(n−k), where h is the detector's impulse response per period (it sums to one, and h = (1) is a detector without memory). The Gm turns the held voltage into a current through its measured large-signal curve, and the pulser lets that current into vtune for the share D of the period, from the window's measured opening t_w after the sampling edge. The helper pump adds a pulse as long as the divider's timing error whenever that error is outside the selected dead zone. Between edges the filter (R in series with C1, all across C2) and the oscillator (dφ/dt = 2π·Kvco·Δvtune) form one linear system, which is stepped exactly with a matrix exponential over each stretch of constant current.
 
-The linear open-loop gain is
+The linear loop gain is taken exactly at the reference rate, with no delay approximation. Let Φ be the system's free step over one period T = 4 ns and x1 the state at the next sampling edge after one window of unit current, opened at t_w and closed at t_w + D·T. A window then moves the tank phase at the m-th following edge by c·Φ^(m−1)·x1 (c picks the phase), so
 
-G(f) = Kpd · Z(f) · 2π·Kvco / s · e^(−s·T/2), with Kpd = A·Gm·D and T = 4 ns,
+L(z) = A·Gm · H(z) · c (zI − Φ)^(−1) x1, with H(z) = Σ h_k z^(−k) and z = e^(j2πfT).
 
-and the loop bandwidth is its unity-gain frequency, where the phase margin is read. The closed-loop −3 dB frequency is printed beside it.
+The loop bandwidth is the unity-gain frequency of |L|, searched below half the reference rate, and the phase margin is read there. The closed-loop −3 dB frequency of L/(1+L) is printed beside it. At low bandwidth and with h = (1) this is the continuous loop Kpd·Z(f)·2π·Kvco/s delayed to the window's centre, t_w + D·T/2. With the plan's figures and a window that opens at the edge it gives 4.94 MHz and 63.7°, about 2° more than a half-period delay would give. The time-domain part uses the same h and t_w, so both halves of the model see the same detector.
 
 | File | Contents |
 |---|---|
-| `parameters.py` | the measured parameters and the Gm curve |
-| `detector.py` | sampler, Gm window, PFD dead zones and pump, one period at a time |
+| `parameters.py` | the measured parameters, the Gm curve, the detector's response and the window's opening |
+| `detector.py` | sampler, Gm window, PFD dead zones and pump, one period at a time, and the response from a measured step |
 | `filter.py` | the filter and oscillator as a state-space system, exact steps |
-| `loop.py` | `open_loop_gain(params, f)`, bandwidth, margin, `simulate(params, start, periods)` |
+| `loop.py` | `open_loop_gain(params, f)` in z, bandwidth, margin, `simulate(params, start, periods)` |
 | `spread.py` | bandwidth with every loop-gain factor at one edge of its spread |
 | `handover.py` | the helper-to-subsampler handover cases |
 | `acquisition.py` | the time constants and lock-in range that the logic's plant takes |
 
-`simulate` starts from a `loop.Start` (tank phase in degrees from the lock point, vtune and the C1 voltage in volts) and returns the tank phase in degrees at each sampling edge, the first being the start. The phase is not wrapped, so a cycle slip shows as 360°.
+`simulate` starts from a `loop.Start` (tank phase in degrees from the lock point, vtune and the C1 voltage in volts, and optionally the phase of the samples before the first edge, by default the start phase) and returns the tank phase in degrees at each sampling edge, the first being the start. The phase is not wrapped, so a cycle slip shows as 360°.
 
 ## The model bench
 
-`python3 -m bench.run model` (bench `model` in `signoff/sspll.toml`) measures every parameter at the corner of its own run, through the corner's header and netlist, and then runs the model. The measurements are in `bench/blocks.py`.
+`python3 -m bench.run model` (bench `model` in `signoff/sspll.toml`) measures every parameter at the corner of its own run, through the corner's header and netlist, and then runs the model. The measurements are in `bench/blocks.py`, and the amplitude detector's threshold is taken with the amp bench's own deck.
 
 | Parameter | How it is measured |
 |---|---|
 | Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
-| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, twelve sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
+| detector response h | the same deck with 8 periods at 5° before the lock point and 8 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it |
+| amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), two rounds of three swings from 0.85 to 0.95 V, the second quartering the bracket to 12.5 mV |
 | pump currents | three operating points of charge_pump at the lock vtune (up, down, idle) |
 | dead zones | pfd_dz with the pump, filter and logic loads, phase errors narrowed to 5 ps in each zone and sign |
 | R, C1, C2 | an AC run of loop_filter with preset low, fitted to Y = sC2 + sC1 / (1 + sRC1) |
 
-The spreads of A, D and Gm·R cannot be seen in one corner run. The stacked bandwidth takes them at the tolerances they are designed to (±3% for the trimmed amplitude, ±3% for the duty-corrected hold window, ±2% for Gm·R as a ratio of like rppd resistors). The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
+The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads at once. Each spread comes from this run or from the kit's own data, never from a tolerance written into the bench.
+
+| Factor | Spread | Source |
+|---|---|---|
+| A | ± (one tail code step + the detector's offset + half its bracket) | The trim stops at the first code whose swing reaches amp_detect's threshold, so the swing lies up to one code above the threshold. The code step is the slope of the swings that the trim measured at this corner, at the trimmed code. The offset is the measured threshold less the 0.9 V target |
+| D | the shortest and longest window over their mean, among the four phases with the largest static current. Each window runs from the current's half-way point after the sampling edge to its half-way point back | detector run of this corner. The reference here has an exact 50% duty, so the slicer's duty error is not in it |
+| Gm·R | ± √2 times the kit's relative mismatch of one rppd resistor (smm_rsh, read from the kit's rppd mismatch model) | The corner's own sheet resistance (260 Ω/□ at res_typ, 286 at res_wcs, 234 at res_bcs) moves the degeneration and the filter resistor together and is already in the run |
+| Kvco | the slopes near the lock, as above | tuning grid of this run |
+
+The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
 
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
-The jitter estimate comes from `bench/noise.py` and `model/noise.py` (impulse sensitivity of the loaded oscillator from charge kicks, .noise of the blocks at their bias points), shaped by this model's G(f). It is an estimate from simulated sensitivities and device noise, not a noise transient. The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, swings, gains and dead zones taken from the same measurements.
+The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, gains and dead zones taken from the same measurements. Its amplitude detector asserts at the measured threshold, and the swing at each tail code comes from a straight line through the swings that the transistor trim measured at this corner.
+
+The bench prints the bandwidth, margin and stack before the cold start, and it runs no noise analysis. The jitter estimate is a bench of its own (`noise`, described in the document "Phase noise and jitter estimate"), so a failed .noise can never blank a model row.
 
 ## Step agreement with the transistor loop
 
@@ -74,30 +88,36 @@ The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scr
 
 ## Loop filter
 
-The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF. With the local Kvco measured at the lock vtune, the model bench at tt puts the unity-gain frequency at 5.08 MHz, so the loop is already centred near 5 MHz and the filter needs no change. The bandwidth moves with the product Kpd·Kvco by about 0.9 % per % (4.61 MHz at −10 %, 5.54 MHz at +10 %), and the margin stays within 61.4 to 60.6° over that range. With the plan's values (Kpd = 3.0 µA/rad, Kvco = 190 MHz/V) and the filter measured at tt, the model gives 4.87 MHz and 61.2°.
+The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF, and spice/loop_filter.sp is unchanged. With the detector's measured response and the window from its measured opening, the model bench at tt puts the unity-gain frequency at 4.94 MHz, already within 1.2% of the 5.0 MHz centre. The detector's memory costs about 6° of margin against a memoryless one (56.6° against 62.6° at tt, on the same block figures with h = (1)). A smaller C2 (0.6 pF) would win back 3.3° and raise the bandwidth by 2.4%, but the sspd's own response, with at least 0.9 of a sample in its first period, is the fix that the plan gives, so the filter stays as it is.
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME` (model, with parameters from the schematic block benches of that run). The tt column comes from a run made before the dead-zone decks were changed to start from the bias found alone, and that run did not yet print `handover_margin_ps`.
+Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out build/sim_model_NAME` (model, with parameters from the schematic block decks of that run), on the sspd of commit 7219fdb.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Kvco at the lock vtune (MHz/V) | 194.8 | 180.2 | 203.3 |
-| lock vtune (V) | 0.613 | 0.637 | 0.650 |
-| A, held swing (V/rad) | 0.335 | 0.280 | 0.335 |
-| Gm (µS) | 18.7 | 21.0 | 20.7 |
-| D | 0.488 | 0.484 | 0.491 |
-| Kpd = A·Gm·D (µA/rad) | 3.07 | 2.84 | 3.41 |
-| R (kΩ), C1 (pF), C2 (pF) | 8.97, 15.9, 0.841 | 10.03, 17.36, 0.921 | 8.03, 14.36, 0.761 |
-| narrow and wide dead zone (ps) | 166, 501 | 234, 647 | 0.491Z |
-| bw_mhz | 5.08 | 4.80 | 5.36 |
-| bw_3db_mhz | 8.20 | 7.85 | 8.57 |
-| pm_deg | 61.1 | 60.9 | 60.6 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.20, 5.77 | 4.04, 5.26 | 4.51, 5.76 |
-| handover_exits | 0 | 0 | 0 |
-| cold_start_us | 12.17 | 10.47 | 13.06 |
-| noband_flagged | 1 | 1 | 1 |
-| jitter_fs (estimate) | 256.7 | 297.5 | 288.4 |
-| CPU minutes | 14.3 | 14.8 | 13.1 |
+| band, tail code | 13, 18 | SLOW_BAND | 22, 14 |
+| Kvco at the lock vtune (MHz/V) | 199.7 | SLOW_KVCO | 205.5 |
+| Kvco spread | 0.879 to 1.013 | SLOW_KSPREAD | 1.000 to 1.072 |
+| lock vtune (V) | 0.664 | SLOW_VLOCK | 0.548 |
+| A, held swing (V/rad) | 0.309 | SLOW_A | 0.288 |
+| Gm (µS) | 19.7 | SLOW_GM | 20.7 |
+| D | 0.485 | SLOW_D | 0.489 |
+| window opening (ps) | 223 | SLOW_WINDOW | 183 |
+| Kpd = A·Gm·D (µA/rad) | 2.95 | SLOW_KPD | 2.92 |
+| Kpd of the 10° step (µA/rad) | 3.43 | SLOW_KPDSTEP | 3.55 |
+| share of the step in periods 1 to 8 | 0.615, 0.798, 0.866, 0.912, 0.948, 0.978, 1.001, 1.021 | SLOW_SHARES | 0.658, 0.798, 0.865, 0.913, 0.949, 0.978, 1.002, 1.020 |
+| amp_detect threshold (V) | 0.905 | SLOW_THRESHOLD | 0.905 |
+| spreads of A, D, Gm·R (%) | ±4.32, −0.56/+0.23, ±2.12 | SLOW_SPREADS | ±5.38, −1.91/+1.82, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 8.97, 15.89, 0.841 | SLOW_FILTER | 8.03, 14.36, 0.761 |
+| narrow and wide dead zone (ps) | 166, 501 | SLOW_ZONES | 116, 392 |
+| bw_mhz | 4.944 | SLOW_BW | 4.635 |
+| bw_3db_mhz | 8.46 | SLOW_BW3 | 7.68 |
+| pm_deg | 56.6 | SLOW_PM | 56.5 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.137, 5.299 | SLOW_STACK | 4.260, 5.341 |
+| handover_exits, handover_margin_ps | 0, 238.7 | SLOW_HANDOVER | 0, 251.7 |
+| cold_start_us | 13.21 | SLOW_COLD | 12.46 |
+| noband_flagged | 1 | SLOW_NOBAND | 1 |
+| CPU minutes | 14.8 | SLOW_CPU | 13.5 |
 
-The bench takes about 15 CPU minutes a corner, of which the impulse-sensitivity transient of the noise estimate is about 7.
+The detector of this sspd keeps part of each sample for many periods: the step's share still rises by about 2% a period at the eighth, so its response is normalised to the mean of the last three periods and the rest of the tail is not in the model. The bench's CPU time is mostly the oscillator's band search, trim and tuning grid (about 4 minutes at tt), the detector deck (3), its step (2.3), the threshold (2.3) and the dead zones (3).
