@@ -160,3 +160,69 @@ def delay_drift(reference, edges):
         raise MeasureError("a sampling edge has no reference crossing before it")
     delay = edges - reference[index]
     return float(delay.max() - delay.min())
+
+
+def spread(phases):
+    """Peak-to-peak of phases in degrees, unwrapped in their order."""
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("a spread needs at least two finite phases")
+    return float(np.ptp(np.degrees(np.unwrap(np.radians(phases)))))
+
+
+# lock point from an open-loop sample
+
+FREEZE_SHARE = 0.1
+
+
+def sampled_lock_point(time, held, tank_rises, edge, track=(0.8e-9, 0.05e-9), hold=(0.3e-9, 1.5e-9), zero=0.0):
+    """Tank phase at the sampling edge at which the held voltage would sit at zero, from one open-loop sample.
+
+    While the sampler tracks, held follows the attenuated tank, and a sine in the tank's own phase
+    is fitted to it over track (times before the edge). The held level after the edge fixes the
+    tank phase of the sample, and the moment at which held leaves the fitted sine chooses between
+    the two phases that give that level. The lock point lies where the same sine rises through
+    zero, moved back by the sampler's delay from the edge.
+    """
+    time = np.asarray(time, dtype=float)
+    held = np.asarray(held, dtype=float)
+    window = (time >= edge - track[0]) & (time <= edge - track[1])
+    if np.count_nonzero(window) < 20:
+        raise MeasureError("too few points of the tracking sampler before the edge")
+    angle = 2 * np.pi * cycle_index(tank_rises, time[window])
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, held[window], rcond=None)
+    amplitude = float(np.hypot(sine, cosine))
+    shift = float(np.arctan2(cosine, sine))
+    residual = held[window] - basis @ np.array([sine, cosine, offset])
+    if not amplitude > 0 or np.sqrt(np.mean(residual ** 2)) > 0.2 * amplitude:
+        raise MeasureError("the tracking sampler does not follow a sine at the tank's frequency")
+
+    level = average(time, held, edge + hold[0], edge + hold[1])
+    ratio = (level - offset) / amplitude
+    if abs(ratio) > 1:
+        raise MeasureError(f"the held level {level * 1e3:.1f} mV lies outside the tracked swing")
+
+    # where held first leaves the fitted sine after the edge's neighbourhood
+    after = (time >= edge - track[1]) & (time <= edge + hold[0])
+    fitted = amplitude * np.sin(2 * np.pi * cycle_index(tank_rises, time[after]) + shift) + offset
+    away = np.nonzero(np.abs(held[after] - fitted) > FREEZE_SHARE * amplitude)[0]
+    if len(away) == 0:
+        raise MeasureError("the sampler never leaves the tank after the edge")
+    freeze = float(time[after][away[0]])
+
+    # the two sample phases that give the held level, each placed at its last time before the freeze
+    start = cycle_index(tank_rises, np.array([freeze]))[0]
+    candidates = []
+    for angle in (np.arcsin(ratio), np.pi - np.arcsin(ratio)):
+        cycle = (angle - shift) / (2 * np.pi)
+        cycle += np.floor(start - cycle)
+        candidates.append(cycle)
+    sample = max(candidates)
+    edge_cycle = cycle_index(tank_rises, np.array([edge]))[0]
+    delay = 360.0 * (sample - edge_cycle)
+
+    # the sine rises through the pair's zero at this sample phase
+    rising = np.arcsin(np.clip((zero - offset) / amplitude, -1, 1)) - shift
+    return float(wrap(np.degrees(rising) - delay)), {"delay_deg": delay, "held_swing_v": amplitude,
+                                                     "held_level_v": float(level)}

@@ -1,4 +1,4 @@
-"""Closed loop on transistors at one corner: a first closed leg that finds the preset, then a restart from its snapshot."""
+"""Closed loop on transistors at one corner: a first leg finds the preset, a restart settles and takes a reference step."""
 
 import re
 import sys
@@ -24,9 +24,6 @@ VTUNE_RANGE = (0.25, 0.95)
 OPEN_STOP = 5.2e-9
 OPEN_SETTLE = 1.5e-9
 
-# The first leg starts near the sspd bench's lock point at typical. It only has to pull in, since
-# the restart is placed against the lock point that the leg itself measures.
-LOCK_GUESS_DEG = -176.0
 FIRST_PERIODS = 7
 FIT_FROM = 3
 LOCK_EDGES = 4
@@ -41,10 +38,12 @@ DETECTOR_POINTS = tuple(60.0 * index for index in range(6))
 # whole wait.
 LATEST_START_PHASE = 170.0
 
-RESTART_PERIODS = 32
+# Restart: settling periods with no step, then the reference's phase step and the periods after it
+SETTLE_PERIODS = 4
+STEP_PERIODS = 40
+STEP_DEG = 10.0
 PROBE = 0.2e-9
 LAST = 20
-START_ERROR_DEG = 10.0
 MARGIN = 0.4e-9
 
 # ngspice's transient operating point is switched off (optran step 0), because it runs with no
@@ -80,9 +79,18 @@ ENABLED_BLOCKS = re.compile(r"^xcore\.(xsspd|xpump)\.")
 ENABLED_KEEP = re.compile(r"\.xca_[pn]\.1$|\.dt$")
 # Nodes of the controls that differ between the open deck and the closed one
 CLOSED_CONTROLS = re.compile(r"ss_en|fll_en")
+# The reference path, which the restart takes at the moment that matches its moved reference
+SLICER_NODES_ALL = re.compile(r"^(ref_in|xcore\.xslicer\..+)$")
+# The Gm pair's gates, which the restart sets to the held voltage of the lock point
+GATES = re.compile(r"^xcore\.xsspd\.gate_([pn])$")
+# The sampler's held nodes: hold nodes where a transfer switch follows, else the gates themselves
+HELD = (re.compile(r"^xcore\.xsspd\.hold_([pn])$"), GATES)
 
 RESTART_SAVE = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(ref_source)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)",
-                "i(vvdd12)", "i(vvdd15)"]
+                "v(xcore.xfilter.c1top)", "i(vvdd12)", "i(vvdd15)"]
+
+# Every code and control of the logic comes from one pair of tie cells
+TIE_NETS = ("tie_low", "tie_high")
 
 
 def log(text):
@@ -170,11 +178,39 @@ def core_guess(nodeset):
 
 # deck
 
+def code_levels(band, tail, closed):
+    """Level of every code bit and control port of sspll_core while the logic is static."""
+    levels = {}
+    for prefix, value, bits in (("band", band, 5), ("tail", tail, 5), ("duty_trim", 8, 4)):
+        if not 0 <= value < 2 ** bits:
+            raise ValueError(f"{prefix} code {value} does not fit {bits} bits")
+        levels.update({f"{prefix}{bit}": (value >> bit) & 1 for bit in range(bits)})
+    levels.update(preset=0, fll_en=int(closed), ss_en=int(closed), dz_wide=1, clk_logic=0)
+    return levels
+
+
+def core(levels):
+    """sspll_core with each tied port on the high or the low tie net, the others on nets of their own names."""
+    ports = [TIE_NETS[levels[port]] if port in levels else port for port in deck.CORE_PORTS.split()]
+    return (f'.include "{deck.ROOT / "spice" / "sspll_core.sp"}"\n'
+            f"xcore {' '.join(ports)} sspll_core\n"
+            f"xtie_high {TIE_NETS[1]} vdd12 vss sg13g2_tiehi\nxtie_low {TIE_NETS[0]} vdd12 vss sg13g2_tielo\n")
+
+
 def circuit(session, band, tail, closed, reference):
-    text = session.supplies() + deck.core() + reference + deck.logic_loads()
-    text += "xconverter clk_out_p clk_out_n vss conv_load\n"
-    text += deck.code("band", band, 5) + deck.code("tail", tail, 5) + deck.code("duty_trim", 8, 4)
-    return text + deck.ties(preset=0, fll_en=int(closed), ss_en=int(closed), dz_wide=1, clk_logic=0)
+    text = session.supplies() + core(code_levels(band, tail, closed)) + reference + deck.logic_loads()
+    return text + "xconverter clk_out_p clk_out_n vss conv_load\n"
+
+
+def stepped_reference(phase, moment, shift):
+    """The reference of deck.reference, whose edges move shift later from moment on.
+
+    The step is taken at the source's peak, where moving the sine by a few picoseconds changes it
+    by microvolts, so that the 50 ohm source impedance sees no jump.
+    """
+    omega = 2 * np.pi * F_REF
+    return (f"bref ref_source 0 v=0.4*sin({omega:.9g}*(time-{shift:.6g}*u(time-{moment:.12g}))"
+            f"+{np.radians(phase):.9g})\nrref ref_source ref_in 50\n")
 
 
 def start_state(vtune, slicer):
@@ -217,9 +253,10 @@ def read_all(session, name, text, stop):
     return vectors
 
 
-def operating_point(session, text, aids):
+def operating_point(session, text, aids, simulated):
     """Every named node of the open deck at t = 0, each aid tried in turn when one fails."""
     for attempt, aid in enumerate(aids):
+        simulated.append(STEP)
         try:
             vectors = read_all(session, f"operating_point{attempt}", text + aid, STEP)
             break
@@ -259,16 +296,26 @@ def sampling_edges(time, ref_clk, vdd):
 
 # first leg
 
+def held_nodes(names):
+    """The sampler's two held nodes among the deck's node names, p side first."""
+    for pattern in HELD:
+        found = sorted((match[1], name) for name in names if (match := pattern.match(name)))
+        if [side for side, _ in found] == ["n", "p"]:
+            return found[1][1], found[0][1]
+    raise SimulationError("the deck has no held nodes of the sampler")
+
+
 def open_loop(session, band, tail, slicer, operating):
     """Open deck from its operating point at 0.6 V: frequency, the first leg's alignment and its slicer state."""
     nodeset = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in operating.items())
     text = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
     reference_path = ["ref_in"] + [node for node in operating if node.startswith("xcore.xslicer.")]
-    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)"] + [f"v({node})" for node in reference_path]
+    held = held_nodes(operating)
+    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)"] + [f"v({node})" for node in (*reference_path, *held)]
     waves = session.tran("open_loop", text + nodeset, OPEN_STOP, STEP, save, maxstep=STEP, setup=OP_LIMITS)
     frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, OPEN_SETTLE, OPEN_STOP)
     log(f"open loop at 0.6 V: {frequency / 1e9:.6f} GHz")
-    alignment = first_alignment(waves, session.vdd)
+    alignment = first_alignment(waves, session.vdd, held)
 
     # The slicer starts the first leg in the state it had one reference period into this run at
     # the same reference phase, since an operating point at that phase leaves its coupling
@@ -278,11 +325,12 @@ def open_loop(session, band, tail, slicer, operating):
     return frequency, alignment
 
 
-def first_alignment(waves, vdd):
+def first_alignment(waves, vdd, held):
     """Start phase of the first leg's reference and fdiv's offset from its first sampling edge.
 
-    The first sampling edge is put on fdiv's first edge, moved by less than half a tank period so
-    that the tank is at the guessed lock point plus the start error.
+    The open deck's sampler gives a first lock point from its first sample, and the first sampling
+    edge is put on fdiv's first edge, moved by less than half a tank period so that the tank
+    starts at that lock point.
     """
     rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
     period = float(np.median(np.diff(rises[rises > OPEN_SETTLE])))
@@ -291,18 +339,24 @@ def first_alignment(waves, vdd):
         raise measure.MeasureError("ref_clk never fell in the open-loop run")
     # the source starts at its peak, so it falls through zero a quarter period after each whole period
     latency = float(edges[-1] - (np.floor((edges[-1] - PERIOD_REF / 4) / PERIOD_REF) * PERIOD_REF + PERIOD_REF / 4))
+    sample = waves[f"v({held[0]})"] - waves[f"v({held[1]})"]
+    estimate, sampler = lock.sampled_lock_point(waves.time, sample, rises, float(edges[0]))
+    log(f"open loop: lock point {estimate:.1f} deg from the first sample, sampler delay {sampler['delay_deg']:.1f} deg, "
+        f"held swing {sampler['held_swing_v'] * 1e3:.1f} mV")
+
     fdiv = measure.crossings(waves.time, waves["v(fdiv)"], vdd / 2, "rise")
     fdiv = fdiv[fdiv < rises[-2]]
     if len(fdiv) == 0:
         raise measure.MeasureError("fdiv never rose in the open-loop run")
     tank = float(lock.tank_phase(rises, fdiv[:1])[0])
-    shift = float(lock.wrap(LOCK_GUESS_DEG + START_ERROR_DEG - tank)) / 360 * period
+    shift = float(lock.wrap(estimate - tank)) / 360 * period
     edge = float(fdiv[0] + shift)
     phase = 180.0 - 360.0 * (edge - latency) / PERIOD_REF
     if not 90.0 <= phase <= LATEST_START_PHASE:
         raise measure.MeasureError(f"fdiv's first edge at {fdiv[0] * 1e12:.1f} ps needs a reference start phase of "
                                    f"{phase:.1f} degrees")
-    return {"delay": 0.0, "phase": phase, "edge": edge, "latency": latency, "fdiv_offset": -shift}
+    return {"delay": 0.0, "phase": phase, "edge": edge, "latency": latency, "fdiv_offset": -shift,
+            "open_lock_point": estimate, "sampler_delay": sampler["delay_deg"]}
 
 
 def enabled_state(session, vtune, operating):
@@ -390,10 +444,11 @@ def detector_zero(vectors, edges, phases, kpd, r, c2):
     return lock.wrap(centres + np.degrees(current / kpd))
 
 
-def restart(vectors, vdd, vdd_osc, alignment, leg, detector):
+def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero):
     """Lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures.
 
-    detector holds Kpd, R and C2 of the blocks at this corner, for the lock point.
+    detector holds Kpd, R and C2 of the blocks at this corner, for the lock point, and held_zero
+    is the held voltage at which the Gm pair gives no current.
     """
     rises, edges, phases, vtune = leg["rises"], leg["edges"], leg["phases"], leg["vtune"]
     fit, target = leg["fit"], leg["target"]
@@ -417,26 +472,54 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector):
         if FILTER_NODES.match(node):
             values[node] = target
 
-    # reference moved so that the first sampling edge comes the start error after the lock point
+    # The gates still hold the leg's last sample, and the first sample of the restart only
+    # partly replaces it, so they start at the held voltage of the lock point about their common mode.
+    gates = sorted(node for node in values if GATES.match(node))
+    if len(gates) != 2:
+        raise SimulationError("the snapshot has no pair of Gm gates")
+    common = (values[gates[0]] + values[gates[1]]) / 2
+    held_before = values[gates[1]] - values[gates[0]]
+    values[gates[1]], values[gates[0]] = common + held_zero / 2, common - held_zero / 2
+
+    # reference moved so that the first sampling edge falls on the lock point
     tank_period = float(np.median(np.diff(rises[-40:])))
     ahead = 360 * (fit.at(target) - fit.at(vtune[-1])) * (edges[-1] - moment)
-    shift = float(lock.wrap(lock_point + START_ERROR_DEG - phases[-1] - ahead)) / 360 * tank_period
+    shift = float(lock.wrap(lock_point - phases[-1] - ahead)) / 360 * tank_period
     phase = alignment["phase"] + 360 * F_REF * (moment - alignment["delay"] - shift)
     following = rises[rises > moment]
     figures = {
-        "lock_point_deg": lock_point,
-        "lock_point_spread_deg": float(np.degrees(np.ptp(np.unwrap(np.radians(zeros[FIT_FROM:]))))),
+        "first_lock_point_deg": lock_point,
+        "first_spread_deg": lock.spread(zeros[FIT_FROM:]),
         "leg_phase_deg": lock.circular_mean(phases[-LOCK_EDGES:]),
-        "start_error_mhz": fit.error(target, F_TARGET) / 1e6,
+        "first_fit_error_mhz": fit.error(target, F_TARGET) / 1e6,
         "restart_vtune_v": target,
         "vtune_correction_mv": 1e3 * correction,
+        "held_moved_mv": 1e3 * (held_zero - held_before),
         "first_edge_ps": 1e12 * (edges[-1] - moment + shift),
         "snapshot_ns": 1e9 * moment,
+        "reference_shift_ps": 1e12 * shift,
         "tank_rise_ps": 1e12 * (following[0] - moment),
     }
-    log(f"lock point {lock_point:.2f} deg, vtune {vtune[-1]:.5f} V corrected to {target:.5f} V, "
-        f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps")
+    log(f"first leg's lock point {lock_point:.2f} deg, vtune {vtune[-1]:.5f} V corrected to {target:.5f} V, "
+        f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps, "
+        f"held voltage {held_before * 1e3:.1f} mV set to {held_zero * 1e3:.1f} mV")
     return forced(values, skip=None), phase % 360, figures
+
+
+def reference_path(vectors):
+    """The waves of ref_in and the slicer's nodes, kept for the restart after the leg's vectors go."""
+    names = [node for node in node_names(vectors) if SLICER_NODES_ALL.match(node)]
+    if "ref_in" not in names or len(names) < 3:
+        raise SimulationError("the first leg has no slicer nodes")
+    return vectors["time"], {node: vectors[f"v({node})"] for node in names}
+
+
+def slicer_restart(values, path, moment):
+    """The restart's values with the reference path taken at the first leg's moment that matches the moved reference."""
+    time, waves = path
+    values = dict(values)
+    values.update(lock.snapshot(time, waves, moment))
+    return values
 
 
 # restarted leg
@@ -453,25 +536,69 @@ def restart_jump(session, band, tail, values, phase, expected):
     rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
     if len(rises) == 0:
         raise measure.MeasureError("the tank did not cross zero after the restart")
-    return float(expected - rises[0])
+    return float(expected - rises[0]), float(waves.time[-1])
+
+
+def step_moment(phase, first_edge):
+    """The source's peak inside the last settling period, after which the reference's edges move."""
+    period = PERIOD_REF
+    first_peak = ((90.0 - phase) / 360.0 % 1.0) * period
+    after = first_edge + (SETTLE_PERIODS + 0.125) * period
+    return float(first_peak + np.ceil((after - first_peak) / period) * period)
 
 
 def restarted_leg(session, band, tail, values, phase, first_edge):
-    reference = deck.reference(0.0, phase=phase)
-    text = circuit(session, band, tail, True, reference) + lock.initial_conditions(values)
+    """Settling periods, the reference step at their end and the periods after it, in one run."""
+    moment = step_moment(phase, first_edge)
+    shift = STEP_DEG / 360 / F_TARGET
+    text = circuit(session, band, tail, True, stepped_reference(phase, moment, shift)) + lock.initial_conditions(values)
     text += ".save " + " ".join(RESTART_SAVE) + "\n"
-    stop = first_edge + (RESTART_PERIODS - 1) * PERIOD_REF + MARGIN
-    return session.tran("restarted_leg", text, stop, STEP, RESTART_SAVE, maxstep=STEP, setup=OP_LIMITS)
+    stop = first_edge + (SETTLE_PERIODS + STEP_PERIODS) * PERIOD_REF + MARGIN
+    waves = session.tran("restarted_leg", text, stop, STEP, RESTART_SAVE, maxstep=STEP, setup=OP_LIMITS)
+    return waves, moment
 
 
-def lock_figures(waves, vdd, vdd_osc, lock_point):
-    """Cycle count, phase wander, pump pulses, power, start phase and reference drift of the restarted leg."""
+def restart_edges(waves, vdd, moment):
+    """Tank crossings, and the sampling edges with their tank phases before and after the step at moment."""
     rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
     edges = sampling_edges(waves.time, waves["v(ref_clk)"], vdd)
     edges = edges[edges < rises[-2]]
-    if len(edges) < LAST + 2:
-        raise measure.MeasureError(f"only {len(edges)} sampling edges in the restarted leg")
-    phases = lock.tank_phase(rises, edges)
+    before = edges[edges < moment]
+    after = edges[edges > moment]
+    if len(before) != SETTLE_PERIODS + 1:
+        raise measure.MeasureError(f"{len(before)} sampling edges before the step, {SETTLE_PERIODS + 1} expected")
+    if len(after) < STEP_PERIODS:
+        raise measure.MeasureError(f"only {len(after)} sampling edges after the step, {STEP_PERIODS} needed")
+    after = after[:STEP_PERIODS]
+    return rises, (before, lock.tank_phase(rises, before)), (after, lock.tank_phase(rises, after))
+
+
+def settling(waves, rises, edges, phases, detector, slope, restart_vtune):
+    """Lock point, its spread and the start error from the settling periods before the step.
+
+    The start error is the frequency that the settling periods put at the restart vtune, with the
+    fit's standard error, and the model's lock vtune is where the same fit gives 8 GHz.
+    """
+    zeros = detector_zero(waves, edges, phases, *detector)
+    lock_point = lock.circular_mean(zeros)
+    time = waves.time
+    frequencies = lock.period_frequencies(rises, edges)
+    vtune = np.array([measure.average(time, waves["v(vtune)"], first, second)
+                      for first, second in zip(edges[:-1], edges[1:])])
+    fit = lock.OffsetFit(vtune, frequencies, slope)
+    log("settling: " + ", ".join(f"{f / 1e9:.6f} GHz at {v:.5f} V" for f, v in zip(frequencies, vtune)))
+    log("settling lock point from each period: " + ", ".join(f"{zero:.2f}" for zero in zeros) + " deg")
+    return {
+        "lock_point_deg": lock_point,
+        "settle_spread_deg": lock.spread(zeros),
+        "start_error_mhz": fit.error(restart_vtune, F_TARGET) / 1e6,
+        "start_offset_mhz": (fit.at(restart_vtune) - F_TARGET) / 1e6,
+        "settle_vtune_lock_v": fit.vtune_for(F_TARGET),
+    }
+
+
+def lock_figures(waves, rises, edges, phases, vdd, vdd_osc, lock_point):
+    """Cycle count, phase wander, pump pulses, power, start phase and reference drift after the step."""
     judged = phases[-LAST - 1:]
     last = edges[-LAST - 1:]
     period = float(np.median(np.diff(rises[rises > last[0]])))
@@ -482,37 +609,43 @@ def lock_figures(waves, vdd, vdd_osc, lock_point):
     pulses = sum(lock.pulse_count(waves.time, waves[name], vdd / 2, *window) for name in ("v(up)", "v(dn)"))
     power = lock.rail_power(waves.time, [waves["i(vvdd12)"], waves["i(vvdd15)"]], [vdd, vdd_osc], *window)
     reference = measure.crossings(waves.time, waves["v(ref_source)"], 0.0, "fall")
-    figures = {
+    settled = lock.circular_mean(judged)
+    return {
         "vco_cycles_last20": lock.cycles(rises, window[0] + count_from, window[1] + count_from),
         "phase_wander_deg": lock.wander(judged),
         "helper_pulses_last20": pulses,
         "power_mw": 1e3 * power,
         "start_phase_deg": float(lock.wrap(phases[0] - lock_point)),
         "ref_drift_ps": 1e12 * lock.delay_drift(reference, last),
-        "lock_phase_deg": lock.circular_mean(judged),
+        "lock_phase_deg": settled,
+        "lock_point_difference_deg": float(lock.wrap(settled - lock_point)),
     }
-    return figures, edges, phases
 
 
-def write_traces(folder, edges, phases, waves):
-    """Tank phase and vtune at every sampling edge of the restarted leg, for the lock plot."""
+def write_traces(folder, edges, phases, waves, stepped):
+    """Tank phase and vtune at every sampling edge of the restart, for the lock plot.
+
+    stepped marks the edges after the reference's step, and judged the last 20 periods of them.
+    """
     vtune = np.interp(edges, waves.time, waves["v(vtune)"])
     judged = np.arange(len(edges)) >= len(edges) - LAST - 1
-    rows = [f"{edge * 1e9:.4f},{phase:.4f},{volts:.6f},{int(flag)}"
-            for edge, phase, volts, flag in zip(edges, phases, vtune, judged)]
-    (folder / "lock_trace.csv").write_text("time_ns,phase_deg,vtune_v,judged\n" + "\n".join(rows) + "\n")
+    rows = [f"{edge * 1e9:.4f},{phase:.4f},{volts:.6f},{int(after)},{int(flag)}"
+            for edge, phase, volts, after, flag in zip(edges, phases, vtune, stepped, judged)]
+    (folder / "lock_trace.csv").write_text("time_ns,phase_deg,vtune_v,stepped,judged\n" + "\n".join(rows) + "\n")
 
 
 # the mode
 
 def run(session):
+    simulated = []
     band, tail, chosen, swing = band_and_tail(session)
     slicer = settle_slicer(session)
     log(f"band {band}, tail {tail}")
 
     open_deck = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
-    operating = operating_point(session, open_deck, (core_guess(chosen),) + OP_AIDS)
+    operating = operating_point(session, open_deck, (core_guess(chosen),) + OP_AIDS, simulated)
     frequency, alignment = open_loop(session, band, tail, slicer, operating)
+    simulated.append(OPEN_STOP)
     rough = float(np.clip(0.6 + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
     chord, slope = tuning_slopes(session, band, tail, rough, chosen, swing)
     preset = float(np.clip(0.6 + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
@@ -520,32 +653,47 @@ def run(session):
         f"fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
 
     vectors = first_leg(session, band, tail, operating, preset, alignment)
+    simulated.append(float(vectors["time"][-1]))
     leg = leg_periods(vectors, session.vdd, slope)
     params, detector_lock = step.block_parameters(session, band, tail, leg["target"], DETECTOR_POINTS)
-    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg,
-                                             (params.kpd, params.r, params.c2))
+    detector = (params.kpd, params.r, params.c2)
+    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector,
+                                             params.gm_curve.zero())
+    path = reference_path(vectors)
+    moment = restart_figures["snapshot_ns"] * 1e-9 - restart_figures["reference_shift_ps"] * 1e-12
     del vectors
 
-    jump = restart_jump(session, band, tail, values, phase, restart_figures["tank_rise_ps"] * 1e-12)
+    jump, probed = restart_jump(session, band, tail, slicer_restart(values, path, moment), phase,
+                                restart_figures["tank_rise_ps"] * 1e-12)
+    simulated.append(probed)
     phase = (phase + 360 * F_REF * jump) % 360
+    values = slicer_restart(values, path, moment + jump)
     restart_figures["first_edge_ps"] -= jump * 1e12
     restart_figures["restart_jump_ps"] = jump * 1e12
     log(f"tank stepped {jump * 1e12:.2f} ps at the restart; reference moved with it")
-    waves = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
-    figures, edges, phases = lock_figures(waves, session.vdd, session.vdd_osc, restart_figures["lock_point_deg"])
-    write_traces(session.folder, edges, phases, waves)
 
-    # C1 is taken from the restart's .ic, about 1 ns before the first edge, which is little against its R C1
+    waves, step_at = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
+    simulated.append(float(waves.time[-1]))
+    rises, (settle_edges, settle_phases), (edges, phases) = restart_edges(waves, session.vdd, step_at)
+    figures = settling(waves, rises, settle_edges, settle_phases, detector, slope, restart_figures["restart_vtune_v"])
+    figures.update(lock_figures(waves, rises, edges, phases, session.vdd, session.vdd_osc, figures["lock_point_deg"]))
+    write_traces(session.folder, np.concatenate([settle_edges, edges]), np.concatenate([settle_phases, phases]), waves,
+                 np.arange(len(settle_edges) + len(edges)) >= len(settle_edges))
+
     start_vtune = float(np.interp(edges[0], waves.time, waves["v(vtune)"]))
-    figures.update(step.agreement(session, params, detector_lock, restart_figures["lock_point_deg"],
-                                  edges, phases, start_vtune, values["xcore.xfilter.c1top"]))
+    start_c1 = float(np.interp(edges[0], waves.time, waves["v(xcore.xfilter.c1top)"]))
+    figures.update(step.agreement(session, params, detector_lock, figures["lock_point_deg"], edges, phases,
+                                  start_vtune, start_c1, figures["settle_vtune_lock_v"]))
     figures.update(restart_figures)
     figures.update({
+        "open_lock_point_deg": alignment["open_lock_point"],
+        "sampler_delay_deg": alignment["sampler_delay"],
         "fdiv_offset_ps": alignment["fdiv_offset"] * 1e12,
         "band_code": band,
         "tail_code": tail,
         "preset_vtune_v": preset,
         "kvco_mhz_per_v": slope / 1e6,
+        "transistor_ns": 1e9 * sum(simulated),
         "cpu_min": session.cpu_minutes(),
     })
     return figures

@@ -1,8 +1,10 @@
-"""The phase-domain model against the transistor loop over the restarted leg's 10 degree step."""
+"""The phase-domain model against the transistor loop over the 10 degree reference step of the restart."""
 
 import sys
+from dataclasses import replace
 
 import numpy as np
+from scipy.optimize import minimize_scalar
 
 from model import loop as model_loop
 from model.parameters import GmCurve, Parameters
@@ -61,29 +63,62 @@ def write_trace(folder, edges, transistors, model):
     (folder / "step_trace.csv").write_text("time_ns,phase_deg,model_phase_deg\n" + "\n".join(rows) + "\n")
 
 
-def agreement(session, params, detector_lock, lock_point, edges, phases, start_vtune, start_c1):
-    """Model against transistors over the restarted leg; writes step_trace.csv with both traces.
+GAIN_RANGE = (0.2, 5.0)
 
-    params are the blocks' parameters with the restart vtune as the lock vtune, and detector_lock
-    the detector's own zero. phases are the tank phases at the leg's sampling edges, lock_point
-    the first leg's, both in degrees. start_vtune is vtune at the first edge and start_c1 the C1
-    voltage of the restart.
+
+def fitted_gain(params, start, offsets):
+    """Factor on the model's detector gain that brings its trajectory nearest the transistors' in least squares.
+
+    offsets are the transistors' tank phases from the lock point, in degrees, at the edges from
+    the start on. A factor at either end of GAIN_RANGE means that no gain in it fits.
     """
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or len(offsets) < 3 or not np.all(np.isfinite(offsets)):
+        raise ValueError("the gain fit needs at least three finite phases")
+
+    def cost(logarithm):
+        model = model_loop.simulate(params.scaled(gm=float(np.exp(logarithm))), start, len(offsets))
+        return float(np.sum(lock.wrap(offsets - model) ** 2))
+
+    bounds = np.log(GAIN_RANGE)
+    result = minimize_scalar(cost, bounds=tuple(bounds), method="bounded", options={"xatol": 1e-4})
+    if not result.success:
+        raise ValueError("the gain fit did not converge")
+    gain = float(np.exp(result.x))
+    if min(abs(result.x - bounds[0]), abs(result.x - bounds[1])) < 1e-3:
+        log(f"step: the fitted loop gain sits at the end of its range ({gain:.2f} of the model's)")
+    return gain
+
+
+def agreement(session, params, detector_lock, lock_point, edges, phases, start_vtune, start_c1, vtune_lock):
+    """Model against transistors from the step on; writes step_trace.csv with both traces.
+
+    params are the blocks' parameters, detector_lock the detector's own zero, lock_point the
+    settling periods' lock point and vtune_lock the vtune at which they put 8 GHz. phases are the
+    tank phases at the sampling edges from the first one after the step, in degrees. The model
+    starts at the transistors' phase there, with their vtune and C1, so that its frequency is
+    theirs on the settling periods' tuning line.
+    """
+    params = replace(params, vtune_lock=float(vtune_lock))
     offsets = lock.wrap(np.asarray(phases, dtype=float) - lock_point)
     start = model_loop.Start(float(offsets[0]), float(start_vtune), float(start_c1))
     model = model_loop.simulate(params, start, len(offsets))
+    gain = fitted_gain(params, start, offsets)
 
     # the model's trace goes back to the transistors' frame, 0 at a rising tank crossing
     write_trace(session.folder, edges, phases, lock.wrap(model + lock_point))
     result = {
         "step_mismatch_pct": mismatch_pct(offsets, model),
+        "gain_ratio": gain,
         "step_model_start_deg": float(model[0]),
         "step_model_final_deg": float(lock.wrap(model[-1])),
         "step_final_deg": float(offsets[-1]),
+        "step_start_frequency_mhz": params.kvco * (start_vtune - vtune_lock) / 1e6,
         "step_detector_lock_deg": float(lock.wrap(detector_lock - lock_point)),
         "step_kvco_mhz_per_v": params.kvco / 1e6,
         "step_kpd_ua_per_rad": params.kpd * 1e6,
     }
     log(f"step: model from {result['step_model_start_deg']:.2f} to {result['step_model_final_deg']:.2f} deg, "
-        f"transistors to {result['step_final_deg']:.2f} deg, mismatch {result['step_mismatch_pct']:.1f}% of the step")
+        f"transistors to {result['step_final_deg']:.2f} deg, mismatch {result['step_mismatch_pct']:.1f}% of the step, "
+        f"fitted loop gain {gain:.3f} of the model's")
     return result
