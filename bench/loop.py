@@ -579,6 +579,8 @@ def settling(waves, rises, edges, phases, detector, slope, restart_vtune):
     The start error is the frequency that the settling periods put at the restart vtune, with the
     fit's standard error, and the model's lock vtune is where the same fit gives 8 GHz.
     """
+    if len(edges) != SETTLE_PERIODS + 1 or len(phases) != len(edges):
+        raise measure.MeasureError(f"{len(edges)} settling edges, {SETTLE_PERIODS + 1} expected")
     zeros = detector_zero(waves, edges, phases, *detector)
     lock_point = lock.circular_mean(zeros)
     time = waves.time
@@ -622,16 +624,13 @@ def lock_figures(waves, rises, edges, phases, vdd, vdd_osc, lock_point):
     }
 
 
-def write_traces(folder, edges, phases, waves, stepped):
-    """Tank phase and vtune at every sampling edge of the restart, for the lock plot.
-
-    stepped marks the edges after the reference's step, and judged the last 20 periods of them.
-    """
+def write_traces(folder, edges, phases, waves):
+    """Tank phase and vtune at every sampling edge of the restart, for the lock plot."""
     vtune = np.interp(edges, waves.time, waves["v(vtune)"])
     judged = np.arange(len(edges)) >= len(edges) - LAST - 1
-    rows = [f"{edge * 1e9:.4f},{phase:.4f},{volts:.6f},{int(after)},{int(flag)}"
-            for edge, phase, volts, after, flag in zip(edges, phases, vtune, stepped, judged)]
-    (folder / "lock_trace.csv").write_text("time_ns,phase_deg,vtune_v,stepped,judged\n" + "\n".join(rows) + "\n")
+    rows = [f"{edge * 1e9:.4f},{phase:.4f},{volts:.6f},{int(flag)}"
+            for edge, phase, volts, flag in zip(edges, phases, vtune, judged)]
+    (folder / "lock_trace.csv").write_text("time_ns,phase_deg,vtune_v,judged\n" + "\n".join(rows) + "\n")
 
 
 # the mode
@@ -677,8 +676,8 @@ def run(session):
     rises, (settle_edges, settle_phases), (edges, phases) = restart_edges(waves, session.vdd, step_at)
     figures = settling(waves, rises, settle_edges, settle_phases, detector, slope, restart_figures["restart_vtune_v"])
     figures.update(lock_figures(waves, rises, edges, phases, session.vdd, session.vdd_osc, figures["lock_point_deg"]))
-    write_traces(session.folder, np.concatenate([settle_edges, edges]), np.concatenate([settle_phases, phases]), waves,
-                 np.arange(len(settle_edges) + len(edges)) >= len(settle_edges))
+    write_traces(session.folder, np.concatenate([settle_edges, edges]), np.concatenate([settle_phases, phases]), waves)
+    figures["step_time_ns"] = 1e9 * step_at
 
     start_vtune = float(np.interp(edges[0], waves.time, waves["v(vtune)"]))
     start_c1 = float(np.interp(edges[0], waves.time, waves["v(xcore.xfilter.c1top)"]))

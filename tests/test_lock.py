@@ -205,3 +205,65 @@ def test_offset_fit_refuses_short_or_broken_points():
         lock.OffsetFit([0.6, 0.61], [8e9, 8.001e9], 190e6)
     with pytest.raises(MeasureError):
         lock.OffsetFit([0.6, np.nan, 0.62], [8e9, 8.001e9, 8.002e9], 190e6)
+
+
+def test_spread_of_estimates_across_the_wrap():
+    assert lock.spread([179.0, -179.5, 178.0, -178.0]) == pytest.approx(4.0)
+    assert lock.spread([-120.0, -118.0, -121.5]) == pytest.approx(3.5)
+    with pytest.raises(MeasureError):
+        lock.spread([10.0])
+    with pytest.raises(MeasureError):
+        lock.spread([10.0, np.nan])
+
+
+# lock point from one open-loop sample
+
+F_TANK = 1 / PERIOD
+EDGE = 1.36e-9
+
+
+def sampler(delay, swing=0.2, offset=0.01, shift=0.3, edge=EDGE):
+    """Time, held differential, tank crossings and the expected lock point of a sampler that freezes delay after edge."""
+    time = np.arange(0.0, 3.5e-9, 0.5e-12)
+    rises = np.arange(0.0, 3.6e-9, PERIOD)
+    freeze = edge + delay
+    held = swing * np.sin(2 * np.pi * F_TANK * np.minimum(time, freeze) + shift) + offset
+    expected = np.degrees(np.arcsin(-offset / swing) - shift) - 360 * F_TANK * delay
+    return time, held, rises, float(lock.wrap(expected))
+
+
+@pytest.mark.parametrize("delay", [5e-12, 20e-12, 45e-12, 61e-12, 90e-12])
+def test_lock_point_from_one_sample(delay):
+    time, held, rises, expected = sampler(delay)
+    found, details = lock.sampled_lock_point(time, held, rises, EDGE)
+    assert lock.wrap(found - expected) == pytest.approx(0.0, abs=0.6)
+    assert details["delay_deg"] == pytest.approx(360 * F_TANK * delay, abs=0.6)
+    assert details["held_swing_v"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_lock_point_follows_the_swing_and_offset():
+    # a larger offset against the same swing moves the rising zero, a swapped sign moves it the other way
+    _, _, _, expected = sampler(45e-12, offset=0.05)
+    time, held, rises, _ = sampler(45e-12, offset=0.05)
+    found, _ = lock.sampled_lock_point(time, held, rises, EDGE)
+    assert lock.wrap(found - expected) == pytest.approx(0.0, abs=0.6)
+    time, held, rises, plain = sampler(45e-12, offset=0.0)
+    assert lock.wrap(found - plain) == pytest.approx(-np.degrees(np.arcsin(0.25)), abs=0.6)
+
+
+def test_an_inverted_sampler_moves_the_lock_point_by_half_a_turn():
+    time, held, rises, expected = sampler(45e-12, offset=0.0)
+    found, _ = lock.sampled_lock_point(time, -held, rises, EDGE)
+    assert abs(lock.wrap(found - expected)) == pytest.approx(180.0, abs=0.6)
+
+
+def test_a_sampler_that_never_freezes_or_follows_no_sine_fails():
+    time, held, rises, _ = sampler(45e-12)
+    tracking = 0.2 * np.sin(2 * np.pi * F_TANK * time + 0.3)
+    with pytest.raises(MeasureError):
+        lock.sampled_lock_point(time, tracking, rises, EDGE)
+    noise = np.random.default_rng(3).normal(0.0, 0.1, len(time))
+    with pytest.raises(MeasureError):
+        lock.sampled_lock_point(time, noise, rises, EDGE)
+    with pytest.raises(MeasureError):
+        lock.sampled_lock_point(time, held, rises, 0.2e-9)

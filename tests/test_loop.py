@@ -70,77 +70,228 @@ def closed_leg(stop, first_edge, phase_at_edge, step=1e-12):
 
 
 LOCK = -176.0
+STEP_SHIFT = loop.STEP_DEG / 360 / F_TANK
 
 
-def settling_step(first_edge, tau=12e-9):
-    return lambda time: LOCK + 10.0 * np.exp(-np.maximum(time - first_edge, 0) / tau)
+def reference_phase(first_edge):
+    """Start phase of the restart's reference that puts its first sampling edge at first_edge."""
+    return 180.0 - 360.0 * (first_edge - LATENCY) / T_REF
 
 
-# lock figures of the restarted leg
+def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9), settle=lambda time: LOCK + 0 * time,
+                across=lambda time: 0 * time, vtune=0.62, step=1e-12):
+    """A restart at exactly 8 GHz whose reference edges move STEP_SHIFT later at the step.
+
+    Before the step the tank phase at the edges is settle(time). After it the tank phase
+    against the moved edges is LOCK + after_step(time since the step), and across(time) is the
+    voltage across R, vtune less C1.
+    """
+    moment = loop.step_moment(reference_phase(first), first)
+    stop = first + (loop.SETTLE_PERIODS + loop.STEP_PERIODS) * T_REF + loop.MARGIN
+    time = grid(stop, step)
+    stepped = time > moment
+    moved = time - STEP_SHIFT * stepped
+    phase = np.where(stepped, LOCK - 10.0 + after_step(time - moment), settle(time))
+    cycles = F_TANK * (time - first) + phase / 360 + 1000
+    vectors = {name: values for name, values in tank(cycles).items() if "coil" not in name}
+    vectors.update({
+        "time": time,
+        "v(ref_clk)": square(moved, first),
+        "v(ref_source)": 0.4 * np.sin(2 * np.pi * (moved - first + LATENCY) / T_REF + np.pi),
+        "v(fdiv)": square(time, first + T_REF / 2),
+        "v(up)": np.zeros_like(time),
+        "v(dn)": np.zeros_like(time),
+        "v(vtune)": np.full_like(time, vtune),
+        "v(xcore.xfilter.c1top)": vtune - across(time),
+        "i(vvdd12)": np.full_like(time, -10e-3),
+        "i(vvdd15)": np.full_like(time, -8e-3),
+    })
+    return Waves(time, vectors), moment
+
+
+# 1 mV across R of 10 kohm, and no C2, is 0.1 uA: ten degrees at this Kpd
+DETECTOR = (1e-7 / np.radians(10.0), 1e4, 0.0)
+SLOPE = 190e6
+TARGET_VTUNE = 0.62
+FIRST = 1.06e-9
+
 
 @pytest.fixture(scope="module")
-def settled():
-    first = 1.06e-9
-    stop = first + 31 * T_REF + loop.MARGIN
-    waves = closed_leg(stop, first, settling_step(first))
-    figures, edges, phases = loop.lock_figures(waves, VDD, VDD_OSC, LOCK)
-    return waves, figures, edges, phases, first
+def restarted():
+    waves, moment = restart_run(FIRST)
+    rises, before, after = loop.restart_edges(waves, VDD, moment)
+    return waves, moment, rises, before, after
 
 
-def test_lock_figures_of_a_settling_step(settled):
-    _, figures, edges, _, first = settled
-    assert len(edges) == 32
+# the reference step
+
+def test_the_step_lies_at_the_sources_peak_between_the_fourth_and_fifth_edge():
+    for first in (0.3e-9, 1.06e-9, 3.9e-9):
+        moment = loop.step_moment(reference_phase(first), first)
+        assert first + 4 * T_REF < moment < first + 5 * T_REF
+        # the source peaks a quarter period before it falls through zero, LATENCY before the edge
+        assert moment == pytest.approx(first + 5 * T_REF - LATENCY - T_REF / 4, abs=1e-15)
+
+
+def test_the_stepped_reference_moves_its_edges_by_ten_degrees_of_tank_phase():
+    phase = 123.0
+    moment = loop.step_moment(phase, (180.0 - phase) / 360.0 * T_REF + LATENCY)
+    line = loop.stepped_reference(phase, moment, STEP_SHIFT).splitlines()
+    assert line[1] == "rref ref_source ref_in 50"
+    omega, shift, at, radians = (float(value) for value in re.fullmatch(
+        r"bref ref_source 0 v=0\.4\*sin\((\S+)\*\(time-(\S+)\*u\(time-(\S+)\)\)\+(\S+)\)", line[0]).groups())
+    time = np.arange(0.0, 40e-9, 0.1e-12)
+    source = 0.4 * np.sin(omega * (time - shift * (time > at)) + radians)
+    falls = measure_falls(time, source)
+    plain = measure_falls(time, 0.4 * np.sin(2 * np.pi * loop.F_REF * time + np.radians(phase)))
+    assert falls[falls < moment] == pytest.approx(plain[plain < moment], abs=1e-16)
+    assert falls[falls > moment] - plain[plain > moment] == pytest.approx(np.full(np.sum(plain > moment), 3.4722e-12),
+                                                                         abs=1e-15)
+    # no jump at the step, where the source peaks
+    assert np.max(np.abs(np.diff(source))) < 0.4 * omega * 0.1e-12 * 1.01
+
+
+def measure_falls(time, values):
+    return loop.measure.crossings(time, values, 0.0, "fall")
+
+
+def test_the_restart_edges_split_at_the_step(restarted):
+    _, moment, _, (before, before_phases), (after, phases) = restarted
+    assert len(before) == loop.SETTLE_PERIODS + 1 and len(after) == loop.STEP_PERIODS
+    assert before[-1] < moment < after[0]
+    assert before_phases == pytest.approx(np.full(5, LOCK), abs=0.05)
+    assert phases[0] == pytest.approx(lock.wrap(LOCK + 10.0 * np.exp(-(after[0] - moment) / 12e-9)), abs=0.05)
+
+
+def test_a_restart_that_stops_short_or_loses_its_step_fails():
+    waves, moment = restart_run(FIRST)
+    cut = waves.time < FIRST + 40 * T_REF
+    short = Waves(waves.time[cut], {name: values[cut] for name, values in waves.items()})
+    with pytest.raises(MeasureError):
+        loop.restart_edges(short, VDD, moment)
+    with pytest.raises(MeasureError):
+        loop.restart_edges(waves, VDD, moment + T_REF)
+
+
+# settling periods
+
+def test_settling_gives_the_lock_point_from_the_detectors_current(restarted):
+    waves, moment = restart_run(FIRST, across=lambda time: 1e-3 + 0 * time)
+    rises, (edges, phases), _ = loop.restart_edges(waves, VDD, moment)
+    figures = loop.settling(waves, rises, edges, phases, DETECTOR, SLOPE, TARGET_VTUNE)
+    # 1 mV across R sources 0.1 uA, which the detector gives ten degrees above its zero
+    assert figures["lock_point_deg"] == pytest.approx(LOCK + 10.0, abs=0.05)
+    assert figures["settle_spread_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["settle_vtune_lock_v"] == pytest.approx(TARGET_VTUNE, abs=1e-6)
+
+    plain = loop.settling(waves, rises, edges, phases, (DETECTOR[0], DETECTOR[1], 1e-12), SLOPE, TARGET_VTUNE)
+    assert plain["lock_point_deg"] == pytest.approx(figures["lock_point_deg"], abs=1e-6)
+    inverted = loop.settling(waves, rises, edges, phases, (-DETECTOR[0], DETECTOR[1], 0.0), SLOPE, TARGET_VTUNE)
+    assert inverted["lock_point_deg"] == pytest.approx(lock.wrap(LOCK - 10.0), abs=0.05)
+
+
+def test_settling_spread_is_that_of_the_estimates():
+    # the voltage across R climbs 0.5 mV a period, so the estimates climb 5 degrees a period
+    climb = lambda time: 0.5e-3 * (time - FIRST) / T_REF
+    waves, moment = restart_run(FIRST, across=climb)
+    rises, (edges, phases), _ = loop.restart_edges(waves, VDD, moment)
+    figures = loop.settling(waves, rises, edges, phases, DETECTOR, SLOPE, TARGET_VTUNE)
+    assert figures["settle_spread_deg"] == pytest.approx(15.0, abs=0.1)
+    assert figures["lock_point_deg"] == pytest.approx(LOCK + 10.0, abs=0.1)
+
+
+def test_settling_on_a_garbled_run_fails():
+    waves, moment = restart_run(FIRST)
+    rises, (edges, phases), _ = loop.restart_edges(waves, VDD, moment)
+    garbled = Waves(waves.time, dict(waves))
+    vtune = garbled["v(vtune)"].copy()
+    vtune[len(vtune) // 20] = np.nan
+    garbled["v(vtune)"] = vtune
+    with pytest.raises(MeasureError):
+        loop.settling(garbled, rises, edges, phases, DETECTOR, SLOPE, TARGET_VTUNE)
+    with pytest.raises(MeasureError):
+        loop.settling(waves, rises, edges[:2], phases[:2], DETECTOR, SLOPE, TARGET_VTUNE)
+
+
+def test_start_error_is_the_settling_frequency_at_the_restart_vtune():
+    # the tank runs 0.2 MHz fast through the settling periods
+    drift = lambda time: LOCK + 360 * 0.2e6 * (time - FIRST)
+    waves, moment = restart_run(FIRST, settle=drift)
+    rises, (edges, phases), _ = loop.restart_edges(waves, VDD, moment)
+    figures = loop.settling(waves, rises, edges, phases, DETECTOR, SLOPE, TARGET_VTUNE)
+    assert figures["start_offset_mhz"] == pytest.approx(0.2, abs=0.002)
+    assert figures["start_error_mhz"] == pytest.approx(0.2, abs=0.002)
+    assert figures["settle_vtune_lock_v"] == pytest.approx(TARGET_VTUNE - 0.2e6 / SLOPE, abs=1e-6)
+    # a restart 1 mV lower would have sat 0.19 MHz slower
+    lower = loop.settling(waves, rises, edges, phases, DETECTOR, SLOPE, TARGET_VTUNE - 1e-3)
+    assert lower["start_offset_mhz"] == pytest.approx(0.2 - 0.19, abs=0.002)
+
+    slow = lambda time: LOCK - 360 * 0.2e6 * (time - FIRST)
+    waves, moment = restart_run(FIRST, settle=slow)
+    rises, (edges, phases), _ = loop.restart_edges(waves, VDD, moment)
+    figures = loop.settling(waves, rises, edges, phases, DETECTOR, SLOPE, TARGET_VTUNE)
+    assert figures["start_offset_mhz"] == pytest.approx(-0.2, abs=0.002)
+    assert figures["start_error_mhz"] == pytest.approx(0.2, abs=0.002)
+
+
+# lock figures after the step
+
+def test_lock_figures_after_the_step(restarted):
+    waves, moment, rises, _, (edges, phases) = restarted
+    figures = loop.lock_figures(waves, rises, edges, phases, VDD, VDD_OSC, LOCK)
     assert figures["vco_cycles_last20"] == 640
     assert figures["helper_pulses_last20"] == 0
     assert figures["power_mw"] == pytest.approx(1.2 * 10 + 1.5 * 8, rel=1e-6)
-    assert figures["start_phase_deg"] == pytest.approx(10.0, abs=0.05)
-    expected = 10.0 * (np.exp(-11 * T_REF / 12e-9) - np.exp(-31 * T_REF / 12e-9))
+    first = 10.0 * np.exp(-(edges[0] - moment) / 12e-9)
+    assert figures["start_phase_deg"] == pytest.approx(first, abs=0.05)
+    expected = 10.0 * (np.exp(-(edges[-21] - moment) / 12e-9) - np.exp(-(edges[-1] - moment) / 12e-9))
     assert figures["phase_wander_deg"] == pytest.approx(expected, abs=0.02)
     assert figures["ref_drift_ps"] == pytest.approx(0.0, abs=0.01)
-    assert abs(lock.wrap(figures["lock_phase_deg"] - LOCK)) < 1.0
+    assert figures["lock_point_difference_deg"] == pytest.approx(lock.wrap(figures["lock_phase_deg"] - LOCK))
+    assert 0 < figures["lock_point_difference_deg"] < 1.0
 
 
-def test_start_phase_is_taken_against_the_first_legs_lock_point(settled):
-    waves, _, _, _, _ = settled
-    figures, _, _ = loop.lock_figures(waves, VDD, VDD_OSC, LOCK + 3.0)
-    assert figures["start_phase_deg"] == pytest.approx(7.0, abs=0.05)
+def test_start_phase_is_taken_against_the_settling_lock_point(restarted):
+    waves, moment, rises, _, (edges, phases) = restarted
+    figures = loop.lock_figures(waves, rises, edges, phases, VDD, VDD_OSC, LOCK + 3.0)
+    first = 10.0 * np.exp(-(edges[0] - moment) / 12e-9)
+    assert figures["start_phase_deg"] == pytest.approx(first - 3.0, abs=0.05)
+    assert figures["lock_point_difference_deg"] < -2.0
 
 
-def test_a_pump_pulse_and_a_slip_are_counted(settled):
-    waves, _, edges, _, _ = settled
+def test_a_pump_pulse_and_a_slip_are_counted(restarted):
+    waves, moment, rises, _, (edges, phases) = restarted
     pulsed = Waves(waves.time, dict(waves))
     up = np.zeros_like(waves.time)
     up[(waves.time > edges[-5]) & (waves.time < edges[-5] + 100e-12)] = VDD
     pulsed["v(up)"] = up
-    figures, _, _ = loop.lock_figures(pulsed, VDD, VDD_OSC, LOCK)
-    assert figures["helper_pulses_last20"] == 1
+    assert loop.lock_figures(pulsed, rises, edges, phases, VDD, VDD_OSC, LOCK)["helper_pulses_last20"] == 1
 
     # one tank cycle slipped in the judged window
-    first = 1.06e-9
-    stop = first + 31 * T_REF + loop.MARGIN
-    slip = lambda time: settling_step(first)(time) + 360.0 * np.clip((time - first - 20.2 * T_REF) / (0.6 * T_REF), 0, 1)
-    figures, _, _ = loop.lock_figures(closed_leg(stop, first, slip), VDD, VDD_OSC, LOCK)
-    assert figures["vco_cycles_last20"] == 641
+    slip = lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9) + 360.0 * np.clip((elapsed - 25.2 * T_REF) / (0.6 * T_REF), 0, 1)
+    slipped, moment = restart_run(FIRST, after_step=slip)
+    rises, _, (edges, phases) = loop.restart_edges(slipped, VDD, moment)
+    assert loop.lock_figures(slipped, rises, edges, phases, VDD, VDD_OSC, LOCK)["vco_cycles_last20"] == 641
 
 
 def test_count_window_with_the_lock_across_a_crossing():
     # the crossings move from just after the sampling edges to just before them over the window
-    first = 1.06e-9
-    stop = first + 31 * T_REF + loop.MARGIN
-    start = first + 11 * T_REF
-    across = lambda time: -0.2 + 0.4 * np.clip((time - start) / (20 * T_REF), 0, 1)
-    figures, _, phases = loop.lock_figures(closed_leg(stop, first, across), VDD, VDD_OSC, 0.0)
-    assert phases[-21] < 0 < phases[-1]
+    across = lambda elapsed: -LOCK + 0.2 - 0.4 * np.clip((elapsed - 20 * T_REF) / (20 * T_REF), 0, 1)
+    waves, moment = restart_run(FIRST, after_step=across)
+    rises, _, (edges, phases) = loop.restart_edges(waves, VDD, moment)
+    figures = loop.lock_figures(waves, rises, edges, phases, VDD, VDD_OSC, 0.0)
+    assert phases[-21] > 0 > phases[-1]
     assert figures["vco_cycles_last20"] == 640
 
 
-def test_reference_drift_inside_the_window(settled):
-    waves, _, edges, _, first = settled
+def test_reference_drift_inside_the_window(restarted):
+    waves, moment, rises, _, (edges, phases) = restarted
     drifting = Waves(waves.time, dict(waves))
     # the sampling edge comes 2 ps later by the end of the run
-    late = square(waves.time, first + 2e-12 * waves.time / waves.time[-1])
-    drifting["v(ref_clk)"] = late
-    figures, _, _ = loop.lock_figures(drifting, VDD, VDD_OSC, LOCK)
+    late = waves.time - STEP_SHIFT * (waves.time > moment)
+    drifting["v(ref_clk)"] = square(late, FIRST + 2e-12 * waves.time / waves.time[-1])
+    rises, _, (edges, phases) = loop.restart_edges(drifting, VDD, moment)
+    figures = loop.lock_figures(drifting, rises, edges, phases, VDD, VDD_OSC, LOCK)
     assert figures["ref_drift_ps"] == pytest.approx(2.0 * 20 * T_REF / waves.time[-1], abs=0.05)
 
 
@@ -150,57 +301,108 @@ def test_sampling_edges_are_the_falling_ones():
     assert edges[:2] == pytest.approx([1e-9, 5e-9], abs=1e-15)
 
 
-def test_traces_mark_the_judged_edges(settled, tmp_path):
-    waves, _, edges, phases, _ = settled
-    loop.write_traces(tmp_path, edges, phases, waves)
+def test_traces_mark_the_judged_edges(restarted, tmp_path):
+    waves, _, _, (before, before_phases), (edges, phases) = restarted
+    loop.write_traces(tmp_path, np.concatenate([before, edges]), np.concatenate([before_phases, phases]), waves)
     rows = (tmp_path / "lock_trace.csv").read_text().splitlines()
     assert rows[0] == "time_ns,phase_deg,vtune_v,judged"
-    assert len(rows) == 33
-    assert [row.split(",")[3] for row in rows[1:]] == ["0"] * 11 + ["1"] * 21
-    assert float(rows[1].split(",")[1]) == pytest.approx(lock.wrap(LOCK + 10.0), abs=0.05)
+    assert len(rows) == 46
+    assert [row.split(",")[3] for row in rows[1:]] == ["0"] * 24 + ["1"] * 21
+    assert float(rows[1].split(",")[1]) == pytest.approx(LOCK, abs=0.05)
+
+
+# tie cells
+
+def test_every_code_comes_from_one_pair_of_tie_cells():
+    session = RawSession(None, None)
+    text = loop.circuit(session, 13, 16, True, "")
+    instance = next(line for line in text.splitlines() if line.startswith("xcore "))
+    ports = dict(zip(loop.deck.CORE_PORTS.split(), instance.split()[1:-1]))
+    assert [ports[f"band{bit}"] for bit in range(5)] == ["tie_high", "tie_low", "tie_high", "tie_high", "tie_low"]
+    assert [ports[f"tail{bit}"] for bit in range(5)] == ["tie_low"] * 4 + ["tie_high"]
+    assert [ports[f"duty_trim{bit}"] for bit in range(4)] == ["tie_low"] * 3 + ["tie_high"]
+    assert (ports["ss_en"], ports["fll_en"], ports["dz_wide"], ports["preset"], ports["clk_logic"]) == \
+        ("tie_high", "tie_high", "tie_high", "tie_low", "tie_low")
+    assert ports["vtune"] == "vtune" and ports["ref_clk"] == "ref_clk"
+    ties = [line for line in text.splitlines() if " vdd12 vss sg13g2_tie" in line]
+    assert sorted(ties) == ["xtie_high tie_high vdd12 vss sg13g2_tiehi", "xtie_low tie_low vdd12 vss sg13g2_tielo"]
+
+    opened = loop.circuit(session, 13, 16, False, "")
+    instance = next(line for line in opened.splitlines() if line.startswith("xcore "))
+    ports = dict(zip(loop.deck.CORE_PORTS.split(), instance.split()[1:-1]))
+    assert (ports["ss_en"], ports["fll_en"]) == ("tie_low", "tie_low")
+    with pytest.raises(ValueError):
+        loop.code_levels(32, 16, True)
 
 
 # first leg and restart
 
-def test_first_alignment_places_the_edge_on_fdiv_at_the_guessed_phase():
+HELD_SWING = 0.2
+SAMPLER_DELAY = 45e-12
+
+
+def open_vectors(time, cycles, edge):
+    """The held differential of a sampler that tracks the tank and freezes SAMPLER_DELAY after edge."""
+    frozen = np.interp(edge + SAMPLER_DELAY, time, cycles)
+    angle = 2 * np.pi * np.where(time < edge + SAMPLER_DELAY, cycles, frozen)
+    return {"v(xcore.xsspd.hold_p)": 0.4 + HELD_SWING / 2 * np.sin(angle),
+            "v(xcore.xsspd.hold_n)": 0.4 - HELD_SWING / 2 * np.sin(angle)}
+
+
+def test_held_nodes_are_found_by_pattern():
+    names = ["vtune", "xcore.xsspd.gate_p", "xcore.xsspd.gate_n", "xcore.xsspd.hold_n", "xcore.xsspd.hold_p"]
+    assert loop.held_nodes(names) == ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n")
+    assert loop.held_nodes(names[:3]) == ("xcore.xsspd.gate_p", "xcore.xsspd.gate_n")
+    with pytest.raises(SimulationError):
+        loop.held_nodes(["vtune", "xcore.xsspd.gate_p"])
+
+
+def test_first_alignment_places_the_edge_on_fdiv_at_the_sampled_lock_point():
     time = grid(loop.OPEN_STOP)
     cycles = F_TANK * time + 0.3
     fdiv_rise = 0.77e-9
+    edge = T_REF / 4 + LATENCY
     vectors = {name: values for name, values in tank(cycles).items()}
-    vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
+    vectors.update(open_vectors(time, cycles, edge))
+    vectors["v(ref_clk)"] = square(time, edge)
     vectors["v(fdiv)"] = square(time, fdiv_rise + T_REF / 2)
-    alignment = loop.first_alignment(Waves(time, vectors), VDD)
+    alignment = loop.first_alignment(Waves(time, vectors), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
     assert alignment["latency"] == pytest.approx(LATENCY, abs=1e-15)
     assert alignment["delay"] == 0.0
+    # the sampler freezes 45 ps late, so the lock point lies 129.6 degrees before a rising tank crossing
+    assert alignment["sampler_delay"] == pytest.approx(129.6, abs=0.5)
+    assert alignment["open_lock_point"] == pytest.approx(-129.6, abs=0.5)
     # the source falls through zero where its phase reaches 180 degrees
     falling = (180.0 - alignment["phase"]) / 360.0 * T_REF
     assert alignment["edge"] == pytest.approx(falling + LATENCY)
     assert alignment["edge"] - fdiv_rise == pytest.approx(-alignment["fdiv_offset"])
     assert abs(alignment["fdiv_offset"]) <= T_TANK / 2
     phase = 360 * ((F_TANK * alignment["edge"] + 0.3) % 1.0)
-    assert lock.wrap(phase - loop.LOCK_GUESS_DEG - loop.START_ERROR_DEG) == pytest.approx(0.0, abs=0.05)
+    assert lock.wrap(phase - alignment["open_lock_point"]) == pytest.approx(0.0, abs=0.05)
+
+
+def open_run(fdiv_rise):
+    time = grid(loop.OPEN_STOP)
+    cycles = F_TANK * time
+    vectors = dict(tank(cycles))
+    vectors.update(open_vectors(time, cycles, T_REF / 4 + LATENCY))
+    vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
+    vectors["v(fdiv)"] = square(time, fdiv_rise + T_REF / 2) if fdiv_rise else np.zeros_like(time)
+    return Waves(time, vectors)
 
 
 def test_first_alignment_refuses_an_early_fdiv():
-    time = grid(loop.OPEN_STOP)
-    vectors = dict(tank(F_TANK * time))
-    vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
-    vectors["v(fdiv)"] = square(time, 0.1e-9 + T_REF / 2)
     with pytest.raises(MeasureError):
-        loop.first_alignment(Waves(time, vectors), VDD)
+        loop.first_alignment(open_run(0.1e-9), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
 
 
-def test_first_alignment_needs_fdiv():
-    time = grid(loop.OPEN_STOP)
-    vectors = dict(tank(F_TANK * time))
-    vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
-    vectors["v(fdiv)"] = np.zeros_like(time)
+def test_first_alignment_needs_fdiv_and_a_sample():
     with pytest.raises(MeasureError):
-        loop.first_alignment(Waves(time, vectors), VDD)
-
-
-SLOPE = 190e6
-TARGET_VTUNE = 0.62
+        loop.first_alignment(open_run(None), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
+    waves = open_run(0.77e-9)
+    waves["v(xcore.xsspd.hold_p)"] = waves["v(xcore.xsspd.hold_n)"].copy()
+    with pytest.raises(MeasureError):
+        loop.first_alignment(waves, VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
 
 
 def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
@@ -221,29 +423,34 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
         "v(ref_clk)": square(time, first_edge),
         "v(vdd15)": np.full_like(time, VDD_OSC),
         "v(ref_source)": np.zeros_like(time),
+        "v(ref_in)": 0.4 * np.sin(2 * np.pi * time / T_REF + np.radians(phase)),
+        "v(xcore.xslicer.n1)": 0.7 + 1e7 * time,
+        "v(xcore.xslicer.ctl)": np.full_like(time, 0.6),
         "v(xcore.xdiv1.mst_p)": np.full_like(time, 1.09),
+        "v(xcore.xsspd.gate_p)": np.full_like(time, 0.45),
+        "v(xcore.xsspd.gate_n)": np.full_like(time, 0.37),
         "xcore.xvco.xm1#dbody": np.zeros_like(time),
     })
     return vectors, cycles, {"delay": 0.0, "phase": phase}
 
 
-# 1 mV across R of 10 kohm, and no C2, is 0.1 uA: ten degrees at this Kpd
-DETECTOR = (1e-7 / np.radians(10.0), 1e4, 0.0)
+HELD_ZERO = 0.004
 
 
 def test_restart_from_the_first_leg():
     vectors, cycles, alignment = first_leg_vectors()
     leg = loop.leg_periods(vectors, VDD, SLOPE)
-    values, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR)
+    values, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO)
     time = vectors["time"]
     assert figures["restart_vtune_v"] == pytest.approx(TARGET_VTUNE, abs=2e-5)
-    assert figures["start_error_mhz"] < 0.01
+    assert figures["first_fit_error_mhz"] < 0.01
 
     edges = loop.sampling_edges(time, vectors["v(ref_clk)"], VDD)
     rises = loop.tank_rises(time, vectors["v(tank_p)"], vectors["v(tank_n)"])
     phases = lock.tank_phase(rises, edges[edges < rises[-2]])
     middles = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
-    assert figures["lock_point_deg"] == pytest.approx(lock.circular_mean(middles[loop.FIT_FROM:] + 10.0), abs=1e-6)
+    assert figures["first_lock_point_deg"] == pytest.approx(lock.circular_mean(middles[loop.FIT_FROM:] + 10.0),
+                                                            abs=1e-6)
     assert figures["leg_phase_deg"] == pytest.approx(lock.circular_mean(phases[-loop.LOCK_EDGES:]), abs=1e-9)
 
     # the snapshot lies where the coil's inner nodes cross, a quarter period before the last edge
@@ -257,33 +464,55 @@ def test_restart_from_the_first_leg():
     for node in ("vtune", "xcore.xfilter.c1top", "xcore.xfilter.xc1a.1", "xcore.xfilter.xc2.1"):
         assert values[node] == pytest.approx(figures["restart_vtune_v"], abs=1e-9)
 
+    # the gates hold the lock point's voltage about their own common mode
+    assert values["xcore.xsspd.gate_p"] - values["xcore.xsspd.gate_n"] == pytest.approx(HELD_ZERO, abs=1e-9)
+    assert values["xcore.xsspd.gate_p"] + values["xcore.xsspd.gate_n"] == pytest.approx(0.82, abs=1e-9)
+    assert figures["held_moved_mv"] == pytest.approx(4.0 - 80.0, abs=1e-6)
+
     # the coil's inner nodes are left out, and their common-mode voltage moves onto the tank nodes
     assert "xcore.xcoil.mid_p" not in values and "ref_source" not in values and "vdd15" not in values
     assert not any("#" in node for node in values)
     assert values["tank_p"] + values["tank_n"] == pytest.approx(2 * VDD_OSC - 0.02, abs=1e-4)
     assert values["xcore.xdiv1.mst_p"] == pytest.approx(1.09)
 
-    # the moved reference puts the first edge of the restart 10 degrees after the lock point
+    # the moved reference puts the first edge of the restart on the lock point
     first_edge = figures["first_edge_ps"] * 1e-12
     falling = ((180.0 - phase) / 360.0 % 1.0) * T_REF
     assert (first_edge - LATENCY - falling + T_REF / 2) % T_REF - T_REF / 2 == pytest.approx(0.0, abs=0.05e-12)
     tank_at_start = np.interp(at, time, cycles) % 1.0
     reached = 360 * ((tank_at_start + F_TANK * first_edge) % 1.0)
-    assert lock.wrap(reached - figures["lock_point_deg"]) == pytest.approx(loop.START_ERROR_DEG, abs=0.3)
+    assert lock.wrap(reached - figures["first_lock_point_deg"]) == pytest.approx(0.0, abs=0.3)
+
+    # the reference path comes from the moment that matches the moved reference
+    shift = figures["reference_shift_ps"] * 1e-12
+    path = loop.reference_path(vectors)
+    moved = loop.slicer_restart(values, path, at - shift)
+    assert moved["xcore.xslicer.n1"] == pytest.approx(0.7 + 1e7 * (at - shift), abs=1e-9)
+    source_phase = 360 * F_REF_TEST * (at - shift) + alignment["phase"]
+    assert moved["ref_in"] == pytest.approx(0.4 * np.sin(np.radians(source_phase)), abs=2e-4)
+    assert np.sin(np.radians(phase)) == pytest.approx(np.sin(np.radians(source_phase)), abs=1e-6)
+    assert moved["xcore.xsspd.gate_p"] == values["xcore.xsspd.gate_p"]
+
+
+F_REF_TEST = 1 / T_REF
 
 
 def test_restart_with_a_wrong_slope_misses_the_target():
     vectors, _, alignment = first_leg_vectors()
-    _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE / 2), DETECTOR)
+    leg = loop.leg_periods(vectors, VDD, SLOPE / 2)
+    _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO)
     assert abs(figures["restart_vtune_v"] - TARGET_VTUNE) > 2e-4
 
 
-def test_restart_refuses_a_short_leg():
+def test_restart_refuses_a_short_leg_or_missing_gates():
     vectors, _, alignment = first_leg_vectors()
     cut = vectors["time"] < 20e-9
     short = {name: values[cut] for name, values in vectors.items()}
     with pytest.raises(MeasureError):
         loop.leg_periods(short, VDD, SLOPE)
+    del vectors["v(xcore.xsspd.gate_n)"]
+    with pytest.raises(SimulationError):
+        loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE), DETECTOR, HELD_ZERO)
 
 
 def test_detector_zero_adds_the_current_into_c2():
@@ -380,6 +609,7 @@ class StubSession(RawSession):
 
     def __init__(self, folder):
         super().__init__(folder, self.generate)
+        self.stops = []
 
     def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False, setup=()):
         self.runs.append((name, 60.0))
@@ -387,23 +617,29 @@ class StubSession(RawSession):
         if name == "open_loop":
             time = grid(stop)
             vectors = dict(tank(7.9937e9 * time + 0.1))
+            vectors.update(open_vectors(time, 7.9937e9 * time + 0.1, T_REF / 4 + LATENCY))
             vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
             vectors["v(fdiv)"] = square(time, 0.8e-9 + T_REF / 2)
             vectors["v(ref_in)"] = 0.4 * np.sin(2 * np.pi * time / T_REF + np.pi / 2)
             vectors["v(xcore.xslicer.xcin.1)"] = vectors["v(ref_in)"]
             vectors["v(xcore.xslicer.n1)"] = 0.7 + 1e7 * time
-            assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)"}
+            assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)",
+                                 "v(xcore.xsspd.hold_p)", "v(xcore.xsspd.hold_n)"}
             return Waves(time, vectors)
         if name == "restart_probe":
-            assert stop == loop.PROBE and ".ic v(tank_p)=" in circuit
+            assert stop == loop.PROBE and ".ic v(tank_p)=" in circuit and "bref" not in circuit
             time = grid(stop)
             # the tank steps 1.5 ps ahead of the first leg's continuation
             return Waves(time, dict(tank(F_TANK * (time + 1.5e-12) + 0.5)))
         if name == "restarted_leg":
-            phase = float(re.search(r"sin\(0 0\.4 \S+ 0 0 (\S+)\)", circuit)[1])
-            first = ((180.0 - phase) / 360.0 % 1.0) * T_REF + LATENCY
+            radians = float(re.search(r"^bref ref_source 0 v=.*\+(\S+)\)$", circuit, re.M)[1])
+            first = ((180.0 - np.degrees(radians)) / 360.0 % 1.0) * T_REF + LATENCY
+            assert stop == pytest.approx(first + 44 * T_REF + loop.MARGIN, abs=1e-13)
             assert ".save v(tank_p)" in circuit and ".ic v(xcore.xfilter.c1top)=" in circuit
-            return closed_leg(stop, first, settling_step(first, tau=6e-9))
+            assert ".ic v(xcore.xsspd.gate_p)=" in circuit
+            waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time)
+            self.stops.append(waves.time[-1])
+            return waves
         raise AssertionError(f"unexpected run {name}")
 
     def op(self, name, circuit, save):
@@ -420,8 +656,9 @@ class StubSession(RawSession):
                              "v(xcore.xfilter.xc1a.1)": np.full(2, 0.6), "v(ref_in)": np.full(2, 0.4),
                              "v(xcore.xslicer.xcin.1)": np.full(2, 0.4),
                              "v(xcore.xslicer.n1)": np.full(2, 0.7),
-                             "v(ref_clk)": np.full(2, VDD), "v(ss_en)": np.zeros(2), "v(vdd15)": np.full(2, VDD_OSC),
-                             "v(xcore.xsspd.tail)": np.full(2, 0.77), "v(xcore.xsspd.xca_p.1)": np.full(2, 1.45)})
+                             "v(ref_clk)": np.full(2, VDD), "v(tie_high)": np.full(2, VDD), "v(vdd15)": np.full(2, VDD_OSC),
+                             "v(xcore.xsspd.tail)": np.full(2, 0.77), "v(xcore.xsspd.xca_p.1)": np.full(2, 1.45),
+                             "v(xcore.xsspd.hold_p)": np.full(2, 0.4), "v(xcore.xsspd.hold_n)": np.full(2, 0.4)})
         elif name == "first_leg":
             delay, phase = re.search(r"sin\(0 0\.4 \S+ (\S+) 0 (\S+)\)", circuit).groups()
             assert float(delay) == 0.0
@@ -436,6 +673,7 @@ class StubSession(RawSession):
             assert inner == pytest.approx(0.4 * np.sin(np.radians(float(phase))), abs=1e-5)
             assert coupled == pytest.approx(0.7 + 1e7 * moment, abs=1e-6)
             vectors, _, _ = first_leg_vectors(float(phase), stop)
+            self.stops.append(vectors["time"][-1])
             write_raw(path, vectors)
         else:
             raise AssertionError(f"unexpected run {name}")
@@ -460,21 +698,30 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     session = StubSession(tmp_path)
     figures = loop.run(session)
     for name in ("vco_cycles_last20", "phase_wander_deg", "helper_pulses_last20", "power_mw", "cpu_min",
-                 "start_error_mhz", "start_phase_deg", "ref_drift_ps", "lock_point_deg"):
+                 "start_error_mhz", "start_phase_deg", "ref_drift_ps", "lock_point_deg", "settle_spread_deg",
+                 "gain_ratio", "lock_point_difference_deg", "transistor_ns"):
         assert np.isfinite(figures[name]), name
     assert figures["vco_cycles_last20"] == 640
     assert figures["helper_pulses_last20"] == 0
     assert figures["power_mw"] == pytest.approx(24.0, rel=1e-6)
-    assert figures["start_phase_deg"] == pytest.approx(lock.wrap(LOCK + 10.0 - figures["lock_point_deg"]), abs=0.1)
+    # 1 mV across R of 9 kohm at this Kpd is the lock point's offset from the settling phases
+    kpd = 0.34 * 18e-6 * 0.49
+    assert figures["lock_point_deg"] == pytest.approx(LOCK + np.degrees(1e-3 / 9e3 / kpd), abs=0.05)
+    assert figures["settle_spread_deg"] == pytest.approx(0.0, abs=0.05)
+    assert figures["start_phase_deg"] == pytest.approx(lock.wrap(LOCK + 10.0 * np.exp(-(T_REF / 4 + LATENCY) / 12e-9)
+                                                                 - figures["lock_point_deg"]), abs=0.1)
     assert figures["restart_vtune_v"] == pytest.approx(TARGET_VTUNE, abs=1e-4)
     assert figures["restart_jump_ps"] == pytest.approx(figures["tank_rise_ps"] - (T_TANK / 2 - 1.5e-12) * 1e12, abs=0.01)
     assert figures["cpu_min"] == pytest.approx(len(session.runs))
+    simulated = loop.STEP + loop.OPEN_STOP + loop.PROBE + sum(session.stops)
+    assert figures["transistor_ns"] == pytest.approx(1e9 * simulated, rel=1e-6)
     assert (tmp_path / "lock_trace.csv").exists() and (tmp_path / "step_trace.csv").exists()
+    assert len((tmp_path / "lock_trace.csv").read_text().splitlines()) == 46
     assert seen["blocks"] == (13, 16, figures["restart_vtune_v"])
     assert figures["step_model_start_deg"] == pytest.approx(figures["start_phase_deg"], abs=1e-9)
     assert 0 <= figures["step_mismatch_pct"] < 1e3
     assert (tmp_path / "step_trace.csv").read_text().startswith("time_ns,phase_deg,model_phase_deg\n")
-
+    assert figures["step_time_ns"] > figures["first_edge_ps"] * 1e-3 + 16
 
 def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
     def curve(vtune):

@@ -110,9 +110,10 @@ def transistor_leg(params, start, count=32):
     return step.lock.wrap(model_loop.simulate(params, start, count) + LOCK)
 
 
-def compare(stubbed, phases, start_c1, vtune=LOCK_VTUNE, points=(0.0, 45.0, 90.0)):
+def compare(stubbed, phases, start_c1, vtune=LOCK_VTUNE, points=(0.0, 45.0, 90.0), settled=LOCK_VTUNE):
     params, detector_lock = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, vtune, points)
-    return step.agreement(StubSession(stubbed["folder"]), params, detector_lock, LOCK, EDGES, phases, 0.6718, start_c1)
+    return step.agreement(StubSession(stubbed["folder"]), params, detector_lock, LOCK, EDGES, phases, 0.6718, start_c1,
+                          settled)
 
 
 def test_block_parameters_at_the_loop_codes_and_vtune(stubbed):
@@ -131,6 +132,8 @@ def test_agreement_with_a_stub_session(stubbed):
     assert figures["step_model_final_deg"] == pytest.approx(figures["step_final_deg"], abs=1e-6)
     assert figures["step_detector_lock_deg"] == pytest.approx(10.0)
     assert figures["step_kvco_mhz_per_v"] == pytest.approx(205.0)
+    assert figures["gain_ratio"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["step_start_frequency_mhz"] == pytest.approx(205.0 * (0.6718 - LOCK_VTUNE), rel=1e-9)
 
     rows = (stubbed["folder"] / "step_trace.csv").read_text().splitlines()
     assert rows[0] == "time_ns,phase_deg,model_phase_deg"
@@ -148,14 +151,51 @@ def test_a_shifted_leg_reads_a_fifth_of_the_step(stubbed):
     assert figures["step_mismatch_pct"] == pytest.approx(20.0, abs=1e-6)
 
 
-def test_the_model_oscillator_is_referenced_at_the_restart_vtune(stubbed):
+def test_the_model_oscillator_is_referenced_at_the_settled_vtune(stubbed):
     # a leg that started 7 mV off C1's lock voltage drifts; the model must drift the same way
     start = model_loop.Start(9.0, 0.6718, 0.6848)
     phases = transistor_leg(expected(), start)
     figures = compare(stubbed, phases, 0.6848)
     assert figures["step_mismatch_pct"] == pytest.approx(0.0, abs=1e-6)
-    off = compare(stubbed, phases, 0.6848, vtune=LOCK_VTUNE - 5e-3)
+
+    # the settling periods' vtune sets the model's frequency, not the vtune of the block runs
+    moved = compare(stubbed, phases, 0.6848, vtune=LOCK_VTUNE - 5e-3)
+    assert moved["step_mismatch_pct"] == pytest.approx(0.0, abs=1e-6)
+    off = compare(stubbed, phases, 0.6848, settled=LOCK_VTUNE - 5e-3)
     assert off["step_mismatch_pct"] > 20.0
+
+
+# loop gain fitted to the transistors' trajectory
+
+@pytest.mark.parametrize("gain", [0.5, 0.8, 1.0, 1.25, 2.0])
+def test_the_fitted_gain_is_the_trajectorys_own(gain):
+    start = model_loop.Start(10.0, 0.6712, 0.6705)
+    trajectory = model_loop.simulate(expected().scaled(gm=gain), start, 40)
+    assert step.fitted_gain(expected(), start, trajectory) == pytest.approx(gain, rel=2e-3)
+
+
+def test_the_gain_fit_reads_the_gain_in_the_stubbed_comparison(stubbed):
+    start = model_loop.Start(10.0, 0.6718, 0.6777)
+    phases = step.lock.wrap(model_loop.simulate(expected().scaled(gm=1.5), start, 32) + LOCK)
+    figures = compare(stubbed, phases, 0.6777)
+    assert figures["gain_ratio"] == pytest.approx(1.5, rel=2e-3)
+    assert figures["step_mismatch_pct"] > 5.0
+
+
+def test_a_trajectory_of_the_wrong_sign_fits_no_gain():
+    start = model_loop.Start(10.0, 0.6712, 0.6712)
+    trajectory = model_loop.simulate(expected(), start, 40)
+    gain = step.fitted_gain(expected(), start, -trajectory)
+    assert not 0.5 < gain < 2.0
+
+
+def test_the_gain_fit_refuses_garbled_phases():
+    start = model_loop.Start(10.0, 0.6712, 0.6712)
+    trajectory = model_loop.simulate(expected(), start, 40)
+    with pytest.raises(ValueError):
+        step.fitted_gain(expected(), start, np.append(trajectory[:-1], np.nan))
+    with pytest.raises(ValueError):
+        step.fitted_gain(expected(), start, trajectory[:2])
 
 
 def test_a_failed_block_measurement_stops_the_comparison(stubbed, monkeypatch):
