@@ -24,7 +24,8 @@ lock: $(DEPS)
 	$(PYTHON) tools/plot_lock.py $(LOCK_RUN)/lock_trace.csv doc/plots/lock_tt.png --corner tt \
 		--commit "$$(git rev-parse --short HEAD)" \
 		--lock-point "$$(sed -n 's/^lock_point_deg = //p' $(LOCK_RUN)/command.log)" \
-		--figures "$$(grep -E '^(vco_cycles_last20|phase_wander_deg|helper_pulses_last20) = ' $(LOCK_RUN)/command.log | paste -sd, -)"
+		--step-ns "$$(sed -n 's/^step_time_ns = //p' $(LOCK_RUN)/command.log)" \
+		--figures "$$(grep -E '^(vco_cycles_last20|phase_wander_deg|helper_pulses_last20|start_phase_deg|step_mismatch_pct) = ' $(LOCK_RUN)/command.log | paste -sd, -)"
 
 # Phase noise by source at typical, from the csv that the model bench leaves in its run folder
 plots: $(DEPS)

@@ -173,16 +173,18 @@ def spread(phases):
 # lock point from an open-loop sample
 
 FREEZE_SHARE = 0.1
+FREEZE_RESOLUTION = 0.25e-12
 
 
 def sampled_lock_point(time, held, tank_rises, edge, track=(0.8e-9, 0.05e-9), hold=(0.3e-9, 1.5e-9), zero=0.0):
     """Tank phase at the sampling edge at which the held voltage would sit at zero, from one open-loop sample.
 
     While the sampler tracks, held follows the attenuated tank, and a sine in the tank's own phase
-    is fitted to it over track (times before the edge). The held level after the edge fixes the
-    tank phase of the sample, and the moment at which held leaves the fitted sine chooses between
-    the two phases that give that level. The lock point lies where the same sine rises through
-    zero, moved back by the sampler's delay from the edge.
+    is fitted to it over track (times before the edge). The sampler's delay from the edge is the
+    moment at which held stops following that sine, and the lock point lies where the same sine
+    rises through zero, moved back by that delay. The held level after the edge is not used for
+    the delay, because a sample near the sine's peak gives the same level over a wide range of
+    moments and the switch-over's pedestal moves it further.
     """
     time = np.asarray(time, dtype=float)
     held = np.asarray(held, dtype=float)
@@ -198,29 +200,28 @@ def sampled_lock_point(time, held, tank_rises, edge, track=(0.8e-9, 0.05e-9), ho
     if not amplitude > 0 or np.sqrt(np.mean(residual ** 2)) > 0.2 * amplitude:
         raise MeasureError("the tracking sampler does not follow a sine at the tank's frequency")
 
-    level = average(time, held, edge + hold[0], edge + hold[1])
-    ratio = (level - offset) / amplitude
-    if abs(ratio) > 1:
-        raise MeasureError(f"the held level {level * 1e3:.1f} mV lies outside the tracked swing")
+    def fitted(moments):
+        return amplitude * np.sin(2 * np.pi * cycle_index(tank_rises, moments) + shift) + offset
 
-    # where held first leaves the fitted sine after the edge's neighbourhood
+    # first departure from the sine, which comes late when the sample falls near a peak
     after = (time >= edge - track[1]) & (time <= edge + hold[0])
-    fitted = amplitude * np.sin(2 * np.pi * cycle_index(tank_rises, time[after]) + shift) + offset
-    away = np.nonzero(np.abs(held[after] - fitted) > FREEZE_SHARE * amplitude)[0]
+    away = np.nonzero(np.abs(held[after] - fitted(time[after])) > FREEZE_SHARE * amplitude)[0]
     if len(away) == 0:
         raise MeasureError("the sampler never leaves the tank after the edge")
-    freeze = float(time[after][away[0]])
+    departure = float(time[after][away[0]])
 
-    # the two sample phases that give the held level, each placed at its last time before the freeze
-    start = cycle_index(tank_rises, np.array([freeze]))[0]
-    candidates = []
-    for angle in (np.arcsin(ratio), np.pi - np.arcsin(ratio)):
-        cycle = (angle - shift) / (2 * np.pi)
-        cycle += np.floor(start - cycle)
-        candidates.append(cycle)
-    sample = max(candidates)
-    edge_cycle = cycle_index(tank_rises, np.array([edge]))[0]
-    delay = 360.0 * (sample - edge_cycle)
+    # the freeze: held as the sine up to it and constant after it, fitted up to a little past the departure
+    period = float(np.median(np.diff(tank_rises)))
+    near = (time >= departure - 0.75 * period) & (time <= departure + 0.1 * period)
+    moments, values = time[near], held[near]
+    trials = np.arange(departure - 0.75 * period, departure, FREEZE_RESOLUTION)
+    costs = [np.sum((values - fitted(np.minimum(moments, trial))) ** 2) for trial in trials]
+    freeze = float(trials[int(np.argmin(costs))])
+
+    level = average(time, held, edge + hold[0], edge + hold[1])
+    if abs(level - float(fitted(np.array([freeze]))[0])) > 0.3 * amplitude:
+        raise MeasureError(f"the held level {level * 1e3:.1f} mV does not match the sample at the freeze")
+    delay = 360.0 * float(cycle_index(tank_rises, np.array([freeze]))[0] - cycle_index(tank_rises, np.array([edge]))[0])
 
     # the sine rises through the pair's zero at this sample phase
     rising = np.arcsin(np.clip((zero - offset) / amplitude, -1, 1)) - shift

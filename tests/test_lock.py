@@ -241,6 +241,16 @@ def test_lock_point_from_one_sample(delay):
     assert details["held_swing_v"] == pytest.approx(0.2, rel=1e-3)
 
 
+def test_a_sample_at_the_peak_with_a_pedestal_keeps_its_delay():
+    # the sample falls on the sine's peak, and 30 ps later the switch-over takes 13 mV off the hold
+    delay = (0.25 - 0.3 / (2 * np.pi)) * PERIOD - EDGE % PERIOD + 2 * PERIOD
+    time, held, rises, expected = sampler(delay)
+    held = held - 0.013 * (time > EDGE + delay + 30e-12)
+    found, details = lock.sampled_lock_point(time, held, rises, EDGE)
+    assert details["delay_deg"] == pytest.approx(360 * F_TANK * delay, abs=2.0)
+    assert lock.wrap(found - expected) == pytest.approx(0.0, abs=2.0)
+
+
 def test_lock_point_follows_the_swing_and_offset():
     # a larger offset against the same swing moves the rising zero, a swapped sign moves it the other way
     _, _, _, expected = sampler(45e-12, offset=0.05)

@@ -54,7 +54,7 @@ def near(phase_deg, lock_point_deg):
     return lock_point_deg + offset
 
 
-def plot(data, lock_point_deg, picture, run):
+def plot(data, lock_point_deg, picture, run, step_ns=None):
     time = data["time_ns"]
     judged = data["judged"] == 1
     phase = near(data["phase_deg"], lock_point_deg)
@@ -68,6 +68,8 @@ def plot(data, lock_point_deg, picture, run):
     top.axhline(lock_point_deg, color="black", linewidth=0.8, linestyle="--", label=f"lock point {lock_point_deg:.2f}°")
     top.fill_between(span, lock_point_deg - WINDOW_DEG, lock_point_deg + WINDOW_DEG, color="tab:green", alpha=0.2,
                      label=f"±{WINDOW_DEG:g}° window")
+    if step_ns is not None:
+        top.axvline(step_ns, color="tab:orange", linewidth=0.8, label="10° reference step")
     top.set_ylabel("tank phase at the\nsampling edge (deg)")
     top.grid(True, alpha=0.3)
     top.legend(fontsize=7, loc="best")
@@ -93,6 +95,7 @@ def main(argv=None):
     parser.add_argument("--commit", required=True)
     parser.add_argument("--corner", required=True)
     parser.add_argument("--figures", default="", help="the run's figures, as printed")
+    parser.add_argument("--step-ns", type=float, help="step_time_ns as the loop bench printed it")
     arguments = parser.parse_args(argv)
     try:
         data = read(arguments.trace)
@@ -102,7 +105,10 @@ def main(argv=None):
     run = f"commit {arguments.commit}, corner {arguments.corner}"
     if arguments.figures:
         run += f"\n{arguments.figures}"
-    plot(data, arguments.lock_point, arguments.picture, run)
+    if arguments.step_ns is not None and not data["time_ns"][0] < arguments.step_ns < data["time_ns"][-1]:
+        print(f"plot_lock: the step at {arguments.step_ns} ns lies outside the trace", file=sys.stderr)
+        return 1
+    plot(data, arguments.lock_point, arguments.picture, run, arguments.step_ns)
     return 0
 
 
