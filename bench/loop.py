@@ -82,6 +82,7 @@ CLOSED_CONTROLS = re.compile(r"ss_en|fll_en")
 # The reference path, which the restart takes at the moment that matches its moved reference
 SLICER_NODES_ALL = re.compile(r"^(ref_in|xcore\.xslicer\..+)$")
 # The Gm pair's gates, which the restart sets to the held voltage of the lock point
+SSPD = "xcore.xsspd."
 GATES = re.compile(r"^xcore\.xsspd\.gate_([pn])$")
 # The sampler's held nodes: hold nodes where a transfer switch follows, else the gates themselves
 HELD = (re.compile(r"^xcore\.xsspd\.hold_([pn])$"), GATES)
@@ -444,11 +445,29 @@ def detector_zero(vectors, edges, phases, kpd, r, c2):
     return lock.wrap(centres + np.degrees(current / kpd))
 
 
-def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero):
-    """Lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures.
+def capacitor_nodes(netlist, cell="sspd"):
+    """Nodes of a cell that lie on one of its kit capacitors, with the capacitors' inner plates, in lower case."""
+    text = re.sub(r"\n\+", " ", netlist)
+    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise SimulationError(f"the netlist has no subcircuit {cell}")
+    nodes = set()
+    for line in match[0].splitlines():
+        words = line.split(";")[0].lower().split()
+        if len(words) >= 4 and words[0].startswith("x") and words[3] == "cap_cmim":
+            nodes.update(words[1:3])
+            nodes.add(f"{words[0]}.1")
+    if not nodes:
+        raise SimulationError(f"the subcircuit {cell} has no kit capacitors")
+    return nodes
+
+
+def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
+    """Lock point and snapshot of the first leg; returns the restart's .ic values and guesses, reference phase and figures.
 
     detector holds Kpd, R and C2 of the blocks at this corner, for the lock point, and held_zero
-    is the held voltage at which the Gm pair gives no current.
+    is the held voltage at which the Gm pair gives no current. kept names the sspd's nodes on its
+    capacitors, which keep the snapshot's charge.
     """
     rises, edges, phases, vtune = leg["rises"], leg["edges"], leg["phases"], leg["vtune"]
     fit, target = leg["fit"], leg["target"]
@@ -474,12 +493,17 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero):
 
     # The gates still hold the leg's last sample, and the first sample of the restart only
     # partly replaces it, so they start at the held voltage of the lock point about their common mode.
+    # The pair's other nodes are solved afresh from the snapshot as a guess: forced as they were,
+    # they sat at the old held voltage, and the floating gates followed its sources back within 300 ps.
     gates = sorted(node for node in values if GATES.match(node))
     if len(gates) != 2:
         raise SimulationError("the snapshot has no pair of Gm gates")
     common = (values[gates[0]] + values[gates[1]]) / 2
     held_before = values[gates[1]] - values[gates[0]]
     values[gates[1]], values[gates[0]] = common + held_zero / 2, common - held_zero / 2
+    solved = [node for node in values if node.startswith(SSPD) and node.removeprefix(SSPD) not in kept
+              and node not in gates]
+    guesses = {node: values.pop(node) for node in solved}
 
     # reference moved so that the first sampling edge falls on the lock point
     tank_period = float(np.median(np.diff(rises[-40:])))
@@ -503,7 +527,7 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero):
     log(f"first leg's lock point {lock_point:.2f} deg, vtune {vtune[-1]:.5f} V corrected to {target:.5f} V, "
         f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps, "
         f"held voltage {held_before * 1e3:.1f} mV set to {held_zero * 1e3:.1f} mV")
-    return forced(values, skip=None), phase % 360, figures
+    return forced(values, skip=None), guesses, phase % 360, figures
 
 
 def reference_path(vectors):
@@ -524,14 +548,18 @@ def slicer_restart(values, path, moment):
 
 # restarted leg
 
-def restart_jump(session, band, tail, values, phase, expected):
+def restart_state(values, guesses):
+    return lock.initial_conditions(values) + "".join(f".nodeset v({node})={volts:.7g}\n" for node, volts in guesses.items())
+
+
+def restart_jump(session, band, tail, values, guesses, phase, expected):
     """How much earlier the tank crosses zero after the restart than it did in the first leg.
 
     The operating point moves the tank nodes off their capacitors' plates by the coil's common-mode
     voltage, so that the coil keeps its current, and the tank steps when they are released. A short
     run of the same deck measures the step, and the reference moves with it.
     """
-    text = circuit(session, band, tail, True, deck.reference(0.0, phase=phase)) + lock.initial_conditions(values)
+    text = circuit(session, band, tail, True, deck.reference(0.0, phase=phase)) + restart_state(values, guesses)
     waves = session.tran("restart_probe", text, PROBE, STEP, ["v(tank_p)", "v(tank_n)"], maxstep=STEP, setup=OP_LIMITS)
     rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
     if len(rises) == 0:
@@ -547,11 +575,11 @@ def step_moment(phase, first_edge):
     return float(first_peak + np.ceil((after - first_peak) / period) * period)
 
 
-def restarted_leg(session, band, tail, values, phase, first_edge):
+def restarted_leg(session, band, tail, values, guesses, phase, first_edge):
     """Settling periods, the reference step at their end and the periods after it, in one run."""
     moment = step_moment(phase, first_edge)
     shift = STEP_DEG / 360 / F_TARGET
-    text = circuit(session, band, tail, True, stepped_reference(phase, moment, shift)) + lock.initial_conditions(values)
+    text = circuit(session, band, tail, True, stepped_reference(phase, moment, shift)) + restart_state(values, guesses)
     text += ".save " + " ".join(RESTART_SAVE) + "\n"
     stop = first_edge + (SETTLE_PERIODS + STEP_PERIODS) * PERIOD_REF + MARGIN
     waves = session.tran("restarted_leg", text, stop, STEP, RESTART_SAVE, maxstep=STEP, setup=OP_LIMITS)
@@ -656,13 +684,14 @@ def run(session):
     leg = leg_periods(vectors, session.vdd, slope)
     params, detector_lock = step.block_parameters(session, band, tail, leg["target"], DETECTOR_POINTS)
     detector = (params.kpd, params.r, params.c2)
-    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector,
-                                             params.gm_curve.zero())
+    kept = capacitor_nodes(session.netlist.read_text())
+    values, guesses, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector,
+                                                      params.gm_curve.zero(), kept)
     path = reference_path(vectors)
     moment = restart_figures["snapshot_ns"] * 1e-9 - restart_figures["reference_shift_ps"] * 1e-12
     del vectors
 
-    jump, probed = restart_jump(session, band, tail, slicer_restart(values, path, moment), phase,
+    jump, probed = restart_jump(session, band, tail, slicer_restart(values, path, moment), guesses, phase,
                                 restart_figures["tank_rise_ps"] * 1e-12)
     simulated.append(probed)
     phase = (phase + 360 * F_REF * jump) % 360
@@ -671,7 +700,7 @@ def run(session):
     restart_figures["restart_jump_ps"] = jump * 1e12
     log(f"tank stepped {jump * 1e12:.2f} ps at the restart; reference moved with it")
 
-    waves, step_at = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
+    waves, step_at = restarted_leg(session, band, tail, values, guesses, phase, restart_figures["first_edge_ps"] * 1e-12)
     simulated.append(float(waves.time[-1]))
     rises, (settle_edges, settle_phases), (edges, phases) = restart_edges(waves, session.vdd, step_at)
     figures = settling(waves, rises, settle_edges, settle_phases, detector, slope, restart_figures["restart_vtune_v"])
