@@ -160,3 +160,70 @@ def delay_drift(reference, edges):
         raise MeasureError("a sampling edge has no reference crossing before it")
     delay = edges - reference[index]
     return float(delay.max() - delay.min())
+
+
+def spread(phases):
+    """Peak-to-peak of phases in degrees, unwrapped in their order."""
+    phases = np.asarray(phases, dtype=float)
+    if len(phases) < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("a spread needs at least two finite phases")
+    return float(np.ptp(np.degrees(np.unwrap(np.radians(phases)))))
+
+
+# lock point from an open-loop sample
+
+FREEZE_SHARE = 0.1
+FREEZE_RESOLUTION = 0.25e-12
+
+
+def sampled_lock_point(time, held, tank_rises, edge, track=(0.8e-9, 0.05e-9), hold=(0.3e-9, 1.5e-9), zero=0.0):
+    """Tank phase at the sampling edge at which the held voltage would sit at zero, from one open-loop sample.
+
+    While the sampler tracks, held follows the attenuated tank, and a sine in the tank's own phase
+    is fitted to it over track (times before the edge). The sampler's delay from the edge is the
+    moment at which held stops following that sine, and the lock point lies where the same sine
+    rises through zero, moved back by that delay. The held level after the edge is not used for
+    the delay, because a sample near the sine's peak gives the same level over a wide range of
+    moments and the switch-over's pedestal moves it further.
+    """
+    time = np.asarray(time, dtype=float)
+    held = np.asarray(held, dtype=float)
+    window = (time >= edge - track[0]) & (time <= edge - track[1])
+    if np.count_nonzero(window) < 20:
+        raise MeasureError("too few points of the tracking sampler before the edge")
+    angle = 2 * np.pi * cycle_index(tank_rises, time[window])
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (sine, cosine, offset), *_ = np.linalg.lstsq(basis, held[window], rcond=None)
+    amplitude = float(np.hypot(sine, cosine))
+    shift = float(np.arctan2(cosine, sine))
+    residual = held[window] - basis @ np.array([sine, cosine, offset])
+    if not amplitude > 0 or np.sqrt(np.mean(residual ** 2)) > 0.2 * amplitude:
+        raise MeasureError("the tracking sampler does not follow a sine at the tank's frequency")
+
+    def fitted(moments):
+        return amplitude * np.sin(2 * np.pi * cycle_index(tank_rises, moments) + shift) + offset
+
+    # first departure from the sine, which comes late when the sample falls near a peak
+    after = (time >= edge - track[1]) & (time <= edge + hold[0])
+    away = np.nonzero(np.abs(held[after] - fitted(time[after])) > FREEZE_SHARE * amplitude)[0]
+    if len(away) == 0:
+        raise MeasureError("the sampler never leaves the tank after the edge")
+    departure = float(time[after][away[0]])
+
+    # the freeze: held as the sine up to it and constant after it, fitted up to a little past the departure
+    period = float(np.median(np.diff(tank_rises)))
+    near = (time >= departure - 0.75 * period) & (time <= departure + 0.1 * period)
+    moments, values = time[near], held[near]
+    trials = np.arange(departure - 0.75 * period, departure, FREEZE_RESOLUTION)
+    costs = [np.sum((values - fitted(np.minimum(moments, trial))) ** 2) for trial in trials]
+    freeze = float(trials[int(np.argmin(costs))])
+
+    level = average(time, held, edge + hold[0], edge + hold[1])
+    if abs(level - float(fitted(np.array([freeze]))[0])) > 0.3 * amplitude:
+        raise MeasureError(f"the held level {level * 1e3:.1f} mV does not match the sample at the freeze")
+    delay = 360.0 * float(cycle_index(tank_rises, np.array([freeze]))[0] - cycle_index(tank_rises, np.array([edge]))[0])
+
+    # the sine rises through the pair's zero at this sample phase
+    rising = np.arcsin(np.clip((zero - offset) / amplitude, -1, 1)) - shift
+    return float(wrap(np.degrees(rising) - delay)), {"delay_deg": delay, "held_swing_v": amplitude,
+                                                     "held_level_v": float(level)}
