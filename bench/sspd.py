@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import deck
+from . import blocks, deck
 from .measure import MeasureError, average, crossings, sine_fit
 
 F_TANK = 8e9
@@ -49,6 +49,13 @@ STATIC_START = 1.0e-9
 STATIC_STOP = 1.8e-9
 
 UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_cp", "i_slc", "i_buf", "i_amp")
+
+# Step of the sampling phase about the lock point at 0.6 V, for the share of it in the first period
+STEP_DEG = 10.0
+STEP_PERIODS = 8
+
+# Common-mode and differential steps of the held gates in the hold phase, about their held level
+GATE_STEP = 20e-3
 
 
 def log(text):
@@ -142,7 +149,7 @@ def circuit(session, falls, period, vtune=VTUNE):
     text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
     for net in UNUSED_BIAS:
         text += f"xload_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=0.5u\n"
-    text += "xdut vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n"
+    text += sspd_rails()
     text += deck.ties(ss_en=1)
 
     # tank stand-in, rising zero crossing of tank_p - tank_n at every whole multiple of 1 / F_TANK
@@ -156,8 +163,14 @@ def circuit(session, falls, period, vtune=VTUNE):
     return text
 
 
-SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)", "i(vvdd12)",
-        "v(xdut.hold_p)", "v(xdut.hold_n)", "v(xdut.gate_p)", "v(xdut.gate_n)"]
+def sspd_rails():
+    """The sspd on rails of its own, so that its power is read apart from the bias and the tie cells."""
+    return ("vvdd12_sspd vdd12_sspd 0 {vdd}\nvvdd15_sspd vdd15_sspd 0 {vdd_osc}\n"
+            "xdut vdd12_sspd vdd15_sspd vss tank_p tank_n ref_clk ss_en i_gm vtune sspd\n")
+
+
+SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)", "i(vvdd12_sspd)", "i(vvdd15_sspd)",
+        "v(xdut.gate_p)", "v(xdut.gate_n)", "v(xdut.track)", "v(xdut.track_b)"]
 
 
 def falls_for(phases, period):
@@ -203,6 +216,7 @@ def detector(phase, mean, static, held):
         raise MeasureError(f"the mean current falls through zero at {offset:.1f} deg, outside the points "
                            f"{phase.min():.1f} to {phase.max():.1f} deg")
     kpd = -sine_slope(phase, mean, offset)
+    swing = sine_slope(phase, held, offset)
 
     # The sampling instant always lags the edge, so the offset is given in (-360, 0] and does not
     # jump by a turn between corners
@@ -211,7 +225,7 @@ def detector(phase, mean, static, held):
     # Gm needs held voltages of both signs, which the points away from 0.6 V may not span
     outer = [0, len(phase) - 1]
     gm = transconductance(held[outer], static[outer]) if held[outer[0]] * held[outer[1]] < 0 else None
-    return {"kpd": kpd, "offset": offset, "gm": gm, "d_ratio": slope(static, mean)}
+    return {"kpd": kpd, "offset": offset, "gm": gm, "d_ratio": slope(static, mean), "swing": swing}
 
 
 def compliance(low, middle, high):
@@ -234,6 +248,61 @@ def compliance(low, middle, high):
 
     return {"kpd_ratio_low": ratio(low), "kpd_ratio_high": ratio(high),
             "lock_shift_deg": max(shift(low), shift(high))}
+
+
+def clock_skew(time, track, track_b, level):
+    """Largest gap in seconds between an edge of track and the opposite edge of track_b nearest to it."""
+    gaps = []
+    for edge, opposite in (("fall", "rise"), ("rise", "fall")):
+        own = crossings(time, track, level, edge)
+        other = crossings(time, track_b, level, opposite)
+        if len(own) == 0 or len(other) == 0:
+            raise MeasureError(f"the sampler clocks have no {edge} of track or {opposite} of track_b")
+        for instant in own:
+            gaps.append(abs(other[np.argmin(np.abs(other - instant))] - instant))
+    return float(max(gaps))
+
+
+def gain_ratio(common, differential, step):
+    """Common-mode over differential transconductance from output currents at two gate levels each.
+
+    common holds the currents with both gates at the held level less and plus step, differential
+    those with gate_p - gate_n at -step and +step, so both are per volt of their own input.
+    """
+    values = np.asarray([*common, *differential], dtype=float)
+    if values.shape != (4,) or not np.all(np.isfinite(values)):
+        raise MeasureError("the gate steps need two finite currents each")
+    if not step > 0:
+        raise MeasureError("the gate step must be positive")
+    if differential[1] == differential[0]:
+        raise MeasureError("the differential step does not move the output")
+    return float(abs((common[1] - common[0]) / (differential[1] - differential[0])))
+
+
+def gate_circuit(session, common, difference, vtune=VTUNE):
+    """The sspd in its hold phase, with both gates forced about the given levels."""
+    text = session.supplies()
+    text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
+    for net in UNUSED_BIAS:
+        text += f"xload_{net} {net} {net} vss vss sg13_lv_nmos w=2u l=0.5u\n"
+    text += sspd_rails()
+    text += deck.ties(ss_en=1)
+    text += f"vtank_p tank_p 0 {TANK_CM}\nvtank_n tank_n 0 {TANK_CM}\n"
+    text += f"vvtune vtune 0 {vtune}\n"
+    text += "vref ref_source 0 0\nrref ref_source ref_clk 100\n"
+    text += f"vgate_p xdut.gate_p 0 {common + difference / 2:.6g}\nvgate_n xdut.gate_n 0 {common - difference / 2:.6g}\n"
+    return text + deck.bias_guess()
+
+
+def common_mode_ratio(session, common):
+    """Common-mode over differential transconductance of the Gm in the hold phase, about the held level."""
+    currents = {}
+    for name, shift, difference in (("cm_low", -GATE_STEP, 0.0), ("cm_high", GATE_STEP, 0.0),
+                                    ("dm_low", 0.0, -GATE_STEP), ("dm_high", 0.0, GATE_STEP)):
+        found = session.op(f"sspd_{name}", gate_circuit(session, common + shift, difference), ["i(vvtune)"])
+        currents[name] = found["i(vvtune)"]
+    return gain_ratio((currents["cm_low"], currents["cm_high"]), (currents["dm_low"], currents["dm_high"]),
+                      GATE_STEP)
 
 
 def next_centre(phase, mean):
@@ -303,17 +372,31 @@ def run(session):
             f"lock point {results[vtune]['offset']:.1f} deg")
         if vtune == VTUNE:
             first, last = edges[1], edges[-1]
-            power = -session.vdd * average(waves.time, waves["i(vvdd12)"], first, last)
+            power = -(session.vdd * average(waves.time, waves["i(vvdd12_sspd)"], first, last)
+                      + session.vdd_osc * average(waves.time, waves["i(vvdd15_sspd)"], first, last))
+            skew = clock_skew(waves.time, waves["v(xdut.track)"], waves["v(xdut.track_b)"], session.vdd / 2)
+            held = (waves["v(xdut.gate_p)"] + waves["v(xdut.gate_n)"]) / 2
+            common = float(np.mean([average(waves.time, held, edge + STATIC_START, edge + STATIC_STOP)
+                                    for edge in edges[1:]]))
 
     middle = results[VTUNE]
     if middle["gm"] is None:
         raise MeasureError("the outer fine points at 0.6 V hold voltages of one sign")
+
+    step = blocks.detector_step(session, 2 * TANK_PEAK, VTUNE, middle["offset"], STEP_DEG, STEP_PERIODS)
+    ratio = common_mode_ratio(session, common)
+    log(f"sspd: held common mode {common * 1e3:.1f} mV, common-mode to differential Gm {ratio:.3f}, "
+        f"clock skew {skew * 1e12:.1f} ps")
     figures = {
         "d_ratio": middle["d_ratio"],
         "gm_us": middle["gm"] * 1e6,
         "kpd_ua_per_rad": middle["kpd"] * 1e6,
         "offset_deg": middle["offset"],
         "power_uw": power * 1e6,
+        "swing_v_per_rad": middle["swing"],
+        "first_period_share": float(step["shares"][0]),
+        "cm_gain_ratio": ratio,
+        "clock_skew_ps": skew * 1e12,
     }
     figures.update(compliance(*(results[vtune] for vtune in VTUNES)))
     return figures

@@ -15,6 +15,9 @@
 
 vdd12 vdd12 0 {vdd}
 vdd15 vdd15 0 {vdd_osc}
+* the sspd's own rails, so that its power is read apart from the bias
+vdd12s vdd12s 0 {vdd}
+vdd15s vdd15s 0 {vdd_osc}
 xss_en ss_en vdd12 0 sg13g2_tiehi
 
 * bias from ptat_bias; outputs that no block here takes go into mirror-input loads
@@ -45,7 +48,7 @@ rref ref_source ref_clk 100
 xref_load ref_clk 0 cap_cmim w=4.5e-6 l=4.5e-6
 
 vvtune vtune 0 0.6
-xsspd vdd12 vdd15 0 tank_p tank_n ref_clk ss_en i_gm vtune sspd
+xsspd vdd12s vdd15s 0 tank_p tank_n ref_clk ss_en i_gm vtune sspd
 
 .control
 set num_threads=1
@@ -55,20 +58,21 @@ meas tran i2 avg i(vvtune) from=10.02n to=14.02n
 meas tran i3 avg i(vvtune) from=14.02n to=18.02n
 meas tran i4 avg i(vvtune) from=18.02n to=22.02n
 meas tran i5 avg i(vvtune) from=22.02n to=26.02n
-meas tran i_supply avg i(vdd12) from=6.02n to=26.02n
+meas tran i_supply avg i(vdd12s) from=6.02n to=26.02n
+meas tran i_follow avg i(vdd15s) from=6.02n to=26.02n
 let n_ok = 0
-foreach m i1 i2 i3 i4 i5 i_supply
+foreach m i1 i2 i3 i4 i5 i_supply i_follow
   if length($m) = 1
     let n_ok = n_ok + 1
   end
 end
-if n_ok = 6
-  echo "measures_ok 6 of 6"
+if n_ok = 7
+  echo "measures_ok 7 of 7"
 else
-  echo "measures_failed: $&n_ok of 6 ran"
+  echo "measures_failed: $&n_ok of 7 ran"
   quit 1
 end
-print i1 i2 i3 i4 i5 i_supply
-write sspd_tb.raw v(ref_clk) v(tank_p) v(tank_n) i(vvtune) v(xsspd.hold_p) v(xsspd.hold_n) v(xsspd.gate_p) v(xsspd.gate_n)
+print i1 i2 i3 i4 i5 i_supply i_follow
+write sspd_tb.raw v(ref_clk) v(tank_p) v(tank_n) i(vvtune) v(xsspd.fol_p) v(xsspd.fol_n) v(xsspd.gate_p) v(xsspd.gate_n) v(xsspd.track) v(xsspd.track_b) v(xsspd.window) v(xsspd.att_p)
 .endc
 .end

@@ -131,6 +131,58 @@ def test_transconductance_refuses_garbled_input():
             transconductance(held, current)
 
 
+# clock skew and the common-mode ratio
+
+def clocks(skew_fall, skew_rise):
+    """track falls at 2 and 6 ns and rises at 4 ns; track_b rises skew_fall after each fall and falls skew_rise after the rise."""
+    time = np.arange(0.0, 8e-9, 0.1e-12)
+
+    def square(falls, rises, start):
+        level = np.full_like(time, start)
+        for edge in sorted([(t, 0.0) for t in falls] + [(t, 1.2) for t in rises]):
+            level = np.where(time >= edge[0], edge[1], level)
+        return level
+
+    track = square([2e-9, 6e-9], [4e-9], 1.2)
+    track_b = square([4e-9 + skew_rise], [2e-9 + skew_fall, 6e-9 + skew_fall], 0.0)
+    return time, track, track_b
+
+
+def test_clock_skew_takes_the_larger_edge_gap():
+    time, track, track_b = clocks(4e-12, -2e-12)
+    assert sspd.clock_skew(time, track, track_b, 0.6) == pytest.approx(4e-12, abs=0.3e-12)
+    time, track, track_b = clocks(1e-12, -6e-12)
+    assert sspd.clock_skew(time, track, track_b, 0.6) == pytest.approx(6e-12, abs=0.3e-12)
+
+
+def test_clock_skew_needs_both_clocks():
+    time, track, _ = clocks(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        sspd.clock_skew(time, track, np.zeros_like(time), 0.6)
+
+
+def test_gain_ratio_known_answer():
+    # 4 uS of common mode against 20 uS differential, each read over +-20 mV
+    assert sspd.gain_ratio((0.08e-6, -0.08e-6), (0.4e-6, -0.4e-6), 0.02) == pytest.approx(0.2)
+    # swapping the two tests reads 5, which fails the row
+    assert sspd.gain_ratio((0.4e-6, -0.4e-6), (0.08e-6, -0.08e-6), 0.02) == pytest.approx(5.0)
+
+
+def test_gain_ratio_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        sspd.gain_ratio((0.1e-6, np.nan), (0.4e-6, -0.4e-6), 0.02)
+    with pytest.raises(MeasureError):
+        sspd.gain_ratio((0.1e-6,), (0.4e-6, -0.4e-6), 0.02)
+    with pytest.raises(MeasureError):
+        sspd.gain_ratio((0.1e-6, 0.0), (0.4e-6, 0.4e-6), 0.02)
+
+
+def test_gate_circuit_forces_both_gates_in_the_hold_phase():
+    text = sspd.gate_circuit(StubSession(None), 0.3, 0.04)
+    assert "vgate_p xdut.gate_p 0 0.32\n" in text and "vgate_n xdut.gate_n 0 0.28\n" in text
+    assert "vref ref_source 0 0\n" in text and "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi" in text
+
+
 # reference
 
 def test_reference_edges():
@@ -216,6 +268,13 @@ def test_compliance_shift_across_the_turn():
     assert sspd.compliance(low, middle, high)["lock_shift_deg"] == pytest.approx(8.0, abs=1e-6)
 
 
+def test_detector_swing_is_the_held_slope():
+    result = sspd.detector(*points(-150.0, held=0.3))
+    assert result["swing"] == pytest.approx(0.3, rel=1e-6)
+    phase, mean, static, held = points(-150.0, held=0.3)
+    assert sspd.detector(phase, mean, static, 2 * held)["swing"] == pytest.approx(0.6, rel=1e-6)
+
+
 def test_compliance_refuses_a_wrong_sign():
     good = sspd.detector(*points(-150.0))
     bad = dict(good, kpd=-good["kpd"])
@@ -227,20 +286,27 @@ def test_compliance_refuses_a_wrong_sign():
 
 TRUE_LOCK = -140.0      # tank phase at the falling ref_clk edge where the mean current is zero
 WINDOW_START = 0.05e-9
+SKEW = 3e-12
+COMMON_GM = 4e-6
+POWER_12, POWER_15 = 240e-6, 1.2e-3
 
 
-def detector_waves(gm_at, lock_at, power=240e-6):
-    """Waves of an ideal detector: held voltage set at each fall, current -Gm held for D T after it."""
+def detector_waves(gm_at, lock_at, memory=0.0):
+    """Waves of an ideal detector: held voltage set at each fall, current -Gm held for D T after it.
+
+    With memory, each period's current carries that share of the held voltage before it.
+    """
     def waves(name, circuit, stop, step):
         times, levels = pwl(circuit, "vref")
         vtune = value(circuit, r"^vvtune vtune 0 (\S+)")
         time = np.arange(0.0, stop + step / 2, step)
         ref = np.interp(time, times, levels)
         falls = [(times[i] + times[i + 1]) / 2 for i in range(len(times) - 1) if levels[i] > levels[i + 1]]
-        period = sspd.T_REF if "fine" in name else sspd.COARSE_PERIOD
+        period = sspd.COARSE_PERIOD if "coarse" in name else sspd.T_REF
         difference = 0.9 * np.sin(2 * np.pi * sspd.F_TANK * time)
         gate = np.zeros_like(time)
         current = np.zeros_like(time)
+        previous = 0.0
         for fall in falls:
             phase = 360.0 * sspd.F_TANK * fall
             held = HELD * np.sin(np.radians(phase - lock_at(vtune)))
@@ -248,32 +314,58 @@ def detector_waves(gm_at, lock_at, power=240e-6):
             gate[after] = held
             inside = after & (time < fall + WINDOW_START + D * period)
             current[after] = 0.0
-            current[inside] = -gm_at(vtune) * held
+            current[inside] = -gm_at(vtune) * ((1 - memory) * held + memory * previous)
+            previous = held
+        track = np.where(ref > 0.6, 1.2, 0.0)
+        track_b = np.interp(time - SKEW, time, 1.2 - track)
         return {"time": time, "v(ref_clk)": ref, "v(tank_p)": 1.5 + difference / 2, "v(tank_n)": 1.5 - difference / 2,
-                "i(vvtune)": current, "i(vvdd12)": np.full_like(time, -power / 1.2),
+                "i(vvtune)": current, "i(vvdd12_sspd)": np.full_like(time, -POWER_12 / 1.2),
+                "i(vvdd15_sspd)": np.full_like(time, -POWER_15 / 1.5),
                 "v(xdut.gate_p)": 0.4 + gate / 2, "v(xdut.gate_n)": 0.4 - gate / 2,
-                "v(xdut.hold_p)": 0.4 + gate / 2, "v(xdut.hold_n)": 0.4 - gate / 2}
+                "v(xdut.track)": track, "v(xdut.track_b)": track_b}
     return waves
 
 
+class DetectorSession(StubSession):
+    """The stub with operating points of a Gm whose output is -GM vd - COMMON_GM (cm - 0.4)."""
+
+    def op(self, name, circuit, save):
+        self.names.append(name)
+        high = value(circuit, r"^vgate_p xdut.gate_p 0 (\S+)")
+        low = value(circuit, r"^vgate_n xdut.gate_n 0 (\S+)")
+        return {"i(vvtune)": -GM * (high - low) - COMMON_GM * ((high + low) / 2 - 0.4)}
+
+
 def test_run_on_a_known_detector():
-    session = StubSession(detector_waves(lambda vtune: GM * (1 + 0.2 * (vtune - 0.6)),
-                                         lambda vtune: TRUE_LOCK + 20.0 * (vtune - 0.6)))
+    session = DetectorSession(detector_waves(lambda vtune: GM * (1 + 0.2 * (vtune - 0.6)),
+                                             lambda vtune: TRUE_LOCK + 20.0 * (vtune - 0.6)))
     figures = sspd.run(session)
     assert figures["kpd_ua_per_rad"] == pytest.approx(D * GM * HELD * 1e6, rel=0.02)
     assert figures["offset_deg"] == pytest.approx(TRUE_LOCK, abs=1.0)
     assert figures["gm_us"] == pytest.approx(GM * 1e6, rel=0.02)
     assert figures["d_ratio"] == pytest.approx(D, rel=0.01)
-    assert figures["power_uw"] == pytest.approx(240.0, rel=1e-3)
+    assert figures["swing_v_per_rad"] == pytest.approx(HELD, rel=0.02)
+    assert figures["power_uw"] == pytest.approx((POWER_12 + POWER_15) * 1e6, rel=1e-3)
     assert figures["kpd_ratio_low"] == pytest.approx(0.94, rel=0.01)
     assert figures["kpd_ratio_high"] == pytest.approx(1.06, rel=0.01)
     assert figures["lock_shift_deg"] == pytest.approx(6.0, abs=0.5)
+    assert figures["first_period_share"] == pytest.approx(1.0, abs=0.01)
+    assert figures["cm_gain_ratio"] == pytest.approx(COMMON_GM / GM, rel=1e-6)
+    assert figures["clock_skew_ps"] == pytest.approx(SKEW * 1e12, abs=0.2)
     assert sorted(name for name in session.names if "fine" in name) == ["sspd_fine_300mv", "sspd_fine_600mv",
                                                                         "sspd_fine_900mv"]
+    assert "detector_step" in session.names
+
+
+def test_run_reads_the_memory_of_a_detector():
+    # 0.3 of each period's current belongs to the sample before, so the first period passes 0.7 of a step
+    session = DetectorSession(detector_waves(lambda vtune: GM, lambda vtune: TRUE_LOCK, memory=0.3))
+    figures = sspd.run(session)
+    assert figures["first_period_share"] == pytest.approx(0.7, abs=0.02)
 
 
 def test_run_of_a_reversed_detector_reads_negative():
-    session = StubSession(detector_waves(lambda vtune: -GM, lambda vtune: TRUE_LOCK))
+    session = DetectorSession(detector_waves(lambda vtune: -GM, lambda vtune: TRUE_LOCK))
     with pytest.raises(MeasureError):
         sspd.run(session)
 
@@ -298,7 +390,7 @@ def test_next_centre_of_a_straight_line_and_its_limits():
 
 
 def test_run_moves_the_points_onto_a_far_lock_point():
-    session = StubSession(detector_waves(lambda vtune: GM, lambda vtune: TRUE_LOCK + 100.0 * (vtune - 0.6)))
+    session = DetectorSession(detector_waves(lambda vtune: GM, lambda vtune: TRUE_LOCK + 100.0 * (vtune - 0.6)))
     figures = sspd.run(session)
     assert figures["lock_shift_deg"] == pytest.approx(30.0, abs=1.0)
     assert "sspd_fine_900mv_1" in session.names
@@ -321,6 +413,6 @@ def test_run_with_no_lock_point_at_the_top_of_the_window():
         if "vvtune vtune 0 0.9" in circuit:
             vectors["i(vvtune)"] = vectors["i(vvtune)"] - 20e-6
         return vectors
-    figures = sspd.run(StubSession(waves))
+    figures = sspd.run(DetectorSession(waves))
     assert figures["kpd_ratio_high"] == 0.0 and figures["lock_shift_deg"] == 180.0
     assert figures["d_ratio"] == pytest.approx(D, rel=0.01)
