@@ -11,8 +11,17 @@ from .measure import MeasureError, average, crossings, sine_fit
 from .sim import SimulationError
 
 CYCLES = 32
-EDGE = 40e-12
 VTUNE = 0.6
+
+# ref_clk comes from ref_slicer, fed as in the loop by a 0.8 Vpp sine through 50 ohm. The sine's
+# phase moves from one point's to the next over the middle half of the period before the new point's
+# falling zero crossing, well away from both sampling edges. The slicer's duty loop is settled in a
+# run of its own first, at the same reference frequency and start phase.
+REFERENCE_AMPLITUDE = 0.4
+RAMP = 0.5
+SLICER_NODES = ("n1", "avg", "half", "ctl")
+SLICER_SETTLE_PERIODS = 75
+SLICER_STEP = 10e-12
 
 # The tank starts from its .ic kick with ref_clk high, so the samplers track through the operating point.
 FIRST_FALL = 1.5e-9
@@ -133,14 +142,29 @@ def pulling_slope(phases, frequencies, lock):
 
 # circuit
 
-def reference(falls, vdd, period):
-    """ref_clk source, high at the start and low for half a period after each fall."""
-    points = [(0.0, vdd)]
-    for fall in falls:
-        rise = fall + period / 2
-        points += [(fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0), (rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd)]
-    values = " ".join(f"{time:.12g} {level:.6g}" for time, level in points)
-    return f"vref ref_source 0 pwl({values})\n"
+def sine_phases(falls, period):
+    """Phase in radians of the reference sine in each period, so that it falls through zero at falls[k]."""
+    falls = np.asarray(falls, dtype=float)
+    if falls.ndim != 1 or len(falls) == 0 or not np.all(np.isfinite(falls)) or not period > 0:
+        raise MeasureError("the reference needs finite falls and a positive period")
+    if np.any(np.diff(falls) <= period / 2):
+        raise MeasureError("the falls of the reference lie less than half a period apart")
+    # sin(2 pi t / period + phase) falls through zero where its argument is pi
+    return np.pi - 2 * np.pi * (falls - period * np.arange(len(falls))) / period
+
+
+def reference(falls, period):
+    """The reference sine through 50 ohm into ref_in, falling through zero at each of falls."""
+    phases = sine_phases(falls, period)
+    points = [(0.0, phases[0])]
+    for fall, before, after in zip(falls[1:], phases[:-1], phases[1:]):
+        start = fall - period / 2 - RAMP * period / 2
+        points += [(start, before), (start + RAMP * period, after)]
+    values = " ".join(f"{time:.12g} {phase:.9g}" for time, phase in points)
+    return (f"vref_phase ref_phase 0 pwl({values})\n"
+            f"bref ref_source 0 v={REFERENCE_AMPLITUDE:g}*sin({2 * np.pi / period:.12g}*time+v(ref_phase))\n"
+            "rref ref_source ref_in 50\n"
+            "xslicer vdd12 vss ref_in i_slc ref_clk ref_slicer\n")
 
 
 def replace_once(text, old, new):
@@ -161,7 +185,40 @@ def circuit(session, band, tail, start, falls, period):
     lines = [line for line in text.splitlines(keepends=True) if line.startswith("vref ref_source 0 pulse(")]
     if len(lines) != 1:
         raise MeasureError("the oscillator deck no longer holds exactly one pulse reference")
-    return text.replace(lines[0], reference(falls, session.vdd, period))
+    text = replace_once(text, "rref ref_source ref_clk 100\n", "")
+    return text.replace(lines[0], reference(falls, period))
+
+
+def settle_slicer(session, phase, period):
+    """Run the slicer alone, from a start at the given sine phase, until its duty loop settles.
+
+    Returns .ic lines for its slow nodes, each taken at the start phase of the last periods.
+    """
+    stop = SLICER_SETTLE_PERIODS * period
+    text = session.supplies()
+    text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
+    for port in ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_buf", "i_amp"):
+        text += f"xload_{port} {port} {port} vss vss sg13_lv_nmos w=2u l=0.5u\n"
+    text += f"vref_phase ref_phase 0 {phase:.9g}\n"
+    text += f"bref ref_source 0 v={REFERENCE_AMPLITUDE:g}*sin({2 * np.pi / period:.12g}*time+v(ref_phase))\n"
+    text += "rref ref_source ref_in 50\nxslicer vdd12 vss ref_in i_slc ref_clk ref_slicer\n"
+    # the sspd's first stage, which is all that ref_clk drives in the pulling deck
+    text += "xload_ref ref_b ref_clk vdd12 vss sg13g2_inv_4\n"
+    text += deck.bias_guess()
+    text += ".ic v(xslicer.n1)={vdd/2+0.3} v(xslicer.ctl)={vdd/2} v(xslicer.avg)={vdd/2}\n"
+    save = [f"v(xslicer.{node})" for node in SLICER_NODES]
+    waves = session.tran("pulling_slicer", text, stop, SLICER_STEP, save, maxstep=SLICER_STEP, setup=OP_LIMITS)
+    moments = stop - period * np.arange(1, 5)
+    values = {node: float(np.mean(np.interp(moments, waves.time, waves[f"v(xslicer.{node})"])))
+              for node in SLICER_NODES}
+    log("pulling: slicer settled, " + ", ".join(f"{node} {volts:.4f} V" for node, volts in values.items()))
+    return "".join(f".ic v(xslicer.{node})={volts:.5f}\n" for node, volts in values.items())
+
+
+def with_slicer_state(guess, state):
+    """The .ic lines of guess with the slicer's nodes replaced by its settled state."""
+    kept = [line for line in guess.splitlines(keepends=True) if not line.startswith(".ic v(xslicer.")]
+    return "".join(kept) + state
 
 
 def operating_point(session, codes):
@@ -200,7 +257,7 @@ def operating_point(session, codes):
     except (OSError, raw.RawError) as error:
         raise SimulationError(f"pulling_op: {error}") from None
     names = [name for name in vectors if name.startswith("v(") and "#" not in name]
-    if "v(tank_p)" not in names or "v(xsspd.hold_p)" not in names:
+    if "v(tank_p)" not in names or "v(xsspd.gate_p)" not in names:
         raise SimulationError("pulling_op: the operating point lacks the tank or the sspd")
     names = [name for name in names if name not in ("v(tank_p)", "v(tank_n)")]
     return "".join(f".ic {name}={vectors[name][0]:.6g}\n" for name in names)
@@ -249,8 +306,9 @@ def simulate(session, name, codes, phases, period, frequency, guess):
     falls = [FIRST_FALL + index * period + phase / 360.0 / frequency
              for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)])]
     stop = np.ceil((falls[-1] + CLOSE) / 1e-10) * 1e-10
-    waves = session.tran(name, circuit(session, band, tail, start, falls, period) + guess, stop,
-                         oscillator.STEP, SAVE, maxstep=oscillator.STEP, setup=OP_LIMITS)
+    state = settle_slicer(session, sine_phases(falls, period)[0], period)
+    waves = session.tran(name, circuit(session, band, tail, start, falls, period) + with_slicer_state(guess, state),
+                         stop, oscillator.STEP, SAVE, maxstep=oscillator.STEP, setup=OP_LIMITS)
     edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")
     if len(edges) != len(falls):
         raise MeasureError(f"{name}: {len(edges)} falling edges of ref_clk, {len(falls)} expected")

@@ -1,11 +1,26 @@
+import re
+
 import numpy as np
 import pytest
 
 from bench import oscillator, pulling
-from bench.measure import MeasureError
+from bench.measure import MeasureError, crossings
 from tests.stub import StubSession, pwl
 
 F_TANK = 7.99e9
+
+
+def reference_clock(circuit, time, vdd=1.2):
+    """ref_clk as the slicer makes it from the deck's reference: high while the sine is positive."""
+    times, phases = pwl(circuit, "vref_phase")
+    match = re.search(r"^bref ref_source 0 v=0\.4\*sin\((\S+)\*time\+v\(ref_phase\)\)$", circuit, re.M)
+    assert match, "no reference sine in the deck"
+    sine = np.sin(float(match[1]) * time + np.interp(time, times, phases))
+    return vdd / 2 * (1 + np.tanh(10 * sine))
+
+
+def slicer_waves(time):
+    return {f"v(xslicer.{node})": np.full_like(time, 0.6) for node in pulling.SLICER_NODES}
 
 
 def tank_with_kicks(kicks, step=1e-13, bumps=None):
@@ -134,7 +149,56 @@ def test_circuit_holds_vtune_and_enables_the_sspd():
     assert "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi" in text
     assert "vvtune vtune 0 0.6" in text and "rvtune" not in text
     assert "band0=1 tail0=0" in text and "band4=0 tail4=1" in text
-    assert "pulse(" not in text and text.count("vref ref_source 0 pwl(") == 1
+    assert "pulse(" not in text and text.count("vref_phase ref_phase 0 pwl(") == 1
+    assert "xslicer vdd12 vss ref_in i_slc ref_clk ref_slicer" in text and "rref ref_source ref_in 50" in text
+    assert "rref ref_source ref_clk" not in text
+
+
+def test_reference_falls_through_zero_at_each_fall():
+    period = pulling.CYCLES / F_TANK
+    falls = pulling.FIRST_FALL + period * np.arange(6) + np.array([0, 0, 30, 50, -40, 0]) / 360 / F_TANK
+    text = pulling.reference(list(falls), period)
+    time = np.arange(0.0, falls[-1] + period / 4, 0.1e-12)
+    clock = reference_clock(text, time)
+    edges = crossings(time, clock, 0.6, "fall")
+    assert edges == pytest.approx(falls, abs=0.05e-12)
+    # the phase moves only away from the sampling edges, so each point's two edges share its phase
+    times, _ = pwl(text, "vref_phase")
+    for fall in falls:
+        assert np.all(np.abs(times[1:] - fall) >= 0.2 * period)
+
+
+def test_sine_phases_known_answer_and_garbage():
+    period = 4e-9
+    assert pulling.sine_phases([1e-9, 5e-9], period) == pytest.approx([np.pi / 2, np.pi / 2])
+    assert pulling.sine_phases([1e-9, 5.5e-9], period) == pytest.approx([np.pi / 2, np.pi / 4])
+    with pytest.raises(MeasureError):
+        pulling.sine_phases([1e-9, 2e-9], period)
+    with pytest.raises(MeasureError):
+        pulling.sine_phases([1e-9, np.nan], period)
+
+
+def test_slicer_state_replaces_the_operating_point_of_the_slicer():
+    guess = ".ic v(xslicer.n1)=0.6\n.ic v(xsspd.gate_p)=0.3\n.ic v(xslicer.avg)=0.6\n"
+    state = ".ic v(xslicer.n1)=0.91234\n"
+    assert pulling.with_slicer_state(guess, state) == ".ic v(xsspd.gate_p)=0.3\n.ic v(xslicer.n1)=0.91234\n"
+
+
+def test_settle_slicer_takes_each_node_at_the_start_phase():
+    period = 4e-9
+    stop = pulling.SLICER_SETTLE_PERIODS * period
+
+    def waves(name, circuit, stop_time, step):
+        assert stop_time == pytest.approx(stop)
+        assert "vref_phase ref_phase 0 1.25" in circuit
+        time = np.arange(0.0, stop + step / 2, 1e-12)
+        # a ripple at the reference rate that is zero at the start phase, on top of each level
+        ripple = 0.05 * np.sin(2 * np.pi * time / period)
+        return {"time": time, **{f"v(xslicer.{node})": 0.5 + 0.1 * index + ripple
+                                  for index, node in enumerate(pulling.SLICER_NODES)}}
+
+    lines = pulling.settle_slicer(StubSession(waves), 1.25, period).splitlines()
+    assert lines == [f".ic v(xslicer.{node})={0.5 + 0.1 * index:.5f}" for index, node in enumerate(pulling.SLICER_NODES)]
 
 
 def test_circuit_fails_when_the_oscillator_deck_changes(monkeypatch):
@@ -211,10 +275,11 @@ def test_simulate_reads_the_first_edge_and_the_held_phases():
     shift = 24.2
 
     def waves(name, circuit, stop, step):
-        times, levels = pwl(circuit, "vref")
         time = np.arange(0.0, stop, 0.5e-12)
+        if name == "pulling_slicer":
+            return {"time": time, **slicer_waves(time)}
         tank = np.sin(2 * np.pi * F_TANK * time + np.radians(shift) - 2 * np.pi * F_TANK * pulling.FIRST_FALL)
-        return {"time": time, "v(ref_clk)": np.interp(time, times, levels), "v(tank_p)": 0.5 * tank,
+        return {"time": time, "v(ref_clk)": reference_clock(circuit, time), "v(tank_p)": 0.5 * tank,
                 "v(tank_n)": -0.5 * tank, "i(vvtune)": np.full_like(time, 1e-6)}
 
     session = StubSession(waves)
@@ -225,7 +290,7 @@ def test_simulate_reads_the_first_edge_and_the_held_phases():
     # the tank phase read at an edge is the time since its last rising zero crossing
     assert first == pytest.approx(pulling.wrap(phases[0] + shift), abs=0.2)
     assert [point[0] for point in points] == pytest.approx(list(pulling.wrap(np.array(phases) + shift)), abs=0.2)
-    assert session.names == ["pulling_fine0"]
+    assert session.names == ["pulling_slicer", "pulling_fine0"]
 
 
 class OperatingPointSession(StubSession):
@@ -251,12 +316,12 @@ class OperatingPointSession(StubSession):
 @pytest.fixture
 def operating_points(monkeypatch):
     monkeypatch.setattr(oscillator, "nodeset", lambda session, band, tail, name:
-                        ".nodeset v(xbias.vg)=0.9\n.nodeset v(vtune_source)=0.6\n.nodeset v(xsspd.hold_p)=0.5\n")
+                        ".nodeset v(xbias.vg)=0.9\n.nodeset v(vtune_source)=0.6\n.nodeset v(xsspd.gate_p)=0.5\n")
 
     def read(path):
         if path.name == "pulling_bias.raw":
             return {"v(xbias.vg)": np.array([0.95]), "v(xbias.na)": np.array([0.7]), "v(i_vco)": np.array([0.6])}
-        return {"v(tank_p)": np.array([1.5]), "v(tank_n)": np.array([1.5]), "v(xsspd.hold_p)": np.array([0.5]),
+        return {"v(tank_p)": np.array([1.5]), "v(tank_n)": np.array([1.5]), "v(xsspd.gate_p)": np.array([0.5]),
                 "v(xbias.vg)": np.array([0.9]), "n.x#gp": np.array([0.1])}
 
     monkeypatch.setattr(pulling.raw, "read", read)
@@ -265,7 +330,7 @@ def operating_points(monkeypatch):
 def test_operating_point_forces_every_named_node_but_the_tank(tmp_path, operating_points):
     session = OperatingPointSession(tmp_path, 0)
     lines = pulling.operating_point(session, (13, 16, 0.03)).splitlines()
-    assert lines == [".ic v(xsspd.hold_p)=0.5", ".ic v(xbias.vg)=0.9"]
+    assert lines == [".ic v(xsspd.gate_p)=0.5", ".ic v(xbias.vg)=0.9"]
     assert session.names == ["pulling_op"]
     assert pulling.OP_LIMITS[0] in session.decks["pulling_op"][1]
 
@@ -309,11 +374,12 @@ def test_simulate_reads_every_phase_and_stops_soon_after_the_closing_edge():
     stops = []
 
     def waves(name, circuit, stop, step):
-        stops.append(stop)
         time = np.arange(0.0, stop, 1e-12)
-        times, levels = pwl(circuit, "vref")
+        if name == "pulling_slicer":
+            return {"time": time, **slicer_waves(time)}
+        stops.append(stop)
         difference = np.sin(2 * np.pi * F_TANK * time)
-        return {"time": time, "v(ref_clk)": np.interp(time, times, levels), "v(tank_p)": 1.5 + difference / 2,
+        return {"time": time, "v(ref_clk)": reference_clock(circuit, time), "v(tank_p)": 1.5 + difference / 2,
                 "v(tank_n)": 1.5 - difference / 2, "i(vvtune)": np.full_like(time, 1e-6)}
 
     period = pulling.CYCLES / F_TANK
@@ -338,14 +404,15 @@ def test_simulate_reads_each_point_between_its_own_last_two_edges():
     asked = [phases[0]] * (1 + pulling.WARMUP) + [phase for phase in phases for _ in range(pulling.REPEATS)]
 
     def waves(name, circuit, stop, step):
-        times, levels = pwl(circuit, "vref")
         time = np.arange(0.0, stop, 0.5e-12)
+        if name == "pulling_slicer":
+            return {"time": time, **slicer_waves(time)}
         falls = [pulling.FIRST_FALL + index * period + phase / 360 / F_TANK for index, phase in enumerate(asked)]
         phase = 2 * np.pi * F_TANK * time
         for index, (fall, point) in enumerate(zip(falls, asked)):
             first = index > 0 and asked[index - 1] != point
             phase = phase + np.where(time > fall + 0.3e-9, steady[point] + (0.05 if first else 0.0), 0.0)
-        return {"time": time, "v(ref_clk)": np.interp(time, times, levels), "v(tank_p)": 1.5 + np.sin(phase) / 2,
+        return {"time": time, "v(ref_clk)": reference_clock(circuit, time), "v(tank_p)": 1.5 + np.sin(phase) / 2,
                 "v(tank_n)": 1.5 - np.sin(phase) / 2, "i(vvtune)": np.full_like(time, 1e-6)}
 
     _, reads = pulling.simulate(StubSession(waves), "pulling_fine0", (13, 16, 0.03), phases, period, F_TANK, "")
