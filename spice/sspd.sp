@@ -63,12 +63,16 @@ xi5 track mid_b vdd12 vss sg13g2_inv_8
 xi6 track_b mid_a vdd12 vss sg13g2_inv_8
 
 * pulser window, from track_b rising until ref_b falls, so it closes before the samplers track again
-* A wide nand of our own, track_b nearest the output, so the window opens soon after the sample at
-* every corner.
-xmw1 open_b track_b wn1 vss sg13_lv_nmos w=3u l=0.13u
+* The opening edge goes through an RC of rppd and cap_cmim, about 80 ps at tt, which spreads over the
+* corners far less than as many inverters would. The nand is wide, track_b's copy nearest the output.
+xrw track_b open_rc vss rppd w=0.5e-6 l=7e-6
+xcw open_rc vss cap_cmim w=3.1e-6 l=3.1e-6
+xi7 open_a open_rc vdd12 vss sg13g2_inv_1
+xi8 open open_a vdd12 vss sg13g2_inv_1
+xmw1 open_b open wn1 vss sg13_lv_nmos w=3u l=0.13u
 xmw2 wn1 ref_b wn2 vss sg13_lv_nmos w=3u l=0.13u
 xmw3 wn2 ss_en vss vss sg13_lv_nmos w=3u l=0.13u
-xmw4 open_b track_b vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u
+xmw4 open_b open vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u
 xmw5 open_b ref_b vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u
 xmw6 open_b ss_en vdd12 vdd12 sg13_lv_pmos w=1.5u l=0.13u
 xi10 window open_b vdd12 vss sg13g2_inv_4
@@ -77,11 +81,11 @@ xi11 window_b window vdd12 vss sg13g2_inv_4
 * output switch drivers
 * Each on level is vcn, passed by a transmission gate: an nmos alone stops a threshold below its
 * gate and, at slow, below vcn.
-xmdn1_u gn_on window vcn vss sg13_lv_nmos w=4u l=0.13u
-xmdn1_v gn_on window_b vcn vcn sg13_lv_pmos w=8u l=0.13u
+xmdn1_u gn_on window vcn vss sg13_lv_nmos w=6u l=0.13u
+xmdn1_v gn_on window_b vcn vcn sg13_lv_pmos w=12u l=0.13u
 xmdn1_d gn_on window_b vss vss sg13_lv_nmos w=2u l=0.13u
-xmdn2_u gn_off window_b vcn vss sg13_lv_nmos w=4u l=0.13u
-xmdn2_v gn_off window vcn vcn sg13_lv_pmos w=8u l=0.13u
+xmdn2_u gn_off window_b vcn vss sg13_lv_nmos w=6u l=0.13u
+xmdn2_v gn_off window vcn vcn sg13_lv_pmos w=12u l=0.13u
 xmdn2_d gn_off window vss vss sg13_lv_nmos w=2u l=0.13u
 
 * degenerated pmos pair
