@@ -19,8 +19,7 @@ from .measure import MeasureError
 THRESHOLD_RANGE = (0.85, 0.95)
 THRESHOLD_ROUNDS = 2
 
-# Twelve sampling phases a turn keep five or more points of the Gm curve within 85 degrees of the lock
-DETECTOR_PHASES = tuple(30.0 * index for index in range(12))
+
 # The sspd's held common mode leaves its operating point over some periods, so the step waits
 STEP_SETTLE = 2
 RPPD_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib"
@@ -177,7 +176,7 @@ def cold_start_figures(plant_parameters):
 def run(session):
     oscillator_figures = blocks.oscillator_gain(session)
     swing, vtune = oscillator_figures["swing"], oscillator_figures["vtune_lock"]
-    detector = blocks.detector(session, swing, vtune, DETECTOR_PHASES)
+    detector = blocks.detector(session, swing, vtune)
     step = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
                                 settle=STEP_SETTLE)
     threshold, bracket = amp_threshold(session)

@@ -532,8 +532,8 @@ def noise_sources(session, band, tail, vtune, isf, hold_share):
 
 # the noise bench
 
-# The detector keeps part of each sample, so fewer than twelve phases a turn read A low (eight
-# gave 0.269 V/rad at slow against 0.292 from sixteen)
+# Twelve phases a turn rather than the model bench's sixteen save a minute. They read A and Gm a
+# few percent low at slow, which moves the jitter far less.
 LOOP_PHASES = tuple(30.0 * index for index in range(12))
 STEP_SETTLE = 2
 

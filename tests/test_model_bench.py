@@ -306,7 +306,7 @@ def test_model_mode_is_listed():
 
 def test_run_with_a_stub_session(stubbed):
     figures = model_bench.run(StubSession(stubbed["folder"]))
-    assert stubbed["detector"] == (0.9, 0.58, 12)
+    assert stubbed["detector"] == (0.9, 0.58, 16)
     # the step is placed so that its edges straddle the measured lock
     assert stubbed["step"] == (0.9, 0.58, -182.0, model_bench.STEP_SETTLE)
     params = model_bench.parameters(OSCILLATOR, DETECTOR, STEP, (80e-6, 78e-6), ZONES, (9e3, 16e-12, 0.8e-12),

@@ -28,7 +28,7 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 |---|---|
 | Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
-| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, twelve sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
 | window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
 | detector response h | the same deck with 8 periods at 5° before the lock point and 8 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it |
 | amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), two rounds of three swings from 0.85 to 0.95 V, the second quartering the bracket to 12.5 mV |
