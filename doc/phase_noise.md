@@ -41,3 +41,22 @@ The noise bench writes phase_noise.csv in its run folder: a column frequency_hz,
 - In the slicer only the first stage is counted. The later stages and the duty loop are held at their operating point, and the duty loop's own noise is left out.
 - The pfd and pump are held silent in lock by the wide dead zone, and their noise is not counted. The dividers count only as loads on the tank.
 - The anchors of the hold deck shunt the held nodes' noise below about 30 kHz, which makes the estimate about 1% optimistic.
+
+## Results
+
+Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out build/sim_noise_NAME` (an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient). Shares are of the jitter's square.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| commit | TT_COMMIT | SLOW_COMMIT | 955b08a |
+| loop bandwidth of the noise bench's own loop (MHz) | TT_BW | SLOW_BW | 4.641 |
+| jitter_fs, 10 kHz to 100 MHz | TT_JIT | SLOW_JIT | 222.2 |
+| share of ref_slicer (%) | TT_SLC | SLOW_SLC | 20.0 |
+| share of sspd (%) | TT_SSPD | SLOW_SSPD | 34.6 |
+| share of vco (%) | TT_VCO | SLOW_VCO | 31.3 |
+| share of out_buffer (%) | TT_BUF | SLOW_BUF | 7.3 |
+| share of ptat_bias (%) | TT_BIAS | SLOW_BIAS | 5.6 |
+| share of loop_filter (%) | TT_LF | SLOW_LF | 1.3 |
+| CPU minutes | TT_CPU | SLOW_CPU | 17.4 |
+
+The estimate stays below the 1100 fs stretch row at every corner. About half of each run's CPU time is the impulse-sensitivity transient (7.4 to 9.5 minutes), and the rest the oscillator's band search and trim, the detector and its step.
