@@ -2,14 +2,14 @@
 .subckt loop_filter vdd12 vss vtune v_preset preset
 
 * zero
-xr1 vtune c1top vss rppd w=0.5e-6 l=17.45e-6      ; 9 kohm, the same width as the Gm degeneration so that Gm R is a ratio
+xr1 vtune c1top vss rppd w=0.5e-6 l=14.83e-6      ; 7.65 kohm, the same width as the Gm degeneration so that Gm R is a ratio
 xc1a c1top vss cap_cmim w=51.6e-6 l=51.6e-6      ; four 4.0 pF units make C1 = 16 pF
 xc1b c1top vss cap_cmim w=51.6e-6 l=51.6e-6
 xc1c c1top vss cap_cmim w=51.6e-6 l=51.6e-6
 xc1d c1top vss cap_cmim w=51.6e-6 l=51.6e-6
 
 * ripple pole
-xc2 vtune vss cap_cmim w=23.05e-6 l=23.05e-6     ; C2 = 0.8 pF
+xc2 vtune vss cap_cmim w=19.96e-6 l=19.96e-6     ; C2 = 0.6 pF
 
 * preset switch
 xm1 preset_b preset vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u   ; inverter for the pmos half of the gate
