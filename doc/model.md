@@ -88,7 +88,7 @@ The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scr
 
 ## Loop filter
 
-The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF, and spice/loop_filter.sp is unchanged. With the detector's measured response and the window from its measured opening, the model bench at tt puts the unity-gain frequency at 4.94 MHz, already within 1.2% of the 5.0 MHz centre. The detector's memory costs about 6° of margin against a memoryless one (56.6° against 62.6° at tt, on the same block figures with h = (1)). A smaller C2 (0.6 pF) would win back 3.3° and raise the bandwidth by 2.4%, but the sspd's own response, with at least 0.9 of a sample in its first period, is the fix that the plan gives, so the filter stays as it is.
+The filter is R = 7.65 kΩ, C1 = 16 pF and C2 = 0.6 pF (spice/loop_filter.sp). With the earlier R = 9 kΩ and C2 = 0.8 pF, and the detector's measured response and window in the loop gain, the model bench at tt put the unity-gain frequency at 5.59 MHz with 55.4° of margin and the stack at 4.70 to 5.98 MHz (`signoff sim signoff/sspll.toml model --corner tt --out build/sim_model_tt16` at commit 3f48a90). The sspd keeps part of each sample for many periods, which costs about 6° against a detector without memory. On the block figures of that run, the model gives 5.00 MHz and 58.8° with R scaled by 0.85 and C2 by 0.75, and the stack 4.20 to 5.36 MHz (script outside the tree). Lowering R alone re-centres the loop, and the smaller C2 moves the ripple pole up and wins back about 2.5° of the detector's memory. C1 stays, since 25% more C1 would add about 2.8° for 4 pF more area. The filter-swap fault's patch follows the new values.
 
 ## Results
 
