@@ -44,19 +44,19 @@ The noise bench writes phase_noise.csv in its run folder: a column frequency_hz,
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out build/sim_noise_NAME` (an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient). Shares are of the jitter's square.
+Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out FOLDER` (an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient). All three ran on the loop filter before its re-centring (R = 9 kΩ, C2 = 0.8 pF). The slow run read the loop from eight detector phases, the other two from twelve. Shares are of the jitter's square.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| commit | TT_COMMIT | SLOW_COMMIT | 955b08a |
-| loop bandwidth of the noise bench's own loop (MHz) | TT_BW | SLOW_BW | 4.641 |
-| jitter_fs, 10 kHz to 100 MHz | TT_JIT | SLOW_JIT | 222.2 |
-| share of ref_slicer (%) | TT_SLC | SLOW_SLC | 20.0 |
-| share of sspd (%) | TT_SSPD | SLOW_SSPD | 34.6 |
-| share of vco (%) | TT_VCO | SLOW_VCO | 31.3 |
-| share of out_buffer (%) | TT_BUF | SLOW_BUF | 7.3 |
-| share of ptat_bias (%) | TT_BIAS | SLOW_BIAS | 5.6 |
-| share of loop_filter (%) | TT_LF | SLOW_LF | 1.3 |
-| CPU minutes | TT_CPU | SLOW_CPU | 17.4 |
+| commit, folder | 3f48a90, build/sim_noise_tt2 | ab59cdd, build/sim_noise_slow | 955b08a, build/sim_noise_fast |
+| unity-gain frequency of the bench's own loop (MHz) | 4.956 | 3.741 | 4.641 |
+| jitter_fs, 10 kHz to 100 MHz | 243.5 | 278.6 | 222.2 |
+| share of sspd (%) | 33.5 | 37.4 | 34.6 |
+| share of ref_slicer (%) | 26.1 | 28.3 | 20.0 |
+| share of vco (%) | 21.0 | 21.6 | 31.3 |
+| share of ptat_bias (%) | 9.7 | 3.1 | 5.6 |
+| share of out_buffer (%) | 8.4 | 8.1 | 7.3 |
+| share of loop_filter (%) | 1.3 | 1.4 | 1.3 |
+| CPU minutes | 17.0 | 16.6 | 17.4 |
 
-The estimate stays below the 1100 fs stretch row at every corner. About half of each run's CPU time is the impulse-sensitivity transient (7.4 to 9.5 minutes), and the rest the oscillator's band search and trim, the detector and its step.
+The estimate stays below the 1100 fs stretch row at every corner. About half of each run's CPU time is the impulse-sensitivity transient (7.4 to 9.5 minutes), and the rest is the oscillator's band search and trim, the detector and its step.
