@@ -59,4 +59,4 @@ Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --
 | share of loop_filter (%) | 1.3 | 1.4 | 1.3 |
 | CPU minutes | 17.0 | 16.6 | 17.4 |
 
-The estimate stays below the 1100 fs stretch row at every corner. About half of each run's CPU time is the impulse-sensitivity transient (7.4 to 9.5 minutes), and the rest is the oscillator's band search and trim, the detector and its step.
+The estimate stays below the 1100 fs stretch row at every corner. About half of each run's CPU time is the impulse-sensitivity transient (7.4 to 8.3 minutes), and the rest is the oscillator's band search and trim, the detector and its step.
