@@ -2,7 +2,7 @@
 .subckt loop_filter vdd12 vss vtune v_preset preset
 
 * zero
-xr1 vtune c1top vss rppd w=0.5e-6 l=14.83e-6      ; 7.65 kohm, the same width as the Gm degeneration so that Gm R is a ratio
+xr1 vtune c1top vss rppd w=0.5e-6 l=15.51e-6      ; 8.0 kohm, the same width as the Gm degeneration so that Gm R is a ratio
 xc1a c1top vss cap_cmim w=51.6e-6 l=51.6e-6      ; four 4.0 pF units make C1 = 16 pF
 xc1b c1top vss cap_cmim w=51.6e-6 l=51.6e-6
 xc1c c1top vss cap_cmim w=51.6e-6 l=51.6e-6
