@@ -90,7 +90,7 @@ The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scr
 
 The filter is R = 8.0 kΩ, C1 = 16 pF and C2 = 0.6 pF (spice/loop_filter.sp). With the earlier R = 9 kΩ and C2 = 0.8 pF, and the detector's measured response and window in the loop gain, the model bench at tt put the unity-gain frequency at 5.59 MHz with 55.4° of margin and the stack at 4.70 to 5.98 MHz (`signoff sim signoff/sspll.toml model --corner tt --out build/sim_model_tt16` at commit 3f48a90). The sspd keeps part of each sample for many periods, which costs about 6° against a detector without memory. The smaller C2 moves the ripple pole up and wins back about 2.5° of it. C1 stays, since 25% more C1 would add about 2.8° for 4 pF more area.
 
-R was first lowered to 7.65 kΩ, which put tt at 5.01 MHz and 58.7° (run build/sim_model_tt_f2 at commit eea4aba), but slow then fell to 3.98 MHz, below the 4 MHz row (run build/sim_model_slow_f2, same commit). R = 8.0 kΩ keeps slow above 4 MHz. On the block figures of those two runs, the model with 8.0 kΩ gives 5.17 MHz and 58.8° at tt, with the stack at 4.34 to 5.54 MHz (script outside the tree). The centre therefore sits about 3% above 5.0 MHz at tt, because the loop gain at slow is 20% below the one at tt. The filter-swap fault's patch follows the new values.
+R was first lowered to 7.65 kΩ, which put tt at 5.01 MHz and 58.7° (run build/sim_model_tt_f2 at commit eea4aba), but slow then fell to 3.98 MHz, below the 4 MHz row (run build/sim_model_slow_f2, same commit). R = 8.0 kΩ keeps slow above 4 MHz. On the block figures of those two runs, the model with 8.0 kΩ gives 5.17 MHz and 58.8° at tt, with the stack at 4.34 to 5.54 MHz (script outside the tree). The centre therefore sits about 3% above 5.0 MHz at tt, because the bandwidth at slow is 20% below the one at tt. The filter-swap fault's patch follows the new values.
 
 ## Results
 
