@@ -94,32 +94,32 @@ R was first lowered to 7.65 kΩ, which put tt at 5.01 MHz and 58.7° (run build/
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out build/sim_model_NAME` (model, with parameters from the schematic block decks of that run), on the sspd of commit 7219fdb.
+Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out FOLDER` (model, with parameters from the schematic block decks of that run), on the sspd of commit 7219fdb. The slow and fast columns ran at commit 156f47a with R = 8.0 kΩ (folders build/sim_model_slow_f3 and build/sim_model_fast_f3). The tt column ran at commit eea4aba with R = 7.65 kΩ (build/sim_model_tt_f2); at tt with 8.0 kΩ the model on that run's block figures gives 5.17 MHz, 58.8° and a stack of 4.34 to 5.54 MHz, from a script outside the tree, not from a run of the bench.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, tail code | 13, 18 | SLOW_BAND | 22, 14 |
-| Kvco at the lock vtune (MHz/V) | 199.7 | SLOW_KVCO | 205.5 |
-| Kvco spread | 0.879 to 1.013 | SLOW_KSPREAD | 1.000 to 1.072 |
-| lock vtune (V) | 0.664 | SLOW_VLOCK | 0.548 |
-| A, held swing (V/rad) | 0.309 | SLOW_A | 0.288 |
-| Gm (µS) | 19.7 | SLOW_GM | 20.7 |
-| D | 0.485 | SLOW_D | 0.489 |
-| window opening (ps) | 223 | SLOW_WINDOW | 183 |
-| Kpd = A·Gm·D (µA/rad) | 2.95 | SLOW_KPD | 2.92 |
-| Kpd of the 10° step (µA/rad) | 3.43 | SLOW_KPDSTEP | 3.55 |
-| share of the step in periods 1 to 8 | 0.615, 0.798, 0.866, 0.912, 0.948, 0.978, 1.001, 1.021 | SLOW_SHARES | 0.658, 0.798, 0.865, 0.913, 0.949, 0.978, 1.002, 1.020 |
-| amp_detect threshold (V) | 0.905 | SLOW_THRESHOLD | 0.905 |
-| spreads of A, D, Gm·R (%) | ±4.32, −0.56/+0.23, ±2.12 | SLOW_SPREADS | ±5.38, −1.91/+1.82, ±2.12 |
-| R (kΩ), C1 (pF), C2 (pF) | 8.97, 15.89, 0.841 | SLOW_FILTER | 8.03, 14.36, 0.761 |
-| narrow and wide dead zone (ps) | 166, 501 | SLOW_ZONES | 116, 392 |
-| bw_mhz | 4.944 | SLOW_BW | 4.635 |
-| bw_3db_mhz | 8.46 | SLOW_BW3 | 7.68 |
-| pm_deg | 56.6 | SLOW_PM | 56.5 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.137, 5.299 | SLOW_STACK | 4.260, 5.341 |
-| handover_exits, handover_margin_ps | 0, 238.7 | SLOW_HANDOVER | 0, 251.7 |
-| cold_start_us | 13.21 | SLOW_COLD | 12.46 |
-| noband_flagged | 1 | SLOW_NOBAND | 1 |
-| CPU minutes | 14.8 | SLOW_CPU | 13.5 |
+| band, tail code | 13, 18 | 5, 22 | 22, 14 |
+| Kvco at the lock vtune (MHz/V) | 199.7 | 170.8 | 205.5 |
+| Kvco spread | 0.879 to 1.013 | 0.893 to 1.157 | 1.000 to 1.072 |
+| lock vtune (V) | 0.664 | 0.532 | 0.548 |
+| A, held swing (V/rad) | 0.320 | 0.292 | 0.300 |
+| Gm (µS) | 21.6 | 20.4 | 21.3 |
+| D | 0.489 | 0.468 | 0.491 |
+| window opening (ps) | 223 | 323 | 161 |
+| Kpd = A·Gm·D (µA/rad) | 3.39 | 2.79 | 3.13 |
+| Kpd of the 10° step (µA/rad) | 3.45 | 2.46 | 3.58 |
+| share of the step in periods 1 to 8 | 0.616, 0.799, 0.866, 0.912, 0.948, 0.978, 1.001, 1.021 | 0.551, 0.804, 0.877, 0.921, 0.953, 0.979, 1.001, 1.019 | 0.661, 0.798, 0.865, 0.913, 0.949, 0.978, 1.002, 1.020 |
+| amp_detect threshold (V) | 0.905 | 0.893 | 0.905 |
+| spreads of A, D, Gm·R (%) | ±4.32, -0.07/+0.08, ±2.12 | ±4.50, -0.21/+0.35, ±2.12 | ±5.38, -2.51/+0.87, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 7.65, 15.93, 0.641 | 8.94, 17.43, 0.701 | 7.16, 14.38, 0.581 |
+| narrow and wide dead zone (ps) | 166, 501 | 234, 647 | 116, 392 |
+| bw_mhz | 5.009 | 4.130 | 4.583 |
+| bw_3db_mhz | 8.20 | 6.70 | 7.30 |
+| pm_deg | 58.7 | 60.1 | 57.6 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.208, 5.366 | 3.502, 5.017 | 4.192, 5.237 |
+| handover_exits, handover_margin_ps | 0, 236.9 | 0, 382.9 | 0, 251.8 |
+| cold_start_us | 13.42 | 12.36 | 12.38 |
+| noband_flagged | 1 | 1 | 1 |
+| CPU minutes | 12.6 | 18.0 | 15.9 |
 
 The detector of this sspd keeps part of each sample for many periods: the step's share still rises by about 2% a period at the eighth, so its response is normalised to the mean of the last three periods and the rest of the tail is not in the model. The bench's CPU time is mostly the oscillator's band search, trim and tuning grid (about 4 minutes at tt), the detector deck (3), its step (2.3), the threshold (2.3) and the dead zones (3).
