@@ -1,6 +1,6 @@
 # Model bench: the stacked bandwidth falls below 4 MHz at slow
 
-At slow the loop's own bandwidth sits well inside the limits, but with A, Gm·R, D and Kvco all at the low edge of their measured spreads it falls below 4 MHz. Two things set this. The loop gain at slow is about 18% below the one at tt, mostly through the held swing A (0.292 V/rad at slow against 0.320 at tt, sixteen detector phases) and Kvco (170.8 MHz/V against 199.7). Kvco's spread is also widest there: the lock vtune is 0.532 V, and the slopes of the tuning curve within half a band step of 0.6 V run from 0.893 to 1.157 of the local slope. The spread of A (one tail code step, 2.6%, plus the amplitude detector's offset and half its bracket) adds ±4.5%, and Gm·R ±2.1%.
+At slow the loop's own bandwidth sits well inside the limits, but with A, Gm·R, D and Kvco all at the low edge of their measured spreads it falls below 4 MHz. Two things set this. The product Kpd·Kvco at slow is 30% below the one at tt, mostly through the held swing A (0.292 V/rad at slow against 0.320 at tt, sixteen detector phases) and Kvco (170.8 MHz/V against 199.7). Kvco's spread is also widest there: the lock vtune is 0.532 V, and the slopes of the tuning curve within half a band step of 0.6 V run from 0.893 to 1.157 of the local slope. The spread of A (one tail code step, 2.6%, plus the amplitude detector's offset and half its bracket) adds ±4.5%, and Gm·R ±2.1%.
 
 | Attempt | Run | bw_mhz | bw_stack_min_mhz | bw_stack_max_mhz |
 |---|---|---|---|---|
