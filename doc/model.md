@@ -28,7 +28,7 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 |---|---|
 | Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
-| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, twelve sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
 | window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
 | detector response h | the same deck with 8 periods at 5° before the lock point and 8 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it |
 | amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), two rounds of three swings from 0.85 to 0.95 V, the second quartering the bracket to 12.5 mV |
@@ -88,36 +88,38 @@ The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scr
 
 ## Loop filter
 
-The filter keeps R = 9 kΩ, C1 = 16 pF and C2 = 0.8 pF, and spice/loop_filter.sp is unchanged. With the detector's measured response and the window from its measured opening, the model bench at tt puts the unity-gain frequency at 4.94 MHz, already within 1.2% of the 5.0 MHz centre. The detector's memory costs about 6° of margin against a memoryless one (56.6° against 62.6° at tt, on the same block figures with h = (1)). A smaller C2 (0.6 pF) would win back 3.3° and raise the bandwidth by 2.4%, but the sspd's own response, with at least 0.9 of a sample in its first period, is the fix that the plan gives, so the filter stays as it is.
+The filter is R = 8.0 kΩ, C1 = 16 pF and C2 = 0.6 pF (spice/loop_filter.sp). With the earlier R = 9 kΩ and C2 = 0.8 pF, and the detector's measured response and window in the loop gain, the model bench at tt put the unity-gain frequency at 5.59 MHz with 55.4° of margin and the stack at 4.70 to 5.98 MHz (`signoff sim signoff/sspll.toml model --corner tt --out build/sim_model_tt16` at commit 3f48a90). The sspd keeps part of each sample for many periods, which costs about 6° against a detector without memory. The smaller C2 moves the ripple pole up and wins back about 2.5° of it. C1 stays, since 25% more C1 would add about 2.8° for 4 pF more area.
+
+R was first lowered to 7.65 kΩ, which put tt at 5.01 MHz and 58.7° (run build/sim_model_tt_f2 at commit eea4aba), but slow then fell to 3.98 MHz, below the 4 MHz row (run build/sim_model_slow_f2, same commit). R = 8.0 kΩ keeps slow above 4 MHz. On the block figures of those two runs, the model with 8.0 kΩ gives 5.17 MHz and 58.8° at tt, with the stack at 4.34 to 5.54 MHz (script outside the tree). The centre therefore sits about 3% above 5.0 MHz at tt, because the bandwidth at slow is 20% below the one at tt. The filter-swap fault's patch follows the new values.
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out build/sim_model_NAME` (model, with parameters from the schematic block decks of that run), on the sspd of commit 7219fdb.
+Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out FOLDER` (model, with parameters from the schematic block decks of that run), on the sspd of commit 7219fdb. The slow and fast columns ran at commit 156f47a with R = 8.0 kΩ (folders build/sim_model_slow_f3 and build/sim_model_fast_f3). The tt column ran at commit eea4aba with R = 7.65 kΩ (build/sim_model_tt_f2); at tt with 8.0 kΩ the model on that run's block figures gives 5.17 MHz, 58.8° and a stack of 4.34 to 5.54 MHz, from a script outside the tree, not from a run of the bench.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, tail code | 13, 18 | SLOW_BAND | 22, 14 |
-| Kvco at the lock vtune (MHz/V) | 199.7 | SLOW_KVCO | 205.5 |
-| Kvco spread | 0.879 to 1.013 | SLOW_KSPREAD | 1.000 to 1.072 |
-| lock vtune (V) | 0.664 | SLOW_VLOCK | 0.548 |
-| A, held swing (V/rad) | 0.309 | SLOW_A | 0.288 |
-| Gm (µS) | 19.7 | SLOW_GM | 20.7 |
-| D | 0.485 | SLOW_D | 0.489 |
-| window opening (ps) | 223 | SLOW_WINDOW | 183 |
-| Kpd = A·Gm·D (µA/rad) | 2.95 | SLOW_KPD | 2.92 |
-| Kpd of the 10° step (µA/rad) | 3.43 | SLOW_KPDSTEP | 3.55 |
-| share of the step in periods 1 to 8 | 0.615, 0.798, 0.866, 0.912, 0.948, 0.978, 1.001, 1.021 | SLOW_SHARES | 0.658, 0.798, 0.865, 0.913, 0.949, 0.978, 1.002, 1.020 |
-| amp_detect threshold (V) | 0.905 | SLOW_THRESHOLD | 0.905 |
-| spreads of A, D, Gm·R (%) | ±4.32, −0.56/+0.23, ±2.12 | SLOW_SPREADS | ±5.38, −1.91/+1.82, ±2.12 |
-| R (kΩ), C1 (pF), C2 (pF) | 8.97, 15.89, 0.841 | SLOW_FILTER | 8.03, 14.36, 0.761 |
-| narrow and wide dead zone (ps) | 166, 501 | SLOW_ZONES | 116, 392 |
-| bw_mhz | 4.944 | SLOW_BW | 4.635 |
-| bw_3db_mhz | 8.46 | SLOW_BW3 | 7.68 |
-| pm_deg | 56.6 | SLOW_PM | 56.5 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.137, 5.299 | SLOW_STACK | 4.260, 5.341 |
-| handover_exits, handover_margin_ps | 0, 238.7 | SLOW_HANDOVER | 0, 251.7 |
-| cold_start_us | 13.21 | SLOW_COLD | 12.46 |
-| noband_flagged | 1 | SLOW_NOBAND | 1 |
-| CPU minutes | 14.8 | SLOW_CPU | 13.5 |
+| band, tail code | 13, 18 | 5, 22 | 22, 14 |
+| Kvco at the lock vtune (MHz/V) | 199.7 | 170.8 | 205.5 |
+| Kvco spread | 0.879 to 1.013 | 0.893 to 1.157 | 1.000 to 1.072 |
+| lock vtune (V) | 0.664 | 0.532 | 0.548 |
+| A, held swing (V/rad) | 0.320 | 0.292 | 0.300 |
+| Gm (µS) | 21.6 | 20.4 | 21.3 |
+| D | 0.489 | 0.468 | 0.491 |
+| window opening (ps) | 223 | 323 | 161 |
+| Kpd = A·Gm·D (µA/rad) | 3.39 | 2.79 | 3.13 |
+| Kpd of the 10° step (µA/rad) | 3.45 | 2.46 | 3.58 |
+| share of the step in periods 1 to 8 | 0.616, 0.799, 0.866, 0.912, 0.948, 0.978, 1.001, 1.021 | 0.551, 0.804, 0.877, 0.921, 0.953, 0.979, 1.001, 1.019 | 0.661, 0.798, 0.865, 0.913, 0.949, 0.978, 1.002, 1.020 |
+| amp_detect threshold (V) | 0.905 | 0.893 | 0.905 |
+| spreads of A, D, Gm·R (%) | ±4.32, -0.07/+0.08, ±2.12 | ±4.50, -0.21/+0.35, ±2.12 | ±5.38, -2.51/+0.87, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 7.65, 15.93, 0.641 | 8.94, 17.43, 0.701 | 7.16, 14.38, 0.581 |
+| narrow and wide dead zone (ps) | 166, 501 | 234, 647 | 116, 392 |
+| bw_mhz | 5.009 | 4.130 | 4.583 |
+| bw_3db_mhz | 8.20 | 6.70 | 7.30 |
+| pm_deg | 58.7 | 60.1 | 57.6 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.208, 5.366 | 3.502, 5.017 | 4.192, 5.237 |
+| handover_exits, handover_margin_ps | 0, 236.9 | 0, 382.9 | 0, 251.8 |
+| cold_start_us | 13.42 | 12.36 | 12.38 |
+| noband_flagged | 1 | 1 | 1 |
+| CPU minutes | 12.6 | 18.0 | 15.9 |
 
 The detector of this sspd keeps part of each sample for many periods: the step's share still rises by about 2% a period at the eighth, so its response is normalised to the mean of the last three periods and the rest of the tail is not in the model. The bench's CPU time is mostly the oscillator's band search, trim and tuning grid (about 4 minutes at tt), the detector deck (3), its step (2.3), the threshold (2.3) and the dead zones (3).

@@ -41,3 +41,22 @@ The noise bench writes phase_noise.csv in its run folder: a column frequency_hz,
 - In the slicer only the first stage is counted. The later stages and the duty loop are held at their operating point, and the duty loop's own noise is left out.
 - The pfd and pump are held silent in lock by the wide dead zone, and their noise is not counted. The dividers count only as loads on the tank.
 - The anchors of the hold deck shunt the held nodes' noise below about 30 kHz, which makes the estimate about 1% optimistic.
+
+## Results
+
+Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out FOLDER` (an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient). All three ran on the loop filter before its re-centring (R = 9 kΩ, C2 = 0.8 pF). The slow run read the loop from eight detector phases, the other two from twelve. Shares are of the jitter's square.
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| commit, folder | 3f48a90, build/sim_noise_tt2 | ab59cdd, build/sim_noise_slow | 955b08a, build/sim_noise_fast |
+| unity-gain frequency of the bench's own loop (MHz) | 4.956 | 3.741 | 4.641 |
+| jitter_fs, 10 kHz to 100 MHz | 243.5 | 278.6 | 222.2 |
+| share of sspd (%) | 33.5 | 37.4 | 34.6 |
+| share of ref_slicer (%) | 26.1 | 28.3 | 20.0 |
+| share of vco (%) | 21.0 | 21.6 | 31.3 |
+| share of ptat_bias (%) | 9.7 | 3.1 | 5.6 |
+| share of out_buffer (%) | 8.4 | 8.1 | 7.3 |
+| share of loop_filter (%) | 1.3 | 1.4 | 1.3 |
+| CPU minutes | 17.0 | 16.6 | 17.4 |
+
+The estimate stays below the 1100 fs stretch row at every corner. About half of each run's CPU time is the impulse-sensitivity transient (7.4 to 8.3 minutes), and the rest is the oscillator's band search and trim, the detector and its step.
