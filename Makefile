@@ -27,9 +27,9 @@ lock: $(DEPS)
 		--step-ns "$$(sed -n 's/^step_time_ns = //p' $(LOCK_RUN)/command.log)" \
 		--figures "$$(grep -E '^(vco_cycles_last20|phase_wander_deg|helper_pulses_last20|start_phase_deg|step_mismatch_pct) = ' $(LOCK_RUN)/command.log | paste -sd, -)"
 
-# Phase noise by source at typical, from the csv that the model bench leaves in its run folder
+# Phase noise by source at typical, from the csv that the noise bench leaves in its run folder
 plots: $(DEPS)
-	$(PYTHON) tools/plot_phase_noise.py build/signoff/sspll.sim.model/spec/model/tt/phase_noise.csv doc/plots/phase_noise_tt.png
+	$(PYTHON) tools/plot_phase_noise.py build/signoff/sspll.sim.noise/spec/noise/tt/phase_noise.csv doc/plots/phase_noise_tt.png
 
 # Every configuration of signoff/, as CI runs them
 signoff: $(DEPS)
