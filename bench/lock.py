@@ -174,17 +174,23 @@ def spread(phases):
 
 FREEZE_SHARE = 0.1
 FREEZE_RESOLUTION = 0.25e-12
+PEAK_SPAN = 90.0
+SHARP_SHARE = 0.05
 
 
 def sampled_lock_point(time, held, tank_rises, edge, track=(0.8e-9, 0.05e-9), hold=(0.3e-9, 1.5e-9), zero=0.0):
     """Tank phase at the sampling edge at which the held voltage would sit at zero, from one open-loop sample.
 
     While the sampler tracks, held follows the attenuated tank, and a sine in the tank's own phase
-    is fitted to it over track (times before the edge). The sampler's delay from the edge is the
-    moment at which held stops following that sine, and the lock point lies where the same sine
-    rises through zero, moved back by that delay. The held level after the edge is not used for
-    the delay, because a sample near the sine's peak gives the same level over a wide range of
-    moments and the switch-over's pedestal moves it further.
+    is fitted to it over track (times before the edge). The sample's phase is where that sine
+    passes the held level, and of its two passes the one nearer the moment at which held stops
+    following the sine is taken. The lock point lies where the same sine rises through zero, moved
+    back by the sampler's delay from the edge.
+
+    The switch opens over tens of picoseconds, so near the sine's peak the held level falls short
+    of it and the two passes lie either side of the peak. When they lie within PEAK_SPAN of each
+    other, the freeze is taken if the held level is the sine's value there (a sharp switch), and
+    the peak itself otherwise.
     """
     time = np.asarray(time, dtype=float)
     held = np.asarray(held, dtype=float)
@@ -203,27 +209,36 @@ def sampled_lock_point(time, held, tank_rises, edge, track=(0.8e-9, 0.05e-9), ho
     def fitted(moments):
         return amplitude * np.sin(2 * np.pi * cycle_index(tank_rises, moments) + shift) + offset
 
-    # first departure from the sine, which comes late when the sample falls near a peak
+    # the freeze: held as the sine up to it and constant after it, fitted up to a little past
+    # the first clear departure
     after = (time >= edge - track[1]) & (time <= edge + hold[0])
     away = np.nonzero(np.abs(held[after] - fitted(time[after])) > FREEZE_SHARE * amplitude)[0]
     if len(away) == 0:
         raise MeasureError("the sampler never leaves the tank after the edge")
     departure = float(time[after][away[0]])
-
-    # the freeze: held as the sine up to it and constant after it, fitted up to a little past the departure
     period = float(np.median(np.diff(tank_rises)))
     near = (time >= departure - 0.75 * period) & (time <= departure + 0.1 * period)
     moments, values = time[near], held[near]
     trials = np.arange(departure - 0.75 * period, departure, FREEZE_RESOLUTION)
     costs = [np.sum((values - fitted(np.minimum(moments, trial))) ** 2) for trial in trials]
     freeze = float(trials[int(np.argmin(costs))])
+    freeze_cycle = float(cycle_index(tank_rises, np.array([freeze]))[0])
 
+    # the sample's phase on the sine, in cycles from the first tank crossing
     level = average(time, held, edge + hold[0], edge + hold[1])
-    if abs(level - float(fitted(np.array([freeze]))[0])) > 0.3 * amplitude:
-        raise MeasureError(f"the held level {level * 1e3:.1f} mV does not match the sample at the freeze")
-    delay = 360.0 * float(cycle_index(tank_rises, np.array([freeze]))[0] - cycle_index(tank_rises, np.array([edge]))[0])
+    ratio = float(np.clip((level - offset) / amplitude, -1, 1))
+    passes = np.array([np.arcsin(ratio), np.pi - np.arcsin(ratio)])
+    sharp = abs(level - float(fitted(np.array([freeze]))[0])) < SHARP_SHARE * amplitude
+    if abs(wrap(np.degrees(passes[1] - passes[0]))) < PEAK_SPAN:
+        passes = np.array([2 * np.pi * freeze_cycle + shift if sharp else np.pi / 2 if ratio > 0 else -np.pi / 2])
+    cycles = (passes - shift) / (2 * np.pi)
+    cycles += np.round(freeze_cycle - cycles)
+    sample = float(cycles[np.argmin(np.abs(cycles - freeze_cycle))])
+    delay = 360.0 * (sample - float(cycle_index(tank_rises, np.array([edge]))[0]))
 
     # the sine rises through the pair's zero at this sample phase
     rising = np.arcsin(np.clip((zero - offset) / amplitude, -1, 1)) - shift
     return float(wrap(np.degrees(rising) - delay)), {"delay_deg": delay, "held_swing_v": amplitude,
-                                                     "held_level_v": float(level)}
+                                                     "held_level_v": float(level),
+                                                     "freeze_delay_deg": 360.0 * (freeze_cycle - float(
+                                                         cycle_index(tank_rises, np.array([edge]))[0]))}

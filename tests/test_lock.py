@@ -277,3 +277,23 @@ def test_a_sampler_that_never_freezes_or_follows_no_sine_fails():
         lock.sampled_lock_point(time, noise, rises, EDGE)
     with pytest.raises(MeasureError):
         lock.sampled_lock_point(time, held, rises, 0.2e-9)
+
+
+def test_a_gradual_freeze_is_read_at_the_held_level():
+    # the switch's time constant grows from 2 ps to far beyond a period over 40 ps, near a falling zero crossing
+    time, held, rises, _ = sampler(1e-9)
+    start = EDGE + 50e-12
+    tau = 2e-12 * np.exp(np.maximum(time - start, 0) / 6e-12)
+    gradual = held.copy()
+    for index in np.nonzero(time > start)[0]:
+        step = time[index] - time[index - 1]
+        gradual[index] = gradual[index - 1] + (held[index] - gradual[index - 1]) * min(1.0, step / tau[index])
+    level = np.mean(gradual[(time > EDGE + 0.3e-9) & (time < EDGE + 1.5e-9)])
+    found, details = lock.sampled_lock_point(time, gradual, rises, EDGE)
+    assert details["held_level_v"] == pytest.approx(level, abs=1e-4)
+    # the sine passes the held level at the sample's phase, on the side where it leaves the sine
+    sample = EDGE + details["delay_deg"] / 360 / F_TANK
+    assert 0.2 * np.sin(2 * np.pi * F_TANK * sample + 0.3) + 0.01 == pytest.approx(level, abs=1e-3)
+    assert start < sample < start + 40e-12
+    expected = np.degrees(np.arcsin(-0.05) - 0.3) - details["delay_deg"]
+    assert lock.wrap(found - expected) == pytest.approx(0.0, abs=1e-6)
