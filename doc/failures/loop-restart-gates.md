@@ -5,3 +5,5 @@ The restart sets the Gm pair's gates to the held voltage at which the pair gives
 A 1.3 ns rerun of the restart probe from that run's folder, by hand, with only the gates and the sspd's capacitor nodes (attenuator, hold, dummy, bias and quiet capacitors with their inner plates) forced and the pair's other nodes given as a guess, held the gates within 1 mV until the first edge. The bench now restarts that way, and takes the capacitor nodes from the sspd's netlist.
 
 The figures come from `signoff sim signoff/sspll.toml loop --corner tt` on the schematic at commit 3021f55 and from the hand rerun of its restart_probe deck.
+
+In the run with that change (commit 0b38239, tt) the gates held, the tank phase at the five settling edges stayed within 0.1° of −129.0°, and vtune stayed within its 8 GHz ripple of the restart's value until the first edge.
