@@ -67,3 +67,14 @@ What remains is the oscillator's own drift after its start from the operating po
 ## With the resized samplers
 
 The resized samplers (failure note "sspd: the samplers pull the tank with the sampling phase") cut the pulling to 0.20, 1.11 and 0.23 MHz/rad at tt, slow and fast. At slow the loop now holds (5.81° against 63.7°), with the lock vtune at 0.548 V instead of 0.45 V, and at fast the row is met (1.70°). At every corner the transistors still leave the start by 10 to 20° and come back more slowly than the model, which settles within a few degrees of its detector zero, so step_mismatch_pct stays between 108 and 172%. The likely cause, not yet tested in a run of its own, is the detector's memory. From the capacitances (25 fF of hold capacitor against about 27 fF of the pair's gate) the smaller hold capacitor passes only about half of each new sample to the Gm pair's gates, which keep the rest of the previous one. That memory would act as a pole of about 30 MHz in the detector, which the model does not hold, and would slant the lock-point estimates of the first leg while its phase still moves (22° of spread at tt and fast). A transfer that passes the whole sample (a larger hold capacitor against a smaller pair, or a reset of the gates before each transfer) is the next change. The figures come from `signoff sim signoff/sspll.toml loop --corner tt` (slow, fast) on the schematic at the commits named in the table.
+
+## With a settling leg and a reference step
+
+The restart now starts on the first leg's lock point with the Gm gates at the pair's zero, settles for four periods, and then takes a 10° step of the reference's phase, after which it runs 40 periods and the last 20 are judged (design review of the landings, LR-16 to LR-19).
+
+| Run (tt) | Wander | Settled phase less the lock point | Start phase after the step |
+|---|---|---|---|
+| 3021f55 | 4.15° | −2.30° | 8.0° |
+| 0b38239 | 2.32° (met) | −1.18° | 5.0° |
+
+(`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) In the second run the phase after the step falls to 2.9° below the lock point and returns to within 0.5° of it, and the judged periods move from −127.5° to −125.2°. The start phase misses its lower limit (7°) because the restart sat 4.2° below the settling periods' lock point, which the step then carried (failure note "Loop bench: the settling periods' lock-point estimates drift").

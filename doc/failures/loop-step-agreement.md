@@ -13,3 +13,14 @@ The fix belongs to the loop bench's first leg (a settled lock point) and to the 
 With the lock point now taken from the detector's current in each period of the first leg (failure note "Loop bench: phase wander after the restart at tt"), the comparison gave 142.1 % at tt, 442.2 % at slow and 70.5 % at fast (.ci/run in a clean clone of commit c42fd6c, schematic). At tt the model ends 4.9° above the lock point and the transistors 4.8° below it, so the two still part by about 14° at the worst edge. The model has no sampler pulling, which the pulling bench puts at 1.16, 2.50 and 0.41 MHz/rad at tt, slow and fast, and it sets the lock point at the first leg's estimate rather than where the transistors settle. At slow the transistor loop runs away from its start (29° of wander) while the model settles, so the figure there measures the transistor loop's failure to lock rather than the model.
 
 The third attempt would add the pulling bench's slope to the model's oscillator, which first needs the samplers to be understood at slow. The row stays unmet, with 70.5 % as its best figure.
+
+## Third attempt: the step inside the restart
+
+The restart now settles for four periods with no step, takes the lock point from them, and then moves the reference's edges by 10° of tank phase (3.47 ps) at the source's peak, in the same run. The model starts at the first edge after the step from the transistors' phase, vtune and C1, with its oscillator referenced to the vtune at which the settling periods give 8 GHz, so that it starts at the transistors' frequency. Both trajectories are taken against the settling periods' lock point over the 40 periods after the step.
+
+| Run (tt) | Start phase | Transistors, lowest and last | Model, lowest and last | Mismatch | Fitted gain over the model's |
+|---|---|---|---|---|---|
+| 3021f55 | 8.0° | −5.9°, −1.1° | −2.3°, −1.3° | 37.5 % | 1.03 |
+| 0b38239 | 5.0° | −2.9°, −0.5° | −1.0°, −1.0° | 25.2 % | 0.89 |
+
+(`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) The first run's restart moved the Gm gates off their voltage within the first nanosecond (failure note "Loop bench: the Gm gates left the lock point's voltage after the restart"), which left vtune 3.5 mV below the settled value at the step. In the second run the transistors fall more slowly than the model in the first periods after the step (0.6° against 1.2° in the first period) and then swing further below the lock point before they return. That is the shape of a detector that passes only part of each sample in its first period, which the model does not yet take (design review of the landings, LR-20). Part of the first period's difference is the slicer's, whose delay settles over a few edges after the reference moves. The row stays unmet at tt with 25.2 % as its best figure, and it waits for the model to take the detector's measured response and for the sspd whose samplers hold on the gates.
