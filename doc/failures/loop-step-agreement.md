@@ -21,6 +21,6 @@ The restart now settles for four periods with no step, takes the lock point from
 | Run (tt) | Start phase | Transistors, lowest and last | Model, lowest and last | Mismatch | Fitted gain over the model's |
 |---|---|---|---|---|---|
 | 3021f55 | 8.0° | −5.9°, −1.1° | −2.3°, −1.3° | 37.5 % | 1.03 |
-| 0b38239 | 5.0° | −2.9°, −0.5° | −1.0°, −1.0° | 25.2 % | 0.89 |
+| 0b38239 | 5.0° | −2.9°, −0.5° | −1.8°, −1.0° | 25.2 % | 0.89 |
 
-(`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) The first run's restart moved the Gm gates off their voltage within the first nanosecond (failure note "Loop bench: the Gm gates left the lock point's voltage after the restart"), which left vtune 3.5 mV below the settled value at the step. In the second run the transistors fall more slowly than the model in the first periods after the step (0.6° against 1.2° in the first period) and then swing further below the lock point before they return. That is the shape of a detector that passes only part of each sample in its first period, which the model does not yet take (design review of the landings, LR-20). Part of the first period's difference is the slicer's, whose delay settles over a few edges after the reference moves. The row stays unmet at tt with 25.2 % as its best figure, and it waits for the model to take the detector's measured response and for the sspd whose samplers hold on the gates.
+(`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) The first run's restart moved the Gm gates off their voltage within the first nanosecond (failure note "Loop bench: the Gm gates left the lock point's voltage after the restart"), which left vtune 3.5 mV below the settled value at the step. In the second run the transistors' phase still rises by 0.6° over the first period after the step while the model's falls by 0.7°, and the largest difference (2.5°) comes four periods after the step. The first period's rise is the slicer's: its delay settles over a few edges after the reference moves, so part of the step reaches the sampling edge one period late, which the model cannot see. After that the transistors fall at about the model's rate but swing 1.1° further below the lock point before they return, the shape of a detector that passes only part of each sample in its first period, which the model does not yet take (design review of the landings, LR-20). The row stays unmet at tt with 25.2 % as its best figure, and it waits for the model to take the detector's measured response and for the sspd whose samplers hold on the gates.
