@@ -777,3 +777,27 @@ def test_slicer_state_at_the_start_phase():
     values = loop.slicer_state(time, {"avg": ripple, "ctl": ramp}, loop.SLICER_SETTLE)
     assert values["avg"] == pytest.approx(0.6 + 0.03 * np.cos(0.4), abs=1e-5)
     assert values["ctl"] == pytest.approx(0.63 + 1e4 * (loop.SLICER_SETTLE - 1.5 / loop.F_REF), abs=1e-7)
+
+
+# lock plot with the reference step
+
+def plot_tool():
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("plot_lock", loop.deck.ROOT / "tools" / "plot_lock.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_the_lock_plot_marks_the_step_inside_the_trace(restarted, tmp_path):
+    waves, moment, _, (before, before_phases), (edges, phases) = restarted
+    loop.write_traces(tmp_path, np.concatenate([before, edges]), np.concatenate([before_phases, phases]), waves)
+    tool = plot_tool()
+    arguments = [str(tmp_path / "lock_trace.csv"), str(tmp_path / "lock.png"), "--lock-point", str(LOCK),
+                 "--commit", "abc1234", "--corner", "tt"]
+    assert tool.main(arguments + ["--step-ns", f"{moment * 1e9:.4f}"]) == 0
+    assert (tmp_path / "lock.png").read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    (tmp_path / "lock.png").unlink()
+    assert tool.main(arguments + ["--step-ns", "500"]) == 1
+    assert not (tmp_path / "lock.png").exists()
