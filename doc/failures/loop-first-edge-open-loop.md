@@ -17,4 +17,4 @@ At slow the freeze fit failed outright (commit 21616b2, `--corner slow`). The sa
 
 The bench now takes the sample's phase where the fitted sine passes the held level, on the side nearer the freeze. When the two passes lie within 90° of each other the sample sat near the peak, and a switch that opens slowly leaves the level short of it, so the peak itself is taken unless the level matches the sine at the freeze within 5% of the swing (a sharp switch). On the waves of the rows above this gives −134.2° at tt (6° from the first leg's lock point) and 172.8° at slow, by hand with the bench's own function. The figures come from `signoff sim signoff/sspll.toml loop --corner tt` (and `--corner slow`) on the schematic at the commits named. A sample near a zero crossing of the held sine would fix the delay far better, but the open-loop edge's tank phase is set by the tank's start and the divider's first edge, not by the bench.
 
-The rule did not hold at slow. In the next run there (commit 94f27f9, `--corner slow`) the open loop gave a delay of 205.9° and a lock point of 175.2°, while the first leg's estimates settled at −131.7° (−131.1° to −132.7° over its last four periods), so the first leg started 53° away and pulled in, as it did before this change. The pair's own zero at slow is 35 mV of held voltage (7° at the 277 mV swing), which the open-loop estimate leaves out, and that explains only a small part of the miss. The earlier slow runs that put the lock point near 174° came before the samplers were resized. The start from the open loop stays an estimate that the first leg corrects, and the restart takes its lock point from the first leg, not from the open loop.
+The rule did not hold at slow. In the next run there (commit 94f27f9, `--corner slow`) the open loop gave a delay of 205.9° and a lock point of 175.2°, while the first leg's estimates settled at −131.7° (−131.1° to −132.7° over its last four periods), so the first leg started 53° away and pulled in, as it did before this change. The pair's own zero at slow is 35 mV of held voltage (7° at the 277 mV swing), which the open-loop estimate leaves out, and that explains only a small part of the miss. The earlier slow runs that put the lock point near 174° came before the samplers were resized. At fast the same bench (commit 67fbd24, `--corner fast`) gave −101.4° from the open loop against −98.0° from the first leg. The start from the open loop stays an estimate that the first leg corrects, and the restart takes its lock point from the first leg, not from the open loop.
