@@ -77,4 +77,4 @@ The restart now starts on the first leg's lock point with the Gm gates at the pa
 | 3021f55 | 4.15° | −2.30° | 8.0° |
 | 0b38239 | 2.32° (met) | −1.18° | 5.0° |
 
-(`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) In the second run the phase after the step falls to 2.9° below the lock point and returns to within 0.5° of it, and the judged periods move from −127.5° to −125.2°. The start phase misses its lower limit (7°) because the restart sat 4.2° below the settling periods' lock point, which the step then carried (failure note "Loop bench: the settling periods' lock-point estimates drift").
+(`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) At slow (commit 94f27f9) the restart ran away from the first leg's lock point and the wander was 16.1° (failure note "Loop bench: the restart at slow runs away from the first leg's lock point"). At fast (commit 67fbd24) the settling estimates held within 1.71° (met), but the settling periods ran 0.47 MHz slow against the restart vtune (start error 0.53 MHz against 0.3), and the phase after the step settled 6.5° below the lock point, still moving through the judged periods (3.36° of wander, start phase 4.7°, fitted gain 0.71 of the model's, mismatch 27.7 %). In the second run the phase after the step falls to 2.9° below the lock point and returns to within 0.5° of it, and the judged periods move from −127.5° to −125.2°. The start phase misses its lower limit (7°) because the restart sat 4.2° below the settling periods' lock point, which the step then carried (failure note "Loop bench: the settling periods' lock-point estimates drift").

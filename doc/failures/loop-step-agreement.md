@@ -24,3 +24,5 @@ The restart now settles for four periods with no step, takes the lock point from
 | 0b38239 | 5.0° | −2.9°, −0.5° | −1.8°, −1.0° | 25.2 % | 0.89 |
 
 (`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) The first run's restart moved the Gm gates off their voltage within the first nanosecond (failure note "Loop bench: the Gm gates left the lock point's voltage after the restart"), which left vtune 3.5 mV below the settled value at the step. In the second run the transistors' phase still rises by 0.6° over the first period after the step while the model's falls by 0.7°, and the largest difference (2.5°) comes four periods after the step. The first period's rise is the slicer's: its delay settles over a few edges after the reference moves, so part of the step reaches the sampling edge one period late, which the model cannot see. After that the transistors fall at about the model's rate but swing 1.1° further below the lock point before they return, the shape of a detector that passes only part of each sample in its first period, which the model does not yet take (design review of the landings, LR-20). The row stays unmet at tt with 25.2 % as its best figure, and it waits for the model to take the detector's measured response and for the sspd whose samplers hold on the gates.
+
+At slow (commit 94f27f9) the comparison gave 223 % with a fitted gain of 1.54, because the restart there ran away before the step (failure note "Loop bench: the restart at slow runs away from the first leg's lock point"). At fast (commit 67fbd24) it gave 27.7 % with a fitted gain of 0.71: the settling periods ran 0.47 MHz slow, and the transistors settled 6.5° below the settling periods' lock point while the model, started from their vtune, settled 3.3° below it.
