@@ -2,17 +2,19 @@
 .subckt sspd vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune
 
 * bias from i_gm
+* ss_en low turns off every current but the i_gm diode's. With the followers and the Gm biased,
+* the tuning deck (ss_en low, ref_clk low at its operating point) found no operating point at most bands.
 xmn0 i_gm i_gm vss vss sg13_lv_nmos w=1u l=1u m=5            ; 10 uA, unit of 2 uA for every nmos mirror of i_gm
-xmn1 vbp i_gm vss vss sg13_lv_nmos w=1u l=1u m=5             ; feeds the pmos reference
+xmn1 vbp i_gm en1 vss sg13_lv_nmos w=1u l=1u m=5             ; feeds the pmos reference
+xmen1 en1 ss_en vss vss sg13_lv_nmos w=4u l=0.13u             ; enable
 xmp0 vbp vbp vdd12 vdd12 sg13_lv_pmos w=4u l=2u m=10         ; 10 uA, long unit of 1 uA shared by the tails and the output source
 xmp2 vcn vbp vdd12 vdd12 sg13_lv_pmos w=4u l=2u m=80         ; 80 uA, the switch drivers draw about 10 uA from vcn
 xmn3 vcn vcn vss vss sg13_lv_nmos w=4u l=0.3u              ; narrow diode, about 0.15 V across the output mirror
 xcvcn vcn vss cap_cmim w=25e-6 l=25e-6                       ; 1 pF, the drivers take about 14 fC at each edge
-xmp3 vfe vbp vdd12 vdd12 sg13_lv_pmos w=4u l=2u m=14         ; 14 uA into the follower reference
-xmn4 vfe vfe vss vss sg13_lv_nmos w=1u l=0.25u               ; unit of the follower sinks
 
 * follower level, a replica of the follower on an nmos diode
-xmn5 vrp i_gm vss vss sg13_lv_nmos w=1u l=1u m=10            ; 20 uA
+xmn5 vrp i_gm en5 vss sg13_lv_nmos w=1u l=1u m=10            ; 20 uA
+xmen5 en5 ss_en vss vss sg13_lv_nmos w=4u l=0.13u
 xmp4 vrp vrp vdd15 vdd15 sg13_lv_pmos w=4u l=1u m=2
 xmp5 vbb vrp vdd15 vdd15 sg13_lv_pmos w=4u l=1u m=2          ; 20 uA into the replica
 xqr vbb vbb level vss npn13G2 Nx=1                           ; base sits one Vbe above the level
@@ -28,10 +30,13 @@ xrb_p att_p vbb vss rppd w=0.5e-6 l=19e-6                    ; 10 kohm, 0.8 ns w
 xrb_n att_n vbb vss rppd w=0.5e-6 l=19e-6
 
 * emitter followers
+* The emitters sink through rppd, so the follower current follows i_gm through the replica's level.
 xqf_p vdd15 att_p fol_p vss npn13G2 Nx=1                     ; 0.42 mA, fT near 250 GHz, gain about 0.97 into the sampler
 xqf_n vdd15 att_n fol_n vss npn13G2 Nx=1
-xme_p fol_p vfe vss vss sg13_lv_nmos w=24u l=0.25u ng=6       ; 24 units, 0.45 mA, short and fingered so that its drains add little to the 8 V/ns the follower must slew
-xme_n fol_n vfe vss vss sg13_lv_nmos w=24u l=0.25u ng=6
+xre_p fol_p ene_p vss rppd w=2e-6 l=6.5e-6                   ; about 0.9 kohm, 0.45 mA at the follower level
+xmene_p ene_p ss_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
+xre_n fol_n ene_n vss rppd w=2e-6 l=6.5e-6
+xmene_n ene_n ss_en vss vss sg13_lv_nmos w=10u l=0.13u ng=2
 
 * samplers onto the pair's gates, tracking while track is high
 xms_p fol_p track gate_p vss sg13_lv_nmos w=10u l=0.13u ng=4    ; about 200 ohm at slow, so the held swing hardly moves with the corner
@@ -41,6 +46,10 @@ xmk_n gate_n track_b gate_n vss sg13_lv_nmos w=5u l=0.13u ng=2
 xch_p gate_p vss cap_cmim w=1.8e-6 l=1.8e-6                    ; 5 fF beside about 8 fF of gate
 xch_n gate_n vss cap_cmim w=1.8e-6 l=1.8e-6
 
+* leaks, so a hold node never floats at an operating point found with ref_clk low
+xml_p gate_p fol_p fol_p vss sg13_lv_nmos w=0.15u l=4u         ; off at zero gate drive, its droop over a hold is far below 0.1 mV
+xml_n gate_n fol_n fol_n vss sg13_lv_nmos w=0.15u l=4u
+
 * dummies in the opposite phase, so the followers always drive one hold node
 xmd_p fol_p track_b dummy_p vss sg13_lv_nmos w=10u l=0.13u ng=4
 xmd_n fol_n track_b dummy_n vss sg13_lv_nmos w=10u l=0.13u ng=4
@@ -48,6 +57,8 @@ xmkd_p dummy_p track dummy_p vss sg13_lv_nmos w=5u l=0.13u ng=2
 xmkd_n dummy_n track dummy_n vss sg13_lv_nmos w=5u l=0.13u ng=2
 xcd_p dummy_p vss cap_cmim w=3.1e-6 l=3.1e-6                   ; 15 fF, the hold node's gate and capacitor
 xcd_n dummy_n vss cap_cmim w=3.1e-6 l=3.1e-6
+xmld_p dummy_p fol_p fol_p vss sg13_lv_nmos w=0.15u l=4u
+xmld_n dummy_n fol_n fol_n vss sg13_lv_nmos w=0.15u l=4u
 
 * complementary sampler clocks
 * track goes through a pass gate and track_b through an inverter of the same delay, and the weak
