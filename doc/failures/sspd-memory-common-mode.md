@@ -38,5 +38,5 @@ the Gm in the hold phase, with both gates forced 20 mV about their held level.
 | cm_gain_ratio | 0.086 | 0.225 | 0.061 |
 
 A share slightly above 1 means that the first period after the step already carries the whole
-change, within the scatter of the per-period means. At slow the tails have 0.25 V or more across
-them at the held common mode of about 0.40 V, and the ratio stays below a third.
+change, within the scatter of the per-period means. The held common mode is 0.42 to 0.44 V at the
+three corners, and the ratio is highest at slow, still below a third.
