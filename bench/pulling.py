@@ -35,8 +35,8 @@ REPEATS = 2
 WARMUP = 2
 
 # The coarse run places the lock point, and the fine run reads the slope around it. After a step of
-# the sampling phase the tank takes several periods to settle, mostly with the attenuator nodes' own
-# bias time constant (150 kohm), so a read still carries part of the step before it. The fine points
+# the sampling phase the tank can take several periods to settle (it did with the earlier samplers,
+# whose attenuator bias took 11 to 13 ns), so a read may carry part of the step before it. The fine points
 # run up and back down in equal 20 degree steps. The remainder of a step has opposite signs on the
 # way up and down, so the two reads of a phase lie either side of the settled value, and the fit
 # keeps only what the turns leave, about a sixth of what the earlier order of 40 and 60 degree steps

@@ -22,7 +22,7 @@ STEP = 2.5e-12
 FIRST_FALL = 2e-9
 
 # The coarse run only finds the sign change of the held voltage, so it runs the reference at half
-# its period to save time. The sampling edge and the transfer are edge-timed and do not change.
+# its period to save time. The sampling edge and the window are edge-timed and do not change.
 COARSE_PHASES = (0.0, 90.0, 180.0, 270.0)
 COARSE_PERIOD = 2e-9
 # The coarse run can miss the zero by about 10 degrees, because the held voltage is not a clean
@@ -37,9 +37,9 @@ RECENTRE = 12.0
 MAX_RECENTRE = 90.0
 RECENTRE_RUNS = 3
 
-# Every point is held for two periods and read on the second. The pair keeps the previous sample
-# between windows, so the first period still carries part of the step from the point before.
-# Equal steps make that remainder the same at every fine point, where it drops out of the slopes.
+# Every point is held for two periods and read on the second, so whatever part of the step from the
+# point before is left in the first period stays out of the read. Equal steps make any remainder the
+# same at every fine point, where it drops out of the slopes.
 REPEATS = 2
 
 # Held voltage and static current are read late in the window, where the Gm has settled.
