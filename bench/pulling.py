@@ -63,8 +63,8 @@ SOURCE_STEPS = ".options srcsteps=100 itl1=500\n"
 QUIET = 1.0e-9
 
 # A run ends this long after its last asked fall, which leaves a few rising tank crossings after the
-# last quiet point. ref_clk falls after the sine by the slicer's delay, up to about half a
-# nanosecond at slow, so the margin holds that too.
+# last quiet point. ref_clk falls after the sine by the slicer's delay, so the margin holds that
+# too: at slow 0.5 ns was not enough.
 CLOSE = QUIET + 1.5e-9
 
 SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
