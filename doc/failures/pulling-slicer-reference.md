@@ -12,5 +12,14 @@ fine run then stopped at its last read: the run ended 0.5 ns after the last aske
 1 ns quiet offset, but ref_clk falls later than the sine by the slicer's delay, and the last read
 found no rising tank crossing after its quiet point. The run now ends 1.5 ns after that point.
 
-With the follower sspd, `signoff sim signoff/sspll.toml pulling --corner tt` (schematic) reads
-0.045 MHz/rad at the lock point (band 13, tail 17, lock -1.9 deg).
+With the follower sspd, `signoff sim signoff/sspll.toml pulling --corner CORNER` (schematic)
+reads the figures below. The sspd before the followers gave 0.198, 1.111 and 0.230 MHz/rad with an
+ideal 50% reference.
+
+| Corner | Band, tail | Lock point | Pulling |
+|---|---|---|---|
+| tt | 13, 17 | -1.9 deg | 0.045 MHz/rad |
+| slow | 5, 21 | -131.3 deg | 0.045 MHz/rad |
+| fast | 22, 14 | 98.1 deg | 0.137 MHz/rad |
+
+The tt and fast runs ended before the end margin was widened; the slow run is after it.
