@@ -35,8 +35,8 @@ REPEATS = 2
 WARMUP = 2
 
 # The coarse run places the lock point, and the fine run reads the slope around it. After a step of
-# the sampling phase the tank takes several periods to settle, mostly with the attenuator nodes' own
-# bias time constant (150 kohm), so a read still carries part of the step before it. The fine points
+# the sampling phase the tank can take several periods to settle (it did with the earlier samplers,
+# whose attenuator bias took 11 to 13 ns), so a read may carry part of the step before it. The fine points
 # run up and back down in equal 20 degree steps. The remainder of a step has opposite signs on the
 # way up and down, so the two reads of a phase lie either side of the settled value, and the fit
 # keeps only what the turns leave, about a sixth of what the earlier order of 40 and 60 degree steps
@@ -62,9 +62,10 @@ SOURCE_STEPS = ".options srcsteps=100 itl1=500\n"
 # as several tenths of a megahertz on one period. Midway between the edges the tank runs freely.
 QUIET = 1.0e-9
 
-# A run ends this long after its last edge, which leaves a few rising tank crossings after the
-# last quiet point.
-CLOSE = QUIET + 0.5e-9
+# A run ends this long after its last asked fall, which leaves a few rising tank crossings after the
+# last quiet point. ref_clk falls after the sine by the slicer's delay, so the margin holds that
+# too: at slow 0.5 ns was not enough.
+CLOSE = QUIET + 1.5e-9
 
 SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
 
