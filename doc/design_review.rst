@@ -186,7 +186,7 @@ The first landing put all twelve blocks on transistors and closed the loop at tt
 Review of the logic, model and corners
 --------------------------------------
 
-The third review read the landings of the logic, model and corners work, and ran the logic bench against planted RTL bugs. The rows below are those of the logic's clamp, catcher, cases and counter. The planted bugs named here are patches in ``tests/cases/logic``, each applied to a copy of ``rtl/`` by ``python3 tests/logic/planted.py NAME``, which runs both builds of the logic bench there. That runner is not part of CI.
+The third review read the landings of the logic, model and corners work, and ran the logic bench against planted RTL bugs. The planted bugs named here are patches in ``tests/cases/logic``, each applied to a copy of ``rtl/`` by ``python3 tests/logic/planted.py NAME``, which runs both builds of the logic bench there. That runner is not part of CI.
 
 .. list-table::
    :header-rows: 1
@@ -197,6 +197,61 @@ The third review read the landings of the logic, model and corners work, and ran
      - Failing case
      - Fix
      - Covered by
+   * - LR-16
+     - high
+     - At tt the loop's first leg started 40° from lock, because its first edge came from a fixed guess (−176°) that predated the resized samplers while the detector's zero was near −114°. A recurrence fitted to the restarted trace reproduced it only with a 10° lock-point error.
+     - The first edge is placed from a lock point measured in the open-loop run. A settling leg of 4 periods at the estimated lock point, with no step, gives the lock point.
+     - Loop bench row loop_settle_spread (spread of the settling periods' lock-point estimates, at most 2°) at three corners. tests/test_loop.py and tests/test_lock.py (open-loop lock estimate, spread).
+   * - LR-17
+     - high
+     - The restart kept the first leg's held gate difference, and the slicer's delay settled by 1 ps over three edges after the reference moved. The start error printed the fit's scatter, which cannot see the restart's own error.
+     - The restart puts the first edge on the lock point with the Gm gates at that point's voltage and the slicer's nodes at the snapshot moment plus the shift. The start error is the residual frequency of the settling periods.
+     - Loop bench row loop_start_error, as redefined, at three corners.
+   * - LR-18
+     - high
+     - Judging the last 20 of 32 periods after a 10° start left the step's own tail in the window, so an ideal memoryless loop with these blocks gave 2.73° at tt and 3.03° at slow against 3°.
+     - After the 10° step the run lasts 40 periods, of which the last 20 are judged.
+     - Locked rows lock_typ_phase and lock_phase on the loop bench at three corners.
+   * - LR-19
+     - high
+     - step_mismatch_pct measured the lock-point estimate, not the dynamics. A 2° error in the model's lock point alone gave 26 to 33% of the step.
+     - The lock point comes from 4 settling periods with no step, the 10° step is applied to the reference inside the same run, and the model starts from the transistors' phase and frequency at the step. Both are judged against that lock point.
+     - Locked row step_agreement at three corners. tests/test_step.py.
+   * - LR-20
+     - high
+     - The detector had memory. The 25 fF hold capacitor shared charge with about 23 fF of gate through the transfer switch, and the attenuator's 150 kΩ bias recovered in 11 to 13 ns, so the first period passed 0.52 to 0.60 of a step. With that response the exact loop gain gave 50.8° of margin at tt, while the memoryless model printed 60.4°.
+     - The samplers hold directly on the Gm gates behind npn13G2 emitter followers, whose base bias recovers in about 0.8 ns. The model takes the detector's measured step response at each corner as its transfer in z.
+     - sspd bench row first_period_share (at least 0.9) at three corners, and the model bench's detector step with the locked phase_margin row. Failure note "sspd: memory of the detector and common-mode gain of the Gm".
+   * - LR-21
+     - high
+     - The model bench stopped at tt in its hold-noise deck, because the gate and hold nodes had under 1 pS to any rail, and one failed .noise blanked ten model rows.
+     - Every sspd node gets a noiseless 100 MΩ resistor to its own voltage of the tracking operating point, the stray ref_clk nodeset is gone, and the jitter estimate runs in a noise bench of its own.
+     - Noise bench row jitter at three corners, model bench rows at three corners. Failure note "Model bench: no hold-noise operating point at tt with the resized samplers" (runs with and without the resistors). tests/test_noise.py.
+   * - LR-22
+     - medium
+     - With tt running, bandwidth_stack_max was 6.19 MHz against 6. One tail code is 3.7% of swing, wider than the model's ±3% amplitude spread, which was a constant, and so were the window and Gm·R spreads.
+     - The unity gain is re-centred near 5.0 MHz (loop filter R 8.0 kΩ and C2 0.6 pF). A's spread is one tail code step plus the amplitude detector's offset, D's comes from the measured window widths, and Gm·R's from the kit's rppd mismatch, each at the corner.
+     - Model bench rows bandwidth_stack_min and bandwidth_stack_max at three corners. The model document names each spread.
+   * - LR-23
+     - medium
+     - The model's loop gain delayed the detector by half a period, while the pulser window is centred about 1 ns after the sample, and its own time-domain part used the window.
+     - The loop gain is computed exactly at the reference rate with the measured window and the detector's response, and the time-domain part uses the same response.
+     - tests/test_model.py: a memoryless loop at low bandwidth against the continuous-time result, two integrating loops against margins worked out by hand, and the time-domain ringing against the z-domain loop.
+   * - LR-24
+     - high
+     - At slow the Gm pair's tail sources sat in triode, so the common-mode transconductance (16 to 23 µS) equalled the differential Gm (20 µS), and the incremental Gm was 36 µS on one side of lock and 15 µS on the other.
+     - Long tail sources that stay saturated at slow.
+     - sspd bench row cm_gain_ratio (at most 0.33) at three corners.
+   * - LR-25
+     - high
+     - The sspd's output leaked 2.2 µA at vtune 0.3 V and −3.7 µA at 0.9 V at slow, which divided by Kpd was the measured lock shift and the missing lock point at 0.9 V.
+     - One long PMOS source on the top rail feeds vtune all the time. The n side's mirrored current sinks it in the window and a fixed copy outside it, each through a pair of cascodes, so no switch connects vtune to another node.
+     - sspd bench rows kpd_low, kpd_high and lock_shift at three corners. Failure note "sspd: output conductance of the pulsed output".
+   * - LR-26
+     - high
+     - At slow the samplers reconnected 20 ps and the dummies 23 ps after their clock's midpoint, which moved 6 to 8 fC per swap and gave 1.11 MHz/rad. The pulling bench drove an ideal 50% reference.
+     - Followers between the tank and the samplers, sampler and dummy clocks from one complementary driver, and the pulling bench's ref_clk from ref_slicer.
+     - Pulling bench row pulling_slope at three corners, and the sspd bench's printed clock skew. Failure notes "sspd: skew between the sampler and dummy clocks" and "Pulling bench: ref_clk from the slicer".
    * - LR-27
      - high
      - The RTL allowed tail codes up to 31 while vce_max was judged at code 25. Code 31 puts 1.709 V on an HBT at fast and cold, against 1.6 V.
@@ -217,12 +272,31 @@ The third review read the landings of the logic, model and corners work, and ran
      - The frequency counter decided the window's edges with one flop and the phase inside the period with others. With 30 ps of skew between them the fine count erred by −3 to +4 counts (about ±31 MHz).
      - The count and the Gray state come from one sampling event, a bank of flops on the logic clock.
      - Logic bench case skewed_edges (the counter alone, q[0], q[1] and fdiv skewed by ±30 ps against each other), which missed 4 of 160 windows, each by 4 counts, with the planted bug separate_sampling (the first counter), and also with count_at_wrap_only, in ``python3 tests/logic/planted.py``.
+   * - LR-31
+     - medium
+     - The filter_swap fault named phase_margin, which had no figure at tt without the fault, so it could not be counted, and its entry had no name.
+     - The fault is named filter_swap and reruns only the model bench, which now prints phase_margin at every corner.
+     - The fault filter_swap at three corners.
+   * - LR-32
+     - medium
+     - The crossing figures of the sspd, pulling, model and loop benches came from a commit before the samplers were resized, and the pump at the crossings was never run.
+     - Rerun every crossing on the final circuits, name the commit of each row, and list the pump.
+     - Not done yet: the crossings have not been rerun on the follower sspd and the re-centred filter. The open item stands in the pending list.
+   * - LR-33
+     - medium
+     - The loop_cpu row gated CI on CPU minutes, which the same commit gave as 22.1 in one run and 34.5 in another.
+     - The bench's cost is judged by the simulated nanoseconds of the whole-loop deck, and CPU minutes are printed beside it.
+     - Loop bench row loop_transistor_ns (at most 220) at three corners.
+   * - LR-34
+     - medium
+     - Datasheet block tables came from earlier commits and contradicted the named run, the README gave no tool versions, and crossing figures came from uncommitted copies.
+     - One named run behind every table, versions in the README, and the signoff sim line for one bench.
+     - README and datasheet. The crossing figures wait on LR-32.
 
 Review of the plan's changes
 ----------------------------
 
-The changes made to the plan after the third review were read once more, with short phase-domain calculations. The row below is that of the frequency counter and the catcher's judgement.
-
+The changes made to the plan after the third review were read once more, with short phase-domain calculations. 
 .. list-table::
    :header-rows: 1
    :widths: 6 8 34 30 22
@@ -232,6 +306,26 @@ The changes made to the plan after the third review were read once more, with sh
      - Failing case
      - Fix
      - Covered by
+   * - AR-1
+     - high
+     - A start error read from the first two periods after the 10° step holds the loop's own answer to the step, so a perfect preset read 0.37 to 0.52 MHz against 0.3.
+     - The start error is read from the settling periods, where no step acts.
+     - Loop bench row loop_start_error at three corners.
+   * - AR-2
+     - high
+     - With each trajectory judged against its own settled phase and the model started at the transistors' offset alone, a model with 0.75 to 1.35 times the true loop gain passed the 20% row.
+     - The model starts from the transistors' phase and frequency at the step, both are judged against the settling periods' lock point, and the loop gain fitted to the transistors' trajectory is printed against the model's.
+     - Locked row step_agreement and loop bench rows loop_gain_ratio_min and loop_gain_ratio_max (0.8 to 1.2) at three corners. tests/test_step.py (gain fit).
+   * - AR-3
+     - high
+     - An open loop, a first leg, a settling leg and a 40-period leg add to about 209 simulated ns, 28 to 35 CPU minutes, while a two-run form with 10 transistor periods cannot show the 40-cycle row.
+     - One restart that settles and then takes the step inside the same run.
+     - Loop bench row loop_transistor_ns at three corners, with CPU minutes printed.
+   * - AR-4
+     - high
+     - An NMOS follower needs about 0.47 mA a side not to cut off at 7.8 V/ns, and its gain brings A to about 0.25 V/rad with a corner spread the trim cannot see. A steered tail leaves its sources to recharge at each window, so D moves with temperature.
+     - npn13G2 emitter followers (gain near 0.97), an attenuator chosen for A near 0.3 V/rad, A measured at every corner into the stack, and a window that sets D with the tail's sources held.
+     - sspd bench rows gm_window_min and gm_window_max and the model bench's stacked bandwidth rows at three corners.
    * - AR-5
      - medium
      - A count registered at the Gray wrap and sampled near it pairs the new state with the old count, 4 counts (32 MHz) off, for 5 to 10% of FINE's window edges.

@@ -13,7 +13,9 @@ The sign-off corners move process, supply, temperature and passives together: sl
 
 ## Results
 
-The sspd, pulling, tuning, model and loop rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME --out FOLDER` on commit 37d94fd, one run for each bench and crossing, each with its own output folder and one core, with at most three runs at once. The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The divider rows come from `signoff sim crossings/crossings.toml divider --corner NAME` on commit a0a114f, and the out_buffer and loop_filter rows from their design decks, run at each crossing as described under "Design decks at the crossings". Every run used one core and schematic netlists, and the figures are those it printed.
+The sspd rows come from `signoff sim -j 1 crossings/crossings.toml sspd --corner NAME --out FOLDER` on commit 6e9499e, the follower sspd, run outside CI while its sign-off ran. Every other row below comes from earlier circuits, before the follower sspd and the re-centred loop filter, and has not been rerun on them yet.
+
+The pulling, tuning, model and loop rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME --out FOLDER` on commit 37d94fd, one run for each bench and crossing, each with its own output folder and one core, with at most three runs at once. The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The divider rows come from `signoff sim crossings/crossings.toml divider --corner NAME` on commit a0a114f, and the out_buffer and loop_filter rows from their design decks, run at each crossing as described under "Design decks at the crossings". Every run used one core and schematic netlists, and the figures are those it printed.
 
 | Block | Bench | Crossing | Figures | Rows and limits | Met | Action |
 |---|---|---|---|---|---|---|
@@ -49,10 +51,10 @@ The sspd, pulling, tuning, model and loop rows come from `signoff sim -j 1 cross
 | amp_detect | amp | fast_hot_low | +0.01 % | as above | met | none |
 | amp_detect | amp | slow_passives_fast | +2.23 % | as above | met | none |
 | amp_detect | amp | fast_passives_slow | −1.93 % | as above | met | none |
-| sspd | sspd | slow_cold | no figures: the first deck (sspd_coarse) found no operating point, see "Runs that stopped" | gm_window 0.4656 to 0.4944, kpd_low and kpd_high 0.9 to 1.1, lock_shift ≤ 10° | not judged | none here, pending cross_operating_point |
-| sspd | sspd | fast_hot_low | no figures: Kpd 2.608 µA/rad at vtune 0.3 V (lock −164.8°) and 3.191 µA/rad at 0.6 V (lock −202.5°), no lock point at 0.9 V, then the bench stopped because the outer fine points at 0.6 V held voltages of one sign | as above | not judged | none here, pending cross_sspd_fast_hot_low |
-| sspd | sspd | slow_passives_fast | no figures: no operating point, as at slow_cold | as above | not judged | none here, pending cross_operating_point |
-| sspd | sspd | fast_passives_slow | D 0.4994, Gm 17.03 µS, Kpd 2.780 µA/rad, lock −148.5°, 254.9 µW, Kpd ratios 0.947 at 0.3 V and 0.981 at 0.9 V, lock shift 14.7° | as above | gm_window_max and lock_shift missed | none here, pending cross_sspd_fast_passives_slow |
+| sspd | sspd | slow_cold | D 0.4193, Gm 22.32 µS, Kpd 2.234 µA/rad, A 0.233 V/rad, 1.469 mW, Kpd ratios 0.851 at 0.3 V and 1.054 at 0.9 V, lock shift 10.9°, first-period share 1.001, common-mode ratio 0.127, clock skew 5.5 ps | gm_window 0.4656 to 0.4944, kpd_low and kpd_high 0.9 to 1.1, lock_shift ≤ 10°, first_period_share ≥ 0.9, cm_gain_ratio ≤ 0.33 | gm_window_min, kpd_low_min and lock_shift missed | pending cross_sspd |
+| sspd | sspd | fast_hot_low | D 0.4220, Gm 26.44 µS, Kpd 2.874 µA/rad, A 0.257 V/rad, 1.748 mW, Kpd ratios 1.035 at 0.3 V and 0.838 at 0.9 V, lock shift 18.8°, first-period share 0.999, common-mode ratio 0.130, clock skew 4.5 ps | as above | gm_window_min, kpd_high_min and lock_shift missed | pending cross_sspd |
+| sspd | sspd | slow_passives_fast | D 0.4422, Gm 26.26 µS, Kpd 2.936 µA/rad, A 0.240 V/rad, 1.740 mW, Kpd ratios 0.815 at 0.3 V and 1.094 at 0.9 V, lock shift 11.4°, first-period share 1.001, common-mode ratio 0.239, clock skew 4.8 ps | as above | gm_window_min, kpd_low_min and lock_shift missed | pending cross_sspd |
+| sspd | sspd | fast_passives_slow | D 0.4976, Gm 19.11 µS, Kpd 2.950 µA/rad, A 0.307 V/rad, 1.636 mW, Kpd ratios 0.920 at 0.3 V and 1.017 at 0.9 V, lock shift 9.5°, first-period share 0.997, common-mode ratio 0.056, clock skew 3.4 ps | as above | gm_window_max missed | pending cross_sspd |
 | vco, sspd | pulling | slow_cold | 5.577 MHz/rad at a lock point of 156.0°, tank 7.968 GHz on band 6, tail 21, 8.8 CPU min | pulling_slope ≤ 0.5 MHz/rad | missed | none here, pending cross_pulling |
 | vco, sspd | pulling | fast_hot_low | 0.446 MHz/rad at 146.9°, 8.015 GHz on band 19, tail 18, 7.8 CPU min | as above | met | none |
 | vco, sspd | pulling | slow_passives_fast | no figures: band 19 and tail 18 were found, then the pulling deck found no operating point with any of its three aids | as above | not judged | none here, pending cross_operating_point |

@@ -55,6 +55,8 @@ The bench prints the bandwidth, margin and stack before the cold start, and it r
 
 ## Step agreement with the transistor loop
 
+The loop bench now settles its restart for 4 periods and applies the 10° step to the reference inside the same run, and the model starts from the transistors' phase, vtune and C1 at the first edge after the step (the README's section on the loop bench). The paragraphs below describe the earlier comparison, which started the model at the restart, and its figures are those of the runs they name.
+
 The loop bench ends by running the model against its own restarted leg (`bench/step.py`). That leg starts 10° after the lock point that the first leg measured, and the tank phase at each of its sampling edges is the transistors' step response. The blocks are measured again at the same corner, at the loop's band and tail and at its restart vtune, with the same functions that the model bench uses: Kvco and the swing from the tuning deck at ±25 mV about that vtune, the sspd at that swing, the pump currents and the filter. The dead zones are not measured. A wrapped tank phase is at most 62.5 ps of timing error at the PFD, far inside the wide zone that the loop deck selects, so every zone is set to a whole reference period and the helper never fires.
 
 The model starts at the leg's first sampling edge with the transistors' phase from the lock point, the vtune at that edge and the C1 voltage of the restart, and runs as many periods as the leg has edges. Its oscillator is referenced to the first leg's tuning fit. The fit puts 8 GHz exactly at the restart vtune, so that vtune becomes the model's lock vtune, and Kvco about it is the tuning deck's. `step_mismatch_pct` is the largest difference of the two phases over the edges (wrapped into ±180°), in percent of the 10° step. For example, a model trace that runs 2° from the transistors' at its worst edge gives 20 %. `step_trace.csv` holds both traces in the transistors' frame (phase_deg and model_phase_deg, 0° at a rising tank crossing).
@@ -123,3 +125,5 @@ Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --
 | CPU minutes | 12.6 | 18.0 | 15.9 |
 
 The detector of this sspd keeps part of each sample for many periods: the step's share still rises by about 2% a period at the eighth, so its response is normalised to the mean of the last three periods and the rest of the tail is not in the model. The bench's CPU time is mostly the oscillator's band search, trim and tuning grid (about 4 minutes at tt), the detector deck (3), its step (2.3), the threshold (2.3) and the dead zones (3).
+
+In the .ci/run of commit 6e9499e in a clean clone, on the follower sspd and with R = 8.0 kΩ, the model bench gave 4.31, 3.25 and 4.75 MHz of bandwidth at tt, slow and fast with 64.4, 64.0 and 63.2° of margin, and a stack of 3.42 to 4.68, 2.58 to 3.52 and 4.40 to 5.55 MHz (model). The follower sspd's Kpd at the model bench is 2.63, 1.90 and 3.29 µA/rad, lower than the earlier sspd's that the filter was re-centred on, so the filter has to be re-centred again.
