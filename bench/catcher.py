@@ -174,8 +174,8 @@ def stimulus(pulses, stop, vdd):
     return pwl(clock), pwl(reset), pwl(pulse)
 
 
-def circuit(supplies, catcher, pulses, stop, vdd):
-    clock, reset, pulse = stimulus(pulses, stop, vdd)
+def fixture(supplies, catcher, clock, reset, pulse):
+    """The catcher with its sources through their own impedance, and the pump's and lock's gates as loads."""
     return f"""{supplies}
 {catcher}
 * sources through their own impedance
@@ -188,11 +188,18 @@ rpulse pulse_src pulse {SOURCE_OHMS}
 
 xdut pulse clk reset caught event_seen vdd12 vss catcher
 
-* next stages: the pump's switch gate, the lock gate and a sequencer flop
+* next stages: the pump's switch gate and the lock gate
 xpump_gate pump_on_b pulse fll_en vdd12 vss sg13g2_nand2_1
 xfll fll_en vdd12 vss sg13g2_tiehi
 xlock_gate lock_b caught vdd12 vss sg13g2_inv_1
-xsequencer event_q event_seen clk reset_b vdd12 vss sg13g2_dfrbpq_1
+"""
+
+
+def circuit(supplies, catcher, pulses, stop, vdd):
+    text = fixture(supplies, catcher, *stimulus(pulses, stop, vdd))
+
+    # the sequencer flop that reads the synchronised event
+    return text + """xsequencer event_q event_seen clk reset_b vdd12 vss sg13g2_dfrbpq_1
 xreset_b reset_b reset vdd12 vss sg13g2_inv_1
 """
 
@@ -212,19 +219,7 @@ def width_circuit(supplies, catcher, width, vdd):
     start = 2 * edge
     pulse = pwl([(0.0, 0.0), (start - PULSE_EDGE / 2, 0.0), (start + PULSE_EDGE / 2, vdd),
                  (start + width - PULSE_EDGE / 2, vdd), (start + width + PULSE_EDGE / 2, 0.0)])
-    return f"""{supplies}
-{catcher}
-vclk_src clk_src 0 pwl({clock})
-rclk clk_src clk {SOURCE_OHMS}
-vreset_src reset_src 0 pwl({reset})
-rreset reset_src reset {SOURCE_OHMS}
-vpulse_src pulse_src 0 pwl({pulse})
-rpulse pulse_src pulse {SOURCE_OHMS}
-xdut pulse clk reset caught event_seen vdd12 vss catcher
-xpump_gate pump_on_b pulse fll_en vdd12 vss sg13g2_nand2_1
-xfll fll_en vdd12 vss sg13g2_tiehi
-xlock_gate lock_b caught vdd12 vss sg13g2_inv_1
-"""
+    return fixture(supplies, catcher, clock, reset, pulse)
 
 
 def holds(session, catcher, width, number):
