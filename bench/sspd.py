@@ -57,6 +57,10 @@ STEP_PERIODS = 8
 # Common-mode and differential steps of the held gates in the hold phase, about their held level
 GATE_STEP = 20e-3
 
+# Tracking gains of the attenuator, followers and samplers at the tank frequency, fitted over the
+# last nanosecond before each sampling edge
+TRACK_FIT = 1.0e-9
+
 
 def log(text):
     print(text, file=sys.stderr)
@@ -170,7 +174,9 @@ def sspd_rails():
 
 
 SAVE = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)", "i(vvdd12_sspd)", "i(vvdd15_sspd)",
-        "v(xdut.gate_p)", "v(xdut.gate_n)", "v(xdut.track)", "v(xdut.track_b)"]
+        "v(xdut.gate_p)", "v(xdut.gate_n)", "v(xdut.track)", "v(xdut.track_b)",
+        "v(xdut.att_p)", "v(xdut.att_n)", "v(xdut.fol_p)", "v(xdut.fol_n)"]
+STAGES = (("attenuator", "att"), ("follower", "fol"), ("sampler", "gate"))
 
 
 def falls_for(phases, period):
@@ -261,6 +267,41 @@ def clock_skew(time, track, track_b, level):
         for instant in own:
             gaps.append(abs(other[np.argmin(np.abs(other - instant))] - instant))
     return float(max(gaps))
+
+
+def phasor(time, values, start, stop, frequency=F_TANK):
+    """Complex amplitude p of values over the window, so that values = Re(p exp(j 2 pi f t)) + offset."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.shape != values.shape or not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise MeasureError("a phasor needs finite time and values of equal count")
+    inside = (time >= start) & (time <= stop)
+    # at least a few points in each tank cycle of the window
+    if inside.sum() < 8 * max(1.0, (stop - start) * frequency):
+        raise MeasureError(f"too few points for a phasor from {start:g} to {stop:g} s")
+    angle = 2 * np.pi * frequency * time[inside]
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(angle)])
+    (cosine, sine, _), *_ = np.linalg.lstsq(basis, values[inside], rcond=None)
+    return complex(cosine, -sine)
+
+
+def tracking_gains(time, differences, edges):
+    """Gain of each stage at the tank frequency while the samplers track, before every edge but the first.
+
+    differences maps "tank" and the node prefix of each stage in STAGES to its p - n difference.
+    The first edge is left out, because its tracking phase starts from the operating point.
+    """
+    if len(edges) < 2:
+        raise MeasureError("tracking gains need at least two sampling edges")
+    order = ["tank"] + [prefix for _, prefix in STAGES]
+    ratios = {name: [] for name, _ in STAGES}
+    for edge in edges[1:]:
+        found = [phasor(time, differences[prefix], edge - TRACK_FIT, edge) for prefix in order]
+        for (name, _), before, after in zip(STAGES, found, found[1:]):
+            if before == 0:
+                raise MeasureError(f"no swing at the input of the {name}")
+            ratios[name].append(after / before)
+    return {name: float(abs(np.mean(values))) for name, values in ratios.items()}
 
 
 def gain_ratio(common, differential, step):
@@ -378,6 +419,12 @@ def run(session):
             held = (waves["v(xdut.gate_p)"] + waves["v(xdut.gate_n)"]) / 2
             common = float(np.mean([average(waves.time, held, edge + STATIC_START, edge + STATIC_STOP)
                                     for edge in edges[1:]]))
+            differences = {"tank": waves["v(tank_p)"] - waves["v(tank_n)"]}
+            for _, prefix in STAGES:
+                differences[prefix] = waves[f"v(xdut.{prefix}_p)"] - waves[f"v(xdut.{prefix}_n)"]
+            gains = tracking_gains(waves.time, differences, edges)
+            log(f"sspd at {vtune} V: tracking gains at {F_TANK / 1e9:g} GHz, "
+                + ", ".join(f"{name} {gain:.3f}" for name, gain in gains.items()))
 
     middle = results[VTUNE]
     if middle["gm"] is None:

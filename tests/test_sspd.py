@@ -183,6 +183,59 @@ def test_gate_circuit_forces_both_gates_in_the_hold_phase():
     assert "vref ref_source 0 0\n" in text and "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi" in text
 
 
+# tracking gains
+
+def test_phasor_known_answer():
+    time = np.arange(0, 2e-9, 2.5e-12)
+    values = 0.3 * np.cos(2 * np.pi * F_TANK * time - np.radians(40.0)) + 0.5
+    found = sspd.phasor(time, values, 0.5e-9, 1.5e-9)
+    assert abs(found) == pytest.approx(0.3, rel=1e-6)
+    assert np.degrees(np.angle(found)) == pytest.approx(-40.0, abs=1e-4)
+
+
+def test_phasor_refuses_garbled_input():
+    time = np.arange(0, 2e-9, 2.5e-12)
+    values = np.sin(2 * np.pi * F_TANK * time)
+    with pytest.raises(MeasureError):
+        sspd.phasor(time, np.where(time > 1e-9, np.nan, values), 0.5e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        sspd.phasor(time[::20], values[::20], 0.5e-9, 1.5e-9)
+    with pytest.raises(MeasureError):
+        sspd.phasor(time, values[:-1], 0.5e-9, 1.5e-9)
+
+
+def stage_differences(gains, lags, time):
+    """Differences of the tank and of each stage, each the one before scaled by its gain and delayed by its lag."""
+    angle = 2 * np.pi * F_TANK * time
+    differences = {"tank": 0.9 * np.sin(angle)}
+    amplitude, delay = 0.9, 0.0
+    for (_, prefix), gain, lag in zip(sspd.STAGES, gains, lags):
+        amplitude *= gain
+        delay += np.radians(lag)
+        differences[prefix] = amplitude * np.sin(angle - delay)
+    return differences
+
+
+def test_tracking_gains_known_answer():
+    time = np.arange(0, 7e-9, 2.5e-12)
+    differences = stage_differences((0.41, 0.8, 0.93), (1.0, 15.0, 20.0), time)
+    # the hold after the edges does not reach the fit before them
+    differences["gate"] = np.where((time > 2.05e-9) & (time < 4e-9), 0.1, differences["gate"])
+    gains = sspd.tracking_gains(time, differences, [2e-9, 6e-9])
+    assert list(gains) == ["attenuator", "follower", "sampler"]
+    assert [gains[name] for name in gains] == pytest.approx([0.41, 0.8, 0.93], rel=1e-6)
+
+
+def test_tracking_gains_refuse_a_dead_stage_and_too_few_edges():
+    time = np.arange(0, 7e-9, 2.5e-12)
+    differences = stage_differences((0.41, 0.8, 0.93), (1.0, 15.0, 20.0), time)
+    with pytest.raises(MeasureError):
+        sspd.tracking_gains(time, differences, [6e-9])
+    differences["fol"] = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        sspd.tracking_gains(time, differences, [2e-9, 6e-9])
+
+
 # reference
 
 def test_reference_edges():
@@ -289,6 +342,7 @@ WINDOW_START = 0.05e-9
 SKEW = 3e-12
 COMMON_GM = 4e-6
 POWER_12, POWER_15 = 240e-6, 1.2e-3
+ATTENUATION, FOLLOWER = 0.41, 0.8
 
 
 def detector_waves(gm_at, lock_at, memory=0.0):
@@ -322,7 +376,10 @@ def detector_waves(gm_at, lock_at, memory=0.0):
                 "i(vvtune)": current, "i(vvdd12_sspd)": np.full_like(time, -POWER_12 / 1.2),
                 "i(vvdd15_sspd)": np.full_like(time, -POWER_15 / 1.5),
                 "v(xdut.gate_p)": 0.4 + gate / 2, "v(xdut.gate_n)": 0.4 - gate / 2,
-                "v(xdut.track)": track, "v(xdut.track_b)": track_b}
+                "v(xdut.track)": track, "v(xdut.track_b)": track_b,
+                "v(xdut.att_p)": 1.2 + ATTENUATION * difference / 2, "v(xdut.att_n)": 1.2 - ATTENUATION * difference / 2,
+                "v(xdut.fol_p)": 0.4 + ATTENUATION * FOLLOWER * difference / 2,
+                "v(xdut.fol_n)": 0.4 - ATTENUATION * FOLLOWER * difference / 2}
     return waves
 
 
@@ -336,7 +393,7 @@ class DetectorSession(StubSession):
         return {"i(vvtune)": -GM * (high - low) - COMMON_GM * ((high + low) / 2 - 0.4)}
 
 
-def test_run_on_a_known_detector():
+def test_run_on_a_known_detector(capsys):
     session = DetectorSession(detector_waves(lambda vtune: GM * (1 + 0.2 * (vtune - 0.6)),
                                              lambda vtune: TRUE_LOCK + 20.0 * (vtune - 0.6)))
     figures = sspd.run(session)
@@ -355,6 +412,7 @@ def test_run_on_a_known_detector():
     assert sorted(name for name in session.names if "fine" in name) == ["sspd_fine_300mv", "sspd_fine_600mv",
                                                                         "sspd_fine_900mv"]
     assert "detector_step" in session.names
+    assert "sspd at 0.6 V: tracking gains at 8 GHz, attenuator 0.410, follower 0.800, sampler" in capsys.readouterr().err
 
 
 def test_run_reads_the_memory_of_a_detector():
