@@ -19,3 +19,6 @@ which sinks less at the bottom of the swing. The design deck then reads a follow
 tt. The sspd bench gives A = 0.292, 0.216 and 0.333 V/rad at tt, slow and fast. At slow the
 replica's level, and with it the rppd's current, is lowest while the HBTs are slowest, so A falls by
 a quarter there, which Kpd at slow (2.26 uA/rad) carries into the loop.
+
+The gain of each stage at 8 GHz at the three corners, and the attempts to make A the same at every
+corner, are in "sspd: held swing across the corners".

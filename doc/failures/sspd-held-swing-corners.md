@@ -23,6 +23,10 @@ the sign-off run, so the circuits are the same.
   0.4 ns. The pair's sources settle in the window and pull the floating gates along through Cgs.
 
 The probe script was not committed. Its figures below are schematic figures from these scratch runs.
+The sspd bench now logs the same tracking gains from its fine points at 0.6 V
+(`signoff sim signoff/sspll.toml sspd --corner CORNER`, schematic, commit cb7d7ed), and they agree
+with the probe: attenuator 0.414 at every corner, follower 0.720, 0.786 and 0.835, sampler 0.838,
+0.928 and 0.975 at slow, tt and fast. Every figure of that bench was the same as in the sign-off run.
 
 ## Stage gains of the present cell
 
