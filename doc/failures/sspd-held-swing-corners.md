@@ -12,8 +12,8 @@ The probe deck is the sspd bench's own circuit (`circuit()` in bench/sspd.py: pt
 on its own rails, the tank stand-in of 0.9 V peak differential through 10 ohm, ref_clk through
 100 ohm, vtune held at 0.6 V), run on scratch folders outside sign-off with the corner sections,
 temperatures and supplies of sign-off's headers. The reference falls at six tank phases 60 deg
-apart, each held for two periods. The probe's power (1.716, 1.490 and 1.910 mW) is exactly that of
-the sign-off run, so the circuits are the same.
+apart, each held for two periods. The probe's power (1.716, 1.490 and 1.910 mW) matches that of the
+sign-off run to the last digit printed, so the circuits are the same.
 
 - Tracking gains are phasors at 8 GHz, fitted over the last 1 ns before each falling edge of
   ref_clk, of the differences att_p - att_n, fol_p - fol_n and gate_p - gate_n.
