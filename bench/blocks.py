@@ -293,13 +293,19 @@ def window_figures(openings, closings):
     return float(np.median(openings)), (min(float(ratios.min()), 1.0), max(float(ratios.max()), 1.0))
 
 
-def detector(session, swing, vtune, points=DETECTOR_PHASES):
-    """The sspd against an 8 GHz tank of the trimmed swing, one point at each tank phase of points."""
-    sequence = [points[0]] + [phase for phase in points for _ in range(REPEATS)]
+def detector(session, swing, vtune, points=DETECTOR_PHASES, repeats=REPEATS, name="detector"):
+    """The sspd against an 8 GHz tank of the trimmed swing, one point at each tank phase of points.
+
+    Each point is held for repeats periods and read on the last. One period is enough for a detector
+    whose step response is complete within its first period, which detector_step measures.
+    """
+    if repeats < 1:
+        raise MeasureError("each detector point needs at least one period")
+    sequence = [points[0]] + [phase for phase in points for _ in range(repeats)]
     falls = [FIRST_FALL + index * PERIOD + phase / 360.0 / F_TARGET for index, phase in enumerate(sequence)]
     stop = np.ceil((falls[-1] + PERIOD) / 1e-10 + 1) * 1e-10
     save = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)", "v(xdut.gate_p)", "v(xdut.gate_n)"]
-    waves = session.tran("detector", detector_circuit(session, falls, swing, vtune), stop, DETECTOR_STEP, save,
+    waves = session.tran(name, detector_circuit(session, falls, swing, vtune), stop, DETECTOR_STEP, save,
                          maxstep=DETECTOR_STEP)
     time = waves.time
     edges = crossings(time, waves["v(ref_clk)"], session.vdd / 2, "fall")
@@ -312,7 +318,7 @@ def detector(session, swing, vtune, points=DETECTOR_PHASES):
 
     phases, held, static, mean = [], [], [], []
     for point in range(len(points)):
-        index = (point + 1) * REPEATS
+        index = (point + 1) * repeats
         edge = edges[index]
         following = edges[index + 1] if index + 1 < len(edges) else edge + PERIOD
         phases.append(measured[index])
@@ -322,12 +328,12 @@ def detector(session, swing, vtune, points=DETECTOR_PHASES):
     figures = detector_figures(phases, held, static, mean)
 
     # ref_clk lags its source, so the tank phase at an edge runs ahead of the placed one
-    placed = [sequence[(point + 1) * REPEATS] for point in range(len(points))]
+    placed = [sequence[(point + 1) * repeats] for point in range(len(points))]
     figures["edge_offset"] = float(lock.circular_mean(lock.wrap(np.asarray(phases) - np.asarray(placed))))
 
     # the window's edges at the phases with the largest static current
     largest = np.argsort(np.abs(static))[-WINDOW_POINTS:]
-    openings, closings = zip(*(window_edges(time, current, edges[(point + 1) * REPEATS], static[point])
+    openings, closings = zip(*(window_edges(time, current, edges[(point + 1) * repeats], static[point])
                                for point in largest))
     figures["window_start"], figures["d_spread"] = window_figures(openings, closings)
     log(f"model: detector lock at {figures['lock_phase']:.1f} deg, A {figures['amplitude'] * 1e3:.1f} mV/rad, "
@@ -341,12 +347,15 @@ STEP_FLOOR = 1e-3
 STEP_TAIL = 3
 
 
-def step_figures(means, phases, periods):
-    """Shares of a sampling-phase step per period after it, and Kpd from its final change.
+def step_figures(means, phases, periods, statics=None, helds=None):
+    """Shares of a sampling-phase step per period after it, Kpd from its final change, and the factors of Kpd.
 
     means holds the mean current of each period, the first half before the step. The level before
     and the final level are each the mean of the last STEP_TAIL periods on their side. Kpd keeps the
-    sign of the detector bench, positive when the current falls as the phase rises.
+    sign of the detector bench, positive when the current falls as the phase rises. With the static
+    current of each period, D is the change of the mean over the change of the static current, the
+    window share of a small phase error at the lock point. With the held voltage as well, A and Gm
+    are the local ones about the lock point.
     """
     means = np.asarray(means, dtype=float)
     phases = np.asarray(phases, dtype=float)
@@ -354,31 +363,50 @@ def step_figures(means, phases, periods):
         raise MeasureError(f"the step needs {2 * periods} periods of current and phase, at least {STEP_TAIL} a side")
     if not (np.all(np.isfinite(means)) and np.all(np.isfinite(phases))):
         raise MeasureError("non-finite current or phase in the step")
+
+    def change(values):
+        return values[-STEP_TAIL:].mean() - values[periods - STEP_TAIL:periods].mean()
+
     before = means[periods - STEP_TAIL:periods].mean()
-    final = means[-STEP_TAIL:].mean()
-    change = final - before
-    if abs(change) <= STEP_FLOOR * np.abs(means).max():
-        raise MeasureError(f"the step moves the mean current by {change * 1e9:.3f} nA only")
+    moved = change(means)
+    if abs(moved) <= STEP_FLOOR * np.abs(means).max():
+        raise MeasureError(f"the step moves the mean current by {moved * 1e9:.3f} nA only")
     step = np.radians(phases[periods:].mean() - phases[:periods].mean())
     if not abs(step) > 0:
         raise MeasureError("the measured sampling phase does not move")
-    shares = (means[periods:] - before) / change
-    return {"mean": means, "shares": shares, "kpd": float(-change / step)}
+    figures = {"mean": means, "shares": (means[periods:] - before) / moved, "kpd": float(-moved / step)}
+
+    for key, values in (("static", statics), ("held", helds)):
+        if values is None:
+            continue
+        values = np.asarray(values, dtype=float)
+        if values.shape != means.shape or not np.all(np.isfinite(values)):
+            raise MeasureError(f"the step needs a finite {key} value for each of its {2 * periods} periods")
+        if change(values) == 0:
+            raise MeasureError(f"the step does not move the {key} value")
+        figures[key] = values
+    if statics is not None:
+        figures["d_ratio"] = float(moved / change(figures["static"]))
+    if statics is not None and helds is not None:
+        figures["amplitude"] = float(change(figures["held"]) / step)
+        figures["gm"] = float(-change(figures["static"]) / change(figures["held"]))
+    return figures
 
 
-def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8, settle=0):
+def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8, settle=0, name="detector_step"):
     """The sspd's mean current per period while its sampling edge steps by step_deg about lock_phase.
 
     The reference's falling edges move and the tank stays, and the tank phase at each edge is
     measured, as in detector(). lock_phase places the source's edges, so a step centred on the
     measured lock takes detector()'s lock_phase less its edge_offset. settle more periods before
-    the step let the deck leave its operating point and are not counted.
+    the step let the deck leave its operating point and are not counted. The held voltage and the
+    static current are read in each period as in detector(), for the local D, A and Gm.
     """
     offsets = [lock_phase - step_deg / 2] * (settle + periods) + [lock_phase + step_deg / 2] * periods
     falls = [FIRST_FALL + index * PERIOD + phase / 360.0 / F_TARGET for index, phase in enumerate(offsets)]
     stop = np.ceil((falls[-1] + PERIOD) / 1e-10 + 1) * 1e-10
-    save = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)"]
-    waves = session.tran("detector_step", detector_circuit(session, falls, swing, vtune), stop, DETECTOR_STEP, save,
+    save = ["v(ref_clk)", "v(tank_p)", "v(tank_n)", "i(vvtune)", "v(xdut.gate_p)", "v(xdut.gate_n)"]
+    waves = session.tran(name, detector_circuit(session, falls, swing, vtune), stop, DETECTOR_STEP, save,
                          maxstep=DETECTOR_STEP)
     time = waves.time
     edges = crossings(time, waves["v(ref_clk)"], session.vdd / 2, "fall")
@@ -387,12 +415,17 @@ def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8, s
     rises = crossings(time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, "rise")
     phases = lock.tank_phase(rises, edges)[settle:]
     current = waves["i(vvtune)"]
+    gate = waves["v(xdut.gate_p)"] - waves["v(xdut.gate_n)"]
     ends = list(edges[1:]) + [edges[-1] + PERIOD]
     if ends[-1] > time[-1]:
         raise MeasureError("the detector step ends before its last period")
-    means = [average(time, current, start, end) for start, end in zip(edges[settle:], ends[settle:])]
-    figures = step_figures(means, phases, periods)
+    counted = list(zip(edges[settle:], ends[settle:]))
+    means = [average(time, current, start, end) for start, end in counted]
+    statics = [average(time, current, start + STATIC_START, start + STATIC_STOP) for start, _ in counted]
+    helds = [average(time, gate, start + STATIC_START, start + STATIC_STOP) for start, _ in counted]
+    figures = step_figures(means, phases, periods, statics, helds)
     log(f"model: detector step {step_deg:g} deg about {lock_phase:.1f} deg, Kpd {figures['kpd'] * 1e6:.3f} uA/rad, "
+        f"D {figures['d_ratio']:.4f}, A {figures['amplitude'] * 1e3:.1f} mV/rad, Gm {figures['gm'] * 1e6:.2f} uS, "
         "shares " + ", ".join(f"{share:.3f}" for share in figures["shares"]))
     return figures
 

@@ -14,37 +14,72 @@ from model.parameters import GmCurve, Parameters
 from . import amp, blocks, oscillator
 from .measure import MeasureError
 
-# amp_detect's threshold, bracketed in two rounds of three swings about the target, which leave
-# 12.5 mV of bracket
+# amp_detect's threshold, found by halving the middle range of swings down to a bracket of 12.5 mV.
+# Its ends are run only when every decision falls to one side, and beyond them the amp bench's whole
+# range is searched in the same way.
 THRESHOLD_RANGE = (0.85, 0.95)
-THRESHOLD_ROUNDS = 2
-
+THRESHOLD_RESOLUTION = 12.5e-3
 
 # The sspd's held common mode leaves its operating point over some periods, so the step waits
 STEP_SETTLE = 2
+STEP_PERIODS = 5
+
+# A detector that keeps more than this share of a step past its first period is measured again with
+# every phase held for two periods and a longer step
+MEMORY_TOLERANCE = 0.01
+HELD_STEP_PERIODS = 8
+
 RPPD_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib"
 
 
 def amp_threshold(session):
     """(threshold, bracket width) of amp_detect, in V of tank swing peak differential."""
-    low, high = THRESHOLD_RANGE
     done = []
-    for round_index in range(THRESHOLD_ROUNDS):
-        count = amp.POINTS + 2 if round_index else amp.POINTS
-        swings = list(np.linspace(low, high, count)[1:-1] if round_index else np.linspace(low, high, count))
-        done += amp.simulate(session, f"threshold{round_index}", swings)
-        try:
-            low, high = amp.bracket([(source, decided) for source, _, decided, _ in done])
-        except MeasureError:
-            if round_index or len(done) > amp.POINTS:
-                raise
-            # outside the middle range, so the amp bench's whole range once more
-            done += amp.simulate(session, "threshold_wide", [amp.FIRST_LOW, amp.FIRST_HIGH])
-            low, high = amp.bracket([(source, decided) for source, _, decided, _ in done])
+
+    def high_at(source):
+        (point,) = amp.simulate(session, f"threshold{len(done)}", [source])
+        done.append(point)
+        return point[2]
+
+    def search(low, high):
+        while high - low > THRESHOLD_RESOLUTION * (1 + 1e-6):
+            middle = round((low + high) / 2, 6)
+            if high_at(middle):
+                high = middle
+            else:
+                low = middle
+        return low, high
+
+    low, high = search(*THRESHOLD_RANGE)
+    run = [source for source, _, _, _ in done]
+    if low not in run and high_at(low) and not high_at(amp.FIRST_LOW):
+        search(amp.FIRST_LOW, low)
+    elif high not in run and not high_at(high) and high_at(amp.FIRST_HIGH):
+        search(high, amp.FIRST_HIGH)
     measured_low, measured_high = amp.bracket([(measured, decided) for _, measured, decided, _ in done])
     threshold = (measured_low + measured_high) / 2
     log(f"model: amp_detect asserts between {measured_low:.4f} and {measured_high:.4f} V")
     return threshold, measured_high - measured_low
+
+
+def detector_figures(session, swing, vtune, points=blocks.DETECTOR_PHASES):
+    """The detector over a turn of phases and its step about the lock point, each phase held for one period.
+
+    The step tells how much of a sample the detector keeps. If that is more than MEMORY_TOLERANCE,
+    one period per phase would read the points with part of their neighbours, so both decks are run
+    again with every phase held for two periods.
+    """
+    detector = blocks.detector(session, swing, vtune, points, repeats=1)
+    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
+                                periods=STEP_PERIODS, settle=STEP_SETTLE)
+    if np.max(np.abs(np.asarray(step["shares"]) - 1)) <= MEMORY_TOLERANCE:
+        return detector, step
+    log("model: the detector keeps part of a step past its first period, so its decks run again "
+        "with two periods a phase")
+    detector = blocks.detector(session, swing, vtune, points, repeats=blocks.REPEATS, name="detector_held")
+    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
+                                periods=HELD_STEP_PERIODS, settle=STEP_SETTLE, name="detector_step_held")
+    return detector, step
 
 
 def amplitude_spread(swings, tail, threshold, bracket, target=oscillator.SWING_TARGET):
@@ -86,7 +121,7 @@ def parameters(oscillator_figures, detector, step, pump, zones, filter_values, a
         kvco=oscillator_figures["kvco"],
         amplitude=detector["amplitude"],
         gm_curve=GmCurve(held, current),
-        d_ratio=detector["d_ratio"],
+        d_ratio=step["d_ratio"],
         r=r, c1=c1, c2=c2,
         pump_up=pump[0], pump_down=pump[1],
         dz_narrow_lead=zones[(False, "lead")], dz_narrow_lag=zones[(False, "lag")],
@@ -176,9 +211,7 @@ def cold_start_figures(plant_parameters):
 def run(session):
     oscillator_figures = blocks.oscillator_gain(session)
     swing, vtune = oscillator_figures["swing"], oscillator_figures["vtune_lock"]
-    detector = blocks.detector(session, swing, vtune)
-    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
-                                settle=STEP_SETTLE)
+    detector, step = detector_figures(session, swing, vtune)
     threshold, bracket = amp_threshold(session)
     pump = blocks.pump(session, vtune)
     zones = blocks.dead_zones(session, vtune)
@@ -188,8 +221,13 @@ def run(session):
                         amplitude_spread(oscillator_figures["swings"], oscillator_figures["tail"], threshold, bracket),
                         rppd_ratio_spread())
     result = block_figures(params, oscillator_figures)
+
+    # the detector's figures over the whole turn and about the lock point, side by side
+    result["d_turn_ratio"] = detector["d_ratio"]
     result["kpd_mean_ua_per_rad"] = detector["kpd"] * 1e6
     result["kpd_step_ua_per_rad"] = step["kpd"] * 1e6
+    result["held_swing_step_v"] = step["amplitude"]
+    result["gm_step_us"] = step["gm"] * 1e6
     result["amp_threshold_v"] = threshold
     result.update(figures(params))
     print(f"model: bandwidth {result['bw_mhz']:.3f} MHz, margin {result['pm_deg']:.1f} deg, stack "

@@ -11,6 +11,7 @@ from model.detector import response_from_shares
 from model.parameters import GmCurve, Parameters
 
 from . import blocks, deck, oscillator, raw
+from . import model as model_bench
 from .deck import F_REF
 from .measure import MeasureError, crossings
 from .sim import SimulationError
@@ -24,13 +25,15 @@ KICKS = 20
 KICK_SHARE = 0.02          # kick charge as a share of q_max
 KICK_WIDTH = 4e-12
 STEPS_PER_CYCLE = 200
-FIT_BEFORE = 5             # crossings before the kick that fix the unkicked phase
+FIT_BEFORE = 3             # crossings before the kick that fix the unkicked phase
 FIT_SKIP = 3               # crossings after the kick left out while the amplitude recovers
-FIT_AFTER = 6
+FIT_AFTER = 3
 
 # The crossings after one kick's skip serve as the next kick's crossings before it, so a kick
 # needs FIT_SKIP + FIT_AFTER cycles of its own. The tank's period is steady within 0.01 ps
-# from 0.4 ns after its start at every corner, so the first kick comes at 1 ns.
+# from 0.4 ns after its start at every corner, so the first kick comes at 1 ns. Three crossings a
+# side instead of five and six read the rms of the ISF within 0.1% at tt and slow and 2.7% low at
+# fast, refitted on the kicked runs of the longer plan.
 KICK_SPACING = FIT_SKIP + FIT_AFTER
 ISF_SETTLE = 1.0e-9
 
@@ -535,7 +538,6 @@ def noise_sources(session, band, tail, vtune, isf, hold_share):
 # Twelve phases a turn rather than the model bench's sixteen save a minute. They read A and Gm a
 # few percent low at slow, which moves the jitter far less.
 LOOP_PHASES = tuple(30.0 * index for index in range(12))
-STEP_SETTLE = 2
 
 # The loop gain takes no dead zone, so every zone is a whole reference period, which the helper
 # could never clear.
@@ -546,9 +548,7 @@ def loop_parameters(session):
     """The loop's linear parameters at this corner and the oscillator's codes, from the block decks."""
     found = blocks.lock_gain(session)
     swing, vtune = found["swing"], found["vtune_lock"]
-    detector = blocks.detector(session, swing, vtune, LOOP_PHASES)
-    step = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
-                                settle=STEP_SETTLE)
+    detector, step = model_bench.detector_figures(session, swing, vtune, LOOP_PHASES)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)
     held, current = detector["curve"]

@@ -258,7 +258,9 @@ OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_s
 HELD = tuple(np.linspace(-0.35, 0.35, 9))
 DETECTOR = {"lock_phase": -170.0, "amplitude": 0.35, "kpd": 3.0e-6, "d_ratio": 0.48, "d_spread": (0.99, 1.01),
             "window_start": 60e-12, "edge_offset": 12.0, "curve": (HELD, tuple(-18e-6 * np.asarray(HELD)))}
-STEP = {"mean": np.zeros(16), "shares": np.array([0.9, 0.98, 1.0, 1.0, 1.01, 0.99, 1.0, 1.0]), "kpd": 3.0e-6}
+STEP = {"mean": np.zeros(10), "shares": np.array([1.004, 0.998, 1.0, 1.001, 0.999]), "kpd": 3.3e-6,
+        "d_ratio": 0.5, "amplitude": 0.37, "gm": 17.8e-6}
+LINGERING = dict(STEP, mean=np.zeros(16), shares=np.array([0.9, 0.98, 1.0, 1.0, 1.01, 0.99, 1.0, 1.0]))
 ZONES = {(False, "lead"): 170e-12, (False, "lag"): 160e-12, (True, "lead"): 500e-12, (True, "lag"): 490e-12}
 
 
@@ -274,13 +276,13 @@ class StubSession:
 def stubbed(monkeypatch, tmp_path):
     seen = {"folder": tmp_path}
 
-    def detector(session, swing, vtune, points=blocks.DETECTOR_PHASES):
-        seen["detector"] = (swing, vtune, len(points))
+    def detector(session, swing, vtune, points=blocks.DETECTOR_PHASES, repeats=blocks.REPEATS, name="detector"):
+        seen.setdefault("detector", []).append((swing, vtune, len(points), repeats, name))
         return DETECTOR
 
-    def detector_step(session, swing, vtune, lock_phase, settle=0):
-        seen["step"] = (swing, vtune, lock_phase, settle)
-        return STEP
+    def detector_step(session, swing, vtune, lock_phase, step_deg=10.0, periods=8, settle=0, name="detector_step"):
+        seen.setdefault("step", []).append((swing, vtune, lock_phase, periods, settle, name))
+        return seen.get("step_figures", STEP)
 
     def cold_start(plant, no_band=False):
         seen.setdefault("plants", []).append((plant, no_band))
@@ -306,22 +308,28 @@ def test_model_mode_is_listed():
 
 def test_run_with_a_stub_session(stubbed):
     figures = model_bench.run(StubSession(stubbed["folder"]))
-    assert stubbed["detector"] == (0.9, 0.58, 16)
+    # a detector without memory is read once, each phase held for one period
+    assert stubbed["detector"] == [(0.9, 0.58, 16, 1, "detector")]
     # the step is placed so that its edges straddle the measured lock
-    assert stubbed["step"] == (0.9, 0.58, -182.0, model_bench.STEP_SETTLE)
+    assert stubbed["step"] == [(0.9, 0.58, -182.0, model_bench.STEP_PERIODS, model_bench.STEP_SETTLE,
+                                "detector_step")]
     params = model_bench.parameters(OSCILLATOR, DETECTOR, STEP, (80e-6, 78e-6), ZONES, (9e3, 16e-12, 0.8e-12),
                                     (0.95, 1.05), (0.98, 1.02))
-    assert params.response == pytest.approx((0.9, 0.08, 0.02, 0.0, 0.01, -0.01))
+    assert params.response == pytest.approx((1.004, -0.006, 0.002))
     assert params.window_start == 60e-12
+    # D is the step's, about the lock point, and the whole turn's is printed beside it
+    assert params.d_ratio == 0.5
+    assert figures["d_ratio"] == 0.5 and figures["d_turn_ratio"] == 0.48
+    assert figures["held_swing_step_v"] == 0.37 and figures["gm_step_us"] == pytest.approx(17.8)
     assert figures["bw_mhz"] == pytest.approx(loop.unity_gain_frequency(params) / 1e6, rel=1e-9)
     assert figures["pm_deg"] == pytest.approx(loop.phase_margin(params), abs=1e-9)
-    assert figures["first_share"] == pytest.approx(0.9)
+    assert figures["first_share"] == pytest.approx(1.004)
     assert figures["bw_3db_mhz"] > figures["bw_mhz"]
     assert figures["bw_stack_min_mhz"] < figures["bw_mhz"] < figures["bw_stack_max_mhz"]
     assert figures["handover_exits"] == 0
     assert 0 < figures["handover_margin_ps"] < 490 - 160
-    assert figures["kpd_ua_per_rad"] == pytest.approx(0.35 * 18 * 0.48, rel=1e-3)
-    assert figures["kpd_step_ua_per_rad"] == pytest.approx(3.0)
+    assert figures["kpd_ua_per_rad"] == pytest.approx(0.35 * 18 * 0.5, rel=1e-3)
+    assert figures["kpd_step_ua_per_rad"] == pytest.approx(3.3)
     assert figures["pump_down_ua"] == pytest.approx(78.0)
     assert figures["dz_narrow_ps"] == pytest.approx(160.0)
     assert figures["c1_pf"] == pytest.approx(16.0) and figures["c2_pf"] == pytest.approx(0.8)
@@ -342,14 +350,23 @@ def test_run_with_a_stub_session(stubbed):
     assert plant["swing_v_by_code"][16] == pytest.approx(0.9, abs=0.01)
     assert plant["helper_tau_s"] == pytest.approx(2 * 32 * 16.8e-12 / (79e-6 * 190e6 * 9e3 * 16e-12), rel=1e-6)
     assert plant["ss_tau_s"] == pytest.approx(1 / (2 * np.pi * figures["bw_mhz"] * 1e6), rel=1e-6)
-    assert plant["ss_lock_range_hz"] == pytest.approx(18e-6 * 0.35 * 0.48 * 9e3 * 190e6, rel=1e-6)
+    assert plant["ss_lock_range_hz"] == pytest.approx(18e-6 * 0.35 * 0.5 * 9e3 * 190e6, rel=1e-6)
 
 
-def test_lingering_detector_costs_margin(stubbed, monkeypatch):
+def test_lingering_detector_costs_margin(stubbed):
     base = model_bench.run(StubSession(stubbed["folder"]))["pm_deg"]
-    lingering = dict(STEP, shares=np.array([0.55, 0.8, 0.92, 0.97, 1.0, 1.0, 1.0, 1.0]))
-    monkeypatch.setattr(blocks, "detector_step", lambda session, swing, vtune, lock_phase, settle=0: lingering)
+    stubbed["step_figures"] = dict(LINGERING, shares=np.array([0.55, 0.8, 0.92, 0.97, 1.0, 1.0, 1.0, 1.0]))
     assert model_bench.run(StubSession(stubbed["folder"]))["pm_deg"] < base - 3
+
+
+def test_a_detector_with_memory_is_read_again_with_two_periods_a_phase(stubbed):
+    stubbed["step_figures"] = LINGERING
+    figures = model_bench.run(StubSession(stubbed["folder"]))
+    assert [entry[3:] for entry in stubbed["detector"]] == [(1, "detector"), (blocks.REPEATS, "detector_held")]
+    assert [entry[3:] for entry in stubbed["step"]] == [
+        (model_bench.STEP_PERIODS, model_bench.STEP_SETTLE, "detector_step"),
+        (model_bench.HELD_STEP_PERIODS, model_bench.STEP_SETTLE, "detector_step_held")]
+    assert figures["first_share"] == pytest.approx(0.9)
 
 
 def test_run_prints_no_cold_start_time_without_lock(stubbed, monkeypatch):
@@ -479,3 +496,38 @@ def test_lock_gain_refuses_a_lock_outside_the_window(monkeypatch):
                         [(7.9e9 + 200e6 * (vtune - 0.6), 0.9) for _, _, vtune, _ in points])
     with pytest.raises(MeasureError):
         blocks.lock_gain(None)
+
+
+# amp_detect's threshold
+
+def threshold_stub(monkeypatch, threshold):
+    runs = []
+
+    def simulate(session, name, swings):
+        runs.append((name, tuple(swings)))
+        return [(source, 0.999 * source, 0.999 * source >= threshold, {}) for source in swings]
+
+    monkeypatch.setattr(model_bench.amp, "simulate", simulate)
+    return runs
+
+
+def test_threshold_halves_the_middle_range(monkeypatch):
+    runs = threshold_stub(monkeypatch, 0.907)
+    threshold, bracket = model_bench.amp_threshold(None)
+    assert runs == [("threshold0", (0.9,)), ("threshold1", (0.925,)), ("threshold2", (0.9125,))]
+    assert threshold == pytest.approx(0.999 * (0.9 + 0.9125) / 2)
+    assert bracket == pytest.approx(0.999 * 0.0125)
+
+
+def test_threshold_below_the_middle_range_is_searched_in_the_whole_range(monkeypatch):
+    runs = threshold_stub(monkeypatch, 0.8)
+    threshold, bracket = model_bench.amp_threshold(None)
+    sources = [swings[0] for _, swings in runs]
+    assert sources[:5] == pytest.approx([0.9, 0.875, 0.8625, 0.85, 0.72])
+    assert bracket <= 0.0125 and abs(threshold - 0.8) < bracket
+
+
+def test_threshold_without_a_low_decision_fails(monkeypatch):
+    threshold_stub(monkeypatch, 0.5)
+    with pytest.raises(MeasureError):
+        model_bench.amp_threshold(None)

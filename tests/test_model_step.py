@@ -7,6 +7,8 @@ from stub import StubSession, pwl
 
 KPD = 3e-6
 LOCK = 30.0
+HELD_SLOPE = 0.3
+WINDOW_OPENS = 0.8e-9
 
 
 def detector_waves(first_share=0.6, drop=None, blank=None):
@@ -21,16 +23,20 @@ def detector_waves(first_share=0.6, drop=None, blank=None):
             reference[(time > falls[drop] - 1e-10) & (time < falls[drop] + 2.1e-9)] = 1.2
         tank = np.sin(2 * np.pi * blocks.F_TARGET * time)
         current = np.zeros_like(time)
+        gate = np.zeros_like(time)
         level = 0.0
         for index, fall in enumerate(falls):
             phase = np.radians((fall * blocks.F_TARGET % 1) * 360 - LOCK)
             target = -KPD * phase
             level = target if index == 0 else level + first_share * (target - level)
-            current[time >= fall] = level
+            gate[time >= fall] = HELD_SLOPE * phase
+            # a window of half the period around the static read, so that D is one half
+            current[time >= fall] = 0.0
+            current[(time >= fall + WINDOW_OPENS) & (time < fall + WINDOW_OPENS + blocks.PERIOD / 2)] = 2 * level
         if blank is not None:
             current[time > falls[blank]] = np.nan
         return {"time": time, "v(ref_clk)": reference, "v(tank_p)": 0.75 + tank / 2, "v(tank_n)": 0.75 - tank / 2,
-                "i(vvtune)": current}
+                "i(vvtune)": current, "v(xdut.gate_p)": 0.4 + gate / 2, "v(xdut.gate_n)": 0.4 - gate / 2}
 
     return waves
 
@@ -43,6 +49,10 @@ def test_step_of_a_one_pole_detector():
     assert shares[0] == pytest.approx(0.6, abs=0.02)
     assert shares[1] == pytest.approx(0.84, abs=0.02)
     assert figures["kpd"] == pytest.approx(KPD, rel=0.03)
+    # the factors of Kpd about the lock point
+    assert figures["d_ratio"] == pytest.approx(0.5, rel=0.01)
+    assert figures["amplitude"] == pytest.approx(HELD_SLOPE, rel=0.01)
+    assert figures["gm"] == pytest.approx(2 * KPD / HELD_SLOPE, rel=0.03)
 
 
 def test_settling_periods_are_not_counted():
@@ -57,6 +67,16 @@ def test_step_figures_known_answer():
     figures = blocks.step_figures(np.array(means) * 1e-6, [-5.0] * 5 + [5.0] * 5, 5)
     assert np.allclose(figures["shares"], [0.5, 0.75, 1.0, 1.0, 1.0])
     assert figures["kpd"] == pytest.approx(-2e-6 / np.radians(10.0))
+    assert "d_ratio" not in figures
+
+    statics = np.array([2.0] * 5 + [6.0] * 5) * 1e-6
+    helds = np.array([-0.05] * 5 + [0.0] * 5)
+    figures = blocks.step_figures(np.array(means) * 1e-6, [-5.0] * 5 + [5.0] * 5, 5, statics, helds)
+    assert figures["d_ratio"] == pytest.approx(0.5)
+    assert figures["amplitude"] == pytest.approx(0.05 / np.radians(10.0))
+    assert figures["gm"] == pytest.approx(-4e-6 / 0.05)
+    with pytest.raises(MeasureError):
+        blocks.step_figures(np.array(means) * 1e-6, [-5.0] * 5 + [5.0] * 5, 5, np.full(10, 2e-6))
 
 
 def test_step_refuses_a_missing_edge_a_gap_or_no_change():

@@ -189,7 +189,7 @@ def test_a_kick_inside_another_kicks_fit_fails():
     period = 125e-12
     rises = np.arange(60) * period
     with pytest.raises(MeasureError):
-        noise.phase_shifts(rises, [20.25 * period, 26.5 * period])
+        noise.phase_shifts(rises, [20.25 * period, 24.5 * period])
     phases, _ = noise.phase_shifts(rises, [20.25 * period, (20 + noise.KICK_SPACING + 0.5) * period])
     assert phases == approx([np.pi / 2, np.pi], rel=1e-6)
 
