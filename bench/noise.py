@@ -26,14 +26,14 @@ KICK_SHARE = 0.02          # kick charge as a share of q_max
 KICK_WIDTH = 4e-12
 STEPS_PER_CYCLE = 200
 FIT_BEFORE = 3             # crossings before the kick that fix the unkicked phase
-FIT_SKIP = 3               # crossings after the kick left out while the amplitude recovers
+FIT_SKIP = 2               # crossings after the kick left out while the amplitude recovers
 FIT_AFTER = 3
 
 # The crossings after one kick's skip serve as the next kick's crossings before it, so a kick
 # needs FIT_SKIP + FIT_AFTER cycles of its own. The tank's period is steady within 0.01 ps
 # from 0.4 ns after its start at every corner, so the first kick comes at 1 ns. Three crossings a
-# side instead of five and six read the rms of the ISF within 0.1% at tt and slow and 2.7% low at
-# fast, refitted on the kicked runs of the longer plan.
+# side and two skipped, instead of five, six and three, read the rms of the ISF within 0.2% at tt
+# and slow and 2.1% low at fast, refitted on the kicked runs of the longer plan.
 KICK_SPACING = FIT_SKIP + FIT_AFTER
 ISF_SETTLE = 1.0e-9
 

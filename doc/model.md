@@ -28,13 +28,29 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 |---|---|
 | Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
-| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| A, Gm curve | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for one period (two if the step below shows memory). A is the slope of the held voltage per radian at the lock point, of the sine fitted over the turn, and the curve is the static output current against the held voltage within 85° of the lock point |
 | window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
-| detector response h | the same deck with 8 periods at 5° before the lock point and 8 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it |
-| amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), two rounds of three swings from 0.85 to 0.95 V, the second quartering the bracket to 12.5 mV |
+| detector response h, D | the same deck with 5 periods at 5° before the lock point and 5 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it. D is the change of the mean current over the change of the static current (see "The window share D" below) |
+| amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), one swing a run, halving the range 0.85 to 0.95 V three times to a bracket of 12.5 mV. Only if every decision falls to one side is the end of the range run, and then the amp bench's whole range is halved in the same way |
 | pump currents | three operating points of charge_pump at the lock vtune (up, down, idle) |
 | dead zones | pfd_dz with the pump, filter and logic loads, phase errors narrowed to 5 ps in each zone and sign |
 | R, C1, C2 | an AC run of loop_filter with preset low, fitted to Y = sC2 + sC1 / (1 + sRC1) |
+
+A detector whose step is complete in its first period needs only one period at each phase. The step deck runs after the turn, so when any share of its step is more than 1% away from one, both decks are run again with two periods a phase and eight periods a side (`detector_held`, `detector_step_held`).
+
+### The window share D
+
+D is the share of the static current that reaches vtune as charge in one period. The loop works within a few degrees of the lock point, so the model takes D there, from the 10° step: the change of the period's mean current over the change of the static current, which is read 1.0 to 1.8 ns after the sampling edge like the Gm's. A·Gm·D is then the charge per period of a small phase error, with the window opening at t_w.
+
+Two other measures of the same ratio are in use, and they differ because of where they are taken. The sspd bench fits the mean current against the static current over its four fine points, 24° either side of the lock point, at vtune = 0.6 V and a tank swing of 0.9 V. That is also a measure at the lock point, and it agrees with the step. The model bench prints `d_turn_ratio`, the same fit over all sixteen phases of a turn, which the model used before. The share is not the same at every current. At the outer points of the turn, where the static current is 4 to 7 µA, it is 0.43 to 0.46 at tt, 0.36 to 0.49 at slow (the lower values on the sourcing side) and 0.41 to 0.48 at fast, while about the lock it is 0.42 to 0.52. A straight line over the whole turn is set mostly by the outer points, so it reads 1 to 16% below the share at the lock.
+
+| D (schematic, CI run of 6e9499e) | tt | slow | fast |
+|---|---|---|---|
+| whole turn, model bench (`d_turn_ratio`) | 0.442 | 0.415 | 0.437 |
+| step about the lock, the model bench's own decks read again | 0.489 | 0.419 | 0.519 |
+| fine points, sspd bench | 0.487 | 0.430 | 0.506 |
+
+The held swing A is still the fundamental of the held voltage over the turn. The held voltage is not a clean sine, and about the lock point it rises faster, so the step's own A (`held_swing_step_v`) reads higher and A·Gm·D stays below the step's Kpd (`kpd_step_ua_per_rad`). Both are printed in every run.
 
 The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads at once. Each spread comes from this run or from the kit's own data, never from a tolerance written into the bench.
 
