@@ -554,7 +554,7 @@ def loop_parameters(session):
     held, current = detector["curve"]
     params = Parameters(
         kvco=found["kvco"], amplitude=detector["amplitude"], gm_curve=GmCurve(held, current),
-        d_ratio=detector["d_ratio"], r=r, c1=c1, c2=c2, pump_up=pump_up, pump_down=pump_down,
+        d_ratio=step["d_ratio"], r=r, c1=c1, c2=c2, pump_up=pump_up, pump_down=pump_down,
         dz_narrow_lead=ZONE, dz_narrow_lag=ZONE, dz_wide_lead=ZONE, dz_wide_lag=ZONE,
         vtune_lock=vtune, response=response_from_shares(step["shares"]), window_start=detector["window_start"])
     return params, found
