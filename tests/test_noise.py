@@ -562,3 +562,29 @@ def test_the_plot_names_its_run_and_needs_a_total(tmp_path):
     model.write_csv(folder / "phase_noise.csv", frequency, {"vco": -100 - frequency / 1e7, "total": -99 - frequency / 1e7})
     plot.main(folder / "phase_noise.csv", tmp_path / "plot.png")
     assert (tmp_path / "plot.png").stat().st_size > 1000
+
+
+def test_loop_parameters_take_the_window_share_of_the_step(monkeypatch):
+    from bench import blocks
+    from bench import model as model_bench
+
+    held = tuple(np.linspace(-0.35, 0.35, 9))
+    detector = {"lock_phase": 40.0, "edge_offset": 10.0, "amplitude": 0.3, "d_ratio": 0.44, "window_start": 0.3e-9,
+                "curve": (held, tuple(-20e-6 * np.asarray(held)))}
+    step = {"shares": np.ones(5), "d_ratio": 0.49, "kpd": 3.2e-6}
+    seen = {}
+
+    def detector_figures(session, swing, vtune, points):
+        seen["detector"] = (swing, vtune, len(points))
+        return detector, step
+
+    monkeypatch.setattr(blocks, "lock_gain", lambda session: {"band": 13, "tail": 17, "vtune_lock": 0.71,
+                                                              "kvco": 207e6, "swing": 0.94})
+    monkeypatch.setattr(model_bench, "detector_figures", detector_figures)
+    monkeypatch.setattr(blocks, "pump", lambda session, vtune: (79e-6, 83e-6))
+    monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (10.4e3, 15.9e-12, 0.64e-12))
+    params, found = noise.loop_parameters(None)
+    assert seen["detector"] == (0.94, 0.71, len(noise.LOOP_PHASES))
+    assert params.d_ratio == 0.49 and params.amplitude == 0.3
+    assert params.kpd == approx(0.3 * 20e-6 * 0.49, rel=1e-3)
+    assert params.window_start == 0.3e-9 and found["band"] == 13
