@@ -2,11 +2,11 @@
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The output phase noise and the integrated jitter of loiterless-sspll are therefore an estimate, built from simulated sensitivities and device noise. bench/noise.py measures the inputs on the schematic decks at one corner, and model/noise.py shapes them by the loop and integrates them. They run as a bench of their own, `python3 -m bench.run noise` (bench `noise` in `signoff/sspll.toml`), which prints `jitter_fs` and each block's share, so that a .noise that fails stops only this bench and never the model's rows.
 
-The loop that shapes the noise is measured in the same run, with the model bench's functions: band search, tail trim and Kvco at the lock vtune, the sspd at twelve sampling phases for A, the Gm curve, D and the window's opening, the detector's response to a 10° step of the sampling phase, the pump currents and the loop filter. The loop gain takes no dead zone, so the zones are not measured and each is set to a whole reference period. The loop gain is the model's exact one in z, with the detector's response.
+The loop that shapes the noise is measured in the same run, with the model bench's functions: band search, tail trim and Kvco at the lock vtune, the sspd at twelve sampling phases for A, the Gm curve and the window's opening, the detector's response to a 10° step of the sampling phase and the window share D about the lock point from the same step, the pump currents and the loop filter. As in the model bench, each phase is held for one period unless the step shows that the detector keeps part of a sample. The loop gain takes no dead zone, so the zones are not measured and each is set to a whole reference period. The loop gain is the model's exact one in z, with the detector's response.
 
 ## Oscillator sensitivity
 
-We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 20 small charge kicks, one every 9 tank cycles, each at a different phase of the cycle. The first kick comes 1 ns after the start, when the tank's period has been steady to 0.01 ps for several cycles at every corner. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, from five crossings before the kick and six after it, leaving out three cycles after the kick while the amplitude recovers. The last five crossings fitted after one kick are the five before the next, and a kick that falls among another kick's fitted crossings stops the bench. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks.
+We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 20 small charge kicks, one every 5 tank cycles, each at a different phase of the cycle. The first kick comes 1 ns after the start, when the tank's period has been steady to 0.01 ps for several cycles at every corner. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, from three crossings before the kick and three after it, leaving out two cycles after the kick while the amplitude recovers. The three crossings fitted after one kick are the three before the next, and a kick that falls among another kick's fitted crossings stops the bench. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks. The fit was shortened from five crossings before, six after and three skipped, which took one kick every 9 cycles. Refitted with the shorter plan on the kicked transients of the CI run of 6e9499e, the rms of the ISF moves by +0.1% at tt, −0.2% at slow and −2.1% at fast (script outside the tree), which moves the jitter by less than 0.3% because the oscillator holds 10 to 13% of its square.
 
 The ISF is Γ(φ) = Δφ · q_max / Δq, with q_max = C · A. C is the tank capacitance that resonates with the 1.0 nH coil at the measured frequency, and A is the peak differential swing. C only scales q_max and the kick together, so the phase noise does not depend on it. The function returns the samples, their rms and their mean.
 
