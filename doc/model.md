@@ -63,6 +63,22 @@ The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads a
 
 The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
 
+### Run time
+
+The bench's cost is mostly the oscillator's band search, trim and tuning grid, the detector's two decks, the amplitude detector's threshold and the dead zones. Each detector phase is held for one period, the step runs five periods a side, and the threshold takes one swing a run and halves the range, which lands on the same 12.5 mV cell as the two rounds of three swings did. The table compares two runs of `signoff sim signoff/sspll.toml model --corner tt` on the same circuits, before (commit 2eb3ed6) and after (commit 6278366) that change.
+
+| Decks at tt | CPU s before | CPU s after | simulated ns before | simulated ns after |
+|---|---|---|---|---|
+| band search, trim, tuning grid, local Kvco | 200 | 189 | 26.9 | 26.9 |
+| detector over the turn | 220 | 128 | 134.3 | 70.3 |
+| detector step | 142 | 95 | 74.3 | 50.3 |
+| amp_detect threshold | 130 | 67 | 84.0 | 42.0 |
+| dead zones | 197 | 198 | 428.0 | 428.0 |
+| pump and filter | 3 | 3 | 0 | 0 |
+| whole bench | 893 (14.9 min) | 681 (11.4 min) | 747.5 | 617.5 |
+
+The figures that the change touches moved by at most 0.6%: A 274.6 mV/rad in both, Gm 21.67 and 21.55 µS, the whole-turn D 0.4415 and 0.4409, the window's opening 358 ps in both, the step's Kpd 3.272 and 3.277 µA/rad and its first share 1.002 in both, and the threshold's bracket 0.8988 to 0.9113 V in both. On the whole-turn D the model gives 5.404 and 5.368 MHz with 65.3° in both runs, so the tolerance of the shorter bench is 1% on the bandwidth and 0.1° on the margin. The dead zones and the oscillator's runs are as before, and they are now over half of the bench.
+
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
 The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, gains and dead zones taken from the same measurements. Its amplitude detector asserts at the measured threshold, and the swing at each tail code comes from a straight line through the swings that the transistor trim measured at this corner.
@@ -106,9 +122,11 @@ The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scr
 
 ## Loop filter
 
-The filter is R = 8.0 kΩ, C1 = 16 pF and C2 = 0.6 pF (spice/loop_filter.sp). With the earlier R = 9 kΩ and C2 = 0.8 pF, and the detector's measured response and window in the loop gain, the model bench at tt put the unity-gain frequency at 5.59 MHz with 55.4° of margin and the stack at 4.70 to 5.98 MHz (`signoff sim signoff/sspll.toml model --corner tt --out build/sim_model_tt16` at commit 3f48a90). The sspd keeps part of each sample for many periods, which costs about 6° against a detector without memory. The smaller C2 moves the ripple pole up and wins back about 2.5° of it. C1 stays, since 25% more C1 would add about 2.8° for 4 pF more area.
+The filter is R = 10.45 kΩ, C1 = 16 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 20.31 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is four cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.95 MHz and, with the vtune wiring, the ripple pole near 25 MHz.
 
-R was first lowered to 7.65 kΩ, which put tt at 5.01 MHz and 58.7° (run build/sim_model_tt_f2 at commit eea4aba), but slow then fell to 3.98 MHz, below the 4 MHz row (run build/sim_model_slow_f2, same commit). R = 8.0 kΩ keeps slow above 4 MHz. On the block figures of those two runs, the model with 8.0 kΩ gives 5.17 MHz and 58.8° at tt, with the stack at 4.34 to 5.54 MHz (script outside the tree). The centre therefore sits about 3% above 5.0 MHz at tt, because the bandwidth at slow is 20% below the one at tt. The filter-swap fault's patch follows the new values.
+R was re-centred on the follower sspd with the model's own code, from the block figures of the CI run of commit 6e9499e (schematic, whole-turn D). With R = 8.0 kΩ that run gave 4.31, 3.25 and 4.75 MHz at tt, slow and fast, so fast sat 1.46 times above slow, just inside the 1.5 that the two bandwidth rows leave. A filter moves every corner nearly alike, so R was raised until slow and fast lay equally far inside 4 and 6 MHz, which takes 1.304 times the old R (the kit's rppd at each corner, with its end resistance, sets the length). Slow and fast then sit about 0.07 MHz inside the limits. A scan of C1 from 3 to 6 units and C2 from 0.3 to 0.8 pF moved that distance by under 0.01 MHz, and the margin is 65° with the present capacitors, so both were kept (script outside the tree). The runs of `signoff sim signoff/sspll.toml model --corner NAME` at commit 2eb3ed6 confirmed the choice on that definition of D: 5.405, 4.067 and 5.928 MHz with 65.3, 65.8 and 65.3° of margin (model, schematic blocks).
+
+With D taken at the lock point, as the model now does, the bandwidth at fast rises above 6 MHz with this filter (see Results and the failure note "Model bench: the bandwidth at fast with the window share at the lock point"). The filter-swap fault's patch follows the present values.
 
 ## Results
 
