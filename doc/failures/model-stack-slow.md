@@ -25,3 +25,5 @@ The stacked rows ask for the top of the fast stack and the bottom of the slow st
 | 8 | the same figures with the held swing at slow scaled up and R chosen for the best balance of both stacked rows | | | with A at slow 1.35 times its value (0.274 V/rad, as at tt) both rows still miss by 4.7%. They hold only from 1.50 times (0.305 V/rad, above tt) |
 
 Both stacked rows cannot hold at every corner with any one filter. The nominal bandwidth at slow must come up to that at fast. The largest part is the held swing at slow, which would have to reach about 0.30 V/rad at the same tank swing while tt stays at 0.275, or less if the Kvco spread at slow narrows too (its low edge, 0.828, comes from the slopes of the tuning curve within half a band step of 0.6 V). The filter is left re-centred on the bandwidth rows (see the note on the loop filter in the document "Phase-domain model").
+
+With D taken at the lock point (failure note "Model bench: the bandwidth at fast with the window share at the lock point"), the runs of that note's attempt 2 give stacks of 4.65 to 6.41, 3.23 to 4.47 and 6.42 to 8.14 MHz at tt, slow and fast (model, schematic blocks), so the ratio of the fast stack's top to the slow stack's bottom grows to 2.52.
