@@ -130,34 +130,35 @@ With D taken at the lock point, as the model now does, the bandwidth at fast ris
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out FOLDER` (model, with parameters from the schematic block decks of that run), on the sspd of commit 7219fdb. The slow and fast columns ran at commit 156f47a with R = 8.0 kΩ (folders build/sim_model_slow_f3 and build/sim_model_fast_f3). The tt column ran at commit eea4aba with R = 7.65 kΩ (build/sim_model_tt_f2); at tt with 8.0 kΩ the model on that run's block figures gives 5.17 MHz, 58.8° and a stack of 4.34 to 5.54 MHz, from a script outside the tree, not from a run of the bench.
+Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out FOLDER` (model, with parameters from the schematic block decks of that run), on the follower sspd, the filter of R = 10.45 kΩ and D from the step about the lock point. The tt column ran at commit 6278366 (build/model_tt_lean), the slow and fast columns at commit 2859738 (build/model_slow_final and build/model_fast_final), with the same bench code.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, tail code | 13, 18 | 5, 22 | 22, 14 |
-| Kvco at the lock vtune (MHz/V) | 199.7 | 170.8 | 205.5 |
-| Kvco spread | 0.879 to 1.013 | 0.893 to 1.157 | 1.000 to 1.072 |
-| lock vtune (V) | 0.664 | 0.532 | 0.548 |
-| A, held swing (V/rad) | 0.320 | 0.292 | 0.300 |
-| Gm (µS) | 21.6 | 20.4 | 21.3 |
-| D | 0.489 | 0.468 | 0.491 |
-| window opening (ps) | 223 | 323 | 161 |
-| Kpd = A·Gm·D (µA/rad) | 3.39 | 2.79 | 3.13 |
-| Kpd of the 10° step (µA/rad) | 3.45 | 2.46 | 3.58 |
-| share of the step in periods 1 to 8 | 0.616, 0.799, 0.866, 0.912, 0.948, 0.978, 1.001, 1.021 | 0.551, 0.804, 0.877, 0.921, 0.953, 0.979, 1.001, 1.019 | 0.661, 0.798, 0.865, 0.913, 0.949, 0.978, 1.002, 1.020 |
+| band, tail code | 13, 17 | 5, 21 | 22, 14 |
+| Kvco at the lock vtune (MHz/V) | 207.0 | 191.9 | 200.8 |
+| Kvco spread | 0.835 to 1.000 | 0.828 to 1.021 | 0.999 to 1.085 |
+| lock vtune (V) | 0.710 | 0.665 | 0.554 |
+| tank swing (V) | 0.938 | 0.937 | 0.941 |
+| A, held swing over the turn (V/rad) | 0.275 | 0.204 | 0.320 |
+| Gm (µS) | 21.5 | 22.5 | 23.5 |
+| D at the lock point | 0.489 | 0.419 | 0.519 |
+| D over the turn (`d_turn_ratio`) | 0.441 | 0.414 | 0.438 |
+| A and Gm of the step (V/rad, µS) | 0.307, 21.9 | 0.221, 24.2 | 0.342, 22.0 |
+| window opening (ps) | 358 | 479 | 265 |
+| Kpd = A·Gm·D (µA/rad) | 2.89 | 1.92 | 3.90 |
+| Kpd of the 10° step (µA/rad) | 3.28 | 2.25 | 3.90 |
+| share of the step in periods 1 to 5 | 1.002, 1.000, 1.000, 1.000, 1.000 | 1.001, 0.999, 1.000, 1.000, 1.000 | 0.998, 1.000, 1.000, 1.000, 1.000 |
 | amp_detect threshold (V) | 0.905 | 0.893 | 0.905 |
-| spreads of A, D, Gm·R (%) | ±4.32, -0.07/+0.08, ±2.12 | ±4.50, -0.21/+0.35, ±2.12 | ±5.38, -2.51/+0.87, ±2.12 |
-| R (kΩ), C1 (pF), C2 (pF) | 7.65, 15.93, 0.641 | 8.94, 17.43, 0.701 | 7.16, 14.38, 0.581 |
+| spreads of A, D, Gm·R (%) | ±4.35, -1.06/+2.51, ±2.12 | ±4.56, -0.36/+0.31, ±2.12 | ±5.38, -0.64/+1.76, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 10.42, 15.86, 0.641 | 11.65, 17.28, 0.702 | 9.32, 14.35, 0.581 |
 | narrow and wide dead zone (ps) | 166, 501 | 234, 647 | 116, 392 |
-| bw_mhz | 5.009 | 4.130 | 4.583 |
-| bw_3db_mhz | 8.20 | 6.70 | 7.30 |
-| pm_deg | 58.7 | 60.1 | 57.6 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.208, 5.366 | 3.502, 5.017 | 4.192, 5.237 |
-| handover_exits, handover_margin_ps | 0, 236.9 | 0, 382.9 | 0, 251.8 |
-| cold_start_us | 13.42 | 12.36 | 12.38 |
+| bw_mhz | 5.905 | 4.112 | 6.941 |
+| bw_3db_mhz | 9.21 | 6.17 | 10.87 |
+| pm_deg | 64.6 | 65.7 | 64.3 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.651, 6.407 | 3.229, 4.468 | 6.417, 8.136 |
+| handover_exits, handover_margin_ps | 0, 244.8 | 0, 381.4 | 0, 257.5 |
+| cold_start_us | 12.70 | 11.70 | 10.14 |
 | noband_flagged | 1 | 1 | 1 |
-| CPU minutes | 12.6 | 18.0 | 15.9 |
+| CPU minutes | 11.4 | 14.3 | 12.7 |
 
-The detector of this sspd keeps part of each sample for many periods: the step's share still rises by about 2% a period at the eighth, so its response is normalised to the mean of the last three periods and the rest of the tail is not in the model. The bench's CPU time is mostly the oscillator's band search, trim and tuning grid (about 4 minutes at tt), the detector deck (3), its step (2.3), the threshold (2.3) and the dead zones (3).
-
-In the .ci/run of commit 6e9499e in a clean clone, on the follower sspd and with R = 8.0 kΩ, the model bench gave 4.31, 3.25 and 4.75 MHz of bandwidth at tt, slow and fast with 64.4, 64.0 and 63.2° of margin, and a stack of 3.42 to 4.68, 2.58 to 3.52 and 4.40 to 5.55 MHz (model). The follower sspd's Kpd at the model bench is 2.63, 1.90 and 3.29 µA/rad, lower than the earlier sspd's that the filter was re-centred on, so the filter has to be re-centred again.
+The follower sspd has no memory that the step can see: every share after the first lies within 0.2% of one. bandwidth_max fails at fast (failure note "Model bench: the bandwidth at fast with the window share at the lock point"), and the stacked rows fail at tt, slow and fast (failure note "Model bench: the stacked bandwidth falls below 4 MHz at slow"). About the lock point the held voltage rises faster than its fundamental, by 12% at tt, 9% at slow and 7% at fast, so A·Gm·D reads 12% and 15% below the step's Kpd at tt and slow and matches it at fast.
