@@ -161,4 +161,4 @@ Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --
 | noband_flagged | 1 | 1 | 1 |
 | CPU minutes | 11.4 | 14.3 | 12.7 |
 
-The follower sspd has no memory that the step can see: every share after the first lies within 0.2% of one. bandwidth_max fails at fast (failure note "Model bench: the bandwidth at fast with the window share at the lock point"), and the stacked rows fail at tt, slow and fast (failure note "Model bench: the stacked bandwidth falls below 4 MHz at slow"). About the lock point the held voltage rises faster than its fundamental, by 12% at tt, 9% at slow and 7% at fast, so A·Gm·D reads 12% and 15% below the step's Kpd at tt and slow and matches it at fast.
+The follower sspd has no memory that the step can see: every share after the first lies within 0.2% of one. bandwidth_max fails at fast (failure note "Model bench: the bandwidth at fast with the window share at the lock point"), and the stacked rows fail at tt, slow and fast (failure note "Model bench: the stacked bandwidth falls below 4 MHz at slow"). About the lock point the held voltage rises faster than its fundamental, by 12% at tt, 9% at slow and 7% at fast, and the step's Gm differs from the curve's by +1.5%, +7.8% and −6.4%, so A·Gm·D reads 12% and 15% below the step's Kpd at tt and slow and matches it at fast.
