@@ -44,19 +44,23 @@ The noise bench writes phase_noise.csv in its run folder: a column frequency_hz,
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out FOLDER` (an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient). All three ran on the loop filter before its re-centring (R = 9 kΩ, C2 = 0.8 pF). The slow run read the loop from eight detector phases, the other two from twelve. Shares are of the jitter's square.
+Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out FOLDER` (an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient), on the follower sspd and the filter of R = 10.45 kΩ, with D from the step about the lock point. The tt run is of commit fcc5e1f, the slow and fast runs of commit 882be95, with the same bench code. Shares are of the jitter's square.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| commit, folder | 3f48a90, build/sim_noise_tt2 | ab59cdd, build/sim_noise_slow | 955b08a, build/sim_noise_fast |
-| unity-gain frequency of the bench's own loop (MHz) | 4.956 | 3.741 | 4.641 |
-| jitter_fs, 10 kHz to 100 MHz | 243.5 | 278.6 | 222.2 |
-| share of sspd (%) | 33.5 | 37.4 | 34.6 |
-| share of ref_slicer (%) | 26.1 | 28.3 | 20.0 |
-| share of vco (%) | 21.0 | 21.6 | 31.3 |
-| share of ptat_bias (%) | 9.7 | 3.1 | 5.6 |
-| share of out_buffer (%) | 8.4 | 8.1 | 7.3 |
-| share of loop_filter (%) | 1.3 | 1.4 | 1.3 |
-| CPU minutes | 17.0 | 16.6 | 17.4 |
+| folder | build/noise_tt_final | build/noise_slow_final | build/noise_fast_final |
+| unity-gain frequency of the bench's own loop (MHz) | 6.237 | 4.654 | 7.282 |
+| Kpd of the bench's loop (µA/rad) | 3.06 | 2.19 | 4.11 |
+| rms of the ISF | 0.747 | 0.770 | 0.742 |
+| jitter_fs, 10 kHz to 100 MHz | 319.2 | 322.7 | 323.4 |
+| share of sspd (%) | 61.5 | 53.2 | 74.2 |
+| share of ref_slicer (%) | 16.9 | 23.1 | 12.9 |
+| share of vco (%) | 9.1 | 11.9 | 8.3 |
+| share of ptat_bias (%) | 6.8 | 4.5 | 0.7 |
+| share of out_buffer (%) | 4.9 | 6.1 | 3.4 |
+| share of loop_filter (%) | 0.7 | 1.2 | 0.4 |
+| CPU minutes | 12.2 | 13.9 | 12.5 |
 
-The estimate stays below the 1100 fs stretch row at every corner. About half of each run's CPU time is the impulse-sensitivity transient (7.4 to 8.3 minutes), and the rest is the oscillator's band search and trim, the detector and its step.
+The estimate stays below the 1100 fs stretch row at every corner. The bench's own loop reads its Gm from twelve phases, so its bandwidth lies above the model bench's (5.905, 4.112 and 6.941 MHz).
+
+Two runs at tt on the same circuits show what the shorter bench costs in accuracy. Before the change (commit 2eb3ed6) the bench took 17.5 CPU minutes and 226 simulated ns, and gave 312.2 fs with an ISF rms of 0.751. After it, with the window share still taken over the whole turn (commit 6278366), it took 12.2 CPU minutes and 144 ns, and gave 311.9 fs with 0.747. The jitter moved by 0.1% and the loop's bandwidth by 0.2%. Most of the saving is the kicked transient (13.9 ns instead of 23.9, 313 s of CPU instead of 499) and the detector's two decks (105 ns instead of 177). Against the CI run of commit 6e9499e with the longer plan, the ISF rms at slow and fast moved from 0.774 to 0.770 and from 0.730 to 0.742. Taking D at the lock point then raised the jitter at tt to 319.2 fs, because the Gm's noise reaches vtune for the larger hold share.
