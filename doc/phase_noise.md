@@ -63,4 +63,4 @@ Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --
 
 The estimate stays below the 1100 fs stretch row at every corner. The bench's own loop reads its Gm from twelve phases, so its bandwidth lies above the model bench's (5.905, 4.112 and 6.941 MHz).
 
-Two runs at tt on the same circuits show what the shorter bench costs in accuracy. Before the change (commit 2eb3ed6) the bench took 17.5 CPU minutes and 226 simulated ns, and gave 312.2 fs with an ISF rms of 0.751. After it, with the window share still taken over the whole turn (commit 6278366), it took 12.2 CPU minutes and 144 ns, and gave 311.9 fs with 0.747. The jitter moved by 0.1% and the loop's bandwidth by 0.2%. Most of the saving is the kicked transient (13.9 ns instead of 23.9, 313 s of CPU instead of 499) and the detector's two decks (105 ns instead of 177). Against the CI run of commit 6e9499e with the longer plan, the ISF rms at slow and fast moved from 0.774 to 0.770 and from 0.730 to 0.742. Taking D at the lock point then raised the jitter at tt to 319.2 fs, because the Gm's noise reaches vtune for the larger hold share.
+Two runs at tt on the same circuits show what the shorter bench costs in accuracy. Before the change (commit 2eb3ed6) the bench took 17.5 CPU minutes and 226 simulated ns, and gave 312.2 fs with an ISF rms of 0.751. After it, with the window share still taken over the whole turn (commit 6278366), it took 12.2 CPU minutes and 144 ns, and gave 311.9 fs with 0.747. The jitter moved by 0.1% and the loop's bandwidth by 0.2%. Most of the saving is the kicked transient (13.9 ns instead of 23.9, 313 s of CPU instead of 499) and the detector's two decks (105 ns instead of 177). Against the CI run of commit 6e9499e with the longer plan, the ISF rms at slow and fast moved from 0.774 to 0.770 and from 0.730 to 0.742. Taking D at the lock point then raised the jitter at tt to 319.2 fs, because the Gm's noise reaches vtune for the larger hold share and the loop's bandwidth rises to 6.24 MHz.
