@@ -28,13 +28,29 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 |---|---|
 | Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
-| A, Gm curve, D | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for two periods. A is the slope of the held voltage per radian at the lock point, the curve is the static output current against the held voltage within 85° of it, and D is the slope of the period's mean current against the static current |
+| A, Gm curve | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for one period (two if the step below shows memory). A is the slope of the held voltage per radian at the lock point, of the sine fitted over the turn, and the curve is the static output current against the held voltage within 85° of the lock point |
 | window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
-| detector response h | the same deck with 8 periods at 5° before the lock point and 8 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it |
-| amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), two rounds of three swings from 0.85 to 0.95 V, the second quartering the bracket to 12.5 mV |
+| detector response h, D | the same deck with 5 periods at 5° before the lock point and 5 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it. D is the change of the mean current over the change of the static current (see "The window share D" below) |
+| amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), one swing a run, halving the range 0.85 to 0.95 V three times to a bracket of 12.5 mV. Only if every decision falls to one side is the end of the range run, and then the amp bench's whole range is halved in the same way |
 | pump currents | three operating points of charge_pump at the lock vtune (up, down, idle) |
 | dead zones | pfd_dz with the pump, filter and logic loads, phase errors narrowed to 5 ps in each zone and sign |
 | R, C1, C2 | an AC run of loop_filter with preset low, fitted to Y = sC2 + sC1 / (1 + sRC1) |
+
+A detector whose step is complete in its first period needs only one period at each phase. The step deck runs after the turn, so when any share of its step is more than 1% away from one, both decks are run again with two periods a phase and eight periods a side (`detector_held`, `detector_step_held`).
+
+### The window share D
+
+D is the share of the static current that reaches vtune as charge in one period. The loop works within a few degrees of the lock point, so the model takes D there, from the 10° step: the change of the period's mean current over the change of the static current, which is read 1.0 to 1.8 ns after the sampling edge like the Gm's. A·Gm·D is then the charge per period of a small phase error, with the window opening at t_w.
+
+Two other measures of the same ratio are in use, and they differ because of where they are taken. The sspd bench fits the mean current against the static current over its four fine points, 24° either side of the lock point, at vtune = 0.6 V and a tank swing of 0.9 V. That is also a measure at the lock point, and it agrees with the step. The model bench prints `d_turn_ratio`, the same fit over all sixteen phases of a turn, which the model used before. The share is not the same at every current. At the outer points of the turn, where the static current is 4 to 7 µA, it is 0.43 to 0.46 at tt, 0.36 to 0.49 at slow (the lower values on the sourcing side) and 0.41 to 0.48 at fast, while about the lock it is 0.42 to 0.52. A straight line over the whole turn is set mostly by the outer points, so it reads 1 to 16% below the share at the lock.
+
+| D (schematic, CI run of 6e9499e) | tt | slow | fast |
+|---|---|---|---|
+| whole turn, model bench (`d_turn_ratio`) | 0.442 | 0.415 | 0.437 |
+| step about the lock, the model bench's own decks read again | 0.489 | 0.419 | 0.519 |
+| fine points, sspd bench | 0.487 | 0.430 | 0.506 |
+
+The held swing A is still the fundamental of the held voltage over the turn. The held voltage is not a clean sine, and about the lock point it rises faster, so the step's own A (`held_swing_step_v`) reads higher and A·Gm·D stays below the step's Kpd (`kpd_step_ua_per_rad`). Both are printed in every run.
 
 The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads at once. Each spread comes from this run or from the kit's own data, never from a tolerance written into the bench.
 
@@ -46,6 +62,22 @@ The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads a
 | Kvco | the slopes near the lock, as above | tuning grid of this run |
 
 The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
+
+### Run time
+
+The bench's cost is mostly the oscillator's band search, trim and tuning grid, the detector's two decks, the amplitude detector's threshold and the dead zones. Each detector phase is held for one period, the step runs five periods a side, and the threshold takes one swing a run and halves the range, which lands on the same 12.5 mV cell as the two rounds of three swings did. The table compares two runs of `signoff sim signoff/sspll.toml model --corner tt` on the same circuits, before (commit 2eb3ed6) and after (commit 6278366) that change.
+
+| Decks at tt | CPU s before | CPU s after | simulated ns before | simulated ns after |
+|---|---|---|---|---|
+| band search, trim, tuning grid, local Kvco | 200 | 189 | 26.9 | 26.9 |
+| detector over the turn | 220 | 128 | 134.3 | 70.3 |
+| detector step | 142 | 95 | 74.3 | 50.3 |
+| amp_detect threshold | 130 | 67 | 84.0 | 42.0 |
+| dead zones | 197 | 198 | 428.0 | 428.0 |
+| pump and filter | 3 | 3 | 0 | 0 |
+| whole bench | 893 (14.9 min) | 681 (11.4 min) | 747.5 | 617.5 |
+
+The figures that the change touches moved by at most 0.6%: A 274.6 mV/rad in both, Gm 21.67 and 21.55 µS, the whole-turn D 0.4415 and 0.4409, the window's opening 358 ps in both, the step's Kpd 3.272 and 3.277 µA/rad and its first share 1.002 in both, and the threshold's bracket 0.8988 to 0.9113 V in both. On the whole-turn D the model gives 5.404 and 5.368 MHz with 65.3° in both runs, so the tolerance of the shorter bench is 1% on the bandwidth and 0.1° on the margin. The dead zones and the oscillator's runs are as before, and they are now over half of the bench.
 
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
@@ -90,40 +122,43 @@ The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scr
 
 ## Loop filter
 
-The filter is R = 8.0 kΩ, C1 = 16 pF and C2 = 0.6 pF (spice/loop_filter.sp). With the earlier R = 9 kΩ and C2 = 0.8 pF, and the detector's measured response and window in the loop gain, the model bench at tt put the unity-gain frequency at 5.59 MHz with 55.4° of margin and the stack at 4.70 to 5.98 MHz (`signoff sim signoff/sspll.toml model --corner tt --out build/sim_model_tt16` at commit 3f48a90). The sspd keeps part of each sample for many periods, which costs about 6° against a detector without memory. The smaller C2 moves the ripple pole up and wins back about 2.5° of it. C1 stays, since 25% more C1 would add about 2.8° for 4 pF more area.
+The filter is R = 10.45 kΩ, C1 = 16 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 20.31 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is four cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.95 MHz and, with the vtune wiring, the ripple pole near 25 MHz.
 
-R was first lowered to 7.65 kΩ, which put tt at 5.01 MHz and 58.7° (run build/sim_model_tt_f2 at commit eea4aba), but slow then fell to 3.98 MHz, below the 4 MHz row (run build/sim_model_slow_f2, same commit). R = 8.0 kΩ keeps slow above 4 MHz. On the block figures of those two runs, the model with 8.0 kΩ gives 5.17 MHz and 58.8° at tt, with the stack at 4.34 to 5.54 MHz (script outside the tree). The centre therefore sits about 3% above 5.0 MHz at tt, because the bandwidth at slow is 20% below the one at tt. The filter-swap fault's patch follows the new values.
+R was re-centred on the follower sspd with the model's own code, from the block figures of the CI run of commit 6e9499e (schematic, whole-turn D). With R = 8.0 kΩ that run gave 4.31, 3.25 and 4.75 MHz at tt, slow and fast, so fast sat 1.46 times above slow, just inside the 1.5 that the two bandwidth rows leave. A filter moves every corner nearly alike, so R was raised until slow and fast lay equally far inside 4 and 6 MHz, which takes 1.304 times the old R (the kit's rppd at each corner, with its end resistance, sets the length). Slow and fast then sit about 0.07 MHz inside the limits. A scan of C1 from 3 to 6 units and C2 from 0.3 to 0.8 pF moved that distance by under 0.01 MHz, and the margin is 65° with the present capacitors, so both were kept (script outside the tree). The runs of `signoff sim signoff/sspll.toml model --corner NAME` at commit 2eb3ed6 confirmed the choice on that definition of D: 5.405, 4.067 and 5.928 MHz with 65.3, 65.8 and 65.3° of margin (model, schematic blocks).
+
+With D taken at the lock point, as the model now does, the bandwidth at fast rises above 6 MHz with this filter (see Results and the failure note "Model bench: the bandwidth at fast with the window share at the lock point"). The filter-swap fault's patch follows the present values.
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out FOLDER` (model, with parameters from the schematic block decks of that run), on the sspd of commit 7219fdb. The slow and fast columns ran at commit 156f47a with R = 8.0 kΩ (folders build/sim_model_slow_f3 and build/sim_model_fast_f3). The tt column ran at commit eea4aba with R = 7.65 kΩ (build/sim_model_tt_f2); at tt with 8.0 kΩ the model on that run's block figures gives 5.17 MHz, 58.8° and a stack of 4.34 to 5.54 MHz, from a script outside the tree, not from a run of the bench.
+Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out FOLDER` (model, with parameters from the schematic block decks of that run), on the follower sspd, the filter of R = 10.45 kΩ and D from the step about the lock point. The tt column ran at commit 6278366 (build/model_tt_lean), the slow and fast columns at commit 2859738 (build/model_slow_final and build/model_fast_final), with the same bench code.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, tail code | 13, 18 | 5, 22 | 22, 14 |
-| Kvco at the lock vtune (MHz/V) | 199.7 | 170.8 | 205.5 |
-| Kvco spread | 0.879 to 1.013 | 0.893 to 1.157 | 1.000 to 1.072 |
-| lock vtune (V) | 0.664 | 0.532 | 0.548 |
-| A, held swing (V/rad) | 0.320 | 0.292 | 0.300 |
-| Gm (µS) | 21.6 | 20.4 | 21.3 |
-| D | 0.489 | 0.468 | 0.491 |
-| window opening (ps) | 223 | 323 | 161 |
-| Kpd = A·Gm·D (µA/rad) | 3.39 | 2.79 | 3.13 |
-| Kpd of the 10° step (µA/rad) | 3.45 | 2.46 | 3.58 |
-| share of the step in periods 1 to 8 | 0.616, 0.799, 0.866, 0.912, 0.948, 0.978, 1.001, 1.021 | 0.551, 0.804, 0.877, 0.921, 0.953, 0.979, 1.001, 1.019 | 0.661, 0.798, 0.865, 0.913, 0.949, 0.978, 1.002, 1.020 |
+| band, tail code | 13, 17 | 5, 21 | 22, 14 |
+| Kvco at the lock vtune (MHz/V) | 207.0 | 191.9 | 200.8 |
+| Kvco spread | 0.835 to 1.000 | 0.828 to 1.021 | 0.999 to 1.085 |
+| lock vtune (V) | 0.710 | 0.665 | 0.554 |
+| tank swing (V) | 0.938 | 0.937 | 0.941 |
+| A, held swing over the turn (V/rad) | 0.275 | 0.204 | 0.320 |
+| Gm (µS) | 21.5 | 22.5 | 23.5 |
+| D at the lock point | 0.489 | 0.419 | 0.519 |
+| D over the turn (`d_turn_ratio`) | 0.441 | 0.414 | 0.438 |
+| A and Gm of the step (V/rad, µS) | 0.307, 21.9 | 0.221, 24.2 | 0.342, 22.0 |
+| window opening (ps) | 358 | 479 | 265 |
+| Kpd = A·Gm·D (µA/rad) | 2.89 | 1.92 | 3.90 |
+| Kpd of the 10° step (µA/rad) | 3.28 | 2.25 | 3.90 |
+| share of the step in periods 1 to 5 | 1.002, 1.000, 1.000, 1.000, 1.000 | 1.001, 0.999, 1.000, 1.000, 1.000 | 0.998, 1.000, 1.000, 1.000, 1.000 |
 | amp_detect threshold (V) | 0.905 | 0.893 | 0.905 |
-| spreads of A, D, Gm·R (%) | ±4.32, -0.07/+0.08, ±2.12 | ±4.50, -0.21/+0.35, ±2.12 | ±5.38, -2.51/+0.87, ±2.12 |
-| R (kΩ), C1 (pF), C2 (pF) | 7.65, 15.93, 0.641 | 8.94, 17.43, 0.701 | 7.16, 14.38, 0.581 |
+| spreads of A, D, Gm·R (%) | ±4.35, -1.06/+2.51, ±2.12 | ±4.56, -0.36/+0.31, ±2.12 | ±5.38, -0.64/+1.76, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 10.42, 15.86, 0.641 | 11.65, 17.28, 0.702 | 9.32, 14.35, 0.581 |
 | narrow and wide dead zone (ps) | 166, 501 | 234, 647 | 116, 392 |
-| bw_mhz | 5.009 | 4.130 | 4.583 |
-| bw_3db_mhz | 8.20 | 6.70 | 7.30 |
-| pm_deg | 58.7 | 60.1 | 57.6 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.208, 5.366 | 3.502, 5.017 | 4.192, 5.237 |
-| handover_exits, handover_margin_ps | 0, 236.9 | 0, 382.9 | 0, 251.8 |
-| cold_start_us | 13.42 | 12.36 | 12.38 |
+| bw_mhz | 5.905 | 4.112 | 6.941 |
+| bw_3db_mhz | 9.21 | 6.17 | 10.87 |
+| pm_deg | 64.6 | 65.7 | 64.3 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.651, 6.407 | 3.229, 4.468 | 6.417, 8.136 |
+| handover_exits, handover_margin_ps | 0, 244.8 | 0, 381.4 | 0, 257.5 |
+| cold_start_us | 12.70 | 11.70 | 10.14 |
 | noband_flagged | 1 | 1 | 1 |
-| CPU minutes | 12.6 | 18.0 | 15.9 |
+| CPU minutes | 11.4 | 14.3 | 12.7 |
 
-The detector of this sspd keeps part of each sample for many periods: the step's share still rises by about 2% a period at the eighth, so its response is normalised to the mean of the last three periods and the rest of the tail is not in the model. The bench's CPU time is mostly the oscillator's band search, trim and tuning grid (about 4 minutes at tt), the detector deck (3), its step (2.3), the threshold (2.3) and the dead zones (3).
-
-In the .ci/run of commit 6e9499e in a clean clone, on the follower sspd and with R = 8.0 kΩ, the model bench gave 4.31, 3.25 and 4.75 MHz of bandwidth at tt, slow and fast with 64.4, 64.0 and 63.2° of margin, and a stack of 3.42 to 4.68, 2.58 to 3.52 and 4.40 to 5.55 MHz (model). The follower sspd's Kpd at the model bench is 2.63, 1.90 and 3.29 µA/rad, lower than the earlier sspd's that the filter was re-centred on, so the filter has to be re-centred again.
+The follower sspd has no memory that the step can see: every share after the first lies within 0.2% of one. bandwidth_max fails at fast (failure note "Model bench: the bandwidth at fast with the window share at the lock point"), and the stacked rows fail at tt, slow and fast (failure note "Model bench: the stacked bandwidth falls below 4 MHz at slow"). About the lock point the held voltage rises faster than its fundamental, by 12% at tt, 9% at slow and 7% at fast, and the step's Gm differs from the curve's by +1.5%, +7.8% and −6.4%, so A·Gm·D reads 12% and 15% below the step's Kpd at tt and slow and matches it at fast.

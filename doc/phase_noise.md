@@ -2,11 +2,11 @@
 
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The output phase noise and the integrated jitter of loiterless-sspll are therefore an estimate, built from simulated sensitivities and device noise. bench/noise.py measures the inputs on the schematic decks at one corner, and model/noise.py shapes them by the loop and integrates them. They run as a bench of their own, `python3 -m bench.run noise` (bench `noise` in `signoff/sspll.toml`), which prints `jitter_fs` and each block's share, so that a .noise that fails stops only this bench and never the model's rows.
 
-The loop that shapes the noise is measured in the same run, with the model bench's functions: band search, tail trim and Kvco at the lock vtune, the sspd at twelve sampling phases for A, the Gm curve, D and the window's opening, the detector's response to a 10° step of the sampling phase, the pump currents and the loop filter. The loop gain takes no dead zone, so the zones are not measured and each is set to a whole reference period. The loop gain is the model's exact one in z, with the detector's response.
+The loop that shapes the noise is measured in the same run, with the model bench's functions: band search, tail trim and Kvco at the lock vtune, the sspd at twelve sampling phases for A, the Gm curve and the window's opening, the detector's response to a 10° step of the sampling phase and the window share D about the lock point from the same step, the pump currents and the loop filter. As in the model bench, each phase is held for one period unless the step shows that the detector keeps part of a sample. The loop gain takes no dead zone, so the zones are not measured and each is set to a whole reference period. The loop gain is the model's exact one in z, with the detector's response.
 
 ## Oscillator sensitivity
 
-We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 20 small charge kicks, one every 9 tank cycles, each at a different phase of the cycle. The first kick comes 1 ns after the start, when the tank's period has been steady to 0.01 ps for several cycles at every corner. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, from five crossings before the kick and six after it, leaving out three cycles after the kick while the amplitude recovers. The last five crossings fitted after one kick are the five before the next, and a kick that falls among another kick's fitted crossings stops the bench. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks.
+We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 20 small charge kicks, one every 5 tank cycles, each at a different phase of the cycle. The first kick comes 1 ns after the start, when the tank's period has been steady to 0.01 ps for several cycles at every corner. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, from three crossings before the kick and three after it, leaving out two cycles after the kick while the amplitude recovers. The three crossings fitted after one kick are the three before the next, and a kick that falls among another kick's fitted crossings stops the bench. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks. The fit was shortened from five crossings before, six after and three skipped, which took one kick every 9 cycles. Refitted with the shorter plan on the kicked transients of the CI run of 6e9499e, the rms of the ISF moves by +0.1% at tt, −0.2% at slow and −2.1% at fast (script outside the tree), which moves the jitter by less than 0.3% because the oscillator holds 10 to 13% of its square.
 
 The ISF is Γ(φ) = Δφ · q_max / Δq, with q_max = C · A. C is the tank capacitance that resonates with the 1.0 nH coil at the measured frequency, and A is the peak differential swing. C only scales q_max and the kick together, so the phase noise does not depend on it. The function returns the samples, their rms and their mean.
 
@@ -44,19 +44,23 @@ The noise bench writes phase_noise.csv in its run folder: a column frequency_hz,
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out FOLDER` (an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient). All three ran on the loop filter before its re-centring (R = 9 kΩ, C2 = 0.8 pF). The slow run read the loop from eight detector phases, the other two from twelve. Shares are of the jitter's square.
+Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out FOLDER` (an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient), on the follower sspd and the filter of R = 10.45 kΩ, with D from the step about the lock point. The tt run is of commit fcc5e1f, the slow and fast runs of commit 882be95, with the same bench code. Shares are of the jitter's square.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| commit, folder | 3f48a90, build/sim_noise_tt2 | ab59cdd, build/sim_noise_slow | 955b08a, build/sim_noise_fast |
-| unity-gain frequency of the bench's own loop (MHz) | 4.956 | 3.741 | 4.641 |
-| jitter_fs, 10 kHz to 100 MHz | 243.5 | 278.6 | 222.2 |
-| share of sspd (%) | 33.5 | 37.4 | 34.6 |
-| share of ref_slicer (%) | 26.1 | 28.3 | 20.0 |
-| share of vco (%) | 21.0 | 21.6 | 31.3 |
-| share of ptat_bias (%) | 9.7 | 3.1 | 5.6 |
-| share of out_buffer (%) | 8.4 | 8.1 | 7.3 |
-| share of loop_filter (%) | 1.3 | 1.4 | 1.3 |
-| CPU minutes | 17.0 | 16.6 | 17.4 |
+| folder | build/noise_tt_final | build/noise_slow_final | build/noise_fast_final |
+| unity-gain frequency of the bench's own loop (MHz) | 6.237 | 4.654 | 7.282 |
+| Kpd of the bench's loop (µA/rad) | 3.06 | 2.19 | 4.11 |
+| rms of the ISF | 0.747 | 0.770 | 0.742 |
+| jitter_fs, 10 kHz to 100 MHz | 319.2 | 322.7 | 323.4 |
+| share of sspd (%) | 61.5 | 53.2 | 74.2 |
+| share of ref_slicer (%) | 16.9 | 23.1 | 12.9 |
+| share of vco (%) | 9.1 | 11.9 | 8.3 |
+| share of ptat_bias (%) | 6.8 | 4.5 | 0.7 |
+| share of out_buffer (%) | 4.9 | 6.1 | 3.4 |
+| share of loop_filter (%) | 0.7 | 1.2 | 0.4 |
+| CPU minutes | 12.2 | 13.9 | 12.5 |
 
-The estimate stays below the 1100 fs stretch row at every corner. About half of each run's CPU time is the impulse-sensitivity transient (7.4 to 8.3 minutes), and the rest is the oscillator's band search and trim, the detector and its step.
+The estimate stays below the 1100 fs stretch row at every corner. The bench's own loop reads its Gm from twelve phases, so its bandwidth lies above the model bench's (5.905, 4.112 and 6.941 MHz).
+
+Two runs at tt on the same circuits show what the shorter bench costs in accuracy. Before the change (commit 2eb3ed6) the bench took 17.5 CPU minutes and 226 simulated ns, and gave 312.2 fs with an ISF rms of 0.751. After it, with the window share still taken over the whole turn (commit 6278366), it took 12.2 CPU minutes and 144 ns, and gave 311.9 fs with 0.747. The jitter moved by 0.1% and the loop's bandwidth by 0.2%. Most of the saving is the kicked transient (13.9 ns instead of 23.9, 313 s of CPU instead of 499) and the detector's two decks (105 ns instead of 177). Against the CI run of commit 6e9499e with the longer plan, the ISF rms at slow and fast moved from 0.774 to 0.770 and from 0.730 to 0.742. Taking D at the lock point then raised the jitter at tt to 319.2 fs, because the Gm's noise reaches vtune for the larger hold share and the loop's bandwidth rises to 6.24 MHz.
