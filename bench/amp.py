@@ -23,12 +23,14 @@ SWING_START = 8e-9
 STEP = 1e-12
 MAX_STEP = 2.5e-12
 
-# Source swings, peak differential. The first round runs POINTS swings from FIRST_LOW to FIRST_HIGH,
-# and each later round POINTS more evenly inside the last bracket, which quarters it.
+# Source swings, peak differential. The trip is searched by bisection between FIRST_LOW and
+# FIRST_HIGH, one point a run, down to a bracket of (FIRST_HIGH - FIRST_LOW) / 2 ** HALVINGS. The
+# probes fall on the grid that three points a round in quartered brackets gave before, so the same
+# bracket is found in 7 runs in place of 12. An end of the range is run only once the bracket
+# reaches it, to show that the trip lies inside.
 FIRST_LOW = 0.72
 FIRST_HIGH = 1.08
-POINTS = 3
-ROUNDS = 4
+HALVINGS = 7
 
 UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_slc", "i_buf")
 SAVE = ["v(tank_p)", "v(tank_n)", "v(amp_high)", "v(v_amp)", "i(vvdd12_amp)", "i(vvdd15_amp)"]
@@ -139,13 +141,30 @@ def simulate(session, name, swings):
     return points
 
 
-def run(session):
+def search(session):
+    """Bisection of the source swing; every (source, measured swing, high, vectors) point run."""
     low, high = FIRST_LOW, FIRST_HIGH
     done = []
-    for round_index in range(ROUNDS):
-        swings = list(np.linspace(low, high, POINTS + 2)[1:-1]) if round_index else list(np.linspace(low, high, POINTS))
-        done += simulate(session, f"amp_round{round_index}", swings)
-        low, high = bracket([(source, decided) for source, _, decided, _ in done])
+
+    def probe(source):
+        done.extend(simulate(session, f"amp_probe{len(done)}", [source]))
+        return done[-1][2]
+
+    for _ in range(HALVINGS):
+        middle = (low + high) / 2
+        if probe(middle):
+            high = middle
+        else:
+            low = middle
+    if low == FIRST_LOW and probe(FIRST_LOW):
+        raise MeasureError(f"amp_high is set already at {FIRST_LOW:.4f} V")
+    if high == FIRST_HIGH and not probe(FIRST_HIGH):
+        raise MeasureError(f"amp_high stays low up to {FIRST_HIGH:.4f} V")
+    return done
+
+
+def run(session):
+    done = search(session)
 
     # the figure comes from the tank's own swing, not the source's
     measured_low, measured_high = bracket([(measured, decided) for _, measured, decided, _ in done])
@@ -160,4 +179,5 @@ def run(session):
         "trim_resolution_pct": 100 * (measured_high - measured_low) / SWING_TARGET,
         "vamp_v": float(np.interp(FIRST_EDGE, time, vectors["v(v_amp)"])),
         "power_mw": power * 1e3,
+        "cpu_min": session.cpu_minutes(),
     }

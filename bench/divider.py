@@ -14,7 +14,11 @@ SWING = 0.45           # tank amplitude on each side, as the amplitude trim leav
 # At slow_cold the converter's self-bias takes close to two fdiv periods to settle from the divider
 # start state, so counting starts after two and the run has a spare period at the end.
 SETTLE_PERIODS = 2     # fdiv periods before the counting window
-WINDOW_PERIODS = 6     # fdiv periods counted
+# fdiv periods counted, three at 8 GHz where the current and the delay are averaged over them and
+# two at the ends of the range, which give only the count. Six periods in place of three moved the
+# delay by at most 0.21 ps and the current by 0.01 % in the run of 6e9499e.
+WINDOW_PERIODS = 3
+COUNT_PERIODS = 2
 STEPS_PER_CYCLE = 50
 
 # ngspice's transient operating point is switched off in every run, because it has no count limit
@@ -75,8 +79,12 @@ def differential(waves, name):
     return waves[f"v({name}_p)"] - waves[f"v({name}_n)"]
 
 
+def window_periods(frequency):
+    return WINDOW_PERIODS if frequency == DELAY_FREQUENCY else COUNT_PERIODS
+
+
 def run_length(frequency):
-    return (SETTLE_PERIODS + WINDOW_PERIODS + 1.5) * RATIO / frequency
+    return (SETTLE_PERIODS + window_periods(frequency) + 1.5) * RATIO / frequency
 
 
 def cycle_counts(time, tank, fdiv, level, start):
@@ -203,7 +211,7 @@ def run(session):
         time, tank, half = waves.time, differential(waves, "tank"), session.vdd / 2
         start = SETTLE_PERIODS * RATIO / frequency
         counts = cycle_counts(time, tank, waves["v(fdiv)"], half, start)
-        ok = divides(counts)
+        ok = divides(counts, window_periods(frequency))
         print(f"divider: {frequency / 1e9:.2f} GHz, tank cycles per fdiv period {counts}", file=sys.stderr)
         figures["divides_ok"] = min(figures["divides_ok"], ok)
         if frequency != DELAY_FREQUENCY:

@@ -140,11 +140,18 @@ def transients(session, name, points, stop, guess="", probes=()):
 
     Every point carries time, v(tank_p), v(tank_n) and the voltage of every probe node.
     """
+    return run_points(session, name, points, [stop] * len(points), guess, probes)
+
+
+def run_points(session, name, points, stops, guess="", probes=()):
+    """As transients, with a stop time of its own for each point."""
+    if len(stops) != len(points):
+        raise SimulationError(f"{name}: {len(stops)} stop times for {len(points)} points")
     save = ["v(tank_p)", "v(tank_n)"] + [f"v({node})" for node in probes]
     control = []
     files = []
     loaded = None
-    for index, (band, tail, vtune, start) in enumerate(points):
+    for index, ((band, tail, vtune, start), stop) in enumerate(zip(points, stops)):
         # A reset reloads the whole deck, so points that share codes and start only alter the tune source.
         if (band, tail, start) != loaded:
             for bit in range(TAIL_BITS):
@@ -159,7 +166,7 @@ def transients(session, name, points, stop, guess="", probes=()):
     session.run(name, circuit(session) + guess, control)
 
     found = []
-    for point, path in zip(points, files):
+    for point, path, stop in zip(points, files, stops):
         if not path.exists():
             raise SimulationError(f"{name}: point {point} wrote no raw file")
         try:

@@ -190,30 +190,49 @@ def circuit(session, band, tail, start, falls, period):
     return text.replace(lines[0], reference(falls, period))
 
 
+class SlicerRun:
+    """The slicer alone, settled from a start at one sine phase, and read at any other phase.
+
+    Its duty loop sees the same sine whatever the start phase, so the state at another phase is
+    read from the same settled periods, at the moments when the sine passes that phase.
+    """
+
+    def __init__(self, session, phase, period):
+        self.phase = phase
+        self.period = period
+        self.stop = SLICER_SETTLE_PERIODS * period
+        text = session.supplies()
+        text += ("xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias "
+                 "ptat_bias\n")
+        for port in ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_buf", "i_amp"):
+            text += f"xload_{port} {port} {port} vss vss sg13_lv_nmos w=2u l=0.5u\n"
+        text += f"vref_phase ref_phase 0 {phase:.9g}\n"
+        text += f"bref ref_source 0 v={REFERENCE_AMPLITUDE:g}*sin({2 * np.pi / period:.12g}*time+v(ref_phase))\n"
+        text += "rref ref_source ref_in 50\nxslicer vdd12 vss ref_in i_slc ref_clk ref_slicer\n"
+        # the sspd's first stage, which is all that ref_clk drives in the pulling deck
+        text += "xload_ref ref_b ref_clk vdd12 vss sg13g2_inv_4\n"
+        text += deck.bias_guess()
+        text += ".ic v(xslicer.n1)={vdd/2+0.3} v(xslicer.ctl)={vdd/2} v(xslicer.avg)={vdd/2}\n"
+        save = [f"v(xslicer.{node})" for node in SLICER_NODES]
+        self.waves = session.tran("pulling_slicer", text, self.stop, SLICER_STEP, save, maxstep=SLICER_STEP,
+                                  setup=OP_LIMITS)
+
+    def state(self, phase):
+        """.ic lines for the slicer's slow nodes, each the mean over the last periods at the given sine phase."""
+        offset = np.mod((phase - self.phase) / (2 * np.pi), 1.0) * self.period
+        moments = self.stop - self.period * np.arange(1, 5) + offset
+        values = {node: float(np.mean(np.interp(moments, self.waves.time, self.waves[f"v(xslicer.{node})"])))
+                  for node in SLICER_NODES}
+        log("pulling: slicer settled, " + ", ".join(f"{node} {volts:.4f} V" for node, volts in values.items()))
+        return "".join(f".ic v(xslicer.{node})={volts:.5f}\n" for node, volts in values.items())
+
+
 def settle_slicer(session, phase, period):
     """Run the slicer alone, from a start at the given sine phase, until its duty loop settles.
 
     Returns .ic lines for its slow nodes, each taken at the start phase of the last periods.
     """
-    stop = SLICER_SETTLE_PERIODS * period
-    text = session.supplies()
-    text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
-    for port in ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_buf", "i_amp"):
-        text += f"xload_{port} {port} {port} vss vss sg13_lv_nmos w=2u l=0.5u\n"
-    text += f"vref_phase ref_phase 0 {phase:.9g}\n"
-    text += f"bref ref_source 0 v={REFERENCE_AMPLITUDE:g}*sin({2 * np.pi / period:.12g}*time+v(ref_phase))\n"
-    text += "rref ref_source ref_in 50\nxslicer vdd12 vss ref_in i_slc ref_clk ref_slicer\n"
-    # the sspd's first stage, which is all that ref_clk drives in the pulling deck
-    text += "xload_ref ref_b ref_clk vdd12 vss sg13g2_inv_4\n"
-    text += deck.bias_guess()
-    text += ".ic v(xslicer.n1)={vdd/2+0.3} v(xslicer.ctl)={vdd/2} v(xslicer.avg)={vdd/2}\n"
-    save = [f"v(xslicer.{node})" for node in SLICER_NODES]
-    waves = session.tran("pulling_slicer", text, stop, SLICER_STEP, save, maxstep=SLICER_STEP, setup=OP_LIMITS)
-    moments = stop - period * np.arange(1, 5)
-    values = {node: float(np.mean(np.interp(moments, waves.time, waves[f"v(xslicer.{node})"])))
-              for node in SLICER_NODES}
-    log("pulling: slicer settled, " + ", ".join(f"{node} {volts:.4f} V" for node, volts in values.items()))
-    return "".join(f".ic v(xslicer.{node})={volts:.5f}\n" for node, volts in values.items())
+    return SlicerRun(session, phase, period).state(phase)
 
 
 def with_slicer_state(guess, state):
@@ -297,17 +316,23 @@ def bias_alone(session):
     return nodes
 
 
-def simulate(session, name, codes, phases, period, frequency, guess):
+def reference_falls(phases, period, frequency):
+    return [FIRST_FALL + index * period + phase / 360.0 / frequency
+            for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)])]
+
+
+def simulate(session, name, codes, phases, period, frequency, guess, slicer=None):
     """One run with the sampling phase held for REPEATS periods at each phase.
 
     Returns the tank phase at the first edge and (phase, Hz, A) of each read. A point is read over
-    the period between its last two edges, so both edges in the read carry its own phase.
+    the period between its last two edges, so both edges in the read carry its own phase. The
+    slicer's start state comes from slicer, a SlicerRun, or else from a settle run of its own.
     """
     band, tail, start = codes
-    falls = [FIRST_FALL + index * period + phase / 360.0 / frequency
-             for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)])]
+    falls = reference_falls(phases, period, frequency)
     stop = np.ceil((falls[-1] + CLOSE) / 1e-10) * 1e-10
-    state = settle_slicer(session, sine_phases(falls, period)[0], period)
+    phase = sine_phases(falls, period)[0]
+    state = slicer.state(phase) if slicer else settle_slicer(session, phase, period)
     waves = session.tran(name, circuit(session, band, tail, start, falls, period) + with_slicer_state(guess, state),
                          stop, oscillator.STEP, SAVE, maxstep=oscillator.STEP, setup=OP_LIMITS)
     edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")
@@ -359,8 +384,12 @@ def run(session):
     log(f"pulling: band {band}, tail {tail}")
     guess = operating_point(session, codes)
 
+    # One settle run of the slicer serves the coarse and fine runs, read at each one's start phase.
+    # The fine runs' period differs from the coarse one by the band search's frequency error, a few
+    # hundredths of a percent, which the slicer's duty loop does not see.
     period = CYCLES / measured[band]
-    first, coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess)
+    slicer = SlicerRun(session, sine_phases(reference_falls(COARSE_PHASES, period, measured[band]), period)[0], period)
+    first, coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess, slicer)
     frequency = float(np.mean([point[1] for point in coarse]))
 
     # The tank's phase at the first edge is whatever its start gives, so the phases asked for and
@@ -370,7 +399,8 @@ def run(session):
     log(f"pulling: tank at {frequency / 1e9:.5f} GHz, lock point near {lock_point(coarse):.1f} deg, shift {shift:.1f} deg")
 
     def measure(attempt, phases):
-        first, fine = simulate(session, f"pulling_fine{attempt}", codes, phases, CYCLES / frequency, frequency, guess)
+        first, fine = simulate(session, f"pulling_fine{attempt}", codes, phases, CYCLES / frequency, frequency, guess,
+                               slicer)
         for phase, hertz, current in fine:
             log(f"pulling: phase {phase:7.2f} deg, tank {hertz / 1e9:.6f} GHz, vtune current {current * 1e6:7.3f} uA")
         return first, fine

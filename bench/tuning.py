@@ -6,14 +6,22 @@ import numpy as np
 
 from . import sim
 from .deck import F_TARGET
-from .measure import MeasureError
-from .oscillator import (BANDS, SETTLE, SWING_EXPONENT, SWING_TARGET, TAIL_SEARCH_START, TRIM_SETTLE, TRIM_WINDOW,
+from .measure import MeasureError, crossings
+from .oscillator import (BANDS, SETTLE, STEP, SWING_EXPONENT, SWING_TARGET, TAIL_SEARCH_START, TRIM_SETTLE, TRIM_WINDOW,
                          WINDOW, band_model, circuit, collector_emitter_peak, find_band, hbt_terminals, kick, log, nodeset,
-                         simulate, tail_current, transients, trim_tail)
+                         run_points, simulate, swing, tail_current, transients, trim_tail)
 
 VTUNE = (0.3, 0.6, 0.9)
 SEARCH_SLACK = 8e6
 LOCAL_SPAN = 0.025
+
+# A sweep point is read from the first three rising tank crossings after the settle, and its run
+# stops 3.3 cycles of the band model's frequency after the settle. In the run of 6e9499e the third
+# crossing came at most 3.02 such cycles after the settle, and the points moved by at most 0.6,
+# 0.34 and 1.3 MHz at tt, slow and fast against their mean over the earlier 0.6 ns window, whose
+# own periods spread by up to 1.6, 1.4 and 4.2 MHz.
+SWEEP_CROSSINGS = 3
+SWEEP_CYCLES = 3.3
 
 # The highest swing is on band 0 at the top of the tune window. The tank needs several of its
 # envelope time constants (2 Q / w, about 0.4 ns) to settle from the kick.
@@ -42,6 +50,54 @@ def _table(table):
     if not np.all(np.isfinite(table)) or np.any(table <= 0):
         raise MeasureError("the band table holds a missing or non-positive frequency")
     return table
+
+
+def sweep_frequency(time, difference, start, count=SWEEP_CROSSINGS):
+    """Mean frequency over the first count rising zero crossings after start."""
+    edges = crossings(time, difference, 0.0, "rise")
+    edges = edges[edges >= start][:count]
+    if len(edges) < count:
+        raise MeasureError(f"{len(edges)} rising tank crossings after {start:g} s, {count} needed")
+    return float((count - 1) / (edges[-1] - edges[0]))
+
+
+def sweep_stop(frequency, settle=SETTLE, cycles=SWEEP_CYCLES, step=STEP):
+    """End of a sweep point's run, on the step grid, cycles of the expected frequency after the settle."""
+    if not frequency > 0:
+        raise MeasureError(f"no sweep stop for an expected frequency of {frequency:g} Hz")
+    return float(np.ceil(round((settle + cycles / frequency) / step, 6)) * step)
+
+
+def sweep(session, points, expected, guess):
+    """(frequency, swing) of each sweep point, each run to its own stop.
+
+    A point that runs slower than the band model expects can lack its third crossing. Such points
+    are run once more, together, over the whole settle and window of the band search.
+    """
+    stops = [sweep_stop(frequency) for frequency in expected]
+    runs = list(zip(points, stops, run_points(session, "sweep", points, stops, guess)))
+    slow = [index for index, (_, stop, vectors) in enumerate(runs) if not enough_crossings(vectors, SETTLE)]
+    if slow:
+        log(f"sweep: {len(slow)} points lack {SWEEP_CROSSINGS} crossings before their stop, run again to "
+            f"{(SETTLE + WINDOW) * 1e9:g} ns")
+        again = run_points(session, "sweep_again", [points[index] for index in slow], [SETTLE + WINDOW] * len(slow), guess)
+        for index, vectors in zip(slow, again):
+            runs[index] = (points[index], SETTLE + WINDOW, vectors)
+    results = []
+    for point, stop, vectors in runs:
+        time = vectors["time"]
+        difference = vectors["v(tank_p)"] - vectors["v(tank_n)"]
+        try:
+            results.append((sweep_frequency(time, difference, SETTLE), swing(time, difference, SETTLE, stop)))
+        except MeasureError as error:
+            raise MeasureError(f"point {point}: {error}") from None
+    log(f"sweep: {len(points)} points, {sum(stop for _, stop, _ in runs) * 1e9:.2f} simulated ns")
+    return results
+
+
+def enough_crossings(vectors, start, count=SWEEP_CROSSINGS):
+    edges = crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0, "rise")
+    return np.count_nonzero(edges >= start) >= count
 
 
 def band_steps(table):
@@ -155,10 +211,12 @@ def run(session):
 
     reference = swings.get(tail, SWING_TARGET)
     points = []
+    expected = []
     for each in range(BANDS):
         amplitude = reference * (estimate[each] / estimate[band]) ** SWING_EXPONENT
         points += [(each, tail, vtune, kick(amplitude, estimate[each])) for vtune in VTUNE]
-    results = simulate(session, "sweep", points, SETTLE, WINDOW, guess)
+        expected += [estimate[each]] * len(VTUNE)
+    results = sweep(session, points, expected, guess)
 
     table = np.array([frequency for frequency, _ in results]).reshape(BANDS, len(VTUNE))
     swing_table = np.array([amplitude for _, amplitude in results]).reshape(BANDS, len(VTUNE))

@@ -67,6 +67,9 @@ class Plain:
     def supplies(self):
         return "vvdd12 vdd12 0 {vdd}\nvvdd15 vdd15 0 {vdd_osc}\nvvss vss 0 0\n"
 
+    def cpu_minutes(self):
+        return 0.0
+
 
 def test_tank_sides_are_opposite_halves_of_the_swing():
     text = amp.circuit(Plain())
@@ -107,10 +110,12 @@ def point_waves(source, names, stop=amp.DECISION, trip=TRIP):
 
 
 class FakeSession(Plain):
-    def __init__(self, folder):
+    def __init__(self, folder, trip=TRIP):
         self.folder = folder
+        self.trip = trip
         self.rounds = []
         self.points = 0
+        self.sources = []
 
     def run(self, name, circuit, control):
         self.rounds.append(name)
@@ -119,9 +124,10 @@ class FakeSession(Plain):
             if line.startswith("alterparam swing="):
                 swing = float(line.split("=")[1])
                 self.points += 1
+                self.sources.append(swing)
             if line.startswith("write "):
                 words = line.split()
-                write_raw(self.folder / words[1], point_waves(swing, words[2:]))
+                write_raw(self.folder / words[1], point_waves(swing, words[2:], trip=self.trip))
         return ""
 
 
@@ -134,8 +140,31 @@ def test_run_finds_the_trip_from_the_tank_swing(tmp_path):
     assert figures["trimmed_swing_error_pct"] == pytest.approx(100 * (TRIP / 0.9 - 1), abs=resolution)
     assert figures["vamp_v"] == pytest.approx(0.45)
     assert figures["power_mw"] == pytest.approx(POWER_MW)
-    assert session.rounds == [f"amp_round{index}" for index in range(amp.ROUNDS)]
-    assert session.points == amp.POINTS * amp.ROUNDS
+    assert session.rounds == [f"amp_probe{index}" for index in range(amp.HALVINGS)]
+    assert session.points == amp.HALVINGS
+
+
+def test_bisection_probes_the_grid_of_the_quartered_rounds(tmp_path):
+    # three points a round in brackets quartered three times after the first round
+    grid = amp.FIRST_LOW + (amp.FIRST_HIGH - amp.FIRST_LOW) * np.arange(129) / 128
+    session = FakeSession(tmp_path)
+    amp.run(session)
+    assert session.sources[:2] == [pytest.approx(0.9), pytest.approx(0.99)]
+    assert all(np.min(np.abs(grid - source)) < 1e-6 for source in session.sources)
+    width = (amp.FIRST_HIGH - amp.FIRST_LOW) / 2 ** amp.HALVINGS
+    assert width == pytest.approx(0.0028125)
+
+
+def test_trip_next_to_the_low_end_runs_the_end(tmp_path):
+    session = FakeSession(tmp_path, trip=LOSS * 0.7215)
+    figures = amp.run(session)
+    assert session.sources[-1] == pytest.approx(amp.FIRST_LOW)
+    assert figures["trimmed_swing_v"] == pytest.approx(LOSS * 0.7214, abs=0.002)
+
+
+def test_trip_below_the_search_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        amp.run(FakeSession(tmp_path, trip=0.5))
 
 
 def test_run_reports_a_trip_outside_the_search(tmp_path, monkeypatch):

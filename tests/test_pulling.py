@@ -201,6 +201,25 @@ def test_settle_slicer_takes_each_node_at_the_start_phase():
     assert lines == [f".ic v(xslicer.{node})={0.5 + 0.1 * index:.5f}" for index, node in enumerate(pulling.SLICER_NODES)]
 
 
+def test_slicer_run_is_read_at_another_start_phase():
+    period = 4e-9
+    start = 1.25
+
+    def waves(name, circuit, stop_time, step):
+        time = np.arange(0.0, stop_time + step / 2, 1e-12)
+        # each node rides on the sine's own argument, so its value names the phase it was read at
+        ripple = 0.05 * np.sin(2 * np.pi * time / period + start)
+        return {"time": time, **{f"v(xslicer.{node})": 0.5 + 0.1 * index + ripple
+                                  for index, node in enumerate(pulling.SLICER_NODES)}}
+
+    session = StubSession(waves)
+    run = pulling.SlicerRun(session, start, period)
+    for phase in (start, start + 1.0, start - 2.5):
+        values = [float(line.split("=")[1]) for line in run.state(phase).splitlines()]
+        assert values == pytest.approx([0.5 + 0.1 * index + 0.05 * np.sin(phase) for index in range(4)], abs=1e-4)
+    assert session.names == ["pulling_slicer"]
+
+
 def test_circuit_fails_when_the_oscillator_deck_changes(monkeypatch):
     monkeypatch.setattr(oscillator, "circuit", lambda session: "* nothing here\n")
     with pytest.raises(MeasureError):
