@@ -1,10 +1,12 @@
 """Dead zones of pfd_dz, narrowed in a few runs of many reference cycles, and the pump's up/down mismatch."""
 
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import catcher, measure
 from .sim import SimulationError
 
 PERIOD = 4e-9
@@ -67,13 +69,26 @@ def stimulus(probes, vdd):
     return text(ref), text(div), FIRST + len(cycles) * PERIOD
 
 
-def circuit(probes, vdd):
-    """One zone at a time, because dz_wide is held for the whole run."""
+def catcher_load(session):
+    """The logic's pump-pulse catcher as Yosys maps it onto kit cells, as the subcircuit catcher."""
+    kit_root = os.environ.get("PDK_ROOT")
+    if not kit_root:
+        raise catcher.CatcherError("PDK_ROOT is not set")
+    design = catcher.synthesise(Path(session.folder), kit_root)
+    module = design.get("modules", {}).get(catcher.TOP, {})
+    types = sorted({cell["type"] for cell in module.get("cells", {}).values() if not cell["type"].startswith("$")})
+    text, cells = catcher.spice_netlist(design, catcher.kit_ports(session.kit_cells, types))
+    print(f"pfd: up and dn each load a catcher of {len(cells)} kit cells", file=sys.stderr)
+    return text
+
+
+def circuit(probes, vdd, load):
+    """One zone at a time, because dz_wide is held for the whole run. load is the catcher subcircuit."""
     if len({probe.wide for probe in probes}) != 1:
         raise ValueError("probes of both zones in one run")
     ref, div, stop = stimulus(probes, vdd)
     wide = vdd if probes[0].wide else 0.0
-    return f"""* phase detector with the pump and the logic's catch flops on up and dn
+    return f"""* phase detector with the pump and the logic's pulse catchers on up and dn
 vref_src ref_src 0 pwl({ref})
 rref ref_src ref_clk {SOURCE_OHMS}
 vdiv_src div_src 0 pwl({div})
@@ -88,9 +103,13 @@ icp vdd15 i_cp 20u
 xfilter vtune vss cap_cmim w=30e-6 l=30e-6
 .ic v(vtune)=0.6
 
+* The catchers are held in reset with their clock low, so that every pulse finds the latch clear
+* and its input stage the same. The pulse drives that stage alike in either state.
 vvdd_logic vdd_logic 0 {{vdd}}
-xcatch_up caught_up caught_up_bar up vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1
-xcatch_dn caught_dn caught_dn_bar dn vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1
+{load.rstrip()}
+xcatch_up up catch_clk catch_reset caught_up seen_up vdd_logic vss catcher
+xcatch_dn dn catch_clk catch_reset caught_dn seen_dn vdd_logic vss catcher
+xcatch_clk catch_clk vdd_logic vss sg13g2_tielo
 xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi
 xload_ref ref_clk_bar ref_clk vdd_logic vss sg13g2_inv_1
 xload_div fdiv_bar fdiv vdd_logic vss sg13g2_inv_1
@@ -150,15 +169,15 @@ def zone_figures(narrow_lead, narrow_lag, wide_lead, wide_lag):
     return figures
 
 
-def simulate(session, name, probes):
-    text, stop = circuit(probes, session.vdd)
+def simulate(session, name, probes, load):
+    text, stop = circuit(probes, session.vdd, load)
     waves = session.tran(name, session.supplies() + text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12)
     widths = cycle_pulses(waves.time, waves["v(up)"], waves["v(dn)"], session.vdd / 2, WARMUP + len(probes))
     for probe, (up, dn) in zip(probes, widths[WARMUP:]):
         probe.up, probe.dn = up, dn
 
 
-def search(session, wide, results):
+def search(session, wide, results, load):
     """Narrow both signs of one zone down to RESOLUTION, keeping every probe."""
     tag = "wide" if wide else "narrow"
     probes = [Probe(0.0, wide), Probe(0.0, wide)]
@@ -166,7 +185,7 @@ def search(session, wide, results):
     done = []
     round_index = 0
     while True:
-        simulate(session, f"pfd_{tag}_{round_index}", probes)
+        simulate(session, f"pfd_{tag}_{round_index}", probes, load)
         done += probes
         brackets = {}
         for sign in (1, -1):
@@ -271,8 +290,9 @@ def pump(session):
 def run(session):
     # One ngspice at a time: sign-off gives each command bench one core.
     results = {}
+    load = catcher_load(session)
     for wide in (False, True):
-        search(session, wide, results)
+        search(session, wide, results, load)
 
     narrow, wide = results[False], results[True]
     widths = narrow["widths"] + wide["widths"]
@@ -283,4 +303,5 @@ def run(session):
     figures["min_pulse_ps"] = min(widths) * 1e12
     print(f"pfd: {len(widths)} pump pulses, narrowest {min(widths) * 1e12:.1f} ps", file=sys.stderr)
     figures.update(pump(session))
+    figures["cpu_min"] = session.cpu_minutes()
     return figures

@@ -1,8 +1,22 @@
 import numpy as np
 import pytest
 
-from bench import measure, pfd
+from bench import catcher, measure, pfd
 from tests import stub
+
+LATCH = """.subckt catcher pulse clk reset caught event_seen vdd12 vss
+x0 set_n pulse vdd12 vss sg13g2_inv_1
+x1 caught set_n caught_n vdd12 vss sg13g2_nand2_1
+.ends catcher
+"""
+
+
+REAL_LOAD = pfd.catcher_load
+
+
+@pytest.fixture(autouse=True)
+def mapped_catcher(monkeypatch):
+    monkeypatch.setattr(pfd, "catcher_load", lambda session: LATCH)
 
 
 def pulse_train(starts_widths, stop, points=40001, level=1.2):
@@ -103,7 +117,46 @@ def test_stimulus_puts_fdiv_after_ref_for_a_lead():
 
 def test_both_zones_in_one_run_are_refused():
     with pytest.raises(ValueError):
-        pfd.circuit([pfd.Probe(1e-10, False), pfd.Probe(1e-10, True)], 1.2)
+        pfd.circuit([pfd.Probe(1e-10, False), pfd.Probe(1e-10, True)], 1.2, LATCH)
+
+
+def test_up_and_dn_each_drive_a_catcher_held_in_reset():
+    text, _ = pfd.circuit([pfd.Probe(1e-10, False)], 1.2, LATCH)
+    assert LATCH.strip() in text
+    assert "xcatch_up up catch_clk catch_reset caught_up seen_up vdd_logic vss catcher" in text
+    assert "xcatch_dn dn catch_clk catch_reset caught_dn seen_dn vdd_logic vss catcher" in text
+    assert "xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi" in text
+    assert "xcatch_clk catch_clk vdd_logic vss sg13g2_tielo" in text
+    assert "sg13g2_dfrbp_1" not in text
+
+
+def test_catcher_load_is_the_mapped_netlist(tmp_path, monkeypatch):
+    cells = {"a": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [7]}},
+             "b": {"type": "sg13g2_nand2_1", "connections": {"A": [7], "B": [8], "Y": [5]}},
+             "c": {"type": "sg13g2_nand2_1", "connections": {"A": [9], "B": [5], "Y": [8]}},
+             "d": {"type": "sg13g2_buf_1", "connections": {"A": [5], "Y": [6]}}}
+    ports = {name: {"bits": [number + 2]} for number, name in enumerate(catcher.PORTS)}
+    kit = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"],
+           "sg13g2_buf_1": ["Y", "A", "VDD", "VSS"]}
+    monkeypatch.setattr(catcher, "synthesise",
+                        lambda folder, kit_root: {"modules": {catcher.TOP: {"ports": ports, "cells": cells}}})
+    monkeypatch.setattr(catcher, "kit_ports", lambda library, names: kit)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    session = type("Session", (), {"folder": tmp_path, "kit_cells": tmp_path / "cells.spice"})()
+    lines = REAL_LOAD(session).splitlines()
+    assert lines[0] == ".subckt catcher pulse clk reset caught event_seen vdd12 vss"
+    assert "x0 n7 pulse vdd12 vss sg13g2_inv_1" in lines
+    assert lines[-1] == ".ends catcher"
+
+
+def test_catcher_load_needs_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    session = type("Session", (), {"folder": tmp_path, "kit_cells": tmp_path / "cells.spice"})()
+    with pytest.raises(catcher.CatcherError):
+        REAL_LOAD(session)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(catcher.CatcherError):
+        REAL_LOAD(session)
 
 
 # figures
