@@ -40,6 +40,22 @@ TAIL_CODES = 32
 # of the default 10, reaches the same point in about half the iterations.
 GMIN_STEPPING = ".options gminfactor=100\n"
 
+# At slow every operating point of this deck falls into gmin stepping, even from nodesets of its own
+# converged solution, and the first Newton attempt spends its 100 iterations for nothing. Where the
+# first band search run shows that, the later runs go to gmin stepping at once. They reach the
+# same solution, in 550 iterations in place of 650.
+STRAIGHT_TO_GMIN = ".options noopiter\n"
+GMIN_NOTE = "starting dynamic gmin stepping"
+
+
+def newton_fails(session, name="band_search0"):
+    """Whether the named run's operating point, started from the nodesets, fell into gmin stepping."""
+    try:
+        text = (session.folder / f"{name}.log").read_text(errors="replace")
+    except OSError as error:
+        raise MeasureError(f"cannot read {name}.log: {error}") from None
+    return GMIN_NOTE in text.lower()
+
 
 # measurements
 
@@ -206,6 +222,9 @@ def run(session):
     estimate = band_model(measured)
     log(f"band {band} is nearest {F_TARGET / 1e9:g} GHz at tail {TAIL_SEARCH_START}")
 
+    if newton_fails(session):
+        log("band search fell into gmin stepping from the nodesets, so later runs skip the first Newton attempt")
+        guess += STRAIGHT_TO_GMIN
     tail, swings = trim_tail(session, band, measured[band], guess)
     log(f"tail trimmed to code {tail}")
 

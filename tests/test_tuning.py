@@ -242,13 +242,15 @@ class StubSession:
 
     corner = "tt"
 
-    def __init__(self, folder, fault=None, frequency=stub_frequency):
+    def __init__(self, folder, fault=None, frequency=stub_frequency, log=""):
         self.folder = folder
         self.frequency = frequency
         self.netlist = folder / "cells.spice"
         self.netlist.write_text(NETLIST)
         self.fault = fault
+        self.log = log
         self.points = []
+        self.decks = {}
 
     def supplies(self):
         return "vvdd12 vdd12 0 {vdd}\nvvdd15 vdd15 0 {vdd_osc}\nvvss vss 0 0\n"
@@ -258,6 +260,8 @@ class StubSession:
 
     def run(self, name, circuit, control):
         assert "xvco " in circuit
+        self.decks[name] = circuit
+        (self.folder / f"{name}.log").write_text(self.log)
         bits = {}
         vtune = stop = None
         for line in control:
@@ -298,8 +302,8 @@ class StubSession:
         write_raw(path, vectors, keep=0.6 if self.fault == "truncated" else 1.0)
 
 
-def stub_run(tmp_path, fault=None, frequency=stub_frequency):
-    session = StubSession(tmp_path, fault, frequency)
+def stub_run(tmp_path, fault=None, frequency=stub_frequency, log=""):
+    session = StubSession(tmp_path, fault, frequency, log)
     return tuning.run(session), session
 
 
@@ -325,6 +329,53 @@ def test_stub_run_assembles_every_figure(tmp_path):
     stress = [(band, tail, vtune) for name, band, tail, vtune in session.points if name == "stress"]
     assert stress == [(0, oscillator.TAIL_MAX, tuning.STRESS_VTUNE)]
     assert figures["vce_max_v"] == pytest.approx(1.5 + stub_swing(0, oscillator.TAIL_MAX) / 2 - TAIL_NODE, abs=2e-3)
+
+
+def test_sweep_points_stop_soon_after_their_third_crossing(tmp_path):
+    _, session = stub_run(tmp_path)
+    sweep = [point for point in session.points if point[0] == "sweep"]
+    assert len(sweep) == 3 * oscillator.BANDS
+    for band in (0, 16, 31):
+        stop = tuning.sweep_stop(stub_frequency(band, 0.6))
+        assert oscillator.SETTLE + 3 / stub_frequency(band, 0.3) < stop < oscillator.SETTLE + 3.4 / stub_frequency(band, 0.6)
+    assert ".options noopiter" not in session.decks["sweep"]
+
+
+def test_later_runs_skip_newton_where_the_band_search_fell_into_gmin_stepping(tmp_path):
+    _, session = stub_run(tmp_path, log="Note: Starting dynamic gmin stepping\n")
+    assert ".options noopiter" not in session.decks["band_search0"]
+    assert ".options noopiter" in session.decks["sweep"] and ".options noopiter" in session.decks["trim0"]
+
+
+def test_sweep_frequency_reads_the_first_three_crossings():
+    time = np.arange(0, 0.9e-9, 2.5e-12)
+    # 8 GHz up to 0.65 ns, then 9 GHz, which the first three crossings after 0.3 ns never see
+    phase = 2 * np.pi * np.where(time < 0.65e-9, 8e9 * time, 8e9 * 0.65e-9 + 9e9 * (time - 0.65e-9))
+    assert tuning.sweep_frequency(time, np.sin(phase), 0.3e-9) == pytest.approx(8e9, rel=1e-4)
+    assert tuning.sweep_frequency(time, np.sin(2 * np.pi * 5e9 * time), 0.3e-9) == pytest.approx(5e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        tuning.sweep_frequency(time, np.sin(2 * np.pi * 3e9 * time), 0.3e-9)
+    with pytest.raises(MeasureError):
+        tuning.sweep_frequency(time[::-1], np.sin(phase), 0.3e-9)
+
+
+def test_sweep_stop_is_on_the_step_grid():
+    assert tuning.sweep_stop(8e9) == pytest.approx(0.7125e-9)
+    assert tuning.sweep_stop(7e9) / oscillator.STEP == pytest.approx(round(tuning.sweep_stop(7e9) / oscillator.STEP))
+    assert tuning.sweep_stop(7e9) > tuning.sweep_stop(8e9)
+    with pytest.raises(MeasureError):
+        tuning.sweep_stop(0.0)
+
+
+def test_a_point_slower_than_the_band_model_is_run_again(tmp_path):
+    # the model from band search expects band 20 near 7.8 GHz; here it runs at 5 GHz
+    def slow_band(band, vtune):
+        return 5e9 if band == 20 else stub_frequency(band, vtune)
+
+    figures, session = stub_run(tmp_path, frequency=slow_band)
+    again = [point for point in session.points if point[0] == "sweep_again"]
+    assert [point[1] for point in again] == [20, 20, 20]
+    assert figures["overlap_min_pct"] < 0
 
 
 def gap_frequency(band, vtune):
