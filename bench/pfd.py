@@ -69,26 +69,87 @@ def stimulus(probes, vdd):
     return text(ref), text(div), FIRST + len(cycles) * PERIOD
 
 
+OUTPUT_PINS = ("Y", "X")
+
+
+def pulse_latch(design, ports):
+    """The set-reset latch that a pump pulse reaches first in the mapped catcher, as subcircuit pulse_latch.
+
+    The pulse must drive one sg13g2_inv_1, whose output sets a pair of cross-coupled sg13g2_nand2_1.
+    The clear input of the pair is tied low by a kit tie cell, as in reset, so that every pulse
+    finds the latch clear. The flops behind the latch are left out: they load caught, not the pulse.
+    """
+    module = design.get("modules", {}).get(catcher.TOP)
+    if module is None or "pulse" not in module.get("ports", {}) or "caught" not in module.get("ports", {}):
+        raise catcher.CatcherError(f"the mapped netlist holds no {catcher.TOP} with pulse and caught ports")
+    pulse, = module["ports"]["pulse"]["bits"]
+    caught, = module["ports"]["caught"]["bits"]
+    cells = [cell for cell in module["cells"].values() if not cell["type"].startswith("$")]
+
+    def output(cell):
+        nets = [bits[0] for pin, bits in cell["connections"].items() if pin in OUTPUT_PINS]
+        if len(nets) != 1:
+            raise catcher.CatcherError(f"{cell['type']} has {len(nets)} output pins")
+        return nets[0]
+
+    def inputs(cell):
+        return [bits[0] for pin, bits in cell["connections"].items() if pin not in OUTPUT_PINS]
+
+    def only(found, what):
+        if len(found) != 1:
+            raise catcher.CatcherError(f"the mapped catcher has {len(found)} {what}, expected one")
+        return found[0]
+
+    first = only([cell for cell in cells if pulse in inputs(cell)], "cells on the pulse")
+    if first["type"] != "sg13g2_inv_1":
+        raise catcher.CatcherError(f"the pulse drives {first['type']}, not the latch's sg13g2_inv_1")
+    set_n = output(first)
+    setting = only([cell for cell in cells if set_n in inputs(cell) and cell["type"] == "sg13g2_nand2_1"],
+                   "NAND gates on the inverted pulse")
+    if output(setting) != caught:
+        raise catcher.CatcherError("the NAND gate set by the pulse does not drive caught")
+    caught_n = only([net for net in inputs(setting) if net != set_n], "other inputs of the setting NAND gate")
+    clearing = only([cell for cell in cells if cell["type"] == "sg13g2_nand2_1" and output(cell) == caught_n],
+                    "NAND gates driving the setting gate")
+    if caught not in inputs(clearing):
+        raise catcher.CatcherError("the two NAND gates of the latch are not cross-coupled")
+    clear_n = only([net for net in inputs(clearing) if net != caught], "clear inputs of the latch")
+
+    names = {pulse: "pulse", set_n: "set_n", caught: "caught", caught_n: "caught_n", clear_n: "clear_n"}
+    lines = [".subckt pulse_latch pulse vdd12 vss"]
+    for number, cell in enumerate((first, setting, clearing)):
+        pins = []
+        for pin in ports[cell["type"]]:
+            if pin in catcher.POWER:
+                pins.append(catcher.POWER[pin])
+            elif pin in cell["connections"]:
+                pins.append(names[cell["connections"][pin][0]])
+            else:
+                raise catcher.CatcherError(f"{cell['type']} pin {pin} is not connected")
+        lines.append(f"x{number} {' '.join(pins)} {cell['type']}")
+    lines += ["xclear clear_n vdd12 vss sg13g2_tielo", ".ends pulse_latch"]
+    return "\n".join(lines) + "\n"
+
+
 def catcher_load(session):
-    """The logic's pump-pulse catcher as Yosys maps it onto kit cells, as the subcircuit catcher."""
+    """The pulse latch of the logic's catcher, as Yosys maps the catcher onto kit cells."""
     kit_root = os.environ.get("PDK_ROOT")
     if not kit_root:
         raise catcher.CatcherError("PDK_ROOT is not set")
     design = catcher.synthesise(Path(session.folder), kit_root)
-    module = design.get("modules", {}).get(catcher.TOP, {})
-    types = sorted({cell["type"] for cell in module.get("cells", {}).values() if not cell["type"].startswith("$")})
-    text, cells = catcher.spice_netlist(design, catcher.kit_ports(session.kit_cells, types))
-    print(f"pfd: up and dn each load a catcher of {len(cells)} kit cells", file=sys.stderr)
+    text = pulse_latch(design, catcher.kit_ports(session.kit_cells, ("sg13g2_inv_1", "sg13g2_nand2_1")))
+    print("pfd: up and dn each load the catcher's pulse latch, " + ", ".join(
+        line.split()[-1] for line in text.splitlines()[1:-1]), file=sys.stderr)
     return text
 
 
 def circuit(probes, vdd, load):
-    """One zone at a time, because dz_wide is held for the whole run. load is the catcher subcircuit."""
+    """One zone at a time, because dz_wide is held for the whole run. load defines pulse_latch."""
     if len({probe.wide for probe in probes}) != 1:
         raise ValueError("probes of both zones in one run")
     ref, div, stop = stimulus(probes, vdd)
     wide = vdd if probes[0].wide else 0.0
-    return f"""* phase detector with the pump and the logic's pulse catchers on up and dn
+    return f"""* phase detector with the pump and the logic's pulse latches on up and dn
 vref_src ref_src 0 pwl({ref})
 rref ref_src ref_clk {SOURCE_OHMS}
 vdiv_src div_src 0 pwl({div})
@@ -103,14 +164,10 @@ icp vdd15 i_cp 20u
 xfilter vtune vss cap_cmim w=30e-6 l=30e-6
 .ic v(vtune)=0.6
 
-* The catchers are held in reset with their clock low, so that every pulse finds the latch clear
-* and its input stage the same. The pulse drives that stage alike in either state.
 vvdd_logic vdd_logic 0 {{vdd}}
 {load.rstrip()}
-xcatch_up up catch_clk catch_reset caught_up seen_up vdd_logic vss catcher
-xcatch_dn dn catch_clk catch_reset caught_dn seen_dn vdd_logic vss catcher
-xcatch_clk catch_clk vdd_logic vss sg13g2_tielo
-xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi
+xcatch_up up vdd_logic vss pulse_latch
+xcatch_dn dn vdd_logic vss pulse_latch
 xload_ref ref_clk_bar ref_clk vdd_logic vss sg13g2_inv_1
 xload_div fdiv_bar fdiv vdd_logic vss sg13g2_inv_1
 """, stop

@@ -4,11 +4,26 @@ import pytest
 from bench import catcher, measure, pfd
 from tests import stub
 
-LATCH = """.subckt catcher pulse clk reset caught event_seen vdd12 vss
+LATCH = """.subckt pulse_latch pulse vdd12 vss
 x0 set_n pulse vdd12 vss sg13g2_inv_1
-x1 caught set_n caught_n vdd12 vss sg13g2_nand2_1
-.ends catcher
+.ends pulse_latch
 """
+
+# the catcher as Yosys maps it: pulse is bit 2 and caught bit 5, the latch's clear comes from a flop
+MAPPED = {
+    "a": {"type": "sg13g2_inv_1", "connections": {"A": [7], "Y": [8]}},
+    "b": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [9]}},
+    "c": {"type": "sg13g2_nand2_1", "connections": {"A": [7], "B": [5], "Y": [14]}},
+    "d": {"type": "sg13g2_nand2_1", "connections": {"A": [9], "B": [14], "Y": [5]}},
+    "e": {"type": "sg13g2_dfrbpq_1", "connections": {"CLK": [3], "D": [13], "Q": [7], "RESET_B": [18]}},
+    "f": {"type": "$scopeinfo", "connections": {}},
+}
+KIT = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"]}
+
+
+def mapped(cells=MAPPED):
+    ports = {name: {"bits": [number + 2]} for number, name in enumerate(catcher.PORTS)}
+    return {"modules": {catcher.TOP: {"ports": ports, "cells": cells}}}
 
 
 REAL_LOAD = pfd.catcher_load
@@ -120,33 +135,44 @@ def test_both_zones_in_one_run_are_refused():
         pfd.circuit([pfd.Probe(1e-10, False), pfd.Probe(1e-10, True)], 1.2, LATCH)
 
 
-def test_up_and_dn_each_drive_a_catcher_held_in_reset():
+def test_up_and_dn_each_drive_a_pulse_latch():
     text, _ = pfd.circuit([pfd.Probe(1e-10, False)], 1.2, LATCH)
     assert LATCH.strip() in text
-    assert "xcatch_up up catch_clk catch_reset caught_up seen_up vdd_logic vss catcher" in text
-    assert "xcatch_dn dn catch_clk catch_reset caught_dn seen_dn vdd_logic vss catcher" in text
-    assert "xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi" in text
-    assert "xcatch_clk catch_clk vdd_logic vss sg13g2_tielo" in text
+    assert "xcatch_up up vdd_logic vss pulse_latch" in text
+    assert "xcatch_dn dn vdd_logic vss pulse_latch" in text
     assert "sg13g2_dfrbp_1" not in text
 
 
-def test_catcher_load_is_the_mapped_netlist(tmp_path, monkeypatch):
-    cells = {"a": {"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [7]}},
-             "b": {"type": "sg13g2_nand2_1", "connections": {"A": [7], "B": [8], "Y": [5]}},
-             "c": {"type": "sg13g2_nand2_1", "connections": {"A": [9], "B": [5], "Y": [8]}},
-             "d": {"type": "sg13g2_buf_1", "connections": {"A": [5], "Y": [6]}}}
-    ports = {name: {"bits": [number + 2]} for number, name in enumerate(catcher.PORTS)}
-    kit = {"sg13g2_inv_1": ["Y", "A", "VDD", "VSS"], "sg13g2_nand2_1": ["Y", "A", "B", "VDD", "VSS"],
-           "sg13g2_buf_1": ["Y", "A", "VDD", "VSS"]}
-    monkeypatch.setattr(catcher, "synthesise",
-                        lambda folder, kit_root: {"modules": {catcher.TOP: {"ports": ports, "cells": cells}}})
-    monkeypatch.setattr(catcher, "kit_ports", lambda library, names: kit)
+def test_pulse_latch_is_cut_from_the_mapped_catcher():
+    lines = pfd.pulse_latch(mapped(), KIT).splitlines()
+    assert lines == [".subckt pulse_latch pulse vdd12 vss",
+                     "x0 set_n pulse vdd12 vss sg13g2_inv_1",
+                     "x1 caught set_n caught_n vdd12 vss sg13g2_nand2_1",
+                     "x2 caught_n clear_n caught vdd12 vss sg13g2_nand2_1",
+                     "xclear clear_n vdd12 vss sg13g2_tielo",
+                     ".ends pulse_latch"]
+
+
+def test_pulse_latch_refuses_another_structure():
+    # the pulse into a NAND gate directly
+    direct = dict(MAPPED, b={"type": "sg13g2_nand2_1", "connections": {"A": [2], "B": [7], "Y": [9]}})
+    # the second gate not fed back from caught
+    open_loop = dict(MAPPED, c={"type": "sg13g2_nand2_1", "connections": {"A": [7], "B": [8], "Y": [14]}})
+    # a second cell on the pulse
+    doubled = dict(MAPPED, g={"type": "sg13g2_inv_1", "connections": {"A": [2], "Y": [20]}})
+    for cells in (direct, open_loop, doubled):
+        with pytest.raises(catcher.CatcherError):
+            pfd.pulse_latch(mapped(cells), KIT)
+    with pytest.raises(catcher.CatcherError):
+        pfd.pulse_latch({"modules": {}}, KIT)
+
+
+def test_catcher_load_maps_the_catcher(tmp_path, monkeypatch):
+    monkeypatch.setattr(catcher, "synthesise", lambda folder, kit_root: mapped())
+    monkeypatch.setattr(catcher, "kit_ports", lambda library, names: KIT)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     session = type("Session", (), {"folder": tmp_path, "kit_cells": tmp_path / "cells.spice"})()
-    lines = REAL_LOAD(session).splitlines()
-    assert lines[0] == ".subckt catcher pulse clk reset caught event_seen vdd12 vss"
-    assert "x0 n7 pulse vdd12 vss sg13g2_inv_1" in lines
-    assert lines[-1] == ".ends catcher"
+    assert REAL_LOAD(session) == pfd.pulse_latch(mapped(), KIT)
 
 
 def test_catcher_load_needs_the_kit(tmp_path, monkeypatch):
