@@ -13,22 +13,23 @@ We cut the slow sweep deck of that run (sweep.sp in its tuning/slow folder) to i
 
 We judged the first change against the spread of the tank's own periods inside the old window, which is the resolution of a frequency read from four or five cycles of a tank still settling from its kick. Those periods spread by up to 1.6, 1.4 and 4.2 MHz at tt, slow and fast. Read again from the raw files of the 6e9499e sweep, the shorter read moved single points by at most 0.60, 0.34 and 1.33 MHz, inside half that spread at each corner, and no row moved between met and missed.
 
-| Figure (tt, schematic) | 6e9499e run | with both changes | from the 6e9499e raw files, slow | from the 6e9499e raw files, fast |
-|---|---|---|---|---|
-| fmin_ghz | 7.21045 | 7.21052 | 6.85771 to 6.85794 | 7.61138 to 7.61149 |
-| fmax_ghz | 8.71705 | 8.71659 | 8.32451 to 8.32425 | 9.15313 to 9.15180 |
-| overlap_min_pct | 106.852 | 106.274 | 78.945 to 78.744 | 134.314 to 134.381 |
-| reach_margin_mhz | 9.85771 | 9.90965 | 6.274 to 6.353 | 14.234 to 14.492 |
-| kvco_mhz_per_v | 157.458 | 157.642 | 189.625 to 189.074 | 171.859 to 171.361 |
-| kvco_local_mhz_per_v | 212.118 | 212.163 | | |
-| lock_vtune_v | 0.717444 | 0.718038 | | |
-| band_step_max_mhz | 58.0834 | 58.0857 | 57.684 to 57.644 | 58.071 to 57.833 |
-| vce_max_v, tail_code, swing_vpk | 1.43287, 17, 0.934825 | the same | | |
-| sweep, simulated ns | 86.4 | 69.1 | | |
-| sweep, s of CPU | 633.1 | 500.9 | | |
-| cpu_min | 13.76 | 11.67 | | |
+| Figure (schematic) | tt, 6e9499e | tt, now | slow, 6e9499e | slow, now | fast, 6e9499e | fast, now |
+|---|---|---|---|---|---|---|
+| fmin_ghz | 7.21045 | 7.21052 | 6.85771 | 6.85794 | 7.61138 | 7.61149 |
+| fmax_ghz | 8.71705 | 8.71659 | 8.32451 | 8.32425 | 9.15313 | 9.1518 |
+| overlap_min_pct | 106.852 | 106.274 | 78.9451 | 78.7436 | 134.314 | 134.381 |
+| reach_margin_mhz | 9.85771 | 9.90965 | 6.27353 | 6.35253 | 14.2342 | 14.4919 |
+| kvco_mhz_per_v | 157.458 | 157.642 | 189.625 | 189.074 | 171.859 | 171.361 |
+| kvco_local_mhz_per_v | 212.118 | 212.163 | 194.589 | 194.662 | 201.592 | 201.418 |
+| lock_vtune_v | 0.717444 | 0.718038 | 0.669949 | 0.67035 | 0.550168 | 0.54951 |
+| band_step_max_mhz | 58.0834 | 58.0857 | 57.684 | 57.6439 | 58.0713 | 57.8327 |
+| vce_max_v | 1.43287 | 1.43287 | 1.43441 | 1.43441 | 1.55895 | 1.55895 |
+| tail_code, swing_vpk | 17, 0.934825 | 17, 0.934825 | 21, 0.933247 | 21, 0.933247 | 14, 0.942937 | 14, 0.942937 |
+| sweep, simulated ns | 86.4 | 69.1 | 86.4 | 71.1 | 86.4 | 67.1 |
+| sweep, s of CPU | 633.1 | 500.9 | 1274.3 | 941.8 | 775.1 | 659.6 |
+| cpu_min | 13.76 | 11.67 | 26.04 | 19.78 | 16.86 | 15.13 |
 
-The tt column comes from `signoff sim signoff/sspll.toml tuning --corner tt` on the branch, whose circuits and bench code for these blocks are those of 6e9499e apart from the two changes. The lock point moved by 0.6 mV because it is fitted to the band's three points, and the local slope is read at the new lock point. SLOW_FAST_PLACEHOLDER
+The new columns come from `signoff sim signoff/sspll.toml tuning --corner CORNER` on the branch, whose circuits and bench code for these blocks are those of 6e9499e apart from the two changes. At slow and fast every sweep figure is the one that the shorter read gives on the raw files of 6e9499e, to the six digits printed, so skipping the first Newton attempt at slow changed nothing. The lock point moves by up to 0.7 mV because it is fitted to the band's three points, and the local slope is read at the new lock point. The bench's rows keep their state at every corner: band_overlap and vce_max are met, and band_reach is met at fast and missed at tt and slow, as before. The sweep simulates 20, 18 and 22 % fewer nanoseconds at tt, slow and fast, and its CPU time fell by 21, 26 and 15 %. That is still far from the plan's 3 minutes. The sweep's 96 points each settle for 0.3 ns from their own kick, and that settle is now over 40 % of a point.
 
 ## Levers tried and not taken
 
