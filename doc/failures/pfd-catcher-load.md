@@ -16,4 +16,4 @@ We left the catcher's flops and synchroniser out of the load because they hang o
 
 The dead zones are searched to 4 ps, so the new load moves none of them, and the narrowest pulse is 0.44 ps shorter. The pump figures come from runs without the phase detector and do not change.
 
-At slow and fast (`--corner slow`, `--corner fast`) every dead zone and pump figure is again that of the 6e9499e run, and the bench took 3.65 and 3.89 CPU minutes against 3.51 and 3.18. The narrowest pulse moved from 306.775 to 306.668 ps at slow and from 222.389 to 235.264 ps at fast. The narrowest pulse is the one of the probe just outside a zone, whose width depends on how far the probe lies beyond the edge, so it is the figure most sensitive to the load. The pump_mismatch row stays missed at every corner (17.0, 27.3 and 21.5 %), as before.
+At slow and fast (`--corner slow`, `--corner fast`) every dead zone and pump figure is again that of the 6e9499e run, and the bench took 3.65 and 3.89 CPU minutes against 3.51 and 3.18. The narrowest pulse moved from 306.775 to 306.668 ps at slow and from 222.389 to 235.264 ps at fast. The narrowest pulse comes from a probe a few picoseconds outside a zone, where the pulse is only just resolved, so its width is the figure most sensitive to the load. No row reads it. The pump_mismatch row stays missed at every corner (17.0, 27.3 and 21.5 %), as before.
