@@ -38,10 +38,10 @@ The slicer's settle run started at the sine phase of each run's first edge and w
 
 | Figure (schematic) | tt, before | tt, after | slow, before | slow, after | fast, before | fast, after |
 |---|---|---|---|---|---|---|
-| pulling_mhz_per_rad | 0.0445841 | 0.044959 | 0.0446356 | PS1 | 0.137295 | PF1 |
-| lock_deg | −1.8776 | −1.8739 | −131.282 | PS2 | 98.142 | PF2 |
-| tank_ghz | 7.9772 | 7.9772 | 7.99327 | PS3 | 8.00457 | PF3 |
-| band, tail_code | 13, 17 | 13, 17 | 5, 21 | PS4 | 22, 14 | PF4 |
-| cpu_min | 18.58 | 15.42 | 19.59 | PS5 | 21.49 | PF5 |
+| pulling_mhz_per_rad | 0.0445841 | 0.044959 | 0.0446356 | 0.0465716 | 0.137295 | 0.136926 |
+| lock_deg | −1.8776 | −1.8739 | −131.282 | −131.252 | 98.142 | 98.1374 |
+| tank_ghz | 7.9772 | 7.9772 | 7.99327 | 7.99327 | 8.00457 | 8.00457 |
+| band, tail_code | 13, 17 | 13, 17 | 5, 21 | 5, 21 | 22, 14 | 22, 14 |
+| cpu_min | 18.58 | 15.42 | 19.59 | 17.30 | 21.49 | 20.37 |
 
-At tt the fine reads moved by at most 0.06 deg in phase, 1 kHz in frequency (the resolution of the logged reads) and 4 nA in vtune current, and the slope by 0.4 kHz/rad (0.8 %), well inside the row's limit of 0.5 MHz/rad and inside what a kilohertz on each read can move a parabola over 1.2 rad. The saving by count is one slicer run of 300 ns. The coarse and fine runs themselves did not change and took 265 and 464 s, against 285 and 549 s in the 6e9499e run, so most of the drop in cpu_min at tt is the machine's load. The bench stays near 15 to 19 CPU minutes a corner, far from the plan's 8. Shorter coarse or fine runs, or fewer fine points, would change which periods are read and the up-and-down order that cancels the remainder of each phase step (see "Pulling bench: the lock point fell outside the fine points at tt"), and none was tried here.
+The fine reads moved by at most 0.06, 0.28 and 0.08 deg in phase at tt, slow and fast, by 1 kHz in frequency (the resolution of the logged reads) and by 4, 13 and 5 nA in vtune current. The slope moved by 0.4, 1.9 and 0.4 kHz/rad. The parabola leaves residuals of 118, 60 and 200 kHz rms on the eight fine reads of the 6e9499e run, because the reads on the way up and down differ, and the slope's standard error from that fit is 108, 83 and 237 kHz/rad. The changes are about 2 % of that, and the pulling_slope row (0.5 MHz/rad) stays met at every corner. The saving by count is one slicer run of 300 ns. The coarse and fine runs themselves did not change and took 265 and 464 s at tt, against 285 and 549 s in the 6e9499e run, so most of the drop in cpu_min is the machine's load. The bench stays near 15 to 19 CPU minutes a corner, far from the plan's 8. Shorter coarse or fine runs, or fewer fine points, would change which periods are read and the up-and-down order that cancels the remainder of each phase step (see "Pulling bench: the lock point fell outside the fine points at tt"), and none was tried here.
