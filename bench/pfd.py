@@ -1,10 +1,12 @@
 """Dead zones of pfd_dz, narrowed in a few runs of many reference cycles, and the pump's up/down mismatch."""
 
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import catcher, measure
 from .sim import SimulationError
 
 PERIOD = 4e-9
@@ -67,13 +69,87 @@ def stimulus(probes, vdd):
     return text(ref), text(div), FIRST + len(cycles) * PERIOD
 
 
-def circuit(probes, vdd):
-    """One zone at a time, because dz_wide is held for the whole run."""
+OUTPUT_PINS = ("Y", "X")
+
+
+def pulse_latch(design, ports):
+    """The set-reset latch that a pump pulse reaches first in the mapped catcher, as subcircuit pulse_latch.
+
+    The pulse must drive one sg13g2_inv_1, whose output sets a pair of cross-coupled sg13g2_nand2_1.
+    The clear input of the pair is tied low by a kit tie cell, as in reset, so that every pulse
+    finds the latch clear. The flops behind the latch are left out: they load caught, not the pulse.
+    """
+    module = design.get("modules", {}).get(catcher.TOP)
+    if module is None or "pulse" not in module.get("ports", {}) or "caught" not in module.get("ports", {}):
+        raise catcher.CatcherError(f"the mapped netlist holds no {catcher.TOP} with pulse and caught ports")
+    pulse, = module["ports"]["pulse"]["bits"]
+    caught, = module["ports"]["caught"]["bits"]
+    cells = [cell for cell in module["cells"].values() if not cell["type"].startswith("$")]
+
+    def output(cell):
+        nets = [bits[0] for pin, bits in cell["connections"].items() if pin in OUTPUT_PINS]
+        if len(nets) != 1:
+            raise catcher.CatcherError(f"{cell['type']} has {len(nets)} output pins")
+        return nets[0]
+
+    def inputs(cell):
+        return [bits[0] for pin, bits in cell["connections"].items() if pin not in OUTPUT_PINS]
+
+    def only(found, what):
+        if len(found) != 1:
+            raise catcher.CatcherError(f"the mapped catcher has {len(found)} {what}, expected one")
+        return found[0]
+
+    first = only([cell for cell in cells if pulse in inputs(cell)], "cells on the pulse")
+    if first["type"] != "sg13g2_inv_1":
+        raise catcher.CatcherError(f"the pulse drives {first['type']}, not the latch's sg13g2_inv_1")
+    set_n = output(first)
+    setting = only([cell for cell in cells if set_n in inputs(cell) and cell["type"] == "sg13g2_nand2_1"],
+                   "NAND gates on the inverted pulse")
+    if output(setting) != caught:
+        raise catcher.CatcherError("the NAND gate set by the pulse does not drive caught")
+    caught_n = only([net for net in inputs(setting) if net != set_n], "other inputs of the setting NAND gate")
+    clearing = only([cell for cell in cells if cell["type"] == "sg13g2_nand2_1" and output(cell) == caught_n],
+                    "NAND gates driving the setting gate")
+    if caught not in inputs(clearing):
+        raise catcher.CatcherError("the two NAND gates of the latch are not cross-coupled")
+    clear_n = only([net for net in inputs(clearing) if net != caught], "clear inputs of the latch")
+
+    names = {pulse: "pulse", set_n: "set_n", caught: "caught", caught_n: "caught_n", clear_n: "clear_n"}
+    lines = [".subckt pulse_latch pulse vdd12 vss"]
+    for number, cell in enumerate((first, setting, clearing)):
+        pins = []
+        for pin in ports[cell["type"]]:
+            if pin in catcher.POWER:
+                pins.append(catcher.POWER[pin])
+            elif pin in cell["connections"]:
+                pins.append(names[cell["connections"][pin][0]])
+            else:
+                raise catcher.CatcherError(f"{cell['type']} pin {pin} is not connected")
+        lines.append(f"x{number} {' '.join(pins)} {cell['type']}")
+    lines += ["xclear clear_n vdd12 vss sg13g2_tielo", ".ends pulse_latch"]
+    return "\n".join(lines) + "\n"
+
+
+def catcher_load(session):
+    """The pulse latch of the logic's catcher, as Yosys maps the catcher onto kit cells."""
+    kit_root = os.environ.get("PDK_ROOT")
+    if not kit_root:
+        raise catcher.CatcherError("PDK_ROOT is not set")
+    design = catcher.synthesise(Path(session.folder), kit_root)
+    text = pulse_latch(design, catcher.kit_ports(session.kit_cells, ("sg13g2_inv_1", "sg13g2_nand2_1")))
+    print("pfd: up and dn each load the catcher's pulse latch, " + ", ".join(
+        line.split()[-1] for line in text.splitlines()[1:-1]), file=sys.stderr)
+    return text
+
+
+def circuit(probes, vdd, load):
+    """One zone at a time, because dz_wide is held for the whole run. load defines pulse_latch."""
     if len({probe.wide for probe in probes}) != 1:
         raise ValueError("probes of both zones in one run")
     ref, div, stop = stimulus(probes, vdd)
     wide = vdd if probes[0].wide else 0.0
-    return f"""* phase detector with the pump and the logic's catch flops on up and dn
+    return f"""* phase detector with the pump and the logic's pulse latches on up and dn
 vref_src ref_src 0 pwl({ref})
 rref ref_src ref_clk {SOURCE_OHMS}
 vdiv_src div_src 0 pwl({div})
@@ -89,9 +165,9 @@ xfilter vtune vss cap_cmim w=30e-6 l=30e-6
 .ic v(vtune)=0.6
 
 vvdd_logic vdd_logic 0 {{vdd}}
-xcatch_up caught_up caught_up_bar up vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1
-xcatch_dn caught_dn caught_dn_bar dn vdd_logic catch_reset vdd_logic vss sg13g2_dfrbp_1
-xcatch_reset catch_reset vdd_logic vss sg13g2_tiehi
+{load.rstrip()}
+xcatch_up up vdd_logic vss pulse_latch
+xcatch_dn dn vdd_logic vss pulse_latch
 xload_ref ref_clk_bar ref_clk vdd_logic vss sg13g2_inv_1
 xload_div fdiv_bar fdiv vdd_logic vss sg13g2_inv_1
 """, stop
@@ -150,15 +226,15 @@ def zone_figures(narrow_lead, narrow_lag, wide_lead, wide_lag):
     return figures
 
 
-def simulate(session, name, probes):
-    text, stop = circuit(probes, session.vdd)
+def simulate(session, name, probes, load):
+    text, stop = circuit(probes, session.vdd, load)
     waves = session.tran(name, session.supplies() + text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12)
     widths = cycle_pulses(waves.time, waves["v(up)"], waves["v(dn)"], session.vdd / 2, WARMUP + len(probes))
     for probe, (up, dn) in zip(probes, widths[WARMUP:]):
         probe.up, probe.dn = up, dn
 
 
-def search(session, wide, results):
+def search(session, wide, results, load):
     """Narrow both signs of one zone down to RESOLUTION, keeping every probe."""
     tag = "wide" if wide else "narrow"
     probes = [Probe(0.0, wide), Probe(0.0, wide)]
@@ -166,7 +242,7 @@ def search(session, wide, results):
     done = []
     round_index = 0
     while True:
-        simulate(session, f"pfd_{tag}_{round_index}", probes)
+        simulate(session, f"pfd_{tag}_{round_index}", probes, load)
         done += probes
         brackets = {}
         for sign in (1, -1):
@@ -271,8 +347,9 @@ def pump(session):
 def run(session):
     # One ngspice at a time: sign-off gives each command bench one core.
     results = {}
+    load = catcher_load(session)
     for wide in (False, True):
-        search(session, wide, results)
+        search(session, wide, results, load)
 
     narrow, wide = results[False], results[True]
     widths = narrow["widths"] + wide["widths"]
@@ -283,4 +360,5 @@ def run(session):
     figures["min_pulse_ps"] = min(widths) * 1e12
     print(f"pfd: {len(widths)} pump pulses, narrowest {min(widths) * 1e12:.1f} ps", file=sys.stderr)
     figures.update(pump(session))
+    figures["cpu_min"] = session.cpu_minutes()
     return figures
