@@ -230,7 +230,7 @@ The third review read the landings of the logic, model and corners work, and ran
    * - LR-22
      - medium
      - With tt running, bandwidth_stack_max was 6.19 MHz against 6. One tail code is 3.7% of swing, wider than the model's ±3% amplitude spread, which was a constant, and so were the window and Gm·R spreads.
-     - The unity gain is re-centred near 5.0 MHz (loop filter R 8.0 kΩ and C2 0.6 pF). A's spread is one tail code step plus the amplitude detector's offset, D's comes from the measured window widths, and Gm·R's from the kit's rppd mismatch, each at the corner.
+     - The unity gain was re-centred near 5.0 MHz (loop filter R 8.0 kΩ and C2 0.6 pF) on the earlier sspd, and again on the follower sspd (R 10.45 kΩ) so that slow and fast lie inside 4 to 6 MHz. The window share D is taken from the step about the lock point, which the sspd bench's figure matches. A's spread is one tail code step plus the amplitude detector's offset, D's comes from the measured window widths, and Gm·R's from the kit's rppd mismatch, each at the corner.
      - Model bench rows bandwidth_stack_min and bandwidth_stack_max at three corners. The model document names each spread.
    * - LR-23
      - medium

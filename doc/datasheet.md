@@ -101,7 +101,7 @@ Run: the sspd and pulling benches of `signoff run signoff/sspll.toml` in the .ci
 
 ### loop_filter
 
-R = 8.0 kΩ rppd (0.5 µm wide, like the Gm degeneration) in series with C1 = 16 pF, C2 = 0.6 pF, both cap_cmim, and a transmission gate that holds vtune at v_preset while preset is high. The node between R and C1 is `c1top`. R and C2 were lowered from 9.0 kΩ and 0.8 pF to put the unity gain near 5.0 MHz at tt with the earlier sspd's measured detector response (the model document).
+R = 10.45 kΩ rppd (0.5 µm wide, like the Gm degeneration) in series with C1 = 16 pF, C2 = 0.6 pF, both cap_cmim, and a transmission gate that holds vtune at v_preset while preset is high. The node between R and C1 is `c1top`. R was raised from 8.0 kΩ so that the model's unity gain sits inside 4 to 6 MHz at slow and fast with the follower sspd's measured Kpd (the model document, section "Loop filter"). With the window share taken at the lock point the fast corner lies above 6 MHz, which the list of open items carries.
 
 ### Loop dynamics
 
