@@ -10,3 +10,18 @@ The restart settles for four reference periods before the reference's step, and 
 In the second run the tank phase did not move, yet the current through R grew from period to period (0.26, 0.76, 1.29 and 1.74 mV across R), so the estimates climbed by about 1° a period towards the phase that the loop later settled near. The restart sat at the first leg's lock point (−128.4°), about 4° below the settling periods' own estimate (−124.8°), and the detector's current does not reach its full value in the first period after a change of the sampled voltage. The hold capacitor passes only about half of each sample to the Gm gates through the transfer switch (design review of the landings, LR-20), and the estimates' steps (1.11°, 1.06° and 0.89°) shrink more slowly than that alone would give, so a slower settling of the pair's nodes after the restart, which solves them at DC, adds to it. The estimator takes the detector as memoryless, and the first leg's own estimates, which the restart uses, carry the same error.
 
 A third attempt would correct each period's current for the detector's measured response (the share of a step that reaches the Gm current in each period), which the model bench is to measure, or restart from the settling estimate of a longer leg. With samplers that hold directly on the Gm gates, as the sspd's redesign has them, the first cause goes away. The figures come from `signoff sim signoff/sspll.toml loop --corner tt` on the schematic at the commits named in the table.
+
+## The named run read period by period (tt)
+
+In the .ci/run of commit 6e9499e (schematic, today's filter) the spread was 7.11° with estimates −9.92°, −3.75°, −3.73° and −2.81°. Read per period from the run's raw files:
+
+| Leg (tt) | Tank phase | Held difference | Detector current | vtune less C1 |
+|---|---|---|---|---|
+| first leg, periods 0 to 6 | −71.6° to −76.4° | −193.5 to −196.3 mV | 2.04 to 2.06 µA | 12 to 16 mV |
+| restart, settling periods | −30.2° to −23.2° | not saved | 1.29 to 1.04 µA | 3 to 7 mV |
+| restart, 10 to 12 periods after the step | −7.8° | not saved | near 0 | 0.1 mV |
+| restart, last 20 periods | −9.3° falling to −10.5° | not saved | 43 to 110 nA | 0.35 to 0.88 mV |
+
+The first leg sat 68° from lock with the Gm pair saturated (the held difference and the current did not move for seven periods), because its first edge came from the open-loop estimate (−77.4°). Its linear estimate, −75° moved by 2.05 µA over 2.57 µA/rad, gave −30.0° with a spread of only 0.9°, so the estimates agreed with one another while all of them were 22° from the zero. The restart set vtune, C1 and C2 to the fitted vtune, and the held state, the slicer and vtune came out of the restart cleanly (vtune stayed within its ±4.5 mV tank-rate ripple of the restart value until the first edge, and C1 moved by 8 µV). The settling periods then pulled in from 22° away, and the first period's estimate carries the detector's partial response to a phase that moved by 1° in that period, which is where the 7° of spread comes from.
+
+The zero of the detector's mean current lies at −7.9° in this run (10 to 12 periods after the step, where C1 stops moving). Later the phase sags to −10.5° with a growing current, and the tank keeps running 30 to 60 kHz below 8 GHz while vtune climbs 1.2 mV in 90 ns. This is the loop following a tank that drifts down by about 2.7 kHz/ns at fixed vtune. A type-2 loop lags such a ramp by R·C1/(Kvco·Kpd), which is 4.7° with these blocks, and this is the −5.0° of loop.lock_point_difference_deg. In the first leg the same drift was near 26 kHz/ns. Of the named nodes the band bank's off bits (bank4_p and bank4_n, on 200 kΩ pull-ups), the vco's tail and i_vco, and amp_detect's peak nodes were still moving at the restart. Which one drives the tank was not found in this work. The drift is the circuit's own start-up, which the bench inherits because the first leg starts the oscillator from its operating point 28 ns before the restart.
