@@ -20,9 +20,12 @@ SWING = 0.9
 KVCO_GUESS = 190e6
 VTUNE_RANGE = (0.25, 0.95)
 
-# Short open-loop run for the divider's timing and a first frequency
+# Short open-loop run for the divider's timing and a first frequency. The sspd runs in it as in
+# the closed loop, because enabling the samplers and followers pulls the tank down by 2.7 MHz at tt
+# and 9.5 MHz at slow, and a first leg started that far off slips cycles instead of locking.
 OPEN_STOP = 5.2e-9
 OPEN_SETTLE = 1.5e-9
+OPEN_VTUNE = 0.6
 
 FIRST_PERIODS = 7
 FIT_FROM = 3
@@ -76,6 +79,7 @@ FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc1[a-d]\.1|xc2\.1))$
 # The sspd and pump of the core, which the enabled-state deck names without the xcore prefix, and
 # the nodes of theirs that follow the tank or hold a device's temperature rather than their own bias
 ENABLED_BLOCKS = re.compile(r"^xcore\.(xsspd|xpump)\.")
+ENABLED_SSPD = re.compile(r"^xcore\.xsspd\.")
 ENABLED_KEEP = re.compile(r"\.xca_[pn]\.1$|\.dt$")
 # Nodes of the controls that differ between the open deck and the closed one
 CLOSED_CONTROLS = re.compile(r"ss_en|fll_en")
@@ -84,11 +88,9 @@ SLICER_NODES_ALL = re.compile(r"^(ref_in|xcore\.xslicer\..+)$")
 # The Gm pair's gates, which the restart sets to the held voltage of the lock point
 SSPD = "xcore.xsspd."
 GATES = re.compile(r"^xcore\.xsspd\.gate_([pn])$")
-# The sampler's held nodes: hold nodes where a transfer switch follows, else the gates themselves
-HELD = (re.compile(r"^xcore\.xsspd\.hold_([pn])$"), GATES)
 
 RESTART_SAVE = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(ref_source)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)",
-                "v(xcore.xfilter.c1top)", "i(vvdd12)", "i(vvdd15)"]
+                "v(xcore.xfilter.c1top)", "v(xcore.xsspd.gate_p)", "v(xcore.xsspd.gate_n)", "i(vvdd12)", "i(vvdd15)"]
 
 # Every code and control of the logic comes from one pair of tie cells
 TIE_NETS = ("tie_low", "tie_high")
@@ -179,14 +181,18 @@ def core_guess(nodeset):
 
 # deck
 
-def code_levels(band, tail, closed):
-    """Level of every code bit and control port of sspll_core while the logic is static."""
+def code_levels(band, tail, closed, sampler=None):
+    """Level of every code bit and control port of sspll_core while the logic is static.
+
+    closed sets fll_en and, unless sampler says otherwise, ss_en.
+    """
     levels = {}
     for prefix, value, bits in (("band", band, 5), ("tail", tail, 5), ("duty_trim", 8, 4)):
         if not 0 <= value < 2 ** bits:
             raise ValueError(f"{prefix} code {value} does not fit {bits} bits")
         levels.update({f"{prefix}{bit}": (value >> bit) & 1 for bit in range(bits)})
-    levels.update(preset=0, fll_en=int(closed), ss_en=int(closed), dz_wide=1, clk_logic=0)
+    levels.update(preset=0, fll_en=int(closed), ss_en=int(closed if sampler is None else sampler), dz_wide=1,
+                  clk_logic=0)
     return levels
 
 
@@ -198,8 +204,8 @@ def core(levels):
             f"xtie_high {TIE_NETS[1]} vdd12 vss sg13g2_tiehi\nxtie_low {TIE_NETS[0]} vdd12 vss sg13g2_tielo\n")
 
 
-def circuit(session, band, tail, closed, reference):
-    text = session.supplies() + core(code_levels(band, tail, closed)) + reference + deck.logic_loads()
+def circuit(session, band, tail, closed, reference, sampler=None):
+    text = session.supplies() + core(code_levels(band, tail, closed, sampler)) + reference + deck.logic_loads()
     return text + "xconverter clk_out_p clk_out_n vss conv_load\n"
 
 
@@ -297,42 +303,39 @@ def sampling_edges(time, ref_clk, vdd):
 
 # first leg
 
-def held_nodes(names):
-    """The sampler's two held nodes among the deck's node names, p side first."""
-    for pattern in HELD:
-        found = sorted((match[1], name) for name in names if (match := pattern.match(name)))
-        if [side for side, _ in found] == ["n", "p"]:
-            return found[1][1], found[0][1]
-    raise SimulationError("the deck has no held nodes of the sampler")
+def enabled_start(session, operating, vtune, enabled=ENABLED_BLOCKS):
+    """Every node of the open deck's operating point, with the enabled blocks' nodes and the filter at vtune."""
+    start = forced(operating)
+    start.update(enabled_state(session, vtune, start, enabled))
+    for node in start:
+        if FILTER_NODES.match(node):
+            start[node] = vtune
+    return start
 
 
-def open_loop(session, band, tail, slicer, operating):
-    """Open deck from its operating point at 0.6 V: frequency, the first leg's alignment and its slicer state."""
-    nodeset = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in operating.items())
-    text = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
-    reference_path = ["ref_in"] + [node for node in operating if node.startswith("xcore.xslicer.")]
-    held = held_nodes(operating)
-    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)"] + [f"v({node})" for node in (*reference_path, *held)]
-    waves = session.tran("open_loop", text + nodeset, OPEN_STOP, STEP, save, maxstep=STEP, setup=OP_LIMITS)
-    frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, OPEN_SETTLE, OPEN_STOP)
-    log(f"open loop at 0.6 V: {frequency / 1e9:.6f} GHz")
-    alignment = first_alignment(waves, session.vdd, held)
+def open_loop(session, band, tail, operating):
+    """Open deck from its operating point at 0.6 V with the sspd enabled and the helper off.
 
-    # The slicer starts the first leg in the state it had one reference period into this run at
-    # the same reference phase, since an operating point at that phase leaves its coupling
-    # capacitor charged as at the peak.
-    moment = PERIOD_REF * (1 + (alignment["phase"] - REFERENCE_PHASE) / 360)
-    alignment["slicer"] = lock.snapshot(waves.time, {node: waves[f"v({node})"] for node in reference_path}, moment)
-    return frequency, alignment
-
-
-def first_alignment(waves, vdd, held):
-    """Start phase of the first leg's reference and fdiv's offset from its first sampling edge.
-
-    The open deck's sampler gives a first lock point from its first sample, and the first sampling
-    edge is put on fdiv's first edge, moved by less than half a tank period so that the tank
-    starts at that lock point.
+    Returns the tank's frequency and mean vtune over the run's later part, the divider's timing
+    for the first leg's alignment, and the waves of the reference path for its slicer state.
+    The Gm pair drives vtune through R while the tank slips against the reference, so the
+    frequency goes with the mean vtune of the same window.
     """
+    start = enabled_start(session, operating, OPEN_VTUNE, ENABLED_SSPD)
+    text = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE), sampler=True)
+    reference_path = ["ref_in"] + [node for node in operating if node.startswith("xcore.xslicer.")]
+    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(vtune)"] + [f"v({node})" for node in reference_path]
+    waves = session.tran("open_loop", text + lock.initial_conditions(start), OPEN_STOP, STEP, save, maxstep=STEP,
+                         setup=OP_LIMITS)
+    frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, OPEN_SETTLE, OPEN_STOP)
+    vtune = measure.average(waves.time, waves["v(vtune)"], OPEN_SETTLE, OPEN_STOP)
+    log(f"open loop with the sspd enabled: {frequency / 1e9:.6f} GHz at a mean vtune of {vtune:.5f} V")
+    path = waves.time, {node: waves[f"v({node})"] for node in reference_path}
+    return frequency, vtune, open_timing(waves, session.vdd), path
+
+
+def open_timing(waves, vdd):
+    """Tank period, the slicer's latency to the sampling edge, and fdiv's first rise with the tank phase there."""
     rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
     period = float(np.median(np.diff(rises[rises > OPEN_SETTLE])))
     edges = sampling_edges(waves.time, waves["v(ref_clk)"], vdd)
@@ -340,27 +343,38 @@ def first_alignment(waves, vdd, held):
         raise measure.MeasureError("ref_clk never fell in the open-loop run")
     # the source starts at its peak, so it falls through zero a quarter period after each whole period
     latency = float(edges[-1] - (np.floor((edges[-1] - PERIOD_REF / 4) / PERIOD_REF) * PERIOD_REF + PERIOD_REF / 4))
-    sample = waves[f"v({held[0]})"] - waves[f"v({held[1]})"]
-    estimate, sampler = lock.sampled_lock_point(waves.time, sample, rises, float(edges[0]))
-    log(f"open loop: lock point {estimate:.1f} deg from the first sample, sampler delay {sampler['delay_deg']:.1f} deg, "
-        f"held swing {sampler['held_swing_v'] * 1e3:.1f} mV")
-
     fdiv = measure.crossings(waves.time, waves["v(fdiv)"], vdd / 2, "rise")
     fdiv = fdiv[fdiv < rises[-2]]
     if len(fdiv) == 0:
         raise measure.MeasureError("fdiv never rose in the open-loop run")
-    tank = float(lock.tank_phase(rises, fdiv[:1])[0])
-    shift = float(lock.wrap(estimate - tank)) / 360 * period
-    edge = float(fdiv[0] + shift)
-    phase = 180.0 - 360.0 * (edge - latency) / PERIOD_REF
+    return {"period": period, "latency": latency, "fdiv": float(fdiv[0]),
+            "fdiv_phase": float(lock.tank_phase(rises, fdiv[:1])[0])}
+
+
+def first_alignment(timing, lock_point, path, ahead=0.0):
+    """Start phase of the first leg's reference, and the slicer's state for it.
+
+    The first sampling edge is put on fdiv's first edge, moved by less than half a tank period so
+    that the tank sits at lock_point there. ahead is how far the first leg's tank runs ahead of the
+    open-loop run's at that edge, in degrees, from their difference in frequency.
+    """
+    shift = float(lock.wrap(lock_point - ahead - timing["fdiv_phase"])) / 360 * timing["period"]
+    edge = timing["fdiv"] + shift
+    phase = 180.0 - 360.0 * (edge - timing["latency"]) / PERIOD_REF
     if not 90.0 <= phase <= LATEST_START_PHASE:
-        raise measure.MeasureError(f"fdiv's first edge at {fdiv[0] * 1e12:.1f} ps needs a reference start phase of "
-                                   f"{phase:.1f} degrees")
-    return {"delay": 0.0, "phase": phase, "edge": edge, "latency": latency, "fdiv_offset": -shift,
-            "open_lock_point": estimate, "sampler_delay": sampler["delay_deg"]}
+        raise measure.MeasureError(f"fdiv's first edge at {timing['fdiv'] * 1e12:.1f} ps needs a reference start "
+                                   f"phase of {phase:.1f} degrees")
+
+    # The slicer starts the first leg in the state it had one reference period into the open-loop
+    # run at the same reference phase, since an operating point at that phase leaves its coupling
+    # capacitor charged as at the peak.
+    moment = PERIOD_REF * (1 + (phase - REFERENCE_PHASE) / 360)
+    time, waves = path
+    return {"delay": 0.0, "phase": phase, "edge": edge, "latency": timing["latency"], "fdiv_offset": -shift,
+            "slicer": lock.snapshot(time, waves, moment)}
 
 
-def enabled_state(session, vtune, operating):
+def enabled_state(session, vtune, operating, enabled=ENABLED_BLOCKS):
     """The sspd's and the pump's nodes as they sit with ss_en and fll_en high, from an operating point of the two.
 
     The open deck holds both blocks off. Started from that point, the first leg switched the sspd's
@@ -377,7 +391,7 @@ def enabled_state(session, vtune, operating):
     text += "rtank_p tank_p_source tank_p 10\nrtank_n tank_n_source tank_n 10\n"
     text += f"vvtune vtune 0 {vtune:.6g}\nvref ref_source 0 {session.vdd:.6g}\nrref ref_source ref_clk 100\n"
     wanted = {node: f"v({node.removeprefix('xcore.')})" for node in operating
-              if ENABLED_BLOCKS.match(node) and not ENABLED_KEEP.search(node)}
+              if enabled.match(node) and not ENABLED_KEEP.search(node)}
     values = session.op("enabled", text, sorted(set(wanted.values())))
     missing = [vector for vector in wanted.values() if vector not in values]
     if missing:
@@ -391,11 +405,7 @@ def first_leg(session, band, tail, operating, vtune, alignment):
     The sspd and pump start as they sit when enabled, and the slicer and ref_in from the open-loop
     run at the reference phase of this start.
     """
-    start = forced(operating)
-    start.update(enabled_state(session, vtune, start))
-    for node in start:
-        if FILTER_NODES.match(node):
-            start[node] = vtune
+    start = enabled_start(session, operating, vtune)
     start.update(alignment["slicer"])
     reference = deck.reference(alignment["delay"], phase=alignment["phase"])
     text = circuit(session, band, tail, True, reference) + lock.initial_conditions(start)
@@ -671,18 +681,23 @@ def run(session):
 
     open_deck = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
     operating = operating_point(session, open_deck, (core_guess(chosen),) + OP_AIDS, simulated)
-    frequency, alignment = open_loop(session, band, tail, slicer, operating)
+    frequency, open_vtune, timing, open_path = open_loop(session, band, tail, operating)
     simulated.append(OPEN_STOP)
-    rough = float(np.clip(0.6 + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
+    rough = float(np.clip(open_vtune + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
     chord, slope = tuning_slopes(session, band, tail, rough, chosen, swing)
-    preset = float(np.clip(0.6 + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
-    log(f"first leg from vtune {preset:.5f} V, reference delay {alignment['delay'] * 1e12:.1f} ps, "
-        f"fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
+    preset = float(np.clip(open_vtune + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
+
+    # The first edge goes on the detector's zero from the detector deck at this corner. An estimate
+    # from the leg itself cannot reach a far lock point, because the Gm pair saturates there.
+    params, detector_lock = step.block_parameters(session, band, tail, preset, DETECTOR_POINTS, chosen)
+    ahead = 360 * (F_TARGET - frequency) * timing["fdiv"]
+    alignment = first_alignment(timing, detector_lock, open_path, ahead)
+    log(f"first leg from vtune {preset:.5f} V with its first edge on {detector_lock:.1f} deg, reference delay "
+        f"{alignment['delay'] * 1e12:.1f} ps, fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
 
     vectors = first_leg(session, band, tail, operating, preset, alignment)
     simulated.append(float(vectors["time"][-1]))
     leg = leg_periods(vectors, session.vdd, slope)
-    params, detector_lock = step.block_parameters(session, band, tail, leg["target"], DETECTOR_POINTS)
     detector = (params.kpd, params.r, params.c2)
     kept = capacitor_nodes(session.netlist.read_text())
     values, guesses, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector,
@@ -714,8 +729,9 @@ def run(session):
                                   start_vtune, start_c1, figures["settle_vtune_lock_v"]))
     figures.update(restart_figures)
     figures.update({
-        "open_lock_point_deg": alignment["open_lock_point"],
-        "sampler_delay_deg": alignment["sampler_delay"],
+        "first_placed_deg": float(lock.wrap(detector_lock)),
+        "open_frequency_mhz": (frequency - F_TARGET) / 1e6,
+        "open_vtune_v": open_vtune,
         "fdiv_offset_ps": alignment["fdiv_offset"] * 1e12,
         "band_code": band,
         "tail_code": tail,

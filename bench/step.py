@@ -36,14 +36,16 @@ def mismatch_pct(transistors, model, step=STEP_DEG):
     return float(100.0 * np.max(np.abs(lock.wrap(transistors - model))) / step)
 
 
-def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES):
+def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES, guess=None):
     """Model parameters from the blocks at this corner, measured at the loop's band, tail and lock vtune.
 
     The model's oscillator is referenced to the loop's tuning fit. The fit puts 8 GHz exactly at
     the restart vtune, so that vtune is the model's lock vtune and the model's frequency there is
-    the fit's. Kvco away from it is the tuning deck's local slope, not the fit's.
+    the fit's. Kvco away from it is the tuning deck's local slope, not the fit's. guess is the
+    tuning deck's operating point at band and tail where the caller has it already.
     """
-    guess = oscillator.nodeset(session, band, tail, "step_nodeset")
+    if guess is None:
+        guess = oscillator.nodeset(session, band, tail, "step_nodeset")
     kick = oscillator.kick(oscillator.SWING_TARGET, F_TARGET)
     kvco, swing = blocks.local_gain(session, band, tail, vtune, kick, guess)
     detector = blocks.detector(session, swing, vtune, points)

@@ -337,72 +337,63 @@ def test_every_code_comes_from_one_pair_of_tie_cells():
 
 # first leg and restart
 
-HELD_SWING = 0.2
-SAMPLER_DELAY = 45e-12
-
-
-def open_vectors(time, cycles, edge):
-    """The held differential of a sampler that tracks the tank and freezes SAMPLER_DELAY after edge."""
-    frozen = np.interp(edge + SAMPLER_DELAY, time, cycles)
-    angle = 2 * np.pi * np.where(time < edge + SAMPLER_DELAY, cycles, frozen)
-    return {"v(xcore.xsspd.hold_p)": 0.4 + HELD_SWING / 2 * np.sin(angle),
-            "v(xcore.xsspd.hold_n)": 0.4 - HELD_SWING / 2 * np.sin(angle)}
-
-
-def test_held_nodes_are_found_by_pattern():
-    names = ["vtune", "xcore.xsspd.gate_p", "xcore.xsspd.gate_n", "xcore.xsspd.hold_n", "xcore.xsspd.hold_p"]
-    assert loop.held_nodes(names) == ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n")
-    assert loop.held_nodes(names[:3]) == ("xcore.xsspd.gate_p", "xcore.xsspd.gate_n")
-    with pytest.raises(SimulationError):
-        loop.held_nodes(["vtune", "xcore.xsspd.gate_p"])
-
-
-def test_first_alignment_places_the_edge_on_fdiv_at_the_sampled_lock_point():
+def open_waves(fdiv_rise, cycles=lambda time: F_TANK * time + 0.3):
     time = grid(loop.OPEN_STOP)
-    cycles = F_TANK * time + 0.3
-    fdiv_rise = 0.77e-9
-    edge = T_REF / 4 + LATENCY
-    vectors = {name: values for name, values in tank(cycles).items()}
-    vectors.update(open_vectors(time, cycles, edge))
-    vectors["v(ref_clk)"] = square(time, edge)
-    vectors["v(fdiv)"] = square(time, fdiv_rise + T_REF / 2)
-    alignment = loop.first_alignment(Waves(time, vectors), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
-    assert alignment["latency"] == pytest.approx(LATENCY, abs=1e-15)
-    assert alignment["delay"] == 0.0
-    # the sampler freezes 45 ps late, so the lock point lies 129.6 degrees before a rising tank crossing
-    assert alignment["sampler_delay"] == pytest.approx(129.6, abs=0.5)
-    assert alignment["open_lock_point"] == pytest.approx(-129.6, abs=0.5)
-    # the source falls through zero where its phase reaches 180 degrees
-    falling = (180.0 - alignment["phase"]) / 360.0 * T_REF
-    assert alignment["edge"] == pytest.approx(falling + LATENCY)
-    assert alignment["edge"] - fdiv_rise == pytest.approx(-alignment["fdiv_offset"])
-    assert abs(alignment["fdiv_offset"]) <= T_TANK / 2
-    phase = 360 * ((F_TANK * alignment["edge"] + 0.3) % 1.0)
-    assert lock.wrap(phase - alignment["open_lock_point"]) == pytest.approx(0.0, abs=0.05)
-
-
-def open_run(fdiv_rise):
-    time = grid(loop.OPEN_STOP)
-    cycles = F_TANK * time
-    vectors = dict(tank(cycles))
-    vectors.update(open_vectors(time, cycles, T_REF / 4 + LATENCY))
+    vectors = dict(tank(cycles(time)))
     vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
     vectors["v(fdiv)"] = square(time, fdiv_rise + T_REF / 2) if fdiv_rise else np.zeros_like(time)
     return Waves(time, vectors)
 
 
+def reference_path():
+    time = grid(loop.OPEN_STOP)
+    return time, {"ref_in": 0.4 * np.sin(2 * np.pi * time / T_REF + np.pi / 2), "xcore.xslicer.n1": 0.7 + 1e7 * time}
+
+
+def test_open_timing_reads_the_latency_and_fdiv_phase():
+    timing = loop.open_timing(open_waves(0.77e-9), VDD)
+    assert timing["latency"] == pytest.approx(LATENCY, abs=1e-15)
+    assert timing["period"] == pytest.approx(T_TANK, rel=1e-6)
+    assert timing["fdiv"] == pytest.approx(0.77e-9, abs=1e-14)
+    # 0.77 ns holds 6.16 cycles, and the tank started 0.3 of a cycle in
+    assert timing["fdiv_phase"] == pytest.approx(lock.wrap(360 * (6.16 + 0.3)), abs=0.05)
+
+
+def test_open_timing_needs_fdiv():
+    with pytest.raises(MeasureError):
+        loop.open_timing(open_waves(None), VDD)
+
+
+@pytest.mark.parametrize("lock_point", [-129.6, -15.0, 100.0])
+def test_first_alignment_puts_the_edge_on_the_lock_point(lock_point):
+    timing = loop.open_timing(open_waves(0.77e-9), VDD)
+    alignment = loop.first_alignment(timing, lock_point, reference_path())
+    assert alignment["delay"] == 0.0
+    # the source falls through zero where its phase reaches 180 degrees
+    falling = (180.0 - alignment["phase"]) / 360.0 * T_REF
+    assert alignment["edge"] == pytest.approx(falling + LATENCY)
+    assert alignment["edge"] - 0.77e-9 == pytest.approx(-alignment["fdiv_offset"], abs=1e-14)
+    assert abs(alignment["fdiv_offset"]) <= T_TANK / 2
+    phase = 360 * ((F_TANK * alignment["edge"] + 0.3) % 1.0)
+    assert lock.wrap(phase - lock_point) == pytest.approx(0.0, abs=0.05)
+    # the slicer's state one reference period into the open run, at the same source phase
+    moment = T_REF * (1 + (alignment["phase"] - loop.REFERENCE_PHASE) / 360)
+    assert alignment["slicer"]["xcore.xslicer.n1"] == pytest.approx(0.7 + 1e7 * moment, abs=1e-9)
+    assert alignment["slicer"]["ref_in"] == pytest.approx(0.4 * np.sin(np.radians(alignment["phase"])), abs=1e-4)
+
+
+def test_first_alignment_takes_the_first_leg_ahead_of_the_open_run():
+    timing = loop.open_timing(open_waves(0.77e-9), VDD)
+    plain = loop.first_alignment(timing, -15.0, reference_path())
+    ahead = loop.first_alignment(timing, -15.0, reference_path(), ahead=20.0)
+    # a tank 20 degrees ahead at the edge needs the edge 20 degrees of tank phase earlier
+    assert plain["edge"] - ahead["edge"] == pytest.approx(20.0 / 360 * T_TANK, abs=1e-14)
+
+
 def test_first_alignment_refuses_an_early_fdiv():
+    timing = loop.open_timing(open_waves(0.1e-9), VDD)
     with pytest.raises(MeasureError):
-        loop.first_alignment(open_run(0.1e-9), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
-
-
-def test_first_alignment_needs_fdiv_and_a_sample():
-    with pytest.raises(MeasureError):
-        loop.first_alignment(open_run(None), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
-    waves = open_run(0.77e-9)
-    waves["v(xcore.xsspd.hold_p)"] = waves["v(xcore.xsspd.hold_n)"].copy()
-    with pytest.raises(MeasureError):
-        loop.first_alignment(waves, VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
+        loop.first_alignment(timing, -15.0, reference_path())
 
 
 def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
@@ -648,16 +639,18 @@ class StubSession(RawSession):
         self.runs.append((name, 60.0))
         assert list(setup) == list(loop.OP_LIMITS)
         if name == "open_loop":
+            assert "xtie_high" in circuit and ".ic v(xcore.xsspd.tail)=1.18" in circuit
+            assert ".ic v(xcore.xfilter.xc1a.1)=0.6\n" in circuit
             time = grid(stop)
             vectors = dict(tank(7.9937e9 * time + 0.1))
-            vectors.update(open_vectors(time, 7.9937e9 * time + 0.1, T_REF / 4 + LATENCY))
             vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
             vectors["v(fdiv)"] = square(time, 0.8e-9 + T_REF / 2)
+            vectors["v(vtune)"] = np.full_like(time, 0.605)
             vectors["v(ref_in)"] = 0.4 * np.sin(2 * np.pi * time / T_REF + np.pi / 2)
             vectors["v(xcore.xslicer.xcin.1)"] = vectors["v(ref_in)"]
             vectors["v(xcore.xslicer.n1)"] = 0.7 + 1e7 * time
-            assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)",
-                                 "v(xcore.xsspd.hold_p)", "v(xcore.xsspd.hold_n)"}
+            assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)", "v(vtune)"}
+            self.open = circuit
             return Waves(time, vectors)
         if name == "restart_probe":
             assert stop == loop.PROBE and ".ic v(tank_p)=" in circuit and "bref" not in circuit
@@ -719,9 +712,9 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     held = tuple(np.linspace(-0.35, 0.35, 9))
     seen = {}
 
-    def block_parameters(session, band, tail, vtune, points):
+    def block_parameters(session, band, tail, vtune, points, guess):
         seen["blocks"] = (band, tail, vtune)
-        assert points == loop.DETECTOR_POINTS
+        assert points == loop.DETECTOR_POINTS and guess.startswith(".nodeset")
         return Parameters(kvco=190e6, amplitude=0.34, gm_curve=GmCurve(held, tuple(-18e-6 * np.asarray(held))),
                           d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12, pump_up=80e-6, pump_down=83e-6,
                           dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9, dz_wide_lag=4e-9,
@@ -750,7 +743,14 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     assert figures["transistor_ns"] == pytest.approx(1e9 * simulated, rel=1e-6)
     assert (tmp_path / "lock_trace.csv").exists() and (tmp_path / "step_trace.csv").exists()
     assert len((tmp_path / "lock_trace.csv").read_text().splitlines()) == 46
-    assert seen["blocks"] == (13, 16, figures["restart_vtune_v"])
+    # the blocks are measured at the preset, which the open run's 7.9937 GHz at 0.605 V gives
+    assert seen["blocks"] == (13, 16, pytest.approx(0.605 + (F_TANK - 7.9937e9) / SLOPE))
+    assert figures["preset_vtune_v"] == pytest.approx(0.605 + (F_TANK - 7.9937e9) / SLOPE)
+    assert figures["first_placed_deg"] == pytest.approx(-170.0)
+    # the open deck runs the sspd enabled and the helper pump off
+    instance = next(line for line in session.open.splitlines() if line.startswith("xcore "))
+    ports = dict(zip(loop.deck.CORE_PORTS.split(), instance.split()[1:-1]))
+    assert (ports["ss_en"], ports["fll_en"]) == ("tie_high", "tie_low")
     assert figures["step_model_start_deg"] == pytest.approx(figures["start_phase_deg"], abs=1e-9)
     assert 0 <= figures["step_mismatch_pct"] < 1e3
     assert (tmp_path / "step_trace.csv").read_text().startswith("time_ns,phase_deg,model_phase_deg\n")
