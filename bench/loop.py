@@ -152,19 +152,19 @@ def band_and_tail(session):
 
 
 def tuning_slopes(session, band, tail, vtune, guess, swing):
-    """Slopes of the oscillator deck: the chord from 0.6 V to vtune, and the local one within 25 mV of vtune."""
+    """Slopes of the oscillator deck, the chord from 0.6 V to vtune and the local one within 25 mV of vtune, with the swing there."""
     start = oscillator.kick(swing, F_TARGET)
     points = [(band, tail, 0.6, start), (band, tail, vtune - blocks.KVCO_HALF_STEP, start),
               (band, tail, vtune + blocks.KVCO_HALF_STEP, start)]
-    (middle, _), (low, _), (high, _) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE,
-                                                           oscillator.WINDOW, guess)
+    (middle, _), (low, low_swing), (high, high_swing) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE,
+                                                                            oscillator.WINDOW, guess)
     local = (high - low) / (2 * blocks.KVCO_HALF_STEP)
     chord = ((high + low) / 2 - middle) / (vtune - 0.6) if abs(vtune - 0.6) > blocks.KVCO_HALF_STEP else local
     if not (local > 0 and chord > 0):
         raise measure.MeasureError(f"the tuning slopes about {vtune:.3f} V are {local / 1e6:.1f} and "
                                    f"{chord / 1e6:.1f} MHz/V")
     log(f"Kvco {local / 1e6:.1f} MHz/V about {vtune:.4f} V, {chord / 1e6:.1f} MHz/V from 0.6 V")
-    return float(chord), float(local)
+    return float(chord), float(local), float((low_swing + high_swing) / 2)
 
 
 def core_guess(nodeset):
@@ -440,19 +440,25 @@ def leg_periods(vectors, vdd, slope):
 def detector_zero(vectors, edges, phases, kpd, r, c2):
     """Tank phase at which the detector's current would vanish, one estimate from each period of the leg.
 
-    The detector's mean current in a period is the current through R into C1 plus the current that
-    charges C2. Each period's mid phase, moved by that current over Kpd, gives the zero, so a leg
-    that is still pulling in still measures the lock point.
+    The detector's mean current in a period is the current through R into C1 plus the charge that
+    C2 gains between the period's edges. Each period's mid phase, moved by that current over Kpd,
+    gives the zero, so a leg that is still pulling in still measures the lock point. vtune carries
+    a ripple of several millivolts at the tank's rate, so its level at each edge is its mean over
+    the tank period about the edge.
     """
     time = vectors["time"]
     vtune = vectors["v(vtune)"]
     across = vtune - vectors["v(xcore.xfilter.c1top)"]
-    middles = (edges[:-1] + edges[1:]) / 2
-    means = np.array([measure.average(time, vtune, first, second) for first, second in zip(edges[:-1], edges[1:])])
     through = np.array([measure.average(time, across, first, second) for first, second in zip(edges[:-1], edges[1:])])
-    current = through / r + c2 * np.gradient(means, middles)
+    levels = edge_levels(time, vtune, edges)
+    current = through / r + c2 * np.diff(levels) / np.diff(edges)
     centres = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
     return lock.wrap(centres + np.degrees(current / kpd))
+
+
+def edge_levels(time, values, edges, span=1 / F_TARGET):
+    """Mean of values over span centred on each edge."""
+    return np.array([measure.average(time, values, edge - span / 2, edge + span / 2) for edge in edges])
 
 
 def capacitor_nodes(netlist, cell="sspd"):
@@ -684,12 +690,13 @@ def run(session):
     frequency, open_vtune, timing, open_path = open_loop(session, band, tail, operating)
     simulated.append(OPEN_STOP)
     rough = float(np.clip(open_vtune + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
-    chord, slope = tuning_slopes(session, band, tail, rough, chosen, swing)
+    chord, slope, rough_swing = tuning_slopes(session, band, tail, rough, chosen, swing)
     preset = float(np.clip(open_vtune + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
 
     # The first edge goes on the detector's zero from the detector deck at this corner. An estimate
     # from the leg itself cannot reach a far lock point, because the Gm pair saturates there.
-    params, detector_lock = step.block_parameters(session, band, tail, preset, DETECTOR_POINTS, chosen)
+    params, detector_lock = step.block_parameters(session, band, tail, preset, DETECTOR_POINTS, chosen,
+                                                  (slope, rough_swing))
     ahead = 360 * (F_TARGET - frequency) * timing["fdiv"]
     alignment = first_alignment(timing, detector_lock, open_path, ahead)
     log(f"first leg from vtune {preset:.5f} V with its first edge on {detector_lock:.1f} deg, reference delay "

@@ -36,18 +36,21 @@ def mismatch_pct(transistors, model, step=STEP_DEG):
     return float(100.0 * np.max(np.abs(lock.wrap(transistors - model))) / step)
 
 
-def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES, guess=None):
+def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES, guess=None, gain=None):
     """Model parameters from the blocks at this corner, measured at the loop's band, tail and lock vtune.
 
     The model's oscillator is referenced to the loop's tuning fit. The fit puts 8 GHz exactly at
     the restart vtune, so that vtune is the model's lock vtune and the model's frequency there is
     the fit's. Kvco away from it is the tuning deck's local slope, not the fit's. guess is the
-    tuning deck's operating point at band and tail where the caller has it already.
+    tuning deck's operating point at band and tail, and gain its local slope and swing near vtune,
+    where the caller has them already.
     """
     if guess is None:
         guess = oscillator.nodeset(session, band, tail, "step_nodeset")
-    kick = oscillator.kick(oscillator.SWING_TARGET, F_TARGET)
-    kvco, swing = blocks.local_gain(session, band, tail, vtune, kick, guess)
+    if gain is None:
+        kick = oscillator.kick(oscillator.SWING_TARGET, F_TARGET)
+        gain = blocks.local_gain(session, band, tail, vtune, kick, guess)
+    kvco, swing = gain
     detector = blocks.detector(session, swing, vtune, points)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)

@@ -545,13 +545,19 @@ def test_detector_zero_adds_the_current_into_c2():
     plain = loop.detector_zero(vectors, edges, phases, *DETECTOR)
     assert plain == pytest.approx(lock.wrap(middles + 10.0), abs=1e-6)
 
-    # vtune falls as 10 mV e^(-t / 8 ns), so 1 pF takes 1.25 uA e^(-t / 8 ns) from the detector's current
+    # vtune falls as 10 mV e^(-t / 8 ns), so 1 pF gives the detector's current the charge it loses in each period
     charged = loop.detector_zero(vectors, edges, phases, DETECTOR[0], DETECTOR[1], 1e-12)
-    centres = (edges[:-1] + edges[1:]) / 2
-    drawn = -1e-12 * 0.01 / 8e-9 * np.exp(-centres / 8e-9)
+    drawn = 1e-12 * 0.01 * np.diff(np.exp(-edges / 8e-9)) / np.diff(edges)
     moved = lock.wrap(charged - plain)
-    assert moved[1:-1] == pytest.approx(np.degrees(drawn / DETECTOR[0])[1:-1], rel=0.15)
-    assert moved[3] < -1.0
+    assert moved == pytest.approx(np.degrees(drawn / DETECTOR[0]), rel=0.01)
+    assert moved[0] < -1.0
+
+
+def test_edge_levels_drop_the_tank_ripple():
+    time = grid(20e-9)
+    values = 0.62 + 1e5 * time + 0.005 * np.sin(2 * np.pi * F_TANK * time + 0.7)
+    levels = loop.edge_levels(time, values, np.array([2e-9, 6.03e-9, 10.01e-9]))
+    assert levels == pytest.approx(0.62 + 1e5 * np.array([2e-9, 6.03e-9, 10.01e-9]), abs=2e-5)
 
 
 # ngspice failure guards
@@ -707,14 +713,14 @@ class StubSession(RawSession):
 
 def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "band_and_tail", lambda session: (13, 16, ".nodeset v(xbias.na)=0.7\n", 0.9))
-    monkeypatch.setattr(loop, "tuning_slopes", lambda session, band, tail, vtune, guess, swing: (SLOPE, SLOPE))
+    monkeypatch.setattr(loop, "tuning_slopes", lambda session, band, tail, vtune, guess, swing: (SLOPE, SLOPE, 0.88))
     monkeypatch.setattr(loop, "settle_slicer", lambda session: ".ic v(xcore.xslicer.ctl)=0.6\n")
     held = tuple(np.linspace(-0.35, 0.35, 9))
     seen = {}
 
-    def block_parameters(session, band, tail, vtune, points, guess):
+    def block_parameters(session, band, tail, vtune, points, guess, gain):
         seen["blocks"] = (band, tail, vtune)
-        assert points == loop.DETECTOR_POINTS and guess.startswith(".nodeset")
+        assert points == loop.DETECTOR_POINTS and guess.startswith(".nodeset") and gain == (SLOPE, 0.88)
         return Parameters(kvco=190e6, amplitude=0.34, gm_curve=GmCurve(held, tuple(-18e-6 * np.asarray(held))),
                           d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12, pump_up=80e-6, pump_down=83e-6,
                           dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9, dz_wide_lag=4e-9,
@@ -762,10 +768,11 @@ def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
 
     def simulate(session, name, points, settle, window, guess):
         assert [round(point[2], 4) for point in points] == [0.6, 0.645, 0.695]
-        return [(curve(point[2]), 0.9) for point in points]
+        return [(curve(point[2]), 0.8 + point[2] / 10) for point in points]
 
     monkeypatch.setattr(loop.oscillator, "simulate", simulate)
-    chord, local = loop.tuning_slopes(None, 12, 18, 0.67, "", 0.9)
+    chord, local, swing = loop.tuning_slopes(None, 12, 18, 0.67, "", 0.9)
+    assert swing == pytest.approx(0.867, abs=1e-9)
     assert local == pytest.approx(150e6 + 400e6 * 0.07, rel=1e-9)
     assert chord == pytest.approx((curve(0.695) + curve(0.645) - 2 * curve(0.6)) / 2 / 0.07, rel=1e-9)
 
