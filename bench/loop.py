@@ -89,8 +89,19 @@ SLICER_NODES_ALL = re.compile(r"^(ref_in|xcore\.xslicer\..+)$")
 SSPD = "xcore.xsspd."
 GATES = re.compile(r"^xcore\.xsspd\.gate_([pn])$")
 
+# The varactor's gates are AC-coupled to the tank and fed from v_varbias through 20 kohm, and
+# v_varbias sits on 0.9 pF behind about 120 kohm. The tank's start moves the gates' mean and draws
+# v_varbias about 5 mV down, which then recovers over some hundreds of nanoseconds and pulls the tank
+# down by about 1 MHz through the whole restart. Neither node carries a DC current once the tank
+# runs steadily, so the restart puts the bias string at its operating point and the gates' mean on
+# v_varbias, and the first leg's fit counts vtune against the gates' mean.
+VARACTOR_GATES = ("xcore.xvco.vgate_p", "xcore.xvco.vgate_n")
+VARACTOR_BIAS = "xcore.v_varbias"
+BIAS_STRING = (VARACTOR_BIAS, "xcore.xbias.xcv.1", "xcore.xbias.preset_ref", "xcore.v_preset", "xcore.xbias.xcp.1")
+
 RESTART_SAVE = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(ref_source)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)",
-                "v(xcore.xfilter.c1top)", "v(xcore.xsspd.gate_p)", "v(xcore.xsspd.gate_n)", "i(vvdd12)", "i(vvdd15)"]
+                "v(xcore.xfilter.c1top)", "v(xcore.xsspd.gate_p)", "v(xcore.xsspd.gate_n)", f"v({VARACTOR_BIAS})",
+                *(f"v({node})" for node in VARACTOR_GATES), "i(vvdd12)", "i(vvdd15)"]
 
 # Every code and control of the logic comes from one pair of tie cells
 TIE_NETS = ("tie_low", "tie_high")
@@ -413,11 +424,14 @@ def first_leg(session, band, tail, operating, vtune, alignment):
     return read_all(session, "first_leg", text, stop)
 
 
-def leg_periods(vectors, vdd, slope):
+def leg_periods(vectors, vdd, slope, varbias):
     """Sampling edges, tank phases, period frequencies and mean vtune of the first leg, with its tuning fit.
 
     The tuning slope comes from the oscillator deck, and the leg's periods give only the offset,
-    because vtune can move by no more than a millivolt or two over them.
+    because vtune can move by no more than a millivolt or two over them. The varactor sees vtune
+    against its gates, whose mean still settles onto varbias during the leg, so the fit takes each
+    period's vtune less the gates' offset from varbias, which is the vtune the restart needs once
+    the gates sit on varbias.
     """
     time = vectors["time"]
     rises = tank_rises(time, vectors["v(tank_p)"], vectors["v(tank_n)"])
@@ -427,14 +441,17 @@ def leg_periods(vectors, vdd, slope):
         raise measure.MeasureError(f"the first leg has {len(edges)} sampling edges, {FIRST_PERIODS + 1} needed")
     phases = lock.tank_phase(rises, edges)
     frequencies = lock.period_frequencies(rises, edges)
-    vtune = np.array([measure.average(time, vectors["v(vtune)"], first, second)
-                      for first, second in zip(edges[:-1], edges[1:])])
-    fit = lock.OffsetFit(vtune[FIT_FROM:], frequencies[FIT_FROM:], slope)
+    periods = list(zip(edges[:-1], edges[1:]))
+    vtune = np.array([measure.average(time, vectors["v(vtune)"], first, second) for first, second in periods])
+    gates = np.array([np.mean([measure.average(time, vectors[f"v({node})"], first, second) for node in VARACTOR_GATES])
+                      for first, second in periods])
+    effective = vtune - (gates - varbias)
+    fit = lock.OffsetFit(effective[FIT_FROM:], frequencies[FIT_FROM:], slope)
     target = fit.vtune_for(F_TARGET)
     if not VTUNE_RANGE[0] <= target <= VTUNE_RANGE[1]:
         raise measure.MeasureError(f"the fitted vtune {target:.4f} V lies outside the tuning range")
     return {"rises": rises, "edges": edges, "phases": phases, "frequencies": frequencies, "vtune": vtune,
-            "fit": fit, "target": target}
+            "effective": effective, "gate_offset": gates - varbias, "fit": fit, "target": target}
 
 
 def detector_zero(vectors, edges, phases, kpd, r, c2):
@@ -478,12 +495,13 @@ def capacitor_nodes(netlist, cell="sspd"):
     return nodes
 
 
-def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
+def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept, settled):
     """Lock point and snapshot of the first leg; returns the restart's .ic values and guesses, reference phase and figures.
 
     detector holds Kpd, R and C2 of the blocks at this corner, for the lock point, and held_zero
     is the held voltage at which the Gm pair gives no current. kept names the sspd's nodes on its
-    capacitors, which keep the snapshot's charge.
+    capacitors, which keep the snapshot's charge. settled holds the bias string's nodes at the open
+    deck's operating point.
     """
     rises, edges, phases, vtune = leg["rises"], leg["edges"], leg["phases"], leg["vtune"]
     fit, target = leg["fit"], leg["target"]
@@ -507,6 +525,15 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
         if FILTER_NODES.match(node):
             values[node] = target
 
+    # bias string at its operating point, and each varactor gate moved so that its mean over the
+    # last period sits on v_varbias
+    varbias = settled[VARACTOR_BIAS]
+    varbias_before = values[VARACTOR_BIAS]
+    values.update(settled)
+    time = vectors["time"]
+    for node in VARACTOR_GATES:
+        values[node] += varbias - measure.average(time, vectors[f"v({node})"], moment - PERIOD_REF, moment)
+
     # The gates still hold the leg's last sample, and the first sample of the restart only
     # partly replaces it, so they start at the held voltage of the lock point about their common mode.
     # The pair's other nodes are solved afresh from the snapshot as a guess: forced as they were,
@@ -523,7 +550,7 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
 
     # reference moved so that the first sampling edge falls on the lock point
     tank_period = float(np.median(np.diff(rises[-40:])))
-    ahead = 360 * (fit.at(target) - fit.at(vtune[-1])) * (edges[-1] - moment)
+    ahead = 360 * (fit.at(target) - fit.at(leg["effective"][-1])) * (edges[-1] - moment)
     shift = float(lock.wrap(lock_point - phases[-1] - ahead)) / 360 * tank_period
     phase = alignment["phase"] + 360 * F_REF * (moment - alignment["delay"] - shift)
     following = rises[rises > moment]
@@ -534,6 +561,8 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
         "first_fit_error_mhz": fit.error(target, F_TARGET) / 1e6,
         "restart_vtune_v": target,
         "vtune_correction_mv": 1e3 * correction,
+        "gate_offset_mv": 1e3 * float(np.mean(leg["gate_offset"][FIT_FROM:])),
+        "varbias_moved_mv": 1e3 * (varbias - varbias_before),
         "held_moved_mv": 1e3 * (held_zero - held_before),
         "first_edge_ps": 1e12 * (edges[-1] - moment + shift),
         "snapshot_ns": 1e9 * moment,
@@ -544,6 +573,14 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
         f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps, "
         f"held voltage {held_before * 1e3:.1f} mV set to {held_zero * 1e3:.1f} mV")
     return forced(values, skip=None), guesses, phase % 360, figures
+
+
+def bias_string(operating):
+    """The bias string's nodes at the open deck's operating point."""
+    missing = [node for node in BIAS_STRING if node not in operating]
+    if missing:
+        raise SimulationError(f"the operating point has no node {missing[0]}")
+    return {node: operating[node] for node in BIAS_STRING}
 
 
 def reference_path(vectors):
@@ -704,11 +741,12 @@ def run(session):
 
     vectors = first_leg(session, band, tail, operating, preset, alignment)
     simulated.append(float(vectors["time"][-1]))
-    leg = leg_periods(vectors, session.vdd, slope)
+    settled = bias_string(operating)
+    leg = leg_periods(vectors, session.vdd, slope, settled[VARACTOR_BIAS])
     detector = (params.kpd, params.r, params.c2)
     kept = capacitor_nodes(session.netlist.read_text())
     values, guesses, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector,
-                                                      params.gm_curve.zero(), kept)
+                                                      params.gm_curve.zero(), kept, settled)
     path = reference_path(vectors)
     moment = restart_figures["snapshot_ns"] * 1e-9 - restart_figures["reference_shift_ps"] * 1e-12
     del vectors

@@ -396,13 +396,23 @@ def test_first_alignment_refuses_an_early_fdiv():
         loop.first_alignment(timing, -15.0, reference_path())
 
 
-def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
-    """A first leg whose vtune decays onto 0.62 V + 4 mV and whose tank follows it with 190 MHz/V."""
+VARBIAS = 1.07
+SETTLED = {"xcore.v_varbias": VARBIAS, "xcore.xbias.xcv.1": VARBIAS, "xcore.xbias.preset_ref": 0.599,
+           "xcore.v_preset": 0.608, "xcore.xbias.xcp.1": 0.608}
+
+
+def first_leg_vectors(phase=120.0, stop=None, step=1e-12, gate_dip=0.005):
+    """A first leg whose vtune decays onto 0.62 V + 4 mV and whose tank follows it with 190 MHz/V.
+
+    The varactor's gates start gate_dip below v_varbias and settle onto it, and the tank follows
+    vtune against their mean.
+    """
     first_edge = (180.0 - phase) / 360.0 * T_REF + LATENCY
     stop = stop or first_edge + loop.FIRST_PERIODS * T_REF + loop.MARGIN
     time = grid(stop, step)
     vtune = TARGET_VTUNE + 0.004 + 0.01 * np.exp(-time / 8e-9)
-    frequency = F_TANK + SLOPE * (vtune - TARGET_VTUNE)
+    gates = VARBIAS - gate_dip * np.exp(-time / 20e-9)
+    frequency = F_TANK + SLOPE * (vtune - (gates - VARBIAS) - TARGET_VTUNE)
     cycles = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time)))) + 0.2
     vectors = tank(cycles)
     vectors.update({
@@ -424,6 +434,13 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
         "v(xcore.xsspd.xch_p.1)": np.full_like(time, 0.41),
         "v(xcore.xsspd.src_p)": np.full_like(time, 0.93),
         "xcore.xvco.xm1#dbody": np.zeros_like(time),
+        "v(xcore.xvco.vgate_p)": gates + 0.002 + 0.05 * np.sin(2 * np.pi * cycles),
+        "v(xcore.xvco.vgate_n)": gates - 0.002 - 0.05 * np.sin(2 * np.pi * cycles),
+        "v(xcore.v_varbias)": VARBIAS - 0.004 + 0 * time,
+        "v(xcore.xbias.xcv.1)": VARBIAS - 0.004 + 0 * time,
+        "v(xcore.xbias.preset_ref)": np.full_like(time, 0.595),
+        "v(xcore.v_preset)": np.full_like(time, 0.604),
+        "v(xcore.xbias.xcp.1)": np.full_like(time, 0.604),
     })
     return vectors, cycles, {"delay": 0.0, "phase": phase}
 
@@ -455,8 +472,8 @@ def test_capacitor_nodes_of_the_sspd():
 
 def test_restart_from_the_first_leg():
     vectors, cycles, alignment = first_leg_vectors()
-    leg = loop.leg_periods(vectors, VDD, SLOPE)
-    values, guesses, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO, KEPT)
+    leg = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
+    values, guesses, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO, KEPT, SETTLED)
     time = vectors["time"]
     assert figures["restart_vtune_v"] == pytest.approx(TARGET_VTUNE, abs=2e-5)
     assert figures["first_fit_error_mhz"] < 0.01
@@ -479,6 +496,19 @@ def test_restart_from_the_first_leg():
     # C1 and C2 both restart at the fitted vtune, not with the leg's 1 mV across R
     for node in ("vtune", "xcore.xfilter.c1top", "xcore.xfilter.xc1a.1", "xcore.xfilter.xc2.1"):
         assert values[node] == pytest.approx(figures["restart_vtune_v"], abs=1e-9)
+
+    # the bias string restarts at its operating point, and each varactor gate's mean on v_varbias
+    for node, volts in SETTLED.items():
+        assert values[node] == volts
+    assert figures["varbias_moved_mv"] == pytest.approx(4.0)
+    last = (time >= at - T_REF) & (time <= at)
+    for node, side in (("xcore.xvco.vgate_p", 1), ("xcore.xvco.vgate_n", -1)):
+        snapshot = np.interp(at, time, vectors[f"v({node})"])
+        moved = VARBIAS - np.mean(vectors[f"v({node})"][last])
+        assert values[node] - snapshot == pytest.approx(moved, abs=1e-5)
+        assert values[node] - snapshot == pytest.approx(0.005 * np.exp(-(at - T_REF / 2) / 20e-9) - side * 0.002,
+                                                        abs=2e-4)
+    assert figures["gate_offset_mv"] < -1.0
 
     # the gates hold the lock point's voltage about their own common mode
     assert values["xcore.xsspd.gate_p"] - values["xcore.xsspd.gate_n"] == pytest.approx(HELD_ZERO, abs=1e-9)
@@ -519,10 +549,32 @@ def test_restart_from_the_first_leg():
 F_REF_TEST = 1 / T_REF
 
 
+def test_the_fit_counts_vtune_against_the_varactor_gates():
+    # without the gates' offset the fit would put the target where the dip leaves the tank
+    for dip in (0.0, 0.005, -0.01):
+        vectors, _, _ = first_leg_vectors(gate_dip=dip)
+        leg = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
+        assert leg["target"] == pytest.approx(TARGET_VTUNE, abs=2e-5)
+    vectors, _, _ = first_leg_vectors()
+    shifted = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS + 0.002)
+    assert shifted["target"] - TARGET_VTUNE == pytest.approx(0.002, abs=2e-5)
+    with pytest.raises(KeyError):
+        del vectors["v(xcore.xvco.vgate_n)"]
+        loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
+
+
+def test_bias_string_comes_from_the_operating_point():
+    operating = dict(SETTLED, vtune=0.6)
+    assert loop.bias_string(operating) == SETTLED
+    del operating["xcore.v_preset"]
+    with pytest.raises(SimulationError):
+        loop.bias_string(operating)
+
+
 def test_restart_with_a_wrong_slope_misses_the_target():
     vectors, _, alignment = first_leg_vectors()
-    leg = loop.leg_periods(vectors, VDD, SLOPE / 2)
-    _, _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO, KEPT)
+    leg = loop.leg_periods(vectors, VDD, SLOPE / 2, VARBIAS)
+    _, _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO, KEPT, SETTLED)
     assert abs(figures["restart_vtune_v"] - TARGET_VTUNE) > 2e-4
 
 
@@ -531,15 +583,15 @@ def test_restart_refuses_a_short_leg_or_missing_gates():
     cut = vectors["time"] < 20e-9
     short = {name: values[cut] for name, values in vectors.items()}
     with pytest.raises(MeasureError):
-        loop.leg_periods(short, VDD, SLOPE)
+        loop.leg_periods(short, VDD, SLOPE, VARBIAS)
     del vectors["v(xcore.xsspd.gate_n)"]
     with pytest.raises(SimulationError):
-        loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE), DETECTOR, HELD_ZERO, KEPT)
+        loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE, VARBIAS), DETECTOR, HELD_ZERO, KEPT, SETTLED)
 
 
 def test_detector_zero_adds_the_current_into_c2():
     vectors, _, _ = first_leg_vectors()
-    leg = loop.leg_periods(vectors, VDD, SLOPE)
+    leg = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
     edges, phases = leg["edges"], leg["phases"]
     middles = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
     plain = loop.detector_zero(vectors, edges, phases, *DETECTOR)
@@ -690,7 +742,8 @@ class StubSession(RawSession):
                              "v(xcore.xslicer.n1)": np.full(2, 0.7),
                              "v(ref_clk)": np.full(2, VDD), "v(tie_high)": np.full(2, VDD), "v(vdd15)": np.full(2, VDD_OSC),
                              "v(xcore.xsspd.tail)": np.full(2, 0.77), "v(xcore.xsspd.xca_p.1)": np.full(2, 1.45),
-                             "v(xcore.xsspd.hold_p)": np.full(2, 0.4), "v(xcore.xsspd.hold_n)": np.full(2, 0.4)})
+                             "v(xcore.xsspd.hold_p)": np.full(2, 0.4), "v(xcore.xsspd.hold_n)": np.full(2, 0.4),
+                             **{f"v({node})": np.full(2, volts) for node, volts in SETTLED.items()}})
         elif name == "first_leg":
             delay, phase = re.search(r"sin\(0 0\.4 \S+ (\S+) 0 (\S+)\)", circuit).groups()
             assert float(delay) == 0.0
