@@ -85,8 +85,7 @@ ENABLED_KEEP = re.compile(r"\.xca_[pn]\.1$|\.dt$")
 CLOSED_CONTROLS = re.compile(r"ss_en|fll_en")
 # The reference path, which the restart takes at the moment that matches its moved reference
 SLICER_NODES_ALL = re.compile(r"^(ref_in|xcore\.xslicer\..+)$")
-# The Gm pair's gates, which the restart sets to the held voltage of the lock point
-SSPD = "xcore.xsspd."
+# The Gm pair's gates, which the restart needs in its snapshot
 GATES = re.compile(r"^xcore\.xsspd\.gate_([pn])$")
 
 # The varactor's gates are AC-coupled to the tank and fed from v_varbias through 20 kohm, and
@@ -478,30 +477,11 @@ def edge_levels(time, values, edges, span=1 / F_TARGET):
     return np.array([measure.average(time, values, edge - span / 2, edge + span / 2) for edge in edges])
 
 
-def capacitor_nodes(netlist, cell="sspd"):
-    """Nodes of a cell that lie on one of its kit capacitors, with the capacitors' inner plates, in lower case."""
-    text = re.sub(r"\n\+", " ", netlist)
-    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise SimulationError(f"the netlist has no subcircuit {cell}")
-    nodes = set()
-    for line in match[0].splitlines():
-        words = line.split(";")[0].lower().split()
-        if len(words) >= 4 and words[0].startswith("x") and words[3] == "cap_cmim":
-            nodes.update(words[1:3])
-            nodes.add(f"{words[0]}.1")
-    if not nodes:
-        raise SimulationError(f"the subcircuit {cell} has no kit capacitors")
-    return nodes
+def restart(vectors, vdd, vdd_osc, alignment, leg, detector, settled):
+    """Lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures.
 
-
-def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept, settled):
-    """Lock point and snapshot of the first leg; returns the restart's .ic values and guesses, reference phase and figures.
-
-    detector holds Kpd, R and C2 of the blocks at this corner, for the lock point, and held_zero
-    is the held voltage at which the Gm pair gives no current. kept names the sspd's nodes on its
-    capacitors, which keep the snapshot's charge. settled holds the bias string's nodes at the open
-    deck's operating point.
+    detector holds Kpd, R and C2 of the blocks at this corner, for the lock point, and settled holds
+    the bias string's nodes at the open deck's operating point.
     """
     rises, edges, phases, vtune = leg["rises"], leg["edges"], leg["phases"], leg["vtune"]
     fit, target = leg["fit"], leg["target"]
@@ -534,19 +514,13 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept, se
     for node in VARACTOR_GATES:
         values[node] += varbias - measure.average(time, vectors[f"v({node})"], moment - PERIOD_REF, moment)
 
-    # The gates still hold the leg's last sample, and the first sample of the restart only
-    # partly replaces it, so they start at the held voltage of the lock point about their common mode.
-    # The pair's other nodes are solved afresh from the snapshot as a guess: forced as they were,
-    # they sat at the old held voltage, and the floating gates followed its sources back within 300 ps.
+    # The snapshot falls in the tracking half, so the Gm gates follow the samplers and every node
+    # of the sspd keeps the snapshot, periodic as the leg left it. Solving the pair's other nodes
+    # at DC instead, with the gates set to the pair's zero, made the first sample after the
+    # restart about 14 mV low at tt and at slow (near 3 degrees of the first settling estimate).
     gates = sorted(node for node in values if GATES.match(node))
     if len(gates) != 2:
         raise SimulationError("the snapshot has no pair of Gm gates")
-    common = (values[gates[0]] + values[gates[1]]) / 2
-    held_before = values[gates[1]] - values[gates[0]]
-    values[gates[1]], values[gates[0]] = common + held_zero / 2, common - held_zero / 2
-    solved = [node for node in values if node.startswith(SSPD) and node.removeprefix(SSPD) not in kept
-              and node not in gates]
-    guesses = {node: values.pop(node) for node in solved}
 
     # reference moved so that the first sampling edge falls on the lock point
     tank_period = float(np.median(np.diff(rises[-40:])))
@@ -563,16 +537,14 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept, se
         "vtune_correction_mv": 1e3 * correction,
         "gate_offset_mv": 1e3 * float(np.mean(leg["gate_offset"][FIT_FROM:])),
         "varbias_moved_mv": 1e3 * (varbias - varbias_before),
-        "held_moved_mv": 1e3 * (held_zero - held_before),
         "first_edge_ps": 1e12 * (edges[-1] - moment + shift),
         "snapshot_ns": 1e9 * moment,
         "reference_shift_ps": 1e12 * shift,
         "tank_rise_ps": 1e12 * (following[0] - moment),
     }
     log(f"first leg's lock point {lock_point:.2f} deg, vtune {vtune[-1]:.5f} V corrected to {target:.5f} V, "
-        f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps, "
-        f"held voltage {held_before * 1e3:.1f} mV set to {held_zero * 1e3:.1f} mV")
-    return forced(values, skip=None), guesses, phase % 360, figures
+        f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps")
+    return forced(values, skip=None), phase % 360, figures
 
 
 def bias_string(operating):
@@ -601,18 +573,14 @@ def slicer_restart(values, path, moment):
 
 # restarted leg
 
-def restart_state(values, guesses):
-    return lock.initial_conditions(values) + "".join(f".nodeset v({node})={volts:.7g}\n" for node, volts in guesses.items())
-
-
-def restart_jump(session, band, tail, values, guesses, phase, expected):
+def restart_jump(session, band, tail, values, phase, expected):
     """How much earlier the tank crosses zero after the restart than it did in the first leg.
 
     The operating point moves the tank nodes off their capacitors' plates by the coil's common-mode
     voltage, so that the coil keeps its current, and the tank steps when they are released. A short
     run of the same deck measures the step, and the reference moves with it.
     """
-    text = circuit(session, band, tail, True, deck.reference(0.0, phase=phase)) + restart_state(values, guesses)
+    text = circuit(session, band, tail, True, deck.reference(0.0, phase=phase)) + lock.initial_conditions(values)
     waves = session.tran("restart_probe", text, PROBE, STEP, ["v(tank_p)", "v(tank_n)"], maxstep=STEP, setup=OP_LIMITS)
     rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
     if len(rises) == 0:
@@ -628,11 +596,11 @@ def step_moment(phase, first_edge):
     return float(first_peak + np.ceil((after - first_peak) / period) * period)
 
 
-def restarted_leg(session, band, tail, values, guesses, phase, first_edge):
+def restarted_leg(session, band, tail, values, phase, first_edge):
     """Settling periods, the reference step at their end and the periods after it, in one run."""
     moment = step_moment(phase, first_edge)
     shift = STEP_DEG / 360 / F_TARGET
-    text = circuit(session, band, tail, True, stepped_reference(phase, moment, shift)) + restart_state(values, guesses)
+    text = circuit(session, band, tail, True, stepped_reference(phase, moment, shift)) + lock.initial_conditions(values)
     text += ".save " + " ".join(RESTART_SAVE) + "\n"
     stop = first_edge + (SETTLE_PERIODS + STEP_PERIODS) * PERIOD_REF + MARGIN
     waves = session.tran("restarted_leg", text, stop, STEP, RESTART_SAVE, maxstep=STEP, setup=OP_LIMITS)
@@ -744,14 +712,12 @@ def run(session):
     settled = bias_string(operating)
     leg = leg_periods(vectors, session.vdd, slope, settled[VARACTOR_BIAS])
     detector = (params.kpd, params.r, params.c2)
-    kept = capacitor_nodes(session.netlist.read_text())
-    values, guesses, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector,
-                                                      params.gm_curve.zero(), kept, settled)
+    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector, settled)
     path = reference_path(vectors)
     moment = restart_figures["snapshot_ns"] * 1e-9 - restart_figures["reference_shift_ps"] * 1e-12
     del vectors
 
-    jump, probed = restart_jump(session, band, tail, slicer_restart(values, path, moment), guesses, phase,
+    jump, probed = restart_jump(session, band, tail, slicer_restart(values, path, moment), phase,
                                 restart_figures["tank_rise_ps"] * 1e-12)
     simulated.append(probed)
     phase = (phase + 360 * F_REF * jump) % 360
@@ -760,7 +726,7 @@ def run(session):
     restart_figures["restart_jump_ps"] = jump * 1e12
     log(f"tank stepped {jump * 1e12:.2f} ps at the restart; reference moved with it")
 
-    waves, step_at = restarted_leg(session, band, tail, values, guesses, phase, restart_figures["first_edge_ps"] * 1e-12)
+    waves, step_at = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
     simulated.append(float(waves.time[-1]))
     rises, (settle_edges, settle_phases), (edges, phases) = restart_edges(waves, session.vdd, step_at)
     figures = settling(waves, rises, settle_edges, settle_phases, detector, slope, restart_figures["restart_vtune_v"])

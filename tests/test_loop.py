@@ -445,35 +445,17 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12, gate_dip=0.005):
     return vectors, cycles, {"delay": 0.0, "phase": phase}
 
 
-HELD_ZERO = 0.004
 SSPD_NETLIST = """* cells
-.subckt vco a b
-xcq a vss cap_cmim w=1u l=1u
-.ends
 .subckt sspd vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune
 xca_p tank_p att_p cap_cmim w=4.75e-6 l=4.75e-6   ; attenuator
-xch_p hold_p
-+ vss cap_cmim w=4.0e-6 l=4.0e-6
-XCQ Quiet vss cap_cmim w=11.5e-6 l=11.5e-6
-xmi_p drain_p gate_p src_p src_p sg13_lv_pmos w=12u l=0.25u ng=2
-xrd src_p src_n vss rppd w=0.5e-6 l=203e-6
 .ends sspd
 """
-KEPT = loop.capacitor_nodes(SSPD_NETLIST)
-
-
-def test_capacitor_nodes_of_the_sspd():
-    assert KEPT == {"tank_p", "att_p", "xca_p.1", "hold_p", "vss", "xch_p.1", "quiet", "xcq.1"}
-    with pytest.raises(SimulationError):
-        loop.capacitor_nodes(SSPD_NETLIST.replace(".subckt sspd", ".subckt other"))
-    with pytest.raises(SimulationError):
-        loop.capacitor_nodes(".subckt sspd a b\nxmi a b b b sg13_lv_pmos w=1u l=1u\n.ends\n")
 
 
 def test_restart_from_the_first_leg():
     vectors, cycles, alignment = first_leg_vectors()
     leg = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
-    values, guesses, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO, KEPT, SETTLED)
+    values, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, SETTLED)
     time = vectors["time"]
     assert figures["restart_vtune_v"] == pytest.approx(TARGET_VTUNE, abs=2e-5)
     assert figures["first_fit_error_mhz"] < 0.01
@@ -510,16 +492,11 @@ def test_restart_from_the_first_leg():
                                                         abs=2e-4)
     assert figures["gate_offset_mv"] < -1.0
 
-    # the gates hold the lock point's voltage about their own common mode
-    assert values["xcore.xsspd.gate_p"] - values["xcore.xsspd.gate_n"] == pytest.approx(HELD_ZERO, abs=1e-9)
-    assert values["xcore.xsspd.gate_p"] + values["xcore.xsspd.gate_n"] == pytest.approx(0.82, abs=1e-9)
-    assert figures["held_moved_mv"] == pytest.approx(4.0 - 80.0, abs=1e-6)
-    # the sspd's nodes on capacitors keep the snapshot, and the pair's other nodes are only a guess
-    assert values["xcore.xsspd.hold_p"] == pytest.approx(0.41) and values["xcore.xsspd.xch_p.1"] == pytest.approx(0.41)
-    assert guesses == {"xcore.xsspd.src_p": pytest.approx(0.93)}
-    assert "xcore.xsspd.src_p" not in values
-    state = loop.restart_state(values, guesses)
-    assert ".nodeset v(xcore.xsspd.src_p)=0.93\n" in state and ".ic v(xcore.xsspd.gate_p)=" in state
+    # every node of the sspd keeps the snapshot, the gates included
+    for node in ("xcore.xsspd.gate_p", "xcore.xsspd.gate_n", "xcore.xsspd.hold_p", "xcore.xsspd.xch_p.1",
+                 "xcore.xsspd.src_p"):
+        assert values[node] == pytest.approx(vectors[f"v({node})"][0])
+    assert ".nodeset" not in loop.lock.initial_conditions(values)
 
     # the coil's inner nodes are left out, and their common-mode voltage moves onto the tank nodes
     assert "xcore.xcoil.mid_p" not in values and "ref_source" not in values and "vdd15" not in values
@@ -574,7 +551,7 @@ def test_bias_string_comes_from_the_operating_point():
 def test_restart_with_a_wrong_slope_misses_the_target():
     vectors, _, alignment = first_leg_vectors()
     leg = loop.leg_periods(vectors, VDD, SLOPE / 2, VARBIAS)
-    _, _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO, KEPT, SETTLED)
+    _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, SETTLED)
     assert abs(figures["restart_vtune_v"] - TARGET_VTUNE) > 2e-4
 
 
@@ -586,7 +563,7 @@ def test_restart_refuses_a_short_leg_or_missing_gates():
         loop.leg_periods(short, VDD, SLOPE, VARBIAS)
     del vectors["v(xcore.xsspd.gate_n)"]
     with pytest.raises(SimulationError):
-        loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE, VARBIAS), DETECTOR, HELD_ZERO, KEPT, SETTLED)
+        loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE, VARBIAS), DETECTOR, SETTLED)
 
 
 def test_detector_zero_adds_the_current_into_c2():
@@ -720,7 +697,7 @@ class StubSession(RawSession):
             first = ((180.0 - np.degrees(radians)) / 360.0 % 1.0) * T_REF + LATENCY
             assert stop == pytest.approx(first + 44 * T_REF + loop.MARGIN, abs=1e-13)
             assert ".save v(tank_p)" in circuit and ".ic v(xcore.xfilter.c1top)=" in circuit
-            assert ".ic v(xcore.xsspd.gate_p)=" in circuit and ".nodeset v(xcore.xsspd.src_p)=" in circuit
+            assert ".ic v(xcore.xsspd.gate_p)=" in circuit and ".ic v(xcore.xsspd.src_p)=" in circuit
             waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time)
             self.stops.append(waves.time[-1])
             return waves
