@@ -25,3 +25,8 @@ In the .ci/run of commit 6e9499e (schematic, today's filter) the spread was 7.11
 The first leg sat 68° from lock with the Gm pair saturated (the held difference and the current did not move for seven periods), because its first edge came from the open-loop estimate (−77.4°). Its linear estimate, −75° moved by 2.05 µA over 2.57 µA/rad, gave −30.0° with a spread of only 0.9°, so the estimates agreed with one another while all of them were 22° from the zero. The restart set vtune, C1 and C2 to the fitted vtune, and the held state, the slicer and vtune came out of the restart cleanly (vtune stayed within its ±4.5 mV tank-rate ripple of the restart value until the first edge, and C1 moved by 8 µV). The settling periods then pulled in from 22° away, and the first period's estimate carries the detector's partial response to a phase that moved by 1° in that period, which is where the 7° of spread comes from.
 
 The zero of the detector's mean current lies at −7.9° in this run (10 to 12 periods after the step, where C1 stops moving). Later the phase sags to −10.5° with a growing current, and the tank keeps running 30 to 60 kHz below 8 GHz while vtune climbs 1.2 mV in 90 ns. This is the loop following a tank that drifts down by about 2.7 kHz/ns at fixed vtune. A type-2 loop lags such a ramp by R·C1/(Kvco·Kpd), which is 4.7° with these blocks, and this is the −5.0° of loop.lock_point_difference_deg. In the first leg the same drift was near 26 kHz/ns. Of the named nodes the band bank's off bits (bank4_p and bank4_n, on 200 kΩ pull-ups), the vco's tail and i_vco, and amp_detect's peak nodes were still moving at the restart. Which one drives the tank was not found in this work. The drift is the circuit's own start-up, which the bench inherits because the first leg starts the oscillator from its operating point 28 ns before the restart.
+
+## Attempts after the reading
+
+1. Commit 1566129, `signoff sim signoff/sspll.toml loop --corner tt` (schematic, today's filter), with the changes listed in the failure note "Loop bench: the restart at slow runs away from the first leg's lock point". The first leg started on the detector deck's zero (−15.7°), its estimates ran −1.1°, −5.3°, −6.6°, −7.1°, −7.2°, −7.2° and −7.0°, and the restart sat at −7.14°. The settling estimates were −5.59°, −8.29°, −8.48° and −8.60° (3.01° of spread, 2.68° at slow). The held difference after the first settling edge was 9.5 mV, against 23.7 to 24.7 mV after the next three at the same tank phase (−7.3° and −7.0°), and at slow the first sample was 13 mV low in the same way. About 14 mV at 274 mV/rad is the 2.9° of the first estimate. The first leg's own first sample, taken from the enabled sspd's operating point, was about 7 mV off in the same way. The restart had set the Gm gates to the pair's zero and solved the pair's other nodes at DC, while the snapshot lies in the tracking half, where the gates follow the samplers anyway. The other rows at tt in this run: start error 0.188 MHz, start phase 9.69°, phase wander 0.37°, 640 cycles, no helper pulses, 18.9 mW, step mismatch 23.7 %, gain ratio 1.42, 211.9 ns, 43.2 CPU minutes.
+2. Commit 4e1a1fc. Every node of the sspd restarts from the snapshot, the gates included, and nothing is solved afresh. Run at slow and fast with the loop filter of R 10.45 kΩ (see the results below).
