@@ -26,3 +26,14 @@ The restart now settles for four periods with no step, takes the lock point from
 (`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) The first run's restart moved the Gm gates off their voltage within the first nanosecond (failure note "Loop bench: the Gm gates left the lock point's voltage after the restart"), which left vtune 3.5 mV below the settled value at the step. In the second run the transistors' phase still rises by 0.6° over the first period after the step while the model's falls by 0.7°, and the largest difference (2.5°) comes four periods after the step. The first period's rise is the slicer's: its delay settles over a few edges after the reference moves, so part of the step reaches the sampling edge one period late, which the model cannot see. After that the transistors fall at about the model's rate but swing 1.1° further below the lock point before they return, the shape of a detector that passes only part of each sample in its first period, which the model does not yet take (design review of the landings, LR-20). The row stays unmet at tt with 25.2 % as its best figure, and it waits for the model to take the detector's measured response and for the sspd whose samplers hold on the gates.
 
 At slow (commit 94f27f9) the comparison gave 223 % with a fitted gain of 1.54, because the restart there ran away before the step (failure note "Loop bench: the restart at slow runs away from the first leg's lock point"). At fast (commit 67fbd24) it gave 27.7 % with a fitted gain of 0.71: the settling periods ran 0.47 MHz slow, and the transistors settled 6.5° below the settling periods' lock point while the model, started from their vtune, settled 3.3° below it.
+
+## Fourth attempt: a restart at the lock point with the varactor's bias settled
+
+With the first leg placed on the detector deck's zero, the preset taken with the sspd enabled and the varactor's bias string settled at the restart (failure notes "Loop bench: the restart at slow runs away from the first leg's lock point" and "Loop bench: the tank drifts with the varactor's bias after the start"), commit 1566129 gave:
+
+| Corner | Start phase | Transistors, lowest and last | Model, lowest and last | Mismatch | Fitted gain over the model's |
+|---|---|---|---|---|---|
+| tt | 9.69° | −1.92°, −1.60° | −0.66°, −0.66° | 23.7 % | 1.42 |
+| slow | 7.32° | −4.42°, −3.59° | −3.84°, −3.43° | 19.3 % | 0.816 |
+
+(`signoff sim signoff/sspll.toml loop --corner tt` and `--corner slow`, schematic, loop filter of R 8.0 kΩ.) A straight line through the detector's charge per period against the mid phase, over the 39 periods after the step, gives the loop's own Kpd: 3.10 µA/rad at tt and 2.23 µA/rad at slow, against 2.58 and 1.90 µA/rad in the model. The held slope agrees (272.5 against 274.0 mV/rad at tt, 192.8 against 202.1 mV/rad at slow), so the difference lies in the current per held volt, 11.4 and 11.6 µS in the loop against 9.4 µS from the detector deck at both corners. The detector deck drives ref_clk from a source through 100 Ω and vtune from a source, while the loop has the slicer's edges and the filter, and which of these sets the 20 % was not found in this work. At tt the transistors therefore fall faster than the model and swing 1.3° further below the lock point. At slow the same 20 % is offset by the drift that remains there (C1 climbing at 9 µV/ns over the last 20 periods), and the row is met only narrowly.
