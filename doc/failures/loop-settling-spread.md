@@ -30,3 +30,5 @@ The zero of the detector's mean current lies at −7.9° in this run (10 to 12 p
 
 1. Commit 1566129, `signoff sim signoff/sspll.toml loop --corner tt` (schematic, today's filter), with the changes listed in the failure note "Loop bench: the restart at slow runs away from the first leg's lock point". The first leg started on the detector deck's zero (−15.7°), its estimates ran −1.1°, −5.3°, −6.6°, −7.1°, −7.2°, −7.2° and −7.0°, and the restart sat at −7.14°. The settling estimates were −5.59°, −8.29°, −8.48° and −8.60° (3.01° of spread, 2.68° at slow). The held difference after the first settling edge was 9.5 mV, against 23.7 to 24.7 mV after the next three at the same tank phase (−7.3° and −7.0°), and at slow the first sample was 13 mV low in the same way. About 14 mV at 274 mV/rad is the 2.9° of the first estimate. The first leg's own first sample, taken from the enabled sspd's operating point, was about 7 mV off in the same way. The restart had set the Gm gates to the pair's zero and solved the pair's other nodes at DC, while the snapshot lies in the tracking half, where the gates follow the samplers anyway. The other rows at tt in this run: start error 0.188 MHz, start phase 9.69°, phase wander 0.37°, 640 cycles, no helper pulses, 18.9 mW, step mismatch 23.7 %, gain ratio 1.42, 211.9 ns, 43.2 CPU minutes.
 2. Commit 4e1a1fc. Every node of the sspd restarts from the snapshot, the gates included, and nothing is solved afresh. Run at slow and fast with the loop filter of R 10.45 kΩ (see the results below).
+
+At slow (commit 4e1a1fc, `signoff sim signoff/sspll.toml loop --corner slow`, schematic, loop filter of R 10.45 kΩ) the settling estimates were −140.02°, −139.54°, −139.11° and −138.70°, a spread of 1.31°, so the first period's outlier is gone. What is left is a steady climb of 0.44° a period while the tank ran 0.8 to 0.35 MHz slow through the settling periods (start error 0.184 MHz). The other figures of that run: start phase 7.80°, phase wander 1.21°, 640 cycles, no helper pulses, 18.5 mW, step mismatch 24.7 % with a fitted gain of 0.993, ref drift 0.29 ps, 212.1 ns.
