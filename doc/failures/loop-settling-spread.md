@@ -32,3 +32,5 @@ The zero of the detector's mean current lies at −7.9° in this run (10 to 12 p
 2. Commit 4e1a1fc. Every node of the sspd restarts from the snapshot, the gates included, and nothing is solved afresh. Run at slow and fast with the loop filter of R 10.45 kΩ (see the results below).
 
 At slow (commit 4e1a1fc, `signoff sim signoff/sspll.toml loop --corner slow`, schematic, loop filter of R 10.45 kΩ) the settling estimates were −140.02°, −139.54°, −139.11° and −138.70°, a spread of 1.31°, so the first period's outlier is gone. What is left is a steady climb of 0.44° a period while the tank ran 0.8 to 0.35 MHz slow through the settling periods (start error 0.184 MHz). The other figures of that run: start phase 7.80°, phase wander 1.21°, 640 cycles, no helper pulses, 18.5 mW, step mismatch 24.7 % with a fitted gain of 0.993, ref drift 0.29 ps, 212.1 ns.
+
+At fast (same commit and filter, `signoff sim signoff/sspll.toml loop --corner fast`) the estimates were 96.67°, 96.78°, 96.87° and 96.99°, a spread of 0.32°, with a start error of 0.170 MHz, a start phase of 8.62°, a phase wander of 1.63°, 640 cycles, no helper pulses, 19.5 mW, a step mismatch of 9.2 %, a fitted gain of 1.202 (against at most 1.2), 211.9 ns and 52.8 CPU minutes. The first leg at fast was still pulling in when it ended (estimates from 104.6° to 98.5°), and the restart at 99.14° lay 2.3° above the settling periods' lock point. tt has not been run with this commit.

@@ -43,3 +43,5 @@ A least-squares fit of the period frequency over the 44 restarted periods of the
 ## Fifth attempt: the sspd restarted from its snapshot, with the re-centred filter
 
 Commit 4e1a1fc restarts every node of the sspd from the snapshot and runs with the loop filter of R 10.45 kΩ. At slow (`signoff sim signoff/sspll.toml loop --corner slow`, schematic) the mismatch was 24.7 % with a fitted gain of 0.993. The model fell from 7.80° to 2.64° in the first four periods while the transistors fell only to 5.12°, and the two then ran within 1° of each other from the twelfth period on (both ended near −1.5° to −2.5° below the lock point, with the drift that remains at slow). The fitted gain is right, and the difference lies in the first periods after the step, where the transistors respond later than the model. The row stays unmet at slow with 19.3 % (attempt four, old filter) as its best figure and at tt with 23.7 %.
+
+At fast with the same commit (`signoff sim signoff/sspll.toml loop --corner fast`) the mismatch was 9.2 % and the fitted gain 1.202, just above the 1.2 limit of loop.gain_ratio, in the direction of the detector deck's low current per held volt found at tt and slow.
