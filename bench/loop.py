@@ -20,9 +20,12 @@ SWING = 0.9
 KVCO_GUESS = 190e6
 VTUNE_RANGE = (0.25, 0.95)
 
-# Short open-loop run for the divider's timing and a first frequency
+# Short open-loop run for the divider's timing and a first frequency. The sspd runs in it as in
+# the closed loop, because enabling the samplers and followers pulls the tank down by 2.7 MHz at tt
+# and 9.5 MHz at slow, and a first leg started that far off slips cycles instead of locking.
 OPEN_STOP = 5.2e-9
 OPEN_SETTLE = 1.5e-9
+OPEN_VTUNE = 0.6
 
 FIRST_PERIODS = 7
 FIT_FROM = 3
@@ -76,19 +79,28 @@ FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc1[a-d]\.1|xc2\.1))$
 # The sspd and pump of the core, which the enabled-state deck names without the xcore prefix, and
 # the nodes of theirs that follow the tank or hold a device's temperature rather than their own bias
 ENABLED_BLOCKS = re.compile(r"^xcore\.(xsspd|xpump)\.")
+ENABLED_SSPD = re.compile(r"^xcore\.xsspd\.")
 ENABLED_KEEP = re.compile(r"\.xca_[pn]\.1$|\.dt$")
 # Nodes of the controls that differ between the open deck and the closed one
 CLOSED_CONTROLS = re.compile(r"ss_en|fll_en")
 # The reference path, which the restart takes at the moment that matches its moved reference
 SLICER_NODES_ALL = re.compile(r"^(ref_in|xcore\.xslicer\..+)$")
-# The Gm pair's gates, which the restart sets to the held voltage of the lock point
-SSPD = "xcore.xsspd."
+# The Gm pair's gates, which the restart needs in its snapshot
 GATES = re.compile(r"^xcore\.xsspd\.gate_([pn])$")
-# The sampler's held nodes: hold nodes where a transfer switch follows, else the gates themselves
-HELD = (re.compile(r"^xcore\.xsspd\.hold_([pn])$"), GATES)
+
+# The varactor's gates are AC-coupled to the tank and fed from v_varbias through 20 kohm, and
+# v_varbias sits on 0.9 pF behind about 120 kohm. The tank's start moves the gates' mean and draws
+# v_varbias about 5 mV down, which then recovers over some hundreds of nanoseconds and pulls the tank
+# down by about 1 MHz through the whole restart. Neither node carries a DC current once the tank
+# runs steadily, so the restart puts the bias string at its operating point and the gates' mean on
+# v_varbias, and the first leg's fit counts vtune against the gates' mean.
+VARACTOR_GATES = ("xcore.xvco.vgate_p", "xcore.xvco.vgate_n")
+VARACTOR_BIAS = "xcore.v_varbias"
+BIAS_STRING = (VARACTOR_BIAS, "xcore.xbias.xcv.1", "xcore.xbias.preset_ref", "xcore.v_preset", "xcore.xbias.xcp.1")
 
 RESTART_SAVE = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(ref_source)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)",
-                "v(xcore.xfilter.c1top)", "i(vvdd12)", "i(vvdd15)"]
+                "v(xcore.xfilter.c1top)", "v(xcore.xsspd.gate_p)", "v(xcore.xsspd.gate_n)", f"v({VARACTOR_BIAS})",
+                *(f"v({node})" for node in VARACTOR_GATES), "i(vvdd12)", "i(vvdd15)"]
 
 # Every code and control of the logic comes from one pair of tie cells
 TIE_NETS = ("tie_low", "tie_high")
@@ -150,19 +162,19 @@ def band_and_tail(session):
 
 
 def tuning_slopes(session, band, tail, vtune, guess, swing):
-    """Slopes of the oscillator deck: the chord from 0.6 V to vtune, and the local one within 25 mV of vtune."""
+    """Slopes of the oscillator deck, the chord from 0.6 V to vtune and the local one within 25 mV of vtune, with the swing there."""
     start = oscillator.kick(swing, F_TARGET)
     points = [(band, tail, 0.6, start), (band, tail, vtune - blocks.KVCO_HALF_STEP, start),
               (band, tail, vtune + blocks.KVCO_HALF_STEP, start)]
-    (middle, _), (low, _), (high, _) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE,
-                                                           oscillator.WINDOW, guess)
+    (middle, _), (low, low_swing), (high, high_swing) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE,
+                                                                            oscillator.WINDOW, guess)
     local = (high - low) / (2 * blocks.KVCO_HALF_STEP)
     chord = ((high + low) / 2 - middle) / (vtune - 0.6) if abs(vtune - 0.6) > blocks.KVCO_HALF_STEP else local
     if not (local > 0 and chord > 0):
         raise measure.MeasureError(f"the tuning slopes about {vtune:.3f} V are {local / 1e6:.1f} and "
                                    f"{chord / 1e6:.1f} MHz/V")
     log(f"Kvco {local / 1e6:.1f} MHz/V about {vtune:.4f} V, {chord / 1e6:.1f} MHz/V from 0.6 V")
-    return float(chord), float(local)
+    return float(chord), float(local), float((low_swing + high_swing) / 2)
 
 
 def core_guess(nodeset):
@@ -179,14 +191,18 @@ def core_guess(nodeset):
 
 # deck
 
-def code_levels(band, tail, closed):
-    """Level of every code bit and control port of sspll_core while the logic is static."""
+def code_levels(band, tail, closed, sampler=None):
+    """Level of every code bit and control port of sspll_core while the logic is static.
+
+    closed sets fll_en and, unless sampler says otherwise, ss_en.
+    """
     levels = {}
     for prefix, value, bits in (("band", band, 5), ("tail", tail, 5), ("duty_trim", 8, 4)):
         if not 0 <= value < 2 ** bits:
             raise ValueError(f"{prefix} code {value} does not fit {bits} bits")
         levels.update({f"{prefix}{bit}": (value >> bit) & 1 for bit in range(bits)})
-    levels.update(preset=0, fll_en=int(closed), ss_en=int(closed), dz_wide=1, clk_logic=0)
+    levels.update(preset=0, fll_en=int(closed), ss_en=int(closed if sampler is None else sampler), dz_wide=1,
+                  clk_logic=0)
     return levels
 
 
@@ -198,8 +214,8 @@ def core(levels):
             f"xtie_high {TIE_NETS[1]} vdd12 vss sg13g2_tiehi\nxtie_low {TIE_NETS[0]} vdd12 vss sg13g2_tielo\n")
 
 
-def circuit(session, band, tail, closed, reference):
-    text = session.supplies() + core(code_levels(band, tail, closed)) + reference + deck.logic_loads()
+def circuit(session, band, tail, closed, reference, sampler=None):
+    text = session.supplies() + core(code_levels(band, tail, closed, sampler)) + reference + deck.logic_loads()
     return text + "xconverter clk_out_p clk_out_n vss conv_load\n"
 
 
@@ -297,42 +313,39 @@ def sampling_edges(time, ref_clk, vdd):
 
 # first leg
 
-def held_nodes(names):
-    """The sampler's two held nodes among the deck's node names, p side first."""
-    for pattern in HELD:
-        found = sorted((match[1], name) for name in names if (match := pattern.match(name)))
-        if [side for side, _ in found] == ["n", "p"]:
-            return found[1][1], found[0][1]
-    raise SimulationError("the deck has no held nodes of the sampler")
+def enabled_start(session, operating, vtune, enabled=ENABLED_BLOCKS):
+    """Every node of the open deck's operating point, with the enabled blocks' nodes and the filter at vtune."""
+    start = forced(operating)
+    start.update(enabled_state(session, vtune, start, enabled))
+    for node in start:
+        if FILTER_NODES.match(node):
+            start[node] = vtune
+    return start
 
 
-def open_loop(session, band, tail, slicer, operating):
-    """Open deck from its operating point at 0.6 V: frequency, the first leg's alignment and its slicer state."""
-    nodeset = "".join(f".nodeset v({node})={volts:.6g}\n" for node, volts in operating.items())
-    text = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
-    reference_path = ["ref_in"] + [node for node in operating if node.startswith("xcore.xslicer.")]
-    held = held_nodes(operating)
-    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)"] + [f"v({node})" for node in (*reference_path, *held)]
-    waves = session.tran("open_loop", text + nodeset, OPEN_STOP, STEP, save, maxstep=STEP, setup=OP_LIMITS)
-    frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, OPEN_SETTLE, OPEN_STOP)
-    log(f"open loop at 0.6 V: {frequency / 1e9:.6f} GHz")
-    alignment = first_alignment(waves, session.vdd, held)
+def open_loop(session, band, tail, operating):
+    """Open deck from its operating point at 0.6 V with the sspd enabled and the helper off.
 
-    # The slicer starts the first leg in the state it had one reference period into this run at
-    # the same reference phase, since an operating point at that phase leaves its coupling
-    # capacitor charged as at the peak.
-    moment = PERIOD_REF * (1 + (alignment["phase"] - REFERENCE_PHASE) / 360)
-    alignment["slicer"] = lock.snapshot(waves.time, {node: waves[f"v({node})"] for node in reference_path}, moment)
-    return frequency, alignment
-
-
-def first_alignment(waves, vdd, held):
-    """Start phase of the first leg's reference and fdiv's offset from its first sampling edge.
-
-    The open deck's sampler gives a first lock point from its first sample, and the first sampling
-    edge is put on fdiv's first edge, moved by less than half a tank period so that the tank
-    starts at that lock point.
+    Returns the tank's frequency and mean vtune over the run's later part, the divider's timing
+    for the first leg's alignment, and the waves of the reference path for its slicer state.
+    The Gm pair drives vtune through R while the tank slips against the reference, so the
+    frequency goes with the mean vtune of the same window.
     """
+    start = enabled_start(session, operating, OPEN_VTUNE, ENABLED_SSPD)
+    text = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE), sampler=True)
+    reference_path = ["ref_in"] + [node for node in operating if node.startswith("xcore.xslicer.")]
+    save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(vtune)"] + [f"v({node})" for node in reference_path]
+    waves = session.tran("open_loop", text + lock.initial_conditions(start), OPEN_STOP, STEP, save, maxstep=STEP,
+                         setup=OP_LIMITS)
+    frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, OPEN_SETTLE, OPEN_STOP)
+    vtune = measure.average(waves.time, waves["v(vtune)"], OPEN_SETTLE, OPEN_STOP)
+    log(f"open loop with the sspd enabled: {frequency / 1e9:.6f} GHz at a mean vtune of {vtune:.5f} V")
+    path = waves.time, {node: waves[f"v({node})"] for node in reference_path}
+    return frequency, vtune, open_timing(waves, session.vdd), path
+
+
+def open_timing(waves, vdd):
+    """Tank period, the slicer's latency to the sampling edge, and fdiv's first rise with the tank phase there."""
     rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
     period = float(np.median(np.diff(rises[rises > OPEN_SETTLE])))
     edges = sampling_edges(waves.time, waves["v(ref_clk)"], vdd)
@@ -340,27 +353,38 @@ def first_alignment(waves, vdd, held):
         raise measure.MeasureError("ref_clk never fell in the open-loop run")
     # the source starts at its peak, so it falls through zero a quarter period after each whole period
     latency = float(edges[-1] - (np.floor((edges[-1] - PERIOD_REF / 4) / PERIOD_REF) * PERIOD_REF + PERIOD_REF / 4))
-    sample = waves[f"v({held[0]})"] - waves[f"v({held[1]})"]
-    estimate, sampler = lock.sampled_lock_point(waves.time, sample, rises, float(edges[0]))
-    log(f"open loop: lock point {estimate:.1f} deg from the first sample, sampler delay {sampler['delay_deg']:.1f} deg, "
-        f"held swing {sampler['held_swing_v'] * 1e3:.1f} mV")
-
     fdiv = measure.crossings(waves.time, waves["v(fdiv)"], vdd / 2, "rise")
     fdiv = fdiv[fdiv < rises[-2]]
     if len(fdiv) == 0:
         raise measure.MeasureError("fdiv never rose in the open-loop run")
-    tank = float(lock.tank_phase(rises, fdiv[:1])[0])
-    shift = float(lock.wrap(estimate - tank)) / 360 * period
-    edge = float(fdiv[0] + shift)
-    phase = 180.0 - 360.0 * (edge - latency) / PERIOD_REF
+    return {"period": period, "latency": latency, "fdiv": float(fdiv[0]),
+            "fdiv_phase": float(lock.tank_phase(rises, fdiv[:1])[0])}
+
+
+def first_alignment(timing, lock_point, path, ahead=0.0):
+    """Start phase of the first leg's reference, and the slicer's state for it.
+
+    The first sampling edge is put on fdiv's first edge, moved by less than half a tank period so
+    that the tank sits at lock_point there. ahead is how far the first leg's tank runs ahead of the
+    open-loop run's at that edge, in degrees, from their difference in frequency.
+    """
+    shift = float(lock.wrap(lock_point - ahead - timing["fdiv_phase"])) / 360 * timing["period"]
+    edge = timing["fdiv"] + shift
+    phase = 180.0 - 360.0 * (edge - timing["latency"]) / PERIOD_REF
     if not 90.0 <= phase <= LATEST_START_PHASE:
-        raise measure.MeasureError(f"fdiv's first edge at {fdiv[0] * 1e12:.1f} ps needs a reference start phase of "
-                                   f"{phase:.1f} degrees")
-    return {"delay": 0.0, "phase": phase, "edge": edge, "latency": latency, "fdiv_offset": -shift,
-            "open_lock_point": estimate, "sampler_delay": sampler["delay_deg"]}
+        raise measure.MeasureError(f"fdiv's first edge at {timing['fdiv'] * 1e12:.1f} ps needs a reference start "
+                                   f"phase of {phase:.1f} degrees")
+
+    # The slicer starts the first leg in the state it had one reference period into the open-loop
+    # run at the same reference phase, since an operating point at that phase leaves its coupling
+    # capacitor charged as at the peak.
+    moment = PERIOD_REF * (1 + (phase - REFERENCE_PHASE) / 360)
+    time, waves = path
+    return {"delay": 0.0, "phase": phase, "edge": edge, "latency": timing["latency"], "fdiv_offset": -shift,
+            "slicer": lock.snapshot(time, waves, moment)}
 
 
-def enabled_state(session, vtune, operating):
+def enabled_state(session, vtune, operating, enabled=ENABLED_BLOCKS):
     """The sspd's and the pump's nodes as they sit with ss_en and fll_en high, from an operating point of the two.
 
     The open deck holds both blocks off. Started from that point, the first leg switched the sspd's
@@ -377,7 +401,7 @@ def enabled_state(session, vtune, operating):
     text += "rtank_p tank_p_source tank_p 10\nrtank_n tank_n_source tank_n 10\n"
     text += f"vvtune vtune 0 {vtune:.6g}\nvref ref_source 0 {session.vdd:.6g}\nrref ref_source ref_clk 100\n"
     wanted = {node: f"v({node.removeprefix('xcore.')})" for node in operating
-              if ENABLED_BLOCKS.match(node) and not ENABLED_KEEP.search(node)}
+              if enabled.match(node) and not ENABLED_KEEP.search(node)}
     values = session.op("enabled", text, sorted(set(wanted.values())))
     missing = [vector for vector in wanted.values() if vector not in values]
     if missing:
@@ -391,11 +415,7 @@ def first_leg(session, band, tail, operating, vtune, alignment):
     The sspd and pump start as they sit when enabled, and the slicer and ref_in from the open-loop
     run at the reference phase of this start.
     """
-    start = forced(operating)
-    start.update(enabled_state(session, vtune, start))
-    for node in start:
-        if FILTER_NODES.match(node):
-            start[node] = vtune
+    start = enabled_start(session, operating, vtune)
     start.update(alignment["slicer"])
     reference = deck.reference(alignment["delay"], phase=alignment["phase"])
     text = circuit(session, band, tail, True, reference) + lock.initial_conditions(start)
@@ -403,11 +423,14 @@ def first_leg(session, band, tail, operating, vtune, alignment):
     return read_all(session, "first_leg", text, stop)
 
 
-def leg_periods(vectors, vdd, slope):
+def leg_periods(vectors, vdd, slope, varbias):
     """Sampling edges, tank phases, period frequencies and mean vtune of the first leg, with its tuning fit.
 
     The tuning slope comes from the oscillator deck, and the leg's periods give only the offset,
-    because vtune can move by no more than a millivolt or two over them.
+    because vtune can move by no more than a millivolt or two over them. The varactor sees vtune
+    against its gates, whose mean still settles onto varbias during the leg, so the fit takes each
+    period's vtune less the gates' offset from varbias, which is the vtune the restart needs once
+    the gates sit on varbias.
     """
     time = vectors["time"]
     rises = tank_rises(time, vectors["v(tank_p)"], vectors["v(tank_n)"])
@@ -417,57 +440,48 @@ def leg_periods(vectors, vdd, slope):
         raise measure.MeasureError(f"the first leg has {len(edges)} sampling edges, {FIRST_PERIODS + 1} needed")
     phases = lock.tank_phase(rises, edges)
     frequencies = lock.period_frequencies(rises, edges)
-    vtune = np.array([measure.average(time, vectors["v(vtune)"], first, second)
-                      for first, second in zip(edges[:-1], edges[1:])])
-    fit = lock.OffsetFit(vtune[FIT_FROM:], frequencies[FIT_FROM:], slope)
+    periods = list(zip(edges[:-1], edges[1:]))
+    vtune = np.array([measure.average(time, vectors["v(vtune)"], first, second) for first, second in periods])
+    gates = np.array([np.mean([measure.average(time, vectors[f"v({node})"], first, second) for node in VARACTOR_GATES])
+                      for first, second in periods])
+    effective = vtune - (gates - varbias)
+    fit = lock.OffsetFit(effective[FIT_FROM:], frequencies[FIT_FROM:], slope)
     target = fit.vtune_for(F_TARGET)
     if not VTUNE_RANGE[0] <= target <= VTUNE_RANGE[1]:
         raise measure.MeasureError(f"the fitted vtune {target:.4f} V lies outside the tuning range")
     return {"rises": rises, "edges": edges, "phases": phases, "frequencies": frequencies, "vtune": vtune,
-            "fit": fit, "target": target}
+            "effective": effective, "gate_offset": gates - varbias, "fit": fit, "target": target}
 
 
 def detector_zero(vectors, edges, phases, kpd, r, c2):
     """Tank phase at which the detector's current would vanish, one estimate from each period of the leg.
 
-    The detector's mean current in a period is the current through R into C1 plus the current that
-    charges C2. Each period's mid phase, moved by that current over Kpd, gives the zero, so a leg
-    that is still pulling in still measures the lock point.
+    The detector's mean current in a period is the current through R into C1 plus the charge that
+    C2 gains between the period's edges. Each period's mid phase, moved by that current over Kpd,
+    gives the zero, so a leg that is still pulling in still measures the lock point. vtune carries
+    a ripple of several millivolts at the tank's rate, so its level at each edge is its mean over
+    the tank period about the edge.
     """
     time = vectors["time"]
     vtune = vectors["v(vtune)"]
     across = vtune - vectors["v(xcore.xfilter.c1top)"]
-    middles = (edges[:-1] + edges[1:]) / 2
-    means = np.array([measure.average(time, vtune, first, second) for first, second in zip(edges[:-1], edges[1:])])
     through = np.array([measure.average(time, across, first, second) for first, second in zip(edges[:-1], edges[1:])])
-    current = through / r + c2 * np.gradient(means, middles)
+    levels = edge_levels(time, vtune, edges)
+    current = through / r + c2 * np.diff(levels) / np.diff(edges)
     centres = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
     return lock.wrap(centres + np.degrees(current / kpd))
 
 
-def capacitor_nodes(netlist, cell="sspd"):
-    """Nodes of a cell that lie on one of its kit capacitors, with the capacitors' inner plates, in lower case."""
-    text = re.sub(r"\n\+", " ", netlist)
-    match = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S | re.I)
-    if not match:
-        raise SimulationError(f"the netlist has no subcircuit {cell}")
-    nodes = set()
-    for line in match[0].splitlines():
-        words = line.split(";")[0].lower().split()
-        if len(words) >= 4 and words[0].startswith("x") and words[3] == "cap_cmim":
-            nodes.update(words[1:3])
-            nodes.add(f"{words[0]}.1")
-    if not nodes:
-        raise SimulationError(f"the subcircuit {cell} has no kit capacitors")
-    return nodes
+def edge_levels(time, values, edges, span=1 / F_TARGET):
+    """Mean of values over span centred on each edge."""
+    return np.array([measure.average(time, values, edge - span / 2, edge + span / 2) for edge in edges])
 
 
-def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
-    """Lock point and snapshot of the first leg; returns the restart's .ic values and guesses, reference phase and figures.
+def restart(vectors, vdd, vdd_osc, alignment, leg, detector, settled):
+    """Lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures.
 
-    detector holds Kpd, R and C2 of the blocks at this corner, for the lock point, and held_zero
-    is the held voltage at which the Gm pair gives no current. kept names the sspd's nodes on its
-    capacitors, which keep the snapshot's charge.
+    detector holds Kpd, R and C2 of the blocks at this corner, for the lock point, and settled holds
+    the bias string's nodes at the open deck's operating point.
     """
     rises, edges, phases, vtune = leg["rises"], leg["edges"], leg["phases"], leg["vtune"]
     fit, target = leg["fit"], leg["target"]
@@ -491,23 +505,26 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
         if FILTER_NODES.match(node):
             values[node] = target
 
-    # The gates still hold the leg's last sample, and the first sample of the restart only
-    # partly replaces it, so they start at the held voltage of the lock point about their common mode.
-    # The pair's other nodes are solved afresh from the snapshot as a guess: forced as they were,
-    # they sat at the old held voltage, and the floating gates followed its sources back within 300 ps.
+    # bias string at its operating point, and each varactor gate moved so that its mean over the
+    # last period sits on v_varbias
+    varbias = settled[VARACTOR_BIAS]
+    varbias_before = values[VARACTOR_BIAS]
+    values.update(settled)
+    time = vectors["time"]
+    for node in VARACTOR_GATES:
+        values[node] += varbias - measure.average(time, vectors[f"v({node})"], moment - PERIOD_REF, moment)
+
+    # The snapshot falls in the tracking half, so the Gm gates follow the samplers and every node
+    # of the sspd keeps the snapshot, periodic as the leg left it. Solving the pair's other nodes
+    # at DC instead, with the gates set to the pair's zero, made the first sample after the
+    # restart about 14 mV low at tt and at slow (near 3 degrees of the first settling estimate).
     gates = sorted(node for node in values if GATES.match(node))
     if len(gates) != 2:
         raise SimulationError("the snapshot has no pair of Gm gates")
-    common = (values[gates[0]] + values[gates[1]]) / 2
-    held_before = values[gates[1]] - values[gates[0]]
-    values[gates[1]], values[gates[0]] = common + held_zero / 2, common - held_zero / 2
-    solved = [node for node in values if node.startswith(SSPD) and node.removeprefix(SSPD) not in kept
-              and node not in gates]
-    guesses = {node: values.pop(node) for node in solved}
 
     # reference moved so that the first sampling edge falls on the lock point
     tank_period = float(np.median(np.diff(rises[-40:])))
-    ahead = 360 * (fit.at(target) - fit.at(vtune[-1])) * (edges[-1] - moment)
+    ahead = 360 * (fit.at(target) - fit.at(leg["effective"][-1])) * (edges[-1] - moment)
     shift = float(lock.wrap(lock_point - phases[-1] - ahead)) / 360 * tank_period
     phase = alignment["phase"] + 360 * F_REF * (moment - alignment["delay"] - shift)
     following = rises[rises > moment]
@@ -518,16 +535,24 @@ def restart(vectors, vdd, vdd_osc, alignment, leg, detector, held_zero, kept):
         "first_fit_error_mhz": fit.error(target, F_TARGET) / 1e6,
         "restart_vtune_v": target,
         "vtune_correction_mv": 1e3 * correction,
-        "held_moved_mv": 1e3 * (held_zero - held_before),
+        "gate_offset_mv": 1e3 * float(np.mean(leg["gate_offset"][FIT_FROM:])),
+        "varbias_moved_mv": 1e3 * (varbias - varbias_before),
         "first_edge_ps": 1e12 * (edges[-1] - moment + shift),
         "snapshot_ns": 1e9 * moment,
         "reference_shift_ps": 1e12 * shift,
         "tank_rise_ps": 1e12 * (following[0] - moment),
     }
     log(f"first leg's lock point {lock_point:.2f} deg, vtune {vtune[-1]:.5f} V corrected to {target:.5f} V, "
-        f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps, "
-        f"held voltage {held_before * 1e3:.1f} mV set to {held_zero * 1e3:.1f} mV")
-    return forced(values, skip=None), guesses, phase % 360, figures
+        f"snapshot at {moment * 1e9:.4f} ns, reference moved {shift * 1e12:.2f} ps")
+    return forced(values, skip=None), phase % 360, figures
+
+
+def bias_string(operating):
+    """The bias string's nodes at the open deck's operating point."""
+    missing = [node for node in BIAS_STRING if node not in operating]
+    if missing:
+        raise SimulationError(f"the operating point has no node {missing[0]}")
+    return {node: operating[node] for node in BIAS_STRING}
 
 
 def reference_path(vectors):
@@ -548,18 +573,14 @@ def slicer_restart(values, path, moment):
 
 # restarted leg
 
-def restart_state(values, guesses):
-    return lock.initial_conditions(values) + "".join(f".nodeset v({node})={volts:.7g}\n" for node, volts in guesses.items())
-
-
-def restart_jump(session, band, tail, values, guesses, phase, expected):
+def restart_jump(session, band, tail, values, phase, expected):
     """How much earlier the tank crosses zero after the restart than it did in the first leg.
 
     The operating point moves the tank nodes off their capacitors' plates by the coil's common-mode
     voltage, so that the coil keeps its current, and the tank steps when they are released. A short
     run of the same deck measures the step, and the reference moves with it.
     """
-    text = circuit(session, band, tail, True, deck.reference(0.0, phase=phase)) + restart_state(values, guesses)
+    text = circuit(session, band, tail, True, deck.reference(0.0, phase=phase)) + lock.initial_conditions(values)
     waves = session.tran("restart_probe", text, PROBE, STEP, ["v(tank_p)", "v(tank_n)"], maxstep=STEP, setup=OP_LIMITS)
     rises = tank_rises(waves.time, waves["v(tank_p)"], waves["v(tank_n)"])
     if len(rises) == 0:
@@ -575,11 +596,11 @@ def step_moment(phase, first_edge):
     return float(first_peak + np.ceil((after - first_peak) / period) * period)
 
 
-def restarted_leg(session, band, tail, values, guesses, phase, first_edge):
+def restarted_leg(session, band, tail, values, phase, first_edge):
     """Settling periods, the reference step at their end and the periods after it, in one run."""
     moment = step_moment(phase, first_edge)
     shift = STEP_DEG / 360 / F_TARGET
-    text = circuit(session, band, tail, True, stepped_reference(phase, moment, shift)) + restart_state(values, guesses)
+    text = circuit(session, band, tail, True, stepped_reference(phase, moment, shift)) + lock.initial_conditions(values)
     text += ".save " + " ".join(RESTART_SAVE) + "\n"
     stop = first_edge + (SETTLE_PERIODS + STEP_PERIODS) * PERIOD_REF + MARGIN
     waves = session.tran("restarted_leg", text, stop, STEP, RESTART_SAVE, maxstep=STEP, setup=OP_LIMITS)
@@ -671,27 +692,32 @@ def run(session):
 
     open_deck = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
     operating = operating_point(session, open_deck, (core_guess(chosen),) + OP_AIDS, simulated)
-    frequency, alignment = open_loop(session, band, tail, slicer, operating)
+    frequency, open_vtune, timing, open_path = open_loop(session, band, tail, operating)
     simulated.append(OPEN_STOP)
-    rough = float(np.clip(0.6 + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
-    chord, slope = tuning_slopes(session, band, tail, rough, chosen, swing)
-    preset = float(np.clip(0.6 + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
-    log(f"first leg from vtune {preset:.5f} V, reference delay {alignment['delay'] * 1e12:.1f} ps, "
-        f"fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
+    rough = float(np.clip(open_vtune + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
+    chord, slope, rough_swing = tuning_slopes(session, band, tail, rough, chosen, swing)
+    preset = float(np.clip(open_vtune + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
+
+    # The first edge goes on the detector's zero from the detector deck at this corner. An estimate
+    # from the leg itself cannot reach a far lock point, because the Gm pair saturates there.
+    params, detector_lock = step.block_parameters(session, band, tail, preset, DETECTOR_POINTS, chosen,
+                                                  (slope, rough_swing))
+    ahead = 360 * (F_TARGET - frequency) * timing["fdiv"]
+    alignment = first_alignment(timing, detector_lock, open_path, ahead)
+    log(f"first leg from vtune {preset:.5f} V with its first edge on {detector_lock:.1f} deg, reference delay "
+        f"{alignment['delay'] * 1e12:.1f} ps, fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
 
     vectors = first_leg(session, band, tail, operating, preset, alignment)
     simulated.append(float(vectors["time"][-1]))
-    leg = leg_periods(vectors, session.vdd, slope)
-    params, detector_lock = step.block_parameters(session, band, tail, leg["target"], DETECTOR_POINTS)
+    settled = bias_string(operating)
+    leg = leg_periods(vectors, session.vdd, slope, settled[VARACTOR_BIAS])
     detector = (params.kpd, params.r, params.c2)
-    kept = capacitor_nodes(session.netlist.read_text())
-    values, guesses, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector,
-                                                      params.gm_curve.zero(), kept)
+    values, phase, restart_figures = restart(vectors, session.vdd, session.vdd_osc, alignment, leg, detector, settled)
     path = reference_path(vectors)
     moment = restart_figures["snapshot_ns"] * 1e-9 - restart_figures["reference_shift_ps"] * 1e-12
     del vectors
 
-    jump, probed = restart_jump(session, band, tail, slicer_restart(values, path, moment), guesses, phase,
+    jump, probed = restart_jump(session, band, tail, slicer_restart(values, path, moment), phase,
                                 restart_figures["tank_rise_ps"] * 1e-12)
     simulated.append(probed)
     phase = (phase + 360 * F_REF * jump) % 360
@@ -700,7 +726,7 @@ def run(session):
     restart_figures["restart_jump_ps"] = jump * 1e12
     log(f"tank stepped {jump * 1e12:.2f} ps at the restart; reference moved with it")
 
-    waves, step_at = restarted_leg(session, band, tail, values, guesses, phase, restart_figures["first_edge_ps"] * 1e-12)
+    waves, step_at = restarted_leg(session, band, tail, values, phase, restart_figures["first_edge_ps"] * 1e-12)
     simulated.append(float(waves.time[-1]))
     rises, (settle_edges, settle_phases), (edges, phases) = restart_edges(waves, session.vdd, step_at)
     figures = settling(waves, rises, settle_edges, settle_phases, detector, slope, restart_figures["restart_vtune_v"])
@@ -714,8 +740,9 @@ def run(session):
                                   start_vtune, start_c1, figures["settle_vtune_lock_v"]))
     figures.update(restart_figures)
     figures.update({
-        "open_lock_point_deg": alignment["open_lock_point"],
-        "sampler_delay_deg": alignment["sampler_delay"],
+        "first_placed_deg": float(lock.wrap(detector_lock)),
+        "open_frequency_mhz": (frequency - F_TARGET) / 1e6,
+        "open_vtune_v": open_vtune,
         "fdiv_offset_ps": alignment["fdiv_offset"] * 1e12,
         "band_code": band,
         "tail_code": tail,

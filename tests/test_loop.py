@@ -337,81 +337,82 @@ def test_every_code_comes_from_one_pair_of_tie_cells():
 
 # first leg and restart
 
-HELD_SWING = 0.2
-SAMPLER_DELAY = 45e-12
-
-
-def open_vectors(time, cycles, edge):
-    """The held differential of a sampler that tracks the tank and freezes SAMPLER_DELAY after edge."""
-    frozen = np.interp(edge + SAMPLER_DELAY, time, cycles)
-    angle = 2 * np.pi * np.where(time < edge + SAMPLER_DELAY, cycles, frozen)
-    return {"v(xcore.xsspd.hold_p)": 0.4 + HELD_SWING / 2 * np.sin(angle),
-            "v(xcore.xsspd.hold_n)": 0.4 - HELD_SWING / 2 * np.sin(angle)}
-
-
-def test_held_nodes_are_found_by_pattern():
-    names = ["vtune", "xcore.xsspd.gate_p", "xcore.xsspd.gate_n", "xcore.xsspd.hold_n", "xcore.xsspd.hold_p"]
-    assert loop.held_nodes(names) == ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n")
-    assert loop.held_nodes(names[:3]) == ("xcore.xsspd.gate_p", "xcore.xsspd.gate_n")
-    with pytest.raises(SimulationError):
-        loop.held_nodes(["vtune", "xcore.xsspd.gate_p"])
-
-
-def test_first_alignment_places_the_edge_on_fdiv_at_the_sampled_lock_point():
+def open_waves(fdiv_rise, cycles=lambda time: F_TANK * time + 0.3):
     time = grid(loop.OPEN_STOP)
-    cycles = F_TANK * time + 0.3
-    fdiv_rise = 0.77e-9
-    edge = T_REF / 4 + LATENCY
-    vectors = {name: values for name, values in tank(cycles).items()}
-    vectors.update(open_vectors(time, cycles, edge))
-    vectors["v(ref_clk)"] = square(time, edge)
-    vectors["v(fdiv)"] = square(time, fdiv_rise + T_REF / 2)
-    alignment = loop.first_alignment(Waves(time, vectors), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
-    assert alignment["latency"] == pytest.approx(LATENCY, abs=1e-15)
-    assert alignment["delay"] == 0.0
-    # the sampler freezes 45 ps late, so the lock point lies 129.6 degrees before a rising tank crossing
-    assert alignment["sampler_delay"] == pytest.approx(129.6, abs=0.5)
-    assert alignment["open_lock_point"] == pytest.approx(-129.6, abs=0.5)
-    # the source falls through zero where its phase reaches 180 degrees
-    falling = (180.0 - alignment["phase"]) / 360.0 * T_REF
-    assert alignment["edge"] == pytest.approx(falling + LATENCY)
-    assert alignment["edge"] - fdiv_rise == pytest.approx(-alignment["fdiv_offset"])
-    assert abs(alignment["fdiv_offset"]) <= T_TANK / 2
-    phase = 360 * ((F_TANK * alignment["edge"] + 0.3) % 1.0)
-    assert lock.wrap(phase - alignment["open_lock_point"]) == pytest.approx(0.0, abs=0.05)
-
-
-def open_run(fdiv_rise):
-    time = grid(loop.OPEN_STOP)
-    cycles = F_TANK * time
-    vectors = dict(tank(cycles))
-    vectors.update(open_vectors(time, cycles, T_REF / 4 + LATENCY))
+    vectors = dict(tank(cycles(time)))
     vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
     vectors["v(fdiv)"] = square(time, fdiv_rise + T_REF / 2) if fdiv_rise else np.zeros_like(time)
     return Waves(time, vectors)
 
 
+def reference_path():
+    time = grid(loop.OPEN_STOP)
+    return time, {"ref_in": 0.4 * np.sin(2 * np.pi * time / T_REF + np.pi / 2), "xcore.xslicer.n1": 0.7 + 1e7 * time}
+
+
+def test_open_timing_reads_the_latency_and_fdiv_phase():
+    timing = loop.open_timing(open_waves(0.77e-9), VDD)
+    assert timing["latency"] == pytest.approx(LATENCY, abs=1e-15)
+    assert timing["period"] == pytest.approx(T_TANK, rel=1e-6)
+    assert timing["fdiv"] == pytest.approx(0.77e-9, abs=1e-14)
+    # 0.77 ns holds 6.16 cycles, and the tank started 0.3 of a cycle in
+    assert timing["fdiv_phase"] == pytest.approx(lock.wrap(360 * (6.16 + 0.3)), abs=0.05)
+
+
+def test_open_timing_needs_fdiv():
+    with pytest.raises(MeasureError):
+        loop.open_timing(open_waves(None), VDD)
+
+
+@pytest.mark.parametrize("lock_point", [-129.6, -15.0, 100.0])
+def test_first_alignment_puts_the_edge_on_the_lock_point(lock_point):
+    timing = loop.open_timing(open_waves(0.77e-9), VDD)
+    alignment = loop.first_alignment(timing, lock_point, reference_path())
+    assert alignment["delay"] == 0.0
+    # the source falls through zero where its phase reaches 180 degrees
+    falling = (180.0 - alignment["phase"]) / 360.0 * T_REF
+    assert alignment["edge"] == pytest.approx(falling + LATENCY)
+    assert alignment["edge"] - 0.77e-9 == pytest.approx(-alignment["fdiv_offset"], abs=1e-14)
+    assert abs(alignment["fdiv_offset"]) <= T_TANK / 2
+    phase = 360 * ((F_TANK * alignment["edge"] + 0.3) % 1.0)
+    assert lock.wrap(phase - lock_point) == pytest.approx(0.0, abs=0.05)
+    # the slicer's state one reference period into the open run, at the same source phase
+    moment = T_REF * (1 + (alignment["phase"] - loop.REFERENCE_PHASE) / 360)
+    assert alignment["slicer"]["xcore.xslicer.n1"] == pytest.approx(0.7 + 1e7 * moment, abs=1e-9)
+    assert alignment["slicer"]["ref_in"] == pytest.approx(0.4 * np.sin(np.radians(alignment["phase"])), abs=1e-4)
+
+
+def test_first_alignment_takes_the_first_leg_ahead_of_the_open_run():
+    timing = loop.open_timing(open_waves(0.77e-9), VDD)
+    plain = loop.first_alignment(timing, -15.0, reference_path())
+    ahead = loop.first_alignment(timing, -15.0, reference_path(), ahead=20.0)
+    # a tank 20 degrees ahead at the edge needs the edge 20 degrees of tank phase earlier
+    assert plain["edge"] - ahead["edge"] == pytest.approx(20.0 / 360 * T_TANK, abs=1e-14)
+
+
 def test_first_alignment_refuses_an_early_fdiv():
+    timing = loop.open_timing(open_waves(0.1e-9), VDD)
     with pytest.raises(MeasureError):
-        loop.first_alignment(open_run(0.1e-9), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
+        loop.first_alignment(timing, -15.0, reference_path())
 
 
-def test_first_alignment_needs_fdiv_and_a_sample():
-    with pytest.raises(MeasureError):
-        loop.first_alignment(open_run(None), VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
-    waves = open_run(0.77e-9)
-    waves["v(xcore.xsspd.hold_p)"] = waves["v(xcore.xsspd.hold_n)"].copy()
-    with pytest.raises(MeasureError):
-        loop.first_alignment(waves, VDD, ("xcore.xsspd.hold_p", "xcore.xsspd.hold_n"))
+VARBIAS = 1.07
+SETTLED = {"xcore.v_varbias": VARBIAS, "xcore.xbias.xcv.1": VARBIAS, "xcore.xbias.preset_ref": 0.599,
+           "xcore.v_preset": 0.608, "xcore.xbias.xcp.1": 0.608}
 
 
-def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
-    """A first leg whose vtune decays onto 0.62 V + 4 mV and whose tank follows it with 190 MHz/V."""
+def first_leg_vectors(phase=120.0, stop=None, step=1e-12, gate_dip=0.005):
+    """A first leg whose vtune decays onto 0.62 V + 4 mV and whose tank follows it with 190 MHz/V.
+
+    The varactor's gates start gate_dip below v_varbias and settle onto it, and the tank follows
+    vtune against their mean.
+    """
     first_edge = (180.0 - phase) / 360.0 * T_REF + LATENCY
     stop = stop or first_edge + loop.FIRST_PERIODS * T_REF + loop.MARGIN
     time = grid(stop, step)
     vtune = TARGET_VTUNE + 0.004 + 0.01 * np.exp(-time / 8e-9)
-    frequency = F_TANK + SLOPE * (vtune - TARGET_VTUNE)
+    gates = VARBIAS - gate_dip * np.exp(-time / 20e-9)
+    frequency = F_TANK + SLOPE * (vtune - (gates - VARBIAS) - TARGET_VTUNE)
     cycles = np.concatenate(([0.0], np.cumsum(0.5 * (frequency[1:] + frequency[:-1]) * np.diff(time)))) + 0.2
     vectors = tank(cycles)
     vectors.update({
@@ -433,39 +434,28 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12):
         "v(xcore.xsspd.xch_p.1)": np.full_like(time, 0.41),
         "v(xcore.xsspd.src_p)": np.full_like(time, 0.93),
         "xcore.xvco.xm1#dbody": np.zeros_like(time),
+        "v(xcore.xvco.vgate_p)": gates + 0.002 + 0.05 * np.sin(2 * np.pi * cycles),
+        "v(xcore.xvco.vgate_n)": gates - 0.002 - 0.05 * np.sin(2 * np.pi * cycles),
+        "v(xcore.v_varbias)": VARBIAS - 0.004 + 0 * time,
+        "v(xcore.xbias.xcv.1)": VARBIAS - 0.004 + 0 * time,
+        "v(xcore.xbias.preset_ref)": np.full_like(time, 0.595),
+        "v(xcore.v_preset)": np.full_like(time, 0.604),
+        "v(xcore.xbias.xcp.1)": np.full_like(time, 0.604),
     })
     return vectors, cycles, {"delay": 0.0, "phase": phase}
 
 
-HELD_ZERO = 0.004
 SSPD_NETLIST = """* cells
-.subckt vco a b
-xcq a vss cap_cmim w=1u l=1u
-.ends
 .subckt sspd vdd12 vdd15 vss tank_p tank_n ref_clk ss_en i_gm vtune
 xca_p tank_p att_p cap_cmim w=4.75e-6 l=4.75e-6   ; attenuator
-xch_p hold_p
-+ vss cap_cmim w=4.0e-6 l=4.0e-6
-XCQ Quiet vss cap_cmim w=11.5e-6 l=11.5e-6
-xmi_p drain_p gate_p src_p src_p sg13_lv_pmos w=12u l=0.25u ng=2
-xrd src_p src_n vss rppd w=0.5e-6 l=203e-6
 .ends sspd
 """
-KEPT = loop.capacitor_nodes(SSPD_NETLIST)
-
-
-def test_capacitor_nodes_of_the_sspd():
-    assert KEPT == {"tank_p", "att_p", "xca_p.1", "hold_p", "vss", "xch_p.1", "quiet", "xcq.1"}
-    with pytest.raises(SimulationError):
-        loop.capacitor_nodes(SSPD_NETLIST.replace(".subckt sspd", ".subckt other"))
-    with pytest.raises(SimulationError):
-        loop.capacitor_nodes(".subckt sspd a b\nxmi a b b b sg13_lv_pmos w=1u l=1u\n.ends\n")
 
 
 def test_restart_from_the_first_leg():
     vectors, cycles, alignment = first_leg_vectors()
-    leg = loop.leg_periods(vectors, VDD, SLOPE)
-    values, guesses, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO, KEPT)
+    leg = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
+    values, phase, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, SETTLED)
     time = vectors["time"]
     assert figures["restart_vtune_v"] == pytest.approx(TARGET_VTUNE, abs=2e-5)
     assert figures["first_fit_error_mhz"] < 0.01
@@ -489,16 +479,24 @@ def test_restart_from_the_first_leg():
     for node in ("vtune", "xcore.xfilter.c1top", "xcore.xfilter.xc1a.1", "xcore.xfilter.xc2.1"):
         assert values[node] == pytest.approx(figures["restart_vtune_v"], abs=1e-9)
 
-    # the gates hold the lock point's voltage about their own common mode
-    assert values["xcore.xsspd.gate_p"] - values["xcore.xsspd.gate_n"] == pytest.approx(HELD_ZERO, abs=1e-9)
-    assert values["xcore.xsspd.gate_p"] + values["xcore.xsspd.gate_n"] == pytest.approx(0.82, abs=1e-9)
-    assert figures["held_moved_mv"] == pytest.approx(4.0 - 80.0, abs=1e-6)
-    # the sspd's nodes on capacitors keep the snapshot, and the pair's other nodes are only a guess
-    assert values["xcore.xsspd.hold_p"] == pytest.approx(0.41) and values["xcore.xsspd.xch_p.1"] == pytest.approx(0.41)
-    assert guesses == {"xcore.xsspd.src_p": pytest.approx(0.93)}
-    assert "xcore.xsspd.src_p" not in values
-    state = loop.restart_state(values, guesses)
-    assert ".nodeset v(xcore.xsspd.src_p)=0.93\n" in state and ".ic v(xcore.xsspd.gate_p)=" in state
+    # the bias string restarts at its operating point, and each varactor gate's mean on v_varbias
+    for node, volts in SETTLED.items():
+        assert values[node] == volts
+    assert figures["varbias_moved_mv"] == pytest.approx(4.0)
+    last = (time >= at - T_REF) & (time <= at)
+    for node, side in (("xcore.xvco.vgate_p", 1), ("xcore.xvco.vgate_n", -1)):
+        snapshot = np.interp(at, time, vectors[f"v({node})"])
+        moved = VARBIAS - np.mean(vectors[f"v({node})"][last])
+        assert values[node] - snapshot == pytest.approx(moved, abs=1e-5)
+        assert values[node] - snapshot == pytest.approx(0.005 * np.exp(-(at - T_REF / 2) / 20e-9) - side * 0.002,
+                                                        abs=2e-4)
+    assert figures["gate_offset_mv"] < -1.0
+
+    # every node of the sspd keeps the snapshot, the gates included
+    for node in ("xcore.xsspd.gate_p", "xcore.xsspd.gate_n", "xcore.xsspd.hold_p", "xcore.xsspd.xch_p.1",
+                 "xcore.xsspd.src_p"):
+        assert values[node] == pytest.approx(vectors[f"v({node})"][0])
+    assert ".nodeset" not in loop.lock.initial_conditions(values)
 
     # the coil's inner nodes are left out, and their common-mode voltage moves onto the tank nodes
     assert "xcore.xcoil.mid_p" not in values and "ref_source" not in values and "vdd15" not in values
@@ -528,10 +526,32 @@ def test_restart_from_the_first_leg():
 F_REF_TEST = 1 / T_REF
 
 
+def test_the_fit_counts_vtune_against_the_varactor_gates():
+    # without the gates' offset the fit would put the target where the dip leaves the tank
+    for dip in (0.0, 0.005, -0.01):
+        vectors, _, _ = first_leg_vectors(gate_dip=dip)
+        leg = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
+        assert leg["target"] == pytest.approx(TARGET_VTUNE, abs=2e-5)
+    vectors, _, _ = first_leg_vectors()
+    shifted = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS + 0.002)
+    assert shifted["target"] - TARGET_VTUNE == pytest.approx(0.002, abs=2e-5)
+    with pytest.raises(KeyError):
+        del vectors["v(xcore.xvco.vgate_n)"]
+        loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
+
+
+def test_bias_string_comes_from_the_operating_point():
+    operating = dict(SETTLED, vtune=0.6)
+    assert loop.bias_string(operating) == SETTLED
+    del operating["xcore.v_preset"]
+    with pytest.raises(SimulationError):
+        loop.bias_string(operating)
+
+
 def test_restart_with_a_wrong_slope_misses_the_target():
     vectors, _, alignment = first_leg_vectors()
-    leg = loop.leg_periods(vectors, VDD, SLOPE / 2)
-    _, _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, HELD_ZERO, KEPT)
+    leg = loop.leg_periods(vectors, VDD, SLOPE / 2, VARBIAS)
+    _, _, figures = loop.restart(vectors, VDD, VDD_OSC, alignment, leg, DETECTOR, SETTLED)
     assert abs(figures["restart_vtune_v"] - TARGET_VTUNE) > 2e-4
 
 
@@ -540,27 +560,33 @@ def test_restart_refuses_a_short_leg_or_missing_gates():
     cut = vectors["time"] < 20e-9
     short = {name: values[cut] for name, values in vectors.items()}
     with pytest.raises(MeasureError):
-        loop.leg_periods(short, VDD, SLOPE)
+        loop.leg_periods(short, VDD, SLOPE, VARBIAS)
     del vectors["v(xcore.xsspd.gate_n)"]
     with pytest.raises(SimulationError):
-        loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE), DETECTOR, HELD_ZERO, KEPT)
+        loop.restart(vectors, VDD, VDD_OSC, alignment, loop.leg_periods(vectors, VDD, SLOPE, VARBIAS), DETECTOR, SETTLED)
 
 
 def test_detector_zero_adds_the_current_into_c2():
     vectors, _, _ = first_leg_vectors()
-    leg = loop.leg_periods(vectors, VDD, SLOPE)
+    leg = loop.leg_periods(vectors, VDD, SLOPE, VARBIAS)
     edges, phases = leg["edges"], leg["phases"]
     middles = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
     plain = loop.detector_zero(vectors, edges, phases, *DETECTOR)
     assert plain == pytest.approx(lock.wrap(middles + 10.0), abs=1e-6)
 
-    # vtune falls as 10 mV e^(-t / 8 ns), so 1 pF takes 1.25 uA e^(-t / 8 ns) from the detector's current
+    # vtune falls as 10 mV e^(-t / 8 ns), so 1 pF gives the detector's current the charge it loses in each period
     charged = loop.detector_zero(vectors, edges, phases, DETECTOR[0], DETECTOR[1], 1e-12)
-    centres = (edges[:-1] + edges[1:]) / 2
-    drawn = -1e-12 * 0.01 / 8e-9 * np.exp(-centres / 8e-9)
+    drawn = 1e-12 * 0.01 * np.diff(np.exp(-edges / 8e-9)) / np.diff(edges)
     moved = lock.wrap(charged - plain)
-    assert moved[1:-1] == pytest.approx(np.degrees(drawn / DETECTOR[0])[1:-1], rel=0.15)
-    assert moved[3] < -1.0
+    assert moved == pytest.approx(np.degrees(drawn / DETECTOR[0]), rel=0.01)
+    assert moved[0] < -1.0
+
+
+def test_edge_levels_drop_the_tank_ripple():
+    time = grid(20e-9)
+    values = 0.62 + 1e5 * time + 0.005 * np.sin(2 * np.pi * F_TANK * time + 0.7)
+    levels = loop.edge_levels(time, values, np.array([2e-9, 6.03e-9, 10.01e-9]))
+    assert levels == pytest.approx(0.62 + 1e5 * np.array([2e-9, 6.03e-9, 10.01e-9]), abs=2e-5)
 
 
 # ngspice failure guards
@@ -648,16 +674,18 @@ class StubSession(RawSession):
         self.runs.append((name, 60.0))
         assert list(setup) == list(loop.OP_LIMITS)
         if name == "open_loop":
+            assert "xtie_high" in circuit and ".ic v(xcore.xsspd.tail)=1.18" in circuit
+            assert ".ic v(xcore.xfilter.xc1a.1)=0.6\n" in circuit
             time = grid(stop)
             vectors = dict(tank(7.9937e9 * time + 0.1))
-            vectors.update(open_vectors(time, 7.9937e9 * time + 0.1, T_REF / 4 + LATENCY))
             vectors["v(ref_clk)"] = square(time, T_REF / 4 + LATENCY)
             vectors["v(fdiv)"] = square(time, 0.8e-9 + T_REF / 2)
+            vectors["v(vtune)"] = np.full_like(time, 0.605)
             vectors["v(ref_in)"] = 0.4 * np.sin(2 * np.pi * time / T_REF + np.pi / 2)
             vectors["v(xcore.xslicer.xcin.1)"] = vectors["v(ref_in)"]
             vectors["v(xcore.xslicer.n1)"] = 0.7 + 1e7 * time
-            assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)",
-                                 "v(xcore.xsspd.hold_p)", "v(xcore.xsspd.hold_n)"}
+            assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)", "v(vtune)"}
+            self.open = circuit
             return Waves(time, vectors)
         if name == "restart_probe":
             assert stop == loop.PROBE and ".ic v(tank_p)=" in circuit and "bref" not in circuit
@@ -669,7 +697,7 @@ class StubSession(RawSession):
             first = ((180.0 - np.degrees(radians)) / 360.0 % 1.0) * T_REF + LATENCY
             assert stop == pytest.approx(first + 44 * T_REF + loop.MARGIN, abs=1e-13)
             assert ".save v(tank_p)" in circuit and ".ic v(xcore.xfilter.c1top)=" in circuit
-            assert ".ic v(xcore.xsspd.gate_p)=" in circuit and ".nodeset v(xcore.xsspd.src_p)=" in circuit
+            assert ".ic v(xcore.xsspd.gate_p)=" in circuit and ".ic v(xcore.xsspd.src_p)=" in circuit
             waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time)
             self.stops.append(waves.time[-1])
             return waves
@@ -691,7 +719,8 @@ class StubSession(RawSession):
                              "v(xcore.xslicer.n1)": np.full(2, 0.7),
                              "v(ref_clk)": np.full(2, VDD), "v(tie_high)": np.full(2, VDD), "v(vdd15)": np.full(2, VDD_OSC),
                              "v(xcore.xsspd.tail)": np.full(2, 0.77), "v(xcore.xsspd.xca_p.1)": np.full(2, 1.45),
-                             "v(xcore.xsspd.hold_p)": np.full(2, 0.4), "v(xcore.xsspd.hold_n)": np.full(2, 0.4)})
+                             "v(xcore.xsspd.hold_p)": np.full(2, 0.4), "v(xcore.xsspd.hold_n)": np.full(2, 0.4),
+                             **{f"v({node})": np.full(2, volts) for node, volts in SETTLED.items()}})
         elif name == "first_leg":
             delay, phase = re.search(r"sin\(0 0\.4 \S+ (\S+) 0 (\S+)\)", circuit).groups()
             assert float(delay) == 0.0
@@ -714,14 +743,14 @@ class StubSession(RawSession):
 
 def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "band_and_tail", lambda session: (13, 16, ".nodeset v(xbias.na)=0.7\n", 0.9))
-    monkeypatch.setattr(loop, "tuning_slopes", lambda session, band, tail, vtune, guess, swing: (SLOPE, SLOPE))
+    monkeypatch.setattr(loop, "tuning_slopes", lambda session, band, tail, vtune, guess, swing: (SLOPE, SLOPE, 0.88))
     monkeypatch.setattr(loop, "settle_slicer", lambda session: ".ic v(xcore.xslicer.ctl)=0.6\n")
     held = tuple(np.linspace(-0.35, 0.35, 9))
     seen = {}
 
-    def block_parameters(session, band, tail, vtune, points):
+    def block_parameters(session, band, tail, vtune, points, guess, gain):
         seen["blocks"] = (band, tail, vtune)
-        assert points == loop.DETECTOR_POINTS
+        assert points == loop.DETECTOR_POINTS and guess.startswith(".nodeset") and gain == (SLOPE, 0.88)
         return Parameters(kvco=190e6, amplitude=0.34, gm_curve=GmCurve(held, tuple(-18e-6 * np.asarray(held))),
                           d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12, pump_up=80e-6, pump_down=83e-6,
                           dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9, dz_wide_lag=4e-9,
@@ -750,7 +779,14 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     assert figures["transistor_ns"] == pytest.approx(1e9 * simulated, rel=1e-6)
     assert (tmp_path / "lock_trace.csv").exists() and (tmp_path / "step_trace.csv").exists()
     assert len((tmp_path / "lock_trace.csv").read_text().splitlines()) == 46
-    assert seen["blocks"] == (13, 16, figures["restart_vtune_v"])
+    # the blocks are measured at the preset, which the open run's 7.9937 GHz at 0.605 V gives
+    assert seen["blocks"] == (13, 16, pytest.approx(0.605 + (F_TANK - 7.9937e9) / SLOPE))
+    assert figures["preset_vtune_v"] == pytest.approx(0.605 + (F_TANK - 7.9937e9) / SLOPE)
+    assert figures["first_placed_deg"] == pytest.approx(-170.0)
+    # the open deck runs the sspd enabled and the helper pump off
+    instance = next(line for line in session.open.splitlines() if line.startswith("xcore "))
+    ports = dict(zip(loop.deck.CORE_PORTS.split(), instance.split()[1:-1]))
+    assert (ports["ss_en"], ports["fll_en"]) == ("tie_high", "tie_low")
     assert figures["step_model_start_deg"] == pytest.approx(figures["start_phase_deg"], abs=1e-9)
     assert 0 <= figures["step_mismatch_pct"] < 1e3
     assert (tmp_path / "step_trace.csv").read_text().startswith("time_ns,phase_deg,model_phase_deg\n")
@@ -762,10 +798,11 @@ def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
 
     def simulate(session, name, points, settle, window, guess):
         assert [round(point[2], 4) for point in points] == [0.6, 0.645, 0.695]
-        return [(curve(point[2]), 0.9) for point in points]
+        return [(curve(point[2]), 0.8 + point[2] / 10) for point in points]
 
     monkeypatch.setattr(loop.oscillator, "simulate", simulate)
-    chord, local = loop.tuning_slopes(None, 12, 18, 0.67, "", 0.9)
+    chord, local, swing = loop.tuning_slopes(None, 12, 18, 0.67, "", 0.9)
+    assert swing == pytest.approx(0.867, abs=1e-9)
     assert local == pytest.approx(150e6 + 400e6 * 0.07, rel=1e-9)
     assert chord == pytest.approx((curve(0.695) + curve(0.645) - 2 * curve(0.6)) / 2 / 0.07, rel=1e-9)
 

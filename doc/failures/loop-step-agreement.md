@@ -26,3 +26,22 @@ The restart now settles for four periods with no step, takes the lock point from
 (`signoff sim signoff/sspll.toml loop --corner tt`, schematic.) The first run's restart moved the Gm gates off their voltage within the first nanosecond (failure note "Loop bench: the Gm gates left the lock point's voltage after the restart"), which left vtune 3.5 mV below the settled value at the step. In the second run the transistors' phase still rises by 0.6° over the first period after the step while the model's falls by 0.7°, and the largest difference (2.5°) comes four periods after the step. The first period's rise is the slicer's: its delay settles over a few edges after the reference moves, so part of the step reaches the sampling edge one period late, which the model cannot see. After that the transistors fall at about the model's rate but swing 1.1° further below the lock point before they return, the shape of a detector that passes only part of each sample in its first period, which the model does not yet take (design review of the landings, LR-20). The row stays unmet at tt with 25.2 % as its best figure, and it waits for the model to take the detector's measured response and for the sspd whose samplers hold on the gates.
 
 At slow (commit 94f27f9) the comparison gave 223 % with a fitted gain of 1.54, because the restart there ran away before the step (failure note "Loop bench: the restart at slow runs away from the first leg's lock point"). At fast (commit 67fbd24) it gave 27.7 % with a fitted gain of 0.71: the settling periods ran 0.47 MHz slow, and the transistors settled 6.5° below the settling periods' lock point while the model, started from their vtune, settled 3.3° below it.
+
+## Fourth attempt: a restart at the lock point with the varactor's bias settled
+
+With the first leg placed on the detector deck's zero, the preset taken with the sspd enabled and the varactor's bias string settled at the restart (failure notes "Loop bench: the restart at slow runs away from the first leg's lock point" and "Loop bench: the tank drifts with the varactor's bias after the start"), commit 1566129 gave:
+
+| Corner | Start phase | Transistors, lowest and last | Model, lowest and last | Mismatch | Fitted gain over the model's |
+|---|---|---|---|---|---|
+| tt | 9.69° | −1.92°, −1.60° | −0.66°, −0.66° | 23.7 % | 1.42 |
+| slow | 7.32° | −4.42°, −3.59° | −3.84°, −3.43° | 19.3 % | 0.816 |
+
+(`signoff sim signoff/sspll.toml loop --corner tt` and `--corner slow`, schematic, loop filter of R 8.0 kΩ.) A straight line through the detector's charge per period against the mid phase, over the 39 periods after the step, gives the loop's own Kpd: 3.10 µA/rad at tt and 2.23 µA/rad at slow, against 2.58 and 1.90 µA/rad in the model. The held slope agrees (272.5 against 274.0 mV/rad at tt, 192.8 against 202.1 mV/rad at slow), so the difference lies in the current per held volt, 11.4 and 11.6 µS in the loop against 9.4 µS from the detector deck at both corners. The detector deck drives ref_clk from a source through 100 Ω and vtune from a source, while the loop has the slicer's edges and the filter, and which of these sets the 20 % was not found in this work. At tt the transistors therefore fall faster than the model and swing 1.3° further below the lock point. At slow the same 20 % is offset by the drift that remains there (C1 climbing at 9 µV/ns over the last 20 periods), and the row is met only narrowly.
+
+A least-squares fit of the period frequency over the 44 restarted periods of the same runs, against mean vtune and the mid phase, gives 229.5 MHz/V and 0.36 MHz/rad of pulling at tt (22 kHz rms left over), and 177.4 MHz/V and 0.15 MHz/rad at slow (8 kHz rms). The model's Kvco is the oscillator deck's local slope, 204.4 MHz/V at tt and 183.9 MHz/V at slow. The pulling is now too small to matter. At tt a Kvco 12 % above the model's together with the 20 % in Kpd accounts for the fitted gain of 1.42. At slow the vtune span of the fit is only 4 mV and the remaining drift moves vtune without moving the frequency, so its slope there is not a clean measure. The two block figures that the comparison shows low at tt are the detector deck's current per held volt and the oscillator deck's local Kvco.
+
+## Fifth attempt: the sspd restarted from its snapshot, with the re-centred filter
+
+Commit 4e1a1fc restarts every node of the sspd from the snapshot and runs with the loop filter of R 10.45 kΩ. At slow (`signoff sim signoff/sspll.toml loop --corner slow`, schematic) the mismatch was 24.7 % with a fitted gain of 0.993. The model fell from 7.80° to 2.64° in the first four periods while the transistors fell only to 5.12°, and the two then ran within 1° of each other from the twelfth period on (both ended near −1.5° to −2.5° below the lock point, with the drift that remains at slow). The fitted gain is right, and the difference lies in the first periods after the step, where the transistors respond later than the model. The row stays unmet at slow with 19.3 % (attempt four, old filter) as its best figure and at tt with 23.7 %.
+
+At fast with the same commit (`signoff sim signoff/sspll.toml loop --corner fast`) the mismatch was 9.2 % and the fitted gain 1.202, just above the 1.2 limit of loop.gain_ratio, in the direction of the detector deck's low current per held volt found at tt and slow.
