@@ -7,12 +7,17 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from model import loop as model_loop
+from model.detector import response_from_shares
 from model.parameters import GmCurve, Parameters
 
 from . import blocks, lock, oscillator
 from .deck import F_REF, F_TARGET
 
 STEP_DEG = 10.0
+
+# detector step about the lock point, as the model bench takes it
+DETECTOR_STEP_PERIODS = 5
+DETECTOR_STEP_SETTLE = 2
 
 # A wrapped tank phase is at most 1 / (2 f_out) = 62.5 ps of timing error at the PFD, far inside
 # the wide dead zone (near 500 ps at tt) that the loop deck selects, so the helper pump never
@@ -52,14 +57,19 @@ def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES, 
         gain = blocks.local_gain(session, band, tail, vtune, kick, guess)
     kvco, swing = gain
     detector = blocks.detector(session, swing, vtune, points)
+
+    # D and the response per period come from a step about the lock point, as in the model bench,
+    # because the whole turn's fit reads the window share low at the large currents of its outer points
+    local = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
+                                 periods=DETECTOR_STEP_PERIODS, settle=DETECTOR_STEP_SETTLE)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)
     held, current = detector["curve"]
     params = Parameters(
-        kvco=kvco, amplitude=detector["amplitude"], gm_curve=GmCurve(held, current), d_ratio=detector["d_ratio"],
+        kvco=kvco, amplitude=detector["amplitude"], gm_curve=GmCurve(held, current), d_ratio=local["d_ratio"],
         r=r, c1=c1, c2=c2, pump_up=pump_up, pump_down=pump_down,
         dz_narrow_lead=ZONE, dz_narrow_lag=ZONE, dz_wide_lead=ZONE, dz_wide_lag=ZONE,
-        vtune_lock=vtune)
+        vtune_lock=vtune, response=response_from_shares(local["shares"]), window_start=detector["window_start"])
     return params, detector["lock_phase"]
 
 

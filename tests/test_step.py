@@ -65,14 +65,16 @@ def test_traces_of_different_length_or_garbled_are_refused():
 
 HELD = tuple(np.linspace(-0.35, 0.35, 9))
 CURVE = (HELD, tuple(-18e-6 * np.asarray(HELD)))
-DETECTOR = {"lock_phase": 185.0, "amplitude": 0.34, "kpd": 3.0e-6, "d_ratio": 0.49, "curve": CURVE}
+DETECTOR = {"lock_phase": 185.0, "amplitude": 0.34, "kpd": 3.0e-6, "d_ratio": 0.44, "curve": CURVE,
+            "edge_offset": 4.0, "window_start": 0.36e-9}
+STEP = {"d_ratio": 0.49, "shares": np.array([0.5, 1.0, 1.0, 1.0, 1.0])}
 LOCK_VTUNE = 0.6708
 
 
 def expected(kvco=205e6):
     return Parameters(kvco=kvco, amplitude=0.34, gm_curve=GmCurve(*CURVE), d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12,
                       pump_up=80e-6, pump_down=83e-6, dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9,
-                      dz_wide_lag=4e-9, vtune_lock=LOCK_VTUNE)
+                      dz_wide_lag=4e-9, vtune_lock=LOCK_VTUNE, response=(0.5, 0.5, 0.0), window_start=0.36e-9)
 
 
 class StubSession:
@@ -99,7 +101,12 @@ def stubbed(monkeypatch, tmp_path):
 
     monkeypatch.setattr(oscillator, "nodeset", lambda session, band, tail, name: f"* nodeset {band} {tail}\n")
     monkeypatch.setattr(blocks, "local_gain", local_gain)
+    def detector_step(session, swing, vtune, lock_phase, periods=8, settle=0):
+        seen["step"] = (swing, vtune, lock_phase, periods, settle)
+        return STEP
+
     monkeypatch.setattr(blocks, "detector", detector)
+    monkeypatch.setattr(blocks, "detector_step", detector_step)
     monkeypatch.setattr(blocks, "pump", lambda session, vtune: (80e-6, 83e-6))
     monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (9e3, 16e-12, 0.84e-12))
     return seen
@@ -120,6 +127,8 @@ def test_block_parameters_at_the_loop_codes_and_vtune(stubbed):
     params, detector_lock = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, LOCK_VTUNE, (0.0, 45.0))
     assert stubbed["gain"] == (12, 18, LOCK_VTUNE, "* nodeset 12 18\n")
     assert stubbed["detector"] == (0.91, LOCK_VTUNE, (0.0, 45.0))
+    # the step is centred on the measured lock point, and its D, not the whole turn's, reaches the model
+    assert stubbed["step"] == (0.91, LOCK_VTUNE, 181.0, 5, 2)
     assert params == expected() and detector_lock == 185.0
 
 
