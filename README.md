@@ -123,9 +123,9 @@ and leaves its decks, logs and figures under `build/signoff/sspll.sim.sspd/`. Th
 
 ## The loop bench
 
-The closed loop runs on transistors at each corner in one ngspice deck: every analog block of `spice/`, the coil, the converter load, one pair of kit tie cells for every code and control, and kit cells as the logic's input loads. The bench finds the band and trims the tail as the tuning bench does, and settles the slicer's duty loop in a run of its own. A 5.2 ns open-loop run gives a first frequency, fdiv's first edge and a first estimate of the lock point from the samplers' held level, and the first closed leg places its first sampling edge there. That leg runs 7 reference periods from a preset vtune on the chord of the oscillator deck's tuning curve, with the sspd and pump started from an operating point of the two with ss_en and fll_en high. The vtune that gives 8.000 GHz is fitted from its later periods on the local slope of the oscillator deck, the blocks are measured at that vtune as the model bench does, and the lock point is estimated from the detector's current in each later period.
+The closed loop runs on transistors at each corner in one ngspice deck: every analog block of `spice/`, the coil, the converter load, one pair of kit tie cells for every code and control, and kit cells as the logic's input loads. The bench finds the band and trims the tail as the tuning bench does, and settles the slicer's duty loop in a run of its own. A 5.2 ns open-loop run with the sspd enabled and the helper pump off gives a first frequency and fdiv's first edge, because the sspd pulls the tank by several megahertz once it samples (9.5 MHz at slow). The preset vtune is corrected from it on the chord of the oscillator deck's tuning curve. The blocks are then measured at the preset as the model bench measures them, and the first closed leg places its first sampling edge on the detector deck's zero. That leg runs 7 reference periods with the sspd and pump started from an operating point of the two with ss_en and fll_en high. The vtune that gives 8.000 GHz is fitted from its later periods against the varactor gates' mean, and the lock point is estimated from the detector's current in each later period, with the charge that C2 takes.
 
-The run then restarts from a snapshot of every named node, with vtune and both filter capacitors at the fitted vtune, the Gm gates at the voltage of the lock point, the slicer's nodes taken at the snapshot moment plus the reference's shift, and the first sampling edge on the lock point. It settles for 4 periods with no step. Their lock-point estimates give the lock point and its spread (loop.settle_spread_deg), and their residual frequency gives loop.start_error_mhz. The reference's edges then move by 10° of tank phase (3.47 ps) inside the same run, and the run goes on for 40 reference periods. The last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model starts from the transistors' phase, vtune and C1 at the first edge after the step, with the blocks measured in the same run, and step_mismatch_pct is the largest difference between the two trajectories against the settling periods' lock point, as a share of the step. Beside it the bench prints loop.gain_ratio, the loop gain fitted to the transistors' trajectory over the model's, and loop.lock_point_difference_deg, the settled phase less the lock point.
+The run then restarts from a snapshot of every named node, taken in the samplers' tracking half, so that every node of the sspd keeps its state. vtune and both filter capacitors restart at the fitted vtune, the varactors' bias string at its operating point with the gates' means on v_varbias, the slicer's nodes at the snapshot moment plus the reference's shift, and the first sampling edge on the lock point. It settles for 4 periods with no step. Their lock-point estimates give the lock point and its spread (loop.settle_spread_deg), and their residual frequency gives loop.start_error_mhz. The reference's edges then move by 10° of tank phase (3.47 ps) inside the same run, and the run goes on for 40 reference periods. The last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model starts from the transistors' phase, vtune and C1 at the first edge after the step, with the blocks measured in the same run and the window share and response per period taken from the detector's step about the lock point, as in the model bench. step_mismatch_pct is the largest difference between the two trajectories against the settling periods' lock point, as a share of the step. Beside it the bench prints loop.gain_ratio, the loop gain fitted to the transistors' trajectory over the model's, and loop.lock_point_difference_deg, the settled phase less the lock point.
 
 The loop deck runs at a 3 ps step against 2.5 ps in the block decks. Every frequency the bench uses comes from the loop deck itself, so the few megahertz by which the trapezoidal rule lowers the tank do not enter the lock. The bench's cost is judged by loop.transistor_ns, the simulated nanoseconds of the whole-loop deck (operating point, open loop, first leg, probe and restarted leg), and its CPU minutes are printed beside it. ngspice's transient operating point is switched off in every loop run, so a point that fails ends the run at once. `make lock` runs the bench at typical and plots the tank phase at every sampling edge against the measured lock point, with the reference step marked.
 
