@@ -13,62 +13,66 @@ The sign-off corners move process, supply, temperature and passives together: sl
 
 ## Results
 
-The sspd rows come from `signoff sim -j 1 crossings/crossings.toml sspd --corner NAME --out FOLDER` on commit 6e9499e, the follower sspd, run outside CI while its sign-off ran. Every other row below comes from earlier circuits, before the follower sspd and the re-centred loop filter, and has not been rerun on them yet.
+Each row names the commit of its run. Every run used one core and schematic netlists, and the figures are those it printed.
 
-The pulling, tuning, model and loop rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME --out FOLDER` on commit 37d94fd, one run for each bench and crossing, each with its own output folder and one core, with at most three runs at once. The pfd_dz and ref_slicer rows come from `make crossings` on commit 7923e1a. The divider rows come from `signoff sim crossings/crossings.toml divider --corner NAME` on commit a0a114f, and the out_buffer and loop_filter rows from their design decks, run at each crossing as described under "Design decks at the crossings". Every run used one core and schematic netlists, and the figures are those it printed.
+The pfd, slicer, divider, tuning and pulling rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME --out FOLDER` on commit a08ed47, with the pulling bench's cells as in sign-off (ref_slicer added to the crossings file in the commit after it). Their circuits are those of the final tree, with the follower sspd. Up to four of these ran at once, beside other work, so their CPU minutes are high. The sspd rows come from the same command on commit 6e9499e, whose sspd is the present one. The bias and amp rows were run on commit 2376d8e, whose ptat_bias and amp_detect are the present ones.
 
-| Block | Bench | Crossing | Figures | Rows and limits | Met | Action |
-|---|---|---|---|---|---|---|
-| pfd_dz | pfd | slow_cold | narrow zone 236.25 ps (lag 240 ps), wide 686.25 ps, gap 450 ps, 0 pulses at zero error, narrowest pulse 207.9 ps | dz_narrow 100 to 250 ps, dz_gap ≥ 250 ps, no pulse at zero | met | none |
-| pfd_dz | pfd | fast_hot_low | narrow zone 150 ps (lag 161.25 ps), wide 420 ps, gap 262.5 ps, 0 pulses at zero error, narrowest pulse 232.9 ps | as above | met | none |
-| pfd_dz | pfd | slow_passives_fast | narrow zone 225 ps (lag 228.75 ps), wide 521.25 ps, gap 296.25 ps, 0 pulses at zero error, narrowest pulse 280.2 ps | as above | met | none |
-| pfd_dz | pfd | fast_passives_slow | narrow zone 131.25 ps (lag 138.75 ps), wide 521.25 ps, gap 382.5 ps, 0 pulses at zero error, narrowest pulse 209.1 ps | as above | met | none |
-| ref_slicer | slicer | slow_cold | duty 49.67 %, settling 100.6 ns, delay 601.2 ps, fall 43.7 ps, 165.6 µW | slicer_duty 49 to 51 % | met | operating point found by a fallback aid |
-| ref_slicer | slicer | fast_hot_low | duty 50.39 %, settling 48.3 ns, delay 279.0 ps, fall 40.3 ps, 214.4 µW | as above | met | operating point found by a fallback aid |
-| ref_slicer | slicer | slow_passives_fast | duty 50.09 %, settling 92.5 ns, delay 535.3 ps, fall 47.1 ps, 171.6 µW | as above | met | operating point found by a fallback aid |
-| ref_slicer | slicer | fast_passives_slow | duty 50.28 %, settling 48.3 ns, delay 269.4 ps, fall 35.9 ps, 245.8 µW | as above | met | operating point found by a fallback aid |
-| div_cml2, cml2cmos, div4 | divider | slow_cold | 32 tank cycles in every fdiv period at 7.25, 8.0 and 8.75 GHz (divides_ok 1), 1.597 mA from vdd12, tank to fdiv 1044.9 ps at 8 GHz | div_divides ≥ 1 | met | none |
-| div_cml2, cml2cmos, div4 | divider | fast_hot_low | divides_ok 1, 2.925 mA, 568.7 ps | as above | met | none |
-| div_cml2, cml2cmos, div4 | divider | slow_passives_fast | divides_ok 1, 2.202 mA, 892.3 ps | as above | met | none |
-| div_cml2, cml2cmos, div4 | divider | fast_passives_slow | divides_ok 1, 2.392 mA, 584.2 ps | as above | met | none |
-| out_buffer | out_buffer_tb.sp | slow_cold | 0.650 Vpp differential, duty 50.00 % at code 8, 4.86 mW, highest V_CE 1.12 V | plan: ≥ 0.6 Vpp, 50 ± 2 % after trim, 9 mW, V_CE < 1.6 V | met | none |
-| out_buffer | out_buffer_tb.sp | fast_hot_low | 1.237 Vpp, 49.99 %, 10.67 mW, V_CE 0.91 V | as above | power missed | none here |
-| out_buffer | out_buffer_tb.sp | slow_passives_fast | 0.881 Vpp, 49.99 %, 7.51 mW, V_CE 1.07 V | as above | met | none |
-| out_buffer | out_buffer_tb.sp | fast_passives_slow | 0.967 Vpp, 50.00 %, 7.87 mW, V_CE 1.06 V | as above | met | none |
-| loop_filter | loop_filter_tb.sp | slow_cold | R 9.80 kΩ, C1 17.60 pF, C2 0.921 pF; vtune 1 µs into the preset +143.6 mV from a 0.9 V start and −173.5 mV from 0.3 V | plan: vtune held at v_preset, 0.6 V | missed | none here |
-| loop_filter | loop_filter_tb.sp | fast_hot_low | R 8.27 kΩ, C1 14.42 pF, C2 0.761 pF; +142.4 mV and −151.3 mV | as above | missed | none here |
-| loop_filter | loop_filter_tb.sp | slow_passives_fast | R 8.12 kΩ, C1 14.41 pF, C2 0.762 pF; +111.3 mV and −147.1 mV | as above | missed | none here |
-| loop_filter | loop_filter_tb.sp | fast_passives_slow | R 9.89 kΩ, C1 17.61 pF, C2 0.920 pF; +176.9 mV and −176.6 mV | as above | missed | none here |
-| vco | tuning | slow_cold | fmin 6.878 GHz, fmax 8.377 GHz, overlap 98.2 %, reach 10.33 MHz, local Kvco 216 MHz/V, tail 21 with 0.946 V swing, largest V_CE 1.338 V, 10.2 CPU min | tank_low_edge ≤ 7.8 GHz, tank_high_edge ≥ 8.2 GHz, band_overlap ≥ 20 %, band_reach ≥ 10 MHz, vce_max ≤ 1.6 V | met | none |
-| vco | tuning | fast_hot_low | fmin 7.510 GHz, fmax 9.031 GHz, overlap 110 %, reach 8.70 MHz, local Kvco 180 MHz/V, tail 18 with 0.941 V, V_CE 1.427 V, 19.1 CPU min | as above | band_reach missed | none here, pending cross_band_reach |
-| vco | tuning | slow_passives_fast | fmin 7.502 GHz, fmax 9.047 GHz, overlap 115 %, reach 8.97 MHz, local Kvco 184 MHz/V, tail 18 with 0.929 V, V_CE 1.487 V, 9.1 CPU min | as above | band_reach missed | as above |
-| vco | tuning | fast_passives_slow | fmin 6.891 GHz, fmax 8.384 GHz, overlap 108 %, reach 14.28 MHz, local Kvco 211 MHz/V, tail 18 with 0.953 V, V_CE 1.333 V, 10.0 CPU min | as above | met | none |
-| ptat_bias | bias | slow_cold | v_amp error at TRIM 4.3e-6 %, v_amp 0.4528 V, v_preset 0.6006 V, 0.420 mW, tail 1.32 / 4.43 mA at codes 0 / 31 | vamp_at_trim ≤ 1 % | met | none |
-| ptat_bias | bias | fast_hot_low | 6.2e-6 %, 0.4490 V, 0.6104 V, 0.758 mW, 1.70 / 5.78 mA | as above | met | none |
-| ptat_bias | bias | slow_passives_fast | 1.3e-6 %, 0.4533 V, 0.6027 V, 0.606 mW, 1.63 / 5.37 mA | as above | met | none |
-| ptat_bias | bias | fast_passives_slow | 4.1e-6 %, 0.4479 V, 0.6114 V, 0.558 mW, 1.45 / 4.98 mA | as above | met | none |
-| amp_detect | amp | slow_cold | trimmed swing −0.55 % from 0.9 V | trimmed_swing −3 to +3 % | met | none |
-| amp_detect | amp | fast_hot_low | +0.01 % | as above | met | none |
-| amp_detect | amp | slow_passives_fast | +2.23 % | as above | met | none |
-| amp_detect | amp | fast_passives_slow | −1.93 % | as above | met | none |
-| sspd | sspd | slow_cold | D 0.4193, Gm 22.32 µS, Kpd 2.234 µA/rad, A 0.233 V/rad, 1.469 mW, Kpd ratios 0.851 at 0.3 V and 1.054 at 0.9 V, lock shift 10.9°, first-period share 1.001, common-mode ratio 0.127, clock skew 5.5 ps | gm_window 0.4656 to 0.4944, kpd_low and kpd_high 0.9 to 1.1, lock_shift ≤ 10°, first_period_share ≥ 0.9, cm_gain_ratio ≤ 0.33 | gm_window_min, kpd_low_min and lock_shift missed | pending cross_sspd |
-| sspd | sspd | fast_hot_low | D 0.4220, Gm 26.44 µS, Kpd 2.874 µA/rad, A 0.257 V/rad, 1.748 mW, Kpd ratios 1.035 at 0.3 V and 0.838 at 0.9 V, lock shift 18.8°, first-period share 0.999, common-mode ratio 0.130, clock skew 4.5 ps | as above | gm_window_min, kpd_high_min and lock_shift missed | pending cross_sspd |
-| sspd | sspd | slow_passives_fast | D 0.4422, Gm 26.26 µS, Kpd 2.936 µA/rad, A 0.240 V/rad, 1.740 mW, Kpd ratios 0.815 at 0.3 V and 1.094 at 0.9 V, lock shift 11.4°, first-period share 1.001, common-mode ratio 0.239, clock skew 4.8 ps | as above | gm_window_min, kpd_low_min and lock_shift missed | pending cross_sspd |
-| sspd | sspd | fast_passives_slow | D 0.4976, Gm 19.11 µS, Kpd 2.950 µA/rad, A 0.307 V/rad, 1.636 mW, Kpd ratios 0.920 at 0.3 V and 1.017 at 0.9 V, lock shift 9.5°, first-period share 0.997, common-mode ratio 0.056, clock skew 3.4 ps | as above | gm_window_max missed | pending cross_sspd |
-| vco, sspd | pulling | slow_cold | 5.577 MHz/rad at a lock point of 156.0°, tank 7.968 GHz on band 6, tail 21, 8.8 CPU min | pulling_slope ≤ 0.5 MHz/rad | missed | none here, pending cross_pulling |
-| vco, sspd | pulling | fast_hot_low | 0.446 MHz/rad at 146.9°, 8.015 GHz on band 19, tail 18, 7.8 CPU min | as above | met | none |
-| vco, sspd | pulling | slow_passives_fast | no figures: band 19 and tail 18 were found, then the pulling deck found no operating point with any of its three aids | as above | not judged | none here, pending cross_operating_point |
-| vco, sspd | pulling | fast_passives_slow | 0.522 MHz/rad at −162.1°, 7.995 GHz on band 6, tail 18, 8.9 CPU min | as above | missed | none here, pending cross_pulling |
-| every block | model | slow_cold | no figures: band 6 and tail 21 were found, then the Kvco deck (kvco_grid) found no operating point | bandwidth 4 to 6 MHz, phase_margin ≥ 55°, jitter ≤ 1500 fs (stretch 1100), cold_start ≤ 20 µs, no_band ≥ 1, bandwidth_stack_min ≥ 4 MHz, bandwidth_stack_max ≤ 6 MHz, handover_exits 0 | not judged | none here, pending cross_operating_point |
-| every block | model | fast_hot_low | bandwidth 4.367 MHz, phase margin 60.4°, jitter 298.2 fs (estimate), cold start 12.39 µs, NO_BAND flagged, stack 3.903 to 5.023 MHz, no handover exit, Kvco 182.1 MHz/V, held swing 0.284 V, 14.1 CPU min | as above | bandwidth_stack_min missed | none here, pending cross_bandwidth_stack |
-| every block | model | slow_passives_fast | no figures: Kvco 184.1 MHz/V at a lock vtune of 0.537 V on band 19, then the detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
-| every block | model | fast_passives_slow | bandwidth 5.508 MHz, phase margin 59.9°, jitter 235.5 fs (estimate), cold start 12.54 µs, NO_BAND flagged, stack 4.592 to 6.071 MHz, no handover exit, Kvco 207.5 MHz/V, held swing 0.346 V, 12.2 CPU min | as above | bandwidth_stack_max missed | none here, pending cross_bandwidth_stack |
-| sspll_core | loop | slow_cold | no figures: the first leg ran on band 6 and tail 21 from vtune 0.781 V (open deck's operating point found with its fourth aid), then the step comparison's detector deck found no operating point | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_ref_drift ≤ 1 ps, loop_cpu ≤ 30 min (power ≤ 36 mW holds at tt only) | not judged | none here, pending cross_operating_point |
-| sspll_core | loop | fast_hot_low | 640 cycles, phase wander 10.19°, no helper pulse, 21.79 mW, step mismatch 115.4 %, start error 0.066 MHz, start phase 11.83°, reference drift 1.071 ps, 29.28 CPU min | as above | lock_phase, step_agreement and loop_ref_drift missed | none here, pending cross_loop_fast_hot_low |
-| sspll_core | loop | slow_passives_fast | no figures: the first leg ran on band 19 and tail 18 from vtune 0.577 V, then the step comparison's detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
-| sspll_core | loop | fast_passives_slow | no figures: the first leg ran on band 6 and tail 18 from vtune 0.622 V and the detector deck ran, then its measurement stopped because the held voltages near the lock point do not rise strictly | as above | not judged | none here, pending cross_loop_fast_passives_slow |
+The model and loop rows come from commit 37d94fd, before the follower sspd and the loop filter of R = 10.45 kΩ, and have not been rerun on them. The noise bench has never run at the crossings. The out_buffer and loop_filter rows come from their design decks, run at each crossing as described under "Design decks at the crossings".
 
-The slicer's fall time lies between 35.9 and 47.1 ps at the crossings, below the 53.5 ps of the slow corner that the list of open items carries as the case slicer_fall_slow. No row holds the fall time.
+| Block | Bench | Crossing | Commit | Figures | Rows and limits | Met | Action |
+|---|---|---|---|---|---|---|---|
+| pfd_dz, charge_pump | pfd | slow_cold | a08ed47 | narrow zone 236.25 ps (lag 240 ps), wide 686.25 ps, gap 450 ps, 0 pulses at zero error, narrowest pulse 207.3 ps, pump mismatch 18.4 % (charge 35.0 %), 3.6 CPU min | dz_narrow 100 to 250 ps, dz_gap ≥ 250 ps, no pulse at zero, pump_mismatch ≤ 10 % | pump_mismatch missed | pending pump_mismatch |
+| pfd_dz, charge_pump | pfd | fast_hot_low | a08ed47 | narrow zone 150 ps (lag 161.25 ps), wide 420 ps, gap 262.5 ps, 0 pulses at zero error, narrowest pulse 232.9 ps, pump mismatch 28.2 % (charge 39.8 %), 3.6 CPU min | as above | pump_mismatch missed | as above |
+| pfd_dz, charge_pump | pfd | slow_passives_fast | a08ed47 | narrow zone 225 ps (lag 228.75 ps), wide 521.25 ps, gap 296.25 ps, 0 pulses at zero error, narrowest pulse 280.2 ps, pump mismatch 21.0 % (charge 33.6 %), 3.7 CPU min | as above | pump_mismatch missed | as above |
+| pfd_dz, charge_pump | pfd | fast_passives_slow | a08ed47 | narrow zone 131.25 ps (lag 138.75 ps), wide 521.25 ps, gap 382.5 ps, 0 pulses at zero error, narrowest pulse 209.4 ps, pump mismatch 19.4 % (charge 28.4 %), 3.7 CPU min | as above | pump_mismatch missed | as above |
+| ref_slicer | slicer | slow_cold | a08ed47 | duty 49.67 %, settling 108.6 ns, delay 600.8 ps, fall 43.1 ps, 165.8 µW | slicer_duty 49 to 51 % | met | none |
+| ref_slicer | slicer | fast_hot_low | a08ed47 | duty 50.35 %, settling 52.3 ns, delay 278.4 ps, fall 42.7 ps, 215.1 µW | as above | met | none |
+| ref_slicer | slicer | slow_passives_fast | a08ed47 | duty 50.11 %, settling 96.5 ns, delay 535.7 ps, fall 46.3 ps, 172.3 µW | as above | met | none |
+| ref_slicer | slicer | fast_passives_slow | a08ed47 | duty 50.23 %, settling 52.3 ns, delay 267.8 ps, fall 31.2 ps, 244.7 µW | as above | met | none |
+| div_cml2, cml2cmos, div4 | divider | slow_cold | a08ed47 | 32 tank cycles in every fdiv period at 7.25, 8.0 and 8.75 GHz (divides_ok 1), 1.597 mA from vdd12, tank to fdiv 1045.3 ps at 8 GHz | div_divides ≥ 1 | met | none |
+| div_cml2, cml2cmos, div4 | divider | fast_hot_low | a08ed47 | divides_ok 1, 2.923 mA, 568.8 ps | as above | met | none |
+| div_cml2, cml2cmos, div4 | divider | slow_passives_fast | a08ed47 | divides_ok 1, 2.202 mA, 892.4 ps | as above | met | none |
+| div_cml2, cml2cmos, div4 | divider | fast_passives_slow | a08ed47 | divides_ok 1, 2.391 mA, 583.9 ps | as above | met | none |
+| out_buffer | out_buffer_tb.sp | slow_cold | a0a114f | 0.650 Vpp differential, duty 50.00 % at code 8, 4.86 mW, highest V_CE 1.12 V | plan: ≥ 0.6 Vpp, 50 ± 2 % after trim, 9 mW, V_CE < 1.6 V | met | none |
+| out_buffer | out_buffer_tb.sp | fast_hot_low | a0a114f | 1.237 Vpp, 49.99 %, 10.67 mW, V_CE 0.91 V | as above | power missed | none here |
+| out_buffer | out_buffer_tb.sp | slow_passives_fast | a0a114f | 0.881 Vpp, 49.99 %, 7.51 mW, V_CE 1.07 V | as above | met | none |
+| out_buffer | out_buffer_tb.sp | fast_passives_slow | a0a114f | 0.967 Vpp, 50.00 %, 7.87 mW, V_CE 1.06 V | as above | met | none |
+| loop_filter | loop_filter_tb.sp | slow_cold | 3473148 | R 9.80 kΩ, C1 17.60 pF, C2 0.921 pF; vtune 1 µs into the preset +143.6 mV from a 0.9 V start and −173.5 mV from 0.3 V | plan: vtune held at v_preset, 0.6 V | missed | none here |
+| loop_filter | loop_filter_tb.sp | fast_hot_low | 3473148 | R 8.27 kΩ, C1 14.42 pF, C2 0.761 pF; +142.4 mV and −151.3 mV | as above | missed | none here |
+| loop_filter | loop_filter_tb.sp | slow_passives_fast | 3473148 | R 8.12 kΩ, C1 14.41 pF, C2 0.762 pF; +111.3 mV and −147.1 mV | as above | missed | none here |
+| loop_filter | loop_filter_tb.sp | fast_passives_slow | 3473148 | R 9.89 kΩ, C1 17.61 pF, C2 0.920 pF; +176.9 mV and −176.6 mV | as above | missed | none here |
+| vco | tuning | slow_cold | a08ed47 | no figures: band 5 and tail 19 (0.910 V swing) were found, then the sweep's first operating point failed (transient operating point, timestep too small at ptat_bias's HBT xq1) | tank_low_edge ≤ 7.8 GHz, tank_high_edge ≥ 8.2 GHz, band_overlap ≥ 20 %, band_reach ≥ 10 MHz, vce_max ≤ 1.6 V | not judged | pending cross_operating_point |
+| vco | tuning | fast_hot_low | a08ed47 | fmin 7.550 GHz, fmax 9.076 GHz, overlap 107.9 %, reach 8.20 MHz, local Kvco 179 MHz/V, tail 17 with 0.929 V swing, largest V_CE 1.464 V, 19.5 CPU min | as above | band_reach missed | pending cross_band_reach |
+| vco | tuning | slow_passives_fast | a08ed47 | fmin 7.525 GHz, fmax 9.053 GHz, overlap 102.5 %, reach 6.29 MHz, local Kvco 197 MHz/V, tail 18 with 0.954 V, V_CE 1.516 V, 20.1 CPU min | as above | band_reach missed | as above |
+| vco | tuning | fast_passives_slow | a08ed47 | fmin 6.929 GHz, fmax 8.415 GHz, overlap 107.3 %, reach 12.59 MHz, local Kvco 213 MHz/V, tail 17 with 0.954 V, V_CE 1.471 V, 21.4 CPU min | as above | met | none |
+| ptat_bias | bias | slow_cold | 2376d8e | v_amp error at TRIM 4.3e-6 %, v_amp 0.4528 V, v_preset 0.6006 V, 0.420 mW, tail 1.32 / 4.43 mA at codes 0 / 31 | vamp_at_trim ≤ 1 % | met | none |
+| ptat_bias | bias | fast_hot_low | 2376d8e | 6.2e-6 %, 0.4490 V, 0.6104 V, 0.758 mW, 1.70 / 5.78 mA | as above | met | none |
+| ptat_bias | bias | slow_passives_fast | 2376d8e | 1.3e-6 %, 0.4533 V, 0.6027 V, 0.606 mW, 1.63 / 5.37 mA | as above | met | none |
+| ptat_bias | bias | fast_passives_slow | 2376d8e | 4.1e-6 %, 0.4479 V, 0.6114 V, 0.558 mW, 1.45 / 4.98 mA | as above | met | none |
+| amp_detect | amp | slow_cold | 2376d8e | trimmed swing −0.55 % from 0.9 V | trimmed_swing −3 to +3 % | met | none |
+| amp_detect | amp | fast_hot_low | 2376d8e | +0.01 % | as above | met | none |
+| amp_detect | amp | slow_passives_fast | 2376d8e | +2.23 % | as above | met | none |
+| amp_detect | amp | fast_passives_slow | 2376d8e | −1.93 % | as above | met | none |
+| sspd | sspd | slow_cold | 6e9499e | D 0.4193, Gm 22.32 µS, Kpd 2.234 µA/rad, A 0.233 V/rad, 1.469 mW, Kpd ratios 0.851 at 0.3 V and 1.054 at 0.9 V, lock shift 10.9°, first-period share 1.001, common-mode ratio 0.127, clock skew 5.5 ps | gm_window 0.4656 to 0.4944, kpd_low and kpd_high 0.9 to 1.1, lock_shift ≤ 10°, first_period_share ≥ 0.9, cm_gain_ratio ≤ 0.33 | gm_window_min, kpd_low_min and lock_shift missed | pending cross_sspd |
+| sspd | sspd | fast_hot_low | 6e9499e | D 0.4220, Gm 26.44 µS, Kpd 2.874 µA/rad, A 0.257 V/rad, 1.748 mW, Kpd ratios 1.035 at 0.3 V and 0.838 at 0.9 V, lock shift 18.8°, first-period share 0.999, common-mode ratio 0.130, clock skew 4.5 ps | as above | gm_window_min, kpd_high_min and lock_shift missed | pending cross_sspd |
+| sspd | sspd | slow_passives_fast | 6e9499e | D 0.4422, Gm 26.26 µS, Kpd 2.936 µA/rad, A 0.240 V/rad, 1.740 mW, Kpd ratios 0.815 at 0.3 V and 1.094 at 0.9 V, lock shift 11.4°, first-period share 1.001, common-mode ratio 0.239, clock skew 4.8 ps | as above | gm_window_min, kpd_low_min and lock_shift missed | pending cross_sspd |
+| sspd | sspd | fast_passives_slow | 6e9499e | D 0.4976, Gm 19.11 µS, Kpd 2.950 µA/rad, A 0.307 V/rad, 1.636 mW, Kpd ratios 0.920 at 0.3 V and 1.017 at 0.9 V, lock shift 9.5°, first-period share 0.997, common-mode ratio 0.056, clock skew 3.4 ps | as above | gm_window_max missed | pending cross_sspd |
+| vco, sspd, ref_slicer | pulling | slow_cold | a08ed47 | no figures: the run reached its second fine run (lock point moved to −127.0°) and was stopped by the crossings file's 30-minute limit, with eight runs on the eight cores | pulling_slope ≤ 0.5 MHz/rad | not judged | pending cross_pulling |
+| vco, sspd, ref_slicer | pulling | fast_hot_low | a08ed47 | 0.140 MHz/rad at a lock point of 24.5°, tank 8.014 GHz on band 20, tail 17, 17.7 CPU min | as above | met | none |
+| vco, sspd, ref_slicer | pulling | slow_passives_fast | a08ed47 | 0.029 MHz/rad at −139.1°, 7.983 GHz on band 20, tail 18, 17.3 CPU min | as above | met | none |
+| vco, sspd, ref_slicer | pulling | fast_passives_slow | a08ed47 | 0.041 MHz/rad at 95.5°, 7.986 GHz on band 7, tail 17, 17.4 CPU min | as above | met | none |
+| every block | model | slow_cold | 37d94fd | no figures: band 6 and tail 21 were found, then the Kvco deck (kvco_grid) found no operating point | bandwidth 4 to 6 MHz, phase_margin ≥ 55°, jitter ≤ 1500 fs (stretch 1100), cold_start ≤ 20 µs, no_band ≥ 1, bandwidth_stack_min ≥ 4 MHz, bandwidth_stack_max ≤ 6 MHz, handover_exits 0 | not judged | none here, pending cross_operating_point |
+| every block | model | fast_hot_low | 37d94fd | bandwidth 4.367 MHz, phase margin 60.4°, jitter 298.2 fs (estimate), cold start 12.39 µs, NO_BAND flagged, stack 3.903 to 5.023 MHz, no handover exit, Kvco 182.1 MHz/V, held swing 0.284 V, 14.1 CPU min | as above | bandwidth_stack_min missed | none here, pending cross_bandwidth_stack |
+| every block | model | slow_passives_fast | 37d94fd | no figures: Kvco 184.1 MHz/V at a lock vtune of 0.537 V on band 19, then the detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
+| every block | model | fast_passives_slow | 37d94fd | bandwidth 5.508 MHz, phase margin 59.9°, jitter 235.5 fs (estimate), cold start 12.54 µs, NO_BAND flagged, stack 4.592 to 6.071 MHz, no handover exit, Kvco 207.5 MHz/V, held swing 0.346 V, 12.2 CPU min | as above | bandwidth_stack_max missed | none here, pending cross_bandwidth_stack |
+| sspll_core | loop | slow_cold | 37d94fd | no figures: the first leg ran on band 6 and tail 21 from vtune 0.781 V (open deck's operating point found with its fourth aid), then the step comparison's detector deck found no operating point | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_ref_drift ≤ 1 ps, loop_cpu ≤ 30 min (power ≤ 36 mW holds at tt only) | not judged | none here, pending cross_operating_point |
+| sspll_core | loop | fast_hot_low | 37d94fd | 640 cycles, phase wander 10.19°, no helper pulse, 21.79 mW, step mismatch 115.4 %, start error 0.066 MHz, start phase 11.83°, reference drift 1.071 ps, 29.28 CPU min | as above | lock_phase, step_agreement and loop_ref_drift missed | none here, pending cross_loop_fast_hot_low |
+| sspll_core | loop | slow_passives_fast | 37d94fd | no figures: the first leg ran on band 19 and tail 18 from vtune 0.577 V, then the step comparison's detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
+| sspll_core | loop | fast_passives_slow | 37d94fd | no figures: the first leg ran on band 6 and tail 18 from vtune 0.622 V and the detector deck ran, then its measurement stopped because the held voltages near the lock point do not rise strictly | as above | not judged | none here, pending cross_loop_fast_passives_slow |
+
+The pfd bench now loads up and dn with the pulse latch that the logic's catcher maps to, in place of the earlier catch flops. The dead zones and the absence of pulses at zero error hold at every crossing. The pump's up and down currents differ by 18.4 to 28.2 % across the tune window at the crossings, as they do at the corners (17.0 to 27.3 %), against the 10 % of pump_mismatch.
+
+The slicer's fall time lies between 31.2 and 46.3 ps at the crossings, below the 53.5 ps of the slow corner that the list of open items carries as the case slicer_fall_slow. No row holds the fall time.
 
 In the first crossing run the slicer bench stopped at all four crossings because the transient operating point did not converge. No figure was lost to a design fault. The bench now tries the typical bias guesses, no guesses, and the guesses with a 1 TΩ shunt on every node, in that order, and only when ngspice reports a failed operating point. The results above come from that bench, and the failure note "ref_slicer: no operating point at the crossings" gives the details.
 
@@ -76,19 +80,19 @@ The divider bench drives the chain as sspll_core wires it, from a differential s
 
 The open case div_cross_ss_rbcs (ss devices, low-resistance rppd and 125 °C) lies at none of the four crossings. The slow corner has the same devices and temperature with high-resistance rppd, and the chain divides there at every frequency (`signoff sim signoff/sspll.toml divider --corner slow`, commit a0a114f: divides_ok 1, 2.151 mA, 895.3 ps). The case itself was tried once with a copy of the crossings file that adds a corner of ss devices, 1.14 V and 1.425 V, 125 °C, res_bcs, cap_wcs and hbt_wcs (kept under `build/`, not committed). That run stopped at the operating point with every aid of the bench, with NaN at the tank source's rppd and the bias nodes. The cause was the pfd_dz load, whose flip-flops the solver did not settle together with the chain (see "Divider bench: no operating point at slow"). With the bench that solves its first time point once, from ptat_bias and pfd_dz each solved alone, the same copy of the crossings file gave a figure on commit 8f2da29 (`signoff sim build/cross/crossings.toml divider --corner ss_rbcs`, schematic, one core). The first point was found with the second aid, and the chain divided at every frequency (divides_ok 1, 2.496 mA, 814.5 ps). The four crossings above were not rerun with this bench.
 
-With the flat tail unit, the amplitude trim settles at tail codes 18 to 21 with 0.93 to 0.95 V of swing at every crossing. With the PTAT i_vco it had run from code 10 at fast_hot_low to the clamp at 25 at slow_cold. The largest V_CE fell from 1.728 to 1.427 V at fast_hot_low, so vce_max is now met at every crossing. band_reach is still missed at fast_hot_low (8.70 MHz) and slow_passives_fast (8.97 MHz). These are the two crossings with bcs capacitors, where the bands sit highest and the band that locks settles near 0.53 V. The local Kvco there is 180 to 184 MHz/V, against 211 to 216 MHz/V at the other two crossings, which is the case of band_reach at slow (the varactor is steepest near 0.7 V).
+With the follower sspd, the amplitude trim settles at tail codes 17 to 19 with 0.91 to 0.95 V of swing at every crossing, and the largest V_CE is 1.46 to 1.52 V, so vce_max is met wherever the tuning bench ran. band_reach is missed at fast_hot_low (8.20 MHz) and slow_passives_fast (6.29 MHz), the two crossings with bcs capacitors, where the bands sit highest. At slow_passives_fast the reach fell from 8.97 MHz with the earlier sspd, as it fell at the slow corner. At slow_cold the tuning bench found its band and tail and then stopped at the sweep's first operating point, which the earlier sspd passed at that crossing (10.33 MHz of reach). The log points at ptat_bias's HBT, as in the runs listed under "Runs that stopped".
 
-The samplers pull the tank by 5.58 MHz/rad at slow_cold, more than twice the 2.50 MHz/rad of the slow corner. At fast_passives_slow the slope is 0.522 MHz/rad, just above the 0.5 MHz/rad of pulling_slope, and fast_hot_low meets it with 0.446 MHz/rad.
+With the follower sspd and ref_clk from ref_slicer, the samplers pull the tank by 0.029 to 0.140 MHz/rad at the three crossings where the pulling bench finished, against 5.58 and 0.522 MHz/rad with the earlier sspd at slow_cold and fast_passives_slow. At slow_cold the run was stopped by the crossings file's 30-minute limit during its fine runs, while eight runs shared the eight cores. It had placed the lock point at −127.0°, and its fine runs took about 10 CPU minutes each.
 
-Where the model bench ran, the bandwidth, phase margin, jitter, cold start and NO_BAND rows are met. The jitter figures are estimates from .noise and simulated sensitivities. The stack rows miss as they do at the sign-off corners: 3.90 MHz at fast_hot_low, which has the lowest Kvco (182 MHz/V) and bandwidth (4.37 MHz), and 6.07 MHz at fast_passives_slow, which has the highest bandwidth (5.51 MHz).
+Where the model bench ran on commit 37d94fd, the bandwidth, phase margin, jitter, cold start and NO_BAND rows are met. The jitter figures are estimates from .noise and simulated sensitivities. The stack rows miss as they do at the sign-off corners: 3.90 MHz at fast_hot_low, which has the lowest Kvco (182 MHz/V) and bandwidth (4.37 MHz), and 6.07 MHz at fast_passives_slow, which has the highest bandwidth (5.51 MHz).
 
-The loop bench gave figures at fast_hot_low only. The loop locks there with 640 cycles and no helper pulse, but the phase at the sampling edges wanders by 10.19° over the last 20 periods, and the model parts from the transistors by 115.4 % of the step. Both rows miss at the sign-off corners too. The reference-to-ref_clk delay drifts by 1.071 ps against 1 ps, and the run took 29.28 CPU minutes.
+The loop bench on commit 37d94fd gave figures at fast_hot_low only. The loop locks there with 640 cycles and no helper pulse, but the phase at the sampling edges wanders by 10.19° over the last 20 periods, and the model parts from the transistors by 115.4 % of the step. Both rows miss at the sign-off corners too. The reference-to-ref_clk delay drifts by 1.071 ps against 1 ps, and the run took 29.28 CPU minutes.
 
-At fast_passives_slow the sspd's Gm window share D is 0.4994, above the 0.4944 of gm_window_max, and its lock point moves by 14.7° across the tune window (17.1° at tt). Its Kpd ratios are met.
+With the earlier sspd (commit 37d94fd), at fast_passives_slow the sspd's Gm window share D was 0.4994, above the 0.4944 of gm_window_max, and its lock point moved by 14.7° across the tune window (17.1° at tt). Its Kpd ratios are met.
 
 ### Runs that stopped
 
-Nine of the twenty runs printed no figures. Seven of them stopped at an operating point, all at the two crossings with ss devices and a 1.14 V rail (slow_cold and slow_passives_fast). They are the sspd bench's first deck at both, the pulling deck at slow_passives_fast, the model bench's Kvco deck at slow_cold and its detector deck at slow_passives_fast, and the detector deck of the loop bench's step comparison at both. Each of these decks holds ptat_bias together with the sspd. In every log ngspice reports, before its first stepping aid, that the temperature limiting function received NaN. Dynamic gmin stepping, true gmin stepping, source stepping and, where it is allowed, the transient operating point then fail, and the last node voltages are NaN at every node of ptat_bias, including the thermal node of its HBT xq1. The pulling deck's second and third aids (node sets from the tuning deck, then with ptat_bias solved alone and source stepping in 100 steps) stopped as well. Their last iterates are finite and move most at the sspd's dummy hold nodes, by about 0.1 mV between the last two iterations. The band searches and trims at these crossings found their points, and so did the loop bench's first leg (its open deck with the fourth aid at slow_cold).
+In the runs of commit 37d94fd, with the earlier sspd, nine of the twenty runs printed no figures. Seven of them stopped at an operating point, all at the two crossings with ss devices and a 1.14 V rail (slow_cold and slow_passives_fast). They are the sspd bench's first deck at both, the pulling deck at slow_passives_fast, the model bench's Kvco deck at slow_cold and its detector deck at slow_passives_fast, and the detector deck of the loop bench's step comparison at both. Each of these decks holds ptat_bias together with the sspd. In every log ngspice reports, before its first stepping aid, that the temperature limiting function received NaN. Dynamic gmin stepping, true gmin stepping, source stepping and, where it is allowed, the transient operating point then fail, and the last node voltages are NaN at every node of ptat_bias, including the thermal node of its HBT xq1. The pulling deck's second and third aids (node sets from the tuning deck, then with ptat_bias solved alone and source stepping in 100 steps) stopped as well. Their last iterates are finite and move most at the sspd's dummy hold nodes, by about 0.1 mV between the last two iterations. The band searches and trims at these crossings found their points, and so did the loop bench's first leg (its open deck with the fourth aid at slow_cold).
 
 To see which part stops the solver, the model's detector deck of slow_passives_fast was copied and run by hand as an operating point. The copies are not committed. The copy stopped the same way as it was and with `.option rshunt=1e12`, and solved with dynamic gmin stepping once the sspd and its ss_en tie were removed. So at ss with a 1.14 V rail, ptat_bias has no operating point that ngspice finds while the sspd loads it. The open case ptat_bias_operating_point records the same for a deck with the sspd at slow_cold. The sspd bench and the detector deck start without node sets, and the Kvco deck with node sets, and all of them stopped. No bench or circuit was changed for these runs.
 
@@ -110,4 +114,4 @@ The loop filter rows were run with the ptat_bias of commit a0a114f, whose v_pres
 
 ## Not run yet
 
-The bias and amp rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME` on the ptat_bias and amp_detect that are now in the tree. The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings. The nine runs listed under "Runs that stopped" have no figures, so the sspd rows at three crossings, the pulling row at slow_passives_fast, the model rows at slow_cold and slow_passives_fast and the lock rows at three crossings are not judged.
+The model, noise and loop benches have not run at the crossings with the follower sspd and the present loop filter. The tuning bench and the pulling bench at slow_cold gave no figures (see above). The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
