@@ -200,12 +200,12 @@ The third review read the landings of the logic, model and corners work, and ran
    * - LR-16
      - high
      - At tt the loop's first leg started 40° from lock, because its first edge came from a fixed guess (−176°) that predated the resized samplers while the detector's zero was near −114°. A recurrence fitted to the restarted trace reproduced it only with a 10° lock-point error.
-     - The first edge is placed from a lock point measured in the open-loop run. A settling leg of 4 periods at the estimated lock point, with no step, gives the lock point.
-     - Loop bench row loop_settle_spread (spread of the settling periods' lock-point estimates, at most 2°) at three corners. tests/test_loop.py and tests/test_lock.py (open-loop lock estimate, spread).
+     - The first edge is placed on the zero of the detector deck, run at the preset vtune before the first leg, because an estimate from a leg whose Gm pair saturates cannot reach a far lock point. The open-loop run has the sspd enabled, so its frequency includes the sspd's pull. A settling leg of 4 periods at the estimated lock point, with no step, gives the lock point.
+     - Loop bench row loop_settle_spread (spread of the settling periods' lock-point estimates, at most 2°) at three corners. tests/test_loop.py (first edge, C2 charge, fit against the varactor gates) and tests/test_lock.py (spread). Failure notes "Loop bench: the restart at slow runs away from the first leg's lock point" and "Loop bench: the tank drifts with the varactor's bias after the start".
    * - LR-17
      - high
      - The restart kept the first leg's held gate difference, and the slicer's delay settled by 1 ps over three edges after the reference moved. The start error printed the fit's scatter, which cannot see the restart's own error.
-     - The restart puts the first edge on the lock point with the Gm gates at that point's voltage and the slicer's nodes at the snapshot moment plus the shift. The start error is the residual frequency of the settling periods.
+     - The restart puts the first edge on the lock point, keeps every sspd node of the snapshot (taken in the tracking half), sets the varactors' bias string at its operating point and the slicer's nodes at the snapshot moment plus the shift. The start error is the residual frequency of the settling periods.
      - Loop bench row loop_start_error, as redefined, at three corners.
    * - LR-18
      - high
