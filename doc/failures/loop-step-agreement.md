@@ -45,3 +45,7 @@ A least-squares fit of the period frequency over the 44 restarted periods of the
 Commit 4e1a1fc restarts every node of the sspd from the snapshot and runs with the loop filter of R 10.45 kΩ. At slow (`signoff sim signoff/sspll.toml loop --corner slow`, schematic) the mismatch was 24.7 % with a fitted gain of 0.993. The model fell from 7.80° to 2.64° in the first four periods while the transistors fell only to 5.12°, and the two then ran within 1° of each other from the twelfth period on (both ended near −1.5° to −2.5° below the lock point, with the drift that remains at slow). The fitted gain is right, and the difference lies in the first periods after the step, where the transistors respond later than the model. The row stays unmet at slow with 19.3 % (attempt four, old filter) as its best figure and at tt with 23.7 %.
 
 At fast with the same commit (`signoff sim signoff/sspll.toml loop --corner fast`) the mismatch was 9.2 % and the fitted gain 1.202, just above the 1.2 limit of loop.gain_ratio, in the direction of the detector deck's low current per held volt found at tt and slow.
+
+## Sixth attempt: the model's window share from the step about the lock point
+
+Commit 52de51b gives the step comparison's model the window share D and the response per period of the detector's step about the lock point, and the window's measured start, as the model bench takes them. The whole turn's D read low (0.44 against 0.49 at tt), which is the shortfall of current per held volt that the fifth attempt pointed at. In the .ci/run of commit bef9899 (loop bench, schematic) the mismatch is 10.1 %, 24.5 % and 5.5 % at tt, slow and fast, with fitted gains of 1.131, 0.972 and 0.997, and the settling spread is 0.02°, 1.24° and 0.18°. So tt and fast now meet step_agreement and every loop row. At slow the model still falls from 7.66° to its final value faster than the transistors, whose frequency at the step is 1.04 MHz below the lock. The model takes that frequency as its start, so the difference lies in the first periods of the step and not in the loop gain, which fits to 0.97 of the model's. Slow is left open with these six attempts.
