@@ -19,30 +19,30 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 ## Results
 
-The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit 6e9499e, with ../shared beside it and an empty HOME, on eight cores. It took 96 minutes (63 for the rows, 33 for the planted faults) and about 540 CPU minutes, of which the loop bench took 45 to 53 at each corner. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run. No block is drawn yet.
+The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit bef9899, with ../shared beside it and an empty HOME, on eight cores. It took 79 minutes (52 for the rows, 26 for the planted faults) and about 480 CPU minutes, of which the loop bench took 43 to 51 at each corner. For its first eight minutes one crossing run of the pulling bench shared the machine. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run. No block is drawn yet.
 
-That run ended in SIGNOFF FAIL for the models configuration, because its `signoff/pending` still held the list of the earlier run: it had rows under which nothing failed any more (the model rows at tt, pulling_slope, kpd_high, lock_typ_phase, the planted filter swap) and lacked rows for what now failed (the loop bench's new rows, gm_window and catcher_missed). The pending list was then rewritten from that run's report, item by item, with no change to any circuit, bench or model. The sspd configuration ended in SIGNOFF OPEN.
+That run ended in SIGNOFF FAIL for the models configuration. Every row that failed was on `signoff/pending`, but two pending rows, loop_settle_spread and loop_gain_ratio_max, had nothing failing under them any more, because the loop bench met both rows at every corner in that run. The two rows were then removed and the other rows' figures updated from that run's report, with no change to any circuit, bench or model. The sspd configuration ended in SIGNOFF OPEN.
 
-Figures from the sign-off run sspll of commit 6e9499e, run on 8 cores. Its verdict was SIGNOFF FAIL.
+Figures from the sign-off run sspll of commit bef9899, run on 8 cores. Its verdict was SIGNOFF FAIL.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | tt temp=-40 | tt temp=27 | tt temp=125 | slow temp=-40 | slow temp=27 | slow temp=125 | fast temp=-40 | fast temp=27 | fast temp=125 | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tank_low_edge | tuning.fmin_ghz | at most 7.8 | GHz | 7.21045 | 6.85771 | 7.61138 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.71705 | 8.32451 | 9.15313 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| band_overlap | tuning.overlap_min_pct | at least 20 | % | 106.852 | 78.9451 | 134.314 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| tank_low_edge | tuning.fmin_ghz | at most 7.8 | GHz | 7.21052 | 6.85794 | 7.61149 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.71659 | 8.32425 | 9.1518 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| band_overlap | tuning.overlap_min_pct | at least 20 | % | 106.274 | 78.7436 | 134.381 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_typ_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 1.27401 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.559237 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 | 640.0 | 640.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_phase | loop.phase_wander_deg | at most 3 | deg | 1.27401 | 72.5169 | 1.4882 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.559237 | 1.20988 | 1.56236 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | helper_quiet | loop.helper_pulses_last20 | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| power | loop.power_mw | at most 36 | mW | 18.8829 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| step_agreement | loop.step_mismatch_pct | at most 20 | % | 78.2513 | 954.943 | 26.4523 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| bandwidth_min | model.bw_mhz | at least 4 | MHz | 4.31293 | 3.24959 | 4.74744 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| bandwidth_max | model.bw_mhz | at most 6 | MHz | 4.31293 | 3.24959 | 4.74744 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| phase_margin | model.pm_deg | at least 55 | deg | 64.3781 | 64.045 | 63.233 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| jitter | noise.jitter_fs | at most 1500 | fs | 301.733 | 309.726 | 288.646 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 301.733 | 309.726 | 288.646 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic (stretch) |
-| cold_start | model.cold_start_us | at most 20 | us | 12.498 | 11.978 | 10.138 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| power | loop.power_mw | at most 36 | mW | 18.8833 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| step_agreement | loop.step_mismatch_pct | at most 20 | % | 10.107 | 24.5454 | 5.47797 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.90523 | 4.11192 | 6.94121 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.90523 | 4.11192 | 6.94121 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| phase_margin | model.pm_deg | at least 55 | deg | 64.5914 | 65.7456 | 64.2958 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| jitter | noise.jitter_fs | at most 1500 | fs | 319.186 | 322.739 | 323.426 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 319.186 | 322.739 | 323.426 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic (stretch) |
+| cold_start | model.cold_start_us | at most 20 | us | 12.698 | 11.698 | 10.138 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | no_band | model.noband_flagged | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | ref_spur | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | ref_spur_mismatch | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
@@ -53,23 +53,23 @@ Figures from the sign-off run sspll of commit 6e9499e, run on 8 cores. Its verdi
 | flow_hold | flow.hold_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | logic_power | flow.power_mw | at most 3 | mW |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | duty_cycle | buffer.duty_error_pct | at most 2 | % |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured (stretch) |
-| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.0196654 | 0.943034 | 0.224874 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 7.11319 | 10.9107 | 0.487195 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.918 | 212.154 | 211.884 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | -7.0162 | -18.7385 | 9.2401 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 4.99976 | 4.99967 | 0.945272 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 4.99976 | 4.99967 | 0.945272 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0797271 | 0.299951 | 0.0161643 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 3.42146 | 2.57742 | 4.40115 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 4.67693 | 3.52424 | 5.55069 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.184154 | 0.184697 | 0.182255 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.0194577 | 1.23685 | 0.180646 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.946 | 212.11 | 211.893 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 9.65 | 7.66378 | 7.96947 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 9.65 | 7.66378 | 7.96947 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 1.13056 | 0.971715 | 0.996597 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 1.13056 | 0.971715 | 0.996597 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0744589 | 0.290258 | 0.0122458 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.6511 | 3.22888 | 6.41718 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 6.40727 | 4.46752 | 8.13571 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | handover_exits | model.handover_exits | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 9.85771 | 6.27353 | 14.2342 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 9.90965 | 6.35253 | 14.4919 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | vce_max | tuning.vce_max_v | at most 1.6 | V | 1.43287 | 1.43441 | 1.55895 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 0.0445841 | 0.0446356 | 0.137295 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 0.044959 | 0.0465716 | 0.136926 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | div_divides | divider.divides_ok | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| trimmed_swing_min | amp.trimmed_swing_error_pct | at least -3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22302 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
-| trimmed_swing_max | amp.trimmed_swing_error_pct | at most 3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22302 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
+| trimmed_swing_min | amp.trimmed_swing_error_pct | at least -3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22308 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
+| trimmed_swing_max | amp.trimmed_swing_error_pct | at most 3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22308 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
 | gm_window_min | sspd.d_ratio | at least 0.4656 |  | 0.486986 | 0.430449 | 0.506162 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | gm_window_max | sspd.d_ratio | at most 0.4944 |  | 0.486986 | 0.430449 | 0.506162 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | kpd_low_min | sspd.kpd_ratio_low | at least 0.9 |  | 0.897124 | 0.709717 | 0.937688 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
@@ -86,12 +86,12 @@ Figures from the sign-off run sspll of commit 6e9499e, run on 8 cores. Its verdi
 | pump_mismatch | pfd.pump_mismatch_pct | at most 10 | % | 17.0162 | 27.3455 | 21.5414 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | slicer_duty_min | slicer.duty_pct | at least 49 | % | 50.1018 | 50.099 | 50.3312 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | slicer_duty_max | slicer.duty_pct | at most 51 | % | 50.1018 | 50.099 | 50.3312 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 3.46084e-06 | 2.18781e-05 | 8.11635e-07 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 2.10324e-06 | 2.27717e-05 | 1.26712e-06 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | catcher_missed | catcher.intervals_missed | at most 0 |  | 12.0 | 15.0 | 7.0 |  |  |  |  |  |  |  |  |  | configured | missed |
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-The sspd now has emitter followers between the tank and the samplers, which hold directly on the Gm gates, so a step of the sampling phase reaches the first period's current in full (first_period_share 0.997 to 1.002) and the tank is pulled by 0.045 to 0.137 MHz/rad. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, and holds its phase within 1.27° at tt and 1.49° at fast, but at slow it leaves the lock point after the restart (72.5°). The step comparison still parts by 26 to 955% of the step. The model, with the detector's measured response, gives 4.31, 3.25 and 4.75 MHz of bandwidth with 63 to 64° of margin, because the filter was re-centred on the earlier sspd's higher Kpd, and the jitter estimate is 289 to 310 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row. The planted band-bit, band-search and filter-swap faults are caught. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+The sspd has emitter followers between the tank and the samplers, which hold directly on the Gm gates, so a step of the sampling phase reaches the first period's current in full (first_period_share 0.997 to 1.002) and the tank is pulled by 0.045 to 0.137 MHz/rad. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, and holds its phase within 0.56°, 1.21° and 1.56° at tt, slow and fast. The settling periods agree on the lock point within 0.02 to 1.24°, and the model follows the transistors through the 10° step within 10.1 % at tt and 5.5 % at fast, but parts by 24.5 % at slow. With the loop filter re-centred (R 10.45 kΩ) and the window share taken at the lock point, the model gives 5.91, 4.11 and 6.94 MHz of bandwidth with 64 to 66° of margin, so fast lies above 6 MHz. The jitter estimate is 319 to 323 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row. The planted band-bit, band-search and filter-swap faults are caught. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
 ## Sign-off
 
@@ -131,7 +131,7 @@ The loop deck runs at a 3 ps step against 2.5 ps in the block decks. Every frequ
 
 ![Lock transient at typical](doc/plots/lock_tt.png)
 
-The lock plot is `tools/plot_lock.py` on the lock trace of the loop bench at tt in the .ci/run named above (schematic). The settling periods start 25° from the lock point that they then measure, and after the 10° step the phase settles about 5° below it. The phase-noise estimate by source is `tools/plot_phase_noise.py` on the noise bench's output at tt in the same run. It is an estimate from simulated sensitivities and device noise (model).
+The lock plot is `tools/plot_lock.py` on the lock trace of the loop bench at tt in the .ci/run named above (schematic). The four settling periods sit within 0.6° of the lock point that they measure, and after the 10° step the phase settles 0.5° below it. The phase-noise estimate by source is `tools/plot_phase_noise.py` on the noise bench's output at tt in the same run. It is an estimate from simulated sensitivities and device noise (model).
 
 ![Phase noise by source at typical](doc/plots/phase_noise_tt.png)
 
