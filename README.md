@@ -131,7 +131,7 @@ The loop deck runs at a 3 ps step against 2.5 ps in the block decks. Every frequ
 
 ![Lock transient at typical](doc/plots/lock_tt.png)
 
-The lock plot is `tools/plot_lock.py` on the lock trace of the loop bench at tt in the .ci/run named above (schematic). The four settling periods sit within 0.6° of the lock point that they measure, and after the 10° step the phase settles 0.5° below it. The phase-noise estimate by source is `tools/plot_phase_noise.py` on the noise bench's output at tt in the same run. It is an estimate from simulated sensitivities and device noise (model).
+The lock plot is `tools/plot_lock.py` on the lock trace of the loop bench at tt in the .ci/run named above (schematic). At the settling edges the tank phase lies 0.5 to 0.7° above the lock point that the detector's current gives, and after the 10° step the phase settles 0.5° below it. The phase-noise estimate by source is `tools/plot_phase_noise.py` on the noise bench's output at tt in the same run. It is an estimate from simulated sensitivities and device noise (model).
 
 ![Phase noise by source at typical](doc/plots/phase_noise_tt.png)
 
