@@ -37,7 +37,7 @@ loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz r
 
 Three kinds of run give the figures below, and every one is a schematic run or the model with parameters measured on schematics in the same run.
 
-- The sspd, vco and loop tables come from the benches of `signoff run signoff/sspll.toml` in the .ci/run of commit 6e9499e in a clean clone, the run that the README's results table names.
+- The sspd, vco and loop tables come from the benches of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone, the run that the README's results table names.
 - The ref_slicer and pfd_dz tables come from sign-off benches run one at a time with `signoff sim signoff/sspll.toml BENCH --corner CORNER` on commit 1694ad0. These benches take their bias from ptat_bias and load each block with its real neighbours at every corner.
 - The other tables come from the design decks in `benches/`, run at tt by `make decks` on commit 1694ad0. Each deck takes its bias from ptat_bias, loads the block with its next stages and stops when one of its measures did not run. The decks give typical figures only.
 
@@ -95,9 +95,9 @@ The sspd follows the subsampling path of the 28 nm fractional-N reference design
 | common-mode over differential transconductance | 0.086 | 0.225 | 0.061 |
 | sampler to dummy clock skew | 3.9 ps | 5.5 ps | 3.4 ps |
 | power, both rails | 1.72 mW | 1.49 mW | 1.91 mW |
-| pulling at the lock point (pulling bench) | 0.045 MHz/rad | 0.045 MHz/rad | 0.137 MHz/rad |
+| pulling at the lock point (pulling bench) | 0.045 MHz/rad | 0.047 MHz/rad | 0.137 MHz/rad |
 
-Run: the sspd and pulling benches of `signoff run signoff/sspll.toml` in the .ci/run of commit 6e9499e in a clean clone (schematic), with a tank stand-in of 0.9 V peak differential through 10 Ω for the sspd bench and the loaded oscillator with ref_clk from ref_slicer for the pulling bench. The share of the step is `blocks.detector_step`, 8 periods on each side of a 10° step of the sampling phase. Rows gm_window, kpd_low and lock_shift miss at some corners and stand in `signoff/pending`.
+Run: the sspd and pulling benches of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone (schematic), with a tank stand-in of 0.9 V peak differential through 10 Ω for the sspd bench and the loaded oscillator with ref_clk from ref_slicer for the pulling bench. The share of the step is `blocks.detector_step`, 8 periods on each side of a 10° step of the sampling phase. Rows gm_window, kpd_low and lock_shift miss at some corners and stand in `signoff/pending`.
 
 ### loop_filter
 
@@ -109,29 +109,32 @@ The model takes every block figure at the corner from the model bench's own runs
 
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
-| Kpd, A·Gm·D from the detector points | 2.63 µA/rad | 1.90 µA/rad | 3.29 µA/rad |
-| share of a step in the first period | 1.003 | 1.001 | 0.998 |
+| window share D from the step about the lock point | 0.489 | 0.419 | 0.519 |
+| Kpd, A·Gm·D | 2.89 µA/rad | 1.92 µA/rad | 3.90 µA/rad |
+| share of a step in the first period | 1.002 | 1.001 | 0.998 |
 | Kvco, local slope at lock | 207 MHz/V | 192 MHz/V | 201 MHz/V |
-| unity-gain frequency | 4.31 MHz | 3.25 MHz | 4.75 MHz |
-| closed-loop −3 dB frequency | 6.30 MHz | 4.71 MHz | 6.95 MHz |
-| phase margin | 64.4° | 64.0° | 63.2° |
-| unity gain, every factor at its low and high edge | 3.42 to 4.68 MHz | 2.58 to 3.52 MHz | 4.40 to 5.55 MHz |
-| cold start to lock, with the logic | 12.5 µs | 12.0 µs | 10.1 µs |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 302 fs | 310 fs | 289 fs |
-| largest jitter share | sspd 53% | sspd 48% | sspd 68% |
+| unity-gain frequency | 5.91 MHz | 4.11 MHz | 6.94 MHz |
+| closed-loop −3 dB frequency | 9.21 MHz | 6.17 MHz | 10.87 MHz |
+| phase margin | 64.6° | 65.7° | 64.3° |
+| unity gain, every factor at its low and high edge | 4.65 to 6.41 MHz | 3.23 to 4.47 MHz | 6.42 to 8.14 MHz |
+| cold start to lock, with the logic | 12.7 µs | 11.7 µs | 10.1 µs |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 319 fs | 323 fs | 323 fs |
+| largest jitter share | sspd 61% | sspd 53% | sspd 74% |
 
-Run: the model and noise benches of `signoff run signoff/sspll.toml` in the .ci/run of commit 6e9499e in a clean clone (model, with parameters measured on the schematics in the same run). The unity gain misses 4 MHz at slow, because the filter was re-centred on the detector of the earlier sspd and the follower sspd's Kpd is lower (`signoff/pending`).
+Run: the model and noise benches of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone (model, with parameters measured on the schematics in the same run). The unity gain lies above 6 MHz at fast, because D at the lock point spreads from 0.419 to 0.519 over the corners and the held swing at slow is a quarter below tt, so no one filter holds 4 to 6 MHz at both slow and fast (`signoff/pending`).
 
 | Figure (schematic, whole loop) | tt | slow | fast |
 |---|---|---|---|
 | oscillator cycles in the last 20 reference periods | 640 | 640 | 640 |
-| phase wander in the last 20 periods | 1.27° | 72.5° | 1.49° |
+| phase wander in the last 20 periods | 0.56° | 1.21° | 1.56° |
 | helper pump pulses in the last 20 periods | 0 | 0 | 0 |
+| spread of the settling periods' lock point | 0.02° | 1.24° | 0.18° |
 | power, both rails | 18.9 mW | 18.5 mW | 19.5 mW |
-| model against transistors after the 10° step | 78.3% | 955% | 26.5% |
-| simulated ns on the whole-loop deck | 211.9 | 212.2 | 211.9 |
+| model against transistors after the 10° step | 10.1% | 24.5% | 5.5% |
+| loop gain fitted to the transistors over the model's | 1.13 | 0.97 | 1.00 |
+| simulated ns on the whole-loop deck | 211.9 | 212.1 | 211.9 |
 
-Run: the loop bench of the same run (schematic). At slow the restarted loop does not settle on its lock point (`signoff/pending`).
+Run: the loop bench of the same run (schematic). At slow the model parts from the transistors by more than the 20% of step_agreement (`signoff/pending`).
 
 ### vco
 
@@ -139,18 +142,18 @@ A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency (band 31, 0.3 V) | 7.210 GHz | 6.858 GHz | 7.611 GHz |
-| highest frequency (band 0, 0.9 V) | 8.717 GHz | 8.325 GHz | 9.153 GHz |
-| largest band step | 58.1 MHz | 57.7 MHz | 58.1 MHz |
-| least band overlap | 106.9% | 78.9% | 134.3% |
-| reach margin about 8 GHz | 9.86 MHz | 6.27 MHz | 14.23 MHz |
-| Kvco, chord towards 8 GHz | 157 MHz/V | 190 MHz/V | 172 MHz/V |
-| lock vtune of the chosen band | 0.717 V | 0.670 V | 0.550 V |
-| Kvco, local slope at lock (±25 mV) | 212 MHz/V | 195 MHz/V | 202 MHz/V |
+| lowest frequency (band 31, 0.3 V) | 7.211 GHz | 6.858 GHz | 7.611 GHz |
+| highest frequency (band 0, 0.9 V) | 8.717 GHz | 8.324 GHz | 9.152 GHz |
+| largest band step | 58.1 MHz | 57.6 MHz | 57.8 MHz |
+| least band overlap | 106.3% | 78.7% | 134.4% |
+| reach margin about 8 GHz | 9.91 MHz | 6.35 MHz | 14.49 MHz |
+| Kvco, chord towards 8 GHz | 158 MHz/V | 189 MHz/V | 171 MHz/V |
+| lock vtune of the chosen band | 0.718 V | 0.670 V | 0.550 V |
+| Kvco, local slope at lock (±25 mV) | 212 MHz/V | 195 MHz/V | 201 MHz/V |
 | trimmed tail code for 0.9 V | 17 | 21 | 14 |
 | largest V_CE, band 0 at tail code 25 | 1.433 V | 1.434 V | 1.559 V |
 
-Run: the tuning bench of `signoff run signoff/sspll.toml` in the .ci/run of commit 6e9499e in a clean clone (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks. The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on earlier circuits, are in the document "Crossings".
+Run: the tuning bench of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks. The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on the same circuits, are in the document "Crossings".
 
 ### coil
 
