@@ -17,7 +17,7 @@ Each row names the commit of its run. Every run used one core and schematic netl
 
 The pfd, slicer, divider, tuning and pulling rows come from `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME --out FOLDER` on commit a08ed47, with the pulling bench's cells as in sign-off (ref_slicer added to the crossings file in the commit after it). Their circuits are those of the final tree, with the follower sspd. Up to four of these ran at once, beside other work, so their CPU minutes are high. The sspd rows come from the same command on commit 6e9499e, whose sspd is the present one. The bias and amp rows were run on commit 2376d8e, whose ptat_bias and amp_detect are the present ones.
 
-The model and loop rows come from commit 37d94fd, before the follower sspd and the loop filter of R = 10.45 kΩ, and have not been rerun on them. The noise bench has never run at the crossings. The out_buffer and loop_filter rows come from their design decks, run at each crossing as described under "Design decks at the crossings".
+The model and noise rows come from the same command on commit 41f5744, whose circuits and benches are those of the final tree, with up to eight runs at once. The loop rows come from commit 37d94fd, before the follower sspd and the loop filter of R = 10.45 kΩ, unless they name another commit. The out_buffer and loop_filter rows come from their design decks, run at each crossing as described under "Design decks at the crossings".
 
 | Block | Bench | Crossing | Commit | Figures | Rows and limits | Met | Action |
 |---|---|---|---|---|---|---|---|
@@ -61,10 +61,14 @@ The model and loop rows come from commit 37d94fd, before the follower sspd and t
 | vco, sspd, ref_slicer | pulling | fast_hot_low | a08ed47 | 0.140 MHz/rad at a lock point of 24.5°, tank 8.014 GHz on band 20, tail 17, 17.7 CPU min | as above | met | none |
 | vco, sspd, ref_slicer | pulling | slow_passives_fast | a08ed47 | 0.029 MHz/rad at −139.1°, 7.983 GHz on band 20, tail 18, 17.3 CPU min | as above | met | none |
 | vco, sspd, ref_slicer | pulling | fast_passives_slow | a08ed47 | 0.041 MHz/rad at 95.5°, 7.986 GHz on band 7, tail 17, 17.4 CPU min | as above | met | none |
-| every block | model | slow_cold | 37d94fd | no figures: band 6 and tail 21 were found, then the Kvco deck (kvco_grid) found no operating point | bandwidth 4 to 6 MHz, phase_margin ≥ 55°, jitter ≤ 1500 fs (stretch 1100), cold_start ≤ 20 µs, no_band ≥ 1, bandwidth_stack_min ≥ 4 MHz, bandwidth_stack_max ≤ 6 MHz, handover_exits 0 | not judged | none here, pending cross_operating_point |
-| every block | model | fast_hot_low | 37d94fd | bandwidth 4.367 MHz, phase margin 60.4°, jitter 298.2 fs (estimate), cold start 12.39 µs, NO_BAND flagged, stack 3.903 to 5.023 MHz, no handover exit, Kvco 182.1 MHz/V, held swing 0.284 V, 14.1 CPU min | as above | bandwidth_stack_min missed | none here, pending cross_bandwidth_stack |
-| every block | model | slow_passives_fast | 37d94fd | no figures: Kvco 184.1 MHz/V at a lock vtune of 0.537 V on band 19, then the detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
-| every block | model | fast_passives_slow | 37d94fd | bandwidth 5.508 MHz, phase margin 59.9°, jitter 235.5 fs (estimate), cold start 12.54 µs, NO_BAND flagged, stack 4.592 to 6.071 MHz, no handover exit, Kvco 207.5 MHz/V, held swing 0.346 V, 12.2 CPU min | as above | bandwidth_stack_max missed | none here, pending cross_bandwidth_stack |
+| every block | model | slow_cold | 41f5744 | bandwidth 3.296 MHz, phase margin 65.6°, cold start 13.11 µs, NO_BAND flagged, stack 3.00 to 4.92 MHz, no handover exit, Kvco 154.7 MHz/V, held swing 0.201 V, D 0.438, Kpd 1.92 µA/rad, 11.9 CPU min | bandwidth 4 to 6 MHz, phase_margin ≥ 55°, cold_start ≤ 20 µs, no_band ≥ 1, bandwidth_stack_min ≥ 4 MHz, bandwidth_stack_max ≤ 6 MHz, handover_exits 0 | bandwidth_min and bandwidth_stack_min missed | pending cross_bandwidth |
+| every block | model | fast_hot_low | 41f5744 | bandwidth 4.306 MHz, phase margin 64.9°, cold start 11.94 µs, NO_BAND flagged, stack 3.79 to 5.02 MHz, no handover exit, Kvco 181.1 MHz/V, held swing 0.242 V, D 0.419, Kpd 2.52 µA/rad, 13.6 CPU min | as above | bandwidth_stack_min missed | as above |
+| every block | model | slow_passives_fast | 41f5744 | bandwidth 4.881 MHz, phase margin 64.9°, cold start 11.99 µs, NO_BAND flagged, stack 3.89 to 5.32 MHz, no handover exit, Kvco 194.0 MHz/V, held swing 0.216 V, D 0.455, Kpd 2.75 µA/rad, 12.5 CPU min | as above | bandwidth_stack_min missed | as above |
+| every block | model | fast_passives_slow | 41f5744 | bandwidth 6.697 MHz, phase margin 62.2°, cold start 12.14 µs, NO_BAND flagged, stack 5.22 to 7.31 MHz, no handover exit, Kvco 209.5 MHz/V, held swing 0.310 V, D 0.488, Kpd 3.03 µA/rad, 13.2 CPU min | as above | bandwidth_max and bandwidth_stack_max missed | as above |
+| every block | noise | slow_cold | 41f5744 | no figures: the impulse-sensitivity run's operating point failed (transient operating point, timestep too small at ptat_bias's HBT xq1) | jitter ≤ 1500 fs (stretch 1100) | not judged | pending cross_operating_point |
+| every block | noise | fast_hot_low | 41f5744 | jitter 412 fs (estimate), sspd 66 % of it, 14.5 CPU min | as above | met | none |
+| every block | noise | slow_passives_fast | 41f5744 | no figures yet: the run had not ended when this table was written | as above | not judged | pending crossings_rerun |
+| every block | noise | fast_passives_slow | 41f5744 | jitter 454 fs (estimate), sspd 83 % of it, 13.0 CPU min | as above | met | none |
 | sspll_core | loop | slow_cold | 37d94fd | no figures: the first leg ran on band 6 and tail 21 from vtune 0.781 V (open deck's operating point found with its fourth aid), then the step comparison's detector deck found no operating point | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_ref_drift ≤ 1 ps, loop_cpu ≤ 30 min (power ≤ 36 mW holds at tt only) | not judged | none here, pending cross_operating_point |
 | sspll_core | loop | fast_hot_low | 37d94fd | 640 cycles, phase wander 10.19°, no helper pulse, 21.79 mW, step mismatch 115.4 %, start error 0.066 MHz, start phase 11.83°, reference drift 1.071 ps, 29.28 CPU min | as above | lock_phase, step_agreement and loop_ref_drift missed | none here, pending cross_loop_fast_hot_low |
 | sspll_core | loop | slow_passives_fast | 37d94fd | no figures: the first leg ran on band 19 and tail 18 from vtune 0.577 V, then the step comparison's detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
@@ -84,7 +88,7 @@ With the follower sspd, the amplitude trim settles at tail codes 17 to 19 with 0
 
 With the follower sspd and ref_clk from ref_slicer, the samplers pull the tank by 0.029 to 0.140 MHz/rad at the three crossings where the pulling bench finished, against 5.58 and 0.522 MHz/rad with the earlier sspd at slow_cold and fast_passives_slow. At slow_cold the run was stopped by the crossings file's 30-minute limit during its fine runs, while eight runs shared the eight cores. It had placed the lock point at −127.0°, and its fine runs took about 10 CPU minutes each.
 
-Where the model bench ran on commit 37d94fd, the bandwidth, phase margin, jitter, cold start and NO_BAND rows are met. The jitter figures are estimates from .noise and simulated sensitivities. The stack rows miss as they do at the sign-off corners: 3.90 MHz at fast_hot_low, which has the lowest Kvco (182 MHz/V) and bandwidth (4.37 MHz), and 6.07 MHz at fast_passives_slow, which has the highest bandwidth (5.51 MHz).
+With the follower sspd and R = 10.45 kΩ, the model bench finds its operating points at every crossing. The unity gain spreads from 3.30 MHz at slow_cold, where Kvco is lowest (155 MHz/V) and the held swing is 0.201 V, to 6.70 MHz at fast_passives_slow, so bandwidth_min misses at slow_cold and bandwidth_max at fast_passives_slow, as the two rows miss at the slow and fast corners. The stacked rows miss at every crossing. Phase margin, cold start, NO_BAND and the handover hold everywhere. The jitter estimates (412 to 454 fs where the noise bench ran, from .noise and simulated sensitivities) meet both jitter rows. At slow_cold the noise bench stopped at the impulse-sensitivity run's operating point, at ptat_bias's HBT, as the tuning bench did there.
 
 The loop bench on commit 37d94fd gave figures at fast_hot_low only. The loop locks there with 640 cycles and no helper pulse, but the phase at the sampling edges wanders by 10.19° over the last 20 periods, and the model parts from the transistors by 115.4 % of the step. Both rows miss at the sign-off corners too. The reference-to-ref_clk delay drifts by 1.071 ps against 1 ps, and the run took 29.28 CPU minutes.
 
@@ -114,4 +118,4 @@ The loop filter rows were run with the ptat_bias of commit a0a114f, whose v_pres
 
 ## Not run yet
 
-The model, noise and loop benches have not run at the crossings with the follower sspd and the present loop filter. The tuning bench and the pulling bench at slow_cold gave no figures (see above). The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
+The loop bench has not run at the crossings with the follower sspd and the present loop filter, except where a loop row names commit 41f5744. The tuning bench and the pulling bench at slow_cold gave no figures (see above). The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
