@@ -67,7 +67,7 @@ The model and noise rows come from the same command on commit 41f5744, whose cir
 | every block | model | fast_passives_slow | 41f5744 | bandwidth 6.697 MHz, phase margin 62.2°, cold start 12.14 µs, NO_BAND flagged, stack 5.22 to 7.31 MHz, no handover exit, Kvco 209.5 MHz/V, held swing 0.310 V, D 0.488, Kpd 3.03 µA/rad, 13.2 CPU min | as above | bandwidth_max and bandwidth_stack_max missed | as above |
 | every block | noise | slow_cold | 41f5744 | no figures: the impulse-sensitivity run's operating point failed (transient operating point, timestep too small at ptat_bias's HBT xq1) | jitter ≤ 1500 fs (stretch 1100) | not judged | pending cross_operating_point |
 | every block | noise | fast_hot_low | 41f5744 | jitter 412 fs (estimate), sspd 66 % of it, 14.5 CPU min | as above | met | none |
-| every block | noise | slow_passives_fast | 41f5744 | no figures yet: the run had not ended when this table was written | as above | not judged | pending crossings_rerun |
+| every block | noise | slow_passives_fast | 41f5744 | jitter 284 fs (estimate), sspd 36 % of it, 12.5 CPU min | as above | met | none |
 | every block | noise | fast_passives_slow | 41f5744 | jitter 454 fs (estimate), sspd 83 % of it, 13.0 CPU min | as above | met | none |
 | sspll_core | loop | slow_cold | 37d94fd | no figures: the first leg ran on band 6 and tail 21 from vtune 0.781 V (open deck's operating point found with its fourth aid), then the step comparison's detector deck found no operating point | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_ref_drift ≤ 1 ps, loop_cpu ≤ 30 min (power ≤ 36 mW holds at tt only) | not judged | none here, pending cross_operating_point |
 | sspll_core | loop | fast_hot_low | 37d94fd | 640 cycles, phase wander 10.19°, no helper pulse, 21.79 mW, step mismatch 115.4 %, start error 0.066 MHz, start phase 11.83°, reference drift 1.071 ps, 29.28 CPU min | as above | lock_phase, step_agreement and loop_ref_drift missed | none here, pending cross_loop_fast_hot_low |
@@ -88,7 +88,7 @@ With the follower sspd, the amplitude trim settles at tail codes 17 to 19 with 0
 
 With the follower sspd and ref_clk from ref_slicer, the samplers pull the tank by 0.029 to 0.140 MHz/rad at the three crossings where the pulling bench finished, against 5.58 and 0.522 MHz/rad with the earlier sspd at slow_cold and fast_passives_slow. At slow_cold the run was stopped by the crossings file's 30-minute limit during its fine runs, while eight runs shared the eight cores. It had placed the lock point at −127.0°, and its fine runs took about 10 CPU minutes each.
 
-With the follower sspd and R = 10.45 kΩ, the model bench finds its operating points at every crossing. The unity gain spreads from 3.30 MHz at slow_cold, where Kvco is lowest (155 MHz/V) and the held swing is 0.201 V, to 6.70 MHz at fast_passives_slow, so bandwidth_min misses at slow_cold and bandwidth_max at fast_passives_slow, as the two rows miss at the slow and fast corners. The stacked rows miss at every crossing. Phase margin, cold start, NO_BAND and the handover hold everywhere. The jitter estimates (412 to 454 fs where the noise bench ran, from .noise and simulated sensitivities) meet both jitter rows. At slow_cold the noise bench stopped at the impulse-sensitivity run's operating point, at ptat_bias's HBT, as the tuning bench did there.
+With the follower sspd and R = 10.45 kΩ, the model bench finds its operating points at every crossing. The unity gain spreads from 3.30 MHz at slow_cold, where Kvco is lowest (155 MHz/V) and the held swing is 0.201 V, to 6.70 MHz at fast_passives_slow, so bandwidth_min misses at slow_cold and bandwidth_max at fast_passives_slow, as the two rows miss at the slow and fast corners. The stacked rows miss at every crossing. Phase margin, cold start, NO_BAND and the handover hold everywhere. The jitter estimates (284 to 454 fs where the noise bench ran, from .noise and simulated sensitivities) meet both jitter rows. At slow_cold the noise bench stopped at the impulse-sensitivity run's operating point, at ptat_bias's HBT, as the tuning bench did there.
 
 The loop bench on commit 37d94fd gave figures at fast_hot_low only. The loop locks there with 640 cycles and no helper pulse, but the phase at the sampling edges wanders by 10.19° over the last 20 periods, and the model parts from the transistors by 115.4 % of the step. Both rows miss at the sign-off corners too. The reference-to-ref_clk delay drifts by 1.071 ps against 1 ps, and the run took 29.28 CPU minutes.
 
