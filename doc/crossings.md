@@ -70,9 +70,9 @@ The model and noise rows come from the same command on commit 41f5744, whose cir
 | every block | noise | slow_passives_fast | 41f5744 | jitter 284 fs (estimate), sspd 36 % of it, 12.5 CPU min | as above | met | none |
 | every block | noise | fast_passives_slow | 41f5744 | jitter 454 fs (estimate), sspd 83 % of it, 13.0 CPU min | as above | met | none |
 | sspll_core | loop | slow_cold | 37d94fd | no figures: the first leg ran on band 6 and tail 21 from vtune 0.781 V (open deck's operating point found with its fourth aid), then the step comparison's detector deck found no operating point | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_ref_drift ≤ 1 ps, loop_cpu ≤ 30 min (power ≤ 36 mW holds at tt only) | not judged | none here, pending cross_operating_point |
-| sspll_core | loop | fast_hot_low | 37d94fd | 640 cycles, phase wander 10.19°, no helper pulse, 21.79 mW, step mismatch 115.4 %, start error 0.066 MHz, start phase 11.83°, reference drift 1.071 ps, 29.28 CPU min | as above | lock_phase, step_agreement and loop_ref_drift missed | none here, pending cross_loop_fast_hot_low |
+| sspll_core | loop | fast_hot_low | 41f5744 | 640 cycles, phase wander 6.74°, no helper pulse, 23.0 mW, step mismatch 47.5 %, settling spread 1.62°, start error 1.18 MHz, start phase 14.1°, fitted gain 0.72, reference drift 0.018 ps, 211.8 ns, 46.5 CPU min | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_settle_spread ≤ 2°, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_gain_ratio 0.8 to 1.2, loop_ref_drift ≤ 1 ps, loop_transistor_ns ≤ 220 | lock_phase, step_agreement, loop_start_error, loop_start_phase_max and loop_gain_ratio_min missed | pending cross_loop_fast_hot_low |
 | sspll_core | loop | slow_passives_fast | 37d94fd | no figures: the first leg ran on band 19 and tail 18 from vtune 0.577 V, then the step comparison's detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
-| sspll_core | loop | fast_passives_slow | 37d94fd | no figures: the first leg ran on band 6 and tail 18 from vtune 0.622 V and the detector deck ran, then its measurement stopped because the held voltages near the lock point do not rise strictly | as above | not judged | none here, pending cross_loop_fast_passives_slow |
+| sspll_core | loop | fast_passives_slow | 41f5744 | 640 cycles, phase wander 0.65°, no helper pulse, 19.3 mW, step mismatch 15.6 %, settling spread 0.49°, start error 0.072 MHz, start phase 8.22°, fitted gain 0.83, reference drift 0.055 ps, 211.9 ns, 45.7 CPU min | as above | met | none |
 
 The pfd bench now loads up and dn with the pulse latch that the logic's catcher maps to, in place of the earlier catch flops. The dead zones and the absence of pulses at zero error hold at every crossing. The pump's up and down currents differ by 18.4 to 28.2 % across the tune window at the crossings, as they do at the corners (17.0 to 27.3 %), against the 10 % of pump_mismatch.
 
@@ -90,7 +90,7 @@ With the follower sspd and ref_clk from ref_slicer, the samplers pull the tank b
 
 With the follower sspd and R = 10.45 kΩ, the model bench finds its operating points at every crossing. The unity gain spreads from 3.30 MHz at slow_cold, where Kvco is lowest (155 MHz/V) and the held swing is 0.201 V, to 6.70 MHz at fast_passives_slow, so bandwidth_min misses at slow_cold and bandwidth_max at fast_passives_slow, as the two rows miss at the slow and fast corners. The stacked rows miss at every crossing. Phase margin, cold start, NO_BAND and the handover hold everywhere. The jitter estimates (284 to 454 fs where the noise bench ran, from .noise and simulated sensitivities) meet both jitter rows. At slow_cold the noise bench stopped at the impulse-sensitivity run's operating point, at ptat_bias's HBT, as the tuning bench did there.
 
-The loop bench on commit 37d94fd gave figures at fast_hot_low only. The loop locks there with 640 cycles and no helper pulse, but the phase at the sampling edges wanders by 10.19° over the last 20 periods, and the model parts from the transistors by 115.4 % of the step. Both rows miss at the sign-off corners too. The reference-to-ref_clk delay drifts by 1.071 ps against 1 ps, and the run took 29.28 CPU minutes.
+On commit 41f5744 the loop bench ran at the two crossings where it had run before. At fast_passives_slow every loop row is met (0.65° of wander, 15.6 % of step mismatch). At fast_hot_low the loop counts 640 cycles with the helper silent, but its settling periods end 1.18 MHz off the lock and the phase wanders 6.74° in the last 20 periods, and the model parts from the transistors by 47.5 % with a fitted gain of 0.72. The loop bench was not run at slow_cold and slow_passives_fast.
 
 With the earlier sspd (commit 37d94fd), at fast_passives_slow the sspd's Gm window share D was 0.4994, above the 0.4944 of gm_window_max, and its lock point moved by 14.7° across the tune window (17.1° at tt). Its Kpd ratios are met.
 
@@ -118,4 +118,4 @@ The loop filter rows were run with the ptat_bias of commit a0a114f, whose v_pres
 
 ## Not run yet
 
-The loop bench has not run at the crossings with the follower sspd and the present loop filter, except where a loop row names commit 41f5744. The tuning bench and the pulling bench at slow_cold gave no figures (see above). The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
+The loop bench has not run at slow_cold and slow_passives_fast with the follower sspd and the present loop filter. The tuning bench and the pulling bench at slow_cold gave no figures (see above). The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
