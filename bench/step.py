@@ -11,13 +11,10 @@ from model.detector import response_from_shares
 from model.parameters import GmCurve, Parameters
 
 from . import blocks, lock, oscillator
+from .model import STEP_PERIODS, STEP_SETTLE
 from .deck import F_REF, F_TARGET
 
 STEP_DEG = 10.0
-
-# detector step about the lock point, as the model bench takes it
-DETECTOR_STEP_PERIODS = 5
-DETECTOR_STEP_SETTLE = 2
 
 # A wrapped tank phase is at most 1 / (2 f_out) = 62.5 ps of timing error at the PFD, far inside
 # the wide dead zone (near 500 ps at tt) that the loop deck selects, so the helper pump never
@@ -61,7 +58,7 @@ def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES, 
     # D and the response per period come from a step about the lock point, as in the model bench,
     # because the whole turn's fit reads the window share low at the large currents of its outer points
     local = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
-                                 periods=DETECTOR_STEP_PERIODS, settle=DETECTOR_STEP_SETTLE)
+                                 periods=STEP_PERIODS, settle=STEP_SETTLE)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)
     held, current = detector["curve"]
