@@ -23,17 +23,23 @@ SWING_START = 8e-9
 STEP = 1e-12
 MAX_STEP = 2.5e-12
 
-# Source swings, peak differential. The trip is searched by bisection between FIRST_LOW and
-# FIRST_HIGH, one point a run, down to a bracket of (FIRST_HIGH - FIRST_LOW) / 2 ** HALVINGS. The
-# probes fall on the grid that three points a round in quartered brackets gave before, so the same
-# bracket is found in 7 runs in place of 12. An end of the range is run only once the bracket
-# reaches it, to show that the trip lies inside.
+# Source swings, peak differential. The trip is searched on a grid of GRID_STEPS steps between
+# FIRST_LOW and FIRST_HIGH, the points that seven halvings of the range reach. An end of the range is
+# run only once the bracket reaches it, to show that the trip lies inside.
 FIRST_LOW = 0.72
 FIRST_HIGH = 1.08
-HALVINGS = 7
+GRID_STEPS = 128
+
+# The preamplifier's output difference just before the first clock edge is nearly linear in the
+# swing, so after two halvings its zero places the next probe on the grid point beside the trip. The
+# latch decides, and only decisions enter the bracket, which is the same as bisection's.
+MARGIN_WINDOW = 0.5e-9
+# at most this many probes placed by the line, after which the bracket is halved again
+GUIDED_PROBES = 4
 
 UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_slc", "i_buf")
-SAVE = ["v(tank_p)", "v(tank_n)", "v(amp_high)", "v(v_amp)", "i(vvdd12_amp)", "i(vvdd15_amp)"]
+SAVE = ["v(tank_p)", "v(tank_n)", "v(amp_high)", "v(v_amp)", "i(vvdd12_amp)", "i(vvdd15_amp)",
+        "v(xdut.pre_det)", "v(xdut.pre_rep)"]
 
 
 def log(text):
@@ -63,6 +69,50 @@ def bracket(points):
     if max(low) >= min(high):
         raise MeasureError(f"amp_high is low at {max(low):.4f} V but high at {min(high):.4f} V")
     return max(low), min(high)
+
+
+def grid_source(index):
+    """Source swing of a grid point, computed by the same halvings as a bisection reaches it."""
+    if not 0 <= index <= GRID_STEPS:
+        raise MeasureError(f"grid point {index} outside 0 to {GRID_STEPS}")
+    low_index, high_index, low, high = 0, GRID_STEPS, FIRST_LOW, FIRST_HIGH
+    while True:
+        if index == low_index:
+            return low
+        if index == high_index:
+            return high
+        middle_index, middle = (low_index + high_index) // 2, (low + high) / 2
+        if index < middle_index:
+            high_index, high = middle_index, middle
+        else:
+            low_index, low = middle_index, middle
+
+
+def next_index(probes, low_index, high_index):
+    """Grid point to run next inside the open bracket, from (index, margin) of the probes run.
+
+    From the third probe on, a line through the two probes nearest the bracket places the next one
+    on the grid point just below its zero, or the one above once that is known. The first two
+    probes, those after GUIDED_PROBES placed by the line, and any where the line gives no zero
+    halve the bracket.
+    """
+    if high_index - low_index < 2:
+        raise MeasureError(f"bracket {low_index} to {high_index} holds no grid point")
+    middle = (low_index + high_index) // 2
+    if not 2 <= len(probes) < 2 + GUIDED_PROBES:
+        return middle
+    centre = (low_index + high_index) / 2
+    (first, first_margin), (second, second_margin) = sorted(probes, key=lambda probe: abs(probe[0] - centre))[:2]
+    if first == second or first_margin == second_margin:
+        return middle
+    zero = first - first_margin * (second - first) / (second_margin - first_margin)
+    if not np.isfinite(zero):
+        return middle
+    known = {index for index, _ in probes}
+    below = int(np.clip(np.floor(zero), low_index + 1, high_index - 1))
+    if below not in known:
+        return below
+    return int(np.clip(below + 1, low_index + 1, high_index - 1))
 
 
 def trimmed_error_pct(low, high):
@@ -120,7 +170,7 @@ def read_point(path, stop):
 
 
 def simulate(session, name, swings):
-    """One ngspice process for a round. Returns (source, measured swing, high, vectors) of each swing."""
+    """One ngspice process for a round. Returns (source, measured swing, high, vectors, margin) of each swing."""
     control = []
     files = []
     for index, source in enumerate(swings):
@@ -136,29 +186,34 @@ def simulate(session, name, swings):
         time = vectors["time"]
         measured = peak_swing(time, vectors["v(tank_p)"] - vectors["v(tank_n)"], SWING_START, FIRST_EDGE)
         high = decided_high(time, vectors["v(amp_high)"], session.vdd)
-        points.append((source, measured, high, vectors))
-        log(f"{name}: source {source:.5f} V, tank {measured:.5f} V peak differential, amp_high {'high' if high else 'low'}")
+        margin = average(time, vectors["v(xdut.pre_det)"] - vectors["v(xdut.pre_rep)"],
+                         FIRST_EDGE - MARGIN_WINDOW, FIRST_EDGE)
+        points.append((source, measured, high, vectors, margin))
+        log(f"{name}: source {source:.5f} V, tank {measured:.5f} V peak differential, "
+            f"preamplifier {margin * 1e3:+.2f} mV, amp_high {'high' if high else 'low'}")
     return points
 
 
 def search(session):
-    """Bisection of the source swing; every (source, measured swing, high, vectors) point run."""
-    low, high = FIRST_LOW, FIRST_HIGH
-    done = []
+    """Grid search of the source swing; every (source, measured swing, high, vectors, margin) point run."""
+    low_index, high_index = 0, GRID_STEPS
+    done, probes = [], []
 
-    def probe(source):
-        done.extend(simulate(session, f"amp_probe{len(done)}", [source]))
+    def probe(index):
+        done.extend(simulate(session, f"amp_probe{len(done)}", [grid_source(index)]))
+        probes.append((index, done[-1][4]))
         return done[-1][2]
 
-    for _ in range(HALVINGS):
-        middle = (low + high) / 2
-        if probe(middle):
-            high = middle
+    while high_index - low_index > 1:
+        index = next_index(probes, low_index, high_index)
+        if probe(index):
+            high_index = index
         else:
-            low = middle
-    if low == FIRST_LOW and probe(FIRST_LOW):
+            low_index = index
+    run_indices = {index for index, _ in probes}
+    if low_index == 0 and 0 not in run_indices and probe(0):
         raise MeasureError(f"amp_high is set already at {FIRST_LOW:.4f} V")
-    if high == FIRST_HIGH and not probe(FIRST_HIGH):
+    if high_index == GRID_STEPS and GRID_STEPS not in run_indices and not probe(GRID_STEPS):
         raise MeasureError(f"amp_high stays low up to {FIRST_HIGH:.4f} V")
     return done
 
@@ -167,7 +222,7 @@ def run(session):
     done = search(session)
 
     # the figure comes from the tank's own swing, not the source's
-    measured_low, measured_high = bracket([(measured, decided) for _, measured, decided, _ in done])
+    measured_low, measured_high = bracket([(point[1], point[2]) for point in done])
     closest = min(done, key=lambda point: abs(point[1] - (measured_low + measured_high) / 2))
     vectors = closest[3]
     time = vectors["time"]

@@ -95,9 +95,10 @@ def test_detector_is_biased_from_ptat_bias_on_its_own_supplies():
 TRIP = 0.9123      # tank swing at which the stand-in detector asserts
 LOSS = 0.99        # tank swing over source swing
 POWER_MW = 0.12
+GAIN = 2.0         # preamplifier output difference per volt of tank swing
 
 
-def point_waves(source, names, stop=amp.DECISION, trip=TRIP):
+def point_waves(source, names, stop=amp.DECISION, trip=TRIP, offset=0.0):
     time = np.linspace(0, stop, 4001)
     half = LOSS * source / 2 * np.sin(2 * np.pi * amp.F_TANK * time)
     high = LOSS * source >= trip
@@ -105,14 +106,17 @@ def point_waves(source, names, stop=amp.DECISION, trip=TRIP):
     values = {"v(tank_p)": VDD_OSC + half, "v(tank_n)": VDD_OSC - half, "v(amp_high)": amp_high,
               "v(v_amp)": np.full_like(time, 0.45),
               "i(vvdd12_amp)": np.full_like(time, -0.5 * POWER_MW * 1e-3 / VDD),
-              "i(vvdd15_amp)": np.full_like(time, -0.5 * POWER_MW * 1e-3 / VDD_OSC)}
+              "i(vvdd15_amp)": np.full_like(time, -0.5 * POWER_MW * 1e-3 / VDD_OSC),
+              "v(xdut.pre_det)": np.full_like(time, 0.75 + GAIN * (LOSS * source - trip + offset) / 2),
+              "v(xdut.pre_rep)": np.full_like(time, 0.75 - GAIN * (LOSS * source - trip + offset) / 2)}
     return {"time": time, **{name: values[name] for name in names}}
 
 
 class FakeSession(Plain):
-    def __init__(self, folder, trip=TRIP):
+    def __init__(self, folder, trip=TRIP, offset=0.0):
         self.folder = folder
         self.trip = trip
+        self.offset = offset
         self.rounds = []
         self.points = 0
         self.sources = []
@@ -127,7 +131,7 @@ class FakeSession(Plain):
                 self.sources.append(swing)
             if line.startswith("write "):
                 words = line.split()
-                write_raw(self.folder / words[1], point_waves(swing, words[2:], trip=self.trip))
+                write_raw(self.folder / words[1], point_waves(swing, words[2:], trip=self.trip, offset=self.offset))
         return ""
 
 
@@ -140,19 +144,64 @@ def test_run_finds_the_trip_from_the_tank_swing(tmp_path):
     assert figures["trimmed_swing_error_pct"] == pytest.approx(100 * (TRIP / 0.9 - 1), abs=resolution)
     assert figures["vamp_v"] == pytest.approx(0.45)
     assert figures["power_mw"] == pytest.approx(POWER_MW)
-    assert session.rounds == [f"amp_probe{index}" for index in range(amp.HALVINGS)]
-    assert session.points == amp.HALVINGS
+    assert session.rounds == [f"amp_probe{index}" for index in range(session.points)]
+    assert session.points == 4
 
 
-def test_bisection_probes_the_grid_of_the_quartered_rounds(tmp_path):
-    # three points a round in brackets quartered three times after the first round
-    grid = amp.FIRST_LOW + (amp.FIRST_HIGH - amp.FIRST_LOW) * np.arange(129) / 128
-    session = FakeSession(tmp_path)
+def bisection(trip):
+    """Bracket of source swings that seven plain halvings find."""
+    low, high = amp.FIRST_LOW, amp.FIRST_HIGH
+    for _ in range(7):
+        middle = (low + high) / 2
+        if LOSS * middle >= trip:
+            high = middle
+        else:
+            low = middle
+    return low, high
+
+
+def test_grid_points_are_the_halvings_of_the_range():
+    assert amp.grid_source(0) == amp.FIRST_LOW and amp.grid_source(amp.GRID_STEPS) == amp.FIRST_HIGH
+    assert amp.grid_source(64) == (amp.FIRST_LOW + amp.FIRST_HIGH) / 2
+    # the same floats as a bisection that reaches them, so each deck prints the same swing
+    low, high = bisection(TRIP)
+    lower = [index for index in range(129) if amp.grid_source(index) == low]
+    assert lower and amp.grid_source(lower[0] + 1) == high
+    step = (amp.FIRST_HIGH - amp.FIRST_LOW) / amp.GRID_STEPS
+    assert all(abs(amp.grid_source(index) - amp.FIRST_LOW - index * step) < 1e-12 for index in range(129))
+    with pytest.raises(MeasureError):
+        amp.grid_source(129)
+
+
+@pytest.mark.parametrize("trip", [TRIP, 0.8, 0.9, 1.03])
+@pytest.mark.parametrize("offset", [0.0, 0.004, -0.006, 0.03])
+def test_search_finds_the_bracket_of_bisection(tmp_path, trip, offset):
+    # the preamplifier's zero may sit away from the latch's trip, by an offset of the latch
+    session = FakeSession(tmp_path, trip=trip, offset=offset)
     amp.run(session)
-    assert session.sources[:2] == [pytest.approx(0.9), pytest.approx(0.99)]
-    assert all(np.min(np.abs(grid - source)) < 1e-6 for source in session.sources)
-    width = (amp.FIRST_HIGH - amp.FIRST_LOW) / 2 ** amp.HALVINGS
-    assert width == pytest.approx(0.0028125)
+    # the decks print the swing to six digits
+    grid = [float(f"{amp.grid_source(index):.6g}") for index in range(129)]
+    assert all(source in grid for source in session.sources)
+    assert session.sources[:2] == [pytest.approx(0.9), pytest.approx(0.99 if LOSS * 0.9 < trip else 0.81)]
+    low, high = (float(f"{end:.6g}") for end in bisection(trip))
+    assert max(source for source in session.sources if LOSS * source < trip) == low
+    assert min(source for source in session.sources if LOSS * source >= trip) == high
+    assert session.points <= 7 if abs(offset) < 0.01 else session.points <= 11
+
+
+def test_next_index_halves_without_a_line():
+    assert amp.next_index([], 0, 128) == 64
+    assert amp.next_index([(64, -0.01)], 64, 128) == 96
+    # a flat preamplifier gives no zero
+    assert amp.next_index([(64, 0.01), (32, 0.01)], 32, 64) == 48
+    with pytest.raises(MeasureError):
+        amp.next_index([(64, 0.01), (65, -0.01)], 64, 65)
+
+
+def test_next_index_takes_the_grid_points_beside_the_zero():
+    probes = [(64, -0.04), (96, 0.12)]
+    assert amp.next_index(probes, 64, 96) == 72
+    assert amp.next_index(probes + [(72, -0.001)], 72, 96) == 73
 
 
 def test_trip_next_to_the_low_end_runs_the_end(tmp_path):
