@@ -22,12 +22,14 @@ GRID = {False: [60e-12, 120e-12, 180e-12, 240e-12, 300e-12, 360e-12],
 RESOLUTION = 4e-12
 PROBES = 3             # new probes inside each bracket per round
 
-# pump mismatch, one up and one dn pulse at each held vtune
+# Pump mismatch, one up and one dn pulse at each held vtune. The run starts from its operating point,
+# so the up pulse needs no idle time before it. The current into vtune is back at its idle level
+# within 1 ns of each pulse's end, and each pulse's charge is read over 1.5 and 2 ns of its tail.
 PUMP_VTUNE = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 PUMP_PULSE = 2e-9
-PUMP_UP = 5e-9
-PUMP_DN = 15e-9
-PUMP_STOP = 25e-9
+PUMP_UP = 1e-9
+PUMP_DN = 6e-9
+PUMP_STOP = 10e-9
 PUMP_STEP = 2.5e-12
 PUMP_SETTLE = 1.1e-9   # the source node is charged to vtune within about 1 ns of a pulse start
 PUMP_EDGE_GUARD = 0.1e-9
