@@ -12,8 +12,12 @@ FREQUENCIES = (7.25e9, 8.0e9, 8.75e9)
 DELAY_FREQUENCY = 8.0e9
 SWING = 0.45           # tank amplitude on each side, as the amplitude trim leaves it
 # At slow_cold the converter's self-bias takes close to two fdiv periods to settle from the divider
-# start state, so counting starts after two and the run has a spare period at the end.
+# start state, so counting starts after two.
 SETTLE_PERIODS = 2     # fdiv periods before the counting window
+# The first fdiv edge after the settle comes 0.14 to 0.27 of a period late at the three corners, so
+# half a period after the counted ones holds the last edge. The delay at 8 GHz is averaged over one
+# edge fewer than with the 1.5 periods run before, which moved it by at most 0.14 ps.
+SPARE_PERIODS = 0.5
 # fdiv periods counted, three at 8 GHz where the current and the delay are averaged over them and
 # two at the ends of the range, which give only the count. Six periods in place of three moved the
 # delay by at most 0.21 ps and the current by 0.01 % in the run of 6e9499e.
@@ -84,7 +88,7 @@ def window_periods(frequency):
 
 
 def run_length(frequency):
-    return (SETTLE_PERIODS + window_periods(frequency) + 1.5) * RATIO / frequency
+    return (SETTLE_PERIODS + window_periods(frequency) + SPARE_PERIODS) * RATIO / frequency
 
 
 def cycle_counts(time, tank, fdiv, level, start):

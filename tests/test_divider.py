@@ -50,7 +50,8 @@ def test_one_missing_cycle_is_caught():
 def test_counted_periods_follow_the_frequency():
     assert divider.window_periods(8e9) == divider.WINDOW_PERIODS == 3
     assert divider.window_periods(7.25e9) == divider.window_periods(8.75e9) == divider.COUNT_PERIODS == 2
-    assert divider.run_length(8e9) == pytest.approx(6.5 * 4e-9)
+    assert divider.run_length(8e9) == pytest.approx(5.5 * 4e-9)
+    assert divider.run_length(8.75e9) == pytest.approx(4.5 * 32 / 8.75e9)
 
 
 def test_too_few_periods_do_not_pass():
@@ -167,7 +168,7 @@ def test_run_steps_and_length_follow_the_frequency():
     divider.run(session)
     for _, frequency, stop, step in session.asked:
         assert step == pytest.approx(1 / (50 * frequency))
-        assert stop * frequency / 32 >= divider.SETTLE_PERIODS + divider.window_periods(frequency) + 1
+        assert stop * frequency / 32 >= divider.SETTLE_PERIODS + divider.window_periods(frequency) + 0.5
 
 
 def test_run_at_the_top_of_the_range_failing_gives_zero():
