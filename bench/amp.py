@@ -31,8 +31,8 @@ FIRST_HIGH = 1.08
 GRID_STEPS = 128
 
 # The preamplifier's output difference just before the first clock edge is nearly linear in the
-# swing, so after two halvings its zero places the next probe on the grid point beside the trip. The
-# latch decides, and only decisions enter the bracket, which is the same as bisection's.
+# swing, so after two halvings its zero places the next probe on the grid point beside the trip.
+# Only the latch's decisions enter the bracket, which closes on the same two points as bisection.
 MARGIN_WINDOW = 0.5e-9
 # at most this many probes placed by the line, after which the bracket is halved again
 GUIDED_PROBES = 4
@@ -92,7 +92,7 @@ def next_index(probes, low_index, high_index):
     """Grid point to run next inside the open bracket, from (index, margin) of the probes run.
 
     From the third probe on, a line through the two probes nearest the bracket places the next one
-    on the grid point just below its zero, or the one above once that is known. The first two
+    on the grid point just below its zero, or on the nearest one inside the bracket. The first two
     probes, those after GUIDED_PROBES placed by the line, and any where the line gives no zero
     halve the bracket.
     """
@@ -108,11 +108,7 @@ def next_index(probes, low_index, high_index):
     zero = first - first_margin * (second - first) / (second_margin - first_margin)
     if not np.isfinite(zero):
         return middle
-    known = {index for index, _ in probes}
-    below = int(np.clip(np.floor(zero), low_index + 1, high_index - 1))
-    if below not in known:
-        return below
-    return int(np.clip(below + 1, low_index + 1, high_index - 1))
+    return int(np.clip(np.floor(zero), low_index + 1, high_index - 1))
 
 
 def trimmed_error_pct(low, high):
