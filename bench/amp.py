@@ -206,10 +206,9 @@ def search(session):
             high_index = index
         else:
             low_index = index
-    run_indices = {index for index, _ in probes}
-    if low_index == 0 and 0 not in run_indices and probe(0):
+    if low_index == 0 and probe(0):
         raise MeasureError(f"amp_high is set already at {FIRST_LOW:.4f} V")
-    if high_index == GRID_STEPS and GRID_STEPS not in run_indices and not probe(GRID_STEPS):
+    if high_index == GRID_STEPS and not probe(GRID_STEPS):
         raise MeasureError(f"amp_high stays low up to {FIRST_HIGH:.4f} V")
     return done
 
