@@ -230,6 +230,15 @@ def test_pulse_currents_and_charges_known_answer():
     assert dn_charge == pytest.approx(-72e-6 * pfd.PUMP_PULSE, rel=1e-2)
 
 
+def test_pump_windows_hold_each_pulse_and_its_tail():
+    # the kept runs are back at idle within 1 ns of a pulse's end
+    middle = (pfd.PUMP_UP + pfd.PUMP_PULSE + pfd.PUMP_DN) / 2
+    assert pfd.PUMP_UP - 0.5e-9 >= 0
+    assert middle - (pfd.PUMP_UP + pfd.PUMP_PULSE) >= 1.5e-9
+    assert pfd.PUMP_STOP - (pfd.PUMP_DN + pfd.PUMP_PULSE) >= 2e-9
+    assert pfd.PUMP_SETTLE + pfd.PUMP_EDGE_GUARD < pfd.PUMP_PULSE
+
+
 def test_mismatch_of_unequal_up_and_down_in_both_orders():
     assert pfd.mismatch_pct(80e-6, -72e-6) == pytest.approx(100 * 8 / 76)
     assert pfd.mismatch_pct(72e-6, -80e-6) == pytest.approx(100 * 8 / 76)
