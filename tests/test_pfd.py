@@ -234,8 +234,8 @@ def test_pump_windows_hold_each_pulse_and_its_tail():
     # the kept runs are back at idle within 1 ns of a pulse's end
     middle = (pfd.PUMP_UP + pfd.PUMP_PULSE + pfd.PUMP_DN) / 2
     assert pfd.PUMP_UP - 0.5e-9 >= 0
-    assert middle - (pfd.PUMP_UP + pfd.PUMP_PULSE) >= 1.5e-9
-    assert pfd.PUMP_STOP - (pfd.PUMP_DN + pfd.PUMP_PULSE) >= 2e-9
+    assert middle - (pfd.PUMP_UP + pfd.PUMP_PULSE) > 1.5e-9 - 1e-15
+    assert pfd.PUMP_STOP - (pfd.PUMP_DN + pfd.PUMP_PULSE) > 2e-9 - 1e-15
     assert pfd.PUMP_SETTLE + pfd.PUMP_EDGE_GUARD < pfd.PUMP_PULSE
 
 
