@@ -14,7 +14,7 @@ SWING = 0.45           # tank amplitude on each side, as the amplitude trim leav
 # At slow_cold the converter's self-bias takes close to two fdiv periods to settle from the divider
 # start state, so counting starts after two.
 SETTLE_PERIODS = 2     # fdiv periods before the counting window
-# The first fdiv edge after the settle comes 0.14 to 0.27 of a period late at the three corners, so
+# The first fdiv edge comes 0.14 to 0.27 of a period after the settle ends at the three corners, so
 # half a period after the counted ones holds the last edge. The delay at 8 GHz is averaged over one
 # edge fewer than with the 1.5 periods run before, which moved it by at most 0.14 ps.
 SPARE_PERIODS = 0.5

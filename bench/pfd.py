@@ -24,7 +24,8 @@ PROBES = 3             # new probes inside each bracket per round
 
 # Pump mismatch, one up and one dn pulse at each held vtune. The run starts from its operating point,
 # so the up pulse needs no idle time before it. The current into vtune is back at its idle level
-# within 1 ns of each pulse's end, and each pulse's charge is read over 1.5 and 2 ns of its tail.
+# within 1 ns of each pulse's end. The up pulse's charge is read over 1.5 ns of its tail, the dn
+# pulse's over 2 ns.
 PUMP_VTUNE = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9)
 PUMP_PULSE = 2e-9
 PUMP_UP = 1e-9
