@@ -81,14 +81,26 @@ def oscillator_gain(session):
     start = oscillator.kick(swing, F_TARGET)
     log(f"model: band {band}, tail {tail}, {swing:.3f} V at 0.6 V")
 
-    # the tuning grid, then one point at another tail code for the frequency's push per code
+    # The inner grid first, with one point at another tail code for the frequency's push per code.
+    # The outer points are run only where the lock or a slope inside the lock window needs them.
     other = tail - PUSH_CODES if tail >= PUSH_CODES else tail + PUSH_CODES
-    points = [(band, tail, vtune, start) for vtune in KVCO_GRID] + [(band, other, 0.6, start)]
+    inner = KVCO_GRID[1:-1]
+    points = [(band, tail, vtune, start) for vtune in inner] + [(band, other, 0.6, start)]
     results = oscillator.simulate(session, "kvco_grid", points, oscillator.SETTLE, oscillator.WINDOW, guess)
-    grid = np.array([frequency for frequency, _ in results[:-1]])
-    push = tail_push(np.interp(0.6, KVCO_GRID, grid), results[-1][0], tail, other)
-    log("model: " + ", ".join(f"{f / 1e9:.4f} GHz at {v:.3f} V" for f, v in zip(grid, KVCO_GRID)))
-    lock = lock_vtune(KVCO_GRID, grid)
+    grid = dict(zip(inner, (frequency for frequency, _ in results[:-1])))
+    push = tail_push(np.interp(0.6, inner, [grid[vtune] for vtune in inner]), results[-1][0], tail, other)
+
+    def run_outer(vtunes):
+        vtunes = [vtune for vtune in vtunes if vtune not in grid]
+        if vtunes:
+            found = oscillator.simulate(session, "kvco_grid_outer", [(band, tail, vtune, start) for vtune in vtunes],
+                                        oscillator.SETTLE, oscillator.WINDOW, guess)
+            grid.update(zip(vtunes, (frequency for frequency, _ in found)))
+
+    if not min(grid.values()) <= F_TARGET <= max(grid.values()):
+        run_outer(KVCO_GRID)
+    vtunes = sorted(grid)
+    lock = lock_vtune(vtunes, [grid[vtune] for vtune in vtunes])
     if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= lock <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
         raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
 
@@ -102,8 +114,12 @@ def oscillator_gain(session):
             oscillator.SETTLE, oscillator.WINDOW, guess)
     step = abs(measured[band] - measured[neighbour])
     first, last = lock_window(step, kvco)
-    centres, slopes = grid_slopes(KVCO_GRID, grid)
+    run_outer([vtune for low, high in zip(KVCO_GRID[:-1], KVCO_GRID[1:]) if first <= (low + high) / 2 <= last
+               for vtune in (low, high)])
+    vtunes = sorted(grid)
+    centres, slopes = grid_slopes(vtunes, [grid[vtune] for vtune in vtunes])
     inside = [slope for centre, slope in zip(centres, slopes) if first <= centre <= last] + [kvco]
+    log("model: " + ", ".join(f"{grid[vtune] / 1e9:.4f} GHz at {vtune:.3f} V" for vtune in vtunes))
     log(f"model: lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.1f} MHz, "
         f"window {first:.3f} to {last:.3f} V, slopes " + ", ".join(f"{slope / 1e6:.0f}" for slope in slopes))
     return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco,
@@ -467,6 +483,10 @@ ZONE_WARMUP = 2
 ZONE_EDGE = 50e-12
 ZONE_WINDOW = 1e-9
 
+# dz_wide changes this long after a probe's sampling edge, when that probe's pulses and reset are over
+# and the RC nodes sit discharged, so the next probe sees the new width settled
+ZONE_SELECT_DELAY = 2.5e-9
+
 
 def zone_stimulus(errors, vdd):
     """PWL of ref_clk and fdiv, one phase error a cycle after the zero-error warm-up cycles."""
@@ -484,6 +504,17 @@ def zone_stimulus(errors, vdd):
         step(divided, edge + error + PERIOD / 2, 0.0)
     text = [" ".join(f"{time:.6e} {level:.4g}" for time, level in points) for points in (reference, divided)]
     return text[0], text[1], FIRST_FALL + (ZONE_WARMUP + len(errors)) * PERIOD
+
+
+def zone_select(widths, vdd):
+    """PWL of dz_wide for one width a probe cycle; the warm-up cycles take the first probe's width."""
+    levels = [vdd if wide else 0.0 for wide in widths]
+    points = [(0.0, levels[0])]
+    for index, (before, after) in enumerate(zip(levels[:-1], levels[1:])):
+        if after != before:
+            change = FIRST_FALL + (ZONE_WARMUP + index) * PERIOD + ZONE_SELECT_DELAY
+            points += [(change - ZONE_EDGE / 2, before), (change + ZONE_EDGE / 2, after)]
+    return " ".join(f"{time:.6e} {level:.4g}" for time, level in points)
 
 
 def bias_state(session, vtune):
@@ -505,11 +536,17 @@ def bias_state(session, vtune):
 
 
 def zone_circuit(session, errors, wide, vtune, state=""):
+    """The zone deck for errors, with one width for every probe (wide a bool) or one width a probe (a list)."""
     reference, divided, stop = zone_stimulus(errors, session.vdd)
     text = bias(session, ("i_cp",)) + state
     text += f"vref_source ref_source 0 pwl({reference})\nrref ref_source ref_clk 100\n"
     text += f"vdiv_source div_source 0 pwl({divided})\nrdiv div_source fdiv 100\n"
-    text += f"xtie_wide dz_wide vdd12 vss {'sg13g2_tiehi' if wide else 'sg13g2_tielo'}\n"
+    if isinstance(wide, (bool, np.bool_)):
+        text += f"xtie_wide dz_wide vdd12 vss {'sg13g2_tiehi' if wide else 'sg13g2_tielo'}\n"
+    else:
+        if len(wide) != len(errors):
+            raise MeasureError(f"{len(wide)} zone widths for {len(errors)} probes")
+        text += f"vwide_source wide_source 0 pwl({zone_select(wide, session.vdd)})\nrwide wide_source dz_wide 100\n"
     text += "xdut vdd12 vss ref_clk fdiv dz_wide up dn pfd_dz\n"
     text += "xpump vdd12 vss up dn fll_en i_cp vtune charge_pump\nxtie_fll fll_en vdd12 vss sg13g2_tiehi\n"
 
@@ -553,34 +590,96 @@ def zone_edge(errors, firing):
     return (float(silent.max()) if len(silent) else 0.0), float(first)
 
 
+def zone_fifths(low, high, resolution=ZONE_RESOLUTION):
+    """Points inside (low, high) where cutting it into fifths, and those into fifths, first gives steps within resolution."""
+    parts = 1
+    while (high - low) / parts > resolution * (1 + 1e-9):
+        parts *= 5
+    return [low + (high - low) * index / parts for index in range(1, parts)]
+
+
+def zone_magnitudes(grid, resolution=ZONE_RESOLUTION):
+    """(above, below): the error magnitudes on which a zone's search can end, from the grid's first point up and below it.
+
+    A coarse pass over the grid, then rounds that cut the bracket into fifths until it is within
+    resolution, end on one of these points whenever a larger error never fires less, so a
+    bisection over them ends on the same point with far fewer probes.
+    """
+    grid = sorted(float(value) for value in grid)
+    above = list(grid)
+    for low, high in zip(grid[:-1], grid[1:]):
+        above += zone_fifths(low, high, resolution)
+    return sorted(above), zone_fifths(0.0, grid[0], resolution)
+
+
+class ZoneSearch:
+    """Bisection for the smallest firing error of one width and sign, over zone_magnitudes of its grid."""
+
+    def __init__(self, wide, sign):
+        self.wide, self.sign = wide, sign
+        self.above, self.below = zone_magnitudes(ZONE_GRID[wide])
+        self.points = self.above
+        self.silent, self.firing = -1, len(self.points)
+        self.probes = []
+        self.entered_below = False
+
+    def next(self):
+        """The signed error to probe next, or None once the bracket is closed."""
+        if self.firing - self.silent > 1:
+            return self.sign * self.points[(self.silent + self.firing) // 2]
+        if self.firing == len(self.points):
+            raise MeasureError(f"no pump pulse up to {self.points[-1] * 1e12:.0f} ps")
+
+        # The grid's first point fires, so the zone lies below the grid
+        if self.firing == 0 and not self.entered_below and self.below:
+            self.entered_below = True
+            self.points = self.below + [self.points[0]]
+            self.silent, self.firing = -1, len(self.below)
+            return self.next()
+        return None
+
+    def record(self, error, fire):
+        index = self.points.index(abs(error))
+        if fire:
+            self.firing = index
+        else:
+            self.silent = index
+        self.probes.append((error, fire))
+
+    def edge(self):
+        return zone_edge(*zip(*self.probes))
+
+
 def dead_zones(session, vtune):
     """Dead zone of each width and sign, as the smallest error that fires the pump, to ZONE_RESOLUTION."""
     # ptat_bias and the PFD's flip-flops together have no operating point by Newton's method at the
     # slow corner, so each run starts from the bias found alone and skips the operating point.
     state = bias_state(session, vtune)
+
+    # Every run probes each unfinished search once, the narrow zone's first, and switches dz_wide
+    # between them.
+    searches = [ZoneSearch(wide, sign) for wide in (False, True) for sign in (1, -1)]
+    for round_index in range(24):
+        probes = [(search, error) for search in searches if (error := search.next()) is not None]
+        if not probes:
+            break
+        errors = [error for _, error in probes]
+        widths = [search.wide for search, _ in probes]
+        text, stop = zone_circuit(session, errors, widths if len(set(widths)) > 1 else widths[0], vtune, state)
+        waves = session.tran(f"zone_{round_index}", text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12, uic=True)
+        for (search, error), fire in zip(probes, fired(waves.time, waves["v(up)"], waves["v(dn)"], session.vdd / 2,
+                                                       errors)):
+            search.record(error, fire)
+    else:
+        raise MeasureError(f"the dead zones did not narrow to {ZONE_RESOLUTION * 1e12:.0f} ps")
+
     zones = {}
-    for wide in (False, True):
-        tag = "wide" if wide else "narrow"
-        errors = [sign * error for error in ZONE_GRID[wide] for sign in (1, -1)]
-        probes = {1: [], -1: []}
-        for round_index in range(6):
-            text, stop = zone_circuit(session, errors, wide, vtune, state)
-            waves = session.tran(f"zone_{tag}_{round_index}", text, stop, 5e-12, ["v(up)", "v(dn)"], maxstep=50e-12,
-                                 uic=True)
-            for error, fire in zip(errors, fired(waves.time, waves["v(up)"], waves["v(dn)"], session.vdd / 2, errors)):
-                probes[1 if error > 0 else -1].append((error, fire))
-            brackets = {sign: zone_edge(*zip(*probes[sign])) for sign in probes}
-            errors = []
-            for sign, (silent, first) in brackets.items():
-                if first - silent > ZONE_RESOLUTION:
-                    errors += [sign * value for value in np.linspace(silent, first, 6)[1:-1]]
-            if not errors:
-                break
-        else:
-            raise MeasureError(f"the {tag} dead zone did not narrow to {ZONE_RESOLUTION * 1e12:.0f} ps")
-        zones[(wide, "lead")] = brackets[1][1]
-        zones[(wide, "lag")] = brackets[-1][1]
-        log(f"model: {tag} dead zone {brackets[1][1] * 1e12:.0f} ps late, {brackets[-1][1] * 1e12:.0f} ps early")
+    for search in searches:
+        silent, first = search.edge()
+        zones[(search.wide, "lead" if search.sign > 0 else "lag")] = first
+    for wide, tag in ((False, "narrow"), (True, "wide")):
+        log(f"model: {tag} dead zone {zones[(wide, 'lead')] * 1e12:.0f} ps late, "
+            f"{zones[(wide, 'lag')] * 1e12:.0f} ps early")
     return zones
 
 
