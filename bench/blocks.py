@@ -33,6 +33,11 @@ KVCO_GRID = tuple(0.425 + 0.05 * index for index in range(8))
 TUNE_WINDOW = (0.3, 0.9)
 PUSH_CODES = 4
 
+# Coarser dynamic gmin stepping for the tuning points. At slow every operating point away from the
+# nodesets' 0.6 V steps through gmin, and a factor of 100 in place of 10 takes about 8% off the grid
+# while moving its frequencies by under 4 Hz. Band search and trim keep the plain guess.
+GMIN_STEPS = ".options gminfactor=100\n"
+
 
 def grid_slopes(vtunes, frequencies):
     """Slope in Hz/V between neighbouring points, and the vtune halfway between them."""
@@ -80,6 +85,7 @@ def oscillator_gain(session):
     swing = swings[tail]
     start = oscillator.kick(swing, F_TARGET)
     log(f"model: band {band}, tail {tail}, {swing:.3f} V at 0.6 V")
+    guess += GMIN_STEPS
 
     # The inner grid first, with one point at another tail code for the frequency's push per code.
     # The outer points are run only where the lock or a slope inside the lock window needs them.
@@ -140,6 +146,7 @@ def lock_gain(session):
     band = oscillator.find_band(session, measured, guess)
     tail, swings = oscillator.trim_tail(session, band, measured[band], guess)
     start = oscillator.kick(swings[tail], F_TARGET)
+    guess += GMIN_STEPS
     vtunes = (0.6 - KVCO_HALF_STEP, 0.6 + KVCO_HALF_STEP)
     results = oscillator.simulate(session, "kvco_centre", [(band, tail, vtune, start) for vtune in vtunes],
                                   oscillator.SETTLE, oscillator.WINDOW, guess)
@@ -152,7 +159,7 @@ def lock_gain(session):
         raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
     kvco, swing = local_gain(session, band, tail, lock, start, guess)
     log(f"noise: band {band}, tail {tail}, lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, {swing:.3f} V")
-    return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco, "swing": swing}
+    return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco, "swing": swing, "guess": guess}
 
 
 def local_gain(session, band, tail, vtune, start, guess=""):

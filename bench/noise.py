@@ -26,14 +26,15 @@ KICK_SHARE = 0.02          # kick charge as a share of q_max
 KICK_WIDTH = 4e-12
 STEPS_PER_CYCLE = 200
 FIT_BEFORE = 3             # crossings before the kick that fix the unkicked phase
-FIT_SKIP = 2               # crossings after the kick left out while the amplitude recovers
+FIT_SKIP = 1               # crossing after the kick left out while the amplitude recovers
 FIT_AFTER = 3
 
 # The crossings after one kick's skip serve as the next kick's crossings before it, so a kick
 # needs FIT_SKIP + FIT_AFTER cycles of its own. The tank's period is steady within 0.01 ps
-# from 0.4 ns after its start at every corner, so the first kick comes at 1 ns. Three crossings a
-# side and two skipped, instead of five, six and three, read the rms of the ISF within 0.2% at tt
-# and slow and 2.1% low at fast, refitted on the kicked runs of the longer plan.
+# from 0.4 ns after its start at every corner, so the first kick comes at 1 ns. Refitted on the
+# kicked runs of the CI run of bef9899, one crossing skipped instead of two moves the rms of the
+# ISF by +0.02, -0.23 and +0.12% at tt, slow and fast, inside the fit's own standard error there
+# (0.36, 0.31 and 0.24%).
 KICK_SPACING = FIT_SKIP + FIT_AFTER
 ISF_SETTLE = 1.0e-9
 
@@ -505,11 +506,12 @@ def slicer_sources(session):
     return found
 
 
-def pushing(session, band, tail, vtune):
-    """Frequency change per ampere of i_vco, from one tail code step."""
+def pushing(session, band, tail, vtune, guess=None):
+    """Frequency change per ampere of i_vco, from one tail code step; guess is the oscillator deck's nodesets."""
     if tail >= 2 ** oscillator.TAIL_BITS - 1:
         tail -= 1
-    guess = oscillator.nodeset(session)
+    if guess is None:
+        guess = oscillator.nodeset(session)
     start = oscillator.kick(oscillator.SWING_TARGET, 8e9)
     (low, _), (high, _) = oscillator.simulate(session, "pushing", [(band, tail, vtune, start), (band, tail + 1, vtune, start)],
                                               oscillator.TRIM_SETTLE, oscillator.TRIM_WINDOW, guess)
@@ -521,12 +523,12 @@ def pushing(session, band, tail, vtune):
 I_VCO = 50e-6
 
 
-def noise_sources(session, band, tail, vtune, isf, hold_share):
+def noise_sources(session, band, tail, vtune, isf, hold_share, guess=None):
     """Every block's noise as a density with its unit and the kind of transfer to output phase it needs."""
     found = tank_sources(session, band, tail, vtune, isf)
     found += vtune_sources(session, band, tail, vtune, hold_share)
     found += slicer_sources(session)
-    gain = pushing(session, band, tail, vtune)
+    gain = pushing(session, band, tail, vtune, guess)
     for item in found:
         if item["kind"] == "vco_current":
             item["pushing"] = gain
@@ -560,11 +562,11 @@ def loop_parameters(session):
     return params, found
 
 
-def jitter_figures(session, params, band, tail):
+def jitter_figures(session, params, band, tail, guess=None):
     """Integrated jitter and each block's share, an estimate from the oscillator's ISF and .noise of the blocks."""
     vtune = params.vtune_lock
     isf = impulse_sensitivity(session, band, tail, vtune)
-    sources = noise_sources(session, band, tail, vtune, isf, params.d_ratio)
+    sources = noise_sources(session, band, tail, vtune, isf, params.d_ratio, guess)
     terms = {"f_out_hz": params.f_out, "kpd_a_per_rad": params.kpd}
     gain = lambda f: loop.open_loop_gain(params, f)
     model_noise.write_csv(session.folder / "phase_noise.csv", *model_noise.phase_noise(terms, sources, gain))
@@ -579,7 +581,7 @@ def run(session):
     params, found = loop_parameters(session)
     result = {"bw_mhz": loop.unity_gain_frequency(params) / 1e6, "kpd_ua_per_rad": params.kpd * 1e6,
               "kvco_mhz_per_v": params.kvco / 1e6}
-    result.update(jitter_figures(session, params, found["band"], found["tail"]))
+    result.update(jitter_figures(session, params, found["band"], found["tail"], found.get("guess")))
     result["cpu_min"] = session.cpu_minutes()
     log(f"noise: jitter {result['jitter_fs']:.1f} fs with the loop at {result['bw_mhz']:.3f} MHz")
     return result

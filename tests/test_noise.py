@@ -189,7 +189,7 @@ def test_a_kick_inside_another_kicks_fit_fails():
     period = 125e-12
     rises = np.arange(60) * period
     with pytest.raises(MeasureError):
-        noise.phase_shifts(rises, [20.25 * period, 24.5 * period])
+        noise.phase_shifts(rises, [20.25 * period, (20 + noise.KICK_SPACING - 0.5) * period])
     phases, _ = noise.phase_shifts(rises, [20.25 * period, (20 + noise.KICK_SPACING + 0.5) * period])
     assert phases == approx([np.pi / 2, np.pi], rel=1e-6)
 
@@ -514,7 +514,7 @@ def test_noise_run_shapes_the_sources_by_the_loop(tmp_path, monkeypatch):
     sources = [flat_source("output_jitter", 1e-34, "out_buffer"), flat_source("vtune_current", 1e-24, "sspd")]
     seen = {}
 
-    def noise_sources(session, band, tail, vtune, isf, hold_share):
+    def noise_sources(session, band, tail, vtune, isf, hold_share, guess=None):
         seen["sources"] = (band, tail, vtune, isf["isf_rms"], hold_share)
         return sources
 
