@@ -486,7 +486,7 @@ def pump(session, vtune):
 
 ZONE_GRID = {False: np.arange(40e-12, 420e-12, 30e-12), True: np.arange(250e-12, 900e-12, 40e-12)}
 ZONE_RESOLUTION = 5e-12
-ZONE_WARMUP = 2
+ZONE_WARMUP = 1
 ZONE_EDGE = 50e-12
 ZONE_WINDOW = 1e-9
 

@@ -175,6 +175,96 @@ def test_fired_refuses_a_short_run():
         blocks.fired(time[cut], up[cut], dn[cut], 0.6, errors)
 
 
+def grid_and_fifths(wide, threshold):
+    """The zone's first value from a pass over the whole grid and rounds of fifths, for a sharp threshold."""
+    errors = list(blocks.ZONE_GRID[wide])
+    probes = []
+    while errors:
+        probes += [(error, error >= threshold) for error in errors]
+        silent, first = blocks.zone_edge(*zip(*probes))
+        errors = list(np.linspace(silent, first, 6)[1:-1]) if first - silent > blocks.ZONE_RESOLUTION else []
+    return first
+
+
+@pytest.mark.parametrize("wide, threshold", [(False, 166.3e-12), (False, 41e-12), (False, 21e-12), (False, 399e-12),
+                                             (True, 501.7e-12), (True, 252e-12), (True, 101e-12), (True, 888e-12)])
+def test_zone_search_ends_where_the_grid_and_its_fifths_end(wide, threshold):
+    search = blocks.ZoneSearch(wide, -1)
+    count = 0
+    while (error := search.next()) is not None:
+        assert error < 0
+        search.record(error, abs(error) >= threshold)
+        count += 1
+    assert search.edge()[1] == pytest.approx(grid_and_fifths(wide, threshold), abs=1e-15)
+    assert search.edge()[1] - search.edge()[0] <= blocks.ZONE_RESOLUTION * (1 + 1e-9)
+    assert count <= 16
+
+
+def test_zone_search_fails_when_the_grid_never_fires():
+    search = blocks.ZoneSearch(False, 1)
+    with pytest.raises(MeasureError):
+        while (error := search.next()) is not None:
+            search.record(error, False)
+
+
+class ZoneSession:
+    vdd = 1.2
+
+    def __init__(self, thresholds):
+        self.thresholds = thresholds
+        self.runs = []
+
+    def supplies(self):
+        return "vvdd12 vdd12 0 {vdd}\n"
+
+    def tran(self, name, text, stop, step, save, maxstep=None, uic=False):
+        import re
+        reference = np.array(re.search(r"vref_source ref_source 0 pwl\(([^)]*)\)", text)[1].split(), dtype=float)
+        divided = np.array(re.search(r"vdiv_source div_source 0 pwl\(([^)]*)\)", text)[1].split(), dtype=float)
+        falls = [time for (time, level), (_, before) in zip(reference.reshape(-1, 2)[1:], reference.reshape(-1, 2)[:-1])
+                 if level < before]
+        rises = [time for (time, level), (_, before) in zip(divided.reshape(-1, 2)[1:], divided.reshape(-1, 2)[:-1])
+                 if level > before]
+        errors = [rise - fall for fall, rise in zip(falls, rises)][blocks.ZONE_WARMUP:]
+        wide = re.search(r"vwide_source wide_source 0 pwl\(([^)]*)\)", text)
+        if wide:
+            levels = np.array(wide[1].split(), dtype=float).reshape(-1, 2)
+            edges = [blocks.FIRST_FALL + (blocks.ZONE_WARMUP + index) * blocks.PERIOD for index in range(len(errors))]
+            widths = [np.interp(edge, levels[:, 0], levels[:, 1]) > 0.6 for edge in edges]
+        else:
+            widths = ["tiehi" in text.split("xtie_wide")[1].splitlines()[0]] * len(errors)
+        self.runs.append(list(zip(widths, np.round(np.asarray(errors) * 1e12, 3))))
+        firing = [abs(error) >= self.thresholds[(bool(wide), "lead" if error > 0 else "lag")]
+                  for wide, error in zip(widths, errors)]
+        time, up, dn = pulse_waves(errors, firing)
+        from bench.sim import Waves
+        return Waves({"time": time, "v(up)": up, "v(dn)": dn}, ["v(up)", "v(dn)"])
+
+
+def test_dead_zones_probe_both_widths_in_each_run(monkeypatch):
+    thresholds = {(False, "lead"): 166.3e-12, (False, "lag"): 175.1e-12, (True, "lead"): 501.7e-12,
+                  (True, "lag"): 510.2e-12}
+    monkeypatch.setattr(blocks, "bias_state", lambda session, vtune: "")
+    session = ZoneSession(thresholds)
+    zones = blocks.dead_zones(session, 0.7)
+    for key, threshold in thresholds.items():
+        assert zones[key] == pytest.approx(grid_and_fifths(key[0], threshold), abs=1e-15)
+    assert len(session.runs) <= 9
+    first = session.runs[0]
+    assert [wide for wide, _ in first] == [False, False, True, True]
+    assert [error > 0 for _, error in first] == [True, False, True, False]
+
+
+def test_zone_select_switches_after_the_probe_is_over():
+    text = blocks.zone_select([False, False, True, True], 1.2)
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    assert values[0, 1] == 0.0 and values[-1, 1] == pytest.approx(1.2)
+    change = values[1:, 0].mean()
+    edge = blocks.FIRST_FALL + (blocks.ZONE_WARMUP + 1) * blocks.PERIOD
+    assert change == pytest.approx(edge + blocks.ZONE_SELECT_DELAY)
+    assert edge + 1e-9 < change < edge + blocks.PERIOD - 1e-9
+
+
 # loop filter
 
 def admittance(frequencies, r, c1, c2):
@@ -446,7 +536,7 @@ def test_zone_deck_selects_its_width_and_holds_vtune():
     assert "xtie_wide dz_wide vdd12 vss sg13g2_tielo" in narrow
     assert "xtie_wide dz_wide vdd12 vss sg13g2_tiehi" in wide
     assert "vvtune vtune 0 0.61" in narrow and ".ic" not in narrow
-    assert stop == pytest.approx(blocks.FIRST_FALL + 4 * blocks.PERIOD)
+    assert stop == pytest.approx(blocks.FIRST_FALL + (blocks.ZONE_WARMUP + 2) * blocks.PERIOD)
 
 
 def test_zone_stimulus_puts_fdiv_late_for_a_positive_error():
@@ -486,6 +576,47 @@ def test_lock_gain_takes_the_line_through_two_points_to_the_target(monkeypatch):
     assert found["vtune_lock"] == pytest.approx(0.65)
     assert found["kvco"] == pytest.approx(200e6) and (found["band"], found["tail"]) == (13, 18)
     assert calls == ["kvco_centre", "kvco_lock"]
+
+
+def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6):
+    runs = []
+
+    def simulate(session, name, points, settle, window, guess):
+        runs.append((name, [round(vtune, 3) for _, _, vtune, _ in points], guess))
+        return [(8e9 + slope * (vtune - centre) + band_step * (band - 13), 0.93) for band, _, vtune, _ in points]
+
+    monkeypatch.setattr(blocks.oscillator, "nodeset", lambda session: ".nodeset v(tank_p)=1.5\n")
+    monkeypatch.setattr(blocks.oscillator, "find_band",
+                        lambda session, measured, guess: measured.update({13: 7.99e9, 14: 7.99e9 + band_step}) or 13)
+    monkeypatch.setattr(blocks.oscillator, "trim_tail", lambda session, band, frequency, guess: (17, {16: 0.9, 17: 0.93}))
+    monkeypatch.setattr(blocks.oscillator, "simulate", simulate)
+    return runs
+
+
+def test_oscillator_gain_runs_the_outer_grid_only_where_it_is_used(monkeypatch):
+    runs = grid_stub(monkeypatch, 0.71)
+    found = blocks.oscillator_gain(None)
+    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock"]
+    assert runs[0][1] == [0.475, 0.525, 0.575, 0.625, 0.675, 0.725, 0.6]
+    assert found["vtune_lock"] == pytest.approx(0.71) and found["kvco"] == pytest.approx(200e6)
+    assert found["kvco_spread"] == pytest.approx((1.0, 1.0))
+    assert all(blocks.GMIN_STEPS in guess for _, _, guess in runs)
+
+
+def test_oscillator_gain_runs_the_outer_grid_for_a_lock_beyond_the_inner_points(monkeypatch):
+    runs = grid_stub(monkeypatch, 0.75)
+    found = blocks.oscillator_gain(None)
+    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_grid_outer", "kvco_lock"]
+    assert runs[1][1] == [0.425, 0.775]
+    assert found["vtune_lock"] == pytest.approx(0.75)
+
+
+def test_oscillator_gain_runs_an_outer_point_whose_slope_lies_in_the_window(monkeypatch):
+    # a band step of 120 MHz at 200 MHz/V puts the window at 0.3 to 0.9 V
+    runs = grid_stub(monkeypatch, 0.6, band_step=120e6)
+    blocks.oscillator_gain(None)
+    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock", "kvco_grid_outer"]
+    assert runs[2][1] == [0.425, 0.775]
 
 
 def test_lock_gain_refuses_a_lock_outside_the_window(monkeypatch):
