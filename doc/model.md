@@ -26,14 +26,14 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 
 | Parameter | How it is measured |
 |---|---|
-| Kvco | band search and tail trim as in the tuning bench, eight points from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it |
+| Kvco | band search and tail trim as in the tuning bench, a grid of 0.05 V steps from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it. The six inner points run first, and 0.425 and 0.775 V only when the lock or a slope inside the spread's window (below) needs them |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
 | A, Gm curve | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for one period (two if the step below shows memory). A is the slope of the held voltage per radian at the lock point, of the sine fitted over the turn, and the curve is the static output current against the held voltage within 85° of the lock point |
 | window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
 | detector response h, D | the same deck with 5 periods at 5° before the lock point and 5 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it. D is the change of the mean current over the change of the static current (see "The window share D" below) |
 | amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), one swing a run, halving the range 0.85 to 0.95 V three times to a bracket of 12.5 mV. Only if every decision falls to one side is the end of the range run, and then the amp bench's whole range is halved in the same way |
 | pump currents | three operating points of charge_pump at the lock vtune (up, down, idle) |
-| dead zones | pfd_dz with the pump, filter and logic loads, phase errors narrowed to 5 ps in each zone and sign |
+| dead zones | pfd_dz with the pump, filter and logic loads, the smallest phase error that fires the pump in each zone and sign, to within 5 ps (see "The dead zones" below) |
 | R, C1, C2 | an AC run of loop_filter with preset low, fitted to Y = sC2 + sC1 / (1 + sRC1) |
 
 A detector whose step is complete in its first period needs only one period at each phase. The step deck runs after the turn, so when any share of its step is more than 1% away from one, both decks are run again with two periods a phase and eight periods a side (`detector_held`, `detector_step_held`).
@@ -63,6 +63,12 @@ The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads a
 
 The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
 
+### The dead zones
+
+Each zone run starts from the bias and pump's own operating point, gives one zero-error cycle and then one phase error a reference period. The errors that a run can end on form a fixed lattice: the grid of 40 to 400 ps in 30 ps steps for the narrow zone (250 to 890 ps in 40 ps steps for the wide one), each step cut into fifths and the fifths again into fifths, which gives 1.2 and 1.6 ps. The four searches (two widths, two signs) bisect that lattice side by side, one error each a run, so a run holds up to four probes. dz_wide comes from a source through 100 Ω and switches 2.5 ns after the sampling edge of the last narrow probe, when that probe's pulses and reset are over and the RC nodes sit discharged. Nine runs close every bracket when the zones lie inside the grids. A zone below the grid's first point is searched on the fifths below it.
+
+Near its edge a zone fires or not within a few picoseconds depending on the run, so neighbouring probes are not always ordered. In the CI run of commit bef9899 at tt the wide zone fired at 501.2 ps, stayed silent at 502.8 ps and fired again at 504.4 ps. The zones printed are therefore good to about 3 ps, inside the 5 ps to which they are searched.
+
 ### Run time
 
 The bench's cost is mostly the oscillator's band search, trim and tuning grid, the detector's two decks, the amplitude detector's threshold and the dead zones. Each detector phase is held for one period, the step runs five periods a side, and the threshold takes one swing a run and halves the range, which lands on the same 12.5 mV cell as the two rounds of three swings did. The table compares two runs of `signoff sim signoff/sspll.toml model --corner tt` on the same circuits, before (commit 2eb3ed6) and after (commit 6278366) that change.
@@ -77,7 +83,7 @@ The bench's cost is mostly the oscillator's band search, trim and tuning grid, t
 | pump and filter | 3 | 3 | 0 | 0 |
 | whole bench | 893 (14.9 min) | 681 (11.4 min) | 747.5 | 617.5 |
 
-The figures that the change touches moved by at most 0.6%: A 274.6 mV/rad in both, Gm 21.67 and 21.55 µS, the whole-turn D 0.4415 and 0.4409, the window's opening 358 ps in both, the step's Kpd 3.272 and 3.277 µA/rad and its first share 1.002 in both, and the threshold's bracket 0.8988 to 0.9113 V in both. On the whole-turn D the model gives 5.404 and 5.368 MHz with 65.3° in both runs, so the tolerance of the shorter bench is 1% on the bandwidth and 0.1° on the margin. The dead zones and the oscillator's runs are as before, and they are now over half of the bench.
+The figures that the change touches moved by at most 0.6%: A 274.6 mV/rad in both, Gm 21.67 and 21.55 µS, the whole-turn D 0.4415 and 0.4409, the window's opening 358 ps in both, the step's Kpd 3.272 and 3.277 µA/rad and its first share 1.002 in both, and the threshold's bracket 0.8988 to 0.9113 V in both. On the whole-turn D the model gives 5.404 and 5.368 MHz with 65.3° in both runs, so the tolerance of the shorter bench is 1% on the bandwidth and 0.1° on the margin. The dead zones and the oscillator's runs were as before, and they were then over half of the bench. The bisection of the dead zones and the shorter tuning grid that followed are recorded in the failure note "Model and noise benches: CPU time".
 
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
