@@ -18,14 +18,14 @@ The warm-up went from two cycles to one. In the kept runs at every corner, up an
 | bisection, both widths a run, two warm-up cycles | 9 | 226 | 86 |
 | bisection, one warm-up cycle | 9 | 190 | 75 at slow, 90 at tt beside another run |
 
-The zones moved by at most 3.2 ps. Near its edge a zone is not sharp from run to run. In the run of bef9899 at tt the wide zone's last round fired at 501.2 ps, stayed silent at 502.8 ps and fired at 504.4 ps, and the narrow zone's late edge fired at 175.6 ps where the bisection found 174.4 ps firing. The old rounds read the first firing probe, so they kept 501.2 ps. Each move lies inside the 5 ps to which the zones are searched.
+The zones moved by at most 3.2 ps at every corner. Near its edge a zone is not sharp from run to run. In the run of bef9899 at tt the wide zone's last round fired at 501.2 ps, stayed silent at 502.8 ps and fired at 504.4 ps, and the narrow zone's late edge fired at 175.6 ps where the bisection found 174.4 ps firing. The old rounds read the first firing probe, so they kept 501.2 ps. Each move lies inside the 5 ps to which the zones are searched.
 
 | Zone (ps, schematic) | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
-| narrow, late | 166.0 | 166.0 | 234.4 | 235.6 | FAST_NL_B | FAST_NL_A |
-| narrow, early | 175.6 | 174.4 | 246.4 | 246.4 | FAST_NE_B | FAST_NE_A |
-| wide, late | 501.2 | 504.4 | 646.8 | 646.8 | FAST_WL_B | FAST_WL_A |
-| wide, early | 510.8 | 512.4 | 654.8 | 654.8 | FAST_WE_B | FAST_WE_A |
+| narrow, late | 166.0 | 166.0 | 234.4 | 235.6 | 115.6 | 115.6 |
+| narrow, early | 175.6 | 174.4 | 246.4 | 246.4 | 121.6 | 124.0 |
+| wide, late | 501.2 | 504.4 | 646.8 | 646.8 | 392.4 | 389.2 |
+| wide, early | 510.8 | 512.4 | 654.8 | 654.8 | 397.2 | 397.2 |
 
 ## Tuning grid where it is used
 
@@ -35,7 +35,9 @@ The tuning points (grid, local Kvco, and in the noise bench the two Kvco runs an
 
 ## Impulse sensitivity with a kick every 4 cycles
 
-Each kick's fit skipped the first two crossings after the kick and used three on either side, so the kicks came every 5 tank cycles. It now skips one, and they come every 4. Refitted that way on the kicked transients of bef9899, the ISF's rms moves by +0.02, −0.23 and +0.12% at tt, slow and fast. The fits' own residuals give the rms a standard error of 0.36, 0.31 and 0.24% there, so the shorter plan reads the ISF within its resolution. The transient runs 11.37 ns in place of 13.87 ns. In the run at tt the rms came out at 0.744 against 0.747, 0.36% lower, which lowers the oscillator's share of the jitter's square from 9.14 to 9.08% and the jitter by 0.04%.
+Each kick's fit skipped the first two crossings after the kick and used three on either side, so the kicks came every 5 tank cycles. It now skips one, and they come every 4, so the transient runs 11.37 ns in place of 13.87 ns. Refitted that way on the kicked transients of bef9899, the ISF's rms moves by +0.02, −0.23 and +0.12% at tt, slow and fast, inside the standard error that the fits' own residuals give it there (0.36, 0.31 and 0.24%).
+
+Run with the kicks 4 cycles apart, the rms reads lower than that refit: 0.744 against 0.747 at tt (−0.36%) and 0.765 against 0.770 at slow (−0.58%), because a kick now meets the tank one cycle sooner after the last one. That is still inside what 20 samples resolve. Joined by straight lines, as the bench does, or by a Fourier series of three harmonics, the same samples of bef9899 give rms values 0.9% apart at every corner (0.7467 and 0.7534 at tt, 0.7703 and 0.7770 at slow, 0.7415 and 0.7482 at fast), and the new runs read lower by the same amount in either way. The oscillator holds 9 to 12% of the jitter's square, so the jitter moved by 0.04% at tt and 0.08% at slow.
 
 The pushing gain took a second operating point of the oscillator deck for its nodesets. It now uses the one that the Kvco runs used, which is the same deck at the same codes, so the bench runs one operating point fewer.
 
@@ -45,14 +47,14 @@ Model bench, every figure that changed (model, with the schematic blocks measure
 
 | Figure | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
-| dz_narrow_ps | 166 | 166 | 234.4 | 235.6 | FAST_DZN_B | FAST_DZN_A |
-| dz_wide_ps | 501.2 | 504.4 | 646.8 | 646.8 | FAST_DZW_B | FAST_DZW_A |
-| handover_margin_ps | 244.801 | 247.358 | 381.377 | 381.463 | FAST_HM_B | FAST_HM_A |
-| bw_stack_max_mhz | 6.40727 | 6.40727 | 4.46752 | 4.46751 | FAST_SM_B | FAST_SM_A |
-| simulated ns | 617.5 | 413.7 | 617.4 | 377.6 | 617.4 | FAST_NS_A |
-| cpu_min | 11.38 | 8.04 | 13.93 | 9.74 | 11.34 | FAST_CPU_A |
+| dz_narrow_ps | 166 | 166 | 234.4 | 235.6 | 115.6 | 115.6 |
+| dz_wide_ps | 501.2 | 504.4 | 646.8 | 646.8 | 392.4 | 389.2 |
+| handover_margin_ps | 244.801 | 247.358 | 381.377 | 381.463 | 257.469 | 254.269 |
+| bw_stack_max_mhz | 6.40727 | 6.40727 | 4.46752 | 4.46751 | 8.13571 | 8.13571 |
+| simulated ns | 617.5 | 413.7 | 617.4 | 377.6 | 617.4 | 377.6 |
+| cpu_min | 11.38 | 8.04 | 13.93 | 9.74 | 11.34 | 9.21 |
 
-The tt column after is the branch's run with two warm-up cycles in the zone runs (226 ns of them). The zone runs with one warm-up, which the slow and fast columns use, give the same zones at tt. Every row kept its state: at tt bandwidth_stack_max misses, at slow bandwidth_stack_min misses, at fast MODEL_FAST_ROWS, as in the run of bef9899.
+The tt column after is the branch's run with two warm-up cycles in the zone runs (226 ns of them). The zone runs with one warm-up, which the slow and fast columns use, give the same zones at tt. Every row kept its state: at tt bandwidth_stack_max misses, at slow bandwidth_stack_min misses, at fast bandwidth_max and bandwidth_stack_max miss, as in the run of bef9899.
 
 Noise bench (an estimate from simulated sensitivities and the schematic blocks' device noise).
 
@@ -67,7 +69,7 @@ Noise bench (an estimate from simulated sensitivities and the schematic blocks' 
 
 ## Against the plan
 
-The model bench now simulates 378 to 414 ns a corner in place of 617, and took 8.0 and 9.7 CPU minutes at tt and slow on this machine's load during these runs. That is still above the plan's 8 at slow and far from 6. What remains at tt, from the branch's run: band search and trim 99 s, the detector decks 177 s, the threshold 67 s, the zones 86 s (with two warm-up cycles) and the tuning grid and local Kvco 45 s. Band search and trim belong to the oscillator's own code and are being shortened there.
+The model bench now simulates 378 ns a corner (414 ns in the tt run with two warm-up cycles) in place of 617, and took 8.0, 9.7 and 9.2 CPU minutes at tt, slow and fast on this machine's load during these runs. That is still above the plan's 8 at slow and fast, and well above the 6 that would leave the fault phase room. What remains at tt, from the branch's run: band search and trim 99 s, the detector decks 177 s, the threshold 67 s, the zones 86 s (with two warm-up cycles) and the tuning grid and local Kvco 45 s. Band search and trim belong to the oscillator's own code and are being shortened there.
 
 The noise bench still spends most of its time in the ISF transient (203 s at tt) and the detector decks (154 s), and stays near 9 CPU minutes at tt.
 
