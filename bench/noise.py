@@ -31,10 +31,9 @@ FIT_AFTER = 3
 
 # The crossings after one kick's skip serve as the next kick's crossings before it, so a kick
 # needs FIT_SKIP + FIT_AFTER cycles of its own. The tank's period is steady within 0.01 ps
-# from 0.4 ns after its start at every corner, so the first kick comes at 1 ns. Refitted on the
-# kicked runs of the CI run of bef9899, one crossing skipped instead of two moves the rms of the
-# ISF by +0.02, -0.23 and +0.12% at tt, slow and fast, inside the fit's own standard error there
-# (0.36, 0.31 and 0.24%).
+# from 0.4 ns after its start at every corner, so the first kick comes at 1 ns. One crossing
+# skipped instead of two, with the kicks 4 cycles apart instead of 5, reads the rms of the ISF
+# 0.1 to 0.7% lower, inside the 0.9% by which 20 samples leave it open.
 KICK_SPACING = FIT_SKIP + FIT_AFTER
 ISF_SETTLE = 1.0e-9
 

@@ -6,7 +6,7 @@ The loop that shapes the noise is measured in the same run, with the model bench
 
 ## Oscillator sensitivity
 
-We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 20 small charge kicks, one every 4 tank cycles, each at a different phase of the cycle. The first kick comes 1 ns after the start, when the tank's period has been steady to 0.01 ps for several cycles at every corner. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, from three crossings before the kick and three after it, leaving out the first crossing after the kick while the amplitude recovers. The three crossings fitted after one kick are the three before the next, and a kick that falls among another kick's fitted crossings stops the bench. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks. The fit was shortened from five crossings before, six after and three skipped, which took one kick every 9 cycles. Refitted with the shorter plan on the kicked transients of the CI run of 6e9499e, the rms of the ISF moves by +0.1% at tt, −0.2% at slow and −2.1% at fast (script outside the tree), which moves the jitter by less than 0.3% because the oscillator holds 10 to 13% of its square. Skipping one crossing instead of two then brought the kicks from 5 to 4 cycles apart. Refitted that way on the kicked transients of the CI run of bef9899, the rms moves by +0.02, −0.23 and +0.12% at tt, slow and fast, inside the standard error that the fits' own residuals give it there (0.36, 0.31 and 0.24%). Run with the kicks 4 cycles apart, the rms at tt reads 0.744 against 0.747, and the jitter 319.07 fs against 319.19 fs (failure note "Model and noise benches: CPU time").
+We take the oscillator's impulse sensitivity function (ISF) from the loaded oscillator deck, the same deck that the tuning bench uses, with every tank load in place. One transient at 200 steps a cycle carries 20 small charge kicks, one every 4 tank cycles, each at a different phase of the cycle. The first kick comes 1 ns after the start, when the tank's period has been steady to 0.01 ps for several cycles at every corner. A kick is a 4 ps triangular current pulse from tank_n into tank_p that carries 2% of q_max. The crossing times of the differential tank voltage around each kick are fitted with one period and a step, from three crossings before the kick and three after it, leaving out the first crossing after the kick while the amplitude recovers. The three crossings fitted after one kick are the three before the next, and a kick that falls among another kick's fitted crossings stops the bench. The step gives the phase shift, and the kick's phase is read from the last rising zero crossing before it. ref_clk is held high during this run, so no sampling edge moves the phase between kicks. The fit was shortened from five crossings before, six after and three skipped, which took one kick every 9 cycles. Refitted with the shorter plan on the kicked transients of the CI run of 6e9499e, the rms of the ISF moves by +0.1% at tt, −0.2% at slow and −2.1% at fast (script outside the tree), which moves the jitter by less than 0.3% because the oscillator holds 10 to 13% of its square. Skipping one crossing instead of two then brought the kicks from 5 to 4 cycles apart. Run that way on the circuits of commit bef9899, the rms reads 0.39, 0.65 and 0.09% lower at tt, slow and fast than with the kicks 5 cycles apart. That is inside what 20 samples resolve, because joining the same samples by a Fourier series of three harmonics instead of straight lines moves the rms by 0.9%. The jitter moved by 0.08% at most (failure note "Model and noise benches: CPU time").
 
 The ISF is Γ(φ) = Δφ · q_max / Δq, with q_max = C · A. C is the tank capacitance that resonates with the 1.0 nH coil at the measured frequency, and A is the peak differential swing. C only scales q_max and the kick together, so the phase noise does not depend on it. The function returns the samples, their rms and their mean.
 

@@ -37,7 +37,7 @@ The tuning points (grid, local Kvco, and in the noise bench the two Kvco runs an
 
 Each kick's fit skipped the first two crossings after the kick and used three on either side, so the kicks came every 5 tank cycles. It now skips one, and they come every 4, so the transient runs 11.37 ns in place of 13.87 ns. Refitted that way on the kicked transients of bef9899, the ISF's rms moves by +0.02, −0.23 and +0.12% at tt, slow and fast, inside the standard error that the fits' own residuals give it there (0.36, 0.31 and 0.24%).
 
-Run with the kicks 4 cycles apart, the rms reads lower than that refit: 0.744 against 0.747 at tt (−0.36%) and 0.765 against 0.770 at slow (−0.58%), because a kick now meets the tank one cycle sooner after the last one. That is still inside what 20 samples resolve. Joined by straight lines, as the bench does, or by a Fourier series of three harmonics, the same samples of bef9899 give rms values 0.9% apart at every corner (0.7467 and 0.7534 at tt, 0.7703 and 0.7770 at slow, 0.7415 and 0.7482 at fast), and the new runs read lower by the same amount in either way. The oscillator holds 9 to 12% of the jitter's square, so the jitter moved by 0.04% at tt and 0.08% at slow.
+Run with the kicks 4 cycles apart, the rms reads lower than that refit at tt and slow: 0.7438 against 0.7467 at tt (−0.39%), 0.7653 against 0.7703 at slow (−0.65%) and 0.7408 against 0.7415 at fast (−0.09%), because a kick now meets the tank one cycle sooner after the last one. That is still inside what 20 samples resolve. Joined by straight lines, as the bench does, or by a Fourier series of three harmonics, the same samples of bef9899 give rms values 0.9% apart at every corner (0.7467 and 0.7534 at tt, 0.7703 and 0.7770 at slow, 0.7415 and 0.7482 at fast), and the new runs read lower by the same amount in either way. The oscillator holds 8 to 12% of the jitter's square, so the jitter moved by 0.04, 0.08 and 0.01% at tt, slow and fast, and every other share by under 0.2%.
 
 The pushing gain took a second operating point of the oscillator deck for its nodesets. It now uses the one that the Kvco runs used, which is the same deck at the same codes, so the bench runs one operating point fewer.
 
@@ -60,23 +60,23 @@ Noise bench (an estimate from simulated sensitivities and the schematic blocks' 
 
 | Figure | tt before | tt after | slow before | slow after | fast before | fast after |
 |---|---|---|---|---|---|---|
-| ISF rms | 0.747 | 0.744 | 0.770 | NS_ISF_A | 0.742 | NF_ISF_A |
-| jitter_fs | 319.186 | 319.071 | 322.739 | NS_J_A | 323.426 | NF_J_A |
-| noise_share_vco_pct | 9.144 | 9.079 | NS_V_B | NS_V_A | NF_V_B | NF_V_A |
+| ISF rms | 0.7467 | 0.7438 | 0.7703 | 0.7653 | 0.7415 | 0.7408 |
+| jitter_fs | 319.186 | 319.071 | 322.739 | 322.489 | 323.426 | 323.399 |
+| noise_share_vco_pct | 9.144 | 9.079 | 11.881 | 11.744 | 8.299 | 8.283 |
 | bw_mhz, kpd_ua_per_rad, kvco_mhz_per_v | same | same | same | same | same | same |
 | simulated ns | 144.1 | 141.6 | 144.0 | 141.5 | 144.0 | 141.5 |
-| cpu_min | 11.31 | 9.02 | 13.50 | NS_CPU_A | 11.49 | NF_CPU_A |
+| cpu_min | 11.31 | 9.02 | 13.50 | 11.72 | 11.49 | 10.47 |
 
 ## Against the plan
 
 The model bench now simulates 378 ns a corner (414 ns in the tt run with two warm-up cycles) in place of 617, and took 8.0, 9.7 and 9.2 CPU minutes at tt, slow and fast on this machine's load during these runs. That is still above the plan's 8 at slow and fast, and well above the 6 that would leave the fault phase room. What remains at tt, from the branch's run: band search and trim 99 s, the detector decks 177 s, the threshold 67 s, the zones 86 s (with two warm-up cycles) and the tuning grid and local Kvco 45 s. Band search and trim belong to the oscillator's own code and are being shortened there.
 
-The noise bench still spends most of its time in the ISF transient (203 s at tt) and the detector decks (154 s), and stays near 9 CPU minutes at tt.
+The noise bench simulates 141.5 ns a corner in place of 144.0 and took 9.0, 11.7 and 10.5 CPU minutes at tt, slow and fast, still above the plan's 8 and the 7 aimed at. It spends most of its time in the ISF transient (203 s at tt) and the detector decks (154 s).
 
 Levers looked at and not taken:
 
 - The detector step's two settling periods are read by no figure. In the kept step run at tt, though, the mean current before the step still moves by 20.4, 5.4, 1.1, 0.19 and 0.16 nA from period to period. Without them the level before the step would be read over the run's third to fifth periods instead of its fifth to seventh, 2.7 nA higher, which is 0.5% of the step's change and moves D and the step's Kpd by as much.
 - Starting the step from the state at the end of the turn's run (by .ic) would drop the step's first 2 ns and its settling periods. The slow part of that settling sits in the half-period while the Gm is off and its level after the turn depends on the turn's last phases, so the step's figures would move by an amount no kept run shows.
 - A shorter read of the pushing gain. Read over 1.5 to 2.0 ns or 1.0 to 2.0 ns of the kept runs instead of 1.5 to 2.5 ns, the gain moves by up to 1.0, 1.2 and 6.4% at tt, slow and fast.
-- Kicks 3 cycles apart (two crossings either side, one skipped). The refit on the kept runs moves the rms by −0.01, −0.30 and +0.20%, but the run with kicks 4 cycles apart already read 0.36% lower at tt than its refit, so closer kicks interact by an amount that the kept runs cannot show.
+- Kicks 3 cycles apart (two crossings either side, one skipped). The refit on the kept runs moves the rms by −0.01, −0.30 and +0.20%, but the runs with kicks 4 cycles apart already read 0.4% lower at tt and slow than their refit, so closer kicks interact by an amount that the kept runs cannot show.
 - Fewer detector phases, a shorter step or a wider threshold bracket would each change what the figures are, and were not tried.

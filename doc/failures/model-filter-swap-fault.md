@@ -11,3 +11,5 @@ The model bench no longer runs any .noise deck. The jitter estimate is the `nois
 The patch was applied to a copy of the tree at commit ab59cdd and the model bench run there at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/fault_tt`). The AC fit read the exchanged filter (R 6.91 kΩ, C1 0.772 pF, C2 16.05 pF), and the bench printed a phase margin of −3.71° against 55 (bandwidth 2.36 MHz), so phase_margin fails as the fault expects. The cold start did not lock, so no cold_start_us was printed, and handover_exits read 3. The run took 12.3 CPU minutes. Slow and fast were not run with the fault.
 
 With the filter re-centred to R = 10.45 kΩ, the patch was made again against the new deck. Applied to a copy of the tree at commit 2859738, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/fault_tt`) read the exchanged filter (R 7.59 kΩ, C1 0.576 pF, C2 16.05 pF) and printed a phase margin of −1.0° against 55, with the bandwidth at 2.39 MHz, so phase_margin fails as the fault expects. The cold start did not lock (no cold_start_us), and handover_exits read 3. The run took 11.6 CPU minutes.
+
+With the bisected dead zones and the shorter tuning grid (failure note "Model and noise benches: CPU time") the patch applies unchanged. Applied to a copy of the tree at commit a82c604, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/fault_tt`) read the same exchanged filter (R 7.59 kΩ, C1 0.576 pF, C2 16.05 pF) and printed a phase margin of −1.01° against 55, with the bandwidth at 2.39 MHz, so phase_margin fails as the fault expects. The cold start did not lock and handover_exits read 3, as before. The run simulated 377.7 ns and took 8.6 CPU minutes. Slow and fast were not run with the fault.
