@@ -682,8 +682,7 @@ def dead_zones(session, vtune):
 
     zones = {}
     for search in searches:
-        silent, first = search.edge()
-        zones[(search.wide, "lead" if search.sign > 0 else "lag")] = first
+        zones[(search.wide, "lead" if search.sign > 0 else "lag")] = search.edge()[1]
     for wide, tag in ((False, "narrow"), (True, "wide")):
         log(f"model: {tag} dead zone {zones[(wide, 'lead')] * 1e12:.0f} ps late, "
             f"{zones[(wide, 'lag')] * 1e12:.0f} ps early")
