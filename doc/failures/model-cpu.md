@@ -16,7 +16,7 @@ The warm-up went from two cycles to one. In the kept runs at every corner, up an
 |---|---|---|---|
 | grid and two rounds of fifths (bef9899) | 6 | 428 | 203 |
 | bisection, both widths a run, two warm-up cycles | 9 | 226 | 86 |
-| bisection, one warm-up cycle | 9 | 190 | 75 at slow, 90 at tt beside another run |
+| bisection, one warm-up cycle | 9 | 190 | 75 (75 at slow and fast) |
 
 The zones moved by at most 3.2 ps at every corner. Near its edge a zone is not sharp from run to run. In the run of bef9899 at tt the wide zone's last round fired at 501.2 ps, stayed silent at 502.8 ps and fired at 504.4 ps, and the narrow zone's late edge fired at 175.6 ps where the bisection found 174.4 ps firing. The old rounds read the first firing probe, so they kept 501.2 ps. Each move lies inside the 5 ps to which the zones are searched.
 
@@ -41,6 +41,17 @@ Run with the kicks 4 cycles apart, the rms reads lower than that refit at tt and
 
 The pushing gain took a second operating point of the oscillator deck for its nodesets. It now uses the one that the Kvco runs used, which is the same deck at the same codes, so the bench runs one operating point fewer.
 
+## Savings by change
+
+CPU seconds from command.log of each run, before (bef9899) and after (this branch), with the count that each change removes.
+
+| Change | count before | count after | tt CPU s | slow CPU s | fast CPU s |
+|---|---|---|---|---|---|
+| dead zones (model) | 6 runs, 428 ns | 9 runs, 190 ns | 203 to 75 | 188 to 75 | 176 to 75 |
+| tuning grid (model) | 9 points, 8.1 ns | 7 points, 6.3 ns | 52 to 34 | 120 to 77 | 51 to 46 |
+| ISF transient (noise) | 13.87 ns | 11.37 ns | 286 to 203 | 295 to 247 | 275 to 213 |
+| oscillator operating point for the pushing gain (noise) | 2 runs | 1 run | 3.7 to 0 | 4.5 to 0 | 2.1 to 0 |
+
 ## Figures before and after
 
 Model bench, every figure that changed (model, with the schematic blocks measured in the same run). Every other printed figure is the same to the six digits printed at every corner.
@@ -51,10 +62,10 @@ Model bench, every figure that changed (model, with the schematic blocks measure
 | dz_wide_ps | 501.2 | 504.4 | 646.8 | 646.8 | 392.4 | 389.2 |
 | handover_margin_ps | 244.801 | 247.358 | 381.377 | 381.463 | 257.469 | 254.269 |
 | bw_stack_max_mhz | 6.40727 | 6.40727 | 4.46752 | 4.46751 | 8.13571 | 8.13571 |
-| simulated ns | 617.5 | 413.7 | 617.4 | 377.6 | 617.4 | 377.6 |
-| cpu_min | 11.38 | 8.04 | 13.93 | 9.74 | 11.34 | 9.21 |
+| simulated ns | 617.5 | 377.7 | 617.4 | 377.6 | 617.4 | 377.6 |
+| cpu_min | 11.38 | 7.07 | 13.93 | 9.74 | 11.34 | 9.21 |
 
-The tt column after is the branch's run with two warm-up cycles in the zone runs (226 ns of them). The zone runs with one warm-up, which the slow and fast columns use, give the same zones at tt. Every row kept its state: at tt bandwidth_stack_max misses, at slow bandwidth_stack_min misses, at fast bandwidth_max and bandwidth_stack_max miss, as in the run of bef9899.
+An earlier run at tt on this branch with two warm-up cycles in the zone runs (413.7 ns, 8.04 CPU minutes) printed the same figures as the tt column. Every row kept its state: at tt bandwidth_stack_max misses, at slow bandwidth_stack_min misses, at fast bandwidth_max and bandwidth_stack_max miss, as in the run of bef9899.
 
 Noise bench (an estimate from simulated sensitivities and the schematic blocks' device noise).
 
@@ -69,14 +80,14 @@ Noise bench (an estimate from simulated sensitivities and the schematic blocks' 
 
 ## Against the plan
 
-The model bench now simulates 378 ns a corner (414 ns in the tt run with two warm-up cycles) in place of 617, and took 8.0, 9.7 and 9.2 CPU minutes at tt, slow and fast on this machine's load during these runs. That is still above the plan's 8 at slow and fast, and well above the 6 that would leave the fault phase room. What remains at tt, from the branch's run: band search and trim 99 s, the detector decks 177 s, the threshold 67 s, the zones 86 s (with two warm-up cycles) and the tuning grid and local Kvco 45 s. Band search and trim belong to the oscillator's own code and are being shortened there.
+The model bench now simulates 378 ns a corner in place of 617, and took 7.1, 9.7 and 9.2 CPU minutes at tt, slow and fast on this machine's load during these runs. That is still above the plan's 8 at slow and fast, and well above the 6 that would leave the fault phase room. What remains at tt, from the branch's last run (424 s): band search and trim 98 s, the detector decks 156 s, the threshold 48 s, the zones 75 s and the tuning grid and local Kvco 44 s. The decks that did not change took 21 to 46% more CPU time in the run of bef9899, so at that run's load the bench would take 9 to 10 minutes at tt. Band search and trim are the oscillator deck's shared steps (bench/oscillator.py), which this change leaves alone.
 
 The noise bench simulates 141.5 ns a corner in place of 144.0 and took 9.0, 11.7 and 10.5 CPU minutes at tt, slow and fast, still above the plan's 8 and the 7 aimed at. It spends most of its time in the ISF transient (203 s at tt) and the detector decks (154 s).
 
 Levers looked at and not taken:
 
 - The detector step's two settling periods are read by no figure. In the kept step run at tt, though, the mean current before the step still moves by 20.4, 5.4, 1.1, 0.19 and 0.16 nA from period to period. Without them the level before the step would be read over the run's third to fifth periods instead of its fifth to seventh, 2.7 nA higher, which is 0.5% of the step's change and moves D and the step's Kpd by as much.
-- Starting the step from the state at the end of the turn's run (by .ic) would drop the step's first 2 ns and its settling periods. The slow part of that settling sits in the half-period while the Gm is off and its level after the turn depends on the turn's last phases, so the step's figures would move by an amount no kept run shows.
+- Starting the step from the state at the end of the turn's run (by .ic) would drop the step's first 2 ns and its settling periods. The slow part of that settling lies outside the Gm's window (in the first 0.5 ns after the sampling edge and the last 1.5 ns of the period), and no kept run shows how far it has settled for the step's phase after the turn's other phases, so the step's figures would move by an amount that could not be shown beforehand.
 - A shorter read of the pushing gain. Read over 1.5 to 2.0 ns or 1.0 to 2.0 ns of the kept runs instead of 1.5 to 2.5 ns, the gain moves by up to 1.0, 1.2 and 6.4% at tt, slow and fast.
 - Kicks 3 cycles apart (two crossings either side, one skipped). The refit on the kept runs moves the rms by −0.01, −0.30 and +0.20%, but the runs with kicks 4 cycles apart already read 0.4% lower at tt and slow than their refit, so closer kicks interact by an amount that the kept runs cannot show.
 - Fewer detector phases, a shorter step or a wider threshold bracket would each change what the figures are, and were not tried.
