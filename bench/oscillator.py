@@ -27,6 +27,12 @@ WINDOW = 0.6e-9
 TRIM_SETTLE = 1.5e-9
 TRIM_WINDOW = 1.0e-9
 
+# A trim point's swing is read over the first TRIM_READ of its window. In the 75 trim runs of the
+# sign-off of bef9899 (five benches at three corners) every swing came out the same to the last bit
+# as over the whole window, and both extremes lay at least a tank cycle before the shorter stop.
+TRIM_READ = 0.5e-9
+TRIM_CYCLE = 0.125e-9
+
 # The first reference edge comes after the longest point, so the samplers hold one state
 # through every point. A point is far shorter than a reference period.
 REF_DELAY = 3e-9
@@ -36,6 +42,7 @@ REF_DELAY = 3e-9
 COIL_Q = 10.0
 COIL_Q_FREQUENCY = 8e9
 SWING_EXPONENT = 1.5
+START_KICK = 0.045
 
 TIE_LEVEL = """.subckt tie_level out vdd vss level=0
 .if (level == 1)
@@ -82,7 +89,7 @@ def tail_current(code):
 def circuit(session, band=0, tail=0):
     bits = [f"band{bit}={(band >> bit) & 1} tail{bit}={(tail >> bit) & 1}" for bit in range(TAIL_BITS)]
     text = session.supplies() + TIE_LEVEL
-    text += f".param {' '.join(bits)} kick=0.045\n"
+    text += f".param {' '.join(bits)} kick={START_KICK}\n"
 
     text += "xbias vdd15 vss i_vco i_div0 i_div1 i_div2 i_gm i_cp i_slc i_buf i_amp v_amp v_preset v_varbias ptat_bias\n"
     text += ("xvco vdd15 vss tank_p tank_n vtune band4 band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 "
@@ -112,6 +119,15 @@ def circuit(session, band=0, tail=0):
 
     text += ".ic v(tank_p)={vdd_osc+kick} v(tank_n)={vdd_osc-kick}\n"
     return text
+
+
+def started(session, band, tail, start):
+    """The deck at the given codes, with the tank kicked by start."""
+    text = circuit(session, band, tail)
+    line = f" kick={START_KICK}\n"
+    if text.count(line) != 1:
+        raise SimulationError("the oscillator deck no longer holds exactly one kick parameter")
+    return text.replace(line, f" kick={start:.6g}\n")
 
 
 def kick(amplitude, frequency):
@@ -150,9 +166,11 @@ def run_points(session, name, points, stops, guess="", probes=()):
     save = ["v(tank_p)", "v(tank_n)"] + [f"v({node})" for node in probes]
     control = []
     files = []
-    loaded = None
+    first = points[0][:2] + points[0][3:] if points else (0, 0, START_KICK)
+    loaded = first
     for index, ((band, tail, vtune, start), stop) in enumerate(zip(points, stops)):
         # A reset reloads the whole deck, so points that share codes and start only alter the tune source.
+        # The deck is written with the first point's codes and start, which spares it a reset.
         if (band, tail, start) != loaded:
             for bit in range(TAIL_BITS):
                 control.append(f"alterparam band{bit}={(band >> bit) & 1}")
@@ -163,7 +181,7 @@ def run_points(session, name, points, stops, guess="", probes=()):
         files.append(session.folder / f"{name}_{index}.raw")
         files[-1].unlink(missing_ok=True)
         control.append(f"write {files[-1].name} " + " ".join(save))
-    session.run(name, circuit(session) + guess, control)
+    session.run(name, started(session, *first) + guess, control)
 
     found = []
     for point, path, stop in zip(points, files, stops):
@@ -324,6 +342,32 @@ def find_band(session, measured, guess):
     return band
 
 
+def trim_swing(session, name, point, guess):
+    """Swing of one trim point over the trim window, from a run cut short where that gives the same value.
+
+    The run stops TRIM_READ after the settle. The tank's envelope still decays there, so the window's
+    extremes fall early and the rest of the window adds nothing. Where an extreme lies in the last
+    tank cycle before the stop the envelope may still be rising, and the point is run again over
+    the whole window.
+    """
+    stop = TRIM_SETTLE + TRIM_READ
+    vectors, = transients(session, name, [point], stop, guess)
+    time = vectors["time"]
+    difference = vectors["v(tank_p)"] - vectors["v(tank_n)"]
+    inside = (time >= TRIM_SETTLE) & (time <= stop)
+    try:
+        value = swing(time, difference, TRIM_SETTLE, stop)
+    except MeasureError as error:
+        raise MeasureError(f"point {point}: {error}") from None
+    late = stop - TRIM_CYCLE
+    if time[inside][np.argmax(difference[inside])] < late and time[inside][np.argmin(difference[inside])] < late:
+        return value
+    log(f"{name}: the swing peaks in the last cycle before {stop * 1e9:g} ns, run again to "
+        f"{(TRIM_SETTLE + TRIM_WINDOW) * 1e9:g} ns")
+    (_, value), = simulate(session, f"{name}_whole", [point], TRIM_SETTLE, TRIM_WINDOW, guess)
+    return value
+
+
 def trim_tail(session, band, frequency, guess):
     """Successive approximation of the tail code: the lowest code whose swing reaches the target."""
     found = {}
@@ -335,8 +379,7 @@ def trim_tail(session, band, frequency, guess):
                 expected = found[reference] * tail_current(tail) / tail_current(reference)
             else:
                 expected = SWING_TARGET
-            (_, found[tail]), = simulate(session, f"trim{len(found)}", [(band, tail, 0.6, kick(expected, frequency))],
-                                         TRIM_SETTLE, TRIM_WINDOW, guess)
+            found[tail] = trim_swing(session, f"trim{len(found)}", (band, tail, 0.6, kick(expected, frequency)), guess)
             log(f"tail {tail} on band {band}: {found[tail]:.3f} V peak differential")
         return found[tail]
 

@@ -203,12 +203,12 @@ def test_collector_emitter_peak_refuses_gaps():
 def test_trim_never_tries_a_code_above_the_clamp(monkeypatch):
     tried = []
 
-    def fake(session, name, points, settle, window, guess=""):
-        band, tail, vtune, start = points[0]
+    def fake(session, name, point, guess=""):
+        band, tail, vtune, start = point
         tried.append(tail)
-        return [(8e9, 0.02 * tail)]
+        return 0.02 * tail
 
-    monkeypatch.setattr(oscillator, "simulate", fake)
+    monkeypatch.setattr(oscillator, "trim_swing", fake)
     tail, _ = oscillator.trim_tail(None, 13, 8e9, "")
     assert tail == oscillator.TAIL_MAX
     assert max(tried) <= oscillator.TAIL_MAX
@@ -262,7 +262,11 @@ class StubSession:
         assert "xvco " in circuit
         self.decks[name] = circuit
         (self.folder / f"{name}.log").write_text(self.log)
+        # the deck carries the first point's codes, and later points alter them
         bits = {}
+        for line in circuit.splitlines():
+            if line.startswith(".param band0="):
+                bits = {key: float(value) for key, value in (word.split("=") for word in line.split()[1:])}
         vtune = stop = None
         for line in control:
             words = line.split()
