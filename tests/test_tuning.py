@@ -422,3 +422,73 @@ def test_ngspice_error_with_exit_zero_stops_the_bench(tmp_path, monkeypatch):
                "SIGNOFF_VDD_OSC": "1.5", "SIGNOFF_TEMP": "27", "PDK_ROOT": str(tmp_path)}
     with pytest.raises(SimulationError, match="unknown subckt"):
         tuning.run(Session(environ))
+
+
+# run shapes
+
+def test_a_deck_carries_its_first_point_and_resets_only_for_new_codes(tmp_path, monkeypatch):
+    controls = []
+    run = StubSession.run
+
+    def keep(self, name, circuit, control):
+        controls.append(control)
+        return run(self, name, circuit, control)
+
+    monkeypatch.setattr(StubSession, "run", keep)
+    session = StubSession(tmp_path)
+    points = [(5, 17, 0.3, 0.05), (5, 17, 0.6, 0.05), (6, 17, 0.3, 0.05)]
+    oscillator.run_points(session, "shape", points, [0.7e-9] * 3)
+    deck = session.decks["shape"]
+    assert ".param band0=1 tail0=1 band1=0 tail1=0 band2=1 tail2=0 band3=0 tail3=0 band4=0 tail4=1 kick=0.05\n" in deck
+    control = controls[0]
+    assert control.count("reset") == 1
+    assert control.index("reset") > [index for index, line in enumerate(control) if line.startswith("tran")][1]
+    assert [point[1:] for point in session.points] == [(5, 17, 0.3), (5, 17, 0.6), (6, 17, 0.3)]
+
+
+def test_the_deck_replaces_the_start_kick():
+    text = oscillator.started(StubSession.__new__(StubSession), 5, 17, 0.0461824)
+    assert ".param band0=1 tail0=1 band1=0 tail1=0 band2=1 tail2=0 band3=0 tail3=0 band4=0 tail4=1 kick=0.0461824\n" in text
+    assert "kick=0.045\n" not in text
+
+
+class EnvelopeSession(StubSession):
+    """A tank whose swing relaxes from start to final with the given time constant."""
+
+    def __init__(self, folder, start, final, constant=0.4e-9):
+        super().__init__(folder)
+        self.envelope = (start, final, constant)
+        self.stops = []
+
+    def write_point(self, path, names, band, tail, vtune, stop):
+        self.stops.append(stop)
+        start, final, constant = self.envelope
+        time = np.linspace(0, stop, int(round(stop / 2.5e-12)) + 1)
+        amplitude = final + (start - final) * np.exp(-time / constant)
+        wave = amplitude / 2 * np.sin(2 * np.pi * 8e9 * time + 0.3)
+        write_raw(path, {"time": time, "v(tank_p)": 1.5 + wave, "v(tank_n)": 1.5 - wave})
+
+
+def test_a_decaying_trim_point_stops_early_with_the_whole_window_swing(tmp_path):
+    session = EnvelopeSession(tmp_path, 1.1, 0.9)
+    value = oscillator.trim_swing(session, "trim0", (13, 17, 0.6, 0.045), "")
+    assert session.stops == [pytest.approx(oscillator.TRIM_SETTLE + oscillator.TRIM_READ)]
+
+    (tmp_path / "whole").mkdir()
+    whole = EnvelopeSession(tmp_path / "whole", 1.1, 0.9)
+    (_, expected), = oscillator.simulate(whole, "whole", [(13, 17, 0.6, 0.045)], oscillator.TRIM_SETTLE,
+                                         oscillator.TRIM_WINDOW)
+    assert value == expected
+
+
+def test_a_rising_trim_point_is_run_over_the_whole_window(tmp_path):
+    session = EnvelopeSession(tmp_path, 0.7, 0.9)
+    value = oscillator.trim_swing(session, "trim0", (13, 17, 0.6, 0.045), "")
+    assert session.stops == [pytest.approx(oscillator.TRIM_SETTLE + oscillator.TRIM_READ),
+                             pytest.approx(oscillator.TRIM_SETTLE + oscillator.TRIM_WINDOW)]
+    assert "trim0_whole" in session.decks
+    (tmp_path / "whole").mkdir()
+    whole = EnvelopeSession(tmp_path / "whole", 0.7, 0.9)
+    (_, expected), = oscillator.simulate(whole, "whole", [(13, 17, 0.6, 0.045)], oscillator.TRIM_SETTLE,
+                                         oscillator.TRIM_WINDOW)
+    assert value == expected
