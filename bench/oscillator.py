@@ -33,8 +33,9 @@ TRIM_WINDOW = 1.0e-9
 TRIM_READ = 0.5e-9
 TRIM_CYCLE = 0.125e-9
 
-# The first reference edge comes after the longest point, so the samplers hold one state
-# through every point. A point is far shorter than a reference period.
+# The first reference edge comes after every band search, trim, sweep and local point, so the
+# samplers hold one state through them. The tuning bench's stress point runs 4 ns and sees this edge
+# in its window.
 REF_DELAY = 3e-9
 
 # Tank start. A differential .ic of A / Q across the coil leaves A / (w L) in it at t = 0,
