@@ -27,9 +27,10 @@ WINDOW = 0.6e-9
 TRIM_SETTLE = 1.5e-9
 TRIM_WINDOW = 1.0e-9
 
-# A trim point's swing is read over the first TRIM_READ of its window. In the 75 trim runs of the
-# sign-off of bef9899 (five benches at three corners) every swing came out the same to the last bit
-# as over the whole window, and both extremes lay at least a tank cycle before the shorter stop.
+# A trim point's swing is read over the first TRIM_READ of its window. In the 105 trim runs of the
+# sign-off of bef9899 (five benches and two faults at three corners) every swing came out the same
+# to the last bit as over the whole window, and both extremes lay at least a tank cycle before the
+# shorter stop.
 TRIM_READ = 0.5e-9
 TRIM_CYCLE = 0.125e-9
 

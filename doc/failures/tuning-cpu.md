@@ -76,3 +76,7 @@ We ran the bench with `signoff sim signoff/sspll.toml tuning` at each corner on 
 | fast | 9.64 | 12.61 | 1.3 s | 2.4 s |
 
 The cpu_min figures went up, not down, because the machine was busier during the later runs. The nodeset operating point, which the change does not touch, took 1.5 to 1.9 times as long, and so did band search and tail trim. For a fair comparison we ran the first four bands (twelve points) of the tt sweep deck with and without the option, one after the other on the same core. They took 20269 and 22869 Newton iterations and 43.0 and 50.7 s of CPU, and the tank frequencies of the twelve points differed by at most 78 Hz.
+
+## Later work
+
+The deck parses, the length of the trim points and the levers tried since on band search, the sweep's operating points at slow and the pulling bench are in "Oscillator runs: CPU time of band search, tail trim and the tuning bench".
