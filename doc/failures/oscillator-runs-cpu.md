@@ -41,9 +41,9 @@ The runs after the change are `signoff sim signoff/sspll.toml tuning --corner CO
 | vce_max_v | 1.43287 | 1.43441 | 1.55895 |
 | band_step_max_mhz | 58.0857 | 57.6439 | 57.8327 |
 | swing_vpk | 0.934825 | 0.933247 | 0.942937 |
-| pulling_mhz_per_rad | 0.044959 | 0.0465716 | FAST_PULL |
-| lock_deg | −1.8739 | −131.252 | FAST_LOCK |
-| tank_ghz | 7.9772 | 7.99327 | FAST_TANK |
+| pulling_mhz_per_rad | 0.044959 | 0.0465716 | 0.136926 |
+| lock_deg | −1.8739 | −131.252 | 98.1374 |
+| tank_ghz | 7.9772 | 7.99327 | 8.00457 |
 
 The CPU seconds below are those printed by each run. Our runs shared the machine with other work, as the sign-off run did, and a deck that the change leaves alone (the sweep, or the pulling bench's coarse and fine runs) moved by up to a fifth between the two. The counts are exact. For a fair comparison we ran the band_search0 and trim0 decks of the two tt runs one after the other on one core, twice each. The band search deck took 7.77 and 7.63 s before and 6.00 and 6.32 s after, and the trim deck 15.49 and 14.09 s before and 10.51 and 11.94 s after. That is about 1.5 s a band search run and 3.6 s a trim run, or 25 s for the ten runs of a bench at tt.
 
@@ -58,10 +58,12 @@ The CPU seconds below are those printed by each run. Our runs shared the machine
 
 | Pulling bench | tt, bef9899 | tt, now | slow, bef9899 | slow, now | fast, bef9899 | fast, now |
 |---|---|---|---|---|---|---|
-| band search and trim, s of CPU | 113.0 | 87.1 | 194.2 | 137.4 | 150.9 | FAST_BT |
-| coarse and fine runs, s of CPU | 753.1 | 652.8 | 732.8 | 717.7 | 929.7 | FAST_CF |
-| cpu_min | 15.54 | 13.43 | 16.74 | 15.33 | 19.16 | FAST_CPU |
-| deck parses | 25 | 15 | 25 | 15 | 25 | FAST_PARSES |
+| band search and trim, s of CPU | 113.0 | 87.1 | 194.2 | 137.4 | 150.9 | 119.6 |
+| coarse and fine runs, s of CPU | 753.1 | 652.8 | 732.8 | 717.7 | 929.7 | 783.5 |
+| cpu_min | 15.54 | 13.43 | 16.74 | 15.33 | 19.16 | 16.15 |
+| deck parses | 25 | 15 | 25 | 15 | 25 | 15 |
+
+The band-bit fault still fails band_overlap. We applied its patch to a clone of this branch under build/ and ran `signoff sim signoff/sspll.toml tuning --corner tt` there. It chose band 12 and tail code 17 and printed every figure as the fault's run at tt in the sign-off of bef9899 did (overlap_min_pct −100, reach_margin_mhz −186.348, band_step_max_mhz 447.819), with 45 deck parses in place of 58 and cpu_min 9.02 against 11.66.
 
 The pulling bench simulates 2.5 ns less (five trim points), next to its 120 ns of coarse and fine runs with the sspd clocked. Each time a bench finds its band and tail, it now parses 10 decks fewer and simulates 2.5 ns less, about 25 s of CPU at the tt rate above. That happens fifteen times in the rows of a sign-off (loop, model, noise, tuning and pulling at three corners) and six more times in the band-bit and filter-swap faults, so about 9 CPU minutes in all. Every other run of the oscillator deck in the loop, model and noise benches saves its second parse as well.
 
