@@ -11,7 +11,7 @@ from model.detector import response_from_shares
 from model.parameters import GmCurve, Parameters
 
 from . import blocks, lock, oscillator
-from .model import STEP_PERIODS, STEP_SETTLE
+from . import model as model_bench
 from .deck import F_REF, F_TARGET
 
 STEP_DEG = 10.0
@@ -53,12 +53,12 @@ def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES, 
         kick = oscillator.kick(oscillator.SWING_TARGET, F_TARGET)
         gain = blocks.local_gain(session, band, tail, vtune, kick, guess)
     kvco, swing = gain
-    detector = blocks.detector(session, swing, vtune, points)
 
-    # D and the response per period come from a step about the lock point, as in the model bench,
-    # because the whole turn's fit reads the window share low at the large currents of its outer points
-    local = blocks.detector_step(session, swing, vtune, detector["lock_phase"] - detector["edge_offset"],
-                                 periods=STEP_PERIODS, settle=STEP_SETTLE)
+    # D and the response per period come from the step about the lock point, because the whole
+    # turn's fit reads the window share low at the large currents of its outer points. The model
+    # bench's own decks and memory check serve here, so that both benches hold each phase for as
+    # many periods.
+    detector, local = model_bench.detector_figures(session, swing, vtune, points)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)
     held, current = detector["curve"]

@@ -67,14 +67,21 @@ HELD = tuple(np.linspace(-0.35, 0.35, 9))
 CURVE = (HELD, tuple(-18e-6 * np.asarray(HELD)))
 DETECTOR = {"lock_phase": 185.0, "amplitude": 0.34, "kpd": 3.0e-6, "d_ratio": 0.44, "curve": CURVE,
             "edge_offset": 4.0, "window_start": 0.36e-9}
-STEP = {"d_ratio": 0.49, "shares": np.array([0.5, 1.0, 1.0, 1.0, 1.0])}
+STEP = {"d_ratio": 0.49, "shares": np.array([1.0078125, 1.0, 1.0, 1.0, 1.0])}
 LOCK_VTUNE = 0.6708
+
+# the same detector read with two periods a phase, after its first step showed memory
+HELD_CURVE = (HELD, tuple(-15e-6 * np.asarray(HELD)))
+HELD_DETECTOR = {"lock_phase": 191.0, "amplitude": 0.30, "kpd": 2.6e-6, "d_ratio": 0.43, "curve": HELD_CURVE,
+                 "edge_offset": 3.0, "window_start": 0.41e-9}
+HELD_STEP = {"d_ratio": 0.46, "shares": np.array([0.8, 0.97, 1.01, 1.0, 1.0, 1.0, 1.0, 1.0])}
+MEMORY = np.array([0.5, 0.98, 1.0, 1.0, 1.0])
 
 
 def expected(kvco=205e6):
     return Parameters(kvco=kvco, amplitude=0.34, gm_curve=GmCurve(*CURVE), d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12,
                       pump_up=80e-6, pump_down=83e-6, dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9,
-                      dz_wide_lag=4e-9, vtune_lock=LOCK_VTUNE, response=(0.5, 0.5, 0.0), window_start=0.36e-9)
+                      dz_wide_lag=4e-9, vtune_lock=LOCK_VTUNE, response=(1.0078125, -0.0078125, 0.0), window_start=0.36e-9)
 
 
 class StubSession:
@@ -89,22 +96,22 @@ class StubSession:
 
 @pytest.fixture
 def stubbed(monkeypatch, tmp_path):
-    seen = {"folder": tmp_path}
+    seen = {"folder": tmp_path, "detector": [], "step": [], "shares": STEP["shares"]}
 
     def local_gain(session, band, tail, vtune, start, guess=""):
         seen["gain"] = (band, tail, vtune, guess)
         return 205e6, 0.91
 
-    def detector(session, swing, vtune, points=blocks.DETECTOR_PHASES):
-        seen["detector"] = (swing, vtune, points)
-        return DETECTOR
+    def detector(session, swing, vtune, points=blocks.DETECTOR_PHASES, repeats=blocks.REPEATS, name="detector"):
+        seen["detector"].append((name, swing, vtune, points, repeats))
+        return HELD_DETECTOR if repeats > 1 else DETECTOR
+
+    def detector_step(session, swing, vtune, lock_phase, periods=8, settle=0, name="detector_step"):
+        seen["step"].append((name, swing, vtune, lock_phase, periods, settle))
+        return HELD_STEP if name == "detector_step_held" else dict(STEP, shares=seen["shares"])
 
     monkeypatch.setattr(oscillator, "nodeset", lambda session, band, tail, name: f"* nodeset {band} {tail}\n")
     monkeypatch.setattr(blocks, "local_gain", local_gain)
-    def detector_step(session, swing, vtune, lock_phase, periods=8, settle=0):
-        seen["step"] = (swing, vtune, lock_phase, periods, settle)
-        return STEP
-
     monkeypatch.setattr(blocks, "detector", detector)
     monkeypatch.setattr(blocks, "detector_step", detector_step)
     monkeypatch.setattr(blocks, "pump", lambda session, vtune: (80e-6, 83e-6))
@@ -126,10 +133,44 @@ def compare(stubbed, phases, start_c1, vtune=LOCK_VTUNE, points=(0.0, 45.0, 90.0
 def test_block_parameters_at_the_loop_codes_and_vtune(stubbed):
     params, detector_lock = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, LOCK_VTUNE, (0.0, 45.0))
     assert stubbed["gain"] == (12, 18, LOCK_VTUNE, "* nodeset 12 18\n")
-    assert stubbed["detector"] == (0.91, LOCK_VTUNE, (0.0, 45.0))
-    # the step is centred on the measured lock point, and its D, not the whole turn's, reaches the model
-    assert stubbed["step"] == (0.91, LOCK_VTUNE, 181.0, 5, 2)
+    # one period a phase, and the step centred on the measured lock point with the model bench's periods
+    assert stubbed["detector"] == [("detector", 0.91, LOCK_VTUNE, (0.0, 45.0), 1)]
+    assert stubbed["step"] == [("detector_step", 0.91, LOCK_VTUNE, 181.0, 5, 2)]
+    # the step's D, not the whole turn's, reaches the model
     assert params == expected() and detector_lock == 185.0
+
+
+def test_a_detector_with_memory_is_read_again_with_two_periods_a_phase(stubbed):
+    stubbed["shares"] = MEMORY
+    params, detector_lock = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, LOCK_VTUNE, (0.0, 45.0))
+    assert stubbed["detector"] == [("detector", 0.91, LOCK_VTUNE, (0.0, 45.0), 1),
+                                   ("detector_held", 0.91, LOCK_VTUNE, (0.0, 45.0), 2)]
+    # the second step is centred on the held run's lock point, less its own edge offset
+    assert stubbed["step"] == [("detector_step", 0.91, LOCK_VTUNE, 181.0, 5, 2),
+                               ("detector_step_held", 0.91, LOCK_VTUNE, 188.0, 8, 2)]
+
+    # every detector figure of the model then comes from the held runs
+    assert detector_lock == 191.0
+    assert params.d_ratio == 0.46 and params.amplitude == 0.30 and params.window_start == 0.41e-9
+    assert params.gm_curve == GmCurve(*HELD_CURVE)
+    assert params.response == pytest.approx((0.8, 0.17, 0.04, -0.01, 0.0, 0.0), abs=1e-12)
+    assert params.kpd == pytest.approx(expected().kpd * 0.30 / 0.34 * 15 / 18 * 0.46 / 0.49, rel=1e-9)
+
+
+@pytest.mark.parametrize("first, again", [(1.009, False), (0.991, False), (1.011, True), (0.989, True)])
+def test_the_memory_check_reads_either_side_of_a_full_share(stubbed, first, again):
+    stubbed["shares"] = np.array([first, 1.0, 1.0, 1.0, 1.0])
+    params, detector_lock = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, LOCK_VTUNE, (0.0, 45.0))
+    assert len(stubbed["detector"]) == len(stubbed["step"]) == (2 if again else 1)
+    assert detector_lock == (191.0 if again else 185.0)
+    assert params.d_ratio == (0.46 if again else 0.49)
+
+
+def test_memory_in_a_later_period_counts_as_in_the_first(stubbed):
+    stubbed["shares"] = np.array([1.0, 1.0, 0.985, 1.0, 1.0])
+    params, _ = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, LOCK_VTUNE, (0.0, 45.0))
+    assert [call[0] for call in stubbed["step"]] == ["detector_step", "detector_step_held"]
+    assert params.d_ratio == 0.46
 
 
 def test_agreement_with_a_stub_session(stubbed):
