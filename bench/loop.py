@@ -30,6 +30,9 @@ OPEN_VTUNE = 0.6
 FIRST_PERIODS = 7
 FIT_FROM = 3
 LOCK_EDGES = 4
+# The first leg is read up to half a tank period past its last sampling edge, and needs two tank
+# crossings after that edge, so it stops 0.3 ns (2.4 tank periods) after it
+FIRST_MARGIN = 0.3e-9
 
 # The detector is measured at six phases for the lock point and the step comparison. Its sine
 # fit needs the whole turn, and the loop bench has no CPU time for the model bench's sixteen.
@@ -419,7 +422,7 @@ def first_leg(session, band, tail, operating, vtune, alignment):
     start.update(alignment["slicer"])
     reference = deck.reference(alignment["delay"], phase=alignment["phase"])
     text = circuit(session, band, tail, True, reference) + lock.initial_conditions(start)
-    stop = alignment["edge"] + FIRST_PERIODS * PERIOD_REF + MARGIN
+    stop = alignment["edge"] + FIRST_PERIODS * PERIOD_REF + FIRST_MARGIN
     return read_all(session, "first_leg", text, stop)
 
 

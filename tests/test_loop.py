@@ -408,7 +408,7 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12, gate_dip=0.005):
     vtune against their mean.
     """
     first_edge = (180.0 - phase) / 360.0 * T_REF + LATENCY
-    stop = stop or first_edge + loop.FIRST_PERIODS * T_REF + loop.MARGIN
+    stop = stop or first_edge + loop.FIRST_PERIODS * T_REF + loop.FIRST_MARGIN
     time = grid(stop, step)
     vtune = TARGET_VTUNE + 0.004 + 0.01 * np.exp(-time / 8e-9)
     gates = VARBIAS - gate_dip * np.exp(-time / 20e-9)
@@ -724,6 +724,8 @@ class StubSession(RawSession):
         elif name == "first_leg":
             delay, phase = re.search(r"sin\(0 0\.4 \S+ (\S+) 0 (\S+)\)", circuit).groups()
             assert float(delay) == 0.0
+            first = (180.0 - float(phase)) / 360.0 * T_REF + LATENCY
+            assert stop == pytest.approx(first + loop.FIRST_PERIODS * T_REF + loop.FIRST_MARGIN, abs=1e-13)
             assert ".ic v(ss_en)" not in circuit and ".ic v(vdd15)" not in circuit
             assert ".ic v(xcore.xfilter.xc1a.1)=0.63" in circuit
             # the sspd starts enabled, its attenuator's tank plate as the open deck left it
