@@ -101,6 +101,14 @@ VARACTOR_GATES = ("xcore.xvco.vgate_p", "xcore.xvco.vgate_n")
 VARACTOR_BIAS = "xcore.v_varbias"
 BIAS_STRING = (VARACTOR_BIAS, "xcore.xbias.xcv.1", "xcore.xbias.preset_ref", "xcore.v_preset", "xcore.xbias.xcp.1")
 
+# The cml2cmos converter's coupling capacitors hold the offset of the last CML stage's common mode
+# from its inverters' trip point, and the divider's typical start state puts them near zero. At ss
+# and -40 C they hold about 110 mV, and started at zero the converter dropped its second clock,
+# so fdiv came half a reference period late and the helper pump ran the first leg off. The first
+# leg therefore starts each sense node at its offset from its input over the last divider period
+# of the open-loop run.
+CONVERTER = {"xcore.xcmos.sense_p": "xcore.div3_p", "xcore.xcmos.sense_n": "xcore.div3_n"}
+
 RESTART_SAVE = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(ref_source)", "v(fdiv)", "v(up)", "v(dn)", "v(vtune)",
                 "v(xcore.xfilter.c1top)", "v(xcore.xsspd.gate_p)", "v(xcore.xsspd.gate_n)", f"v({VARACTOR_BIAS})",
                 *(f"v({node})" for node in VARACTOR_GATES), "i(vvdd12)", "i(vvdd15)"]
@@ -337,14 +345,29 @@ def open_loop(session, band, tail, operating):
     start = enabled_start(session, operating, OPEN_VTUNE, ENABLED_SSPD)
     text = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE), sampler=True)
     reference_path = ["ref_in"] + [node for node in operating if node.startswith("xcore.xslicer.")]
+    converter = [f"v({node})" for pair in CONVERTER.items() for node in pair]
     save = ["v(tank_p)", "v(tank_n)", "v(ref_clk)", "v(fdiv)", "v(vtune)"] + [f"v({node})" for node in reference_path]
-    waves = session.tran("open_loop", text + lock.initial_conditions(start), OPEN_STOP, STEP, save, maxstep=STEP,
-                         setup=OP_LIMITS)
+    waves = session.tran("open_loop", text + lock.initial_conditions(start), OPEN_STOP, STEP, save + converter,
+                         maxstep=STEP, setup=OP_LIMITS)
     frequency = measure.frequency(waves.time, waves["v(tank_p)"] - waves["v(tank_n)"], 0.0, OPEN_SETTLE, OPEN_STOP)
     vtune = measure.average(waves.time, waves["v(vtune)"], OPEN_SETTLE, OPEN_STOP)
     log(f"open loop with the sspd enabled: {frequency / 1e9:.6f} GHz at a mean vtune of {vtune:.5f} V")
     path = waves.time, {node: waves[f"v({node})"] for node in reference_path}
-    return frequency, vtune, open_timing(waves, session.vdd), path
+    return frequency, vtune, open_timing(waves, session.vdd), path, converter_offsets(waves)
+
+
+def converter_offsets(waves):
+    """Mean of each converter sense node less its input over the last whole period of the divider's last stage."""
+    time = waves.time
+    first, second = CONVERTER.values()
+    rises = measure.crossings(time, waves[f"v({first})"] - waves[f"v({second})"], 0.0, "rise")
+    if len(rises) < 2:
+        raise measure.MeasureError("the divider's last stage did not run through a whole period in the open-loop run")
+    start, stop = rises[-2], rises[-1]
+    offsets = {sense: measure.average(time, waves[f"v({sense})"] - waves[f"v({source})"], start, stop)
+               for sense, source in CONVERTER.items()}
+    log("converter sense nodes " + ", ".join(f"{1e3 * volts:.1f} mV" for volts in offsets.values()) + " from their inputs")
+    return offsets
 
 
 def open_timing(waves, vdd):
@@ -412,14 +435,19 @@ def enabled_state(session, vtune, operating, enabled=ENABLED_BLOCKS):
     return {node: values[vector] for node, vector in wanted.items()}
 
 
-def first_leg(session, band, tail, operating, vtune, alignment):
+def first_leg(session, band, tail, operating, vtune, alignment, converter):
     """Seven periods closed from the open deck's operating point, every vector written.
 
-    The sspd and pump start as they sit when enabled, and the slicer and ref_in from the open-loop
-    run at the reference phase of this start.
+    The sspd and pump start as they sit when enabled, the slicer and ref_in from the open-loop run
+    at the reference phase of this start, and the converter's sense nodes at the offsets from
+    their inputs that the open-loop run ended with.
     """
     start = enabled_start(session, operating, vtune)
     start.update(alignment["slicer"])
+    for sense, source in CONVERTER.items():
+        if source not in start:
+            raise SimulationError(f"the operating point has no node {source}")
+        start[sense] = start[source] + converter[sense]
     reference = deck.reference(alignment["delay"], phase=alignment["phase"])
     text = circuit(session, band, tail, True, reference) + lock.initial_conditions(start)
     stop = alignment["edge"] + FIRST_PERIODS * PERIOD_REF + FIRST_MARGIN
@@ -695,7 +723,7 @@ def run(session):
 
     open_deck = circuit(session, band, tail, False, deck.reference(phase=REFERENCE_PHASE)) + start_state(0.6, slicer)
     operating = operating_point(session, open_deck, (core_guess(chosen),) + OP_AIDS, simulated)
-    frequency, open_vtune, timing, open_path = open_loop(session, band, tail, operating)
+    frequency, open_vtune, timing, open_path, converter = open_loop(session, band, tail, operating)
     simulated.append(OPEN_STOP)
     rough = float(np.clip(open_vtune + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
     chord, slope, rough_swing = tuning_slopes(session, band, tail, rough, chosen, swing)
@@ -710,7 +738,7 @@ def run(session):
     log(f"first leg from vtune {preset:.5f} V with its first edge on {detector_lock:.1f} deg, reference delay "
         f"{alignment['delay'] * 1e12:.1f} ps, fdiv {alignment['fdiv_offset'] * 1e12:.1f} ps from the sampling edge")
 
-    vectors = first_leg(session, band, tail, operating, preset, alignment)
+    vectors = first_leg(session, band, tail, operating, preset, alignment, converter)
     simulated.append(float(vectors["time"][-1]))
     settled = bias_string(operating)
     leg = leg_periods(vectors, session.vdd, slope, settled[VARACTOR_BIAS])

@@ -359,6 +359,29 @@ def test_open_timing_reads_the_latency_and_fdiv_phase():
     assert timing["fdiv_phase"] == pytest.approx(lock.wrap(360 * (6.16 + 0.3)), abs=0.05)
 
 
+def converter_waves(time, offset_p, offset_n, settle=1.5e-9):
+    """The last CML stage at 1 GHz, and converter sense nodes that reach their offsets from it within settle."""
+    middle = 0.6 + 0.3 * np.sin(2 * np.pi * 1.0e9 * time)
+    other = 1.2 - middle
+    reached = np.clip(time / settle, 0.0, 1.0)
+    return {"v(xcore.div3_p)": middle, "v(xcore.div3_n)": other,
+            "v(xcore.xcmos.sense_p)": middle + offset_p * reached + 0.02 * np.sin(2 * np.pi * 2.0e9 * time),
+            "v(xcore.xcmos.sense_n)": other + offset_n * reached}
+
+
+def test_converter_offsets_over_the_last_divider_period():
+    time = grid(loop.OPEN_STOP)
+    offsets = loop.converter_offsets(Waves(time, converter_waves(time, -0.110, 0.045)))
+    assert offsets == {"xcore.xcmos.sense_p": pytest.approx(-0.110, abs=1e-4),
+                       "xcore.xcmos.sense_n": pytest.approx(0.045, abs=1e-4)}
+
+
+def test_converter_offsets_need_a_whole_period():
+    time = grid(1.2e-9)
+    with pytest.raises(MeasureError):
+        loop.converter_offsets(Waves(time, converter_waves(time, -0.110, -0.113)))
+
+
 def test_open_timing_needs_fdiv():
     with pytest.raises(MeasureError):
         loop.open_timing(open_waves(None), VDD)
@@ -684,7 +707,9 @@ class StubSession(RawSession):
             vectors["v(ref_in)"] = 0.4 * np.sin(2 * np.pi * time / T_REF + np.pi / 2)
             vectors["v(xcore.xslicer.xcin.1)"] = vectors["v(ref_in)"]
             vectors["v(xcore.xslicer.n1)"] = 0.7 + 1e7 * time
+            vectors.update(converter_waves(time, -0.110, -0.113))
             assert set(save) >= {"v(ref_in)", "v(xcore.xslicer.n1)", "v(xcore.xslicer.xcin.1)", "v(vtune)"}
+            assert set(save) >= set(converter_waves(time, 0.0, 0.0))
             self.open = circuit
             return Waves(time, vectors)
         if name == "restart_probe":
@@ -717,6 +742,8 @@ class StubSession(RawSession):
                              "v(xcore.xfilter.xc1a.1)": np.full(2, 0.6), "v(ref_in)": np.full(2, 0.4),
                              "v(xcore.xslicer.xcin.1)": np.full(2, 0.4),
                              "v(xcore.xslicer.n1)": np.full(2, 0.7),
+                             "v(xcore.div3_p)": np.full(2, 0.29), "v(xcore.div3_n)": np.full(2, 0.94),
+                             "v(xcore.xcmos.sense_p)": np.full(2, 0.30), "v(xcore.xcmos.sense_n)": np.full(2, 0.92),
                              "v(ref_clk)": np.full(2, VDD), "v(tie_high)": np.full(2, VDD), "v(vdd15)": np.full(2, VDD_OSC),
                              "v(xcore.xsspd.tail)": np.full(2, 0.77), "v(xcore.xsspd.xca_p.1)": np.full(2, 1.45),
                              "v(xcore.xsspd.hold_p)": np.full(2, 0.4), "v(xcore.xsspd.hold_n)": np.full(2, 0.4),
@@ -728,6 +755,8 @@ class StubSession(RawSession):
             assert stop == pytest.approx(first + loop.FIRST_PERIODS * T_REF + loop.FIRST_MARGIN, abs=1e-13)
             assert ".ic v(ss_en)" not in circuit and ".ic v(vdd15)" not in circuit
             assert ".ic v(xcore.xfilter.xc1a.1)=0.63" in circuit
+            # the converter's coupling capacitors start charged as the open run left them
+            assert ".ic v(xcore.xcmos.sense_p)=0.18\n" in circuit and ".ic v(xcore.xcmos.sense_n)=0.827\n" in circuit
             # the sspd starts enabled, its attenuator's tank plate as the open deck left it
             assert ".ic v(xcore.xsspd.tail)=1.18" in circuit and ".ic v(xcore.xsspd.xca_p.1)=1.45" in circuit
             # the slicer's state one reference period into the open-loop run, at the same phase
