@@ -57,6 +57,8 @@ The lock phase places the first leg's first edge, so the whole run moves a littl
 
 Every row keeps its state. The first edge is placed 0.22° later (the detector's lock phase in the run moved from 344.3° to 344.6°), and the lock rows move by at most 0.02° of phase and 0.012 % of the step. Most of the drop in cpu_min is the machine's load: the first leg took 87 s less for 0.1 ns less, and the unchanged detector_step deck took 22 s less. The saving that the changes own is 24.1 ns of simulation, about 40 to 55 s at tt.
 
+The same command on commit 5511f94, which also starts the converter's coupling capacitors from the open-loop run (failure note "Loop bench: the converter dropped a clock at the start of the first leg at slow_cold"), moved no row figure by more than 0.003 from the run above (step_mismatch_pct 10.097, start_phase_deg 9.631, phase_wander_deg 0.5537, start_error_mhz 0.1852, gain_ratio 1.1304, transistor_ns 211.846, cpu_min 38.72). Its detector deck took 50.5 s.
+
 ## Not changed
 
 - The slicer's settling run. Its slow nodes still move at 300 ns. Taken at 260 ns they differ from the 300 ns values by up to 0.1 mV (avg and ctl), and at 240 ns by 0.21 mV, and they feed the slicer's start in every later run. The kept files cannot show that the lock rows move by less than their resolution for that, so the run keeps its 300 ns.
