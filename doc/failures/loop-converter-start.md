@@ -29,3 +29,5 @@ The leg still did not lock, for a second reason. It started 11.2 MHz above 8 GHz
 | cpu_min | 48.2 | 50.4 |
 
 The next step is the band. Either the band search sees the tank as the closed loop does (ss_en high), or the loop bench moves to the neighbouring band when its open-loop run puts that band nearer 8 GHz. Neither was tried here.
+
+At fast_hot_low the same bench (commit 5511f94, `signoff sim crossings/crossings.toml loop --corner fast_hot_low`, schematic) read the sense nodes 44 mV above their inputs and gave the figures of the known case again: 640 cycles, phase wander 6.71°, no helper pulse, step mismatch 48.2 %, settling spread 1.63°, start error 1.17 MHz, start phase 14.04°, fitted gain 0.72, 211.7 ns, 42.1 CPU min. Its first leg ran from 8.004121 to 8.002874 GHz while vtune fell from 0.48013 to 0.46658 V, about 92 MHz/V, while the fit took the tuning deck's 168.4 MHz/V, so the restart vtune left the settling periods 1.15 MHz above 8 GHz. That points to the same gap between the tuning deck and the loop deck as at slow_cold.
