@@ -8,7 +8,7 @@ import numpy as np
 from . import deck, raw
 from .deck import F_TARGET
 from .measure import MeasureError, crossings
-from .sim import SimulationError
+from .sim import ERROR, WARNING, SimulationError
 
 BANDS = 32
 TAIL_BITS = 5
@@ -45,6 +45,18 @@ COIL_Q = 10.0
 COIL_Q_FREQUENCY = 8e9
 SWING_EXPONENT = 1.5
 START_KICK = 0.045
+
+# Operating point of a kicked tank. With the tank's start .ic the transient's operating point can
+# fail where the same deck without it solves at once: at slow_cold the first Newton attempt from
+# the nodesets fails, and the gmin stepping, source stepping and transient operating point after it
+# all end in NaN at ptat_bias's HBT. Gmin stepping from the same nodesets, with that first attempt
+# skipped, converges. A run whose only errors are such failures runs its failed points once more
+# that way and keeps the rest.
+STRAIGHT_TO_GMIN = ".options noopiter\n"
+NO_OPERATING_POINT = "the operating point could not be simulated successfully"
+OP_FAILURE = re.compile(r"transient op failed, timestep too small|" + NO_OPERATING_POINT + r"|"
+                        r"^doanalyses: tran: +timestep too small; initial timepoint|"
+                        r"^tran simulation\(s\) aborted|^error during 'write': no writable vector found", re.I)
 
 TIE_LEVEL = """.subckt tie_level out vdd vss level=0
 .if (level == 1)
@@ -183,10 +195,24 @@ def run_points(session, name, points, stops, guess="", probes=()):
         files.append(session.folder / f"{name}_{index}.raw")
         files[-1].unlink(missing_ok=True)
         control.append(f"write {files[-1].name} " + " ".join(save))
-    session.run(name, started(session, *first) + guess, control)
+    retried = {}
+    try:
+        session.run(name, started(session, *first) + guess, control)
+    except SimulationError:
+        missing = [index for index, path in enumerate(files) if not path.exists()]
+        if STRAIGHT_TO_GMIN in guess or not missing or failed_operating_points(session, name) != len(missing):
+            raise
+        log(f"{name}: {len(missing)} of {len(points)} points found no operating point, run again "
+            "with gmin stepping at once")
+        again = run_points(session, f"{name}_gmin", [points[index] for index in missing],
+                           [stops[index] for index in missing], guess + STRAIGHT_TO_GMIN, probes)
+        retried = dict(zip(missing, again))
 
     found = []
-    for point, path, stop in zip(points, files, stops):
+    for index, (point, path, stop) in enumerate(zip(points, files, stops)):
+        if index in retried:
+            found.append(retried[index])
+            continue
         if not path.exists():
             raise SimulationError(f"{name}: point {point} wrote no raw file")
         try:
@@ -203,6 +229,18 @@ def run_points(session, name, points, stops, guess="", probes=()):
             raise SimulationError(f"{name}: point {point} stopped short of {stop:g} s")
         found.append(vectors)
     return found
+
+
+def failed_operating_points(session, name):
+    """How many analyses of the named run found no operating point, or None where its log holds any other error."""
+    try:
+        text = (session.folder / f"{name}.log").read_text(errors="replace")
+    except OSError:
+        return None
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not WARNING.match(line)]
+    if not errors or not all(OP_FAILURE.search(line) for line in errors):
+        return None
+    return sum(NO_OPERATING_POINT in line.lower() for line in errors)
 
 
 def tank_frequency(time, difference, start, stop):

@@ -7,8 +7,8 @@ import numpy as np
 from . import sim
 from .deck import F_TARGET
 from .measure import MeasureError, crossings
-from .oscillator import (BANDS, SETTLE, STEP, SWING_EXPONENT, SWING_TARGET, TAIL_SEARCH_START, TRIM_SETTLE, TRIM_WINDOW,
-                         WINDOW, band_model, circuit, collector_emitter_peak, find_band, hbt_terminals, kick, log, nodeset,
+from .oscillator import (BANDS, SETTLE, STEP, STRAIGHT_TO_GMIN, SWING_EXPONENT, SWING_TARGET, TAIL_SEARCH_START,
+                         TRIM_SETTLE, TRIM_WINDOW, WINDOW, band_model, circuit, collector_emitter_peak, find_band, hbt_terminals, kick, log, nodeset,
                          run_points, simulate, swing, tail_current, transients, trim_tail)
 
 VTUNE = (0.3, 0.6, 0.9)
@@ -42,9 +42,8 @@ GMIN_STEPPING = ".options gminfactor=100\n"
 
 # At slow every operating point of this deck falls into gmin stepping, even from nodesets of its own
 # converged solution, and the first Newton attempt spends its 100 iterations for nothing. Where the
-# first band search run shows that, the later runs go to gmin stepping at once. They reach the
-# same solution, in 550 iterations in place of 650.
-STRAIGHT_TO_GMIN = ".options noopiter\n"
+# first band search run shows that, the later runs go to gmin stepping at once (STRAIGHT_TO_GMIN).
+# They reach the same solution, in 550 iterations in place of 650.
 GMIN_NOTE = "starting dynamic gmin stepping"
 
 
