@@ -180,7 +180,15 @@ def impulse_sensitivity(session, band, tail, vtune, frequency=8e9, kicks=KICKS, 
     stop = times[-1] + (FIT_SKIP + FIT_AFTER + 2) * period
     step = period / STEPS_PER_CYCLE
     text = loaded_oscillator(session, band, tail, vtune, frequency=frequency) + kick_source(times, charge)
-    waves = session.tran("isf", text, stop, step, ["v(tank_p)", "v(tank_n)"], maxstep=step)
+    save = ["v(tank_p)", "v(tank_n)"]
+    try:
+        waves = session.tran("isf", text, stop, step, save, maxstep=step)
+    except SimulationError:
+        # the kicked tank's operating point, as in the oscillator's own runs
+        if oscillator.failed_operating_points(session, "isf") != 1:
+            raise
+        log("isf: no operating point from the tank's start, run again with gmin stepping at once")
+        waves = session.tran("isf_gmin", text + oscillator.STRAIGHT_TO_GMIN, stop, step, save, maxstep=step)
     for name in ("v(tank_p)", "v(tank_n)"):
         if name not in waves:
             raise SimulationError(f"isf: {name} is missing")
