@@ -274,6 +274,45 @@ def test_impulse_sensitivity_through_a_stub_session(tmp_path):
     assert ".param band0=0 tail0=0 band1=0 tail1=0 band2=0 tail2=0 band3=0 tail3=0 band4=1 tail4=1 " in deck
 
 
+NO_OP_LINES = ("Error: Transient op failed, timestep too small\n"
+               "Error: The operating point could not be simulated successfully.\n"
+               "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xbias.xq1\n"
+               "tran simulation(s) aborted\n"
+               "Error during 'write': no writable vector found.\n")
+
+
+class ColdStartSession(FakeSession):
+    """The kicked tank finds no operating point unless gmin stepping starts at once, as at slow_cold."""
+
+    def __init__(self, folder, log=NO_OP_LINES, **options):
+        super().__init__(folder, **options)
+        self.log = log
+        self.names = []
+
+    def tran(self, name, circuit, stop, step, save, maxstep=None, start=0.0, uic=False):
+        self.names.append(name)
+        if ".options noopiter" not in circuit:
+            self.decks.append(circuit)
+            (self.folder / f"{name}.log").write_text(self.log)
+            raise SimulationError(f"{name}: ngspice exit 0: Error: Transient op failed, timestep too small")
+        return super().tran(name, circuit, stop, step, save, maxstep, start, uic)
+
+
+def test_impulse_sensitivity_runs_again_when_the_tank_start_has_no_operating_point(tmp_path):
+    session = ColdStartSession(tmp_path, frequency=7.9e9, amplitude=0.85)
+    found = noise.impulse_sensitivity(session, 16, 16, 0.6, frequency=7.9e9)
+    assert session.names == ["isf", "isf_gmin"]
+    assert session.decks[1] == session.decks[0] + ".options noopiter\n"
+    assert found["isf_rms"] == approx(math.sqrt(0.5), rel=0.02)
+
+
+def test_impulse_sensitivity_stops_on_any_other_error(tmp_path):
+    session = ColdStartSession(tmp_path, log=NO_OP_LINES + "Error: unknown subckt: vco\n")
+    with pytest.raises(SimulationError):
+        noise.impulse_sensitivity(session, 16, 16, 0.6)
+    assert session.names == ["isf"]
+
+
 SLICER_WHITE = 1e-16                                   # V^2/Hz at n2
 SLICER_GAIN = 8.0
 

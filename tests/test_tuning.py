@@ -452,6 +452,82 @@ def test_the_deck_replaces_the_start_kick():
     assert "kick=0.045\n" not in text
 
 
+# the tank's start without an operating point
+
+NO_OP_LINES = ("Error: Transient op failed, timestep too small\n"
+               "Error: The operating point could not be simulated successfully.\n"
+               "doAnalyses: TRAN:  Timestep too small; initial timepoint: trouble with xbias.xq1:npn13g2_nx_vbic-instance\n"
+               "tran simulation(s) aborted\n"
+               "Error during 'write': no writable vector found.\n")
+
+
+class ColdStartSession(StubSession):
+    """Points at 0.3 V find no operating point unless gmin stepping starts at once, as at slow_cold."""
+
+    def __init__(self, folder, other_error=""):
+        super().__init__(folder)
+        self.other_error = other_error
+
+    def run(self, name, circuit, control):
+        self.straight = ".options noopiter" in circuit
+        self.failed = 0
+        super().run(name, circuit, control)
+        if self.failed or self.other_error:
+            (self.folder / f"{name}.log").write_text(NO_OP_LINES * self.failed + self.other_error)
+            raise SimulationError(f"{name}: ngspice exit 0: Error: Transient op failed, timestep too small")
+        return ""
+
+    def write_point(self, path, names, band, tail, vtune, stop):
+        if vtune == 0.3 and not self.straight:
+            self.failed += 1
+            self.points.pop()
+            return
+        super().write_point(path, names, band, tail, vtune, stop)
+
+
+def test_points_without_an_operating_point_run_again_with_gmin_stepping_at_once(tmp_path):
+    session = ColdStartSession(tmp_path)
+    points = [(5, 17, 0.3, 0.05), (5, 17, 0.6, 0.05), (6, 17, 0.3, 0.05)]
+    found = oscillator.run_points(session, "shape", points, [0.7e-9] * 3)
+    assert [point[:2] for point in session.points] == [("shape", 5), ("shape_gmin", 5), ("shape_gmin", 6)]
+    assert ".options noopiter\n" in session.decks["shape_gmin"]
+    assert ".options noopiter\n" not in session.decks["shape"]
+    for (band, _, vtune, _), vectors in zip(points, found):
+        difference = vectors["v(tank_p)"] - vectors["v(tank_n)"]
+        frequency = oscillator.tank_frequency(vectors["time"], difference, 0.1e-9, 0.7e-9)
+        assert frequency == pytest.approx(stub_frequency(band, vtune), rel=2e-3)
+
+
+def test_another_error_beside_the_failed_operating_point_stops_the_run(tmp_path):
+    session = ColdStartSession(tmp_path, other_error="Error: unknown subckt: vco\n")
+    with pytest.raises(SimulationError):
+        oscillator.run_points(session, "shape", [(5, 17, 0.3, 0.05), (5, 17, 0.6, 0.05)], [0.7e-9] * 2)
+    assert "shape_gmin" not in session.decks
+
+
+def test_a_run_already_straight_to_gmin_is_not_run_again(tmp_path):
+    class Stubborn(ColdStartSession):
+        def write_point(self, path, names, band, tail, vtune, stop):
+            self.straight = False
+            super().write_point(path, names, band, tail, vtune, stop)
+
+    session = Stubborn(tmp_path)
+    with pytest.raises(SimulationError):
+        oscillator.run_points(session, "shape", [(5, 17, 0.3, 0.05)], [0.7e-9], tuning.STRAIGHT_TO_GMIN)
+    assert "shape_gmin" not in session.decks
+
+
+def test_the_failure_count_reads_only_operating_point_failures(tmp_path):
+    session = StubSession(tmp_path)
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\n" + NO_OP_LINES * 2)
+    assert oscillator.failed_operating_points(session, "run") == 2
+    (tmp_path / "run.log").write_text(NO_OP_LINES + "Error: singular matrix\n")
+    assert oscillator.failed_operating_points(session, "run") is None
+    (tmp_path / "run.log").write_text("Warning: Dynamic gmin stepping failed\n")
+    assert oscillator.failed_operating_points(session, "run") is None
+    assert oscillator.failed_operating_points(session, "absent") is None
+
+
 class EnvelopeSession(StubSession):
     """A tank whose swing relaxes from start to final with the given time constant."""
 
