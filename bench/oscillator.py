@@ -47,12 +47,16 @@ SWING_EXPONENT = 1.5
 START_KICK = 0.045
 
 # Operating point of a kicked tank. With the tank's start .ic the transient's operating point can
-# fail where the same deck without it solves at once: at slow_cold the first Newton attempt from
-# the nodesets fails, and the gmin stepping, source stepping and transient operating point after it
-# all end in NaN at ptat_bias's HBT. Gmin stepping from the same nodesets, with that first attempt
-# skipped, converges. A run whose only errors are such failures runs its failed points once more
-# that way and keeps the rest.
+# fail where the same deck without it solves at once: at slow_cold Newton, gmin stepping, source
+# stepping and the transient operating point all end in NaN at ptat_bias's HBT, from nodesets
+# of the point's own solution as well. A run whose only errors are such failures runs each failed
+# point once more with ptat_bias and its outputs held by .ic at the operating point of the point's
+# deck without the kick, so that only the tank and its loads are solved with the kick. The bias
+# barely sees the kick, and a point run that way starts where the same point run alone does.
 STRAIGHT_TO_GMIN = ".options noopiter\n"
+BIAS_HELD = "* ptat_bias held at the operating point without the start kick\n"
+BIAS_NETS = ("v_amp", "v_preset", "v_varbias", "i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_slc", "i_buf",
+             "i_amp")
 NO_OPERATING_POINT = "the operating point could not be simulated successfully"
 OP_FAILURE = re.compile(r"transient op failed, timestep too small|" + NO_OPERATING_POINT + r"|"
                         r"^doanalyses: tran: +timestep too small; initial timepoint|"
@@ -200,13 +204,13 @@ def run_points(session, name, points, stops, guess="", probes=()):
         session.run(name, started(session, *first) + guess, control)
     except SimulationError:
         missing = [index for index, path in enumerate(files) if not path.exists()]
-        if STRAIGHT_TO_GMIN in guess or not missing or failed_operating_points(session, name) != len(missing):
+        if BIAS_HELD in guess or not missing or failed_operating_points(session, name) != len(missing):
             raise
-        log(f"{name}: {len(missing)} of {len(points)} points found no operating point, run again "
-            "with gmin stepping at once")
-        again = run_points(session, f"{name}_gmin", [points[index] for index in missing],
-                           [stops[index] for index in missing], guess + STRAIGHT_TO_GMIN, probes)
-        retried = dict(zip(missing, again))
+        log(f"{name}: {len(missing)} of {len(points)} points found no operating point, run again with ptat_bias held")
+        for index in missing:
+            held = held_bias(session, f"{name}_bias{index}", points[index], guess)
+            retried[index], = run_points(session, f"{name}_held{index}", [points[index]], [stops[index]],
+                                         guess + held, probes)
 
     found = []
     for index, (point, path, stop) in enumerate(zip(points, files, stops)):
@@ -229,6 +233,22 @@ def run_points(session, name, points, stops, guess="", probes=()):
             raise SimulationError(f"{name}: point {point} stopped short of {stop:g} s")
         found.append(vectors)
     return found
+
+
+def held_bias(session, name, point, guess=""):
+    """.ic lines that hold ptat_bias and its outputs at the operating point of the point's deck, which ignores the kick."""
+    band, tail, vtune, start = point
+    path = session.folder / f"{name}.raw"
+    path.unlink(missing_ok=True)
+    session.run(name, started(session, band, tail, start) + guess, [f"alter vvtune dc={vtune:.6g}", "op", f"write {path.name}"])
+    try:
+        vectors = raw.read(path)
+    except (OSError, raw.RawError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    nodes = [node for node in vectors if "#" not in node and (node.startswith("v(xbias.") or node[2:-1] in BIAS_NETS)]
+    if "v(v_varbias)" not in nodes:
+        raise SimulationError(f"{name}: the operating point has no v_varbias")
+    return BIAS_HELD + "".join(f".ic {node}={vectors[node][0]:.7g}\n" for node in nodes)
 
 
 def failed_operating_points(session, name):

@@ -469,7 +469,12 @@ class ColdStartSession(StubSession):
         self.other_error = other_error
 
     def run(self, name, circuit, control):
-        self.straight = ".options noopiter" in circuit
+        self.decks[name] = circuit
+        if "op" in control:
+            write_raw(self.folder / control[-1].split()[1], {"v(tank_p)": [1.42], "v(v_varbias)": [0.6],
+                                                               "v(xbias.vg)": [0.9], "v(xbias.xq1.t)": [0.0]})
+            return ""
+        self.straight = oscillator.BIAS_HELD in circuit
         self.failed = 0
         super().run(name, circuit, control)
         if self.failed or self.other_error:
@@ -485,13 +490,16 @@ class ColdStartSession(StubSession):
         super().write_point(path, names, band, tail, vtune, stop)
 
 
-def test_points_without_an_operating_point_run_again_with_gmin_stepping_at_once(tmp_path):
+def test_points_without_an_operating_point_run_again_with_the_bias_held(tmp_path):
     session = ColdStartSession(tmp_path)
     points = [(5, 17, 0.3, 0.05), (5, 17, 0.6, 0.05), (6, 17, 0.3, 0.05)]
     found = oscillator.run_points(session, "shape", points, [0.7e-9] * 3)
-    assert [point[:2] for point in session.points] == [("shape", 5), ("shape_gmin", 5), ("shape_gmin", 6)]
-    assert ".options noopiter\n" in session.decks["shape_gmin"]
-    assert ".options noopiter\n" not in session.decks["shape"]
+    assert [point[:2] for point in session.points] == [("shape", 5), ("shape_held0", 5), ("shape_held2", 6)]
+    held = session.decks["shape_held2"]
+    assert ".ic v(v_varbias)=0.6\n" in held and ".ic v(xbias.vg)=0.9\n" in held and ".ic v(xbias.xq1.t)=0\n" in held
+    assert ".ic v(tank_p)={vdd_osc+kick} v(tank_n)={vdd_osc-kick}\n" in held
+    assert ".ic v(tank_p)=1.42" not in held
+    assert oscillator.BIAS_HELD not in session.decks["shape"]
     for (band, _, vtune, _), vectors in zip(points, found):
         difference = vectors["v(tank_p)"] - vectors["v(tank_n)"]
         frequency = oscillator.tank_frequency(vectors["time"], difference, 0.1e-9, 0.7e-9)
@@ -502,10 +510,10 @@ def test_another_error_beside_the_failed_operating_point_stops_the_run(tmp_path)
     session = ColdStartSession(tmp_path, other_error="Error: unknown subckt: vco\n")
     with pytest.raises(SimulationError):
         oscillator.run_points(session, "shape", [(5, 17, 0.3, 0.05), (5, 17, 0.6, 0.05)], [0.7e-9] * 2)
-    assert "shape_gmin" not in session.decks
+    assert "shape_held0" not in session.decks
 
 
-def test_a_run_already_straight_to_gmin_is_not_run_again(tmp_path):
+def test_a_run_with_the_bias_already_held_is_not_run_again(tmp_path):
     class Stubborn(ColdStartSession):
         def write_point(self, path, names, band, tail, vtune, stop):
             self.straight = False
@@ -513,8 +521,8 @@ def test_a_run_already_straight_to_gmin_is_not_run_again(tmp_path):
 
     session = Stubborn(tmp_path)
     with pytest.raises(SimulationError):
-        oscillator.run_points(session, "shape", [(5, 17, 0.3, 0.05)], [0.7e-9], tuning.STRAIGHT_TO_GMIN)
-    assert "shape_gmin" not in session.decks
+        oscillator.run_points(session, "shape", [(5, 17, 0.3, 0.05)], [0.7e-9], oscillator.BIAS_HELD)
+    assert "shape_held0" not in session.decks
 
 
 def test_the_failure_count_reads_only_operating_point_failures(tmp_path):
