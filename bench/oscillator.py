@@ -240,6 +240,9 @@ def held_bias(session, name, point, guess=""):
     band, tail, vtune, start = point
     path = session.folder / f"{name}.raw"
     path.unlink(missing_ok=True)
+    # Band 25 at 0.3 V at slow_cold finds this point only with gmin stepping started at once.
+    if STRAIGHT_TO_GMIN not in guess:
+        guess += STRAIGHT_TO_GMIN
     session.run(name, started(session, band, tail, start) + guess, [f"alter vvtune dc={vtune:.6g}", "op", f"write {path.name}"])
     try:
         vectors = raw.read(path)
