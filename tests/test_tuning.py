@@ -500,6 +500,7 @@ def test_points_without_an_operating_point_run_again_with_the_bias_held(tmp_path
     assert ".ic v(tank_p)={vdd_osc+kick} v(tank_n)={vdd_osc-kick}\n" in held
     assert ".ic v(tank_p)=1.42" not in held
     assert oscillator.BIAS_HELD not in session.decks["shape"]
+    assert ".options noopiter\n" in session.decks["shape_bias2"]
     for (band, _, vtune, _), vectors in zip(points, found):
         difference = vectors["v(tank_p)"] - vectors["v(tank_n)"]
         frequency = oscillator.tank_frequency(vectors["time"], difference, 0.1e-9, 0.7e-9)
