@@ -59,8 +59,8 @@ BIAS_NETS = ("v_amp", "v_preset", "v_varbias", "i_vco", "i_div0", "i_div1", "i_d
              "i_amp")
 NO_OPERATING_POINT = "the operating point could not be simulated successfully"
 OP_FAILURE = re.compile(r"transient op failed, timestep too small|" + NO_OPERATING_POINT + r"|"
-                        r"^doanalyses: tran: +timestep too small; initial timepoint|"
-                        r"^tran simulation\(s\) aborted|^error during 'write': no writable vector found", re.I)
+                        r"^doanalyses: (tran|op): +timestep too small|"
+                        r"^(tran|op) simulation\(s\) aborted|^error during 'write': no writable vector found", re.I)
 
 TIE_LEVEL = """.subckt tie_level out vdd vss level=0
 .if (level == 1)
@@ -240,10 +240,18 @@ def held_bias(session, name, point, guess=""):
     band, tail, vtune, start = point
     path = session.folder / f"{name}.raw"
     path.unlink(missing_ok=True)
-    # Band 25 at 0.3 V at slow_cold finds this point only with gmin stepping started at once.
-    if STRAIGHT_TO_GMIN not in guess:
-        guess += STRAIGHT_TO_GMIN
-    session.run(name, started(session, band, tail, start) + guess, [f"alter vvtune dc={vtune:.6g}", "op", f"write {path.name}"])
+    control = [f"alter vvtune dc={vtune:.6g}", "op", f"write {path.name}"]
+
+    # At slow_cold band 25 at 0.3 V finds this point only with gmin stepping started at once, and
+    # band 21 at 0.3 V only without.
+    try:
+        session.run(name, started(session, band, tail, start) + guess, control)
+    except SimulationError:
+        if STRAIGHT_TO_GMIN in guess or failed_operating_points(session, name) != 1:
+            raise
+        log(f"{name}: no operating point, run again with gmin stepping at once")
+        name += "_gmin"
+        session.run(name, started(session, band, tail, start) + guess + STRAIGHT_TO_GMIN, control)
     try:
         vectors = raw.read(path)
     except (OSError, raw.RawError) as error:

@@ -464,13 +464,17 @@ NO_OP_LINES = ("Error: Transient op failed, timestep too small\n"
 class ColdStartSession(StubSession):
     """Points at 0.3 V find no operating point unless gmin stepping starts at once, as at slow_cold."""
 
-    def __init__(self, folder, other_error=""):
+    def __init__(self, folder, other_error="", op_fails=False):
         super().__init__(folder)
         self.other_error = other_error
+        self.op_fails = op_fails
 
     def run(self, name, circuit, control):
         self.decks[name] = circuit
         if "op" in control:
+            if self.op_fails and ".options noopiter" not in circuit:
+                (self.folder / f"{name}.log").write_text(NO_OP_LINES.replace("TRAN", "OP"))
+                raise SimulationError(f"{name}: ngspice exit 0: Error: Transient op failed, timestep too small")
             write_raw(self.folder / control[-1].split()[1], {"v(tank_p)": [1.42], "v(v_varbias)": [0.6],
                                                                "v(xbias.vg)": [0.9], "v(xbias.xq1.t)": [0.0]})
             return ""
@@ -500,11 +504,20 @@ def test_points_without_an_operating_point_run_again_with_the_bias_held(tmp_path
     assert ".ic v(tank_p)={vdd_osc+kick} v(tank_n)={vdd_osc-kick}\n" in held
     assert ".ic v(tank_p)=1.42" not in held
     assert oscillator.BIAS_HELD not in session.decks["shape"]
-    assert ".options noopiter\n" in session.decks["shape_bias2"]
+    assert ".options noopiter\n" not in session.decks["shape_bias2"]
+
     for (band, _, vtune, _), vectors in zip(points, found):
         difference = vectors["v(tank_p)"] - vectors["v(tank_n)"]
         frequency = oscillator.tank_frequency(vectors["time"], difference, 0.1e-9, 0.7e-9)
         assert frequency == pytest.approx(stub_frequency(band, vtune), rel=2e-3)
+
+
+def test_a_bias_hold_without_an_operating_point_goes_to_gmin_stepping_at_once(tmp_path):
+    session = ColdStartSession(tmp_path, op_fails=True)
+    found = oscillator.run_points(session, "shape", [(5, 17, 0.3, 0.05), (5, 17, 0.6, 0.05)], [0.7e-9] * 2)
+    assert len(found) == 2
+    assert ".options noopiter\n" in session.decks["shape_bias0_gmin"]
+    assert ".ic v(v_varbias)=0.6\n" in session.decks["shape_held0"]
 
 
 def test_another_error_beside_the_failed_operating_point_stops_the_run(tmp_path):
