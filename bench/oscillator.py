@@ -8,7 +8,7 @@ import numpy as np
 from . import deck, raw
 from .deck import F_TARGET
 from .measure import MeasureError, crossings
-from .sim import SimulationError
+from .sim import ERROR, WARNING, SimulationError
 
 BANDS = 32
 TAIL_BITS = 5
@@ -45,6 +45,22 @@ COIL_Q = 10.0
 COIL_Q_FREQUENCY = 8e9
 SWING_EXPONENT = 1.5
 START_KICK = 0.045
+
+# Operating point of a kicked tank. With the tank's start .ic the transient's operating point can
+# fail where the same deck without it solves at once: at slow_cold Newton, gmin stepping, source
+# stepping and the transient operating point all end in NaN at ptat_bias's HBT, from nodesets
+# of the point's own solution as well. A run whose only errors are such failures runs each failed
+# point once more with ptat_bias and its outputs held by .ic at the operating point of the point's
+# deck without the kick, so that only the tank and its loads are solved with the kick. The bias
+# barely sees the kick, and a point run that way starts where the same point run alone does.
+STRAIGHT_TO_GMIN = ".options noopiter\n"
+BIAS_HELD = "* ptat_bias held at the operating point without the start kick\n"
+BIAS_NETS = ("v_amp", "v_preset", "v_varbias", "i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_cp", "i_slc", "i_buf",
+             "i_amp")
+NO_OPERATING_POINT = "the operating point could not be simulated successfully"
+OP_FAILURE = re.compile(r"transient op failed, timestep too small|" + NO_OPERATING_POINT + r"|"
+                        r"^doanalyses: (tran|op): +timestep too small|"
+                        r"^(tran|op) simulation\(s\) aborted|^error during 'write': no writable vector found", re.I)
 
 TIE_LEVEL = """.subckt tie_level out vdd vss level=0
 .if (level == 1)
@@ -183,10 +199,24 @@ def run_points(session, name, points, stops, guess="", probes=()):
         files.append(session.folder / f"{name}_{index}.raw")
         files[-1].unlink(missing_ok=True)
         control.append(f"write {files[-1].name} " + " ".join(save))
-    session.run(name, started(session, *first) + guess, control)
+    retried = {}
+    try:
+        session.run(name, started(session, *first) + guess, control)
+    except SimulationError:
+        missing = [index for index, path in enumerate(files) if not path.exists()]
+        if BIAS_HELD in guess or not missing or failed_operating_points(session, name) != len(missing):
+            raise
+        log(f"{name}: {len(missing)} of {len(points)} points found no operating point, run again with ptat_bias held")
+        for index in missing:
+            held = held_bias(session, f"{name}_bias{index}", points[index], guess)
+            retried[index], = run_points(session, f"{name}_held{index}", [points[index]], [stops[index]],
+                                         guess + held, probes)
 
     found = []
-    for point, path, stop in zip(points, files, stops):
+    for index, (point, path, stop) in enumerate(zip(points, files, stops)):
+        if index in retried:
+            found.append(retried[index])
+            continue
         if not path.exists():
             raise SimulationError(f"{name}: point {point} wrote no raw file")
         try:
@@ -203,6 +233,45 @@ def run_points(session, name, points, stops, guess="", probes=()):
             raise SimulationError(f"{name}: point {point} stopped short of {stop:g} s")
         found.append(vectors)
     return found
+
+
+def held_bias(session, name, point, guess=""):
+    """.ic lines that hold ptat_bias and its outputs at the operating point of the point's deck, which ignores the kick."""
+    band, tail, vtune, start = point
+    path = session.folder / f"{name}.raw"
+    path.unlink(missing_ok=True)
+    control = [f"alter vvtune dc={vtune:.6g}", "op", f"write {path.name}"]
+
+    # At slow_cold band 25 at 0.3 V finds this point only with gmin stepping started at once, and
+    # band 21 at 0.3 V only without.
+    try:
+        session.run(name, started(session, band, tail, start) + guess, control)
+    except SimulationError:
+        if STRAIGHT_TO_GMIN in guess or failed_operating_points(session, name) != 1:
+            raise
+        log(f"{name}: no operating point, run again with gmin stepping at once")
+        name += "_gmin"
+        session.run(name, started(session, band, tail, start) + guess + STRAIGHT_TO_GMIN, control)
+    try:
+        vectors = raw.read(path)
+    except (OSError, raw.RawError) as error:
+        raise SimulationError(f"{name}: {error}") from None
+    nodes = [node for node in vectors if "#" not in node and (node.startswith("v(xbias.") or node[2:-1] in BIAS_NETS)]
+    if "v(v_varbias)" not in nodes:
+        raise SimulationError(f"{name}: the operating point has no v_varbias")
+    return BIAS_HELD + "".join(f".ic {node}={vectors[node][0]:.7g}\n" for node in nodes)
+
+
+def failed_operating_points(session, name):
+    """How many analyses of the named run found no operating point, or None where its log holds any other error."""
+    try:
+        text = (session.folder / f"{name}.log").read_text(errors="replace")
+    except OSError:
+        return None
+    errors = [line.strip() for line in text.splitlines() if ERROR.search(line) and not WARNING.match(line)]
+    if not errors or not all(OP_FAILURE.search(line) for line in errors):
+        return None
+    return sum(NO_OPERATING_POINT in line.lower() for line in errors)
 
 
 def tank_frequency(time, difference, start, stop):
