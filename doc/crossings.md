@@ -42,6 +42,7 @@ The model and noise rows come from the same command on commit 41f5744, whose cir
 | loop_filter | loop_filter_tb.sp | slow_passives_fast | 3473148 | R 8.12 kΩ, C1 14.41 pF, C2 0.762 pF; +111.3 mV and −147.1 mV | as above | missed | none here |
 | loop_filter | loop_filter_tb.sp | fast_passives_slow | 3473148 | R 9.89 kΩ, C1 17.61 pF, C2 0.920 pF; +176.9 mV and −176.6 mV | as above | missed | none here |
 | vco | tuning | slow_cold | a08ed47 | no figures: band 5 and tail 19 (0.910 V swing) were found, then the sweep's first operating point failed (transient operating point, timestep too small at ptat_bias's HBT xq1) | tank_low_edge ≤ 7.8 GHz, tank_high_edge ≥ 8.2 GHz, band_overlap ≥ 20 %, band_reach ≥ 10 MHz, vce_max ≤ 1.6 V | not judged | pending cross_operating_point |
+| vco | tuning | slow_cold | aa8f09e to e53724b | no figures: band 5 and tail 19 (0.910 V) found, then 7 of 96 sweep points (0.3 V, each the first after a code change) found no operating point with the tank's start kick; reruns with ptat_bias held at each point's unkicked operating point ran 6 of them, and the seventh's own operating point failed (band 25, then band 21); commit 6b6c4b3, which tries both ways, was not run as a whole bench | as above | not judged | pending cross_operating_point |
 | vco | tuning | fast_hot_low | a08ed47 | fmin 7.550 GHz, fmax 9.076 GHz, overlap 107.9 %, reach 8.20 MHz, local Kvco 179 MHz/V, tail 17 with 0.929 V swing, largest V_CE 1.464 V, 19.5 CPU min | as above | band_reach missed | pending cross_band_reach |
 | vco | tuning | slow_passives_fast | a08ed47 | fmin 7.525 GHz, fmax 9.053 GHz, overlap 102.5 %, reach 6.29 MHz, local Kvco 197 MHz/V, tail 18 with 0.954 V, V_CE 1.516 V, 20.1 CPU min | as above | band_reach missed | as above |
 | vco | tuning | fast_passives_slow | a08ed47 | fmin 6.929 GHz, fmax 8.415 GHz, overlap 107.3 %, reach 12.59 MHz, local Kvco 213 MHz/V, tail 17 with 0.954 V, V_CE 1.471 V, 21.4 CPU min | as above | met | none |
@@ -66,12 +67,15 @@ The model and noise rows come from the same command on commit 41f5744, whose cir
 | every block | model | slow_passives_fast | 41f5744 | bandwidth 4.881 MHz, phase margin 64.9°, cold start 11.99 µs, NO_BAND flagged, stack 3.89 to 5.32 MHz, no handover exit, Kvco 194.0 MHz/V, held swing 0.216 V, D 0.455, Kpd 2.75 µA/rad, 12.5 CPU min | as above | bandwidth_stack_min missed | as above |
 | every block | model | fast_passives_slow | 41f5744 | bandwidth 6.697 MHz, phase margin 62.2°, cold start 12.14 µs, NO_BAND flagged, stack 5.22 to 7.31 MHz, no handover exit, Kvco 209.5 MHz/V, held swing 0.310 V, D 0.488, Kpd 3.03 µA/rad, 13.2 CPU min | as above | bandwidth_max and bandwidth_stack_max missed | as above |
 | every block | noise | slow_cold | 41f5744 | no figures: the impulse-sensitivity run's operating point failed (transient operating point, timestep too small at ptat_bias's HBT xq1) | jitter ≤ 1500 fs (stretch 1100) | not judged | pending cross_operating_point |
+| every block | noise | slow_cold | 9c40a4f | jitter 248 fs (estimate), sspd 26 % of it (ref_slicer 33 %, vco 28 %), bandwidth 3.10 MHz, 11.1 CPU min | jitter ≤ 1500 fs (stretch 1100) | met | none |
 | every block | noise | fast_hot_low | 41f5744 | jitter 412 fs (estimate), sspd 66 % of it, 14.5 CPU min | as above | met | none |
 | every block | noise | slow_passives_fast | 41f5744 | jitter 284 fs (estimate), sspd 36 % of it, 12.5 CPU min | as above | met | none |
 | every block | noise | fast_passives_slow | 41f5744 | jitter 454 fs (estimate), sspd 83 % of it, 13.0 CPU min | as above | met | none |
-| sspll_core | loop | slow_cold | 37d94fd | no figures: the first leg ran on band 6 and tail 21 from vtune 0.781 V (open deck's operating point found with its fourth aid), then the step comparison's detector deck found no operating point | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_ref_drift ≤ 1 ps, loop_cpu ≤ 30 min (power ≤ 36 mW holds at tt only) | not judged | none here, pending cross_operating_point |
+| sspll_core | loop | slow_cold | 3737734 | never locked: the first leg ran on band 5 and tail 19 from vtune 0.415 V, the converter dropped its second clock, so fdiv came 2 ns late in every period and the helper pumped up every period; 643 cycles, phase wander 335.3°, 20 helper pulses, 13.9 mW, step mismatch 1772.8 %, settling spread 102.3°, start error 2.29 MHz, start phase −61.0°, fitted gain 0.59, reference drift 0.217 ps, 212.4 ns, 48.2 CPU min | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_settle_spread ≤ 2°, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_gain_ratio 0.8 to 1.2, loop_ref_drift ≤ 1 ps, loop_transistor_ns ≤ 220 | lock_count, lock_phase, helper_quiet, step_agreement, loop_settle_spread, loop_start_error, loop_start_phase_min and loop_gain_ratio_min missed | pending cross_loop_slow_cold |
+| sspll_core | loop | slow_cold | 5511f94 | the converter's sense nodes start at their running offset, so no clock is dropped and the helper stays silent, but the first leg starts 11.2 MHz high on band 5 and the loop slips about 8.5° a period; 640 cycles, phase wander 182.7°, 13.9 mW, step mismatch 261.3 %, settling spread 28.5°, start error 7.25 MHz, start phase 57.1°, fitted gain 0.96, reference drift 0.217 ps, 212.2 ns, 50.4 CPU min | as above | lock_phase, step_agreement, loop_settle_spread, loop_start_error and loop_start_phase_max missed | pending cross_loop_slow_cold |
 | sspll_core | loop | fast_hot_low | 41f5744 | 640 cycles, phase wander 6.74°, no helper pulse, 23.0 mW, step mismatch 47.5 %, settling spread 1.62°, start error 1.18 MHz, start phase 14.1°, fitted gain 0.72, reference drift 0.018 ps, 211.8 ns, 46.5 CPU min | lock_count 640, lock_phase ≤ 3°, helper_quiet 0, step_agreement ≤ 20 %, loop_settle_spread ≤ 2°, loop_start_error ≤ 0.3 MHz, loop_start_phase 7 to 13°, loop_gain_ratio 0.8 to 1.2, loop_ref_drift ≤ 1 ps, loop_transistor_ns ≤ 220 | lock_phase, step_agreement, loop_start_error, loop_start_phase_max and loop_gain_ratio_min missed | pending cross_loop_fast_hot_low |
-| sspll_core | loop | slow_passives_fast | 37d94fd | no figures: the first leg ran on band 19 and tail 18 from vtune 0.577 V, then the step comparison's detector deck found no operating point | as above | not judged | none here, pending cross_operating_point |
+| sspll_core | loop | fast_hot_low | 5511f94 | 640 cycles, phase wander 6.71°, no helper pulse, 23.0 mW, step mismatch 48.2 %, settling spread 1.63°, start error 1.17 MHz, start phase 14.04°, fitted gain 0.72, reference drift 0.018 ps, 211.7 ns, 42.1 CPU min | as above | lock_phase, step_agreement, loop_start_error, loop_start_phase_max and loop_gain_ratio_min missed | pending cross_loop_fast_hot_low |
+| sspll_core | loop | slow_passives_fast | 3737734 | 640 cycles, phase wander 0.53°, no helper pulse, 18.7 mW, step mismatch 16.4 %, settling spread 0.58°, start error 0.119 MHz, start phase 6.89°, fitted gain 1.24, reference drift 0.177 ps, 212.1 ns, 38.4 CPU min | as above | loop_start_phase_min and loop_gain_ratio_max missed | pending cross_loop_slow_passives_fast |
 | sspll_core | loop | fast_passives_slow | 41f5744 | 640 cycles, phase wander 0.65°, no helper pulse, 19.3 mW, step mismatch 15.6 %, settling spread 0.49°, start error 0.072 MHz, start phase 8.22°, fitted gain 0.83, reference drift 0.055 ps, 211.9 ns, 45.7 CPU min | as above | met | none |
 
 The pfd bench now loads up and dn with the pulse latch that the logic's catcher maps to, in place of the earlier catch flops. The dead zones and the absence of pulses at zero error hold at every crossing. The pump's up and down currents differ by 18.4 to 28.2 % across the tune window at the crossings, as they do at the corners (17.0 to 27.3 %), against the 10 % of pump_mismatch.
@@ -88,9 +92,9 @@ With the follower sspd, the amplitude trim settles at tail codes 17 to 19 with 0
 
 With the follower sspd and ref_clk from ref_slicer, the samplers pull the tank by 0.029 to 0.140 MHz/rad at the three crossings where the pulling bench finished, against 5.58 and 0.522 MHz/rad with the earlier sspd at slow_cold and fast_passives_slow. At slow_cold the run was stopped by the crossings file's 30-minute limit during its fine runs, while eight runs shared the eight cores. It had placed the lock point at −127.0°, and its fine runs took about 10 CPU minutes each.
 
-With the follower sspd and R = 10.45 kΩ, the model bench finds its operating points at every crossing. The unity gain spreads from 3.30 MHz at slow_cold, where Kvco is lowest (155 MHz/V) and the held swing is 0.201 V, to 6.70 MHz at fast_passives_slow, so bandwidth_min misses at slow_cold and bandwidth_max at fast_passives_slow, as the two rows miss at the slow and fast corners. The stacked rows miss at every crossing. Phase margin, cold start, NO_BAND and the handover hold everywhere. The jitter estimates (284 to 454 fs where the noise bench ran, from .noise and simulated sensitivities) meet both jitter rows. At slow_cold the noise bench stopped at the impulse-sensitivity run's operating point, at ptat_bias's HBT, as the tuning bench did there.
+With the follower sspd and R = 10.45 kΩ, the model bench finds its operating points at every crossing. The unity gain spreads from 3.30 MHz at slow_cold, where Kvco is lowest (155 MHz/V) and the held swing is 0.201 V, to 6.70 MHz at fast_passives_slow, so bandwidth_min misses at slow_cold and bandwidth_max at fast_passives_slow, as the two rows miss at the slow and fast corners. The stacked rows miss at every crossing. Phase margin, cold start, NO_BAND and the handover hold everywhere. The jitter estimates (284 to 454 fs where the noise bench ran, from .noise and simulated sensitivities) meet both jitter rows. At slow_cold the noise bench of 41f5744 stopped at the impulse-sensitivity run's operating point. That deck starts the tank from the differential kick, and at slow_cold its operating point sometimes fails with every aid, with NaN at every node of ptat_bias, the vco and the tank. Since commit 9c40a4f the run is repeated with the first Newton attempt skipped when that happens, and the noise bench runs through there with 248 fs. The tuning bench's sweep meets the same failure at 7 of its 96 points, and the reruns that hold ptat_bias at each point's unkicked operating point (failure note "Operating point at slow_cold: tuning and noise benches") have not yet carried a whole run through.
 
-On commit 41f5744 the loop bench ran at the two crossings where it had run before. At fast_passives_slow every loop row is met (0.65° of wander, 15.6 % of step mismatch). At fast_hot_low the loop counts 640 cycles with the helper silent, but its settling periods end 1.18 MHz off the lock and the phase wanders 6.74° in the last 20 periods, and the model parts from the transistors by 47.5 % with a fitted gain of 0.72. The loop bench was not run at slow_cold and slow_passives_fast.
+On commit 41f5744 the loop bench ran at the two crossings where it had run before. At fast_passives_slow every loop row is met (0.65° of wander, 15.6 % of step mismatch). At fast_hot_low the loop counts 640 cycles with the helper silent, but its settling periods end 1.18 MHz off the lock and the phase wanders 6.74° in the last 20 periods, and the model parts from the transistors by 47.5 % with a fitted gain of 0.72. On commit 3737734 the loop bench ran at slow_cold and slow_passives_fast for the first time with the follower sspd and R = 10.45 kΩ. At slow_passives_fast the loop locks (0.53° of wander, 16.4 % of step mismatch), but the settling periods' tank phase sits 2.2° below their lock-point estimate, so the first edge after the step carries only 6.89° of the 10° step, and the fitted gain is 1.24. At slow_cold the loop never locked. The divider's fixed start state left the converter's coupling capacitors near 0 V where they run at about −110 mV, so the converter dropped its second clock and fdiv came 2 ns late in every period (failure note "Loop bench: the converter dropped a clock at the start of the first leg at slow_cold"). With the sense nodes started at their running offset (commit 5511f94) no clock is dropped and the helper stays silent, but the first leg starts 11.2 MHz high and slips about 8.5° a period. Band 5 was chosen by the band search at 0.6 V with ss_en low, and with the sspd enabled the loop deck tunes at only about 116 MHz/V between 0.41 and 0.6 V and about 46 MHz/V below, so the lock sits near the flat bottom of band 5's range. A band search that sees the tank with ss_en high, or a first leg that moves to the neighbouring band, was not tried. The rerun at fast_hot_low on 5511f94 repeats the earlier figures there, and its first leg tuned at about 92 MHz/V against the 168.4 MHz/V of the fit, which looks like the same gap between the tuning deck and the loop deck.
 
 With the earlier sspd (commit 37d94fd), at fast_passives_slow the sspd's Gm window share D was 0.4994, above the 0.4944 of gm_window_max, and its lock point moved by 14.7° across the tune window (17.1° at tt). Its Kpd ratios are met.
 
