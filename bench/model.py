@@ -51,12 +51,12 @@ def amp_threshold(session):
         return low, high
 
     low, high = search(*THRESHOLD_RANGE)
-    run = [source for source, _, _, _ in done]
+    run = [point[0] for point in done]
     if low not in run and high_at(low) and not high_at(amp.FIRST_LOW):
         search(amp.FIRST_LOW, low)
     elif high not in run and not high_at(high) and high_at(amp.FIRST_HIGH):
         search(high, amp.FIRST_HIGH)
-    measured_low, measured_high = amp.bracket([(measured, decided) for _, measured, decided, _ in done])
+    measured_low, measured_high = amp.bracket([(point[1], point[2]) for point in done])
     threshold = (measured_low + measured_high) / 2
     log(f"model: amp_detect asserts between {measured_low:.4f} and {measured_high:.4f} V")
     return threshold, measured_high - measured_low

@@ -636,7 +636,9 @@ def threshold_stub(monkeypatch, threshold):
 
     def simulate(session, name, swings):
         runs.append((name, tuple(swings)))
-        return [(source, 0.999 * source, 0.999 * source >= threshold, {}) for source in swings]
+        # amp.simulate's own shape: source, measured swing, decision, vectors, preamplifier margin
+        return [(source, 0.999 * source, 0.999 * source >= threshold, {}, 0.999 * source - threshold)
+                for source in swings]
 
     monkeypatch.setattr(model_bench.amp, "simulate", simulate)
     return runs
