@@ -19,11 +19,11 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 ## Results
 
-The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit bef9899, with ../shared beside it and an empty HOME, on eight cores. It took 79 minutes (52 for the rows, 26 for the planted faults) and about 480 CPU minutes, of which the loop bench took 43 to 51 at each corner. For its first eight minutes one crossing run of the pulling bench shared the machine. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run. No block is drawn yet.
+The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit 945abbf, with ../shared beside it and an empty HOME, on eight cores. It took 69 minutes (49 for the rows, 19 for the planted faults) and about 390 CPU minutes by the benches' own counts, of which the loop bench took 40, 43 and 48 at tt, slow and fast. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run. No block is drawn yet.
 
-That run ended in SIGNOFF FAIL for the models configuration. Every row that failed was on `signoff/pending`, but two pending rows, loop_settle_spread and loop_gain_ratio_max, had nothing failing under them any more, because the loop bench met both rows at every corner in that run. The two rows were then removed and the other rows' figures updated from that run's report, with no change to any circuit, bench or model. The sspd configuration ended in SIGNOFF OPEN.
+That run ended in SIGNOFF FAIL. The model bench stopped at every corner in its amp_detect threshold search, because the amp bench's points had gained a fifth field that the model bench did not unpack, so the model's rows have no figure in it and the filter-swap fault could catch nothing. Commit 291caba mends the unpacking and its test. The model bench was then run alone on 291caba at each corner (`signoff sim signoff/sspll.toml model --corner tt`, and slow and fast), and its rows are in the second table, read from those runs' own tables. They equal the figures of the earlier whole run of commit bef9899 to the digits printed. `.ci/run` was not repeated on 291caba. Every other row that failed in the run of 945abbf is on `signoff/pending`.
 
-Figures from the sign-off run sspll of commit bef9899, run on 8 cores. Its verdict was SIGNOFF FAIL.
+Figures from the sign-off run sspll of commit 945abbf, run on 8 cores. Its verdict was SIGNOFF FAIL.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | tt temp=-40 | tt temp=27 | tt temp=125 | slow temp=-40 | slow temp=27 | slow temp=125 | fast temp=-40 | fast temp=27 | fast temp=125 | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -31,19 +31,19 @@ Figures from the sign-off run sspll of commit bef9899, run on 8 cores. Its verdi
 | tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.71659 | 8.32425 | 9.1518 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | band_overlap | tuning.overlap_min_pct | at least 20 | % | 106.274 | 78.7436 | 134.381 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_typ_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.559237 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.553733 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 | 640.0 | 640.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.559237 | 1.20988 | 1.56236 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.553733 | 1.20403 | 1.56288 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | helper_quiet | loop.helper_pulses_last20 | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | power | loop.power_mw | at most 36 | mW | 18.8833 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| step_agreement | loop.step_mismatch_pct | at most 20 | % | 10.107 | 24.5454 | 5.47797 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.90523 | 4.11192 | 6.94121 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.90523 | 4.11192 | 6.94121 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| phase_margin | model.pm_deg | at least 55 | deg | 64.5914 | 65.7456 | 64.2958 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| jitter | noise.jitter_fs | at most 1500 | fs | 319.186 | 322.739 | 323.426 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 319.186 | 322.739 | 323.426 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic (stretch) |
-| cold_start | model.cold_start_us | at most 20 | us | 12.698 | 11.698 | 10.138 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| no_band | model.noband_flagged | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| step_agreement | loop.step_mismatch_pct | at most 20 | % | 10.097 | 24.5997 | 5.48864 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| bandwidth_min | model.bw_mhz | at least 4 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| bandwidth_max | model.bw_mhz | at most 6 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| phase_margin | model.pm_deg | at least 55 | deg |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| jitter | noise.jitter_fs | at most 1500 | fs | 319.071 | 322.489 | 323.399 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 319.071 | 322.489 | 323.399 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic (stretch) |
+| cold_start | model.cold_start_us | at most 20 | us |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| no_band | model.noband_flagged | at least 1 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | ref_spur | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | ref_spur_mismatch | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | logic_bench | logic.failures | at most 0 |  | 0.0 |  |  |  |  |  |  |  |  |  |  |  | configured | met |
@@ -53,17 +53,17 @@ Figures from the sign-off run sspll of commit bef9899, run on 8 cores. Its verdi
 | flow_hold | flow.hold_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | logic_power | flow.power_mw | at most 3 | mW |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | duty_cycle | buffer.duty_error_pct | at most 2 | % |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured (stretch) |
-| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.184154 | 0.184697 | 0.182255 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.0194577 | 1.23685 | 0.180646 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.946 | 212.11 | 211.893 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 9.65 | 7.66378 | 7.96947 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 9.65 | 7.66378 | 7.96947 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 1.13056 | 0.971715 | 0.996597 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 1.13056 | 0.971715 | 0.996597 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0744589 | 0.290258 | 0.0122458 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.6511 | 3.22888 | 6.41718 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 6.40727 | 4.46752 | 8.13571 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| handover_exits | model.handover_exits | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.185245 | 0.184565 | 0.182038 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.0156022 | 1.22295 | 0.181503 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.846 | 212.01 | 211.793 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 9.63062 | 7.64721 | 7.97121 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 9.63062 | 7.64721 | 7.97121 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 1.13035 | 0.967049 | 0.998143 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 1.13035 | 0.967049 | 0.998143 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0743128 | 0.290244 | 0.012255 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| handover_exits | model.handover_exits | at most 0 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 9.90965 | 6.35253 | 14.4919 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | vce_max | tuning.vce_max_v | at most 1.6 | V | 1.43287 | 1.43441 | 1.55895 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 0.044959 | 0.0465716 | 0.136926 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
@@ -83,7 +83,7 @@ Figures from the sign-off run sspll of commit bef9899, run on 8 cores. Its verdi
 | dz_narrow_max | pfd.dz_narrow_ps | at most 250 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | dz_gap | pfd.dz_gap_ps | at least 250 | ps | 333.75 | 406.875 | 275.625 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | dz_silent_at_zero | pfd.zero_error_pulses | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| pump_mismatch | pfd.pump_mismatch_pct | at most 10 | % | 17.0162 | 27.3455 | 21.5414 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| pump_mismatch | pfd.pump_mismatch_pct | at most 10 | % | 17.0219 | 27.3471 | 21.5404 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | slicer_duty_min | slicer.duty_pct | at least 49 | % | 50.1018 | 50.099 | 50.3312 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | slicer_duty_max | slicer.duty_pct | at most 51 | % | 50.1018 | 50.099 | 50.3312 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 2.10324e-06 | 2.27717e-05 | 1.26712e-06 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
@@ -91,7 +91,22 @@ Figures from the sign-off run sspll of commit bef9899, run on 8 cores. Its verdi
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-The sspd has emitter followers between the tank and the samplers, which hold directly on the Gm gates, so a step of the sampling phase reaches the first period's current in full (first_period_share 0.997 to 1.002) and the tank is pulled by 0.045 to 0.137 MHz/rad. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, and holds its phase within 0.56°, 1.21° and 1.56° at tt, slow and fast. The settling periods agree on the lock point within 0.02 to 1.24°, and the model follows the transistors through the 10° step within 10.1 % at tt and 5.5 % at fast, but parts by 24.5 % at slow. With the loop filter re-centred (R 10.45 kΩ) and the window share taken at the lock point, the model gives 5.91, 4.11 and 6.94 MHz of bandwidth with 64 to 66° of margin, so fast lies above 6 MHz. The jitter estimate is 319 to 323 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row. The planted band-bit, band-search and filter-swap faults are caught. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
+
+Model rows from `signoff sim signoff/sspll.toml model --corner CORNER` on commit 291caba (model, with parameters measured on the schematics in the same run).
+
+| Row | Figure | Limit | Unit | tt | slow | fast | Status |
+|---|---|---|---|---|---|---|---|
+| bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.90523 | 4.11192 | 6.94121 | met on the schematic |
+| bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.90523 | 4.11192 | 6.94121 | met at tt and slow, missed on the schematic at fast |
+| phase_margin | model.pm_deg | at least 55 | deg | 64.5914 | 65.7456 | 64.2958 | met on the schematic |
+| cold_start | model.cold_start_us | at most 20 | us | 12.698 | 11.698 | 10.138 | met on the schematic |
+| no_band | model.noband_flagged | at least 1 |  | 1 | 1 | 1 | met on the schematic |
+| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.6511 | 3.22888 | 6.41718 | met at tt and fast, missed on the schematic at slow |
+| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 6.40727 | 4.46751 | 8.13571 | met at slow, missed on the schematic at tt and fast |
+| handover_exits | model.handover_exits | at most 0 |  | 0 | 0 | 0 | met on the schematic |
+
+The sspd has emitter followers between the tank and the samplers, which hold directly on the Gm gates, so a step of the sampling phase reaches the first period's current in full (first_period_share 0.997 to 1.002) and the tank is pulled by 0.045 to 0.137 MHz/rad. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, and holds its phase within 0.55°, 1.20° and 1.56° at tt, slow and fast. The settling periods agree on the lock point within 0.02 to 1.22°, and the model follows the transistors through the 10° step within 10.1 % at tt and 5.5 % at fast, but parts by 24.6 % at slow. With the loop filter re-centred (R 10.45 kΩ) and the window share taken at the lock point, the model gives 5.91, 4.11 and 6.94 MHz of bandwidth with 64 to 66° of margin (runs on 291caba), so fast lies above 6 MHz. The jitter estimate is 319 to 323 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row. The planted band-bit and band-search faults are caught in the run of 945abbf. The filter-swap fault caught nothing there, because the model bench had stopped without it too. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
 ## Sign-off
 
@@ -123,9 +138,9 @@ and leaves its decks, logs and figures under `build/signoff/sspll.sim.sspd/`. Th
 
 ## The loop bench
 
-The closed loop runs on transistors at each corner in one ngspice deck: every analog block of `spice/`, the coil, the converter load, one pair of kit tie cells for every code and control, and kit cells as the logic's input loads. The bench finds the band and trims the tail as the tuning bench does, and settles the slicer's duty loop in a run of its own. A 5.2 ns open-loop run with the sspd enabled and the helper pump off gives a first frequency and fdiv's first edge, because the sspd pulls the tank by several megahertz once it samples (9.5 MHz at slow). The preset vtune is corrected from it on the chord of the oscillator deck's tuning curve. The blocks are then measured at the preset as the model bench measures them, and the first closed leg places its first sampling edge on the detector deck's zero. That leg runs 7 reference periods with the sspd and pump started from an operating point of the two with ss_en and fll_en high. The vtune that gives 8.000 GHz is fitted from its later periods against the varactor gates' mean, and the lock point is estimated from the detector's current in each later period, with the charge that C2 takes.
+The closed loop runs on transistors at each corner in one ngspice deck: every analog block of `spice/`, the coil, the converter load, one pair of kit tie cells for every code and control, and kit cells as the logic's input loads. The bench finds the band and trims the tail as the tuning bench does, and settles the slicer's duty loop in a run of its own. A 5.2 ns open-loop run with the sspd enabled and the helper pump off gives a first frequency and fdiv's first edge, because the sspd pulls the tank by several megahertz once it samples (9.5 MHz at slow). The preset vtune is corrected from it on the chord of the oscillator deck's tuning curve. The blocks are then measured at the preset as the model bench measures them, and the first closed leg places its first sampling edge on the detector deck's zero. That leg runs 7 reference periods with the sspd and pump started from an operating point of the two with ss_en and fll_en high, and with the converter's coupling capacitors charged to the offset that they hold in the open-loop run's last divider period. From the divider's typical start state the converter dropped a clock at slow_cold. The vtune that gives 8.000 GHz is fitted from its later periods against the varactor gates' mean, and the lock point is estimated from the detector's current in each later period, with the charge that C2 takes.
 
-The run then restarts from a snapshot of every named node, taken in the samplers' tracking half, so that every node of the sspd keeps its state. vtune and both filter capacitors restart at the fitted vtune, the varactors' bias string at its operating point with the gates' means on v_varbias, the slicer's nodes at the snapshot moment plus the reference's shift, and the first sampling edge on the lock point. It settles for 4 periods with no step. Their lock-point estimates give the lock point and its spread (loop.settle_spread_deg), and their residual frequency gives loop.start_error_mhz. The reference's edges then move by 10° of tank phase (3.47 ps) inside the same run, and the run goes on for 40 reference periods. The last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model starts from the transistors' phase, vtune and C1 at the first edge after the step, with the blocks measured in the same run and the window share and response per period taken from the detector's step about the lock point, as in the model bench. step_mismatch_pct is the largest difference between the two trajectories against the settling periods' lock point, as a share of the step. Beside it the bench prints loop.gain_ratio, the loop gain fitted to the transistors' trajectory over the model's, and loop.lock_point_difference_deg, the settled phase less the lock point.
+The run then restarts from a snapshot of every named node, taken in the samplers' tracking half, so that every node of the sspd keeps its state. vtune and both filter capacitors restart at the fitted vtune, the varactors' bias string at its operating point with the gates' means on v_varbias, the slicer's nodes at the snapshot moment plus the reference's shift, and the first sampling edge on the lock point. It settles for 4 periods with no step. Their lock-point estimates give the lock point and its spread (loop.settle_spread_deg), and their residual frequency gives loop.start_error_mhz. The reference's edges then move by 10° of tank phase (3.47 ps) inside the same run, and the run goes on for 40 reference periods. The last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model starts from the transistors' phase, vtune and C1 at the first edge after the step, with the blocks measured in the same run and the window share and response per period taken from the detector's step about the lock point, by the model bench's own code. Where that step shows the detector keeping more than 1 % of a step past its first period, both detector decks run again with two periods a phase, as in the model bench. step_mismatch_pct is the largest difference between the two trajectories against the settling periods' lock point, as a share of the step. Beside it the bench prints loop.gain_ratio, the loop gain fitted to the transistors' trajectory over the model's, and loop.lock_point_difference_deg, the settled phase less the lock point.
 
 The loop deck runs at a 3 ps step against 2.5 ps in the block decks. Every frequency the bench uses comes from the loop deck itself, so the few megahertz by which the trapezoidal rule lowers the tank do not enter the lock. The bench's cost is judged by loop.transistor_ns, the simulated nanoseconds of the whole-loop deck (operating point, open loop, first leg, probe and restarted leg), and its CPU minutes are printed beside it. ngspice's transient operating point is switched off in every loop run, so a point that fails ends the run at once. `make lock` runs the bench at typical and plots the tank phase at every sampling edge against the measured lock point, with the reference step marked.
 
