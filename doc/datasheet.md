@@ -37,7 +37,7 @@ loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz r
 
 Three kinds of run give the figures below, and every one is a schematic run or the model with parameters measured on schematics in the same run.
 
-- The sspd, vco and loop tables come from the benches of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone, the run that the README's results table names.
+- The sspd, vco and loop tables come from the benches of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone. The later run of commit 945abbf, which the README's results table names, printed the same sspd, tuning and pulling figures to every digit, and the model bench run alone on commit 291caba printed the same model figures. Its loop and noise figures moved slightly (phase wander at tt from 0.559° to 0.554°, jitter at tt from 319.19 to 319.07 fs), and the tables below keep those of bef9899.
 - The ref_slicer and pfd_dz tables come from sign-off benches run one at a time with `signoff sim signoff/sspll.toml BENCH --corner CORNER` on commit 1694ad0. These benches take their bias from ptat_bias and load each block with its real neighbours at every corner.
 - The other tables come from the design decks in `benches/`, run at tt by `make decks` on commit 1694ad0. Each deck takes its bias from ptat_bias, loads the block with its next stages and stops when one of its measures did not run. The decks give typical figures only.
 
