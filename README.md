@@ -106,7 +106,7 @@ Model rows from `signoff sim signoff/sspll.toml model --corner CORNER` on commit
 | bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 6.40727 | 4.46751 | 8.13571 | met at slow, missed on the schematic at tt and fast |
 | handover_exits | model.handover_exits | at most 0 |  | 0 | 0 | 0 | met on the schematic |
 
-The sspd has emitter followers between the tank and the samplers, which hold directly on the Gm gates, so a step of the sampling phase reaches the first period's current in full (first_period_share 0.997 to 1.002) and the tank is pulled by 0.045 to 0.137 MHz/rad. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, and holds its phase within 0.55°, 1.20° and 1.56° at tt, slow and fast. The settling periods agree on the lock point within 0.02 to 1.22°, and the model follows the transistors through the 10° step within 10.1 % at tt and 5.5 % at fast, but parts by 24.6 % at slow. With the loop filter re-centred (R 10.45 kΩ) and the window share taken at the lock point, the model gives 5.91, 4.11 and 6.94 MHz of bandwidth with 64 to 66° of margin (runs on 291caba), so fast lies above 6 MHz. The jitter estimate is 319 to 323 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row. The planted band-bit and band-search faults are caught in the run of 945abbf. The filter-swap fault caught nothing there, because the model bench had stopped without it too. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+The sspd has emitter followers between the tank and the samplers, which hold directly on the Gm gates, so a step of the sampling phase reaches the first period's current in full (first_period_share 0.997 to 1.002) and the tank is pulled by 0.045 to 0.137 MHz/rad. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, and holds its phase within 0.55°, 1.20° and 1.56° at tt, slow and fast. The settling periods agree on the lock point within 0.02 to 1.22°, and the model follows the transistors through the 10° step within 10.1 % at tt and 5.5 % at fast, but parts by 24.6 % at slow. With the loop filter re-centred (R 10.45 kΩ) and the window share taken at the lock point, the model gives 5.91, 4.11 and 6.94 MHz of bandwidth with 64 to 66° of margin (runs on 291caba), so fast lies above 6 MHz. The jitter estimate is 319 to 323 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row. The planted band-bit and band-search faults are caught in the run of 945abbf. The filter-swap fault caught nothing there, because the model bench had stopped without it too. On 291caba, `signoff run signoff/sspll.toml --only faults` ran the three faults. The filter-swap copy's model bench printed phase margins of −1.01, −0.75 and −1.22° at tt, slow and fast against 55, and the band-bit copy's tuning bench printed a band overlap of −100 % at every corner against 20. That run's clean baseline also reran the loop bench and was stopped before it ended, so the run has no verdict. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
 ## Sign-off
 
