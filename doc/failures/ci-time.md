@@ -4,7 +4,7 @@ CI runs `.ci/run` on a fresh clone, and the specification aims it at 30 minutes.
 
 ## Where the time goes
 
-In the run of commit 945abbf (below) the rows took 49 minutes and ended with the loop bench at fast. The other benches had finished six minutes earlier. The loop bench's restarted leg holds 4 settling periods, the 10° reference step and 40 more periods, 177 simulated ns on about 600 PSP transistors at a 3 ps step. Its cost is device evaluation (about 3.5 Newton iterations a time point, 88 % of the time in the matrix load), and KLU, a looser reltol, abstol or vntol, or gear integration change it by a few percent at most (a 3 ns cut of that deck run with `rusage`, commit 3737734). Under the load of eight runs it takes 29 to 36 CPU minutes, and the whole bench 40 to 48. The faults then took 19 minutes, set by the band-bit fault, which reruns the tuning bench at tt, slow and fast on two cores (9.6, 16.7 and 11.8 CPU minutes a corner, so slow and one more corner in series).
+In the run of commit 945abbf (below) the rows took 49 minutes and ended with the loop bench at fast. The other benches had finished six minutes earlier. The loop bench's restarted leg holds 4 settling periods, the 10° reference step and 40 more periods, 177 simulated ns on about 600 PSP transistors at a 3 ps step. Its cost is the evaluation of those devices at every time point, which the simulator's matrix options do not change. Under the load of eight runs it takes 29 to 36 CPU minutes, and the whole bench 40 to 48. The faults then took 19 minutes, set by the band-bit fault, which reruns the tuning bench at tt, slow and fast on two cores (9.6, 16.7 and 11.8 CPU minutes a corner, so slow and one more corner in series).
 
 So the run cannot fall below about 48 + 17 minutes plus the tools' set-up while the loop bench keeps its transistor leg in one run and the faults wait for every row. Halving either needs a change of kind rather than of length. The tuning bench at slow spends 40 % of every sweep point in gmin stepping, which only a circuit change in the bias core or the vco can mend (failure note "Tuning bench: CPU time of the sweep"). For the loop, the specification allows two runs in place of the whole transistor loop where it takes over 30 minutes a corner: a settling run with behavioural oscillator and dividers fitted to their benches at that corner, and ten reference cycles on transistors started in lock. That form would replace the loop bench's rows as the architecture's Verification section defines them today, and it was not built.
 
