@@ -21,7 +21,7 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit 945abbf, with ../shared beside it and an empty HOME, on eight cores. It took 69 minutes (49 for the rows, 19 for the planted faults) and about 390 CPU minutes by the benches' own counts, of which the loop bench took 40, 43 and 48 at tt, slow and fast. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run. No block is drawn yet.
 
-That run ended in SIGNOFF FAIL. The model bench stopped at every corner in its amp_detect threshold search, because the amp bench's points had gained a fifth field that the model bench did not unpack, so the model's rows have no figure in it and the filter-swap fault could catch nothing. Commit 291caba mends the unpacking and its test. The model bench was then run alone on 291caba at each corner (`signoff sim signoff/sspll.toml model --corner tt`, and slow and fast), and its rows are in the second table, read from those runs' own tables. They equal the figures of the earlier whole run of commit bef9899 to the digits printed. `.ci/run` was not repeated on 291caba. Every other row that failed in the run of 945abbf is on `signoff/pending`.
+That run ended in SIGNOFF FAIL. The model bench stopped at every corner in its amp_detect threshold search, because the amp bench's points had gained a fifth field that the model bench did not unpack, so the model's rows have no figure in it and the filter-swap fault could catch nothing. Commit 291caba mends the unpacking and its test. The model bench was then run alone on 291caba at each corner (`signoff sim signoff/sspll.toml model --corner tt`, and slow and fast), and its rows are in the second table, read from those runs' own tables. They equal the figures of the earlier whole run of commit bef9899 to the digits printed, except bandwidth_stack_max at slow (4.46751 against 4.46752 MHz). `.ci/run` was not repeated on 291caba. Every other row that failed in the run of 945abbf is on `signoff/pending`.
 
 Figures from the sign-off run sspll of commit 945abbf, run on 8 cores. Its verdict was SIGNOFF FAIL.
 
