@@ -110,7 +110,9 @@ def oscillator_gain(session):
     if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= lock <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
         raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
 
-    kvco, lock_swing = local_gain(session, band, tail, lock, start, guess)
+    # Kvco without sampling gives the spread of the grid's slopes, and the loop takes the one with sampling
+    plain, plain_swing = local_gain(session, band, tail, lock, start, guess)
+    kvco, lock_swing = local_gain(session, band, tail, lock, start, guess, sampling=True)
 
     # neighbour for the band step, at the search's own tail code
     neighbour = band + 1 if band + 1 < oscillator.BANDS else band - 1
@@ -119,18 +121,19 @@ def oscillator_gain(session):
             session, "kvco_neighbour", [(neighbour, oscillator.TAIL_SEARCH_START, 0.6, start)],
             oscillator.SETTLE, oscillator.WINDOW, guess)
     step = abs(measured[band] - measured[neighbour])
-    first, last = lock_window(step, kvco)
+    first, last = lock_window(step, plain)
     run_outer([vtune for low, high in zip(KVCO_GRID[:-1], KVCO_GRID[1:]) if first <= (low + high) / 2 <= last
                for vtune in (low, high)])
     vtunes = sorted(grid)
     centres, slopes = grid_slopes(vtunes, [grid[vtune] for vtune in vtunes])
-    inside = [slope for centre, slope in zip(centres, slopes) if first <= centre <= last] + [kvco]
+    inside = [slope for centre, slope in zip(centres, slopes) if first <= centre <= last] + [plain]
     log("model: " + ", ".join(f"{grid[vtune] / 1e9:.4f} GHz at {vtune:.3f} V" for vtune in vtunes))
-    log(f"model: lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, band step {step / 1e6:.1f} MHz, "
+    log(f"model: lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V sampling and {plain / 1e6:.1f} without, "
+        f"swing {lock_swing:.4f} and {plain_swing:.4f} V, band step {step / 1e6:.1f} MHz, "
         f"window {first:.3f} to {last:.3f} V, slopes " + ", ".join(f"{slope / 1e6:.0f}" for slope in slopes))
-    return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco,
-            "kvco_spread": (min(inside) / kvco, max(inside) / kvco),
-            "swing": lock_swing,
+    return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco, "kvco_plain": plain,
+            "kvco_spread": (min(inside) / plain, max(inside) / plain),
+            "swing": lock_swing, "swing_plain": plain_swing,
             "bands": tuple(float(f) for f in oscillator.band_model(measured)),
             "swings": dict(swings), "tail_push": push}
 
@@ -162,15 +165,76 @@ def lock_gain(session):
     return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco, "swing": swing, "guess": guess}
 
 
-def local_gain(session, band, tail, vtune, start, guess=""):
-    """Kvco at vtune from two points half a step either side, and the mean swing of the two."""
-    (low, low_swing), (high, high_swing) = oscillator.simulate(
-        session, "kvco_lock", [(band, tail, vtune - KVCO_HALF_STEP, start), (band, tail, vtune + KVCO_HALF_STEP, start)],
-        oscillator.SETTLE, oscillator.WINDOW, guess)
+def local_gain(session, band, tail, vtune, start, guess="", sampling=False):
+    """Kvco at vtune from two points half a step either side, and the mean swing of the two.
+
+    With sampling, ss_en is high and the sspd samples the tank on the deck's reference, whose load
+    moves the tank. Each point is then read over one whole reference period after SAMPLING_SETTLE
+    periods, against the vtune it really had there.
+    """
+    points = [(band, tail, vtune - KVCO_HALF_STEP, start), (band, tail, vtune + KVCO_HALF_STEP, start)]
+    if sampling:
+        vectors = oscillator.transients(session, "kvco_sampling", points, SAMPLING_STOP, guess,
+                                        probes=("ref_clk", "vtune"), sampling=True)
+        readings = [sampled_point(found["time"], found["v(tank_p)"] - found["v(tank_n)"], found["v(ref_clk)"],
+                                  found["v(vtune)"], session.vdd / 2) for found in vectors]
+        kvco = sampled_gain(*readings)
+        log("model: with the sspd sampling, " + ", ".join(
+            f"{frequency / 1e9:.5f} GHz at {held * 1e3:.2f} mV" for frequency, held, _ in readings)
+            + f", Kvco {kvco / 1e6:.1f} MHz/V")
+        return kvco, (readings[0][2] + readings[1][2]) / 2
+
+    (low, low_swing), (high, high_swing) = oscillator.simulate(session, "kvco_lock", points, oscillator.SETTLE,
+                                                               oscillator.WINDOW, guess)
     kvco = float((high - low) / (2 * KVCO_HALF_STEP))
     if not kvco > 0:
         raise MeasureError(f"the local Kvco at {vtune:.3f} V is {kvco / 1e6:.1f} MHz/V")
     return kvco, (low_swing + high_swing) / 2
+
+
+# Kvco with the sspd sampling: one reference period for the samplers' held nodes and the tank to
+# settle, then one period read from falling edge to falling edge of ref_clk. The run goes on for two
+# tank cycles past the last edge, so that a rising crossing follows it after ref_clk's own delay.
+SAMPLING_SETTLE = 1
+SAMPLING_PERIOD = 4e-9
+SAMPLING_STOP = oscillator.SAMPLING_FIRST_FALL + (SAMPLING_SETTLE + 1) * SAMPLING_PERIOD + 0.25e-9
+
+
+def sampled_point(time, difference, reference, vtune, level, settle=SAMPLING_SETTLE, period=SAMPLING_PERIOD):
+    """(frequency, mean vtune, swing) over the reference period that starts at falling edge settle of reference.
+
+    The frequency is the tank's whole phase advance from edge to edge, its cycles interpolated
+    between rising zero crossings, so that both ends of the window sit on a sampling edge.
+    """
+    time, difference, reference, vtune = (np.asarray(values, dtype=float)
+                                          for values in (time, difference, reference, vtune))
+    if not time.shape == difference.shape == reference.shape == vtune.shape or len(time) < 2:
+        raise MeasureError("the sampling point's vectors differ in length")
+    if not all(np.all(np.isfinite(values)) for values in (time, difference, reference, vtune)):
+        raise MeasureError("non-finite sample in the sampling point")
+    falls = crossings(time, reference, level, "fall")
+    if len(falls) < settle + 2:
+        raise MeasureError(f"{len(falls)} falling edges of ref_clk, {settle + 2} needed")
+    start, stop = falls[settle], falls[settle + 1]
+    if abs(stop - start - period) > 0.01 * period:
+        raise MeasureError(f"the reference period reads {(stop - start) * 1e9:.3f} ns")
+    rises = crossings(time, difference, 0.0, "rise")
+    if len(rises) < 2 or rises[0] > start or rises[-1] < stop:
+        raise MeasureError("the tank's crossings do not span the reference period")
+    cycles = np.interp([start, stop], rises, np.arange(len(rises)))
+    frequency = float((cycles[1] - cycles[0]) / (stop - start))
+    return frequency, average(time, vtune, start, stop), oscillator.swing(time, difference, start, stop)
+
+
+def sampled_gain(low, high):
+    """Kvco from two sampling points (frequency, mean vtune, swing), over the vtune that each really had."""
+    moved = high[1] - low[1]
+    if not moved > 0.5 * KVCO_HALF_STEP:
+        raise MeasureError(f"the sampling points lie {moved * 1e3:.2f} mV apart in vtune")
+    kvco = float((high[0] - low[0]) / moved)
+    if not kvco > 0:
+        raise MeasureError(f"the local Kvco with the sspd sampling is {kvco / 1e6:.1f} MHz/V")
+    return kvco
 
 
 def tail_push(frequency, other_frequency, tail, other):

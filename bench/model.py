@@ -114,13 +114,31 @@ def log(text):
     print(text, file=sys.stderr)
 
 
+def step_gain(detector, step):
+    """(A, Gm curve) for the model, both from the detector's step about the lock point.
+
+    A whole-turn sine reads the held slope low wherever the held curve is flat-topped, so A is
+    the step's. The turn's large-signal curve keeps its shape and is scaled so that its slope at
+    the zero is the step's Gm, which makes the model's A Gm D the step's Kpd.
+    """
+    amplitude, gm = step["amplitude"], step["gm"]
+    if not (np.isfinite(amplitude) and amplitude > 0 and np.isfinite(gm) and gm > 0):
+        raise MeasureError(f"the step gives A {amplitude!r} V/rad and Gm {gm!r} S")
+    held, current = detector["curve"]
+    curve = GmCurve(held, current)
+    scale = gm / curve.transconductance()
+    if not scale > 0:
+        raise MeasureError("the detector's curve and its step disagree in sign")
+    return float(amplitude), GmCurve(tuple(held), tuple(np.asarray(current, dtype=float) * scale))
+
+
 def parameters(oscillator_figures, detector, step, pump, zones, filter_values, amplitude_spread_pair, gm_r_spread):
     r, c1, c2 = filter_values
-    held, current = detector["curve"]
+    amplitude, gm_curve = step_gain(detector, step)
     return Parameters(
         kvco=oscillator_figures["kvco"],
-        amplitude=detector["amplitude"],
-        gm_curve=GmCurve(held, current),
+        amplitude=amplitude,
+        gm_curve=gm_curve,
         d_ratio=step["d_ratio"],
         r=r, c1=c1, c2=c2,
         pump_up=pump[0], pump_down=pump[1],
@@ -152,12 +170,14 @@ def figures(params):
 def block_figures(params, oscillator):
     return {
         "kvco_mhz_per_v": params.kvco / 1e6,
+        "kvco_plain_mhz_per_v": oscillator["kvco_plain"] / 1e6,
         "kvco_spread_low": oscillator["kvco_spread"][0],
         "kvco_spread_high": oscillator["kvco_spread"][1],
         "vtune_lock_v": params.vtune_lock,
         "band": float(oscillator["band"]),
         "tail_code": float(oscillator["tail"]),
         "swing_vpk": oscillator["swing"],
+        "swing_plain_vpk": oscillator["swing_plain"],
         "held_swing_v": params.amplitude,
         "gm_us": params.gm * 1e6,
         "d_ratio": params.d_ratio,
@@ -224,6 +244,8 @@ def run(session):
 
     # the detector's figures over the whole turn and about the lock point, side by side
     result["d_turn_ratio"] = detector["d_ratio"]
+    result["held_swing_turn_v"] = detector["amplitude"]
+    result["gm_turn_us"] = GmCurve(*detector["curve"]).transconductance() * 1e6
     result["kpd_mean_ua_per_rad"] = detector["kpd"] * 1e6
     result["kpd_step_ua_per_rad"] = step["kpd"] * 1e6
     result["held_swing_step_v"] = step["amplitude"]

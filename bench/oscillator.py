@@ -39,6 +39,9 @@ TRIM_CYCLE = 0.125e-9
 # in its window.
 REF_DELAY = 3e-9
 
+# With the sspd sampling, the reference starts high and falls first here, as in the detector decks
+SAMPLING_FIRST_FALL = 0.3e-9
+
 # Tank start. A differential .ic of A / Q across the coil leaves A / (w L) in it at t = 0,
 # which is the quadrature state of an oscillation of amplitude A.
 COIL_Q = 10.0
@@ -104,7 +107,7 @@ def tail_current(code):
     return 1.5e-3 + 0.125e-3 * code
 
 
-def circuit(session, band=0, tail=0):
+def circuit(session, band=0, tail=0, sampling=False):
     bits = [f"band{bit}={(band >> bit) & 1} tail{bit}={(tail >> bit) & 1}" for bit in range(TAIL_BITS)]
     text = session.supplies() + TIE_LEVEL
     text += f".param {' '.join(bits)} kick={START_KICK}\n"
@@ -127,10 +130,13 @@ def circuit(session, band=0, tail=0):
     for bit in range(TAIL_BITS):
         text += f"xtie_band{bit} band{bit} vdd12 vss tie_level level={{band{bit}}}\n"
         text += f"xtie_tail{bit} tail{bit} vdd12 vss tie_level level={{tail{bit}}}\n"
-    text += deck.code("duty_trim", 8, 4) + deck.ties(ss_en=0, clk_logic=0)
+    text += deck.code("duty_trim", 8, 4) + deck.ties(ss_en=int(sampling), clk_logic=0)
 
     # reference and tune voltage
-    text += f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:g} 30p 30p 1.97n 4n)\n"
+    if sampling:
+        text += f"vref ref_source 0 pulse({{vdd}} 0 {SAMPLING_FIRST_FALL:g} 30p 30p 1.97n 4n)\n"
+    else:
+        text += f"vref ref_source 0 pulse(0 {{vdd}} {REF_DELAY:g} 30p 30p 1.97n 4n)\n"
     text += "rref ref_source ref_clk 100\n"
     text += "vvtune vtune_source 0 0.6\n"
     text += "rvtune vtune_source vtune 1k\n"
@@ -139,9 +145,9 @@ def circuit(session, band=0, tail=0):
     return text
 
 
-def started(session, band, tail, start):
+def started(session, band, tail, start, sampling=False):
     """The deck at the given codes, with the tank kicked by start."""
-    text = circuit(session, band, tail)
+    text = circuit(session, band, tail, sampling)
     line = f" kick={START_KICK}\n"
     if text.count(line) != 1:
         raise SimulationError("the oscillator deck no longer holds exactly one kick parameter")
@@ -169,15 +175,16 @@ def nodeset(session, band=0, tail=0, name="nodeset"):
     return "".join(f".nodeset {node}={vectors[node][0]:.6g}\n" for node in nodes)
 
 
-def transients(session, name, points, stop, guess="", probes=()):
+def transients(session, name, points, stop, guess="", probes=(), sampling=False):
     """Run points (band, tail, vtune, kick) in one ngspice process; return the vectors of each.
 
-    Every point carries time, v(tank_p), v(tank_n) and the voltage of every probe node.
+    Every point carries time, v(tank_p), v(tank_n) and the voltage of every probe node. With
+    sampling, ss_en is high and the reference runs from the start.
     """
-    return run_points(session, name, points, [stop] * len(points), guess, probes)
+    return run_points(session, name, points, [stop] * len(points), guess, probes, sampling)
 
 
-def run_points(session, name, points, stops, guess="", probes=()):
+def run_points(session, name, points, stops, guess="", probes=(), sampling=False):
     """As transients, with a stop time of its own for each point."""
     if len(stops) != len(points):
         raise SimulationError(f"{name}: {len(stops)} stop times for {len(points)} points")
@@ -201,16 +208,16 @@ def run_points(session, name, points, stops, guess="", probes=()):
         control.append(f"write {files[-1].name} " + " ".join(save))
     retried = {}
     try:
-        session.run(name, started(session, *first) + guess, control)
+        session.run(name, started(session, *first, sampling) + guess, control)
     except SimulationError:
         missing = [index for index, path in enumerate(files) if not path.exists()]
         if BIAS_HELD in guess or not missing or failed_operating_points(session, name) != len(missing):
             raise
         log(f"{name}: {len(missing)} of {len(points)} points found no operating point, run again with ptat_bias held")
         for index in missing:
-            held = held_bias(session, f"{name}_bias{index}", points[index], guess)
+            held = held_bias(session, f"{name}_bias{index}", points[index], guess, sampling)
             retried[index], = run_points(session, f"{name}_held{index}", [points[index]], [stops[index]],
-                                         guess + held, probes)
+                                         guess + held, probes, sampling)
 
     found = []
     for index, (point, path, stop) in enumerate(zip(points, files, stops)):
@@ -235,7 +242,7 @@ def run_points(session, name, points, stops, guess="", probes=()):
     return found
 
 
-def held_bias(session, name, point, guess=""):
+def held_bias(session, name, point, guess="", sampling=False):
     """.ic lines that hold ptat_bias and its outputs at the operating point of the point's deck, which ignores the kick."""
     band, tail, vtune, start = point
     path = session.folder / f"{name}.raw"
@@ -245,13 +252,13 @@ def held_bias(session, name, point, guess=""):
     # At slow_cold band 25 at 0.3 V finds this point only with gmin stepping started at once, and
     # band 21 at 0.3 V only without.
     try:
-        session.run(name, started(session, band, tail, start) + guess, control)
+        session.run(name, started(session, band, tail, start, sampling) + guess, control)
     except SimulationError:
         if STRAIGHT_TO_GMIN in guess or failed_operating_points(session, name) != 1:
             raise
         log(f"{name}: no operating point, run again with gmin stepping at once")
         name += "_gmin"
-        session.run(name, started(session, band, tail, start) + guess + STRAIGHT_TO_GMIN, control)
+        session.run(name, started(session, band, tail, start, sampling) + guess + STRAIGHT_TO_GMIN, control)
     try:
         vectors = raw.read(path)
     except (OSError, raw.RawError) as error:

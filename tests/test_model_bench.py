@@ -342,7 +342,8 @@ def test_loop_filter_fails_on_a_truncated_table(tmp_path):
 
 # the bench's run, with the block measurements stubbed
 
-OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_spread": (0.95, 1.06), "swing": 0.9,
+OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_plain": 200e6, "kvco_spread": (0.95, 1.06),
+              "swing": 0.9, "swing_plain": 0.91,
               "bands": tuple(8.55e9 - 42e6 * code for code in range(32)), "swings": {16: 0.9, 8: 0.63, 12: 0.77},
               "tail_push": -0.4e6}
 HELD = tuple(np.linspace(-0.35, 0.35, 9))
@@ -418,7 +419,11 @@ def test_run_with_a_stub_session(stubbed):
     assert figures["bw_stack_min_mhz"] < figures["bw_mhz"] < figures["bw_stack_max_mhz"]
     assert figures["handover_exits"] == 0
     assert 0 < figures["handover_margin_ps"] < 490 - 160
-    assert figures["kpd_ua_per_rad"] == pytest.approx(0.35 * 18 * 0.5, rel=1e-3)
+    # A and Gm are the step's, so the model's Kpd is the step's factors' product
+    assert figures["held_swing_v"] == 0.37 and figures["held_swing_turn_v"] == 0.35
+    assert figures["gm_us"] == pytest.approx(17.8) and figures["gm_turn_us"] == pytest.approx(18.0)
+    assert figures["kpd_ua_per_rad"] == pytest.approx(0.37 * 17.8 * 0.5, rel=1e-6)
+    assert figures["kvco_mhz_per_v"] == 190 and figures["kvco_plain_mhz_per_v"] == 200
     assert figures["kpd_step_ua_per_rad"] == pytest.approx(3.3)
     assert figures["pump_down_ua"] == pytest.approx(78.0)
     assert figures["dz_narrow_ps"] == pytest.approx(160.0)
@@ -440,7 +445,8 @@ def test_run_with_a_stub_session(stubbed):
     assert plant["swing_v_by_code"][16] == pytest.approx(0.9, abs=0.01)
     assert plant["helper_tau_s"] == pytest.approx(2 * 32 * 16.8e-12 / (79e-6 * 190e6 * 9e3 * 16e-12), rel=1e-6)
     assert plant["ss_tau_s"] == pytest.approx(1 / (2 * np.pi * figures["bw_mhz"] * 1e6), rel=1e-6)
-    assert plant["ss_lock_range_hz"] == pytest.approx(18e-6 * 0.35 * 0.5 * 9e3 * 190e6, rel=1e-6)
+    # the curve keeps its ends, scaled to the step's Gm
+    assert plant["ss_lock_range_hz"] == pytest.approx(17.8e-6 * 0.35 * 0.5 * 9e3 * 190e6, rel=1e-6)
 
 
 def test_lingering_detector_costs_margin(stubbed):
@@ -578,12 +584,21 @@ def test_lock_gain_takes_the_line_through_two_points_to_the_target(monkeypatch):
     assert calls == ["kvco_centre", "kvco_lock"]
 
 
-def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6):
+def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6, sampling_slope=220e6):
     runs = []
 
     def simulate(session, name, points, settle, window, guess):
         runs.append((name, [round(vtune, 3) for _, _, vtune, _ in points], guess))
         return [(8e9 + slope * (vtune - centre) + band_step * (band - 13), 0.93) for band, _, vtune, _ in points]
+
+    def local_gain(session, band, tail, vtune, start, guess="", sampling=False):
+        if not sampling:
+            return original(session, band, tail, vtune, start, guess)
+        runs.append(("kvco_sampling", [round(vtune, 3)], guess))
+        return sampling_slope, 0.92
+
+    original = blocks.local_gain
+    monkeypatch.setattr(blocks, "local_gain", local_gain)
 
     monkeypatch.setattr(blocks.oscillator, "nodeset", lambda session: ".nodeset v(tank_p)=1.5\n")
     monkeypatch.setattr(blocks.oscillator, "find_band",
@@ -596,9 +611,13 @@ def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6):
 def test_oscillator_gain_runs_the_outer_grid_only_where_it_is_used(monkeypatch):
     runs = grid_stub(monkeypatch, 0.71)
     found = blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock"]
+    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock", "kvco_sampling"]
     assert runs[0][1] == [0.475, 0.525, 0.575, 0.625, 0.675, 0.725, 0.6]
-    assert found["vtune_lock"] == pytest.approx(0.71) and found["kvco"] == pytest.approx(200e6)
+    assert runs[2][1] == [0.71]
+    assert found["vtune_lock"] == pytest.approx(0.71)
+    # the loop takes Kvco with the sspd sampling, and the grid's spread is read against the one without
+    assert found["kvco"] == pytest.approx(220e6) and found["kvco_plain"] == pytest.approx(200e6)
+    assert found["swing"] == 0.92 and found["swing_plain"] == 0.93
     assert found["kvco_spread"] == pytest.approx((1.0, 1.0))
     assert all(blocks.GMIN_STEPS in guess for _, _, guess in runs)
 
@@ -606,7 +625,7 @@ def test_oscillator_gain_runs_the_outer_grid_only_where_it_is_used(monkeypatch):
 def test_oscillator_gain_runs_the_outer_grid_for_a_lock_beyond_the_inner_points(monkeypatch):
     runs = grid_stub(monkeypatch, 0.75)
     found = blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_grid_outer", "kvco_lock"]
+    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_grid_outer", "kvco_lock", "kvco_sampling"]
     assert runs[1][1] == [0.425, 0.775]
     assert found["vtune_lock"] == pytest.approx(0.75)
 
@@ -615,8 +634,8 @@ def test_oscillator_gain_runs_an_outer_point_whose_slope_lies_in_the_window(monk
     # a band step of 120 MHz at 200 MHz/V puts the window at 0.3 to 0.9 V
     runs = grid_stub(monkeypatch, 0.6, band_step=120e6)
     blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock", "kvco_grid_outer"]
-    assert runs[2][1] == [0.425, 0.775]
+    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock", "kvco_sampling", "kvco_grid_outer"]
+    assert runs[3][1] == [0.425, 0.775]
 
 
 def test_lock_gain_refuses_a_lock_outside_the_window(monkeypatch):
