@@ -2,14 +2,15 @@
 .subckt loop_filter vdd12 vss vtune v_preset preset
 
 * zero
-xr1 vtune c1top vss rppd w=0.5e-6 l=20.31e-6      ; 10.45 kohm puts 4.07 and 5.93 MHz at slow and fast, equally inside the bandwidth limits; width as the Gm degeneration, so Gm R is a ratio
-xc1a c1top vss cap_cmim w=51.6e-6 l=51.6e-6      ; four 4.0 pF units make C1 = 16 pF, zero near 1 MHz for 65 deg of margin
+xr1 vtune c1top vss rppd w=0.5e-6 l=17.04e-6      ; 8.74 kohm, 0.839 of the old 10.45 kohm, puts slow and fast about 2% inside 4 and 6 MHz on the step's Kpd and the sampling Kvco; width as the Gm degeneration, so Gm R is a ratio
+xc1a c1top vss cap_cmim w=51.6e-6 l=51.6e-6      ; five 4.0 pF units make C1 = 20 pF, zero near 0.9 MHz, a sixth of the bandwidth, for 67 deg of margin
 xc1b c1top vss cap_cmim w=51.6e-6 l=51.6e-6
 xc1c c1top vss cap_cmim w=51.6e-6 l=51.6e-6
 xc1d c1top vss cap_cmim w=51.6e-6 l=51.6e-6
+xc1e c1top vss cap_cmim w=51.6e-6 l=51.6e-6
 
 * ripple pole
-xc2 vtune vss cap_cmim w=19.96e-6 l=19.96e-6     ; one 0.6 pF unit, with the vtune wiring the ripple pole sits near 25 MHz, under a fifth of the reference rate
+xc2 vtune vss cap_cmim w=19.96e-6 l=19.96e-6     ; one 0.6 pF unit, with the vtune wiring the ripple pole sits near 30 MHz; a pole nearer 4 times the bandwidth costs 2 deg of margin and 1% of the slow bandwidth
 
 * preset switch
 xm1 preset_b preset vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u   ; inverter for the pmos half of the gate
