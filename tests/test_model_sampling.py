@@ -129,3 +129,23 @@ def test_sampling_deck_differs_only_in_ss_en_and_the_reference():
     assert "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi" in added
     assert f"vref ref_source 0 pulse({{vdd}} 0 {oscillator.SAMPLING_FIRST_FALL:g} 30p 30p 1.97n 4n)" in added
     assert "rref ref_source ref_clk 100" in sampling
+
+
+@pytest.mark.parametrize("mode", ["error", "truncated", "missing"])
+def test_sampling_gain_fails_on_a_broken_simulation(tmp_path, monkeypatch, mode):
+    from bench.sim import Session, SimulationError
+    from stub import fake_ngspice
+
+    session = Session(fake_ngspice(tmp_path, monkeypatch, mode))
+    with pytest.raises(SimulationError):
+        blocks.local_gain(session, 13, 17, 0.6, 0.045, "", sampling=True)
+
+
+def test_sampling_gain_fails_on_a_run_without_edges(tmp_path, monkeypatch):
+    from bench.sim import Session
+    from stub import fake_ngspice
+
+    # the fake writes every vector flat at zero, so there is no edge of ref_clk to read
+    session = Session(fake_ngspice(tmp_path, monkeypatch, "flat"))
+    with pytest.raises(MeasureError):
+        blocks.local_gain(session, 13, 17, 0.6, 0.045, "", sampling=True)

@@ -26,9 +26,11 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 
 | Parameter | How it is measured |
 |---|---|
-| Kvco | band search and tail trim as in the tuning bench, a grid of 0.05 V steps from 0.425 to 0.775 V on the chosen band, the lock vtune by interpolation, then the slope over ±25 mV about it. The six inner points run first, and 0.425 and 0.775 V only when the lock or a slope inside the spread's window (below) needs them |
+| Kvco | band search and tail trim as in the tuning bench, a grid of 0.05 V steps from 0.425 to 0.775 V on the chosen band, and the lock vtune by interpolation. The six inner points run first, and 0.425 and 0.775 V only when the lock or a slope inside the spread's window (below) needs them. The loop's Kvco is then taken with the sspd sampling (see "Kvco with the sspd sampling" below), and the slope over ±25 mV about the lock without sampling is printed beside it (`kvco_plain_mhz_per_v`) |
+| tank swing | the mean of the two sampling points' swings, each over the reference period that they are read on. It sets the tank of the detector decks below |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
-| A, Gm curve | the sspd against an 8 GHz tank of the trimmed swing, sixteen sampling phases a turn, each held for one period (two if the step below shows memory). A is the slope of the held voltage per radian at the lock point, of the sine fitted over the turn, and the curve is the static output current against the held voltage within 85° of the lock point |
+| lock point, Gm curve | the sspd against an 8 GHz tank of that swing, sixteen sampling phases a turn, each held for one period (two if the step below shows memory). The lock point is where the sine fitted to the mean current falls through zero, and the curve is the static output current against the held voltage within 85° of it |
+| A, Gm | from the step about the lock point (below): A is the change of the held voltage over the step's change of tank phase, and Gm the change of the static current over the change of the held voltage. The turn's curve keeps its shape and is scaled so that its slope at the zero is the step's Gm |
 | window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
 | detector response h, D | the same deck with 5 periods at 5° before the lock point and 5 at 5° after it, after two more periods that let the deck leave its operating point (`detector_step`). The reference's edges move and the tank stays, and the tank phase at each edge is measured. Each period's mean current after the step, as a share of the final change, gives the step response, and h is its difference from period to period. The final value is the mean of the last three periods, and the value before the step the mean of the last three before it. D is the change of the mean current over the change of the static current (see "The window share D" below) |
 | amp_detect threshold | the amp bench's deck (ptat_bias, the loop filter and amp_detect against a tank of set swing), one swing a run, halving the range 0.85 to 0.95 V three times to a bracket of 12.5 mV. Only if every decision falls to one side is the end of the range run, and then the amp bench's whole range is halved in the same way |
@@ -50,7 +52,21 @@ Two other measures of the same ratio are in use, and they differ because of wher
 | step about the lock, the model bench's own decks read again | 0.489 | 0.419 | 0.519 |
 | fine points, sspd bench | 0.487 | 0.430 | 0.506 |
 
-The held swing A is still the fundamental of the held voltage over the turn. The held voltage is not a clean sine, and about the lock point it rises faster, so the step's own A (`held_swing_step_v`) reads higher and A·Gm·D stays below the step's Kpd (`kpd_step_ua_per_rad`). Both are printed in every run.
+### The detector gain at the lock point
+
+A and Gm come from the same step as D, so that Kpd = A·Gm·D is the step's own Kpd (`kpd_step_ua_per_rad`), the charge per period of a small phase error where the loop works. The held voltage is not a clean sine. About the lock point it rises faster than its fundamental, by 11% at tt, 9% at slow and 7% at fast in the runs under Results, so the A of a sine fitted over the turn (`held_swing_turn_v`) reads low. The model used that A until now, and its Kpd was 12% and 15% below the step's at tt and slow. The turn's A, its Gm at the curve's zero (`gm_turn_us`), its D and its Kpd from the mean current (`kpd_mean_ua_per_rad`) are still printed beside the step's figures.
+
+The Gm curve gives the large-signal current, which the time-domain model needs far from the lock point (lock-in range, handover, cold start). It is the turn's static current against its held voltage, multiplied by one factor so that its slope at the zero equals the step's Gm. The factor was 1.017, 1.078 and 0.942 at tt, slow and fast in the runs under Results. The model's held voltage is A·sin θ with the step's A, so away from the lock point it reads higher than the flat-topped held curve, by up to the 7 to 11% above.
+
+### Kvco with the sspd sampling
+
+The sampler's load moves the tank, so the loop's Kvco is taken on the oscillator deck with ss_en high and the sspd sampling the tank on the deck's 250 MHz reference (a pulse source through 100 Ω with 30 ps edges, as in the tuning deck). The deck's reference starts high and falls first 0.3 ns after the start, so every point sees its first sample once the tank has settled. Each of the two points, 25 mV either side of the lock vtune, is read over one whole reference period after one period of settling, from one falling edge of ref_clk to the next. Its frequency is the tank's whole phase advance between the two edges, with the cycles interpolated between rising zero crossings, so that both ends of the window sit on a sampling edge in both points.
+
+The vtune node is held through 1 kΩ, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the runs under Results the two points sat 0.57 and 1.44 mV below their sources at tt, 0.84 and 0.65 mV below at slow and 2.96 and 2.88 mV above at fast, so the applied step would have read Kvco 1.7% low at tt.
+
+With the sspd sampling Kvco is 213.9, 195.2 and 203.5 MHz/V at tt, slow and fast, 3.3%, 1.7% and 1.3% above the slope without sampling (207.0, 191.9 and 200.8). The loop deck's own tuning fit gave 222, 172 and 180 MHz/V over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading still moves by about 1% with the period that it is taken on. At tt the first period after the start gives 210.8 MHz/V and the second 213.9, because the tank's swing is still settling from its start (0.938 V over the first period, 0.910 V over the second). A scratch run with the first falling edge at 1.5 ns gave 212.6 and 214.9 MHz/V over its first and second periods. Both are scratch runs of the bench's own functions (scripts outside the tree) on the tt header and netlist of the model runs of commits 014c39f and d49663e, whose oscillator decks are the same as today's.
+
+The sampling points also give the tank swing that the detector decks use, 0.912, 0.904 and 0.911 V at tt, slow and fast. The points without sampling read 0.938 to 0.941 V over 0.3 to 0.9 ns after the start, while the tank still settles from its start, and the trim's own reading at the trimmed code is 0.912 V at tt. The detector's A falls with the swing, so the step's Kpd at tt is 3.204 µA/rad against 3.277 with the earlier swing.
 
 The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads at once. Each spread comes from this run or from the kit's own data, never from a tolerance written into the bench.
 
@@ -84,6 +100,18 @@ The bench's cost is mostly the oscillator's band search, trim and tuning grid, t
 | whole bench | 893 (14.9 min) | 681 (11.4 min) | 747.5 | 617.5 |
 
 The figures that the change touches moved by at most 0.6%: A 274.6 mV/rad in both, Gm 21.67 and 21.55 µS, the whole-turn D 0.4415 and 0.4409, the window's opening 358 ps in both, the step's Kpd 3.272 and 3.277 µA/rad and its first share 1.002 in both, and the threshold's bracket 0.8988 to 0.9113 V in both. On the whole-turn D the model gives 5.404 and 5.368 MHz with 65.3° in both runs, so the tolerance of the shorter bench is 1% on the bandwidth and 0.1° on the margin. The dead zones and the oscillator's runs were as before, and they were then over half of the bench. The bisection of the dead zones and the shorter tuning grid that followed are recorded in the failure note "Model and noise benches: CPU time".
+
+The Kvco with the sspd sampling adds two points of 8.55 ns (17.1 ns, 42 to 45 CPU s at tt), so the bench now simulates 392.3 ns a corner against 375.2 ns before (the tt run of 014c39f and the runs under Results). With A and Gm taken from the step, the turn still places the step on the lock point and gives the large-signal curve, the window's opening and D's spread, and we looked at how far it could shrink. The 16-phase column is the detector deck of the model run of commit d49663e at tt, and the 12- and 8-phase columns are runs of the bench's own detector function on that run's header and netlist (scratch script outside the tree). Every other phase of the 16-phase deck, read again, gives the 8-phase figures to within 0.02°, 0.1 ps and 0.0001.
+
+| Turn at tt | 16 phases | 12 phases | 8 phases |
+|---|---|---|---|
+| lock point (deg) | 342.45 | 342.47 | 342.55 |
+| window opening (ps) | 357.8 | 357.8 | 383.5 |
+| D's spread | 0.9893 to 1.0253 | 0.9893 to 1.0253 | 0.9810 to 1.0173 |
+| curve: held reach (V), end currents (µA) | −0.257 to 0.253, 5.87 and −4.94 | −0.233 to 0.234, 5.72 and −4.68 | −0.233 to 0.253, 5.72 and −4.94 |
+| simulated ns, CPU s | 70.3, 50 | 54.3, 44 | 38.3, 30 |
+
+The window's opening differs by about 26 ps between the sourcing and the sinking side, so with eight phases the four strongest points fall on other sides and the opening and D's spread move. Twelve phases keep both, but the curve loses its outer points and its end currents fall by 3 to 5%, which moves the lock-in range and the cold start, to save 16 ns (about 4% of the bench). Neither cut was taken. The memory fallback still needs both decks: with one period a phase, a detector that keeps part of a sample reads each phase partly at its neighbour, which shifts the zero of the mean current by up to that share of the 22.5° step, and the step, which now gives A, Gm and D, is placed on that zero. The fallback did not run at any corner here (first shares 1.002, 1.001 and 0.998).
 
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
@@ -128,43 +156,56 @@ The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scr
 
 ## Loop filter
 
-The filter is R = 10.45 kΩ, C1 = 16 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 20.31 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is four cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.95 MHz and, with the vtune wiring, the ripple pole near 25 MHz.
+The filter is R = 8.74 kΩ, C1 = 20 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 17.04 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is five cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.9 MHz, about a sixth of the bandwidth, and with the vtune wiring the ripple pole sits near 30 MHz, about five times the bandwidth.
 
-R was re-centred on the follower sspd with the model's own code, from the block figures of the CI run of commit 6e9499e (schematic, whole-turn D). With R = 8.0 kΩ that run gave 4.31, 3.25 and 4.75 MHz at tt, slow and fast, so fast sat 1.46 times above slow, just inside the 1.5 that the two bandwidth rows leave. A filter moves every corner nearly alike, so R was raised until slow and fast lay equally far inside 4 and 6 MHz, which takes 1.304 times the old R (the kit's rppd at each corner, with its end resistance, sets the length). Slow and fast then sit about 0.07 MHz inside the limits. A scan of C1 from 3 to 6 units and C2 from 0.3 to 0.8 pF moved that distance by under 0.01 MHz, and the margin is 65° with the present capacitors, so both were kept (script outside the tree). The runs of `signoff sim signoff/sspll.toml model --corner NAME` at commit 2eb3ed6 confirmed the choice on that definition of D: 5.405, 4.067 and 5.928 MHz with 65.3, 65.8 and 65.3° of margin (model, schematic blocks).
+The loop gain was set from the step's Kpd and the Kvco with the sspd sampling. On the old filter (R 10.45 kΩ, C1 16 pF) the model runs of commit d49663e gave 6.69, 4.74 and 6.86 MHz at tt, slow and fast, so bandwidth_max failed at tt and fast (failure note "Model bench: the bandwidth on the step's Kpd"). The fast bandwidth was 1.446 times the slow one, just inside the 1.5 that the two bandwidth rows leave, so the filter's gain had to put slow and fast equally far inside 4 and 6 MHz. We rebuilt each corner's loop from that run's printed block figures with the model's own code and scaled R, C1 and C2 (scratch script outside the tree, which gave every corner's printed bandwidth, margin and stack back to the last digit on the unscaled filter). R at 0.84 of the old length puts slow and fast about 2% inside the limits. C1 scaled by 1/0.84 keeps the zero where it was, and five whole units (1.25 times) give 67° of margin against 65° for four. Scaling C2 with it to bring the pole to four times the bandwidth cost 2° of margin and 1% of the slow bandwidth, so C2 was kept.
 
-With D taken at the lock point, as the model now does, the bandwidth at fast rises above 6 MHz with this filter (see Results and the failure note "Model bench: the bandwidth at fast with the window share at the lock point"). The filter-swap fault's patch follows the present values.
+| R, C1, C2 (at tt, scaled from the old filter) | tt | slow | fast |
+|---|---|---|---|
+| 0.84, 1, 1 | 5.77 MHz, 65.0° | 4.08 MHz, 65.5° | 5.91 MHz, 64.6° |
+| 0.84, 1.25, 1 (chosen) | 5.77 MHz, 67.1° | 4.08 MHz, 68.0° | 5.89 MHz, 67.2° |
+| 0.84, 1.25, 1.19 | 5.70 MHz, 65.2° | 4.03 MHz, 66.3° | 5.83 MHz, 65.5° |
+| 0.80, 1.25, 1 | 5.53 MHz, 67.4° | 3.91 MHz, 67.9° | 5.65 MHz, 67.1° |
+| 0.87, 1.25, 1 | 5.95 MHz, 66.9° | 4.21 MHz, 67.9° | 6.08 MHz, 67.1° |
+
+The runs under Results confirm the choice. The filter-swap fault's patch follows the present values, and the same rebuilt loops give it a margin of −1.0, −0.7 and −1.1° at tt, slow and fast.
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out FOLDER` (model, with parameters from the schematic block decks of that run), on the follower sspd, the filter of R = 10.45 kΩ and D from the step about the lock point. The tt column ran at commit 6278366 (build/model_tt_lean), the slow and fast columns at commit 2859738 (build/model_slow_final and build/model_fast_final), with the same bench code.
+Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out build/sim/model_NAME` at commit 868a3c3 (model, with parameters from the schematic block decks of that run), on the follower sspd and the filter of R = 8.74 kΩ and C1 = 20 pF. Figures in parentheses come from the same bench at commit d49663e on the old filter (R 10.45 kΩ, C1 16 pF), whose block figures above the filter's were the same to the last digit.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | band, tail code | 13, 17 | 5, 21 | 22, 14 |
-| Kvco at the lock vtune (MHz/V) | 207.0 | 191.9 | 200.8 |
-| Kvco spread | 0.835 to 1.000 | 0.828 to 1.021 | 0.999 to 1.085 |
 | lock vtune (V) | 0.710 | 0.665 | 0.554 |
-| tank swing (V) | 0.938 | 0.937 | 0.941 |
-| A, held swing over the turn (V/rad) | 0.275 | 0.204 | 0.320 |
-| Gm (µS) | 21.5 | 22.5 | 23.5 |
-| D at the lock point | 0.489 | 0.419 | 0.519 |
-| D over the turn (`d_turn_ratio`) | 0.441 | 0.414 | 0.438 |
-| A and Gm of the step (V/rad, µS) | 0.307, 21.9 | 0.221, 24.2 | 0.342, 22.0 |
-| window opening (ps) | 358 | 479 | 265 |
-| Kpd = A·Gm·D (µA/rad) | 2.89 | 1.92 | 3.90 |
-| Kpd of the 10° step (µA/rad) | 3.28 | 2.25 | 3.90 |
+| Kvco with the sspd sampling (MHz/V) | 213.9 | 195.2 | 203.5 |
+| Kvco without sampling (MHz/V) | 207.0 | 191.9 | 200.8 |
+| Kvco spread | 0.835 to 1.000 | 0.828 to 1.021 | 0.999 to 1.085 |
+| tank swing with and without sampling (V) | 0.912, 0.938 | 0.904, 0.937 | 0.911, 0.941 |
+| A of the step (V/rad) | 0.300 | 0.216 | 0.333 |
+| A of the turn's sine (V/rad) | 0.269 | 0.199 | 0.312 |
+| Gm of the step (µS) | 21.86 | 24.25 | 21.99 |
+| Gm of the turn's curve at its zero (µS) | 21.49 | 22.50 | 23.35 |
+| D at the lock point | 0.488 | 0.419 | 0.519 |
+| D over the turn (`d_turn_ratio`) | 0.442 | 0.414 | 0.439 |
+| Kpd = A·Gm·D, the step's (µA/rad) | 3.204 | 2.199 | 3.801 |
+| Kpd of the turn's mean current (µA/rad) | 2.475 | 1.758 | 3.091 |
 | share of the step in periods 1 to 5 | 1.002, 1.000, 1.000, 1.000, 1.000 | 1.001, 0.999, 1.000, 1.000, 1.000 | 0.998, 1.000, 1.000, 1.000, 1.000 |
+| window opening (ps) | 358 | 479 | 265 |
 | amp_detect threshold (V) | 0.905 | 0.893 | 0.905 |
-| spreads of A, D, Gm·R (%) | ±4.35, -1.06/+2.51, ±2.12 | ±4.56, -0.36/+0.31, ±2.12 | ±5.38, -0.64/+1.76, ±2.12 |
-| R (kΩ), C1 (pF), C2 (pF) | 10.42, 15.86, 0.641 | 11.65, 17.28, 0.702 | 9.32, 14.35, 0.581 |
-| narrow and wide dead zone (ps) | 166, 501 | 234, 647 | 116, 392 |
-| bw_mhz | 5.905 | 4.112 | 6.941 |
-| bw_3db_mhz | 9.21 | 6.17 | 10.87 |
-| pm_deg | 64.6 | 65.7 | 64.3 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.651, 6.407 | 3.229, 4.468 | 6.417, 8.136 |
-| handover_exits, handover_margin_ps | 0, 244.8 | 0, 381.4 | 0, 257.5 |
-| cold_start_us | 12.70 | 11.70 | 10.14 |
+| spreads of A, D, Gm·R (%) | ±4.35, −1.07/+2.53, ±2.12 | ±4.56, −0.35/+0.29, ±2.12 | ±5.38, −0.64/+1.77, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 8.77, 19.82, 0.641 | 9.80, 21.58, 0.701 | 7.85, 17.93, 0.581 |
+| narrow and wide dead zone (ps) | 166, 504 | 236, 647 | 116, 389 |
+| bw_mhz (old filter) | 5.779 (6.691) | 4.083 (4.743) | 5.904 (6.858) |
+| bw_3db_mhz | 8.65 | 5.91 | 8.68 |
+| pm_deg (old filter) | 67.1 (63.6) | 68.0 (65.2) | 67.2 (64.4) |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.536, 6.281 | 3.197, 4.441 | 5.453, 6.943 |
+| handover_exits, handover_margin_ps | 0, 247.3 | 0, 381.6 | 0, 253.2 |
+| cold_start_us | 12.58 | 12.18 | 10.14 |
 | noband_flagged | 1 | 1 | 1 |
-| CPU minutes | 11.4 | 14.3 | 12.7 |
+| simulated ns | 392.3 | 392.2 | 392.2 |
+| CPU minutes | 4.74 | 5.84 | 5.85 |
 
-The follower sspd has no memory that the step can see: every share after the first lies within 0.2% of one. bandwidth_max fails at fast (failure note "Model bench: the bandwidth at fast with the window share at the lock point"), and the stacked rows fail at tt, slow and fast (failure note "Model bench: the stacked bandwidth falls below 4 MHz at slow"). About the lock point the held voltage rises faster than its fundamental, by 12% at tt, 9% at slow and 7% at fast, and the step's Gm differs from the curve's by +1.5%, +7.8% and −6.4%, so A·Gm·D reads 12% and 15% below the step's Kpd at tt and slow and matches it at fast.
+bandwidth_min, bandwidth_max and phase_margin hold at every corner, slow 2.1% above 4 MHz and fast 1.6% below 6 MHz. The margin of the bandwidth went three ways from the runs of commit 014c39f (5.905, 4.112 and 6.941 MHz). The step's Kpd raised the gain by 10.8%, 14.6% and −2.6% at tt, slow and fast against the model's earlier A·Gm·D (2.892, 1.918 and 3.903 µA/rad). The lower swing of the sampling points accounts for the fall at fast and for about 2% at every corner. The sampling Kvco added 3.3%, 1.7% and 1.3%, and the filter took 16% of R off every corner. The stacked rows still fail at every corner (failure note "Model bench: the stacked bandwidth on the step's Kpd"). The fast stack's top is 2.17 times the slow stack's bottom against the 1.5 that the two rows leave, and most of it is the held swing A, 1.54 times as high at fast as at slow.
+
+The follower sspd has no memory that the step can see: every share after the first lies within 0.3% of one. The CPU minutes are those of runs that shared the machine with the other benches of the project and are judged by the simulated nanoseconds beside them.
