@@ -64,9 +64,11 @@ The sampler's load moves the tank, so the loop's Kvco is taken on the oscillator
 
 The vtune node is held through 1 kΩ, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the runs under Results the two points sat 0.57 and 1.44 mV below their sources at tt, 0.84 and 0.65 mV below at slow and 2.96 and 2.88 mV above at fast, so the applied step would have read Kvco 1.7% low at tt.
 
-With the sspd sampling Kvco is 213.9, 195.2 and 203.5 MHz/V at tt, slow and fast, 3.3%, 1.7% and 1.3% above the slope without sampling (207.0, 191.9 and 200.8). The loop deck's own tuning fit gave 222, 172 and 180 MHz/V over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading still moves by about 1% with the period that it is taken on. At tt the first period after the start gives 210.8 MHz/V and the second 213.9, because the tank's swing is still settling from its start (0.938 V over the first period, 0.910 V over the second). A scratch run with the first falling edge at 1.5 ns gave 212.6 and 214.9 MHz/V over its first and second periods. Both are scratch runs of the bench's own functions (scripts outside the tree) on the tt header and netlist of the model runs of commits 014c39f and d49663e, whose oscillator decks are the same as today's.
+With the sspd sampling Kvco is 213.9, 195.2 and 203.5 MHz/V at tt, slow and fast, 3.3%, 1.7% and 1.3% above the slope without sampling (207.0, 191.9 and 200.8). The design review read 222, 172 and 180 MHz/V from a fit of the loop deck's period frequency, over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading still moves by about 1% with the period that it is taken on. At tt the first period after the start gives 210.8 MHz/V and the second 213.9, because the tank's swing is still settling from its start (0.938 V over the first period, 0.910 V over the second). A scratch run with the first falling edge at 1.5 ns gave 212.6 and 214.9 MHz/V over its first and second periods. Both are scratch runs of the bench's own functions (scripts outside the tree) on the tt header and netlist of the model runs of commits 014c39f and d49663e, whose oscillator decks are the same as today's.
 
 The sampling points also give the tank swing that the detector decks use, 0.912, 0.904 and 0.911 V at tt, slow and fast. The points without sampling read 0.938 to 0.941 V over 0.3 to 0.9 ns after the start, while the tank still settles from its start, and the trim's own reading at the trimmed code is 0.912 V at tt. The detector's A falls with the swing, so the step's Kpd at tt is 3.204 µA/rad against 3.277 with the earlier swing.
+
+### The stacked bandwidth
 
 The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads at once. Each spread comes from this run or from the kit's own data, never from a tolerance written into the bench.
 
@@ -111,7 +113,7 @@ The Kvco with the sspd sampling adds two points of 8.55 ns (17.1 ns, 42 to 45 CP
 | curve: held reach (V), end currents (µA) | −0.257 to 0.253, 5.87 and −4.94 | −0.233 to 0.234, 5.72 and −4.68 | −0.233 to 0.253, 5.72 and −4.94 |
 | simulated ns, CPU s | 70.3, 50 | 54.3, 44 | 38.3, 30 |
 
-The window's opening differs by about 26 ps between the sourcing and the sinking side, so with eight phases the four strongest points fall on other sides and the opening and D's spread move. Twelve phases keep both, but the curve loses its outer points and its end currents fall by 3 to 5%, which moves the lock-in range and the cold start, to save 16 ns (about 4% of the bench). Neither cut was taken. The memory fallback still needs both decks: with one period a phase, a detector that keeps part of a sample reads each phase partly at its neighbour, which shifts the zero of the mean current by up to that share of the 22.5° step, and the step, which now gives A, Gm and D, is placed on that zero. The fallback did not run at any corner here (first shares 1.002, 1.001 and 0.998).
+The window's opening differs by about 26 ps from one strong phase to another (357.7 ps from the two strongest of the even phases of the 16-phase deck, 384.1 ps from the two strongest of the odd ones), so with eight phases the median of the four strongest moves, and D's spread with it. Twelve phases keep both, but the curve loses its outer points and its end currents fall by 3 to 5%, which would move the lock-in range and the large-signal model, to save 16 of the bench's 392 ns. Neither cut was taken. The memory fallback still needs both decks: with one period a phase, a detector that keeps part of a sample reads each phase partly at its neighbour, which shifts the zero of the mean current by up to that share of the 22.5° step, and the step, which now gives A, Gm and D, is placed on that zero. The fallback did not run at any corner here (first shares 1.002, 1.001 and 0.998).
 
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
@@ -208,4 +210,4 @@ Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --
 
 bandwidth_min, bandwidth_max and phase_margin hold at every corner, slow 2.1% above 4 MHz and fast 1.6% below 6 MHz. The margin of the bandwidth went three ways from the runs of commit 014c39f (5.905, 4.112 and 6.941 MHz). The step's Kpd raised the gain by 10.8%, 14.6% and −2.6% at tt, slow and fast against the model's earlier A·Gm·D (2.892, 1.918 and 3.903 µA/rad). The lower swing of the sampling points accounts for the fall at fast and for about 2% at every corner. The sampling Kvco added 3.3%, 1.7% and 1.3%, and the filter took 16% of R off every corner. The stacked rows still fail at every corner (failure note "Model bench: the stacked bandwidth on the step's Kpd"). The fast stack's top is 2.17 times the slow stack's bottom against the 1.5 that the two rows leave, and most of it is the held swing A, 1.54 times as high at fast as at slow.
 
-The follower sspd has no memory that the step can see: every share after the first lies within 0.3% of one. The CPU minutes are those of runs that shared the machine with the other benches of the project and are judged by the simulated nanoseconds beside them.
+The follower sspd has no memory that the step can see: every share after the first lies within 0.3% of one. The same bench at commit 07c98bd, which changed only documents and tests, printed every figure the same at all three corners, in 4.36, 5.40 and 4.91 CPU minutes. The CPU minutes are those of runs that shared the machine with other benches and are judged by the simulated nanoseconds beside them.
