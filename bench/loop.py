@@ -508,6 +508,16 @@ def edge_levels(time, values, edges, span=1 / F_TARGET):
     return np.array([measure.average(time, values, edge - span / 2, edge + span / 2) for edge in edges])
 
 
+def step_start(waves, edge):
+    """vtune and C1 at the first edge after the step, each the mean over the tank period about the edge.
+
+    vtune carries 12 to 13 mV p-p of the tank's ripple, so a point read there started the model
+    up to 6 mV (about 1 MHz) off the tank's own frequency.
+    """
+    return tuple(float(edge_levels(waves.time, waves[name], [edge])[0])
+                 for name in ("v(vtune)", "v(xcore.xfilter.c1top)"))
+
+
 def restart(vectors, vdd, vdd_osc, alignment, leg, detector, settled):
     """Lock point and snapshot of the first leg; returns the restart's .ic values, reference phase and figures.
 
@@ -765,10 +775,10 @@ def run(session):
     write_traces(session.folder, np.concatenate([settle_edges, edges]), np.concatenate([settle_phases, phases]), waves)
     figures["step_time_ns"] = 1e9 * step_at
 
-    start_vtune = float(np.interp(edges[0], waves.time, waves["v(vtune)"]))
-    start_c1 = float(np.interp(edges[0], waves.time, waves["v(xcore.xfilter.c1top)"]))
+    start_vtune, start_c1 = step_start(waves, edges[0])
     figures.update(step.agreement(session, params, detector_lock, figures["lock_point_deg"], edges, phases,
                                   start_vtune, start_c1, figures["settle_vtune_lock_v"]))
+    figures.update({"step_start_vtune_v": start_vtune, "step_start_c1_v": start_c1})
     figures.update(restart_figures)
     figures.update({
         "first_placed_deg": float(lock.wrap(detector_lock)),

@@ -79,12 +79,13 @@ def reference_phase(first_edge):
 
 
 def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9), settle=lambda time: LOCK + 0 * time,
-                across=lambda time: 0 * time, vtune=0.62, step=1e-12):
+                across=lambda time: 0 * time, vtune=0.62, step=1e-12, ripple=0.0):
     """A restart at exactly 8 GHz whose reference edges move STEP_SHIFT later at the step.
 
     Before the step the tank phase at the edges is settle(time). After it the tank phase
     against the moved edges is LOCK + after_step(time since the step), and across(time) is the
-    voltage across R, vtune less C1.
+    voltage across R, vtune less C1. vtune and C1 carry ripple volts of the tank's rate, at their
+    trough near the edges.
     """
     moment = loop.step_moment(reference_phase(first), first)
     stop = first + (loop.SETTLE_PERIODS + loop.STEP_PERIODS) * T_REF + loop.MARGIN
@@ -101,8 +102,8 @@ def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9
         "v(fdiv)": square(time, first + T_REF / 2),
         "v(up)": np.zeros_like(time),
         "v(dn)": np.zeros_like(time),
-        "v(vtune)": np.full_like(time, vtune),
-        "v(xcore.xfilter.c1top)": vtune - across(time),
+        "v(vtune)": vtune + ripple * np.cos(2 * np.pi * cycles),
+        "v(xcore.xfilter.c1top)": vtune - across(time) + ripple * np.cos(2 * np.pi * cycles),
         "i(vvdd12)": np.full_like(time, -10e-3),
         "i(vvdd15)": np.full_like(time, -8e-3),
     })
@@ -612,6 +613,49 @@ def test_edge_levels_drop_the_tank_ripple():
     assert levels == pytest.approx(0.62 + 1e5 * np.array([2e-9, 6.03e-9, 10.01e-9]), abs=2e-5)
 
 
+# the model's start after the step
+
+def rippled(time, level, slope=0.0, phase=0.0, edge=4e-9):
+    """A level that moves at slope through edge, with 5 mV of the tank's ripple on it."""
+    return level + slope * (time - edge) + 0.005 * np.cos(2 * np.pi * F_TANK * time + phase)
+
+
+def ripple_waves(stop=8e-9, vtune=0.6712, c1=0.6705):
+    time = grid(stop, 3e-12)
+    return Waves(time, {"v(vtune)": rippled(time, vtune, slope=2e7),
+                        "v(xcore.xfilter.c1top)": rippled(time, c1, phase=0.3)})
+
+
+def test_the_step_start_is_the_level_under_the_tank_ripple():
+    waves = ripple_waves()
+    # the ripple peaks on the edge, so a point read there is 5 mV high
+    assert np.interp(4e-9, waves.time, waves["v(vtune)"]) == pytest.approx(0.6762, abs=1e-4)
+    vtune, c1 = loop.step_start(waves, 4e-9)
+    assert vtune == pytest.approx(0.6712, abs=5e-5)
+    assert c1 == pytest.approx(0.6705, abs=5e-5)
+
+    # the other way round, with vtune below C1
+    vtune, c1 = loop.step_start(ripple_waves(vtune=0.6705, c1=0.6712), 4e-9)
+    assert (vtune, c1) == pytest.approx((0.6705, 0.6712), abs=5e-5)
+
+
+def test_the_step_start_is_centred_on_the_edge():
+    # vtune climbs 20 mV/ns, so a window from the edge on would read 1.25 mV high
+    waves = ripple_waves()
+    for edge in (3.0e-9, 4.0e-9, 5.017e-9):
+        vtune, _ = loop.step_start(waves, edge)
+        assert vtune == pytest.approx(0.6712 + 2e7 * (edge - 4e-9), abs=5e-5)
+
+
+def test_the_step_start_refuses_a_garbled_or_short_run():
+    waves = ripple_waves()
+    waves["v(vtune)"][1000] = np.nan
+    with pytest.raises(MeasureError):
+        loop.step_start(waves, 4e-9)
+    with pytest.raises(MeasureError):
+        loop.step_start(ripple_waves(stop=4.03e-9), 4e-9)
+
+
 # ngspice failure guards
 
 def write_raw(path, vectors, points=None):
@@ -723,7 +767,7 @@ class StubSession(RawSession):
             assert stop == pytest.approx(first + 44 * T_REF + loop.MARGIN, abs=1e-13)
             assert ".save v(tank_p)" in circuit and ".ic v(xcore.xfilter.c1top)=" in circuit
             assert ".ic v(xcore.xsspd.gate_p)=" in circuit and ".ic v(xcore.xsspd.src_p)=" in circuit
-            waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time)
+            waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time, ripple=0.005)
             self.stops.append(waves.time[-1])
             return waves
         raise AssertionError(f"unexpected run {name}")
@@ -822,6 +866,11 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     assert 0 <= figures["step_mismatch_pct"] < 1e3
     assert (tmp_path / "step_trace.csv").read_text().startswith("time_ns,phase_deg,model_phase_deg\n")
     assert figures["step_time_ns"] > figures["first_edge_ps"] * 1e-3 + 16
+    # the model starts from vtune and C1 under the tank's ripple, which is 5 mV at its trough on the edge
+    assert figures["step_start_vtune_v"] == pytest.approx(0.62, abs=5e-5)
+    assert figures["step_start_c1_v"] == pytest.approx(0.619, abs=5e-5)
+    assert figures["step_start_frequency_mhz"] == pytest.approx(SLOPE / 1e6 * (0.62 - figures["settle_vtune_lock_v"]),
+                                                                abs=0.02)
 
 def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
     def curve(vtune):
