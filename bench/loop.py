@@ -493,14 +493,52 @@ def detector_zero(vectors, edges, phases, kpd, r, c2):
     a ripple of several millivolts at the tank's rate, so its level at each edge is its mean over
     the tank period about the edge.
     """
+    current = detector_current(vectors, edges, r, c2)
+    centres = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
+    return lock.wrap(centres + np.degrees(current / kpd))
+
+
+def detector_current(vectors, edges, r, c2):
+    """The detector's mean current into the filter in each period between edges: through R into C1, and into C2."""
     time = vectors["time"]
     vtune = vectors["v(vtune)"]
     across = vtune - vectors["v(xcore.xfilter.c1top)"]
     through = np.array([measure.average(time, across, first, second) for first, second in zip(edges[:-1], edges[1:])])
     levels = edge_levels(time, vtune, edges)
-    current = through / r + c2 * np.diff(levels) / np.diff(edges)
-    centres = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
-    return lock.wrap(centres + np.degrees(current / kpd))
+    return through / r + c2 * np.diff(levels) / np.diff(edges)
+
+
+def gains_from_periods(current, frequency, vtune, phase):
+    """(Kpd, Kvco) in A/rad and Hz/V from the loop's own periods.
+
+    Each period's detector current is a line in the tank phase at its opening edge, in radians,
+    whose falling slope is Kpd, and its frequency a line in its mean vtune. The samplers' pulling
+    (under 0.14 MHz/rad on the pulling bench) moves Kvco by about 1 % here, and it cannot be
+    fitted beside vtune, because over a step response vtune follows the phase's own rate.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (current, frequency, vtune, phase)]
+    if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 4:
+        raise measure.MeasureError("the loop's gains need at least four periods, each with all four figures")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise measure.MeasureError("non-finite figures in the loop's periods")
+    current, frequency, vtune, phase = arrays
+    if np.ptp(phase) < 1e-3 or np.ptp(vtune) < 1e-5:
+        raise measure.MeasureError("the phase or vtune barely moves over the periods, so no gain can be fitted")
+    kpd, _ = np.polyfit(phase, current, 1)
+    kvco, _ = np.polyfit(vtune, frequency, 1)
+    return float(-kpd), float(kvco)
+
+
+def trajectory_gains(waves, rises, edges, phases, r, c2):
+    """The Kpd and Kvco that the transistors' periods after the step imply, beside the gain ratio."""
+    current = detector_current(waves, edges, r, c2)
+    frequency = lock.period_frequencies(rises, edges)
+    vtune = np.array([measure.average(waves.time, waves["v(vtune)"], first, second)
+                      for first, second in zip(edges[:-1], edges[1:])])
+    phase = np.radians(lock.wrap(np.asarray(phases[:-1], dtype=float) - lock.circular_mean(phases)))
+    kpd, kvco = gains_from_periods(current, frequency, vtune, phase)
+    log(f"step: the transistors' periods give Kpd {kpd * 1e6:.3f} uA/rad and Kvco {kvco / 1e6:.1f} MHz/V")
+    return {"step_loop_kpd_ua_per_rad": kpd * 1e6, "step_loop_kvco_mhz_per_v": kvco / 1e6}
 
 
 def edge_levels(time, values, edges, span=1 / F_TARGET):
@@ -774,6 +812,7 @@ def run(session):
     figures.update(lock_figures(waves, rises, edges, phases, session.vdd, session.vdd_osc, figures["lock_point_deg"]))
     write_traces(session.folder, np.concatenate([settle_edges, edges]), np.concatenate([settle_phases, phases]), waves)
     figures["step_time_ns"] = 1e9 * step_at
+    figures.update(trajectory_gains(waves, rises, edges, phases, params.r, params.c2))
 
     start_vtune, start_c1 = step_start(waves, edges[0])
     figures.update(step.agreement(session, params, detector_lock, figures["lock_point_deg"], edges, phases,

@@ -79,13 +79,14 @@ def reference_phase(first_edge):
 
 
 def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9), settle=lambda time: LOCK + 0 * time,
-                across=lambda time: 0 * time, vtune=0.62, step=1e-12, ripple=0.0):
+                across=lambda time: 0 * time, vtune=0.62, step=1e-12, ripple=0.0, kvco=None):
     """A restart at exactly 8 GHz whose reference edges move STEP_SHIFT later at the step.
 
     Before the step the tank phase at the edges is settle(time). After it the tank phase
     against the moved edges is LOCK + after_step(time since the step), and across(time) is the
     voltage across R, vtune less C1. vtune and C1 carry ripple volts of the tank's rate, at their
-    trough near the edges.
+    trough near the edges. With kvco, vtune moves after the step with the tank's frequency on a
+    line of that slope through vtune at 8 GHz.
     """
     moment = loop.step_moment(reference_phase(first), first)
     stop = first + (loop.SETTLE_PERIODS + loop.STEP_PERIODS) * T_REF + loop.MARGIN
@@ -94,6 +95,7 @@ def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9
     moved = time - STEP_SHIFT * stepped
     phase = np.where(stepped, LOCK - 10.0 + after_step(time - moment), settle(time))
     cycles = F_TANK * (time - first) + phase / 360 + 1000
+    level = vtune + (0 if kvco is None else np.gradient(phase, time) * stepped / 360 / kvco)
     vectors = {name: values for name, values in tank(cycles).items() if "coil" not in name}
     vectors.update({
         "time": time,
@@ -102,8 +104,8 @@ def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9
         "v(fdiv)": square(time, first + T_REF / 2),
         "v(up)": np.zeros_like(time),
         "v(dn)": np.zeros_like(time),
-        "v(vtune)": vtune + ripple * np.cos(2 * np.pi * cycles),
-        "v(xcore.xfilter.c1top)": vtune - across(time) + ripple * np.cos(2 * np.pi * cycles),
+        "v(vtune)": level + ripple * np.cos(2 * np.pi * cycles),
+        "v(xcore.xfilter.c1top)": level - across(time) + ripple * np.cos(2 * np.pi * cycles),
         "i(vvdd12)": np.full_like(time, -10e-3),
         "i(vvdd15)": np.full_like(time, -8e-3),
     })
@@ -656,6 +658,56 @@ def test_the_step_start_refuses_a_garbled_or_short_run():
         loop.step_start(ripple_waves(stop=4.03e-9), 4e-9)
 
 
+# the loop's own gains after the step
+
+def periods(kpd=3.2e-6, kvco=215e6, count=39):
+    phase = np.radians(10.0) * np.exp(-np.arange(count) / 6) * np.cos(np.arange(count) / 5)
+    vtune = 0.67 + 0.004 * np.exp(-np.arange(count) / 9)
+    current = 0.2e-6 - kpd * phase
+    frequency = 8e9 + kvco * (vtune - 0.67)
+    return current, frequency, vtune, phase
+
+
+def test_the_gains_are_the_periods_own():
+    assert loop.gains_from_periods(*periods()) == pytest.approx((3.2e-6, 215e6), rel=1e-6)
+    assert loop.gains_from_periods(*periods(kpd=2.1e-6, kvco=172e6)) == pytest.approx((2.1e-6, 172e6), rel=1e-6)
+
+
+def test_the_gains_refuse_short_garbled_or_flat_periods():
+    current, frequency, vtune, phase = periods()
+    with pytest.raises(MeasureError):
+        loop.gains_from_periods(current[:3], frequency[:3], vtune[:3], phase[:3])
+    with pytest.raises(MeasureError):
+        loop.gains_from_periods(current, frequency[:-1], vtune, phase)
+    with pytest.raises(MeasureError):
+        loop.gains_from_periods(np.append(current[:-1], np.nan), frequency, vtune, phase)
+    with pytest.raises(MeasureError):
+        loop.gains_from_periods(current, frequency, np.full_like(vtune, 0.67), phase)
+
+
+def test_trajectory_gains_from_a_stepped_restart():
+    """A restart whose detector current and vtune follow its phase at 3 uA/rad and 190 MHz/V, with no C2."""
+    kpd, kvco, resistor = 3e-6, 190e6, 1e4
+    decay = 12e-9
+    first = FIRST
+    moment = loop.step_moment(reference_phase(first), first)
+    edges = first + STEP_SHIFT + T_REF * np.arange(loop.SETTLE_PERIODS + 1, loop.SETTLE_PERIODS + 1 + loop.STEP_PERIODS)
+    opening = LOCK + 10.0 * np.exp(-(edges - moment) / decay)
+
+    def across(time):
+        # in each period, R carries Kpd times the phase at its opening edge, against the lock
+        index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(edges) - 1)
+        return -kpd * np.radians(opening[index] - LOCK) * resistor * (time > edges[0])
+
+    waves, moment = restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / decay), across=across,
+                                kvco=kvco)
+    rises, _, (after, phases) = loop.restart_edges(waves, VDD, moment)
+    assert after == pytest.approx(edges, abs=0.1e-12)
+    figures = loop.trajectory_gains(waves, rises, after, phases, resistor, 0.0)
+    assert figures["step_loop_kpd_ua_per_rad"] == pytest.approx(3.0, rel=0.005)
+    assert figures["step_loop_kvco_mhz_per_v"] == pytest.approx(190.0, rel=0.005)
+
+
 # ngspice failure guards
 
 def write_raw(path, vectors, points=None):
@@ -767,7 +819,7 @@ class StubSession(RawSession):
             assert stop == pytest.approx(first + 44 * T_REF + loop.MARGIN, abs=1e-13)
             assert ".save v(tank_p)" in circuit and ".ic v(xcore.xfilter.c1top)=" in circuit
             assert ".ic v(xcore.xsspd.gate_p)=" in circuit and ".ic v(xcore.xsspd.src_p)=" in circuit
-            waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time, ripple=0.005)
+            waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time, ripple=0.005, kvco=SLOPE)
             self.stops.append(waves.time[-1])
             return waves
         raise AssertionError(f"unexpected run {name}")
@@ -867,9 +919,14 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     assert (tmp_path / "step_trace.csv").read_text().startswith("time_ns,phase_deg,model_phase_deg\n")
     assert figures["step_time_ns"] > figures["first_edge_ps"] * 1e-3 + 16
     # the model starts from vtune and C1 under the tank's ripple, which is 5 mV at its trough on the edge
-    assert figures["step_start_vtune_v"] == pytest.approx(0.62, abs=5e-5)
-    assert figures["step_start_c1_v"] == pytest.approx(0.619, abs=5e-5)
-    assert figures["step_start_frequency_mhz"] == pytest.approx(SLOPE / 1e6 * (0.62 - figures["settle_vtune_lock_v"]),
+    edge = float((tmp_path / "step_trace.csv").read_text().splitlines()[1].split(",")[0]) * 1e-9
+    elapsed = edge - figures["step_time_ns"] * 1e-9
+    level = 0.62 - 10.0 / 12e-9 * np.exp(-elapsed / 12e-9) / 360 / SLOPE
+    assert level < 0.61
+    assert figures["step_start_vtune_v"] == pytest.approx(level, abs=5e-5)
+    assert figures["step_start_c1_v"] == pytest.approx(level - 1e-3, abs=5e-5)
+    assert figures["step_loop_kvco_mhz_per_v"] == pytest.approx(SLOPE / 1e6, rel=0.005)
+    assert figures["step_start_frequency_mhz"] == pytest.approx(SLOPE / 1e6 * (level - figures["settle_vtune_lock_v"]),
                                                                 abs=0.02)
 
 def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
