@@ -50,7 +50,8 @@ STEP_PERIODS = 40
 STEP_DEG = 10.0
 PROBE = 0.2e-9
 LAST = 20
-MARGIN = 0.4e-9
+# The restart is read no further than the first leg past its last sampling edge
+MARGIN = FIRST_MARGIN
 
 # ngspice's transient operating point is switched off (optran step 0), because it runs with no
 # count limit of its own. Dynamic gmin and source stepping stay, and each ends when its step factor
