@@ -775,13 +775,13 @@ def run(session):
     frequency, open_vtune, timing, open_path, converter = open_loop(session, band, tail, operating)
     simulated.append(OPEN_STOP)
     rough = float(np.clip(open_vtune + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
-    chord, slope, rough_swing = tuning_slopes(session, band, tail, rough, chosen, swing)
+    chord, slope, _ = tuning_slopes(session, band, tail, rough, chosen, swing)
     preset = float(np.clip(open_vtune + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
 
     # The first edge goes on the detector's zero from the detector deck at this corner. An estimate
     # from the leg itself cannot reach a far lock point, because the Gm pair saturates there.
     params, detector_lock = step.block_parameters(session, band, tail, preset, DETECTOR_POINTS, chosen,
-                                                  (slope, rough_swing))
+                                                  oscillator.kick(swing, F_TARGET))
     ahead = 360 * (F_TARGET - frequency) * timing["fdiv"]
     alignment = first_alignment(timing, detector_lock, open_path, ahead)
     log(f"first leg from vtune {preset:.5f} V with its first edge on {detector_lock:.1f} deg, reference delay "

@@ -8,7 +8,7 @@ from scipy.optimize import minimize_scalar
 
 from model import loop as model_loop
 from model.detector import response_from_shares
-from model.parameters import GmCurve, Parameters
+from model.parameters import Parameters
 
 from . import blocks, lock, oscillator
 from . import model as model_bench
@@ -38,35 +38,35 @@ def mismatch_pct(transistors, model, step=STEP_DEG):
     return float(100.0 * np.max(np.abs(lock.wrap(transistors - model))) / step)
 
 
-def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES, guess=None, gain=None):
+def block_parameters(session, band, tail, vtune, points=blocks.DETECTOR_PHASES, guess=None, start=None):
     """Model parameters from the blocks at this corner, measured at the loop's band, tail and lock vtune.
 
     The model's oscillator is referenced to the loop's tuning fit. The fit puts 8 GHz exactly at
     the restart vtune, so that vtune is the model's lock vtune and the model's frequency there is
-    the fit's. Kvco away from it is the tuning deck's local slope, not the fit's. guess is the
-    tuning deck's operating point at band and tail, and gain its local slope and swing near vtune,
-    where the caller has them already.
+    the fit's. Kvco is the local slope about vtune with the sspd sampling, as the loop sees it.
+    guess is the tuning deck's operating point at band and tail, and start the tank's kick.
     """
     if guess is None:
         guess = oscillator.nodeset(session, band, tail, "step_nodeset")
-    if gain is None:
-        kick = oscillator.kick(oscillator.SWING_TARGET, F_TARGET)
-        gain = blocks.local_gain(session, band, tail, vtune, kick, guess)
-    kvco, swing = gain
+    if start is None:
+        start = oscillator.kick(oscillator.SWING_TARGET, F_TARGET)
+    kvco, swing = blocks.local_gain(session, band, tail, vtune, start, guess, sampling=True)
 
-    # D and the response per period come from the step about the lock point, because the whole
-    # turn's fit reads the window share low at the large currents of its outer points. The model
+    # A, Gm, D and the response per period come from the step about the lock point, because the
+    # whole turn's fit reads A and D low at the large currents of its outer points. The model
     # bench's own decks and memory check serve here, so that both benches hold each phase for as
     # many periods.
     detector, local = model_bench.detector_figures(session, swing, vtune, points)
+    amplitude, gm_curve = model_bench.step_gain(detector, local)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)
-    held, current = detector["curve"]
     params = Parameters(
-        kvco=kvco, amplitude=detector["amplitude"], gm_curve=GmCurve(held, current), d_ratio=local["d_ratio"],
+        kvco=kvco, amplitude=amplitude, gm_curve=gm_curve, d_ratio=local["d_ratio"],
         r=r, c1=c1, c2=c2, pump_up=pump_up, pump_down=pump_down,
         dz_narrow_lead=ZONE, dz_narrow_lag=ZONE, dz_wide_lead=ZONE, dz_wide_lag=ZONE,
         vtune_lock=vtune, response=response_from_shares(local["shares"]), window_start=detector["window_start"])
+    log(f"step: the model's Kpd {params.kpd * 1e6:.3f} uA/rad against the step's {local['kpd'] * 1e6:.3f}, "
+        f"Kvco {kvco / 1e6:.1f} MHz/V with the sspd sampling")
     return params, detector["lock_phase"]
 
 

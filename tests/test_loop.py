@@ -875,9 +875,11 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     held = tuple(np.linspace(-0.35, 0.35, 9))
     seen = {}
 
-    def block_parameters(session, band, tail, vtune, points, guess, gain):
+    def block_parameters(session, band, tail, vtune, points, guess, start):
         seen["blocks"] = (band, tail, vtune)
-        assert points == loop.DETECTOR_POINTS and guess.startswith(".nodeset") and gain == (SLOPE, 0.88)
+        # the tank starts at the trimmed swing, as in the tuning slopes' deck
+        assert points == loop.DETECTOR_POINTS and guess.startswith(".nodeset")
+        assert start == pytest.approx(loop.oscillator.kick(0.9, F_TANK))
         return Parameters(kvco=190e6, amplitude=0.34, gm_curve=GmCurve(held, tuple(-18e-6 * np.asarray(held))),
                           d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12, pump_up=80e-6, pump_down=83e-6,
                           dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9, dz_wide_lag=4e-9,

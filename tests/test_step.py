@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -67,19 +69,37 @@ HELD = tuple(np.linspace(-0.35, 0.35, 9))
 CURVE = (HELD, tuple(-18e-6 * np.asarray(HELD)))
 DETECTOR = {"lock_phase": 185.0, "amplitude": 0.34, "kpd": 3.0e-6, "d_ratio": 0.44, "curve": CURVE,
             "edge_offset": 4.0, "window_start": 0.36e-9}
-STEP = {"d_ratio": 0.49, "shares": np.array([1.0078125, 1.0, 1.0, 1.0, 1.0])}
+# the step about the lock point reads A and Gm above the whole turn's 0.34 V/rad and 18 uS
+STEP = {"d_ratio": 0.49, "shares": np.array([1.0078125, 1.0, 1.0, 1.0, 1.0]), "amplitude": 0.37, "gm": 21e-6,
+        "kpd": 0.37 * 21e-6 * 0.49}
 LOCK_VTUNE = 0.6708
 
 # the same detector read with two periods a phase, after its first step showed memory
 HELD_CURVE = (HELD, tuple(-15e-6 * np.asarray(HELD)))
 HELD_DETECTOR = {"lock_phase": 191.0, "amplitude": 0.30, "kpd": 2.6e-6, "d_ratio": 0.43, "curve": HELD_CURVE,
                  "edge_offset": 3.0, "window_start": 0.41e-9}
-HELD_STEP = {"d_ratio": 0.46, "shares": np.array([0.8, 0.97, 1.01, 1.0, 1.0, 1.0, 1.0, 1.0])}
+HELD_STEP = {"d_ratio": 0.46, "shares": np.array([0.8, 0.97, 1.01, 1.0, 1.0, 1.0, 1.0, 1.0]), "amplitude": 0.32,
+             "gm": 16e-6, "kpd": 0.32 * 16e-6 * 0.46}
 MEMORY = np.array([0.5, 0.98, 1.0, 1.0, 1.0])
 
 
+def scaled_curve(curve, gm):
+    held, current = curve
+    return GmCurve(held, tuple(np.asarray(current) * gm / GmCurve(*curve).transconductance()))
+
+
+def same_curve(curve, other):
+    return curve.held == other.held and np.allclose(curve.current, other.current, rtol=1e-12, atol=0)
+
+
+def same(params, other):
+    """Equal parameters, with the Gm curves' currents equal to rounding."""
+    return same_curve(params.gm_curve, other.gm_curve) and replace(params, gm_curve=other.gm_curve) == other
+
+
 def expected(kvco=205e6):
-    return Parameters(kvco=kvco, amplitude=0.34, gm_curve=GmCurve(*CURVE), d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12,
+    return Parameters(kvco=kvco, amplitude=0.37, gm_curve=scaled_curve(CURVE, 21e-6), d_ratio=0.49, r=9e3, c1=16e-12,
+                      c2=0.84e-12,
                       pump_up=80e-6, pump_down=83e-6, dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9,
                       dz_wide_lag=4e-9, vtune_lock=LOCK_VTUNE, response=(1.0078125, -0.0078125, 0.0), window_start=0.36e-9)
 
@@ -98,9 +118,9 @@ class StubSession:
 def stubbed(monkeypatch, tmp_path):
     seen = {"folder": tmp_path, "detector": [], "step": [], "shares": STEP["shares"]}
 
-    def local_gain(session, band, tail, vtune, start, guess=""):
-        seen["gain"] = (band, tail, vtune, guess)
-        return 205e6, 0.91
+    def local_gain(session, band, tail, vtune, start, guess="", sampling=False):
+        seen["gain"] = (band, tail, vtune, start, guess, sampling)
+        return (205e6, 0.91) if sampling else (188e6, 0.93)
 
     def detector(session, swing, vtune, points=blocks.DETECTOR_PHASES, repeats=blocks.REPEATS, name="detector"):
         seen["detector"].append((name, swing, vtune, points, repeats))
@@ -132,12 +152,21 @@ def compare(stubbed, phases, start_c1, vtune=LOCK_VTUNE, points=(0.0, 45.0, 90.0
 
 def test_block_parameters_at_the_loop_codes_and_vtune(stubbed):
     params, detector_lock = step.block_parameters(StubSession(stubbed["folder"]), 12, 18, LOCK_VTUNE, (0.0, 45.0))
-    assert stubbed["gain"] == (12, 18, LOCK_VTUNE, "* nodeset 12 18\n")
+    # Kvco and the swing with the sspd sampling
+    kick = oscillator.kick(oscillator.SWING_TARGET, 8e9)
+    assert stubbed["gain"] == (12, 18, LOCK_VTUNE, kick, "* nodeset 12 18\n", True)
     # one period a phase, and the step centred on the measured lock point with the model bench's periods
     assert stubbed["detector"] == [("detector", 0.91, LOCK_VTUNE, (0.0, 45.0), 1)]
     assert stubbed["step"] == [("detector_step", 0.91, LOCK_VTUNE, 181.0, 5, 2)]
-    # the step's D, not the whole turn's, reaches the model
-    assert params == expected() and detector_lock == 185.0
+    # the step's A, Gm and D, not the whole turn's, reach the model, with the turn's curve scaled to the step's Gm
+    assert same(params, expected()) and detector_lock == 185.0
+    assert params.kpd == pytest.approx(STEP["kpd"], rel=1e-9)
+    assert params.gm_curve.zero() == pytest.approx(GmCurve(*CURVE).zero(), abs=1e-12)
+
+
+def test_block_parameters_pass_the_callers_guess_and_kick(stubbed):
+    step.block_parameters(StubSession(stubbed["folder"]), 12, 18, LOCK_VTUNE, (0.0, 45.0), ".nodeset v(a)=1\n", 0.02)
+    assert stubbed["gain"] == (12, 18, LOCK_VTUNE, 0.02, ".nodeset v(a)=1\n", True)
 
 
 def test_a_detector_with_memory_is_read_again_with_two_periods_a_phase(stubbed):
@@ -151,10 +180,10 @@ def test_a_detector_with_memory_is_read_again_with_two_periods_a_phase(stubbed):
 
     # every detector figure of the model then comes from the held runs
     assert detector_lock == 191.0
-    assert params.d_ratio == 0.46 and params.amplitude == 0.30 and params.window_start == 0.41e-9
-    assert params.gm_curve == GmCurve(*HELD_CURVE)
+    assert params.d_ratio == 0.46 and params.amplitude == 0.32 and params.window_start == 0.41e-9
+    assert same_curve(params.gm_curve, scaled_curve(HELD_CURVE, 16e-6))
     assert params.response == pytest.approx((0.8, 0.17, 0.04, -0.01, 0.0, 0.0), abs=1e-12)
-    assert params.kpd == pytest.approx(expected().kpd * 0.30 / 0.34 * 15 / 18 * 0.46 / 0.49, rel=1e-9)
+    assert params.kpd == pytest.approx(HELD_STEP["kpd"], rel=1e-9)
 
 
 @pytest.mark.parametrize("first, again", [(1.009, False), (0.991, False), (1.011, True), (0.989, True)])
