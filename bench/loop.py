@@ -78,8 +78,9 @@ SOURCE_NODES = {"vdd12", "vdd15", "vss", "vdd_logic", "ref_source"}
 COIL_INNER = re.compile(r"(^|\.)xcoil\.mid_[pn]$")
 COIL_MID = ("xcore.xcoil.mid_p", "xcore.xcoil.mid_n")
 # vtune, C1 and C2 with the inner plates of the kit's capacitors, which sit behind a 55 mOhm
-# series resistor and hold the charge, so the restart sets them all
-FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc1[a-d]\.1|xc2\.1))$")
+# series resistor and hold the charge, so the restart sets them all. Every capacitor instance of
+# the filter is taken by its prefix, because the count of C1 units follows the filter's design.
+FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc\w+\.1))$")
 # The sspd and pump of the core, which the enabled-state deck names without the xcore prefix, and
 # the nodes of theirs that follow the tank or hold a device's temperature rather than their own bias
 ENABLED_BLOCKS = re.compile(r"^xcore\.(xsspd|xpump)\.")

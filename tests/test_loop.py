@@ -446,7 +446,9 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12, gate_dip=0.005):
         "v(vtune)": vtune,
         "v(xcore.xfilter.c1top)": vtune - 0.001,
         "v(xcore.xfilter.xc1a.1)": vtune - 0.001,
+        "v(xcore.xfilter.xc1e.1)": vtune - 0.001,
         "v(xcore.xfilter.xc2.1)": vtune,
+        "v(xcore.xfilter.preset_b)": np.full_like(time, 1.2),
         "v(ref_clk)": square(time, first_edge),
         "v(vdd15)": np.full_like(time, VDD_OSC),
         "v(ref_source)": np.zeros_like(time),
@@ -502,8 +504,9 @@ def test_restart_from_the_first_leg():
     mean_last = np.mean(vectors["v(vtune)"][(time >= edges[-2]) & (time <= edges[-1])])
     assert figures["vtune_correction_mv"] * 1e-3 == pytest.approx(TARGET_VTUNE - mean_last, abs=2e-6)
     # C1 and C2 both restart at the fitted vtune, not with the leg's 1 mV across R
-    for node in ("vtune", "xcore.xfilter.c1top", "xcore.xfilter.xc1a.1", "xcore.xfilter.xc2.1"):
+    for node in ("vtune", "xcore.xfilter.c1top", "xcore.xfilter.xc1a.1", "xcore.xfilter.xc1e.1", "xcore.xfilter.xc2.1"):
         assert values[node] == pytest.approx(figures["restart_vtune_v"], abs=1e-9)
+    assert values["xcore.xfilter.preset_b"] == pytest.approx(1.2)
 
     # the bias string restarts at its operating point, and each varactor gate's mean on v_varbias
     for node, volts in SETTLED.items():
