@@ -66,3 +66,24 @@ The same command on commit 5511f94, which also starts the converter's coupling c
 - The open-loop run. Its frequency and mean vtune are read from 1.5 to 5.2 ns, and the slicer's state for the first leg is taken up to about 4.9 ns.
 - The kvco deck's point at 0.6 V. The tail trim runs the same band at 0.6 V, but with its own settling time, window and start kick, so its frequency is not the same measurement.
 - The detector step. Its length and settling periods are the model bench's, and the loop bench keeps them so that both benches measure the detector the same way.
+
+## The sampling Kvco deck and the restart's margin
+
+The step comparison now takes Kvco from the oscillator deck with the sspd sampling (two points of 8.55 ns at 2.5 ps), which the loop bench did not run before. The tuning deck's three points stay, because the preset's chord and the tuning fits of the first leg and the settling periods use them. To make room, the restart now stops 0.3 ns after its last sampling edge, as the first leg does. Its figures read at most half a tank period past that edge and need two tank crossings after it.
+
+| Deck (`signoff sim signoff/sspll.toml loop --corner tt`, schematic) | 16bf99b | 22db8b7 |
+|---|---|---|
+| restarted_leg | 923.1 s | 873.1 s |
+| first_leg | 172.5 s | 155.8 s |
+| kvco_sampling | not run | 46.4 s |
+| detector and detector_step | 64.1 s | 78.6 s |
+| open_loop | 37.5 s | 26.8 s |
+| slicer_settle | 29.9 s | 30.4 s |
+| band search, tail trim, their operating points and the tuning slopes | 63.3 s | 52.2 s |
+| transistor_ns | 211.846 | 211.746 |
+| cpu_min | 21.79 | 21.30 |
+
+Both runs shared the machine with two other loop runs. The lock rows of 22db8b7 moved a little (phase wander 0.553 to 0.532°, settling spread 0.016 to 0.056°), because the detector decks now run at the sampling deck's swing and the lock-point estimates take the step's Kpd, which moves the first edge and the restart. The saving that the margin owns is 0.1 ns of the whole loop, about 0.5 s, so the bench now costs about 40 s more CPU than before at each corner, the sampling deck's. The final runs on commit 4755979, with the re-centred filter, took 20.82, 22.52 and 23.43 CPU minutes at tt, slow and fast for 211.746, 211.910 and 211.693 ns, three loop runs at once on the shared machine.
+
+Outside the 40 periods after the step, the whole-loop deck holds the open-loop run (5.2 ns), the first leg (7 periods, about 29 ns), the probe (0.2 ns), the restart's lead to its first sampling edge (about 1 ns) and its 4 settling periods. None of these was shortened further, for the reasons given above and because the plan fixes the settling periods.
+

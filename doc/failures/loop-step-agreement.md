@@ -49,3 +49,32 @@ At fast with the same commit (`signoff sim signoff/sspll.toml loop --corner fast
 ## Sixth attempt: the model's window share from the step about the lock point
 
 Commit 52de51b gives the step comparison's model the window share D and the response per period of the detector's step about the lock point, and the window's measured start, as the model bench takes them. The whole turn's D read low (0.44 against 0.49 at tt), which is the shortfall of current per held volt that the fifth attempt pointed at. In the .ci/run of commit bef9899 (loop bench, schematic) the mismatch is 10.1 %, 24.5 % and 5.5 % at tt, slow and fast, with fitted gains of 1.131, 0.972 and 0.997, and the settling spread is 0.02°, 1.24° and 0.18°. So tt and fast now meet step_agreement and every loop row. At slow the model still falls from 7.66° to its final value faster than the transistors, whose frequency at the step is 1.04 MHz below the lock. The model takes that frequency as its start, so the difference lies in the first periods of the step and not in the loop gain, which fits to 0.97 of the model's. Slow is left open with these six attempts.
+
+## Seventh attempt: the model started from vtune's mean over a tank period
+
+vtune carries about 10 mV peak-to-peak of the tank's ripple (9.0 to 9.9 mV over the tank period about the first edge after the step), and the comparison read it at that edge. At slow that reading lay 4.1 mV below the mean over the tank period about the edge, so the model started about 0.8 MHz slower than the tank. Commit 16bf99b starts the model from vtune and C1 averaged over one tank period centred on that edge, as the settling periods' lock-point estimates already do for vtune. Nothing else changed, and every other loop figure repeated the run of 945abbf to the digits printed.
+
+| Corner | vtune at the edge, point and mean | Model's start frequency | Mismatch before | Mismatch | Fitted gain |
+|---|---|---|---|---|---|
+| tt | 0.68223 and 0.68129 V | −0.016 MHz | 10.1 % (gain 1.130) | 9.34 % | 1.091 |
+| slow | 0.63470 and 0.63881 V | −0.282 MHz | 24.6 % (gain 0.967) | 9.04 % | 1.064 |
+
+(`signoff sim signoff/sspll.toml loop --corner tt` and `--corner slow` on commit 16bf99b, schematic, loop filter of R 10.45 kΩ. The figures before are those of the .ci/run of 945abbf.) At slow the model now starts at the tank's own frequency and step_agreement is met. The fitted gains of 1.09 and 1.06 are what remains, and they come from the model's Kpd, which still took A and Gm from the whole turn (2.880 µA/rad at tt against 3.225 from the step in the same run).
+
+## Eighth attempt: A and Gm from the step, Kvco with the sspd sampling
+
+Commit 22db8b7 gives the comparison's model A and the Gm curve from the detector's step about the lock point (the whole turn's curve scaled to the step's Gm), so that its Kpd is the step's, and Kvco from the oscillator deck with the sspd enabled and sampling. The bench also prints the Kpd and Kvco that the transistors' own periods after the step imply (step_loop_kpd_ua_per_rad and step_loop_kvco_mhz_per_v): each period's detector current against the tank phase at its opening edge, and each period's frequency against its mean vtune. At tt with the old filter the mismatch fell to 9.15 % and the fitted gain to 0.993.
+
+Commit 4755979 runs the same comparison with the re-centred loop filter (R 8.74 kΩ, C1 of five units).
+
+| Corner | Mismatch | Fitted gain | Model's Kpd | Transistors' Kpd | Model's Kvco (sampling) | Transistors' Kvco | Kvco without sampling |
+|---|---|---|---|---|---|---|---|
+| tt (22db8b7, old filter) | 9.15 % | 0.993 | 3.151 µA/rad | 2.978 µA/rad | 208.4 MHz/V | 211.2 MHz/V | 204.3 MHz/V |
+| tt | 8.45 % | 1.032 | 3.151 µA/rad | 3.007 µA/rad | 208.4 MHz/V | 210.7 MHz/V | 204.3 MHz/V |
+| slow | 8.80 % | 0.965 | 2.131 µA/rad | 2.175 µA/rad | 187.1 MHz/V | 171.6 MHz/V | 183.9 MHz/V |
+| fast | 11.24 % | 0.920 | 3.812 µA/rad | 3.739 µA/rad | 205.7 MHz/V | 178.1 MHz/V | 201.2 MHz/V |
+
+(`signoff sim signoff/sspll.toml loop --corner CORNER` on each commit, schematic.) step_agreement and every loop row are met at all three corners on 4755979. The Kpd of the step agrees with the transistors' within 5 % at every corner. The Kvco with the sspd sampling agrees at tt and reads 9 % and 15 % above the transistors' at slow and fast. The transistors' fit is clean there (3.5 and 5.0 mV of vtune, 6.5 and 14.1 kHz rms left over, and the same slope against the varactor gates' mean), so the difference lies between the Kvco deck and the loop deck. One difference found is the tank's swing. The loop deck's tank runs at 0.839 to 0.841 V peak differential at all three corners, while the sampling Kvco deck and the detector decks, which take their swing from it, run at 0.900 to 0.911 V with the same band and tail codes. The Kvco deck rerun by hand at the loop's 3 ps step gave 0.907 V at tt, so the time step is not the cause. The bias nodes i_vco, i_gm, i_div0 and v_varbias agree between the two decks' operating points within 1 mV, and what else sets the loop's lower swing was not found in this work.
+
+Taken together, the transistors' Kpd and Kvco give 0.965, 0.936 and 0.849 of the model's loop gain at tt, slow and fast, while the trajectory fits read 1.032, 0.965 and 0.920. The two readings differ by 3 to 7 % in the same direction at every corner, and what sets that was not worked out. At the stepped edge the slicer also passes about 1° less than the step to ref_clk, which the model does not copy (see the model document).
+
