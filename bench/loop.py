@@ -50,7 +50,8 @@ STEP_PERIODS = 40
 STEP_DEG = 10.0
 PROBE = 0.2e-9
 LAST = 20
-MARGIN = 0.4e-9
+# The restart is read no further than the first leg past its last sampling edge
+MARGIN = FIRST_MARGIN
 
 # ngspice's transient operating point is switched off (optran step 0), because it runs with no
 # count limit of its own. Dynamic gmin and source stepping stay, and each ends when its step factor
@@ -77,8 +78,9 @@ SOURCE_NODES = {"vdd12", "vdd15", "vss", "vdd_logic", "ref_source"}
 COIL_INNER = re.compile(r"(^|\.)xcoil\.mid_[pn]$")
 COIL_MID = ("xcore.xcoil.mid_p", "xcore.xcoil.mid_n")
 # vtune, C1 and C2 with the inner plates of the kit's capacitors, which sit behind a 55 mOhm
-# series resistor and hold the charge, so the restart sets them all
-FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc1[a-d]\.1|xc2\.1))$")
+# series resistor and hold the charge, so the restart sets them all. Every capacitor instance of
+# the filter is taken by its prefix, because the count of C1 units follows the filter's design.
+FILTER_NODES = re.compile(r"^(vtune|xcore\.xfilter\.(c1top|xc\w+\.1))$")
 # The sspd and pump of the core, which the enabled-state deck names without the xcore prefix, and
 # the nodes of theirs that follow the tank or hold a device's temperature rather than their own bias
 ENABLED_BLOCKS = re.compile(r"^xcore\.(xsspd|xpump)\.")
@@ -493,19 +495,67 @@ def detector_zero(vectors, edges, phases, kpd, r, c2):
     a ripple of several millivolts at the tank's rate, so its level at each edge is its mean over
     the tank period about the edge.
     """
+    current = detector_current(vectors, edges, r, c2)
+    centres = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
+    return lock.wrap(centres + np.degrees(current / kpd))
+
+
+def detector_current(vectors, edges, r, c2):
+    """The detector's mean current into the filter in each period between edges: through R into C1, and into C2."""
     time = vectors["time"]
     vtune = vectors["v(vtune)"]
     across = vtune - vectors["v(xcore.xfilter.c1top)"]
     through = np.array([measure.average(time, across, first, second) for first, second in zip(edges[:-1], edges[1:])])
     levels = edge_levels(time, vtune, edges)
-    current = through / r + c2 * np.diff(levels) / np.diff(edges)
-    centres = phases[:-1] + lock.wrap(phases[1:] - phases[:-1]) / 2
-    return lock.wrap(centres + np.degrees(current / kpd))
+    return through / r + c2 * np.diff(levels) / np.diff(edges)
+
+
+def gains_from_periods(current, frequency, vtune, phase):
+    """(Kpd, Kvco) in A/rad and Hz/V from the loop's own periods.
+
+    Each period's detector current is a line in the tank phase at its opening edge, in radians,
+    whose falling slope is Kpd, and its frequency a line in its mean vtune. The samplers' pulling
+    (under 0.14 MHz/rad on the pulling bench) moves Kvco by about 1 % here, and it cannot be
+    fitted beside vtune, because over a step response vtune follows the phase's own rate.
+    """
+    arrays = [np.asarray(values, dtype=float) for values in (current, frequency, vtune, phase)]
+    if len({values.shape for values in arrays}) != 1 or arrays[0].ndim != 1 or len(arrays[0]) < 4:
+        raise measure.MeasureError("the loop's gains need at least four periods, each with all four figures")
+    if not all(np.all(np.isfinite(values)) for values in arrays):
+        raise measure.MeasureError("non-finite figures in the loop's periods")
+    current, frequency, vtune, phase = arrays
+    if np.ptp(phase) < 1e-3 or np.ptp(vtune) < 1e-5:
+        raise measure.MeasureError("the phase or vtune barely moves over the periods, so no gain can be fitted")
+    kpd, _ = np.polyfit(phase, current, 1)
+    kvco, _ = np.polyfit(vtune, frequency, 1)
+    return float(-kpd), float(kvco)
+
+
+def trajectory_gains(waves, rises, edges, phases, r, c2):
+    """The Kpd and Kvco that the transistors' periods after the step imply, beside the gain ratio."""
+    current = detector_current(waves, edges, r, c2)
+    frequency = lock.period_frequencies(rises, edges)
+    vtune = np.array([measure.average(waves.time, waves["v(vtune)"], first, second)
+                      for first, second in zip(edges[:-1], edges[1:])])
+    phase = np.radians(lock.wrap(np.asarray(phases[:-1], dtype=float) - lock.circular_mean(phases)))
+    kpd, kvco = gains_from_periods(current, frequency, vtune, phase)
+    log(f"step: the transistors' periods give Kpd {kpd * 1e6:.3f} uA/rad and Kvco {kvco / 1e6:.1f} MHz/V")
+    return {"step_loop_kpd_ua_per_rad": kpd * 1e6, "step_loop_kvco_mhz_per_v": kvco / 1e6}
 
 
 def edge_levels(time, values, edges, span=1 / F_TARGET):
     """Mean of values over span centred on each edge."""
     return np.array([measure.average(time, values, edge - span / 2, edge + span / 2) for edge in edges])
+
+
+def step_start(waves, edge):
+    """vtune and C1 at the first edge after the step, each the mean over the tank period about the edge.
+
+    vtune carries 12 to 13 mV p-p of the tank's ripple, so a point read there started the model
+    up to 6 mV (about 1 MHz) off the tank's own frequency.
+    """
+    return tuple(float(edge_levels(waves.time, waves[name], [edge])[0])
+                 for name in ("v(vtune)", "v(xcore.xfilter.c1top)"))
 
 
 def restart(vectors, vdd, vdd_osc, alignment, leg, detector, settled):
@@ -726,13 +776,13 @@ def run(session):
     frequency, open_vtune, timing, open_path, converter = open_loop(session, band, tail, operating)
     simulated.append(OPEN_STOP)
     rough = float(np.clip(open_vtune + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
-    chord, slope, rough_swing = tuning_slopes(session, band, tail, rough, chosen, swing)
+    chord, slope, _ = tuning_slopes(session, band, tail, rough, chosen, swing)
     preset = float(np.clip(open_vtune + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
 
     # The first edge goes on the detector's zero from the detector deck at this corner. An estimate
     # from the leg itself cannot reach a far lock point, because the Gm pair saturates there.
     params, detector_lock = step.block_parameters(session, band, tail, preset, DETECTOR_POINTS, chosen,
-                                                  (slope, rough_swing))
+                                                  oscillator.kick(swing, F_TARGET))
     ahead = 360 * (F_TARGET - frequency) * timing["fdiv"]
     alignment = first_alignment(timing, detector_lock, open_path, ahead)
     log(f"first leg from vtune {preset:.5f} V with its first edge on {detector_lock:.1f} deg, reference delay "
@@ -764,11 +814,12 @@ def run(session):
     figures.update(lock_figures(waves, rises, edges, phases, session.vdd, session.vdd_osc, figures["lock_point_deg"]))
     write_traces(session.folder, np.concatenate([settle_edges, edges]), np.concatenate([settle_phases, phases]), waves)
     figures["step_time_ns"] = 1e9 * step_at
+    figures.update(trajectory_gains(waves, rises, edges, phases, params.r, params.c2))
 
-    start_vtune = float(np.interp(edges[0], waves.time, waves["v(vtune)"]))
-    start_c1 = float(np.interp(edges[0], waves.time, waves["v(xcore.xfilter.c1top)"]))
+    start_vtune, start_c1 = step_start(waves, edges[0])
     figures.update(step.agreement(session, params, detector_lock, figures["lock_point_deg"], edges, phases,
                                   start_vtune, start_c1, figures["settle_vtune_lock_v"]))
+    figures.update({"step_start_vtune_v": start_vtune, "step_start_c1_v": start_c1})
     figures.update(restart_figures)
     figures.update({
         "first_placed_deg": float(lock.wrap(detector_lock)),

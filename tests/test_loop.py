@@ -79,12 +79,14 @@ def reference_phase(first_edge):
 
 
 def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9), settle=lambda time: LOCK + 0 * time,
-                across=lambda time: 0 * time, vtune=0.62, step=1e-12):
+                across=lambda time: 0 * time, vtune=0.62, step=1e-12, ripple=0.0, kvco=None):
     """A restart at exactly 8 GHz whose reference edges move STEP_SHIFT later at the step.
 
     Before the step the tank phase at the edges is settle(time). After it the tank phase
     against the moved edges is LOCK + after_step(time since the step), and across(time) is the
-    voltage across R, vtune less C1.
+    voltage across R, vtune less C1. vtune and C1 carry ripple volts of the tank's rate, at their
+    trough near the edges. With kvco, vtune moves after the step with the tank's frequency on a
+    line of that slope through vtune at 8 GHz.
     """
     moment = loop.step_moment(reference_phase(first), first)
     stop = first + (loop.SETTLE_PERIODS + loop.STEP_PERIODS) * T_REF + loop.MARGIN
@@ -93,6 +95,7 @@ def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9
     moved = time - STEP_SHIFT * stepped
     phase = np.where(stepped, LOCK - 10.0 + after_step(time - moment), settle(time))
     cycles = F_TANK * (time - first) + phase / 360 + 1000
+    level = vtune + (0 if kvco is None else np.gradient(phase, time) * stepped / 360 / kvco)
     vectors = {name: values for name, values in tank(cycles).items() if "coil" not in name}
     vectors.update({
         "time": time,
@@ -101,8 +104,8 @@ def restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / 12e-9
         "v(fdiv)": square(time, first + T_REF / 2),
         "v(up)": np.zeros_like(time),
         "v(dn)": np.zeros_like(time),
-        "v(vtune)": np.full_like(time, vtune),
-        "v(xcore.xfilter.c1top)": vtune - across(time),
+        "v(vtune)": level + ripple * np.cos(2 * np.pi * cycles),
+        "v(xcore.xfilter.c1top)": level - across(time) + ripple * np.cos(2 * np.pi * cycles),
         "i(vvdd12)": np.full_like(time, -10e-3),
         "i(vvdd15)": np.full_like(time, -8e-3),
     })
@@ -443,7 +446,9 @@ def first_leg_vectors(phase=120.0, stop=None, step=1e-12, gate_dip=0.005):
         "v(vtune)": vtune,
         "v(xcore.xfilter.c1top)": vtune - 0.001,
         "v(xcore.xfilter.xc1a.1)": vtune - 0.001,
+        "v(xcore.xfilter.xc1e.1)": vtune - 0.001,
         "v(xcore.xfilter.xc2.1)": vtune,
+        "v(xcore.xfilter.preset_b)": np.full_like(time, 1.2),
         "v(ref_clk)": square(time, first_edge),
         "v(vdd15)": np.full_like(time, VDD_OSC),
         "v(ref_source)": np.zeros_like(time),
@@ -499,8 +504,9 @@ def test_restart_from_the_first_leg():
     mean_last = np.mean(vectors["v(vtune)"][(time >= edges[-2]) & (time <= edges[-1])])
     assert figures["vtune_correction_mv"] * 1e-3 == pytest.approx(TARGET_VTUNE - mean_last, abs=2e-6)
     # C1 and C2 both restart at the fitted vtune, not with the leg's 1 mV across R
-    for node in ("vtune", "xcore.xfilter.c1top", "xcore.xfilter.xc1a.1", "xcore.xfilter.xc2.1"):
+    for node in ("vtune", "xcore.xfilter.c1top", "xcore.xfilter.xc1a.1", "xcore.xfilter.xc1e.1", "xcore.xfilter.xc2.1"):
         assert values[node] == pytest.approx(figures["restart_vtune_v"], abs=1e-9)
+    assert values["xcore.xfilter.preset_b"] == pytest.approx(1.2)
 
     # the bias string restarts at its operating point, and each varactor gate's mean on v_varbias
     for node, volts in SETTLED.items():
@@ -610,6 +616,99 @@ def test_edge_levels_drop_the_tank_ripple():
     values = 0.62 + 1e5 * time + 0.005 * np.sin(2 * np.pi * F_TANK * time + 0.7)
     levels = loop.edge_levels(time, values, np.array([2e-9, 6.03e-9, 10.01e-9]))
     assert levels == pytest.approx(0.62 + 1e5 * np.array([2e-9, 6.03e-9, 10.01e-9]), abs=2e-5)
+
+
+# the model's start after the step
+
+def rippled(time, level, slope=0.0, phase=0.0, edge=4e-9):
+    """A level that moves at slope through edge, with 5 mV of the tank's ripple on it."""
+    return level + slope * (time - edge) + 0.005 * np.cos(2 * np.pi * F_TANK * time + phase)
+
+
+def ripple_waves(stop=8e-9, vtune=0.6712, c1=0.6705):
+    time = grid(stop, 3e-12)
+    return Waves(time, {"v(vtune)": rippled(time, vtune, slope=2e7),
+                        "v(xcore.xfilter.c1top)": rippled(time, c1, phase=0.3)})
+
+
+def test_the_step_start_is_the_level_under_the_tank_ripple():
+    waves = ripple_waves()
+    # the ripple peaks on the edge, so a point read there is 5 mV high
+    assert np.interp(4e-9, waves.time, waves["v(vtune)"]) == pytest.approx(0.6762, abs=1e-4)
+    vtune, c1 = loop.step_start(waves, 4e-9)
+    assert vtune == pytest.approx(0.6712, abs=5e-5)
+    assert c1 == pytest.approx(0.6705, abs=5e-5)
+
+    # the other way round, with vtune below C1
+    vtune, c1 = loop.step_start(ripple_waves(vtune=0.6705, c1=0.6712), 4e-9)
+    assert (vtune, c1) == pytest.approx((0.6705, 0.6712), abs=5e-5)
+
+
+def test_the_step_start_is_centred_on_the_edge():
+    # vtune climbs 20 mV/ns, so a window from the edge on would read 1.25 mV high
+    waves = ripple_waves()
+    for edge in (3.0e-9, 4.0e-9, 5.017e-9):
+        vtune, _ = loop.step_start(waves, edge)
+        assert vtune == pytest.approx(0.6712 + 2e7 * (edge - 4e-9), abs=5e-5)
+
+
+def test_the_step_start_refuses_a_garbled_or_short_run():
+    waves = ripple_waves()
+    waves["v(vtune)"][1000] = np.nan
+    with pytest.raises(MeasureError):
+        loop.step_start(waves, 4e-9)
+    with pytest.raises(MeasureError):
+        loop.step_start(ripple_waves(stop=4.03e-9), 4e-9)
+
+
+# the loop's own gains after the step
+
+def periods(kpd=3.2e-6, kvco=215e6, count=39):
+    phase = np.radians(10.0) * np.exp(-np.arange(count) / 6) * np.cos(np.arange(count) / 5)
+    vtune = 0.67 + 0.004 * np.exp(-np.arange(count) / 9)
+    current = 0.2e-6 - kpd * phase
+    frequency = 8e9 + kvco * (vtune - 0.67)
+    return current, frequency, vtune, phase
+
+
+def test_the_gains_are_the_periods_own():
+    assert loop.gains_from_periods(*periods()) == pytest.approx((3.2e-6, 215e6), rel=1e-6)
+    assert loop.gains_from_periods(*periods(kpd=2.1e-6, kvco=172e6)) == pytest.approx((2.1e-6, 172e6), rel=1e-6)
+
+
+def test_the_gains_refuse_short_garbled_or_flat_periods():
+    current, frequency, vtune, phase = periods()
+    with pytest.raises(MeasureError):
+        loop.gains_from_periods(current[:3], frequency[:3], vtune[:3], phase[:3])
+    with pytest.raises(MeasureError):
+        loop.gains_from_periods(current, frequency[:-1], vtune, phase)
+    with pytest.raises(MeasureError):
+        loop.gains_from_periods(np.append(current[:-1], np.nan), frequency, vtune, phase)
+    with pytest.raises(MeasureError):
+        loop.gains_from_periods(current, frequency, np.full_like(vtune, 0.67), phase)
+
+
+def test_trajectory_gains_from_a_stepped_restart():
+    """A restart whose detector current and vtune follow its phase at 3 uA/rad and 190 MHz/V, with no C2."""
+    kpd, kvco, resistor = 3e-6, 190e6, 1e4
+    decay = 12e-9
+    first = FIRST
+    moment = loop.step_moment(reference_phase(first), first)
+    edges = first + STEP_SHIFT + T_REF * np.arange(loop.SETTLE_PERIODS + 1, loop.SETTLE_PERIODS + 1 + loop.STEP_PERIODS)
+    opening = LOCK + 10.0 * np.exp(-(edges - moment) / decay)
+
+    def across(time):
+        # in each period, R carries Kpd times the phase at its opening edge, against the lock
+        index = np.clip(np.searchsorted(edges, time, side="right") - 1, 0, len(edges) - 1)
+        return -kpd * np.radians(opening[index] - LOCK) * resistor * (time > edges[0])
+
+    waves, moment = restart_run(first, after_step=lambda elapsed: 10.0 * np.exp(-elapsed / decay), across=across,
+                                kvco=kvco)
+    rises, _, (after, phases) = loop.restart_edges(waves, VDD, moment)
+    assert after == pytest.approx(edges, abs=0.1e-12)
+    figures = loop.trajectory_gains(waves, rises, after, phases, resistor, 0.0)
+    assert figures["step_loop_kpd_ua_per_rad"] == pytest.approx(3.0, rel=0.005)
+    assert figures["step_loop_kvco_mhz_per_v"] == pytest.approx(190.0, rel=0.005)
 
 
 # ngspice failure guards
@@ -723,7 +822,7 @@ class StubSession(RawSession):
             assert stop == pytest.approx(first + 44 * T_REF + loop.MARGIN, abs=1e-13)
             assert ".save v(tank_p)" in circuit and ".ic v(xcore.xfilter.c1top)=" in circuit
             assert ".ic v(xcore.xsspd.gate_p)=" in circuit and ".ic v(xcore.xsspd.src_p)=" in circuit
-            waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time)
+            waves, _ = restart_run(first, across=lambda time: 1e-3 + 0 * time, ripple=0.005, kvco=SLOPE)
             self.stops.append(waves.time[-1])
             return waves
         raise AssertionError(f"unexpected run {name}")
@@ -779,9 +878,11 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     held = tuple(np.linspace(-0.35, 0.35, 9))
     seen = {}
 
-    def block_parameters(session, band, tail, vtune, points, guess, gain):
+    def block_parameters(session, band, tail, vtune, points, guess, start):
         seen["blocks"] = (band, tail, vtune)
-        assert points == loop.DETECTOR_POINTS and guess.startswith(".nodeset") and gain == (SLOPE, 0.88)
+        # the tank starts at the trimmed swing, as in the tuning slopes' deck
+        assert points == loop.DETECTOR_POINTS and guess.startswith(".nodeset")
+        assert start == pytest.approx(loop.oscillator.kick(0.9, F_TANK))
         return Parameters(kvco=190e6, amplitude=0.34, gm_curve=GmCurve(held, tuple(-18e-6 * np.asarray(held))),
                           d_ratio=0.49, r=9e3, c1=16e-12, c2=0.84e-12, pump_up=80e-6, pump_down=83e-6,
                           dz_narrow_lead=4e-9, dz_narrow_lag=4e-9, dz_wide_lead=4e-9, dz_wide_lag=4e-9,
@@ -822,6 +923,16 @@ def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     assert 0 <= figures["step_mismatch_pct"] < 1e3
     assert (tmp_path / "step_trace.csv").read_text().startswith("time_ns,phase_deg,model_phase_deg\n")
     assert figures["step_time_ns"] > figures["first_edge_ps"] * 1e-3 + 16
+    # the model starts from vtune and C1 under the tank's ripple, which is 5 mV at its trough on the edge
+    edge = float((tmp_path / "step_trace.csv").read_text().splitlines()[1].split(",")[0]) * 1e-9
+    elapsed = edge - figures["step_time_ns"] * 1e-9
+    level = 0.62 - 10.0 / 12e-9 * np.exp(-elapsed / 12e-9) / 360 / SLOPE
+    assert level < 0.61
+    assert figures["step_start_vtune_v"] == pytest.approx(level, abs=5e-5)
+    assert figures["step_start_c1_v"] == pytest.approx(level - 1e-3, abs=5e-5)
+    assert figures["step_loop_kvco_mhz_per_v"] == pytest.approx(SLOPE / 1e6, rel=0.005)
+    assert figures["step_start_frequency_mhz"] == pytest.approx(SLOPE / 1e6 * (level - figures["settle_vtune_lock_v"]),
+                                                                abs=0.02)
 
 def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
     def curve(vtune):
