@@ -8,11 +8,11 @@ import numpy as np
 
 from model import loop, noise as model_noise
 from model.detector import response_from_shares
-from model.parameters import GmCurve, Parameters
+from model.parameters import Parameters
 
 from . import blocks, deck, oscillator, raw
 from . import model as model_bench
-from .deck import F_REF
+from .deck import F_REF, F_TARGET
 from .measure import MeasureError, crossings
 from .sim import SimulationError
 
@@ -374,8 +374,15 @@ def source(block, name, kind, frequency, density, unit, bias_point, **extra):
             "density": np.asarray(density, dtype=float), "unit": unit, "bias_point": bias_point, **extra}
 
 
+# nodes of the tank deck's tail sense, which the other decks do not have
+TAIL_SENSE = ("v(i_vco_bias)", "v(sense_bias)")
+
+
 def tank_sources(session, band, tail, vtune, isf):
-    """Noise current into the held tank, the i_vco line, the output buffer and the sampled noise."""
+    """Noise current into the held tank, the i_vco line, the output buffer and the sampled noise.
+
+    Returns the sources and the deck's operating point, which is the tracking point of the samplers.
+    """
     text = loaded_oscillator(session, band, tail, vtune, reference_high=True)
     text = _replace(text, "xbias vdd15 vss i_vco ", "xbias vdd15 vss i_vco_bias ")
     text += "vsense_bias i_vco_bias i_vco 0\nhbias sense_bias 0 vsense_bias 1\n"
@@ -427,14 +434,14 @@ def tank_sources(session, band, tail, vtune, isf):
         found.append(source(block, f"{block}_sampled", "input_phase", offsets,
                             np.full_like(offsets, 2 * variance / F_REF), "rad^2/Hz", "samplers tracking",
                             variance=variance, attenuation=attenuation))
-    return found
+    return found, point
 
 
-def hold_circuit(session, band, tail, vtune, anchored=True):
+def hold_circuit(session, band, tail, vtune, track, anchored=True):
     """The loaded oscillator in the hold phase with the Gm on and the filter on vtune, started from the tracking point.
 
-    Returns the deck and the tracking operating point. The reference is low, so ref_clk and its
-    source take no nodeset from the tracking point, where they sit high.
+    track is the operating point of the tank deck, with ref_clk high and the samplers tracking.
+    The reference is low here, so ref_clk and its source take no nodeset from it.
     """
     text = loaded_oscillator(session, band, tail, vtune, reference_high=False)
     text = _line(text, "xtie_ss_en ", "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi\n")
@@ -442,18 +449,17 @@ def hold_circuit(session, band, tail, vtune, anchored=True):
     text += ("htune sense_tune 0 vsense_tune 1\n"
              "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
              "xtie_preset preset vdd12 vss sg13g2_tielo\n")
-    track = operating_point(session, "noise_hold_guess", loaded_oscillator(session, band, tail, vtune))
-    skipped = ("v(vtune)", "v(ref_clk)", "v(ref_source)")
+    skipped = ("v(vtune)", "v(ref_clk)", "v(ref_source)") + TAIL_SENSE
     text += "".join(f".nodeset {node}={value:.6g}\n" for node, value in track.items()
                     if node not in skipped and not node.startswith("v(xsspd."))
     if anchored:
         text += anchors(track)
-    return held_tank(text, track).replace(SHUNT, ""), track
+    return held_tank(text, track).replace(SHUNT, "")
 
 
-def vtune_sources(session, band, tail, vtune, hold_share):
+def vtune_sources(session, band, tail, vtune, hold_share, track):
     """Noise current into vtune with the Gm driving it in the hold phase and the filter attached."""
-    text, _ = hold_circuit(session, band, tail, vtune)
+    text = hold_circuit(session, band, tail, vtune, track)
     analyses = {"vtune": ("v(sense_tune)", "vhold_p", OFFSET_STOP)}
     plots = noise_runs(session, "noise_hold", text, analyses, setup=OP_LIMITS)
     frequency, groups, _ = group_spectra(plots["vtune"])
@@ -532,8 +538,8 @@ I_VCO = 50e-6
 
 def noise_sources(session, band, tail, vtune, isf, hold_share, guess=None):
     """Every block's noise as a density with its unit and the kind of transfer to output phase it needs."""
-    found = tank_sources(session, band, tail, vtune, isf)
-    found += vtune_sources(session, band, tail, vtune, hold_share)
+    found, track = tank_sources(session, band, tail, vtune, isf)
+    found += vtune_sources(session, band, tail, vtune, hold_share, track)
     found += slicer_sources(session)
     gain = pushing(session, band, tail, vtune, guess)
     for item in found:
@@ -544,25 +550,58 @@ def noise_sources(session, band, tail, vtune, isf, hold_share, guess=None):
 
 # the noise bench
 
-# Twelve phases a turn rather than the model bench's sixteen save a minute. They read A and Gm a
-# few percent low at slow, which moves the jitter far less.
-LOOP_PHASES = tuple(30.0 * index for index in range(12))
+# Six phases a turn are enough here, because the turn only places the step about the lock point
+# and gives the window's opening. A and Gm come from the step.
+LOOP_PHASES = tuple(60.0 * index for index in range(6))
 
 # The loop gain takes no dead zone, so every zone is a whole reference period, which the helper
 # could never clear.
 ZONE = 1 / F_REF
 
 
+def lock_point(session):
+    """Band, tail, lock vtune, and Kvco and the tank swing there with the sspd sampling.
+
+    The lock vtune is the straight line through two points 25 mV either side of 0.6 V, taken to
+    the target.
+    """
+    guess = oscillator.nodeset(session)
+    measured = {}
+    band = oscillator.find_band(session, measured, guess)
+    tail, swings = oscillator.trim_tail(session, band, measured[band], guess)
+    start = oscillator.kick(swings[tail], F_TARGET)
+    guess += blocks.GMIN_STEPS
+
+    vtunes = (0.6 - blocks.KVCO_HALF_STEP, 0.6 + blocks.KVCO_HALF_STEP)
+    (low, _), (high, _) = oscillator.simulate(session, "kvco_centre", [(band, tail, vtune, start) for vtune in vtunes],
+                                              oscillator.SETTLE, oscillator.WINDOW, guess)
+    slope = (high - low) / (2 * blocks.KVCO_HALF_STEP)
+    if not slope > 0:
+        raise MeasureError(f"the tuning curve falls about 0.6 V ({slope / 1e6:.1f} MHz/V)")
+    lock = 0.6 + (F_TARGET - (low + high) / 2) / slope
+    if not blocks.TUNE_WINDOW[0] + blocks.KVCO_HALF_STEP <= lock <= blocks.TUNE_WINDOW[1] - blocks.KVCO_HALF_STEP:
+        raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
+
+    kvco, swing = blocks.local_gain(session, band, tail, lock, start, guess, sampling=True)
+    log(f"noise: band {band}, tail {tail}, lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V with the sspd sampling, "
+        f"{swing:.3f} V")
+    return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco, "swing": swing, "guess": guess}
+
+
 def loop_parameters(session):
-    """The loop's linear parameters at this corner and the oscillator's codes, from the block decks."""
-    found = blocks.lock_gain(session)
+    """The loop's linear parameters at this corner and the oscillator's codes, from the block decks.
+
+    Kvco, A, Gm and D are taken as the model bench takes them, so that the loop's Kpd is the
+    detector step's own.
+    """
+    found = lock_point(session)
     swing, vtune = found["swing"], found["vtune_lock"]
     detector, step = model_bench.detector_figures(session, swing, vtune, LOOP_PHASES)
+    amplitude, gm_curve = model_bench.step_gain(detector, step)
     pump_up, pump_down = blocks.pump(session, vtune)
     r, c1, c2 = blocks.loop_filter(session, vtune)
-    held, current = detector["curve"]
     params = Parameters(
-        kvco=found["kvco"], amplitude=detector["amplitude"], gm_curve=GmCurve(held, current),
+        kvco=found["kvco"], amplitude=amplitude, gm_curve=gm_curve,
         d_ratio=step["d_ratio"], r=r, c1=c1, c2=c2, pump_up=pump_up, pump_down=pump_down,
         dz_narrow_lead=ZONE, dz_narrow_lag=ZONE, dz_wide_lead=ZONE, dz_wide_lag=ZONE,
         vtune_lock=vtune, response=response_from_shares(step["shares"]), window_start=detector["window_start"])

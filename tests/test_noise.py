@@ -10,6 +10,7 @@ from bench import noise, sim
 from bench.measure import MeasureError
 from bench.sim import SimulationError, Waves
 from model import noise as model
+from model.parameters import GmCurve
 
 F_OUT = 8e9
 KPD = 3e-6
@@ -433,7 +434,9 @@ def test_tank_sources_assembly_through_a_stub_session(tmp_path):
     frequency = np.logspace(4, 12, 81)
     session = FakeSession(tmp_path, spectra=tank_spectra(frequency))
     isf = {"frequency": 8e9, "amplitude": 0.9, "isf_rms": 0.7, "q_max": 3.6e-13}
-    found = {item["name"]: item for item in noise.tank_sources(session, 16, 16, 0.6, isf)}
+    sources, point = noise.tank_sources(session, 16, 16, 0.6, isf)
+    found = {item["name"]: item for item in sources}
+    assert point["v(xsspd.hold_p)"] == 0.7
     span = frequency[-1] - frequency[0]
 
     assert found["vco_tank"]["density"] == approx(9e-22)
@@ -459,20 +462,23 @@ def test_tank_sources_assembly_through_a_stub_session(tmp_path):
 def test_vtune_sources_scale_the_gm_by_its_hold_share(tmp_path):
     frequency = np.logspace(4, 8, 41)
     flat = lambda value: np.full_like(frequency, value)
+    track = {"v(tank_p)": 1.49, "v(tank_n)": 1.49, "v(vtune)": 0.6, "v(xsspd.gate_p)": 0.33,
+             "v(i_vco_bias)": 1.1, "v(sense_bias)": 0.0, "v(i_vco)": 1.1}
     spectra = {
-        "noise_hold_guess.raw": {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(vtune)": [0.6], "v(xsspd.gate_p)": [0.33]},
         "noise_hold_vtune.raw": {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
                                  "onoise_n.xsspd.xmo_n.nsg13_lv_nmos": flat(4e-12),
                                  "onoise_r.xfilter.xr1.rppd": flat(3e-12)},
     }
     session = FakeSession(tmp_path, spectra=spectra)
-    found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48)}
+    found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48, track)}
     assert found["sspd"]["density"] == approx(0.48 * 16e-24)
     assert found["loop_filter"]["density"] == approx(9e-24)
     assert {item["kind"] for item in found.values()} == {"vtune_current"}
     deck = session.decks[-1]
     assert ".nodeset v(tank_p)=1.49" in deck
     assert ".nodeset v(xsspd.gate_p)" not in deck and ".nodeset v(vtune)" not in deck
+    assert ".nodeset v(i_vco)=1.1" in deck
+    assert "i_vco_bias" not in deck and "sense_bias" not in deck
     assert "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi" in deck and "vref ref_source 0 0\n" in deck
 
 
@@ -481,9 +487,11 @@ def hold_spectra():
     flat = lambda value: np.full_like(frequency, value)
     spectrum = {"frequency": frequency, "inoise_spectrum": flat(1.0), "onoise_spectrum": flat(5e-12),
                 "onoise_r.xfilter.xr1.rppd": flat(3e-12)}
-    point = {"v(tank_p)": [1.49], "v(tank_n)": [1.49], "v(vtune)": [0.6], "v(ref_clk)": [1.2],
-             "v(xsspd.gate_p)": [0.71], "v(xsspd.gate_n)": [0.69], "v(xsspd.xm1.int)": [0.1]}
-    return {"noise_hold_guess.raw": point, "noise_hold_vtune.raw": spectrum}
+    return {"noise_hold_vtune.raw": spectrum}
+
+
+HOLD_TRACK = {"v(tank_p)": 1.49, "v(tank_n)": 1.49, "v(vtune)": 0.6, "v(ref_clk)": 1.2,
+              "v(xsspd.gate_p)": 0.71, "v(xsspd.gate_n)": 0.69, "v(xsspd.xm1.int)": 0.1}
 
 
 def test_a_hold_deck_anchors_every_sspd_node_and_runs_once(tmp_path):
@@ -496,9 +504,9 @@ def test_a_hold_deck_anchors_every_sspd_node_and_runs_once(tmp_path):
         return run(name, circuit, control)
 
     session.run = recorded
-    found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48)}
+    found = {item["block"]: item for item in noise.vtune_sources(session, 16, 16, 0.6, 0.48, HOLD_TRACK)}
     assert found["loop_filter"]["density"] == approx(9e-24)
-    assert set(controls) == {"noise_hold_guess", "noise_hold"}
+    assert set(controls) == {"noise_hold"}
     deck = session.decks[-1]
     assert noise.SHUNT not in deck
     anchored = re.findall(r"^ranchor\d+ (\S+) (anchor\d+) 1e\+08 noisy=0$", deck, re.M)
@@ -512,9 +520,9 @@ def test_a_hold_deck_anchors_every_sspd_node_and_runs_once(tmp_path):
 
 def test_a_hold_deck_without_anchors_names_no_sspd_node(tmp_path):
     session = FakeSession(tmp_path, spectra=hold_spectra())
-    text, point = noise.hold_circuit(session, 16, 16, 0.6, anchored=False)
+    text = noise.hold_circuit(session, 16, 16, 0.6, HOLD_TRACK, anchored=False)
     assert "ranchor" not in text and "xsspd." not in text
-    assert point["v(xsspd.gate_p)"] == 0.71
+    assert ".nodeset v(tank_p)=1.49" in text
 
 
 def test_a_hold_deck_that_fails_is_an_error(tmp_path):
@@ -528,7 +536,7 @@ def test_a_hold_deck_that_fails_is_an_error(tmp_path):
 
     session.run = broken
     with pytest.raises(SimulationError):
-        noise.vtune_sources(session, 16, 16, 0.6, 0.48)
+        noise.vtune_sources(session, 16, 16, 0.6, 0.48, HOLD_TRACK)
 
 
 def test_the_sampled_pair_is_the_hold_caps_where_they_exist():
@@ -603,27 +611,103 @@ def test_the_plot_names_its_run_and_needs_a_total(tmp_path):
     assert (tmp_path / "plot.png").stat().st_size > 1000
 
 
-def test_loop_parameters_take_the_window_share_of_the_step(monkeypatch):
+def flat_topped_figures():
+    """The detector's turn at the noise bench's phases and its step about the lock point, for a held
+    curve that is flatter over the turn than at the lock point."""
+    from bench import blocks
+
+    lock, d_ratio = 40.0, 0.48
+
+    def held_at(phases):
+        radians = np.radians(np.asarray(phases, dtype=float) - lock)
+        return 0.275 * (np.sin(radians) + 0.04 * np.sin(3 * radians))
+
+    def static_at(held):
+        return -9e-6 * np.tanh(np.asarray(held) / 0.25)
+
+    phases = np.asarray(noise.LOOP_PHASES) + 7.0
+    held = held_at(phases)
+    detector = blocks.detector_figures(phases, held, static_at(held), d_ratio * static_at(held))
+    detector.update(edge_offset=10.0, window_start=0.3e-9)
+    step_phases = np.array([lock - 5.0] * 5 + [lock + 5.0] * 5)
+    step_held = held_at(step_phases)
+    step = blocks.step_figures(d_ratio * static_at(step_held), step_phases, 5, static_at(step_held), step_held)
+    return detector, step
+
+
+def test_loop_parameters_take_kpd_from_the_step(monkeypatch):
     from bench import blocks
     from bench import model as model_bench
 
-    held = tuple(np.linspace(-0.35, 0.35, 9))
-    detector = {"lock_phase": 40.0, "edge_offset": 10.0, "amplitude": 0.3, "d_ratio": 0.44, "window_start": 0.3e-9,
-                "curve": (held, tuple(-20e-6 * np.asarray(held)))}
-    step = {"shares": np.ones(5), "d_ratio": 0.49, "kpd": 3.2e-6}
+    detector, step = flat_topped_figures()
     seen = {}
 
     def detector_figures(session, swing, vtune, points):
-        seen["detector"] = (swing, vtune, len(points))
+        seen["detector"] = (swing, vtune, tuple(points))
         return detector, step
 
-    monkeypatch.setattr(blocks, "lock_gain", lambda session: {"band": 13, "tail": 17, "vtune_lock": 0.71,
+    monkeypatch.setattr(noise, "lock_point", lambda session: {"band": 13, "tail": 17, "vtune_lock": 0.71,
                                                               "kvco": 207e6, "swing": 0.94})
     monkeypatch.setattr(model_bench, "detector_figures", detector_figures)
     monkeypatch.setattr(blocks, "pump", lambda session, vtune: (79e-6, 83e-6))
     monkeypatch.setattr(blocks, "loop_filter", lambda session, vtune: (10.4e3, 15.9e-12, 0.64e-12))
     params, found = noise.loop_parameters(None)
-    assert seen["detector"] == (0.94, 0.71, len(noise.LOOP_PHASES))
-    assert params.d_ratio == 0.49 and params.amplitude == 0.3
-    assert params.kpd == approx(0.3 * 20e-6 * 0.49, rel=1e-3)
+
+    assert seen["detector"] == (0.94, 0.71, noise.LOOP_PHASES)
+    assert params.kpd == approx(step["kpd"], rel=1e-3)
+    turn = detector["amplitude"] * GmCurve(*detector["curve"]).transconductance() * detector["d_ratio"]
+    assert params.kpd / turn > 1.05
+    assert params.amplitude == approx(step["amplitude"]) and params.gm == approx(step["gm"], rel=1e-9)
+    assert params.d_ratio == step["d_ratio"] and params.kvco == 207e6 and params.vtune_lock == 0.71
     assert params.window_start == 0.3e-9 and found["band"] == 13
+
+
+def test_six_phases_place_the_step_within_half_a_degree():
+    detector, _ = flat_topped_figures()
+    assert len(noise.LOOP_PHASES) == 6
+    assert abs(detector["lock_phase"] - 40.0) < 0.5
+
+
+class LockSession:
+    vdd = 1.2
+
+
+def lock_point_with(monkeypatch, low, high):
+    from bench import blocks, oscillator
+
+    calls = []
+    monkeypatch.setattr(oscillator, "nodeset", lambda session: "* nodesets\n")
+    monkeypatch.setattr(oscillator, "find_band", lambda session, measured, guess: measured.update({13: 7.98e9}) or 13)
+    monkeypatch.setattr(oscillator, "trim_tail", lambda session, band, frequency, guess: (17, {16: 0.88, 17: 0.91}))
+
+    def simulate(session, name, points, settle, window, guess=""):
+        calls.append(("simulate", name, tuple(point[2] for point in points), guess))
+        return [(low, 0.9), (high, 0.9)]
+
+    def local_gain(session, band, tail, vtune, start, guess="", sampling=False):
+        calls.append(("local_gain", band, tail, round(vtune, 6), sampling))
+        return 215e6, 0.93
+
+    monkeypatch.setattr(oscillator, "simulate", simulate)
+    monkeypatch.setattr(blocks, "local_gain", local_gain)
+    return calls, lambda: noise.lock_point(LockSession())
+
+
+def test_lock_point_takes_kvco_with_the_sspd_sampling(monkeypatch):
+    # 7.99 and 8.00 GHz at 0.575 and 0.625 V: 200 MHz/V, so 8 GHz lies at 0.625 V
+    calls, run = lock_point_with(monkeypatch, 7.99e9, 8.00e9)
+    found = run()
+    assert calls[0][:3] == ("simulate", "kvco_centre", (0.575, 0.625))
+    assert calls[0][3].endswith(".options gminfactor=100\n")
+    assert calls[1:] == [("local_gain", 13, 17, 0.625, True)]
+    assert found["vtune_lock"] == approx(0.625) and found["kvco"] == 215e6 and found["swing"] == 0.93
+    assert (found["band"], found["tail"]) == (13, 17)
+
+
+def test_lock_point_refuses_a_falling_curve_or_a_lock_outside_the_window(monkeypatch):
+    _, run = lock_point_with(monkeypatch, 8.00e9, 7.99e9)
+    with pytest.raises(MeasureError):
+        run()
+    _, run = lock_point_with(monkeypatch, 7.90e9, 7.91e9)
+    with pytest.raises(MeasureError):
+        run()
