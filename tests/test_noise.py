@@ -594,7 +594,7 @@ def test_a_noise_run_on_klu_is_refused(tmp_path):
         noise.noise_runs(session, "noise_slicer", "", {"first": ("v(n2)", "vref", 1e11)})
 
 
-def test_the_plot_names_its_run_and_needs_a_total(tmp_path):
+def test_the_plot_names_its_run_and_needs_a_total(tmp_path, monkeypatch):
     import importlib.util
     spec = importlib.util.spec_from_file_location("plot_phase_noise", Path(__file__).parent.parent / "tools" / "plot_phase_noise.py")
     plot = importlib.util.module_from_spec(spec)
@@ -609,6 +609,12 @@ def test_the_plot_names_its_run_and_needs_a_total(tmp_path):
     model.write_csv(folder / "phase_noise.csv", frequency, {"vco": -100 - frequency / 1e7, "total": -99 - frequency / 1e7})
     plot.main(folder / "phase_noise.csv", tmp_path / "plot.png")
     assert (tmp_path / "plot.png").stat().st_size > 1000
+
+    import matplotlib.pyplot as pyplot
+    titles = []
+    monkeypatch.setattr(pyplot.Axes, "set_title", lambda axes, text, **options: titles.append(text))
+    plot.main(folder / "phase_noise.csv", tmp_path / "named.png", run="noise bench at tt, commit 0123abc")
+    assert "(model, run noise bench at tt, commit 0123abc)" in titles[-1]
 
 
 def flat_topped_figures():

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Phase noise plot by source from the noise bench's phase_noise.csv."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -23,7 +24,7 @@ def run_name(table):
     return str(table)
 
 
-def main(table, picture):
+def main(table, picture, run=None):
     frequency, curves = read_csv(table)
     if "total" not in curves:
         raise SystemExit(f"{table}: no total column")
@@ -39,13 +40,16 @@ def main(table, picture):
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     axes.set_title(f"Output phase noise by source, an estimate from simulated sensitivities and device noise\n"
-                   f"(model, run {run_name(table)})", fontsize=9)
+                   f"(model, run {run or run_name(table)})", fontsize=9)
     figure.tight_layout()
     Path(picture).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(picture)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: plot_phase_noise.py PHASE_NOISE.csv PICTURE.png")
-    main(*sys.argv[1:])
+    parser = argparse.ArgumentParser(description="Phase noise plot by source")
+    parser.add_argument("table", help="phase_noise.csv of a noise bench run")
+    parser.add_argument("picture")
+    parser.add_argument("--run", help="how the title names the run, for example its command, corner and commit")
+    arguments = parser.parse_args()
+    main(arguments.table, arguments.picture, arguments.run)
