@@ -378,12 +378,16 @@ def source(block, name, kind, frequency, density, unit, bias_point, **extra):
 TAIL_SENSE = ("v(i_vco_bias)", "v(sense_bias)")
 
 
-def tank_sources(session, band, tail, vtune, isf):
+def tank_sources(session, band, tail, vtune, isf, held_slope, swing):
     """Noise current into the held tank, the i_vco line, the output buffer and the sampled noise.
 
-    Returns the sources and the deck's operating point, which is the tracking point of the samplers.
+    ss_en is high and ref_clk high, so the followers run and the samplers track, as in lock between
+    two samples. held_slope is the held voltage per radian of tank phase at the lock point (A of
+    the detector step), and swing the tank's peak differential swing in lock. Returns the sources
+    and the deck's operating point, which is the tracking point of the samplers.
     """
     text = loaded_oscillator(session, band, tail, vtune, reference_high=True)
+    text = _line(text, "xtie_ss_en ", "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi\n")
     text = _replace(text, "xbias vdd15 vss i_vco ", "xbias vdd15 vss i_vco_bias ")
     text += "vsense_bias i_vco_bias i_vco 0\nhbias sense_bias 0 vsense_bias 1\n"
     point = operating_point(session, "noise_tank_op", text)
@@ -418,19 +422,22 @@ def tank_sources(session, band, tail, vtune, isf):
     # Added jitter of the buffer's edges, from its output noise and the slope at the crossing
     frequency, groups, _ = group_spectra(plots["buffer"])
     gain = gain_at(plots["buffer"], f0)
-    slope = gain * isf["amplitude"] * 2 * np.pi * f0
+    slope = gain * swing * 2 * np.pi * f0
     for block, density in groups.items():
         sigma = math.sqrt(integrated(frequency, density)) / slope
         found.append(source(block, f"{block}_buffer", "output_jitter", offsets,
                             edge_jitter(frequency, density, slope, f0, offsets), "s^2/Hz", "balanced buffer input",
                             jitter_per_edge=sigma, slope=slope))
 
-    # Sampled noise on the hold caps while tracking, one sample per reference period.
+    # Sampled noise on the held nodes while tracking, one sample per reference period. It is
+    # referred to tank phase by the held slope at the lock point, which the detector step measures
+    # through the real sampling edge.
     frequency, groups, _ = group_spectra(plots["sampler"])
     attenuation = gain_at(plots["sampler"], f0)
-    held_amplitude = attenuation * isf["amplitude"]
+    log(f"noise: tank to held voltage {attenuation:.4f} at the carrier while tracking, held slope "
+        f"{held_slope * 1e3:.1f} mV/rad at the lock point")
     for block, density in groups.items():
-        variance = integrated(frequency, density) / held_amplitude ** 2
+        variance = integrated(frequency, density) / held_slope ** 2
         found.append(source(block, f"{block}_sampled", "input_phase", offsets,
                             np.full_like(offsets, 2 * variance / F_REF), "rad^2/Hz", "samplers tracking",
                             variance=variance, attenuation=attenuation))
@@ -536,9 +543,9 @@ def pushing(session, band, tail, vtune, guess=None):
 I_VCO = 50e-6
 
 
-def noise_sources(session, band, tail, vtune, isf, hold_share, guess=None):
+def noise_sources(session, band, tail, vtune, isf, hold_share, held_slope, swing, guess=None):
     """Every block's noise as a density with its unit and the kind of transfer to output phase it needs."""
-    found, track = tank_sources(session, band, tail, vtune, isf)
+    found, track = tank_sources(session, band, tail, vtune, isf, held_slope, swing)
     found += vtune_sources(session, band, tail, vtune, hold_share, track)
     found += slicer_sources(session)
     gain = pushing(session, band, tail, vtune, guess)
@@ -608,11 +615,15 @@ def loop_parameters(session):
     return params, found
 
 
-def jitter_figures(session, params, band, tail, guess=None):
-    """Integrated jitter and each block's share, an estimate from the oscillator's ISF and .noise of the blocks."""
-    vtune = params.vtune_lock
+def jitter_figures(session, params, lock):
+    """Integrated jitter and each block's share, an estimate from the oscillator's ISF and .noise of the blocks.
+
+    lock holds the band, tail, tank swing and nodesets of the lock point.
+    """
+    band, tail, vtune = lock["band"], lock["tail"], params.vtune_lock
     isf = impulse_sensitivity(session, band, tail, vtune)
-    sources = noise_sources(session, band, tail, vtune, isf, params.d_ratio, guess)
+    sources = noise_sources(session, band, tail, vtune, isf, params.d_ratio, params.amplitude, lock["swing"],
+                            lock.get("guess"))
     terms = {"f_out_hz": params.f_out, "kpd_a_per_rad": params.kpd}
     gain = lambda f: loop.open_loop_gain(params, f)
     model_noise.write_csv(session.folder / "phase_noise.csv", *model_noise.phase_noise(terms, sources, gain))
@@ -627,7 +638,7 @@ def run(session):
     params, found = loop_parameters(session)
     result = {"bw_mhz": loop.unity_gain_frequency(params) / 1e6, "kpd_ua_per_rad": params.kpd * 1e6,
               "kvco_mhz_per_v": params.kvco / 1e6}
-    result.update(jitter_figures(session, params, found["band"], found["tail"], found.get("guess")))
+    result.update(jitter_figures(session, params, found))
     result["cpu_min"] = session.cpu_minutes()
     log(f"noise: jitter {result['jitter_fs']:.1f} fs with the loop at {result['bw_mhz']:.3f} MHz")
     return result

@@ -433,8 +433,10 @@ def tank_spectra(frequency):
 def test_tank_sources_assembly_through_a_stub_session(tmp_path):
     frequency = np.logspace(4, 12, 81)
     session = FakeSession(tmp_path, spectra=tank_spectra(frequency))
-    isf = {"frequency": 8e9, "amplitude": 0.9, "isf_rms": 0.7, "q_max": 3.6e-13}
-    sources, point = noise.tank_sources(session, 16, 16, 0.6, isf)
+    # The ISF run's start-up swing is not the swing in lock, and the held slope is not the tank
+    # swing times the tracking gain, so each figure below reads the one it needs.
+    isf = {"frequency": 8e9, "amplitude": 0.97, "isf_rms": 0.7, "q_max": 3.6e-13}
+    sources, point = noise.tank_sources(session, 16, 16, 0.6, isf, 0.3, 0.9)
     found = {item["name"]: item for item in sources}
     assert point["v(xsspd.hold_p)"] == 0.7
     span = frequency[-1] - frequency[0]
@@ -449,7 +451,7 @@ def test_tank_sources_assembly_through_a_stub_session(tmp_path):
     assert buffer["density"] == approx((1e-16 + folded) / slope ** 2, rel=2e-2)
 
     sampled = found["sspd_sampled"]
-    variance = 1e-18 * span / (0.4 * 0.9) ** 2
+    variance = 1e-18 * span / 0.3 ** 2
     assert sampled["variance"] == approx(variance, rel=1e-3)
     assert sampled["density"] == approx(2 * variance / noise.F_REF, rel=1e-3)
 
@@ -457,6 +459,8 @@ def test_tank_sources_assembly_through_a_stub_session(tmp_path):
     assert found["ptat_bias_tail"]["density"] == approx(1e-24)
     deck = session.decks[-1]
     assert "vhold_p tank_p 0 dc 1.490000 ac 1" in deck and "xbias vdd15 vss i_vco_bias " in deck
+    assert "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi\n" in deck
+    assert "vref ref_source 0 {vdd}\n" in deck
 
 
 def test_vtune_sources_scale_the_gm_by_its_hold_share(tmp_path):
@@ -561,11 +565,12 @@ def test_noise_run_shapes_the_sources_by_the_loop(tmp_path, monkeypatch):
     sources = [flat_source("output_jitter", 1e-34, "out_buffer"), flat_source("vtune_current", 1e-24, "sspd")]
     seen = {}
 
-    def noise_sources(session, band, tail, vtune, isf, hold_share, guess=None):
-        seen["sources"] = (band, tail, vtune, isf["isf_rms"], hold_share)
+    def noise_sources(session, band, tail, vtune, isf, hold_share, held_slope, swing, guess=None):
+        seen["sources"] = (band, tail, vtune, isf["isf_rms"], hold_share, held_slope, swing, guess)
         return sources
 
-    monkeypatch.setattr(noise, "loop_parameters", lambda session: (params, {"band": 13, "tail": 16}))
+    monkeypatch.setattr(noise, "loop_parameters",
+                        lambda session: (params, {"band": 13, "tail": 16, "swing": 0.91, "guess": "* nodesets\n"}))
     monkeypatch.setattr(noise, "impulse_sensitivity", lambda session, band, tail, vtune: {"isf_rms": 0.5})
     monkeypatch.setattr(noise, "noise_sources", noise_sources)
 
@@ -576,7 +581,7 @@ def test_noise_run_shapes_the_sources_by_the_loop(tmp_path, monkeypatch):
             return 2.0
 
     figures = noise.run(Session())
-    assert seen["sources"] == (13, 16, 0.58, 0.5, 0.48)
+    assert seen["sources"] == (13, 16, 0.58, 0.5, 0.48, 0.35, 0.91, "* nodesets\n")
     terms = {"f_out_hz": 8e9, "kpd_a_per_rad": params.kpd}
     expected = model.jitter(terms, sources, lambda f: loop.open_loop_gain(params, f))
     assert figures["jitter_fs"] == approx(expected["jitter_fs"])
