@@ -628,7 +628,7 @@ def jitter_figures(session, params, lock):
     gain = lambda f: loop.open_loop_gain(params, f)
     model_noise.write_csv(session.folder / "phase_noise.csv", *model_noise.phase_noise(terms, sources, gain))
     found = model_noise.jitter(terms, sources, gain)
-    result = {"jitter_fs": found["jitter_fs"]}
+    result = {"jitter_fs": found["jitter_fs"], "isf_rms": isf["isf_rms"]}
     for block, share in sorted(found["share_pct"].items()):
         result[f"noise_share_{re.sub(r'[^a-z0-9]+', '_', block.lower())}_pct"] = share
     return result
@@ -637,7 +637,8 @@ def jitter_figures(session, params, lock):
 def run(session):
     params, found = loop_parameters(session)
     result = {"bw_mhz": loop.unity_gain_frequency(params) / 1e6, "kpd_ua_per_rad": params.kpd * 1e6,
-              "kvco_mhz_per_v": params.kvco / 1e6}
+              "kvco_mhz_per_v": params.kvco / 1e6, "held_swing_v": params.amplitude, "gm_us": params.gm * 1e6,
+              "d_ratio": params.d_ratio, "swing_vpk": found["swing"], "vtune_lock_v": params.vtune_lock}
     result.update(jitter_figures(session, params, found))
     result["cpu_min"] = session.cpu_minutes()
     log(f"noise: jitter {result['jitter_fs']:.1f} fs with the loop at {result['bw_mhz']:.3f} MHz")

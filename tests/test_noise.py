@@ -588,6 +588,8 @@ def test_noise_run_shapes_the_sources_by_the_loop(tmp_path, monkeypatch):
     assert figures["noise_share_out_buffer_pct"] + figures["noise_share_sspd_pct"] == approx(100.0)
     assert figures["noise_share_sspd_pct"] > 0
     assert figures["bw_mhz"] == approx(loop.unity_gain_frequency(params) / 1e6)
+    assert figures["held_swing_v"] == 0.35 and figures["d_ratio"] == 0.48 and figures["swing_vpk"] == 0.91
+    assert figures["gm_us"] == approx(18.0) and figures["vtune_lock_v"] == 0.58 and figures["isf_rms"] == 0.5
     assert figures["cpu_min"] == 2.0
     assert (tmp_path / "phase_noise.csv").exists()
 
