@@ -45,11 +45,11 @@ The noise bench writes phase_noise.csv in its run folder: a column frequency_hz,
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out FOLDER` on commit 92cd0d3, with the follower sspd and the loop filter of R = 8.74 kΩ and five C1 units. Every jitter figure here is an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient. Shares are of the jitter's square.
+Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --out FOLDER` on commit 662f9e2, with the follower sspd and the loop filter of R = 8.74 kΩ and five C1 units. Every jitter figure here is an estimate from the model with simulated sensitivities and the schematic blocks' device noise, not a noise transient. Shares are of the jitter's square.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| folder | build/sim/noise_tt_held | build/sim/noise_slow_held | build/sim/noise_fast_held |
+| folder | build/sim/noise_tt_final | build/sim/noise_slow_final | build/sim/noise_fast_final |
 | Kvco with the sspd sampling (MHz/V) | 214.5 | 195.6 | 203.7 |
 | A from the step (mV/rad) | 299.5 | 216.4 | 333.6 |
 | Gm from the step (µS) | 21.79 | 24.25 | 22.01 |
@@ -65,9 +65,9 @@ Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --
 | share of sspd (%) | 8.5 | 10.8 | 9.4 |
 | share of loop_filter (%) | 1.7 | 2.3 | 1.6 |
 | simulated ns | 130.4 | 130.3 | 130.3 |
-| CPU minutes | 4.77 | 5.40 | 4.75 |
+| CPU minutes | 4.92 | 6.50 | 5.04 |
 
-The estimate stays below the 1100 fs stretch row at every corner, by a factor of 4.7 at slow. Of the sspd's share, the Gm's current into vtune is nearly all (8.0, 10.1 and 8.9% of the square), and the sampled noise is 0.49, 0.68 and 0.48%. The ptat_bias share is the tail current's noise through the pushing gain. doc/plots/phase_noise_tt.png shows the tt run by source.
+The bench prints every figure of this table but the folder and the simulated nanoseconds, which are counted from the run's decks. The runs of commit 92cd0d3, whose bench prints only the loop's Kpd, Kvco and bandwidth beside the jitter, gave the same figures to the digits printed in 4.77, 5.40 and 4.75 CPU minutes. The estimate stays below the 1100 fs stretch row at every corner, by a factor of 4.7 at slow. Of the sspd's share, the Gm's current into vtune is nearly all (8.0, 10.1 and 8.9% of the square), and the sampled noise is 0.49, 0.68 and 0.48%. The ptat_bias share is the tail current's noise through the pushing gain. doc/plots/phase_noise_tt.png shows the tt run of 662f9e2 by source.
 
 ## How the estimate moved
 
@@ -88,4 +88,4 @@ The first column is the bench of commit 014c39f, whose loop took A and Gm from a
 | simulated ns | 139.1 | 130.4 | 130.4 | 139.0 | 130.3 | 130.3 | 139.0 | 130.3 | 130.3 |
 | CPU minutes | 4.99 | 5.51 | 4.77 | 4.90 | 5.96 | 5.40 | 4.27 | 5.72 | 4.75 |
 
-Taking Kpd from the step and Kvco with the sampling raised the loop's bandwidth by 7% at tt and the estimate by 2%. The sampled noise then fell from 59% of the square to under 1%, and the estimate fell by about a third (failure note "Noise bench: sampled noise taken with the followers off"). Replayed on the kept files of the tt run of 92cd0d3 with the old filter, the estimate reads 209.6 fs at 6.69 MHz, so the filter's own part is under 1%. The bench's Kpd and bandwidth now lie within 0.3% of the model bench's runs of commit 868a3c3 (3.204, 2.199 and 3.801 µA/rad and 5.779, 4.083 and 5.904 MHz at tt, slow and fast, as the document "Phase-domain model" gives them in its section "Results", not run here). Its Kvco lies 0.1 to 0.3% above theirs, because its lock vtune comes from two points about 0.6 V rather than the tuning grid. The bench simulates 130.4 ns a corner in place of 139.1 and runs one ngspice process fewer, but the Kvco with the sspd sampling costs more than the six-phase turn saves, and the three corners took 14.9 CPU minutes against the 12 that the CI budget gives the bench (failure note "Noise bench: CPU time with the sampling Kvco").
+Taking Kpd from the step and Kvco with the sampling raised the loop's bandwidth by 7% at tt and the estimate by 2%. The sampled noise then fell from 59% of the square to under 1%, and the estimate fell by about a third (failure note "Noise bench: sampled noise taken with the followers off"). Replayed on the kept files of the tt run of 92cd0d3 with the old filter, the estimate reads 209.6 fs at 6.69 MHz, so the filter's own part is under 1%. The bench's Kpd and bandwidth now lie within 0.3% of the model bench's runs of commit 868a3c3 (3.204, 2.199 and 3.801 µA/rad and 5.779, 4.083 and 5.904 MHz at tt, slow and fast, as the document "Phase-domain model" gives them in its section "Results", not run here). Its Kvco lies 0.1 to 0.3% above theirs, because its lock vtune comes from two points about 0.6 V rather than the tuning grid. The bench simulates 130.4 ns a corner in place of 139.1 and runs one ngspice process fewer, but the Kvco with the sspd sampling costs more than the six-phase turn saves, and the three corners took 14.9 and 16.5 CPU minutes in the runs of 92cd0d3 and 662f9e2 against the 12 that the CI budget gives the bench (failure note "Noise bench: CPU time with the sampling Kvco").

@@ -17,7 +17,7 @@ The plain Kvco about the lock vtune (two points, 1.8 ns) served only the loop ga
 | operating point for the hold deck | 1 run | reused, 0 runs | 1.6 | 0 |
 | whole bench | 27 ngspice runs, 139.1 ns | 26 runs, 130.4 ns | 299.6 | 286.2 |
 
-The bench simulates 130.4 ns a corner in place of 139.1 and took 4.77, 5.40 and 4.75 CPU minutes at tt, slow and fast on commit 92cd0d3, 14.9 for the three corners (runs build/sim/noise_tt_held, noise_slow_held and noise_fast_held). That is still above the 4 a corner that the budget gives it.
+The bench simulates 130.4 ns a corner in place of 139.1 and took 4.77, 5.40 and 4.75 CPU minutes at tt, slow and fast on commit 92cd0d3, 14.9 for the three corners (runs build/sim/noise_tt_held, noise_slow_held and noise_fast_held). The same bench with more figures printed, on commit 662f9e2, took 4.92, 6.50 and 5.04, 16.5 for the three (build/sim/noise_CORNER_final). That is still above the 4 a corner that the budget gives it. The best figure so far is 14.9 CPU minutes for the three corners, at 130.3 ns a corner.
 
 ## What is left
 
