@@ -1,6 +1,6 @@
 # Noise bench: CPU time with the sampling Kvco
 
-The architecture's CI budget gives the noise bench 12 CPU minutes for all three corners, 4 a corner. Before this change it simulated 139.1 ns a corner, and it took 4.99 CPU minutes at tt on a quiet machine (commit 014c39f, build/sim/noise_tt_base) and 9.7, 11.7 and 10.1 under load in the run of 945abbf. The loop gain now takes Kvco with the sspd enabled and sampling, as the model bench does. That run holds two points of one whole reference period each after one period of settling, 17.1 ns in place of the 1.8 ns of the plain Kvco, so the bench had to give time back elsewhere to stay level.
+The architecture's CI budget gives the noise bench 12 CPU minutes for all three corners, 4 a corner. Before this change it simulated 139.1 ns a corner, and it took 4.99 CPU minutes at tt (commit 014c39f, build/sim/noise_tt_base) and 9.7, 11.7 and 10.1 under load in the run of 945abbf. The loop gain now takes Kvco with the sspd enabled and sampling, as the model bench does. That run holds two points of one whole reference period each after one period of settling, 17.1 ns in place of the 1.8 ns of the plain Kvco, so the bench had to give time back elsewhere to stay level.
 
 Every count below is from the decks of the runs (the tran stop times of each deck, summed), and every CPU figure from the bench's own per-deck log in command.log. CPU seconds move by up to half with the machine's load, so each step also gives its count.
 
