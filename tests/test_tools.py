@@ -60,6 +60,12 @@ def test_status_is_signoffs_own(run):
     assert rows["tank_low_edge"][-1] == "failed"
 
 
+def test_model_rows_are_marked_as_model(run):
+    _, rows = table(run)
+    assert rows["jitter"][4:] == ["319.1", "322.5", "model, schematic blocks", "met on the schematic"]
+    assert rows["dz_gap"][6] == "schematic"
+
+
 def test_row_without_about_is_found_by_name(run):
     _, rows = table(run)
     assert rows["slicer_duty_max"][1:3] == ["slicer.duty_pct", "at most 51"]

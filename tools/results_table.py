@@ -10,6 +10,10 @@ import tomllib
 from pathlib import Path
 
 
+# Benches whose figures come from the phase-domain model, with its parameters measured on the blocks
+MODEL_BENCHES = ("model", "noise")
+
+
 class RunError(Exception):
     pass
 
@@ -106,6 +110,8 @@ def results(folder, commit, machine, config, root="."):
         cells = [values[(row["name"], corner)]["value"] if (row["name"], corner) in values else ""
                  for corner in corners]
         sources = sorted({values[key]["netlist"] for key in values if key[0] == row["name"]})
+        if row["figure"].split(".")[0] in MODEL_BENCHES:
+            sources = [f"model, {source} blocks" for source in sources]
         lines.append(f"| {row['name']} | {row['figure']} | {line['Limit']} | {line['Unit']} | " + " | ".join(cells)
                      + f" | {', '.join(sources)} | {line['Status']} |")
     lines += ["", "Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json."]

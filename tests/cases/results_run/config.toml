@@ -26,3 +26,10 @@ figure = "loop.cpu_min"
 max = 30
 unit = "min"
 about = "CPU minutes of the loop bench at one corner"
+
+[[spec]]
+name = "jitter"
+figure = "noise.jitter_fs"
+max = 1500
+unit = "fs"
+about = "model: integrated 10 kHz to 100 MHz"
