@@ -165,13 +165,13 @@ npn13G2 emitter followers, AC-coupled to the tank, charge a hold capacitor to th
 
 | Figure at tt | Value |
 |---|---|
-| trip, peak per side | 0.4508 V (bisection to 0.3 mV) |
+| trip, peak per side | 0.4498 V (bisection to 0.3 mV) |
 | decision 2% above and below the trip | high and low, held over three clock edges |
 | power, both rails, bias excluded | 0.115 mW |
-| input capacitance per tank node | 4.4 fF |
-| highest V_CE | 1.00 V |
+| input capacitance per tank node | 13.3 fF |
+| highest V_CE | 1.01 V |
 
-Run: `benches/amp_detect_tb.sp` by `make decks` on commit 1694ad0 (design deck, schematic).
+Run: `benches/amp_detect_tb.sp` at tt, run as `make decks` runs it, on commit 4bc9ca0 (design deck, schematic). The coupling divider of 18 fF over 37 fF loads each tank node with about three times the 4.4 fF of the earlier divider.
 
 ### div_cml2, cml2cmos and div4
 
