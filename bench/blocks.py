@@ -138,33 +138,6 @@ def oscillator_gain(session):
             "swings": dict(swings), "tail_push": push}
 
 
-def lock_gain(session):
-    """Band, tail, lock vtune, the local Kvco there and the swing, without the tuning grid.
-
-    The lock vtune is the straight line through two points 25 mV either side of 0.6 V, taken to
-    the target, and Kvco is then measured about it.
-    """
-    guess = oscillator.nodeset(session)
-    measured = {}
-    band = oscillator.find_band(session, measured, guess)
-    tail, swings = oscillator.trim_tail(session, band, measured[band], guess)
-    start = oscillator.kick(swings[tail], F_TARGET)
-    guess += GMIN_STEPS
-    vtunes = (0.6 - KVCO_HALF_STEP, 0.6 + KVCO_HALF_STEP)
-    results = oscillator.simulate(session, "kvco_centre", [(band, tail, vtune, start) for vtune in vtunes],
-                                  oscillator.SETTLE, oscillator.WINDOW, guess)
-    low, high = (frequency for frequency, _ in results)
-    slope = (high - low) / (2 * KVCO_HALF_STEP)
-    if not slope > 0:
-        raise MeasureError(f"the tuning curve falls about 0.6 V ({slope / 1e6:.1f} MHz/V)")
-    lock = 0.6 + (F_TARGET - (low + high) / 2) / slope
-    if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= lock <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
-        raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
-    kvco, swing = local_gain(session, band, tail, lock, start, guess)
-    log(f"noise: band {band}, tail {tail}, lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V, {swing:.3f} V")
-    return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco, "swing": swing, "guess": guess}
-
-
 def local_gain(session, band, tail, vtune, start, guess="", sampling=False):
     """Kvco at vtune from two points half a step either side, and the mean swing of the two.
 

@@ -564,26 +564,6 @@ def test_zone_stimulus_puts_fdiv_late_for_a_positive_error():
     assert divided_edge - reference_edge == pytest.approx(200e-12, abs=1e-15)
 
 
-# the noise bench's lean oscillator path
-
-def test_lock_gain_takes_the_line_through_two_points_to_the_target(monkeypatch):
-    calls = []
-
-    def simulate(session, name, points, settle, window, guess):
-        calls.append(name)
-        # 200 MHz/V through 7.99 GHz at 0.6 V
-        return [(7.99e9 + 200e6 * (vtune - 0.6), 0.9) for _, _, vtune, _ in points]
-
-    monkeypatch.setattr(blocks.oscillator, "nodeset", lambda session: "")
-    monkeypatch.setattr(blocks.oscillator, "find_band", lambda session, measured, guess: measured.update({13: 7.99e9}) or 13)
-    monkeypatch.setattr(blocks.oscillator, "trim_tail", lambda session, band, frequency, guess: (18, {18: 0.93}))
-    monkeypatch.setattr(blocks.oscillator, "simulate", simulate)
-    found = blocks.lock_gain(None)
-    assert found["vtune_lock"] == pytest.approx(0.65)
-    assert found["kvco"] == pytest.approx(200e6) and (found["band"], found["tail"]) == (13, 18)
-    assert calls == ["kvco_centre", "kvco_lock"]
-
-
 def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6, sampling_slope=220e6):
     runs = []
 
@@ -636,16 +616,6 @@ def test_oscillator_gain_runs_an_outer_point_whose_slope_lies_in_the_window(monk
     blocks.oscillator_gain(None)
     assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock", "kvco_sampling", "kvco_grid_outer"]
     assert runs[3][1] == [0.425, 0.775]
-
-
-def test_lock_gain_refuses_a_lock_outside_the_window(monkeypatch):
-    monkeypatch.setattr(blocks.oscillator, "nodeset", lambda session: "")
-    monkeypatch.setattr(blocks.oscillator, "find_band", lambda session, measured, guess: measured.update({13: 7.9e9}) or 13)
-    monkeypatch.setattr(blocks.oscillator, "trim_tail", lambda session, band, frequency, guess: (18, {18: 0.93}))
-    monkeypatch.setattr(blocks.oscillator, "simulate", lambda session, name, points, settle, window, guess:
-                        [(7.9e9 + 200e6 * (vtune - 0.6), 0.9) for _, _, vtune, _ in points])
-    with pytest.raises(MeasureError):
-        blocks.lock_gain(None)
 
 
 # amp_detect's threshold
