@@ -473,3 +473,23 @@ def band_model(measured):
     return 1 / np.sqrt(offset + slope * np.arange(BANDS))
 
 
+
+
+# cost
+
+TRAN_LINE = re.compile(r"^tran\s+\S+\s+(\S+)", re.M)
+
+
+def simulated_ns(session):
+    """Transient nanoseconds asked of the oscillator in every deck of the session's folder."""
+    total = 0.0
+    for path in sorted(session.folder.glob("*.sp")):
+        text = path.read_text(errors="replace")
+        if "\nxvco " not in text:
+            continue
+        for stop in TRAN_LINE.findall(text.split(".control", 1)[-1]):
+            try:
+                total += float(stop)
+            except ValueError:
+                raise MeasureError(f"{path.name}: unreadable transient stop {stop!r}") from None
+    return total * 1e9

@@ -8,12 +8,15 @@ from . import sim
 from .deck import F_TARGET
 from .measure import MeasureError, crossings
 from .oscillator import (BANDS, SETTLE, STEP, STRAIGHT_TO_GMIN, SWING_EXPONENT, SWING_TARGET, TAIL_SEARCH_START,
-                         TRIM_SETTLE, TRIM_WINDOW, WINDOW, band_model, circuit, collector_emitter_peak, find_band, hbt_terminals, kick, log, nodeset,
-                         run_points, simulate, swing, tail_current, transients, trim_tail)
+                         WINDOW, band_model, circuit, collector_emitter_peak, find_band, hbt_terminals, kick, log, nodeset,
+                         run_points, simulated_ns, swing, tail_current, transients, trim_tail)
 
 VTUNE = (0.3, 0.6, 0.9)
 SEARCH_SLACK = 8e6
-LOCAL_SPAN = 0.025
+
+# Every band is swept at both ends of the tune window, which is all that the tank edges and band
+# overlap need. Only the bands that band search may accept are run at 0.6 V as well, for the reach.
+EDGES = (VTUNE[0], VTUNE[2])
 
 # A sweep point is read from the first three rising tank crossings after the settle, and its run
 # stops 3.3 cycles of the band model's frequency after the settle. In the run of 6e9499e the third
@@ -58,15 +61,6 @@ def newton_fails(session, name="band_search0"):
 
 # measurements
 
-def _table(table):
-    table = np.asarray(table, dtype=float)
-    if table.ndim != 2 or table.shape[1] != len(VTUNE) or table.shape[0] < 2:
-        raise MeasureError(f"a band table needs one row per band and {len(VTUNE)} columns")
-    if not np.all(np.isfinite(table)) or np.any(table <= 0):
-        raise MeasureError("the band table holds a missing or non-positive frequency")
-    return table
-
-
 def sweep_frequency(time, difference, start, count=SWEEP_CROSSINGS):
     """Mean frequency over the first count rising zero crossings after start."""
     edges = crossings(time, difference, 0.0, "rise")
@@ -83,19 +77,19 @@ def sweep_stop(frequency, settle=SETTLE, cycles=SWEEP_CYCLES, step=STEP):
     return float(np.ceil(round((settle + cycles / frequency) / step, 6)) * step)
 
 
-def sweep(session, points, expected, guess):
+def sweep(session, points, expected, guess, name="sweep"):
     """(frequency, swing) of each sweep point, each run to its own stop.
 
     A point that runs slower than the band model expects can lack its third crossing. Such points
     are run once more, together, over the whole settle and window of the band search.
     """
     stops = [sweep_stop(frequency) for frequency in expected]
-    runs = list(zip(points, stops, run_points(session, "sweep", points, stops, guess)))
+    runs = list(zip(points, stops, run_points(session, name, points, stops, guess)))
     slow = [index for index, (_, stop, vectors) in enumerate(runs) if not enough_crossings(vectors, SETTLE)]
     if slow:
-        log(f"sweep: {len(slow)} points lack {SWEEP_CROSSINGS} crossings before their stop, run again to "
+        log(f"{name}: {len(slow)} points lack {SWEEP_CROSSINGS} crossings before their stop, run again to "
             f"{(SETTLE + WINDOW) * 1e9:g} ns")
-        again = run_points(session, "sweep_again", [points[index] for index in slow], [SETTLE + WINDOW] * len(slow), guess)
+        again = run_points(session, f"{name}_again", [points[index] for index in slow], [SETTLE + WINDOW] * len(slow), guess)
         for index, vectors in zip(slow, again):
             runs[index] = (points[index], SETTLE + WINDOW, vectors)
     results = []
@@ -106,7 +100,7 @@ def sweep(session, points, expected, guess):
             results.append((sweep_frequency(time, difference, SETTLE), swing(time, difference, SETTLE, stop)))
         except MeasureError as error:
             raise MeasureError(f"point {point}: {error}") from None
-    log(f"sweep: {len(points)} points, {sum(stop for _, stop, _ in runs) * 1e9:.2f} simulated ns")
+    log(f"{name}: {len(points)} points, {sum(stop for _, stop, _ in runs) * 1e9:.2f} simulated ns")
     return results
 
 
@@ -115,55 +109,92 @@ def enough_crossings(vectors, start, count=SWEEP_CROSSINGS):
     return np.count_nonzero(edges >= start) >= count
 
 
-def band_steps(table):
-    """Step from each band to the next code at 0.6 V, positive when the next code is lower in frequency."""
-    table = _table(table)
-    return table[:-1, 1] - table[1:, 1]
+def _edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 2 or edges.shape[1] != len(EDGES) or edges.shape[0] < 2:
+        raise MeasureError(f"a band table needs one row per band and {len(EDGES)} columns")
+    if not np.all(np.isfinite(edges)) or np.any(edges <= 0):
+        raise MeasureError("the band table holds a missing or non-positive frequency")
+    return edges
 
 
-def overlap_min_pct(table):
+def band_steps(edges):
+    """Step from each band to the next code, the mean of the steps at both ends of the tune window.
+
+    Positive when the next code is lower in frequency.
+    """
+    edges = _edges(edges)
+    return (edges[:-1] - edges[1:]).mean(axis=1)
+
+
+def overlap_min_pct(edges):
     """Least overlap of a band with the next code's band, as a share of the step between them.
 
     A pair whose next code is not lower in frequency counts as -100 %, because band search
     cannot step through it.
     """
-    table = _table(table)
-    steps = band_steps(table)
+    edges = _edges(edges)
     overlaps = []
-    for band, step in enumerate(steps):
+    for band, step in enumerate(band_steps(edges)):
         if step <= 0:
             overlaps.append(-100.0)
             continue
-        higher, lower = table[band], table[band + 1]
-        overlaps.append(100.0 * (lower.max() - higher.min()) / step)
+        overlaps.append(100.0 * (edges[band + 1, 1] - edges[band, 0]) / step)
     return float(min(overlaps))
 
 
-def search_tolerance(table):
+def search_tolerance(edges):
     """Distance from the target at which band search may still accept a band."""
-    return float(band_steps(table).max() / 2 + SEARCH_SLACK)
+    return float(band_steps(edges).max() / 2 + SEARCH_SLACK)
 
 
-def reach_margin(table, target=F_TARGET):
-    """Least reach from 0.6 V, either way, over the bands search may accept, less the tolerance."""
-    table = _table(table)
-    tolerance = search_tolerance(table)
-    near = np.abs(table[:, 1] - target) <= tolerance
-    if not np.any(near):
+def reach_candidates(edges, target=F_TARGET):
+    """Bands whose tune window comes within the search tolerance of the target.
+
+    A band's 0.6 V point lies inside its window, so every band that band search may accept is
+    among these.
+    """
+    edges = _edges(edges)
+    tolerance = search_tolerance(edges)
+    distance = np.maximum(edges[:, 0] - target, 0) + np.maximum(target - edges[:, 1], 0)
+    return [int(band) for band in np.nonzero(distance <= tolerance)[0]]
+
+
+def _rows(edges, middle):
+    edges = _edges(edges)
+    if not middle:
+        raise MeasureError("no band has a 0.6 V point")
+    rows = {}
+    for band, frequency in middle.items():
+        if not 0 <= band < len(edges) or not (np.isfinite(frequency) and frequency > 0):
+            raise MeasureError(f"band {band} has no valid 0.6 V point")
+        rows[band] = np.array([edges[band, 0], frequency, edges[band, 1]])
+    return rows
+
+
+def reach_margin(edges, middle, target=F_TARGET):
+    """Least reach from 0.6 V, either way, over the bands search may accept, less the tolerance.
+
+    middle maps a band to its frequency at 0.6 V, and must hold every candidate band.
+    """
+    tolerance = search_tolerance(edges)
+    rows = _rows(edges, middle)
+    missing = set(reach_candidates(edges, target)) - set(rows)
+    if missing:
+        raise MeasureError(f"bands {sorted(missing)} lack their 0.6 V point")
+    near = [row for row in rows.values() if abs(row[1] - target) <= tolerance]
+    if not near:
         raise MeasureError(f"no band lies within {tolerance / 1e6:.1f} MHz of {target / 1e9:g} GHz")
-    reach = np.minimum(table[near, 2] - table[near, 1], table[near, 1] - table[near, 0])
-    return float(reach.min() - tolerance)
+    return float(min(min(row[2] - row[1], row[1] - row[0]) for row in near) - tolerance)
 
 
-def nearest_band(table, target=F_TARGET):
-    table = _table(table)
-    return int(np.argmin(np.abs(table[:, 1] - target)))
+def nearest_band(middle, target=F_TARGET):
+    return int(min(middle, key=lambda band: abs(middle[band] - target)))
 
 
-def kvco(table, target=F_TARGET):
+def kvco(edges, middle, target=F_TARGET):
     """Tuning slope in Hz/V of the band nearest the target, between 0.6 V and the neighbour toward the target."""
-    table = _table(table)
-    row = table[nearest_band(table, target)]
+    row = _rows(edges, middle)[nearest_band(middle, target)]
     if target >= row[1]:
         return float((row[2] - row[1]) / (VTUNE[2] - VTUNE[1]))
     return float((row[1] - row[0]) / (VTUNE[1] - VTUNE[0]))
@@ -180,11 +211,6 @@ def lock_vtune(row, target=F_TARGET):
     if not inside:
         raise MeasureError(f"the band does not reach {target / 1e9:g} GHz between {VTUNE[0]} and {VTUNE[-1]} V")
     return float(min(inside, key=lambda root: abs(root - VTUNE[1])))
-
-
-def local_kvco(below, above, span=LOCAL_SPAN):
-    """Slope in Hz/V from the frequencies at span below and above the lock point."""
-    return float((above - below) / (2 * span))
 
 
 def rtl_tail_max(path=None):
@@ -228,59 +254,58 @@ def run(session):
     log(f"tail trimmed to code {tail}")
 
     reference = swings.get(tail, SWING_TARGET)
-    points = []
-    expected = []
-    for each in range(BANDS):
+
+    def point(each, vtune):
         amplitude = reference * (estimate[each] / estimate[band]) ** SWING_EXPONENT
-        points += [(each, tail, vtune, kick(amplitude, estimate[each])) for vtune in VTUNE]
-        expected += [estimate[each]] * len(VTUNE)
-    results = sweep(session, points, expected, guess)
+        return (each, tail, vtune, kick(amplitude, estimate[each]))
 
-    table = np.array([frequency for frequency, _ in results]).reshape(BANDS, len(VTUNE))
-    swing_table = np.array([amplitude for _, amplitude in results]).reshape(BANDS, len(VTUNE))
+    # both ends of every band
+    points = [point(each, vtune) for each in range(BANDS) for vtune in EDGES]
+    results = sweep(session, points, [estimate[each] for each, *_ in points], guess)
+    edges = np.array([frequency for frequency, _ in results]).reshape(BANDS, len(EDGES))
     for each in range(BANDS):
-        log(f"band {each}: " + ", ".join(f"{f / 1e9:.4f} GHz at {v} V" for f, v in zip(table[each], VTUNE))
-            + f", swing {swing_table[each, 1]:.3f} V")
-    if nearest_band(table) != band:
-        log(f"the sweep puts band {nearest_band(table)} nearest the target, the search chose band {band}")
+        log(f"band {each}: " + ", ".join(f"{f / 1e9:.4f} GHz at {v} V" for f, v in zip(edges[each], EDGES)))
 
-    slope = None
+    # 0.6 V on the bands that band search may accept, and on the band it chose
+    chosen = sorted(set(reach_candidates(edges)) | {band})
+    points = [point(each, VTUNE[1]) for each in chosen]
+    results = sweep(session, points, [estimate[each] for each in chosen], guess, name="middle")
+    middle = {each: frequency for each, (frequency, _) in zip(chosen, results)}
+    swing_middle = {each: amplitude for each, (_, amplitude) in zip(chosen, results)}
+    for each in chosen:
+        log(f"band {each}: {middle[each] / 1e9:.4f} GHz at {VTUNE[1]} V, swing {swing_middle[each]:.3f} V")
+    if nearest_band(middle) != band:
+        log(f"the sweep puts band {nearest_band(middle)} nearest the target, the search chose band {band}")
+
     try:
-        vtune = lock_vtune(table[band])
+        vtune = lock_vtune([edges[band, 0], middle[band], edges[band, 1]])
     except MeasureError as error:
         vtune = None
-        log(f"kvco_local_mhz_per_v and lock_vtune_v left out: band {band}: {error}")
-    if vtune is not None:
-        (below, _), (above, _) = simulate(session, "local", [(band, tail, vtune + offset, kick(reference, F_TARGET))
-                                                             for offset in (-LOCAL_SPAN, LOCAL_SPAN)],
-                                          TRIM_SETTLE, TRIM_WINDOW, guess)
-        log(f"band {band} locks at {vtune:.3f} V, {below / 1e9:.4f} and {above / 1e9:.4f} GHz "
-            f"at {LOCAL_SPAN * 1e3:g} mV either side")
-        slope = local_kvco(below, above) / 1e6
+        log(f"lock_vtune_v left out: band {band}: {error}")
 
     top = reference * (estimate[0] / estimate[band]) ** SWING_EXPONENT * tail_current(tail_max) / tail_current(tail)
     vce, device = stress(session, tail_max, top, estimate[0], guess)
     log(f"band 0, tail {tail_max}, {STRESS_VTUNE} V: {vce:.3f} V collector to emitter at {device}")
 
-    steps = band_steps(table)
+    steps = band_steps(edges)
     try:
-        reach = reach_margin(table) / 1e6
+        reach = reach_margin(edges, middle) / 1e6
     except MeasureError as error:
         reach = None
         log(f"reach_margin_mhz left out: {error}")
     # a figure with no value in this run is left out, and the log says why
     figures = {
-        "fmin_ghz": float(table[:, 0].min() / 1e9),
-        "fmax_ghz": float(table[:, 2].max() / 1e9),
-        "overlap_min_pct": overlap_min_pct(table),
+        "fmin_ghz": float(edges[:, 0].min() / 1e9),
+        "fmax_ghz": float(edges[:, 1].max() / 1e9),
+        "overlap_min_pct": overlap_min_pct(edges),
         "reach_margin_mhz": reach,
-        "kvco_mhz_per_v": kvco(table) / 1e6,
-        "kvco_local_mhz_per_v": slope,
+        "kvco_mhz_per_v": kvco(edges, middle) / 1e6,
         "lock_vtune_v": vtune,
         "vce_max_v": vce,
         "band_step_max_mhz": float(steps.max() / 1e6),
         "tail_code": float(tail),
-        "swing_vpk": float(swing_table[band, 1]),
+        "swing_vpk": float(swing_middle[band]),
+        "simulated_ns": simulated_ns(session),
         "cpu_min": session.cpu_minutes(),
     }
     return {name: value for name, value in figures.items() if value is not None}

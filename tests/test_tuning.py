@@ -9,9 +9,13 @@ from bench.sim import Session, SimulationError
 
 
 def linear_table(top=8.7e9, step=45e6, reach=60e6, bands=32):
-    """Evenly stepped bands, each tuning reach either side of its 0.6 V point."""
+    """Evenly stepped bands, each tuning reach either side of its 0.6 V point: 0.3 V, then 0.9 V."""
     middle = top - step * np.arange(bands)
-    return np.column_stack([middle - reach, middle, middle + reach])
+    return np.column_stack([middle - reach, middle + reach])
+
+
+def middles(top=8.7e9, step=45e6, bands=32):
+    return {band: top - step * band for band in range(bands)}
 
 
 def test_swing_of_a_sine_with_offset():
@@ -61,52 +65,108 @@ def test_overlap_of_a_band_out_of_order_fails():
     assert tuning.overlap_min_pct(table) == -100.0
 
 
+def test_overlap_step_is_the_mean_of_both_ends():
+    # band 6 tunes 5 MHz less each way, so its steps are 40 and 50 MHz at the two ends
+    table = linear_table()
+    table[6, 0] += 5e6
+    table[6, 1] -= 5e6
+    assert tuning.band_steps(table)[5] == pytest.approx(45e6)
+    assert tuning.band_steps(table)[6] == pytest.approx(45e6)
+    # (60 + 55 - 45) / 45 on both of its pairs
+    assert tuning.overlap_min_pct(table) == pytest.approx(100 * 70 / 45)
+
+
 def test_band_steps_are_positive_downward():
     steps = tuning.band_steps(linear_table())
     assert steps == pytest.approx(np.full(31, 45e6))
+    assert tuning.band_steps(linear_table()[::-1]) == pytest.approx(np.full(31, -45e6))
+
+
+TOP = 8.0e9 + 10 * 45e6
+
+
+def test_reach_candidates_hold_every_band_search_may_accept():
+    # tolerance 45 / 2 + 8 = 30.5 MHz; band 10 sits on the target, bands 9 and 11 reach within 60 MHz
+    assert tuning.reach_candidates(linear_table(top=TOP)) == [8, 9, 10, 11, 12]
+    assert tuning.reach_candidates(linear_table(top=TOP, reach=20e6)) == [9, 10, 11]
+    assert tuning.reach_candidates(linear_table(top=7.5e9)) == []
 
 
 def test_reach_margin_of_even_bands():
     # tolerance 45 / 2 + 8 = 30.5 MHz, reach 60 MHz
-    assert tuning.reach_margin(linear_table(top=8.0e9 + 10 * 45e6)) == pytest.approx(60e6 - 30.5e6)
+    assert tuning.reach_margin(linear_table(top=TOP), middles(top=TOP)) == pytest.approx(60e6 - 30.5e6)
 
 
 def test_reach_margin_takes_the_shorter_side_of_each_band():
-    table = linear_table(top=8.0e9 + 10 * 45e6)
-    table[10, 0] = table[10, 1] - 40e6
-    assert tuning.reach_margin(table) == pytest.approx(40e6 - 30.5e6)
-    table = linear_table(top=8.0e9 + 10 * 45e6)
-    table[10, 2] = table[10, 1] + 35e6
-    assert tuning.reach_margin(table) == pytest.approx(35e6 - 30.5e6)
+    # the shorter end also widens the step beside it: 55 MHz below, so 35.5 MHz of tolerance
+    table = linear_table(top=TOP)
+    table[10, 0] = 8.0e9 - 40e6
+    assert tuning.search_tolerance(table) == pytest.approx(35.5e6)
+    assert tuning.reach_margin(table, middles(top=TOP)) == pytest.approx(40e6 - 35.5e6)
+    # 57.5 MHz above, so 36.75 MHz
+    table = linear_table(top=TOP)
+    table[10, 1] = 8.0e9 + 35e6
+    assert tuning.search_tolerance(table) == pytest.approx(36.75e6)
+    assert tuning.reach_margin(table, middles(top=TOP)) == pytest.approx(35e6 - 36.75e6)
+
+
+def test_reach_margin_reads_only_bands_within_the_tolerance():
+    # band 9 sits 0.5 MHz below its top end, 104.5 MHz above the target, so its short reach does not count
+    middle = {band: value for band, value in middles(top=TOP).items() if band in (8, 9, 10, 11, 12)}
+    middle[9] = 8.105e9 - 0.5e6
+    assert tuning.reach_margin(linear_table(top=TOP), middle) == pytest.approx(60e6 - 30.5e6)
+    # moved to 30 MHz above the target it counts, with 45 MHz down to its 0.3 V end
+    middle[9] = 8.0e9 + 30e6
+    assert tuning.reach_margin(linear_table(top=TOP), middle) == pytest.approx(45e6 - 30.5e6)
+
+
+def test_reach_margin_needs_every_candidate_at_0_6_volts():
+    middle = middles(top=TOP)
+    del middle[11]
+    with pytest.raises(MeasureError, match="11"):
+        tuning.reach_margin(linear_table(top=TOP), middle)
 
 
 def test_reach_margin_needs_a_band_near_the_target():
     with pytest.raises(MeasureError):
-        tuning.reach_margin(linear_table(top=7.5e9))
+        tuning.reach_margin(linear_table(top=7.5e9), middles(top=7.5e9))
 
 
 def test_kvco_uses_the_neighbour_toward_the_target():
-    table = linear_table(top=8.0e9 + 10 * 45e6 - 5e6)
-    table[10] = [table[10, 1] - 54e6, table[10, 1], table[10, 1] + 60e6]
-    assert tuning.kvco(table) == pytest.approx(200e6)
-    table = linear_table(top=8.0e9 + 10 * 45e6 + 5e6)
-    table[10] = [table[10, 1] - 54e6, table[10, 1], table[10, 1] + 60e6]
-    assert tuning.kvco(table) == pytest.approx(180e6)
+    top = TOP - 5e6
+    table = linear_table(top=top)
+    middle = middles(top=top)
+    table[10] = [middle[10] - 54e6, middle[10] + 60e6]
+    assert tuning.kvco(table, middle) == pytest.approx(200e6)
+    top = TOP + 5e6
+    table = linear_table(top=top)
+    middle = middles(top=top)
+    table[10] = [middle[10] - 54e6, middle[10] + 60e6]
+    assert tuning.kvco(table, middle) == pytest.approx(180e6)
 
 
 def test_kvco_sign_follows_the_table():
-    table = linear_table(top=8.0e9 + 10 * 45e6)[:, ::-1]
-    assert tuning.kvco(table) < 0
+    table = linear_table(top=TOP)[:, ::-1]
+    assert tuning.kvco(table, middles(top=TOP)) < 0
 
 
 def test_tables_with_gaps_are_refused():
     table = linear_table()
     table[3, 1] = np.nan
-    for function in (tuning.overlap_min_pct, tuning.reach_margin, tuning.kvco, tuning.band_steps):
+    for function in (tuning.overlap_min_pct, tuning.band_steps, tuning.reach_candidates):
         with pytest.raises(MeasureError):
             function(table)
+    for function in (tuning.reach_margin, tuning.kvco):
+        with pytest.raises(MeasureError):
+            function(table, middles())
+        with pytest.raises(MeasureError):
+            function(linear_table(top=TOP), {10: np.nan})
+        with pytest.raises(MeasureError):
+            function(linear_table(top=TOP), {})
     with pytest.raises(MeasureError):
-        tuning.overlap_min_pct(linear_table()[:, :2])
+        tuning.overlap_min_pct(linear_table()[:, :1])
+    with pytest.raises(MeasureError):
+        tuning.overlap_min_pct(np.column_stack([linear_table(), linear_table()[:, 0]]))
 
 
 def test_kick_scales_with_amplitude_and_coil_quality():
@@ -134,12 +194,6 @@ def test_lock_vtune_outside_the_window_fails():
         tuning.lock_vtune([7.90e9, 7.92e9, 7.95e9])
     with pytest.raises(MeasureError):
         tuning.lock_vtune([7.90e9, np.nan, 8.05e9])
-
-
-def test_local_kvco_spans_twice_the_offset():
-    assert tuning.LOCAL_SPAN == pytest.approx(0.025)
-    assert tuning.local_kvco(8e9 - 4.75e6, 8e9 + 4.75e6) == pytest.approx(190e6)
-    assert tuning.local_kvco(8e9 + 4.75e6, 8e9 - 4.75e6) == pytest.approx(-190e6)
 
 
 NETLIST = """* cells
@@ -323,9 +377,12 @@ def test_stub_run_assembles_every_figure(tmp_path):
     # 8 GHz where 190 (v - 0.6) + 150 (v - 0.6)^2 makes up the 20 MHz that band 16 lacks
     lock = 0.6 + (-190 + np.sqrt(190 ** 2 + 4 * 150 * 20)) / 300
     assert figures["lock_vtune_v"] == pytest.approx(lock, abs=2e-3)
-    assert figures["kvco_local_mhz_per_v"] == pytest.approx(190 + 300 * (lock - 0.6), abs=1.0)
-    local = [vtune for name, _, _, vtune in session.points if name == "local"]
-    assert local == pytest.approx([lock - 0.025, lock + 0.025], abs=2e-3)
+    assert "kvco_local_mhz_per_v" not in figures
+
+    # 0.6 V only on the bands within 45 / 2 + 8 MHz of the target at some tune voltage
+    middle = [(band, tail, vtune) for name, band, tail, vtune in session.points if name == "middle"]
+    assert middle == [(band, 16, 0.6) for band in (14, 15, 16, 17)]
+    assert figures["reach_margin_mhz"] == pytest.approx(190 * 0.3 - 150 * 0.09 - 30.5, abs=0.5)
 
     # chord towards the target: band 16 sits below 8 GHz, so 0.6 to 0.9 V
     assert figures["kvco_mhz_per_v"] == pytest.approx((190 * 0.3 + 150 * 0.09) / 0.3, abs=1.0)
@@ -338,7 +395,7 @@ def test_stub_run_assembles_every_figure(tmp_path):
 def test_sweep_points_stop_soon_after_their_third_crossing(tmp_path):
     _, session = stub_run(tmp_path)
     sweep = [point for point in session.points if point[0] == "sweep"]
-    assert len(sweep) == 3 * oscillator.BANDS
+    assert [point[1:] for point in sweep] == [(band, 16, vtune) for band in range(oscillator.BANDS) for vtune in (0.3, 0.9)]
     for band in (0, 16, 31):
         stop = tuning.sweep_stop(stub_frequency(band, 0.6))
         assert oscillator.SETTLE + 3 / stub_frequency(band, 0.3) < stop < oscillator.SETTLE + 3.4 / stub_frequency(band, 0.6)
@@ -378,7 +435,7 @@ def test_a_point_slower_than_the_band_model_is_run_again(tmp_path):
 
     figures, session = stub_run(tmp_path, frequency=slow_band)
     again = [point for point in session.points if point[0] == "sweep_again"]
-    assert [point[1] for point in again] == [20, 20, 20]
+    assert [point[1] for point in again] == [20, 20]
     assert figures["overlap_min_pct"] < 0
 
 
@@ -390,10 +447,8 @@ def gap_frequency(band, vtune):
 
 def test_stub_run_without_a_band_at_the_target_prints_the_rest(tmp_path, capsys):
     figures, session = stub_run(tmp_path, frequency=gap_frequency)
-    assert "kvco_local_mhz_per_v" not in figures
     assert "lock_vtune_v" not in figures
-    assert not [name for name, *_ in session.points if name == "local"]
-    assert "kvco_local_mhz_per_v and lock_vtune_v left out" in capsys.readouterr().err
+    assert "lock_vtune_v left out" in capsys.readouterr().err
 
     # band 8 tops out at 7.646 GHz, below the 7.979 GHz floor of band 7
     assert figures["overlap_min_pct"] == pytest.approx(100 * (7.646 - 7.979) / 0.345, abs=0.5)
@@ -590,3 +645,16 @@ def test_a_rising_trim_point_is_run_over_the_whole_window(tmp_path):
     (_, expected), = oscillator.simulate(whole, "whole", [(13, 17, 0.6, 0.045)], oscillator.TRIM_SETTLE,
                                          oscillator.TRIM_WINDOW)
     assert value == expected
+
+
+# simulated time
+
+def test_simulated_ns_sums_the_oscillator_decks_only(tmp_path):
+    session = StubSession(tmp_path)
+    (tmp_path / "sweep.sp").write_text("* sweep\nxvco a b vco\n.control\ntran 2.5e-12 7.125e-10 0 2.5e-12\n"
+                                       "alter vvtune dc=0.9\ntran 2.5e-12 9e-10 0 2.5e-12\nquit\n.endc\n")
+    (tmp_path / "pulling_slicer.sp").write_text("* slicer\nxslicer a b ref_slicer\n.control\ntran 1e-11 3e-7\n.endc\n")
+    assert oscillator.simulated_ns(session) == pytest.approx(1.6125)
+    (tmp_path / "stress.sp").write_text("* stress\nxvco a b vco\n.control\ntran 2.5e-12 4e-9x 0 2.5e-12\n.endc\n")
+    with pytest.raises(MeasureError):
+        oscillator.simulated_ns(session)
