@@ -7,7 +7,7 @@ import traceback
 
 from .sim import Session
 
-MODES = ("tuning", "loop", "sspd", "pulling", "pfd", "slicer", "logic", "bias", "amp", "divider", "model", "noise",
+MODES = ("tuning", "bank", "loop", "sspd", "pulling", "pfd", "slicer", "logic", "bias", "amp", "divider", "model", "noise",
          "catcher")
 
 
