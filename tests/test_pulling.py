@@ -437,3 +437,47 @@ def test_simulate_reads_each_point_between_its_own_last_two_edges():
     _, reads = pulling.simulate(StubSession(waves), "pulling_fine0", (13, 16, 0.03), phases, period, F_TANK, "")
     expected = [F_TANK + steady[phase] / (2 * np.pi * period) for phase in phases]
     assert [frequency for _, frequency, _ in reads] == pytest.approx(expected, rel=2e-7)
+
+
+def test_read_edges_of_held_and_single_periods():
+    assert pulling.WARMUP == 2
+    assert pulling.read_edges(4) == [0, 3, 5, 7, 9]
+    assert pulling.read_edges(4, 1) == [0, 3, 4, 5, 6]
+    assert pulling.read_edges(2, 3) == [0, 4, 7]
+    with pytest.raises(MeasureError):
+        pulling.read_edges(4, 0)
+
+
+def test_single_period_falls_end_with_a_closing_edge():
+    period = pulling.CYCLES / F_TANK
+    phases = [0.0, 90.0, 180.0, 270.0]
+    falls = pulling.reference_falls(phases, period, F_TANK, 1)
+    assert len(falls) == 1 + pulling.WARMUP + len(phases) + 1
+    asked = np.array(falls) - pulling.FIRST_FALL - period * np.arange(len(falls))
+    assert asked * 360 * F_TANK == pytest.approx([0, 0, 0, 0, 90, 180, 270, 270])
+    assert len(pulling.reference_falls(phases, period, F_TANK)) == 1 + pulling.WARMUP + 2 * len(phases)
+
+
+def test_coarse_reads_take_each_current_from_its_own_edge():
+    # the vtune current in each period is set by the phase of the edge that opens it
+    period = pulling.CYCLES / F_TANK
+    phases = [0.0, 90.0, 180.0, 270.0]
+    current = {0.0: 2e-6, 90.0: -1e-6, 180.0: -3e-6, 270.0: 0.5e-6}
+    falls = pulling.reference_falls(phases, period, F_TANK, 1)
+    held = [phases[0]] * (1 + pulling.WARMUP) + phases + [phases[-1]]
+
+    def waves(name, circuit, stop, step):
+        time = np.arange(0.0, stop, 0.5e-12)
+        if name == "pulling_slicer":
+            return {"time": time, **slicer_waves(time)}
+        opened = np.searchsorted(falls, time, side="right") - 1
+        values = np.array([current[held[max(index, 0)]] for index in opened])
+        tank = np.sin(2 * np.pi * F_TANK * time)
+        return {"time": time, "v(ref_clk)": reference_clock(circuit, time), "v(tank_p)": 0.5 * tank,
+                "v(tank_n)": -0.5 * tank, "i(vvtune)": values}
+
+    session = StubSession(waves)
+    session.vdd = 1.2
+    _, reads = pulling.simulate(session, "pulling_coarse", (13, 16, 0.03), phases, period, F_TANK, "", repeats=1)
+    assert [value for _, _, value in reads] == pytest.approx([current[phase] for phase in phases], rel=0.02)
+    assert [frequency for _, frequency, _ in reads] == pytest.approx([F_TANK] * 4, rel=1e-5)
