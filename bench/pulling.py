@@ -34,13 +34,6 @@ REPEATS = 2
 # The first phase is held for WARMUP more periods, while the sspd's bias and the tank settle from the start.
 WARMUP = 2
 
-# The coarse run only places the lock point, from the mean vtune current of the period after each
-# edge. That current comes from the edge's own sample, because each sample replaces the last on the
-# Gm gates (the sspd bench's first-period share is 0.997 to 1.002), so a coarse phase is held for
-# one period and a closing edge ends the last one. Its frequency reads take in the next phase's
-# first swap, and serve only to set the fine runs' reference period.
-COARSE_REPEATS = 1
-
 # The coarse run places the lock point, and the fine run reads the slope around it. After a step of
 # the sampling phase the tank can take several periods to settle (it did with the earlier samplers,
 # whose attenuator bias took 11 to 13 ns), so a read may carry part of the step before it. The fine points
@@ -323,34 +316,20 @@ def bias_alone(session):
     return nodes
 
 
-def reference_falls(phases, period, frequency, repeats=REPEATS):
-    held = [phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(repeats)]
-    if repeats == 1:
-        held.append(phases[-1])
-    return [FIRST_FALL + index * period + phase / 360.0 / frequency for index, phase in enumerate(held)]
+def reference_falls(phases, period, frequency):
+    return [FIRST_FALL + index * period + phase / 360.0 / frequency
+            for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)])]
 
 
-def read_edges(count, repeats=REPEATS):
-    """Index of the first edge and of each point's read edge. A read's period runs to the next edge.
+def simulate(session, name, codes, phases, period, frequency, guess, slicer=None):
+    """One run with the sampling phase held for REPEATS periods at each phase.
 
-    A point held for two periods or more is read over its last period, and a point held for one
-    over the period that its own edge opens.
-    """
-    if repeats < 1:
-        raise MeasureError("a point needs at least one period")
-    return [0] + [1 + WARMUP + point * repeats + max(repeats - 2, 0) for point in range(count)]
-
-
-def simulate(session, name, codes, phases, period, frequency, guess, slicer=None, repeats=REPEATS):
-    """One run with the sampling phase held for repeats periods at each phase.
-
-    Returns the tank phase at the first edge and (phase, Hz, A) of each read. A point held for two
-    periods or more is read over the period between its last two edges, so both edges in the read
-    carry its own phase. The slicer's start state comes from slicer, a SlicerRun, or else from a
-    settle run of its own.
+    Returns the tank phase at the first edge and (phase, Hz, A) of each read. A point is read over
+    the period between its last two edges, so both edges in the read carry its own phase. The
+    slicer's start state comes from slicer, a SlicerRun, or else from a settle run of its own.
     """
     band, tail, start = codes
-    falls = reference_falls(phases, period, frequency, repeats)
+    falls = reference_falls(phases, period, frequency)
     stop = np.ceil((falls[-1] + CLOSE) / 1e-10) * 1e-10
     phase = sine_phases(falls, period)[0]
     state = slicer.state(phase) if slicer else settle_slicer(session, phase, period)
@@ -359,7 +338,7 @@ def simulate(session, name, codes, phases, period, frequency, guess, slicer=None
     edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")
     if len(edges) != len(falls):
         raise MeasureError(f"{name}: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
-    reads = read_edges(len(phases), repeats)
+    reads = [0] + [WARMUP + (point + 1) * REPEATS - 1 for point in range(len(phases))]
     difference = waves["v(tank_p)"] - waves["v(tank_n)"]
     # i(vvtune) is the current out of vtune into the source, so the sspd's sink current reads positive
     first, *points = period_reads(waves.time, difference, waves["i(vvtune)"], edges, reads)
@@ -410,8 +389,7 @@ def run(session):
     # hundredths of a percent, which the slicer's duty loop does not see.
     period = CYCLES / measured[band]
     slicer = SlicerRun(session, sine_phases(reference_falls(COARSE_PHASES, period, measured[band]), period)[0], period)
-    first, coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess, slicer,
-                             COARSE_REPEATS)
+    first, coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess, slicer)
     frequency = float(np.mean([point[1] for point in coarse]))
 
     # The tank's phase at the first edge is whatever its start gives, so the phases asked for and
@@ -437,6 +415,5 @@ def run(session):
         "tank_ghz": frequency / 1e9,
         "band": float(band),
         "tail_code": float(tail),
-        "simulated_ns": oscillator.simulated_ns(session),
         "cpu_min": session.cpu_minutes(),
     }
