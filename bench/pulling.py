@@ -32,10 +32,7 @@ FIRST_FALL = 1.5e-9
 # left out of the read.
 REPEATS = 2
 # The first phase is held for WARMUP more periods, while the sspd's bias and the tank settle from the start.
-# The coarse run reads only the vtune current for the lock point, and no tank frequency that the
-# slope uses, so it skips the warm-up.
 WARMUP = 2
-COARSE_WARMUP = 0
 
 # The coarse run places the lock point, and the fine run reads the slope around it. After a step of
 # the sampling phase the tank can take several periods to settle (it did with the earlier samplers,
@@ -319,12 +316,12 @@ def bias_alone(session):
     return nodes
 
 
-def reference_falls(phases, period, frequency, warmup=WARMUP):
+def reference_falls(phases, period, frequency):
     return [FIRST_FALL + index * period + phase / 360.0 / frequency
-            for index, phase in enumerate([phases[0]] * (1 + warmup) + [phase for phase in phases for _ in range(REPEATS)])]
+            for index, phase in enumerate([phases[0]] * (1 + WARMUP) + [phase for phase in phases for _ in range(REPEATS)])]
 
 
-def simulate(session, name, codes, phases, period, frequency, guess, slicer=None, warmup=WARMUP):
+def simulate(session, name, codes, phases, period, frequency, guess, slicer=None):
     """One run with the sampling phase held for REPEATS periods at each phase.
 
     Returns the tank phase at the first edge and (phase, Hz, A) of each read. A point is read over
@@ -332,7 +329,7 @@ def simulate(session, name, codes, phases, period, frequency, guess, slicer=None
     slicer's start state comes from slicer, a SlicerRun, or else from a settle run of its own.
     """
     band, tail, start = codes
-    falls = reference_falls(phases, period, frequency, warmup)
+    falls = reference_falls(phases, period, frequency)
     stop = np.ceil((falls[-1] + CLOSE) / 1e-10) * 1e-10
     phase = sine_phases(falls, period)[0]
     state = slicer.state(phase) if slicer else settle_slicer(session, phase, period)
@@ -341,7 +338,7 @@ def simulate(session, name, codes, phases, period, frequency, guess, slicer=None
     edges = crossings(waves.time, waves["v(ref_clk)"], session.vdd / 2, "fall")
     if len(edges) != len(falls):
         raise MeasureError(f"{name}: {len(edges)} falling edges of ref_clk, {len(falls)} expected")
-    reads = [0] + [warmup + (point + 1) * REPEATS - 1 for point in range(len(phases))]
+    reads = [0] + [WARMUP + (point + 1) * REPEATS - 1 for point in range(len(phases))]
     difference = waves["v(tank_p)"] - waves["v(tank_n)"]
     # i(vvtune) is the current out of vtune into the source, so the sspd's sink current reads positive
     first, *points = period_reads(waves.time, difference, waves["i(vvtune)"], edges, reads)
@@ -392,8 +389,7 @@ def run(session):
     # hundredths of a percent, which the slicer's duty loop does not see.
     period = CYCLES / measured[band]
     slicer = SlicerRun(session, sine_phases(reference_falls(COARSE_PHASES, period, measured[band]), period)[0], period)
-    first, coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess, slicer,
-                             COARSE_WARMUP)
+    first, coarse = simulate(session, "pulling_coarse", codes, COARSE_PHASES, period, measured[band], guess, slicer)
     frequency = float(np.mean([point[1] for point in coarse]))
 
     # The tank's phase at the first edge is whatever its start gives, so the phases asked for and

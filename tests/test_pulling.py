@@ -437,30 +437,3 @@ def test_simulate_reads_each_point_between_its_own_last_two_edges():
     _, reads = pulling.simulate(StubSession(waves), "pulling_fine0", (13, 16, 0.03), phases, period, F_TANK, "")
     expected = [F_TANK + steady[phase] / (2 * np.pi * period) for phase in phases]
     assert [frequency for _, frequency, _ in reads] == pytest.approx(expected, rel=2e-7)
-
-
-def test_coarse_reads_without_warm_up_take_each_phase_from_its_own_periods():
-    # the vtune current in each period is set by the phase of the edge that opens it
-    period = pulling.CYCLES / F_TANK
-    phases = [0.0, 90.0, 180.0, 270.0]
-    current = {0.0: 2e-6, 90.0: -1e-6, 180.0: -3e-6, 270.0: 0.5e-6}
-    falls = pulling.reference_falls(phases, period, F_TANK, pulling.COARSE_WARMUP)
-    assert pulling.COARSE_WARMUP == 0 and len(falls) == 1 + 2 * len(phases)
-    held = [phases[0]] + [phase for phase in phases for _ in range(pulling.REPEATS)]
-
-    def waves(name, circuit, stop, step):
-        time = np.arange(0.0, stop, 0.5e-12)
-        if name == "pulling_slicer":
-            return {"time": time, **slicer_waves(time)}
-        opened = np.searchsorted(falls, time, side="right") - 1
-        values = np.array([current[held[max(index, 0)]] for index in opened])
-        tank = np.sin(2 * np.pi * F_TANK * time)
-        return {"time": time, "v(ref_clk)": reference_clock(circuit, time), "v(tank_p)": 0.5 * tank,
-                "v(tank_n)": -0.5 * tank, "i(vvtune)": values}
-
-    session = StubSession(waves)
-    session.vdd = 1.2
-    _, reads = pulling.simulate(session, "pulling_coarse", (13, 16, 0.03), phases, period, F_TANK, "",
-                                warmup=pulling.COARSE_WARMUP)
-    assert [value for _, _, value in reads] == pytest.approx([current[phase] for phase in phases], rel=0.02)
-    assert [frequency for _, frequency, _ in reads] == pytest.approx([F_TANK] * 4, rel=1e-5)
