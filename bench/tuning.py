@@ -1,4 +1,4 @@
-"""Tuning bench: the loaded oscillator at every band and three tune voltages, after a tail trim."""
+"""Tuning bench: the loaded oscillator at both ends of the tune window on every band, after a tail trim."""
 
 import re
 
