@@ -78,3 +78,7 @@ The pulling bench simulates 2.5 ns less (five trim points), next to its 120 ns o
 ## What is left
 
 The tuning bench stays far from its 3 minutes a corner. At tt its sweep is 96 points of about 0.72 ns, which is 69 ns of transient, and at slow 96 operating points with gmin stepping come on top. The pulling bench's coarse and fine runs (44 and 76 ns with the sspd clocked) are three quarters of it, and each of their periods is read or settles a phase step for the next read.
+
+## Later work
+
+The tuning bench's sweep was then cut to both ends of the tune window on every band, with 0.6 V only on the bands that band search may accept, and the band-bit fault moved to a bank bench of its own. The figures and CPU time are in "Tuning bench cut to its rows, and the band-bit fault on a bank bench".
