@@ -415,5 +415,6 @@ def run(session):
         "tank_ghz": frequency / 1e9,
         "band": float(band),
         "tail_code": float(tail),
+        "simulated_ns": oscillator.simulated_ns(session),
         "cpu_min": session.cpu_minutes(),
     }
