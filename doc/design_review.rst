@@ -26,7 +26,7 @@ The plan was read against the specification by reviewers who had no part in it a
      - high
      - A root-sum-square bandwidth spread hid the stacked case: low Gm, D and Kvco at slow give 3.85 MHz, the reverse at fast 6.08 MHz.
      - Every factor of the loop gain is a ratio or trimmed: Gm·R is a ratio of rppd resistors, A is trimmed, D is a duty-corrected hold phase, Kvco is held by the varactor bias and band choice.
-     - Model bench rows bandwidth_stack_min and bandwidth_stack_max at every corner. The spread of Kvco is measured in the run. The spreads of A, D and Gm·R are the design tolerances, because one corner's run cannot show them.
+     - Model bench rows bandwidth_stack_min and bandwidth_stack_max at every corner, pending while the sspd's spread over the corners stands (LR-37 to LR-39). Every spread is measured in the same run or read from the kit: Kvco's from the tuning slopes inside the band-search window, A's from one tail code step plus amp_detect's offset and half its bracket, D's from the detector run's window widths, and Gm·R's from the kit's rppd mismatch.
    * - DR-4
      - high
      - A ΔVbe amplitude reference is PTAT, so the trimmed amplitude moves by −22% and +33% over temperature and the trim runs out of tail code at slow.
@@ -55,13 +55,13 @@ The plan was read against the specification by reviewers who had no part in it a
    * - DR-9
      - medium
      - clk_logic samples up and dn at a fixed offset once every fourth reference cycle, so short pump pulses are missed every time.
-     - A flop clocked by the pump pulse itself, cleared after a two-flop synchroniser, declared as an asynchronous crossing.
-     - Logic bench case pump_pulses (200 pulses of 20 to 300 ps at random phase, every one counted). The flow's crossing report is not built yet (pending).
+     - A catch of every pump pulse, cleared after a two-flop synchroniser and declared as an asynchronous crossing. The first catch was a kit flip-flop clocked by the pulse and the second a NAND latch of kit cells (LR-28). Neither holds a short pulse, so a dynamic catch in pfd_dz replaces them (LR-41).
+     - Catcher bench row catcher_missed at three corners, on the latch mapped onto kit cells and simulated on transistors (pending). The logic bench case pump_pulses counts 200 pulses of 20 to 300 ps in RTL, which has no pulse-width limit, so it checks the logic around the catch and not whether a short pulse is held. The flow's crossing report is not built yet (pending).
    * - DR-10
      - medium
      - The CI schedule was 35 minutes and the loop run's time per corner was a guess.
-     - The loop runs start first, each on its own core. Their time is measured, and the two-run form stands in where one corner passes 30 minutes.
-     - Loop bench row loop_cpu at every corner, and the CI time in the README.
+     - The loop runs start first, each on its own core. The loop stays whole on transistors, because the two-run form cannot show the 40-period lock rows (AR-3), and its cost is judged by its simulated nanoseconds (LR-33).
+     - Loop bench row loop_transistor_ns at every corner, with the bench's CPU minutes printed beside it, and the CPU minutes by bench and the wall time of the named CI run in the README.
    * - DR-11
      - medium
      - A weak-inversion Gm compresses about 18% at a 10° error, which moves the step response by about 7%.

@@ -122,4 +122,4 @@ The loop filter rows were run with the ptat_bias of commit a0a114f, whose v_pres
 
 ## Not run yet
 
-The loop bench has not run at slow_cold and slow_passives_fast with the follower sspd and the present loop filter. The tuning bench and the pulling bench at slow_cold gave no figures (see above). The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
+The loop bench has run at all four crossings, each on the commit that its rows name, and none of those runs has the loop filter that was re-centred after them. The tuning bench and the pulling bench at slow_cold gave no figures (see above), and the version of the tuning bench that tries both operating points there (commit 6b6c4b3) has not been run as a whole bench. The design decks of ptat_bias, ref_slicer, sspd, vco, amp_detect, pfd_dz, charge_pump and the divider have not been run at the crossings. The divider bench covers the chain with its own bias and loads, so its design deck was not repeated. The buffer's duty trim was not swept at the crossings.
