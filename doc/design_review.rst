@@ -296,7 +296,8 @@ The third review read the landings of the logic, model and corners work, and ran
 Review of the plan's changes
 ----------------------------
 
-The changes made to the plan after the third review were read once more, with short phase-domain calculations. 
+The changes made to the plan after the third review were read once more, with short phase-domain calculations.
+
 .. list-table::
    :header-rows: 1
    :widths: 6 8 34 30 22
@@ -331,3 +332,123 @@ The changes made to the plan after the third review were read once more, with sh
      - A count registered at the Gray wrap and sampled near it pairs the new state with the old count, 4 counts (32 MHz) off, for 5 to 10% of FINE's window edges.
      - The count is registered at the wrap and at mid-cycle, and the sampled Gray state chooses between them. A pulse during the catcher's clear is lost, which is harmless because the interval's first pulse was caught, so the catcher is judged per logic interval.
      - Logic bench case wrap_sweep (the counter alone, each window edge stepped through ±100 ps of every change of q, fdiv 200 ps behind or ahead), which missed 22 of 176 windows with the planted bug count_at_wrap_only and with separate_sampling in ``python3 tests/logic/planted.py``. The catcher bench judges each logic interval, with 6 pairs whose second pulse falls in the clear.
+
+Review of the sspd, model and loop landings
+-------------------------------------------
+
+The fourth review read the follower sspd, the model and the closed loop on transistors, with the figures of the named CI runs and replays of the model on them. The findings about the sspd's spread over the corners, the pump and the pulse catch have circuit fixes in the plan that wait for later work, because the rest of the specification is built first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - LR-35
+     - high
+     - The model's Kpd was 2.892, 1.918 and 3.903 µA/rad at tt, slow and fast, while the same run's detector step gave 3.277, 2.247 and 3.905. A came from a sine fitted over the whole turn, and the held curve is steeper at the lock point. With the step's Kpd the model gives 6.63, 4.76 and 6.94 MHz, so bandwidth_max also misses at tt. loop.gain_ratio of 1.130 at tt equalled the Kpd ratio.
+     - A and Gm come from the detector's step about the lock point, as D does, and the Gm's large-signal curve is scaled to the step's Gm. The loop gain is lowered to re-centre the bandwidth.
+     - Locked rows bandwidth_min, bandwidth_max and phase_margin on the model bench and loop bench rows loop_gain_ratio_min and loop_gain_ratio_max at three corners. tests/test_model_gain.py (the model's Kpd is the step's within 2% on a flat-topped held curve, where a whole-turn sine reads low). Document "Phase-domain model", sections "The detector gain at the lock point" and "Loop filter".
+   * - LR-36
+     - high
+     - The step comparison started the model from vtune read at the first edge after the step, on 12 to 13 mV of tank ripple. At slow it read 5.65 mV below the lock vtune against 1.53 mV for the mean over a tank period, and step_mismatch_pct read 24.6% where the mean gives 9.0%.
+     - The model starts from the means of vtune and C1 over one tank period about that edge.
+     - Locked row step_agreement at three corners. tests/test_loop.py (a DC level under 5 mV of 8 GHz ripple comes back as the level, the window is centred on the edge, and a garbled or short run fails).
+   * - LR-37
+     - high
+     - The held swing A spreads 1.57 times from slow to fast at the same trimmed tank swing, because the followers and samplers lose more of the 8 GHz swing at slow and the trim acts on the tank ahead of both. This carries most of the bandwidth's spread and both stacked rows.
+     - Trim the amplitude where the samplers see it, and bootstrap sampler and dummy so that their gate drive does not fall with the corner (AR-6, AR-8).
+     - Not built yet: the sspd rework after the flow. Stacked bandwidth rows at three corners (pending). The sspd bench prints A at each corner.
+   * - LR-38
+     - high
+     - The window opens after an rppd and cap_cmim delay and two inverters (479, 358 and 265 ps at slow, tt and fast), so D spreads ±5.5%.
+     - Both window edges from matched gate paths off ref_clk with a small designed skew (AR-9).
+     - Not built yet: the sspd rework. Rows gm_window_min and gm_window_max at three corners and the crossings (pending).
+   * - LR-39
+     - medium
+     - The Gm read in the window is 37% and 11% above the degenerated DC Gm at slow and fast, because the pair's sources have not settled, so Gm·R is not the resistor ratio.
+     - Hold the sources through tracking, landed with LR-37 because alone it widens the spread.
+     - Not built yet: the sspd rework. The sspd bench's Gm against the DC Gm at three corners.
+   * - LR-40
+     - high
+     - kpd_low (0.710 at slow) and lock_shift (23.2° at slow) come from the output's mean current, +0.77 µA at vtune 0.3 V and −0.55 µA at 0.9 V, not from a loss of gain. At 0.3 V the node below the cascodes leaves 94 mV across the cascode.
+     - Lower the cascode bias and widen the output mirror so that the node sits near 0.13 V, and put the steering switches below cascodes that stay on.
+     - Not built yet: the sspd rework. Rows kpd_low and lock_shift at three corners and slow_cold (pending).
+   * - LR-41
+     - high
+     - The pump-pulse latch of kit cells holds only pulses of 70, 98 and 52 ps or more, so 12, 15 and 7 of 28 intervals are missed.
+     - A dynamic catch inside pfd_dz on up and dn, precharged by the logic's clear, and the NAND latch leaves the RTL.
+     - Not built yet: comes with the flow. Row catcher_missed at three corners (pending).
+   * - LR-42
+     - high
+     - The withdrawn cascoded pump had a zero-current state, and the pump in use misses pump_mismatch with 17.0, 27.3 and 21.5%.
+     - A start-up path for every bias loop, both idle branches into one node held at vtune by a buffer, and a replica branch that sets the up source.
+     - Not built yet: the pump rework after the flow. Row pump_mismatch at three corners and the crossings (pending).
+   * - LR-43
+     - high
+     - The whole CI run of 014c39f took about 220 CPU minutes by the benches' counts, and 390 under load, while CI has 120 minutes and a later machine may have 2 cores.
+     - Faults aimed at short benches, sweeps cut to what the rows need, and a CPU budget for each bench and fault.
+     - The README's CPU table by bench and corner of the named CI run (tools/cpu_table.py), and the budget lines that it misses in the pending list (ci_time, model_cpu, tuning_cpu, pulling_cpu). The band-bit fault fails the short bank bench's row bank_steps in place of rerunning the tuning bench.
+   * - LR-44
+     - medium
+     - The model's Kvco came from the oscillator deck with ss_en low (204, 184 and 201 MHz/V), while the loop deck's own fit gave 222, 172 and 180.
+     - Kvco is measured with the sspd enabled and sampling.
+     - Model bench figures kvco_mhz_per_v (sampling) and kvco_plain_mhz_per_v, and the loop bench's step_loop_kvco_mhz_per_v with loop_gain_ratio_min and loop_gain_ratio_max at three corners. tests/test_model_sampling.py. The noise bench takes the same Kvco.
+   * - LR-45
+     - low
+     - The README marked the noise bench's jitter estimate as schematic, the datasheet's amp_detect load and slicer figures were stale, DR-9 and DR-10 named a case and a row that do not cover them, and the crossings document listed as not run loop runs that its own rows show.
+     - Model figures are marked as model, and the stale lines are corrected.
+     - The README's From column marks the model and noise benches' rows as model (tools/results_table.py, tests/test_tools.py). The datasheet's amp_detect figures come from its design deck on the present divider, and its slicer and loop tables from the named CI run. DR-9 and DR-10 above and the document "Crossings" are corrected.
+   * - LR-46
+     - low
+     - There are no wire loads on up and dn, q1 and q0 or the bias lines, the loop deck loads up and dn with kit flip-flops that the catcher no longer has, and the slicer-settling run loads ref_clk with a plain 60 fF.
+     - Wire loads on every net between blocks, and each run loaded with its real neighbours.
+     - Not done yet (pending case wire_loads).
+   * - LR-47
+     - medium
+     - A generated clock on the divide-by-4 flop crashed CTS, a buffer after the flop is skipped by CTS, and lock can glitch when the registered lock and the catcher's clear change on the same edge.
+     - The logic is clocked through a kit and2 gate enabled by a tie cell, with the generated clock on its output, declared crossings and a registered catch state before the AND.
+     - Not built yet: comes with the flow (flow rows pending).
+
+Review of the plan's changes after the sspd landings
+----------------------------------------------------
+
+The changes that answer LR-35 to LR-47 were read by arithmetic on the project's own measured figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - AR-6
+     - high
+     - With amp_detect on the follower outputs, TRIM runs while ss_en still cuts the followers' current, so amp_high never asserts and every corner ends in AMP_FAIL. Slow needs 1.09 times tt's tank swing, which moves the trim close to the tail clamp.
+     - The followers, their bias and the sampler clocks get an enable of their own that rises in BIAS, ss_en gates only the window, and the trim's target puts slow near the middle of the tail codes.
+     - Not built yet: the sspd rework. Then the model's cold start with the logic at three corners, and vce_max at the trimmed code.
+   * - AR-7
+     - high
+     - The plan's loop numbers were stale, and with the measured spreads the top of fast's stack over the bottom of slow's is 1.54 against the 1.5 that the two stacked rows leave.
+     - The loop gain is set from the step's factors and lowered to 0.75 to 0.85 of the first follower loop's, with Kvco held at lock and a tail step fine enough for A.
+     - Model bench rows bandwidth_min, bandwidth_max and phase_margin at three corners (met), and bandwidth_stack_min and bandwidth_stack_max (pending until LR-37 to LR-39 land).
+   * - AR-8
+     - medium
+     - A wider sampler switch and stronger drivers do not hold A, a plain bootstrap overstresses lv devices, and a sampler bootstrapped without its dummy loads the follower differently in each phase.
+     - Sampler and dummy both bootstrapped, with a cascoded discharge path, and the largest terminal voltage of every device printed by the sspd bench.
+     - Not built yet: the sspd rework. The sspd bench at three corners and pulling_slope.
+   * - AR-9
+     - medium
+     - A gate-built window skew spreads over the corners, so a window that trusts sources settled within 300 ps reads unsettled sources, and the slicer's duty error with the skew's spread gives D −3.4/+3.1%.
+     - Sources held through tracking and within 1% when the window opens, and D's budget includes the slicer's duty error.
+     - Not built yet: the sspd rework. Rows gm_window_min and gm_window_max at three corners and the crossings.
+   * - AR-10
+     - high
+     - The CI table summed to 214 CPU minutes with the faults' reruns before the pulling, sspd and pump benches and the extracted cell, and 210 ns at 10 s/ns is 35 minutes a corner.
+     - A budget line for every bench and fault, 168 CPU minutes in all with the spur, the flow and the extracted loop.
+     - The README's CPU table by bench and corner of the named CI run, against the budget lines of the plan.

@@ -165,3 +165,46 @@ def test_broken_trace_fails(tmp_path, spoil):
     assert plot_lock.main([str(path), str(tmp_path / "lock.png"), "--lock-point", "0", "--commit", "abc1234",
                            "--corner", "tt"]) == 1
     assert not (tmp_path / "lock.png").exists()
+
+
+# CPU table
+
+cpu_table = load("cpu_table")
+
+
+def cpu_run(tmp_path, logs):
+    for (bench, corner), text in logs.items():
+        folder = tmp_path / "run" / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    return tmp_path / "run"
+
+
+def test_cpu_table_sums_each_bench_by_corner(tmp_path):
+    run = cpu_run(tmp_path, {
+        ("loop", "tt"): "band_search0: 60.0 s of CPU\nrestarted_leg: 1200.0 s of CPU\ncpu_min = 21\n",
+        ("loop", "slow"): "restarted_leg: 1320.0 s of CPU\n",
+        ("pfd", "tt"): "zones: 30.0 s of CPU\nnot a CPU line: 99 s\n",
+        ("logic", "tt"): "12 cases passed\n",
+    })
+    text, total = cpu_table.table(run, ["tt", "slow"], uncounted=["logic"])
+    rows = {line.split("|")[1].strip(): [cell.strip() for cell in line.strip("|").split("|")]
+            for line in text.splitlines()[2:]}
+    assert rows["loop"] == ["loop", "21.0", "22.0", "43.0"]
+    assert rows["pfd"] == ["pfd", "0.5", "", "0.5"]
+    assert rows["logic"] == ["logic", "not counted", "", "not counted"]
+    assert total == pytest.approx(43.5)
+    assert rows["all benches"][-1] == "43.5"
+
+
+def test_cpu_table_follows_the_corner_order(tmp_path):
+    run = cpu_run(tmp_path, {("pfd", "tt"): "a: 60 s of CPU\n", ("pfd", "slow"): "a: 120 s of CPU\n"})
+    text, _ = cpu_table.table(run, ["slow", "tt"])
+    assert "| pfd | 2.0 | 1.0 | 3.0 |" in text
+
+
+@pytest.mark.parametrize("logs", [{}, {("pfd", "tt"): "zones finished\n"}])
+def test_cpu_table_fails_without_runs(tmp_path, logs):
+    run = cpu_run(tmp_path, logs)
+    with pytest.raises(cpu_table.RunError):
+        cpu_table.table(run, ["tt"])

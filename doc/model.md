@@ -123,38 +123,24 @@ The bench prints the bandwidth, margin and stack before the cold start, and it r
 
 ## Step agreement with the transistor loop
 
-The loop bench now settles its restart for 4 periods and applies the 10° step to the reference inside the same run, and the model starts from the transistors' phase, vtune and C1 at the first edge after the step (the README's section on the loop bench). The paragraphs below describe the earlier comparison, which started the model at the restart, and its figures are those of the runs they name.
+The loop bench settles its restarted leg for 4 periods and then moves the reference's edges by 10° of tank phase inside the same run (the README's section on the loop bench). The model starts at the first sampling edge after the step, from the transistors' tank phase against the settling periods' lock point, and from vtune and the C1 voltage averaged over the tank period centred on that edge. vtune carries 12 to 13 mV of tank ripple, so a single sample of it put the model's start up to 0.7 MHz away from the tank's own frequency at slow. The model's oscillator is referenced to the settling periods' tuning line, which puts 8 GHz at the restart vtune.
 
-The loop bench ends by running the model against its own restarted leg (`bench/step.py`). That leg starts 10° after the lock point that the first leg measured, and the tank phase at each of its sampling edges is the transistors' step response. The blocks are measured again at the same corner, at the loop's band and tail and at its restart vtune, with the same functions that the model bench uses: Kvco and the swing from the tuning deck at ±25 mV about that vtune, the sspd at that swing, the pump currents and the filter. The dead zones are not measured. A wrapped tank phase is at most 62.5 ps of timing error at the PFD, far inside the wide zone that the loop deck selects, so every zone is set to a whole reference period and the helper never fires.
+The blocks are measured again at the loop's band, tail and restart vtune with the model bench's own functions (`bench/step.py`): A, Gm, D and the response per period from the detector's step about the lock point, Kvco with the sspd sampling, the pump and the filter. The dead zones are not measured. A wrapped tank phase is at most 62.5 ps of timing error at the PFD, far inside the wide zone that the loop deck selects, so every zone is set to a whole reference period and the helper never fires in the model.
 
-The model starts at the leg's first sampling edge with the transistors' phase from the lock point, the vtune at that edge and the C1 voltage of the restart, and runs as many periods as the leg has edges. Its oscillator is referenced to the first leg's tuning fit. The fit puts 8 GHz exactly at the restart vtune, so that vtune becomes the model's lock vtune, and Kvco about it is the tuning deck's. `step_mismatch_pct` is the largest difference of the two phases over the edges (wrapped into ±180°), in percent of the 10° step. For example, a model trace that runs 2° from the transistors' at its worst edge gives 20 %. `step_trace.csv` holds both traces in the transistors' frame (phase_deg and model_phase_deg, 0° at a rising tank crossing).
+`step_mismatch_pct` is the largest difference of the two phases over the 40 periods after the step, in percent of the step, so a model that runs 2° from the transistors at its worst edge gives 20 %. `gain_ratio` is the factor on the model's detector gain that fits the transistors' trajectory best in least squares. Beside them the bench prints the Kpd and Kvco that the transistors' own periods after the step imply (`step_loop_kpd_ua_per_rad`, `step_loop_kvco_mhz_per_v`), so that a gain ratio away from one can be traced to a block.
 
-| Figure | Meaning |
-|---|---|
-| step_mismatch_pct | largest phase difference of model and transistors, % of the step |
-| step_model_start_deg | the model's start phase from the lock point |
-| step_model_final_deg | the model's phase at the last edge, from the lock point |
-| step_final_deg | the transistors' phase at the last edge, from the lock point |
-| step_detector_lock_deg | the zero of the sspd's mean current in the detector deck, from the lock point |
-| step_kvco_mhz_per_v, step_kpd_ua_per_rad | Kvco and Kpd that the model ran with |
-| step_cpu_min | CPU minutes of the block runs, which the loop bench's own cpu_min includes |
+| Figure (schematic, `signoff sim signoff/sspll.toml loop --corner NAME` at commit 4755979) | tt | slow | fast |
+|---|---|---|---|
+| step_mismatch_pct | 8.45 | 8.80 | 11.24 |
+| gain_ratio | 1.032 | 0.965 | 0.920 |
+| Kpd of the model, from the step (µA/rad) | 3.151 | 2.131 | 3.812 |
+| Kpd that the transistors imply (µA/rad) | 3.007 | 2.175 | 3.739 |
+| Kvco of the model, with the sspd sampling (MHz/V) | 208.4 | 187.1 | 205.7 |
+| Kvco that the transistors imply (MHz/V) | 210.7 | 171.6 | 178.1 |
 
-At tt the comparison gives 365.7 % (run `signoff sim signoff/sspll.toml loop --corner tt` of commit 539b141, schematic, with the model's blocks measured in the same run).
+The model's Kpd agrees with the transistors' within 5 % at every corner. At slow and fast the sampling deck's Kvco reads 9 and 15 % above the transistors', and that is most of the gain ratio's distance from one. The loop deck's tank swings 0.84 V peak differential against about 0.91 V in the oscillator decks at the same codes (failure note "Loop bench: the tank swings lower in the loop deck than in the oscillator decks").
 
-| Figure at tt | Value |
-|---|---|
-| step_mismatch_pct | 365.7 |
-| step_model_start_deg | 8.99 |
-| step_model_final_deg | 7.09 |
-| step_final_deg | −22.84 |
-| step_detector_lock_deg | −9.82 |
-| step_kvco_mhz_per_v | 205.9 |
-| step_kpd_ua_per_rad | 3.14 |
-| step_cpu_min | 2.98 |
-
-The two traces move apart from the first edges. The restart leaves C1 6.8 mV above the restart vtune, so the model's phase rises to 11.5° at the 13th edge and then decays slowly. The transistors' phase falls instead, to −26.6° at the 22nd edge, and is still near −23° at the end. The worst edge is the 21st (80.95 ns), where the two differ by 36.6°. The transistor loop thus settles about 25° below the lock point that the first leg measured, and the sspd's own zero in the detector deck lies 9.8° below it. A scratch run of the model on the same block values, with the model's zero moved instead to 29° below the first leg's lock point, follows the transistors within 4.1° (41 %). Most of the miss is therefore the lock point that the restart is placed against, since the first leg's frequency was still falling by about 0.5 MHz a period when it ended. The rest is the oscillator's own drift, which the model's fixed tuning curve cannot follow. The failure note "Loop bench: the model's step response against the transistors at tt" records this.
-
-The block runs add 2.5 to 3.0 CPU minutes to the loop bench at tt (2.51 in a scratch run of the same functions, 2.98 in the run above), of which the detector deck is 137 to 161 s.
+The slicer does not follow the reference's step at once. At the stepped edge ref_clk moves 0.36, 0.29 and 0.42 ps less than the reference at tt, slow and fast, which is 1.0, 0.84 and 1.2° of tank phase, and the shortfall falls to 0.19, 0.16 and 0.19 ps one period later and under 0.08 ps from the third period on. That is the circuit's own behaviour, and the model does not copy it, so its first edges after the step carry up to about a degree of the difference.
 
 ## Loop filter
 
