@@ -208,3 +208,30 @@ def test_cpu_table_fails_without_runs(tmp_path, logs):
     run = cpu_run(tmp_path, logs)
     with pytest.raises(cpu_table.RunError):
         cpu_table.table(run, ["tt"])
+
+
+def test_cpu_table_adds_the_sweep_points_of_a_corner(tmp_path):
+    run = cpu_run(tmp_path, {("amp", "tt_temp_-40"): "a: 30 s of CPU\n", ("amp", "tt_temp_125"): "a: 90 s of CPU\n",
+                             ("amp", "slow_temp_27"): "a: 60 s of CPU\n"})
+    text, total = cpu_table.table(run, ["tt", "slow"])
+    assert "| amp | 2.0 | 1.0 | 3.0 |" in text and total == pytest.approx(3.0)
+
+
+def test_cpu_table_refuses_an_unknown_corner(tmp_path):
+    run = cpu_run(tmp_path, {("pfd", "typical"): "a: 60 s of CPU\n"})
+    with pytest.raises(cpu_table.RunError):
+        cpu_table.table(run, ["tt"])
+
+
+def test_cpu_table_adds_each_faults_reruns(tmp_path):
+    run = cpu_run(tmp_path, {("model", "tt"): "a: 60 s of CPU\n"})
+    for fault, bench in (("filter_swap", "model"), ("band_search", "logic")):
+        folder = run / "faults" / fault / "run" / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text("a: 120 s of CPU\n" if bench == "model" else "passed\n")
+    text, total = cpu_table.table(run, ["tt"], uncounted=["logic"], faults=True)
+    assert "| model, fault filter_swap | 2.0 | 2.0 |" in text
+    assert "| logic, fault band_search | not counted | not counted |" in text
+    assert total == pytest.approx(3.0)
+    with pytest.raises(cpu_table.RunError):
+        cpu_table.table(cpu_run(tmp_path / "other", {("model", "tt"): "a: 6 s of CPU\n"}), ["tt"], faults=True)

@@ -19,31 +19,29 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 ## Results
 
-The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit 945abbf, with ../shared beside it and an empty HOME, on eight cores. It took 69 minutes (49 for the rows, 19 for the planted faults) and about 390 CPU minutes by the benches' own counts, of which the loop bench took 40, 43 and 48 at tt, slow and fast. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run. No block is drawn yet.
+The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit c42839d, with ../shared beside it and an empty HOME, on eight cores. The run took 35 minutes, of which 25 went to the rows and 9.5 to the planted faults, and it ended in SIGNOFF OPEN for both configurations. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run, as the From column says. No block is drawn yet.
 
-That run ended in SIGNOFF FAIL. The model bench stopped at every corner in its amp_detect threshold search, because the amp bench's points had gained a fifth field that the model bench did not unpack, so the model's rows have no figure in it and the filter-swap fault could catch nothing. Commit 291caba mends the unpacking and its test. The model bench was then run alone on 291caba at each corner (`signoff sim signoff/sspll.toml model --corner tt`, and slow and fast), and its rows are in the second table, read from those runs' own tables. They equal the figures of the earlier whole run of commit bef9899 to the digits printed, except bandwidth_stack_max at slow (4.46751 against 4.46752 MHz). `.ci/run` was not repeated on 291caba. Every other row that failed in the run of 945abbf is on `signoff/pending`.
-
-Figures from the sign-off run sspll of commit 945abbf, run on 8 cores. Its verdict was SIGNOFF FAIL.
+Figures from the sign-off run sspll of commit c42839d, run on 8 cores. Its verdict was SIGNOFF OPEN.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | tt temp=-40 | tt temp=27 | tt temp=125 | slow temp=-40 | slow temp=27 | slow temp=125 | fast temp=-40 | fast temp=27 | fast temp=125 | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tank_low_edge | tuning.fmin_ghz | at most 7.8 | GHz | 7.21052 | 6.85794 | 7.61149 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.71659 | 8.32425 | 9.1518 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| band_overlap | tuning.overlap_min_pct | at least 20 | % | 106.274 | 78.7436 | 134.381 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| band_overlap | tuning.overlap_min_pct | at least 20 | % | 105.665 | 78.5169 | 133.626 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_typ_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.553733 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.205107 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 | 640.0 | 640.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.553733 | 1.20403 | 1.56288 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.205107 | 0.770529 | 1.19323 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | helper_quiet | loop.helper_pulses_last20 | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | power | loop.power_mw | at most 36 | mW | 18.8833 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| step_agreement | loop.step_mismatch_pct | at most 20 | % | 10.097 | 24.5997 | 5.48864 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| bandwidth_min | model.bw_mhz | at least 4 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| bandwidth_max | model.bw_mhz | at most 6 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| phase_margin | model.pm_deg | at least 55 | deg |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| jitter | noise.jitter_fs | at most 1500 | fs | 319.071 | 322.489 | 323.399 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 319.071 | 322.489 | 323.399 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic (stretch) |
-| cold_start | model.cold_start_us | at most 20 | us |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| no_band | model.noband_flagged | at least 1 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| step_agreement | loop.step_mismatch_pct | at most 20 | % | 8.45187 | 8.79754 | 11.2372 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.77943 | 4.0831 | 5.90412 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.77943 | 4.0831 | 5.90412 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| phase_margin | model.pm_deg | at least 55 | deg | 67.1361 | 67.9852 | 67.1519 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| jitter | noise.jitter_fs | at most 1500 | fs | 207.823 | 233.667 | 170.577 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 207.823 | 233.667 | 170.577 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic (stretch) |
+| cold_start | model.cold_start_us | at most 20 | us | 12.578 | 12.178 | 10.138 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| no_band | model.noband_flagged | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
 | ref_spur | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | ref_spur_mismatch | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | logic_bench | logic.failures | at most 0 |  | 0.0 |  |  |  |  |  |  |  |  |  |  |  | configured | met |
@@ -53,20 +51,21 @@ Figures from the sign-off run sspll of commit 945abbf, run on 8 cores. Its verdi
 | flow_hold | flow.hold_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | logic_power | flow.power_mw | at most 3 | mW |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | duty_cycle | buffer.duty_error_pct | at most 2 | % |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured (stretch) |
-| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.185245 | 0.184565 | 0.182038 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.0156022 | 1.22295 | 0.181503 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.846 | 212.01 | 211.793 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 9.63062 | 7.64721 | 7.97121 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 9.63062 | 7.64721 | 7.97121 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 1.13035 | 0.967049 | 0.998143 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 1.13035 | 0.967049 | 0.998143 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0743128 | 0.290244 | 0.012255 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| handover_exits | model.handover_exits | at most 0 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 9.90965 | 6.35253 | 14.4919 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.18878 | 0.19458 | 0.194103 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.0849841 | 1.2043 | 0.260908 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.746 | 211.91 | 211.693 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 9.39205 | 7.48599 | 8.01481 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 9.39205 | 7.48599 | 8.01481 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 1.03206 | 0.964819 | 0.919622 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 1.03206 | 0.964819 | 0.919622 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0735087 | 0.289618 | 0.0127869 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.53649 | 3.19749 | 5.45256 |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 6.28089 | 4.44059 | 6.9425 |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| handover_exits | model.handover_exits | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 9.88844 | 6.30798 | 14.445 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | vce_max | tuning.vce_max_v | at most 1.6 | V | 1.43287 | 1.43441 | 1.55895 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 0.044959 | 0.0465716 | 0.136926 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bank_steps | bank.step_error_max | at most 0.25 |  | 0.0646885 | 0.0835963 | 0.0434175 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | div_divides | divider.divides_ok | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | trimmed_swing_min | amp.trimmed_swing_error_pct | at least -3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22308 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
 | trimmed_swing_max | amp.trimmed_swing_error_pct | at most 3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22308 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
@@ -86,27 +85,41 @@ Figures from the sign-off run sspll of commit 945abbf, run on 8 cores. Its verdi
 | pump_mismatch | pfd.pump_mismatch_pct | at most 10 | % | 17.0219 | 27.3471 | 21.5404 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
 | slicer_duty_min | slicer.duty_pct | at least 49 | % | 50.1018 | 50.099 | 50.3312 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | slicer_duty_max | slicer.duty_pct | at most 51 | % | 50.1018 | 50.099 | 50.3312 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 2.10324e-06 | 2.27717e-05 | 1.26712e-06 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 4.43996e-06 | 2.58269e-05 | 1.10876e-06 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | catcher_missed | catcher.intervals_missed | at most 0 |  | 12.0 | 15.0 | 7.0 |  |  |  |  |  |  |  |  |  | configured | missed |
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
+Every row that the run of 945abbf met is met again. step_agreement is now met at every corner (8.45, 8.80 and 11.24 % against 20), because the model starts from vtune and C1 averaged over a tank period and takes A and Gm from the detector's step about the lock point and Kvco with the sspd sampling. On those figures the loop filter was re-centred to R = 8.74 kΩ and C1 = 20 pF, and the model gives 5.78, 4.08 and 5.90 MHz of bandwidth with 67 to 68° of margin, so bandwidth_min, bandwidth_max and phase_margin hold at tt, slow and fast. The transistors' fitted loop gain is 1.03, 0.96 and 0.92 of the model's. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner and holds its phase within 0.21°, 0.77° and 1.19°. The jitter estimate is 208, 234 and 171 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row, and ref_slicer now holds the largest share of it. The stacked bandwidth rows still miss, because the held swing spreads from 0.216 V/rad at slow to 0.333 at fast. The planted faults are caught: the filter-swap copy's model bench printed phase margins of −1.02, −0.76 and −1.13° against 55, the band-bit copy's bank bench printed a largest bank step of 7.85, 7.89 and 7.85 mean steps against 0.25, and the band-search copy's logic bench printed 11 failures. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
-Model rows from `signoff sim signoff/sspll.toml model --corner CORNER` on commit 291caba (model, with parameters measured on the schematics in the same run).
+### CI time
 
-| Row | Figure | Limit | Unit | tt | slow | fast | Status |
-|---|---|---|---|---|---|---|---|
-| bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.90523 | 4.11192 | 6.94121 | met on the schematic |
-| bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.90523 | 4.11192 | 6.94121 | met at tt and slow, missed on the schematic at fast |
-| phase_margin | model.pm_deg | at least 55 | deg | 64.5914 | 65.7456 | 64.2958 | met on the schematic |
-| cold_start | model.cold_start_us | at most 20 | us | 12.698 | 11.698 | 10.138 | met on the schematic |
-| no_band | model.noband_flagged | at least 1 |  | 1 | 1 | 1 | met on the schematic |
-| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.6511 | 3.22888 | 6.41718 | met at tt and fast, missed on the schematic at slow |
-| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 6.40727 | 4.46751 | 8.13571 | met at slow, missed on the schematic at tt and fast |
-| handover_exits | model.handover_exits | at most 0 |  | 0 | 0 | 0 | met on the schematic |
+CPU minutes of the same run by bench and corner, from the "s of CPU" line that every ngspice run of a bench logs, with the planted faults' reruns at the end. The logic bench runs Icarus and no ngspice, so it is not counted (it took under a minute in earlier runs). The whole `.ci/run` took 195.5 CPU minutes of user time, which also holds the Python around the benches, the tests and the gm/ID tables.
 
-The sspd has emitter followers between the tank and the samplers, which hold directly on the Gm gates, so a step of the sampling phase reaches the first period's current in full (first_period_share 0.997 to 1.002) and the tank is pulled by 0.045 to 0.137 MHz/rad. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner, and holds its phase within 0.55°, 1.20° and 1.56° at tt, slow and fast. The settling periods agree on the lock point within 0.02 to 1.22°, and the model follows the transistors through the 10° step within 10.1 % at tt and 5.5 % at fast, but parts by 24.6 % at slow. With the loop filter re-centred (R 10.45 kΩ) and the window share taken at the lock point, the model gives 5.91, 4.11 and 6.94 MHz of bandwidth with 64 to 66° of margin (runs on 291caba), so fast lies above 6 MHz. The jitter estimate is 319 to 323 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row. The planted band-bit and band-search faults are caught in the run of 945abbf. The filter-swap fault caught nothing there, because the model bench had stopped without it too. On 291caba, `signoff run signoff/sspll.toml --only faults` ran the three faults. The filter-swap copy's model bench printed phase margins of −1.01, −0.75 and −1.22° at tt, slow and fast against 55, and the band-bit copy's tuning bench printed a band overlap of −100 % at every corner against 20. That run's clean baseline also reran the loop bench and was stopped before it ended, so the run has no verdict. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+| Bench | tt | slow | fast | all corners |
+|---|---|---|---|---|
+| amp | 1.8 | 1.9 | 2.0 | 5.7 |
+| bank | 0.6 | 1.3 | 0.8 | 2.7 |
+| bias | 0.3 | 0.3 | 0.3 | 0.9 |
+| catcher | 0.6 | 0.6 | 0.6 | 1.9 |
+| divider | 2.4 | 2.7 | 2.4 | 7.5 |
+| logic | not counted |  |  | not counted |
+| loop | 21.6 | 22.6 | 25.0 | 69.2 |
+| model | 5.0 | 6.6 | 5.3 | 16.9 |
+| noise | 5.1 | 5.9 | 5.3 | 16.2 |
+| pfd | 1.2 | 1.3 | 1.2 | 3.6 |
+| pulling | 7.3 | 7.7 | 8.8 | 23.8 |
+| slicer | 0.7 | 0.5 | 0.8 | 2.0 |
+| sspd | 3.3 | 3.9 | 2.7 | 9.9 |
+| tuning | 3.8 | 6.7 | 4.8 | 15.3 |
+| bank, fault band_bit | 0.6 | 1.3 | 0.8 | 2.6 |
+| logic, fault band_search | not counted |  |  | not counted |
+| model, fault filter_swap | 4.5 | 5.5 | 4.7 | 14.8 |
+| all benches |  |  |  | 192.8 |
+
+Written by tools/cpu_table.py from that run's command logs.
+
+Against the lines of the plan's CI budget the loop bench fits (69.2 against 75), and the rest does not: model 16.9 against 12, noise 16.2 against 12, tuning 15.3 against 9, pulling 23.8 against 6, sspd 9.9 against 9, the six small block benches 21.6 against 15 and the faults 17.4 against 10, where the filter-swap fault reruns the whole model bench. The new bank bench adds 2.7. In all the run took 192.8 CPU minutes by the benches' counts against the 145 planned for today's benches and faults, and the shortfall stands in `signoff/pending` (ci_time). Against the run of 014c39f (about 220 on a quiet machine) the tuning sweep is cut to the ends of the tune window on every band and 0.6 V on the bands that band search may accept (64 points and 3 or 4 more, in place of 96 and the local Kvco), and the band-bit fault reruns the short bank bench in place of the tuning bench. The pulling bench keeps its coarse and fine runs, because two shorter coarse runs moved its lock point or its slope, and the Kvco with the sspd sampling adds about 17 ns to each of the loop, model and noise benches.
 
 ## Sign-off
 
@@ -122,9 +135,10 @@ and leaves its decks, logs and figures under `build/signoff/sspll.sim.sspd/`. Th
 
 | Mode | What it measures |
 |---|---|
-| tuning | every band at 0.3, 0.6 and 0.9 V with every tank load, the local Kvco at lock, the largest V_CE at the highest tail code that the RTL allows |
+| tuning | both ends of the tune window (0.3 and 0.9 V) on every band with every tank load, 0.6 V on the bands that band search may accept, the largest V_CE at the highest tail code that the RTL allows |
+| bank | the tank at 0.6 V on the bank's least significant bit and every carry, each step against the mean code step |
 | loop | the closed loop on transistors, below |
-| model | the block figures of the model at that corner, the detector's response to a 10° step of the sampling phase, then the model: bandwidth, margin, stacked bandwidth, handover, cold start with the logic |
+| model | the block figures of the model at that corner, with A, Gm, D and the response per period from the detector's step about the lock point and Kvco with the sspd sampling, then the model: bandwidth, margin, stacked bandwidth, handover, cold start with the logic |
 | noise | the jitter estimate: the tank's impulse sensitivity from charge kicks and .noise of every block at its bias points, with the loop gain of the model bench's blocks |
 | sspd | Gm, window share D, Kpd and lock point at vtune 0.3, 0.6 and 0.9 V, the share of a phase step that reaches the first period, the common-mode to differential transconductance |
 | pulling | the tank's frequency against the sampling phase at the lock point, with ref_clk from ref_slicer |
@@ -140,13 +154,13 @@ and leaves its decks, logs and figures under `build/signoff/sspll.sim.sspd/`. Th
 
 The closed loop runs on transistors at each corner in one ngspice deck: every analog block of `spice/`, the coil, the converter load, one pair of kit tie cells for every code and control, and kit cells as the logic's input loads. The bench finds the band and trims the tail as the tuning bench does, and settles the slicer's duty loop in a run of its own. A 5.2 ns open-loop run with the sspd enabled and the helper pump off gives a first frequency and fdiv's first edge, because the sspd pulls the tank by several megahertz once it samples (9.5 MHz at slow). The preset vtune is corrected from it on the chord of the oscillator deck's tuning curve. The blocks are then measured at the preset as the model bench measures them, and the first closed leg places its first sampling edge on the detector deck's zero. That leg runs 7 reference periods with the sspd and pump started from an operating point of the two with ss_en and fll_en high, and with the converter's coupling capacitors charged to the offset that they hold in the open-loop run's last divider period. From the divider's typical start state the converter dropped a clock at slow_cold. The vtune that gives 8.000 GHz is fitted from its later periods against the varactor gates' mean, and the lock point is estimated from the detector's current in each later period, with the charge that C2 takes.
 
-The run then restarts from a snapshot of every named node, taken in the samplers' tracking half, so that every node of the sspd keeps its state. vtune and both filter capacitors restart at the fitted vtune, the varactors' bias string at its operating point with the gates' means on v_varbias, the slicer's nodes at the snapshot moment plus the reference's shift, and the first sampling edge on the lock point. It settles for 4 periods with no step. Their lock-point estimates give the lock point and its spread (loop.settle_spread_deg), and their residual frequency gives loop.start_error_mhz. The reference's edges then move by 10° of tank phase (3.47 ps) inside the same run, and the run goes on for 40 reference periods. The last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model starts from the transistors' phase, vtune and C1 at the first edge after the step, with the blocks measured in the same run and the window share and response per period taken from the detector's step about the lock point, by the model bench's own code. Where that step shows the detector keeping more than 1 % of a step past its first period, both detector decks run again with two periods a phase, as in the model bench. step_mismatch_pct is the largest difference between the two trajectories against the settling periods' lock point, as a share of the step. Beside it the bench prints loop.gain_ratio, the loop gain fitted to the transistors' trajectory over the model's, and loop.lock_point_difference_deg, the settled phase less the lock point.
+The run then restarts from a snapshot of every named node, taken in the samplers' tracking half, so that every node of the sspd keeps its state. vtune and both filter capacitors restart at the fitted vtune, the varactors' bias string at its operating point with the gates' means on v_varbias, the slicer's nodes at the snapshot moment plus the reference's shift, and the first sampling edge on the lock point. It settles for 4 periods with no step. Their lock-point estimates give the lock point and its spread (loop.settle_spread_deg), and their residual frequency gives loop.start_error_mhz. The reference's edges then move by 10° of tank phase (3.47 ps) inside the same run, and the run goes on for 40 reference periods. The last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model starts from the transistors' phase at the first edge after the step, with vtune and C1 averaged over the tank period centred on that edge, because vtune carries 12 to 13 mV of tank ripple. Its blocks are measured in the same run by the model bench's own code: A, Gm, the window share and the response per period from the detector's step about the lock point, and Kvco with the sspd enabled and sampling. Where that step shows the detector keeping more than 1 % of a step past its first period, both detector decks run again with two periods a phase, as in the model bench. step_mismatch_pct is the largest difference between the two trajectories against the settling periods' lock point, as a share of the step. Beside it the bench prints loop.gain_ratio, the loop gain fitted to the transistors' trajectory over the model's, the Kpd and Kvco that the transistors' own periods after the step imply (step_loop_kpd_ua_per_rad, step_loop_kvco_mhz_per_v), and loop.lock_point_difference_deg, the settled phase less the lock point.
 
 The loop deck runs at a 3 ps step against 2.5 ps in the block decks. Every frequency the bench uses comes from the loop deck itself, so the few megahertz by which the trapezoidal rule lowers the tank do not enter the lock. The bench's cost is judged by loop.transistor_ns, the simulated nanoseconds of the whole-loop deck (operating point, open loop, first leg, probe and restarted leg), and its CPU minutes are printed beside it. ngspice's transient operating point is switched off in every loop run, so a point that fails ends the run at once. `make lock` runs the bench at typical and plots the tank phase at every sampling edge against the measured lock point, with the reference step marked.
 
 ![Lock transient at typical](doc/plots/lock_tt.png)
 
-The lock plot is `tools/plot_lock.py` on the lock trace of the loop bench at tt in the .ci/run named above (schematic). At the settling edges the tank phase lies 0.5 to 0.7° above the lock point that the detector's current gives, and after the 10° step the phase settles 0.5° below it. The phase-noise estimate by source is `tools/plot_phase_noise.py` on the noise bench's output at tt in the same run. It is an estimate from simulated sensitivities and device noise (model).
+The lock plot is `tools/plot_lock.py` on the lock trace of the loop bench at tt in the .ci/run named above (schematic). At the settling edges the tank phase lies within 0.35° of the lock point that the detector's current gives, and in the judged periods after the 10° step it settles 0.4 to 0.6° below it. The phase-noise estimate by source is `tools/plot_phase_noise.py` on the noise bench's output at tt in the same run. It is an estimate from simulated sensitivities and device noise (model).
 
 ![Phase noise by source at typical](doc/plots/phase_noise_tt.png)
 
@@ -164,6 +178,6 @@ make decks      # the design decks of benches/ at typical
 make gmid       # gm/ID and fT tables of the kit's devices into doc/gmid
 ```
 
-The planted RTL bugs of the logic bench's cases run outside CI with `python3 tests/logic/planted.py`.
+The planted RTL bugs of the logic bench's cases run outside CI with `python3 tests/logic/planted.py`. `python3 tools/results_table.py build/signoff/sspll --commit C --machine M` and `python3 tools/cpu_table.py --faults build/signoff/sspll` write the README's two tables from a sign-off run.
 
 CI runs `.ci/run`, which installs what it uses (make, rsync, Icarus and Yosys from Debian where they are missing, the Python packages of requirements.txt), runs `make test`, rebuilds the gm/ID tables, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. It needs ngspice, `signoff` and the IHP kit under `$PDK_ROOT`.

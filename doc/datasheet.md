@@ -37,11 +37,10 @@ loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz r
 
 Three kinds of run give the figures below, and every one is a schematic run or the model with parameters measured on schematics in the same run.
 
-- The sspd, vco and loop tables come from the benches of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone. The later run of commit 945abbf, which the README's results table names, printed the same sspd, tuning and pulling figures to every digit, and the model bench run alone on commit 291caba printed the same model figures. Its loop and noise figures moved slightly (phase wander at tt from 0.559° to 0.554°, jitter at tt from 319.19 to 319.07 fs), and the tables below keep those of bef9899.
-- The ref_slicer and pfd_dz tables come from sign-off benches run one at a time with `signoff sim signoff/sspll.toml BENCH --corner CORNER` on commit 1694ad0. These benches take their bias from ptat_bias and load each block with its real neighbours at every corner.
+- The ref_slicer, sspd, loop_filter, vco, loop and pfd_dz tables come from the benches of `signoff run signoff/sspll.toml` in the .ci/run of commit c42839d in a clean clone, the run that the README's results table names. These benches take their bias from ptat_bias and load each block with its real neighbours at every corner.
 - The other tables come from the design decks in `benches/`, run at tt by `make decks` on commit 1694ad0. Each deck takes its bias from ptat_bias, loads the block with its next stages and stops when one of its measures did not run. The decks give typical figures only.
 
-Later commits changed several blocks after the runs of commit 1694ad0: ptat_bias has a buffered v_preset, v_amp on its own string and a flat tail unit for the vco, the charge pump is again the first landing's, and the loop filter's R and C2 are lower. Where a block section names that commit, its figures describe the block as it was then. The figures of the present blocks at every corner are those of the results table in the README.
+Later commits changed several blocks after the runs of commit 1694ad0: ptat_bias has a buffered v_preset, v_amp on its own string and a flat tail unit for the vco, the charge pump is again the first landing's, and the loop filter is re-centred. Where a block section names that commit, its figures describe the block as it was then. The figures of the present blocks at every corner are those of the results table in the README.
 
 ## Blocks
 
@@ -71,13 +70,13 @@ The reference is AC-coupled (294 fF cap_cmim) into a self-biased inverter with a
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| duty | 50.10% | 50.12% | 50.26% |
-| duty loop settling | 88.4 ns | 60.5 ns | 88.2 ns |
-| delay, ref_in to ref_clk falling | 367 ps | 511 ps | 244 ps |
-| fall time, 10 to 90% | 39.5 ps | 53.5 ps | 30.3 ps |
-| power (vdd12) | 200 µW | 177 µW | 240 µW |
+| duty | 50.10% | 50.10% | 50.33% |
+| duty loop settling | 88.4 ns | 56.5 ns | 100.2 ns |
+| delay, ref_in to ref_clk falling | 367 ps | 510 ps | 245 ps |
+| fall time, 10 to 90% | 38.5 ps | 52.3 ps | 31.5 ps |
+| power (vdd12) | 200 µW | 177 µW | 238 µW |
 
-Run: `signoff sim signoff/sspll.toml slicer --corner CORNER` on commit 1694ad0 (schematic), with the earlier sspd, pfd_dz and a logic input as loads. The fall time of 53.5 ps at slow is the open case slicer_fall_slow in `signoff/pending`.
+Run: the slicer bench in the .ci/run of commit c42839d (schematic), with the follower sspd, pfd_dz and a logic input as loads. The fall time of 52.3 ps at slow is the open case slicer_fall_slow in `signoff/pending`.
 
 ### sspd
 
@@ -97,11 +96,11 @@ The sspd follows the subsampling path of the 28 nm fractional-N reference design
 | power, both rails | 1.72 mW | 1.49 mW | 1.91 mW |
 | pulling at the lock point (pulling bench) | 0.045 MHz/rad | 0.047 MHz/rad | 0.137 MHz/rad |
 
-Run: the sspd and pulling benches of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone (schematic), with a tank stand-in of 0.9 V peak differential through 10 Ω for the sspd bench and the loaded oscillator with ref_clk from ref_slicer for the pulling bench. The share of the step is `blocks.detector_step`, 8 periods on each side of a 10° step of the sampling phase. Rows gm_window, kpd_low and lock_shift miss at some corners and stand in `signoff/pending`.
+Run: the sspd and pulling benches in the .ci/run of commit c42839d (schematic), which printed the same figures as the run of commit bef9899, with a tank stand-in of 0.9 V peak differential through 10 Ω for the sspd bench and the loaded oscillator with ref_clk from ref_slicer for the pulling bench. The share of the step is `blocks.detector_step`, 8 periods on each side of a 10° step of the sampling phase. Rows gm_window, kpd_low and lock_shift miss at some corners and stand in `signoff/pending`.
 
 ### loop_filter
 
-R = 10.45 kΩ rppd (0.5 µm wide, like the Gm degeneration) in series with C1 = 16 pF, C2 = 0.6 pF, both cap_cmim, and a transmission gate that holds vtune at v_preset while preset is high. The node between R and C1 is `c1top`. R was raised from 8.0 kΩ so that the model's unity gain sits inside 4 to 6 MHz at slow and fast with the follower sspd's measured Kpd (the model document, section "Loop filter"). With the window share taken at the lock point the fast corner lies above 6 MHz, which the list of open items carries.
+R = 8.74 kΩ rppd (0.5 µm wide, like the Gm degeneration) in series with C1 = 20 pF (five 4 pF units), C2 = 0.6 pF, both cap_cmim, and a transmission gate that holds vtune at v_preset while preset is high. The node between R and C1 is `c1top`. R was lowered from 10.45 kΩ once the model took Kpd from the detector's step about the lock point and Kvco with the sspd sampling, so that slow and fast sit about 2% inside 4 and 6 MHz, and C1 rose by a unit to keep the zero near 0.9 MHz (the model document, section "Loop filter"). The model bench reads the filter at each corner as 8.77 kΩ, 19.8 pF and 0.64 pF at tt, 9.80 kΩ, 21.6 pF and 0.70 pF at slow and 7.85 kΩ, 17.9 pF and 0.58 pF at fast, with the wiring on vtune.
 
 ### Loop dynamics
 
@@ -109,32 +108,34 @@ The model takes every block figure at the corner from the model bench's own runs
 
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
-| window share D from the step about the lock point | 0.489 | 0.419 | 0.519 |
-| Kpd, A·Gm·D | 2.89 µA/rad | 1.92 µA/rad | 3.90 µA/rad |
+| held slope A from the step about the lock point | 0.300 V/rad | 0.216 V/rad | 0.333 V/rad |
+| Gm from the step | 21.9 µS | 24.3 µS | 22.0 µS |
+| window share D from the step | 0.488 | 0.419 | 0.519 |
+| Kpd, A·Gm·D | 3.20 µA/rad | 2.20 µA/rad | 3.80 µA/rad |
 | share of a step in the first period | 1.002 | 1.001 | 0.998 |
-| Kvco, local slope at lock | 207 MHz/V | 192 MHz/V | 201 MHz/V |
-| unity-gain frequency | 5.91 MHz | 4.11 MHz | 6.94 MHz |
-| closed-loop −3 dB frequency | 9.21 MHz | 6.17 MHz | 10.87 MHz |
-| phase margin | 64.6° | 65.7° | 64.3° |
-| unity gain, every factor at its low and high edge | 4.65 to 6.41 MHz | 3.23 to 4.47 MHz | 6.42 to 8.14 MHz |
-| cold start to lock, with the logic | 12.7 µs | 11.7 µs | 10.1 µs |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 319 fs | 323 fs | 323 fs |
-| largest jitter share | sspd 61% | sspd 53% | sspd 74% |
+| Kvco at lock with the sspd sampling (±25 mV) | 214 MHz/V | 195 MHz/V | 204 MHz/V |
+| unity-gain frequency | 5.78 MHz | 4.08 MHz | 5.90 MHz |
+| closed-loop −3 dB frequency | 8.65 MHz | 5.91 MHz | 8.68 MHz |
+| phase margin | 67.1° | 68.0° | 67.2° |
+| unity gain, every factor at its low and high edge | 4.54 to 6.28 MHz | 3.20 to 4.44 MHz | 5.45 to 6.94 MHz |
+| cold start to lock, with the logic | 12.6 µs | 12.2 µs | 10.1 µs |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 208 fs | 234 fs | 171 fs |
+| largest jitter share | ref_slicer 36% | ref_slicer 39% | ref_slicer 38% |
 
-Run: the model and noise benches of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone (model, with parameters measured on the schematics in the same run). The unity gain lies above 6 MHz at fast, because D at the lock point spreads from 0.419 to 0.519 over the corners and the held swing at slow is a quarter below tt, so no one filter holds 4 to 6 MHz at both slow and fast (`signoff/pending`).
+Run: the model and noise benches in the .ci/run of commit c42839d (model, with parameters measured on the schematics in the same run). The jitter is an estimate from simulated sensitivities and device noise. The stacked rows miss, because the held swing A spreads from 0.216 V/rad at slow to 0.333 at fast at the same trimmed tank swing, and no filter changes the ratio of the stack's ends (`signoff/pending`).
 
 | Figure (schematic, whole loop) | tt | slow | fast |
 |---|---|---|---|
 | oscillator cycles in the last 20 reference periods | 640 | 640 | 640 |
-| phase wander in the last 20 periods | 0.56° | 1.21° | 1.56° |
+| phase wander in the last 20 periods | 0.21° | 0.77° | 1.19° |
 | helper pump pulses in the last 20 periods | 0 | 0 | 0 |
-| spread of the settling periods' lock point | 0.02° | 1.24° | 0.18° |
+| spread of the settling periods' lock point | 0.08° | 1.20° | 0.26° |
 | power, both rails | 18.9 mW | 18.5 mW | 19.5 mW |
-| model against transistors after the 10° step | 10.1% | 24.5% | 5.5% |
-| loop gain fitted to the transistors over the model's | 1.13 | 0.97 | 1.00 |
-| simulated ns on the whole-loop deck | 211.9 | 212.1 | 211.9 |
+| model against transistors after the 10° step | 8.5% | 8.8% | 11.2% |
+| loop gain fitted to the transistors over the model's | 1.03 | 0.96 | 0.92 |
+| simulated ns on the whole-loop deck | 211.7 | 211.9 | 211.7 |
 
-Run: the loop bench of the same run (schematic). At slow the model parts from the transistors by more than the 20% of step_agreement (`signoff/pending`).
+Run: the loop bench of the same run (schematic).
 
 ### vco
 
@@ -144,16 +145,16 @@ A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 
 |---|---|---|---|
 | lowest frequency (band 31, 0.3 V) | 7.211 GHz | 6.858 GHz | 7.611 GHz |
 | highest frequency (band 0, 0.9 V) | 8.717 GHz | 8.324 GHz | 9.152 GHz |
-| largest band step | 58.1 MHz | 57.6 MHz | 57.8 MHz |
-| least band overlap | 106.3% | 78.7% | 134.4% |
-| reach margin about 8 GHz | 9.91 MHz | 6.35 MHz | 14.49 MHz |
+| largest band step | 58.1 MHz | 57.7 MHz | 57.9 MHz |
+| least band overlap | 105.7% | 78.5% | 133.6% |
+| reach margin about 8 GHz | 9.89 MHz | 6.31 MHz | 14.45 MHz |
 | Kvco, chord towards 8 GHz | 158 MHz/V | 189 MHz/V | 171 MHz/V |
 | lock vtune of the chosen band | 0.718 V | 0.670 V | 0.550 V |
-| Kvco, local slope at lock (±25 mV) | 212 MHz/V | 195 MHz/V | 201 MHz/V |
+| largest bank step from the mean code step (bank bench) | 0.065 | 0.084 | 0.043 |
 | trimmed tail code for 0.9 V | 17 | 21 | 14 |
 | largest V_CE, band 0 at tail code 25 | 1.433 V | 1.434 V | 1.559 V |
 
-Run: the tuning bench of `signoff run signoff/sspll.toml` in the .ci/run of commit bef9899 in a clean clone (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks. The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on the same circuits, are in the document "Crossings".
+Run: the tuning and bank benches in the .ci/run of commit c42839d (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The band overlap is read against the mean of the band steps at 0.3 and 0.9 V. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks (the model bench gives it with the sspd sampling, in the table above). The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on the same circuits, are in the document "Crossings".
 
 ### coil
 
@@ -196,9 +197,9 @@ Two sg13g2_dfrbp_1 phase flip-flops, clocked by the falling edge of ref_clk and 
 | narrow dead zone, lead / lag | 168.8 / 176.3 ps | 236.3 / 247.5 ps | 116.3 / 123.8 ps |
 | wide dead zone, lead / lag | 502.5 / 511.9 ps | 645.0 / 654.4 ps | 391.9 / 399.4 ps |
 | pulses at zero error | 0 | 0 | 0 |
-| narrowest pump pulse | 295.1 ps | 306.8 ps | 222.4 ps |
+| narrowest pump pulse | 294.6 ps | 306.7 ps | 235.3 ps |
 
-Run: `signoff sim signoff/sspll.toml pfd --corner CORNER` on commit 1694ad0 (schematic), with the charge pump and the logic's catch flops as loads.
+Run: the pfd bench in the .ci/run of commit c42839d (schematic), with the charge pump and the catcher's NAND latch as loads.
 
 ### charge_pump
 

@@ -67,7 +67,7 @@ Each column is one run of `signoff sim signoff/sspll.toml noise --corner NAME --
 | simulated ns | 130.4 | 130.3 | 130.3 |
 | CPU minutes | 4.92 | 6.50 | 5.04 |
 
-The bench prints every figure of this table but the folder and the simulated nanoseconds, which are counted from the run's decks. The runs of commit 92cd0d3, whose bench prints only the loop's Kpd, Kvco and bandwidth beside the jitter, gave the same figures to the digits printed in 4.77, 5.40 and 4.75 CPU minutes. The estimate stays below the 1100 fs stretch row at every corner, by a factor of 4.7 at slow. Of the sspd's share, the Gm's current into vtune is nearly all (8.0, 10.1 and 8.9% of the square), and the sampled noise is 0.49, 0.68 and 0.48%. The ptat_bias share is the tail current's noise through the pushing gain. doc/plots/phase_noise_tt.png shows the tt run of 662f9e2 by source.
+The bench prints every figure of this table but the folder and the simulated nanoseconds, which are counted from the run's decks. The runs of commit 92cd0d3, whose bench prints only the loop's Kpd, Kvco and bandwidth beside the jitter, gave the same figures to the digits printed in 4.77, 5.40 and 4.75 CPU minutes. The estimate stays below the 1100 fs stretch row at every corner, by a factor of 4.7 at slow. Of the sspd's share, the Gm's current into vtune is nearly all (8.0, 10.1 and 8.9% of the square), and the sampled noise is 0.49, 0.68 and 0.48%. The ptat_bias share is the tail current's noise through the pushing gain. doc/plots/phase_noise_tt.png shows the noise bench at tt in the .ci/run of commit c42839d by source, which printed the same figures as the tt run of 662f9e2.
 
 ## How the estimate moved
 

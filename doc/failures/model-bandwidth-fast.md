@@ -11,3 +11,7 @@ The loop filter was re-centred on the follower sspd so that slow and fast sit eq
 Every figure is from the model with the schematic blocks measured in the same run. In attempt 3 the slow and fast bandwidths miss 4 and 6 MHz by the same 6%. Putting fast at 6.0 MHz takes R = 8.79 kΩ and leaves slow at 3.55 MHz. No one filter holds bandwidth_min and bandwidth_max at both corners.
 
 The spread between slow and fast has to shrink in the blocks. On the figures of attempt 2, a held swing at slow of 0.234 V/rad (1.15 times the present 0.204) would let one filter hold both rows, though only by 0.5%, with R near 8.7 kΩ. The filter stays at 10.45 kΩ until the sspd's figures at slow move, so that bandwidth_min holds at every corner and bandwidth_max misses only at fast.
+
+## Later
+
+Once the model took A and Gm from the detector's step about the lock point and Kvco with the sspd sampling, the loop filter was re-centred to R = 8.74 kΩ and C1 = 20 pF (commit 868a3c3). In the .ci/run of commit c42839d the model gives 5.78, 4.08 and 5.90 MHz at tt, slow and fast, so bandwidth_max is met at every corner (failure note "Model bench: the bandwidth on the step's Kpd").
