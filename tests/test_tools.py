@@ -235,3 +235,47 @@ def test_cpu_table_adds_each_faults_reruns(tmp_path):
     assert total == pytest.approx(3.0)
     with pytest.raises(cpu_table.RunError):
         cpu_table.table(cpu_run(tmp_path / "other", {("model", "tt"): "a: 6 s of CPU\n"}), ["tt"], faults=True)
+
+
+# loop filter scan
+
+filter_scan = load("filter_scan")
+
+SCAN_FIGURES = {"kvco_mhz_per_v": 210.0, "held_swing_v": 0.3, "gm_us": 22.0, "d_ratio": 0.49, "r_kohm": 8.77,
+                "c1_pf": 19.8, "c2_pf": 0.64, "window_start_ps": 358.0, "kvco_spread_low": 0.84,
+                "kvco_spread_high": 1.0, "amplitude_spread_pct": 4.3, "d_spread_low_pct": -1.1,
+                "d_spread_high_pct": 2.5, "gm_r_spread_pct": 2.1}
+SCAN_SHARES = [1.002, 1.0, 1.0, 1.0, 1.0]
+
+
+def scan_log(tmp_path, name="tt", spoil=None, drop=None):
+    figures = dict(SCAN_FIGURES)
+    bandwidth, margin, low, high = filter_scan.loop_figures(filter_scan.parameters(figures, SCAN_SHARES))
+    figures.update(bw_mhz=bandwidth, pm_deg=margin, bw_stack_min_mhz=low, bw_stack_max_mhz=high)
+    if spoil:
+        figures[spoil] *= 2
+    lines = [f"{key} = {value:.6g}" for key, value in figures.items() if key != drop]
+    lines.insert(3, "model: detector step 10 deg about 331.7 deg, Kpd 3.2 uA/rad, shares "
+                 + ", ".join(f"{share:.3f}" for share in SCAN_SHARES))
+    path = tmp_path / f"{name}.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_filter_scan_scales_each_part_of_the_filter(tmp_path):
+    path = scan_log(tmp_path)
+    text = filter_scan.scan({"tt": path}, [1.0, 0.84], [1.0], [1.0])
+    rows = text.splitlines()[2:]
+    assert len(rows) == 2
+    bandwidths = [float(row.split("|")[2].split(" MHz")[0]) for row in rows]
+    expected = filter_scan.loop_figures(filter_scan.parameters(SCAN_FIGURES, SCAN_SHARES, r_scale=0.84))[0]
+    assert bandwidths[1] == pytest.approx(expected, abs=0.006)
+    assert bandwidths[1] < bandwidths[0]
+
+
+@pytest.mark.parametrize("spoil, drop", [("bw_mhz", None), ("pm_deg", None), ("bw_stack_max_mhz", None),
+                                         (None, "gm_us")])
+def test_filter_scan_refuses_a_run_it_cannot_rebuild(tmp_path, spoil, drop):
+    path = scan_log(tmp_path, spoil=spoil, drop=drop)
+    with pytest.raises(filter_scan.ScanError):
+        filter_scan.scan({"tt": path}, [1.0], [1.0], [1.0])

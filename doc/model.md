@@ -64,7 +64,7 @@ The sampler's load moves the tank, so the loop's Kvco is taken on the oscillator
 
 The vtune node is held through 1 kΩ, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the runs under Results the two points sat 0.57 and 1.44 mV below their sources at tt, 0.84 and 0.65 mV below at slow and 2.96 and 2.88 mV above at fast, so the applied step would have read Kvco 1.7% low at tt.
 
-With the sspd sampling Kvco is 213.9, 195.2 and 203.5 MHz/V at tt, slow and fast, 3.3%, 1.7% and 1.3% above the slope without sampling (207.0, 191.9 and 200.8). The design review read 222, 172 and 180 MHz/V from a fit of the loop deck's period frequency, over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading still moves by about 1% with the period that it is taken on. At tt the first period after the start gives 210.8 MHz/V and the second 213.9, because the tank's swing is still settling from its start (0.938 V over the first period, 0.910 V over the second). A scratch run with the first falling edge at 1.5 ns gave 212.6 and 214.9 MHz/V over its first and second periods. Both are scratch runs of the bench's own functions (scripts outside the tree) on the tt header and netlist of the model runs of commits 014c39f and d49663e, whose oscillator decks are the same as today's.
+With the sspd sampling Kvco is 213.9, 195.2 and 203.5 MHz/V at tt, slow and fast, 3.3%, 1.7% and 1.3% above the slope without sampling (207.0, 191.9 and 200.8). The design review read 222, 172 and 180 MHz/V from a fit of the loop deck's period frequency, over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading is taken over the second reference period after the tank's start, while its swing still settles from the kick, so it moves a little with the period that it is taken on. Runs that compared the first and second periods were scratch runs outside the tree, and their figures are not kept here.
 
 The sampling points also give the tank swing that the detector decks use, 0.912, 0.904 and 0.911 V at tt, slow and fast. The points without sampling read 0.938 to 0.941 V over 0.3 to 0.9 ns after the start, while the tank still settles from its start, and the trim's own reading at the trimmed code is 0.912 V at tt. The detector's A falls with the swing, so the step's Kpd at tt is 3.204 µA/rad against 3.277 with the earlier swing.
 
@@ -103,17 +103,7 @@ The bench's cost is mostly the oscillator's band search, trim and tuning grid, t
 
 The figures that the change touches moved by at most 0.6%: A 274.6 mV/rad in both, Gm 21.67 and 21.55 µS, the whole-turn D 0.4415 and 0.4409, the window's opening 358 ps in both, the step's Kpd 3.272 and 3.277 µA/rad and its first share 1.002 in both, and the threshold's bracket 0.8988 to 0.9113 V in both. On the whole-turn D the model gives 5.404 and 5.368 MHz with 65.3° in both runs, so the tolerance of the shorter bench is 1% on the bandwidth and 0.1° on the margin. The dead zones and the oscillator's runs were as before, and they were then over half of the bench. The bisection of the dead zones and the shorter tuning grid that followed are recorded in the failure note "Model and noise benches: CPU time".
 
-The Kvco with the sspd sampling adds two points of 8.55 ns (17.1 ns, 42 to 45 CPU s at tt), so the bench now simulates 392.3 ns a corner against 375.2 ns before (the tt run of 014c39f and the runs under Results). With A and Gm taken from the step, the turn still places the step on the lock point and gives the large-signal curve, the window's opening and D's spread, and we looked at how far it could shrink. The 16-phase column is the detector deck of the model run of commit d49663e at tt, and the 12- and 8-phase columns are runs of the bench's own detector function on that run's header and netlist (scratch script outside the tree). Every other phase of the 16-phase deck, read again, gives the 8-phase figures to within 0.02°, 0.1 ps and 0.0001.
-
-| Turn at tt | 16 phases | 12 phases | 8 phases |
-|---|---|---|---|
-| lock point (deg) | 342.45 | 342.47 | 342.55 |
-| window opening (ps) | 357.8 | 357.8 | 383.5 |
-| D's spread | 0.9893 to 1.0253 | 0.9893 to 1.0253 | 0.9810 to 1.0173 |
-| curve: held reach (V), end currents (µA) | −0.257 to 0.253, 5.87 and −4.94 | −0.233 to 0.234, 5.72 and −4.68 | −0.233 to 0.253, 5.72 and −4.94 |
-| simulated ns, CPU s | 70.3, 50 | 54.3, 44 | 38.3, 30 |
-
-The window's opening differs by about 26 ps from one strong phase to another (357.7 ps from the two strongest of the even phases of the 16-phase deck, 384.1 ps from the two strongest of the odd ones), so with eight phases the median of the four strongest moves, and D's spread with it. Twelve phases keep both, but the curve loses its outer points and its end currents fall by 3 to 5%, which would move the lock-in range and the large-signal model, to save 16 of the bench's 392 ns. Neither cut was taken. The memory fallback still needs both decks: with one period a phase, a detector that keeps part of a sample reads each phase partly at its neighbour, which shifts the zero of the mean current by up to that share of the 22.5° step, and the step, which now gives A, Gm and D, is placed on that zero. The fallback did not run at any corner here (first shares 1.002, 1.001 and 0.998).
+The Kvco with the sspd sampling adds two points of 8.55 ns (17.1 ns, 42 to 45 CPU s at tt), so the bench now simulates 392.3 ns a corner against 375.2 ns before (the tt run of 014c39f and the runs under Results). With A and Gm taken from the step, the turn still places the step on the lock point and gives the large-signal curve, the window's opening and D's spread. Turns of 8 and 12 phases were tried in scratch runs outside the tree, whose figures are not kept. The window's opening differs from one strong phase to another, so with eight phases the median of the four strongest moves, and D's spread with it, and twelve phases lose the curve's outer points for a small saving. The turn keeps its 16 phases. The memory fallback still needs both decks: with one period a phase, a detector that keeps part of a sample reads each phase partly at its neighbour, which shifts the zero of the mean current by up to that share of the 22.5° step, and the step, which now gives A, Gm and D, is placed on that zero. The fallback did not run at any corner here (first shares 1.002, 1.001 and 0.998).
 
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
@@ -146,14 +136,14 @@ The slicer does not follow the reference's step at once. At the stepped edge ref
 
 The filter is R = 8.74 kΩ, C1 = 20 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 17.04 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is five cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.9 MHz, about a sixth of the bandwidth, and with the vtune wiring the ripple pole sits near 30 MHz, about five times the bandwidth.
 
-The loop gain was set from the step's Kpd and the Kvco with the sspd sampling. On the old filter (R 10.45 kΩ, C1 16 pF) the model runs of commit d49663e gave 6.69, 4.74 and 6.86 MHz at tt, slow and fast, so bandwidth_max failed at tt and fast (failure note "Model bench: the bandwidth on the step's Kpd"). The fast bandwidth was 1.446 times the slow one, just inside the 1.5 that the two bandwidth rows leave, so the filter's gain had to put slow and fast equally far inside 4 and 6 MHz. We rebuilt each corner's loop from that run's printed block figures with the model's own code and scaled R, C1 and C2 (scratch script outside the tree, which gave every corner's printed bandwidth, margin and stack back to the last digit on the unscaled filter). R at 0.84 of the old length puts slow and fast about 2% inside the limits. C1 scaled by 1/0.84 keeps the zero where it was, and five whole units (1.25 times) give 67° of margin against 65° for four. Scaling C2 with it to bring the pole to four times the bandwidth cost 2° of margin and 1% of the slow bandwidth, so C2 was kept.
+The loop gain was set from the step's Kpd and the Kvco with the sspd sampling. On the old filter (R 10.45 kΩ, C1 16 pF) the model runs of commit d49663e gave 6.69, 4.74 and 6.86 MHz at tt, slow and fast, so bandwidth_max failed at tt and fast (failure note "Model bench: the bandwidth on the step's Kpd"). The fast bandwidth was 1.446 times the slow one, just inside the 1.5 that the two bandwidth rows leave, so the filter's gain had to put slow and fast equally far inside 4 and 6 MHz. We rebuilt each corner's loop from that run's printed block figures with the model's own code and scaled R, C1 and C2 (`tools/filter_scan.py` on the command logs of those runs, which first checks that the unscaled loop gives each corner's printed bandwidth, margin and stack back). R at 0.84 of the old length puts slow and fast about 2% inside the limits. C1 scaled by 1/0.84 keeps the zero where it was, and five whole units (1.25 times) give 67° of margin against 65° for four. Scaling C2 with it to bring the pole to four times the bandwidth cost 2° of margin and 1% of the slow bandwidth, so C2 was kept.
 
 | R, C1, C2 (at tt, scaled from the old filter) | tt | slow | fast |
 |---|---|---|---|
 | 0.84, 1, 1 | 5.77 MHz, 65.0° | 4.08 MHz, 65.5° | 5.91 MHz, 64.6° |
 | 0.84, 1.25, 1 (chosen) | 5.77 MHz, 67.1° | 4.08 MHz, 68.0° | 5.89 MHz, 67.2° |
 | 0.84, 1.25, 1.19 | 5.70 MHz, 65.2° | 4.03 MHz, 66.3° | 5.83 MHz, 65.5° |
-| 0.80, 1.25, 1 | 5.53 MHz, 67.4° | 3.91 MHz, 67.9° | 5.65 MHz, 67.1° |
+| 0.80, 1.25, 1 | 5.53 MHz, 67.4° | 3.91 MHz, 67.9° | 5.64 MHz, 67.1° |
 | 0.87, 1.25, 1 | 5.95 MHz, 66.9° | 4.21 MHz, 67.9° | 6.08 MHz, 67.1° |
 
 The runs under Results confirm the choice. The filter is also the load in the amp, sspd and bias benches. At tt (`signoff sim signoff/sspll.toml BENCH --corner tt`, schematic) at commit 868a3c3 and at commit 014c39f with the old filter, every figure of the amp and sspd benches came out the same. In the bias bench the preset's error moved from 8.8e-5% to 4.5e-4% and the amplitude reference's errors from 2.0e-6 to 2.1e-6% to 3.8e-6 to 4.4e-6% (against 1% for vamp_at_trim), and every other figure stayed the same. The filter-swap fault's patch follows the present values. Applied to a copy of the tree at commit e2b94e4, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/sim/fault_tt`) read the exchanged filter as R 6.20 kΩ, C1 0.577 pF and C2 20.05 pF and printed a margin of −1.0° against 55, with the bandwidth at 2.30 MHz, so phase_margin fails as the fault expects. The cold start did not lock and handover_exits read 3. Slow and fast were not run with the fault. On the rebuilt loops of the filter scan the exchanged filter gives −0.7 and −1.1° there (arithmetic, not a run).

@@ -88,4 +88,4 @@ The first column is the bench of commit 014c39f, whose loop took A and Gm from a
 | simulated ns | 139.1 | 130.4 | 130.4 | 139.0 | 130.3 | 130.3 | 139.0 | 130.3 | 130.3 |
 | CPU minutes | 4.99 | 5.51 | 4.77 | 4.90 | 5.96 | 5.40 | 4.27 | 5.72 | 4.75 |
 
-Taking Kpd from the step and Kvco with the sampling raised the loop's bandwidth by 7% at tt and the estimate by 2%. The sampled noise then fell from 59% of the square to under 1%, and the estimate fell by about a third (failure note "Noise bench: sampled noise taken with the followers off"). Replayed on the kept files of the tt run of 92cd0d3 with the old filter, the estimate reads 209.6 fs at 6.69 MHz, so the filter's own part is under 1%. The bench's Kpd and bandwidth now lie within 0.3% of the model bench's runs of commit 868a3c3 (3.204, 2.199 and 3.801 µA/rad and 5.779, 4.083 and 5.904 MHz at tt, slow and fast, as the document "Phase-domain model" gives them in its section "Results", not run here). Its Kvco lies 0.1 to 0.3% above theirs, because its lock vtune comes from two points about 0.6 V rather than the tuning grid. The bench simulates 130.4 ns a corner in place of 139.1 and runs one ngspice process fewer, but the Kvco with the sspd sampling costs more than the six-phase turn saves, and the three corners took 14.9 and 16.5 CPU minutes in the runs of 92cd0d3 and 662f9e2 against the 12 that the CI budget gives the bench (failure note "Noise bench: CPU time with the sampling Kvco").
+Taking Kpd from the step and Kvco with the sampling raised the loop's bandwidth by 7% at tt and the estimate by 2%. The sampled noise then fell from 59% of the square to under 1%, and the estimate fell by about a third (failure note "Noise bench: sampled noise taken with the followers off"). A replay of kept files with the old filter, in a script outside the tree whose figure is not kept here, put the filter's own part of the change under 1%. The bench's Kpd and bandwidth now lie within 0.3% of the model bench's runs of commit 868a3c3 (3.204, 2.199 and 3.801 µA/rad and 5.779, 4.083 and 5.904 MHz at tt, slow and fast, as the document "Phase-domain model" gives them in its section "Results", not run here). Its Kvco lies 0.1 to 0.3% above theirs, because its lock vtune comes from two points about 0.6 V rather than the tuning grid. The bench simulates 130.4 ns a corner in place of 139.1 and runs one ngspice process fewer, but the Kvco with the sspd sampling costs more than the six-phase turn saves, and the three corners took 14.9 and 16.5 CPU minutes in the runs of 92cd0d3 and 662f9e2 against the 12 that the CI budget gives the bench (failure note "Noise bench: CPU time with the sampling Kvco").

@@ -74,7 +74,7 @@ Commit 4755979 runs the same comparison with the re-centred loop filter (R 8.74 
 | slow | 8.80 % | 0.965 | 2.131 µA/rad | 2.175 µA/rad | 187.1 MHz/V | 171.6 MHz/V | 183.9 MHz/V |
 | fast | 11.24 % | 0.920 | 3.812 µA/rad | 3.739 µA/rad | 205.7 MHz/V | 178.1 MHz/V | 201.2 MHz/V |
 
-(`signoff sim signoff/sspll.toml loop --corner CORNER` on each commit, schematic.) step_agreement and every loop row are met at all three corners on 4755979. The Kpd of the step agrees with the transistors' within 5 % at every corner. The Kvco with the sspd sampling agrees at tt and reads 9 % and 15 % above the transistors' at slow and fast. The transistors' fit is clean there (3.5 and 5.0 mV of vtune, 6.5 and 14.1 kHz rms left over, and the same slope against the varactor gates' mean), so the difference lies between the Kvco deck and the loop deck. One difference found is the tank's swing. The loop deck's tank runs at 0.839 to 0.841 V peak differential at all three corners, while the sampling Kvco deck and the detector decks, which take their swing from it, run at 0.900 to 0.911 V with the same band and tail codes. The Kvco deck rerun by hand at the loop's 3 ps step gave 0.907 V at tt, so the time step is not the cause. The bias nodes i_vco, i_gm, i_div0 and v_varbias agree between the two decks' operating points within 1 mV, and what else sets the loop's lower swing was not found in this work.
+(`signoff sim signoff/sspll.toml loop --corner CORNER` on each commit, schematic.) step_agreement and every loop row are met at all three corners on 4755979. The Kpd of the step agrees with the transistors' within 5 % at every corner. The Kvco with the sspd sampling agrees at tt and reads 9 % and 15 % above the transistors' at slow and fast. The transistors' fit is clean there (3.5 and 5.0 mV of vtune, 6.5 and 14.1 kHz rms left over, and the same slope against the varactor gates' mean), so the difference lies between the Kvco deck and the loop deck. One difference found is the tank's swing. The loop deck's tank runs at 0.839 to 0.841 V peak differential at all three corners, while the sampling Kvco deck and the detector decks, which take their swing from it, run at 0.900 to 0.911 V with the same band and tail codes. A rerun of the Kvco deck by hand at the loop's 3 ps step pointed away from the time step (failure note "Loop bench: the tank swings lower in the loop deck than in the oscillator decks"). The bias nodes i_vco, i_gm, i_div0 and v_varbias agree between the two decks' operating points within 1 mV, and what else sets the loop's lower swing was not found in this work.
 
 Taken together, the transistors' Kpd and Kvco give 0.965, 0.936 and 0.849 of the model's loop gain at tt, slow and fast, while the trajectory fits read 1.032, 0.965 and 0.920. The two readings differ by 3 to 7 % in the same direction at every corner, and what sets that was not worked out. At the stepped edge the slicer also passes about 1° less than the step to ref_clk, which the model does not copy (see the model document).
 

@@ -6,7 +6,7 @@ Every count below is from the decks of the runs (the tran stop times of each dec
 
 ## Attempt 1: what the loop gain no longer needs
 
-A and Gm now come from the detector's step about the lock point, so the detector's turn only places the step and gives the window's opening. It runs six phases instead of twelve, 30.3 ns instead of 54.3. Replayed on the kept turn of the run of 014c39f at tt (script outside the tree), the six even phases place the step 0.4° from where the twelve place it, and the window's opening moves from 358 to 383 ps, because the four phases with the largest current now lie further from the peak. Replayed on the run of 92cd0d3, the opening's move changes the jitter by 0.03% (207.76 fs with 358 ps against 207.82 fs with 383 ps). The curve of the turn only keeps its shape in the loop gain, because its slope at the zero is scaled to the step's Gm.
+A and Gm now come from the detector's step about the lock point, so the detector's turn only places the step and gives the window's opening. It runs six phases instead of twelve, 30.3 ns instead of 54.3. The window's opening moves with the turn, because the four phases with the largest current now lie further from the peak (383 ps in the noise bench's own runs against 358 ps in the model bench's at tt). Replays of kept runs with scripts outside the tree put the effect on the step and the jitter well under a degree and a tenth of a percent, and their figures are not kept here. The curve of the turn only keeps its shape in the loop gain, because its slope at the zero is scaled to the step's Gm.
 
 The plain Kvco about the lock vtune (two points, 1.8 ns) served only the loop gain and is no longer run. The hold-phase deck took its starting point from an operating point of the same loaded oscillator that the tank deck had just solved, and now reuses that one, which saves an ngspice run.
 

@@ -4,7 +4,7 @@ The sspd's sampled noise was the largest share of the jitter estimate (59% of it
 
 ## Fix
 
-The tank deck of the .noise runs now ties ss_en high, so the followers run and the samplers track as they do in lock between two samples. Its operating point converged at tt, slow and fast with ngspice's gmin stepping, in scratch runs of the kept decks with only the tie changed (outside the tree) before the change went in. The held noise is referred to tank phase by A from the detector step, the held voltage per radian at the lock point, which the loop's Kpd uses as well. The tracking gain at the carrier is still logged, and with the followers running it reads 0.335 at tt, so the old referral would have used 0.321 V against the step's 0.2995 V/rad. The output buffer's edge slope now takes the tank swing in lock (0.912 V at tt, from the Kvco runs with the sspd sampling) instead of the ISF run's start-up swing (0.958 V), which is read over the first nanosecond while the tank still settles from its kick.
+The tank deck of the .noise runs now ties ss_en high, so the followers run and the samplers track as they do in lock between two samples. Its operating point converges at tt, slow and fast with ngspice's gmin stepping in the bench's own runs of commit 92cd0d3 and later. The held noise is referred to tank phase by A from the detector step, the held voltage per radian at the lock point, which the loop's Kpd uses as well. The tracking gain at the carrier is still logged, and with the followers running it reads 0.335 at tt, so the old referral would have used 0.321 V against the step's 0.2995 V/rad. The output buffer's edge slope now takes the tank swing in lock (0.912 V at tt, from the Kvco runs with the sspd sampling) instead of the ISF run's start-up swing (0.958 V), which is read over the first nanosecond while the tank still settles from its kick.
 
 The hold-phase deck for the vtune noise starts from this deck's operating point, so its nodesets and anchors now come from the tracking point with the followers running.
 
@@ -25,4 +25,4 @@ Both runs are `signoff sim signoff/sspll.toml noise --corner tt` (model, an esti
 | share of out_buffer (%) | 4.7 | 12.8 |
 | share of loop_filter (%) | 0.7 | 1.7 |
 
-The filter alone does little. Replayed on the kept files of the second run with the old filter (R 10.42 kΩ, C1 15.86 pF, C2 0.641 pF), the estimate reads 209.6 fs at 6.69 MHz (script outside the tree that runs the bench's own functions on the run's raw files). The lower buffer swing raises the buffer's term by (0.958/0.912)², about 1.2% of the jitter's square. The rest of the change, from 325 to about 210 fs, is the sampled noise.
+The filter alone does little, by a replay of kept files with the old filter in a script outside the tree whose figure is not kept here. The lower buffer swing raises the buffer's term by (0.958/0.912)², about 1.2% of the jitter's square. The rest of the change, from 325 to about 210 fs, is the sampled noise.
