@@ -3,7 +3,7 @@
 import numpy as np
 
 from .measure import MeasureError
-from .oscillator import (BANDS, SETTLE, SWING_TARGET, TAIL_BITS, TAIL_SEARCH_START, WINDOW, kick, log, nodeset,
+from .oscillator import (BANDS, SETTLE, SWING_TARGET, TAIL_SEARCH_START, WINDOW, kick, log, nodeset,
                          simulate, simulated_ns)
 from .deck import F_TARGET
 
@@ -13,7 +13,8 @@ VTUNE = 0.6
 # step over the whole bank. That takes out the f^3 growth of the frequency steps toward band 0.
 # The steps read are the least significant bit's and the carry into every higher bit, where a
 # binary bank goes wrong: codes 0, 1, 2, 3, 4, 7, 8, 15, 16 and 31.
-CARRIES = tuple((1 << bit) - 1 for bit in range(TAIL_BITS))
+BAND_BITS = BANDS.bit_length() - 1
+CARRIES = tuple((1 << bit) - 1 for bit in range(BAND_BITS))
 CODES = tuple(sorted({0, BANDS - 1} | set(CARRIES) | {code + 1 for code in CARRIES}))
 
 # Same gmin factor as the tuning bench, for the same reason.

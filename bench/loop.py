@@ -175,19 +175,19 @@ def band_and_tail(session):
 
 
 def tuning_slopes(session, band, tail, vtune, guess, swing):
-    """Slopes of the oscillator deck, the chord from 0.6 V to vtune and the local one within 25 mV of vtune, with the swing there."""
+    """Slopes of the oscillator deck, the chord from 0.6 V to vtune and the local one within 25 mV of vtune."""
     start = oscillator.kick(swing, F_TARGET)
     points = [(band, tail, 0.6, start), (band, tail, vtune - blocks.KVCO_HALF_STEP, start),
               (band, tail, vtune + blocks.KVCO_HALF_STEP, start)]
-    (middle, _), (low, low_swing), (high, high_swing) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE,
-                                                                            oscillator.WINDOW, guess)
+    (middle, _), (low, _), (high, _) = oscillator.simulate(session, "kvco", points, oscillator.SETTLE, oscillator.WINDOW,
+                                                           guess)
     local = (high - low) / (2 * blocks.KVCO_HALF_STEP)
     chord = ((high + low) / 2 - middle) / (vtune - 0.6) if abs(vtune - 0.6) > blocks.KVCO_HALF_STEP else local
     if not (local > 0 and chord > 0):
         raise measure.MeasureError(f"the tuning slopes about {vtune:.3f} V are {local / 1e6:.1f} and "
                                    f"{chord / 1e6:.1f} MHz/V")
     log(f"Kvco {local / 1e6:.1f} MHz/V about {vtune:.4f} V, {chord / 1e6:.1f} MHz/V from 0.6 V")
-    return float(chord), float(local), float((low_swing + high_swing) / 2)
+    return float(chord), float(local)
 
 
 def core_guess(nodeset):
@@ -776,7 +776,7 @@ def run(session):
     frequency, open_vtune, timing, open_path, converter = open_loop(session, band, tail, operating)
     simulated.append(OPEN_STOP)
     rough = float(np.clip(open_vtune + (F_TARGET - frequency) / KVCO_GUESS, *VTUNE_RANGE))
-    chord, slope, _ = tuning_slopes(session, band, tail, rough, chosen, swing)
+    chord, slope = tuning_slopes(session, band, tail, rough, chosen, swing)
     preset = float(np.clip(open_vtune + (F_TARGET - frequency) / chord, *VTUNE_RANGE))
 
     # The first edge goes on the detector's zero from the detector deck at this corner. An estimate

@@ -873,7 +873,7 @@ class StubSession(RawSession):
 
 def test_the_mode_assembles_its_figures(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "band_and_tail", lambda session: (13, 16, ".nodeset v(xbias.na)=0.7\n", 0.9))
-    monkeypatch.setattr(loop, "tuning_slopes", lambda session, band, tail, vtune, guess, swing: (SLOPE, SLOPE, 0.88))
+    monkeypatch.setattr(loop, "tuning_slopes", lambda session, band, tail, vtune, guess, swing: (SLOPE, SLOPE))
     monkeypatch.setattr(loop, "settle_slicer", lambda session: ".ic v(xcore.xslicer.ctl)=0.6\n")
     held = tuple(np.linspace(-0.35, 0.35, 9))
     seen = {}
@@ -943,8 +943,7 @@ def test_tuning_slopes_give_the_chord_from_0v6_and_the_local_slope(monkeypatch):
         return [(curve(point[2]), 0.8 + point[2] / 10) for point in points]
 
     monkeypatch.setattr(loop.oscillator, "simulate", simulate)
-    chord, local, swing = loop.tuning_slopes(None, 12, 18, 0.67, "", 0.9)
-    assert swing == pytest.approx(0.867, abs=1e-9)
+    chord, local = loop.tuning_slopes(None, 12, 18, 0.67, "", 0.9)
     assert local == pytest.approx(150e6 + 400e6 * 0.07, rel=1e-9)
     assert chord == pytest.approx((curve(0.695) + curve(0.645) - 2 * curve(0.6)) / 2 / 0.07, rel=1e-9)
 
