@@ -11,7 +11,8 @@ to LOCKED in a temporary folder and returns a ColdStart:
 parameters is a model.plant.Parameters or a dict of its fields, for example
 {"band_hz": [32 frequencies at vtune 0.6 V, band 0 first], "kvco_hz_per_v": 185e6,
 "swing_v_by_code": [32 tank swings in V], "helper_tau_s": 0.8e-6, "ss_tau_s": 50e-9}.
-Fields left out keep their nominal values. With no_band=True every band is moved
+Fields left out keep their nominal values. With amp_high_by_code, amp_high in TRIM comes from
+that table, and a code that it does not hold stops the run. With no_band=True every band is moved
 200 MHz above 8 GHz, out of reach of the tune window. Icarus (iverilog, vvp) and
 cocotb must be installed; a run that cannot complete raises ColdStartError.
 """
@@ -93,8 +94,13 @@ def run(parameters, no_band=False):
         answer = folder / "result.json"
         request.write_text(json.dumps(dataclasses.asdict(plant)))
         log = folder / "coldstart.log"
-        simulate(folder, "model.coldstart", ROOT,
-                 {"COLDSTART_PARAMETERS": str(request), "COLDSTART_RESULT": str(answer)}, log_file=log)
+
+        # cocotb's runner exits when a test fails, for one when the plant meets a code it has no amp_high for
+        try:
+            simulate(folder, "model.coldstart", ROOT,
+                     {"COLDSTART_PARAMETERS": str(request), "COLDSTART_RESULT": str(answer)}, log_file=log)
+        except SystemExit:
+            answer.unlink(missing_ok=True)
         if not answer.exists():
             tail = log.read_text()[-3000:] if log.exists() else "no log"
             raise ColdStartError(f"the cold-start run wrote no result:\n{tail}")

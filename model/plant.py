@@ -15,6 +15,7 @@ TAIL_MID = 16
 VTUNE_PRESET = 0.6
 VTUNE_LOW = 0.3
 VTUNE_HIGH = 0.9
+TRIM_STATE = 3
 
 
 def nominal_bands(top=8.75e9, bottom=7.25e9, offset=10e6):
@@ -37,6 +38,9 @@ class Parameters:
     swing_v_by_code: tuple = ()
     amp_threshold_v: float = 0.9
 
+    # amp_high at each tail code as TRIM read it on transistors, 1 or 0, and None where it read none
+    amp_high_by_code: tuple = ()
+
     # The helper pulls the frequency with this time constant, which gives its 2 to 4 us
     # from a band edge. Each pump pulse also takes this share off the phase error.
     helper_tau_s: float = 0.8e-6
@@ -57,6 +61,14 @@ class Parameters:
         if self.swing_v_by_code:
             return self.swing_v_by_code[tail]
         return self.swing_v_per_ma * (self.tail_ma_low + self.tail_ma_step * tail)
+
+    def amp_high(self, tail):
+        if not self.amp_high_by_code:
+            return int(self.swing(tail) >= self.amp_threshold_v)
+        level = self.amp_high_by_code[tail] if 0 <= tail < len(self.amp_high_by_code) else None
+        if level is None or level not in (0, 1):
+            raise ValueError(f"amp_high was not measured at tail code {tail}")
+        return int(level)
 
     def trimmed_tail(self, tail_max=31):
         """Smallest code whose swing reaches the detector's threshold, or None."""
@@ -154,7 +166,10 @@ class Plant:
             ss_en = _level(self.dut.ss_en)
             dz_wide = _level(self.dut.dz_wide)
 
-            self.dut.amp_high.value = int(p.swing(tail) >= p.amp_threshold_v)
+            # A table holds only the codes that TRIM read, and the logic reads amp_high in TRIM alone,
+            # so outside TRIM amp_high keeps its level
+            if not p.amp_high_by_code or _level(self.dut.status) >> 4 == TRIM_STATE:
+                self.dut.amp_high.value = p.amp_high(tail)
 
             base = p.frequency(band, tail, VTUNE_PRESET, self.shift_hz)
             target = VTUNE_PRESET + (F_TARGET - base) / p.kvco_hz_per_v
