@@ -4,7 +4,7 @@ import sys
 
 import numpy as np
 
-from . import lock, oscillator, raw
+from . import lock, oscillator, raw, trim
 from .deck import F_TARGET
 from .measure import MeasureError, average, crossings, pulses
 from .sim import SimulationError
@@ -77,14 +77,18 @@ def lock_window(band_step, kvco, centre=0.6):
 
 
 def oscillator_gain(session):
-    """Band and tail as the loop gets them, the lock vtune, the local Kvco there and its spread."""
+    """Band and tail as the loop gets them, the lock vtune, the local Kvco there and its spread.
+
+    The tail code is the one that TRIM reaches on transistors, also where it ends in AMP_FAIL, and
+    the swings are the settled ones of the codes it visited.
+    """
     guess = oscillator.nodeset(session)
     measured = {}
     band = oscillator.find_band(session, measured, guess)
-    tail, swings = oscillator.trim_tail(session, band, measured[band], guess)
-    swing = swings[tail]
+    trimmed = trim.replay(session, band, guess)
+    tail, swings, swing = trimmed["final"], trimmed["swings"], trimmed["swing"]
     start = oscillator.kick(swing, F_TARGET)
-    log(f"model: band {band}, tail {tail}, {swing:.3f} V at 0.6 V")
+    log(f"model: band {band}, tail {tail}{' after AMP_FAIL' if trimmed['amp_fail'] else ''}, {swing:.3f} V settled")
     guess += GMIN_STEPS
 
     # The inner grid first, with one point at another tail code for the frequency's push per code.
@@ -135,7 +139,7 @@ def oscillator_gain(session):
             "kvco_spread": (min(inside) / plain, max(inside) / plain),
             "swing": lock_swing, "swing_plain": plain_swing,
             "bands": tuple(float(f) for f in oscillator.band_model(measured)),
-            "swings": dict(swings), "tail_push": push}
+            "swings": dict(swings), "tail_push": push, "trim": trimmed}
 
 
 def local_gain(session, band, tail, vtune, start, guess="", sampling=False):

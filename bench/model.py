@@ -11,7 +11,7 @@ from model import acquisition, coldstart, handover, loop, spread
 from model.detector import response_from_shares
 from model.parameters import GmCurve, Parameters
 
-from . import amp, blocks, oscillator
+from . import amp, blocks, oscillator, trim
 from .measure import MeasureError
 
 # amp_detect's threshold, found by halving the middle range of swings down to a bracket of 12.5 mV.
@@ -198,14 +198,23 @@ def block_figures(params, oscillator):
     }
 
 
+def amp_high_table(decisions, codes=2 ** oscillator.TAIL_BITS):
+    """amp_high by tail code for the plant, 1 or 0 where TRIM read it and None elsewhere."""
+    unknown = [code for code in decisions if not 0 <= code < codes]
+    if unknown:
+        raise MeasureError(f"TRIM read amp_high at codes {unknown}, outside the tail codes")
+    return tuple(int(decisions[code]) if code in decisions else None for code in range(codes))
+
+
 def plant(params, oscillator_figures, threshold):
-    """The logic's plant at this corner, from the measured bands, swings, gains and zones."""
+    """The logic's plant at this corner, from the measured bands, swings, gains and zones, and TRIM's decisions."""
     return {
         "band_hz": oscillator_figures["bands"],
         "kvco_hz_per_v": params.kvco,
         "tail_push_hz_per_code": oscillator_figures["tail_push"],
         "swing_v_by_code": blocks.swing_table(oscillator_figures["swings"]),
         "amp_threshold_v": threshold,
+        "amp_high_by_code": amp_high_table(oscillator_figures["trim"]["decisions"]),
         "helper_tau_s": acquisition.helper_time_constant(params),
         "ss_tau_s": acquisition.subsampler_time_constant(params),
         "ss_lock_range_hz": acquisition.lock_range(params),
@@ -214,12 +223,54 @@ def plant(params, oscillator_figures, threshold):
     }
 
 
-def cold_start_figures(plant_parameters):
+def trim_figures(trimmed):
+    return {
+        "trim_code": float(trimmed["final"]),
+        "trim_amp_fail": float(trimmed["amp_fail"]),
+        "trim_swing_v": trimmed["swing"],
+        "trim_swing_error_pct": 100 * (trimmed["swing"] / oscillator.SWING_TARGET - 1),
+        "trim_ns": trimmed["ns"],
+    }
+
+
+def check_trim(start, trimmed, name):
+    """The logic's TRIM, fed the transistors' decisions, must leave their code and fail where they failed."""
+    failed = start.state == "AMP_FAIL"
+    if start.tail != trimmed["final"] or failed != trimmed["amp_fail"]:
+        raise MeasureError(f"{name}: the logic left tail {start.tail} in {start.state}, but TRIM on transistors "
+                           f"reached {trimmed['final']}{' in AMP_FAIL' if trimmed['amp_fail'] else ''}")
+
+
+def follows_trim(table, trimmed):
+    """Whether TRIM's search, reading amp_high from the table, ends where it ended on transistors."""
+    def high_at(code):
+        if table[code] is None:
+            raise KeyError(code)
+        return table[code]
+
+    try:
+        found = trim.successive_approximation(high_at, trimmed["tail_max"], trimmed["first"])
+    except KeyError:
+        return False
+    return (found.final, found.amp_fail) == (trimmed["final"], trimmed["amp_fail"])
+
+
+def cold_start_figures(plant_parameters, trimmed):
     """Cold start with the logic in Icarus, and the case where every band is out of reach."""
+
+    # A verify that reads low at a code that read high earlier in TRIM, below the clamp, has no
+    # table by code that ends there. The logic would then search on into codes never read, so we
+    # run neither start and both rows read as not measured.
+    if not follows_trim(plant_parameters["amp_high_by_code"], trimmed):
+        print("model: TRIM's decisions by code do not lead the logic's search to where it ended on transistors, "
+              "so the cold starts with the logic are not run", file=sys.stderr)
+        return {}
     normal = coldstart.run(plant_parameters)
     blocked = coldstart.run(plant_parameters, no_band=True)
     print(f"model: cold start ends in {normal.state} after {normal.cold_start_us} us on band {normal.band}, "
           f"tail {normal.tail}; with every band out of reach it ends in {blocked.state}", file=sys.stderr)
+    check_trim(normal, trimmed, "cold start")
+    check_trim(blocked, trimmed, "start with every band out of reach")
     result = {"noband_flagged": float(blocked.no_band_flagged and blocked.cold_start_us is None)}
 
     # A start that never locks has no time to print, so its row reads as not measured
@@ -241,6 +292,7 @@ def run(session):
                         amplitude_spread(oscillator_figures["swings"], oscillator_figures["tail"], threshold, bracket),
                         rppd_ratio_spread())
     result = block_figures(params, oscillator_figures)
+    result.update(trim_figures(oscillator_figures["trim"]))
 
     # the detector's figures over the whole turn and about the lock point, side by side
     result["d_turn_ratio"] = detector["d_ratio"]
@@ -254,6 +306,6 @@ def run(session):
     result.update(figures(params))
     print(f"model: bandwidth {result['bw_mhz']:.3f} MHz, margin {result['pm_deg']:.1f} deg, stack "
           f"{result['bw_stack_min_mhz']:.3f} to {result['bw_stack_max_mhz']:.3f} MHz", file=sys.stderr)
-    result.update(cold_start_figures(plant(params, oscillator_figures, threshold)))
+    result.update(cold_start_figures(plant(params, oscillator_figures, threshold), oscillator_figures["trim"]))
     result["cpu_min"] = session.cpu_minutes()
     return result

@@ -342,10 +342,15 @@ def test_loop_filter_fails_on_a_truncated_table(tmp_path):
 
 # the bench's run, with the block measurements stubbed
 
+TRIMMED = {"final": 16, "amp_fail": False, "swing": 0.9135, "ns": 1696.5, "visited": [16, 8, 12, 14, 15, 16],
+           "decisions": {16: True, 8: False, 12: False, 14: False, 15: False},
+           "swings": {16: 0.9135, 8: 0.63, 12: 0.77, 14: 0.84, 15: 0.875}, "tail_max": 25, "first": 16}
 OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_plain": 200e6, "kvco_spread": (0.95, 1.06),
               "swing": 0.9, "swing_plain": 0.91,
               "bands": tuple(8.55e9 - 42e6 * code for code in range(32)), "swings": {16: 0.9, 8: 0.63, 12: 0.77},
-              "tail_push": -0.4e6}
+              "tail_push": -0.4e6, "trim": TRIMMED}
+FAILED_TRIM = dict(TRIMMED, final=25, amp_fail=True, swing=0.874, ns=1424.5, visited=[16, 24, 25, 25, 25],
+                   decisions={16: False, 24: False, 25: False}, swings={16: 0.71, 24: 0.86, 25: 0.874})
 HELD = tuple(np.linspace(-0.35, 0.35, 9))
 DETECTOR = {"lock_phase": -170.0, "amplitude": 0.35, "kpd": 3.0e-6, "d_ratio": 0.48, "d_spread": (0.99, 1.01),
             "window_start": 60e-12, "edge_offset": 12.0, "curve": (HELD, tuple(-18e-6 * np.asarray(HELD)))}
@@ -441,6 +446,11 @@ def test_run_with_a_stub_session(stubbed):
     plant, no_band = stubbed["plants"][0]
     assert not no_band and stubbed["plants"][1][1]
     assert plant["amp_threshold_v"] == 0.909
+
+    # TRIM's figures and decisions are those of the replay on transistors
+    assert figures["trim_code"] == 16 and figures["trim_amp_fail"] == 0 and figures["trim_ns"] == 1696.5
+    assert figures["trim_swing_v"] == 0.9135 and figures["trim_swing_error_pct"] == pytest.approx(1.5)
+    assert plant["amp_high_by_code"] == tuple({16: 1, 8: 0, 12: 0, 14: 0, 15: 0}.get(code) for code in range(32))
     assert plant["kvco_hz_per_v"] == 190e6 and plant["dz_narrow_s"] == 160e-12 and plant["dz_wide_s"] == 490e-12
     assert plant["swing_v_by_code"][16] == pytest.approx(0.9, abs=0.01)
     assert plant["helper_tau_s"] == pytest.approx(2 * 32 * 16.8e-12 / (79e-6 * 190e6 * 9e3 * 16e-12), rel=1e-6)
@@ -475,6 +485,55 @@ def test_run_prints_no_cold_start_time_without_lock(stubbed, monkeypatch):
 def test_run_does_not_count_a_locked_no_band_case(stubbed, monkeypatch):
     monkeypatch.setattr(model_bench.coldstart, "run", lambda plant, no_band=False: ColdStart(12.0, False, "LOCKED", 1, 16))
     assert model_bench.run(StubSession(stubbed["folder"]))["noband_flagged"] == 0
+
+
+def test_a_failed_trim_prints_every_figure_but_the_cold_start(stubbed, monkeypatch):
+    monkeypatch.setattr(blocks, "oscillator_gain", lambda session: dict(OSCILLATOR, tail=25, trim=FAILED_TRIM))
+    monkeypatch.setattr(model_bench.coldstart, "run",
+                        lambda plant, no_band=False: ColdStart(None, False, "AMP_FAIL", 0 if no_band else 13, 25))
+    figures = model_bench.run(StubSession(stubbed["folder"]))
+    assert "cold_start_us" not in figures and figures["noband_flagged"] == 0
+    assert figures["trim_amp_fail"] == 1 and figures["trim_code"] == 25 and figures["tail_code"] == 25
+    assert figures["trim_swing_error_pct"] == pytest.approx(100 * (0.874 / 0.9 - 1))
+    assert {"bw_mhz", "pm_deg", "amplitude_spread_pct", "handover_exits"} <= set(figures)
+
+
+@pytest.mark.parametrize("start", [ColdStart(13.4, False, "LOCKED", 13, 17), ColdStart(None, False, "AMP_FAIL", 13, 16)])
+def test_a_logic_that_leaves_another_tail_code_fails(stubbed, monkeypatch, start):
+    monkeypatch.setattr(model_bench.coldstart, "run", lambda plant, no_band=False: start)
+    with pytest.raises(MeasureError):
+        model_bench.run(StubSession(stubbed["folder"]))
+
+
+def test_a_logic_that_does_not_fail_where_the_transistors_failed_fails(stubbed, monkeypatch):
+    monkeypatch.setattr(blocks, "oscillator_gain", lambda session: dict(OSCILLATOR, tail=25, trim=FAILED_TRIM))
+    monkeypatch.setattr(model_bench.coldstart, "run", lambda plant, no_band=False: ColdStart(12.0, False, "LOCKED", 13, 25))
+    with pytest.raises(MeasureError):
+        model_bench.run(StubSession(stubbed["folder"]))
+
+
+def test_a_verify_below_the_clamp_that_reads_low_runs_no_cold_start(stubbed, monkeypatch):
+    # code 16 read high first and low at the verify, which no table by code can carry
+    verify_low = dict(TRIMMED, amp_fail=True, decisions={16: False, 8: False, 12: False, 14: False, 15: False})
+    monkeypatch.setattr(blocks, "oscillator_gain", lambda session: dict(OSCILLATOR, trim=verify_low))
+    figures = model_bench.run(StubSession(stubbed["folder"]))
+    assert "plants" not in stubbed
+    assert "cold_start_us" not in figures and "noband_flagged" not in figures
+    assert figures["trim_amp_fail"] == 1 and {"bw_mhz", "pm_deg", "trim_swing_error_pct"} <= set(figures)
+
+
+def test_follows_trim_runs_the_search_on_the_table():
+    table = model_bench.amp_high_table({16: True, 8: False, 12: False, 14: False, 15: False})
+    assert model_bench.follows_trim(table, TRIMMED)
+    assert not model_bench.follows_trim(table, dict(TRIMMED, final=15))
+    assert not model_bench.follows_trim(table, dict(TRIMMED, amp_fail=True))
+    assert not model_bench.follows_trim(model_bench.amp_high_table({16: True}), TRIMMED)
+
+
+def test_amp_high_table_holds_only_the_codes_read():
+    assert model_bench.amp_high_table({3: True, 31: False}) == (None,) * 3 + (1,) + (None,) * 27 + (0,)
+    with pytest.raises(MeasureError):
+        model_bench.amp_high_table({32: True})
 
 
 def test_run_with_the_filter_swapped_loses_margin(stubbed, monkeypatch):
@@ -583,7 +642,8 @@ def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6, sampling_slope=2
     monkeypatch.setattr(blocks.oscillator, "nodeset", lambda session: ".nodeset v(tank_p)=1.5\n")
     monkeypatch.setattr(blocks.oscillator, "find_band",
                         lambda session, measured, guess: measured.update({13: 7.99e9, 14: 7.99e9 + band_step}) or 13)
-    monkeypatch.setattr(blocks.oscillator, "trim_tail", lambda session, band, frequency, guess: (17, {16: 0.9, 17: 0.93}))
+    monkeypatch.setattr(blocks.trim, "replay", lambda session, band, guess: runs.append(("trim", [band], guess)) or {
+        "final": 17, "amp_fail": False, "swings": {16: 0.9, 17: 0.93}, "swing": 0.93})
     monkeypatch.setattr(blocks.oscillator, "simulate", simulate)
     return runs
 
@@ -591,22 +651,25 @@ def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6, sampling_slope=2
 def test_oscillator_gain_runs_the_outer_grid_only_where_it_is_used(monkeypatch):
     runs = grid_stub(monkeypatch, 0.71)
     found = blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock", "kvco_sampling"]
-    assert runs[0][1] == [0.475, 0.525, 0.575, 0.625, 0.675, 0.725, 0.6]
-    assert runs[2][1] == [0.71]
+    assert [name for name, _, _ in runs] == ["trim", "kvco_grid", "kvco_lock", "kvco_sampling"]
+    assert runs[0][1:] == ([13], ".nodeset v(tank_p)=1.5\n")
+    assert runs[1][1] == [0.475, 0.525, 0.575, 0.625, 0.675, 0.725, 0.6]
+    assert runs[3][1] == [0.71]
+    # the rest of the bench runs at the code that TRIM reached on transistors
+    assert found["tail"] == 17 and found["swings"] == {16: 0.9, 17: 0.93} and found["trim"]["final"] == 17
     assert found["vtune_lock"] == pytest.approx(0.71)
     # the loop takes Kvco with the sspd sampling, and the grid's spread is read against the one without
     assert found["kvco"] == pytest.approx(220e6) and found["kvco_plain"] == pytest.approx(200e6)
     assert found["swing"] == 0.92 and found["swing_plain"] == 0.93
     assert found["kvco_spread"] == pytest.approx((1.0, 1.0))
-    assert all(blocks.GMIN_STEPS in guess for _, _, guess in runs)
+    assert all(blocks.GMIN_STEPS in guess for _, _, guess in runs[1:])
 
 
 def test_oscillator_gain_runs_the_outer_grid_for_a_lock_beyond_the_inner_points(monkeypatch):
     runs = grid_stub(monkeypatch, 0.75)
     found = blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_grid_outer", "kvco_lock", "kvco_sampling"]
-    assert runs[1][1] == [0.425, 0.775]
+    assert [name for name, _, _ in runs] == ["trim", "kvco_grid", "kvco_grid_outer", "kvco_lock", "kvco_sampling"]
+    assert runs[2][1] == [0.425, 0.775]
     assert found["vtune_lock"] == pytest.approx(0.75)
 
 
@@ -614,8 +677,8 @@ def test_oscillator_gain_runs_an_outer_point_whose_slope_lies_in_the_window(monk
     # a band step of 120 MHz at 200 MHz/V puts the window at 0.3 to 0.9 V
     runs = grid_stub(monkeypatch, 0.6, band_step=120e6)
     blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["kvco_grid", "kvco_lock", "kvco_sampling", "kvco_grid_outer"]
-    assert runs[3][1] == [0.425, 0.775]
+    assert [name for name, _, _ in runs] == ["trim", "kvco_grid", "kvco_lock", "kvco_sampling", "kvco_grid_outer"]
+    assert runs[4][1] == [0.425, 0.775]
 
 
 # amp_detect's threshold
