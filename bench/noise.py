@@ -539,8 +539,8 @@ def pushing(session, band, tail, vtune, guess=None):
     return (high - low) / step * oscillator.tail_current(tail) / I_VCO
 
 
-# The tail mirrors i_vco, nominally 50 uA, by tail_current(code) / I_VCO
-I_VCO = 50e-6
+# The tail mirrors i_vco, nominally 200 uA, by tail_current(code) / I_VCO
+I_VCO = 200e-6
 
 
 def noise_sources(session, band, tail, vtune, isf, hold_share, held_slope, swing, guess=None):

@@ -53,8 +53,10 @@ xmsd nsink nsink vss vss sg13_lv_nmos w=2u l=2u       ; sink mirror diode, l=2u 
 xmfs v_preset nsink vss vss sg13_lv_nmos w=2u l=2u m=2 ; 11 uA
 xcp v_preset vss cap_cmim w=25e-6 l=25e-6            ; 0.9 pF against 8 GHz coupling
 
-* flat tail unit for the vco, five times xmp1
-xo1 i_vco vg vdd15 vdd15 sg13_lv_pmos w=16u l=4u m=5     ; 50 uA
+* flat tail unit for the vco, twenty times xmp1
+* i_vco is 200 uA so that the gate line of the vco's tail DAC, up to 215 units, settles quickly
+* once the tank starts: its pole at slow and tail code 31 is 25 MHz, against 6.6 MHz at 50 uA.
+xo1 i_vco vg vdd15 vdd15 sg13_lv_pmos w=16u l=4u m=20    ; 200 uA
 
 * PTAT outputs, 10 uA per unit, l=4u for under 5% change over 0.3 to 1.0 V
 xo2 i_div0 np vdd15 vdd15 sg13_lv_pmos w=10u l=4u m=5    ; 50 uA

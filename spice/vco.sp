@@ -71,7 +71,7 @@ xmu4_p bank4_p band4 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 xmu4_n bank4_n band4 vdd15 vdd15 sg13_lv_pmos w=0.15u l=1u
 
 * tail DAC, 1.5 mA + code x 0.125 mA
-xmref i_vco i_vco vss vss sg13_lv_nmos w=4u l=1u ng=2 m=2     ; 25 uA per unit, i_vco near 0.45 V, long for flicker noise
+xmref i_vco i_vco vss vss sg13_lv_nmos w=4u l=1u ng=2 m=8     ; 25 uA per unit from 200 uA, i_vco near 0.45 V, long for flicker noise
 xmfix tail i_vco vss vss sg13_lv_nmos w=4u l=1u ng=2 m=60     ; 1.5 mA
 xmt0 dac0 i_vco vss vss sg13_lv_nmos w=4u l=1u ng=2 m=5       ; 0.125 mA
 xmt1 dac1 i_vco vss vss sg13_lv_nmos w=4u l=1u ng=2 m=10
