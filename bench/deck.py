@@ -71,8 +71,8 @@ def divider_ic(prefix=""):
     return ".ic " + " ".join(f"v({prefix}{node})={volts:.2f}" for node, volts in DIVIDER_STATE.items()) + "\n"
 
 
-BIAS_NODES = (("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34),
-              ("ntail", 0.39))
+BIAS_NODES = (("na", 0.64), ("nb", 0.64), ("ne", 0.59), ("vg", 0.92), ("nd", 0.92), ("np", 0.85), ("nt", 0.34),
+              ("ntail", 0.40))
 
 
 def bias_guess(instance="xbias"):

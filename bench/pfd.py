@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import catcher, measure
+from . import catcher, deck, measure
 from .sim import SimulationError
 
 PERIOD = 4e-9
@@ -35,9 +35,7 @@ PUMP_STEP = 2.5e-12
 PUMP_SETTLE = 1.1e-9   # the source node is charged to vtune within about 1 ns of a pulse start
 PUMP_EDGE_GUARD = 0.1e-9
 # Without a guess the operating point loses the bias core's start-up at some corners.
-BIAS_GUESS = ".nodeset " + " ".join(f"v(xbias.{node})={volts}" for node, volts in (
-    ("na", 0.70), ("nb", 0.70), ("ne", 0.64), ("vg", 0.92), ("nd", 0.92), ("np", 0.84), ("nt", 0.34),
-    ("ntail", 0.39))) + "\n"
+BIAS_GUESS = deck.bias_guess()
 UNUSED_BIAS = ("i_vco", "i_div0", "i_div1", "i_div2", "i_gm", "i_slc", "i_buf", "i_amp")
 
 

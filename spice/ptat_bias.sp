@@ -6,25 +6,68 @@ xmp1 na vg vdd15 vdd15 sg13_lv_pmos w=16u l=4u       ; 10 uA at gm/ID 7.6, l=4u 
 xmp2 nb vg vdd15 vdd15 sg13_lv_pmos w=16u l=4u       ; same as xmp1
 
 * delta-VBE pair and CTAT resistors
-xq1 na na vss vss npn13G2 Nx=1                       ; 3.3 uA PTAT at 27 C
-xq2 ne ne vss vss npn13G2 Nx=8                       ; area ratio 8, delta-VBE 54 mV at 27 C
-xr1 nb ne vss rppd w=0.5e-6 l=32.25e-6               ; 16.7 kohm sets the PTAT unit, 50.0 uA out at tt
-xr2a na vss vss rppd w=0.5e-6 l=203.8e-6              ; VBE/R2, ratio to xr1 trimmed for a flat v_preset at tt
-xr2b nb vss vss rppd w=0.5e-6 l=203.8e-6              ; same as xr2a
+* The kit gives every npn13G2 instance its own 10% area error, whatever its Nx, so Q1 is ten
+* instances and Q2 twenty, and the error of their ratio falls to 3.9%. Q1's larger area lowers
+* its VBE by VT*ln(10), a PTAT step that the shorter xr1 puts back, so the flat current stays flat.
+* Q2 is built of Nx=4 devices because with Nx=8 the bias bench's operating points often failed.
+xq1_1 na na vss vss npn13G2 Nx=1                     ; 3.9 uA PTAT at 27 C over ten emitters
+xq1_2 na na vss vss npn13G2 Nx=1
+xq1_3 na na vss vss npn13G2 Nx=1
+xq1_4 na na vss vss npn13G2 Nx=1
+xq1_5 na na vss vss npn13G2 Nx=1
+xq1_6 na na vss vss npn13G2 Nx=1
+xq1_7 na na vss vss npn13G2 Nx=1
+xq1_8 na na vss vss npn13G2 Nx=1
+xq1_9 na na vss vss npn13G2 Nx=1
+xq1_10 na na vss vss npn13G2 Nx=1
+xq2_1 ne ne vss vss npn13G2 Nx=4                     ; area ratio 8, delta-VBE 55 mV at 27 C
+xq2_2 ne ne vss vss npn13G2 Nx=4
+xq2_3 ne ne vss vss npn13G2 Nx=4
+xq2_4 ne ne vss vss npn13G2 Nx=4
+xq2_5 ne ne vss vss npn13G2 Nx=4
+xq2_6 ne ne vss vss npn13G2 Nx=4
+xq2_7 ne ne vss vss npn13G2 Nx=4
+xq2_8 ne ne vss vss npn13G2 Nx=4
+xq2_9 ne ne vss vss npn13G2 Nx=4
+xq2_10 ne ne vss vss npn13G2 Nx=4
+xq2_11 ne ne vss vss npn13G2 Nx=4
+xq2_12 ne ne vss vss npn13G2 Nx=4
+xq2_13 ne ne vss vss npn13G2 Nx=4
+xq2_14 ne ne vss vss npn13G2 Nx=4
+xq2_15 ne ne vss vss npn13G2 Nx=4
+xq2_16 ne ne vss vss npn13G2 Nx=4
+xq2_17 ne ne vss vss npn13G2 Nx=4
+xq2_18 ne ne vss vss npn13G2 Nx=4
+xq2_19 ne ne vss vss npn13G2 Nx=4
+xq2_20 ne ne vss vss npn13G2 Nx=4
+xr1 nb ne vss rppd w=1e-6 l=54.44e-6                 ; 14 kohm sets the PTAT current, 1 um wide for matching
+xr2a na vss vss rppd w=1e-6 l=404.1e-6               ; VBE/R2, ratio to xr1 trimmed for a flat v_preset at tt
+xr2b nb vss vss rppd w=1e-6 l=404.1e-6               ; same as xr2a
 
 * error amplifier
-xmn1 nd nb ntail vss sg13_lv_nmos w=4u l=2u          ; NMOS pair because the inputs sit at VBE, gm/ID 18 at 2 uA
-xmn2 vg na ntail vss sg13_lv_nmos w=4u l=2u          ; same as xmn1
-xmp4 nd nd vdd15 vdd15 sg13_lv_pmos w=3u l=4u        ; same current density as xmp1, so nd sits at the vg level
-xmp5 vg nd vdd15 vdd15 sg13_lv_pmos w=3u l=4u        ; same as xmp4, l=4u for gain
-xmn3 ntail nbt vss vss sg13_lv_nmos w=4u l=2u        ; 4 uA tail, 0.39 V of headroom at 27 C
-xmpt nbt vg vdd15 vdd15 sg13_lv_pmos w=6u l=4u       ; tail follows the core current, which keeps the offset under 0.3 mV over supply
-xmnt nbt nbt vss vss sg13_lv_nmos w=4u l=2u          ; mirror for xmn3
+* The tail is 10 uA because vg carries xo1's twenty units of gate. With 4 uA, v_amp was still
+* 0.5% high 3 us after a 0.2 us supply ramp at slow; with 10 uA it is within 0.1% after 1.5 us.
+xmn1 nd nb ntail vss sg13_lv_nmos w=32u l=8u         ; NMOS pair because the inputs sit at VBE, gm/ID 18 at 5 uA, 256 um2 for 0.35 mV offset
+xmn2 vg na ntail vss sg13_lv_nmos w=32u l=8u         ; same as xmn1
+xmp4 nd nd vdd15 vdd15 sg13_lv_pmos w=15.75u l=8u    ; width sets nd at the vg level, l=8u for matching
+xmp5 vg nd vdd15 vdd15 sg13_lv_pmos w=15.75u l=8u    ; same as xmp4
+xmn3 ntail nbt vss vss sg13_lv_nmos w=10u l=2u       ; 10 uA tail, 0.40 V of headroom at 27 C
+xmpt nbt vg vdd15 vdd15 sg13_lv_pmos w=15u l=4u      ; tail follows the core current, which keeps the offset under 0.3 mV over supply
+xmnt nbt nbt vss vss sg13_lv_nmos w=10u l=2u         ; mirror for xmn3
 xcc vdd15 vg cap_cmim w=20e-6 l=20e-6                ; 0.6 pF dominant pole on vg
 
 * PTAT reference from the Q1 current density
-xq3 np na vss vss npn13G2 Nx=3                       ; 10 uA unit, three times xq1
-xmp6 np np vdd15 vdd15 sg13_lv_pmos w=10u l=4u       ; output mirror diode, gm/ID 6 keeps VDS,sat near 0.25 V
+xq3_1 np na vss vss npn13G2 Nx=3                     ; three times Q1's area, 11.6 uA over ten instances
+xq3_2 np na vss vss npn13G2 Nx=3
+xq3_3 np na vss vss npn13G2 Nx=3
+xq3_4 np na vss vss npn13G2 Nx=3
+xq3_5 np na vss vss npn13G2 Nx=3
+xq3_6 np na vss vss npn13G2 Nx=3
+xq3_7 np na vss vss npn13G2 Nx=3
+xq3_8 np na vss vss npn13G2 Nx=3
+xq3_9 np na vss vss npn13G2 Nx=3
+xq3_10 np na vss vss npn13G2 Nx=3
+xmp6 np np vdd15 vdd15 sg13_lv_pmos w=11.78u l=4u    ; output mirror diode, 11.78u so that the 10u outputs give 10 uA, gm/ID 6
 xmp7 nt np vdd15 vdd15 sg13_lv_pmos w=1u l=4u        ; 1.2 uA copy for the start-up sense
 xmn4 nt nt vss vss sg13_lv_nmos w=1u l=2u            ; sense diode
 

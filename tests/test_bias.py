@@ -242,7 +242,7 @@ def test_aids_are_tried_in_turn_only_for_a_missing_operating_point():
 
     assert bias.aided(analysis, "bias_settled", "deck\n") == "solved"
     assert [name for name, _ in calls] == ["bias_settled", "bias_settled_aid1", "bias_settled_aid2"]
-    assert ".nodeset v(xbias.na)=0.7" in calls[1][1]
+    assert ".nodeset v(xbias.na)=0.64" in calls[1][1]
     assert "gminsteps=200" in calls[2][1]
 
     def broken(name, text):
