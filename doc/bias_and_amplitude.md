@@ -1,8 +1,10 @@
 # Bias references and amplitude trim
 
-ptat_bias makes two kinds of current from one ΔVbe/R core. The PTAT leg (np) feeds the dividers, the Gm, the pump, the slicer, the buffer and the amplitude detector. The core's own branch current, Vbe/R2 plus ΔVbe/R1, is flat over temperature, and vg mirrors it into the vco's tail unit (i_vco, 50 µA at tt) and into three strings. The first string puts the flat current through the threshold replica and xr3, which gives preset_ref at 0.6 V and v_varbias one NMOS threshold above it. The second puts the same current through xr4 alone and gives v_amp at 0.45 V. The third feeds the sink of the preset follower.
+ptat_bias makes two kinds of current from one ΔVbe/R core. The PTAT leg (np) feeds the dividers, the Gm, the pump, the slicer, the buffer and the amplitude detector. The core's own branch current, Vbe/R2 plus ΔVbe/R1, is flat over temperature, and vg mirrors it into the vco's tail unit (i_vco, 200 µA at tt, twenty units of the core's 10 µA) and into three strings. The first string puts the flat current through the threshold replica and xr3, which gives preset_ref at 0.6 V and v_varbias one NMOS threshold above it. The second puts the same current through xr4 alone and gives v_amp at 0.45 V. The third feeds the sink of the preset follower.
 
 v_preset is a follower made of two copies of the replica, with its gate on v_varbias. When the sequencer raises preset at BAND, the loop filter's switch charges C1 from vdd15 through the follower, and neither string sees it. v_preset sits 5 to 12 mV above preset_ref, because the follower's drain is at vdd15 while the replica's sits at its own V_GS.
+
+The core is built for matching, because the kit gives every npn13G2 instance its own area error of 10% whatever its size. Q1 is ten Nx = 1 devices and Q2 twenty Nx = 4 devices, so the ratio of 8 carries 3.9% of error instead of 14%, and Q3, which sets the PTAT unit from Q1's density, is ten Nx = 3 devices. The larger Q1 lowers its Vbe by V_T·ln 10, and a shorter xr1 puts that PTAT step back, so the flat current keeps its value and its temperature behaviour. The error amplifier's pair is 32/8 µm, about 0.35 mV of offset sigma, on a 10 µA tail that pulls vg back quickly after start-up despite the twenty units of xo1 on it. The vco's mirror diode is eight units to match i_vco, so the tail DAC's currents are unchanged, and the DAC's gate line settles about four times faster than it did at 50 µA.
 
 amp_detect compares a peak-held copy of the tank, taken through a cmim divider of about 0.3, against a replica follower whose base sits I·R_t above the detector's bias, with I = v_amp / R_v. The trip therefore depends on v_amp, a resistor ratio and a capacitor ratio. The divider is large enough (18 and 37 fF) that the follower's own base capacitance is about a tenth of it.
 
@@ -17,17 +19,17 @@ The tank swing in the amp bench is read at the tank nodes over the 4 ns before t
 
 ## Results
 
-Every figure below comes from the schematic, run with `signoff sim -j 1 signoff/sspll.toml BENCH --corner NAME` at tt, slow and fast, and with `signoff sim -j 1 crossings/crossings.toml BENCH --corner NAME` at the crossings.
+Every figure below comes from the schematic, run with `signoff sim signoff/sspll.toml BENCH --corner NAME` at tt, slow and fast, and with `signoff sim crossings/crossings.toml BENCH --corner NAME` at the crossings. ptat_bias's power includes the 200 µA that it sources into i_vco.
 
 | Corner | vamp_error_pct | v_amp (V) | v_preset (V) | ptat_bias (mW) | tail, code 0 (mA) | tail, code 31 (mA) |
 |---|---|---|---|---|---|---|
-| tt | 2.5e-6 | 0.4501 | 0.6086 | 0.580 | 1.53 | 5.19 |
-| slow | 2.0e-5 | 0.4495 | 0.6058 | 0.607 | 1.35 | 4.41 |
-| fast | 1.1e-6 | 0.4510 | 0.6111 | 0.573 | 1.75 | 6.00 |
-| slow_cold | 4.3e-6 | 0.4528 | 0.6006 | 0.420 | 1.32 | 4.43 |
-| fast_hot_low | 6.2e-6 | 0.4490 | 0.6104 | 0.758 | 1.70 | 5.78 |
-| slow_passives_fast | 1.3e-6 | 0.4533 | 0.6027 | 0.606 | 1.63 | 5.37 |
-| fast_passives_slow | 4.1e-6 | 0.4479 | 0.6114 | 0.558 | 1.45 | 4.98 |
+| tt | 3.2e-6 | 0.4502 | 0.6087 | 0.827 | 1.53 | 5.19 |
+| slow | 8.6e-6 | 0.4498 | 0.6061 | 0.816 | 1.35 | 4.41 |
+| fast | 3.9e-6 | 0.4509 | 0.6110 | 0.864 | 1.75 | 5.99 |
+| slow_cold | 3.3e-6 | 0.4526 | 0.6004 | 0.636 | 1.32 | 4.43 |
+| fast_hot_low | 3.9e-6 | 0.4481 | 0.6093 | 1.009 | 1.70 | 5.77 |
+| slow_passives_fast | 2.4e-6 | 0.4535 | 0.6029 | 0.869 | 1.63 | 5.37 |
+| fast_passives_slow | 8.9e-6 | 0.4479 | 0.6115 | 0.792 | 1.45 | 4.98 |
 
 With v_amp on the preset string, the same bench gave 18.9% after a cold start and 9.7% after a relock at tt.
 
@@ -41,4 +43,4 @@ At the crossings, each at its own temperature, the trimmed swing error is −0.5
 
 ## Limits of these runs
 
-The bias bench has no sspd on vtune, because that deck found no operating point at slow_cold. The amp bench has no mismatch. The six mismatch seeds run earlier on the design deck predate the larger divider.
+The bias bench has no sspd on vtune, because that deck found no operating point at slow_cold. The amp bench's rows carry no mismatch samples. Run by hand with `signoff sim signoff/sspll.toml amp --corner tt --samples 20 --at temp=27` (schematic), it gives v_amp a sigma of 4.28 mV (0.95%), against 16.1 mV with the single-instance core, and the trimmed swing a sigma of 2.93%, against 3.91%. Most of what remains of the trimmed swing's spread is amp_detect's own, which runs from −5.9% to +6.0% over the 20 samples (failure note "ptat_bias: v_amp spread under mismatch"). The six mismatch seeds run earlier on the design deck predate the larger divider.
