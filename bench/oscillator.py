@@ -17,7 +17,7 @@ SWING_TARGET = 0.9
 
 # The logic clamps the tail code here. Once i_vco is the flat current, code 26 puts about
 # 1.6 V across the off transistor of the pair on band 0 at the fast corner.
-TAIL_MAX = 25
+TAIL_MAX = 26
 
 # Trapezoidal integration pulls an 8 GHz tank down by (w h)^2 / 12, about 10 MHz at this step.
 # The loop bench uses the same fixed step, so both benches see the same tank.

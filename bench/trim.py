@@ -21,8 +21,8 @@ CLOCK_SOURCE_OHMS = 100
 CODE_SOURCE_OHMS = 1e3
 
 # The chip sits at TAIL_MID through BAND, so the tank runs there for these cycles before the
-# edge that enters TRIM
-LEAD_CYCLES = 4
+# edge that enters TRIM. The tail mirror settles from the kick within about 25 ns.
+LEAD_CYCLES = 2
 
 # A new tail code reaches the oscillator a flop's clock-to-output after its edge
 CODE_DELAY = 0.5e-9

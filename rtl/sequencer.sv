@@ -5,7 +5,7 @@
 // counts until the error changes sign. In LOCKED a pump event or a count off 256 per us
 // sets lol and, with relock_on_lol, starts again from band search.
 module sequencer #(
-  parameter int TAIL_MAX = 25,
+  parameter int TAIL_MAX = 26,
   parameter int FINE_TOLERANCE = 5
 ) (
   input  logic        clk,
@@ -53,7 +53,7 @@ module sequencer #(
 
   localparam int BIAS_CYCLES = 64;
   localparam int BAND_SETTLE = 4;
-  localparam int TRIM_SETTLE = 16;
+  localparam int TRIM_SETTLE = 4;
   localparam int FLL_QUIET = 64;
   localparam int FLL_TIMEOUT = 313;
   localparam int SS_CYCLES = 64;

@@ -6,7 +6,7 @@
 module sspll_ctrl #(
   // Highest tail code the oscillator may be given, the highest that keeps every HBT below
   // vce_max at every corner. The tuning bench reads it from here for its vce_max row.
-  parameter int TAIL_MAX = 25,
+  parameter int TAIL_MAX = 26,
   // FINE keeps a band whose 1 us count lies within this many counts (7.8 MHz each) of
   // 8 GHz. Half the largest band step of the tuning bench (68 MHz) plus one count is 5.4.
   parameter int FINE_TOLERANCE = 5

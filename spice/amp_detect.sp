@@ -1,22 +1,22 @@
 * Tank amplitude detector with replica follower and clocked comparator
 .subckt amp_detect vdd12 vdd15 vss tank_p tank_n clk_logic i_amp v_amp amp_high
 
-* bias mirrors from i_amp
-xmref i_amp i_amp vss vss sg13_lv_nmos w=2u l=1u ng=2 $ 20 uA at 0.50 V, long l for matching
-xmsd det i_amp vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 10 uA, both peak followers
-xmtl tail_ota i_amp vss vss sg13_lv_nmos w=0.5u l=1u ng=1 $ 5 uA OTA tail
-xmpb pbias i_amp vss vss sg13_lv_nmos w=1u l=1u ng=1 $ 10 uA into the PMOS reference
+* bias mirrors from i_amp, long l for matching
+xmref i_amp i_amp vss vss sg13_lv_nmos w=8u l=4u ng=2 $ 20 uA
+xmsd det i_amp vss vss sg13_lv_nmos w=4u l=4u ng=1 $ 10 uA, both peak followers
+xmtl tail_ota i_amp vss vss sg13_lv_nmos w=2u l=4u ng=1 $ 5 uA OTA tail
+xmpb pbias i_amp vss vss sg13_lv_nmos w=4u l=4u ng=1 $ 10 uA into the PMOS reference
 xmpd pbias pbias vdd15 vdd15 sg13_lv_pmos w=2u l=1u ng=1 $ PMOS reference, 10 uA
 xmpa shift_amp pbias vdd15 vdd15 sg13_lv_pmos w=2u l=4u ng=1 $ 2.5 uA level shift, long for matching
 xmpf shift_fb pbias vdd15 vdd15 sg13_lv_pmos w=2u l=4u ng=1 $ 2.5 uA level shift, long for matching
 
-* The replica runs at 1.65 times the followers' total current. Its extra V_BE cancels the
-* temperature drift of the detector's shortfall from the true peak (about 2 to 3 V_T).
-xmsr rep i_amp vss vss sg13_lv_nmos w=1.65u l=1u ng=1 $ 16.5 uA, ratio set by corner runs
+* The replica runs at 3.3 times the followers' total current over the same number of devices.
+* Its extra V_BE cancels the temperature drift of the detector's shortfall from the true peak.
+xmsr rep i_amp vss vss sg13_lv_nmos w=13.2u l=4u ng=2 $ 33 uA
 
 * threshold string, I = v_amp / R_v, so the base offset I * R_t is a resistor ratio times v_amp
 xmpass ref_rep gate_pass vdd15 vdd15 sg13_lv_pmos w=8u l=2u ng=2 $ 10 uA at the OTA load density
-xrt ref_rep ref_det vss rppd w=0.5e-6 l=22.9e-6 $ R_t, sets the trip amplitude
+xrt ref_rep ref_det vss rppd w=0.5e-6 l=22.5e-6 $ R_t, sets the trip amplitude
 xrm ref_det fb vss rppd w=0.5e-6 l=128e-6 $ places ref_det near 1.12 V
 xrv fb vss vss rppd w=0.5e-6 l=86e-6 $ R_v, 45 kOhm for 10 uA
 xcbd ref_det vss cap_cmim w=10e-6 l=10e-6 $ 150 fF bypass
@@ -32,29 +32,46 @@ xmo3 load_ota load_ota vdd15 vdd15 sg13_lv_pmos w=4u l=4u ng=2 $ long l for gain
 xmo4 gate_pass load_ota vdd15 vdd15 sg13_lv_pmos w=4u l=4u ng=2 $ long l for gain and matching
 xcc gate_pass ref_rep cap_cmim w=20e-6 l=20e-6 $ 600 fF Miller compensation
 
-* tank coupling, about 0.3 of the tank swing reaches the bases
-* The base node also carries about 6 fF of the follower and its bias resistor, which follows
-* the HBT corner and not the cmim corner. The cmim pair is sized so that this is a tenth of the
-* divider, because at a third of it crossed cap and HBT corners moved the trip by -5 and +7%.
-xccp tank_p bp cap_cmim w=3.5e-6 l=3.5e-6 $ 18 fF, tank load near 13 fF
-xccn tank_n bn cap_cmim w=3.5e-6 l=3.5e-6 $ 18 fF, tank load near 13 fF
+* tank coupling, about 0.28 of the tank swing reaches the bases
+* The base node also carries about 9 fF of the two followers and the bias resistor, which follows
+* the HBT corner and not the cmim corner, so the cmim pair is large beside it.
+xccp tank_p bp cap_cmim w=3.5e-6 l=3.5e-6 $ 18 fF
+xccn tank_n bn cap_cmim w=3.5e-6 l=3.5e-6 $ 18 fF
 xcsp bp vss cap_cmim w=5e-6 l=5e-6 $ 37 fF
 xcsn bn vss cap_cmim w=5e-6 l=5e-6 $ 37 fF
 xrbp bp ref_det vss rppd w=0.5e-6 l=40e-6 $ 21 kOhm, high-pass near 0.12 GHz
 xrbn bn ref_det vss rppd w=0.5e-6 l=40e-6 $ 21 kOhm, high-pass near 0.12 GHz
 
-* peak followers and replica
-xqp vdd15 bp det vss npn13G2 Nx=1 $ smallest device, least base capacitance
-xqn vdd15 bn det vss npn13G2 Nx=1 $ smallest device, least base capacitance
-xqr vdd15 base_rep rep vss npn13G2 Nx=1 $ same device as the followers
+* The running tank's common mode carries a second harmonic of about 0.3 Vpp that dips near each
+* crest, so a follower on one node alone reads the crest low. The hold capacitor sits on a tap with
+* the bases' common-mode ratio, so the held voltage rides the common mode and keeps only the
+* differential peak.
+xcmp tank_p cm cap_cmim w=2.5e-6 l=2.5e-6 $ about 9 fF, half of the coupling pair
+xcmn tank_n cm cap_cmim w=2.5e-6 l=2.5e-6 $ about 9 fF
+xcsm cm vss cap_cmim w=4.1e-6 l=4.1e-6 $ about 25 fF, with the hold path it matches the bases' ratio
+xrbm cm ref_det vss rppd w=0.5e-6 l=20e-6 $ 10.5 kOhm, same high-pass as the bases
+
+* peak followers and replica, two and four devices because every HBT carries its own area error
+xqp1 vdd15 bp det vss npn13G2 Nx=1
+xqp2 vdd15 bp det vss npn13G2 Nx=1
+xqn1 vdd15 bn det vss npn13G2 Nx=1
+xqn2 vdd15 bn det vss npn13G2 Nx=1
+xqr1 vdd15 base_rep rep vss npn13G2 Nx=1
+xqr2 vdd15 base_rep rep vss npn13G2 Nx=1
+xqr3 vdd15 base_rep rep vss npn13G2 Nx=1
+xqr4 vdd15 base_rep rep vss npn13G2 Nx=1
 xrbr ref_rep base_rep vss rppd w=0.5e-6 l=10e-6 $ base-current drop close to the followers'
-xchd det vss cap_cmim w=10e-6 l=10e-6 $ 150 fF hold, droop about 65 mV/us
+xchd det cm cap_cmim w=10e-6 l=10e-6 $ 150 fF hold, droop about 65 mV/ns
 xchr rep vss cap_cmim w=10e-6 l=10e-6 $ matches the hold capacitor
+
+* The hold node rides the tap's common mode, so a low-pass keeps that ripple off the preamp.
+xrfd det det_f vss rppd w=0.5e-6 l=10e-6 $ 5 kOhm, with the preamp gate near 0.6 ns
+xrfr rep rep_f vss rppd w=0.5e-6 l=10e-6 $ same delay on the replica side
 
 * preamp, keeps latch kickback off the hold node
 xmpt tail_pre pbias vdd15 vdd15 sg13_lv_pmos w=3u l=1u ng=1 $ 15 uA
-xmp1 pre_det det tail_pre tail_pre sg13_lv_pmos w=8u l=1u ng=4 $ large area for low offset
-xmp2 pre_rep rep tail_pre tail_pre sg13_lv_pmos w=8u l=1u ng=4 $ large area for low offset
+xmp1 pre_det det_f tail_pre tail_pre sg13_lv_pmos w=8u l=2u ng=4 $ 16 um2 for low offset
+xmp2 pre_rep rep_f tail_pre tail_pre sg13_lv_pmos w=8u l=2u ng=4 $ 16 um2 for low offset
 xrl1 pre_det vss vss rppd w=0.5e-6 l=190e-6 $ 100 kOhm, output near 0.75 V
 xrl2 pre_rep vss vss rppd w=0.5e-6 l=190e-6 $ 100 kOhm, output near 0.75 V
 

@@ -15,6 +15,9 @@ from tests.ngspice_stub import write_raw
 HERE = Path(__file__).resolve().parent
 VDD = 1.2
 TAIL_MAX = 25
+
+# the clamp that sspll_ctrl gives the sequencer, for the runs that read the RTL
+RTL_TAIL_MAX = trim.rtl_constants().tail_max
 CODES = 32
 
 
@@ -136,20 +139,20 @@ def tran_stop(lines):
 
 
 def test_the_stops_follow_trim_settle():
-    # edge k of TRIM at (4 + k) 16 ns: each code 0.5 ns after edges 0, 17, 34 and on, amp_high
+    # edge k of TRIM at (2 + k) 16 ns: each code 0.5 ns after edges 0, 17, 34 and on, amp_high
     # 0.2 ns before edges 15, 32 and on
     lines = trim.control(trim.Constants(16, TAIL_MAX, 16, 16), VDD)
     found = stops(lines)
     assert len(found) == 12
-    assert found[:6] == pytest.approx([64.5e-9, 303.8e-9, 336.5e-9, 575.8e-9, 608.5e-9, 847.8e-9], abs=1e-15)
-    assert found[-1] == pytest.approx(1663.8e-9, abs=1e-15)
-    assert tran_stop(lines) == pytest.approx(1696.5e-9, abs=1e-15)
+    assert found[:6] == pytest.approx([32.5e-9, 271.8e-9, 304.5e-9, 543.8e-9, 576.5e-9, 815.8e-9], abs=1e-15)
+    assert found[-1] == pytest.approx(1631.8e-9, abs=1e-15)
+    assert tran_stop(lines) == pytest.approx(1664.5e-9, abs=1e-15)
 
 
 def test_the_stops_of_a_short_settle():
     lines = trim.control(trim.Constants(3, TAIL_MAX, 16, 16), VDD)
-    assert stops(lines)[:5] == pytest.approx([64.5e-9, 95.8e-9, 128.5e-9, 159.8e-9, 192.5e-9], abs=1e-15)
-    assert tran_stop(lines) == pytest.approx(448.5e-9, abs=1e-15)
+    assert stops(lines)[:5] == pytest.approx([32.5e-9, 63.8e-9, 96.5e-9, 127.8e-9, 160.5e-9], abs=1e-15)
+    assert tran_stop(lines) == pytest.approx(416.5e-9, abs=1e-15)
 
 
 def test_a_settle_shorter_than_the_synchroniser_fails():
@@ -357,7 +360,7 @@ class ReplaySession:
 def test_replay_reads_its_run(tmp_path, limit):
     session = ReplaySession(tmp_path, threshold(limit))
     found = trim.replay(session, 5, ".nodeset v(tank_p)=1.5\n", settle=3)
-    expected = trim.successive_approximation(threshold(limit), TAIL_MAX, 16)
+    expected = trim.successive_approximation(threshold(limit), RTL_TAIL_MAX, 16)
     assert found["visited"] == codes(expected) and found["trials"] == trials(expected)
     assert (found["final"], found["amp_fail"]) == (expected.final, expected.amp_fail)
     assert found["decisions"] == {step.code: step.high for step in expected.steps}
@@ -368,7 +371,7 @@ def test_replay_reads_its_run(tmp_path, limit):
     times, steps = trim.schedule(3), len(expected.steps)
     end = times[steps].apply if steps < len(times) else trim.stop_time(times)
     assert found["ns"] == pytest.approx(end * 1e9, abs=0.01)
-    assert (found["settle"], found["tail_max"], found["first"]) == (3, TAIL_MAX, 16)
+    assert (found["settle"], found["tail_max"], found["first"]) == (3, RTL_TAIL_MAX, 16)
 
     deck = session.decks[0]
     assert ".nodeset v(tank_p)=1.5" in deck and "band0=1 " in deck and "band2=1 " in deck
@@ -388,10 +391,13 @@ def test_the_latest_read_of_a_code_is_kept(tmp_path):
 
     def high_at(code):
         seen.append(code)
-        return code >= 25
+        return code >= RTL_TAIL_MAX
 
     found = trim.replay(ReplaySession(tmp_path, high_at), 5, settle=3)
-    assert found["visited"] == [16, 24, 25, 25, 25, 25] and found["decisions"] == {16: False, 24: False, 25: True}
+    expected = trim.successive_approximation(high_at, RTL_TAIL_MAX, 16)
+    assert found["visited"] == codes(expected) and codes(expected).count(RTL_TAIL_MAX) > 1
+    assert found["decisions"] == {step.code: step.high for step in expected.steps}
+    assert found["decisions"][RTL_TAIL_MAX]
 
 
 @pytest.mark.parametrize("fault, error", [("no raw", SimulationError), ("missing vector", SimulationError),
@@ -458,7 +464,7 @@ def test_the_rtl_reads_amp_high_where_the_replay_does(tmp_path, high_at):
 
 @pytest.mark.parametrize("high_at", [threshold(21), threshold(1), lambda code: False])
 def test_the_rtl_with_the_plant_visits_the_codes_of_the_search(tmp_path, high_at):
-    expected = trim.successive_approximation(high_at, TAIL_MAX, 16)
+    expected = trim.successive_approximation(high_at, RTL_TAIL_MAX, 16)
     decisions = [int(high_at(code)) if code in codes(expected) else None for code in range(CODES)]
     found, _, _ = run_rtl(tmp_path, decisions, plant=True)
     assert found["steps"] == [[step.trial, step.code] for step in expected.steps]
