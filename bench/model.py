@@ -224,13 +224,24 @@ def plant(params, oscillator_figures, threshold):
 
 
 def trim_figures(trimmed):
-    return {
-        "trim_code": float(trimmed["final"]),
+    """TRIM's outcome, the settled swings that bracket amp_detect's trip, and the swing left above it."""
+    final, swings = trimmed["final"], trimmed["swings"]
+    result = {
+        "trim_code": float(final),
         "trim_amp_fail": float(trimmed["amp_fail"]),
         "trim_swing_v": trimmed["swing"],
         "trim_swing_error_pct": 100 * (trimmed["swing"] / oscillator.SWING_TARGET - 1),
         "trim_ns": trimmed["ns"],
     }
+
+    # The trip lies between the highest code that read low and the code TRIM keeps. A search that
+    # never read low below its code has no lower bracket, and that figure is left out.
+    low = [code for code, high in trimmed["decisions"].items() if not high and code < final]
+    if low:
+        result["trim_below_error_pct"] = 100 * (swings[max(low)] / oscillator.SWING_TARGET - 1)
+    top = blocks.swing_table(swings)[trimmed["tail_max"]]
+    result["trim_headroom_pct"] = 100 * (top / trimmed["swing"] - 1)
+    return result
 
 
 def check_trim(start, trimmed, name):

@@ -716,3 +716,35 @@ def test_threshold_without_a_low_decision_fails(monkeypatch):
     threshold_stub(monkeypatch, 0.5)
     with pytest.raises(MeasureError):
         model_bench.amp_threshold(None)
+
+
+def trimmed(decisions, swings, final, tail_max=26):
+    return {"final": final, "amp_fail": False, "swing": swings[final], "ns": 500.0, "decisions": decisions,
+            "swings": swings, "tail_max": tail_max}
+
+
+def test_trim_figures_bracket_the_trip_and_give_the_headroom():
+    swings = {16: 0.73, 24: 0.93, 20: 0.83, 22: 0.88, 23: 0.905}
+    decisions = {16: False, 24: True, 20: False, 22: False, 23: True}
+    figures = model_bench.trim_figures(trimmed(decisions, swings, 23))
+    assert figures["trim_code"] == 23 and figures["trim_swing_v"] == 0.905
+    assert figures["trim_swing_error_pct"] == pytest.approx(100 * (0.905 / 0.9 - 1))
+    assert figures["trim_below_error_pct"] == pytest.approx(100 * (0.88 / 0.9 - 1))
+    table = blocks.swing_table(swings)
+    assert figures["trim_headroom_pct"] == pytest.approx(100 * (table[26] / 0.905 - 1))
+    assert 7 < figures["trim_headroom_pct"] < 9
+
+
+def test_trim_figures_take_the_clamp_of_the_run():
+    swings = {16: 0.73, 24: 0.93, 20: 0.83, 22: 0.88, 23: 0.905}
+    decisions = {16: False, 24: True, 20: False, 22: False, 23: True}
+    high = model_bench.trim_figures(trimmed(decisions, swings, 23, tail_max=26))["trim_headroom_pct"]
+    low = model_bench.trim_figures(trimmed(decisions, swings, 23, tail_max=24))["trim_headroom_pct"]
+    assert high > low > 0
+
+
+def test_a_trim_that_never_read_low_has_no_lower_bracket():
+    swings = {16: 1.2, 8: 1.0, 4: 0.95, 2: 0.92, 1: 0.91}
+    decisions = {16: True, 8: True, 4: True, 2: True, 1: True}
+    figures = model_bench.trim_figures(trimmed(decisions, swings, 1))
+    assert "trim_below_error_pct" not in figures and figures["trim_code"] == 1
