@@ -255,8 +255,8 @@ The third review read the landings of the logic, model and corners work, and ran
    * - LR-27
      - high
      - The RTL allowed tail codes up to 31 while vce_max was judged at code 25. Code 31 puts 1.709 V on an HBT at fast and cold, against 1.6 V.
-     - TAIL_MAX is 25 in the delivered RTL, and the tuning bench reads the highest code for its vce_max row from the TAIL_MAX parameter of sspll_ctrl, failing when it cannot read exactly one value.
-     - Logic bench case tail_clamp (asks for 31 and sees 25), which missed with the planted bug tail_clamp_31 (TAIL_MAX back at 31) in ``python3 tests/logic/planted.py``. Row vce_max at three corners on the tuning bench, not rerun on this branch. tests/test_logic_tail.py.
+     - TAIL_MAX of sspll_ctrl is the clamp (26 since LR-48), and the tuning bench reads the highest code for its vce_max row from that parameter, failing when it cannot read exactly one value.
+     - Logic bench case tail_clamp (asks for 31 and sees the clamp), which missed with the planted bug tail_clamp_31 (TAIL_MAX back at 31) in ``python3 tests/logic/planted.py``. Row vce_max at three corners on the tuning bench, not rerun on this branch. tests/test_logic_tail.py.
    * - LR-28
      - high
      - The pump-pulse catcher was a kit flip-flop clocked by the pulse, which needs a clock pulse of 112, 176 and 77 ps at tt, slow and fast, while the pump's narrowest pulse is 117 ps at tt. The RTL bench passed with 20 ps pulses only because RTL has no pulse-width limit.
@@ -412,6 +412,11 @@ The fourth review read the follower sspd, the model and the closed loop on trans
      - A generated clock on the divide-by-4 flop crashed CTS, a buffer after the flop is skipped by CTS, and lock can glitch when the registered lock and the catcher's clear change on the same edge.
      - The logic is clocked through a kit and2 gate enabled by a tie cell, with the generated clock on its output, declared crossings and a registered catch state before the AND.
      - Not built yet: comes with the flow (flow rows pending).
+   * - LR-48
+     - high
+     - On the running tank amp_detect read each node's crest, lowered by the common mode, and TRIM ended in AMP_FAIL at slow.
+     - Hold capacitor on a common-mode tap, TRIM_SETTLE 4, TAIL_MAX 26.
+     - TRIM replay rows trim_amp_fail, trim_swing_min, trim_swing_max, trim_headroom; row amp_mismatch.
 
 Review of the plan's changes after the sspd landings
 ----------------------------------------------------

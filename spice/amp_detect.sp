@@ -16,7 +16,7 @@ xmsr rep i_amp vss vss sg13_lv_nmos w=13.2u l=4u ng=2 $ 33 uA
 
 * threshold string, I = v_amp / R_v, so the base offset I * R_t is a resistor ratio times v_amp
 xmpass ref_rep gate_pass vdd15 vdd15 sg13_lv_pmos w=8u l=2u ng=2 $ 10 uA at the OTA load density
-xrt ref_rep ref_det vss rppd w=0.5e-6 l=22.5e-6 $ R_t, sets the trip amplitude
+xrt ref_rep ref_det vss rppd w=0.5e-6 l=21.6e-6 $ R_t, sets the trip amplitude
 xrm ref_det fb vss rppd w=0.5e-6 l=128e-6 $ places ref_det near 1.12 V
 xrv fb vss vss rppd w=0.5e-6 l=86e-6 $ R_v, 45 kOhm for 10 uA
 xcbd ref_det vss cap_cmim w=10e-6 l=10e-6 $ 150 fF bypass
@@ -48,8 +48,8 @@ xrbn bn ref_det vss rppd w=0.5e-6 l=40e-6 $ 21 kOhm, high-pass near 0.12 GHz
 * differential peak.
 xcmp tank_p cm cap_cmim w=2.5e-6 l=2.5e-6 $ about 9 fF, half of the coupling pair
 xcmn tank_n cm cap_cmim w=2.5e-6 l=2.5e-6 $ about 9 fF
-xcsm cm vss cap_cmim w=4.1e-6 l=4.1e-6 $ about 25 fF, with the hold path it matches the bases' ratio
-xrbm cm ref_det vss rppd w=0.5e-6 l=20e-6 $ 10.5 kOhm, same high-pass as the bases
+xcsm cm vss cap_cmim w=5e-6 l=5e-6 $ 37 fF, the tap ratio at which tank and clean-sine trips agree
+xrbm cm vss vss rppd w=0.5e-6 l=20e-6 $ 10.5 kOhm to ground, so the hold charge never reaches the threshold string
 
 * peak followers and replica, two and four devices because every HBT carries its own area error
 xqp1 vdd15 bp det vss npn13G2 Nx=1

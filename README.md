@@ -156,7 +156,7 @@ The closed loop runs on transistors at each corner in one ngspice deck: every an
 
 The run then restarts from a snapshot of every named node, taken in the samplers' tracking half, so that every node of the sspd keeps its state. vtune and both filter capacitors restart at the fitted vtune, the varactors' bias string at its operating point with the gates' means on v_varbias, the slicer's nodes at the snapshot moment plus the reference's shift, and the first sampling edge on the lock point. It settles for 4 periods with no step. Their lock-point estimates give the lock point and its spread (loop.settle_spread_deg), and their residual frequency gives loop.start_error_mhz. The reference's edges then move by 10° of tank phase (3.47 ps) inside the same run, and the run goes on for 40 reference periods. The last 20 give the cycle count, the phase wander, the helper pump's pulses, the power of both rails and the drift of the reference-to-ref_clk delay. The model starts from the transistors' phase at the first edge after the step, with vtune and C1 averaged over the tank period centred on that edge, because vtune carries 12 to 13 mV of tank ripple. Its blocks are measured in the same run by the model bench's own code: A, Gm, the window share and the response per period from the detector's step about the lock point, and Kvco with the sspd enabled and sampling. Where that step shows the detector keeping more than 1 % of a step past its first period, both detector decks run again with two periods a phase, as in the model bench. step_mismatch_pct is the largest difference between the two trajectories against the settling periods' lock point, as a share of the step. Beside it the bench prints loop.gain_ratio, the loop gain fitted to the transistors' trajectory over the model's, the Kpd and Kvco that the transistors' own periods after the step imply (step_loop_kpd_ua_per_rad, step_loop_kvco_mhz_per_v), and loop.lock_point_difference_deg, the settled phase less the lock point.
 
-The loop deck runs at a 3 ps step against 2.5 ps in the block decks. Every frequency the bench uses comes from the loop deck itself, so the few megahertz by which the trapezoidal rule lowers the tank do not enter the lock. The bench's cost is judged by loop.transistor_ns, the simulated nanoseconds of the whole-loop deck (operating point, open loop, first leg, probe and restarted leg), and its CPU minutes are printed beside it. ngspice's transient operating point is switched off in every loop run, so a point that fails ends the run at once. `make lock` runs the bench at typical and plots the tank phase at every sampling edge against the measured lock point, with the reference step marked.
+The loop deck runs at a 3 ps step against 2.5 ps in the block decks. Every frequency the bench uses comes from the loop deck itself, so the loop and its model see the same tank. The trapezoidal rule runs that tank several megahertz slow, though, and the real tank reaches 8 GHz lower on the band's curve, where Kvco is smaller. The loop bench's lock vtune and Kvco are therefore those of the simulated tank, not the chip's. The bench's cost is judged by loop.transistor_ns, the simulated nanoseconds of the whole-loop deck (operating point, open loop, first leg, probe and restarted leg), and its CPU minutes are printed beside it. ngspice's transient operating point is switched off in every loop run, so a point that fails ends the run at once. `make lock` runs the bench at typical and plots the tank phase at every sampling edge against the measured lock point, with the reference step marked.
 
 ![Lock transient at typical](doc/plots/lock_tt.png)
 

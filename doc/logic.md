@@ -17,7 +17,7 @@ In LOCKED the sequencer counts fdiv over 1 us windows. lock rises after the firs
 | RESET | 0 | every code 0, every mode bit low | enable set |
 | BIAS | 1 | tail 16, band 16 | 64 cycles |
 | BAND | 2 | preset | 5 counts of 32 cycles |
-| TRIM | 3 | preset | 5 steps and a verify of 16 cycles each, or AMP_FAIL |
+| TRIM | 3 | preset | 5 steps and a verify of 5 cycles each, or AMP_FAIL |
 | FINE | 4 | preset | counts of 64 cycles until the error changes sign, or NO_BAND |
 | FLL | 5 | fll_en | 64 quiet cycles, or BAND after 313 cycles |
 | SS | 6 | fll_en, ss_en, dz_wide | 64 cycles |
@@ -25,7 +25,9 @@ In LOCKED the sequencer counts fdiv over 1 us windows. lock rises after the firs
 | NO_BAND | 8 | last codes, preset | enable cleared |
 | AMP_FAIL | 9 | last codes, preset | enable cleared |
 
-With CTRL.manual set, BAND takes the codes from the BAND and TAIL registers and goes straight to FLL. The tail code is clamped to TAIL_MAX in every state, manual included, so a manual code of 31 puts 25 on the oscillator. TAIL_MAX is 25, the highest code whose HBTs stay below vce_max at every corner. The tuning bench reads it from the TAIL_MAX parameter of rtl/sspll_ctrl.sv for its vce_max row and stops if it cannot find exactly one such value.
+With CTRL.manual set, BAND takes the codes from the BAND and TAIL registers and goes straight to FLL. The tail code is clamped to TAIL_MAX in every state, manual included, so a manual code of 31 puts 26 on the oscillator. TAIL_MAX is 26, the highest code whose HBTs stay below vce_max at every corner. The tuning bench reads it from the TAIL_MAX parameter of rtl/sspll_ctrl.sv for its vce_max row and stops if it cannot find exactly one such value.
+
+A TRIM step holds a code for TRIM_SETTLE (4) cycles and reads amp_high on the fifth. amp_high passes the two-flop synchroniser, so the decision used is the comparator's at the second edge after the code changed, 32 ns later. The model bench replays the whole search on the running, loaded tank at every corner and reads each decision where sync2 hands it to the sequencer.
 
 ## Crossings
 
@@ -95,7 +97,7 @@ The reset test (tests/logic/reset_tb.sv, Icarus) holds reset for 200 ns and then
 | fll_exit_timing | FLL leaves 66 to 69 logic cycles after the last pump pulse it could see |
 | fine_tolerance | a nearest band 4.3 fine counts off locks and COUNT reads 1028 or 1029, and one 6.3 counts off ends in NO_BAND |
 | trim_verify_droop | the tank swing falls by a fifth as TRIM verifies its code (the bench watches the sequencer's verify flag), and TRIM ends in AMP_FAIL |
-| tail_clamp | the build has TAIL_MAX = 25, trim that needs more ends in AMP_FAIL without passing 25, and a manual code of 31 gives 25 |
+| tail_clamp | the build has TAIL_MAX = 26, trim that needs more ends in AMP_FAIL without passing 26, and a manual code of 31 gives 26 |
 | wrap_sweep | counter alone: the window's first or last sampling edge stepped by 20 ps through ±100 ps of every change of q, with fdiv 200 ps behind or ahead of q, every fine count within one state of the true count |
 | skewed_edges | counter alone: q[0], q[1] and fdiv skewed by ±30 ps against each other in four combinations, 40 windows each at random phases (seed 30) |
 | dead_oscillator | counter alone: a stopped oscillator reads zero |
