@@ -2,7 +2,7 @@
 .subckt loop_filter vdd12 vss vtune v_preset preset
 
 * zero
-xr1 vtune c1top vss rppd w=0.5e-6 l=15.76e-6      ; 8.08 kohm puts slow and fast 1 to 2% inside 4 and 6 MHz with TRIM's own codes on the running tank; width as the Gm degeneration, so Gm R is a ratio
+xr1 vtune c1top vss rppd w=0.5e-6 l=15.76e-6      ; 8.08 kohm for the Kpd of TRIM's own codes on the running tank; width as the Gm degeneration, so Gm R is a ratio
 xc1a c1top vss cap_cmim w=51.6e-6 l=51.6e-6      ; five 4.0 pF units make C1 = 20 pF, zero near 0.9 MHz, a sixth of the bandwidth, for 67 deg of margin
 xc1b c1top vss cap_cmim w=51.6e-6 l=51.6e-6
 xc1c c1top vss cap_cmim w=51.6e-6 l=51.6e-6

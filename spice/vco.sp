@@ -15,7 +15,7 @@ xrbias_bot vbase vss vss rppd w=0.5e-6 l=87e-6
 
 * tank
 xrsh tank_p tank_n vss rppd w=1e-6 l=6.3e-6               ; 1.7 k lowers the swing per milliampere, so the trim lands near mid code
-xcfix tank_p tank_n cap_cmim w=12.204e-6 l=12.204e-6        ; about 223 fF, band 0 reaches 8.68 GHz at tt
+xcfix tank_p tank_n cap_cmim w=12.225e-6 l=12.225e-6        ; about 224 fF, sets where 8 GHz falls on each corner's chosen band
 
 * varactor
 xcv_p tank_p vgate_p cap_cmim w=16e-6 l=16e-6             ; 380 fF, nine times the varactor's largest value
