@@ -416,7 +416,7 @@ The fourth review read the follower sspd, the model and the closed loop on trans
      - high
      - On the running tank amp_detect read each node's crest, lowered by the common mode, and TRIM ended in AMP_FAIL at slow.
      - Hold capacitor on a common-mode tap, TRIM_SETTLE 4, TAIL_MAX 26.
-     - TRIM replay rows trim_amp_fail, trim_swing_min, trim_swing_max, trim_headroom; row amp_mismatch.
+     - TRIM replay rows trim_amp_fail, trim_swing_min, trim_swing_max, trim_headroom.
 
 Review of the plan's changes after the sspd landings
 ----------------------------------------------------

@@ -90,7 +90,7 @@ Figures from the sign-off run sspll of commit c42839d, run on 8 cores. Its verdi
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-Every row that the run of 945abbf met is met again. step_agreement is now met at every corner (8.45, 8.80 and 11.24 % against 20), because the model starts from vtune and C1 averaged over a tank period and takes A and Gm from the detector's step about the lock point and Kvco with the sspd sampling. On those figures the loop filter was re-centred to R = 8.74 kΩ and C1 = 20 pF, and the model gives 5.78, 4.08 and 5.90 MHz of bandwidth with 67 to 68° of margin, so bandwidth_min, bandwidth_max and phase_margin hold at tt, slow and fast. The transistors' fitted loop gain is 1.03, 0.96 and 0.92 of the model's. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner and holds its phase within 0.21°, 0.77° and 1.19°. The jitter estimate is 208, 234 and 171 fs (an estimate from simulated sensitivities and device noise, model), which also meets the stretch row, and ref_slicer now holds the largest share of it. The stacked bandwidth rows still miss, because the held swing spreads from 0.216 V/rad at slow to 0.333 at fast. The planted faults are caught: the filter-swap copy's model bench printed phase margins of −1.02, −0.76 and −1.13° against 55, the band-bit copy's bank bench printed a largest bank step of 7.85, 7.89 and 7.85 mean steps against 0.25, and the band-search copy's logic bench printed 11 failures. `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.4, 11.0 and 11.3 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The new tank loading moved every band, and the fixed tank capacitor now keeps the typical corner's lock at 0.714 V on band 12. Slow's band 4 then locks at 0.640 V, low on the varactor's curve, so its bandwidth is 3.68 MHz against 4 (5.40 and 5.61 MHz at tt and fast, with 67 to 68° of margin), and its transistor loop misses loop_gain_ratio_min (0.74), loop_start_error (0.39 MHz), loop_settle_spread (2.05°) and loop_start_phase_min (6.37°). These rows were met in the run of commit c42839d, where the tuning bench put slow's lock at 0.670 V. A larger fixed capacitor lifts slow but moves tt to band 11 with its lock near 0.5 V (an estimate from the tuning bench's band frequencies), and the bandwidth over the lock window is the next rework. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 198, 227 and 175 fs (an estimate from simulated sensitivities and device noise, model). FAULTS_SENTENCE `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
 ### CI time
 
@@ -138,7 +138,7 @@ and leaves its decks, logs and figures under `build/signoff/sspll.sim.sspd/`. Th
 | tuning | both ends of the tune window (0.3 and 0.9 V) on every band with every tank load, 0.6 V on the bands that band search may accept, the largest V_CE at the highest tail code that the RTL allows |
 | bank | the tank at 0.6 V on the bank's least significant bit and every carry, each step against the mean code step |
 | loop | the closed loop on transistors, below |
-| model | the block figures of the model at that corner, with A, Gm, D and the response per period from the detector's step about the lock point and Kvco with the sspd sampling, then the model: bandwidth, margin, stacked bandwidth, handover, cold start with the logic |
+| model | TRIM replayed on the running, loaded tank with amp_detect deciding, then the block figures of the model at that corner with TRIM's code, with A, Gm, D and the response per period from the detector's step about the lock point and Kvco with the sspd sampling, then the model: bandwidth, margin, stacked bandwidth, handover, cold start with the logic and TRIM's decisions |
 | noise | the jitter estimate: the tank's impulse sensitivity from charge kicks and .noise of every block at its bias points, with the loop gain of the model bench's blocks |
 | sspd | Gm, window share D, Kpd and lock point at vtune 0.3, 0.6 and 0.9 V, the share of a phase step that reaches the first period, the common-mode to differential transconductance |
 | pulling | the tank's frequency against the sampling phase at the lock point, with ref_clk from ref_slicer |
@@ -146,7 +146,7 @@ and leaves its decks, logs and figures under `build/signoff/sspll.sim.sspd/`. Th
 | slicer | duty, settling, delay and fall time of ref_clk |
 | divider | the ÷32 chain at 7.25, 8.0 and 8.75 GHz |
 | bias | v_amp at the TRIM time after the preset switch closes |
-| amp | the trimmed swing at −40, 27 and 125 °C |
+| amp | amp_detect's trip on a clean differential sine at −40, 27 and 125 °C, and its spread over 20 fixed mismatch seeds at tt |
 | catcher | the pump-pulse latch of sspll_ctrl, mapped onto kit cells by Yosys, on transistors with pulses of 20 to 300 ps |
 | logic | the logic's reset test and its self-checking cocotb bench around the plant model |
 

@@ -6,7 +6,7 @@ v_preset is a follower made of two copies of the replica, with its gate on v_var
 
 The core is built for matching, because the kit gives every npn13G2 instance its own area error of 10% whatever its size. Q1 is ten Nx = 1 devices and Q2 twenty Nx = 4 devices, so the ratio of 8 carries 3.9% of error instead of 14%, and Q3, which sets the PTAT unit from Q1's density, is ten Nx = 3 devices. The larger Q1 lowers its Vbe by V_T·ln 10, and a shorter xr1 puts that PTAT step back, so the flat current keeps its value and its temperature behaviour. The error amplifier's pair is 32/8 µm, about 0.35 mV of offset sigma, on a 10 µA tail that pulls vg back quickly after start-up despite the twenty units of xo1 on it. The vco's mirror diode is eight units to match i_vco, so the tail DAC's currents are unchanged, and the DAC's gate line settles about four times faster than it did at 50 µA.
 
-amp_detect compares a peak-held copy of the tank, taken through a cmim divider of about 0.3, against a replica follower whose base sits I·R_t above the detector's bias, with I = v_amp / R_v. The trip therefore depends on v_amp, a resistor ratio and a capacitor ratio. The divider is large enough (18 and 37 fF) that the follower's own base capacitance is about a tenth of it.
+amp_detect compares a peak-held copy of the tank, taken through a cmim divider of about 0.28, against a replica follower whose base sits I·R_t above the detector's bias, with I = v_amp / R_v. The trip therefore depends on v_amp, a resistor ratio and a capacitor ratio. The divider is large enough (18 and 37 fF) that the followers' own base capacitance is about a tenth of it. The running tank's common mode carries a second harmonic of about 0.3 V peak to peak that dips near each crest, so a follower that holds against ground reads each node's crest below half the differential peak. The hold capacitor therefore sits on a tap with about the bases' common-mode ratio (9 fF from each tank node, 37 fF to ground), and the held voltage rides the common mode. The tap's 10.5 kΩ goes to ground, because the hold capacitor's charge at every crest must not reach the threshold string.
 
 ## Benches
 
@@ -14,6 +14,7 @@ amp_detect compares a peak-held copy of the tank, taken through a cmim divider o
 |---|---|---|
 | bias | ptat_bias with the loop filter, pump, vco (tank held at vdd15 so it does not start) and amp_detect attached. A cold start ramps the supplies with C1 empty, and two relocks close the switch onto C1 at 0.9 and 0.3 V. Preset rises through a kit buffer, 1.024 µs into a cold start, and stays high for BAND (3.5 µs) and TRIM (1.5 µs) | vamp_error_pct (largest distance of v_amp from its operating point over the TRIM state, worst case), v_amp, v_preset, power of ptat_bias, collector current of the vco pair at tail codes 0 and 31 |
 | amp | amp_detect biased from ptat_bias, the tank driven by an 8 GHz sine about vdd15 through 25 Ω a side, clk_logic from a kit buffer. Three rounds of five tank swings narrow down the smallest swing that sets amp_high at the first clock edge | trimmed_swing_error_pct against 0.9 V peak differential, the resolution of the search, v_amp, power of amp_detect |
+| model (TRIM replay) | the sequencer's TRIM on the running oscillator with every tank load, amp_detect on the tank, clk_logic at 62.5 MHz through a kit buffer, the tail code from kit buffers and vtune held by the loop filter's preset. One transient pauses at every step, sets the next code from amp_high as sync2 hands it over, and goes on | TRIM's codes and outcome, the settled swing at every code it visited, the swing left at TAIL_MAX |
 
 The tank swing in the amp bench is read at the tank nodes over the 4 ns before the clock edge, so the source impedance does not enter the figure.
 
@@ -33,14 +34,16 @@ Every figure below comes from the schematic, run with `signoff sim signoff/sspll
 
 With v_amp on the preset string, the same bench gave 18.9% after a cold start and 9.7% after a relock at tt.
 
+The amp bench's trimmed swing below is amp_detect's trip on a clean differential sine, from the .ci/run of commit e9a032b (schematic).
+
 | Corner | −40 °C | 27 °C | 125 °C | amp_detect (mW) |
 |---|---|---|---|---|
-| tt | −0.27% | +0.01% | −0.54% | 0.10 to 0.15 |
-| slow | −0.55% | −0.27% | −1.10% | 0.08 to 0.12 |
-| fast | +0.29% | +0.29% | −0.26% | 0.11 to 0.19 |
+| tt | −0.32% | −0.01% | −0.32% | 0.13 to 0.19 |
+| slow | +0.29% | +0.29% | −0.65% | 0.10 to 0.15 |
+| fast | −0.31% | +0.31% | −0.62% | 0.14 to 0.22 |
 
-At the crossings, each at its own temperature, the trimmed swing error is −0.55% at slow_cold, +0.01% at fast_hot_low, +2.23% at slow_passives_fast and −1.93% at fast_passives_slow. The search resolves 0.28% of the target.
+On the running tank the trip is what TRIM sees, and the model bench's replay in the same run gives it as a bracket. TRIM picks codes 19, 23 and 16 at tt, slow and fast, whose settled swings are 0.918, 0.905 and 0.933 V, and the codes just below them, which it read low, settle at 0.888, 0.880 and 0.902 V. So the trip on the tank lies within −2.2 to +3.7% of 0.9 V at every corner, and TRIM never ends in AMP_FAIL. The swing at TAIL_MAX (26) is 20.6, 8.3 and 36.6% above the trimmed swing, so slow has the least room for the detector's spread. The search resolves 0.31% of the target on the clean sine, while on the tank the tail's step of about 3% of the swing sets the resolution.
 
 ## Limits of these runs
 
-The bias bench has no sspd on vtune, because that deck found no operating point at slow_cold. The amp bench's rows carry no mismatch samples. Run by hand with `signoff sim signoff/sspll.toml amp --corner tt --samples 20 --at temp=27` (schematic), it gives v_amp a sigma of 4.28 mV (0.95%), against 16.1 mV with the single-instance core, and the trimmed swing a sigma of 2.93%, against 3.91%. Most of what remains of the trimmed swing's spread is amp_detect's own, which runs from −5.9% to +6.0% over the 20 samples (failure note "ptat_bias: v_amp spread under mismatch"). The six mismatch seeds run earlier on the design deck predate the larger divider.
+The bias bench has no sspd on vtune, because that deck found no operating point at slow_cold. The amp bench's temperature rows carry no mismatch samples, and the amp_mismatch row runs 20 fixed seeds of amp_detect and ptat_bias at tt and 27 °C. In the run of commit e9a032b the clean-sine trip spreads by 3.27% sigma over them, from −5.94 to +6.54%, against the 2.5% of that row, and v_amp by 0.95% (4.28 mV). Most of the spread is amp_detect's own, because the kit gives every npn13G2 instance its own area error (failure note "ptat_bias: v_amp spread under mismatch"). The mismatch was not run on the tank, and the amp bench has not been run at the crossings since the common-mode tap went in.

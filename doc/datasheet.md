@@ -37,10 +37,10 @@ loiterless-sspll makes an 8.000 GHz differential sampling clock from a 250 MHz r
 
 Three kinds of run give the figures below, and every one is a schematic run or the model with parameters measured on schematics in the same run.
 
-- The ref_slicer, sspd, loop_filter, vco, loop and pfd_dz tables come from the benches of `signoff run signoff/sspll.toml` in the .ci/run of commit c42839d in a clean clone, the run that the README's results table names. These benches take their bias from ptat_bias and load each block with its real neighbours at every corner.
+- The ref_slicer, sspd, loop_filter, vco, amp_detect, loop and pfd_dz tables come from the benches of `signoff run signoff/sspll.toml` in the .ci/run of commit e9a032b in a clean clone, the run that the README's results table names. These benches take their bias from ptat_bias and load each block with its real neighbours at every corner.
 - The other tables come from the design decks in `benches/`, run at tt by `make decks` on commit 1694ad0. Each deck takes its bias from ptat_bias, loads the block with its next stages and stops when one of its measures did not run. The decks give typical figures only.
 
-Later commits changed several blocks after the runs of commit 1694ad0: ptat_bias has a buffered v_preset, v_amp on its own string and a flat tail unit for the vco, the charge pump is again the first landing's, and the loop filter is re-centred. Where a block section names that commit, its figures describe the block as it was then. The figures of the present blocks at every corner are those of the results table in the README.
+Later commits changed several blocks after the runs of commit 1694ad0: ptat_bias has a buffered v_preset, v_amp on its own string, a matched ΔVBE core and a flat tail unit of 200 µA for the vco (i_vco, twenty units of the core's 10 µA), the charge pump is again the first landing's, and the loop filter is re-centred. Where a block section names that commit, its figures describe the block as it was then. The figures of the present blocks at every corner are those of the results table in the README.
 
 ## Blocks
 
@@ -70,13 +70,13 @@ The reference is AC-coupled (294 fF cap_cmim) into a self-biased inverter with a
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| duty | 50.10% | 50.10% | 50.33% |
-| duty loop settling | 88.4 ns | 56.5 ns | 100.2 ns |
-| delay, ref_in to ref_clk falling | 367 ps | 510 ps | 245 ps |
-| fall time, 10 to 90% | 38.5 ps | 52.3 ps | 31.5 ps |
-| power (vdd12) | 200 µW | 177 µW | 238 µW |
+| duty | 50.07% | 50.13% | 50.24% |
+| duty loop settling | 88.4 ns | 56.5 ns | 92.2 ns |
+| delay, ref_in to ref_clk falling | 366 ps | 510 ps | 242 ps |
+| fall time, 10 to 90% | 39.7 ps | 54.3 ps | 33.5 ps |
+| power (vdd12) | 200 µW | 176 µW | 237 µW |
 
-Run: the slicer bench in the .ci/run of commit c42839d (schematic), with the follower sspd, pfd_dz and a logic input as loads. The fall time of 52.3 ps at slow is the open case slicer_fall_slow in `signoff/pending`.
+Run: the slicer bench in the .ci/run of commit e9a032b (schematic), with the follower sspd, pfd_dz and a logic input as loads. The fall time of 54.3 ps at slow is the open case slicer_fall_slow in `signoff/pending`.
 
 ### sspd
 
@@ -84,23 +84,23 @@ The sspd follows the subsampling path of the 28 nm fractional-N reference design
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| D, share of the period on vtune | 0.4870 | 0.4304 | 0.5062 |
+| D, share of the period on vtune | 0.4869 | 0.4305 | 0.5063 |
 | Gm | 21.4 µS | 22.8 µS | 22.2 µS |
 | held swing A | 0.292 V/rad | 0.216 V/rad | 0.333 V/rad |
-| Kpd at vtune 0.6 V | 3.09 µA/rad | 2.26 µA/rad | 3.76 µA/rad |
-| Kpd at 0.3 V and 0.9 V against 0.6 V | 0.897 and 1.026 | 0.710 and 1.047 | 0.938 and 1.040 |
+| Kpd at vtune 0.6 V | 3.08 µA/rad | 2.26 µA/rad | 3.77 µA/rad |
+| Kpd at 0.3 V and 0.9 V against 0.6 V | 0.897 and 1.026 | 0.711 and 1.047 | 0.938 and 1.041 |
 | lock point move over vtune 0.3 to 0.9 V | 9.70° | 23.2° | 6.82° |
-| share of a phase step in the first period | 1.002 | 1.002 | 0.997 |
-| common-mode over differential transconductance | 0.086 | 0.225 | 0.061 |
+| share of a phase step in the first period | 1.002 | 1.003 | 0.997 |
+| common-mode over differential transconductance | 0.086 | 0.223 | 0.061 |
 | sampler to dummy clock skew | 3.9 ps | 5.5 ps | 3.4 ps |
 | power, both rails | 1.72 mW | 1.49 mW | 1.91 mW |
-| pulling at the lock point (pulling bench) | 0.045 MHz/rad | 0.047 MHz/rad | 0.137 MHz/rad |
+| pulling at the lock point (pulling bench) | 0.038 MHz/rad | 0.125 MHz/rad | 0.013 MHz/rad |
 
-Run: the sspd and pulling benches in the .ci/run of commit c42839d (schematic), which printed the same figures as the run of commit bef9899, with a tank stand-in of 0.9 V peak differential through 10 Ω for the sspd bench and the loaded oscillator with ref_clk from ref_slicer for the pulling bench. The share of the step is `blocks.detector_step`, 8 periods on each side of a 10° step of the sampling phase. Rows gm_window, kpd_low and lock_shift miss at some corners and stand in `signoff/pending`.
+Run: the sspd and pulling benches in the .ci/run of commit e9a032b (schematic), with a tank stand-in of 0.9 V peak differential through 10 Ω for the sspd bench and the loaded oscillator with ref_clk from ref_slicer for the pulling bench. The share of the step is `blocks.detector_step`, 8 periods on each side of a 10° step of the sampling phase. Rows gm_window, kpd_low and lock_shift miss at some corners and stand in `signoff/pending`.
 
 ### loop_filter
 
-R = 8.74 kΩ rppd (0.5 µm wide, like the Gm degeneration) in series with C1 = 20 pF (five 4 pF units), C2 = 0.6 pF, both cap_cmim, and a transmission gate that holds vtune at v_preset while preset is high. The node between R and C1 is `c1top`. R was lowered from 10.45 kΩ once the model took Kpd from the detector's step about the lock point and Kvco with the sspd sampling, so that slow and fast sit about 2% inside 4 and 6 MHz, and C1 rose by a unit to keep the zero near 0.9 MHz (the model document, section "Loop filter"). The model bench reads the filter at each corner as 8.77 kΩ, 19.8 pF and 0.64 pF at tt, 9.80 kΩ, 21.6 pF and 0.70 pF at slow and 7.85 kΩ, 17.9 pF and 0.58 pF at fast, with the wiring on vtune.
+R = 8.08 kΩ rppd (0.5 µm by 15.76 µm, as wide as the Gm degeneration) in series with C1 = 20 pF (five 4 pF units), C2 = 0.6 pF, both cap_cmim, and a transmission gate that holds vtune at v_preset while preset is high. The node between R and C1 is `c1top`. R came down from 8.74 kΩ once the model bench took its tail code from TRIM on the running tank, which raises the trimmed swing and Kpd (the model document, section "Loop filter"). The model bench reads the filter at each corner as 8.12 kΩ, 19.8 pF and 0.64 pF at tt, 9.08 kΩ, 21.7 pF and 0.70 pF at slow and 7.27 kΩ, 18.0 pF and 0.58 pF at fast, with the wiring on vtune.
 
 ### Loop dynamics
 
@@ -108,53 +108,56 @@ The model takes every block figure at the corner from the model bench's own runs
 
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
-| held slope A from the step about the lock point | 0.300 V/rad | 0.216 V/rad | 0.333 V/rad |
-| Gm from the step | 21.9 µS | 24.3 µS | 22.0 µS |
-| window share D from the step | 0.488 | 0.419 | 0.519 |
-| Kpd, A·Gm·D | 3.20 µA/rad | 2.20 µA/rad | 3.80 µA/rad |
+| band and tail code that TRIM picks on the running tank | 12, 19 | 4, 23 | 21, 16 |
+| lock vtune with the sspd sampling | 0.714 V | 0.640 V | 0.562 V |
+| held slope A from the step about the lock point | 0.310 V/rad | 0.220 V/rad | 0.347 V/rad |
+| Gm from the step | 21.9 µS | 23.8 µS | 22.1 µS |
+| window share D from the step | 0.488 | 0.421 | 0.518 |
+| Kpd, A·Gm·D | 3.31 µA/rad | 2.21 µA/rad | 3.97 µA/rad |
 | share of a step in the first period | 1.002 | 1.001 | 0.998 |
-| Kvco at lock with the sspd sampling (±25 mV) | 214 MHz/V | 195 MHz/V | 204 MHz/V |
-| unity-gain frequency | 5.78 MHz | 4.08 MHz | 5.90 MHz |
-| closed-loop −3 dB frequency | 8.65 MHz | 5.91 MHz | 8.68 MHz |
-| phase margin | 67.1° | 68.0° | 67.2° |
-| unity gain, every factor at its low and high edge | 4.54 to 6.28 MHz | 3.20 to 4.44 MHz | 5.45 to 6.94 MHz |
-| cold start to lock, with the logic | 12.6 µs | 12.2 µs | 10.1 µs |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 208 fs | 234 fs | 171 fs |
-| largest jitter share | ref_slicer 36% | ref_slicer 39% | ref_slicer 38% |
+| Kvco at lock with the sspd sampling (±25 mV) | 207 MHz/V | 187 MHz/V | 198 MHz/V |
+| unity-gain frequency | 5.40 MHz | 3.68 MHz | 5.61 MHz |
+| closed-loop −3 dB frequency | 7.93 MHz | 5.25 MHz | 8.15 MHz |
+| phase margin | 67.4° | 67.8° | 67.0° |
+| unity gain, every factor at its low and high edge | 4.27 to 5.86 MHz | 2.96 to 4.05 MHz | 4.94 to 6.49 MHz |
+| cold start to lock, with the logic and TRIM's decisions on the tank | 11.4 µs | 11.0 µs | 11.3 µs |
+| integrated jitter, 10 kHz to 100 MHz (estimate) | 198 fs | 227 fs | 175 fs |
+| largest jitter share | ref_slicer 38% | ref_slicer 38% | vco 37% |
 
-Run: the model and noise benches in the .ci/run of commit c42839d (model, with parameters measured on the schematics in the same run). The jitter is an estimate from simulated sensitivities and device noise. The stacked rows miss, because the held swing A spreads from 0.216 V/rad at slow to 0.333 at fast at the same trimmed tank swing, and no filter changes the ratio of the stack's ends (`signoff/pending`).
+Run: the model and noise benches in the .ci/run of commit e9a032b (model, with parameters measured on the schematics in the same run). The jitter is an estimate from simulated sensitivities and device noise. The tail code is the one that TRIM picks when the model bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps trapezoidal step, which runs an 8 GHz tank several megahertz slow. The real tank reaches 8 GHz lower on the band's curve, where Kvco is smaller, so the chip's bandwidth is below the table's, most of all at slow. At slow even the table's 3.68 MHz misses the 4 MHz of bandwidth_min, because band 4 puts the lock low on the varactor's curve, and the row stands in `signoff/pending`. The stacked rows miss at slow and fast, because the held swing A spreads from 0.220 V/rad at slow to 0.347 at fast at nearly the same trimmed swing, and no filter changes the ratio of the stack's ends (`signoff/pending`).
 
 | Figure (schematic, whole loop) | tt | slow | fast |
 |---|---|---|---|
 | oscillator cycles in the last 20 reference periods | 640 | 640 | 640 |
-| phase wander in the last 20 periods | 0.21° | 0.77° | 1.19° |
+| phase wander in the last 20 periods | 0.32° | 1.01° | 0.97° |
 | helper pump pulses in the last 20 periods | 0 | 0 | 0 |
-| spread of the settling periods' lock point | 0.08° | 1.20° | 0.26° |
-| power, both rails | 18.9 mW | 18.5 mW | 19.5 mW |
-| model against transistors after the 10° step | 8.5% | 8.8% | 11.2% |
-| loop gain fitted to the transistors over the model's | 1.03 | 0.96 | 0.92 |
+| lock vtune in the loop deck | 0.661 V | 0.582 V | 0.547 V |
+| spread of the settling periods' lock point | 0.36° | 2.05° | 0.57° |
+| power, both rails | 19.4 mW | 18.9 mW | 19.8 mW |
+| model against transistors after the 10° step | 9.8% | 17.3% | 15.1% |
+| loop gain fitted to the transistors over the model's | 0.94 | 0.74 | 0.80 |
 | simulated ns on the whole-loop deck | 211.7 | 211.9 | 211.7 |
 
-Run: the loop bench of the same run (schematic).
+Run: the loop bench of the same run (schematic). At slow the transistor loop locks band 4 at 0.582 V, where the transistors' Kvco after the step is 139.5 MHz/V against the sampling deck's 176.2, and the slow loop has not settled when the restart is placed, so loop_gain_ratio_min, loop_start_error, loop_settle_spread and loop_start_phase_min miss there (`signoff/pending`).
 
 ### vco
 
-A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 kΩ rppd across the tank, which lowers the swing per milliampere so that the trim lands near mid code. The tank has a 5-bit binary cap_cmim bank in which bit n is 2^n copies of one cell (capacitors, NMOS switch and pull-down), and an inversion-mode sg13_lv_nmos varactor (rfmode = 1) AC-coupled to the tank with its gate at v_varbias and its source and drain at vtune. The tail is an NMOS mirror DAC from the flat i_vco, 1.5 mA + 0.125 mA × code. The logic clamps the tail code at 25 (TAIL_MAX of sspll_ctrl), and the tuning bench reads that code from the RTL for its V_CE row.
+A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 kΩ rppd across the tank, which lowers the swing per milliampere so that the trim lands near mid code. The tank has a 5-bit binary cap_cmim bank in which bit n is 2^n copies of one cell (capacitors, NMOS switch and pull-down), and an inversion-mode sg13_lv_nmos varactor (rfmode = 1) AC-coupled to the tank with its gate at v_varbias and its source and drain at vtune. The tail is an NMOS mirror DAC from the flat i_vco, 1.5 mA + 0.125 mA × code. The logic clamps the tail code at 26 (TAIL_MAX of sspll_ctrl), and the tuning bench reads that code from the RTL for its V_CE row. The fixed tank capacitor (cap_cmim, 12.225 µm square, about 224 fF) sets where 8 GHz falls on each corner's chosen band.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency (band 31, 0.3 V) | 7.211 GHz | 6.858 GHz | 7.611 GHz |
-| highest frequency (band 0, 0.9 V) | 8.717 GHz | 8.324 GHz | 9.152 GHz |
-| largest band step | 58.1 MHz | 57.7 MHz | 57.9 MHz |
-| least band overlap | 105.7% | 78.5% | 133.6% |
-| reach margin about 8 GHz | 9.89 MHz | 6.31 MHz | 14.45 MHz |
-| Kvco, chord towards 8 GHz | 158 MHz/V | 189 MHz/V | 171 MHz/V |
-| lock vtune of the chosen band | 0.718 V | 0.670 V | 0.550 V |
-| largest bank step from the mean code step (bank bench) | 0.065 | 0.084 | 0.043 |
-| trimmed tail code for 0.9 V | 17 | 21 | 14 |
-| largest V_CE, band 0 at tail code 25 | 1.433 V | 1.434 V | 1.559 V |
+| lowest frequency (band 31, 0.3 V) | 7.177 GHz | 6.825 GHz | 7.577 GHz |
+| highest frequency (band 0, 0.9 V) | 8.671 GHz | 8.278 GHz | 9.114 GHz |
+| largest band step | 58.6 MHz | 57.9 MHz | 58.5 MHz |
+| least band overlap | 101.7% | 75.4% | 134.2% |
+| reach margin about 8 GHz | 8.98 MHz | 5.86 MHz | 14.39 MHz |
+| Kvco, chord towards 8 GHz | 199 MHz/V | 188 MHz/V | 172 MHz/V |
+| lock vtune of the chosen band, ss_en low | 0.713 V | 0.638 V | 0.534 V |
+| largest bank step from the mean code step (bank bench) | 0.064 | 0.080 | 0.052 |
+| tail code whose swing 2 ns after a kicked start reaches 0.9 V | 18 | 22 | 14 |
+| largest V_CE, band 0 at tail code 26 | 1.425 V | 1.420 V | 1.548 V |
 
-Run: the tuning and bank benches in the .ci/run of commit c42839d (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The band overlap is read against the mean of the band steps at 0.3 and 0.9 V. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks (the model bench gives it with the sspd sampling, in the table above). The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on the same circuits, are in the document "Crossings".
+Run: the tuning and bank benches in the .ci/run of commit e9a032b (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The tail code row is the tuning bench's own choice from the swing shortly after a kicked start, before the tail current has settled and without amp_detect. It is not the code that TRIM picks, which the amp_detect section gives. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps step, which runs several megahertz slow, so the real tank locks lower on the band's curve. The band overlap is read against the mean of the band steps at 0.3 and 0.9 V. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks (the model bench gives it with the sspd sampling, in the table above). The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on the same circuits, are in the document "Crossings".
 
 ### coil
 
@@ -162,17 +165,26 @@ A differential pi model of 1.0 nH with Q = 10 at 8 GHz and its centre tap at vdd
 
 ### amp_detect
 
-npn13G2 emitter followers, AC-coupled to the tank, charge a hold capacitor to the peak. A replica follower at 1.65 times their current cancels VBE and its drift with temperature. A clocked comparator compares the difference with a threshold made from v_amp by an rppd ratio.
+Two npn13G2 emitter followers a side, AC-coupled to the tank through a cmim divider of about 0.28, charge a hold capacitor to the peak. The running tank's common mode carries a second harmonic that dips near each crest, so the hold capacitor sits on a common-mode tap (9 fF from each tank node, 37 fF and 10.5 kΩ to ground) rather than on ground, and the held voltage keeps the differential peak. A replica of four followers at 3.3 times their total current cancels VBE and its drift with temperature. A preamplifier and a clocked comparator on clk_logic compare the held difference with a threshold made from v_amp by an rppd ratio.
 
 | Figure at tt | Value |
 |---|---|
-| trip, peak per side | 0.4498 V (bisection to 0.3 mV) |
+| trip, peak per side, clean sine | 0.4508 V (bisection to 0.31 mV) |
 | decision 2% above and below the trip | high and low, held over three clock edges |
-| power, both rails, bias excluded | 0.115 mW |
-| input capacitance per tank node | 13.3 fF |
-| highest V_CE | 1.01 V |
+| power, both rails, bias excluded | 0.143 mW |
+| input capacitance per tank node | 23.5 fF |
+| highest V_CE | 1.00 V |
 
-Run: `benches/amp_detect_tb.sp` at tt, run as `make decks` runs it, on commit 4bc9ca0 (design deck, schematic). The coupling divider of 18 fF over 37 fF loads each tank node with about three times the 4.4 fF of the earlier divider.
+Run: `benches/amp_detect_tb.sp` at tt, run as `make decks` runs it, on commit 3e07f12 (design deck, schematic).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| clean-sine trip against 0.9 V, −40 / 27 / 125 °C | −0.32 / −0.01 / −0.32% | +0.29 / +0.29 / −0.65% | −0.31 / +0.31 / −0.62% |
+| code that TRIM picks on the running tank | 19 | 23 | 16 |
+| settled swing at the picked code and at the code below it | 0.918 and 0.888 V | 0.905 and 0.880 V | 0.933 and 0.902 V |
+| settled swing at TAIL_MAX over the swing at the picked code | +20.6% | +8.3% | +36.6% |
+
+Run: the amp and model benches in the .ci/run of commit e9a032b (schematic). The amp bench drives amp_detect from a clean differential sine and finds the smallest swing that sets amp_high. The model bench replays TRIM on the running, loaded tank, and the trip lies between the two swings of the second row. Over 20 fixed-seed mismatch samples at tt the clean-sine trip spreads by 3.27% sigma (−5.94 to +6.54%), against 2.5% for the amp_mismatch row, which stands in `signoff/pending`.
 
 ### div_cml2, cml2cmos and div4
 
@@ -199,7 +211,7 @@ Two sg13g2_dfrbp_1 phase flip-flops, clocked by the falling edge of ref_clk and 
 | pulses at zero error | 0 | 0 | 0 |
 | narrowest pump pulse | 294.6 ps | 306.7 ps | 235.3 ps |
 
-Run: the pfd bench in the .ci/run of commit c42839d (schematic), with the charge pump and the catcher's NAND latch as loads.
+Run: the pfd bench in the .ci/run of commit e9a032b (schematic), with the charge pump and the catcher's NAND latch as loads.
 
 ### charge_pump
 

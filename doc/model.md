@@ -26,7 +26,7 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 
 | Parameter | How it is measured |
 |---|---|
-| Kvco | band search and tail trim as in the tuning bench, a grid of 0.05 V steps from 0.425 to 0.775 V on the chosen band, and the lock vtune by interpolation. The six inner points run first, and 0.425 and 0.775 V only when the lock or a slope inside the spread's window (below) needs them. The loop's Kvco is then taken with the sspd sampling (see "Kvco with the sspd sampling" below), and the slope over ±25 mV about the lock without sampling is printed beside it (`kvco_plain_mhz_per_v`) |
+| Kvco | band search as in the tuning bench and TRIM replayed on the running, loaded tank (`bench/trim.py`), whose code is the tail code of every deck below, then a grid of 0.05 V steps from 0.425 to 0.775 V on the chosen band, and the lock vtune by interpolation. The six inner points run first, and 0.425 and 0.775 V only when the lock or a slope inside the spread's window (below) needs them. The loop's Kvco is then taken with the sspd sampling (see "Kvco with the sspd sampling" below), and the slope over ±25 mV about the lock without sampling is printed beside it (`kvco_plain_mhz_per_v`) |
 | tank swing | the mean of the two sampling points' swings, each over the reference period that they are read on. It sets the tank of the detector decks below |
 | Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
 | lock point, Gm curve | the sspd against an 8 GHz tank of that swing, sixteen sampling phases a turn, each held for one period (two if the step below shows memory). The lock point is where the sine fitted to the mean current falls through zero, and the curve is the static output current against the held voltage within 85° of it |
@@ -107,7 +107,7 @@ The Kvco with the sspd sampling adds two points of 8.55 ns (17.1 ns, 42 to 45 CP
 
 The handover case starts the model at both edges of the narrow dead zone, each with a frequency error of +4 and −4 MHz (vtune and C1 moved together, as the helper leaves them), with the wide zone selected, and runs 500 reference periods. `handover_exits` counts the cases in which the timing error leaves the wide zone or the pump fires, and `handover_margin_ps` is the least distance left to the wide zone's edge.
 
-The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, gains and dead zones taken from the same measurements. Its amplitude detector asserts at the measured threshold, and the swing at each tail code comes from a straight line through the swings that the transistor trim measured at this corner.
+The cold start runs the logic in Icarus through cocotb around `model/plant.py`, with the plant's bands, gains and dead zones taken from the same measurements. Its amp_high at each tail code is the level that TRIM's replay read on transistors at this corner, so the logic's TRIM retraces the replay, and the bench stops if the logic's search does not end where the replay ended. The plant's swing at each code comes from a straight line through the replay's settled swings.
 
 The bench prints the bandwidth, margin and stack before the cold start, and it runs no noise analysis. The jitter estimate is a bench of its own (`noise`, described in the document "Phase noise and jitter estimate"), so a failed .noise can never blank a model row.
 
@@ -134,7 +134,9 @@ The slicer does not follow the reference's step at once. At the stepped edge ref
 
 ## Loop filter
 
-The filter is R = 8.74 kΩ, C1 = 20 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 17.04 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is five cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.9 MHz, about a sixth of the bandwidth, and with the vtune wiring the ripple pole sits near 30 MHz, about five times the bandwidth.
+The filter is R = 8.08 kΩ, C1 = 20 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 15.76 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is five cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.9 MHz, about a sixth of the bandwidth, and with the vtune wiring the ripple pole sits near 30 MHz, about five times the bandwidth.
+
+R came down from 8.74 kΩ once the model bench took its tail code from TRIM's replay on the running tank, which picks higher codes than the early-swing trim (19, 23 and 16 at tt, slow and fast against the tuning bench's 18, 22 and 14 in the same run) and so raises Kpd. In the .ci/run of commit e9a032b the model gives 5.40, 3.68 and 5.61 MHz at tt, slow and fast with 67 to 68° of margin. Slow misses 4 MHz because its band search keeps band 4, where 8 GHz falls at 0.640 V, low on the varactor's curve (Kvco 187 MHz/V with the sspd sampling), and the row stands in `signoff/pending`. C1, C2 and the zero come from the earlier choice of R = 8.74 kΩ below.
 
 The loop gain was set from the step's Kpd and the Kvco with the sspd sampling. On the old filter (R 10.45 kΩ, C1 16 pF) the model runs of commit d49663e gave 6.69, 4.74 and 6.86 MHz at tt, slow and fast, so bandwidth_max failed at tt and fast (failure note "Model bench: the bandwidth on the step's Kpd"). The fast bandwidth was 1.446 times the slow one, just inside the 1.5 that the two bandwidth rows leave, so the filter's gain had to put slow and fast equally far inside 4 and 6 MHz. We rebuilt each corner's loop from that run's printed block figures with the model's own code and scaled R, C1 and C2 (`tools/filter_scan.py` on the command logs of those runs, which first checks that the unscaled loop gives each corner's printed bandwidth, margin and stack back). R at 0.84 of the old length puts slow and fast about 2% inside the limits. C1 scaled by 1/0.84 keeps the zero where it was, and five whole units (1.25 times) give 67° of margin against 65° for four. Scaling C2 with it to bring the pole to four times the bandwidth cost 2° of margin and 1% of the slow bandwidth, so C2 was kept.
 
@@ -146,44 +148,43 @@ The loop gain was set from the step's Kpd and the Kvco with the sspd sampling. O
 | 0.80, 1.25, 1 | 5.53 MHz, 67.4° | 3.91 MHz, 67.9° | 5.64 MHz, 67.1° |
 | 0.87, 1.25, 1 | 5.95 MHz, 66.9° | 4.21 MHz, 67.9° | 6.08 MHz, 67.1° |
 
-The runs under Results confirm the choice. The filter is also the load in the amp, sspd and bias benches. At tt (`signoff sim signoff/sspll.toml BENCH --corner tt`, schematic) at commit 868a3c3 and at commit 014c39f with the old filter, every figure of the amp and sspd benches came out the same. In the bias bench the preset's error moved from 8.8e-5% to 4.5e-4% and the amplitude reference's errors from 2.0e-6 to 2.1e-6% to 3.8e-6 to 4.4e-6% (against 1% for vamp_at_trim), and every other figure stayed the same. The filter-swap fault's patch follows the present values. Applied to a copy of the tree at commit e2b94e4, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/sim/fault_tt`) read the exchanged filter as R 6.20 kΩ, C1 0.577 pF and C2 20.05 pF and printed a margin of −1.0° against 55, with the bandwidth at 2.30 MHz, so phase_margin fails as the fault expects. The cold start did not lock and handover_exits read 3. Slow and fast were not run with the fault. On the rebuilt loops of the filter scan the exchanged filter gives −0.7 and −1.1° there (arithmetic, not a run).
+The filter is also the load in the amp, sspd and bias benches. At tt (`signoff sim signoff/sspll.toml BENCH --corner tt`, schematic) at commit 868a3c3 and at commit 014c39f with the old filter, every figure of the amp and sspd benches came out the same. In the bias bench the preset's error moved from 8.8e-5% to 4.5e-4% and the amplitude reference's errors from 2.0e-6 to 2.1e-6% to 3.8e-6 to 4.4e-6% (against 1% for vamp_at_trim), and every other figure stayed the same. The filter-swap fault's patch follows the present values. Applied to a copy of the tree at commit e2b94e4, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/sim/fault_tt`) read the exchanged filter as R 6.20 kΩ, C1 0.577 pF and C2 20.05 pF and printed a margin of −1.0° against 55, with the bandwidth at 2.30 MHz, so phase_margin fails as the fault expects. The cold start did not lock and handover_exits read 3. Slow and fast were not run with the fault. On the rebuilt loops of the filter scan the exchanged filter gives −0.7 and −1.1° there (arithmetic, not a run).
 
 ## Results
 
-Each column is one run of `signoff sim signoff/sspll.toml model --corner NAME --out build/sim/model_NAME` at commit 868a3c3 (model, with parameters from the schematic block decks of that run), on the follower sspd and the filter of R = 8.74 kΩ and C1 = 20 pF. Figures in parentheses come from the same bench at commit d49663e on the old filter (R 10.45 kΩ, C1 16 pF), whose block figures above the filter's were the same to the last digit.
+Each column is the model bench at that corner in the .ci/run of commit e9a032b (model, with parameters from the schematic block decks of that run), on the follower sspd and the filter of R = 8.08 kΩ and C1 = 20 pF. The tail code is the one that TRIM picks when the bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| band, tail code | 13, 17 | 5, 21 | 22, 14 |
-| lock vtune (V) | 0.710 | 0.665 | 0.554 |
-| Kvco with the sspd sampling (MHz/V) | 213.9 | 195.2 | 203.5 |
-| Kvco without sampling (MHz/V) | 207.0 | 191.9 | 200.8 |
-| Kvco spread | 0.835 to 1.000 | 0.828 to 1.021 | 0.999 to 1.085 |
-| tank swing with and without sampling (V) | 0.912, 0.938 | 0.904, 0.937 | 0.911, 0.941 |
-| A of the step (V/rad) | 0.300 | 0.216 | 0.333 |
-| A of the turn's sine (V/rad) | 0.269 | 0.199 | 0.312 |
-| Gm of the step (µS) | 21.86 | 24.25 | 21.99 |
-| Gm of the turn's curve at its zero (µS) | 21.49 | 22.50 | 23.35 |
-| D at the lock point | 0.488 | 0.419 | 0.519 |
-| D over the turn (`d_turn_ratio`) | 0.442 | 0.414 | 0.439 |
-| Kpd = A·Gm·D, the step's (µA/rad) | 3.204 | 2.199 | 3.801 |
-| Kpd of the turn's mean current (µA/rad) | 2.475 | 1.758 | 3.091 |
-| share of the step in periods 1 to 5 | 1.002, 1.000, 1.000, 1.000, 1.000 | 1.001, 0.999, 1.000, 1.000, 1.000 | 0.998, 1.000, 1.000, 1.000, 1.000 |
+| band, tail code from TRIM | 12, 19 | 4, 23 | 21, 16 |
+| lock vtune (V) | 0.714 | 0.640 | 0.562 |
+| Kvco with the sspd sampling (MHz/V) | 206.8 | 186.9 | 198.2 |
+| Kvco without sampling (MHz/V) | 198.0 | 183.4 | 191.1 |
+| Kvco spread | 0.839 to 1.000 | 0.847 to 1.035 | 0.947 to 1.068 |
+| tank swing with and without sampling (V) | 0.951, 0.980 | 0.936, 0.971 | 0.957, 0.994 |
+| A of the step (V/rad) | 0.310 | 0.220 | 0.347 |
+| A of the turn's sine (V/rad) | 0.277 | 0.203 | 0.324 |
+| Gm of the step (µS) | 21.90 | 23.83 | 22.05 |
+| Gm of the turn's curve at its zero (µS) | 21.58 | 22.43 | 23.59 |
+| D at the lock point | 0.488 | 0.421 | 0.518 |
+| D over the turn (`d_turn_ratio`) | 0.441 | 0.414 | 0.437 |
+| Kpd = A·Gm·D, the step's (µA/rad) | 3.314 | 2.210 | 3.969 |
+| Kpd of the turn's mean current (µA/rad) | 2.543 | 1.788 | 3.198 |
+| share of the step in the first period | 1.002 | 1.001 | 0.998 |
 | window opening (ps) | 358 | 479 | 265 |
-| amp_detect threshold (V) | 0.905 | 0.893 | 0.905 |
-| spreads of A, D, Gm·R (%) | ±4.35, −1.07/+2.53, ±2.12 | ±4.56, −0.35/+0.29, ±2.12 | ±5.38, −0.64/+1.77, ±2.12 |
-| R (kΩ), C1 (pF), C2 (pF) | 8.77, 19.82, 0.641 | 9.80, 21.58, 0.701 | 7.85, 17.93, 0.581 |
+| amp_detect trip on a clean sine (V) | 0.905 | 0.892 | 0.892 |
+| spreads of A, D, Gm·R (%) | ±4.21, -1.06/+2.50, ±2.12 | ±4.34, -0.36/+0.31, ±2.12 | ±5.18, -0.63/+1.76, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 8.12, 19.84, 0.641 | 9.08, 21.65, 0.701 | 7.27, 17.95, 0.581 |
 | narrow and wide dead zone (ps) | 166, 504 | 236, 647 | 116, 389 |
-| bw_mhz (old filter) | 5.779 (6.691) | 4.083 (4.743) | 5.904 (6.858) |
-| bw_3db_mhz | 8.65 | 5.91 | 8.68 |
-| pm_deg (old filter) | 67.1 (63.6) | 68.0 (65.2) | 67.2 (64.4) |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.536, 6.281 | 3.197, 4.441 | 5.453, 6.943 |
-| handover_exits, handover_margin_ps | 0, 247.3 | 0, 381.6 | 0, 253.2 |
-| cold_start_us | 12.58 | 12.18 | 10.14 |
+| bw_mhz | 5.400 | 3.682 | 5.608 |
+| bw_3db_mhz | 7.93 | 5.25 | 8.15 |
+| pm_deg | 67.4 | 67.8 | 67.0 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.268, 5.861 | 2.955, 4.047 | 4.943, 6.488 |
+| handover_exits, handover_margin_ps | 0, 245.9 | 0, 379.4 | 0, 252.8 |
+| cold_start_us, with TRIM's decisions | 11.45 | 10.97 | 11.35 |
 | noband_flagged | 1 | 1 | 1 |
-| simulated ns | 392.3 | 392.2 | 392.2 |
-| CPU minutes | 4.74 | 5.84 | 5.85 |
+| CPU minutes | 27.2 | 27.3 | 31.8 |
+| of which TRIM's replay | 22.1 | 20.7 | 26.8 |
 
-bandwidth_min, bandwidth_max and phase_margin hold at every corner, slow 2.1% above 4 MHz and fast 1.6% below 6 MHz. The margin of the bandwidth went three ways from the runs of commit 014c39f (5.905, 4.112 and 6.941 MHz). The step's Kpd raised the gain by 10.8%, 14.6% and −2.6% at tt, slow and fast against the model's earlier A·Gm·D (2.892, 1.918 and 3.903 µA/rad). The lower swing of the sampling points accounts for the fall at fast and for about 2% at every corner. The sampling Kvco added 3.3%, 1.7% and 1.3%, and the filter took 16% of R off every corner. The stacked rows still fail at every corner (failure note "Model bench: the stacked bandwidth on the step's Kpd"). The fast stack's top is 2.17 times the slow stack's bottom against the 1.5 that the two rows leave, and most of it is the held swing A, 1.54 times as high at fast as at slow.
+bandwidth_max and phase_margin hold at every corner, and bandwidth_min holds at tt and fast. Slow misses it at 3.68 MHz, because band 4 puts its lock at 0.640 V, low on the varactor's curve. The stacked rows miss at slow and fast, and most of it is the held swing A, 1.58 times as high at fast as at slow. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps step, which runs an 8 GHz tank several megahertz slow, so the real tank locks lower on its band, where Kvco and the bandwidth are smaller. TRIM's replay is most of the bench's CPU time. It simulates 512.5 ns of the loaded oscillator at every corner, five search steps and the verify of five logic cycles each after two cycles at TAIL_MID. The follower sspd has no memory that the step can see, and the share of the step in the first period lies within 0.3% of one.
 
-The follower sspd has no memory that the step can see: every share after the first lies within 0.3% of one. The same bench at commit 07c98bd, which changed only documents and tests, printed every figure the same at all three corners, in 4.36, 5.40 and 4.91 CPU minutes. The CPU minutes are those of runs that shared the machine with other benches and are judged by the simulated nanoseconds beside them.
