@@ -275,7 +275,7 @@ The third review read the landings of the logic, model and corners work, and ran
    * - LR-31
      - medium
      - The filter_swap fault named phase_margin, which had no figure at tt without the fault, so it could not be counted, and its entry had no name.
-     - The fault is named filter_swap and reruns only the model bench, which now prints phase_margin at every corner.
+     - The fault is named filter_swap. It reran only the model bench until TRIM's replay made that bench long, and now reruns the noise bench, whose jitter row it fails.
      - The fault filter_swap at three corners.
    * - LR-32
      - medium

@@ -148,7 +148,7 @@ The loop gain was set from the step's Kpd and the Kvco with the sspd sampling. O
 | 0.80, 1.25, 1 | 5.53 MHz, 67.4° | 3.91 MHz, 67.9° | 5.64 MHz, 67.1° |
 | 0.87, 1.25, 1 | 5.95 MHz, 66.9° | 4.21 MHz, 67.9° | 6.08 MHz, 67.1° |
 
-The filter is also the load in the amp, sspd and bias benches. At tt (`signoff sim signoff/sspll.toml BENCH --corner tt`, schematic) at commit 868a3c3 and at commit 014c39f with the old filter, every figure of the amp and sspd benches came out the same. In the bias bench the preset's error moved from 8.8e-5% to 4.5e-4% and the amplitude reference's errors from 2.0e-6 to 2.1e-6% to 3.8e-6 to 4.4e-6% (against 1% for vamp_at_trim), and every other figure stayed the same. The filter-swap fault's patch follows the present values. Applied to a copy of the tree at commit e2b94e4, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/sim/fault_tt`) read the exchanged filter as R 6.20 kΩ, C1 0.577 pF and C2 20.05 pF and printed a margin of −1.0° against 55, with the bandwidth at 2.30 MHz, so phase_margin fails as the fault expects. The cold start did not lock and handover_exits read 3. Slow and fast were not run with the fault. On the rebuilt loops of the filter scan the exchanged filter gives −0.7 and −1.1° there (arithmetic, not a run).
+The filter is also the load in the amp, sspd and bias benches. At tt (`signoff sim signoff/sspll.toml BENCH --corner tt`, schematic) at commit 868a3c3 and at commit 014c39f with the old filter, every figure of the amp and sspd benches came out the same. In the bias bench the preset's error moved from 8.8e-5% to 4.5e-4% and the amplitude reference's errors from 2.0e-6 to 2.1e-6% to 3.8e-6 to 4.4e-6% (against 1% for vamp_at_trim), and every other figure stayed the same. The filter-swap fault's patch follows the present values, and the fault now reruns the noise bench and fails its jitter row (failure note "Model bench: the filter-swap fault stops in the noise estimate"). Before that, applied to a copy of the tree at commit e2b94e4, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/sim/fault_tt`) read the exchanged filter as R 6.20 kΩ, C1 0.577 pF and C2 20.05 pF and printed a margin of −1.0° against 55, with the bandwidth at 2.30 MHz, so phase_margin fails as the fault expects. The cold start did not lock and handover_exits read 3. Slow and fast were not run with the fault. On the rebuilt loops of the filter scan the exchanged filter gives −0.7 and −1.1° there (arithmetic, not a run).
 
 ## Results
 

@@ -13,3 +13,7 @@ The patch was applied to a copy of the tree at commit ab59cdd and the model benc
 With the filter re-centred to R = 10.45 kΩ, the patch was made again against the new deck. Applied to a copy of the tree at commit 2859738, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/fault_tt`) read the exchanged filter (R 7.59 kΩ, C1 0.576 pF, C2 16.05 pF) and printed a phase margin of −1.0° against 55, with the bandwidth at 2.39 MHz, so phase_margin fails as the fault expects. The cold start did not lock (no cold_start_us), and handover_exits read 3. The run took 11.6 CPU minutes.
 
 With the bisected dead zones and the shorter tuning grid (failure note "Model and noise benches: CPU time") the patch applies unchanged. Applied to a copy of the tree at commit a82c604, the model bench at tt (`signoff sim signoff/sspll.toml model --corner tt --out build/fault_tt`) read the same exchanged filter (R 7.59 kΩ, C1 0.576 pF, C2 16.05 pF) and printed a phase margin of −1.01° against 55, with the bandwidth at 2.39 MHz, so phase_margin fails as the fault expects. The cold start did not lock and handover_exits read 3, as before. The run simulated 377.7 ns and took 8.6 CPU minutes. Slow and fast were not run with the fault.
+
+## The fault moves to the jitter row
+
+TRIM's replay on the running tank made each run of the model bench about 30 CPU minutes (27.2, 27.3 and 31.8 at tt, slow and fast in the .ci/run of commit e9a032b). Sign-off reruns a fault's bench at every corner after the rows, two runs at a time on eight cores, so the filter-swap fault alone took about an hour of that run, beyond what CI allows. The fault now names the jitter row, which the noise bench computes from the model's closed loop with the same filter fit, in about 6 CPU minutes a corner. Applied to a copy of the tree at commit b1df8fc, the noise bench at tt (`signoff sim signoff/sspll.toml noise --corner tt`, schematic blocks, model loop) read a unity-gain frequency of 2.30 MHz and estimated 1520 fs of jitter against the row's 1500 fs, so jitter fails, though by a margin of only 1.3 %. phase_margin still judges the filter on the model bench in every run without the fault.
