@@ -90,7 +90,7 @@ Figures from the sign-off run sspll of commit c42839d, run on 8 cores. Its verdi
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.4, 11.0 and 11.3 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The new tank loading moved every band, and the fixed tank capacitor now keeps the typical corner's lock at 0.714 V on band 12. Slow's band 4 then locks at 0.640 V, low on the varactor's curve, so its bandwidth is 3.68 MHz against 4 (5.40 and 5.61 MHz at tt and fast, with 67 to 68° of margin), and its transistor loop misses loop_gain_ratio_min (0.74), loop_start_error (0.39 MHz), loop_settle_spread (2.05°) and loop_start_phase_min (6.37°). These rows were met in the run of commit c42839d, where the tuning bench put slow's lock at 0.670 V. A larger fixed capacitor lifts slow but moves tt to band 11 with its lock near 0.5 V (an estimate from the tuning bench's band frequencies), and the bandwidth over the lock window is the next rework. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 198, 227 and 175 fs (an estimate from simulated sensitivities and device noise, model). FAULTS_SENTENCE `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.4, 11.0 and 11.3 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The new tank loading moved every band, and the fixed tank capacitor now keeps the typical corner's lock at 0.714 V on band 12. Slow's band 4 then locks at 0.640 V, low on the varactor's curve, so its bandwidth is 3.68 MHz against 4 (5.40 and 5.61 MHz at tt and fast, with 67 to 68° of margin), and its transistor loop misses loop_gain_ratio_min (0.74), loop_start_error (0.39 MHz), loop_settle_spread (2.05°) and loop_start_phase_min (6.37°). These rows were met in the run of commit c42839d, where the tuning bench put slow's lock at 0.670 V. A larger fixed capacitor lifts slow but moves tt to band 11 with its lock near 0.5 V (an estimate from the tuning bench's band frequencies), and the bandwidth over the lock window is the next rework. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 198, 227 and 175 fs (an estimate from simulated sensitivities and device noise, model). The filter-swap fault now reruns the noise bench, because sign-off's rerun of the model bench for it ran past its 60 minutes in the run of commit e9a032b. On a patched copy of commit b1df8fc the noise bench estimated 1520 and 1829 fs of jitter at tt and slow against 1500, and 1242 fs at fast, a narrow catch that stands in `signoff/pending` (fault_filter_swap_margin). `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
 ### CI time
 

@@ -16,4 +16,4 @@ With the bisected dead zones and the shorter tuning grid (failure note "Model an
 
 ## The fault moves to the jitter row
 
-TRIM's replay on the running tank made each run of the model bench about 30 CPU minutes (27.2, 27.3 and 31.8 at tt, slow and fast in the .ci/run of commit e9a032b). Sign-off reruns a fault's bench at every corner after the rows, two runs at a time on eight cores, so the filter-swap fault alone took about an hour of that run, beyond what CI allows. The fault now names the jitter row, which the noise bench computes from the model's closed loop with the same filter fit, in about 6 CPU minutes a corner. Applied to a copy of the tree at commit b1df8fc, the noise bench at tt (`signoff sim signoff/sspll.toml noise --corner tt`, schematic blocks, model loop) read a unity-gain frequency of 2.30 MHz and estimated 1520 fs of jitter against the row's 1500 fs, so jitter fails, though by a margin of only 1.3 %. phase_margin still judges the filter on the model bench in every run without the fault.
+TRIM's replay on the running tank made each run of the model bench about 30 CPU minutes (27.2, 27.3 and 31.8 at tt, slow and fast in the .ci/run of commit e9a032b). Sign-off reruns a fault's bench at every corner after the rows, two runs at a time on eight cores, so the filter-swap fault alone took about an hour of that run, beyond what CI allows. The fault now names the jitter row, which the noise bench computes from the model's closed loop with the same filter fit, in about 6 CPU minutes a corner. Applied to a copy of the tree at commit b1df8fc, the noise bench at tt (`signoff sim signoff/sspll.toml noise --corner tt`, schematic blocks, model loop) read a unity-gain frequency of 2.30 MHz and estimated 1520 fs of jitter against the row's 1500 fs. The same copy gave 1829 fs at slow and 1242 fs at fast, so jitter fails at tt and slow, by 1.3 and 22 %, and holds at fast. The catch is narrow. Why the estimate stays this low for a loop with almost no margin was not examined, and a wider catch stays open in `signoff/pending` (fault_filter_swap_margin). phase_margin still judges the filter on the model bench in every run without the fault.
