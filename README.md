@@ -19,74 +19,81 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 ## Results
 
-The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit c42839d, with ../shared beside it and an empty HOME, on eight cores. The run took 35 minutes, of which 25 went to the rows and 9.5 to the planted faults, and it ended in SIGNOFF OPEN for both configurations. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run, as the From column says. No block is drawn yet.
+The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit 602898a, with ../shared beside it and an empty HOME, on eight cores that other runs shared for part of the time. Sign-off took 64.5 minutes for the rows and 10.7 for the planted faults, and the whole run 76 minutes. It ended in SIGNOFF OPEN for the sspll configuration and SIGNOFF OPEN for sspd. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run, as the From column says. No block is drawn yet. The datasheet's tables come from the run of commit e9a032b, which differs from this one only in the filter-swap fault's row and in documents, and whose benches printed the same figures.
 
-Figures from the sign-off run sspll of commit c42839d, run on 8 cores. Its verdict was SIGNOFF OPEN.
+Figures from the sign-off run sspll of commit 602898a, run on 8 cores. Its verdict was SIGNOFF OPEN.
 
-| Row | Figure | Limit | Unit | tt | slow | fast | tt temp=-40 | tt temp=27 | tt temp=125 | slow temp=-40 | slow temp=27 | slow temp=125 | fast temp=-40 | fast temp=27 | fast temp=125 | From | Status |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tank_low_edge | tuning.fmin_ghz | at most 7.8 | GHz | 7.21052 | 6.85794 | 7.61149 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.71659 | 8.32425 | 9.1518 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| band_overlap | tuning.overlap_min_pct | at least 20 | % | 105.665 | 78.5169 | 133.626 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_typ_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.205107 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 | 640.0 | 640.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.205107 | 0.770529 | 1.19323 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| helper_quiet | loop.helper_pulses_last20 | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| power | loop.power_mw | at most 36 | mW | 18.8833 |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| step_agreement | loop.step_mismatch_pct | at most 20 | % | 8.45187 | 8.79754 | 11.2372 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.77943 | 4.0831 | 5.90412 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.77943 | 4.0831 | 5.90412 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| phase_margin | model.pm_deg | at least 55 | deg | 67.1361 | 67.9852 | 67.1519 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| jitter | noise.jitter_fs | at most 1500 | fs | 207.823 | 233.667 | 170.577 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 207.823 | 233.667 | 170.577 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic (stretch) |
-| cold_start | model.cold_start_us | at most 20 | us | 12.578 | 12.178 | 10.138 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| no_band | model.noband_flagged | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| ref_spur | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| ref_spur_mismatch | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| logic_bench | logic.failures | at most 0 |  | 0.0 |  |  |  |  |  |  |  |  |  |  |  | configured | met |
-| logic_reset | logic.reset_unknown_outputs | at most 0 |  | 0.0 |  |  |  |  |  |  |  |  |  |  |  | configured | met |
-| flow_violations | flow.route_violations | at most 0 |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| flow_setup | flow.setup_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| flow_hold | flow.hold_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| logic_power | flow.power_mw | at most 3 | mW |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
-| duty_cycle | buffer.duty_error_pct | at most 2 | % |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured (stretch) |
-| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.18878 | 0.19458 | 0.194103 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.0849841 | 1.2043 | 0.260908 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.746 | 211.91 | 211.693 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 9.39205 | 7.48599 | 8.01481 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 9.39205 | 7.48599 | 8.01481 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 1.03206 | 0.964819 | 0.919622 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 1.03206 | 0.964819 | 0.919622 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0735087 | 0.289618 | 0.0127869 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.53649 | 3.19749 | 5.45256 |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
-| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 6.28089 | 4.44059 | 6.9425 |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
-| handover_exits | model.handover_exits | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 9.88844 | 6.30798 | 14.445 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| vce_max | tuning.vce_max_v | at most 1.6 | V | 1.43287 | 1.43441 | 1.55895 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 0.044959 | 0.0465716 | 0.136926 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bank_steps | bank.step_error_max | at most 0.25 |  | 0.0646885 | 0.0835963 | 0.0434175 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| div_divides | divider.divides_ok | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| trimmed_swing_min | amp.trimmed_swing_error_pct | at least -3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22308 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
-| trimmed_swing_max | amp.trimmed_swing_error_pct | at most 3 | % |  |  |  | -0.284231 | 0.0279202 | -0.59615 | -0.598918 | -0.286813 | -1.22308 | 0.341733 | 0.341815 | -0.28221 | schematic | met on the schematic |
-| gm_window_min | sspd.d_ratio | at least 0.4656 |  | 0.486986 | 0.430449 | 0.506162 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| gm_window_max | sspd.d_ratio | at most 0.4944 |  | 0.486986 | 0.430449 | 0.506162 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| kpd_low_min | sspd.kpd_ratio_low | at least 0.9 |  | 0.897124 | 0.709717 | 0.937688 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| kpd_low_max | sspd.kpd_ratio_low | at most 1.1 |  | 0.897124 | 0.709717 | 0.937688 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| kpd_high_min | sspd.kpd_ratio_high | at least 0.9 |  | 1.0263 | 1.04728 | 1.04049 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| kpd_high_max | sspd.kpd_ratio_high | at most 1.1 |  | 1.0263 | 1.04728 | 1.04049 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_shift | sspd.lock_shift_deg | at most 10 | deg | 9.69661 | 23.2154 | 6.82238 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| first_period_share | sspd.first_period_share | at least 0.9 |  | 1.00239 | 1.00249 | 0.997126 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| cm_gain_ratio | sspd.cm_gain_ratio | at most 0.33 |  | 0.0858572 | 0.224979 | 0.0605522 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| dz_narrow_min | pfd.dz_narrow_ps | at least 100 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| dz_narrow_max | pfd.dz_narrow_ps | at most 250 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| dz_gap | pfd.dz_gap_ps | at least 250 | ps | 333.75 | 406.875 | 275.625 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| dz_silent_at_zero | pfd.zero_error_pulses | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| pump_mismatch | pfd.pump_mismatch_pct | at most 10 | % | 17.0219 | 27.3471 | 21.5404 |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| slicer_duty_min | slicer.duty_pct | at least 49 | % | 50.1018 | 50.099 | 50.3312 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| slicer_duty_max | slicer.duty_pct | at most 51 | % | 50.1018 | 50.099 | 50.3312 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 4.43996e-06 | 2.58269e-05 | 1.10876e-06 |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| catcher_missed | catcher.intervals_missed | at most 0 |  | 12.0 | 15.0 | 7.0 |  |  |  |  |  |  |  |  |  | configured | missed |
+| Row | Figure | Limit | Unit | tt | slow | fast | tt temp=-40 | tt temp=27 | tt temp=125 | slow temp=-40 | slow temp=27 | slow temp=125 | fast temp=-40 | fast temp=27 | fast temp=125 | tt, sigma of 20 samples | From | Status |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tank_low_edge | tuning.fmin_ghz | at most 7.8 | GHz | 7.1772 | 6.82452 | 7.57701 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.67094 | 8.27801 | 9.11416 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| band_overlap | tuning.overlap_min_pct | at least 20 | % | 101.673 | 75.3756 | 134.235 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_typ_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 |  |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.316705 |  |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 | 640.0 | 640.0 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.316705 | 1.00565 | 0.966937 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| helper_quiet | loop.helper_pulses_last20 | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| power | loop.power_mw | at most 36 | mW | 19.3516 |  |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| step_agreement | loop.step_mismatch_pct | at most 20 | % | 9.80908 | 17.2621 | 15.0593 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.40032 | 3.68176 | 5.60793 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.40032 | 3.68176 | 5.60793 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| phase_margin | model.pm_deg | at least 55 | deg | 67.4332 | 67.7798 | 66.9632 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| jitter | noise.jitter_fs | at most 1500 | fs | 197.945 | 226.559 | 174.753 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 197.945 | 226.559 | 174.753 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic (stretch) |
+| cold_start | model.cold_start_us | at most 20 | us | 11.448 | 10.968 | 11.348 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| no_band | model.noband_flagged | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| ref_spur | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| ref_spur_mismatch | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| logic_bench | logic.failures | at most 0 |  | 0.0 |  |  |  |  |  |  |  |  |  |  |  |  | configured | met |
+| logic_reset | logic.reset_unknown_outputs | at most 0 |  | 0.0 |  |  |  |  |  |  |  |  |  |  |  |  | configured | met |
+| flow_violations | flow.route_violations | at most 0 |  |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| flow_setup | flow.setup_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| flow_hold | flow.hold_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| logic_power | flow.power_mw | at most 3 | mW |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
+| duty_cycle | buffer.duty_error_pct | at most 2 | % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured (stretch) |
+| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.0836192 | 0.394894 | 0.13661 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.3566 | 2.04518 | 0.57255 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.746 | 211.912 | 211.693 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 8.77226 | 6.36783 | 9.71014 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 8.77226 | 6.36783 | 9.71014 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 0.938082 | 0.73738 | 0.800992 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 0.938082 | 0.73738 | 0.800992 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0753985 | 0.295341 | 0.0119771 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.26828 | 2.95546 | 4.94301 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 5.86137 | 4.04716 | 6.48809 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| handover_exits | model.handover_exits | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| trim_amp_fail | model.trim_amp_fail | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| trim_swing_min | model.trim_swing_error_pct | at least -3 | % | 1.95734 | 0.556626 | 3.6853 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| trim_swing_max | model.trim_below_error_pct | at most 3 | % | -1.31643 | -2.19736 | 0.245711 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| trim_headroom | model.trim_headroom_pct | at least 7.5 | % | 20.5888 | 8.27778 | 36.5993 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 8.98011 | 5.86102 | 14.3906 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| vce_max | tuning.vce_max_v | at most 1.6 | V | 1.42474 | 1.42037 | 1.54756 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 0.0375386 | 0.125314 | 0.0132098 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bank_steps | bank.step_error_max | at most 0.25 |  | 0.0644393 | 0.0800913 | 0.0524371 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| div_divides | divider.divides_ok | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| trimmed_swing_min | amp.trimmed_swing_error_pct | at least -3 | % |  |  |  | -0.322194 | -0.0102147 | -0.322171 | 0.288706 | 0.288656 | -0.647225 | -0.311218 | 0.312851 | -0.623102 |  | schematic | met on the schematic |
+| trimmed_swing_max | amp.trimmed_swing_error_pct | at most 3 | % |  |  |  | -0.322194 | -0.0102147 | -0.322171 | 0.288706 | 0.288656 | -0.647225 | -0.311218 | 0.312851 | -0.623102 |  | schematic | met on the schematic |
+| amp_mismatch | amp.trimmed_swing_error_pct | at most 2.5 | % |  |  |  |  |  |  |  |  |  |  |  |  | 3.2674159589910303 | schematic | missed on the schematic |
+| gm_window_min | sspd.d_ratio | at least 0.4656 |  | 0.486936 | 0.430495 | 0.506277 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| gm_window_max | sspd.d_ratio | at most 0.4944 |  | 0.486936 | 0.430495 | 0.506277 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| kpd_low_min | sspd.kpd_ratio_low | at least 0.9 |  | 0.897244 | 0.710951 | 0.937613 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| kpd_low_max | sspd.kpd_ratio_low | at most 1.1 |  | 0.897244 | 0.710951 | 0.937613 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| kpd_high_min | sspd.kpd_ratio_high | at least 0.9 |  | 1.02646 | 1.04655 | 1.04056 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| kpd_high_max | sspd.kpd_ratio_high | at most 1.1 |  | 1.02646 | 1.04655 | 1.04056 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_shift | sspd.lock_shift_deg | at most 10 | deg | 9.69723 | 23.1845 | 6.82171 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| first_period_share | sspd.first_period_share | at least 0.9 |  | 1.00239 | 1.00251 | 0.99715 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| cm_gain_ratio | sspd.cm_gain_ratio | at most 0.33 |  | 0.085778 | 0.2232 | 0.060609 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| dz_narrow_min | pfd.dz_narrow_ps | at least 100 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| dz_narrow_max | pfd.dz_narrow_ps | at most 250 | ps | 168.75 | 236.25 | 116.25 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| dz_gap | pfd.dz_gap_ps | at least 250 | ps | 333.75 | 406.875 | 275.625 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| dz_silent_at_zero | pfd.zero_error_pulses | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| pump_mismatch | pfd.pump_mismatch_pct | at most 10 | % | 17.0225 | 27.3081 | 21.5222 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| slicer_duty_min | slicer.duty_pct | at least 49 | % | 50.0744 | 50.1274 | 50.2372 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| slicer_duty_max | slicer.duty_pct | at most 51 | % | 50.0744 | 50.1274 | 50.2372 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| vamp_at_trim | bias.vamp_error_pct | at most 1 | % | 3.27082e-06 | 1.183e-05 | 3.55885e-06 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| catcher_missed | catcher.intervals_missed | at most 0 |  | 12.0 | 15.0 | 7.0 |  |  |  |  |  |  |  |  |  |  | configured | missed |
+
+Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
@@ -94,32 +101,32 @@ amp_detect now holds its peak on a common-mode tap, so it reads the differential
 
 ### CI time
 
-CPU minutes of the same run by bench and corner, from the "s of CPU" line that every ngspice run of a bench logs, with the planted faults' reruns at the end. The logic bench runs Icarus and no ngspice, so it is not counted (it took under a minute in earlier runs). The whole `.ci/run` took 195.5 CPU minutes of user time, which also holds the Python around the benches, the tests and the gm/ID tables.
+CPU minutes of the same run by bench and corner, from the "s of CPU" line that every ngspice run of a bench logs, with the planted faults' reruns at the end. The logic bench runs Icarus and no ngspice, so it is not counted.
 
 | Bench | tt | slow | fast | all corners |
 |---|---|---|---|---|
-| amp | 1.8 | 1.9 | 2.0 | 5.7 |
-| bank | 0.6 | 1.3 | 0.8 | 2.7 |
-| bias | 0.3 | 0.3 | 0.3 | 0.9 |
-| catcher | 0.6 | 0.6 | 0.6 | 1.9 |
-| divider | 2.4 | 2.7 | 2.4 | 7.5 |
+| amp | 34.5 | 2.5 | 2.2 | 39.2 |
+| bank | 0.6 | 1.5 | 0.7 | 2.8 |
+| bias | 0.3 | 0.3 | 0.3 | 1.0 |
+| catcher | 0.7 | 0.6 | 0.7 | 2.0 |
+| divider | 2.7 | 3.0 | 2.7 | 8.4 |
 | logic | not counted |  |  | not counted |
-| loop | 21.6 | 22.6 | 25.0 | 69.2 |
-| model | 5.0 | 6.6 | 5.3 | 16.9 |
-| noise | 5.1 | 5.9 | 5.3 | 16.2 |
-| pfd | 1.2 | 1.3 | 1.2 | 3.6 |
-| pulling | 7.3 | 7.7 | 8.8 | 23.8 |
-| slicer | 0.7 | 0.5 | 0.8 | 2.0 |
-| sspd | 3.3 | 3.9 | 2.7 | 9.9 |
-| tuning | 3.8 | 6.7 | 4.8 | 15.3 |
-| bank, fault band_bit | 0.6 | 1.3 | 0.8 | 2.6 |
+| loop | 25.6 | 27.0 | 30.9 | 83.5 |
+| model | 32.3 | 32.4 | 37.0 | 101.7 |
+| noise | 6.4 | 8.2 | 6.9 | 21.5 |
+| pfd | 1.3 | 1.3 | 1.4 | 4.0 |
+| pulling | 8.6 | 9.2 | 9.7 | 27.6 |
+| slicer | 0.8 | 0.6 | 1.0 | 2.4 |
+| sspd | 4.0 | 4.8 | 3.4 | 12.2 |
+| tuning | 4.7 | 9.1 | 5.7 | 19.6 |
+| bank, fault band_bit | 0.6 | 1.5 | 0.9 | 2.9 |
 | logic, fault band_search | not counted |  |  | not counted |
-| model, fault filter_swap | 4.5 | 5.5 | 4.7 | 14.8 |
-| all benches |  |  |  | 192.8 |
+| noise, fault filter_swap | 5.2 | 6.7 | 5.3 | 17.2 |
+| all benches |  |  |  | 346.0 |
 
 Written by tools/cpu_table.py from that run's command logs.
 
-Against the lines of the plan's CI budget the loop bench fits (69.2 against 75), and the rest does not: model 16.9 against 12, noise 16.2 against 12, tuning 15.3 against 9, pulling 23.8 against 6, sspd 9.9 against 9, the six small block benches 21.6 against 15 and the faults 17.4 against 10, where the filter-swap fault reruns the whole model bench. The new bank bench adds 2.7. In all the run took 192.8 CPU minutes by the benches' counts against the 145 planned for today's benches and faults, and the shortfall stands in `signoff/pending` (ci_time). Against the run of 014c39f (about 220 on a quiet machine) the tuning sweep is cut to the ends of the tune window on every band and 0.6 V on the bands that band search may accept (64 points and 3 or 4 more, in place of 96 and the local Kvco), and the band-bit fault reruns the short bank bench in place of the tuning bench. The pulling bench keeps its coarse and fine runs, because two shorter coarse runs moved its lock point or its slope, and the Kvco with the sspd sampling adds about 17 ns to each of the loop, model and noise benches.
+The run took 346.0 CPU minutes by the benches' counts against the plan's 168, and the shortfall stands in `signoff/pending` (ci_time). The model bench takes 101.7 of them, most of it TRIM's replay on the running tank (512.5 simulated ns at every corner), and the amp bench 39.2, most of it the 20 mismatch samples. 
 
 ## Sign-off
 
