@@ -44,11 +44,11 @@ xrbn bn ref_det vss rppd w=0.5e-6 l=40e-6 $ 21 kOhm, high-pass near 0.12 GHz
 
 * The running tank's common mode carries a second harmonic of about 0.3 Vpp that dips near each
 * crest, so a follower on one node alone reads the crest low. The hold capacitor sits on a tap with
-* the bases' common-mode ratio, so the held voltage rides the common mode and keeps only the
+* about the bases' common-mode ratio, so the held voltage rides the common mode and keeps only the
 * differential peak.
 xcmp tank_p cm cap_cmim w=2.5e-6 l=2.5e-6 $ about 9 fF, half of the coupling pair
 xcmn tank_n cm cap_cmim w=2.5e-6 l=2.5e-6 $ about 9 fF
-xcsm cm vss cap_cmim w=5e-6 l=5e-6 $ 37 fF, the tap ratio at which tank and clean-sine trips agree
+xcsm cm vss cap_cmim w=5e-6 l=5e-6 $ 37 fF, sized so the trip on the tank sits near the clean-sine trip
 xrbm cm vss vss rppd w=0.5e-6 l=20e-6 $ 10.5 kOhm to ground, so the hold charge never reaches the threshold string
 
 * peak followers and replica, two and four devices because every HBT carries its own area error
