@@ -69,22 +69,104 @@ def lock_vtune(vtunes, frequencies, target=F_TARGET):
 
 
 def lock_window(band_step, kvco, centre=0.6):
-    """vtune range in which band search can leave the lock: half a band step either side of 0.6 V."""
+    """vtune range in which band search can leave the lock: half a band step either side of centre.
+
+    FINE keeps the band whose frequency at 0.6 V with ss_en low lies nearest 8 GHz, so that
+    frequency lies within half a band step of it. centre is the lock vtune of a band that runs at
+    exactly 8 GHz there, which the sspd's sampling moves away from 0.6 V.
+    """
     if not band_step > 0 or not kvco > 0:
         raise MeasureError("band step and Kvco must be positive")
     half = band_step / 2 / kvco
     return centre - half, centre + half
 
 
+# Lock vtune and Kvco free of the integration step's error. Every tank frequency of the lock search
+# is read at oscillator.STEP and taken back with oscillator.corrected(). The first sampling point is
+# run again at CHECK_STEP, and what the correction leaves between the two, taken to zero step as
+# the square of the step, moves every reading. A residual above STEP_RESIDUAL_MAX means that the
+# correction no longer describes the step's error, and the bench stops.
+CHECK_STEP = oscillator.STEP / 2
+STEP_RESIDUAL_MAX = 3e6
+
+# The sampling pair is run again about its own lock vtune where that lies further than
+# LOCK_CENTRED from the pair's centre, at most LOCK_PAIRS pairs in all.
+LOCK_CENTRED = 5e-3
+LOCK_PAIRS = 3
+
+
+def step_residual(coarse, fine, step=oscillator.STEP, check=CHECK_STEP):
+    """What the step correction leaves at step, from one point's corrected frequencies at step and at check.
+
+    What is left falls as the square of the step, so its value at zero step lies
+    (step / check)^2 / ((step / check)^2 - 1) of the difference beyond the coarse reading.
+    """
+    ratio = (step / check) ** 2
+    if not ratio > 1:
+        raise MeasureError("the check step must be finer than the step")
+    return float((fine - coarse) * ratio / (ratio - 1))
+
+
+def sampling_readings(session, name, band, tail, vtunes, start, guess, step=oscillator.STEP):
+    """(frequency as read at the step, mean vtune, swing) with the sspd sampling at each vtune."""
+    points = [(band, tail, vtune, start) for vtune in vtunes]
+    vectors = oscillator.transients(session, name, points, SAMPLING_STOP, guess, probes=("ref_clk", "vtune"),
+                                    sampling=True, step=step)
+    return [sampled_point(found["time"], found["v(tank_p)"] - found["v(tank_n)"], found["v(ref_clk)"],
+                          found["v(vtune)"], session.vdd / 2) for found in vectors]
+
+
+def sampled_lock(session, band, tail, estimate, start, guess):
+    """Lock vtune, Kvco and swing with the sspd sampling, from frequencies free of the step's error.
+
+    A pair of points KVCO_HALF_STEP either side of the estimate gives the straight line to 8 GHz,
+    and is run again about the vtune that it finds until that lies within LOCK_CENTRED of its centre.
+    """
+    centre, residual = estimate, None
+    for pair in range(LOCK_PAIRS):
+        readings = sampling_readings(session, f"lock_sampling{pair}", band, tail,
+                                     (centre - KVCO_HALF_STEP, centre + KVCO_HALF_STEP), start, guess)
+        raw_gain = sampled_gain(*readings)
+        if residual is None:
+            (finer,) = sampling_readings(session, "step_check", band, tail, (centre - KVCO_HALF_STEP,), start, guess,
+                                         step=CHECK_STEP)
+            # the two runs may hold vtune a little apart, which the pair's slope takes out
+            moved = raw_gain * (finer[1] - readings[0][1])
+            residual = step_residual(oscillator.corrected(readings[0][0]),
+                                     oscillator.corrected(finer[0], CHECK_STEP) - moved)
+            log(f"model: the first sampling point reads {readings[0][0] / 1e9:.5f} GHz at {oscillator.STEP * 1e12:g} ps "
+                f"and {finer[0] / 1e9:.5f} GHz at {CHECK_STEP * 1e12:g} ps, {residual / 1e6:+.3f} MHz left "
+                f"after the correction")
+            if not abs(residual) <= STEP_RESIDUAL_MAX:
+                raise MeasureError(f"the step correction leaves {residual / 1e6:.2f} MHz, more than "
+                                   f"{STEP_RESIDUAL_MAX / 1e6:g} MHz")
+        frequencies = [oscillator.corrected(frequency) + residual for frequency, _, _ in readings]
+        low, high = ((frequency, held, swing) for frequency, (_, held, swing) in zip(frequencies, readings))
+        kvco = sampled_gain(low, high)
+        lock = low[1] + (F_TARGET - low[0]) / kvco
+        log(f"model: sampling pair about {centre:.4f} V, " + ", ".join(
+            f"{frequency / 1e9:.5f} GHz at {held:.4f} V" for frequency, held, _ in (low, high))
+            + f" without the step's error, lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
+        if abs(lock - centre) <= LOCK_CENTRED:
+            return {"vtune": float(lock), "kvco": kvco, "swing": (low[2] + high[2]) / 2, "residual": residual,
+                    "estimate": float(estimate)}
+        centre = lock
+        if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= centre <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
+            raise MeasureError(f"lock vtune {centre:.3f} V lies outside the tune window")
+    raise MeasureError(f"the sampling pairs did not centre on the lock vtune within {LOCK_PAIRS} pairs")
+
+
 def oscillator_gain(session):
     """Band and tail as the loop gets them, the lock vtune, the local Kvco there and its spread.
 
     The tail code is the one that TRIM reaches on transistors, also where it ends in AMP_FAIL, and
-    the swings are the settled ones of the codes it visited.
+    the swings are the settled ones of the codes it visited. Band search, lock vtune and Kvco take
+    the circuit's frequencies, free of the integration step's error, and the lock vtune and Kvco are
+    those with the sspd sampling.
     """
     guess = oscillator.nodeset(session)
     measured = {}
-    band = oscillator.find_band(session, measured, guess)
+    band = oscillator.find_band(session, measured, guess, oscillator.under_step(F_TARGET))
     trimmed = trim.replay(session, band, guess)
     tail, swings, swing = trimmed["final"], trimmed["swings"], trimmed["swing"]
     start = oscillator.kick(swing, F_TARGET)
@@ -107,16 +189,25 @@ def oscillator_gain(session):
                                         oscillator.SETTLE, oscillator.WINDOW, guess)
             grid.update(zip(vtunes, (frequency for frequency, _ in found)))
 
-    if not min(grid.values()) <= F_TARGET <= max(grid.values()):
-        run_outer(KVCO_GRID)
-    vtunes = sorted(grid)
-    lock = lock_vtune(vtunes, [grid[vtune] for vtune in vtunes])
-    if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= lock <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
-        raise MeasureError(f"lock vtune {lock:.3f} V lies outside the tune window")
+    def curve():
+        vtunes = sorted(grid)
+        return vtunes, [oscillator.corrected(grid[vtune]) for vtune in vtunes]
 
-    # Kvco without sampling gives the spread of the grid's slopes, and the loop takes the one with sampling
+    if not min(curve()[1]) <= F_TARGET <= max(curve()[1]):
+        run_outer(KVCO_GRID)
+    estimate = lock_vtune(*curve())
+    if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= estimate <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
+        raise MeasureError(f"lock vtune {estimate:.3f} V with ss_en low lies outside the tune window")
+    sampled = sampled_lock(session, band, tail, estimate, start, guess)
+    lock, kvco, lock_swing, residual = sampled["vtune"], sampled["kvco"], sampled["swing"], sampled["residual"]
+    if not min(grid) <= lock <= max(grid):
+        run_outer(KVCO_GRID)
+
+    # Kvco without sampling gives the spread of the grid's slopes. The sampling moves the tank by
+    # shift at the lock, so a band that runs at 8 GHz at 0.6 V with ss_en low locks shift / Kvco away.
     plain, plain_swing = local_gain(session, band, tail, lock, start, guess)
-    kvco, lock_swing = local_gain(session, band, tail, lock, start, guess, sampling=True)
+    shift = F_TARGET - (oscillator.corrected(float(np.interp(lock, *zip(*sorted(grid.items()))))) + residual)
+    centre = 0.6 - shift / plain
 
     # neighbour for the band step, at the search's own tail code
     neighbour = band + 1 if band + 1 < oscillator.BANDS else band - 1
@@ -125,20 +216,23 @@ def oscillator_gain(session):
             session, "kvco_neighbour", [(neighbour, oscillator.TAIL_SEARCH_START, 0.6, start)],
             oscillator.SETTLE, oscillator.WINDOW, guess)
     step = abs(measured[band] - measured[neighbour])
-    first, last = lock_window(step, plain)
+    first, last = lock_window(step, plain, centre)
     run_outer([vtune for low, high in zip(KVCO_GRID[:-1], KVCO_GRID[1:]) if first <= (low + high) / 2 <= last
                for vtune in (low, high)])
     vtunes = sorted(grid)
     centres, slopes = grid_slopes(vtunes, [grid[vtune] for vtune in vtunes])
     inside = [slope for centre, slope in zip(centres, slopes) if first <= centre <= last] + [plain]
-    log("model: " + ", ".join(f"{grid[vtune] / 1e9:.4f} GHz at {vtune:.3f} V" for vtune in vtunes))
-    log(f"model: lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V sampling and {plain / 1e6:.1f} without, "
-        f"swing {lock_swing:.4f} and {plain_swing:.4f} V, band step {step / 1e6:.1f} MHz, "
-        f"window {first:.3f} to {last:.3f} V, slopes " + ", ".join(f"{slope / 1e6:.0f}" for slope in slopes))
+    log("model: " + ", ".join(f"{grid[vtune] / 1e9:.4f} GHz at {vtune:.3f} V" for vtune in vtunes)
+        + f" at the {oscillator.STEP * 1e12:g} ps step")
+    log(f"model: lock at {lock:.4f} V ({estimate:.4f} V with ss_en low), Kvco {kvco / 1e6:.1f} MHz/V sampling and "
+        f"{plain / 1e6:.1f} without, swing {lock_swing:.4f} and {plain_swing:.4f} V, sampling shift "
+        f"{shift / 1e6:+.2f} MHz, band step {step / 1e6:.1f} MHz, window {first:.3f} to {last:.3f} V, slopes "
+        + ", ".join(f"{slope / 1e6:.0f}" for slope in slopes))
     return {"band": band, "tail": tail, "vtune_lock": lock, "kvco": kvco, "kvco_plain": plain,
             "kvco_spread": (min(inside) / plain, max(inside) / plain),
             "swing": lock_swing, "swing_plain": plain_swing,
-            "bands": tuple(float(f) for f in oscillator.band_model(measured)),
+            "vtune_plain": estimate, "step_residual": residual, "sampling_shift": shift, "window": (first, last),
+            "bands": tuple(float(f) + residual for f in oscillator.corrected(oscillator.band_model(measured))),
             "swings": dict(swings), "tail_push": push, "trim": trimmed}
 
 

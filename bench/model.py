@@ -167,6 +167,14 @@ def figures(params):
     }
 
 
+def window_figures(params):
+    """Bandwidth and margin with Kvco at each end of its spread over the lock window, the rest as measured."""
+    ends = [params.scaled(kvco=factor) for factor in params.spread["kvco"]]
+    bandwidths = [loop.unity_gain_frequency(end) / 1e6 for end in ends]
+    return {"bw_window_min_mhz": min(bandwidths), "bw_window_max_mhz": max(bandwidths),
+            "pm_window_min_deg": min(loop.phase_margin(end) for end in ends)}
+
+
 def block_figures(params, oscillator):
     return {
         "kvco_mhz_per_v": params.kvco / 1e6,
@@ -174,6 +182,11 @@ def block_figures(params, oscillator):
         "kvco_spread_low": oscillator["kvco_spread"][0],
         "kvco_spread_high": oscillator["kvco_spread"][1],
         "vtune_lock_v": params.vtune_lock,
+        "vtune_plain_v": oscillator["vtune_plain"],
+        "step_residual_mhz": oscillator["step_residual"] / 1e6,
+        "sampling_shift_mhz": oscillator["sampling_shift"] / 1e6,
+        "window_low_v": oscillator["window"][0],
+        "window_high_v": oscillator["window"][1],
         "band": float(oscillator["band"]),
         "tail_code": float(oscillator["tail"]),
         "swing_vpk": oscillator["swing"],
@@ -315,8 +328,11 @@ def run(session):
     result["gm_step_us"] = step["gm"] * 1e6
     result["amp_threshold_v"] = threshold
     result.update(figures(params))
-    print(f"model: bandwidth {result['bw_mhz']:.3f} MHz, margin {result['pm_deg']:.1f} deg, stack "
-          f"{result['bw_stack_min_mhz']:.3f} to {result['bw_stack_max_mhz']:.3f} MHz", file=sys.stderr)
+    result.update(window_figures(params))
+    print(f"model: bandwidth {result['bw_mhz']:.3f} MHz, margin {result['pm_deg']:.1f} deg, over the lock window "
+          f"{result['bw_window_min_mhz']:.3f} to {result['bw_window_max_mhz']:.3f} MHz and "
+          f"{result['pm_window_min_deg']:.1f} deg, stack {result['bw_stack_min_mhz']:.3f} to "
+          f"{result['bw_stack_max_mhz']:.3f} MHz", file=sys.stderr)
     result.update(cold_start_figures(plant(params, oscillator_figures, threshold), oscillator_figures["trim"]))
     result["cpu_min"] = session.cpu_minutes()
     return result

@@ -20,7 +20,8 @@ SWING_TARGET = 0.9
 TAIL_MAX = 26
 
 # Trapezoidal integration pulls an 8 GHz tank down by (w h)^2 / 12, about 10 MHz at this step.
-# The loop bench uses the same fixed step, so both benches see the same tank.
+# The loop bench uses the same fixed step, so both benches see the same tank. The model bench takes
+# its frequencies back to the circuit's with corrected() and a check at a finer step.
 STEP = 2.5e-12
 SETTLE = 0.3e-9
 WINDOW = 0.6e-9
@@ -101,6 +102,28 @@ def swing(time, values, start, stop):
     return float((part.max() - part.min()) / 2)
 
 
+# the integration step's error
+
+def corrected(frequency, step=STEP):
+    """The frequency of a tank that the trapezoidal rule at this step runs at the given frequency.
+
+    The rule maps a pole pair at +-j w to +-j (2 / h) tan(w h / 2) in the discrete-time response,
+    so a tank read at f under the rule is at tan(pi f h) / (pi h).
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    if not (np.all(np.isfinite(frequency)) and np.all(frequency > 0) and np.all(frequency * step < 0.5)):
+        raise MeasureError("the step correction needs positive frequencies below half the step's rate")
+    value = np.tan(np.pi * frequency * step) / (np.pi * step)
+    return float(value) if value.ndim == 0 else value
+
+
+def under_step(frequency, step=STEP):
+    """The frequency that the trapezoidal rule at this step reads for a tank at the given frequency."""
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise MeasureError("the step's reading needs a positive frequency")
+    return float(np.arctan(np.pi * frequency * step) / (np.pi * step))
+
+
 # circuit
 
 def tail_current(code):
@@ -175,16 +198,16 @@ def nodeset(session, band=0, tail=0, name="nodeset"):
     return "".join(f".nodeset {node}={vectors[node][0]:.6g}\n" for node in nodes)
 
 
-def transients(session, name, points, stop, guess="", probes=(), sampling=False):
+def transients(session, name, points, stop, guess="", probes=(), sampling=False, step=STEP):
     """Run points (band, tail, vtune, kick) in one ngspice process; return the vectors of each.
 
     Every point carries time, v(tank_p), v(tank_n) and the voltage of every probe node. With
-    sampling, ss_en is high and the reference runs from the start.
+    sampling, ss_en is high and the reference runs from the start. step is the fixed time step.
     """
-    return run_points(session, name, points, [stop] * len(points), guess, probes, sampling)
+    return run_points(session, name, points, [stop] * len(points), guess, probes, sampling, step)
 
 
-def run_points(session, name, points, stops, guess="", probes=(), sampling=False):
+def run_points(session, name, points, stops, guess="", probes=(), sampling=False, step=STEP):
     """As transients, with a stop time of its own for each point."""
     if len(stops) != len(points):
         raise SimulationError(f"{name}: {len(stops)} stop times for {len(points)} points")
@@ -202,7 +225,7 @@ def run_points(session, name, points, stops, guess="", probes=(), sampling=False
                 control.append(f"alterparam tail{bit}={(tail >> bit) & 1}")
             control += [f"alterparam kick={start:.6g}", "reset"]
             loaded = (band, tail, start)
-        control += [f"alter vvtune dc={vtune:.6g}", f"tran {STEP:g} {stop:g} 0 {STEP:g}"]
+        control += [f"alter vvtune dc={vtune:.6g}", f"tran {step:g} {stop:g} 0 {step:g}"]
         files.append(session.folder / f"{name}_{index}.raw")
         files[-1].unlink(missing_ok=True)
         control.append(f"write {files[-1].name} " + " ".join(save))
@@ -217,7 +240,7 @@ def run_points(session, name, points, stops, guess="", probes=(), sampling=False
         for index in missing:
             held = held_bias(session, f"{name}_bias{index}", points[index], guess, sampling)
             retried[index], = run_points(session, f"{name}_held{index}", [points[index]], [stops[index]],
-                                         guess + held, probes, sampling)
+                                         guess + held, probes, sampling, step)
 
     found = []
     for index, (point, path, stop) in enumerate(zip(points, files, stops)):
@@ -401,8 +424,12 @@ def collector_emitter_peak(vectors, terminals, start, stop):
 
 # steps
 
-def find_band(session, measured, guess):
-    """Binary search of the band nearest the target at 0.6 V and the starting tail code."""
+def find_band(session, measured, guess, target=F_TARGET):
+    """Binary search of the band nearest the target at 0.6 V and the starting tail code.
+
+    target is the frequency read at this step that stands for 8 GHz: F_TARGET where the bench
+    runs at the step's own frequencies, under_step(F_TARGET) where it takes the circuit's.
+    """
     def frequency(band):
         if band not in measured:
             (measured[band], _), = simulate(session, f"band_search{len(measured)}",
@@ -413,9 +440,9 @@ def find_band(session, measured, guess):
 
     band = 0
     for bit in reversed(range(TAIL_BITS)):
-        if frequency(band | (1 << bit)) >= F_TARGET:
+        if frequency(band | (1 << bit)) >= target:
             band |= 1 << bit
-    if band < BANDS - 1 and abs(frequency(band + 1) - F_TARGET) < abs(frequency(band) - F_TARGET):
+    if band < BANDS - 1 and abs(frequency(band + 1) - target) < abs(frequency(band) - target):
         band += 1
     return band
 

@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 import pytest
 
@@ -348,7 +350,8 @@ TRIMMED = {"final": 16, "amp_fail": False, "swing": 0.9135, "ns": 1696.5, "visit
 OSCILLATOR = {"band": 13, "tail": 16, "vtune_lock": 0.58, "kvco": 190e6, "kvco_plain": 200e6, "kvco_spread": (0.95, 1.06),
               "swing": 0.9, "swing_plain": 0.91,
               "bands": tuple(8.55e9 - 42e6 * code for code in range(32)), "swings": {16: 0.9, 8: 0.63, 12: 0.77},
-              "tail_push": -0.4e6, "trim": TRIMMED}
+              "tail_push": -0.4e6, "trim": TRIMMED, "vtune_plain": 0.63, "step_residual": -1.2e6,
+              "sampling_shift": 9.5e6, "window": (0.49, 0.71)}
 FAILED_TRIM = dict(TRIMMED, final=25, amp_fail=True, swing=0.874, ns=1424.5, visited=[16, 24, 25, 25, 25],
                    decisions={16: False, 24: False, 25: False}, swings={16: 0.71, 24: 0.86, 25: 0.874})
 HELD = tuple(np.linspace(-0.35, 0.35, 9))
@@ -422,6 +425,16 @@ def test_run_with_a_stub_session(stubbed):
     assert figures["first_share"] == pytest.approx(1.004)
     assert figures["bw_3db_mhz"] > figures["bw_mhz"]
     assert figures["bw_stack_min_mhz"] < figures["bw_mhz"] < figures["bw_stack_max_mhz"]
+    # over the lock window only Kvco moves, to each end of its spread there
+    low, high = (loop.unity_gain_frequency(params.scaled(kvco=factor)) / 1e6 for factor in (0.95, 1.06))
+    assert figures["bw_window_min_mhz"] == pytest.approx(low, rel=1e-9)
+    assert figures["bw_window_max_mhz"] == pytest.approx(high, rel=1e-9)
+    assert figures["bw_stack_min_mhz"] < low < figures["bw_mhz"] < high < figures["bw_stack_max_mhz"]
+    assert figures["pm_window_min_deg"] == pytest.approx(
+        min(loop.phase_margin(params.scaled(kvco=factor)) for factor in (0.95, 1.06)), abs=1e-9)
+    assert figures["vtune_plain_v"] == 0.63 and figures["step_residual_mhz"] == pytest.approx(-1.2)
+    assert figures["sampling_shift_mhz"] == pytest.approx(9.5)
+    assert (figures["window_low_v"], figures["window_high_v"]) == (0.49, 0.71)
     assert figures["handover_exits"] == 0
     assert 0 < figures["handover_margin_ps"] < 490 - 160
     # A and Gm are the step's, so the model's Kpd is the step's factors' product
@@ -623,25 +636,37 @@ def test_zone_stimulus_puts_fdiv_late_for_a_positive_error():
     assert divided_edge - reference_edge == pytest.approx(200e-12, abs=1e-15)
 
 
+# the tank of the grid stub: 8 GHz at centre with ss_en low and SAMPLING_MOVE lower with the sspd
+# sampling, and a step error beyond the trapezoidal rule's of LEFT_OVER at the bench's step, falling as h^2
+SAMPLING_MOVE = 0.03
+LEFT_OVER = 1.5e6
+
+
 def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6, sampling_slope=220e6):
     runs = []
 
+    def read(frequency, step=blocks.oscillator.STEP):
+        return blocks.oscillator.under_step(frequency + LEFT_OVER * (step / blocks.oscillator.STEP) ** 2, step)
+
     def simulate(session, name, points, settle, window, guess):
         runs.append((name, [round(vtune, 3) for _, _, vtune, _ in points], guess))
-        return [(8e9 + slope * (vtune - centre) + band_step * (band - 13), 0.93) for band, _, vtune, _ in points]
+        return [(read(8e9 + slope * (vtune - centre) + band_step * (band - 13)), 0.93) for band, _, vtune, _ in points]
 
-    def local_gain(session, band, tail, vtune, start, guess="", sampling=False):
-        if not sampling:
-            return original(session, band, tail, vtune, start, guess)
-        runs.append(("kvco_sampling", [round(vtune, 3)], guess))
-        return sampling_slope, 0.92
+    def sampling_readings(session, name, band, tail, vtunes, start, guess, step=blocks.oscillator.STEP):
+        runs.append((name, [round(vtune, 4) for vtune in vtunes], guess, step))
+        # the deck holds vtune 0.2 mV below its source
+        return [(read(8e9 + sampling_slope * (vtune - 2e-4 - centre + SAMPLING_MOVE), step), vtune - 2e-4, 0.92)
+                for vtune in vtunes]
 
-    original = blocks.local_gain
-    monkeypatch.setattr(blocks, "local_gain", local_gain)
-
+    monkeypatch.setattr(blocks, "sampling_readings", sampling_readings)
     monkeypatch.setattr(blocks.oscillator, "nodeset", lambda session: ".nodeset v(tank_p)=1.5\n")
-    monkeypatch.setattr(blocks.oscillator, "find_band",
-                        lambda session, measured, guess: measured.update({13: 7.99e9, 14: 7.99e9 + band_step}) or 13)
+
+    def find_band(session, measured, guess, target):
+        runs.append(("band_search", [target], guess))
+        measured.update({13: read(7.99e9), 14: read(7.99e9 + band_step)})
+        return 13
+
+    monkeypatch.setattr(blocks.oscillator, "find_band", find_band)
     monkeypatch.setattr(blocks.trim, "replay", lambda session, band, guess: runs.append(("trim", [band], guess)) or {
         "final": 17, "amp_fail": False, "swings": {16: 0.9, 17: 0.93}, "swing": 0.93})
     monkeypatch.setattr(blocks.oscillator, "simulate", simulate)
@@ -651,34 +676,72 @@ def grid_stub(monkeypatch, centre, slope=200e6, band_step=45e6, sampling_slope=2
 def test_oscillator_gain_runs_the_outer_grid_only_where_it_is_used(monkeypatch):
     runs = grid_stub(monkeypatch, 0.71)
     found = blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["trim", "kvco_grid", "kvco_lock", "kvco_sampling"]
-    assert runs[0][1:] == ([13], ".nodeset v(tank_p)=1.5\n")
-    assert runs[1][1] == [0.475, 0.525, 0.575, 0.625, 0.675, 0.725, 0.6]
-    assert runs[3][1] == [0.71]
+    names = [run[0] for run in runs]
+    assert names == ["band_search", "trim", "kvco_grid", "lock_sampling0", "step_check", "lock_sampling1", "kvco_lock"]
+    # band search looks for the frequency that 8 GHz reads at the step
+    assert runs[0][1] == [pytest.approx(blocks.oscillator.under_step(8e9))]
+    assert runs[1][1:] == ([13], ".nodeset v(tank_p)=1.5\n")
+    assert runs[2][1] == [0.475, 0.525, 0.575, 0.625, 0.675, 0.725, 0.6]
+    # the first pair sits about the lock with ss_en low, the check repeats its first point at half the step
+    assert runs[3][1] == [pytest.approx(0.71 - 0.025 - LEFT_OVER / 200e6, abs=1e-4),
+                          pytest.approx(0.71 + 0.025 - LEFT_OVER / 200e6, abs=1e-4)]
+    assert runs[4][1] == runs[3][1][:1] and runs[4][3] == blocks.oscillator.STEP / 2
+    assert runs[5][3] == blocks.oscillator.STEP
     # the rest of the bench runs at the code that TRIM reached on transistors
     assert found["tail"] == 17 and found["swings"] == {16: 0.9, 17: 0.93} and found["trim"]["final"] == 17
-    assert found["vtune_lock"] == pytest.approx(0.71)
+    # the lock with the sspd sampling, free of the step's error
+    assert found["step_residual"] == pytest.approx(-LEFT_OVER, rel=1e-3)
+    assert found["vtune_lock"] == pytest.approx(0.71 - SAMPLING_MOVE, abs=2e-5)
+    assert found["vtune_plain"] == pytest.approx(0.71 - LEFT_OVER / 200e6, abs=1e-5)
+    assert found["sampling_shift"] == pytest.approx(200e6 * SAMPLING_MOVE, rel=2e-3)
     # the loop takes Kvco with the sspd sampling, and the grid's spread is read against the one without
-    assert found["kvco"] == pytest.approx(220e6) and found["kvco_plain"] == pytest.approx(200e6)
+    assert found["kvco"] == pytest.approx(220e6, rel=5e-3) and found["kvco_plain"] == pytest.approx(200e6, rel=5e-3)
     assert found["swing"] == 0.92 and found["swing_plain"] == 0.93
-    assert found["kvco_spread"] == pytest.approx((1.0, 1.0))
-    assert all(blocks.GMIN_STEPS in guess for _, _, guess in runs[1:])
+    assert found["kvco_spread"] == pytest.approx((1.0, 1.0), abs=5e-3)
+    # the window is centred where a band at 8 GHz at 0.6 V with ss_en low locks with the sampling
+    assert found["window"] == pytest.approx((0.6 - SAMPLING_MOVE - 45e6 / 2 / 200e6,
+                                             0.6 - SAMPLING_MOVE + 45e6 / 2 / 200e6), abs=2e-3)
+    # the plant's bands are the circuit's
+    assert found["bands"][13] == pytest.approx(7.99e9, abs=1e3)
+    assert all(blocks.GMIN_STEPS in run[2] for run in runs[2:])
 
 
 def test_oscillator_gain_runs_the_outer_grid_for_a_lock_beyond_the_inner_points(monkeypatch):
-    runs = grid_stub(monkeypatch, 0.75)
+    runs = grid_stub(monkeypatch, 0.76)
     found = blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["trim", "kvco_grid", "kvco_grid_outer", "kvco_lock", "kvco_sampling"]
-    assert runs[2][1] == [0.425, 0.775]
-    assert found["vtune_lock"] == pytest.approx(0.75)
+    names = [run[0] for run in runs]
+    assert names[:4] == ["band_search", "trim", "kvco_grid", "kvco_grid_outer"]
+    assert runs[3][1] == [0.425, 0.775]
+    assert found["vtune_lock"] == pytest.approx(0.76 - SAMPLING_MOVE, abs=2e-5)
 
 
 def test_oscillator_gain_runs_an_outer_point_whose_slope_lies_in_the_window(monkeypatch):
-    # a band step of 120 MHz at 200 MHz/V puts the window at 0.3 to 0.9 V
+    # a band step of 120 MHz at 200 MHz/V puts the window at 0.27 to 0.87 V
     runs = grid_stub(monkeypatch, 0.6, band_step=120e6)
-    blocks.oscillator_gain(None)
-    assert [name for name, _, _ in runs] == ["trim", "kvco_grid", "kvco_lock", "kvco_sampling", "kvco_grid_outer"]
-    assert runs[4][1] == [0.425, 0.775]
+    found = blocks.oscillator_gain(None)
+    assert [run[0] for run in runs][-2:] == ["kvco_lock", "kvco_grid_outer"]
+    assert runs[-1][1] == [0.425, 0.775]
+    assert found["window"] == pytest.approx((0.27, 0.87), abs=2e-3)
+
+
+def test_step_correction_known_answer():
+    # a tank read at 7.98743 GHz at 2.5 ps runs at 7.99792 GHz
+    assert blocks.oscillator.corrected(7.98743e9, 2.5e-12) == pytest.approx(7.99792e9, abs=0.02e6)
+    assert blocks.oscillator.under_step(blocks.oscillator.corrected(7.98743e9)) == pytest.approx(7.98743e9, abs=1.0)
+    with pytest.raises(MeasureError):
+        blocks.oscillator.corrected(250e9, 2.5e-12)
+
+
+def test_step_residual_goes_to_zero_step():
+    # what is left falls as h^2: 1.6 MHz at 2.5 ps leaves 0.4 MHz at 1.25 ps
+    assert blocks.step_residual(8e9 + 1.6e6, 8e9 + 0.4e6) == pytest.approx(-1.6e6)
+
+
+def test_a_step_error_the_correction_does_not_describe_stops_the_bench(monkeypatch):
+    grid_stub(monkeypatch, 0.71)
+    monkeypatch.setattr(sys.modules[__name__], "LEFT_OVER", 4e6)
+    with pytest.raises(MeasureError, match="step correction leaves"):
+        blocks.oscillator_gain(None)
 
 
 # amp_detect's threshold
