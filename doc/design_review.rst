@@ -457,3 +457,8 @@ The changes that answer LR-35 to LR-47 were read by arithmetic on the project's 
      - The CI table summed to 214 CPU minutes with the faults' reruns before the pulling, sspd and pump benches and the extracted cell, and 210 ns at 10 s/ns is 35 minutes a corner.
      - A budget line for every bench and fault, 168 CPU minutes in all with the spur, the flow and the extracted loop.
      - The README's CPU table by bench and corner of the named CI run, against the budget lines of the plan.
+   * - AR-11
+     - high
+     - The model bench locked a 2.5 ps-step tank, 55 mV above the circuit's lock, where Kvco is larger.
+     - Step-corrected frequencies, checked at 1.25 ps, with the sspd sampling.
+     - Rows bandwidth_window_min, bandwidth_window_max, phase_margin_window.

@@ -97,7 +97,7 @@ Written by tools/results_table.py from that run's spec/table.md, spec/values.csv
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.4, 11.0 and 11.3 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The new tank loading moved every band, and the fixed tank capacitor now keeps the typical corner's lock at 0.714 V on band 12. Slow's band 4 then locks at 0.640 V, low on the varactor's curve, so its bandwidth is 3.68 MHz against 4 (5.40 and 5.61 MHz at tt and fast, with 67 to 68° of margin), and its transistor loop misses loop_gain_ratio_min (0.74), loop_start_error (0.39 MHz), loop_settle_spread (2.05°) and loop_start_phase_min (6.37°). These rows were met in the run of commit c42839d, where the tuning bench put slow's lock at 0.670 V. A larger fixed capacitor lifts slow but moves tt to band 11 with its lock near 0.5 V (an estimate from the tuning bench's band frequencies), and the bandwidth over the lock window is the next rework. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 198, 227 and 175 fs (an estimate from simulated sensitivities and device noise, model). The filter-swap fault now reruns the noise bench, because sign-off's rerun of the model bench for it ran past its 60 minutes in the run of commit e9a032b. On a patched copy of commit b1df8fc the noise bench estimated 1520 and 1829 fs of jitter at tt and slow against 1500, and 1242 fs at fast, a narrow catch that stands in `signoff/pending` (fault_filter_swap_margin). `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.4, 11.0 and 11.3 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The model bench now takes the circuit's frequencies. It corrects every tank frequency for the trapezoidal rule's error at its 2.5 ps step, checks the correction against one point at 1.25 ps, and takes the lock vtune and Kvco with the sspd sampling. In its runs at commit 1bd89e5 (`signoff sim signoff/sspll.toml model --corner NAME`, model with schematic blocks) the lock falls at 0.658, 0.580 and 0.512 V at tt, slow and fast, about 55 mV below the simulated tank's, with Kvco 200, 176 and 188 MHz/V. The bandwidth is 5.15, 3.34 and 5.28 MHz with 67 to 68° of margin, so bandwidth_min misses at slow, and over the lock vtunes that band search can leave it spans 2.82 to 5.83 MHz. Slow's Kpd is 0.54 of fast's, because the held swing A and the window share D both spread with the corner, and no loop filter holds slow and fast together until they do (failure note "Model bench: the bandwidth at the circuit's lock point"). The transistor loop misses loop_gain_ratio_min (0.74), loop_start_error (0.39 MHz), loop_settle_spread (2.05°) and loop_start_phase_min (6.37°) at slow in the .ci/run of commit 602898a. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 198, 227 and 175 fs (an estimate from simulated sensitivities and device noise, model). The filter-swap fault now reruns the noise bench, because sign-off's rerun of the model bench for it ran past its 60 minutes in the run of commit e9a032b. On a patched copy of commit b1df8fc the noise bench estimated 1520 and 1829 fs of jitter at tt and slow against 1500, and 1242 fs at fast, a narrow catch that stands in `signoff/pending` (fault_filter_swap_margin). `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
 ### CI time
 

@@ -109,22 +109,29 @@ The model takes every block figure at the corner from the model bench's own runs
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
 | band and tail code that TRIM picks on the running tank | 12, 19 | 4, 23 | 21, 16 |
-| lock vtune with the sspd sampling | 0.714 V | 0.640 V | 0.562 V |
-| held slope A from the step about the lock point | 0.310 V/rad | 0.220 V/rad | 0.347 V/rad |
-| Gm from the step | 21.9 µS | 23.8 µS | 22.1 µS |
-| window share D from the step | 0.488 | 0.421 | 0.518 |
-| Kpd, A·Gm·D | 3.31 µA/rad | 2.21 µA/rad | 3.97 µA/rad |
-| share of a step in the first period | 1.002 | 1.001 | 0.998 |
-| Kvco at lock with the sspd sampling (±25 mV) | 207 MHz/V | 187 MHz/V | 198 MHz/V |
-| unity-gain frequency | 5.40 MHz | 3.68 MHz | 5.61 MHz |
-| closed-loop −3 dB frequency | 7.93 MHz | 5.25 MHz | 8.15 MHz |
-| phase margin | 67.4° | 67.8° | 67.0° |
-| unity gain, every factor at its low and high edge | 4.27 to 5.86 MHz | 2.96 to 4.05 MHz | 4.94 to 6.49 MHz |
-| cold start to lock, with the logic and TRIM's decisions on the tank | 11.4 µs | 11.0 µs | 11.3 µs |
-| integrated jitter, 10 kHz to 100 MHz (estimate) | 198 fs | 227 fs | 175 fs |
+| lock vtune with the sspd sampling | 0.658 V | 0.580 V | 0.512 V |
+| lock window that band search can leave | 0.480 to 0.707 V | 0.443 to 0.738 V | 0.490 to 0.715 V |
+| held slope A from the step about the lock point | 0.306 V/rad | 0.216 V/rad | 0.343 V/rad |
+| Gm from the step | 21.6 µS | 23.0 µS | 21.8 µS |
+| window share D from the step | 0.493 | 0.426 | 0.522 |
+| Kpd, A·Gm·D | 3.26 µA/rad | 2.12 µA/rad | 3.91 µA/rad |
+| share of a step in the first period | 1.002 | 1.002 | 0.997 |
+| Kvco at lock with the sspd sampling (±25 mV) | 200 MHz/V | 176 MHz/V | 188 MHz/V |
+| unity-gain frequency | 5.15 MHz | 3.34 MHz | 5.28 MHz |
+| unity-gain frequency over the lock window | 4.45 to 5.25 MHz | 2.82 to 3.66 MHz | 5.21 to 5.83 MHz |
+| closed-loop −3 dB frequency | 7.52 MHz | 4.74 MHz | 7.63 MHz |
+| phase margin | 67.5° | 67.5° | 66.8° |
+| unity gain, every factor at its low and high edge | 4.15 to 5.69 MHz | 2.65 to 3.90 MHz | 4.83 to 6.34 MHz |
+| cold start to lock, with the logic and TRIM's decisions on the tank | 11.1 µs | 10.1 µs | 12.1 µs |
+
+Run: `signoff sim signoff/sspll.toml model --corner NAME` at commit 1bd89e5, one run a corner (model, with parameters measured on the schematics in the same run). The tail code is the one that TRIM picks when the model bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay. Band search, the lock vtune and Kvco take the circuit's frequencies: every reading at the 2.5 ps trapezoidal step is corrected for the rule's own error and checked against one point at 1.25 ps. bandwidth_min misses at slow with 3.34 MHz, and so does the bandwidth over slow's lock window, because slow's Kpd is 0.54 of fast's and the window reaches down to 0.443 V, where Kvco is lowest. No loop filter holds bandwidth_min at slow and bandwidth_max at fast together while Kpd spreads this way. The stacked rows miss at slow and fast for the same reason (`signoff/pending`, failure note "Model bench: the bandwidth at the circuit's lock point").
+
+| Figure (estimate) | tt | slow | fast |
+|---|---|---|---|
+| integrated jitter, 10 kHz to 100 MHz | 198 fs | 227 fs | 175 fs |
 | largest jitter share | ref_slicer 38% | ref_slicer 38% | vco 37% |
 
-Run: the model and noise benches in the .ci/run of commit e9a032b (model, with parameters measured on the schematics in the same run). The jitter is an estimate from simulated sensitivities and device noise. The tail code is the one that TRIM picks when the model bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps trapezoidal step, which runs an 8 GHz tank several megahertz slow. The real tank reaches 8 GHz lower on the band's curve, where Kvco is smaller, so the chip's bandwidth is below the table's, most of all at slow. At slow even the table's 3.68 MHz misses the 4 MHz of bandwidth_min, because band 4 puts the lock low on the varactor's curve, and the row stands in `signoff/pending`. The stacked rows miss at slow and fast, because the held swing A spreads from 0.220 V/rad at slow to 0.347 at fast at nearly the same trimmed swing, and no filter changes the ratio of the stack's ends (`signoff/pending`).
+Run: the noise bench in the .ci/run of commit e9a032b, an estimate from simulated sensitivities and device noise. That bench still takes its lock vtune and Kvco from the simulated tank at the 2.5 ps step and the tail code from the swing shortly after a kicked start (`signoff/pending`).
 
 | Figure (schematic, whole loop) | tt | slow | fast |
 |---|---|---|---|
@@ -138,7 +145,7 @@ Run: the model and noise benches in the .ci/run of commit e9a032b (model, with p
 | loop gain fitted to the transistors over the model's | 0.94 | 0.74 | 0.80 |
 | simulated ns on the whole-loop deck | 211.7 | 211.9 | 211.7 |
 
-Run: the loop bench of the same run (schematic). At slow the transistor loop locks band 4 at 0.582 V, where the transistors' Kvco after the step is 139.5 MHz/V against the sampling deck's 176.2, and the slow loop has not settled when the restart is placed, so loop_gain_ratio_min, loop_start_error, loop_settle_spread and loop_start_phase_min miss there (`signoff/pending`).
+Run: the loop bench in the .ci/run of commit e9a032b (schematic). The loop deck runs at the 3 ps step, so its lock vtune is that of the simulated tank. At slow the transistor loop locks band 4 at 0.582 V, where the transistors' Kvco after the step is 139.5 MHz/V against the sampling deck's 176.2, and the slow loop has not settled when the restart is placed, so loop_gain_ratio_min, loop_start_error, loop_settle_spread and loop_start_phase_min miss there (`signoff/pending`).
 
 ### vco
 
@@ -157,7 +164,7 @@ A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 
 | tail code whose swing 2 ns after a kicked start reaches 0.9 V | 18 | 22 | 14 |
 | largest V_CE, band 0 at tail code 26 | 1.425 V | 1.420 V | 1.548 V |
 
-Run: the tuning and bank benches in the .ci/run of commit e9a032b (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The tail code row is the tuning bench's own choice from the swing shortly after a kicked start, before the tail current has settled and without amp_detect. It is not the code that TRIM picks, which the amp_detect section gives. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps step, which runs several megahertz slow, so the real tank locks lower on the band's curve. The band overlap is read against the mean of the band steps at 0.3 and 0.9 V. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks (the model bench gives it with the sspd sampling, in the table above). The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on the same circuits, are in the document "Crossings".
+Run: the tuning and bank benches in the .ci/run of commit e9a032b (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The tail code row is the tuning bench's own choice from the swing shortly after a kicked start, before the tail current has settled and without amp_detect. It is not the code that TRIM picks, which the amp_detect section gives. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps step, which runs several megahertz slow, so the real tank locks lower on the band's curve. The band overlap is read against the mean of the band steps at 0.3 and 0.9 V. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks (the model bench gives it with the sspd sampling and free of the step's error, in the loop dynamics section). The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on the same circuits, are in the document "Crossings".
 
 ### coil
 

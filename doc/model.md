@@ -26,9 +26,9 @@ The loop bandwidth is the unity-gain frequency of |L|, searched below half the r
 
 | Parameter | How it is measured |
 |---|---|
-| Kvco | band search as in the tuning bench and TRIM replayed on the running, loaded tank (`bench/trim.py`), whose code is the tail code of every deck below, then a grid of 0.05 V steps from 0.425 to 0.775 V on the chosen band, and the lock vtune by interpolation. The six inner points run first, and 0.425 and 0.775 V only when the lock or a slope inside the spread's window (below) needs them. The loop's Kvco is then taken with the sspd sampling (see "Kvco with the sspd sampling" below), and the slope over ±25 mV about the lock without sampling is printed beside it (`kvco_plain_mhz_per_v`) |
+| lock vtune, Kvco | band search on the circuit's frequencies and TRIM replayed on the running, loaded tank (`bench/trim.py`), whose code is the tail code of every deck below, then a grid of 0.05 V steps from 0.425 to 0.775 V on the chosen band with ss_en low, which gives a first estimate of the lock. The six inner points run first, and 0.425 and 0.775 V only when the lock or a slope inside the lock window (below) needs them. The lock vtune and the loop's Kvco are then taken with the sspd sampling, on frequencies free of the integration step's error (see "Kvco with the sspd sampling" below), and the slope over ±25 mV about that lock without sampling is printed beside it (`kvco_plain_mhz_per_v`) |
 | tank swing | the mean of the two sampling points' swings, each over the reference period that they are read on. It sets the tank of the detector decks below |
-| Kvco spread | the slopes between the grid points that lie within half a band step (in vtune) of 0.6 V, where band search can leave the lock |
+| Kvco spread, lock window | the slopes between the grid points that lie within the lock window. FINE keeps the band whose frequency at 0.6 V with ss_en low lies nearest 8 GHz, so the lock can fall anywhere within half a band step (in vtune) of the lock of a band that runs at exactly 8 GHz there. That centre is 0.6 V less the sampling's shift of the tank at the lock over the slope without sampling |
 | lock point, Gm curve | the sspd against an 8 GHz tank of that swing, sixteen sampling phases a turn, each held for one period (two if the step below shows memory). The lock point is where the sine fitted to the mean current falls through zero, and the curve is the static output current against the held voltage within 85° of it |
 | A, Gm | from the step about the lock point (below): A is the change of the held voltage over the step's change of tank phase, and Gm the change of the static current over the change of the held voltage. The turn's curve keeps its shape and is scaled so that its slope at the zero is the step's Gm |
 | window opening t_w | in the same run, the time after the sampling edge at which the output current has moved half way to its static value, the median of the four phases with the largest current. The same run gives the lag of ref_clk's edges behind their placing in tank degrees, which the step below corrects for |
@@ -62,11 +62,13 @@ The Gm curve gives the large-signal current, which the time-domain model needs f
 
 The sampler's load moves the tank, so the loop's Kvco is taken on the oscillator deck with ss_en high and the sspd sampling the tank on the deck's 250 MHz reference (a pulse source through 100 Ω with 30 ps edges, as in the tuning deck). The deck's reference starts high and falls first 0.3 ns after the start, so every point sees its first sample once the tank has settled. Each of the two points, 25 mV either side of the lock vtune, is read over one whole reference period after one period of settling, from one falling edge of ref_clk to the next. Its frequency is the tank's whole phase advance between the two edges, with the cycles interpolated between rising zero crossings, so that both ends of the window sit on a sampling edge in both points.
 
-The vtune node is held through 1 kΩ, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the runs under Results the two points sat 0.57 and 1.44 mV below their sources at tt, 0.84 and 0.65 mV below at slow and 2.96 and 2.88 mV above at fast, so the applied step would have read Kvco 1.7% low at tt.
+Every frequency of the lock search is read at the decks' 2.5 ps trapezoidal step, which runs an 8 GHz tank about 10.5 MHz slow. The rule maps a tank at f to one read at arctan(πfh)/(πh), so each reading is taken back with tan(πfh)/(πh), and band search looks for the frequency that 8 GHz reads at the step. The first sampling point is run again at 1.25 ps. What the correction leaves between the two falls as h², so its value at zero step, four thirds of their difference beyond the 2.5 ps reading, moves every sampling reading. It was −0.90, −1.48 and −0.66 MHz at tt, slow and fast in the runs under Results, and the bench stops if it passes 3 MHz. The two points then give the straight line to 8 GHz. They start about the grid's lock and are run again about the lock they find until it lies within 5 mV of their centre.
 
-With the sspd sampling Kvco is 213.9, 195.2 and 203.5 MHz/V at tt, slow and fast, 3.3%, 1.7% and 1.3% above the slope without sampling (207.0, 191.9 and 200.8). The design review read 222, 172 and 180 MHz/V from a fit of the loop deck's period frequency, over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading is taken over the second reference period after the tank's start, while its swing still settles from the kick, so it moves a little with the period that it is taken on. Runs that compared the first and second periods were scratch runs outside the tree, and their figures are not kept here.
+The vtune node is held through 1 kΩ, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the last pair of each run under Results the two points sat 0.4 mV above and 0.6 mV below their sources at tt, 1.0 and 0.9 mV below at slow and 3.0 mV above at fast.
 
-The sampling points also give the tank swing that the detector decks use, 0.912, 0.904 and 0.911 V at tt, slow and fast. The points without sampling read 0.938 to 0.941 V over 0.3 to 0.9 ns after the start, while the tank still settles from its start, and the trim's own reading at the trimmed code is 0.912 V at tt. The detector's A falls with the swing, so the step's Kpd at tt is 3.204 µA/rad against 3.277 with the earlier swing.
+In the runs under Results Kvco with the sspd sampling is 200.3, 175.7 and 188.4 MHz/V at tt, slow and fast, 3.2%, 2.1% and 2.6% above the slope without sampling at the same vtune. The sampling moves the tank by only +1.3, +1.6 and −0.5 MHz at the lock, so the lock with sampling lies within 7 mV of the grid's. Before the step's error was taken out the bench read 206.8, 186.9 and 198.2 MHz/V at 0.714, 0.640 and 0.562 V (.ci/run of commit e9a032b), and slow lost most, because its band's slope falls fastest toward low vtune. The design review read 222, 172 and 180 MHz/V from a fit of the loop deck's period frequency, over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading is taken over the second reference period after the tank's start, while its swing still settles from the kick, so it moves a little with the period that it is taken on. Runs that compared the first and second periods were scratch runs outside the tree, and their figures are not kept here.
+
+The sampling points also give the tank swing that the detector decks use (the table under Results). It lies 3 to 4% below the swing of the grid's points without sampling, which are read 0.3 to 0.9 ns after the start while the tank still settles from its kick.
 
 ### The stacked bandwidth
 
@@ -77,9 +79,11 @@ The stacked bandwidth puts A, Gm, D and Kvco at the same edge of their spreads a
 | A | ± (one tail code step + the detector's offset + half its bracket) | The trim stops at the first code whose swing reaches amp_detect's threshold, so the swing lies up to one code above the threshold. The code step is the slope of the swings that the trim measured at this corner, at the trimmed code. The offset is the measured threshold less the 0.9 V target |
 | D | the shortest and longest window over their mean, among the four phases with the largest static current. Each window runs from the current's half-way point after the sampling edge to its half-way point back | detector run of this corner. The reference here has an exact 50% duty, so the slicer's duty error is not in it |
 | Gm·R | ± √2 times the kit's relative mismatch of one rppd resistor (smm_rsh, read from the kit's rppd mismatch model) | The corner's own sheet resistance (260 Ω/□ at res_typ, 286 at res_wcs, 234 at res_bcs) moves the degeneration and the filter resistor together and is already in the run |
-| Kvco | the slopes near the lock, as above | tuning grid of this run |
+| Kvco | the slopes inside the lock window, as above | tuning grid of this run |
 
 The filter stays at the values measured at that corner, because the corner's own rppd and cap_cmim are already in them.
+
+The window rows take Kvco alone to the lowest and the highest of those slopes and keep every other factor as measured (`bw_window_min_mhz`, `bw_window_max_mhz` and the lesser margin of the two, `pm_window_min_deg`). They give the bandwidth wherever FINE can leave the lock on the chosen band at this corner.
 
 ### The dead zones
 
@@ -136,7 +140,7 @@ The slicer does not follow the reference's step at once. At the stepped edge ref
 
 The filter is R = 8.08 kΩ, C1 = 20 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 15.76 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is five cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.9 MHz, about a sixth of the bandwidth, and with the vtune wiring the ripple pole sits near 30 MHz, about five times the bandwidth.
 
-R came down from 8.74 kΩ once the model bench took its tail code from TRIM's replay on the running tank, which picks higher codes than the early-swing trim (19, 23 and 16 at tt, slow and fast against the tuning bench's 18, 22 and 14 in the same run) and so raises Kpd. In the .ci/run of commit e9a032b the model gives 5.40, 3.68 and 5.61 MHz at tt, slow and fast with 67 to 68° of margin. Slow misses 4 MHz because its band search keeps band 4, where 8 GHz falls at 0.640 V, low on the varactor's curve (Kvco 187 MHz/V with the sspd sampling), and the row stands in `signoff/pending`. C1, C2 and the zero come from the earlier choice of R = 8.74 kΩ below.
+R came down from 8.74 kΩ once the model bench took its tail code from TRIM's replay on the running tank, which picks higher codes than the early-swing trim (19, 23 and 16 at tt, slow and fast against the tuning bench's 18, 22 and 14 in the same run) and so raises Kpd. With the lock vtune and Kvco free of the step's error, the runs under Results give 5.15, 3.34 and 5.28 MHz at tt, slow and fast with 67 to 68° of margin. Slow misses 4 MHz, and the row stands in `signoff/pending`. C1, C2 and the zero come from the earlier choice of R = 8.74 kΩ below.
 
 The loop gain was set from the step's Kpd and the Kvco with the sspd sampling. On the old filter (R 10.45 kΩ, C1 16 pF) the model runs of commit d49663e gave 6.69, 4.74 and 6.86 MHz at tt, slow and fast, so bandwidth_max failed at tt and fast (failure note "Model bench: the bandwidth on the step's Kpd"). The fast bandwidth was 1.446 times the slow one, just inside the 1.5 that the two bandwidth rows leave, so the filter's gain had to put slow and fast equally far inside 4 and 6 MHz. We rebuilt each corner's loop from that run's printed block figures with the model's own code and scaled R, C1 and C2 (`tools/filter_scan.py` on the command logs of those runs, which first checks that the unscaled loop gives each corner's printed bandwidth, margin and stack back). R at 0.84 of the old length puts slow and fast about 2% inside the limits. C1 scaled by 1/0.84 keeps the zero where it was, and five whole units (1.25 times) give 67° of margin against 65° for four. Scaling C2 with it to bring the pole to four times the bandwidth cost 2° of margin and 1% of the slow bandwidth, so C2 was kept.
 
@@ -152,39 +156,44 @@ The filter is also the load in the amp, sspd and bias benches. At tt (`signoff s
 
 ## Results
 
-Each column is the model bench at that corner in the .ci/run of commit e9a032b (model, with parameters from the schematic block decks of that run), on the follower sspd and the filter of R = 8.08 kΩ and C1 = 20 pF. The tail code is the one that TRIM picks when the bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay.
+Each column is `signoff sim signoff/sspll.toml model --corner NAME` at commit 1bd89e5, one run a corner in its own folder (model, with parameters from the schematic block decks of that run), on the follower sspd and the filter of R = 8.08 kΩ and C1 = 20 pF. The tail code is the one that TRIM picks when the bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | band, tail code from TRIM | 12, 19 | 4, 23 | 21, 16 |
-| lock vtune (V) | 0.714 | 0.640 | 0.562 |
-| Kvco with the sspd sampling (MHz/V) | 206.8 | 186.9 | 198.2 |
-| Kvco without sampling (MHz/V) | 198.0 | 183.4 | 191.1 |
-| Kvco spread | 0.839 to 1.000 | 0.847 to 1.035 | 0.947 to 1.068 |
-| tank swing with and without sampling (V) | 0.951, 0.980 | 0.936, 0.971 | 0.957, 0.994 |
-| A of the step (V/rad) | 0.310 | 0.220 | 0.347 |
-| A of the turn's sine (V/rad) | 0.277 | 0.203 | 0.324 |
-| Gm of the step (µS) | 21.90 | 23.83 | 22.05 |
-| Gm of the turn's curve at its zero (µS) | 21.58 | 22.43 | 23.59 |
-| D at the lock point | 0.488 | 0.421 | 0.518 |
-| D over the turn (`d_turn_ratio`) | 0.441 | 0.414 | 0.437 |
-| Kpd = A·Gm·D, the step's (µA/rad) | 3.314 | 2.210 | 3.969 |
-| Kpd of the turn's mean current (µA/rad) | 2.543 | 1.788 | 3.198 |
-| share of the step in the first period | 1.002 | 1.001 | 0.998 |
+| lock vtune with the sspd sampling (V) | 0.658 | 0.580 | 0.512 |
+| lock vtune of the grid with ss_en low (V) | 0.660 | 0.580 | 0.506 |
+| step error left after the correction (MHz) | −0.90 | −1.48 | −0.66 |
+| lock window (V) | 0.480 to 0.707 | 0.443 to 0.738 | 0.490 to 0.715 |
+| Kvco with the sspd sampling (MHz/V) | 200.3 | 175.7 | 188.4 |
+| Kvco without sampling (MHz/V) | 194.0 | 172.1 | 183.6 |
+| Kvco spread over the lock window | 0.857 to 1.019 | 0.832 to 1.102 | 0.986 to 1.112 |
+| tank swing with and without sampling (V) | 0.947, 0.978 | 0.933, 0.968 | 0.955, 0.992 |
+| A of the step (V/rad) | 0.306 | 0.216 | 0.343 |
+| A of the turn's sine (V/rad) | 0.276 | 0.201 | 0.323 |
+| Gm of the step (µS) | 21.60 | 23.01 | 21.84 |
+| Gm of the turn's curve at its zero (µS) | 21.56 | 22.41 | 23.57 |
+| D at the lock point | 0.493 | 0.426 | 0.522 |
+| D over the turn (`d_turn_ratio`) | 0.440 | 0.413 | 0.436 |
+| Kpd = A·Gm·D, the step's (µA/rad) | 3.255 | 2.121 | 3.913 |
+| Kpd of the turn's mean current (µA/rad) | 2.526 | 1.769 | 3.177 |
+| share of the step in the first period | 1.002 | 1.002 | 0.997 |
 | window opening (ps) | 358 | 479 | 265 |
 | amp_detect trip on a clean sine (V) | 0.905 | 0.892 | 0.892 |
-| spreads of A, D, Gm·R (%) | ±4.21, -1.06/+2.50, ±2.12 | ±4.34, -0.36/+0.31, ±2.12 | ±5.18, -0.63/+1.76, ±2.12 |
-| R (kΩ), C1 (pF), C2 (pF) | 8.12, 19.84, 0.641 | 9.08, 21.65, 0.701 | 7.27, 17.95, 0.581 |
+| spreads of A, D, Gm·R (%) | ±4.21, −1.06/+2.50, ±2.12 | ±4.34, −0.35/+0.30, ±2.12 | ±5.18, −0.63/+1.76, ±2.12 |
+| R (kΩ), C1 (pF), C2 (pF) | 8.12, 19.85, 0.641 | 9.08, 21.66, 0.701 | 7.27, 17.95, 0.581 |
 | narrow and wide dead zone (ps) | 166, 504 | 236, 647 | 116, 389 |
-| bw_mhz | 5.400 | 3.682 | 5.608 |
-| bw_3db_mhz | 7.93 | 5.25 | 8.15 |
-| pm_deg | 67.4 | 67.8 | 67.0 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.268, 5.861 | 2.955, 4.047 | 4.943, 6.488 |
-| handover_exits, handover_margin_ps | 0, 245.9 | 0, 379.4 | 0, 252.8 |
-| cold_start_us, with TRIM's decisions | 11.45 | 10.97 | 11.35 |
+| bw_mhz | 5.152 | 3.344 | 5.277 |
+| bw_3db_mhz | 7.52 | 4.74 | 7.63 |
+| pm_deg | 67.5 | 67.5 | 66.8 |
+| bw_window_min_mhz, bw_window_max_mhz | 4.455, 5.247 | 2.821, 3.663 | 5.207, 5.828 |
+| pm_window_min_deg | 67.4 | 66.4 | 66.8 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 4.153, 5.695 | 2.647, 3.898 | 4.829, 6.336 |
+| handover_exits, handover_margin_ps | 0, 244.7 | 0, 373.2 | 0, 252.2 |
+| cold_start_us, with TRIM's decisions | 11.06 | 10.12 | 12.12 |
 | noband_flagged | 1 | 1 | 1 |
-| CPU minutes | 27.2 | 27.3 | 31.8 |
-| of which TRIM's replay | 22.1 | 20.7 | 26.8 |
+| CPU minutes | 37.9 | 38.3 | 44.3 |
+| of which TRIM's replay | 30.4 | 28.3 | 34.8 |
 
-bandwidth_max and phase_margin hold at every corner, and bandwidth_min holds at tt and fast. Slow misses it at 3.68 MHz, because band 4 puts its lock at 0.640 V, low on the varactor's curve. The stacked rows miss at slow and fast, and most of it is the held swing A, 1.58 times as high at fast as at slow. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps step, which runs an 8 GHz tank several megahertz slow, so the real tank locks lower on its band, where Kvco and the bandwidth are smaller. TRIM's replay is most of the bench's CPU time. It simulates 512.5 ns of the loaded oscillator at every corner, five search steps and the verify of five logic cycles each after two cycles at TAIL_MID. The follower sspd has no memory that the step can see, and the share of the step in the first period lies within 0.3% of one.
+The runs shared the machine with other work, so their CPU minutes are higher than in a quiet .ci/run. bandwidth_max, phase_margin, bandwidth_window_max and phase_margin_window hold at every corner. bandwidth_min misses at slow with 3.34 MHz, and bandwidth_window_min misses there with 2.82 MHz, because slow's Kpd is 0.54 of fast's and its lock window reaches down to 0.443 V, where the slope is 143 MHz/V. The stacked rows miss at slow and fast. No filter holds bandwidth_min and bandwidth_max at slow and fast together (failure note "Model bench: the bandwidth at the circuit's lock point"). TRIM's replay is most of the bench's CPU time. It simulates 512.5 ns of the loaded oscillator at every corner, five search steps and the verify of five logic cycles each after two cycles at TAIL_MID. The lock search with the sspd sampling and its 1.25 ps check adds 2 to 4 CPU minutes a corner. The follower sspd has no memory that the step can see, and the share of the step in the first period lies within 0.3% of one.
 
