@@ -248,10 +248,13 @@ SCAN_FIGURES = {"kvco_mhz_per_v": 210.0, "held_swing_v": 0.3, "gm_us": 22.0, "d_
 SCAN_SHARES = [1.002, 1.0, 1.0, 1.0, 1.0]
 
 
-def scan_log(tmp_path, name="tt", spoil=None, drop=None):
+def scan_log(tmp_path, name="tt", spoil=None, drop=None, window=False):
     figures = dict(SCAN_FIGURES)
-    bandwidth, margin, low, high = filter_scan.loop_figures(filter_scan.parameters(figures, SCAN_SHARES))
+    params = filter_scan.parameters(figures, SCAN_SHARES)
+    bandwidth, margin, low, high = filter_scan.loop_figures(params)
     figures.update(bw_mhz=bandwidth, pm_deg=margin, bw_stack_min_mhz=low, bw_stack_max_mhz=high)
+    if window or spoil in filter_scan.WINDOW:
+        figures.update(zip(filter_scan.WINDOW, filter_scan.window_figures(params)))
     if spoil:
         figures[spoil] *= 2
     lines = [f"{key} = {value:.6g}" for key, value in figures.items() if key != drop]
@@ -273,8 +276,22 @@ def test_filter_scan_scales_each_part_of_the_filter(tmp_path):
     assert bandwidths[1] < bandwidths[0]
 
 
+def test_filter_scan_sets_d_and_a_at_every_corner_and_reads_the_window(tmp_path):
+    path = scan_log(tmp_path, window=True)
+    text = filter_scan.scan({"tt": path}, [1.0], [1.0], [1.0], d_ratio=0.49 * 1.1, held_swing=0.3 * 1.2)
+    cell = text.splitlines()[2].split("|")[2]
+    params = filter_scan.parameters(SCAN_FIGURES, SCAN_SHARES, d_ratio=0.539, held_swing=0.36)
+    assert params.kpd == pytest.approx(0.36 * 22e-6 * 0.539)
+    assert float(cell.split(" MHz")[0]) == pytest.approx(filter_scan.loop_figures(params)[0], abs=0.006)
+    # Kvco alone moves to the ends of its spread over the lock window, the low end at 0.84
+    low, high = filter_scan.window_figures(params)
+    assert low == pytest.approx(filter_scan.loop_figures(params.scaled(kvco=0.84))[0], rel=1e-9)
+    assert high == pytest.approx(filter_scan.loop_figures(params)[0], rel=1e-9)
+    assert f"window {low:.2f} to {high:.2f} MHz" in cell
+
+
 @pytest.mark.parametrize("spoil, drop", [("bw_mhz", None), ("pm_deg", None), ("bw_stack_max_mhz", None),
-                                         (None, "gm_us")])
+                                         ("bw_window_min_mhz", None), (None, "gm_us")])
 def test_filter_scan_refuses_a_run_it_cannot_rebuild(tmp_path, spoil, drop):
     path = scan_log(tmp_path, spoil=spoil, drop=drop)
     with pytest.raises(filter_scan.ScanError):

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Loop filter scan: each corner's loop rebuilt from a model bench run's printed figures, with R, C1 and C2 scaled."""
+"""Loop filter scan: each corner's loop rebuilt from a model bench run's printed figures, with R, C1 and C2 scaled.
+
+D and A can be set to one value at every corner, to see what a detector gain that holds over the
+corners would leave.
+"""
 
 import argparse
 import re
@@ -41,7 +45,7 @@ def read_run(path):
     return figures, [float(value) for value in steps[-1].split(",")]
 
 
-def parameters(figures, shares, r_scale=1.0, c1_scale=1.0, c2_scale=1.0):
+def parameters(figures, shares, r_scale=1.0, c1_scale=1.0, c2_scale=1.0, d_ratio=None, held_swing=None):
     """The small-signal loop of a run. The Gm curve is a straight line at the step's Gm, because only
     the bandwidth, margin and stack are read, and the pump and zones play no part in them."""
     gm = figures["gm_us"] * 1e-6
@@ -49,8 +53,8 @@ def parameters(figures, shares, r_scale=1.0, c1_scale=1.0, c2_scale=1.0):
     amplitude = figures["amplitude_spread_pct"] / 100
     gm_r = figures["gm_r_spread_pct"] / 100
     return Parameters(
-        kvco=figures["kvco_mhz_per_v"] * 1e6, amplitude=figures["held_swing_v"],
-        gm_curve=GmCurve(tuple(held), tuple(-gm * held)), d_ratio=figures["d_ratio"],
+        kvco=figures["kvco_mhz_per_v"] * 1e6, amplitude=held_swing or figures["held_swing_v"],
+        gm_curve=GmCurve(tuple(held), tuple(-gm * held)), d_ratio=d_ratio or figures["d_ratio"],
         r=figures["r_kohm"] * 1e3 * r_scale, c1=figures["c1_pf"] * 1e-12 * c1_scale,
         c2=figures["c2_pf"] * 1e-12 * c2_scale,
         pump_up=80e-6, pump_down=80e-6, dz_narrow_lead=1e-10, dz_narrow_lag=1e-10, dz_wide_lead=5e-10,
@@ -67,15 +71,32 @@ def loop_figures(params):
     return loop.unity_gain_frequency(params) / 1e6, loop.phase_margin(params), low / 1e6, high / 1e6
 
 
+def window_figures(params):
+    """(low, high) bandwidth in MHz with Kvco at each end of its spread over the lock window."""
+    bandwidths = [loop.unity_gain_frequency(params.scaled(kvco=factor)) / 1e6 for factor in params.spread["kvco"]]
+    return min(bandwidths), max(bandwidths)
+
+
+WINDOW = ("bw_window_min_mhz", "bw_window_max_mhz")
+
+
 def check_rebuilt(figures, shares, name):
-    rebuilt = loop_figures(parameters(figures, shares))
+    params = parameters(figures, shares)
+    rebuilt = loop_figures(params)
     printed = (figures["bw_mhz"], figures["pm_deg"], figures["bw_stack_min_mhz"], figures["bw_stack_max_mhz"])
-    for label, mine, theirs in zip(("bandwidth", "margin", "stack low", "stack high"), rebuilt, printed):
+    labels = ("bandwidth", "margin", "stack low", "stack high")
+
+    # runs from before the window rows have no window figures to compare
+    if all(key in figures for key in WINDOW):
+        rebuilt += window_figures(params)
+        printed += tuple(figures[key] for key in WINDOW)
+        labels += ("window low", "window high")
+    for label, mine, theirs in zip(labels, rebuilt, printed):
         if abs(mine - theirs) > AGREEMENT * abs(theirs):
             raise ScanError(f"{name}: the rebuilt {label} {mine:.4f} differs from the printed {theirs:.4f}")
 
 
-def scan(runs, r_scales, c1_scales, c2_scales):
+def scan(runs, r_scales, c1_scales, c2_scales, d_ratio=None, held_swing=None):
     """Lines of a markdown table, a filter a row, the corners' bandwidth and margin in each."""
     loaded = {name: read_run(path) for name, path in runs.items()}
     for name, (figures, shares) in loaded.items():
@@ -86,8 +107,10 @@ def scan(runs, r_scales, c1_scales, c2_scales):
             for c2_scale in c2_scales:
                 cells = []
                 for figures, shares in loaded.values():
-                    bandwidth, margin, low, high = loop_figures(parameters(figures, shares, r_scale, c1_scale, c2_scale))
-                    cells.append(f"{bandwidth:.2f} MHz, {margin:.1f}°, stack {low:.2f} to {high:.2f} MHz")
+                    params = parameters(figures, shares, r_scale, c1_scale, c2_scale, d_ratio, held_swing)
+                    bandwidth, margin, low, high = loop_figures(params)
+                    window = "window {:.2f} to {:.2f} MHz, ".format(*window_figures(params))
+                    cells.append(f"{bandwidth:.2f} MHz, {margin:.1f}°, {window}stack {low:.2f} to {high:.2f} MHz")
                 lines.append(f"| {r_scale:g}, {c1_scale:g}, {c2_scale:g} | " + " | ".join(cells) + " |")
     return "\n".join(lines) + "\n"
 
@@ -98,11 +121,13 @@ def main(argv=None):
     parser.add_argument("--r", default="1", help="scales of R, with commas")
     parser.add_argument("--c1", default="1", help="scales of C1, with commas")
     parser.add_argument("--c2", default="1", help="scales of C2, with commas")
+    parser.add_argument("--d", type=float, help="D at every corner in place of each run's")
+    parser.add_argument("--held-swing", type=float, help="A in V/rad at every corner in place of each run's")
     arguments = parser.parse_args(argv)
     try:
         runs = dict(run.split("=", 1) for run in arguments.runs)
         scales = [[float(value) for value in text.split(",")] for text in (arguments.r, arguments.c1, arguments.c2)]
-        sys.stdout.write(scan(runs, *scales))
+        sys.stdout.write(scan(runs, *scales, d_ratio=arguments.d, held_swing=arguments.held_swing))
     except (OSError, ValueError, ScanError) as error:
         print(f"filter_scan: {error}", file=sys.stderr)
         return 1
