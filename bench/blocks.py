@@ -148,8 +148,7 @@ def sampled_lock(session, band, tail, estimate, start, guess):
             f"{frequency / 1e9:.5f} GHz at {held:.4f} V" for frequency, held, _ in (low, high))
             + f" without the step's error, lock at {lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
         if abs(lock - centre) <= LOCK_CENTRED:
-            return {"vtune": float(lock), "kvco": kvco, "swing": (low[2] + high[2]) / 2, "residual": residual,
-                    "estimate": float(estimate)}
+            return {"vtune": float(lock), "kvco": kvco, "swing": (low[2] + high[2]) / 2, "residual": residual}
         centre = lock
         if not TUNE_WINDOW[0] + KVCO_HALF_STEP <= centre <= TUNE_WINDOW[1] - KVCO_HALF_STEP:
             raise MeasureError(f"lock vtune {centre:.3f} V lies outside the tune window")
@@ -245,10 +244,7 @@ def local_gain(session, band, tail, vtune, start, guess="", sampling=False):
     """
     points = [(band, tail, vtune - KVCO_HALF_STEP, start), (band, tail, vtune + KVCO_HALF_STEP, start)]
     if sampling:
-        vectors = oscillator.transients(session, "kvco_sampling", points, SAMPLING_STOP, guess,
-                                        probes=("ref_clk", "vtune"), sampling=True)
-        readings = [sampled_point(found["time"], found["v(tank_p)"] - found["v(tank_n)"], found["v(ref_clk)"],
-                                  found["v(vtune)"], session.vdd / 2) for found in vectors]
+        readings = sampling_readings(session, "kvco_sampling", band, tail, [point[2] for point in points], start, guess)
         kvco = sampled_gain(*readings)
         log("model: with the sspd sampling, " + ", ".join(
             f"{frequency / 1e9:.5f} GHz at {held * 1e3:.2f} mV" for frequency, held, _ in readings)

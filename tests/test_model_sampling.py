@@ -90,8 +90,8 @@ def test_local_gain_with_sampling_runs_the_sampling_deck():
     class Session:
         vdd = 1.2
 
-    def transients(session, name, points, stop, guess="", probes=(), sampling=False):
-        calls.append((name, stop, probes, sampling, guess))
+    def transients(session, name, points, stop, guess="", probes=(), sampling=False, step=blocks.oscillator.STEP):
+        calls.append((name, stop, probes, sampling, guess, step))
         found = []
         for _, _, vtune, _ in points:
             time, tank, reference, held = sampling_waves(8e9 + SLOPE * (vtune - CENTRE), vtune)
@@ -106,7 +106,8 @@ def test_local_gain_with_sampling_runs_the_sampling_deck():
     finally:
         monkeypatch.undo()
     assert kvco == pytest.approx(SLOPE, rel=0.005) and swing == pytest.approx(0.9, rel=1e-3)
-    assert calls == [("kvco_sampling", blocks.SAMPLING_STOP, ("ref_clk", "vtune"), True, "* guess\n")]
+    assert calls == [("kvco_sampling", blocks.SAMPLING_STOP, ("ref_clk", "vtune"), True, "* guess\n",
+                      blocks.oscillator.STEP)]
 
 
 class DeckSession:
