@@ -127,7 +127,7 @@ CPU minutes of the same run by bench and corner, from the "s of CPU" line that e
 
 Written by tools/cpu_table.py from that run's command logs.
 
-The run took 395.8 CPU minutes by the benches' counts against the plan's 168, and the shortfall stands in `signoff/pending` (ci_time). The helper runs that shared the machine raised every bench's count, so the counts are higher than those of the quieter run of commit 602898a (346.0). The model bench takes 116.1 of them, most of it TRIM's replay on the running tank (512.5 simulated ns at every corner), and the amp bench 46.3, most of it the 20 mismatch samples. The model bench's lock search with the sspd sampling and its check at 1.25 ps add 2 to 4 CPU minutes a corner.
+The run took 395.8 CPU minutes by the benches' counts against the plan's 168, and the shortfall stands in `signoff/pending` (ci_time). The helper runs that shared the machine raised every bench's count, so the counts are higher than those of the quieter run of commit 602898a (346.0). The model bench takes 116.1 of them, most of it TRIM's replay on the running tank (512.5 simulated ns at every corner), and the amp bench 46.3, most of it the 20 mismatch samples. In the model bench runs of commit 1bd89e5 its lock search with the sspd sampling and its check at 1.25 ps took 2 to 4 CPU minutes a corner.
 
 ## Sign-off
 

@@ -21,19 +21,19 @@ bandwidth_min and the new bandwidth_window_min miss at slow. The sampling itself
 
 ## Attempts
 
-Attempts 1 to 3 rebuild each corner's loop from the printed block figures of those runs with the model's own code, a linear Gm curve of the printed Gm, and a scaled filter R (a script outside the tree). The unscaled loops give back the printed bandwidth and margin to the third decimal. These are arithmetic, not runs.
+Attempts 1 to 3 rebuild each corner's loop from the printed block figures of the model bench in the .ci/run of commit a51417c, which repeats the runs above, with `tools/filter_scan.py` (options --r, --d and --held-swing). The tool first checks that the unscaled loops give back the printed bandwidth, margin, window and stack. These are arithmetic, not runs.
 
 | Attempt | Change | Bandwidth at the three corners | Finding |
 |---|---|---|---|
-| 1 | filter R scaled alone, best for the nominal rows | R × 1.19: 3.90 to 6.15 MHz | slow and fast stay 2.6% outside 4 and 6 MHz at best. Over the lock windows the best is 3.36 to 6.97 MHz (R × 1.23) |
-| 2 | D at 0.48 at every corner, R scaled | R × 1.145: 4.21 to 5.67 MHz nominal | the nominal rows hold with 5% to spare. Over the lock windows 3.73 to 6.40 MHz at best, so the window rows still miss |
+| 1 | filter R scaled alone | R × 1.19: 3.90 to 6.15 MHz, R × 1.225: 4.00 to 6.31 MHz | slow and fast stay about 2.5% outside 4 and 6 MHz at best. Over the lock windows R × 1.225 gives 3.36 to 6.97 MHz |
+| 2 | D at 0.48 at every corner, R scaled | R × 1.145: 4.21 to 5.67 MHz nominal | the nominal rows hold with 5% to spare. Over the lock windows R × 1.215 gives 3.73 to 6.40 MHz, so the window rows still miss |
 | 3 | A and D at tt's values at every corner | 4.33 to 5.67 MHz over every window before R is scaled | the windows span 1.31 to one, inside the 1.5 that the rows allow |
 
 Moving the varactor's steep region by v_varbias does not help. Fast locks lower on its band than slow (0.512 against 0.580 V), and its curve is flatter, so on the grids' slopes of those runs a shift of 0.1 V that lifts slow's Kvco by about 7% lifts fast's by about 9%. Kvco over the lock window spans 1.32 to one at slow, while Kpd spans 1.84 to one between slow and fast, and that is most of the shortfall.
 
 ## Scratch attempts on the detector gain
 
-Two changes of the sspd were tried on scratch branches at commit 1bd89e5, with the sspd bench at the three corners (`signoff sim signoff/sspll.toml sspd --corner NAME`, schematic) and some points in a probe script outside the tree that reruns the bench's 0.6 V decks with the sspd swapped. Neither was taken into the cell, and no oscillator, model or loop bench ran on them.
+Two changes of the sspd were tried on copies of commit 1bd89e5, with the sspd bench at the three corners (`signoff sim signoff/sspll.toml sspd --corner NAME`, schematic). Their changes are kept as doc/failures/attempts/sspd-attenuator-leg.patch and sspd-window-on-track.patch, which apply to that commit. Neither was taken into the cell, and no oscillator, model or loop bench ran on them.
 
 | Attempt | Change | A at slow, tt, fast (V/rad) | D at slow, tt, fast | Kpd at slow, tt, fast (µA/rad) |
 |---|---|---|---|---|
@@ -41,8 +41,10 @@ Two changes of the sspd were tried on scratch branches at commit 1bd89e5, with t
 | 4 | each attenuator's shunt cap_cmim (80 fF) returned to vss through one nmos (6 µm, gate on vdd12) joining the two bottom plates, held at the follower level by 10 kΩ, series cap 40 fF, hold cap 2 fF and dummy caps 10 fF | 0.266, 0.305, 0.286 | 0.425, 0.489, 0.507 | 2.84, 3.24, 3.21 |
 | 5 | the pulser's RC opening delay and its two inverters removed, so the window opens on track_b through the nand, and the Gm pair twice as wide (8 µm) | 0.211, 0.287, 0.334 | 0.475, 0.499, 0.496 | 2.22, 3.20, 3.90 |
 
-In attempt 4 the nmos's resistance rises at slow and falls at fast, so the attenuator passes 0.555, 0.417 and 0.343 of the tank and works against the followers and samplers. Kpd then spans 1.14 to one over the corners against 1.67. The nmos also puts a real load of about 2 to 5 kΩ a side on the tank (a linear estimate, not a run), which the sspd bench's 10 Ω tank source cannot show, so the oscillator and trim must be run with it before it is taken. In attempt 5 D falls within 0.4656 to 0.4944 at slow and lies 0.005 and 0.002 above it at tt and fast, but Gm rises at fast and falls at slow, so Kpd spreads as before.
+In attempt 4 the nmos's resistance rises at slow and falls at fast, so the attenuator passes 0.555, 0.417 and 0.343 of the tank and works against the followers and samplers. Kpd then spans 1.14 to one over the corners against 1.67. The nmos also puts a resistive load on the tank, which the sspd bench's 10 Ω tank source cannot show, so the oscillator and trim must be run with it before it is taken. In attempt 5 D falls within 0.4656 to 0.4944 at slow and lies 0.005 and 0.002 above it at tt and fast, but Gm rises at fast and falls at slow, so Kpd spreads as before.
 
 ## What is left
 
 The rows wait for a detector gain that holds over the corners: A within ±5% and D within ±3%, as the plan asks of the sspd (bootstrapped samplers, trim where the samplers see the swing, matched window edges). Attempt 4 is the nearest to that so far for A, and attempt 5 for D. The loop filter is then re-centred on the measured figures. The held swing's spread has its own attempts in the failure note "sspd: held swing across the corners", and D's in "sspd: window share D across the corners".
+
+The lock window's Kvco comes from the grid's slopes with ss_en low, scaled by the ratio of the two Kvco at the lock. Kvco with the sspd sampling at the window's ends has not been measured.
