@@ -453,9 +453,7 @@ def hold_circuit(session, band, tail, vtune, track, anchored=True):
     text = loaded_oscillator(session, band, tail, vtune, reference_high=False)
     text = _line(text, "xtie_ss_en ", "xtie_ss_en ss_en vdd12 vss sg13g2_tiehi\n")
     text = _line(text, "rvtune vtune_source", "vsense_tune vtune_source vtune 0\n")
-    text += ("htune sense_tune 0 vsense_tune 1\n"
-             "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
-             "xtie_preset preset vdd12 vss sg13g2_tielo\n")
+    text += "htune sense_tune 0 vsense_tune 1\n"
     skipped = ("v(vtune)", "v(ref_clk)", "v(ref_source)") + TAIL_SENSE
     text += "".join(f".nodeset {node}={value:.6g}\n" for node, value in track.items()
                     if node not in skipped and not node.startswith("v(xsspd."))

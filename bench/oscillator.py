@@ -153,7 +153,7 @@ def circuit(session, band=0, tail=0, sampling=False):
     for bit in range(TAIL_BITS):
         text += f"xtie_band{bit} band{bit} vdd12 vss tie_level level={{band{bit}}}\n"
         text += f"xtie_tail{bit} tail{bit} vdd12 vss tie_level level={{tail{bit}}}\n"
-    text += deck.code("duty_trim", 8, 4) + deck.ties(ss_en=int(sampling), clk_logic=0)
+    text += deck.code("duty_trim", 8, 4) + deck.ties(ss_en=int(sampling), clk_logic=0, preset=0)
 
     # reference and tune voltage
     if sampling:
@@ -163,6 +163,11 @@ def circuit(session, band=0, tail=0, sampling=False):
     text += "rref ref_source ref_clk 100\n"
     text += "vvtune vtune_source 0 0.6\n"
     text += "rvtune vtune_source vtune 1k\n"
+
+    # vtune held as sspll_core holds it, with the loop filter on the node and its preset open. The
+    # varactors draw current at the tank's frequency from vtune; through 1 kOhm alone that ripples
+    # it by 73 to 87 mVpp and moves their large-signal C-V, where the filter's C2 holds it near 12.
+    text += "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
 
     text += ".ic v(tank_p)={vdd_osc+kick} v(tank_n)={vdd_osc-kick}\n"
     return text

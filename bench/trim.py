@@ -185,9 +185,9 @@ def circuit(session, band, code):
                 f"{CLOCK_PERIOD:g})\n"
                 f"rclk clk_source clk_drive {CLOCK_SOURCE_OHMS}\nxclk clk_logic clk_drive vdd12 vss sg13g2_buf_1\n")
 
-    text = swap(text, "vvtune", "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
-                                "xtie_preset preset vdd12 vss sg13g2_tiehi\n")
+    text = swap(text, "vvtune", "")
     text = swap(text, "rvtune", "")
+    text = swap(text, "xtie_preset", "xtie_preset preset vdd12 vss sg13g2_tiehi\n")
     text += "xload_amp amp_high_bar amp_high vdd12 vss sg13g2_inv_1\n"
     return text
 

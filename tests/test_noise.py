@@ -526,6 +526,7 @@ def test_a_hold_deck_without_anchors_names_no_sspd_node(tmp_path):
     session = FakeSession(tmp_path, spectra=hold_spectra())
     text = noise.hold_circuit(session, 16, 16, 0.6, HOLD_TRACK, anchored=False)
     assert "ranchor" not in text and "xsspd." not in text
+    assert text.count("xfilter ") == 1 and text.count("xtie_preset ") == 1
     assert ".nodeset v(tank_p)=1.49" in text
 
 

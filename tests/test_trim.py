@@ -418,7 +418,8 @@ def test_the_deck_drives_the_codes_clock_and_tune_as_the_logic_does():
         assert f"xtie_tail{bit} " not in deck
     assert "vclk clk_source 0 pulse(0 {vdd} 0 1e-10 1e-10 7.9e-09 1.6e-08)\n" in deck
     assert "rclk clk_source clk_drive 100\nxclk clk_logic clk_drive vdd12 vss sg13g2_buf_1\n" in deck
-    assert "xfilter vdd12 vss vtune v_preset preset loop_filter\nxtie_preset preset vdd12 vss sg13g2_tiehi\n" in deck
+    assert deck.count("xfilter vdd12 vss vtune v_preset preset loop_filter\n") == 1
+    assert "xtie_preset preset vdd12 vss sg13g2_tiehi\n" in deck and deck.count("xtie_preset ") == 1
     assert "vvtune" not in deck and "rvtune" not in deck and "xtie_clk_logic" not in deck
     assert "xload_amp amp_high_bar amp_high vdd12 vss sg13g2_inv_1\n" in deck
     assert f" kick={oscillator.kick(oscillator.SWING_TARGET, 8e9):.6g}\n" in deck

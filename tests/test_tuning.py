@@ -174,6 +174,18 @@ def test_kick_scales_with_amplitude_and_coil_quality():
     assert oscillator.kick(0.9, 4e9) == pytest.approx(0.09)
 
 
+class DeckSession:
+    def supplies(self):
+        return "vvdd12 vdd12 0 {vdd}\n"
+
+
+def test_the_deck_holds_vtune_with_the_loop_filter_as_the_core_does():
+    text = oscillator.circuit(DeckSession())
+    assert text.count("xfilter vdd12 vss vtune v_preset preset loop_filter\n") == 1
+    assert text.count("xtie_preset preset vdd12 vss sg13g2_tielo\n") == 1
+    assert "rvtune vtune_source vtune 1k\n" in text
+
+
 # lock point, local slope and collector-emitter voltage
 
 def test_lock_vtune_of_a_straight_band():

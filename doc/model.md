@@ -64,7 +64,7 @@ The sampler's load moves the tank, so the loop's Kvco is taken on the oscillator
 
 Every frequency of the lock search is read at the decks' 2.5 ps trapezoidal step, which runs an 8 GHz tank about 10.5 MHz slow. The rule maps a tank at f to one read at arctan(πfh)/(πh), so each reading is taken back with tan(πfh)/(πh), and band search looks for the frequency that 8 GHz reads at the step. The first sampling point is run again at 1.25 ps. What the correction leaves between the two falls as h², so its value at zero step, four thirds of their difference beyond the 2.5 ps reading, moves every sampling reading. It was −0.90, −1.48 and −0.66 MHz at tt, slow and fast in the runs under Results, and the bench stops if it passes 3 MHz. The two points then give the straight line to 8 GHz. They start about the grid's lock and are run again about the lock they find until it lies within 5 mV of their centre.
 
-The vtune node is held through 1 kΩ, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the last pair of each run under Results the two points sat 0.4 mV above and 0.6 mV below their sources at tt, 1.0 and 0.9 mV below at slow and 3.0 mV above at fast.
+The vtune node is held through 1 kΩ with the loop filter on it and its preset open, as sspll_core holds it, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the last pair of each run under Results the two points sat 0.4 mV above and 0.6 mV below their sources at tt, 1.0 and 0.9 mV below at slow and 3.0 mV above at fast.
 
 In the runs under Results Kvco with the sspd sampling is 200.3, 175.7 and 188.4 MHz/V at tt, slow and fast, 3.2%, 2.1% and 2.6% above the slope without sampling at the same vtune. The sampling moves the tank by only +1.3, +1.6 and −0.5 MHz at the lock, so the lock with sampling lies within 7 mV of the grid's. Before the step's error was taken out the bench read 206.8, 186.9 and 198.2 MHz/V at 0.714, 0.640 and 0.562 V (.ci/run of commit e9a032b), and slow lost most, because its band's slope falls fastest toward low vtune. The design review read 222, 172 and 180 MHz/V from a fit of the loop deck's period frequency, over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading is taken over the second reference period after the tank's start, while its swing still settles from the kick, so it moves a little with the period that it is taken on. Runs that compared the first and second periods were scratch runs outside the tree, and their figures are not kept here.
 
