@@ -525,7 +525,8 @@ def step_figures(means, phases, periods, statics=None, helds=None):
     moved = change(means)
     if abs(moved) <= STEP_FLOOR * np.abs(means).max():
         raise MeasureError(f"the step moves the mean current by {moved * 1e9:.3f} nA only")
-    step = np.radians(phases[periods:].mean() - phases[:periods].mean())
+    # circular means, because a lock near 180 deg puts the two sides either side of the wrap
+    step = np.radians(float(lock.wrap(lock.circular_mean(phases[periods:]) - lock.circular_mean(phases[:periods]))))
     if not abs(step) > 0:
         raise MeasureError("the measured sampling phase does not move")
     figures = {"mean": means, "shares": (means[periods:] - before) / moved, "kpd": float(-moved / step)}

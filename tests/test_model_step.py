@@ -79,6 +79,13 @@ def test_step_figures_known_answer():
         blocks.step_figures(np.array(means) * 1e-6, [-5.0] * 5 + [5.0] * 5, 5, np.full(10, 2e-6))
 
 
+def test_a_step_across_the_wrap_keeps_its_size():
+    means = np.array([1.0] * 5 + [3.0] * 5) * 1e-6
+    across = blocks.step_figures(means, [175.0] * 5 + [-175.0] * 5, 5)
+    inside = blocks.step_figures(means, [-5.0] * 5 + [5.0] * 5, 5)
+    assert across["kpd"] == pytest.approx(inside["kpd"])
+
+
 def test_step_refuses_a_missing_edge_a_gap_or_no_change():
     with pytest.raises(MeasureError):
         blocks.detector_step(StubSession(detector_waves(drop=11)), 0.9, 0.6, LOCK)
