@@ -105,3 +105,5 @@ Not tried yet:
 - trimming the amplitude after the followers instead of at the tank (the amplitude detector
   senses tank_p and tank_n today), which would take the follower's spread out of A. Even then, the
   samplers of attempt 8 leave slow about 10% below tt.
+
+Bootstrapped samplers were tried later, and they brought A within 5% of tt at every corner, but the loop did not pass with them (failure note "Loop bandwidth over the corners: varactor centre and detector gain", attempts 8 and 9).

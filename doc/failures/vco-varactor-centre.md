@@ -12,3 +12,5 @@ A shift of 0.10 V gave 53.8 MHz below and 57.2 MHz above 0.6 V on band 13 at tt,
 A shift of that size cannot be made inside the vco without drawing current from v_varbias, whose replica runs at 5.1 µA, or without a level shifter whose noise would sit on the varactor gate.
 The fix therefore belongs to ptat_bias: v_varbias must come down by about 0.12 V, to about 0.95 V at tt.
 Until it does, Kvco differs above and below 0.6 V and the local slope at lock depends on where in the tune window the chosen band locks.
+
+The shift was later built in ptat_bias as a replica string of its own and run on the loop, which it did not pass (failure note "Loop bandwidth over the corners: varactor centre and detector gain", attempts 6, 7 and 10).
