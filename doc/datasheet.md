@@ -109,22 +109,22 @@ The model takes every block figure at the corner from the model bench's own runs
 | Figure (model) | tt | slow | fast |
 |---|---|---|---|
 | band and tail code that TRIM picks on the running tank | 12, 19 | 4, 23 | 21, 16 |
-| lock vtune with the sspd sampling | 0.658 V | 0.580 V | 0.512 V |
-| lock window that band search can leave | 0.480 to 0.707 V | 0.443 to 0.738 V | 0.490 to 0.715 V |
-| held slope A from the step about the lock point | 0.306 V/rad | 0.216 V/rad | 0.343 V/rad |
-| Gm from the step | 21.6 µS | 23.0 µS | 21.8 µS |
-| window share D from the step | 0.493 | 0.426 | 0.522 |
-| Kpd, A·Gm·D | 3.26 µA/rad | 2.12 µA/rad | 3.91 µA/rad |
+| lock vtune with the sspd sampling | 0.662 V | 0.543 V | 0.514 V |
+| lock window that band search can leave | 0.478 to 0.713 V | 0.390 to 0.784 V | 0.465 to 0.742 V |
+| held slope A from the step about the lock point | 0.303 V/rad | 0.212 V/rad | 0.341 V/rad |
+| Gm from the step | 21.6 µS | 22.6 µS | 21.9 µS |
+| window share D from the step | 0.493 | 0.429 | 0.521 |
+| Kpd, A·Gm·D | 3.22 µA/rad | 2.05 µA/rad | 3.88 µA/rad |
 | share of a step in the first period | 1.002 | 1.002 | 0.997 |
-| Kvco at lock with the sspd sampling (±25 mV) | 200 MHz/V | 176 MHz/V | 188 MHz/V |
-| unity-gain frequency | 5.15 MHz | 3.34 MHz | 5.28 MHz |
-| unity-gain frequency over the lock window | 4.45 to 5.25 MHz | 2.82 to 3.66 MHz | 5.21 to 5.83 MHz |
-| closed-loop −3 dB frequency | 7.52 MHz | 4.74 MHz | 7.63 MHz |
-| phase margin | 67.5° | 67.5° | 66.8° |
-| unity gain, every factor at its low and high edge | 4.15 to 5.69 MHz | 2.65 to 3.90 MHz | 4.83 to 6.34 MHz |
-| cold start to lock, with the logic and TRIM's decisions on the tank | 11.1 µs | 10.1 µs | 12.1 µs |
+| Kvco at lock with the sspd sampling (±25 mV) | 193 MHz/V | 131 MHz/V | 152 MHz/V |
+| unity-gain frequency | 4.93 MHz | 2.48 MHz | 4.30 MHz |
+| unity-gain frequency over the lock window | 3.38 to 5.15 MHz | 1.89 to 3.54 MHz | 4.19 to 5.93 MHz |
+| closed-loop −3 dB frequency | 7.15 MHz | 3.49 MHz | 6.14 MHz |
+| phase margin | 67.5° | 65.3° | 65.9° |
+| unity gain, every factor at its low and high edge | 3.16 to 5.59 MHz | 1.78 to 3.77 MHz | 3.89 to 6.45 MHz |
+| cold start to lock, with the logic and TRIM's decisions on the tank | 11.3 µs | 10.9 µs | 12.8 µs |
 
-Run: `signoff sim signoff/sspll.toml model --corner NAME` at commit 1bd89e5, one run a corner (model, with parameters measured on the schematics in the same run). The tail code is the one that TRIM picks when the model bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay. Band search, the lock vtune and Kvco take the circuit's frequencies: every reading at the 2.5 ps trapezoidal step is corrected for the rule's own error and checked against one point at 1.25 ps. bandwidth_min misses at slow with 3.34 MHz, and so does the bandwidth over slow's lock window, because slow's Kpd is 0.54 of fast's and the window reaches down to 0.443 V, where Kvco is lowest. No loop filter holds bandwidth_min at slow and bandwidth_max at fast together while Kpd spreads this way. The stacked rows miss at slow and fast for the same reason (`signoff/pending`, failure note "Model bench: the bandwidth at the circuit's lock point").
+Run: `signoff sim signoff/sspll.toml model --corner NAME` on commit 233937a, one run a corner (model, with parameters measured on the schematics in the same run). The tail code is the one that TRIM picks when the model bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay. Band search, the lock vtune and Kvco take the circuit's frequencies: every reading at the 2.5 ps trapezoidal step is corrected for the rule's own error and checked against one point at 1.25 ps, and vtune carries the loop filter as in sspll_core. bandwidth_min misses at slow with 2.48 MHz, and the bandwidth over the lock window misses at slow and tt. The varactor's slope peaks near 0.75 V, so slow's lock at 0.543 V sits low on its curve, and slow's Kpd is 0.53 of fast's. The stacked rows miss at every corner (`signoff/pending`, failure notes "Oscillator decks: vtune on a bare 1 kΩ" and "Loop bandwidth over the corners: varactor centre and detector gain").
 
 | Figure (estimate) | tt | slow | fast |
 |---|---|---|---|

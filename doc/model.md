@@ -64,9 +64,9 @@ The sampler's load moves the tank, so the loop's Kvco is taken on the oscillator
 
 Every frequency of the lock search is read at the decks' 2.5 ps trapezoidal step, which runs an 8 GHz tank about 10.5 MHz slow. The rule maps a tank at f to one read at arctan(πfh)/(πh), so each reading is taken back with tan(πfh)/(πh), and band search looks for the frequency that 8 GHz reads at the step. The first sampling point is run again at 1.25 ps. What the correction leaves between the two falls as h², so its value at zero step, four thirds of their difference beyond the 2.5 ps reading, moves every sampling reading. It was −0.90, −1.48 and −0.66 MHz at tt, slow and fast in the runs under Results, and the bench stops if it passes 3 MHz. The two points then give the straight line to 8 GHz. They start about the grid's lock and are run again about the lock they find until it lies within 5 mV of their centre.
 
-The vtune node is held through 1 kΩ with the loop filter on it and its preset open, as sspll_core holds it, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the last pair of each run under Results the two points sat 0.4 mV above and 0.6 mV below their sources at tt, 1.0 and 0.9 mV below at slow and 3.0 mV above at fast.
+The vtune node is held through 1 kΩ with the loop filter on it and its preset open, as sspll_core holds it, and the sspd's current moves it. That current follows the sampling phase, which the two points do not share once their frequencies part, so Kvco is the frequency change over the change of v(vtune) averaged over the same period, not over the 50 mV applied. In the last pair of each run under Results the two points sat about 0.5 mV above and 0.4 mV below their sources at tt, 0.8 mV below at slow and 2.6 mV above at fast.
 
-In the runs under Results Kvco with the sspd sampling is 200.3, 175.7 and 188.4 MHz/V at tt, slow and fast, 3.2%, 2.1% and 2.6% above the slope without sampling at the same vtune. The sampling moves the tank by only +1.3, +1.6 and −0.5 MHz at the lock, so the lock with sampling lies within 7 mV of the grid's. Before the step's error was taken out the bench read 206.8, 186.9 and 198.2 MHz/V at 0.714, 0.640 and 0.562 V (.ci/run of commit e9a032b), and slow lost most, because its band's slope falls fastest toward low vtune. The design review read 222, 172 and 180 MHz/V from a fit of the loop deck's period frequency, over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading is taken over the second reference period after the tank's start, while its swing still settles from the kick, so it moves a little with the period that it is taken on. Runs that compared the first and second periods were scratch runs outside the tree, and their figures are not kept here.
+In the runs under Results Kvco with the sspd sampling is 193.0, 131.1 and 152.2 MHz/V at tt, slow and fast, within 1.5% of the slope without sampling at the same vtune. The sampling moves the tank by only +0.8, +1.7 and −0.5 MHz at the lock, so the lock with sampling lies within 9 mV of the grid's. With vtune on 1 kΩ alone the bench read 200.3, 175.7 and 188.4 MHz/V (runs of commit 1bd89e5), and before the step's error was taken out 206.8, 186.9 and 198.2 MHz/V at 0.714, 0.640 and 0.562 V (.ci/run of commit e9a032b). The design review read 222, 172 and 180 MHz/V from a fit of the loop deck's period frequency, over only 4 to 5 mV of vtune, which was too little to set the loop by. The reading is taken over the second reference period after the tank's start, while its swing still settles from the kick, so it moves a little with the period that it is taken on. Runs that compared the first and second periods were scratch runs outside the tree, and their figures are not kept here.
 
 The sampling points also give the tank swing that the detector decks use (the table under Results). It lies 3 to 4% below the swing of the grid's points without sampling, which are read 0.3 to 0.9 ns after the start while the tank still settles from its kick.
 
@@ -140,7 +140,7 @@ The slicer does not follow the reference's step at once. At the stepped edge ref
 
 The filter is R = 8.08 kΩ, C1 = 20 pF and C2 = 0.6 pF (spice/loop_filter.sp). R is one rppd of 0.5 µm by 15.76 µm, as wide as the Gm's degeneration, so that Gm·R stays a ratio. C1 is five cap_cmim units of 4.0 pF and C2 one of 0.6 pF. The zero sits near 0.9 MHz, about a sixth of the bandwidth, and with the vtune wiring the ripple pole sits near 30 MHz, about five times the bandwidth.
 
-R came down from 8.74 kΩ once the model bench took its tail code from TRIM's replay on the running tank, which picks higher codes than the early-swing trim (19, 23 and 16 at tt, slow and fast against the tuning bench's 18, 22 and 14 in the same run) and so raises Kpd. With the lock vtune and Kvco free of the step's error, the runs under Results give 5.15, 3.34 and 5.28 MHz at tt, slow and fast with 67 to 68° of margin. Slow misses 4 MHz, and the row stands in `signoff/pending`. C1, C2 and the zero come from the earlier choice of R = 8.74 kΩ below.
+R came down from 8.74 kΩ once the model bench took its tail code from TRIM's replay on the running tank, which picks higher codes than the early-swing trim (19, 23 and 16 at tt, slow and fast against the tuning bench's 18, 22 and 14 in the same run) and so raises Kpd. With the lock vtune and Kvco free of the step's error and vtune held by the filter, the runs under Results give 4.93, 2.48 and 4.30 MHz at tt, slow and fast with 65 to 68° of margin. Slow misses 4 MHz, and the row stands in `signoff/pending`. C1, C2 and the zero come from the earlier choice of R = 8.74 kΩ below.
 
 The loop gain was set from the step's Kpd and the Kvco with the sspd sampling. On the old filter (R 10.45 kΩ, C1 16 pF) the model runs of commit d49663e gave 6.69, 4.74 and 6.86 MHz at tt, slow and fast, so bandwidth_max failed at tt and fast (failure note "Model bench: the bandwidth on the step's Kpd"). The fast bandwidth was 1.446 times the slow one, just inside the 1.5 that the two bandwidth rows leave, so the filter's gain had to put slow and fast equally far inside 4 and 6 MHz. We rebuilt each corner's loop from that run's printed block figures with the model's own code and scaled R, C1 and C2 (`tools/filter_scan.py` on the command logs of those runs, which first checks that the unscaled loop gives each corner's printed bandwidth, margin and stack back). R at 0.84 of the old length puts slow and fast about 2% inside the limits. C1 scaled by 1/0.84 keeps the zero where it was, and five whole units (1.25 times) give 67° of margin against 65° for four. Scaling C2 with it to bring the pole to four times the bandwidth cost 2° of margin and 1% of the slow bandwidth, so C2 was kept.
 
@@ -156,44 +156,43 @@ The filter is also the load in the amp, sspd and bias benches. At tt (`signoff s
 
 ## Results
 
-Each column is `signoff sim signoff/sspll.toml model --corner NAME` at commit 1bd89e5, one run a corner in its own folder (model, with parameters from the schematic block decks of that run), on the follower sspd and the filter of R = 8.08 kΩ and C1 = 20 pF. The tail code is the one that TRIM picks when the bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay.
+Each column is `signoff sim signoff/sspll.toml model --corner NAME` on commit 233937a, one run a corner in its own folder (model, with parameters from the schematic block decks of that run), on the follower sspd and the filter of R = 8.08 kΩ and C1 = 20 pF, with vtune held by the loop filter in every oscillator deck. The tail code is the one that TRIM picks when the bench replays it on the running, loaded tank, and the cold start takes TRIM's decisions from that replay.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | band, tail code from TRIM | 12, 19 | 4, 23 | 21, 16 |
-| lock vtune with the sspd sampling (V) | 0.658 | 0.580 | 0.512 |
-| lock vtune of the grid with ss_en low (V) | 0.660 | 0.580 | 0.506 |
-| step error left after the correction (MHz) | −0.90 | −1.48 | −0.66 |
-| lock window (V) | 0.480 to 0.707 | 0.443 to 0.738 | 0.490 to 0.715 |
-| Kvco with the sspd sampling (MHz/V) | 200.3 | 175.7 | 188.4 |
-| Kvco without sampling (MHz/V) | 194.0 | 172.1 | 183.6 |
-| Kvco spread over the lock window | 0.857 to 1.019 | 0.832 to 1.102 | 0.986 to 1.112 |
-| tank swing with and without sampling (V) | 0.947, 0.978 | 0.933, 0.968 | 0.955, 0.992 |
-| A of the step (V/rad) | 0.306 | 0.216 | 0.343 |
-| A of the turn's sine (V/rad) | 0.276 | 0.201 | 0.323 |
-| Gm of the step (µS) | 21.60 | 23.01 | 21.84 |
-| Gm of the turn's curve at its zero (µS) | 21.56 | 22.41 | 23.57 |
-| D at the lock point | 0.493 | 0.426 | 0.522 |
-| D over the turn (`d_turn_ratio`) | 0.440 | 0.413 | 0.436 |
-| Kpd = A·Gm·D, the step's (µA/rad) | 3.255 | 2.121 | 3.913 |
-| Kpd of the turn's mean current (µA/rad) | 2.526 | 1.769 | 3.177 |
+| lock vtune with the sspd sampling (V) | 0.662 | 0.543 | 0.514 |
+| lock vtune of the grid with ss_en low (V) | 0.660 | 0.542 | 0.505 |
+| step error left after the correction (MHz) | −1.11 | −1.82 | −0.79 |
+| lock window (V) | 0.478 to 0.713 | 0.390 to 0.784 | 0.465 to 0.742 |
+| Kvco with the sspd sampling (MHz/V) | 193.0 | 131.1 | 152.2 |
+| Kvco without sampling (MHz/V) | 190.1 | 131.3 | 150.1 |
+| Kvco spread over the lock window | 0.668 to 1.047 | 0.737 to 1.474 | 0.971 to 1.413 |
+| tank swing with and without sampling (V) | 0.935, 0.968 | 0.921, 0.958 | 0.946, 0.985 |
+| A of the step (V/rad) | 0.303 | 0.212 | 0.341 |
+| A of the turn's sine (V/rad) | 0.273 | 0.199 | 0.320 |
+| Gm of the step (µS) | 21.60 | 22.55 | 21.85 |
+| Gm of the turn's curve at its zero (µS) | 21.53 | 22.41 | 23.52 |
+| D at the lock point | 0.493 | 0.429 | 0.521 |
+| D over the turn (`d_turn_ratio`) | 0.440 | 0.413 | 0.437 |
+| Kpd = A·Gm·D, the step's (µA/rad) | 3.223 | 2.051 | 3.884 |
+| Kpd of the turn's mean current (µA/rad) | 2.505 | 1.743 | 3.157 |
 | share of the step in the first period | 1.002 | 1.002 | 0.997 |
 | window opening (ps) | 358 | 479 | 265 |
 | amp_detect trip on a clean sine (V) | 0.905 | 0.892 | 0.892 |
-| spreads of A, D, Gm·R (%) | ±4.21, −1.06/+2.50, ±2.12 | ±4.34, −0.35/+0.30, ±2.12 | ±5.18, −0.63/+1.76, ±2.12 |
+| spreads of A, D, Gm·R (%) | ±4.21, −1.06/+2.51, ±2.12 | ±4.34, −0.35/+0.29, ±2.12 | ±5.18, −0.64/+1.76, ±2.12 |
 | R (kΩ), C1 (pF), C2 (pF) | 8.12, 19.85, 0.641 | 9.08, 21.66, 0.701 | 7.27, 17.95, 0.581 |
 | narrow and wide dead zone (ps) | 166, 504 | 236, 647 | 116, 389 |
-| bw_mhz | 5.152 | 3.344 | 5.277 |
-| bw_3db_mhz | 7.52 | 4.74 | 7.63 |
-| pm_deg | 67.5 | 67.5 | 66.8 |
-| bw_window_min_mhz, bw_window_max_mhz | 4.455, 5.247 | 2.821, 3.663 | 5.207, 5.828 |
-| pm_window_min_deg | 67.4 | 66.4 | 66.8 |
-| bw_stack_min_mhz, bw_stack_max_mhz | 4.153, 5.695 | 2.647, 3.898 | 4.829, 6.336 |
-| handover_exits, handover_margin_ps | 0, 244.7 | 0, 373.2 | 0, 252.2 |
-| cold_start_us, with TRIM's decisions | 11.06 | 10.12 | 12.12 |
+| bw_mhz | 4.928 | 2.475 | 4.299 |
+| bw_3db_mhz | 7.15 | 3.49 | 6.14 |
+| pm_deg | 67.5 | 65.3 | 65.9 |
+| bw_window_min_mhz, bw_window_max_mhz | 3.385, 5.148 | 1.890, 3.540 | 4.186, 5.931 |
+| pm_window_min_deg | 66.0 | 61.7 | 65.7 |
+| bw_stack_min_mhz, bw_stack_max_mhz | 3.160, 5.588 | 1.781, 3.767 | 3.888, 6.449 |
+| handover_exits, handover_margin_ps | 0, 243.7 | 0, 243.6 | 0, 249.9 |
+| cold_start_us, with TRIM's decisions | 11.30 | 10.87 | 12.78 |
 | noband_flagged | 1 | 1 | 1 |
-| CPU minutes | 37.9 | 38.3 | 44.3 |
-| of which TRIM's replay | 30.4 | 28.3 | 34.8 |
+| CPU minutes | 33.6 | 33.4 | 39.8 |
+| of which TRIM's replay | 26.7 | 24.2 | 31.7 |
 
-The runs shared the machine with other work, so their CPU minutes are higher than in a quiet .ci/run. bandwidth_max, phase_margin, bandwidth_window_max and phase_margin_window hold at every corner. bandwidth_min misses at slow with 3.34 MHz, and bandwidth_window_min misses there with 2.82 MHz, because slow's Kpd is 0.54 of fast's and its lock window reaches down to 0.443 V, where the slope is 143 MHz/V. The stacked rows miss at slow and fast. No filter holds bandwidth_min and bandwidth_max at slow and fast together (failure note "Model bench: the bandwidth at the circuit's lock point"). TRIM's replay is most of the bench's CPU time. It simulates 512.5 ns of the loaded oscillator at every corner, five search steps and the verify of five logic cycles each after two cycles at TAIL_MID. The lock search with the sspd sampling and its 1.25 ps check adds 2 to 4 CPU minutes a corner. The follower sspd has no memory that the step can see, and the share of the step in the first period lies within 0.3% of one.
-
+The runs shared the machine with other work, so their CPU minutes are higher than in a quiet .ci/run. bandwidth_max, phase_margin, bandwidth_window_max and phase_margin_window hold at every corner. bandwidth_min misses at slow with 2.48 MHz, and bandwidth_window_min misses at slow and tt with 1.89 and 3.38 MHz. The varactor's slope peaks near 0.75 V and falls to 97 MHz/V at the bottom of slow's lock window, and slow's Kpd is 0.53 of fast's. The stacked rows miss at every corner (failure notes "Oscillator decks: vtune on a bare 1 kΩ" and "Loop bandwidth over the corners: varactor centre and detector gain"). TRIM's replay is most of the bench's CPU time. It simulates 512.5 ns of the loaded oscillator at every corner, five search steps and the verify of five logic cycles each after two cycles at TAIL_MID. The lock search with the sspd sampling and its 1.25 ps check adds 2 to 4 CPU minutes a corner. The follower sspd has no memory that the step can see, and the share of the step in the first period lies within 0.3% of one.
