@@ -19,28 +19,28 @@ Each block is one hand-written ngspice subcircuit in `spice/`, wired together by
 
 ## Results
 
-The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit a51417c, with ../shared beside it and an empty HOME, on eight cores that two helper runs of the sspd bench shared for its first half hour. Sign-off took 60.0 minutes for the rows and 13.9 for the planted faults, and the whole run 75 minutes. It ended in SIGNOFF OPEN for the sspll configuration and SIGNOFF OPEN for sspd. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run, as the From column says. No block is drawn yet. The datasheet's loop-dynamics table comes from the model bench's runs at commit 1bd89e5, whose figures this run repeats, and its other tables from the run of commit e9a032b on the same circuits.
+The table below is written by `tools/results_table.py` from signoff's own tables of one run: `.ci/run` in a clean clone of commit d2e2452, with ../shared beside it and an empty HOME, on eight cores. Sign-off took 38.8 minutes for the rows and 10.4 for the planted faults, and the whole run 50 minutes. It ended in SIGNOFF OPEN for the sspll configuration and SIGNOFF OPEN for sspd. Every figure comes from schematics with estimated wire loads, or from the model with parameters measured on those schematics in the same run, as the From column says. No block is drawn yet. The datasheet's loop-dynamics tables come from this run and from the model bench's runs on commit 233937a, whose figures this run repeats, and its other tables from the run of commit e9a032b on the same circuits, before the oscillator decks held vtune with the loop filter.
 
-Figures from the sign-off run sspll of commit a51417c, run on 8 cores. Its verdict was SIGNOFF OPEN.
+Figures from the sign-off run sspll of commit d2e2452, run on 8 cores. Its verdict was SIGNOFF OPEN.
 
 | Row | Figure | Limit | Unit | tt | slow | fast | tt temp=-40 | tt temp=27 | tt temp=125 | slow temp=-40 | slow temp=27 | slow temp=125 | fast temp=-40 | fast temp=27 | fast temp=125 | tt, sigma of 20 samples | From | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tank_low_edge | tuning.fmin_ghz | at most 7.8 | GHz | 7.1772 | 6.82452 | 7.57701 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.67094 | 8.27801 | 9.11416 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| band_overlap | tuning.overlap_min_pct | at least 20 | % | 101.673 | 75.3756 | 134.235 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| tank_low_edge | tuning.fmin_ghz | at most 7.8 | GHz | 7.17964 | 6.82489 | 7.58337 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| tank_high_edge | tuning.fmax_ghz | at least 8.2 | GHz | 8.67893 | 8.28274 | 9.1151 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| band_overlap | tuning.overlap_min_pct | at least 20 | % | 60.9346 | 42.6017 | 79.3605 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_typ_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 |  |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.316705 |  |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_typ_phase | loop.phase_wander_deg | at most 3 | deg | 0.309607 |  |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | lock_count | loop.vco_cycles_last20 | at least 640, at most 640 |  | 640.0 | 640.0 | 640.0 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.316705 | 1.00565 | 0.966937 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| lock_phase | loop.phase_wander_deg | at most 3 | deg | 0.309607 | 1.15416 | 0.639456 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | helper_quiet | loop.helper_pulses_last20 | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | power | loop.power_mw | at most 36 | mW | 19.3516 |  |  |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| step_agreement | loop.step_mismatch_pct | at most 20 | % | 9.80908 | 17.2621 | 15.0593 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bandwidth_min | model.bw_mhz | at least 4 | MHz | 5.15241 | 3.34354 | 5.27745 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
-| bandwidth_max | model.bw_mhz | at most 6 | MHz | 5.15241 | 3.34354 | 5.27745 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| phase_margin | model.pm_deg | at least 55 | deg | 67.4868 | 67.4586 | 66.8362 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| jitter | noise.jitter_fs | at most 1500 | fs | 197.945 | 226.559 | 174.753 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 197.945 | 226.559 | 174.753 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic (stretch) |
-| cold_start | model.cold_start_us | at most 20 | us | 11.058 | 10.118 | 12.118 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| step_agreement | loop.step_mismatch_pct | at most 20 | % | 8.55782 | 6.9278 | 10.3563 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_min | model.bw_mhz | at least 4 | MHz | 4.92815 | 2.47537 | 4.29894 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| bandwidth_max | model.bw_mhz | at most 6 | MHz | 4.92815 | 2.47537 | 4.29894 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| phase_margin | model.pm_deg | at least 55 | deg | 67.5071 | 65.264 | 65.8769 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| jitter | noise.jitter_fs | at most 1500 | fs | 199.448 | 230.172 | 293.053 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| jitter_stretch | noise.jitter_fs | at most 1100 | fs | 199.448 | 230.172 | 293.053 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic (stretch) |
+| cold_start | model.cold_start_us | at most 20 | us | 11.298 | 10.868 | 12.778 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
 | no_band | model.noband_flagged | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
 | ref_spur | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | ref_spur_mismatch | spur.ref_spur_dbc | at most -42 | dBc |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
@@ -51,28 +51,28 @@ Figures from the sign-off run sspll of commit a51417c, run on 8 cores. Its verdi
 | flow_hold | flow.hold_slack_ns | at least 0 | ns |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | logic_power | flow.power_mw | at most 3 | mW |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured |
 | duty_cycle | buffer.duty_error_pct | at most 2 | % |  |  |  |  |  |  |  |  |  |  |  |  |  |  | not measured (stretch) |
-| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.0836192 | 0.394894 | 0.13661 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.3566 | 2.04518 | 0.57255 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| loop_start_error | loop.start_error_mhz | at most 0.3 | MHz | 0.0960102 | 0.27475 | 0.0312065 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_settle_spread | loop.settle_spread_deg | at most 2 | deg | 0.319637 | 1.9337 | 0.624785 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | loop_transistor_ns | loop.transistor_ns | at most 220 | ns | 211.746 | 211.912 | 211.693 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 8.77226 | 6.36783 | 9.71014 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 8.77226 | 6.36783 | 9.71014 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 0.938082 | 0.73738 | 0.800992 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 0.938082 | 0.73738 | 0.800992 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0753985 | 0.295341 | 0.0119771 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bandwidth_window_min | model.bw_window_min_mhz | at least 4 | MHz | 4.45493 | 2.82085 | 5.20729 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
-| bandwidth_window_max | model.bw_window_max_mhz | at most 6 | MHz | 5.24679 | 3.66273 | 5.82849 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| phase_margin_window | model.pm_window_min_deg | at least 55 | deg | 67.3986 | 66.442 | 66.8005 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 4.15252 | 2.64743 | 4.82886 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
-| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 5.69463 | 3.89839 | 6.33634 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| loop_start_phase_min | loop.start_phase_deg | at least 7 | deg | 9.00003 | 7.47001 | 8.84617 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_start_phase_max | loop.start_phase_deg | at most 13 | deg | 9.00003 | 7.47001 | 8.84617 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_min | loop.gain_ratio | at least 0.8 |  | 0.990891 | 1.0169 | 0.923228 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_gain_ratio_max | loop.gain_ratio | at most 1.2 |  | 0.990891 | 1.0169 | 0.923228 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| loop_ref_drift | loop.ref_drift_ps | at most 1 | ps | 0.0732105 | 0.295396 | 0.0118554 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bandwidth_window_min | model.bw_window_min_mhz | at least 4 | MHz | 3.38493 | 1.88985 | 4.18605 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| bandwidth_window_max | model.bw_window_max_mhz | at most 6 | MHz | 5.14809 | 3.53991 | 5.93148 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| phase_margin_window | model.pm_window_min_deg | at least 55 | deg | 66.0423 | 61.748 | 65.6878 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| bandwidth_stack_min | model.bw_stack_min_mhz | at least 4 | MHz | 3.16022 | 1.78111 | 3.8877 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
+| bandwidth_stack_max | model.bw_stack_max_mhz | at most 6 | MHz | 5.58799 | 3.76685 | 6.4487 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | missed on the schematic |
 | handover_exits | model.handover_exits | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
 | trim_amp_fail | model.trim_amp_fail | at most 0 |  | 0.0 | 0.0 | 0.0 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| trim_swing_min | model.trim_swing_error_pct | at least -3 | % | 1.95734 | 0.556626 | 3.6853 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| trim_swing_max | model.trim_below_error_pct | at most 3 | % | -1.31643 | -2.19736 | 0.245711 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| trim_headroom | model.trim_headroom_pct | at least 7.5 | % | 20.5888 | 8.27778 | 36.5993 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
-| band_reach | tuning.reach_margin_mhz | at least 10 | MHz | 8.98011 | 5.86102 | 14.3906 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
-| vce_max | tuning.vce_max_v | at most 1.6 | V | 1.42474 | 1.42037 | 1.54756 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 0.0375386 | 0.125314 | 0.0132098 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
-| bank_steps | bank.step_error_max | at most 0.25 |  | 0.0644393 | 0.0800913 | 0.0524371 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| trim_swing_min | model.trim_swing_error_pct | at least -3 | % | 1.95706 | 0.556662 | 3.68528 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| trim_swing_max | model.trim_below_error_pct | at most 3 | % | -1.31611 | -2.19738 | 0.245692 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| trim_headroom | model.trim_headroom_pct | at least 7.5 | % | 20.589 | 8.27777 | 36.5993 |  |  |  |  |  |  |  |  |  |  | model, schematic blocks | met on the schematic |
+| band_reach | tuning.reach_margin_mhz | at least 10 | MHz | -4.05695 | -7.67714 | 1.92784 |  |  |  |  |  |  |  |  |  |  | schematic | missed on the schematic |
+| vce_max | tuning.vce_max_v | at most 1.6 | V | 1.41483 | 1.41943 | 1.53471 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| pulling_slope | pulling.pulling_mhz_per_rad | at most 0.5 | MHz/rad | 0.0358809 | 0.0567378 | 0.00308865 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
+| bank_steps | bank.step_error_max | at most 0.25 |  | 0.0672214 | 0.0788357 | 0.0627712 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | div_divides | divider.divides_ok | at least 1 |  | 1.0 | 1.0 | 1.0 |  |  |  |  |  |  |  |  |  |  | schematic | met on the schematic |
 | trimmed_swing_min | amp.trimmed_swing_error_pct | at least -3 | % |  |  |  | -0.322194 | -0.0102147 | -0.322171 | 0.288706 | 0.288656 | -0.647225 | -0.311218 | 0.312851 | -0.623102 |  | schematic | met on the schematic |
 | trimmed_swing_max | amp.trimmed_swing_error_pct | at most 3 | % |  |  |  | -0.322194 | -0.0102147 | -0.322171 | 0.288706 | 0.288656 | -0.647225 | -0.311218 | 0.312851 | -0.623102 |  | schematic | met on the schematic |
@@ -98,7 +98,7 @@ Figures from the sign-off run sspll of commit a51417c, run on 8 cores. Its verdi
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.1, 10.1 and 12.1 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The model bench now takes the circuit's frequencies. It corrects every tank frequency for the trapezoidal rule's error at its 2.5 ps step, checks the correction against one point at 1.25 ps, and takes the lock vtune and Kvco with the sspd sampling. In its runs at commit 1bd89e5 (`signoff sim signoff/sspll.toml model --corner NAME`, model with schematic blocks) the lock falls at 0.658, 0.580 and 0.512 V at tt, slow and fast, about 55 mV below the simulated tank's, with Kvco 200, 176 and 188 MHz/V. The bandwidth is 5.15, 3.34 and 5.28 MHz with 67 to 68° of margin, so bandwidth_min misses at slow, and over the lock vtunes that band search can leave it spans 2.82 to 5.83 MHz. Slow's Kpd is 0.54 of fast's, because the held swing A and the window share D both spread with the corner, and no loop filter holds slow and fast together until they do (failure note "Model bench: the bandwidth at the circuit's lock point"). The transistor loop misses loop_gain_ratio_min (0.74), loop_start_error (0.39 MHz), loop_settle_spread (2.05°) and loop_start_phase_min (6.37°) at slow. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 198, 227 and 175 fs (an estimate from simulated sensitivities and device noise, model). The filter-swap fault now reruns the noise bench, because sign-off's rerun of the model bench for it ran past its 60 minutes in the run of commit e9a032b. On a patched copy of commit b1df8fc the noise bench estimated 1520 and 1829 fs of jitter at tt and slow against 1500, and 1242 fs at fast, a narrow catch that stands in `signoff/pending` (fault_filter_swap_margin). `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.3, 10.9 and 12.8 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The model bench takes the circuit's frequencies. It corrects every tank frequency for the trapezoidal rule's error at its 2.5 ps step, checks the correction against one point at 1.25 ps, and takes the lock vtune and Kvco with the sspd sampling and with vtune held by the loop filter, as sspll_core holds it. On vtune through 1 kΩ alone the varactors' current rippled vtune by about 80 mVpp and raised Kvco by up to a third (failure note "Oscillator decks: vtune on a bare 1 kΩ"). In this run the lock falls at 0.662, 0.543 and 0.514 V at tt, slow and fast with Kvco 193, 131 and 152 MHz/V, and the bandwidth is 4.93, 2.48 and 4.30 MHz with 65 to 68° of margin (model), so bandwidth_min misses at slow. Over the lock vtunes that band search can leave it spans 1.89 to 5.93 MHz. The varactor's slope peaks near 0.75 V, so slow's lock sits low on its curve, and slow's Kpd is 0.53 of fast's. A lower varactor bias and bootstrapped samplers brought the nominal bandwidth inside 4 to 6 MHz on scratch copies, but the transistor loop then settled faster than the model, so neither was taken (failure note "Loop bandwidth over the corners: varactor centre and detector gain"). With the loop filter on vtune in the model's Kvco as well, the transistor loop's gain is 0.99, 1.02 and 0.92 of the model's, and the loop rows at slow now hold. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 199, 230 and 293 fs (an estimate from simulated sensitivities and device noise, model). The filter-swap fault now reruns the noise bench, because sign-off's rerun of the model bench for it ran past its 60 minutes in the run of commit e9a032b. On a patched copy of commit b1df8fc the noise bench estimated 1520 and 1829 fs of jitter at tt and slow against 1500, and 1242 fs at fast, a narrow catch that stands in `signoff/pending` (fault_filter_swap_margin). `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
 ### CI time
 
@@ -106,28 +106,28 @@ CPU minutes of the same run by bench and corner, from the "s of CPU" line that e
 
 | Bench | tt | slow | fast | all corners |
 |---|---|---|---|---|
-| amp | 41.5 | 2.6 | 2.3 | 46.3 |
-| bank | 0.7 | 1.4 | 0.7 | 2.8 |
-| bias | 0.4 | 0.4 | 0.4 | 1.2 |
-| catcher | 0.8 | 0.7 | 0.7 | 2.1 |
-| divider | 2.4 | 2.7 | 2.6 | 7.6 |
+| amp | 33.2 | 2.8 | 2.6 | 38.5 |
+| bank | 0.6 | 1.8 | 0.9 | 3.4 |
+| bias | 0.3 | 0.3 | 0.3 | 0.8 |
+| catcher | 0.6 | 0.7 | 0.6 | 1.9 |
+| divider | 2.8 | 2.8 | 2.5 | 8.0 |
 | logic | not counted |  |  | not counted |
-| loop | 28.8 | 30.5 | 34.3 | 93.7 |
-| model | 37.1 | 36.0 | 43.1 | 116.1 |
-| noise | 7.6 | 9.7 | 7.6 | 24.9 |
-| pfd | 1.7 | 1.7 | 1.8 | 5.2 |
-| pulling | 8.2 | 8.8 | 9.9 | 27.0 |
-| slicer | 1.2 | 0.7 | 1.3 | 3.2 |
-| sspd | 4.7 | 5.9 | 4.3 | 15.0 |
-| tuning | 6.4 | 11.2 | 7.6 | 25.2 |
-| bank, fault band_bit | 0.7 | 1.6 | 0.9 | 3.2 |
+| loop | 20.7 | 22.0 | 26.0 | 68.7 |
+| model | 28.4 | 28.5 | 34.6 | 91.5 |
+| noise | 5.2 | 6.8 | 5.8 | 17.8 |
+| pfd | 1.2 | 1.3 | 1.3 | 3.8 |
+| pulling | 7.3 | 9.1 | 10.5 | 26.9 |
+| slicer | 0.7 | 0.5 | 0.9 | 2.1 |
+| sspd | 3.6 | 4.4 | 3.0 | 11.0 |
+| tuning | 4.0 | 7.8 | 4.7 | 16.5 |
+| bank, fault band_bit | 0.6 | 1.3 | 0.7 | 2.6 |
 | logic, fault band_search | not counted |  |  | not counted |
-| noise, fault filter_swap | 6.6 | 8.5 | 7.1 | 22.2 |
-| all benches |  |  |  | 395.8 |
+| noise, fault filter_swap | 4.9 | 6.3 | 5.3 | 16.5 |
+| all benches |  |  |  | 310.1 |
 
 Written by tools/cpu_table.py from that run's command logs.
 
-The run took 395.8 CPU minutes by the benches' counts against the plan's 168, and the shortfall stands in `signoff/pending` (ci_time). The helper runs that shared the machine raised every bench's count, so the counts are higher than those of the quieter run of commit 602898a (346.0). The model bench takes 116.1 of them, most of it TRIM's replay on the running tank (512.5 simulated ns at every corner), and the amp bench 46.3, most of it the 20 mismatch samples. In the model bench runs of commit 1bd89e5 its lock search with the sspd sampling and its check at 1.25 ps took 2 to 4 CPU minutes a corner.
+The run took 310.1 CPU minutes by the benches' counts against the plan's 168, and the shortfall stands in `signoff/pending` (ci_time). The model bench takes 91.5 of them, most of it TRIM's replay on the running tank (512.5 simulated ns at every corner), the loop bench 68.7 and the amp bench 38.5, most of it the 20 mismatch samples.
 
 ## Sign-off
 

@@ -128,24 +128,23 @@ Run: `signoff sim signoff/sspll.toml model --corner NAME` on commit 233937a, one
 
 | Figure (estimate) | tt | slow | fast |
 |---|---|---|---|
-| integrated jitter, 10 kHz to 100 MHz | 198 fs | 227 fs | 175 fs |
-| largest jitter share | ref_slicer 38% | ref_slicer 38% | vco 37% |
+| integrated jitter, 10 kHz to 100 MHz | 199 fs | 230 fs | 293 fs |
 
-Run: the noise bench in the .ci/run of commit e9a032b, an estimate from simulated sensitivities and device noise. That bench still takes its lock vtune and Kvco from the simulated tank at the 2.5 ps step and the tail code from the swing shortly after a kicked start (`signoff/pending`).
+Run: the noise bench in the .ci/run of commit d2e2452, an estimate from simulated sensitivities and device noise. That bench still takes its lock vtune and Kvco from the simulated tank at the 2.5 ps step and the tail code from the swing shortly after a kicked start (`signoff/pending`).
 
 | Figure (schematic, whole loop) | tt | slow | fast |
 |---|---|---|---|
 | oscillator cycles in the last 20 reference periods | 640 | 640 | 640 |
-| phase wander in the last 20 periods | 0.32° | 1.01° | 0.97° |
+| phase wander in the last 20 periods | 0.31° | 1.15° | 0.64° |
 | helper pump pulses in the last 20 periods | 0 | 0 | 0 |
-| lock vtune in the loop deck | 0.661 V | 0.582 V | 0.547 V |
-| spread of the settling periods' lock point | 0.36° | 2.05° | 0.57° |
-| power, both rails | 19.4 mW | 18.9 mW | 19.8 mW |
-| model against transistors after the 10° step | 9.8% | 17.3% | 15.1% |
-| loop gain fitted to the transistors over the model's | 0.94 | 0.74 | 0.80 |
+| lock vtune in the loop deck | 0.661 V | 0.583 V | 0.545 V |
+| spread of the settling periods' lock point | 0.32° | 1.93° | 0.62° |
+| power, both rails | 19.4 mW | 18.9 mW | 20.1 mW |
+| model against transistors after the 10° step | 8.6% | 6.9% | 10.4% |
+| loop gain fitted to the transistors over the model's | 0.99 | 1.02 | 0.92 |
 | simulated ns on the whole-loop deck | 211.7 | 211.9 | 211.7 |
 
-Run: the loop bench in the .ci/run of commit e9a032b (schematic). The loop deck runs at the 3 ps step, so its lock vtune is that of the simulated tank. At slow the transistor loop locks band 4 at 0.582 V, where the transistors' Kvco after the step is 139.5 MHz/V against the sampling deck's 176.2, and the slow loop has not settled when the restart is placed, so loop_gain_ratio_min, loop_start_error, loop_settle_spread and loop_start_phase_min miss there (`signoff/pending`).
+Run: the loop bench in the .ci/run of commit d2e2452 (schematic). The loop deck runs at the 3 ps step, so its lock vtune is that of the simulated tank. The model that it is held against takes Kvco on the oscillator deck with vtune held by the loop filter, as the loop deck holds it, and the transistors' loop gain now lies within 8% of the model's at every corner.
 
 ### vco
 
@@ -153,18 +152,18 @@ A cross-coupled npn13G2 pair (Nx = 4) with capacitively coupled bases and a 1.7 
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency (band 31, 0.3 V) | 7.177 GHz | 6.825 GHz | 7.577 GHz |
-| highest frequency (band 0, 0.9 V) | 8.671 GHz | 8.278 GHz | 9.114 GHz |
-| largest band step | 58.6 MHz | 57.9 MHz | 58.5 MHz |
-| least band overlap | 101.7% | 75.4% | 134.2% |
-| reach margin about 8 GHz | 8.98 MHz | 5.86 MHz | 14.39 MHz |
-| Kvco, chord towards 8 GHz | 199 MHz/V | 188 MHz/V | 172 MHz/V |
-| lock vtune of the chosen band, ss_en low | 0.713 V | 0.638 V | 0.534 V |
-| largest bank step from the mean code step (bank bench) | 0.064 | 0.080 | 0.052 |
-| tail code whose swing 2 ns after a kicked start reaches 0.9 V | 18 | 22 | 14 |
-| largest V_CE, band 0 at tail code 26 | 1.425 V | 1.420 V | 1.548 V |
+| lowest frequency (band 31, 0.3 V) | 7.180 GHz | 6.825 GHz | 7.583 GHz |
+| highest frequency (band 0, 0.9 V) | 8.679 GHz | 8.283 GHz | 9.115 GHz |
+| largest band step | 59.7 MHz | 58.9 MHz | 59.8 MHz |
+| least band overlap | 60.9% | 42.6% | 79.4% |
+| reach margin about 8 GHz | −4.06 MHz | −7.68 MHz | 1.93 MHz |
+| Kvco, chord towards 8 GHz | 202 MHz/V | 181 MHz/V | 133 MHz/V |
+| lock vtune of the chosen band, ss_en low | 0.717 V | 0.611 V | 0.535 V |
+| largest bank step from the mean code step (bank bench) | 0.067 | 0.079 | 0.063 |
+| tail code whose swing 2 ns after a kicked start reaches 0.9 V | 18 | 22 | 15 |
+| largest V_CE, band 0 at tail code 26 | 1.415 V | 1.419 V | 1.535 V |
 
-Run: the tuning and bank benches in the .ci/run of commit e9a032b (schematic), with every tank load and the sspd's followers off (ss_en low), as in band search. The tail code row is the tuning bench's own choice from the swing shortly after a kicked start, before the tail current has settled and without amp_detect. It is not the code that TRIM picks, which the amp_detect section gives. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps step, which runs several megahertz slow, so the real tank locks lower on the band's curve. The band overlap is read against the mean of the band steps at 0.3 and 0.9 V. The varactor's curve is steepest near 0.7 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks (the model bench gives it with the sspd sampling and free of the step's error, in the loop dynamics section). The reach margin misses its row at tt and slow (`signoff/pending`). The crossings of this bench, run on the same circuits, are in the document "Crossings".
+Run: the tuning and bank benches in the .ci/run of commit d2e2452 (schematic), with every tank load and the loop filter on vtune and the sspd's followers off (ss_en low), as in band search. With the filter holding vtune's ripple down, the chosen band reaches less far below 0.6 V than with vtune on 1 kΩ alone, and band_reach misses at every corner (`signoff/pending`). The tail code row is the tuning bench's own choice from the swing shortly after a kicked start, before the tail current has settled and without amp_detect. It is not the code that TRIM picks, which the amp_detect section gives. The lock vtune and Kvco are those of the simulated tank at a 2.5 ps step, which runs several megahertz slow, so the real tank locks lower on the band's curve. The band overlap is read against the mean of the band steps at 0.3 and 0.9 V. The varactor's curve is steepest near 0.75 V rather than at 0.6 V, so Kvco below and above 0.6 V differ and the local slope at lock depends on where the chosen band locks (the model bench gives it with the sspd sampling and free of the step's error, in the loop dynamics section). The crossings of this bench, run with vtune on 1 kΩ alone, are in the document "Crossings".
 
 ### coil
 

@@ -123,16 +123,16 @@ The blocks are measured again at the loop's band, tail and restart vtune with th
 
 `step_mismatch_pct` is the largest difference of the two phases over the 40 periods after the step, in percent of the step, so a model that runs 2° from the transistors at its worst edge gives 20 %. `gain_ratio` is the factor on the model's detector gain that fits the transistors' trajectory best in least squares. Beside them the bench prints the Kpd and Kvco that the transistors' own periods after the step imply (`step_loop_kpd_ua_per_rad`, `step_loop_kvco_mhz_per_v`), so that a gain ratio away from one can be traced to a block.
 
-| Figure (schematic, `signoff sim signoff/sspll.toml loop --corner NAME` at commit 4755979) | tt | slow | fast |
+| Figure (schematic, loop bench in the .ci/run of commit d2e2452) | tt | slow | fast |
 |---|---|---|---|
-| step_mismatch_pct | 8.45 | 8.80 | 11.24 |
-| gain_ratio | 1.032 | 0.965 | 0.920 |
-| Kpd of the model, from the step (µA/rad) | 3.151 | 2.131 | 3.812 |
-| Kpd that the transistors imply (µA/rad) | 3.007 | 2.175 | 3.739 |
-| Kvco of the model, with the sspd sampling (MHz/V) | 208.4 | 187.1 | 205.7 |
-| Kvco that the transistors imply (MHz/V) | 210.7 | 171.6 | 178.1 |
+| step_mismatch_pct | 8.56 | 6.93 | 10.36 |
+| gain_ratio | 0.991 | 1.017 | 0.923 |
+| Kpd of the model, from the step (µA/rad) | 3.118 | 2.040 | 3.795 |
+| Kpd that the transistors imply (µA/rad) | 3.063 | 2.198 | 3.782 |
+| Kvco of the model, with the sspd sampling (MHz/V) | 194.9 | 141.4 | 160.2 |
+| Kvco that the transistors imply (MHz/V) | 197.9 | 137.0 | 163.9 |
 
-The model's Kpd agrees with the transistors' within 5 % at every corner. At slow and fast the sampling deck's Kvco reads 9 and 15 % above the transistors', and that is most of the gain ratio's distance from one. The loop deck's tank swings 0.84 V peak differential against about 0.91 V in the oscillator decks at the same codes (failure note "Loop bench: the tank swings lower in the loop deck than in the oscillator decks").
+The model's Kpd agrees with the transistors' within 8% and its Kvco within 3% at every corner, since the oscillator deck now holds vtune with the loop filter on it, as the loop deck does. With vtune on 1 kΩ alone the sampling deck's Kvco read 9 and 15% above the transistors' at slow and fast (loop bench at commit 4755979), and the gain ratio was 0.965 and 0.920 there. The loop deck's tank still swings about 0.84 V peak differential against about 0.91 V in the oscillator decks at the same codes (failure note "Loop bench: the tank swings lower in the loop deck than in the oscillator decks").
 
 The slicer does not follow the reference's step at once. At the stepped edge ref_clk moves 0.36, 0.29 and 0.42 ps less than the reference at tt, slow and fast, which is 1.0, 0.84 and 1.2° of tank phase, and the shortfall falls to 0.19, 0.16 and 0.19 ps one period later and under 0.08 ps from the third period on. That is the circuit's own behaviour, and the model does not copy it, so its first edges after the step carry up to about a degree of the difference.
 
