@@ -165,8 +165,8 @@ def circuit(session, band=0, tail=0, sampling=False):
     text += "rvtune vtune_source vtune 1k\n"
 
     # vtune held as sspll_core holds it, with the loop filter on the node and its preset open. The
-    # varactors draw current at the tank's frequency from vtune; through 1 kOhm alone that ripples
-    # it by 73 to 87 mVpp and moves their large-signal C-V, where the filter's C2 holds it near 12.
+    # varactors draw current at the tank's frequency from vtune, and through 1 kOhm alone that
+    # ripples it far more than C2 does and moves their large-signal C-V.
     text += "xfilter vdd12 vss vtune v_preset preset loop_filter\n"
 
     text += ".ic v(tank_p)={vdd_osc+kick} v(tank_n)={vdd_osc-kick}\n"

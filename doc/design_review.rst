@@ -464,6 +464,6 @@ The changes that answer LR-35 to LR-47 were read by arithmetic on the project's 
      - Rows bandwidth_window_min, bandwidth_window_max, phase_margin_window.
    * - AR-12
      - high
-     - Oscillator decks held vtune on a bare 1 kΩ, whose 80 mVpp ripple raised Kvco by up to a third.
+     - Oscillator decks held vtune on a bare 1 kΩ, whose ripple raised Kvco by up to a third.
      - The loop filter on vtune in every oscillator deck, as in sspll_core.
      - Model bench rows bandwidth_min and bandwidth_window_min.

@@ -1,6 +1,6 @@
 # Oscillator decks: vtune on a bare 1 kΩ
 
-Every oscillator deck (model, tuning, bank, pulling, noise and the loop bench's Kvco) set vtune through 1 kΩ with nothing else on the node. The varactors' sources and drains sit on vtune, and the current that they draw as the tank swings rippled it by 73 to 87 mVpp, which moved their large-signal C-V. In sspll_core vtune carries the loop filter's C2 and its wiring, which hold the ripple near 12 mVpp. The model bench's lock vtune, Kvco and lock-window slopes all came from that deck, so the bandwidth rows were set on a Kvco up to a third above the chip's.
+Every oscillator deck (model, tuning, bank, pulling, noise and the loop bench's Kvco) set vtune through 1 kΩ with nothing else on the node. The varactors' sources and drains sit on vtune, and the current that they draw as the tank swings rippled it, with nothing to hold it, which moved their large-signal C-V. In sspll_core vtune carries the loop filter's C2 and its wiring, which hold the ripple down (12 to 13 mV in the loop deck, README section on the loop bench). The ripple on the 1 kΩ deck was not printed by any bench here. The model bench's lock vtune, Kvco and lock-window slopes all came from that deck, so the bandwidth rows were set on a Kvco up to a third above the chip's.
 
 ## Fix
 
