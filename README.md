@@ -98,7 +98,7 @@ Figures from the sign-off run sspll of commit d2e2452, run on 8 cores. Its verdi
 
 Written by tools/results_table.py from that run's spec/table.md, spec/values.csv and report.json.
 
-amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.3, 10.9 and 12.8 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The model bench takes the circuit's frequencies. It corrects every tank frequency for the trapezoidal rule's error at its 2.5 ps step, checks the correction against one point at 1.25 ps, and takes the lock vtune and Kvco with the sspd sampling and with vtune held by the loop filter, as sspll_core holds it. On vtune through 1 kΩ alone the varactors' current rippled vtune far more, and the bench read Kvco as 200, 176 and 188 MHz/V (model bench runs of commit 1bd89e5, failure note "Oscillator decks: vtune on a bare 1 kΩ"). In this run the lock falls at 0.662, 0.543 and 0.514 V at tt, slow and fast with Kvco 193, 131 and 152 MHz/V, and the bandwidth is 4.93, 2.48 and 4.30 MHz with 65 to 68° of margin (model), so bandwidth_min misses at slow. Over the lock vtunes that band search can leave it spans 1.89 to 5.93 MHz. The varactor's slope peaks near 0.75 V, so slow's lock sits low on its curve, and slow's Kpd is 0.53 of fast's. A lower varactor bias and bootstrapped samplers brought the nominal bandwidth inside 4 to 6 MHz on scratch copies, but the transistor loop then settled faster than the model, so neither was taken (failure note "Loop bandwidth over the corners: varactor centre and detector gain"). With the loop filter on vtune in the model's Kvco as well, the transistor loop's gain is 0.99, 1.02 and 0.92 of the model's, and the loop rows at slow now hold. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 199, 230 and 293 fs (an estimate from simulated sensitivities and device noise, model). The filter-swap fault now reruns the noise bench, because sign-off's rerun of the model bench for it ran past its 60 minutes in the run of commit e9a032b. On a patched copy of commit b1df8fc the noise bench estimated 1520 and 1829 fs of jitter at tt and slow against 1500, and 1242 fs at fast, a narrow catch that stands in `signoff/pending` (fault_filter_swap_margin). `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
+amp_detect now holds its peak on a common-mode tap, so it reads the differential swing of the running tank, whose common mode dips near each crest. The model bench replays the sequencer's TRIM on the running, loaded tank, and TRIM picks codes 19, 23 and 16 at tt, slow and fast with settled swings of 0.918, 0.905 and 0.933 V, where the run of commit 77deac9 ended in AMP_FAIL at slow. The cold start with TRIM's decisions locks in 11.3, 10.9 and 12.8 µs (model). The trimmed_swing rows are amp_detect's trip on a clean differential sine, within 0.65% of 0.9 V at every corner and temperature; on the tank the trip lies between the swings of the picked code and the code below it. Over 20 fixed seeds the clean-sine trip spreads by 3.27% sigma, and amp_mismatch misses its 2.5%. The model bench takes the circuit's frequencies. It corrects every tank frequency for the trapezoidal rule's error at its 2.5 ps step, checks the correction against one point at 1.25 ps, and takes the lock vtune and Kvco with the sspd sampling and with vtune held by the loop filter, as sspll_core holds it. On vtune through 1 kΩ alone the varactors' current rippled vtune far more, and the bench read Kvco as 200, 176 and 188 MHz/V (model bench runs of commit 1bd89e5, failure note "Oscillator decks: vtune on a bare 1 kΩ"). In this run the lock falls at 0.662, 0.543 and 0.514 V at tt, slow and fast with Kvco 193, 131 and 152 MHz/V, and the bandwidth is 4.93, 2.48 and 4.30 MHz with 65 to 68° of margin (model), so bandwidth_min misses at slow. Over the lock vtunes that band search can leave it spans 1.89 to 5.93 MHz. The varactor's slope peaks near 0.75 V, so slow's lock sits low on its curve, and slow's Kpd is 0.53 of fast's. A lower varactor bias and bootstrapped samplers brought the nominal bandwidth inside 4 to 6 MHz on scratch copies, but the transistor loop then settled faster than the model, so neither was taken (failure note "Loop bandwidth over the corners: varactor centre and detector gain"). With the loop filter on vtune in the model's Kvco as well, the transistor loop's gain is 0.99, 1.02 and 0.92 of the model's, and the loop rows at slow now hold. On transistors the loop counts 640 cycles in the last 20 periods with the helper silent at every corner. The jitter estimate is 199, 230 and 293 fs (an estimate from simulated sensitivities and device noise, model), and at fast two thirds of it comes from ptat_bias by a path not yet traced (`signoff/pending`, noise_fast_ptat_bias). The filter-swap fault now reruns the noise bench, because sign-off's rerun of the model bench for it ran past its 60 minutes in the run of commit e9a032b. On a patched copy of commit b1df8fc the noise bench estimated 1520 and 1829 fs of jitter at tt and slow against 1500, and 1242 fs at fast, a narrow catch that stands in `signoff/pending` (fault_filter_swap_margin). `signoff/pending` lists every open row with its figure and reason, and the failure notes in `doc/failures/` hold the attempts behind them.
 
 ### CI time
 

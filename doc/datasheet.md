@@ -130,7 +130,7 @@ Run: `signoff sim signoff/sspll.toml model --corner NAME` on commit 233937a, one
 |---|---|---|---|
 | integrated jitter, 10 kHz to 100 MHz | 199 fs | 230 fs | 293 fs |
 
-Run: the noise bench in the .ci/run of commit d2e2452, an estimate from simulated sensitivities and device noise. That bench still takes its lock vtune and Kvco from the simulated tank at the 2.5 ps step and the tail code from the swing shortly after a kicked start (`signoff/pending`).
+Run: the noise bench in the .ci/run of commit d2e2452, an estimate from simulated sensitivities and device noise. At fast ptat_bias is 67% of the estimate, against 10% at tt and 6% at slow, and its path to the tank is not yet traced (`signoff/pending`, noise_fast_ptat_bias). That bench still takes its lock vtune and Kvco from the simulated tank at the 2.5 ps step and the tail code from the swing shortly after a kicked start (`signoff/pending`).
 
 | Figure (schematic, whole loop) | tt | slow | fast |
 |---|---|---|---|
